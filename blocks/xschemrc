@@ -1,0 +1,8 @@
+# ----------------------------------------------------------------------------
+# xschemrc    library paths for the Demtic schematics
+# ----------------------------------------------------------------------------
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+set top_is_subckt 1
+set undo_type memory
