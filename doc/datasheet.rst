@@ -1,0 +1,106 @@
+.. ============================================================================
+.. datasheet.rst    Demtic synthesizer datasheet
+.. ============================================================================
+
+=================================================
+Demtic fractional-N clock synthesizer, datasheet
+=================================================
+
+1. Description
+==============
+
+Demtic multiplies a shared 250 MHz reference to 4.5 to 6.99 GHz in 7.8125 MHz steps
+for the forwarded clock of a die-to-die link. It is a type-II charge-pump loop on the
+ASAP7 predictive FinFET models at 0.7 V plus or minus 5 % and -40 to 105 C. A
+three-stage inverter ring, tuned by the control voltage within one of 32 bands of a
+switched-capacitor bank, drives the clock spine through a tapered buffer and the
+divider chain. A TSPC divide-by-2, a 2/3/4 prescaler and a four-cycle counter divide
+by N = 2 (9 + I + F/64), and a 6-bit MASH 1-1 modulator sets each divider period. A
+tri-state PFD steers a replica-biased pump into a third-order passive filter, and a
+preset DAC sets the filter to the predicted lock voltage while the loop is open. The
+pump current is trimmed per band so that ICP KVCO / N, and with it the bandwidth,
+stays at its nominal value in every band.
+
+2. Frequency plan
+=================
+
+The output frequency is f = 2 (9 + I + F/64) x 250 MHz with I from 0 to 4 and F from
+0 to 63. The modulator output c takes -1, 0, 1 or 2, so a divider period counts
+P = 9 + I + c prescaler input cycles and the instantaneous division runs from 16 to
+30. The counter takes k = P - 8 = 1 + I + c.
+
+.. list-table:: Channels used by the loop runs
+   :header-rows: 1
+
+   * - Channel
+     - I
+     - F
+     - Mean N
+     - Output
+   * - Integer
+     - 3
+     - 0
+     - 24
+     - 6.0 GHz
+   * - Fractional
+     - 1
+     - 40
+     - 21.25
+     - 5.3125 GHz
+   * - Top
+     - 4
+     - 63
+     - 27.97
+     - 6.99 GHz
+
+3. Blocks and ports
+===================
+
+Each analog block is one xschem schematic in ``blocks/`` with its exported SPICE
+subcircuit. Bus bits are separate ports, most significant first (``band4`` to
+``band0``). The table below gives each block's ports in subcircuit order.
+
+.. list-table:: Block ports
+   :header-rows: 1
+   :widths: 10 45 45
+
+   * - Block
+     - Ports
+     - Function
+   * - ``bias``
+     - vdd vss iref_cp iref_dac
+     - Beta multiplier with start-up. Both outputs sink 10 uA from a diode-connected
+       PMOS in the receiving block. ``iref_cp`` follows a supply-proportional
+       voltage across a resistor of R1's kind.
+   * - ``vset``
+     - vdd vss code5..code0 iref_dac out
+     - Preset DAC, 0.15 V + code x 6.25 mV, buffered for the filter capacitors.
+   * - ``cp``
+     - vdd vss en up upb dn dnb icp4..icp0 iref out
+     - Pump with replica amplifier. ICP = 2.5 uA x (8 + code), 20 to 97.5 uA.
+       ``en`` low turns both currents off.
+   * - ``lpf``
+     - in out vss preset presetb vset
+     - R1 4.5 kOhm and C1 160 pF parallel to C2 4 pF, then R3 10 kOhm and
+       C3 0.6 pF. Preset switches tie all three capacitors to ``vset``.
+   * - ``vco``
+     - vdd vss vctrl band4..band0 out
+     - Three-stage ring with light starving and a 32-band bank. Code 31 is the
+       fastest band.
+   * - ``buf``
+     - vdd vss in out
+     - Tapered inverter chain into the 100 fF clock spine.
+   * - ``div2``
+     - vdd vss ck q qb
+     - TSPC divide-by-2 of the ring.
+   * - ``presc``
+     - vdd vss ck m1 m0 out
+     - TSPC prescaler, modulus 2 + m.
+   * - ``pcount``
+     - vdd vss ck ckr rst k2 k1 k0 m1 m0 pclk fb
+     - Four-cycle counter. k is captured mid-period and applied from the next
+       period, extra counts first. ``rst`` forces modulus 2 and holds ``fb`` low.
+   * - ``pfd``
+     - vdd vss rst ref fb up upb dn dnb near
+     - TSPC PFD with reset delay. ``near`` is a per-cycle verdict held until the
+       next ``ref`` edge.

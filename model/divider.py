@@ -1,0 +1,113 @@
+# ============================================================================
+# divider.py    divider period counts from simulated waveforms
+# ============================================================================
+
+import numpy as np
+
+
+class CountError(ValueError):
+    """A waveform that cannot be counted: missing, garbled or too short."""
+
+
+def _waveform(time, signal, name):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or signal.ndim != 1 or time.size != signal.size:
+        raise CountError(f"{name}: time and signal must be 1-D and of equal length")
+    if time.size < 2:
+        raise CountError(f"{name}: fewer than two points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise CountError(f"{name}: not finite")
+    if np.any(np.diff(time) <= 0):
+        raise CountError(f"{name}: time does not increase")
+    return time, signal
+
+
+def edges(time, signal, vdd, direction="rising", name="signal", low=0.3, high=0.7):
+    """Times at which signal crosses vdd/2, with hysteresis between low and high (fractions of vdd).
+
+    An edge counts only once the signal has gone from beyond one threshold to
+    beyond the other, so ringing near the middle never adds an edge.
+    """
+    time, signal = _waveform(time, signal, name)
+    if vdd <= 0 or not 0 < low < 0.5 < high < 1:
+        raise CountError(f"{name}: bad levels")
+    middle = vdd / 2
+    beyond = np.flatnonzero((signal > high * vdd) | (signal < low * vdd))
+    if beyond.size == 0:
+        return np.array([])
+    states = signal[beyond] > high * vdd
+    changes = np.flatnonzero(states[1:] != states[:-1]) + 1
+    wanted = direction == "rising"
+    if direction not in ("rising", "falling"):
+        raise CountError(f"{name}: direction must be rising or falling")
+    found = []
+    for change in changes:
+        if states[change] != wanted:
+            continue
+        start, stop = beyond[change - 1], beyond[change]
+        span = signal[start:stop + 1] - middle
+        crossing = np.flatnonzero((span[:-1] <= 0) & (span[1:] > 0) if wanted
+                                  else (span[:-1] >= 0) & (span[1:] < 0))[-1] + start
+        v0, v1 = signal[crossing], signal[crossing + 1]
+        t0, t1 = time[crossing], time[crossing + 1]
+        found.append(t0 + (middle - v0) * (t1 - t0) / (v1 - v0))
+    return np.array(found)
+
+
+def counts_between(clock_edges, marks):
+    """Clock edges in [marks[i], marks[i + 1]) for each pair of successive marks."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    marks = np.asarray(marks, dtype=float)
+    if marks.ndim != 1 or marks.size < 2:
+        raise CountError("fewer than two marks")
+    if np.any(np.diff(marks) <= 0) or np.any(np.diff(clock_edges) <= 0):
+        raise CountError("edges out of order")
+    if clock_edges.size < 3:
+        raise CountError("fewer than three clock edges")
+    spacing = np.diff(clock_edges)
+    typical = np.median(spacing)
+    if np.any(spacing > 1.5 * typical):
+        raise CountError("clock edges missing")
+    if clock_edges[0] > marks[0] or clock_edges[-1] < marks[-1] - 1.5 * typical:
+        raise CountError("clock edges do not span the marks")
+    positions = np.searchsorted(clock_edges, marks, side="left")
+    return np.diff(positions)
+
+
+def words(time, bits, at, vdd, names=None):
+    """Integer value of bits (most significant first) sampled at the times at."""
+    names = names or [f"bit{index}" for index in range(len(bits))]
+    value = np.zeros(len(at), dtype=int)
+    for name, bit in zip(names, bits):
+        time_checked, bit = _waveform(time, bit, name)
+        level = np.interp(at, time_checked, bit)
+        if np.any((level > 0.3 * vdd) & (level < 0.7 * vdd)):
+            raise CountError(f"{name}: between levels when sampled")
+        value = 2 * value + (level > vdd / 2)
+    return value
+
+
+def division(k):
+    """Input cycles of one divider period for the counter word k (P = 8 + k prescaler cycles)."""
+    k = np.asarray(k, dtype=int)
+    if np.any((k < 0) | (k > 7)):
+        raise CountError("k outside 0 to 7")
+    return 2 * (8 + k)
+
+
+def check_periods(input_edges, fb_edges, k_words, skip=1):
+    """Measured and wanted counts of every fb period after the first skip ones.
+
+    k_words[i] is the word set during the period that ends at fb_edges[i], which
+    the counter applies to the period that follows. Returns (counts, wanted).
+    """
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    k_words = np.asarray(k_words, dtype=int)
+    if k_words.size != fb_edges.size:
+        raise CountError("one k word is needed for each fb edge")
+    if fb_edges.size < skip + 2:
+        raise CountError(f"{fb_edges.size} fb edges, at least {skip + 2} needed")
+    counts = counts_between(input_edges, fb_edges[skip:])
+    wanted = division(k_words[skip:-1])
+    return counts, wanted

@@ -1,0 +1,102 @@
+# ============================================================================
+# ringmodel.py    behavioural ring and divider for the settling runs
+# ============================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+
+# 10-90% time of vdd/2 (1 + tanh(A sin 2 pi p)) is 0.3497 / A divider periods
+TANH_EDGE = np.arctanh(0.8) * 2 / (2 * np.pi)
+
+
+@dataclass(frozen=True)
+class RingFit:
+    """Ring frequency of one band, piecewise linear through its transistor curve.
+
+    The table runs through every measured point, so the model agrees with
+    the lock voltage that the trim interpolates, and is carried on by the
+    end slopes for EXTEND volts on each side.
+    """
+    band:  int
+    volts: tuple
+    hertz: tuple
+
+    def frequency(self, voltage):
+        return float(np.interp(voltage, self.volts, self.hertz))
+
+
+EXTEND = 0.1    # V
+
+
+def fit_ring(curve):
+    volts = np.asarray(curve.volts, dtype=float)
+    hertz = np.asarray(curve.hertz, dtype=float)
+    if volts.size < 3:
+        raise ValueError(f"band {curve.band}: {volts.size} points are too few for the ring model")
+    low = hertz[0] - (hertz[1] - hertz[0]) / (volts[1] - volts[0]) * EXTEND
+    high = hertz[-1] + (hertz[-1] - hertz[-2]) / (volts[-1] - volts[-2]) * EXTEND
+    volts = np.concatenate(([volts[0] - EXTEND], volts, [volts[-1] + EXTEND]))
+    hertz = np.concatenate(([low], hertz, [high]))
+    return RingFit(curve.band, tuple(float(v) for v in volts), tuple(float(f) for f in hertz))
+
+
+@dataclass(frozen=True)
+class DividerFit:
+    """Divider chain timing at one corner: ring edge to fb edge, and fb's 10-90% edge."""
+    delay:   float
+    edge:    float
+    source:  str
+
+
+def cumulative_counts(divisions):
+    """S_k, the ring cycles up to the k-th divider edge, with S_0 = 0."""
+    divisions = np.asarray(divisions, dtype=int)
+    if divisions.ndim != 1 or divisions.size == 0 or np.any(divisions <= 0):
+        raise ValueError("divisions must be a non-empty list of positive counts")
+    return np.concatenate(([0], np.cumsum(divisions)))
+
+
+def _number(value):
+    return f"{value:.12g}"
+
+
+def subcircuit(name, ring, divider, target, start, divisions, f_ref=250e6, output_ohms=200):
+    """ngspice text of the ring and divider as one subcircuit (ports vctrl div vss).
+
+    `start` is the time at which the counter leaves reset, `target` the
+    frequency f0 about which the phase is integrated, `divisions` the ring
+    cycles of each divider period in order.
+    """
+    counts = cumulative_counts(divisions)
+    # one period before the first edge and one after the last, so pwl never extrapolates
+    first = -int(divisions[0])
+    last = int(counts[-1] + divisions[-1])
+    knots = [(first, -1)] + [(int(s), k) for k, s in enumerate(counts)] + [(last, counts.size)]
+    table = ", ".join(f"{s}, {k}" for s, k in knots)
+    sharpness = TANH_EDGE / (divider.edge * f_ref)
+    curve = ", ".join(f"{_number(v)}, {_number(f)}" for v, f in zip(ring.volts, ring.hertz))
+
+    lines = [
+        f".subckt {name} vctrl div vss",
+        "* Behavioural ring of band {band} and divider chain, fitted at this corner.".format(band=ring.band),
+        "*   f(v)  = ring frequency, pwl through the band's transistor tuning curve",
+        "*   dx/dt = f(vctrl) - f0 after the counter's release (1 F holds dx in cycles)",
+        "*   x     = f0 (t - tstart) + dx - f(vctrl) td, ring cycles counted, less the divider delay",
+        "*   p     = pwl(x; S_k, k), divided phase, S_k the ring cycles up to divider edge k",
+        "*   div   = vdd/2 (1 + tanh(A sin 2 pi p)) once p > 0.75, rising at every whole p",
+        "* The phase is kept as f0 t plus a small deviation, so its precision does not",
+        "* fall as the count grows, and the time step follows the divider edges only.",
+        f".param f0={_number(target)} tstart={_number(start)} td={_number(divider.delay)} "
+        f"sharp={_number(sharpness)}",
+        f"Bfreq freq vss V = pwl(v(vctrl), {curve})",
+        "Bdev vss dx I = (v(freq) - {f0}) * (time > {tstart} ? 1 : 0)",
+        "Cdev dx vss 1",
+        "Rdev dx vss 1e15",
+        "Bcycles x vss V = {f0} * (time - {tstart}) + v(dx) - v(freq) * {td}",
+        f"Bphase p vss V = pwl(v(x), {table})",
+        "Bdiv raw vss V = v(p) > 0.75 ? {vdd} / 2 * (1 + tanh({sharp} * sin(6.283185307179586 * v(p)))) : 0",
+        f"Rout raw div {output_ohms}",
+        f".ends {name}",
+    ]
+    return "\n".join(lines) + "\n"

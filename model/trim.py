@@ -1,0 +1,144 @@
+# ============================================================================
+# trim.py    band, preset code and pump trim from tuning curves
+# ============================================================================
+
+from dataclasses import dataclass
+
+import numpy as np
+
+# ----------------------------------------------------------------------------
+# Control window, preset DAC and pump
+# ----------------------------------------------------------------------------
+
+WINDOW_LOW   = 0.2          # V
+WINDOW_HIGH  = 0.5          # V
+WINDOW_MID   = 0.35         # V
+
+PRESET_BASE  = 0.15         # V at code 0
+PRESET_STEP  = 6.25e-3      # V a code
+PRESET_CODES = 64
+
+PUMP_UNIT    = 2.5e-6       # A, ICP = PUMP_UNIT (8 + code)
+PUMP_OFFSET  = 8
+PUMP_CODES   = 32
+
+ICP_NOMINAL  = 46e-6        # A
+KVCO_NOMINAL = 1.5e9        # Hz/V
+N_NOMINAL    = 24
+LOOP_GAIN    = ICP_NOMINAL * KVCO_NOMINAL / N_NOMINAL
+
+
+@dataclass(frozen=True)
+class TuningCurve:
+    """Ring frequency (Hz) of one band at a rising list of control voltages (V)."""
+    band:  int
+    volts: tuple
+    hertz: tuple
+
+    def __post_init__(self):
+        volts = np.asarray(self.volts, dtype=float)
+        hertz = np.asarray(self.hertz, dtype=float)
+        if volts.ndim != 1 or volts.size < 2 or volts.size != hertz.size:
+            raise ValueError(f"band {self.band}: need two or more (voltage, frequency) pairs "
+                             f"of equal count, got {volts.size} and {hertz.size}")
+        if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(hertz))):
+            raise ValueError(f"band {self.band}: curve holds NaN or infinite values")
+        if np.any(np.diff(volts) <= 0):
+            raise ValueError(f"band {self.band}: control voltages must rise strictly")
+        if np.any(np.diff(hertz) <= 0):
+            raise ValueError(f"band {self.band}: frequency must rise with control voltage")
+        object.__setattr__(self, "volts", tuple(volts))
+        object.__setattr__(self, "hertz", tuple(hertz))
+
+    def frequency(self, voltage):
+        return float(np.interp(voltage, self.volts, self.hertz))
+
+    def voltage(self, target):
+        """Control voltage for `target`, or None outside the measured span."""
+        if not self.hertz[0] <= target <= self.hertz[-1]:
+            return None
+        return float(np.interp(target, self.hertz, self.volts))
+
+
+# ----------------------------------------------------------------------------
+# Band and lock voltage
+# ----------------------------------------------------------------------------
+
+def lock_voltage(curve, target):
+    voltage = curve.voltage(target)
+    if voltage is None or not WINDOW_LOW <= voltage <= WINDOW_HIGH:
+        raise ValueError(f"band {curve.band} does not reach {target / 1e9:.4f} GHz "
+                         f"within {WINDOW_LOW} to {WINDOW_HIGH} V")
+    return voltage
+
+
+def choose_band(curves, target):
+    """The curve that passes `target` within the window nearest its middle."""
+    best, best_distance = None, None
+    for curve in curves:
+        voltage = curve.voltage(target)
+        if voltage is None or not WINDOW_LOW <= voltage <= WINDOW_HIGH:
+            continue
+        distance = abs(voltage - WINDOW_MID)
+        if best is None or distance < best_distance:
+            best, best_distance = curve, distance
+    if best is None:
+        raise ValueError(f"{target / 1e9:.4f} GHz is outside every measured band")
+    return best
+
+
+def gain(curve, voltage):
+    """Local VCO gain (Hz/V): central-difference slope of the curve, interpolated."""
+    slope = np.gradient(np.asarray(curve.hertz), np.asarray(curve.volts))
+    return float(np.interp(voltage, curve.volts, slope))
+
+
+# ----------------------------------------------------------------------------
+# Preset DAC and pump codes
+# ----------------------------------------------------------------------------
+
+def preset_voltage(code):
+    if not 0 <= code < PRESET_CODES:
+        raise ValueError(f"preset code {code} is outside 0 to {PRESET_CODES - 1}")
+    return PRESET_BASE + code * PRESET_STEP
+
+
+def preset_code(voltage):
+    code = int(round((voltage - PRESET_BASE) / PRESET_STEP))
+    if not 0 <= code < PRESET_CODES:
+        raise ValueError(f"{voltage:.4f} V is outside the preset DAC's range")
+    return code
+
+
+def pump_current(code):
+    if not 0 <= code < PUMP_CODES:
+        raise ValueError(f"pump code {code} is outside 0 to {PUMP_CODES - 1}")
+    return PUMP_UNIT * (PUMP_OFFSET + code)
+
+
+def pump_code(kvco, division):
+    """Pump code holding ICP KVCO / N at its nominal value, clamped to the trim range."""
+    if not (np.isfinite(kvco) and kvco > 0 and np.isfinite(division) and division > 0):
+        raise ValueError(f"need a positive gain and division, got {kvco} and {division}")
+    wanted = LOOP_GAIN * division / kvco
+    code = int(round(wanted / PUMP_UNIT - PUMP_OFFSET))
+    return min(max(code, 0), PUMP_CODES - 1)
+
+
+@dataclass(frozen=True)
+class Trim:
+    band:        int
+    target:      float
+    voltage:     float
+    preset:      int
+    kvco:        float
+    pump:        int
+
+
+def trim(curves, target, division):
+    """Band, predicted lock voltage, preset code, gain and pump code for one channel."""
+    curve = choose_band(curves, target)
+    voltage = lock_voltage(curve, target)
+    kvco = gain(curve, voltage)
+    return Trim(curve.band, target, voltage, preset_code(voltage), kvco,
+                pump_code(kvco, division))

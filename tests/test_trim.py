@@ -1,0 +1,123 @@
+# ============================================================================
+# test_trim.py    band choice, lock voltage and trim codes
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from model import trim
+from model.trim import TuningCurve
+
+VOLTS = np.linspace(0.15, 0.55, 9)
+
+
+def band(number, start, slope=1.5e9, bend=0.0):
+    """A curve f = start + slope (v - 0.2) + bend (v - 0.2)^2."""
+    offset = VOLTS - 0.2
+    return TuningCurve(number, VOLTS, start + slope * offset + bend * offset ** 2)
+
+
+# ----------------------------------------------------------------------------
+# Band and lock voltage
+# ----------------------------------------------------------------------------
+
+def test_lock_voltage_interpolates():
+    curve = band(12, 5.7e9)
+    assert trim.lock_voltage(curve, 6.0e9) == pytest.approx(0.4, abs=1e-12)
+
+
+def test_band_nearest_mid_window_either_order():
+    low, high = band(11, 5.6e9), band(12, 5.82e9)
+    # 6.0 GHz sits at 0.467 V in band 11 and 0.320 V in band 12
+    for curves in ([low, high], [high, low]):
+        assert trim.choose_band(curves, 6.0e9).band == 12
+    # 5.9 GHz sits at 0.400 V in band 11 and 0.253 V in band 12
+    for curves in ([low, high], [high, low]):
+        assert trim.choose_band(curves, 5.9e9).band == 11
+
+
+def test_band_outside_window_is_not_chosen():
+    # band 20 passes 6.0 GHz only at 0.1 V, below the window
+    near = band(20, 6.15e9)
+    inside = band(11, 5.6e9)
+    assert trim.choose_band([near, inside], 6.0e9).band == 11
+    with pytest.raises(ValueError, match="outside every"):
+        trim.choose_band([near], 6.0e9)
+
+
+def test_target_beyond_every_band_is_refused():
+    with pytest.raises(ValueError, match="outside every"):
+        trim.choose_band([band(0, 3.6e9), band(1, 3.7e9)], 6.0e9)
+
+
+def test_local_gain_follows_the_bend():
+    curve = band(12, 5.7e9, slope=1.2e9, bend=2e9)
+    # slope at v is 1.2 GHz/V + 2 * 2 GHz/V^2 (v - 0.2)
+    assert trim.gain(curve, 0.35) == pytest.approx(1.2e9 + 4e9 * 0.15, rel=1e-9)
+    assert trim.gain(curve, 0.25) == pytest.approx(1.2e9 + 4e9 * 0.05, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Codes
+# ----------------------------------------------------------------------------
+
+def test_preset_code_is_nearest():
+    assert trim.preset_code(0.35) == 32
+    assert trim.preset_code(0.15) == 0
+    assert trim.preset_code(0.3531) == 32
+    assert trim.preset_code(0.3532) == 33
+    assert trim.preset_voltage(33) == pytest.approx(0.35625)
+
+
+def test_preset_outside_the_dac_is_refused():
+    with pytest.raises(ValueError, match="preset"):
+        trim.preset_code(0.60)
+    with pytest.raises(ValueError, match="preset"):
+        trim.preset_code(0.10)
+
+
+def test_pump_code_holds_the_loop_gain():
+    # nominal gain 46 uA x 1.5 GHz/V / 24 gives ICP = 46 uA, the nearest code 10
+    assert trim.pump_code(1.5e9, 24) == 10
+    assert trim.pump_current(10) == pytest.approx(45e-6)
+    # twice the gain wants half the current, half the gain twice
+    assert trim.pump_code(3.0e9, 24) == 1
+    assert trim.pump_code(0.75e9, 24) == 29
+    # a smaller division wants less current for the same gain
+    assert trim.pump_code(1.5e9, 21.25) == 8
+
+
+def test_pump_code_is_clamped():
+    assert trim.pump_code(0.5e9, 24) == 31
+    assert trim.pump_code(10e9, 24) == 0
+
+
+def test_whole_trim():
+    curves = [band(11, 5.6e9), band(12, 5.82e9), band(13, 6.04e9)]
+    found = trim.trim(curves, 6.0e9, 24)
+    assert (found.band, found.preset, found.pump) == (12, 27, 10)
+    assert found.voltage == pytest.approx(0.32, abs=1e-12)
+    assert found.kvco == pytest.approx(1.5e9)
+
+
+# ----------------------------------------------------------------------------
+# Missing or garbled input
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("volts, hertz", [
+    ([], []),
+    ([0.2], [5e9]),
+    ([0.2, 0.3], [5e9]),
+    ([0.2, np.nan], [5e9, 5.1e9]),
+    ([0.3, 0.2], [5e9, 5.1e9]),
+    ([0.2, 0.3], [5.1e9, 5e9]),
+])
+def test_garbled_curve_is_refused(volts, hertz):
+    with pytest.raises(ValueError):
+        TuningCurve(3, volts, hertz)
+
+
+@pytest.mark.parametrize("kvco, division", [(0.0, 24), (-1e9, 24), (np.nan, 24), (1.5e9, 0)])
+def test_pump_code_refuses_bad_values(kvco, division):
+    with pytest.raises(ValueError):
+        trim.pump_code(kvco, division)
