@@ -15,6 +15,7 @@ from model.spice import Corner, SimulationError, run
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ("div2", "presc", "pcount")
+RING_BLOCKS = ("vco", "buf")
 
 # ----------------------------------------------------------------------------
 # Corners for runs by hand
@@ -36,34 +37,48 @@ HAND_CORNERS = {
 }
 CWIRE = 0.15e-15
 
-# Input frequencies (GHz) tried in turn until one fails; the gap below the
-# failure is then halved down to SWEEP_STEP
+# ----------------------------------------------------------------------------
+# Sweeps
+# ----------------------------------------------------------------------------
+
+# Input frequencies (GHz) tried in turn until one fails, from about twice the
+# ring's top up; the gap under the failure is then halved until it is within
+# SWEEP_RESOLUTION of the passing frequency. The ring itself drives the chain
+# at its top in a run of its own.
 SWEEP = {
-    "typical": (6, 11, 13, 15, 17, 19),
-    "slow":    (6, 8, 10, 12, 14),
-    "fast":    (6, 12, 14, 16, 18, 20, 22),
+    "typical": (22, 44, 88),
+    "slow":    (16, 32, 64),
+    "fast":    (26, 52, 104),
 }
-SWEEP_STEP = 0.5
+SWEEP_RESOLUTION = 0.5
 
 # ----------------------------------------------------------------------------
 # Stimulus
 # ----------------------------------------------------------------------------
 
 RAMP          = 100e-12  # supply ramp; the dynamic nodes have no operating point
-EDGE          = 12e-12   # source rise and fall
+EDGE          = 6e-12    # time constant of the rst step
+CLOCK_EDGE    = 8e-12    # 10 to 90% of the clock source, shorter above 30 GHz
 SOURCE_OHMS   = 1000     # source impedance, with SOURCE_FARADS at its far end
 SOURCE_FARADS = 2e-15
-LOGIC_FARADS  = 190e-15  # with SOURCE_OHMS, puts k about 150 ps after each fb edge
+LOGIC_FARADS  = 120e-15  # with SOURCE_OHMS, puts k about 150 ps after each fb edge
 SETTLE        = 8        # input cycles before the reset checks start
-RELEASE       = 28       # input cycles of rst in the reference run, then rst falls
-QUICK_RELEASE = 4        # the same in the sweep runs
-MAX_STEPS     = (3e-12, 2e-12, 1e-12)  # tried in turn; see simulate()
+RELEASE       = 28       # input cycles of rst in the reference run
+QUICK_RELEASE = 4        # the same in the other runs
 REFERENCE_GHZ = 6.0      # rate of the fb delay, power and reset figures
+TRANSITION_GHZ = 11.0    # about 1.1 times the typical ring top
 
-# In the reference run k = 7 stands through reset and the first period, then
-# every other value follows; the sweep runs start from the shortest period
-REFERENCE = [7, 0, 1, 2, 3, 4, 5, 6]
+# Largest time step: 2 ps, and at most a third of the source's edge. A run
+# that still stops on a step too small is repeated with half, then a quarter.
+MAX_STEP = 2e-12
+
+# The reference run holds k = 7 through reset and the first period, then 4;
+# the sweep runs take every k once, the shortest period first.
+REFERENCE = [7, 4]
 SWEEP_WORDS = [0, 1, 2, 3, 4, 5, 6, 7]
+RING_WORDS = [7, 0]
+RING_SETTLE = 1e-9       # ring start-up before its frequency is taken
+RING_WINDOW = 2e-9
 
 
 def transitions():
@@ -96,12 +111,93 @@ def hand_header(name):
         ""])
 
 
+def source_lines(includes, title, period, ring=False):
+    """Title, models, bench inverter, supplies, and the clock into node ring.
+
+    The clock is either a stand-in source or the ring itself at its top
+    (band 31, control at the supply) with buf and the clock spine as load.
+    """
+    lines = [
+        title,
+        "* ============================================================================",
+        "* div.py deck    divider chain fed from a real clock source",
+        "* ============================================================================",
+        includes,
+        "* every bench node carries a wire load; nodes left with only drain capacitance",
+        "* stopped the solver on steps too small",
+        ".subckt bench_inverter a y vdd vss fins=2",
+        "Np y a vdd vdd pmos_lvt nfin={fins}",
+        "Nn y a vss vss nmos_lvt nfin={fins}",
+        "Cy y vss {cwire}",
+        ".ends",
+        "",
+        "* supplies",
+        f"Vdd vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
+        f"Vdiv vdd_div 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
+        "",
+    ]
+    if ring:
+        return lines + [
+            "* the ring at its top: every band bit through two inverters, control at the supply",
+            "Vband band_src 0 {vdd}",
+            "Xband1 band_src band_b vdd 0 bench_inverter fins=1",
+            "Xband2 band_b band vdd 0 bench_inverter fins=2",
+            "Vctrl vctrl 0 {vdd}",
+            "Xvco vdd 0 vctrl band band band band band ring vco",
+            "Xbuf vdd 0 ring clk buf",
+            "Cspine clk 0 {100e-15*cscale}",
+            "Cring ring 0 {cwire}",
+            "Cclk clk 0 {cwire}",
+            "",
+        ]
+    start = RAMP + period / 4
+    gain = clock_gain(period)
+    return lines + [
+        f"* ring stand-in: a square wave with {1e12 * CLOCK_EDGE:g} ps edges behind {SOURCE_OHMS} Ohm, "
+        "buf's input as load.",
+        "* Bench inverters in this path, and pulse or PWL corners, led the solver into",
+        "* steps too small on the next edge.",
+        f"Bclk clk_src 0 V = (time > {start:.6e}) * {{vdd}} * 0.5 * "
+        f"(1 + tanh({gain:.4f} * sin({2 * np.pi / period:.6e} * (time - {start:.6e}))))",
+        f"Rclk clk_src ring {SOURCE_OHMS}",
+        "Cring ring 0 {cwire}",
+        "Xbuf ring buf_in vdd 0 bench_inverter fins=4",
+        "",
+    ]
+
+
+def clock_gain(period):
+    """tanh gain of the stand-in for CLOCK_EDGE edges, at least 3 for a full swing."""
+    return max(3.0, 2 * np.arctanh(0.8) * period / (2 * np.pi * CLOCK_EDGE))
+
+
+def clock_edge(period):
+    """10 to 90% time of the stand-in's edges."""
+    return 2 * np.arctanh(0.8) * period / (2 * np.pi * clock_gain(period))
+
+
+def control_lines(signals, stop, max_step):
+    return [
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"save {' '.join(signals)}",
+        f"tran 1e-12 {stop:.6e} 0 {max_step:.3e} uic",
+        "rusage totiter traniter trantime",
+        f"wrdata waves.txt {' '.join(signals)}",
+        ".endc",
+        ".end",
+    ]
+
+
 def step(x):
     return f"0.5*(1+tanh(({x})/0.05))"
 
 
 def sequence_level(sequence, bit):
-    """0 to 1 level of one k bit as a function of the fb edge count v(edges)."""
+    """0 to 1 level of one k bit against the fb edge count v(edges)."""
     values = [k >> bit & 1 for k in sequence]
     terms = [str(values[0])]
     for index in range(1, len(values)):
@@ -118,35 +214,10 @@ def sequence_level(sequence, bit):
     return "\n+ ".join(lines)
 
 
-def chain_deck(includes, frequency, sequence, stop, release_cycles, max_step):
+def chain_deck(includes, frequency, sequence, stop, release_cycles, max_step, ring=False):
     period = 1 / frequency
-    start = RAMP + period / 4
-    release = start + release_cycles * period
-    lines = [
-        "divider chain bench",
-        "* ============================================================================",
-        "* div.py deck    divider chain fed from a real clock source",
-        "* ============================================================================",
-        includes,
-        ".subckt bench_inverter a y vdd vss fins=2",
-        "Np y a vdd vdd pmos_lvt nfin={fins}",
-        "Nn y a vss vss nmos_lvt nfin={fins}",
-        ".ends",
-        "",
-        "* supplies",
-        f"Vdd vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
-        f"Vdiv vdd_div 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
-        "",
-        "* ring stand-in: pulse source, its impedance and two inverters; buf's input as load",
-        f"Vclk clk_src 0 pulse(0 {{vdd}} {start:.6e} {EDGE:.3e} {EDGE:.3e} "
-        f"{period / 2 - EDGE:.6e} {period:.6e})",
-        f"Rclk clk_src clk_in {SOURCE_OHMS}",
-        f"Cclk clk_in 0 {SOURCE_FARADS:.3e}",
-        "Xclk1 clk_in clk_mid vdd 0 bench_inverter fins=2",
-        "Xclk2 clk_mid ring vdd 0 bench_inverter fins=4",
-        "Cring ring 0 {cwire}",
-        "Xbuf ring buf_in vdd 0 bench_inverter fins=4",
-        "",
+    release = RAMP + period / 4 + release_cycles * period
+    lines = source_lines(includes, "divider chain bench", period, ring) + [
         "* divider chain",
         "Xdiv2 vdd_div 0 ring q qb div2",
         "Xpresc vdd_div 0 q m1 m0 presc_out presc",
@@ -157,24 +228,29 @@ def chain_deck(includes, frequency, sequence, stop, release_cycles, max_step):
         "Cm1 m1 0 {cwire}",
         "Cm0 m0 0 {cwire}",
         "",
-        "* next stages: band-search counter on pclk, PFD input on fb",
+        "* next stages: band-search counter on pclk; PFD and logic inputs and their wire on fb",
         "Xpclk_load pclk pclk_load vdd 0 bench_inverter fins=2",
         "Xfb_load fb fb_load vdd 0 bench_inverter fins=2",
         "Cpclk pclk 0 {cwire}",
-        "Cfb fb 0 {cwire}",
+        "Cfb fb 0 2e-15",
         "",
         "* reset through its source impedance and two inverters",
-        f"Vrst rst_src 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + EDGE:.6e} 0)",
+        f"Brst rst_src 0 V = {{vdd}} * 0.5 * (1 - tanh((time - {release:.6e}) / {EDGE:.3e}))",
         f"Rrst rst_src rst_r {SOURCE_OHMS}",
         f"Crst rst_r 0 {SOURCE_FARADS:.3e}",
         "Xrst1 rst_r rst_b vdd 0 bench_inverter fins=1",
         "Xrst2 rst_b rst vdd 0 bench_inverter fins=1",
         "",
         "* modulator stand-in: a master-slave counter of fb rising edges, v(edges);",
-        "* k follows the count through an RC delay and two inverters",
-        f"Bhigh high 0 V = (time > {release:.6e}) * 0.5 * (1 + tanh((v(fb) - {{0.5*vdd}}) / 0.05))",
-        "Bmaster 0 edges I = 0.05 * v(high) * (floor(v(slave) + 0.5) + 1 - v(edges))",
-        "Bslave 0 slave I = 0.05 * (1 - v(high)) * (v(edges) - v(slave))",
+        "* k follows the count through an RC delay and two inverters. The counter reads",
+        "* fb through a buffer and a 10 ps low-pass, because reading fb itself let the",
+        "* solver run fb away at the fast corner.",
+        "Efb fb_copy 0 fb 0 1",
+        "Rfb fb_copy fb_slow 1000",
+        "Cfb_slow fb_slow 0 10e-15",
+        f"Bhigh high 0 V = (time > {release:.6e}) * 0.5 * (1 + tanh((v(fb_slow) - {{0.5*vdd}}) / 0.1))",
+        "Bmaster 0 edges I = 0.02 * v(high) * (floor(v(slave) + 0.5) + 1 - v(edges))",
+        "Bslave 0 slave I = 0.02 * (1 - v(high)) * (v(edges) - v(slave))",
         "Cmaster edges 0 1e-12",
         "Cslave slave 0 1e-12",
     ]
@@ -185,20 +261,33 @@ def chain_deck(includes, frequency, sequence, stop, release_cycles, max_step):
                   f"Xk{bit}a k{bit}_r k{bit}_b vdd 0 bench_inverter fins=1",
                   f"Xk{bit}b k{bit}_b k{bit} vdd 0 bench_inverter fins=1"]
     signals = ["v(ring)", "v(q)", "v(pclk)", "v(fb)", "v(rst)", "v(k2)", "v(k1)", "v(k0)", "i(vdiv)"]
-    lines += [
+    return "\n".join(lines + control_lines(signals, stop, max_step)) + "\n", release
+
+
+def block_deck(includes, frequency, modulus, stop, max_step):
+    """div2 and presc alone, the modulus held through inverters, loaded as in the chain."""
+    period = 1 / frequency
+    m = modulus - 2
+    lines = source_lines(includes, "divider block bench", period) + [
+        "* div2 and presc, with a stand-in for the retiming flop and pcount's clock input",
+        "Xdiv2 vdd_div 0 ring q qb div2",
+        "Xpresc vdd_div 0 q m1 m0 presc_out presc",
+        "Xretime q retime_load vdd 0 bench_inverter fins=4",
+        "Xcount presc_out count_load vdd 0 bench_inverter fins=6",
+        "Cq q 0 {cwire}",
+        "Cqb qb 0 {cwire}",
+        "Cpresc presc_out 0 {cwire}",
         "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        f"save {' '.join(signals)}",
-        f"tran 1e-12 {stop:.6e} 0 {max_step:.3e} uic",
-        "rusage totiter traniter trantime",
-        f"wrdata waves.txt {' '.join(signals)}",
-        ".endc",
-        ".end",
+        "* modulus through two inverters",
+        f"Vm1 m1_src 0 {{{m >> 1 & 1}*vdd}}",
+        f"Vm0 m0_src 0 {{{m & 1}*vdd}}",
+        "Xm1a m1_src m1_b vdd 0 bench_inverter fins=1",
+        "Xm1b m1_b m1 vdd 0 bench_inverter fins=1",
+        "Xm0a m0_src m0_b vdd 0 bench_inverter fins=1",
+        "Xm0b m0_b m0 vdd 0 bench_inverter fins=1",
     ]
-    return "\n".join(lines) + "\n", release
+    signals = ["v(ring)", "v(q)", "v(presc_out)"]
+    return "\n".join(lines + control_lines(signals, stop, max_step)) + "\n"
 
 
 # ----------------------------------------------------------------------------
@@ -218,21 +307,27 @@ class Run:
         return self.columns[name]
 
 
-def simulate(includes, folder, name, frequency, sequence, release_cycles):
-    """One chain run; a step too small for the solver is retried with a smaller largest step.
+@dataclass(frozen=True)
+class Setup:
+    corner:   str
+    vdd:      float
+    folder:   Path
+    includes: str
+    source:   str
+    ring:     bool
 
-    The ASAP7 models now and then fail to converge on a fast edge taken with a
-    3 ps step, and which edge depends on the device order, so the step is
-    halved rather than fixed at 1 ps for every run.
-    """
-    cycles = RAMP * frequency + release_cycles + 14 + 2 * sum(8 + k for k in [sequence[0]] + sequence)
+
+
+def simulate(setup, name, frequency, make_deck, release=0.0, ring=False):
+    """One run, repeated with a shorter largest step when the solver stops on a step too small."""
     seconds = 0.0
-    for max_step in MAX_STEPS:
-        deck, release = chain_deck(includes, frequency, sequence, cycles / frequency,
-                                   release_cycles, max_step)
+    largest = MAX_STEP if ring else min(MAX_STEP, clock_edge(1 / frequency) / 3)
+    steps = (largest, largest / 2, largest / 4)
+    folder = setup.folder
+    for max_step in steps:
         before = os.times()
         try:
-            run(deck, Path(folder) / name, name)
+            run(make_deck(max_step), Path(folder) / name, name)
             failure = None
         except SimulationError as error:
             failure = error
@@ -240,7 +335,7 @@ def simulate(includes, folder, name, frequency, sequence, release_cycles):
         seconds += after.children_user - before.children_user + after.children_system - before.children_system
         if failure is None:
             break
-        if "Timestep too small" not in str(failure) or max_step == MAX_STEPS[-1]:
+        if "Timestep too small" not in str(failure) or max_step == steps[-1]:
             raise failure
     path = Path(folder) / name / "waves.txt"
     if not path.is_file():
@@ -254,6 +349,29 @@ def simulate(includes, folder, name, frequency, sequence, release_cycles):
     return Run(frequency, release, data[:, 0], columns, seconds, max_step)
 
 
+def chain_run(setup, name, frequency, sequence, release_cycles, ring=False):
+    cycles = RAMP * frequency + release_cycles + 14 + 2 * sum(8 + k for k in [sequence[0]] + sequence)
+    release = RAMP + 0.25 / frequency + release_cycles / frequency
+
+    def make_deck(max_step):
+        return chain_deck(setup.includes, frequency, sequence, cycles / frequency, release_cycles,
+                          max_step, ring)[0]
+
+    return simulate(setup, name, frequency, make_deck, release, ring)
+
+
+def source_edges(result, vdd):
+    """Rising edges of the ring stand-in; None when it no longer swings at every cycle."""
+    edges = divider.edges(result.time, result["v(ring)"], vdd, name="ring")
+    start = RAMP + 0.25 / result.frequency
+    pulses = int((result.time[-1] - start) * result.frequency)
+    return edges if edges.size >= pulses - 1 else None
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
 @dataclass
 class Counts:
     counts:   np.ndarray
@@ -263,7 +381,8 @@ class Counts:
 
     @property
     def wrong(self):
-        return int(np.sum(self.counts != self.wanted)) + int(self.wanted.size - self.counts.size)
+        return int(np.sum(self.counts != self.wanted[:self.counts.size])) + \
+            int(self.wanted.size - self.counts.size)
 
     def detail(self):
         shown = [f"{c}" if c == w else f"{c}!={w}" for c, w in zip(self.counts, self.wanted)]
@@ -271,10 +390,9 @@ class Counts:
         return " ".join(shown + ([f"{missing} periods missing"] if missing else []))
 
 
-def count(result, sequence, vdd):
+def count(result, sequence, vdd, in_edges):
     """Input edges in each fb period from the first fb edge, against 2 (8 + k) for the k in force."""
     time = result.time
-    in_edges = divider.edges(time, result["v(ring)"], vdd, name="ring")
     fb_edges = divider.edges(time, result["v(fb)"], vdd, name="fb")
     fb_edges = fb_edges[fb_edges > result.release][:len(sequence) + 1]
     wanted = divider.division(sequence)
@@ -287,19 +405,20 @@ def count(result, sequence, vdd):
     k_words = divider.words(time, bits, (before + fb_edges) / 2, vdd, ["k2", "k1", "k0"])
     counts, k_wanted = divider.check_periods(in_edges, fb_edges, k_words, skip=0)
     if list(k_wanted) != list(wanted[:k_wanted.size]):
-        # the stand-in counts fb edges of its own, so a garbled fb also garbles k
+        # the stand-in counts fb edges itself, so a garbled fb garbles k too
         counts = np.full(k_wanted.size, -1)
     return Counts(counts, wanted, fb_edges, in_edges)
 
 
 def logic_delay(result, counted, vdd):
-    """fb rising edge to each later k change, min and max."""
+    """fb rising edge to each later k change, earliest and latest."""
     changes = []
     for name in ("v(k2)", "v(k1)", "v(k0)"):
         for direction in ("rising", "falling"):
             changes.extend(divider.edges(result.time, result[name], vdd, direction, name))
-    changes = np.array([t for t in changes if t > counted.fb_edges[0]])
-    delays = [t - counted.fb_edges[counted.fb_edges < t][-1] for t in changes]
+    delays = [t - counted.fb_edges[counted.fb_edges < t][-1] for t in changes if t > counted.fb_edges[0]]
+    if not delays:
+        raise SimulationError("k never changed after the first fb edge")
     return min(delays), max(delays)
 
 
@@ -328,19 +447,17 @@ def fb_rise(result, counted, vdd):
 
 
 def power(result, counted, vdd):
-    """Chain supply power over the whole counted periods."""
+    """Chain supply power over the counted periods."""
     window = (result.time >= counted.fb_edges[0]) & (result.time <= counted.fb_edges[-1])
     t, current = result.time[window], -result["i(vdiv)"][window]
     return vdd * float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(t)) / (t[-1] - t[0]))
 
 
-def reset_check(result, vdd):
+def reset_check(result, vdd, in_edges):
     """While rst is high: input edges per pclk period, and the highest fb level."""
-    period = 1 / result.frequency
-    start = result.release - (RELEASE - SETTLE) * period
+    start = result.release - (RELEASE - SETTLE) / result.frequency
     pclk_edges = divider.edges(result.time, result["v(pclk)"], vdd, name="pclk")
     pclk_edges = pclk_edges[(pclk_edges > start) & (pclk_edges < result.release)]
-    in_edges = divider.edges(result.time, result["v(ring)"], vdd, name="ring")
     counts = divider.counts_between(in_edges, pclk_edges)
     window = (result.time > start) & (result.time < result.release)
     return counts, float(np.max(result["v(fb)"][window]))
@@ -352,18 +469,222 @@ def first_period(result, counted, vdd):
     return int(np.sum((counted.in_edges > falls[-1]) & (counted.in_edges < counted.fb_edges[0])))
 
 
+def ring_check(setup):
+    """The ring at its top drives the chain: its frequency, then the counts for k = 7 and 0.
+
+    The first run holds rst high, so that the chain loads the ring as it does
+    during the band search; the second counts at the frequency found.
+    """
+    guess = 10e9
+
+    def held(max_step):
+        return chain_deck(setup.includes, guess, [7], RING_SETTLE + RING_WINDOW, 10 ** 6, max_step,
+                          ring=True)[0]
+
+    vdd = setup.vdd
+    result = simulate(setup, "ring_top", guess, held, ring=True)
+    seconds = result.seconds
+    edges = divider.edges(result.time, result["v(ring)"], vdd, name="ring")
+    edges = edges[edges > RING_SETTLE]
+    if edges.size < 10:
+        raise SimulationError("the ring does not oscillate at its top band")
+    top = (edges.size - 1) / (edges[-1] - edges[0])
+    result = chain_run(setup, "ring_counts", top, RING_WORDS, RELEASE, ring=True)
+    seconds += result.seconds
+    in_edges = divider.edges(result.time, result["v(ring)"], vdd, name="ring")
+    counted = count(result, RING_WORDS, vdd, in_edges)
+    return top, counted, seconds
+
+
+# ----------------------------------------------------------------------------
+# Sweeps to the failure point
+# ----------------------------------------------------------------------------
+
+def sweep(frequencies, trial, known_pass=None):
+    """Highest passing frequency, and whether a failure bounds it; trial(ghz) is True, False or None.
+
+    None means the source itself no longer swings, which ends the sweep
+    without a failure of the dividers.
+    """
+    passed, failed = known_pass, None
+    for ghz in frequencies:
+        verdict = trial(ghz)
+        if verdict is None:
+            return passed, False
+        if not verdict:
+            failed = ghz
+            break
+        passed = ghz
+    if failed is None or passed is None:
+        return passed, failed is not None
+    while failed - passed > SWEEP_RESOLUTION * passed:
+        middle = round((passed + failed) / 2, 1)
+        verdict = trial(middle)
+        if verdict is None:
+            return passed, False
+        passed, failed = (middle, failed) if verdict else (passed, middle)
+    return passed, True
+
+
+def fmax_line(name, passed, bounded):
+    print(f"{name} = {passed or 0:g}")
+    if passed is None:
+        print(f"note: {name}, no listed frequency counted right")
+    elif not bounded:
+        print(f"note: {name}, nothing failed up to the source's limit, so {passed:g} GHz is a lower bound")
+
+
+# ----------------------------------------------------------------------------
+# Modes
+# ----------------------------------------------------------------------------
+
+def chain_mode(setup):
+    vdd = setup.vdd
+    seconds = 0.0
+
+    # reference run: reset, fb delay and power at the loop's rate
+    result = chain_run(setup, "reference", REFERENCE_GHZ * 1e9, REFERENCE, RELEASE)
+    seconds += result.seconds
+    in_edges = source_edges(result, vdd)
+    if in_edges is None:
+        raise SimulationError(f"the clock source does not swing at {REFERENCE_GHZ:g} GHz")
+    counted = count(result, REFERENCE, vdd, in_edges)
+    print(f"{REFERENCE_GHZ:6.2f} GHz  {'pass' if counted.wrong == 0 else 'FAIL'}  {counted.detail()}  "
+          f"({result.seconds:.0f} s, largest step {1e12 * result.max_step:g} ps)")
+    if counted.wrong:
+        print("fmax_ghz = 0")
+        return 1
+    early, late = logic_delay(result, counted, vdd)
+    counts, fb_peak = reset_check(result, vdd, in_edges)
+    reset_errors = int(np.sum(counts != 4)) + int(fb_peak > 0.1 * vdd)
+    print(f"  k changes {1e12 * early:.0f} to {1e12 * late:.0f} ps after fb, first fb edge "
+          f"{first_period(result, counted, vdd)} input cycles after rst falls")
+    print(f"  rst high, k = 7: input cycles per pclk period {sorted(set(counts.tolist()))}, "
+          f"fb peak {1e3 * fb_peak:.0f} mV")
+    print(f"fb_delay_ps = {1e12 * fb_delay(result, counted, vdd):.1f}")
+    print(f"fb_rise_ps = {1e12 * fb_rise(result, counted, vdd):.1f}")
+    print(f"power_uw = {1e6 * power(result, counted, vdd):.1f}")
+    print(f"reset_errors = {reset_errors}")
+
+    # every k at each input frequency
+    def trial(ghz):
+        nonlocal seconds
+        result = chain_run(setup, f"count_{ghz:g}ghz", ghz * 1e9, SWEEP_WORDS, QUICK_RELEASE)
+        seconds += result.seconds
+        in_edges = source_edges(result, vdd)
+        if in_edges is None:
+            print(f"{ghz:6.2f} GHz  the source no longer swings  ({result.seconds:.0f} s)")
+            return None
+        counted = count(result, SWEEP_WORDS, vdd, in_edges)
+        print(f"{ghz:6.2f} GHz  {'pass' if counted.wrong == 0 else 'FAIL'}  {counted.detail()}  "
+              f"({result.seconds:.0f} s, largest step {1e12 * result.max_step:g} ps)")
+        return counted.wrong == 0
+
+    passed, bounded = sweep(SWEEP[setup.corner], trial, REFERENCE_GHZ)
+    fmax_line("fmax_ghz", passed, bounded)
+
+    # the ring itself at its top
+    ring_errors = 0
+    if not setup.ring:
+        print("note: vco or buf missing from the netlist, so the ring top and headroom are not measured")
+        ring_errors = 1
+    else:
+        top, counted, spent = ring_check(setup)
+        seconds += spent
+        ring_errors = counted.wrong
+        print(f"ring at its top drives the chain: {'pass' if counted.wrong == 0 else 'FAIL'}  "
+              f"{counted.detail()}  ({spent:.0f} s)")
+        print(f"ring_top_ghz = {top / 1e9:.2f}")
+        print(f"headroom_pct = {100 * (passed * 1e9 / top - 1):.1f}")
+        print(f"ring_errors = {ring_errors}")
+    print(f"cpu_s = {seconds:.0f}")
+    return 1 if reset_errors or ring_errors or passed is None else 0
+
+
+def transitions_mode(setup):
+    vdd = setup.vdd
+    sequence = transitions()
+    result = chain_run(setup, "transitions", TRANSITION_GHZ * 1e9, sequence, QUICK_RELEASE)
+    in_edges = source_edges(result, vdd)
+    if in_edges is None:
+        raise SimulationError(f"the clock source does not swing at {TRANSITION_GHZ:g} GHz")
+    counted = count(result, sequence, vdd, in_edges)
+    early, late = logic_delay(result, counted, vdd)
+    print(f"{TRANSITION_GHZ:g} GHz, {counted.counts.size} periods, k changes {1e12 * early:.0f} to "
+          f"{1e12 * late:.0f} ps after fb ({result.seconds:.0f} s, largest step "
+          f"{1e12 * result.max_step:g} ps)")
+    print(f"  {counted.detail()}")
+    print(f"transition_errors = {counted.wrong}")
+    print(f"cpu_s = {result.seconds:.0f}")
+    return 1 if counted.wrong else 0
+
+
+def blocks_mode(setup):
+    """div2 and presc alone at each modulus: input cycles per q and per out period."""
+    vdd = setup.vdd
+    seconds = 0.0
+    verdicts = {}
+
+    def run_block(ghz, modulus):
+        nonlocal seconds
+        frequency = ghz * 1e9
+        stop = RAMP + (12 + 8 * modulus * 2) / frequency
+
+        def make_deck(max_step):
+            return block_deck(setup.includes, frequency, modulus, stop, max_step)
+
+        result = simulate(setup, f"block_{ghz:g}ghz_{modulus}", frequency, make_deck)
+        seconds += result.seconds
+        in_edges = source_edges(result, vdd)
+        if in_edges is None:
+            return None, None
+        settled = RAMP + 8 / frequency
+        q_edges = divider.edges(result.time, result["v(q)"], vdd, name="q")
+        out_edges = divider.edges(result.time, result["v(presc_out)"], vdd, name="out")
+        q_edges, out_edges = q_edges[q_edges > settled], out_edges[out_edges > settled]
+        q_good = q_edges.size > 2 and np.all(divider.counts_between(in_edges, q_edges) == 2)
+        out_good = out_edges.size > 2 and np.all(divider.counts_between(in_edges, out_edges) == 2 * modulus)
+        return bool(q_good), bool(out_good)
+
+    def results(ghz):
+        if ghz not in verdicts:
+            verdicts[ghz] = [run_block(ghz, modulus) for modulus in (2, 3, 4)]
+        return verdicts[ghz]
+
+    def div2_trial(ghz):
+        found = results(ghz)
+        return None if found[0][0] is None else all(q for q, _ in found)
+
+    def presc_trial(ghz):
+        found = results(ghz)
+        return None if found[0][0] is None else all(out for _, out in found)
+
+    div2_fmax, div2_bounded = sweep(SWEEP[setup.corner], div2_trial)
+    presc_fmax, presc_bounded = sweep(SWEEP[setup.corner], presc_trial)
+    for ghz in sorted(verdicts):
+        shown = " ".join(f"/{modulus}: q {'ok' if q else 'wrong'}, out {'ok' if out else 'wrong'}"
+                         if q is not None else f"/{modulus}: no swing"
+                         for modulus, (q, out) in zip((2, 3, 4), verdicts[ghz]))
+        print(f"{ghz:6.2f} GHz  {shown}")
+    fmax_line("div2_fmax_ghz", div2_fmax, div2_bounded)
+    fmax_line("presc_fmax_ghz", presc_fmax, presc_bounded)
+    print(f"cpu_s = {seconds:.0f}")
+    return 0 if div2_fmax and presc_fmax else 1
+
+
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
-def setup(arguments):
+def prepare(arguments):
     if arguments.corner:
         name = arguments.corner
         vdd = HAND_CORNERS[name].vdd
         folder = Path(arguments.folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
         netlist = folder / "dividers.spice"
-        netlist.write_text("".join((ROOT / "blocks" / f"{block}.spice").read_text() for block in BLOCKS))
+        found = [ROOT / "blocks" / f"{block}.spice" for block in BLOCKS + RING_BLOCKS]
+        netlist.write_text("".join(path.read_text() for path in found if path.is_file()))
         header = folder / "header.spice"
         header.write_text(hand_header(name))
         source = "schematic netlists, header from the PDK models"
@@ -372,7 +693,9 @@ def setup(arguments):
         name, vdd, folder = corner.name, corner.vdd, corner.folder
         header, netlist = corner.header, corner.netlist
         source = "schematic netlists, signoff header"
-    return name, vdd, folder, f".include {header}\n.include {netlist}\n", source
+    text = Path(netlist).read_text().lower()
+    ring = all(f".subckt {block} " in text for block in RING_BLOCKS)
+    return Setup(name, vdd, Path(folder), f".include {header}\n.include {netlist}\n", source, ring)
 
 
 def main():
@@ -380,73 +703,16 @@ def main():
     parser.add_argument("--corner", choices=sorted(HAND_CORNERS), help="run by hand at this corner")
     parser.add_argument("--folder", default="build/div", help="run folder when run by hand")
     parser.add_argument("--transitions", action="store_true", help="the 64 k transitions instead")
-    parser.add_argument("--at", type=float, nargs="+", help="input frequencies (GHz) instead of the sweep")
+    parser.add_argument("--blocks", action="store_true", help="div2 and presc alone instead")
     arguments = parser.parse_args()
-    name, vdd, folder, includes, source = setup(arguments)
-    print(f"divider chain bench, {name} corner, {source}")
-    seconds = 0.0
-
+    setup = prepare(arguments)
+    mode = "k transitions" if arguments.transitions else "blocks" if arguments.blocks else "chain"
+    print(f"divider bench, {mode}, {setup.corner} corner, {setup.source}")
     if arguments.transitions:
-        sequence = transitions()
-        ghz = arguments.at[0] if arguments.at else REFERENCE_GHZ
-        result = simulate(includes, folder, "transitions", ghz * 1e9, sequence, QUICK_RELEASE)
-        counted = count(result, sequence, vdd)
-        early, late = logic_delay(result, counted, vdd)
-        print(f"{ghz:g} GHz, {counted.counts.size} periods, k changes {1e12 * early:.0f} to "
-              f"{1e12 * late:.0f} ps after fb, largest step {1e12 * result.max_step:g} ps, "
-              f"{result.seconds:.0f} s")
-        print(f"  {counted.detail()}")
-        print(f"transition_errors = {counted.wrong}")
-        print(f"cpu_s = {result.seconds:.0f}")
-        return 1 if counted.wrong else 0
-
-    # reference run: every k, reset, fb delay and power
-    result = simulate(includes, folder, "reference", REFERENCE_GHZ * 1e9, REFERENCE, RELEASE)
-    seconds += result.seconds
-    counted = count(result, REFERENCE, vdd)
-    print(f"{REFERENCE_GHZ:6.2f} GHz  {'pass' if counted.wrong == 0 else 'FAIL'}  {counted.detail()}  "
-          f"({result.seconds:.0f} s, largest step {1e12 * result.max_step:g} ps)")
-    if counted.wrong:
-        print("fmax_ghz = 0")
-        return 1
-    early, late = logic_delay(result, counted, vdd)
-    counts, fb_peak = reset_check(result, vdd)
-    reset_errors = int(np.sum(counts != 4)) + int(fb_peak > 0.1 * vdd)
-    print(f"  k changes {1e12 * early:.0f} to {1e12 * late:.0f} ps after fb, first fb edge "
-          f"{first_period(result, counted, vdd)} input cycles after rst falls")
-    print(f"  reset: input cycles per pclk period {sorted(set(counts.tolist()))} with k = 7, "
-          f"fb peak {1e3 * fb_peak:.0f} mV")
-    print(f"fb_delay_ps = {1e12 * fb_delay(result, counted, vdd):.1f}")
-    print(f"fb_rise_ps = {1e12 * fb_rise(result, counted, vdd):.1f}")
-    print(f"power_uw = {1e6 * power(result, counted, vdd):.1f}")
-    print(f"reset_errors = {reset_errors}")
-
-    # every k at each input frequency, rising until one fails, then halving the gap
-    def trial(ghz):
-        result = simulate(includes, folder, f"count_{ghz:g}ghz", ghz * 1e9, SWEEP_WORDS, QUICK_RELEASE)
-        counted = count(result, SWEEP_WORDS, vdd)
-        print(f"{ghz:6.2f} GHz  {'pass' if counted.wrong == 0 else 'FAIL'}  {counted.detail()}  "
-              f"({result.seconds:.0f} s, largest step {1e12 * result.max_step:g} ps)")
-        return result.seconds, counted.wrong == 0
-
-    passed, failed = REFERENCE_GHZ, None
-    for ghz in arguments.at or SWEEP[name]:
-        spent, good = trial(ghz)
-        seconds += spent
-        if not good:
-            failed = ghz
-            break
-        passed = ghz
-    while failed is not None and failed - passed > SWEEP_STEP:
-        middle = round((passed + failed) / 2 / SWEEP_STEP) * SWEEP_STEP
-        spent, good = trial(middle)
-        seconds += spent
-        passed, failed = (middle, failed) if good else (passed, middle)
-    print(f"fmax_ghz = {passed:g}")
-    if failed is None:
-        print(f"note: no listed frequency failed, so {passed:g} GHz is a lower bound")
-    print(f"cpu_s = {seconds:.0f}")
-    return 1 if reset_errors else 0
+        return transitions_mode(setup)
+    if arguments.blocks:
+        return blocks_mode(setup)
+    return chain_mode(setup)
 
 
 if __name__ == "__main__":

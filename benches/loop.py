@@ -28,7 +28,13 @@ REF_DELAY      = 1e-9       # first rising edge of the reference source
 RELEASE_AFTER  = 0.2e-9     # release, after a reference edge
 EDGE           = 20e-12     # source edges
 SOURCE_OHMS    = 200
-MAX_STEP       = 20e-12
+SOURCE_CAP     = 1e-15      # F, wire from the source to its inverter
+SUPPLY_RAMP    = 100e-12    # s
+MAX_STEP       = 100e-12
+PACE_PERIOD    = 12e-12     # s, pacer sine near edges
+PACE_QUIET     = 400e-12    # s, pacer sine between them
+PACE_START     = 1e-9       # s, pacer held fast while the supply comes up
+PACE_WIDTH     = 22         # pacer window sharpness, about -70 to +270 ps
 
 MIDDLE         = 0.35       # V, band search level
 CURVE_VOLTS    = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
@@ -74,8 +80,8 @@ FRACTIONAL = Channel("frac", "5.3125 GHz fractional", 1, 40)
 
 # Every logic level reaches a block through this inverter, as the logic's
 # own output stage would drive it. The 1 fF stands for the routing to the
-# block; with only the wire's 0.15 fF the ASAP7 inverter's output node is so
-# stiff that ngspice fails to converge when an edge starts inside a long step.
+# block. With only the wire's 0.15 fF on these nodes ngspice failed to
+# converge when an edge started inside a long step.
 DRIVER = """
 .subckt driver in out vdd vss
 Np out in vdd vdd pmos_lvt nfin=3 m=1
@@ -91,7 +97,7 @@ def _drive(name, pin, level=None, wave=None):
         wave = "0" if level else "{vdd}"
     return (f"V{name} {name}_src 0 {wave}\n"
             f"R{name} {name}_src {name}_in {SOURCE_OHMS}\n"
-            f"C{name} {name}_in 0 {{cwire}}\n"
+            f"C{name} {name}_in 0 {SOURCE_CAP}\n"
             f"X{name} {name}_in {pin} vdd vss driver\n"
             f"C{name}_pin {pin} 0 {{cwire}}\n")
 
@@ -139,11 +145,10 @@ def band_curves(corner, folder, targets):
 # Divider chain timing
 # ----------------------------------------------------------------------------
 
-RING_EDGE      = 10e-12     # ring output edge into div2
-DIVIDER_WORD   = 4          # k at 6.0 GHz integer
-DIVIDER_CYCLES = 4          # fb periods after the counter's release
-SUPPLY_RAMP    = 100e-12
-DIVIDER_RELEASE = 2e-9
+RING_EDGE       = 10e-12    # s, ring output edge into div2
+DIVIDER_WORD    = 4         # k at 6.0 GHz integer
+DIVIDER_CYCLES  = 4         # fb periods after the counter's release
+DIVIDER_RELEASE = 2e-9      # s
 
 
 def divider_deck(corner, ring_hz, word=DIVIDER_WORD):
@@ -163,7 +168,7 @@ def divider_deck(corner, ring_hz, word=DIVIDER_WORD):
         "* ring output, standing in for the vco block",
         f"Vring ring_src 0 pulse({{vdd}} 0 0.5n {RING_EDGE} {RING_EDGE} {period / 2 - RING_EDGE} {period})",
         f"Rring ring_src ring_in {SOURCE_OHMS}",
-        "Cring_in ring_in 0 {cwire}",
+        f"Cring_in ring_in 0 {SOURCE_CAP}",
         "Xring ring_in ring vdd vss driver",
         "",
         "* counter word and release",
@@ -252,12 +257,38 @@ def counter_start(divider, target, divisions):
     return first_ref + PHASE_ERROR - divider.delay - divisions[0] / target
 
 
+# ngspice cannot recover from a failed Newton iteration on the ASAP7 devices,
+# because their load starts again from the diverged solution, and the PFD's
+# flops fail to converge in steps much over a few ps. A sine across a spare
+# capacitor holds the step to a fraction of its period by the truncation
+# error alone. Its frequency rises smoothly to 1/PACE_PERIOD in a window
+# around every ref and fb edge and falls to 1/PACE_QUIET between them, so the
+# step is short wherever a block switches, and during start-up, and long
+# elsewhere. Its amplitude never falls, or a long step would alias the sine
+# and step over an edge.
+def pacer(first_ref):
+    window = f"exp({PACE_WIDTH} * (cos(12.566370614359172 * ({{phase}} - 0.025)) - 1))"
+    slow, fast = 1 / (PACE_QUIET * 1e9), 1 / (PACE_PERIOD * 1e9)
+    return "\n".join([
+        "* pacer for the time step, phase in cycles on 1 nF",
+        "Bwindow_fb window_fb 0 V = " + window.format(phase="v(xring.p)"),
+        "Bwindow_ref window_ref 0 V = " + window.format(phase=f"(time - {first_ref:.6e}) * {F_REF:g}"),
+        f"Brate 0 pace_phase I = (time > 0 ? 1 : 0) * ({slow:.6g} + {fast - slow:.6g} "
+        f"* (v(window_fb) + v(window_ref) + (time < {PACE_START:g} ? 1 : 0)))",
+        "Cpace_phase pace_phase 0 1n",
+        "Rpace_phase pace_phase 0 1e15",
+        "Bpace pace 0 V = sin(6.283185307179586 * v(pace_phase))",
+        "Cpace pace 0 1p",
+    ]) + "\n"
+
+
 def settling_deck(corner, setting, ring, divider, target, divisions, cycles=SETTLE_CYCLES):
     release = release_time()
     stop = release + cycles * PERIOD
     start = counter_start(divider, target, divisions)
     model = ringmodel.subcircuit("ringdiv", ring, divider, target, start, divisions)
     late = release + EDGE
+    preset = trim.preset_voltage(setting.preset)
 
     parts = [
         f"loop settling run, {corner.name} corner",
@@ -267,14 +298,17 @@ def settling_deck(corner, setting, ring, divider, target, divisions, cycles=SETT
         includes(corner),
         DRIVER,
         model,
-        "* supplies",
-        "Vvdd vdd 0 {vdd}",
+        pacer(REF_DELAY + EDGE / 2),
+        "* supplies: the blocks' TSPC stages leave no reliable operating point, so",
+        "* the run starts from zero with the supply ramping and the filter at the preset",
+        f"Vvdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})",
         "Vvss vss 0 0",
+        f".ic v(cp_out)={preset:.6g} v(vctrl)={preset:.6g} v(xlpf.zero)={preset:.6g} v(vset_out)={preset:.6g}",
         "",
         "* reference, two inverters into the PFD",
         f"Vref ref_src 0 pulse(0 {{vdd}} {REF_DELAY} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
         f"Rref ref_src ref_in {SOURCE_OHMS}",
-        "Cref_in ref_in 0 {cwire}",
+        f"Cref_in ref_in 0 {SOURCE_CAP}",
         "Xref1 ref_in ref_mid vdd vss driver",
         "Xref2 ref_mid ref vdd vss driver",
         "",
@@ -308,7 +342,7 @@ def settling_deck(corner, setting, ring, divider, target, divisions, cycles=SETT
         "Cvset_out vset_out 0 {cwire}",
         "",
         ".control",
-        f"tran 1p {stop:.6e} 0 {MAX_STEP}",
+        f"tran 1p {stop:.6e} 0 {MAX_STEP} uic",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",

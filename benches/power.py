@@ -23,10 +23,12 @@ def main():
 
     channel = loop.TOP_RATE
     setting, curves = loop.band_setting(corner, channel, folder / "band")
-    start = loop.open_loop(corner, folder, channel, setting, top)
-    print(f"I = {channel.integer}, F = {channel.fraction}: band {setting.band}, lock voltage "
-          f"{setting.voltage:.4f} V, preset code {setting.preset}, pump code {setting.pump}, open-loop ring "
-          f"{1 / start.ring / 1e9:.4f} GHz against {setting.target / 1e9:.4f} GHz")
+    state, seconds = loop.power_up(corner, folder, channel, setting, top)
+    start = loop.open_loop(corner, folder, channel, setting, top, state)
+    print(f"channel I {channel.integer}, F {channel.fraction}: band {setting.band}, lock voltage "
+          f"{setting.voltage:.4f} V from the curve, pump code {setting.pump}, open-loop ring "
+          f"{1 / start.ring / 1e9:.4f} GHz against {setting.target / 1e9:.4f} GHz, closed run from "
+          f"{start.voltage:.4f} V", flush=True)
     closed = loop.closed_run(corner, folder, channel, setting, top, start, 0.0, "top_rate")
     print("\n".join(loop.summary(closed)))
 

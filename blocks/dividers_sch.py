@@ -25,13 +25,14 @@ class Block:
         self.inputs = list(inputs)
         self.outputs = list(outputs)
         self.groups = []
+        self.stacks = 0
 
     @property
     def ports(self):
         return list(SUPPLIES) + self.inputs + self.outputs
 
     def node(self, prefix):
-        self.stacks = getattr(self, "stacks", 0) + 1
+        self.stacks += 1
         return f"{prefix}_stack{self.stacks}"
 
     def group(self, title):
@@ -280,9 +281,12 @@ def pcount():
          ("parallel", ["reset_b", ("series", ["armed", ("parallel", ["count1", "count0"])])]))
     inverter(block, "armed_b", "armed")
 
+    # the flop output dips on each ckr edge while high, so it is high only
+    # while fb is, and two inverters square the dips away
     block.group("fb retiming")
-    tspc_nand(block, "retime", ["armed", "count1_b"], "ckr", "fb_b", 2, "retiming flop on div2 q")
-    inverter(block, "fb_b", "fb", 3, "drives the PFD input")
+    tspc_nor(block, "retime", ["armed_b", "count1"], "ckr", "period", 2, "retiming flop on div2 q")
+    inverter(block, "period", "period_b", 2, "squares the flop output")
+    inverter(block, "period_b", "fb", 6, "about 10 ps edges into the PFD, the logic and 2 fF of wire")
     return block
 
 

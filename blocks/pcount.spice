@@ -203,19 +203,21 @@ NM199 armed_b pclk armed_b_stack vss nmos_lvt nfin=1 m=1 ; counter flop, least s
 NM200 armed_b_stack armed_second vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-down
 NM201 armed armed_b vdd vdd pmos_lvt nfin=1 m=1 ; least size, light load
 NM202 armed armed_b vss vss nmos_lvt nfin=1 m=1 ; least size, light load
-NM203 retime_first armed retime_stack20 vss nmos_lvt nfin=2 m=1 ; retiming flop on div2 q, first stage
-NM204 retime_stack20 count1_b vss vss nmos_lvt nfin=2 m=1 ; retiming flop on div2 q, first stage
-NM205 retime_first ckr retime_stack21 vdd pmos_lvt nfin=2 m=1 ; retiming flop on div2 q, first stage clock
-NM206 retime_stack21 armed vdd vdd pmos_lvt nfin=2 m=1 ; retiming flop on div2 q, first stage
-NM207 retime_stack21 count1_b vdd vdd pmos_lvt nfin=2 m=1 ; retiming flop on div2 q, first stage
+NM203 retime_first armed_b vss vss nmos_lvt nfin=2 m=1 ; retiming flop on div2 q, first stage
+NM204 retime_first count1 vss vss nmos_lvt nfin=2 m=1 ; retiming flop on div2 q, first stage
+NM205 retime_first ckr retime_stack20 vdd pmos_lvt nfin=2 m=1 ; retiming flop on div2 q, first stage clock
+NM206 retime_stack21 armed_b vdd vdd pmos_lvt nfin=2 m=1 ; retiming flop on div2 q, first stage
+NM207 retime_stack20 count1 retime_stack21 vdd pmos_lvt nfin=2 m=1 ; retiming flop on div2 q, first stage
 NM208 retime_second ckr vdd vdd pmos_lvt nfin=2 m=1 ; retiming flop on div2 q, precharge
 NM209 retime_second retime_first retime_second_stack vss nmos_lvt nfin=2 m=1 ; retiming flop on div2 q, evaluate
 NM210 retime_second_stack ckr vss vss nmos_lvt nfin=2 m=1 ; retiming flop on div2 q, evaluate
-NM211 fb_b retime_second vdd vdd pmos_lvt nfin=2 m=1 ; retiming flop on div2 q, output pull-up
-NM212 fb_b ckr fb_b_stack vss nmos_lvt nfin=2 m=1 ; retiming flop on div2 q, output pull-down
-NM213 fb_b_stack retime_second vss vss nmos_lvt nfin=2 m=1 ; retiming flop on div2 q, output pull-down
-NM214 fb fb_b vdd vdd pmos_lvt nfin=3 m=1 ; drives the PFD input
-NM215 fb fb_b vss vss nmos_lvt nfin=3 m=1 ; drives the PFD input
+NM211 period retime_second vdd vdd pmos_lvt nfin=2 m=1 ; retiming flop on div2 q, output pull-up
+NM212 period ckr period_stack vss nmos_lvt nfin=2 m=1 ; retiming flop on div2 q, output pull-down
+NM213 period_stack retime_second vss vss nmos_lvt nfin=2 m=1 ; retiming flop on div2 q, output pull-down
+NM214 period_b period vdd vdd pmos_lvt nfin=2 m=1 ; squares the flop output
+NM215 period_b period vss vss nmos_lvt nfin=2 m=1 ; squares the flop output
+NM216 fb period_b vdd vdd pmos_lvt nfin=6 m=1 ; about 10 ps edges into the PFD, the logic and 2 fF of wire
+NM217 fb period_b vss vss nmos_lvt nfin=6 m=1 ; about 10 ps edges into the PFD, the logic and 2 fF of wire
 C1 ck_b vss {cwire} ; wire load
 C2 reset_first vss {cwire} ; wire load
 C3 reset_stack1 vss {cwire} ; wire load
@@ -325,6 +327,7 @@ C106 retime_stack20 vss {cwire} ; wire load
 C107 retime_stack21 vss {cwire} ; wire load
 C108 retime_second vss {cwire} ; wire load
 C109 retime_second_stack vss {cwire} ; wire load
-C110 fb_b vss {cwire} ; wire load
-C111 fb_b_stack vss {cwire} ; wire load
+C110 period vss {cwire} ; wire load
+C111 period_stack vss {cwire} ; wire load
+C112 period_b vss {cwire} ; wire load
 .ends

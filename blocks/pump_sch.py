@@ -24,6 +24,7 @@ class Block:
         self.ports = [net for _, net in ports]
         self.directions = dict((net, kind) for kind, net in ports)
         self.groups = []
+        self.stacks = 0
 
     def group(self, title):
         self.groups.append((title, []))
@@ -36,7 +37,8 @@ class Block:
 
     def stack(self, kind, drain, gate, source, length, fins, count, note, flavour="lvt", bulk=None):
         """Series devices that act as one long device, internal nodes named after the drain."""
-        nodes = [drain] + [f"{drain}_s{index}" for index in range(1, length)] + [source]
+        self.stacks += 1
+        nodes = [drain] + [f"{drain}_{kind}{self.stacks}_{index}" for index in range(1, length)] + [source]
         for index in range(length):
             self.fet(kind, nodes[index], gate, nodes[index + 1], fins, note, count, flavour, bulk)
 
@@ -262,30 +264,45 @@ def follower(block, name, signal, out, tail_p, tail_n, tail, pair, load, note):
     block.stack("n", out, p_load, "vss", *load, f"p pair load, {note}")
 
 
-def amplifier(block, name, plus, minus, out, tail_p, tail_n, tail, pair, load, note):
+# Short stacks at the density of the mirror units: p (8 long, 8 fins wide)
+# and n (10 long, 6 fins wide) each carry one unit of 2.5 uA at the voltage
+# of the main gates. They set the amplifier tails.
+P_UNIT = (8, 4, 2)
+N_UNIT = (10, 3, 2)
+
+# The amplifier's diodes run in weak inversion, the p ones near 0.45 V and
+# the n ones near 0.2 V at the slow corner, so that the n pair keeps its
+# drain headroom with its inputs at 0.5 V and the p pair with them at 0.2 V.
+P_LOAD = (8, 4, 16)
+P_LOAD_HALF = (8, 4, 8)
+N_LOAD = (8, 4, 20)
+N_LOAD_HALF = (8, 4, 10)
+
+
+def amplifier(block, name, plus, minus, out, tail_p, tail_n, pair, note):
     """Complementary pairs into diode loads, mirrored to out, gain from plus to out.
 
     The pairs work into diodes, so neither needs headroom at out, which sits
-    near 0.33 V while the inputs span 0.2 to 0.5 V. The n pair's plus side
-    and the p pair's minus side add in one p diode (source), the other two
-    add in one n diode (sink)."""
+    at the n gate voltage while the inputs span 0.2 to 0.5 V. The n pair's
+    plus side and the p pair's minus side add in one p diode (source), the
+    other two add in one n diode (sink)."""
     n_tail, p_tail = f"{name}_ntail", f"{name}_ptail"
     source, sink = f"{name}_source", f"{name}_sink"
-    n_minus, p_minus = f"{name}_nminus", f"{name}_pplus"
-    block.stack("n", n_tail, tail_n, "vss", *tail, f"n pair tail, {note}")
+    n_minus, p_minus = f"{name}_nminus", f"{name}_pminus"
+    block.stack("n", n_tail, tail_n, "vss", *N_UNIT, f"n pair tail, {note}")
     block.stack("n", source, plus, n_tail, *pair, f"n input pair, {note}")
     block.stack("n", n_minus, minus, n_tail, *pair, f"n input pair, {note}")
-    block.stack("p", p_tail, tail_p, "vdd", *tail, f"p pair tail, {note}")
-    block.stack("p", p_minus, plus, p_tail, *pair, f"p input pair, {note}")
-    block.stack("p", sink, minus, p_tail, *pair, f"p input pair, {note}")
-    block.stack("p", n_minus, n_minus, "vdd", *load, f"diode, {note}")
-    block.stack("p", sink, n_minus, "vdd", *load, f"folds into the sink, {note}")
-    block.stack("n", p_minus, p_minus, "vss", *load, f"diode, {note}")
-    block.stack("n", source, p_minus, "vss", *load, f"folds into the source, {note}")
-    block.stack("p", source, source, "vdd", *load, f"source diode, {note}")
-    block.stack("p", out, source, "vdd", *load, f"output source, {note}")
-    block.stack("n", sink, sink, "vss", *load, f"sink diode, {note}")
-    block.stack("n", out, sink, "vss", *load, f"output sink, {note}")
+    block.stack("p", p_tail, tail_p, "vdd", *P_UNIT, f"p pair tail, {note}")
+    block.stack("p", sink, plus, p_tail, *pair, f"p input pair, {note}")
+    block.stack("p", p_minus, minus, p_tail, *pair, f"p input pair, {note}")
+    block.stack("p", n_minus, n_minus, "vdd", *P_LOAD_HALF, f"diode, {note}")
+    block.stack("p", sink, n_minus, "vdd", *P_LOAD_HALF, f"folds into the sink, {note}")
+    block.stack("n", p_minus, p_minus, "vss", *N_LOAD_HALF, f"diode, {note}")
+    block.stack("n", source, p_minus, "vss", *N_LOAD_HALF, f"folds into the source, {note}")
+    block.stack("p", source, source, "vdd", *P_LOAD, f"source diode, {note}")
+    block.stack("p", out, source, "vdd", *P_LOAD, f"output source, {note}")
+    block.stack("n", sink, sink, "vss", *N_LOAD, f"sink diode, {note}")
+    block.stack("n", out, sink, "vss", *N_LOAD, f"output sink, {note}")
 
 
 def cp():
@@ -300,8 +317,8 @@ def cp():
     mirror(block, "p", "iref", "iref", "vdd", 4, "reference diode")
 
     block.group("amplifier bias")
-    block.stack("p", "bias_n", "iref", "vdd", 4, 1, 2, "about 2 uA")
-    block.stack("n", "bias_n", "bias_n", "vss", 4, 1, 2, "tail reference")
+    block.stack("p", "bias_n", "iref", "vdd", *P_UNIT, "one unit")
+    block.stack("n", "bias_n", "bias_n", "vss", *N_UNIT, "tail reference")
 
     block.group("switch drive")
     inverter(block, "en", "en_b", note="enable")
@@ -342,8 +359,7 @@ def cp():
     block.cap("Cg", "down_gate", "vss", "\\{2p*cscale\\}", "dominant pole")
 
     block.group("replica amplifier")
-    amplifier(block, "hold", "replica", "out", "down_gate", "iref", "bias_n",
-              (4, 1, 2), (4, 4, 24), (8, 4, 12), "sized for offset")
+    amplifier(block, "hold", "replica", "out", "down_gate", "iref", "bias_n", (4, 4, 24), "sized for offset")
 
     block.group("dump follower")
     follower(block, "dump", "out", "dump", "iref", "bias_n",

@@ -28,7 +28,7 @@ FIXED_LOAD     = "10f"     # sets the top band
 # ----------------------------------------------------------------------------
 # Band bank, per ring node
 # ----------------------------------------------------------------------------
-# The bank is segmented so that the frequency steps stay near 4 %. Four fine
+# The bank is segmented so that the frequency steps stay within 5 %. Four fine
 # capacitors are switched by band3..band0 in every band. Four low capacitors
 # follow the same bits, but only while band4 is low, because they return
 # through the half switch, which also carries the half capacitor.

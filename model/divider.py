@@ -96,11 +96,33 @@ def division(k):
     return 2 * (8 + k)
 
 
+def centred(marks, clock_edges):
+    """Marks moved by one common offset to halfway between clock edges.
+
+    A divided clock edge has a fixed delay after the clock edge that caused
+    it, and when that delay is close to a whole clock period the edge can
+    fall either side of a later clock edge, which would move a count by one.
+    Counting between the moved marks counts the same whole periods without
+    that ambiguity, as long as the marks jitter by less than half a period.
+    """
+    marks = np.asarray(marks, dtype=float)
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    if clock_edges.size < 3:
+        raise CountError("fewer than three clock edges")
+    period = np.median(np.diff(clock_edges))
+    phase = ((marks - clock_edges[0]) / period) % 1.0
+    angle = np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi)
+    spread = np.abs((phase - angle + 0.5) % 1.0 - 0.5)
+    if np.any(spread > 0.25):
+        raise CountError("marks do not keep one phase to the clock")
+    return marks + (0.5 - angle % 1.0) * period
+
+
 def check_periods(input_edges, fb_edges, k_words, skip=1):
     """Measured and wanted counts of every fb period after the first skip ones.
 
-    k_words[i] is the word set during the period that ends at fb_edges[i], which
-    the counter applies to the period that follows. Returns (counts, wanted).
+    k_words[i] is the word in force for the period that starts at fb_edges[i],
+    set during the period before. Returns (counts, wanted).
     """
     fb_edges = np.asarray(fb_edges, dtype=float)
     k_words = np.asarray(k_words, dtype=int)
@@ -108,6 +130,7 @@ def check_periods(input_edges, fb_edges, k_words, skip=1):
         raise CountError("one k word is needed for each fb edge")
     if fb_edges.size < skip + 2:
         raise CountError(f"{fb_edges.size} fb edges, at least {skip + 2} needed")
-    counts = counts_between(input_edges, fb_edges[skip:])
+    marks = centred(fb_edges[skip:], input_edges)
+    counts = counts_between(input_edges, marks)
     wanted = division(k_words[skip:-1])
     return counts, wanted

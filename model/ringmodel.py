@@ -69,31 +69,35 @@ def subcircuit(name, ring, divider, target, start, divisions, f_ref=250e6, outpu
     cycles of each divider period in order.
     """
     counts = cumulative_counts(divisions)
-    # one period before the first edge and one after the last, so pwl never extrapolates
+    # a period either side of the run; before release p stays below 0.75 and div low
     first = -int(divisions[0])
     last = int(counts[-1] + divisions[-1])
     knots = [(first, -1)] + [(int(s), k) for k, s in enumerate(counts)] + [(last, counts.size)]
     table = ", ".join(f"{s}, {k}" for s, k in knots)
     sharpness = TANH_EDGE / (divider.edge * f_ref)
-    curve = ", ".join(f"{_number(v)}, {_number(f)}" for v, f in zip(ring.volts, ring.hertz))
+    curve = ", ".join(f"{_number(v)}, {_number(f / 1e9)}" for v, f in zip(ring.volts, ring.hertz))
 
     lines = [
         f".subckt {name} vctrl div vss",
-        "* Behavioural ring of band {band} and divider chain, fitted at this corner.".format(band=ring.band),
+        f"* Behavioural ring of band {ring.band} and divider chain, fitted at this corner.",
         "*   f(v)  = ring frequency, pwl through the band's transistor tuning curve",
-        "*   dx/dt = f(vctrl) - f0 after the counter's release (1 F holds dx in cycles)",
-        "*   x     = f0 (t - tstart) + dx - f(vctrl) td, ring cycles counted, less the divider delay",
+        "*   dx/dt = f(vctrl) - f0 after the counter's release",
+        "*   x     = f0 (t - tstart - td) + dx, ring cycles counted, less the divider delay",
         "*   p     = pwl(x; S_k, k), divided phase, S_k the ring cycles up to divider edge k",
         "*   div   = vdd/2 (1 + tanh(A sin 2 pi p)) once p > 0.75, rising at every whole p",
         "* The phase is kept as f0 t plus a small deviation, so its precision does not",
         "* fall as the count grows, and the time step follows the divider edges only.",
-        f".param f0={_number(target)} tstart={_number(start)} td={_number(divider.delay)} "
+        "* Frequencies are in GHz and dx sits on 1 nF, so that every entry of the",
+        "* Jacobian stays near one beside the transistors' conductances. The delay",
+        "* is taken at f0, because a term in f(vctrl) would carry the control's",
+        "* Newton tolerance, amplified, into the sharp edge and stall convergence.",
+        f".param f0={_number(target / 1e9)} tstart={_number(start)} td={_number(divider.delay * 1e9)} "
         f"sharp={_number(sharpness)}",
         f"Bfreq freq vss V = pwl(v(vctrl), {curve})",
         "Bdev vss dx I = (v(freq) - {f0}) * (time > {tstart} ? 1 : 0)",
-        "Cdev dx vss 1",
+        "Cdev dx vss 1n",
         "Rdev dx vss 1e15",
-        "Bcycles x vss V = {f0} * (time - {tstart}) + v(dx) - v(freq) * {td}",
+        "Bcycles x vss V = {f0} * (1e9 * (time - {tstart}) - {td}) + v(dx)",
         f"Bphase p vss V = pwl(v(x), {table})",
         "Bdiv raw vss V = v(p) > 0.75 ? {vdd} / 2 * (1 + tanh({sharp} * sin(6.283185307179586 * v(p)))) : 0",
         f"Rout raw div {output_ohms}",

@@ -4,6 +4,7 @@
 
 import dataclasses
 import re
+import warnings
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -23,15 +24,15 @@ BANDS        = 32
 TOP_BAND     = BANDS - 1
 PROCESSES    = 2              # ngspice runs side by side
 
-PERIODS      = 3              # averaged at each control level
+PERIODS      = 2              # averaged at each control level
 SETTLE       = 1              # period discarded after each control step
 START        = 2              # periods for the ring to start from its kick
 MARGIN       = 1.1            # on each estimated period
-STEPS        = 50             # time steps a period, at most
+STEPS        = 40             # time steps a period, at least
 MAX_STEP     = 4e-12          # s
 TRIES        = 3              # runs of a band before it counts as failed
 
-PROBE_BANDS  = (0, 15, 16, 31)
+PROBE_BANDS  = (0, 15, 16, 31)   # the bank's ends and both sides of its half step
 PROBE_TIME   = 2e-9           # s, first probe run
 PROBE_SKIP   = 0.4e-9         # s, start-up left out of a probe
 
@@ -260,8 +261,13 @@ def _read(path):
         raise MeasurementError(f"no waveform {path}")
     with open(path) as stream:
         names = stream.readline().split()
-        data = np.loadtxt(stream, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != len(names):
+        try:
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore")
+                data = np.loadtxt(stream, ndmin=2)
+        except ValueError as error:
+            raise MeasurementError(f"{path} is garbled: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path} holds no usable waveform")
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
@@ -286,6 +292,8 @@ def _run_groups(corner, plans, folder, name, processes):
         where = Path(folder) / f"{name}{index + 1}"
         # ASAP7 runs now and then collapse their time step on a long step,
         # so a run that does is repeated with half the step
+        for plan in group:
+            (where / f"band{plan.band:02d}.txt").unlink(missing_ok=True)
         for attempt in range(TRIES):
             try:
                 run(deck(corner, group, f"{name}{index + 1}"), where, f"{name}{index + 1}")
@@ -360,24 +368,28 @@ def sweep(corner, levels, folder, processes=PROCESSES):
              for band, volts in sorted(levels.items())]
     for attempt in range(TRIES):
         waves = _run_groups(corner, plans, folder, f"sweep{attempt + 1}_", processes)
-        again = []
+        again, reasons = [], []
         for plan in plans:
             time, ring, current = waves[plan.band]
             try:
-                hertz, watts = [], []
-                for start, stop in plan.windows():
-                    hertz.append(frequency(time, ring, corner.vdd / 2, start, stop))
-                    inside = (time >= start) & (time <= stop)
-                    watts.append(-corner.vdd * np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-                curves[plan.band] = Curve(plan.band, plan.volts, tuple(hertz), tuple(watts))
+                curves[plan.band] = _curve(corner, plan, time, ring, current)
             except MeasurementError as error:
-                if attempt == TRIES - 1:
-                    raise MeasurementError(f"band {plan.band}: {error}; see {folder}/sweep{TRIES}_*") from None
-                again.append(Plan(plan.band, plan.volts, plan.hold * 2, plan.start * 2, plan.step))
+                again.append(dataclasses.replace(plan, hold=plan.hold * 2, start=plan.start * 2))
+                reasons.append(f"band {plan.band}: {error}")
         if not again:
             return curves
         plans = again
-    return curves
+    raise MeasurementError(f"{reasons[0]} after {TRIES} runs; see {folder}/sweep{TRIES}_*")
+
+
+def _curve(corner, plan, time, ring, current):
+    hertz, watts = [], []
+    for start, stop in plan.windows():
+        hertz.append(frequency(time, ring, corner.vdd / 2, start, stop))
+        inside = (time >= start) & (time <= stop)
+        charge = np.trapezoid(current[inside], time[inside])
+        watts.append(-corner.vdd * charge / (time[inside][-1] - time[inside][0]))
+    return Curve(plan.band, plan.volts, tuple(hertz), tuple(watts))
 
 
 def frequencies(corner, band, volts, folder, processes=PROCESSES):

@@ -195,9 +195,10 @@ def test_k_taken_one_period_late_is_caught():
     time, ring, fb, bits = scenario([2 * (8 + k) for k in words], words)
     clock_edges = divider.edges(time, ring, VDD)
     fb_edges = divider.edges(time, fb, VDD)
-    late = divider.words(time, bits, fb_edges + 50e-12, VDD)
+    after = np.concatenate((fb_edges[1:], [fb_edges[-1] + 1e-9]))
+    late = divider.words(time, bits, (fb_edges + after) / 2, VDD)
     counts, wanted = divider.check_periods(clock_edges, fb_edges, late, skip=1)
-    assert np.any(counts != wanted)
+    assert list(counts != wanted) == [True, True, True, True, False]
 
 
 def test_word_between_levels_raises():
@@ -227,3 +228,25 @@ def test_division(k, cycles):
 def test_division_outside_the_range_raises():
     with pytest.raises(CountError):
         divider.division([3, 8])
+
+
+def test_fb_on_a_clock_edge_counts_the_same():
+    words = [4, 7, 0, 3, 5, 1]
+    period = 90e-12
+    time, ring, fb, bits = scenario([2 * (8 + k) for k in words], words, delay=period)
+    jitter = np.array([-0.4e-12, 0.4e-12] * 4)
+    clock_edges = divider.edges(time, ring, VDD)
+    fb_edges = divider.edges(time, fb, VDD)
+    fb_edges = fb_edges + jitter[:fb_edges.size]
+    raw = divider.counts_between(clock_edges, fb_edges[1:])
+    words_in_force = divider.words(time, bits, fb_edges - 0.5e-9, VDD)
+    counts, wanted = divider.check_periods(clock_edges, fb_edges, words_in_force, skip=1)
+    assert list(raw) != list(wanted)
+    assert list(counts) == list(wanted)
+
+
+def test_fb_that_drifts_against_the_clock_raises():
+    up, _ = clock(100e-12, 120)
+    marks = up[[5, 29, 53, 77]] + np.array([10e-12, 30e-12, 50e-12, 70e-12])
+    with pytest.raises(CountError):
+        divider.check_periods(up, marks, [4, 4, 4, 4], skip=0)

@@ -43,10 +43,10 @@ def test_subcircuit_holds_the_counts_and_timing():
     text = ringmodel.subcircuit("ringdiv", fit, divider, 6e9, 41e-9, [20, 22, 20])
     assert text.startswith(".subckt ringdiv vctrl div vss")
     curve = re.search(r"pwl\(v\(vctrl\), (.*)\)", text).group(1)
-    assert [float(value) for value in curve.split(",")][:4] == [0.1, 5.55e9, 0.2, 5.7e9]
+    assert [float(value) for value in curve.split(",")][:4] == [0.1, 5.55, 0.2, 5.7]
     table = re.search(r"pwl\(v\(x\), (.*)\)", text).group(1)
     assert [float(value) for value in table.split(",")] == [-20, -1, 0, 0, 20, 1, 42, 2, 62, 3, 82, 4]
-    assert "td=3.4e-11" in text and "tstart=4.1e-08" in text and "f0=6000000000" in text
+    assert "td=0.034" in text and "tstart=4.1e-08" in text and "f0=6 " in text
     # 18 ps 10-90% at 250 MHz
     sharp = float(re.search(r"sharp=(\S+)", text).group(1))
     assert 0.3497 / sharp / 250e6 == pytest.approx(18e-12, rel=1e-3)
