@@ -120,7 +120,7 @@ def source_lines(includes, title, period, ring=False):
     lines = [
         title,
         "* ============================================================================",
-        "* div.py deck    divider chain fed from a real clock source",
+        "* @deck.sp    divider chain fed from a real clock source, from div.py",
         "* ============================================================================",
         includes,
         "* every bench node carries a wire load; nodes left with only drain capacitance",
@@ -317,7 +317,6 @@ class Setup:
     ring:     bool
 
 
-
 def simulate(setup, name, frequency, make_deck, release=0.0, ring=False):
     """One run, repeated with a shorter largest step when the solver stops on a step too small."""
     seconds = 0.0
@@ -327,7 +326,7 @@ def simulate(setup, name, frequency, make_deck, release=0.0, ring=False):
     for max_step in steps:
         before = os.times()
         try:
-            run(make_deck(max_step), Path(folder) / name, name)
+            run(make_deck(max_step).replace("@deck", name), Path(folder) / name, name)
             failure = None
         except SimulationError as error:
             failure = error

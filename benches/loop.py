@@ -22,7 +22,7 @@ PHASE_ERROR    = 0.5e-9     # s, first fb edge late on ref
 BOUND          = 20e-12     # s
 AVERAGE        = 64         # reference cycles, fractional run
 HOLD           = 100        # reference cycles that must hold at the end
-PRESET_CYCLES  = 10         # loop open, filter preset
+PRESET_CYCLES  = 3          # loop open, filter preset from the .ic
 SETTLE_CYCLES  = 600        # after release
 REF_DELAY      = 1e-9       # first rising edge of the reference source
 RELEASE_AFTER  = 0.2e-9     # release, after a reference edge
@@ -30,11 +30,17 @@ EDGE           = 20e-12     # source edges
 SOURCE_OHMS    = 200
 SOURCE_CAP     = 1e-15      # F, wire from the source to its inverter
 SUPPLY_RAMP    = 100e-12    # s
-MAX_STEP       = 100e-12
-PACE_PERIOD    = 12e-12     # s, pacer sine near edges
-PACE_QUIET     = 400e-12    # s, pacer sine between them
+MAX_STEP       = 50e-12
+PACE_PERIOD    = 12e-12     # s, pacer sine just after rising edges
+PACE_FALL      = 12e-12     # s, just after falling edges
+PACE_WIDE      = 150e-12    # s, broad window ahead of every edge
+PACE_QUIET     = 4e-10      # s, between edges
 PACE_START     = 1e-9       # s, pacer held fast while the supply comes up
-PACE_WIDTH     = 22         # pacer window sharpness, about -70 to +270 ps
+PACE_SHARP     = 160        # falling-edge windows, about 50 ps rms
+PACE_BROAD     = 4          # broad windows, about 320 ps rms
+PACE_CENTRE    = 0.015      # cycles, 60 ps after the source edge
+PACE_RISE      = 88         # rising-edge window, about 70 ps rms
+PACE_LATE      = 0.025      # cycles, 100 ps after the rising edge
 
 MIDDLE         = 0.35       # V, band search level
 CURVE_VOLTS    = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
@@ -260,26 +266,42 @@ def counter_start(divider, target, divisions):
 # ngspice cannot recover from a failed Newton iteration on the ASAP7 devices,
 # because their load starts again from the diverged solution, and the PFD's
 # flops fail to converge in steps much over a few ps. A sine across a spare
-# capacitor holds the step to a fraction of its period by the truncation
-# error alone. Its frequency rises smoothly to 1/PACE_PERIOD in a window
-# around every ref and fb edge and falls to 1/PACE_QUIET between them, so the
-# step is short wherever a block switches, and during start-up, and long
-# elsewhere. Its amplitude never falls, or a long step would alias the sine
-# and step over an edge.
-def pacer(first_ref):
-    window = f"exp({PACE_WIDTH} * (cos(12.566370614359172 * ({{phase}} - 0.025)) - 1))"
-    slow, fast = 1 / (PACE_QUIET * 1e9), 1 / (PACE_PERIOD * 1e9)
-    return "\n".join([
-        "* pacer for the time step, phase in cycles on 1 nF",
-        "Bwindow_fb window_fb 0 V = " + window.format(phase="v(xring.p)"),
-        "Bwindow_ref window_ref 0 V = " + window.format(phase=f"(time - {first_ref:.6e}) * {F_REF:g}"),
-        f"Brate 0 pace_phase I = (time > 0 ? 1 : 0) * ({slow:.6g} + {fast - slow:.6g} "
-        f"* (v(window_fb) + v(window_ref) + (time < {PACE_START:g} ? 1 : 0)))",
+# capacitor holds the step to about a fourteenth of its period by the
+# truncation error alone. Its frequency rises to 1/PACE_PERIOD in a window
+# after every ref and fb edge (wide enough on rising edges for the PFD reset
+# and its overrun latch), during start-up and at the release, and falls to
+# 1/PACE_QUIET between them. A broad window at 1/PACE_WIDE ahead of every
+# edge brings the step down in stages, because from a long step the sine
+# aliases and the step lands on the edge. Its amplitude never falls, for the
+# same reason. With windows of 50 ps rms on rising edges, or 3 ps steps on
+# falling edges once the PFD runs, the run stopped within two cycles.
+def pacer(first_ref, release):
+    def window(phase, sharpness, centre):
+        return f"exp({sharpness} * (cos(6.283185307179586 * ({phase} - {centre})) - 1))"
+
+    phases = {"ref": f"(time - {first_ref:.6e}) * {F_REF:g}", "fb": "v(xring.p)"}
+    lines = ["* pacer for the time step, phase in cycles on 1 nF"]
+    for name, phase in phases.items():
+        lines += [
+            f"Bfine_{name} fine_{name} 0 V = " + window(phase, PACE_RISE, PACE_LATE),
+            f"Bfall_{name} fall_{name} 0 V = " + window(phase, PACE_SHARP, PACE_CENTRE + 0.5),
+            f"Bwide_{name} wide_{name} 0 V = " + window(phase, PACE_BROAD, PACE_CENTRE),
+            f"Bwidefall_{name} widefall_{name} 0 V = " + window(phase, PACE_BROAD, PACE_CENTRE + 0.5),
+        ]
+    quiet, fine = 1 / (PACE_QUIET * 1e9), 1 / (PACE_PERIOD * 1e9)
+    fall, wide = 1 / (PACE_FALL * 1e9), 1 / (PACE_WIDE * 1e9)
+    lines += [
+        f"Brate 0 pace_phase I = (time > 0 ? 1 : 0) * ({quiet:.6g} "
+        f"+ {fine:.6g} * (v(fine_ref) + v(fine_fb) + (time < {PACE_START:g} ? 1 : 0) "
+        f"+ exp(-pow((time - {release + PACE_CENTRE / F_REF:.6e}) / {PACE_CENTRE / F_REF:.3e}, 2))) "
+        f"+ {fall:.6g} * (v(fall_ref) + v(fall_fb)) "
+        f"+ {wide:.6g} * (v(wide_ref) + v(wide_fb) + v(widefall_ref) + v(widefall_fb)))",
         "Cpace_phase pace_phase 0 1n",
         "Rpace_phase pace_phase 0 1e15",
         "Bpace pace 0 V = sin(6.283185307179586 * v(pace_phase))",
         "Cpace pace 0 1p",
-    ]) + "\n"
+    ]
+    return "\n".join(lines) + "\n"
 
 
 def settling_deck(corner, setting, ring, divider, target, divisions, cycles=SETTLE_CYCLES):
@@ -298,7 +320,7 @@ def settling_deck(corner, setting, ring, divider, target, divisions, cycles=SETT
         includes(corner),
         DRIVER,
         model,
-        pacer(REF_DELAY + EDGE / 2),
+        pacer(REF_DELAY + EDGE / 2, release),
         "* supplies: the blocks' TSPC stages leave no reliable operating point, so",
         "* the run starts from zero with the supply ramping and the filter at the preset",
         f"Vvdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})",

@@ -203,7 +203,22 @@ def mismatched(netlist, seed):
     return "\n".join(lines)
 
 
-def check_mismatch(corner, folder, code=NOMINAL_CODE, seeds=SEEDS):
+# A seed whose operating point fails is solved again with more gmin and
+# source steps; the circuit is the same, only the solver's path differs.
+PATIENT = ".options gminsteps=100 srcsteps=100 itl1=5000"
+
+
+def solve_seed(corner, code, netlist, seed, folder):
+    deck = current_deck(corner, code, True, True, mismatched(netlist, seed))
+    try:
+        return read_currents(timed(deck, folder, f"seed{seed}"))
+    except SimulationError as error:
+        print(f"# seed {seed}: {error}; solving again with more steps", flush=True)
+        deck = deck.replace(".control", PATIENT + "\n.control", 1)
+        return read_currents(timed(deck, folder, f"seed{seed}_patient"))
+
+
+def check_mismatch(corner, folder, code=NOMINAL_CODE, seeds=SEEDS, first=FIRST_SEED):
     """Both switches on, so the current into the held output is up minus down.
 
     Every seed is a fresh deck: operating points solved in one session after
@@ -212,9 +227,8 @@ def check_mismatch(corner, folder, code=NOMINAL_CODE, seeds=SEEDS):
     netlist = (ROOT / "blocks" / "cp.spice").read_text()
     nominal = read_currents(timed(current_deck(corner, code, True, False), folder, "nominal"))[1]
     shares = []
-    for seed in range(FIRST_SEED, FIRST_SEED + seeds):
-        deck = current_deck(corner, code, True, True, mismatched(netlist, seed))
-        row = charge.net_mismatch_pct(read_currents(timed(deck, folder, f"seed{seed}")), nominal)
+    for seed in range(first, first + seeds):
+        row = charge.net_mismatch_pct(solve_seed(corner, code, netlist, seed, folder), nominal)
         if np.any(np.abs(row) > SANE_PCT):
             raise SimulationError(f"seed {seed} reads over {SANE_PCT} % mismatch, which no offset here can give")
         print(f"# seed {seed:2d}  mismatch {' '.join(f'{share:+.3f}' for share in row)} %", flush=True)
@@ -368,14 +382,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("check", choices=sorted(CHECKS) + ["all"])
     parser.add_argument("--corner", choices=sorted(CORNERS), default="typical")
+    parser.add_argument("--seeds", type=int, default=SEEDS, help="mismatch seeds to run")
+    parser.add_argument("--first-seed", type=int, default=FIRST_SEED, help="first mismatch seed")
     arguments = parser.parse_args(argv)
     names = sorted(CHECKS) if arguments.check == "all" else [arguments.check]
     failed = False
     for name in names:
         folder = BUILD / f"{name}-{arguments.corner}"
         started = time.time()
+        options = {"seeds": arguments.seeds, "first": arguments.first_seed} if name == "mismatch" else {}
         try:
-            figures = CHECKS[name](arguments.corner, folder)
+            figures = CHECKS[name](arguments.corner, folder, **options)
         except (SimulationError, MeasurementError, OSError) as error:
             print(f"# {name} failed: {error}")
             failed = True

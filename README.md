@@ -36,7 +36,21 @@ figures and the misses.
 | Highest frequency (GHz) | at least 6.99 | 9.86 | 7.33 | 12.71 | `vco` bench, schematic transistor run |
 | Band overlap (%) | at least 15 | 53.5 | 33.8 | 63.5 | `vco` bench, schematic transistor run |
 | Ring top, band 31 at vdd (GHz) | (for the dividers) | 9.99 | 7.45 | 12.88 | `vco` bench, schematic transistor run |
-LOOPROWS
+| 6.0 GHz settling (ns) | at most 2000 | none | none | none | `loop` bench, settling run with a fitted behavioural ring and dividers: no figure yet (see below) |
+| 6.0 GHz ten cycles, errors | 0 | none | none | none | `cycles` bench, all-transistor run: fails at its operating point |
+| 6.99 GHz power (mW) | at most 12 | none | | | `power` bench, all-transistor run: fails at its operating point |
+
+The modulator's Verilator bench passes for every F from 0 to 63 (`make -C rtl test`, the
+RTL). The bias and preset DAC were run by hand with `benches/bias_check.py` and
+`benches/vset_check.py` at the three corners (schematic transistor runs): `iref_cp` is
+10.04, 7.96 and 13.17 uA at typical, slow and fast, `iref_cp` times the resistor scale
+moves by at most 0.6 % over -40 to 105 C, and the bias settles within 103 ns of a 100 ns
+supply ramp from zero at every corner.
+
+The loop does not lock on transistors yet. The settling run now passes 16 reference
+cycles without a solver failure at typical, but costs about 32 s of CPU a cycle, and the
+preset voltage in that deck is wrong. The all-transistor runs fail at their operating
+point. `doc/failures.rst` and `doc/attempts/` record what was tried.
 
 The rows of the specification that are not listed above are not met yet or not built;
 `signoff/pending` lists each with its reason, and the sign-off run prints them.
@@ -78,4 +92,14 @@ which the machine provides.
 
 ## Bench CPU time
 
-CPUROWS
+The table below gives the time of each bench a corner, one ngspice thread each, from the
+sign-off run of this revision's predecessor on an 8-core machine shared by other runs.
+The `vco` times are CPU seconds from `signoff sim`, the others wall time.
+
+| Bench | Typical | Slow | Fast | Note |
+|-------|---------|------|------|------|
+| `vco` | 133 s | 151 s | 210 s | 32 bands, seven control points each |
+| `loop` | 11 min | 11 min | 11 min | wall time to the solver failure of the first pacer; the revised pacer costs about 32 s a reference cycle (deck runs at typical), so 600 cycles exceed the 30-minute run limit |
+| `cycles` | 11 min | over 27 min | 11 min | wall time; fails at the closed run's operating point |
+| `power` | 12 min | | | wall time; fails at the operating point |
+
