@@ -77,8 +77,8 @@ MAX_STEP = 2e-12
 REFERENCE = [7, 4]
 SWEEP_WORDS = [0, 1, 2, 3, 4, 5, 6, 7]
 RING_WORDS = [7, 0]
-RING_SETTLE = 1e-9       # ring start-up before its frequency is taken
-RING_WINDOW = 2e-9
+RING_SETTLE = 0.6e-9     # ring start-up before its frequency is taken
+RING_WINDOW = 1e-9
 
 
 def transitions():
@@ -402,7 +402,11 @@ def count(result, sequence, vdd, in_edges):
     before = np.concatenate(([result.release], fb_edges[:-1]))
     bits = [result["v(k2)"], result["v(k1)"], result["v(k0)"]]
     k_words = divider.words(time, bits, (before + fb_edges) / 2, vdd, ["k2", "k1", "k0"])
-    counts, k_wanted = divider.check_periods(in_edges, fb_edges, k_words, skip=0)
+    try:
+        counts, k_wanted = divider.check_periods(in_edges, fb_edges, k_words, skip=0)
+    except divider.CountError:
+        # an fb that wanders against the input is a divider failure, not a bench one
+        return Counts(np.full(fb_edges.size - 1, -1), wanted, fb_edges, in_edges)
     if list(k_wanted) != list(wanted[:k_wanted.size]):
         # the stand-in counts fb edges itself, so a garbled fb garbles k too
         counts = np.full(k_wanted.size, -1)
@@ -492,7 +496,7 @@ def ring_check(setup):
     seconds += result.seconds
     in_edges = divider.edges(result.time, result["v(ring)"], vdd, name="ring")
     counted = count(result, RING_WORDS, vdd, in_edges)
-    return top, counted, seconds
+    return top, counted, seconds, result
 
 
 # ----------------------------------------------------------------------------
@@ -588,11 +592,13 @@ def chain_mode(setup):
         print("note: vco or buf missing from the netlist, so the ring top and headroom are not measured")
         ring_errors = 1
     else:
-        top, counted, spent = ring_check(setup)
+        top, counted, spent, result = ring_check(setup)
         seconds += spent
         ring_errors = counted.wrong
         print(f"ring at its top drives the chain: {'pass' if counted.wrong == 0 else 'FAIL'}  "
               f"{counted.detail()}  ({spent:.0f} s)")
+        if counted.wrong == 0:
+            print(f"  fb delay from the ring's own edge {1e12 * fb_delay(result, counted, vdd):.1f} ps")
         print(f"ring_top_ghz = {top / 1e9:.2f}")
         print(f"headroom_pct = {100 * (passed * 1e9 / top - 1):.1f}")
         print(f"ring_errors = {ring_errors}")

@@ -226,16 +226,23 @@ def check_mismatch(corner, folder, code=NOMINAL_CODE, seeds=SEEDS, first=FIRST_S
     from a far starting point has read wrong here without any warning."""
     netlist = (ROOT / "blocks" / "cp.spice").read_text()
     nominal = read_currents(timed(current_deck(corner, code, True, False), folder, "nominal"))[1]
-    shares = []
+    shares, unsolved = [], []
     for seed in range(first, first + seeds):
-        row = charge.net_mismatch_pct(solve_seed(corner, code, netlist, seed, folder), nominal)
+        try:
+            currents = solve_seed(corner, code, netlist, seed, folder)
+        except SimulationError as error:
+            print(f"# seed {seed} unsolved: {error}", flush=True)
+            unsolved.append(seed)
+            continue
+        row = charge.net_mismatch_pct(currents, nominal)
         if np.any(np.abs(row) > SANE_PCT):
             raise SimulationError(f"seed {seed} reads over {SANE_PCT} % mismatch, which no offset here can give")
         print(f"# seed {seed:2d}  mismatch {' '.join(f'{share:+.3f}' for share in row)} %", flush=True)
         shares.append(row)
     shares = np.array(shares)
     worst = np.array([charge.worst(row) for row in shares])
-    return {"mismatch_seeds": seeds,
+    return {"mismatch_seeds": len(shares),
+            "mismatch_unsolved": len(unsolved),
             "mismatch_mean_pct": float(worst.mean()),
             "mismatch_sigma_pct": float(worst.std(ddof=1)),
             "mismatch_pct": charge.mean_plus_3sigma(worst),
@@ -399,6 +406,8 @@ def main(argv=None):
             continue
         for key, value in figures.items():
             print(f"{key} = {value:.6g}")
+        # a seed that could not be solved leaves the figure short of its samples
+        failed |= figures.get("mismatch_unsolved", 0) > 0
         print(f"{name}_seconds = {time.time() - started:.1f}")
     return 1 if failed else 0
 

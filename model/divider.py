@@ -109,13 +109,16 @@ def centred(marks, clock_edges):
     clock_edges = np.asarray(clock_edges, dtype=float)
     if clock_edges.size < 3:
         raise CountError("fewer than three clock edges")
-    period = np.median(np.diff(clock_edges))
-    phase = ((marks - clock_edges[0]) / period) % 1.0
+    before = np.searchsorted(clock_edges, marks, side="right") - 1
+    if np.any(before < 0) or np.any(before >= clock_edges.size - 1):
+        raise CountError("clock edges do not span the marks")
+    spacing = clock_edges[before + 1] - clock_edges[before]
+    phase = (marks - clock_edges[before]) / spacing
     angle = np.angle(np.mean(np.exp(2j * np.pi * phase))) / (2 * np.pi)
     spread = np.abs((phase - angle + 0.5) % 1.0 - 0.5)
     if np.any(spread > 0.25):
         raise CountError("marks do not keep one phase to the clock")
-    return marks + (0.5 - angle % 1.0) * period
+    return marks + (0.5 - angle % 1.0) * np.median(spacing)
 
 
 def check_periods(input_edges, fb_edges, k_words, skip=1):

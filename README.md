@@ -49,7 +49,8 @@ supply ramp from zero at every corner.
 
 The loop does not lock on transistors yet. The settling run now passes 16 reference
 cycles without a solver failure at typical, but costs about 32 s of CPU a cycle, and the
-preset voltage in that deck is wrong. The all-transistor runs fail at their operating
+preset voltage in that deck is wrong. At slow and fast it still stops with "Timestep too
+small" within the first 30 ns. The all-transistor runs fail at their operating
 point. `doc/failures.rst` and `doc/attempts/` record what was tried.
 
 The rows of the specification that are not listed above are not met yet or not built;
