@@ -126,3 +126,37 @@ wanted), the ``vset`` output read 0.47 V after 0.17 ns and 0.52 to 0.57 V by the
 release, so the loop started outside the control window and slipped cycles. The cause is
 not found yet. The ``vset`` bench alone gives 0.306 V at that code, so the top-level code
 drive or the DAC's start-up within the deck is suspected. Open.
+
+5. PFD, pump and filter
+=======================
+
+**DC sweeps returned garbage silently.** A ``dc`` sweep of an 8-high PMOS stack returned
+about 1e8 A with no error, and ``alter`` with ``op`` loops sometimes gave wrong values.
+Every point of the pump checks is solved as its own operating point, and the mismatch
+check rejects any reading over 20 %.
+
+**Stacks did not converge at the fast corner.** Operating points of the series stacks at
+-40 C failed. ``itl1=1000`` fixed them.
+
+**Slow-corner transients stall.** Once the preset switches or other wide devices settle
+to a drain-source voltage near zero, slow-corner transients crawl to "Timestep too small".
+The models' current noise there is above the default ``abstol`` of 1 pA, and
+``abstol=1e-10`` fixes it in the pump checks. The loop, cycles and power decks do not set
+it yet.
+
+**Stacks shorted together.** The schematic generator named the inner nodes of a stack
+after its drain, so stacks sharing a drain were shorted and the replica was off by 8 to
+39 mV. Each stack's nodes are now numbered.
+
+**Replica amplifier lost its gain.** The first five-transistor complementary stage put its
+n pair into triode at a 0.5 V input, which gave 0.6 to 7.8 % mismatch. It was replaced by
+pairs folded into diode loads, and the fold's polarity, first wired wrong so that the loop
+latched at a rail, was corrected.
+
+**Diode loads left no headroom.** Diodes at the mirror density left the input pairs about
+20 mV at the ends of the window, which gave 6 mV of offset at slow. Weak-inversion diodes
+brought the offset to 0.1 mV.
+
+**First near flag missed an overrun.** It was cleared about 100 ps after the ``ref`` edge
+and missed a down-pulse overrun detected just after it. The overrun is now handed to
+``near`` at the falling edge of ``ref`` through a flop.

@@ -45,7 +45,11 @@ RTL). The bias and preset DAC were run by hand with `benches/bias_check.py` and
 `benches/vset_check.py` at the three corners (schematic transistor runs): `iref_cp` is
 10.04, 7.96 and 13.17 uA at typical, slow and fast, `iref_cp` times the resistor scale
 moves by at most 0.6 % over -40 to 105 C, and the bias settles within 103 ns of a 100 ns
-supply ramp from zero at every corner.
+supply ramp from zero at every corner. The pump was run by hand with `benches/pump_check.py`
+at typical (schematic transistor runs): ICP is 20.0, 45.0 and 97.4 uA at codes 0, 10 and 31,
+the PFD and pump charge slope over -5 to +5 ps is 101.8 % of that over -50 to +50 ps, the
+reset pulse is 42 to 45 ps, and 22 of 30 fixed-seed mismatch samples at code 10 give
+|mean| + 3 sigma = 1.77 % (the other eight did not finish; one has no operating point).
 
 The loop does not lock on transistors yet. The settling run now passes 16 reference
 cycles without a solver failure at typical, but costs about 32 s of CPU a cycle, and the
