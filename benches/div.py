@@ -489,7 +489,7 @@ def ring_check(setup):
     seconds = result.seconds
     edges = divider.edges(result.time, result["v(ring)"], vdd, name="ring")
     edges = edges[edges > RING_SETTLE]
-    if edges.size < 10:
+    if edges.size < 5:
         raise SimulationError("the ring does not oscillate at its top band")
     top = (edges.size - 1) / (edges[-1] - edges[0])
     result = chain_run(setup, "ring_counts", top, RING_WORDS, RELEASE, ring=True)

@@ -32,6 +32,8 @@ def edges(time, signal, vdd, direction="rising", name="signal", low=0.3, high=0.
     time, signal = _waveform(time, signal, name)
     if vdd <= 0 or not 0 < low < 0.5 < high < 1:
         raise CountError(f"{name}: bad levels")
+    if direction not in ("rising", "falling"):
+        raise CountError(f"{name}: direction must be rising or falling")
     middle = vdd / 2
     beyond = np.flatnonzero((signal > high * vdd) | (signal < low * vdd))
     if beyond.size == 0:
@@ -39,8 +41,6 @@ def edges(time, signal, vdd, direction="rising", name="signal", low=0.3, high=0.
     states = signal[beyond] > high * vdd
     changes = np.flatnonzero(states[1:] != states[:-1]) + 1
     wanted = direction == "rising"
-    if direction not in ("rising", "falling"):
-        raise CountError(f"{name}: direction must be rising or falling")
     found = []
     for change in changes:
         if states[change] != wanted:
