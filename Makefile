@@ -9,7 +9,9 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/demtic.toml
 XSCHEM   := xschem -n -s -q -x --rcfile blocks/xschemrc
 
-NETLISTS := $(patsubst %,blocks/%.spice,$(BLOCKS) $(TOP))
+NETLIST  := blocks/$(TOP).spice
+LEAVES   := $(patsubst %,blocks/%.spice,$(BLOCKS))
+SYMBOLS  := $(wildcard blocks/*.sym blocks/symbols/*.sym)
 
 .PHONY: all netlists rtl loop test pytest signoff clean
 
@@ -23,20 +25,24 @@ loop: netlists rtl
 	$(SIGNOFF) sim $(CONFIG) loop --corner typical
 
 # ----------------------------------------------------------------------------
-# Netlists exported from the schematics
+# Top netlist exported from its schematic
 # ----------------------------------------------------------------------------
 
-netlists: $(NETLISTS)
+netlists: $(NETLIST)
 
-# xschem needs its own folder under HOME, and writes the schematic's
-# absolute path on the first line, which is replaced so that the export
-# does not depend on where the project sits.
-blocks/%.spice: blocks/%.sch blocks/xschemrc $(wildcard blocks/symbols/*.sym)
+# xschem orders each block's pins by the .subckt line of the file that the
+# symbol's spice_sym_def includes, and silently falls back to the symbol's own
+# order when that file is missing, so the leaf subcircuits are prerequisites.
+# It needs its own folder under HOME. The sch_path and sym_path lines are
+# dropped, because they can hold absolute paths.
+$(NETLIST): blocks/$(TOP).sch blocks/xschemrc $(SYMBOLS) $(LEAVES)
 	@mkdir -p $(HOME)/.xschem build/xschem
-	$(XSCHEM) -o build/xschem -N $*.spice $<
-	@test -s build/xschem/$*.spice
-	{ echo "* $*.spice: generated from $*.sch by 'make netlists'; do not edit"; \
-	  grep -v '^\*\* sch_path:' build/xschem/$*.spice; } > $@
+	rm -f build/xschem/$(TOP).spice
+	$(XSCHEM) -o build/xschem -N $(TOP).spice $<
+	@grep -q '^\.subckt $(TOP) ' build/xschem/$(TOP).spice
+	{ echo "* $(TOP).spice: generated from $(TOP).sch by 'make netlists'; do not edit"; \
+	  grep -v '^\*\* s[cy][hm]_path:' build/xschem/$(TOP).spice; } > $@.tmp
+	mv $@.tmp $@
 
 # ----------------------------------------------------------------------------
 # Logic

@@ -1,24 +1,29 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ============================================================================
+* buf.sym    tapered clock buffer
+* ============================================================================
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-template="name=x1"
+template="name=xbuf"
+spice_sym_def=".include buf.spice"
 }
 V {}
 S {}
 E {}
-B 4 -100 -20 100 80 {}
-T {@symname} -40 -50 0 0 0.3 0.3 {}
-T {@name} -40 -70 0 0 0.2 0.2 {}
-B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
-L 4 -120 0 -100 0 {}
-T {vdd} -95 -5 0 0 0.15 0.15 {}
-B 5 -122.5 17.5 -117.5 22.5 {name=vss dir=inout}
-L 4 -120 20 -100 20 {}
-T {vss} -95 15 0 0 0.15 0.15 {}
-B 5 -122.5 37.5 -117.5 42.5 {name=in dir=in}
-L 4 -120 40 -100 40 {}
-T {in} -95 35 0 0 0.15 0.15 {}
-B 5 117.5 -2.5 122.5 2.5 {name=out dir=out}
-L 4 100 0 120 0 {}
-T {out} 95 -5 0 1 0.15 0.15 {}
+P 4 5 -60 -20 60 -20 60 40 -60 40 -60 -20 {}
+T {@symname} 0 4 0 0 0.3 0.3 {hcenter=true}
+T {@name} -60 -44 0 0 0.2 0.2 {}
+B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
+L 4 0 -40 0 -20 {}
+T {vdd} 0 -16 0 0 0.15 0.15 {hcenter=true}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+L 4 0 40 0 60 {}
+T {vss} 0 24 0 0 0.15 0.15 {hcenter=true}
+B 5 -82.5 -2.5 -77.5 2.5 {name=in dir=in}
+L 4 -80 0 -60 0 {}
+T {in} -55 -6 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
+L 4 60 0 80 0 {}
+T {out} 55 -6 0 1 0.15 0.15 {}

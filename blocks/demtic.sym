@@ -1,102 +1,109 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ============================================================================
+* demtic.sym    Demtic analog top
+* ============================================================================
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
-template="name=x1"
+template="name=xdut"
 }
 V {}
 S {}
 E {}
-B 4 -120 -20 120 540 {}
-T {@symname} -40 -50 0 0 0.3 0.3 {}
-T {@name} -40 -70 0 0 0.2 0.2 {}
-B 5 -142.5 -2.5 -137.5 2.5 {name=vdd dir=inout}
+P 4 5 -120 -20 120 -20 120 500 -120 500 -120 -20 {}
+T {@symname} 20 230 0 0 0.3 0.3 {hcenter=true}
+T {@name} -120 -44 0 0 0.2 0.2 {}
+B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
+L 4 0 -40 0 -20 {}
+T {vdd} 0 -16 0 0 0.15 0.15 {hcenter=true}
+B 5 -2.5 517.5 2.5 522.5 {name=vss dir=inout}
+L 4 0 500 0 520 {}
+T {vss} 0 484 0 0 0.15 0.15 {hcenter=true}
+B 5 -142.5 -2.5 -137.5 2.5 {name=ref dir=in}
 L 4 -140 0 -120 0 {}
-T {vdd} -115 -5 0 0 0.15 0.15 {}
-B 5 -142.5 17.5 -137.5 22.5 {name=vss dir=inout}
+T {ref} -115 -6 0 0 0.15 0.15 {}
+B 5 -142.5 17.5 -137.5 22.5 {name=band4 dir=in}
 L 4 -140 20 -120 20 {}
-T {vss} -115 15 0 0 0.15 0.15 {}
-B 5 -142.5 37.5 -137.5 42.5 {name=ref dir=in}
+T {band4} -115 14 0 0 0.15 0.15 {}
+B 5 -142.5 37.5 -137.5 42.5 {name=band3 dir=in}
 L 4 -140 40 -120 40 {}
-T {ref} -115 35 0 0 0.15 0.15 {}
-B 5 -142.5 57.5 -137.5 62.5 {name=band4 dir=in}
+T {band3} -115 34 0 0 0.15 0.15 {}
+B 5 -142.5 57.5 -137.5 62.5 {name=band2 dir=in}
 L 4 -140 60 -120 60 {}
-T {band4} -115 55 0 0 0.15 0.15 {}
-B 5 -142.5 77.5 -137.5 82.5 {name=band3 dir=in}
+T {band2} -115 54 0 0 0.15 0.15 {}
+B 5 -142.5 77.5 -137.5 82.5 {name=band1 dir=in}
 L 4 -140 80 -120 80 {}
-T {band3} -115 75 0 0 0.15 0.15 {}
-B 5 -142.5 97.5 -137.5 102.5 {name=band2 dir=in}
+T {band1} -115 74 0 0 0.15 0.15 {}
+B 5 -142.5 97.5 -137.5 102.5 {name=band0 dir=in}
 L 4 -140 100 -120 100 {}
-T {band2} -115 95 0 0 0.15 0.15 {}
-B 5 -142.5 117.5 -137.5 122.5 {name=band1 dir=in}
+T {band0} -115 94 0 0 0.15 0.15 {}
+B 5 -142.5 117.5 -137.5 122.5 {name=icp4 dir=in}
 L 4 -140 120 -120 120 {}
-T {band1} -115 115 0 0 0.15 0.15 {}
-B 5 -142.5 137.5 -137.5 142.5 {name=band0 dir=in}
+T {icp4} -115 114 0 0 0.15 0.15 {}
+B 5 -142.5 137.5 -137.5 142.5 {name=icp3 dir=in}
 L 4 -140 140 -120 140 {}
-T {band0} -115 135 0 0 0.15 0.15 {}
-B 5 -142.5 157.5 -137.5 162.5 {name=icp4 dir=in}
+T {icp3} -115 134 0 0 0.15 0.15 {}
+B 5 -142.5 157.5 -137.5 162.5 {name=icp2 dir=in}
 L 4 -140 160 -120 160 {}
-T {icp4} -115 155 0 0 0.15 0.15 {}
-B 5 -142.5 177.5 -137.5 182.5 {name=icp3 dir=in}
+T {icp2} -115 154 0 0 0.15 0.15 {}
+B 5 -142.5 177.5 -137.5 182.5 {name=icp1 dir=in}
 L 4 -140 180 -120 180 {}
-T {icp3} -115 175 0 0 0.15 0.15 {}
-B 5 -142.5 197.5 -137.5 202.5 {name=icp2 dir=in}
+T {icp1} -115 174 0 0 0.15 0.15 {}
+B 5 -142.5 197.5 -137.5 202.5 {name=icp0 dir=in}
 L 4 -140 200 -120 200 {}
-T {icp2} -115 195 0 0 0.15 0.15 {}
-B 5 -142.5 217.5 -137.5 222.5 {name=icp1 dir=in}
+T {icp0} -115 194 0 0 0.15 0.15 {}
+B 5 -142.5 217.5 -137.5 222.5 {name=code5 dir=in}
 L 4 -140 220 -120 220 {}
-T {icp1} -115 215 0 0 0.15 0.15 {}
-B 5 -142.5 237.5 -137.5 242.5 {name=icp0 dir=in}
+T {code5} -115 214 0 0 0.15 0.15 {}
+B 5 -142.5 237.5 -137.5 242.5 {name=code4 dir=in}
 L 4 -140 240 -120 240 {}
-T {icp0} -115 235 0 0 0.15 0.15 {}
-B 5 -142.5 257.5 -137.5 262.5 {name=code5 dir=in}
+T {code4} -115 234 0 0 0.15 0.15 {}
+B 5 -142.5 257.5 -137.5 262.5 {name=code3 dir=in}
 L 4 -140 260 -120 260 {}
-T {code5} -115 255 0 0 0.15 0.15 {}
-B 5 -142.5 277.5 -137.5 282.5 {name=code4 dir=in}
+T {code3} -115 254 0 0 0.15 0.15 {}
+B 5 -142.5 277.5 -137.5 282.5 {name=code2 dir=in}
 L 4 -140 280 -120 280 {}
-T {code4} -115 275 0 0 0.15 0.15 {}
-B 5 -142.5 297.5 -137.5 302.5 {name=code3 dir=in}
+T {code2} -115 274 0 0 0.15 0.15 {}
+B 5 -142.5 297.5 -137.5 302.5 {name=code1 dir=in}
 L 4 -140 300 -120 300 {}
-T {code3} -115 295 0 0 0.15 0.15 {}
-B 5 -142.5 317.5 -137.5 322.5 {name=code2 dir=in}
+T {code1} -115 294 0 0 0.15 0.15 {}
+B 5 -142.5 317.5 -137.5 322.5 {name=code0 dir=in}
 L 4 -140 320 -120 320 {}
-T {code2} -115 315 0 0 0.15 0.15 {}
-B 5 -142.5 337.5 -137.5 342.5 {name=code1 dir=in}
+T {code0} -115 314 0 0 0.15 0.15 {}
+B 5 -142.5 337.5 -137.5 342.5 {name=k2 dir=in}
 L 4 -140 340 -120 340 {}
-T {code1} -115 335 0 0 0.15 0.15 {}
-B 5 -142.5 357.5 -137.5 362.5 {name=code0 dir=in}
+T {k2} -115 334 0 0 0.15 0.15 {}
+B 5 -142.5 357.5 -137.5 362.5 {name=k1 dir=in}
 L 4 -140 360 -120 360 {}
-T {code0} -115 355 0 0 0.15 0.15 {}
-B 5 -142.5 377.5 -137.5 382.5 {name=k2 dir=in}
+T {k1} -115 354 0 0 0.15 0.15 {}
+B 5 -142.5 377.5 -137.5 382.5 {name=k0 dir=in}
 L 4 -140 380 -120 380 {}
-T {k2} -115 375 0 0 0.15 0.15 {}
-B 5 -142.5 397.5 -137.5 402.5 {name=k1 dir=in}
+T {k0} -115 374 0 0 0.15 0.15 {}
+B 5 -142.5 397.5 -137.5 402.5 {name=div_rst dir=in}
 L 4 -140 400 -120 400 {}
-T {k1} -115 395 0 0 0.15 0.15 {}
-B 5 -142.5 417.5 -137.5 422.5 {name=k0 dir=in}
+T {div_rst} -115 394 0 0 0.15 0.15 {}
+B 5 -142.5 417.5 -137.5 422.5 {name=pfd_rst dir=in}
 L 4 -140 420 -120 420 {}
-T {k0} -115 415 0 0 0.15 0.15 {}
-B 5 -142.5 437.5 -137.5 442.5 {name=div_rst dir=in}
+T {pfd_rst} -115 414 0 0 0.15 0.15 {}
+B 5 -142.5 437.5 -137.5 442.5 {name=cp_en dir=in}
 L 4 -140 440 -120 440 {}
-T {div_rst} -115 435 0 0 0.15 0.15 {}
-B 5 -142.5 457.5 -137.5 462.5 {name=pfd_rst dir=in}
+T {cp_en} -115 434 0 0 0.15 0.15 {}
+B 5 -142.5 457.5 -137.5 462.5 {name=preset dir=in}
 L 4 -140 460 -120 460 {}
-T {pfd_rst} -115 455 0 0 0.15 0.15 {}
-B 5 -142.5 477.5 -137.5 482.5 {name=cp_en dir=in}
+T {preset} -115 454 0 0 0.15 0.15 {}
+B 5 -142.5 477.5 -137.5 482.5 {name=presetb dir=in}
 L 4 -140 480 -120 480 {}
-T {cp_en} -115 475 0 0 0.15 0.15 {}
-B 5 -142.5 497.5 -137.5 502.5 {name=preset dir=in}
-L 4 -140 500 -120 500 {}
-T {preset} -115 495 0 0 0.15 0.15 {}
+T {presetb} -115 474 0 0 0.15 0.15 {}
 B 5 137.5 -2.5 142.5 2.5 {name=clk dir=out}
 L 4 120 0 140 0 {}
-T {clk} 115 -5 0 1 0.15 0.15 {}
+T {clk} 115 -6 0 1 0.15 0.15 {}
 B 5 137.5 17.5 142.5 22.5 {name=pclk dir=out}
 L 4 120 20 140 20 {}
-T {pclk} 115 15 0 1 0.15 0.15 {}
+T {pclk} 115 14 0 1 0.15 0.15 {}
 B 5 137.5 37.5 142.5 42.5 {name=fb dir=out}
 L 4 120 40 140 40 {}
-T {fb} 115 35 0 1 0.15 0.15 {}
+T {fb} 115 34 0 1 0.15 0.15 {}
 B 5 137.5 57.5 142.5 62.5 {name=near dir=out}
 L 4 120 60 140 60 {}
-T {near} 115 55 0 1 0.15 0.15 {}
+T {near} 115 54 0 1 0.15 0.15 {}

@@ -1,6 +1,6 @@
-# ----------------------------------------------------------------------------
+# ============================================================================
 # xschemrc    library paths for the Demtic schematics
-# ----------------------------------------------------------------------------
+# ============================================================================
 set XSCHEM_LIBRARY_PATH {}
 append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library
 append XSCHEM_LIBRARY_PATH :[file dirname [info script]]

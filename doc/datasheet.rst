@@ -56,8 +56,9 @@ P = 9 + I + c prescaler input cycles and the instantaneous division runs from 16
 3. Blocks and ports
 ===================
 
-Each analog block is one xschem schematic in ``blocks/`` with its exported SPICE
-subcircuit. Bus bits are separate ports, most significant first (``band4`` to
+Each analog block is one hand-written SPICE subcircuit in ``blocks/``, with an xschem
+symbol that includes it. The top ``demtic`` is an xschem schematic drawn with wires
+between those symbols, and its export is the netlist that the benches include. Bus bits are separate ports, most significant first (``band4`` to
 ``band0``). The table below gives each block's ports in subcircuit order.
 
 .. list-table:: Block ports
@@ -80,9 +81,10 @@ subcircuit. Bus bits are separate ports, most significant first (``band4`` to
      - Pump with replica amplifier. ICP = 2.5 uA x (8 + code), 20 to 97.5 uA.
        ``en`` low turns both currents off.
    * - ``lpf``
-     - in out vss preset presetb vset
+     - vdd vss in out preset presetb vset
      - R1 4.5 kOhm and C1 160 pF parallel to C2 4 pF, then R3 10 kOhm and
-       C3 0.6 pF. Preset switches tie all three capacitors to ``vset``.
+       C3 0.6 pF. Preset switches tie all three capacitors to ``vset``. The PMOS
+       switch bodies sit at vdd.
    * - ``vco``
      - vdd vss vctrl band4..band0 out
      - Three-stage ring with light starving and a 32-band bank. Code 31 is the
@@ -104,3 +106,13 @@ subcircuit. Bus bits are separate ports, most significant first (``band4`` to
      - vdd vss rst ref fb up upb dn dnb near
      - TSPC PFD with reset delay. ``near`` is a per-cycle verdict held until the
        next ``ref`` edge.
+
+4. Notes
+========
+
+The specification asks for schematics simulated with junction areas. The kit's BSIM-CMG
+model cards (typical, slow and fast) set none of the model's junction parameters (no
+``CJS``, ``CJD``, ``JSS`` or ``JSD``, searched in each card), so source and drain junction
+areas change no simulated figure, and the netlists give none. The wire load of 0.15 fF on
+every local net and the kit's gate and overlap capacitances are the only parasitics that
+the runs carry.

@@ -11,7 +11,9 @@ Demtic design review
 
 The plan was reviewed before any design work by reviewers who had only the
 specification and the plan, and who worked concrete cases through it. A second
-reading of the plan added three cases (R2-1 to R2-3). Each finding below has its
+reading of the plan added three cases (R2-1 to R2-3). The first transistor loop was
+then reviewed from its netlists, benches, logs and a whole sign-off run, and the
+repaired plan once more (RV-1 to RV-15, section 2). Each finding below has its
 failing case, its severity, the fix taken into the design and the run or test that
 covers it. A covering run marked *not built* does not exist yet, and its rows stand
 in the pending list of the sign-off configuration.
@@ -158,3 +160,136 @@ in the pending list of the sign-off configuration.
        sequencer's wait set from the slowest settling time with margin.
      - Bias power-up run at each corner (a development check; a sign-off row is
        *not built*).
+
+2. Findings on the first loop
+=============================
+
+The first loop had not locked at any corner. The table below gives the findings of its
+review and of the second reading of the repaired plan, in the same form as section 1.
+
+.. list-table:: Findings on the first loop
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - The PFD flops' output stage was pulled up by a device gated by its own clock,
+       so ``up`` ended at the falling edge of ``ref``. With ``fb`` 2.6 ns late the
+       detector gave a wrong-sign correction, a range of +-2 ns and no frequency
+       detection.
+     - high
+     - TSPC flops whose second stage is pulled up through the first stage only, so
+       the output holds from the clock edge until reset.
+     - Row ``pfd_range`` from the ``detector`` bench at every corner, and the planted
+       fault ``pfd_clock_precharge`` that restores the old flop and must fail it.
+   * - RV-2
+     - The pump had 550 devices, 300 of them in 20-deep stacks, and took 59 % of each
+       Newton iteration of the settling run (32 s of CPU a reference cycle).
+     - high
+     - Stacks at most four high with the fins in nfin and m, one shared switch of
+       each kind, about 130 devices for the pump and 250 for the settling deck.
+     - The CPU time of every bench in the README, and ``pump_mismatch``.
+   * - RV-3
+     - The DAC's output only sank a fixed 240 uA into about 165 pF, and the deck
+       released the loop 13 ns after a supply ramp, so the control node sat at 0.52
+       to 0.57 V against a 0.306 V preset.
+     - high
+     - A ``vset`` buffer that drives both ways, and a release only after the bias and
+       the preset have settled (the sequencer's wait, from the DAC's settling at the
+       slow corner).
+     - Row ``preset_error`` from the ``loop`` settling run at every corner.
+   * - RV-4
+     - The schematics were columns of devices joined by labels, written by scripts,
+       and their size notes were repeated tags.
+     - high
+     - Each leaf block is a hand-written SPICE subcircuit with the reason for each
+       size beside the device, and the top schematic is drawn with wires between
+       block symbols. The schematic writers were removed.
+     - The block list and device counts in the README; ``tests/test_demtic.py``
+       checks the exported top's wiring.
+   * - RV-5
+     - ngspice's default charge tolerance (1e-14 C) is a hundred times the charge of
+       an ASAP7 node, so the step control never shortened the step across an edge and
+       Newton failed there. Pacer windows of 1 ps steps were the workaround.
+     - high
+     - Every deck sets ``method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5
+       chgtol=1e-16 rshunt=1e9`` (gear as the fallback), a 50 ps maximum step in
+       settling runs, source edges of 20 ps or more through a real driver, no pacer,
+       and a start from a saved operating point.
+     - The settling runs at every corner and the CPU times in the README.
+   * - RV-6
+     - The ring's gain inside a band changes by up to two to one (band 21 at typical:
+       2.85 GHz/V low in the window, 1.45 GHz/V high), so a mean slope sets the
+       bandwidth wrong by up to a factor of two.
+     - medium
+     - The trim measures the slope between two preset codes that bracket the lock
+       voltage, and the tuning bench samples every band at seven control voltages.
+     - The ``vco`` bench at seven levels; rows ``bandwidth_low``, ``bandwidth_high``
+       and ``peaking`` in every band (model bench *not built*).
+   * - RV-7
+     - The pump reference amplifier had a 2 x 8-fin input pair, about 3.5 mV sigma on
+       0.15 V, which the trim cannot see.
+     - medium
+     - Input devices of about 200 fins each, for under 0.5 % sigma of the reference.
+     - The mismatch seeds of the ``cp`` bench, which include the bias.
+   * - RV-8
+     - ``lpf`` had no vdd pin, so its PMOS switch bodies sat at ``presetb`` and
+       forward-biased while conducting.
+     - medium
+     - ``lpf`` has a vdd pin and the PMOS bodies are tied to it.
+     - This table and the block's netlist (no run gives a figure for it, because the
+       kit's model cards carry no junction diodes; see the datasheet's notes).
+   * - RV-9
+     - Figures that a failing or wrong run could still print: ``int_settle_ns`` before
+       a later failure, a sign check on the PFD outputs that passes a swapped pump,
+       and codes from nominal formulas 17 mV and -21 to +31 % off at slow and fast.
+     - high
+     - A bench prints only after every run succeeded, the sign is judged from the
+       control voltage's movement, and codes come from the DAC and pump measured at
+       the corner in the same bench.
+     - pytest cases on the benches' failure paths and on the sign check with a
+       control waveform that moves the wrong way.
+   * - RV-10
+     - Pending reasons and the README said more than the runs showed.
+     - medium
+     - Every pending reason quotes its run and log line, and a covering run with no
+       figure is marked so here.
+     - The pending list at each landing.
+   * - RV-11
+     - A 1.5 us settling run is shorter than the linear loop's own settling (1.56 us
+       typical, 1.85 us slow), and one bench holding every settling run needs about
+       68 minutes.
+     - high
+     - Settling runs last 2.4 us unless the error has held for 400 ns sooner, and
+       ``loop``, ``fractional`` and ``step`` are separate benches.
+     - The CPU time of each bench in the README.
+   * - RV-12
+     - Two codes 50 mV apart and 0.5 us windows resolve the slow corner's gain to 17
+       to 33 %, so the pump code lands 3 to 6 codes off.
+     - high
+     - Codes about 100 mV apart bracketing the lock voltage, windows of about 1 us.
+     - The logic bench's trim case at the slow corner's curves and
+       ``lock_from_reset`` (*not built*).
+   * - RV-13
+     - The model never simulated the filter, so a fault in ``lpf`` could not move a
+       model row.
+     - high
+     - The ``model`` bench measures the filter's transfer by an AC run at the corner.
+     - The planted filter fault on a model row (*not built*).
+   * - RV-14
+     - A run started with ``uic`` from an operating point at the preset code reads no
+       preset error, whatever the DAC does.
+     - high
+     - The run starts at another code, switches to the preset code at the start and
+       releases after the sequencer's wait.
+     - Row ``preset_error``.
+   * - RV-15
+     - With equal current density the least code had about 700 fins per mirror
+       device, 4.5 % at 3 sigma, and gm/Id was taken at 105 C.
+     - medium
+     - 1600 active fins at the least code, gm/Id checked at the fast corner.
+     - ``pump_mismatch`` at the least code at every corner.

@@ -2,13 +2,23 @@
 # spice.py    ngspice runs for the benches and the model
 # ============================================================================
 
+import math
 import os
 import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 OSDI = "asap7/models/osdi/bsimcmg.osdi"
+ROOT = Path(__file__).resolve().parents[1]
+TOP  = ROOT / "blocks" / "demtic.spice"
+
+# ngspice's default chgtol (1e-14 C) is a hundred times the charge of an ASAP7
+# node, so the step control never shortens the step across an edge
+OPTIONS = "method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-16 rshunt=1e9"
+GEAR    = OPTIONS.replace("method=trap", "method=gear")
 
 # ASAP7 runs can abort and still exit 0, so the log is searched as well
 FATAL = re.compile(
@@ -88,5 +98,86 @@ def figures(text):
     return {name: float(value) for name, value in FIGURE.findall(text)}
 
 
-def includes(corner):
-    return f".include {corner.header}\n.include {corner.netlist}\n"
+def includes(corner, options=OPTIONS):
+    """The corner's models and netlist, then the simulator options of every deck."""
+    return f".include {corner.header}\n.include {corner.netlist}\n.options {options}\n"
+
+
+def top(folder):
+    """The demtic subcircuit alone, copied into a run folder.
+
+    The exported top also includes the leaf subcircuits, which the corner's
+    netlist already holds with its own device names.
+    """
+    if not TOP.is_file():
+        raise SimulationError(f"missing {TOP}; run make netlists")
+    found = re.search(r"(?ims)^\.subckt\s+demtic\s.*?^\.ends\b.*?$", TOP.read_text())
+    if not found:
+        raise SimulationError(f"{TOP} holds no demtic subcircuit")
+    path = Path(folder) / "demtic_top.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* demtic subcircuit taken from {TOP.name}\n{found[0]}\n")
+    return path
+
+
+def read_table(path, names):
+    """Time and the named columns of a wrdata file (wr_singlescale, wr_vecnames).
+
+    Rows at a repeated time are dropped, because ngspice writes a point twice
+    at some breakpoints. A missing file, a wrong header, a short row or a
+    value that is not finite raises SimulationError naming the file.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no waveform file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    wanted = ["time", *(name.lower() for name in names)]
+    if not lines or lines[0].lower().split() != wanted:
+        raise SimulationError(f"{path} is garbled: header {lines[:1]} where {' '.join(wanted)} was written")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(wanted):
+            raise SimulationError(f"{path} is garbled: line {number} holds {len(fields)} of {len(wanted)} values")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise SimulationError(f"{path} is garbled: line {number} is not numeric") from None
+    if len(rows) < 2:
+        raise SimulationError(f"{path} holds {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path} is garbled: it holds NaN or infinite values")
+    steps = np.diff(data[:, 0])
+    if np.any(steps < 0):
+        raise SimulationError(f"{path} is garbled: time runs backwards")
+    data = data[np.concatenate(([True], steps > 0))]
+    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
+
+
+IC_LINE = re.compile(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def read_ic(path):
+    """Node voltages of a wrnodev file as {node: volts}; raises if missing or garbled."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no node-voltage file {path}")
+    voltages = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        found = IC_LINE.match(line.strip())
+        if not found:
+            raise SimulationError(f"{path} is garbled at line {number}: {line.strip()[:80]}")
+        try:
+            volts = float(found.group(2))
+        except ValueError:
+            raise SimulationError(f"{path} is garbled at line {number}: {line.strip()[:80]}") from None
+        if not math.isfinite(volts):
+            raise SimulationError(f"{path} gives {found.group(1)} a value that is not finite")
+        voltages[found.group(1).lower()] = volts
+    if not voltages:
+        raise SimulationError(f"{path} holds no node voltage")
+    return voltages
+
