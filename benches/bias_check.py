@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from model.bias_measure import MeasurementError, read_wrdata, settle_time
-from model.spice import SimulationError, figures, run
+from model.spice import OPTIONS, SimulationError, figures, run
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "demtic.limits.toml"
@@ -62,7 +62,7 @@ def header(name):
             f".param vdd={corner['vdd']} rscale={params['rscale']} cscale={params['cscale']} "
             f"cwire={params['cwire']}\n"
             f".temp {corner['temp']}\n"
-            ".options method=trap\n")
+            f".options {OPTIONS}\n")
 
 
 def block(name):
@@ -158,10 +158,9 @@ def power_up_deck(name):
 def release_deck(name):
     """Supply on, core held in its zero-current state at the start."""
     supply = "vsup vdd 0 {vdd}"
-    high = ["core_p", "core_p_pstack1", "core_n_pstack1", "start", "cp_tail", "cp_tail_pstack1"]
-    high += [f"start_stack{index}" for index in range(1, 8)]
+    high = ["core_p", "core_p2", "core_n2", "start", "start1", "start2", "start3"]
     initial = ".ic " + " ".join(f"v(x1.{node})={{vdd}}" for node in high)
-    initial += " v(x1.core_n)=0 v(x1.core_n_nstack1)=0 v(x1.core_rs)=0"
+    initial += " v(x1.core_n)=0 v(x1.core_n1)=0 v(x1.core_p1)=0 v(x1.core_rs)=0"
     return transient_deck("bias release from zero", name, supply, initial, "release.txt")
 
 

@@ -1,8 +1,8 @@
 # ============================================================================
-# closed_loop.py    all-transistor loop decks started in lock
+# closed_loop.py    all-transistor loop runs started in lock
 # ============================================================================
 
-import dataclasses
+import importlib
 import re
 import resource
 from dataclasses import dataclass
@@ -12,41 +12,59 @@ import numpy as np
 
 from model import channel, counting, mash, trim, tuning
 from model.measure import MeasurementError
-from model.spice import SimulationError, includes, run
+from model.spice import GEAR, OPTIONS, SimulationError, includes, run, top
 
-ROOT = Path(__file__).resolve().parents[1]
-TOP  = ROOT / "blocks" / "demtic.spice"
-
-RUN_KIND = ("all-transistor run: every analog block as transistors from the corner's netlist, "
-            "joined by blocks/demtic.spice, with the modulator RTL in d_cosim")
+RUN_KIND = ("schematic transistor run: every block as transistors from the corner's netlist, "
+            "joined by the top demtic subcircuit, with the modulator RTL in d_cosim")
 
 # ----------------------------------------------------------------------------
 # Run settings
 # ----------------------------------------------------------------------------
 
-F_REF        = channel.F_REF
-PERIOD       = 1 / F_REF
-KEPT         = 10           # reference periods checked after the discarded one
-RELEASE      = 0.5e-9       # s, div_rst falls in the open run
-MODULATOR_RELEASE = 0.2e-9  # s, the modulator's reset falls in a closed run
-EDGE         = 20e-12       # s, bench source edges
-SOURCE_OHMS  = 200
-MAX_STEP     = 2e-12        # s
-TAIL         = 0.5e-9       # s, run past the last checked fb edge
-POWER_UP_TIME = 2e-9       # s, the counter's reset reaches every flop
-SETTLE_TIME  = 2e-12        # s, one step past the operating point
-WARM_PERIODS = 3            # divider periods of the open run, while the ring settles
-LATENCY      = 9            # ring cycles from the counter's release to its first period
-LEAD         = 1.5e-9       # s, closed run start to its first fb edge
-FIRST_LEAST  = 0.6e-9       # s, earliest first fb edge that a closed run accepts
-SPINE_LOAD   = 100e-15      # F, clock spine behind buf
-MIDDLE       = 0.35         # V, band search level
-CURVE_VOLTS  = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
+F_REF         = channel.F_REF
+PERIOD        = 1 / F_REF
+KEPT          = 10          # reference periods checked after the discarded one
+EDGE          = 20e-12      # s, every bench source edge
+PRESET_OPEN   = 0.1e-9      # s, preset switches open
+MODULATOR_RELEASE = 0.2e-9  # s, modulator reset falls
+COUNTER_RELEASE   = 0.3e-9  # s, pcount reset falls
+PFD_LEAD      = 1.0e-9      # s, PFD release ahead of the first comparison
+QUIET         = 1.5e-9      # s, stretch before the release that sets the start level
+FIRST_CYCLES  = 48          # ring cycles from the counter's release to fb edge 1, at most
+FIRST_LEAST   = 12          # ring cycles from the release before an fb edge can end a period
+RING_SPAN     = 1.5e-9      # s, ring period read over this stretch before fb
+WORD_READ     = 0.5e-9      # s, counter word of the discarded period read this far before fb edge 1
+TAIL          = 0.3e-9      # s, run past the last edge that is read
+SPINE_LOAD    = 100e-15     # F, clock spine behind buf
+MIDDLE        = 0.35        # V, band search level
+CURVE_VOLTS   = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
+PUMP_WINDOW   = 2           # pump codes measured either side of the nominal choice
+MOVE_LEAST    = 0.2e-3      # V, least correction that counts, against the run with no error
+
+# The two settings that converge on an all-transistor ring run with these
+# tolerances; trap at a 50 ps step stops within a nanosecond. On the whole
+# top both took a median step of 0.9 ps, set by the truncation error and not
+# by the step limit, and cost the same within 10%, so trap is kept.
+METHODS = {
+    "trap": (OPTIONS, 2e-12),
+    "gear": (GEAR, 50e-12),
+}
+METHOD = "trap"
+
+# The ring is pinned in the settle run and released with uic. Stage 3 feeds
+# the output tap, so it sits at a rail and div2's clock is static low.
+RING_NODES = ("xdut.xvco.ring1", "xdut.xvco.ring2", "xdut.xvco.ring3")
+RING_START = (1.0, 0.5, 0.0)    # shares of vdd
+
+CONTROL = "xdut.vctrl"
+SAVED   = ["v(ref)", "v(fb)", "v(clk)", f"v({CONTROL})", "v(k2)", "v(k1)", "v(k0)", "i(vvdd)"]
+COLUMNS = ["ref", "fb", "clk", "vctrl", "k2", "k1", "k0", "supply"]
 
 
 @dataclass(frozen=True)
 class Channel:
     name:     str
+    label:    str
     integer:  int
     fraction: int
 
@@ -63,13 +81,13 @@ class Channel:
         return channel.output_frequency(self.integer, self.fraction)
 
     def counts(self, steps):
-        """Ring cycles of periods 2, 3, ... for modulator outputs c after fb edges 1, 2, ..."""
+        """Ring cycles of the periods that follow modulator outputs c."""
         return np.array([2 * channel.prescaler_count(self.integer, int(step)) for step in steps])
 
 
-INTEGER    = Channel("int", 3, 0)
-FRACTIONAL = Channel("frac", 1, 40)
-TOP_RATE   = Channel("top", 4, 63)
+INTEGER    = Channel("int", "6.0 GHz integer", 3, 0)
+FRACTIONAL = Channel("frac", "5.3125 GHz fractional", 1, 40)
+TOP_RATE   = Channel("top", "6.99 GHz", 4, 63)
 
 
 class RunError(RuntimeError):
@@ -82,18 +100,41 @@ def child_seconds():
 
 
 # ----------------------------------------------------------------------------
-# Band, lock voltage and pump code from the ring at this corner
+# Band, preset and pump codes measured at this corner
 # ----------------------------------------------------------------------------
 
-def band_setting(corner, loop, folder):
-    """Binary search of the band at mid-window, then the curves of the two bands
-    around the target, and the trim from them (model.trim)."""
+@dataclass(frozen=True)
+class Setting:
+    band:    int
+    curve:   float      # V, lock voltage on the band's tuning curve
+    kvco:    float      # Hz/V at that voltage
+    preset:  int
+    level:   float      # V, the DAC's measured output at the preset code
+    pump:    int
+    current: float      # A, the pump's measured current at its code
+
+
+def _helper(name, function):
+    try:
+        module = importlib.import_module(f"model.{name}")
+    except ImportError as error:
+        raise RunError(f"model.{name} is not available ({error}), so the {function} cannot be "
+                       f"measured at this corner") from None
+    if not hasattr(module, function):
+        raise RunError(f"model.{name} has no {function}()")
+    return getattr(module, function)
+
+
+def band_curves(corner, loop, folder):
+    """Binary search of the band at mid-window, then the curves of the band
+    below the target and the one above it."""
     folder = Path(folder)
     cache = {}
 
     def middle(band):
         if band not in cache:
-            cache[band] = tuning.frequencies(corner, band, [MIDDLE], folder / f"search{band:02d}", processes=1)[0]
+            cache[band] = tuning.frequencies(corner, band, [MIDDLE], folder / f"search{band:02d}",
+                                             processes=1)[0]
         return cache[band]
 
     low, high = 0, tuning.TOP_BAND
@@ -105,202 +146,273 @@ def band_setting(corner, loop, folder):
             high = probe - 1
     bands = [band for band in (low, low + 1) if band <= tuning.TOP_BAND]
     curves = tuning.sweep(corner, {band: CURVE_VOLTS for band in bands}, folder / "curves", processes=1)
-    measured = [trim.TuningCurve(curve.band, curve.volts, curve.hertz) for curve in curves.values()]
-    return trim.trim(measured, loop.target, loop.division), measured
+    return [trim.TuningCurve(curve.band, curve.volts, curve.hertz) for curve in curves.values()]
 
 
-# ----------------------------------------------------------------------------
-# Top netlist
-# ----------------------------------------------------------------------------
+def preset_choice(levels, voltage):
+    """The DAC code whose measured level lies nearest `voltage`."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (trim.PRESET_CODES,) or not np.all(np.isfinite(levels)):
+        raise MeasurementError(f"need {trim.PRESET_CODES} finite DAC levels, got shape {levels.shape}")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasurementError("the DAC levels do not rise with the code")
+    code = int(np.argmin(np.abs(levels - voltage)))
+    if abs(levels[code] - voltage) > np.max(np.diff(levels)):
+        raise MeasurementError(f"{voltage:.4f} V lies outside the DAC's span "
+                               f"{levels[0]:.4f} to {levels[-1]:.4f} V")
+    return code, float(levels[code])
+
+
+def pump_choice(currents, wanted):
+    """The measured pump code whose current lies nearest `wanted`."""
+    if not currents:
+        raise MeasurementError("no pump current measured")
+    for code, amps in currents.items():
+        if not (np.isfinite(amps) and amps > 0):
+            raise MeasurementError(f"pump code {code}: current {amps} A is not a positive figure")
+    code = min(currents, key=lambda code: (abs(currents[code] - wanted), code))
+    return int(code), float(currents[code])
+
+
+def measured_setting(corner, loop, folder):
+    """Band, preset code and pump code from the ring, the DAC and the pump
+    measured at the corner, in this bench's own folder."""
+    folder = Path(folder)
+    dac_levels = _helper("dac", "dac_levels")
+    pump_currents = _helper("pump", "pump_currents")
+
+    curves = band_curves(corner, loop, folder / "band")
+    try:
+        curve = trim.choose_band(curves, loop.target)
+        voltage = trim.lock_voltage(curve, loop.target)
+    except ValueError as error:
+        raise RunError(f"band search for {loop.label}: {error}; runs in {folder / 'band'}") from None
+    kvco = trim.gain(curve, voltage)
+
+    try:
+        preset, level = preset_choice(dac_levels(corner, folder / "dac"), voltage)
+    except (MeasurementError, SimulationError, ValueError) as error:
+        raise RunError(f"preset DAC at {corner.name}: {error}; runs in {folder / 'dac'}") from None
+
+    # a window of codes around the nominal choice, widened while the best lies on its edge
+    wanted = trim.LOOP_GAIN * loop.division / kvco
+    centre = trim.pump_code(kvco, loop.division)
+    currents = {}
+    low, high = centre - PUMP_WINDOW, centre + PUMP_WINDOW
+    for _ in range(trim.PUMP_CODES):
+        low, high = max(low, 0), min(high, trim.PUMP_CODES - 1)
+        codes = [code for code in range(low, high + 1) if code not in currents]
+        if codes:
+            try:
+                measured = pump_currents(corner, folder / "pump", codes)
+            except (SimulationError, ValueError) as error:
+                raise RunError(f"pump at {corner.name}: {error}; runs in {folder / 'pump'}") from None
+            missing = [code for code in codes if code not in measured]
+            if missing:
+                raise RunError(f"pump at {corner.name}: no current for codes {missing}; "
+                               f"runs in {folder / 'pump'}")
+            currents.update({code: measured[code] for code in codes})
+        try:
+            pump, current = pump_choice(currents, wanted)
+        except MeasurementError as error:
+            raise RunError(f"pump at {corner.name}: {error}; runs in {folder / 'pump'}") from None
+        if pump == low and low > 0:
+            low -= PUMP_WINDOW
+        elif pump == high and high < trim.PUMP_CODES - 1:
+            high += PUMP_WINDOW
+        else:
+            break
+    return Setting(curve.band, voltage, kvco, preset, level, pump, current), curves
+
 
 def top_subckt(folder):
-    """The demtic subcircuit alone, written into the run folder.
-
-    The export also carries a copy of every block's own schematic netlist,
-    which is left out so that the blocks come from the corner's netlist.
-    """
-    if not TOP.is_file():
-        raise RunError(f"missing {TOP}; run make blocks/demtic.spice")
-    found = re.search(r"(?ims)^\.subckt\s+demtic\s.*?^\.ends\b.*?$", TOP.read_text())
-    if not found:
-        raise RunError(f"{TOP} holds no demtic subcircuit")
-    path = Path(folder) / "demtic_top.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(f"* demtic subcircuit taken from {TOP.name}\n{found[0]}\n")
-    return path
+    try:
+        return top(folder)
+    except SimulationError as error:
+        raise RunError(str(error)) from None
 
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
-LOAD = """
-.subckt logic_input in vdd vss
+# Every logic input of the top is driven by one inverter, the logic's own
+# output stage. Its bench supply is kept apart from the top's.
+STAGES = """
+.subckt driver in out vdd vss
+Np out in vdd vdd pmos_lvt nfin=3 m=1
+Nn out in vss vss nmos_lvt nfin=2 m=1
+.ends driver
+
+.subckt load in vdd vss
 Np out in vdd vdd pmos_lvt nfin=2 m=1
 Nn out in vss vss nmos_lvt nfin=2 m=1
-Cout out vss 0.5f
-.ends logic_input
+Cout out vss {cwire}
+.ends load
 """
 
-SAVED = ["v(ref)", "v(fb)", "v(clk)", "v(xdut.vctrl)", "v(xdut.up)", "v(xdut.dn)",
-         "v(xdut.k2_d)", "v(xdut.k1_d)", "v(xdut.k0_d)", "i(vvdd)"]
-COLUMNS = ["ref", "fb", "clk", "vctrl", "up", "dn", "k2", "k1", "k0", "supply"]
+PORTS = ("vdd vss ref band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 "
+         "code5 code4 code3 code2 code1 code0 k2 k1 k0 div_rst pfd_rst cp_en preset presetb "
+         "clk pclk fb near")
+
+SETTLE     = "settle"
+CALIBRATE  = "calibrate"
+CLOSED     = "closed"
+
+SUPPLY_RAMP  = 1e-9         # s, settle run
+SETTLE_TIME  = 40e-9        # s, bias settled, everything static
+SETTLE_STEP  = 1e-9         # s, maximum step of the static settle run
+FILTER_NODES = ("xdut.cp_out", "xdut.xlpf.zero", "xdut.vctrl")
+
+
+@dataclass(frozen=True)
+class Timing:
+    """Source times of one run, seconds."""
+    stop:        float
+    ref_first:   float = 1.0e-9      # s, first rising ref edge at the source
+    pfd_release: float = None        # None keeps the PFD in reset
 
 
 def _bits(name, value, width):
     return [(f"{name}{bit}", (value >> bit) & 1) for bit in reversed(range(width))]
 
 
-def _level(name, high):
-    return (f"V{name} {name}_src 0 {{{'vdd' if high else '0'}}}\n"
-            f"R{name} {name}_src {name} {SOURCE_OHMS}\n")
+def _step(falling, moment):
+    """A step of the port level at `moment`, as the wave of its inverter's input."""
+    low, high = ("0", "{vdd}") if falling else ("{vdd}", "0")
+    return f"pwl(0 {low} {moment:.6e} {low} {moment + EDGE:.6e} {high})"
 
 
-def _wave(name, wave):
-    return f"V{name} {name}_src 0 {wave}\nR{name} {name}_src {name} {SOURCE_OHMS}\n"
+def _driven(name, port_high=None, wave=None):
+    """A source into one inverter into a port; the source carries the port's complement."""
+    if wave is None:
+        wave = "0" if port_high else "{vdd}"
+    return [f"V{name} {name}_in 0 {wave}", f"X{name} {name}_in {name} vdd_bench 0 driver"]
 
 
-POWER_UP     = "power_up"
-SETTLE       = "settle"
-OPEN         = "open"
-CLOSED       = "closed"
-RAMP         = 100e-12      # s, supply ramp of the power-up run
-FILTER_NODES = ("xdut.cp_out", "xdut.vctrl", "xdut.xlpf.zero")
-
-# The settle run pins the logic: every node of the dividers and the PFD, the
-# nets between them, and the ring's three stage nodes, all as the power-up
-# run left them. Its operating point then settles the analog nodes, which uic
-# alone would leave charging for tens of nanoseconds (the band bank's open
-# switches pull up through keepers).
-PINNED       = ("xdut.xdiv2.", "xdut.xpresc.", "xdut.xpcount.", "xdut.xpfd.")
-PINNED_NETS  = ("xdut.xvco.ring1", "xdut.xvco.ring2", "xdut.xvco.ring3", "xdut.ring",
-                "xdut.div2_q", "xdut.div2_qb", "xdut.presc_out", "xdut.m1", "xdut.m0",
-                "xdut.up", "xdut.upb", "xdut.dn", "xdut.dnb", "fb", "pclk", "near")
-
-# The open and closed runs then start with every node of the top and its
-# loads held, so their operating point is found at once. Bench source nodes
-# are left out, because KLU can't hold a node that has no conductance of its
-# own, such as one between a source and a bridge input.
-HELD         = ("xdut.", "xfb_load.", "xpclk_load.", "xnear_load.")
-HELD_NETS    = ("clk", "pclk", "fb", "near")
-
-
-def deck(corner, title, loop, setting, top, ref_first, stop, phase=CLOSED, state=None):
-    """One run of the whole top.
-
-    The power-up run starts every node from zero with uic, because the TSPC
-    dividers have no operating point, and holds the counter, the modulator
-    and the PFD in reset with the pump off. The settle run finds the
-    operating point around its logic state. The open run keeps the pump off,
-    the PFD and the modulator in reset, so the ring runs at the preset control
-    and the counter divides by 2 (9 + I) from its release, long enough for
-    the ring's band bank to settle. A closed run starts where the open run
-    ended, with the counter running, and closes the loop at once.
-    """
+def deck(corner, title, loop, setting, topfile, phase, timing, state=None, method=METHOD):
+    """One run of the whole top with its drivers, loads and the modulator."""
+    options, max_step = METHODS[method]
     vdd = corner.vdd
-    fall = f"pwl(0 {{vdd}} {RELEASE:.4e} {{vdd}} {RELEASE + EDGE:.4e} 0)"
-    closed = phase == CLOSED
-    counter = {POWER_UP: "{vdd}", SETTLE: "{vdd}", OPEN: fall, CLOSED: "0"}[phase]
-    modulator = (f"pwl(0 {{vdd}} {MODULATOR_RELEASE:.4e} {{vdd}} {MODULATOR_RELEASE + EDGE:.4e} 0)"
-                 if closed else "{vdd}")
-    inputs = ("modulator_rst", "frac_level", "i2_level", "i1_level", "i0_level",
-              "f5_level", "f4_level", "f3_level", "f2_level", "f1_level", "f0_level", "fb")
-    levels = [("frac", loop.fractional)] + _bits("i", loop.integer, 3) + _bits("f", loop.fraction, 6)
-    supply = f"pwl(0 0 {RAMP:.3e} {{vdd}})" if phase == POWER_UP else "{vdd}"
-
+    tran = phase != SETTLE
+    supply = f"pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})" if phase == SETTLE else "{vdd}"
     parts = [
-        f"{title}: {RUN_KIND}, {corner.name} corner, {phase.replace('_', '-')} run",
+        f"{title}: {RUN_KIND}, {corner.name} corner, {loop.label}, {phase} run",
         "* " + "=" * 76,
-        f"* {title}.sp    whole loop on transistors, {phase.replace('_', '-')} run",
+        f"* {title}.sp    whole loop on transistors, {phase} run",
         "* " + "=" * 76,
-        includes(corner).rstrip(),
-        f".include {top}",
-        LOAD,
+        includes(corner, options).rstrip(),
+        f".include {topfile}",
+        STAGES,
         "* supplies",
         f"Vvdd vdd 0 {supply}",
+        f"Vbench vdd_bench 0 {supply}",
         "Vvss vss 0 0",
         "",
-        "* reference through its source impedance",
-        f"Vref ref_src 0 pulse(0 {{vdd}} {ref_first - EDGE / 2:.6e} {EDGE} {EDGE} "
-        f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})",
-        f"Rref ref_src ref {SOURCE_OHMS}",
-        "",
-        f"* band {setting.band}, preset code {setting.preset}, pump code {setting.pump}",
     ]
-    parts += [_level(name, high) for name, high in _bits("band", setting.band, 5)]
-    parts += [_level(name, high) for name, high in _bits("icp", setting.pump, 5)]
-    parts += [_level(name, high) for name, high in _bits("code", setting.preset, 6)]
+
+    # reference through its driver; the port is the source's complement
+    ref_low = timing.ref_first - EDGE / 2
+    parts += ["* reference"]
+    if tran:
+        parts += _driven("ref", wave=f"pulse({{vdd}} 0 {ref_low:.6e} {EDGE} {EDGE} "
+                                      f"{PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})")
+    else:
+        parts += _driven("ref", False)
+
+    parts += [f"* band {setting.band}, preset code {setting.preset}, pump code {setting.pump}"]
+    for name, high in _bits("band", setting.band, 5) + _bits("icp", setting.pump, 5) \
+            + _bits("code", setting.preset, 6):
+        parts += _driven(name, high)
+
+    parts += ["* pump on, preset open"]
+    parts += _driven("cp_en", True) + _driven("preset", False) + _driven("presetb", True)
+
+    parts += ["* counter and PFD reset"]
+    parts += _driven("div_rst", wave=_step(True, COUNTER_RELEASE)) if tran else _driven("div_rst", True)
+    if tran and timing.pfd_release is not None:
+        parts += _driven("pfd_rst", wave=_step(True, timing.pfd_release))
+    else:
+        parts += _driven("pfd_rst", True)
+
+    # the bridges carry the complement of k, so that each driver gives k at its port
+    modulator = (f"pwl(0 {{vdd}} {MODULATOR_RELEASE:.4e} {{vdd}} {MODULATOR_RELEASE + EDGE:.4e} 0)"
+                 if tran else "{vdd}")
+    levels = [("frac", loop.fractional)] + _bits("i", loop.integer, 3) + _bits("f", loop.fraction, 6)
+    inputs = ("modulator_rst", *(f"{name}_level" for name, _ in levels), "fb")
     parts += [
-        "* PFD, pump and preset",
-        _level("pfd_rst", not closed),
-        _level("cp_en", closed),
-        _level("preset", False),
-        "* counter release",
-        _wave("div_rst", counter),
         "",
-        f"* modulator, I = {loop.integer}, F = {loop.fraction}, "
-        f"{'fractional' if loop.fractional else 'integer'} mode",
+        f"* modulator, I = {loop.integer}, F = {loop.fraction}",
         f"Vmodulator_rst modulator_rst 0 {modulator}",
     ]
     parts += [f"V{name}_level {name}_level 0 {{{'vdd' if high else '0'}}}" for name, high in levels]
-    parts += [mash.cosim_lines(vdd, inputs=inputs, outputs=("k2_src", "k1_src", "k0_src")).rstrip()]
-    parts += [f"Rk{bit} k{bit}_src k{bit} {SOURCE_OHMS}" for bit in (2, 1, 0)]
+    parts += [mash.cosim_lines(vdd, inputs=inputs, outputs=("k2_in", "k1_in", "k0_in"),
+                               inverted=True).rstrip()]
+    parts += [f"Xk{bit} k{bit}_in k{bit} vdd_bench 0 driver" for bit in (2, 1, 0)]
+
     parts += [
         "",
-        "* top and its loads: the clock spine and the logic's inputs",
-        "Xdut vdd vss ref band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 "
-        "code5 code4 code3 code2 code1 code0 k2 k1 k0 div_rst pfd_rst cp_en preset "
-        "clk pclk fb near demtic",
+        "* top and its loads",
+        f"Xdut {PORTS} demtic",
         f"Cspine clk 0 {SPINE_LOAD:g}",
-        "Xfb_load fb vdd vss logic_input",
-        "Xpclk_load pclk vdd vss logic_input",
-        "Xnear_load near vdd vss logic_input",
+        "Xpclk_load pclk vdd_bench 0 load",
+        "Xfb_load fb vdd_bench 0 load",
+        "Xnear_load near vdd_bench 0 load",
         "",
-        "* filter at the predicted lock voltage",
-        ".ic " + " ".join(f"v({node})={setting.voltage:.6f}" for node in FILTER_NODES),
     ]
-    if phase == POWER_UP:
-        parts += ["* the kick that starts the ring",
-                  f".ic v(xdut.xvco.ring1)=0 v(xdut.xvco.ring2)={vdd:g} v(xdut.xvco.ring3)=0"]
-        analysis = [f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e} uic", f"wrnodev {title}.ic"]
-    elif phase == SETTLE:
-        parts += ["* logic and ring as the power-up run left them", f".include {state}"]
-        analysis = [f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}", f"wrnodev {title}.ic"]
-    else:
-        source = "settle" if phase == OPEN else "open"
-        parts += [f"* set state: every node as the {source} run left it", f".include {state}"]
+
+    if phase == SETTLE:
+        parts += ["* ring pinned apart, so that div2's clock is static"]
+        parts += [f"Vpin{index} {node} 0 pwl(0 0 {SUPPLY_RAMP:.3e} {share * vdd:.6g})"
+                  for index, (node, share) in enumerate(zip(RING_NODES, RING_START), 1)]
+        parts += ["* filter at the preset DAC's measured level",
+                  ".ic " + " ".join(f"v({node})={setting.level:.6f}" for node in FILTER_NODES)]
         analysis = [f"save {' '.join(SAVED)}",
-                    f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
+                    f"tran 10p {SETTLE_TIME:.4e} 0 {SETTLE_STEP:.3e} uic",
+                    f"wrnodev {title}.ic"]
+    else:
+        parts += ["* settled state, ring set apart", f".include {state}"]
+        analysis = [f"save {' '.join(SAVED)}",
+                    f"tran 1p {timing.stop:.6e} 0 {max_step:.3e} uic",
                     f"wrdata {title}.txt {' '.join(SAVED)}"]
-        if phase == OPEN:
-            analysis.append(f"wrnodev {title}.ic")
-    # KLU is several times faster than the default solver on a deck of this size
-    parts += ["", ".options klu", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              *analysis, ".endc", ".end"]
+    parts += ["", ".options klu", ".control", "set wr_singlescale", "set wr_vecnames",
+              "option numdgt=12", *analysis, ".endc", ".end"]
     return "\n".join(parts) + "\n"
 
 
-def set_state(path, folder, name, blocks=HELD, nets=HELD_NETS):
-    """Node voltages written by a run, as .ic lines for the next one: those of
-    nodes under `blocks` or named in `nets`, less the filter nodes, which each
-    run sets itself, and the devices' own internal nodes."""
+def start_state(path, folder, name, vdd):
+    """The settled state as .ic lines, with the ring nodes set apart.
+
+    The operating point of the whole top failed at the typical corner (gmin
+    and source stepping both gave up), so a static run with the ring pinned
+    and the supplies ramped stands in for one.
+    """
     path = Path(path)
     if not path.is_file():
-        raise RunError(f"the run wrote no node voltages ({path})")
-    kept, found_nets = [], set()
+        raise RunError(f"the settle run wrote no node voltages ({path})")
+    kept, ring = [], {}
     for line in path.read_text().splitlines():
         found = re.match(r"\s*\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)", line, re.IGNORECASE)
-        node = found[1].lower() if found else ""
-        if not (node.startswith(blocks) or node in nets) or "#" in node or node in FILTER_NODES:
+        if not found:
             continue
-        kept.append(f".ic v({found[1]})={float(found[2]):.9g}")
-        found_nets.add(node)
-    missing = [net for net in nets if net not in found_nets]
-    if len(kept) < 100 or missing:
-        raise RunError(f"{path} holds {len(kept)} of the node voltages wanted"
-                       + (f", none for {' '.join(missing)}" if missing else ""))
+        node = found[1].lower()
+        try:
+            value = float(found[2])
+        except ValueError:
+            raise RunError(f"{path}: unreadable value in '{line.strip()}'") from None
+        if not np.isfinite(value):
+            raise RunError(f"{path}: {node} is {value}")
+        if node in RING_NODES:
+            ring[node] = value
+            continue
+        kept.append(f".ic v({found[1]})={value:.9g}")
+    missing = [node for node in RING_NODES if node not in ring]
+    if missing or len(kept) < 100:
+        raise RunError(f"{path} holds {len(kept)} node voltages"
+                       + (f" and none for {' '.join(missing)}" if missing else ""))
+    kept += [f".ic v({node})={share * vdd:.6g}" for node, share in zip(RING_NODES, RING_START)]
     target = Path(folder) / f"{name}.ic"
-    target.write_text(f"* set state from {path.name}\n" + "\n".join(kept) + "\n")
+    target.write_text(f"* settled state from {path.name}, ring set apart\n" + "\n".join(kept) + "\n")
     return target
 
 
@@ -321,7 +433,26 @@ class Record:
         return self.waves[name]
 
 
-def simulate(corner, folder, title, text, stop):
+def read_waves(path, stop, title, log):
+    """The run's waveform file, or RunError naming the run and its log."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise RunError(f"run {title}: no readable waveform ({error}); see {log}") from None
+    if data.shape[1] != len(COLUMNS) + 1 or data.shape[0] < 100:
+        raise RunError(f"run {title}: waveform garbled, {data.shape[0]} rows of "
+                       f"{data.shape[1]} columns; see {log}")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise RunError(f"run {title}: waveform holds non-finite values or a time that does not rise; see {log}")
+    if data[-1, 0] < 0.999 * stop:
+        raise RunError(f"run {title}: waveform ends at {data[-1, 0] * 1e9:.3f} ns of "
+                       f"{stop * 1e9:.3f} ns; see {log}")
+    waves = {name: data[:, index + 1] for index, name in enumerate(COLUMNS)}
+    waves["supply"] = -waves["supply"]
+    return data[:, 0], waves
+
+
+def simulate(folder, title, text, stop):
     folder = Path(folder)
     begun = child_seconds()
     try:
@@ -329,163 +460,212 @@ def simulate(corner, folder, title, text, stop):
     except SimulationError as error:
         raise RunError(str(error)) from None
     seconds = child_seconds() - begun
-    path = folder / f"{title}.txt"
     log = folder / f"{title}.log"
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise RunError(f"run {title}: no readable waveform ({error}); see {log}") from None
-    if data.shape[1] != len(COLUMNS) + 1 or data.shape[0] < 100 or data[-1, 0] < 0.99 * stop:
-        raise RunError(f"run {title}: waveform cut short or garbled ({data.shape}); see {log}")
-    waves = {name: data[:, index + 1] for index, name in enumerate(COLUMNS)}
-    waves["supply"] = -waves["supply"]
-    return Record(title, log, data[:, 0], waves, seconds, stop)
+    time, waves = read_waves(folder / f"{title}.txt", stop, title, log)
+    return Record(title, log, time, waves, seconds, stop)
 
 
 @dataclass(frozen=True)
 class Start:
-    """Where the open-loop run leaves the loop for the closed runs."""
-    following: float        # s, next fb edge after the open run's end, at its ring
-    ring:      float        # s, ring period over the open run's last divider period
-    voltage:   float        # V, start voltage of the closed runs
-    state:     Path         # every node at the open run's end
-    seconds:   float        # CPU time of the open-loop run
+    """The calibration run's view of a start from the settled state."""
+    state:     Path         # settled state with the ring set apart
+    first:     float        # s, fb edge 1, the end of the counter's first period
+    ring:      float        # s, ring period before that edge
+    ref_delay: float        # s, ref driver delay, port edge less source edge
+    seconds:   float        # CPU of the settle and calibration runs
     span:      float        # s simulated
 
-    def first_edge(self, target):
-        """First fb edge of a closed run, where the ring runs at the target.
-        Every delay up to that edge is ring cycles but for the retiming, so
-        it scales with the ring period to well under a picosecond."""
-        return self.following / (self.ring * target)
 
+def calibrate(corner, folder, loop, setting, topfile):
+    """Settle the top with everything static, then run it with the PFD in
+    reset through the counter's first period, which shows when fb edge 1
+    comes and how fast the ring runs at the preset level.
 
-def power_up(corner, folder, loop, setting, top):
-    """Power the top up with the counter in reset, then settle its analog nodes
-    around that logic state. Returns the set state (.ic file) and the CPU time."""
+    The retiming flop that drives fb is left by the static settle in a state
+    that differs between corners, so fb can rise just after the release.
+    Such an edge ends no period and is skipped, and the first period after
+    the release is the one discarded.
+    """
     folder = Path(folder)
     begun = child_seconds()
-    for phase, stop, blocks, nets in ((POWER_UP, POWER_UP_TIME, PINNED, PINNED_NETS),
-                                      (SETTLE, SETTLE_TIME, HELD, HELD_NETS)):
-        title = f"{loop.name}_{phase}"
-        text = deck(corner, title, loop, setting, top, 2 * stop + PERIOD, stop, phase,
-                    None if phase == POWER_UP else state)
-        try:
-            run(text, folder, title)
-        except SimulationError as error:
-            raise RunError(str(error)) from None
-        state = set_state(folder / f"{title}.ic", folder, f"{loop.name}_{phase}_state", blocks, nets)
-    return state, child_seconds() - begun
+    title = f"{loop.name}_settle"
+    try:
+        run(deck(corner, title, loop, setting, topfile, SETTLE, Timing(stop=SETTLE_TIME), method="gear"),
+            folder, title)
+    except SimulationError as error:
+        raise RunError(str(error)) from None
+    state = start_state(folder / f"{title}.ic", folder, f"{loop.name}_start", corner.vdd)
 
-
-def open_loop(corner, folder, loop, setting, top, state):
-    """Run from the set state with the loop open, at the tuning curve's lock
-    voltage, until the ring has settled and the next fb edge is LEAD away.
-
-    The ring in the top need not run exactly as on its own bench, so the start
-    voltage of the closed runs is moved by the frequency found here over the
-    curve's local gain.
-    """
-    title = f"{loop.name}_open"
-    cycles = 2 * channel.prescaler_count(loop.integer, 0)
-    stop = RELEASE + (LATENCY + (WARM_PERIODS + 1) * cycles) / loop.target - LEAD
-    record = simulate(corner, folder, title,
-                      deck(corner, title, loop, setting, top, stop + PERIOD, stop, OPEN, state), stop)
+    title = f"{loop.name}_calibrate"
+    stop = COUNTER_RELEASE + FIRST_CYCLES / loop.target
+    ref_first = 1.0e-9
+    record = simulate(folder, title, deck(corner, title, loop, setting, topfile, CALIBRATE,
+                                          Timing(stop=stop, ref_first=ref_first), state), stop)
     vdd = corner.vdd
     try:
         feedback = counting.rising(record.time, record["fb"], vdd)
         ring = counting.rising(record.time, record["clk"], vdd)
-        if feedback.size != WARM_PERIODS:
-            raise MeasurementError(f"{feedback.size} fb edges in {stop * 1e9:.2f} ns, {WARM_PERIODS} expected")
-        counts = counting.ring_counts(ring, feedback)
-        if np.any(counts != cycles):
-            raise MeasurementError(f"divider periods of {counts} ring cycles, {cycles} wanted")
+        reference = counting.rising(record.time, record["ref"], vdd)
+        counted = feedback[feedback > COUNTER_RELEASE + FIRST_LEAST / loop.target]
+        if counted.size < 1:
+            raise MeasurementError(f"no fb edge ends the counter's first period in {stop * 1e9:.2f} ns "
+                                   f"(rising fb edges at {np.round(feedback * 1e9, 3)} ns)")
+        if reference.size < 1:
+            raise MeasurementError("no ref edge")
+        steady = ring[(ring > counted[0] - RING_SPAN) & (ring < counted[0])]
+        if steady.size < 3:
+            raise MeasurementError(f"{steady.size} ring edges in the {RING_SPAN * 1e9:.1f} ns before fb")
     except MeasurementError as error:
         raise RunError(f"run {title}: {error}; see {record.log}") from None
-    period = (feedback[-1] - feedback[-2]) / cycles
-    following = feedback[-1] + cycles * period - stop
-    voltage = setting.voltage + (loop.target - 1 / period) / setting.kvco
-    end = set_state(Path(folder) / f"{title}.ic", folder, f"{loop.name}_open_state")
-    return Start(following, period, voltage, end, record.seconds, stop)
+    period = (steady[-1] - steady[0]) / (steady.size - 1)
+    return Start(state, float(counted[0]), float(period), float(reference[0] - ref_first),
+                 child_seconds() - begun, stop)
 
 
 def predicted_edges(loop, start, periods):
-    """fb edges 1 .. periods + 2 of a closed run, from the open-loop start and the
-    modulator's own sequence (model.mash), with the ring at the target.
-    Period 1 keeps the word that the open run left, 1 + I."""
+    """fb edges 1 .. periods + 1 of a run from the same start, from the
+    calibration and the modulator's own sequence.
+
+    Period 1 takes the word that the counter's release left, 1 + I, and
+    period j + 1 the modulator's output after edge j."""
     steps = mash.sequence(loop.integer, loop.fraction, periods, fractional=loop.fractional)
-    counts = np.concatenate(([2 * channel.prescaler_count(loop.integer, 0)], loop.counts(steps)))
-    edges = [start.first_edge(loop.target)]
-    for count in counts[:periods + 1]:
-        edges.append(edges[-1] + count / loop.target)
-    return np.array(edges)
+    counts = np.concatenate(([2 * channel.prescaler_count(loop.integer, 0)], loop.counts(steps[:periods - 1])))
+    return start.first + start.ring * np.concatenate(([0], np.cumsum(counts)))
 
 
-def reference_start(edges, lag):
-    """First ref edge so that fb lags ref by `lag` on average over the checked
-    comparisons, those of fb edges 2 .. len(edges) - 1."""
-    checked = np.arange(1, len(edges) - 1)
+def reference_start(edges, lag, periods):
+    """First ref edge at the port so that fb lags ref by `lag` on average over
+    the checked comparisons, those of fb edges 1 .. periods."""
+    checked = np.arange(periods)
     return float(np.mean(edges[checked] - checked * PERIOD) - lag)
+
+
+def imposed_lag(edges, direction, margin, periods):
+    """The least mean lag of sign `direction` that keeps every checked
+    comparison on that side by `margin`, with the ring as calibrated."""
+    checked = np.arange(periods)
+    spread = edges[checked] - checked * PERIOD
+    spread = spread - spread.mean()
+    if direction > 0:
+        return float(margin - spread.min())
+    return float(-margin - spread.max())
 
 
 @dataclass
 class Closed:
     """One closed run and what it shows."""
     record:     Record
-    reference:  np.ndarray      # s, ref edges 1 .. KEPT + 1
-    feedback:   np.ndarray      # s, fb edges 1 .. KEPT + 2
-    counts:     np.ndarray      # ring cycles of periods 2 .. KEPT + 1
+    reference:  np.ndarray      # s, ref edges 1 .. periods + 1
+    feedback:   np.ndarray      # s, fb edges 1 .. periods + 1
+    counts:     np.ndarray      # ring cycles of periods 1 .. periods
     wanted:     np.ndarray      # the same, from the counter word of the period before
     steps:      np.ndarray      # modulator output c behind each wanted count
     wrong:      np.ndarray      # indices into counts
-    correction: float           # s, net up time over the checked comparisons
-    lags:       np.ndarray      # s, fb less ref at comparisons 2 .. KEPT + 1
+    lags:       np.ndarray      # s, fb less ref at comparisons 1 .. periods
     imposed:    float           # s, the mean lag aimed at
+    movement:   float           # V, control over the last checked period less before release
 
 
-def closed_run(corner, folder, loop, setting, top, start, lag, title, periods=KEPT):
-    """Run the loop closed from the open run's end, ref placed for a mean fb lag of
-    `lag` over the `periods` comparisons after the first."""
+def closed_run(corner, folder, loop, setting, topfile, start, lag, title, periods=KEPT):
+    """Run the loop from the same start as the calibration, with ref placed
+    for a mean fb lag of `lag` and the PFD released before the first
+    comparison. The counter's first period, up to fb edge 1, is discarded."""
     edges = predicted_edges(loop, start, periods)
-    ref_first = reference_start(edges, lag)
-    setting = dataclasses.replace(setting, voltage=start.voltage, preset=trim.preset_code(start.voltage))
-    if edges[0] < FIRST_LEAST or ref_first < MODULATOR_RELEASE + EDGE:
+    ref_port = reference_start(edges, lag, periods)
+    ref_first = ref_port - start.ref_delay
+    release = min(ref_port, edges[0]) - PFD_LEAD
+    if release < QUIET + COUNTER_RELEASE:
         raise RunError(f"run {title}: the first fb and ref edges would fall at {edges[0] * 1e9:.3f} and "
-                       f"{ref_first * 1e9:.3f} ns, too soon after the start")
-    stop = max(edges[-1], ref_first + (periods + 1) * PERIOD) + TAIL
-    record = simulate(corner, folder, title,
-                      deck(corner, title, loop, setting, top, ref_first, stop, CLOSED, start.state), stop)
+                       f"{ref_port * 1e9:.3f} ns, too soon for a quiet stretch before the PFD release")
+    stop = max(edges[-1], ref_port + periods * PERIOD) + TAIL
+    timing = Timing(stop=stop, ref_first=ref_first, pfd_release=release)
+    record = simulate(folder, title, deck(corner, title, loop, setting, topfile, CLOSED, timing,
+                                          start.state), stop)
     try:
-        return _analyse(corner, loop, record, lag, periods)
+        return analyse(corner.vdd, loop, record, lag, release, edges[0], periods)
     except MeasurementError as error:
         raise RunError(f"run {title}: {error}; see {record.log}") from None
 
 
-def _analyse(corner, loop, record, lag, periods):
-    vdd = corner.vdd
+def analyse(vdd, loop, record, lag, release, first, periods=KEPT):
+    """Counts, lags and control movement from fb edge 1, expected near `first`."""
     time = record.time
     reference = counting.rising(time, record["ref"], vdd)
     feedback = counting.rising(time, record["fb"], vdd)
+    feedback = feedback[feedback > first - PERIOD / 4]
     ring = counting.rising(time, record["clk"], vdd)
-    if feedback.size < periods + 2 or reference.size < periods + 1:
-        raise MeasurementError(f"{feedback.size} fb and {reference.size} ref edges, "
-                               f"{periods + 2} and {periods + 1} needed")
-    feedback = feedback[:periods + 2]
-    reference = reference[:periods + 1]
+    if feedback.size < periods + 1:
+        raise MeasurementError(f"{feedback.size} fb edges, {periods + 1} needed")
+    feedback = feedback[:periods + 1]
+    reference = reference[reference > feedback[0] - PERIOD / 2][:periods + 1]
+    if reference.size < periods + 1:
+        raise MeasurementError(f"{reference.size} ref edges from the first fb edge, {periods + 1} needed")
 
-    # every count after the first period, against the word captured in the period before
-    counts = counting.ring_counts(ring, feedback)[1:]
-    words = counting.counter_words(time, [record["k2"], record["k1"], record["k0"]], feedback, vdd)
-    wanted = counting.expected_counts(words[:periods])
-    steps = words[:periods] - 1 - loop.integer
+    # each count against the word captured in the middle of the period before
+    counts = counting.ring_counts(ring, feedback)
+    divided = np.concatenate(([feedback[0] - 2 * WORD_READ], feedback))
+    words = counting.counter_words(time, [record["k2"], record["k1"], record["k0"]], divided, vdd)[:periods]
+    sequence = mash.sequence(loop.integer, loop.fraction, periods, fractional=loop.fractional)
+    modulator = 1 + loop.integer + np.concatenate(([0], sequence[:periods - 1]))
+    if not np.array_equal(words, modulator):
+        raise MeasurementError(f"counter words {words} differ from the modulator's own sequence {modulator}")
+    wanted = counting.expected_counts(words)
+    steps = words - 1 - loop.integer
 
-    # pulses of comparisons 2 .. periods + 1, whole
-    middles = 0.5 * (feedback[:-1] + feedback[1:])
-    correction = counting.net_correction(time, record["up"], record["dn"], vdd, middles[0], middles[-1])
-    lags = feedback[1:periods + 1] - reference[1:periods + 1]
+    lags = feedback[:periods] - reference[:periods]
     if np.any(np.abs(lags) > PERIOD / 2):
         raise MeasurementError(f"fb and ref edges do not pair: lags {np.round(lags * 1e12)} ps")
+    if not release < min(reference[0], feedback[0]):
+        raise MeasurementError(f"the PFD release at {release * 1e9:.3f} ns comes after the first comparison")
+    movement = control_movement(time, record["vctrl"], release - QUIET, release, reference[periods - 1])
     return Closed(record, reference, feedback, counts, wanted, steps,
-                  counting.wrong_counts(counts, wanted), correction, lags, lag)
+                  counting.wrong_counts(counts, wanted), lags, lag, movement)
+
+
+# ----------------------------------------------------------------------------
+# Correction sign
+# ----------------------------------------------------------------------------
+
+def control_movement(time, control, quiet_start, release, last_edge):
+    """Mean control voltage over the last checked reference period less its
+    mean over the quiet stretch before the PFD release.
+
+    The means take out the ripple of single pulses, and the quiet stretch has
+    the PFD in reset, so its mean is the start level.
+    """
+    time, (control,) = counting._record(time, control)
+    for start, stop in ((quiet_start, release), (last_edge, last_edge + PERIOD)):
+        counting._window(time, start, stop)
+    before = counting._integral(time, control, quiet_start, release) / (release - quiet_start)
+    after = counting._integral(time, control, last_edge, last_edge + PERIOD) / PERIOD
+    return after - before
+
+
+def correction(lagged, quiet):
+    """Control movement of a run with an imposed error less that of the run
+    with none from the same start.
+
+    Both runs start from the same state with the same sources but for ref,
+    so the drift of the control as the ring starts and its coupling into the
+    control cancel, and what is left is the loop's own correction.
+    """
+    if lagged.feedback.size != quiet.feedback.size:
+        raise MeasurementError(f"the runs check {lagged.feedback.size - 1} and {quiet.feedback.size - 1} "
+                               "periods, and only equal spans compare")
+    return lagged.movement - quiet.movement
+
+
+def wrong_sign(moved, imposed, least=MOVE_LEAST):
+    """1 unless the control moved against the imposed error, else 0.
+
+    A positive imposed error is fb late on ref. The ring speeds up as the
+    control rises, so a late fb must raise the control and an early fb must
+    lower it, by at least `least`.
+    """
+    if not (np.isfinite(moved) and np.isfinite(imposed)) or imposed == 0:
+        raise MeasurementError(f"need a finite movement and a non-zero imposed error, "
+                               f"got {moved} and {imposed}")
+    return int(np.sign(moved) != np.sign(imposed) or abs(moved) < least)
 
 
 def summary(closed):
@@ -493,10 +673,24 @@ def summary(closed):
     record = closed.record
     return [
         f"{record.name}: {record.stop * 1e9:.2f} ns simulated in {record.seconds:.0f} s CPU, log {record.log}",
-        f"  counts     {' '.join(str(count) for count in closed.counts)}",
-        f"  expected   {' '.join(str(count) for count in closed.wanted)}",
-        f"  c          {' '.join(str(step) for step in closed.steps)}",
-        f"  fb lag ps  {' '.join(f'{lag * 1e12:.1f}' for lag in closed.lags)} "
+        f"  counts      {' '.join(str(count) for count in closed.counts)}",
+        f"  expected    {' '.join(str(count) for count in closed.wanted)}",
+        f"  c           {' '.join(str(step) for step in closed.steps)}",
+        f"  fb lag ps   {' '.join(f'{lag * 1e12:.1f}' for lag in closed.lags)} "
         f"(mean {np.mean(closed.lags) * 1e12:.1f}, aimed {closed.imposed * 1e12:.1f})",
-        f"  net up time {closed.correction * 1e12:.1f} ps",
+        f"  control moved {closed.movement * 1e3:+.2f} mV over the checked periods",
+    ]
+
+
+def setting_lines(loop, setting, curves, start):
+    return [
+        f"{loop.label}: band {setting.band}, curve lock voltage {setting.curve:.4f} V, "
+        f"gain {setting.kvco / 1e9:.3f} GHz/V",
+        "  curves " + "; ".join(f"band {curve.band}: " + " ".join(f"{hertz / 1e9:.3f}" for hertz in curve.hertz)
+                              + " GHz" for curve in curves),
+        f"  preset code {setting.preset} measured at {setting.level:.4f} V, pump code {setting.pump} "
+        f"measured at {setting.current * 1e6:.2f} uA",
+        f"  settle and calibration runs ({start.span * 1e9:.2f} ns) in {start.seconds:.0f} s CPU: "
+        f"ring {1 / start.ring / 1e9:.4f} GHz at the preset level against {loop.target / 1e9:.4f} GHz, "
+        f"first fb edge at {start.first * 1e9:.3f} ns",
     ]

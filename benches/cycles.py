@@ -6,42 +6,51 @@ import sys
 from pathlib import Path
 
 from benches import closed_loop as loop
-from model import counting, mash, measure, trim
+from model import counting, mash, measure
 from model.measure import MeasurementError
 from model.spice import Corner, SimulationError
 
-PHASE_ERROR  = 30e-12       # s, mean fb lag imposed on the checked comparisons
-SPUR_PERIODS = 5            # reference periods of the spur run after the discarded one
+MARGIN       = 250e-12      # s, least lag of every checked comparison
 FRACTIONAL_CORNERS = ("typical",)
 
-
-def setting_lines(name, setting, curves, start, power_up_seconds):
-    return [
-        f"{name}: band {setting.band}, curve lock voltage {setting.voltage:.4f} V, "
-        f"gain {setting.kvco / 1e9:.3f} GHz/V, pump code {setting.pump}",
-        "  curves " + "; ".join(f"band {curve.band}: " + " ".join(f"{hertz / 1e9:.3f}" for hertz in curve.hertz)
-                              + " GHz" for curve in curves),
-        f"  power-up and settle runs {loop.POWER_UP_TIME * 1e9:.1f} ns in {power_up_seconds:.0f} s CPU",
-        f"  open-loop run {start.span * 1e9:.2f} ns in {start.seconds:.0f} s CPU: ring {1 / start.ring / 1e9:.4f} GHz "
-        f"over its last divider period at the curve lock voltage",
-        f"  closed runs start at {start.voltage:.4f} V (preset code {trim.preset_code(start.voltage)})",
-    ]
+# A late fb (+1) must raise the control and an early one (-1) lower it. The
+# integer channel runs late at every corner and the fractional one early at
+# typical, so that both directions are judged.
+DIRECTIONS = {"int": +1, "frac": -1}
 
 
 def say(lines):
     print("\n".join(lines), flush=True)
 
 
-def checked(closed):
-    lines = loop.summary(closed)
-    for index in closed.wrong:
-        lines.append(f"  wrong count in period {index + 2}: {closed.counts[index]} ring cycles, "
-                     f"{closed.wanted[index]} for c = {closed.steps[index]}")
-    wrong_sign = counting.correction_error(closed.correction, closed.imposed)
-    if wrong_sign:
-        lines.append(f"  the net correction ({closed.correction * 1e12:.1f} ps of up time) does not oppose "
-                     f"the {closed.imposed * 1e12:.0f} ps lag")
-    return len(closed.wrong) + wrong_sign, lines
+def judged(lagged, quiet):
+    """Wrong counts of both runs plus a wrong-sign correction, with the log
+    lines that show them."""
+    lines = loop.summary(lagged)
+    wrong = 0
+    for closed in (lagged, quiet):
+        for index in closed.wrong:
+            lines.append(f"  {closed.record.name}: wrong count in period {index + 1}: {closed.counts[index]} "
+                         f"ring cycles, {closed.wanted[index]} for c = {closed.steps[index]}")
+        wrong += closed.wrong.size
+    moved = loop.correction(lagged, quiet)
+    sign = loop.wrong_sign(moved, lagged.imposed)
+    side, wanted = ("late", "rise") if lagged.imposed > 0 else ("early", "fall")
+    lines.append(f"  fb {side} by {abs(lagged.imposed) * 1e12:.0f} ps on average: against the run with no error "
+                 f"the control must {wanted} by {loop.MOVE_LEAST * 1e3:.1f} mV or more, and moved "
+                 f"{moved * 1e3:+.3f} mV ({lagged.movement * 1e3:+.3f} less {quiet.movement * 1e3:+.3f})"
+                 + (" (wrong sign)" if sign else ""))
+    return wrong + sign, lines
+
+
+def channel_runs(corner, folder, channel, setting, top, start):
+    """The run with no imposed error, then the one with the channel's error."""
+    quiet = loop.closed_run(corner, folder, channel, setting, top, start, 0.0, f"{channel.name}_quiet")
+    say(loop.summary(quiet))
+    edges = loop.predicted_edges(channel, start, loop.KEPT)
+    lag = loop.imposed_lag(edges, DIRECTIONS[channel.name], MARGIN, loop.KEPT)
+    lagged = loop.closed_run(corner, folder, channel, setting, top, start, lag, f"{channel.name}_lag")
+    return quiet, lagged
 
 
 def main():
@@ -50,48 +59,47 @@ def main():
     top = loop.top_subckt(folder)
     mash.build("cosim")
     begun = loop.child_seconds()
-    print(f"run kind: {loop.RUN_KIND}")
-    print(f"corner {corner.name}: {corner.vdd} V, {corner.temp} C; closed runs start where the open run ends, "
-          f"first period discarded, {loop.KEPT} reference periods checked")
-
+    say([f"run kind: {loop.RUN_KIND}",
+         f"corner {corner.name}: {corner.vdd} V, {corner.temp} C; every run starts from the settled "
+         f"state with the ring set apart, the counter's first period is discarded and "
+         f"{loop.KEPT} reference periods are checked",
+         "sign convention: fb lag is fb less ref, positive when fb is late; the ring speeds up as the "
+         "control rises"])
     figures = {}
 
     # integer channel, every corner
     channel = loop.INTEGER
-    setting, curves = loop.band_setting(corner, channel, folder / "int_band")
-    state, seconds = loop.power_up(corner, folder, channel, setting, top)
-    start = loop.open_loop(corner, folder, channel, setting, top, state)
-    say(setting_lines("6.0 GHz integer", setting, curves, start, seconds))
-    lagged = loop.closed_run(corner, folder, channel, setting, top, start, PHASE_ERROR, "int_lag")
-    errors, lines = checked(lagged)
+    setting, curves = loop.measured_setting(corner, channel, folder / "int_blocks")
+    start = loop.calibrate(corner, folder, channel, setting, top)
+    say(loop.setting_lines(channel, setting, curves, start))
+    quiet, lagged = channel_runs(corner, folder, channel, setting, top, start)
+    errors, lines = judged(lagged, quiet)
     say(lines)
-    figures["int_errors"] = errors
 
-    # reference spur from a run with no imposed error
-    quiet = loop.closed_run(corner, folder, channel, setting, top, start, 0.0, "int_spur", SPUR_PERIODS)
-    say(loop.summary(quiet))
+    # reference spur from the run with no imposed error
     if quiet.wrong.size:
-        raise loop.RunError(f"run int_spur: wrong counts in periods {list(quiet.wrong + 2)}, so its ripple "
-                            f"is no locked ripple; see {quiet.record.log}")
+        raise loop.RunError(f"run {quiet.record.name}: wrong counts in periods {list(quiet.wrong + 1)}, so its "
+                            f"ripple is no locked ripple; see {quiet.record.log}")
     try:
         ripple = counting.ripple_amplitude(quiet.record.time, quiet.record["vctrl"], loop.F_REF,
-                                           quiet.reference[1], SPUR_PERIODS)
-        figures["ref_spur_dbc"] = measure.spur_dbc(setting.kvco, ripple, loop.F_REF)
+                                           quiet.reference[0], loop.KEPT)
+        spur = measure.spur_dbc(setting.kvco, ripple, loop.F_REF)
     except MeasurementError as error:
-        raise loop.RunError(f"run int_spur: {error}; see {quiet.record.log}") from None
-    say([f"  ripple at 250 MHz {ripple * 1e6:.2f} uV peak over {SPUR_PERIODS} periods, "
-         f"gain {setting.kvco / 1e9:.3f} GHz/V"])
+        raise loop.RunError(f"run {quiet.record.name}: {error}; see {quiet.record.log}") from None
+    say([f"  ripple at 250 MHz {ripple * 1e6:.2f} uV peak over {loop.KEPT} periods from the first compared "
+         f"ref edge, gain {setting.kvco / 1e9:.3f} GHz/V"])
+    figures["int_errors"] = errors
+    figures["ref_spur_dbc"] = spur
     figures["ripple_uv"] = ripple * 1e6
 
     # fractional channel
     if corner.name in FRACTIONAL_CORNERS:
         channel = loop.FRACTIONAL
-        setting, curves = loop.band_setting(corner, channel, folder / "frac_band")
-        state, seconds = loop.power_up(corner, folder, channel, setting, top)
-        start = loop.open_loop(corner, folder, channel, setting, top, state)
-        say(setting_lines("5.3125 GHz fractional", setting, curves, start, seconds))
-        lagged = loop.closed_run(corner, folder, channel, setting, top, start, PHASE_ERROR, "frac_lag")
-        errors, lines = checked(lagged)
+        setting, curves = loop.measured_setting(corner, channel, folder / "frac_blocks")
+        start = loop.calibrate(corner, folder, channel, setting, top)
+        say(loop.setting_lines(channel, setting, curves, start))
+        quiet, lagged = channel_runs(corner, folder, channel, setting, top, start)
+        errors, lines = judged(lagged, quiet)
         say(lines)
         figures["frac_errors"] = errors
     else:

@@ -2,52 +2,52 @@
 # loop.py    settling runs of the closed loop from the preset
 # ============================================================================
 
+import argparse
+import re
 import resource
+import struct
 import sys
+import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from model import channel, mash, measure, ringmodel, trim, tuning
-from model.spice import Corner, SimulationError, includes, run
+from model.sequence import CODE_CHANGE, EDGE, PERIOD, REF_DELAY, Sequence
+from model.spice import GEAR, Corner, SimulationError, includes, read_ic, read_table, run
 
 # ----------------------------------------------------------------------------
 # Run settings
 # ----------------------------------------------------------------------------
 
-F_REF          = channel.F_REF
-PERIOD         = 1 / F_REF
-PHASE_ERROR    = 0.5e-9     # s, first fb edge late on ref
-BOUND          = 20e-12     # s
-AVERAGE        = 64         # reference cycles, fractional run
-HOLD           = 100        # reference cycles that must hold at the end
-PRESET_CYCLES  = 3          # loop open, filter preset from the .ic
-SETTLE_CYCLES  = 600        # after release
-REF_DELAY      = 1e-9       # first rising edge of the reference source
-RELEASE_AFTER  = 0.2e-9     # release, after a reference edge
-EDGE           = 20e-12     # source edges
-SOURCE_OHMS    = 200
-SOURCE_CAP     = 1e-15      # F, wire from the source to its inverter
-SUPPLY_RAMP    = 100e-12    # s
-MAX_STEP       = 50e-12
-PACE_PERIOD    = 12e-12     # s, pacer sine just after rising edges
-PACE_FALL      = 12e-12     # s, just after falling edges
-PACE_WIDE      = 150e-12    # s, broad window ahead of every edge
-PACE_QUIET     = 4e-10      # s, between edges
-PACE_START     = 1e-9       # s, pacer held fast while the supply comes up
-PACE_SHARP     = 160        # falling-edge windows, about 50 ps rms
-PACE_BROAD     = 4          # broad windows, about 320 ps rms
-PACE_CENTRE    = 0.015      # cycles, 60 ps after the source edge
-PACE_RISE      = 88         # rising-edge window, about 70 ps rms
-PACE_LATE      = 0.025      # cycles, 100 ps after the rising edge
+BOUND          = 20e-12     # s, phase error held at lock
+HOLD           = 100        # reference cycles (400 ns) held before a run may end
+AVERAGE        = 64         # reference cycles, fractional error mean
+SETTLE_CYCLES  = 600        # 2.4 us after release
+MONITOR_MARGIN = 5e-12      # s, monitor bound inside BOUND, for the driver delays it leaves out
+MONITOR_EDGE   = 0.2e-12    # s, width of the monitor's inside and outside step
+MONITOR_RESET  = 20e-12     # s, time constant that clears the held time
+MAX_STEP       = 20e-12     # s, settling runs
+DIVIDER_STEP   = 2e-12      # s, transistor divider run with trap
+MIN_EDGE       = 20e-12     # s, least fb edge of the behavioural divider
+WAIT_STAND_IN  = 200e-9     # s, sequencer wait while the DAC bench gives none
 
 MIDDLE         = 0.35       # V, band search level
 CURVE_VOLTS    = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
-MIN_EDGE       = 15e-12     # s, least fb edge of the behavioural divider
+
+# Trap stopped with "Timestep too small" at the first fb edges after the
+# release with maximum steps of 10 to 50 ps, and gear at 30 to 50 ps. After
+# one failed Newton step on these devices no smaller step converges, so the
+# settling deck runs gear at 20 ps.
+SETTLE_OPTIONS = GEAR
 
 RUN_KIND = ("settling run, behavioural ring and dividers fitted at this corner, "
-            "PFD pump filter bias and preset DAC as transistors")
+            "PFD, pump, filter, bias and preset DAC as transistors")
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 @dataclass(frozen=True)
@@ -56,6 +56,7 @@ class Channel:
     label:    str
     integer:  int
     fraction: int
+    figure:   str
 
     def __post_init__(self):
         channel.check(self.integer, self.fraction)
@@ -68,6 +69,15 @@ class Channel:
     def target(self):
         return channel.output_frequency(self.integer, self.fraction)
 
+    @property
+    def average(self):
+        return 1 if self.fraction == 0 else AVERAGE
+
+    @property
+    def word(self):
+        """Counter word of a period with no modulator step."""
+        return channel.counter_word(self.integer, 0)
+
     def divisions(self, periods):
         """Ring cycles of each divider period from the counter's release."""
         if self.fraction == 0:
@@ -76,12 +86,12 @@ class Channel:
         return np.array([2 * channel.prescaler_count(self.integer, int(step)) for step in steps])
 
 
-INTEGER    = Channel("int", "6.0 GHz integer", 3, 0)
-FRACTIONAL = Channel("frac", "5.3125 GHz fractional", 1, 40)
+INTEGER    = Channel("int", "6.0 GHz integer", 3, 0, "int_settle_ns")
+FRACTIONAL = Channel("frac", "5.3125 GHz fractional", 1, 40, "settle_ns")
 
 
 # ----------------------------------------------------------------------------
-# Bench drivers
+# Drivers and blocks
 # ----------------------------------------------------------------------------
 
 # Every logic level reaches a block through this inverter, as the logic's
@@ -96,32 +106,77 @@ Cout out vss 1f
 .ends driver
 """
 
+SUPPLIES = {"vdd": "vdd", "vss": "vss"}
+NETS = {
+    "bias": {**SUPPLIES, "iref_cp": "iref_cp", "iref_dac": "iref_dac"},
+    "vset": {**SUPPLIES, **{f"code{bit}": f"code{bit}" for bit in range(6)}, "iref_dac": "iref_dac",
+             "out": "vset_out"},
+    "cp":   {**SUPPLIES, **{name: name for name in ("en", "up", "upb", "dn", "dnb")},
+             **{f"icp{bit}": f"icp{bit}" for bit in range(5)}, "iref": "iref_cp", "out": "cp_out"},
+    "lpf":  {**SUPPLIES, "in": "cp_out", "out": "vctrl", "preset": "preset", "presetb": "presetb",
+             "vset": "vset_out"},
+    "pfd":  {**SUPPLIES, **{name: name for name in ("rst", "ref", "fb", "up", "upb", "dn", "dnb", "near")}},
+}
 
-def _drive(name, pin, level=None, wave=None):
-    """A source of the opposite level, its resistance and an inverter into a pin."""
-    if wave is None:
-        wave = "0" if level else "{vdd}"
-    return (f"V{name} {name}_src 0 {wave}\n"
-            f"R{name} {name}_src {name}_in {SOURCE_OHMS}\n"
-            f"C{name} {name}_in 0 {SOURCE_CAP}\n"
-            f"X{name} {name}_in {pin} vdd vss driver\n"
-            f"C{name}_pin {pin} 0 {{cwire}}\n")
+# the filter's vdd pin reaches only its switches' wells, so a netlist from
+# before that pin can still run
+OPTIONAL = {("lpf", "vdd")}
 
 
-def _bits(name, value, width):
-    return [(f"{name}{bit}", (value >> bit) & 1) for bit in reversed(range(width))]
+def subckt_ports(text, cell):
+    found = re.search(rf"(?im)^\.subckt\s+{cell}\b([^\n]*(?:\n\+[^\n]*)*)", text)
+    if not found:
+        raise BenchError(f"the netlist holds no {cell} subcircuit")
+    words = found.group(1).replace("\n+", " ").split()
+    return [word.lower() for word in words if "=" not in word]
+
+
+def instance(text, cell):
+    """One block's instance line, its nets taken by port name."""
+    ports = subckt_ports(text, cell)
+    nets = NETS[cell]
+    unknown = [port for port in ports if port not in nets]
+    missing = [port for port in nets if port not in ports and (cell, port) not in OPTIONAL]
+    if unknown or missing:
+        raise BenchError(f"{cell} ports {' '.join(ports)} do not match the bench "
+                         f"(unknown {unknown}, missing {missing})")
+    return f"X{cell} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+def logic(name, pin, before, after=None, at=None):
+    """A logic level through its inverter, changing from `before` to `after` at `at`."""
+    def source(level):
+        return "0" if level else "{vdd}"
+
+    if after is None or after == before:
+        wave = source(before)
+    else:
+        wave = f"pwl(0 {source(before)} {at:.6e} {source(before)} {at + EDGE:.6e} {source(after)})"
+    return f"V{name} {name}_src 0 {wave}\nX{name} {name}_src {pin} vdd vss driver"
+
+
+def bits(value, width):
+    return [(bit, (value >> bit) & 1) for bit in reversed(range(width))]
+
+
+def operating_point(body, folder, name):
+    """One op run of a deck body, its node voltages written as a full .ic."""
+    control = [".control", "op", f"wrnodev {name}.ic", ".endc", ".end"]
+    run(body + "\n".join(control) + "\n", folder, name)
+    path = Path(folder) / f"{name}.ic"
+    return path, read_ic(path)
 
 
 # ----------------------------------------------------------------------------
-# Band, lock voltage and codes from the transistor ring
+# Band and tuning curves
 # ----------------------------------------------------------------------------
 
-def band_curves(corner, folder, targets):
-    """Tuning curves of the two bands around each target.
+def band_curves(corner, folder, target):
+    """Tuning curves of the two bands around the target.
 
     A binary search over the band code at mid-window finds the fastest band
-    still below each target, and that band and the next are then swept over
-    the window. Mid-window points are shared between the searches.
+    still below the target, and that band and the next are then swept at
+    every control level.
     """
     folder = Path(folder)
     middle = {}
@@ -132,18 +187,15 @@ def band_curves(corner, folder, targets):
                                               processes=1)[0]
         return middle[band]
 
-    wanted = set()
-    for target in targets:
-        low, high = 0, tuning.TOP_BAND
-        while low < high:
-            probe = (low + high + 1) // 2
-            if at_middle(probe) <= target:
-                low = probe
-            else:
-                high = probe - 1
-        wanted |= {band for band in (low, low + 1) if band <= tuning.TOP_BAND}
-    swept = tuning.sweep(corner, {band: CURVE_VOLTS for band in sorted(wanted)}, folder / "curves",
-                         processes=1)
+    low, high = 0, tuning.TOP_BAND
+    while low < high:
+        probe = (low + high + 1) // 2
+        if at_middle(probe) <= target:
+            low = probe
+        else:
+            high = probe - 1
+    wanted = [band for band in (low, low + 1) if band <= tuning.TOP_BAND]
+    swept = tuning.sweep(corner, {band: CURVE_VOLTS for band in wanted}, folder / "curves", processes=1)
     return [trim.TuningCurve(curve.band, curve.volts, curve.hertz) for curve in swept.values()]
 
 
@@ -151,15 +203,12 @@ def band_curves(corner, folder, targets):
 # Divider chain timing
 # ----------------------------------------------------------------------------
 
-RING_EDGE       = 10e-12    # s, ring output edge into div2
-DIVIDER_WORD    = 4         # k at 6.0 GHz integer
 DIVIDER_CYCLES  = 4         # fb periods after the counter's release
 DIVIDER_RELEASE = 2e-9      # s
 
 
-def divider_deck(corner, ring_hz, word=DIVIDER_WORD):
+def divider_body(corner, ring_hz, word):
     period = 1 / ring_hz
-    stop = DIVIDER_RELEASE + (DIVIDER_CYCLES + 0.5) * PERIOD
     parts = [
         f"divider chain timing, {corner.name} corner",
         "* ============================================================================",
@@ -167,20 +216,17 @@ def divider_deck(corner, ring_hz, word=DIVIDER_WORD):
         "* ============================================================================",
         includes(corner),
         DRIVER,
-        "* TSPC stages have no operating point, so the supply ramps up from zero",
-        f"Vvdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})",
+        "Vvdd vdd 0 {vdd}",
         "Vvss vss 0 0",
         "",
         "* ring output, standing in for the vco block",
-        f"Vring ring_src 0 pulse({{vdd}} 0 0.5n {RING_EDGE} {RING_EDGE} {period / 2 - RING_EDGE} {period})",
-        f"Rring ring_src ring_in {SOURCE_OHMS}",
-        f"Cring_in ring_in 0 {SOURCE_CAP}",
-        "Xring ring_in ring vdd vss driver",
+        f"Vring ring_src 0 pulse({{vdd}} 0 0.5n {EDGE:g} {EDGE:g} {period / 2 - EDGE:.6e} {period:.6e})",
+        "Xring ring_src ring vdd vss driver",
         "",
         "* counter word and release",
-        _drive("rst", "rst", wave=f"pwl(0 0 {DIVIDER_RELEASE} 0 {DIVIDER_RELEASE + EDGE} {{vdd}})"),
+        logic("rst", "rst", 1, 0, DIVIDER_RELEASE),
     ]
-    parts += [_drive(name, name, level) for name, level in _bits("k", word, 3)]
+    parts += [logic(f"k{bit}", f"k{bit}", level) for bit, level in bits(word, 3)]
     parts += [
         "",
         "* chain, loaded as in the loop",
@@ -191,14 +237,6 @@ def divider_deck(corner, ring_hz, word=DIVIDER_WORD):
         "Xpclk_load pclk pclk_load vdd vss driver",
         "Xqb_load qb qb_load vdd vss driver",
         "",
-        ".control",
-        f"tran 1p {stop:.6e} 0 2p uic",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        "wrdata divider.txt v(ring) v(q) v(fb)",
-        ".endc",
-        ".end",
     ]
     return "\n".join(parts) + "\n"
 
@@ -210,34 +248,42 @@ def _last_before(edges, moments):
     return edges[index]
 
 
-def fit_divider(corner, folder, ring_hz):
+def fit_divider(corner, folder, ring_hz, word):
     """Ring edge to fb edge delay and fb's edge, from the transistor divider chain."""
-    run(divider_deck(corner, ring_hz), folder, "divider")
-    time, waves = read_columns(Path(folder) / "divider.txt", ["ring", "q", "fb"])
+    folder = Path(folder)
+    body = divider_body(corner, ring_hz, word)
+    state, _ = operating_point(body, folder, "divider_op")
+    stop = DIVIDER_RELEASE + (DIVIDER_CYCLES + 0.5) * PERIOD
+    control = [f".include {state.name}", ".control", f"tran 1p {stop:.6e} 0 {DIVIDER_STEP:g} uic",
+               "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+               "wrdata divider.txt v(ring) v(q) v(fb)", ".endc", ".end"]
+    run(body + "\n".join(control) + "\n", folder, "divider")
+    time, waves = read_table(folder / "divider.txt", ["v(ring)", "v(q)", "v(fb)"])
     vdd = corner.vdd
-    ring = measure.edges(time, waves["ring"], vdd / 2, "rising")
-    retime = measure.edges(time, waves["q"], vdd / 2, "rising")
-    feedback = measure.edges(time, waves["fb"], vdd / 2, "rising")
+    ring = measure.edges(time, waves["v(ring)"], vdd / 2, "rising")
+    retime = measure.edges(time, waves["v(q)"], vdd / 2, "rising")
+    feedback = measure.edges(time, waves["v(fb)"], vdd / 2, "rising")
 
     # the first period after release runs long, so only the later ones count
     feedback = feedback[feedback > DIVIDER_RELEASE][1:]
     if feedback.size < DIVIDER_CYCLES - 1:
         raise measure.MeasurementError(f"the divider gave {feedback.size} fb edges, "
-                                       f"{DIVIDER_CYCLES - 1} or more expected")
+                                       f"{DIVIDER_CYCLES - 1} or more expected; see {folder}")
     periods = np.diff(feedback) * ring_hz
-    wanted = 2 * (8 + DIVIDER_WORD)
+    wanted = 2 * (8 + word)
     if np.any(np.abs(periods - wanted) > 0.25):
-        raise measure.MeasurementError(f"fb periods of {np.round(periods, 2)} ring cycles, {wanted} wanted")
+        raise measure.MeasurementError(f"fb periods of {np.round(periods, 2)} ring cycles, {wanted} wanted; "
+                                       f"see {folder}")
 
     # the fb edge is launched by a q edge, which is launched by a ring edge
     launch = _last_before(retime, feedback)
     delay = feedback - launch + launch - _last_before(ring, launch)
 
-    low = measure.edges(time, waves["fb"], 0.1 * vdd, "rising")
-    high = measure.edges(time, waves["fb"], 0.9 * vdd, "rising")
+    low = measure.edges(time, waves["v(fb)"], 0.1 * vdd, "rising")
+    high = measure.edges(time, waves["v(fb)"], 0.9 * vdd, "rising")
     edge = np.median(high[np.searchsorted(high, feedback)] - _last_before(low, feedback))
     return ringmodel.DividerFit(float(np.mean(delay)), float(edge),
-                                f"div2, presc and pcount at {ring_hz / 1e9:.3f} GHz, k = {DIVIDER_WORD}")
+                                f"div2, presc and pcount at {ring_hz / 1e9:.4f} GHz, k {word}")
 
 
 def model_divider(measured):
@@ -250,250 +296,432 @@ def model_divider(measured):
 
 
 # ----------------------------------------------------------------------------
+# DAC levels, pump currents and sequencer wait
+# ----------------------------------------------------------------------------
+
+def dac_levels(corner, folder):
+    from model import dac
+    levels = np.asarray(dac.dac_levels(corner, folder), dtype=float)
+    if levels.shape != (trim.PRESET_CODES,) or not np.all(np.isfinite(levels)):
+        raise BenchError(f"the DAC measurement gave {levels.size} levels, {trim.PRESET_CODES} finite wanted")
+    return levels
+
+
+def pump_currents(corner, folder, codes):
+    from model import pump
+    found = pump.pump_currents(corner, folder, list(codes))
+    missing = [code for code in codes if code not in found]
+    if missing:
+        raise BenchError(f"the pump measurement gave no current for codes {missing}; see {folder}")
+    return {code: float(found[code]) for code in codes}
+
+
+def pump_search(corner, folder, kvco, division):
+    """Measured currents of the codes around the one that holds ICP KVCO / N.
+
+    Each code costs a few seconds of operating points, so the ends of the
+    trim are measured first, a three-code window is placed where the wanted
+    current falls between them, and the window grows while the best code
+    lies on its edge.
+    """
+    folder = Path(folder)
+    top = trim.PUMP_CODES - 1
+    currents = pump_currents(corner, folder / "ends", (0, top))
+    wanted = trim.LOOP_GAIN * division / kvco
+    guess = int(round(np.interp(wanted, [currents[0], currents[top]], [0, top])))
+    window = {code for code in (guess - 1, guess, guess + 1) if 0 <= code <= top}
+    for step in range(trim.PUMP_CODES):
+        asked = sorted(window - set(currents))
+        if asked:
+            currents.update(pump_currents(corner, folder / f"window{step}", asked))
+        best = trim.pump_choice(currents, kvco, division)
+        if best == min(window) and best > 0:
+            window.add(best - 1)
+        elif best == max(window) and best < top:
+            window.add(best + 1)
+        else:
+            return currents
+    raise BenchError(f"the pump code search did not close; see {folder}")
+
+
+def release_wait():
+    """(seconds, source) of the sequencer's wait from the code change to the release."""
+    from model import dac
+    wait = getattr(dac, "RELEASE_WAIT", None)
+    if wait is None:
+        return WAIT_STAND_IN, "stand-in, the DAC bench gives no wait yet"
+    return float(wait), "the DAC's settling at the slow corner"
+
+
+# ----------------------------------------------------------------------------
 # Settling deck
 # ----------------------------------------------------------------------------
 
-def release_time():
-    return REF_DELAY + PRESET_CYCLES * PERIOD + RELEASE_AFTER
-
-
-def counter_start(divider, target, divisions):
-    """Counter release that puts the first fb edge PHASE_ERROR after the next ref edge."""
-    first_ref = REF_DELAY + EDGE / 2 + (PRESET_CYCLES + 1) * PERIOD
-    return first_ref + PHASE_ERROR - divider.delay - divisions[0] / target
-
-
-# ngspice cannot recover from a failed Newton iteration on the ASAP7 devices,
-# because their load starts again from the diverged solution, and the PFD's
-# flops fail to converge in steps much over a few ps. A sine across a spare
-# capacitor holds the step to about a fourteenth of its period by the
-# truncation error alone. Its frequency rises to 1/PACE_PERIOD in a window
-# after every ref and fb edge (wide enough on rising edges for the PFD reset
-# and its overrun latch), during start-up and at the release, and falls to
-# 1/PACE_QUIET between them. A broad window at 1/PACE_WIDE ahead of every
-# edge brings the step down in stages, because from a long step the sine
-# aliases and the step lands on the edge. Its amplitude never falls, for the
-# same reason. With windows of 50 ps rms on rising edges, or 3 ps steps on
-# falling edges once the PFD runs, the run stopped within two cycles.
-def pacer(first_ref, release):
-    def window(phase, sharpness, centre):
-        return f"exp({sharpness} * (cos(6.283185307179586 * ({phase} - {centre})) - 1))"
-
-    phases = {"ref": f"(time - {first_ref:.6e}) * {F_REF:g}", "fb": "v(xring.p)"}
-    lines = ["* pacer for the time step, phase in cycles on 1 nF"]
-    for name, phase in phases.items():
-        lines += [
-            f"Bfine_{name} fine_{name} 0 V = " + window(phase, PACE_RISE, PACE_LATE),
-            f"Bfall_{name} fall_{name} 0 V = " + window(phase, PACE_SHARP, PACE_CENTRE + 0.5),
-            f"Bwide_{name} wide_{name} 0 V = " + window(phase, PACE_BROAD, PACE_CENTRE),
-            f"Bwidefall_{name} widefall_{name} 0 V = " + window(phase, PACE_BROAD, PACE_CENTRE + 0.5),
-        ]
-    quiet, fine = 1 / (PACE_QUIET * 1e9), 1 / (PACE_PERIOD * 1e9)
-    fall, wide = 1 / (PACE_FALL * 1e9), 1 / (PACE_WIDE * 1e9)
-    lines += [
-        f"Brate 0 pace_phase I = (time > 0 ? 1 : 0) * ({quiet:.6g} "
-        f"+ {fine:.6g} * (v(fine_ref) + v(fine_fb) + (time < {PACE_START:g} ? 1 : 0) "
-        f"+ exp(-pow((time - {release + PACE_CENTRE / F_REF:.6e}) / {PACE_CENTRE / F_REF:.3e}, 2))) "
-        f"+ {fall:.6g} * (v(fall_ref) + v(fall_fb)) "
-        f"+ {wide:.6g} * (v(wide_ref) + v(wide_fb) + v(widefall_ref) + v(widefall_fb)))",
-        "Cpace_phase pace_phase 0 1n",
-        "Rpace_phase pace_phase 0 1e15",
-        "Bpace pace 0 V = sin(6.283185307179586 * v(pace_phase))",
-        "Cpace pace 0 1p",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def settling_deck(corner, setting, ring, divider, target, divisions, cycles=SETTLE_CYCLES):
-    release = release_time()
-    stop = release + cycles * PERIOD
-    start = counter_start(divider, target, divisions)
-    model = ringmodel.subcircuit("ringdiv", ring, divider, target, start, divisions)
-    late = release + EDGE
-    preset = trim.preset_voltage(setting.preset)
-
+def settling_body(corner, text, setting, ring, divider, sequence, divisions):
+    start = sequence.counter_start(divider.delay, divisions[0], setting.target)
+    release = sequence.release
+    offset = start + divider.delay + PERIOD - sequence.reference_edge(sequence.first_index)
+    wired = sorted({net for cell in NETS for net in NETS[cell].values()} - set(SUPPLIES)
+                   | {"ref_mid", "fb_mid", "div"})
     parts = [
         f"loop settling run, {corner.name} corner",
         "* ============================================================================",
-        "* loop.sp    settling from the preset, behavioural ring and dividers",
+        "* settle.sp    settling from the preset, behavioural ring and dividers",
         "* ============================================================================",
-        includes(corner),
+        includes(corner, SETTLE_OPTIONS),
         DRIVER,
-        model,
-        pacer(REF_DELAY + EDGE / 2, release),
-        "* supplies: the blocks' TSPC stages leave no reliable operating point, so",
-        "* the run starts from zero with the supply ramping and the filter at the preset",
-        f"Vvdd vdd 0 pwl(0 0 {SUPPLY_RAMP} {{vdd}})",
+        ringmodel.subcircuit("ringdiv", ring, divider, setting.target, start, divisions),
+        "Vvdd vdd 0 {vdd}",
         "Vvss vss 0 0",
-        f".ic v(cp_out)={preset:.6g} v(vctrl)={preset:.6g} v(xlpf.zero)={preset:.6g} v(vset_out)={preset:.6g}",
         "",
         "* reference, two inverters into the PFD",
-        f"Vref ref_src 0 pulse(0 {{vdd}} {REF_DELAY} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
-        f"Rref ref_src ref_in {SOURCE_OHMS}",
-        f"Cref_in ref_in 0 {SOURCE_CAP}",
-        "Xref1 ref_in ref_mid vdd vss driver",
+        f"Vref ref_src 0 pulse(0 {{vdd}} {REF_DELAY:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
+        "Xref1 ref_src ref_mid vdd vss driver",
         "Xref2 ref_mid ref vdd vss driver",
         "",
         "* divided clock, the same two inverters",
-        "Xring vctrl div vss ringdiv",
-        "Cdiv div 0 {cwire}",
+        "Xringdiv vctrl div vss ringdiv",
         "Xfb1 div fb_mid vdd vss driver",
         "Xfb2 fb_mid fb vdd vss driver",
         "",
-        "* release: preset off, PFD reset off, pump on",
-        _drive("rst", "rst", wave=f"pwl(0 0 {release} 0 {late} {{vdd}})"),
-        _drive("en", "en", wave=f"pwl(0 {{vdd}} {release} {{vdd}} {late} 0)"),
-        _drive("preset", "preset", wave=f"pwl(0 0 {release} 0 {late} {{vdd}})"),
-        _drive("presetb", "presetb", wave=f"pwl(0 {{vdd}} {release} {{vdd}} {late} 0)"),
-        "",
-        f"* preset code {setting.preset}, pump code {setting.pump}",
+        f"* DAC from the trim's last code {setting.start} to preset code {setting.preset}",
     ]
-    parts += [_drive(name, name, level) for name, level in _bits("code", setting.preset, 6)]
-    parts += [_drive(name, name, level) for name, level in _bits("icp", setting.pump, 5)]
+    starting, preset = dict(bits(setting.start, 6)), dict(bits(setting.preset, 6))
+    parts += [logic(f"code{bit}", f"code{bit}", starting[bit], preset[bit], CODE_CHANGE) for bit in range(5, -1, -1)]
+    parts += ["", f"* pump code {setting.pump}"]
+    parts += [logic(f"icp{bit}", f"icp{bit}", level) for bit, level in bits(setting.pump, 5)]
     parts += [
         "",
-        "* blocks",
-        "Xbias vdd vss iref_cp iref_dac bias",
-        "Xvset vdd vss code5 code4 code3 code2 code1 code0 iref_dac vset_out vset",
-        "Xcp vdd vss en up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref_cp cp_out cp",
-        "Xlpf cp_out vctrl vss preset presetb vset_out lpf",
-        "Xpfd vdd vss rst ref fb up upb dn dnb near pfd",
-        "Xnear near near_load vdd vss driver",
-        "Cvctrl vctrl 0 {cwire}",
-        "Ccp_out cp_out 0 {cwire}",
-        "Cvset_out vset_out 0 {cwire}",
+        "* release: PFD reset off, pump on, preset switches open",
+        logic("rst", "rst", 1, 0, release),
+        logic("en", "en", 0, 1, release),
+        logic("preset", "preset", 1, 0, release),
+        logic("presetb", "presetb", 0, 1, release),
         "",
+        "* phase monitor for the early stop: fb less ref (ns) from the ring model's",
+        "* phase, the modulator's steps left out, and the time it has held",
+        f"Berror error vss V = {offset * 1e9:.9g} - v(xringdiv.dx) / {setting.target / 1e9:.9g}",
+        monitor("v(error)", BOUND - MONITOR_MARGIN),
+        "* blocks",
+        *(instance(text, cell) for cell in NETS),
+        "Xnear near near_load vdd vss driver",
+        "",
+        "* wire loads",
+        *(f"C{net} {net} 0 {{cwire}}" for net in wired),
+        "",
+    ]
+    return "\n".join(parts) + "\n"
+
+
+def monitor(error, bound, name="held"):
+    """A node whose voltage is the time (ns) that `error` (an expression in ns) has held.
+
+    While |error| stays within `bound` the node charges at 1 V a nanosecond,
+    and outside it the node is cleared with a 20 ps time constant. Nothing in
+    the loop reads it, so it only tells the control block when to stop.
+    """
+    # a product, not pow(), because pow of a negative base gave NaN inside Newton
+    size = f"sqrt({error} * {error} + 1e-8)"
+    inside = f"0.5 * (1 - tanh(({size} - {bound * 1e9:.6g}) / {MONITOR_EDGE * 1e9:.6g}))"
+    return "\n".join([
+        f"B{name} vss {name} I = 1e-3 * {inside} - {1e-12 / MONITOR_RESET:.6g} * (1 - {inside}) * v({name})",
+        f"C{name} {name} vss 1p",
+    ]) + "\n"
+
+
+def settle_control(hold, stop, columns, output, max_step=MAX_STEP, name="held"):
+    """Run the transient until `stop`, or until the monitor has held for `hold` seconds."""
+    return "\n".join([
         ".control",
-        f"tran 1p {stop:.6e} 0 {MAX_STEP} uic",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
-        "wrdata settle.txt v(ref) v(fb) v(vctrl) v(cp_out)",
+        f"stop when v({name}) > {hold * 1e9:.6g}",
+        f"tran 10p {stop:.6e} 0 {max_step:g} uic",
+        f"wrdata {output} {' '.join(columns)}",
+        "rusage all",
         ".endc",
         ".end",
-    ]
-    return "\n".join(parts) + "\n"
+    ]) + "\n"
 
 
 # ----------------------------------------------------------------------------
 # Waveforms and figures
 # ----------------------------------------------------------------------------
 
-def read_columns(path, names):
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != len(names) + 1 or data.shape[0] < 10:
-        raise SimulationError(f"{path} does not hold the expected {len(names) + 1} columns")
-    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
+COLUMNS = ["v(ref)", "v(fb)", "v(vctrl)", "v(cp_out)", "v(vset_out)", "v(error)", "v(held)"]
 
 
 def phase_record(time, waves, vdd):
-    reference = measure.edges(time, waves["ref"], vdd / 2, "rising")
-    feedback = measure.edges(time, waves["fb"], vdd / 2, "rising")
+    reference = measure.edges(time, waves["v(ref)"], vdd / 2, "rising")
+    feedback = measure.edges(time, waves["v(fb)"], vdd / 2, "rising")
     if reference.size < 10 or feedback.size < 10:
         raise measure.MeasurementError(f"{reference.size} ref and {feedback.size} fb edges found")
     return measure.phase_error(reference, feedback)
 
 
-def settle(times, errors, average):
-    return measure.settle_time(times, errors, BOUND, start=release_time(), average=average, hold=HOLD)
+PLOT_WIDTH  = 480            # pixels
+PANEL       = 150            # pixels a panel
+PHASE_RANGE = (-100e-12, 600e-12)   # s, widened to the record
 
 
-def plot(path, records):
-    """Control voltage and phase error of each run against time since release."""
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
+def _trace(image, top, x, y, low, high, colour):
+    """Draw y(x) into the panel whose first row is `top`, x already in pixel columns."""
+    rows = top + (PANEL - 1) * (1 - (np.clip(y, low, high) - low) / (high - low))
+    for index in range(x.size - 1):
+        first, last = sorted((int(rows[index]), int(rows[index + 1])))
+        column = int(x[index])
+        if 0 <= column < PLOT_WIDTH:
+            image[first:last + 1, column] = colour
 
-    figure, axes = pyplot.subplots(2, 1, figsize=(6, 4.2), sharex=True, dpi=90)
-    for record in records:
-        since = (record["time"] - release_time()) * 1e9
-        keep = since >= -20
-        step = max(1, np.count_nonzero(keep) // 3000)
-        axes[0].plot(since[keep][::step], record["vctrl"][keep][::step] * 1e3, lw=0.8,
-                     label=record["label"])
-        axes[1].plot((record["edges"] - release_time()) * 1e9, record["errors"] * 1e12, lw=0.8,
-                     label=record["label"])
-        if record["average"] > 1:
-            averaged = measure.moving_average(record["errors"], record["average"])
-            axes[1].plot((record["edges"][record["average"] - 1:] - release_time()) * 1e9,
-                         averaged * 1e12, lw=1.2, label=f"{record['label']}, {record['average']}-cycle mean")
-        axes[1].axvline(record["settle"] * 1e9, color="grey", lw=0.6, ls=":")
-    for bound in (-BOUND, BOUND):
-        axes[1].axhline(bound * 1e12, color="k", lw=0.5, ls="--")
-    axes[0].set_ylabel("vctrl (mV)")
-    axes[1].set_ylabel("fb - ref (ps)")
-    axes[1].set_xlabel("time since release (ns)")
-    axes[1].set_ylim(-100, 550)
-    axes[0].legend(fontsize=7)
-    axes[1].legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=90)
-    pyplot.close(figure)
+
+def _png(path, image):
+    def chunk(kind, data):
+        return struct.pack(">I", len(data)) + kind + data + struct.pack(">I", zlib.crc32(kind + data) & 0xFFFFFFFF)
+
+    height, width, _ = image.shape
+    raw = b"".join(b"\x00" + image[row].tobytes() for row in range(height))
+    header = struct.pack(">IIBBBBB", width, height, 8, 2, 0, 0, 0)
+    Path(path).write_bytes(b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", header) + chunk(b"IDAT", zlib.compress(raw, 9))
+                           + chunk(b"IEND", b""))
+
+
+def plot(path, record):
+    """Control voltage (top) and phase error (bottom) against time since release, as a PNG.
+
+    The image is drawn with numpy alone, because the Python that runs the
+    benches has no plotting package. Its scales go to the log.
+    """
+    release = record["release"]
+    since = record["time"] - release
+    keep = since >= -20e-9
+    span = (since[keep][0], since[keep][-1])
+    vctrl = record["vctrl"][keep]
+    low, high = float(vctrl.min()) - 1e-3, float(vctrl.max()) + 1e-3
+    image = np.full((2 * PANEL + 10, PLOT_WIDTH, 3), 255, dtype=np.uint8)
+    for top in (0, PANEL + 10):
+        image[top, :] = image[top + PANEL - 1, :] = 160
+        image[top:top + PANEL, 0] = image[top:top + PANEL, -1] = 160
+
+    def columns(moments):
+        return (np.asarray(moments) - span[0]) / (span[1] - span[0]) * (PLOT_WIDTH - 1)
+
+    grid = np.linspace(span[0], span[1], 4 * PLOT_WIDTH)
+    _trace(image, 0, columns(grid), np.interp(grid, since[keep], vctrl), low, high, (0, 70, 160))
+    bottom = PANEL + 10
+    edges, errors = record["edges"] - release, record["errors"]
+    scale = (min(PHASE_RANGE[0], float(errors.min())), max(PHASE_RANGE[1], float(errors.max())))
+    for bound in (-BOUND, BOUND, 0.0):
+        row = int(bottom + (PANEL - 1) * (1 - (bound - scale[0]) / (scale[1] - scale[0])))
+        image[row, ::3] = 150
+    _trace(image, bottom, columns(edges), errors, *scale, (200, 40, 40))
+    if record["average"] > 1 and errors.size >= record["average"]:
+        averaged = measure.moving_average(errors, record["average"])
+        _trace(image, bottom, columns(edges[record["average"] - 1:]), averaged, *scale, (0, 120, 0))
+    zero = int(columns([0.0])[0])
+    image[:, max(zero, 0)] = np.minimum(image[:, max(zero, 0)], 120)
+    _png(path, image)
+    print(f"lock plot {Path(path).name}: {span[0] * 1e9:.0f} to {span[1] * 1e9:.0f} ns after release, "
+          f"top vctrl {low * 1e3:.1f} to {high * 1e3:.1f} mV, bottom fb less ref "
+          f"{scale[0] * 1e12:.0f} to {scale[1] * 1e12:.0f} ps with dotted lines at 0 and +-{BOUND * 1e12:.0f} ps"
+          + (f", {record['average']}-cycle mean in green" if record["average"] > 1 else ""))
 
 
 # ----------------------------------------------------------------------------
-# Settling run
+# Runs
 # ----------------------------------------------------------------------------
-
-def settling_run(corner, folder, loop, curves, divider):
-    setting = trim.trim(curves, loop.target, loop.division)
-    curve = next(curve for curve in curves if curve.band == setting.band)
-    ring = ringmodel.fit_ring(curve)
-    divisions = loop.divisions(SETTLE_CYCLES + 10)
-    print(f"{loop.label}: band {setting.band}, lock {setting.voltage:.4f} V, preset code "
-          f"{setting.preset} ({trim.preset_voltage(setting.preset):.4f} V), KVCO "
-          f"{setting.kvco / 1e9:.3f} GHz/V, pump code {setting.pump} "
-          f"({trim.pump_current(setting.pump) * 1e6:.1f} uA)")
-    print(f"{loop.label}: band {curve.band} curve " + ", ".join(
-        f"{volts:.2f} V {hertz / 1e9:.4f} GHz" for volts, hertz in zip(curve.volts, curve.hertz)))
-    print(f"{loop.label}: mean division {np.mean(divisions):.4f} over {divisions.size} periods")
-
-    deck = settling_deck(corner, setting, ring, divider, loop.target, divisions)
-    run(deck, folder, f"settle_{loop.name}")
-    time, waves = read_columns(Path(folder) / "settle.txt", ["ref", "fb", "vctrl", "cp_out"])
-    edges, errors = phase_record(time, waves, corner.vdd)
-    average = AVERAGE if loop.fraction else 1
-    settled = settle(edges, errors, average)
-    print(f"{loop.label}: first phase error {errors[0] * 1e12:.1f} ps, last {HOLD} cycles within "
-          f"{np.max(np.abs(errors[-HOLD:])) * 1e12:.2f} ps"
-          + (f" ({average}-cycle mean within "
-             f"{np.max(np.abs(measure.moving_average(errors, average)[-HOLD:])) * 1e12:.2f} ps)"
-             if average > 1 else ""))
-    return dict(time=time, vctrl=waves["vctrl"], edges=edges, errors=errors, settle=settled,
-                label=loop.label, average=average)
-
 
 def child_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
 
-def main():
-    corner = Corner.from_environment()
-    folder = Path(corner.folder)
-    loops = [INTEGER] + ([FRACTIONAL] if corner.name == "typical" else [])
-    print(f"run kind: {RUN_KIND}")
+class Clock:
+    """CPU time of the ngspice runs in each step."""
 
-    curves = band_curves(corner, folder / "tuning", [loop.target for loop in loops])
-    measured = fit_divider(corner, folder / "divider", INTEGER.target)
+    def __init__(self):
+        self.last = child_seconds()
+        self.steps = []
+
+    def lap(self, name):
+        now = child_seconds()
+        self.steps.append((name, now - self.last))
+        self.last = now
+        return self.steps[-1][1]
+
+
+def measure_blocks(corner, folder, loop, clock):
+    """Everything the trim and the ring model take, measured at this corner."""
+    curves = band_curves(corner, folder / "tuning", loop.target)
+    clock.lap("tuning curves")
+    for curve in curves:
+        print(f"band {curve.band} curve: " + ", ".join(
+            f"{volts:.2f} V {hertz / 1e9:.4f} GHz" for volts, hertz in zip(curve.volts, curve.hertz)))
+
+    measured = fit_divider(corner, folder / "divider", loop.target, loop.word)
+    clock.lap("divider chain")
     divider = model_divider(measured)
     print(f"divider: {measured.source}, ring edge to fb edge {measured.delay * 1e12:.1f} ps, "
           f"fb edge {measured.edge * 1e12:.1f} ps (model {divider.edge * 1e12:.1f} ps)")
 
-    records = []
-    for loop in loops:
-        record = settling_run(corner, folder / loop.name, loop, curves, divider)
-        records.append(record)
-        print(f"{loop.name}_settle_ns = {record['settle'] * 1e9:.1f}")
+    levels = dac_levels(corner, folder / "dac")
+    clock.lap("DAC levels")
+    print(f"DAC levels: code 0 {levels[0]:.4f} V, code 63 {levels[-1]:.4f} V, "
+          f"mean step {np.mean(np.diff(levels)) * 1e3:.3f} mV")
 
-    plot(folder / "loop_lock.png", records)
-    print(f"cpu time: {child_seconds():.0f} s in ngspice, corner {corner.name}")
+    curve = trim.choose_band(curves, loop.target)
+    kvco = trim.gain(curve, trim.lock_voltage(curve, loop.target))
+    currents = pump_search(corner, folder / "pump", kvco, loop.division)
+    clock.lap("pump currents")
+    print("pump currents: " + ", ".join(f"code {code} {amps * 1e6:.2f} uA" for code, amps in sorted(currents.items())))
+    return curves, divider, levels, currents
+
+
+def partial(path, sequence, setting, corner, clock):
+    """What a failed settling run wrote before it stopped, for its log only."""
+    try:
+        time, waves = read_table(path, COLUMNS)
+    except SimulationError:
+        return
+    print(f"failed run: record ends at {time[-1] * 1e9:.1f} ns, "
+          f"{(time[-1] - sequence.release) / PERIOD:.0f} cycles after release")
+    if time[-1] > sequence.release:
+        vctrl = float(np.interp(sequence.release, time, waves["v(vctrl)"]))
+        print(f"failed run: vctrl at release {vctrl:.4f} V against the measured level "
+              f"{setting.preset_level:.4f} V ({(vctrl - setting.preset_level) * 1e3:+.2f} mV), not a figure")
+    try:
+        edges, errors = phase_record(time, waves, corner.vdd)
+        print("failed run: phase error every 10 cycles (ps): "
+              + " ".join(f"{error * 1e12:.0f}" for error in errors[::10]))
+    except measure.MeasurementError:
+        pass
+    print("cpu time: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in clock.steps))
+
+
+def settling_run(corner, folder, loop, cycles=SETTLE_CYCLES):
+    """Measure the blocks, trim, and run the loop from the preset; returns the record."""
+    folder = Path(folder)
+    clock = Clock()
+    print(f"run kind: {RUN_KIND}")
+    print(f"channel: {loop.label} (I {loop.integer}, F {loop.fraction}), corner {corner.name}, "
+          f"{cycles} reference cycles after release")
+
+    curves, divider, levels, currents = measure_blocks(corner, folder, loop, clock)
+    setting = trim.measured_setting(curves, loop.target, loop.division, levels, currents)
+    curve = next(curve for curve in curves if curve.band == setting.band)
+    ring = ringmodel.fit_ring(curve)
+    print(f"trim: band {setting.band}, predicted lock voltage {setting.voltage:.4f} V, "
+          f"KVCO {setting.kvco / 1e9:.3f} GHz/V at that voltage")
+    print(f"trim: preset code {setting.preset} (measured level {setting.preset_level:.4f} V), "
+          f"trim's last code {setting.start} ({setting.start_level:.4f} V, "
+          f"{(setting.start_level - setting.preset_level) * 1e3:+.1f} mV)")
+    print(f"trim: pump code {setting.pump} (measured {setting.current * 1e6:.1f} uA), "
+          f"ICP KVCO / N {setting.loop_gain * 1e6 / 1e9:.3f} uA GHz/V against {trim.LOOP_GAIN * 1e6 / 1e9:.3f}")
+
+    wait, source = release_wait()
+    sequence = Sequence(wait, cycles)
+    divisions = loop.divisions(cycles + 10)
+    print(f"sequence: code change at {CODE_CHANGE * 1e9:.1f} ns, wait {wait * 1e9:.0f} ns ({source}), "
+          f"release at {sequence.release * 1e9:.2f} ns, first fb edge at {sequence.first_feedback * 1e9:.2f} ns, "
+          f"stop at {sequence.stop * 1e9:.1f} ns unless held sooner")
+    print(f"divider: mean division {np.mean(divisions):.4f} over {divisions.size} periods")
+
+    text = corner.netlist.read_text()
+    body = settling_body(corner, text, setting, ring, divider, sequence, divisions)
+    state, voltages = operating_point(body, folder, f"{loop.name}_op")
+    for node in ("vctrl", "xringdiv.dx", "xringdiv.p"):
+        if node not in voltages:
+            raise SimulationError(f"{state} sets no {node}")
+    op_seconds = clock.lap("operating point")
+    print(f"operating point: {len(voltages)} nodes, vctrl {voltages['vctrl']:.4f} V, "
+          f"vset_out {voltages.get('vset_out', float('nan')):.4f} V, {op_seconds:.1f} s CPU")
+
+    # the mean over the last cycles lags the error, so a mean's hold waits that much longer
+    hold = (HOLD + (loop.average if loop.average > 1 else 0)) * PERIOD
+    control = settle_control(hold, sequence.stop, COLUMNS, f"{loop.name}.txt", MAX_STEP)
+    log = folder / f"{loop.name}_settle.log"
+    try:
+        run(body + f".include {state.name}\n" + control, folder, f"{loop.name}_settle")
+    except SimulationError:
+        clock.lap("settling run")
+        partial(folder / f"{loop.name}.txt", sequence, setting, corner, clock)
+        raise
+    clock.lap("settling run")
+
+    try:
+        time, waves = read_table(folder / f"{loop.name}.txt", COLUMNS)
+    except SimulationError as error:
+        raise SimulationError(f"{error}; see {log}") from None
+    ended = time[-1]
+    early = ended < sequence.stop - PERIOD
+    run_cycles = (ended - sequence.release) / PERIOD
+    try:
+        edges, errors = phase_record(time, waves, corner.vdd)
+    except measure.MeasurementError as error:
+        raise measure.MeasurementError(f"{error}; see {log}") from None
+    if abs(edges[0] - sequence.reference_edge(sequence.first_index)) > PERIOD / 2:
+        raise measure.MeasurementError(f"the first fb edge pairs with the ref edge at {edges[0] * 1e9:.2f} ns, "
+                                       f"not the one after the release; see {log}")
+
+    at_release = {name: float(np.interp(sequence.release, time, waves[f"v({name})"]))
+                  for name in ("vctrl", "cp_out", "vset_out")}
+    preset_error = abs(at_release["vctrl"] - setting.preset_level)
+    print(f"release: vctrl {at_release['vctrl']:.4f} V, cp_out {at_release['cp_out']:.4f} V, "
+          f"vset_out {at_release['vset_out']:.4f} V against the measured level {setting.preset_level:.4f} V")
+    shown = min(HOLD, errors.size)
+    print(f"phase error: first {errors[0] * 1e12:.1f} ps, last {shown} cycles within "
+          f"{np.max(np.abs(errors[-shown:])) * 1e12:.2f} ps"
+          + (f", {loop.average}-cycle mean within "
+             f"{np.max(np.abs(measure.moving_average(errors, loop.average)[-shown:])) * 1e12:.2f} ps"
+             if loop.average > 1 and errors.size >= loop.average + shown else ""))
+    if loop.average == 1:
+        offset = errors - 1e-9 * np.interp(edges + errors, time, waves["v(error)"])
+        print(f"phase monitor: measured error less monitor, median {np.median(offset) * 1e12:+.2f} ps, "
+              f"range {np.min(offset) * 1e12:+.2f} to {np.max(offset) * 1e12:+.2f} ps")
+    print(f"settling run: {run_cycles:.0f} cycles after release, "
+          + ("ended early, the error having held" if early else "ran its whole length"))
+    print("cpu time: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in clock.steps)
+          + f", total {sum(seconds for _, seconds in clock.steps):.0f} s")
+
+    failure = None
+    if early and measure.early_stop(errors, BOUND, HOLD, loop.average) is None:
+        failure = (f"the run ended at {ended * 1e9:.1f} ns but its record never held "
+                   f"{HOLD} cycles within {BOUND * 1e12:.0f} ps")
+    try:
+        settled = measure.settle_time(edges, errors, BOUND, start=sequence.release, average=loop.average,
+                                      hold=HOLD)
+        print(f"settling run: settled {settled * 1e9:.1f} ns after release")
+    except measure.MeasurementError as error:
+        settled, failure = None, failure or str(error)
+
+    record = dict(time=time, vctrl=waves["v(vctrl)"], edges=edges, errors=errors, settle=settled,
+                  release=sequence.release, average=loop.average, label=f"{loop.label}, {corner.name}")
+    plot(folder / f"{loop.name}_lock.png", record)
+    if failure:
+        raise measure.MeasurementError(f"{loop.label}: {failure}; see {log}")
+    return dict(settle=settled, preset_error=preset_error, cycles=run_cycles, early=early)
+
+
+def main(loop=INTEGER, argv=None):
+    parser = argparse.ArgumentParser(prog=f"python3 -m benches.{'loop' if loop is INTEGER else 'fractional'}")
+    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES,
+                        help="reference cycles after release, for short trial runs")
+    args = parser.parse_args(argv)
+    if hasattr(sys.stdout, "reconfigure"):
+        sys.stdout.reconfigure(line_buffering=True)
+    corner = Corner.from_environment()
+    folder = Path(corner.folder) / loop.name
+    try:
+        result = settling_run(corner, folder, loop, args.cycles)
+    except (SimulationError, measure.MeasurementError, mash.BuildError, BenchError, ImportError,
+            ValueError, RuntimeError) as error:
+        print(f"{loop.label} settling run at {corner.name} gave no figure: {error}", file=sys.stderr)
+        return 1
+    if loop.fraction == 0:
+        print(f"preset_error_mv = {result['preset_error'] * 1e3:.2f}")
+    print(f"{loop.figure} = {result['settle'] * 1e9:.1f}")
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, measure.MeasurementError, mash.BuildError, ValueError, RuntimeError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import charge
+from model import charge, pump
 from model.measure import MeasurementError, edges
 from model.spice import SimulationError, run
 
@@ -173,34 +173,12 @@ def check_currents(corner, folder):
 
 SEEDS = 30
 FIRST_SEED = 1
-SIGMA_ONE_FIN = 10e-3
-DEVICE = re.compile(r"^(N\S+) .*? nfin=(\d+) m=(\d+)", re.MULTILINE)
 SANE_PCT = 20
 
 
-def offsets(netlist, seed):
-    """A threshold offset for every device, 10 mV over the square root of its fin count."""
-    generator = np.random.default_rng(seed)
-    devices = DEVICE.findall(netlist)
-    if not devices:
-        raise SimulationError("no device found to offset")
-    return [(name.lower(), generator.normal(0.0, SIGMA_ONE_FIN / np.sqrt(int(fins) * int(count))))
-            for name, fins, count in devices]
-
-
 def mismatched(netlist, seed):
-    """The netlist with delvtrand set on every device."""
-    table = dict(offsets(netlist, seed))
-    lines = []
-    for line in netlist.splitlines():
-        found = DEVICE.match(line)
-        if found:
-            words = line.split(";", 1)
-            line = f"{words[0].rstrip()} delvtrand={table[found.group(1).lower()]:.6e}"
-            if len(words) > 1:
-                line += f" ;{words[1]}"
-        lines.append(line)
-    return "\n".join(lines)
+    """The netlist with delvtrand on every device, each line its own draw."""
+    return pump.mismatched(netlist, seed)[0]
 
 
 # A seed whose operating point fails is solved again with more gmin and

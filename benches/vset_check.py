@@ -1,201 +1,138 @@
 # ============================================================================
-# vset_check.py    preset DAC levels and full-scale settling
+# vset_check.py    preset DAC levels and settling by hand
 # ============================================================================
-"""Quick transistor checks of vset, biased by the bias block, at one corner.
+"""Schematic transistor runs of vset with bias, loaded by lpf, at one corner.
 
 Run from the project root as `python3 -m benches.vset_check typical` (or slow,
-fast). Figures are printed as `name = value` lines.
+fast). This is a hand-run check, not a sign-off bench. Figures are printed as
+`name = value` lines once every run has succeeded.
 """
 
 import argparse
+import os
+import re
+import resource
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from benches.bias_check import DIODE, ROOT, block, corner_table, header, report, timed_run
-from model.bias_measure import (MeasurementError, dac_error_steps, dac_ideal, read_wrdata,
-                                settle_time, worst)
-from model.spice import SimulationError, figures
+from model import dac
+from model.spice import Corner, SimulationError, figures
 
-BITS = 6
-STATIC_CODES = (0, 1, 15, 16, 31, 32, 47, 48, 62, 63)
-EDGE = 50e-12
-SOURCE_OHMS = 1000
-STEP_AT = 100e-9
-STEP_BACK_AT = 2.1e-6
-STEP_STOP = 4.1e-6
-SETTLE_BAND = 6.25e-3
-SETTLE_HOLD = 300e-9
-DENSE_STEP = 1e-12
-DENSE_POINTS = 301
-
-# Filter stand-in while blocks/lpf.spice is missing: one preset switch in
-# front of the three filter capacitors lumped together.
-SWITCH_OHMS = 500
-FILTER_FARADS = 165e-12
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "demtic.limits.toml"
+CELLS = ("bias", "vset", "lpf")
+RUN_KIND = "schematic transistor runs of bias, vset and lpf"
 
 
 # ----------------------------------------------------------------------------
-# Decks
+# Corner files
 # ----------------------------------------------------------------------------
 
-def code_drivers(levels):
-    """Each bit from a source through 1 kOhm into an inverter, as from the logic."""
-    lines = []
-    for bit in range(BITS):
-        lines.append(f"vbit{bit} drive{bit} 0 {levels[bit]}")
-        lines.append(f"rbit{bit} drive{bit} gate{bit} {SOURCE_OHMS}")
-        lines.append(f"NMBP{bit} code{bit} gate{bit} vdd vdd pmos_lvt nfin=2 m=1")
-        lines.append(f"NMBN{bit} code{bit} gate{bit} 0 0 nmos_lvt nfin=2 m=1")
-    return "\n".join(lines)
+def corner_files(name, folder):
+    """A header from the kit's model cards and the three cells, as signoff would give them."""
+    corners = {entry["name"]: entry for entry in tomllib.loads(LIMITS.read_text())["corner"]}
+    if name not in corners:
+        raise SystemExit(f"unknown corner {name!r}; known: {', '.join(corners)}")
+    entry = corners[name]
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationError("PDK_ROOT is unset")
+    models = Path(pdk) / "asap7" / "models" / "ngspice" / f"7nm_{entry['process'].upper()}.pm"
+    if not models.is_file():
+        raise SimulationError(f"missing model file {models}")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    lines = [f".include {models}", f".temp {entry['temp']}", f".param vdd={entry['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in entry["params"].items()]
+    header.write_text("\n".join(lines) + "\n")
+
+    netlist = folder / "cells.spice"
+    texts = []
+    for cell in CELLS:
+        path = ROOT / "blocks" / f"{cell}.spice"
+        if not path.is_file():
+            raise SimulationError(f"missing netlist {path}")
+        texts.append(path.read_text())
+    netlist.write_text("\n".join(texts))
+    return Corner(name, float(entry["vdd"]), float(entry["temp"]), header, netlist, folder)
 
 
-def load():
-    """The filter with its preset switches closed, or its stand-in."""
-    lpf = ROOT / "blocks" / "lpf.spice"
-    if lpf.is_file():
-        return ("lpf", f".include {lpf}\n"
-                "vpreset preset_drive 0 0\nvpresetb presetb_drive 0 {vdd}\n"
-                "NMPP preset preset_drive vdd vdd pmos_lvt nfin=2 m=1\n"
-                "NMPN preset preset_drive 0 0 nmos_lvt nfin=2 m=1\n"
-                "NMQP presetb presetb_drive vdd vdd pmos_lvt nfin=2 m=1\n"
-                "NMQN presetb presetb_drive 0 0 nmos_lvt nfin=2 m=1\n"
-                "X3 filter_in filter 0 preset presetb out lpf\n")
-    return ("stand-in", f"rswitch out filter {SWITCH_OHMS}\n"
-            f"cfilter filter 0 {{{FILTER_FARADS:g}*cscale}}\n")
-
-
-def bench(name, levels, extra):
-    kind, filter_lines = load()
-    return f"""vset {name}
-{header(name)}{block("bias")}{block("vset")}
-vsup vdd 0 {{vdd}}
-
-* bias with the pump reference in a diode
-X1 vdd 0 cp dac bias
-{DIODE.format(name="cp", node="cp", supply="vdd")}
-* code drivers
-{code_drivers(levels)}
-
-vsup_vset vdd_vset 0 {{vdd}}
-X2 vdd_vset 0 code5 code4 code3 code2 code1 code0 dac out vset
-{filter_lines}
-{extra}
-""", kind
-
-
-def static_deck(name, vdd):
-    """The listed codes in turn, high bits driven by a low source."""
-    steps = []
-    for code in STATIC_CODES:
-        for bit in range(BITS):
-            level = 0 if code >> bit & 1 else vdd
-            steps.append(f"alter vbit{bit} dc={level}")
-        steps.append(f"op\nlet level{code} = v(out)\nlet idd{code} = -i(vsup_vset)\n"
-                     f"print level{code} idd{code}")
-    zero = [vdd] * BITS
-    deck, kind = bench(name, zero, ".control\n" + "\n".join(steps) + "\n.endc\n.end\n")
-    return deck, kind
-
-
-def dense_steps():
-    """A dummy source whose corners hold the step to 1 ps across each code edge.
-
-    With the 1 ns step that the slow settling wants, ngspice stops with
-    'Timestep too small' as the code inverters switch, so every PWL corner
-    here is a breakpoint that the step cannot pass.
-    """
-    corners = ["0 0"]
-    for edge in (STEP_AT, STEP_BACK_AT):
-        for index in range(DENSE_POINTS):
-            corners.append(f"{edge + index * DENSE_STEP:.6e} {0 if index % 2 == 0 else 1e-6}")
-    return f"vdense dense 0 pwl({' '.join(corners)})\nrdense dense 0 1g\n"
-
-
-def step_deck(name, vdd):
-    """Code 0 to 63 at STEP_AT and back at STEP_BACK_AT."""
-    pulse = (f"pwl(0 {vdd} {STEP_AT} {vdd} {STEP_AT + EDGE} 0 {STEP_BACK_AT} 0 "
-             f"{STEP_BACK_AT + EDGE} {vdd})")
-    control = (f"{dense_steps()}.control\ntran 1n {STEP_STOP}\n"
-               "wrdata step.txt v(out) v(filter)\n.endc\n.end\n")
-    return bench(name, [pulse] * BITS, control)
+def device_count(cell):
+    text = (ROOT / "blocks" / f"{cell}.spice").read_text()
+    return len(re.findall(r"(?im)^n\S*\s", text))
 
 
 # ----------------------------------------------------------------------------
-# Figures
+# Runs
 # ----------------------------------------------------------------------------
 
-def static_figures(log, vdd):
-    found = figures(log)
-    codes = np.array(STATIC_CODES)
-    missing = [code for code in codes if f"level{code}" not in found or f"idd{code}" not in found]
-    if missing:
-        raise MeasurementError(f"static run printed no level for codes {missing}")
-    levels = dict(zip(codes, (found[f"level{code}"] for code in codes)))
-    errors = dict(zip(codes, dac_error_steps(codes, list(levels.values()), vdd)))
-    steps = [(levels[code + 1] - levels[code]) / (vdd / 112) - 1
-             for code in codes if code + 1 in levels]
-    return {
-        "vset_code0_v":        levels[0],
-        "vset_code32_v":       levels[32],
-        "vset_code63_v":       levels[63],
-        "vset_error_steps":    worst(list(errors.values())),
-        "vset_error0_steps":   errors[0],
-        "vset_error32_steps":  errors[32],
-        "vset_error63_steps":  errors[63],
-        "vset_dnl_steps":      worst(steps),
-        "vset_idd_ua":         found["idd32"] * 1e6,
+class Timer:
+    def __init__(self):
+        self.cpu = {}
+
+    def __call__(self, name, function, *arguments):
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        result = function(*arguments)
+        self.cpu[name] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        return result
+
+
+def check(corner, folder):
+    timer = Timer()
+    levels = timer("levels", dac.dac_levels, corner, folder)
+    supply = figures((folder / "dac_levels.log").read_text()).get("dac_supply")
+    if supply is None:
+        raise SimulationError(f"run dac_levels printed no supply current; see {folder / 'dac_levels.log'}")
+    steps = np.diff(levels)
+    values = {
+        "vset_code0_v":         levels[0],
+        "vset_code63_v":        levels[-1],
+        "vset_step_least_mv":   steps.min() * 1e3,
+        "vset_step_most_mv":    steps.max() * 1e3,
+        "vset_gain_error_pct":  ((levels[-1] - levels[0]) / (63 * corner.vdd / 112) - 1) * 100,
+        "vset_supply_ua":       supply * 1e6,
     }
 
+    worst = 0.0
+    for start, end in dac.study_steps(levels):
+        name = f"settle_{start}_{end}"
+        result = timer(name, dac.dac_settling, corner, folder, start, end)
+        values[f"vset_{name}_ns"] = result.time * 1e9
+        values[f"vset_{name}_error_mv"] = (result.level - levels[end]) * 1e3
+        worst = max(worst, result.time)
+    values["vset_settle_worst_ns"] = worst * 1e9
+    values["vset_release_wait_ns"] = dac.release_wait([worst]) * 1e9
+    values.update({f"devices_{cell}": device_count(cell) for cell in ("vset", "lpf")})
+    values.update({f"cpu_{name}_s": seconds for name, seconds in timer.cpu.items()})
+    return values, levels
 
-def step_figures(folder, vdd):
-    time, waves = read_wrdata(Path(folder) / "step.txt", ["out", "filter"])
-    filter_node = waves["filter"]
-    up = settle_time(time, filter_node, SETTLE_BAND, start=STEP_AT, stop=STEP_BACK_AT,
-                     hold=SETTLE_HOLD)
-    down = settle_time(time, filter_node, SETTLE_BAND, start=STEP_BACK_AT, stop=STEP_STOP,
-                       hold=SETTLE_HOLD)
-    high = filter_node[time <= STEP_BACK_AT][-1]
-    low = filter_node[-1]
-    return {
-        "vset_settle_up_ns":    up * 1e9,
-        "vset_settle_down_ns":  down * 1e9,
-        "vset_step_high_v":     high,
-        "vset_step_low_v":      low,
-        "vset_step_error_mv":   worst([high - dac_ideal(63, vdd), low - dac_ideal(0, vdd)]) * 1e3,
-    }
-
-
-# ----------------------------------------------------------------------------
-# Main
-# ----------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("corner", choices=["typical", "slow", "fast"])
-    parser.add_argument("--folder", type=Path, default=None, help="run folder (build/bias/vset_CORNER)")
+    parser.add_argument("--folder", type=Path, default=None, help="run folder (build/vset/CORNER)")
     arguments = parser.parse_args(argv)
-    folder = arguments.folder or ROOT / "build" / "bias" / f"vset_{arguments.corner}"
-    vdd = corner_table(arguments.corner)["vdd"]
-    cpu = {}
+    folder = (arguments.folder or ROOT / "build" / "vset" / arguments.corner).resolve()
 
-    deck, kind = static_deck(arguments.corner, vdd)
-    print(f"# vset, {arguments.corner} corner, transistor runs, filter load: {kind}")
-    values = static_figures(timed_run(deck, folder, "vset_static", cpu), vdd)
+    corner = corner_files(arguments.corner, folder)
+    print(f"# vset, {corner.name} corner, {RUN_KIND}", flush=True)
+    values, levels = check(corner, folder)
 
-    deck, _ = step_deck(arguments.corner, vdd)
-    timed_run(deck, folder, "vset_step", cpu)
-    values.update(step_figures(folder, vdd))
-
-    report(values)
-    report({f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
+    print("# levels (V), codes 0 to 63")
+    for first in range(0, dac.CODES, 8):
+        print("# " + " ".join(f"{level:.4f}" for level in levels[first:first + 8]))
+    for name, value in values.items():
+        print(f"{name:<32} = {value:.6g}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, MeasurementError) as error:
+    except (SimulationError, dac.DacError) as error:
         print(f"vset_check failed: {error}", file=sys.stderr)
         sys.exit(1)

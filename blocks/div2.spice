@@ -1,23 +1,30 @@
-* div2.spice: generated from div2.sch by 'make netlists'; do not edit
+* ============================================================================
+* div2.spice    TSPC divide-by-2 of the ring output
+* ============================================================================
 .subckt div2 vdd vss ck q qb
-*.PININFO vdd:B vss:B ck:I q:O qb:O
-NM1 toggle_first state vss vss nmos_lvt nfin=2 m=1 ; sized for 1.1 times the ring top, first stage
-NM2 toggle_first ck toggle_stack1 vdd pmos_lvt nfin=2 m=1 ; sized for 1.1 times the ring top, first stage clock
-NM3 toggle_stack1 state vdd vdd pmos_lvt nfin=2 m=1 ; sized for 1.1 times the ring top, first stage
-NM4 toggle_second ck vdd vdd pmos_lvt nfin=2 m=1 ; sized for 1.1 times the ring top, precharge
-NM5 toggle_second toggle_first toggle_second_stack vss nmos_lvt nfin=2 m=1 ; sized for 1.1 times the ring top, evaluate
-NM6 toggle_second_stack ck vss vss nmos_lvt nfin=2 m=1 ; sized for 1.1 times the ring top, evaluate
-NM7 state toggle_second vdd vdd pmos_lvt nfin=2 m=1 ; sized for 1.1 times the ring top, output pull-up
-NM8 state ck state_stack vss nmos_lvt nfin=2 m=1 ; sized for 1.1 times the ring top, output pull-down
-NM9 state_stack toggle_second vss vss nmos_lvt nfin=2 m=1 ; sized for 1.1 times the ring top, output pull-down
-NM10 qb state vdd vdd pmos_lvt nfin=3 m=1 ; isolates the dynamic state node
-NM11 qb state vss vss nmos_lvt nfin=3 m=1 ; isolates the dynamic state node
-NM12 q qb vdd vdd pmos_lvt nfin=8 m=1 ; sharp edges into three TSPC flops
-NM13 q qb vss vss nmos_lvt nfin=8 m=1 ; sharp edges into three TSPC flops
-C1 toggle_first vss {cwire} ; wire load
-C2 state vss {cwire} ; wire load
-C3 toggle_stack1 vss {cwire} ; wire load
-C4 toggle_second vss {cwire} ; wire load
-C5 toggle_second_stack vss {cwire} ; wire load
-C6 state_stack vss {cwire} ; wire load
-.ends
+
+* toggle flop, fed back from its own output
+N1  first      state  vss        vss nmos_lvt nfin=2 m=1 ; 2 fins close the toggle loop within half a period at 1.1 times the fast ring top
+N2  first      ck     first_up   vdd pmos_lvt nfin=2 m=1 ; clock device, the ring's only load besides buf
+N3  first_up   state  vdd        vdd pmos_lvt nfin=2 m=1 ; two-high pull-up, same fins as the pull-down
+N4  second     ck     vdd        vdd pmos_lvt nfin=2 m=1 ; recharges within the ring's low half
+N5  second     first  second_dn  vss nmos_lvt nfin=2 m=1 ; evaluate pair, 2 fins each
+N6  second_dn  ck     vss        vss nmos_lvt nfin=2 m=1 ; evaluate pair, 2 fins each
+N7  state      second vdd        vdd pmos_lvt nfin=2 m=1 ; drives the feedback and the qb inverter
+N8  state      ck     state_dn   vss nmos_lvt nfin=2 m=1 ; output pair, as strong as the pull-up
+N9  state_dn   second vss        vss nmos_lvt nfin=2 m=1 ; output pair, as strong as the pull-up
+
+* output drive
+N10 qb         state  vdd        vdd pmos_lvt nfin=3 m=1 ; small, so the dynamic state node sees little load
+N11 qb         state  vss        vss nmos_lvt nfin=3 m=1 ; small, so the dynamic state node sees little load
+N12 q          qb     vdd        vdd pmos_lvt nfin=8 m=1 ; sharp edges into the prescaler's two flops and the retiming flop
+N13 q          qb     vss        vss nmos_lvt nfin=8 m=1 ; sharp edges into the prescaler's two flops and the retiming flop
+
+* wire load
+C1 first     vss {cwire}
+C2 first_up  vss {cwire}
+C3 second    vss {cwire}
+C4 second_dn vss {cwire}
+C5 state     vss {cwire}
+C6 state_dn  vss {cwire}
+.ends div2

@@ -1,333 +1,196 @@
-* pcount.spice: generated from pcount.sch by 'make netlists'; do not edit
+* ============================================================================
+* pcount.spice    four-cycle counter, modulus select and fb retiming
+* ============================================================================
 .subckt pcount vdd vss ck ckr rst k2 k1 k0 m1 m0 pclk fb
-*.PININFO vdd:B vss:B ck:I ckr:I rst:I k2:I k1:I k0:I m1:O m0:O pclk:O fb:O
-NM1 ck_b ck vdd vdd pmos_lvt nfin=3 m=1 ; first stage of the pclk buffer
-NM2 ck_b ck vss vss nmos_lvt nfin=3 m=1 ; first stage of the pclk buffer
-NM3 pclk ck_b vdd vdd pmos_lvt nfin=6 m=1 ; drives eleven flops and the band-search counter
-NM4 pclk ck_b vss vss nmos_lvt nfin=6 m=1 ; drives eleven flops and the band-search counter
-NM5 reset_first rst vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM6 reset_first pclk reset_stack1 vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage clock
-NM7 reset_stack1 rst vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM8 reset_second pclk vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, precharge
-NM9 reset_second reset_first reset_second_stack vss nmos_lvt nfin=1 m=1 ; counter flop, least size, evaluate
-NM10 reset_second_stack pclk vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, evaluate
-NM11 reset_b reset_second vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-up
-NM12 reset_b pclk reset_b_stack vss nmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-down
-NM13 reset_b_stack reset_second vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-down
-NM14 reset reset_b vdd vdd pmos_lvt nfin=1 m=1 ; least size, light load
-NM15 reset reset_b vss vss nmos_lvt nfin=1 m=1 ; least size, light load
-NM16 count0_first reset vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM17 count0_first count1 vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM18 count0_first pclk count0_stack2 vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage clock
-NM19 count0_stack3 reset vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM20 count0_stack2 count1 count0_stack3 vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM21 count0_second pclk vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, precharge
-NM22 count0_second count0_first count0_second_stack vss nmos_lvt nfin=1 m=1 ; counter flop, least size, evaluate
-NM23 count0_second_stack pclk vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, evaluate
-NM24 count0 count0_second vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-up
-NM25 count0 pclk count0_stack vss nmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-down
-NM26 count0_stack count0_second vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-down
-NM27 count1_first reset_b count1_stack4 vss nmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM28 count1_stack4 count0_b vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM29 count1_first pclk count1_stack5 vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage clock
-NM30 count1_stack5 reset_b vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM31 count1_stack5 count0_b vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM32 count1_second pclk vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, precharge
-NM33 count1_second count1_first count1_second_stack vss nmos_lvt nfin=1 m=1 ; counter flop, least size, evaluate
-NM34 count1_second_stack pclk vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, evaluate
-NM35 count1 count1_second vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-up
-NM36 count1 pclk count1_stack vss nmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-down
-NM37 count1_stack count1_second vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-down
-NM38 count0_b count0 vdd vdd pmos_lvt nfin=1 m=1 ; least size, light load
-NM39 count0_b count0 vss vss nmos_lvt nfin=1 m=1 ; least size, light load
-NM40 count1_b count1 vdd vdd pmos_lvt nfin=1 m=1 ; least size, light load
-NM41 count1_b count1 vss vss nmos_lvt nfin=1 m=1 ; least size, light load
-NM42 cycle1_b count0 vdd vdd pmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM43 cycle1_b count1_b vdd vdd pmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM44 cycle1_b count0 cycle1_b_stack1 vss nmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM45 cycle1_b_stack1 count1_b vss vss nmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM46 capture cycle1_b vdd vdd pmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM47 capture reset_b vdd vdd pmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM48 capture cycle1_b capture_stack1 vss nmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM49 capture_stack1 reset_b vss vss nmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM50 capture_b capture vdd vdd pmos_lvt nfin=1 m=1 ; least size, light load
-NM51 capture_b capture vss vss nmos_lvt nfin=1 m=1 ; least size, light load
-NM52 held2_next capture k2 vss nmos_lvt nfin=1 m=1 ; least size pass gate
-NM53 held2_next capture_b k2 vdd pmos_lvt nfin=1 m=1 ; least size pass gate
-NM54 held2_next capture_b held2 vss nmos_lvt nfin=1 m=1 ; least size pass gate
-NM55 held2_next capture held2 vdd pmos_lvt nfin=1 m=1 ; least size pass gate
-NM56 held2_first held2_next vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM57 held2_first pclk held2_stack6 vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage clock
-NM58 held2_stack6 held2_next vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM59 held2_second pclk vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, precharge
-NM60 held2_second held2_first held2_second_stack vss nmos_lvt nfin=1 m=1 ; counter flop, least size, evaluate
-NM61 held2_second_stack pclk vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, evaluate
-NM62 held2_b held2_second vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-up
-NM63 held2_b pclk held2_b_stack vss nmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-down
-NM64 held2_b_stack held2_second vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-down
-NM65 held2 held2_b vdd vdd pmos_lvt nfin=1 m=1 ; least size, light load
-NM66 held2 held2_b vss vss nmos_lvt nfin=1 m=1 ; least size, light load
-NM67 held1_next capture k1 vss nmos_lvt nfin=1 m=1 ; least size pass gate
-NM68 held1_next capture_b k1 vdd pmos_lvt nfin=1 m=1 ; least size pass gate
-NM69 held1_next capture_b held1 vss nmos_lvt nfin=1 m=1 ; least size pass gate
-NM70 held1_next capture held1 vdd pmos_lvt nfin=1 m=1 ; least size pass gate
-NM71 held1_first held1_next vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM72 held1_first pclk held1_stack7 vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage clock
-NM73 held1_stack7 held1_next vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM74 held1_second pclk vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, precharge
-NM75 held1_second held1_first held1_second_stack vss nmos_lvt nfin=1 m=1 ; counter flop, least size, evaluate
-NM76 held1_second_stack pclk vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, evaluate
-NM77 held1_b held1_second vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-up
-NM78 held1_b pclk held1_b_stack vss nmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-down
-NM79 held1_b_stack held1_second vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-down
-NM80 held1 held1_b vdd vdd pmos_lvt nfin=1 m=1 ; least size, light load
-NM81 held1 held1_b vss vss nmos_lvt nfin=1 m=1 ; least size, light load
-NM82 held0_next capture k0 vss nmos_lvt nfin=1 m=1 ; least size pass gate
-NM83 held0_next capture_b k0 vdd pmos_lvt nfin=1 m=1 ; least size pass gate
-NM84 held0_next capture_b held0 vss nmos_lvt nfin=1 m=1 ; least size pass gate
-NM85 held0_next capture held0 vdd pmos_lvt nfin=1 m=1 ; least size pass gate
-NM86 held0_first held0_next vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM87 held0_first pclk held0_stack8 vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage clock
-NM88 held0_stack8 held0_next vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM89 held0_second pclk vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, precharge
-NM90 held0_second held0_first held0_second_stack vss nmos_lvt nfin=1 m=1 ; counter flop, least size, evaluate
-NM91 held0_second_stack pclk vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, evaluate
-NM92 held0_b held0_second vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-up
-NM93 held0_b pclk held0_b_stack vss nmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-down
-NM94 held0_b_stack held0_second vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-down
-NM95 held0 held0_b vdd vdd pmos_lvt nfin=1 m=1 ; least size, light load
-NM96 held0 held0_b vss vss nmos_lvt nfin=1 m=1 ; least size, light load
-NM97 seven_first held2_b vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM98 seven_first held1_b vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM99 seven_first held0_b vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM100 seven_first pclk seven_stack9 vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage clock
-NM101 seven_stack10 held2_b vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM102 seven_stack11 held1_b seven_stack10 vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM103 seven_stack9 held0_b seven_stack11 vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM104 seven_second pclk vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, precharge
-NM105 seven_second seven_first seven_second_stack vss nmos_lvt nfin=1 m=1 ; counter flop, least size, evaluate
-NM106 seven_second_stack pclk vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, evaluate
-NM107 seven seven_second vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-up
-NM108 seven pclk seven_stack vss nmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-down
-NM109 seven_stack seven_second vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-down
-NM110 above2 held2_b vdd vdd pmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM111 above2 held1_b vdd vdd pmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM112 above2 held2_b above2_stack1 vss nmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM113 above2_stack1 held1_b vss vss nmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM114 above6 held2_b vss vss nmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM115 above6 held1_b vss vss nmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM116 above6 held2_b above6_stack1 vdd pmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM117 above6_stack1 held1_b vdd vdd pmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM118 twice_even count1 above2 vss nmos_lvt nfin=1 m=1 ; least size pass gate
-NM119 twice_even count1_b above2 vdd pmos_lvt nfin=1 m=1 ; least size pass gate
-NM120 twice_even count1_b held2 vss nmos_lvt nfin=1 m=1 ; least size pass gate
-NM121 twice_even count1 held2 vdd pmos_lvt nfin=1 m=1 ; least size pass gate
-NM122 twice_odd count1 vss vss nmos_lvt nfin=1 m=1 ; least size pass gate
-NM123 twice_odd count1_b vss vdd pmos_lvt nfin=1 m=1 ; least size pass gate
-NM124 twice_odd count1_b above6 vss nmos_lvt nfin=1 m=1 ; least size pass gate
-NM125 twice_odd count1 above6 vdd pmos_lvt nfin=1 m=1 ; least size pass gate
-NM126 twice count0_b twice_even vss nmos_lvt nfin=1 m=1 ; least size pass gate
-NM127 twice count0 twice_even vdd pmos_lvt nfin=1 m=1 ; least size pass gate
-NM128 twice count0 twice_odd vss nmos_lvt nfin=1 m=1 ; least size pass gate
-NM129 twice count0_b twice_odd vdd pmos_lvt nfin=1 m=1 ; least size pass gate
-NM130 m1_first reset_b m1_stack12 vss nmos_lvt nfin=2 m=1 ; modulus register, fast path, first stage
-NM131 m1_stack12 twice vss vss nmos_lvt nfin=2 m=1 ; modulus register, fast path, first stage
-NM132 m1_first pclk m1_stack13 vdd pmos_lvt nfin=2 m=1 ; modulus register, fast path, first stage clock
-NM133 m1_stack13 reset_b vdd vdd pmos_lvt nfin=2 m=1 ; modulus register, fast path, first stage
-NM134 m1_stack13 twice vdd vdd pmos_lvt nfin=2 m=1 ; modulus register, fast path, first stage
-NM135 m1_second pclk vdd vdd pmos_lvt nfin=2 m=1 ; modulus register, fast path, precharge
-NM136 m1_second m1_first m1_second_stack vss nmos_lvt nfin=2 m=1 ; modulus register, fast path, evaluate
-NM137 m1_second_stack pclk vss vss nmos_lvt nfin=2 m=1 ; modulus register, fast path, evaluate
-NM138 m1_b m1_second vdd vdd pmos_lvt nfin=2 m=1 ; modulus register, fast path, output pull-up
-NM139 m1_b pclk m1_b_stack vss nmos_lvt nfin=2 m=1 ; modulus register, fast path, output pull-down
-NM140 m1_b_stack m1_second vss vss nmos_lvt nfin=2 m=1 ; modulus register, fast path, output pull-down
-NM141 m1 m1_b vdd vdd pmos_lvt nfin=2 m=1 ; drives the prescaler select
-NM142 m1 m1_b vss vss nmos_lvt nfin=2 m=1 ; drives the prescaler select
-NM143 equal1 held2 vss vss nmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM144 equal1 held1 vss vss nmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM145 equal1 held0_b vss vss nmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM146 equal1 held2 equal1_stack1 vdd pmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM147 equal1_stack1 held1 equal1_stack2 vdd pmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM148 equal1_stack2 held0_b vdd vdd pmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM149 equal3 held2 vss vss nmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM150 equal3 held1_b vss vss nmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM151 equal3 held0_b vss vss nmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM152 equal3 held2 equal3_stack1 vdd pmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM153 equal3_stack1 held1_b equal3_stack2 vdd pmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM154 equal3_stack2 held0_b vdd vdd pmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM155 equal5 held2_b vss vss nmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM156 equal5 held1 vss vss nmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM157 equal5 held0_b vss vss nmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM158 equal5 held2_b equal5_stack1 vdd pmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM159 equal5_stack1 held1 equal5_stack2 vdd pmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM160 equal5_stack2 held0_b vdd vdd pmos_lvt nfin=1 m=1 ; least size, settles within the cycle
-NM161 once_even count1 equal1 vss nmos_lvt nfin=1 m=1 ; least size pass gate
-NM162 once_even count1_b equal1 vdd pmos_lvt nfin=1 m=1 ; least size pass gate
-NM163 once_even count1_b equal3 vss nmos_lvt nfin=1 m=1 ; least size pass gate
-NM164 once_even count1 equal3 vdd pmos_lvt nfin=1 m=1 ; least size pass gate
-NM165 once_odd count1 seven vss nmos_lvt nfin=1 m=1 ; least size pass gate
-NM166 once_odd count1_b seven vdd pmos_lvt nfin=1 m=1 ; least size pass gate
-NM167 once_odd count1_b equal5 vss nmos_lvt nfin=1 m=1 ; least size pass gate
-NM168 once_odd count1 equal5 vdd pmos_lvt nfin=1 m=1 ; least size pass gate
-NM169 once count0_b once_even vss nmos_lvt nfin=1 m=1 ; least size pass gate
-NM170 once count0 once_even vdd pmos_lvt nfin=1 m=1 ; least size pass gate
-NM171 once count0 once_odd vss nmos_lvt nfin=1 m=1 ; least size pass gate
-NM172 once count0_b once_odd vdd pmos_lvt nfin=1 m=1 ; least size pass gate
-NM173 m0_first reset_b m0_stack14 vss nmos_lvt nfin=2 m=1 ; modulus register, fast path, first stage
-NM174 m0_stack14 once vss vss nmos_lvt nfin=2 m=1 ; modulus register, fast path, first stage
-NM175 m0_first pclk m0_stack15 vdd pmos_lvt nfin=2 m=1 ; modulus register, fast path, first stage clock
-NM176 m0_stack15 reset_b vdd vdd pmos_lvt nfin=2 m=1 ; modulus register, fast path, first stage
-NM177 m0_stack15 once vdd vdd pmos_lvt nfin=2 m=1 ; modulus register, fast path, first stage
-NM178 m0_second pclk vdd vdd pmos_lvt nfin=2 m=1 ; modulus register, fast path, precharge
-NM179 m0_second m0_first m0_second_stack vss nmos_lvt nfin=2 m=1 ; modulus register, fast path, evaluate
-NM180 m0_second_stack pclk vss vss nmos_lvt nfin=2 m=1 ; modulus register, fast path, evaluate
-NM181 m0_b m0_second vdd vdd pmos_lvt nfin=2 m=1 ; modulus register, fast path, output pull-up
-NM182 m0_b pclk m0_b_stack vss nmos_lvt nfin=2 m=1 ; modulus register, fast path, output pull-down
-NM183 m0_b_stack m0_second vss vss nmos_lvt nfin=2 m=1 ; modulus register, fast path, output pull-down
-NM184 m0 m0_b vdd vdd pmos_lvt nfin=2 m=1 ; drives the prescaler select
-NM185 m0 m0_b vss vss nmos_lvt nfin=2 m=1 ; drives the prescaler select
-NM186 armed_first reset_b armed_stack16 vss nmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM187 armed_stack16 armed vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM188 armed_stack16 count1 armed_stack17 vss nmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM189 armed_stack17 count0 vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM190 armed_first pclk armed_stack18 vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage clock
-NM191 armed_stack18 reset_b vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM192 armed_stack19 armed vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM193 armed_stack18 count1 armed_stack19 vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM194 armed_stack18 count0 armed_stack19 vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, first stage
-NM195 armed_second pclk vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, precharge
-NM196 armed_second armed_first armed_second_stack vss nmos_lvt nfin=1 m=1 ; counter flop, least size, evaluate
-NM197 armed_second_stack pclk vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, evaluate
-NM198 armed_b armed_second vdd vdd pmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-up
-NM199 armed_b pclk armed_b_stack vss nmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-down
-NM200 armed_b_stack armed_second vss vss nmos_lvt nfin=1 m=1 ; counter flop, least size, output pull-down
-NM201 armed armed_b vdd vdd pmos_lvt nfin=1 m=1 ; least size, light load
-NM202 armed armed_b vss vss nmos_lvt nfin=1 m=1 ; least size, light load
-NM203 retime_first armed_b vss vss nmos_lvt nfin=2 m=1 ; retiming flop on div2 q, first stage
-NM204 retime_first count1 vss vss nmos_lvt nfin=2 m=1 ; retiming flop on div2 q, first stage
-NM205 retime_first ckr retime_stack20 vdd pmos_lvt nfin=2 m=1 ; retiming flop on div2 q, first stage clock
-NM206 retime_stack21 armed_b vdd vdd pmos_lvt nfin=2 m=1 ; retiming flop on div2 q, first stage
-NM207 retime_stack20 count1 retime_stack21 vdd pmos_lvt nfin=2 m=1 ; retiming flop on div2 q, first stage
-NM208 retime_second ckr vdd vdd pmos_lvt nfin=2 m=1 ; retiming flop on div2 q, precharge
-NM209 retime_second retime_first retime_second_stack vss nmos_lvt nfin=2 m=1 ; retiming flop on div2 q, evaluate
-NM210 retime_second_stack ckr vss vss nmos_lvt nfin=2 m=1 ; retiming flop on div2 q, evaluate
-NM211 period retime_second vdd vdd pmos_lvt nfin=2 m=1 ; retiming flop on div2 q, output pull-up
-NM212 period ckr period_stack vss nmos_lvt nfin=2 m=1 ; retiming flop on div2 q, output pull-down
-NM213 period_stack retime_second vss vss nmos_lvt nfin=2 m=1 ; retiming flop on div2 q, output pull-down
-NM214 period_b period vdd vdd pmos_lvt nfin=2 m=1 ; squares the flop output
-NM215 period_b period vss vss nmos_lvt nfin=2 m=1 ; squares the flop output
-NM216 fb period_b vdd vdd pmos_lvt nfin=6 m=1 ; about 10 ps edges into the PFD, the logic and 2 fF of wire
-NM217 fb period_b vss vss nmos_lvt nfin=6 m=1 ; about 10 ps edges into the PFD, the logic and 2 fF of wire
-C1 ck_b vss {cwire} ; wire load
-C2 reset_first vss {cwire} ; wire load
-C3 reset_stack1 vss {cwire} ; wire load
-C4 reset_second vss {cwire} ; wire load
-C5 reset_second_stack vss {cwire} ; wire load
-C6 reset_b vss {cwire} ; wire load
-C7 reset_b_stack vss {cwire} ; wire load
-C8 reset vss {cwire} ; wire load
-C9 count0_first vss {cwire} ; wire load
-C10 count1 vss {cwire} ; wire load
-C11 count0_stack2 vss {cwire} ; wire load
-C12 count0_stack3 vss {cwire} ; wire load
-C13 count0_second vss {cwire} ; wire load
-C14 count0_second_stack vss {cwire} ; wire load
-C15 count0 vss {cwire} ; wire load
-C16 count0_stack vss {cwire} ; wire load
-C17 count1_first vss {cwire} ; wire load
-C18 count1_stack4 vss {cwire} ; wire load
-C19 count0_b vss {cwire} ; wire load
-C20 count1_stack5 vss {cwire} ; wire load
-C21 count1_second vss {cwire} ; wire load
-C22 count1_second_stack vss {cwire} ; wire load
-C23 count1_stack vss {cwire} ; wire load
-C24 count1_b vss {cwire} ; wire load
-C25 cycle1_b vss {cwire} ; wire load
-C26 cycle1_b_stack1 vss {cwire} ; wire load
-C27 capture vss {cwire} ; wire load
-C28 capture_stack1 vss {cwire} ; wire load
-C29 capture_b vss {cwire} ; wire load
-C30 held2_next vss {cwire} ; wire load
-C31 held2 vss {cwire} ; wire load
-C32 held2_first vss {cwire} ; wire load
-C33 held2_stack6 vss {cwire} ; wire load
-C34 held2_second vss {cwire} ; wire load
-C35 held2_second_stack vss {cwire} ; wire load
-C36 held2_b vss {cwire} ; wire load
-C37 held2_b_stack vss {cwire} ; wire load
-C38 held1_next vss {cwire} ; wire load
-C39 held1 vss {cwire} ; wire load
-C40 held1_first vss {cwire} ; wire load
-C41 held1_stack7 vss {cwire} ; wire load
-C42 held1_second vss {cwire} ; wire load
-C43 held1_second_stack vss {cwire} ; wire load
-C44 held1_b vss {cwire} ; wire load
-C45 held1_b_stack vss {cwire} ; wire load
-C46 held0_next vss {cwire} ; wire load
-C47 held0 vss {cwire} ; wire load
-C48 held0_first vss {cwire} ; wire load
-C49 held0_stack8 vss {cwire} ; wire load
-C50 held0_second vss {cwire} ; wire load
-C51 held0_second_stack vss {cwire} ; wire load
-C52 held0_b vss {cwire} ; wire load
-C53 held0_b_stack vss {cwire} ; wire load
-C54 seven_first vss {cwire} ; wire load
-C55 seven_stack9 vss {cwire} ; wire load
-C56 seven_stack10 vss {cwire} ; wire load
-C57 seven_stack11 vss {cwire} ; wire load
-C58 seven_second vss {cwire} ; wire load
-C59 seven_second_stack vss {cwire} ; wire load
-C60 seven vss {cwire} ; wire load
-C61 seven_stack vss {cwire} ; wire load
-C62 above2 vss {cwire} ; wire load
-C63 above2_stack1 vss {cwire} ; wire load
-C64 above6 vss {cwire} ; wire load
-C65 above6_stack1 vss {cwire} ; wire load
-C66 twice_even vss {cwire} ; wire load
-C67 twice_odd vss {cwire} ; wire load
-C68 twice vss {cwire} ; wire load
-C69 m1_first vss {cwire} ; wire load
-C70 m1_stack12 vss {cwire} ; wire load
-C71 m1_stack13 vss {cwire} ; wire load
-C72 m1_second vss {cwire} ; wire load
-C73 m1_second_stack vss {cwire} ; wire load
-C74 m1_b vss {cwire} ; wire load
-C75 m1_b_stack vss {cwire} ; wire load
-C76 equal1 vss {cwire} ; wire load
-C77 equal1_stack1 vss {cwire} ; wire load
-C78 equal1_stack2 vss {cwire} ; wire load
-C79 equal3 vss {cwire} ; wire load
-C80 equal3_stack1 vss {cwire} ; wire load
-C81 equal3_stack2 vss {cwire} ; wire load
-C82 equal5 vss {cwire} ; wire load
-C83 equal5_stack1 vss {cwire} ; wire load
-C84 equal5_stack2 vss {cwire} ; wire load
-C85 once_even vss {cwire} ; wire load
-C86 once_odd vss {cwire} ; wire load
-C87 once vss {cwire} ; wire load
-C88 m0_first vss {cwire} ; wire load
-C89 m0_stack14 vss {cwire} ; wire load
-C90 m0_stack15 vss {cwire} ; wire load
-C91 m0_second vss {cwire} ; wire load
-C92 m0_second_stack vss {cwire} ; wire load
-C93 m0_b vss {cwire} ; wire load
-C94 m0_b_stack vss {cwire} ; wire load
-C95 armed_first vss {cwire} ; wire load
-C96 armed_stack16 vss {cwire} ; wire load
-C97 armed vss {cwire} ; wire load
-C98 armed_stack17 vss {cwire} ; wire load
-C99 armed_stack18 vss {cwire} ; wire load
-C100 armed_stack19 vss {cwire} ; wire load
-C101 armed_second vss {cwire} ; wire load
-C102 armed_second_stack vss {cwire} ; wire load
-C103 armed_b vss {cwire} ; wire load
-C104 armed_b_stack vss {cwire} ; wire load
-C105 retime_first vss {cwire} ; wire load
-C106 retime_stack20 vss {cwire} ; wire load
-C107 retime_stack21 vss {cwire} ; wire load
-C108 retime_second vss {cwire} ; wire load
-C109 retime_second_stack vss {cwire} ; wire load
-C110 period vss {cwire} ; wire load
-C111 period_stack vss {cwire} ; wire load
-C112 period_b vss {cwire} ; wire load
-.ends
+
+* pclk for the band-search counter
+N1  pclk      ck        vdd       vdd pmos_lvt nfin=3 m=1 ; the logic's band-search counter and its wire
+N2  pclk      ck        vss       vss nmos_lvt nfin=2 m=1 ; the logic's band-search counter and its wire
+
+* cycle counter
+* Johnson count c1 c0 runs 11, 10, 00, 01 for cycles 0 to 3 of a period.
+* rst holds c1 low, which parks the count in cycle 3 with both modulus bits
+* low, and the first period starts on the first ck edge after rst falls.
+N3  c0_first  c1        vss       vss nmos_lvt nfin=2 m=1 ; c0 starts the m0 and fb paths, so 2 fins
+N4  c0_first  ck        c0_up     vdd pmos_lvt nfin=2 m=1 ; clock device of a two-high pull-up
+N5  c0_up     c1        vdd       vdd pmos_lvt nfin=2 m=1 ; two-high pull-up, same fins as the pull-down
+N6  c0_second ck        vdd       vdd pmos_lvt nfin=2 m=1 ; recharges within the prescaler's shortest low half
+N7  c0_second c0_first  c0_mid    vss nmos_lvt nfin=2 m=1 ; c0 evaluate pair, sized with the c0 output stage
+N8  c0_mid    ck        vss       vss nmos_lvt nfin=2 m=1 ; c0 evaluate pair, sized with the c0 output stage
+N9  c0        c0_second vdd       vdd pmos_lvt nfin=2 m=1 ; four gates and the c0_b inverter
+N10 c0        ck        c0_dn     vss nmos_lvt nfin=2 m=1 ; c0 output pair, as strong as its pull-up
+N11 c0_dn     c0_second vss       vss nmos_lvt nfin=2 m=1 ; c0 output pair, as strong as its pull-up
+N12 c1_first  c0_b      vss       vss nmos_lvt nfin=2 m=1 ; same speed as c0
+N13 c1_first  rst       vss       vss nmos_lvt nfin=1 m=1 ; reset has a whole cycle to act
+N14 c1_first  ck        c1_up     vdd pmos_lvt nfin=3 m=1 ; clock device of a three-high pull-up, so 3 fins
+N15 c1_up     rst       c1_up2    vdd pmos_lvt nfin=3 m=1 ; slow input placed next to the clock device
+N16 c1_up2    c0_b      vdd       vdd pmos_lvt nfin=3 m=1 ; vdd end of the three-high pull-up
+N17 c1_second ck        vdd       vdd pmos_lvt nfin=2 m=1 ; recharges within the prescaler's shortest low half
+N18 c1_second c1_first  c1_mid    vss nmos_lvt nfin=2 m=1 ; c1 evaluate pair, as in c0
+N19 c1_mid    ck        vss       vss nmos_lvt nfin=2 m=1 ; c1 evaluate pair, as in c0
+N20 c1        c1_second vdd       vdd pmos_lvt nfin=2 m=1 ; drives c0, both enables and the c1_b inverter
+N21 c1        ck        c1_dn     vss nmos_lvt nfin=2 m=1 ; c1 output pair, as strong as its pull-up
+N22 c1_dn     c1_second vss       vss nmos_lvt nfin=2 m=1 ; c1 output pair, as strong as its pull-up
+N23 c0_b      c0        vdd       vdd pmos_lvt nfin=2 m=1 ; feeds the m0 gate, which must settle within one div2 period
+N24 c0_b      c0        vss       vss nmos_lvt nfin=2 m=1 ; feeds the m0 gate, which must settle within one div2 period
+N25 c1_b      c1        vdd       vdd pmos_lvt nfin=2 m=1 ; feeds the m0 gate and the fb flop
+N26 c1_b      c1        vss       vss nmos_lvt nfin=2 m=1 ; feeds the m0 gate and the fb flop
+
+* latch enables: capture in cycle 1 or reset, transfer in cycle 3
+N27 capture_b c1        capture_dn vss nmos_lvt nfin=1 m=1 ; the capture window opens a cycle after its data settles
+N28 capture_dn c0_b     vss       vss nmos_lvt nfin=1 m=1 ; the capture window opens a cycle after its data settles
+N29 capture_b rst       vss       vss nmos_lvt nfin=1 m=1 ; reset keeps the capture window open
+N30 capture_b rst       capture_up vdd pmos_lvt nfin=1 m=1 ; series with the decode pair, one fin each is enough
+N31 capture_up c1       vdd       vdd pmos_lvt nfin=1 m=1 ; parallel pull-up pair of the cycle 1 decode
+N32 capture_up c0_b     vdd       vdd pmos_lvt nfin=1 m=1 ; parallel pull-up pair of the cycle 1 decode
+N33 capture   capture_b vdd       vdd pmos_lvt nfin=1 m=1 ; drives three pass gates
+N34 capture   capture_b vss       vss nmos_lvt nfin=1 m=1 ; drives three pass gates
+N35 transfer  c1        vss       vss nmos_lvt nfin=1 m=1 ; cycle 3 decode, not timing critical
+N36 transfer  c0_b      vss       vss nmos_lvt nfin=1 m=1 ; cycle 3 decode, not timing critical
+N37 transfer  c1        transfer_up vdd pmos_lvt nfin=1 m=1 ; cycle 3 decode, series pull-up
+N38 transfer_up c0_b    vdd       vdd pmos_lvt nfin=1 m=1 ; cycle 3 decode, series pull-up
+N39 transfer_b transfer vdd       vdd pmos_lvt nfin=1 m=1 ; drives three clocked inverters
+N40 transfer_b transfer vss       vss nmos_lvt nfin=1 m=1 ; drives three clocked inverters
+
+* k capture in mid-period, moved to the applied word in the last cycle
+* The captured nodes are read only by gates, and the applied nodes hold
+* k inverted for three cycles. Both are dynamic between their windows.
+N41 held2     capture   k2        vss nmos_lvt nfin=1 m=1 ; k2 capture, follows k for a whole cycle, least size
+N42 held2     capture_b k2        vdd pmos_lvt nfin=1 m=1 ; k2 capture, follows k for a whole cycle, least size
+N43 held1     capture   k1        vss nmos_lvt nfin=1 m=1 ; k1 capture, as k2
+N44 held1     capture_b k1        vdd pmos_lvt nfin=1 m=1 ; k1 capture, as k2
+N45 held0     capture   k0        vss nmos_lvt nfin=1 m=1 ; k0 capture, as k2
+N46 held0     capture_b k0        vdd pmos_lvt nfin=1 m=1 ; k0 capture, as k2
+N47 word2_up  held2     vdd       vdd pmos_lvt nfin=1 m=1 ; k2 transfer, charges two gates within cycle 3
+N48 word2_b   transfer_b word2_up vdd pmos_lvt nfin=1 m=1 ; enable at the output, so the captured node is not disturbed
+N49 word2_b   transfer  word2_dn  vss nmos_lvt nfin=1 m=1 ; enable at the output, so the captured node is not disturbed
+N50 word2_dn  held2     vss       vss nmos_lvt nfin=1 m=1 ; k2 transfer, charges two gates within cycle 3
+N51 word1_up  held1     vdd       vdd pmos_lvt nfin=1 m=1 ; k1 transfer, charges four gates within cycle 3
+N52 word1_b   transfer_b word1_up vdd pmos_lvt nfin=1 m=1 ; enable at the output, as for k2
+N53 word1_b   transfer  word1_dn  vss nmos_lvt nfin=1 m=1 ; enable at the output, as for k2
+N54 word1_dn  held1     vss       vss nmos_lvt nfin=1 m=1 ; k1 transfer, charges four gates within cycle 3
+N55 word0_up  held0     vdd       vdd pmos_lvt nfin=1 m=1 ; k0 transfer, charges four gates within cycle 3
+N56 word0_b   transfer_b word0_up vdd pmos_lvt nfin=1 m=1 ; enable at the output, as for k2
+N57 word0_b   transfer  word0_dn  vss nmos_lvt nfin=1 m=1 ; enable at the output, as for k2
+N58 word0_dn  held0     vss       vss nmos_lvt nfin=1 m=1 ; k0 transfer, charges four gates within cycle 3
+
+* m1 register, k2 of the period on every cycle, low in reset
+N59 m1_first  word2_b   vss       vss nmos_lvt nfin=2 m=1 ; word2_b has all of cycle 3 to arrive
+N60 m1_first  rst       vss       vss nmos_lvt nfin=1 m=1 ; reset input, least size
+N61 m1_first  ck        m1_up     vdd pmos_lvt nfin=3 m=1 ; clock device of a three-high pull-up, so 3 fins
+N62 m1_up     rst       m1_up2    vdd pmos_lvt nfin=3 m=1 ; slow input placed next to the clock device
+N63 m1_up2    word2_b   vdd       vdd pmos_lvt nfin=3 m=1 ; vdd end of the three-high pull-up
+N64 m1_second ck        vdd       vdd pmos_lvt nfin=2 m=1 ; recharges within the prescaler's shortest low half
+N65 m1_second m1_first  m1_mid    vss nmos_lvt nfin=2 m=1 ; m1 evaluate pair, 2 fins suffice for a 3-fin output stage
+N66 m1_mid    ck        vss       vss nmos_lvt nfin=2 m=1 ; m1 evaluate pair, 2 fins suffice for a 3-fin output stage
+N67 m1        m1_second vdd       vdd pmos_lvt nfin=3 m=1 ; m1 reaches the prescaler's select within one div2 period of the clock
+N68 m1        ck        m1_dn     vss nmos_lvt nfin=3 m=1 ; 3 fins, as the pull-up, for the same reason
+N69 m1_dn     m1_second vss       vss nmos_lvt nfin=3 m=1 ; 3 fins, as the pull-up, for the same reason
+
+* m0 gate, the thermometer of k1 k0 over cycles 0 to 2, low in cycle 3
+N70 m0        c0        m0_dn_a   vss nmos_lvt nfin=2 m=1 ; cycle 0 and 3 branch, m0 must reach the prescaler within one div2 period
+N71 m0_dn_a   c1_b      vss       vss nmos_lvt nfin=2 m=1 ; holds m0 low through cycle 3 while the applied word changes
+N72 m0_dn_a   word1_b   m0_dn_b   vss nmos_lvt nfin=2 m=1 ; k1 and k0 both low clear m0 in cycle 0
+N73 m0_dn_b   word0_b   vss       vss nmos_lvt nfin=2 m=1 ; k1 and k0 both low clear m0 in cycle 0
+N74 m0        c0_b      m0_dn_c   vss nmos_lvt nfin=2 m=1 ; cycle 1 and 2 branch, as strong as the cycle 0 branch
+N75 m0_dn_c   word1_b   vss       vss nmos_lvt nfin=2 m=1 ; k1 low clears m0 in cycles 1 and 2
+N76 m0_dn_c   c1_b      m0_dn_d   vss nmos_lvt nfin=2 m=1 ; in cycle 2 k0 low clears m0 as well
+N77 m0_dn_d   word0_b   vss       vss nmos_lvt nfin=2 m=1 ; in cycle 2 k0 low clears m0 as well
+N78 m0_up_a   c0        vdd       vdd pmos_lvt nfin=3 m=1 ; vdd side of the cycle 1 and 2 pull-up, 3 fins for a stack up to four high
+N79 m0_up_c   c1_b      vdd       vdd pmos_lvt nfin=3 m=1 ; vdd side of the cycle 0 pull-up, 3 fins for a stack up to four high
+N80 m0_up_a   word1_b   m0_up_c   vdd pmos_lvt nfin=3 m=1 ; cycle 0 pull-up, set by k1
+N81 m0_up_a   word0_b   m0_up_c   vdd pmos_lvt nfin=3 m=1 ; cycle 0 pull-up, set by k0
+N82 m0        c0_b      m0_up_a   vdd pmos_lvt nfin=3 m=1 ; output side of the cycle 0 pull-up, on the rising m0 path
+N83 m0        word1_b   m0_up_d   vdd pmos_lvt nfin=3 m=1 ; output side of the cycle 1 and 2 pull-up, set by k1
+N84 m0_up_d   c1_b      m0_up_a   vdd pmos_lvt nfin=3 m=1 ; cycle 1 pull-up around k0
+N85 m0_up_d   word0_b   m0_up_a   vdd pmos_lvt nfin=3 m=1 ; cycle 2 pull-up, set by k0
+
+* first-period mask
+* armed is pulled up in every cycle 1 and held between, so the release
+* itself gives no fb edge; rst pulls it down.
+N86 armed     rst       vss       vss nmos_lvt nfin=2 m=1 ; wins against the pull-up if reset comes in cycle 1
+N87 armed     c0        armed_up  vdd pmos_lvt nfin=1 m=1 ; a whole cycle to charge the node
+N88 armed_up  c1_b      vdd       vdd pmos_lvt nfin=1 m=1 ; a whole cycle to charge the node
+N89 armed_b   armed     vdd       vdd pmos_lvt nfin=1 m=1 ; static copy for the fb flop
+N90 armed_b   armed     vss       vss nmos_lvt nfin=1 m=1 ; static copy for the fb flop
+
+* fb retiming on div2 q, high in cycle 0
+N91 fb_first  armed_b   vss       vss nmos_lvt nfin=2 m=1 ; fb data has most of a div2 period to settle
+N92 fb_first  c1_b      vss       vss nmos_lvt nfin=2 m=1 ; fb data has most of a div2 period to settle
+N93 fb_first  c0_b      vss       vss nmos_lvt nfin=2 m=1 ; fb data has most of a div2 period to settle
+N94 fb_first  ckr       fb_up     vdd pmos_lvt nfin=3 m=1 ; clock device of a four-high pull-up, so 3 fins
+N95 fb_up     armed_b   fb_up2    vdd pmos_lvt nfin=3 m=1 ; armed in the four-high pull-up, so 3 fins
+N96 fb_up2    c1_b      fb_up3    vdd pmos_lvt nfin=3 m=1 ; cycle 0 decode in the four-high pull-up, so 3 fins
+N97 fb_up3    c0_b      vdd       vdd pmos_lvt nfin=3 m=1 ; cycle 0 decode at the vdd end, 3 fins
+N98 fb_second ckr       vdd       vdd pmos_lvt nfin=2 m=1 ; recharges within the short low half of div2 q at the fast top
+N99 fb_second fb_first  fb_mid    vss nmos_lvt nfin=2 m=1 ; fb evaluate pair, 2 fins
+N100 fb_mid   ckr       vss       vss nmos_lvt nfin=2 m=1 ; fb evaluate pair, 2 fins
+N101 period   fb_second vdd       vdd pmos_lvt nfin=2 m=1 ; high only in cycle 0, so its dips on ckr edges fall while fb is high
+N102 period   ckr       period_dn vss nmos_lvt nfin=2 m=1 ; fb flop output pair, as strong as its pull-up
+N103 period_dn fb_second vss      vss nmos_lvt nfin=2 m=1 ; fb flop output pair, as strong as its pull-up
+N104 period_b period    vdd       vdd pmos_lvt nfin=2 m=1 ; squares the dips of the flop output
+N105 period_b period    vss       vss nmos_lvt nfin=2 m=1 ; squares the dips of the flop output
+N106 fb       period_b  vdd       vdd pmos_lvt nfin=6 m=1 ; about 10 ps edges into the PFD, the logic and 2 fF of wire
+N107 fb       period_b  vss       vss nmos_lvt nfin=6 m=1 ; about 10 ps edges into the PFD, the logic and 2 fF of wire
+
+* wire load
+C1  c0_first   vss {cwire}
+C2  c0_up      vss {cwire}
+C3  c0_second  vss {cwire}
+C4  c0_mid     vss {cwire}
+C5  c0         vss {cwire}
+C6  c0_dn      vss {cwire}
+C7  c1_first   vss {cwire}
+C8  c1_up      vss {cwire}
+C9  c1_up2     vss {cwire}
+C10 c1_second  vss {cwire}
+C11 c1_mid     vss {cwire}
+C12 c1         vss {cwire}
+C13 c1_dn      vss {cwire}
+C14 c0_b       vss {cwire}
+C15 c1_b       vss {cwire}
+C16 capture_b  vss {cwire}
+C17 capture_dn vss {cwire}
+C18 capture_up vss {cwire}
+C19 capture    vss {cwire}
+C20 transfer   vss {cwire}
+C21 transfer_up vss {cwire}
+C22 transfer_b vss {cwire}
+C23 held2      vss {cwire}
+C24 held1      vss {cwire}
+C25 held0      vss {cwire}
+C26 word2_up   vss {cwire}
+C27 word2_b    vss {cwire}
+C28 word2_dn   vss {cwire}
+C29 word1_up   vss {cwire}
+C30 word1_b    vss {cwire}
+C31 word1_dn   vss {cwire}
+C32 word0_up   vss {cwire}
+C33 word0_b    vss {cwire}
+C34 word0_dn   vss {cwire}
+C35 m1_first   vss {cwire}
+C36 m1_up      vss {cwire}
+C37 m1_up2     vss {cwire}
+C38 m1_second  vss {cwire}
+C39 m1_mid     vss {cwire}
+C40 m1_dn      vss {cwire}
+C41 m0_dn_a    vss {cwire}
+C42 m0_dn_b    vss {cwire}
+C43 m0_dn_c    vss {cwire}
+C44 m0_dn_d    vss {cwire}
+C45 m0_up_a    vss {cwire}
+C46 m0_up_c    vss {cwire}
+C47 m0_up_d    vss {cwire}
+C48 armed      vss {cwire}
+C49 armed_up   vss {cwire}
+C50 armed_b    vss {cwire}
+C51 fb_first   vss {cwire}
+C52 fb_up      vss {cwire}
+C53 fb_up2     vss {cwire}
+C54 fb_up3     vss {cwire}
+C55 fb_second  vss {cwire}
+C56 fb_mid     vss {cwire}
+C57 period     vss {cwire}
+C58 period_dn  vss {cwire}
+C59 period_b   vss {cwire}
+.ends pcount

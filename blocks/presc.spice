@@ -1,69 +1,85 @@
-* presc.spice: generated from presc.sch by 'make netlists'; do not edit
+* ============================================================================
+* presc.spice    TSPC 2/3/4 prescaler clocked by div2
+* ============================================================================
 .subckt presc vdd vss ck m1 m0 out
-*.PININFO vdd:B vss:B ck:I m1:I m0:I out:O
-NM1 select_a m1 vdd vdd pmos_lvt nfin=1 m=1 ; static select, least size
-NM2 select_a m1 vss vss nmos_lvt nfin=1 m=1 ; static select, least size
-NM3 select_b_n m1 vss vss nmos_lvt nfin=1 m=1 ; static select, least size
-NM4 select_b_n m0 vss vss nmos_lvt nfin=1 m=1 ; static select, least size
-NM5 select_b_n m1 select_b_n_stack1 vdd pmos_lvt nfin=1 m=1 ; static select, least size
-NM6 select_b_n_stack1 m0 vdd vdd pmos_lvt nfin=1 m=1 ; static select, least size
-NM7 select_b select_b_n vdd vdd pmos_lvt nfin=1 m=1 ; static select, least size
-NM8 select_b select_b_n vss vss nmos_lvt nfin=1 m=1 ; static select, least size
-NM9 a_first select_a a_stack1 vss nmos_lvt nfin=2 m=1 ; sized for 1.1 times half the ring top, first stage
-NM10 a_stack1 a_late vss vss nmos_lvt nfin=2 m=1 ; sized for 1.1 times half the ring top, first stage
-NM11 a_first select_b a_stack2 vss nmos_lvt nfin=2 m=1 ; sized for 1.1 times half the ring top, first stage
-NM12 a_stack2 b_late vss vss nmos_lvt nfin=2 m=1 ; sized for 1.1 times half the ring top, first stage
-NM13 a_first ck a_stack3 vdd pmos_lvt nfin=3 m=1 ; sized for 1.1 times half the ring top, first stage clock
-NM14 a_stack4 a_late vdd vdd pmos_lvt nfin=3 m=1 ; sized for 1.1 times half the ring top, first stage
-NM15 a_stack4 select_a vdd vdd pmos_lvt nfin=3 m=1 ; sized for 1.1 times half the ring top, first stage
-NM16 a_stack3 b_late a_stack4 vdd pmos_lvt nfin=3 m=1 ; sized for 1.1 times half the ring top, first stage
-NM17 a_stack3 select_b a_stack4 vdd pmos_lvt nfin=3 m=1 ; sized for 1.1 times half the ring top, first stage
-NM18 a_second ck vdd vdd pmos_lvt nfin=2 m=1 ; sized for 1.1 times half the ring top, precharge
-NM19 a_second a_first a_second_stack vss nmos_lvt nfin=2 m=1 ; sized for 1.1 times half the ring top, evaluate
-NM20 a_second_stack ck vss vss nmos_lvt nfin=2 m=1 ; sized for 1.1 times half the ring top, evaluate
-NM21 a a_second vdd vdd pmos_lvt nfin=2 m=1 ; sized for 1.1 times half the ring top, output pull-up
-NM22 a ck a_stack vss nmos_lvt nfin=2 m=1 ; sized for 1.1 times half the ring top, output pull-down
-NM23 a_stack a_second vss vss nmos_lvt nfin=2 m=1 ; sized for 1.1 times half the ring top, output pull-down
-NM24 a_b a vdd vdd pmos_lvt nfin=2 m=1 ; feeds flop b, the output and the feedback
-NM25 a_b a vss vss nmos_lvt nfin=2 m=1 ; feeds flop b, the output and the feedback
-NM26 a_late a_b vdd vdd pmos_lvt nfin=2 m=1 ; feedback delay
-NM27 a_late a_b vss vss nmos_lvt nfin=2 m=1 ; feedback delay
-NM28 b_first a_b vss vss nmos_lvt nfin=2 m=1 ; sized for 1.1 times half the ring top, first stage
-NM29 b_first ck b_stack5 vdd pmos_lvt nfin=2 m=1 ; sized for 1.1 times half the ring top, first stage clock
-NM30 b_stack5 a_b vdd vdd pmos_lvt nfin=2 m=1 ; sized for 1.1 times half the ring top, first stage
-NM31 b_second ck vdd vdd pmos_lvt nfin=2 m=1 ; sized for 1.1 times half the ring top, precharge
-NM32 b_second b_first b_second_stack vss nmos_lvt nfin=2 m=1 ; sized for 1.1 times half the ring top, evaluate
-NM33 b_second_stack ck vss vss nmos_lvt nfin=2 m=1 ; sized for 1.1 times half the ring top, evaluate
-NM34 b b_second vdd vdd pmos_lvt nfin=2 m=1 ; sized for 1.1 times half the ring top, output pull-up
-NM35 b ck b_stack vss nmos_lvt nfin=2 m=1 ; sized for 1.1 times half the ring top, output pull-down
-NM36 b_stack b_second vss vss nmos_lvt nfin=2 m=1 ; sized for 1.1 times half the ring top, output pull-down
-NM37 b_b b vdd vdd pmos_lvt nfin=1 m=1 ; feedback delay
-NM38 b_b b vss vss nmos_lvt nfin=1 m=1 ; feedback delay
-NM39 b_late b_b vdd vdd pmos_lvt nfin=2 m=1 ; feedback delay
-NM40 b_late b_b vss vss nmos_lvt nfin=2 m=1 ; feedback delay
-NM41 out a_b vdd vdd pmos_lvt nfin=3 m=1 ; drives the counter clock buffers
-NM42 out a_b vss vss nmos_lvt nfin=3 m=1 ; drives the counter clock buffers
-C1 select_a vss {cwire} ; wire load
-C2 select_b_n vss {cwire} ; wire load
-C3 select_b_n_stack1 vss {cwire} ; wire load
-C4 select_b vss {cwire} ; wire load
-C5 a_first vss {cwire} ; wire load
-C6 a_stack1 vss {cwire} ; wire load
-C7 a_late vss {cwire} ; wire load
-C8 a_stack2 vss {cwire} ; wire load
-C9 b_late vss {cwire} ; wire load
-C10 a_stack3 vss {cwire} ; wire load
-C11 a_stack4 vss {cwire} ; wire load
-C12 a_second vss {cwire} ; wire load
-C13 a_second_stack vss {cwire} ; wire load
-C14 a vss {cwire} ; wire load
-C15 a_stack vss {cwire} ; wire load
-C16 a_b vss {cwire} ; wire load
-C17 b_first vss {cwire} ; wire load
-C18 b_stack5 vss {cwire} ; wire load
-C19 b_second vss {cwire} ; wire load
-C20 b_second_stack vss {cwire} ; wire load
-C21 b vss {cwire} ; wire load
-C22 b_stack vss {cwire} ; wire load
-C23 b_b vss {cwire} ; wire load
-.ends
+
+* modulus decode
+* The modulus is 2 + m1 + m0. Flop a takes not (a sa + b sb), with
+* sa = not (m1 m0) and sb = m1 + m0, and flop b follows a one cycle late.
+N1  select_a    m1       vdd         vdd pmos_lvt nfin=1 m=1 ; one gate load on pcount's m1 flop
+N2  select_a    m0       vdd         vdd pmos_lvt nfin=1 m=1 ; one gate load on pcount's m0 gate
+N3  select_a    m1       select_dn   vss nmos_lvt nfin=2 m=1 ; stacked pair, doubled to match the pull-up
+N4  select_dn   m0       vss         vss nmos_lvt nfin=2 m=1 ; stacked pair, doubled to match the pull-up
+
+* flop a, first stage
+* The selects sit next to the first-stage node, so that a branch that is
+* switched off cannot share charge into it.
+N5  a_first     select_a a_dn_a      vss nmos_lvt nfin=2 m=1 ; the a branch must fall within half a div2 period at the fast top
+N6  a_dn_a      a_late   vss         vss nmos_lvt nfin=2 m=1 ; same strength as the select above it
+N7  a_first     m1       a_dn_b      vss nmos_lvt nfin=2 m=1 ; either bit opens the b branch, each as strong as the a select
+N8  a_first     m0       a_dn_b      vss nmos_lvt nfin=2 m=1 ; either bit opens the b branch, each as strong as the a select
+N9  a_dn_b      b_late   vss         vss nmos_lvt nfin=2 m=1 ; carries the b branch alone
+N10 a_first     ck       a_up_c      vdd pmos_lvt nfin=3 m=1 ; clock device at the top of a pull-up up to four high
+N11 a_up_c      b_late   a_up_b      vdd pmos_lvt nfin=3 m=1 ; 3 fins so the four-high pull-up keeps pace with the 2-fin pull-down
+N12 a_up_c      m1       a_up_m      vdd pmos_lvt nfin=3 m=1 ; m1 and m0 in series stand for sb low
+N13 a_up_m      m0       a_up_b      vdd pmos_lvt nfin=3 m=1 ; m1 and m0 in series stand for sb low
+N14 a_up_b      a_late   vdd         vdd pmos_lvt nfin=3 m=1 ; vdd side of the pull-up, shared by both branches
+N15 a_up_b      select_a vdd         vdd pmos_lvt nfin=3 m=1 ; vdd side of the pull-up, shared by both branches
+
+* flop a, second and output stages
+N16 a_second    ck       vdd         vdd pmos_lvt nfin=2 m=1 ; recharges within the short low half at the fast top
+N17 a_second    a_first  a_second_dn vss nmos_lvt nfin=2 m=1 ; evaluate pair, 2 fins each
+N18 a_second_dn ck       vss         vss nmos_lvt nfin=2 m=1 ; evaluate pair, 2 fins each
+N19 a           a_second vdd         vdd pmos_lvt nfin=2 m=1 ; loaded by the a_b inverter only
+N20 a           ck       a_dn        vss nmos_lvt nfin=2 m=1 ; output pair, as strong as the pull-up
+N21 a_dn        a_second vss         vss nmos_lvt nfin=2 m=1 ; output pair, as strong as the pull-up
+
+* a fan-out and feedback
+N22 a_b         a        vdd         vdd pmos_lvt nfin=2 m=1 ; drives flop b, the feedback inverter and the output driver
+N23 a_b         a        vss         vss nmos_lvt nfin=2 m=1 ; drives flop b, the feedback inverter and the output driver
+N24 a_late      a_b      vdd         vdd pmos_lvt nfin=2 m=1 ; second inverter delay, so flop a has closed before its new state returns
+N25 a_late      a_b      vss         vss nmos_lvt nfin=2 m=1 ; second inverter delay, so flop a has closed before its new state returns
+
+* flop b
+N26 b_first     a_b      vss         vss nmos_lvt nfin=2 m=1 ; flop b matches flop a in speed
+N27 b_first     ck       b_up        vdd pmos_lvt nfin=2 m=1 ; two-high pull-up needs no more than 2 fins
+N28 b_up        a_b      vdd         vdd pmos_lvt nfin=2 m=1 ; two-high pull-up needs no more than 2 fins
+N29 b_second    ck       vdd         vdd pmos_lvt nfin=2 m=1 ; recharges within the short low half at the fast top
+N30 b_second    b_first  b_second_dn vss nmos_lvt nfin=2 m=1 ; evaluate pair, 2 fins each
+N31 b_second_dn ck       vss         vss nmos_lvt nfin=2 m=1 ; evaluate pair, 2 fins each
+N32 b           b_second vdd         vdd pmos_lvt nfin=2 m=1 ; loaded by one small inverter
+N33 b           ck       b_dn        vss nmos_lvt nfin=2 m=1 ; output pair, as strong as the pull-up
+N34 b_dn        b_second vss         vss nmos_lvt nfin=2 m=1 ; output pair, as strong as the pull-up
+N35 b_b         b        vdd         vdd pmos_lvt nfin=1 m=1 ; adds delay only, least size
+N36 b_b         b        vss         vss nmos_lvt nfin=1 m=1 ; adds delay only, least size
+N37 b_late      b_b      vdd         vdd pmos_lvt nfin=2 m=1 ; drives gates in both branches of flop a
+N38 b_late      b_b      vss         vss nmos_lvt nfin=2 m=1 ; drives gates in both branches of flop a
+
+* output to pcount
+N39 out         a_b      vdd         vdd pmos_lvt nfin=5 m=1 ; clocks three flops in pcount and its pclk inverter, about 30 fins of gate
+N40 out         a_b      vss         vss nmos_lvt nfin=4 m=1 ; clocks three flops in pcount and its pclk inverter, about 30 fins of gate
+
+* wire load
+C1  select_a    vss {cwire}
+C2  select_dn   vss {cwire}
+C3  a_first     vss {cwire}
+C4  a_dn_a      vss {cwire}
+C5  a_dn_b      vss {cwire}
+C6  a_up_c      vss {cwire}
+C7  a_up_m      vss {cwire}
+C8  a_up_b      vss {cwire}
+C9  a_second    vss {cwire}
+C10 a_second_dn vss {cwire}
+C11 a           vss {cwire}
+C12 a_dn        vss {cwire}
+C13 a_b         vss {cwire}
+C14 a_late      vss {cwire}
+C15 b_first     vss {cwire}
+C16 b_up        vss {cwire}
+C17 b_second    vss {cwire}
+C18 b_second_dn vss {cwire}
+C19 b           vss {cwire}
+C20 b_dn        vss {cwire}
+C21 b_b         vss {cwire}
+C22 b_late      vss {cwire}
+.ends presc

@@ -1,171 +1,215 @@
-* vco.spice: generated from vco.sch by 'make netlists'; do not edit
+* ============================================================================
+* vco.spice    lightly starved three-stage ring with band bank
+* ============================================================================
+
 .subckt vco vdd vss vctrl band4 band3 band2 band1 band0 out
-*.PININFO vdd:B vss:B vctrl:I band4:I band3:I band2:I band1:I band0:I out:O
-NM1 ring1_up1 ring3 vdd vdd pmos_lvt nfin=4 m=64 ; stacked for lower flicker noise
-NM2 ring1_up2 ring3 ring1_up1 vdd pmos_lvt nfin=4 m=64 ; stacked for lower flicker noise
-NM3 ring1 ring3 ring1_up2 vdd pmos_lvt nfin=4 m=64 ; stacked for lower flicker noise
-NM4 ring1 ring3 ring1_down vss nmos_lvt nfin=4 m=64 ; stacked for lower flicker noise
-NM5 ring1_down ring3 ring1_foot vss nmos_lvt nfin=4 m=64 ; stacked for lower flicker noise
-NM6 ring1_foot vdd vss vss nmos_lvt nfin=2 m=64 ; fixed footer, keeps the starving light
-NM7 ring1_foot vctrl vss vss nmos_slvt nfin=2 m=64 ; starving by vctrl, low threshold for 0.2 V
-C1 ring1 vss {10f*cscale} ; fixed load, sets the top band
-NM8 ring2_up1 ring1 vdd vdd pmos_lvt nfin=4 m=64 ; stacked for lower flicker noise
-NM9 ring2_up2 ring1 ring2_up1 vdd pmos_lvt nfin=4 m=64 ; stacked for lower flicker noise
-NM10 ring2 ring1 ring2_up2 vdd pmos_lvt nfin=4 m=64 ; stacked for lower flicker noise
-NM11 ring2 ring1 ring2_down vss nmos_lvt nfin=4 m=64 ; stacked for lower flicker noise
-NM12 ring2_down ring1 ring2_foot vss nmos_lvt nfin=4 m=64 ; stacked for lower flicker noise
-NM13 ring2_foot vdd vss vss nmos_lvt nfin=2 m=64 ; fixed footer, keeps the starving light
-NM14 ring2_foot vctrl vss vss nmos_slvt nfin=2 m=64 ; starving by vctrl, low threshold for 0.2 V
-C2 ring2 vss {10f*cscale} ; fixed load, sets the top band
-NM15 ring3_up1 ring2 vdd vdd pmos_lvt nfin=4 m=64 ; stacked for lower flicker noise
-NM16 ring3_up2 ring2 ring3_up1 vdd pmos_lvt nfin=4 m=64 ; stacked for lower flicker noise
-NM17 ring3 ring2 ring3_up2 vdd pmos_lvt nfin=4 m=64 ; stacked for lower flicker noise
-NM18 ring3 ring2 ring3_down vss nmos_lvt nfin=4 m=64 ; stacked for lower flicker noise
-NM19 ring3_down ring2 ring3_foot vss nmos_lvt nfin=4 m=64 ; stacked for lower flicker noise
-NM20 ring3_foot vdd vss vss nmos_lvt nfin=2 m=64 ; fixed footer, keeps the starving light
-NM21 ring3_foot vctrl vss vss nmos_slvt nfin=2 m=64 ; starving by vctrl, low threshold for 0.2 V
-C3 ring3 vss {10f*cscale} ; fixed load, sets the top band
-C4 ring1 ring1_fine0 {5.5f*cscale} ; fine step 1
-NM22 ring1_fine0 select0 vss vss nmos_lvt nfin=4 m=4 ; switch, on resistance well below the capacitor's
-R1 ring1_fine0 band0 {1.8meg*rscale} ; holds the open switch off
-C5 ring1 ring1_fine1 {11f*cscale} ; fine step 2
-NM23 ring1_fine1 select1 vss vss nmos_lvt nfin=4 m=8 ; switch, on resistance well below the capacitor's
-R2 ring1_fine1 band1 {910k*rscale} ; holds the open switch off
-C6 ring1 ring1_fine2 {22f*cscale} ; fine step 4
-NM24 ring1_fine2 select2 vss vss nmos_lvt nfin=4 m=16 ; switch, on resistance well below the capacitor's
-R3 ring1_fine2 band2 {450k*rscale} ; holds the open switch off
-C7 ring1 ring1_fine3 {44f*cscale} ; fine step 8
-NM25 ring1_fine3 select3 vss vss nmos_lvt nfin=4 m=32 ; switch, on resistance well below the capacitor's
-R4 ring1_fine3 band3 {230k*rscale} ; holds the open switch off
-C8 ring1 ring1_low0 {5f*cscale} ; low half step 1
-NM26 ring1_low0 select0 ring1_half vss nmos_lvt nfin=4 m=3 ; switch, in series with the half switch
-R5 ring1_low0 vdd {2meg*rscale} ; holds the open switch off
-C9 ring1 ring1_low1 {10f*cscale} ; low half step 2
-NM27 ring1_low1 select1 ring1_half vss nmos_lvt nfin=4 m=6 ; switch, in series with the half switch
-R6 ring1_low1 vdd {1meg*rscale} ; holds the open switch off
-C10 ring1 ring1_low2 {20f*cscale} ; low half step 4
-NM28 ring1_low2 select2 ring1_half vss nmos_lvt nfin=4 m=12 ; switch, in series with the half switch
-R7 ring1_low2 vdd {500k*rscale} ; holds the open switch off
-C11 ring1 ring1_low3 {40f*cscale} ; low half step 8
-NM29 ring1_low3 select3 ring1_half vss nmos_lvt nfin=4 m=24 ; switch, in series with the half switch
-R8 ring1_low3 vdd {250k*rscale} ; holds the open switch off
-C12 ring1 ring1_half {90f*cscale} ; half step
-NM30 ring1_half select4 vss vss nmos_lvt nfin=4 m=64 ; switch, carries the half and low capacitors
-R9 ring1_half band4 {110k*rscale} ; holds the open switch off
-C13 ring2 ring2_fine0 {5.5f*cscale} ; fine step 1
-NM31 ring2_fine0 select0 vss vss nmos_lvt nfin=4 m=4 ; switch, on resistance well below the capacitor's
-R10 ring2_fine0 band0 {1.8meg*rscale} ; holds the open switch off
-C14 ring2 ring2_fine1 {11f*cscale} ; fine step 2
-NM32 ring2_fine1 select1 vss vss nmos_lvt nfin=4 m=8 ; switch, on resistance well below the capacitor's
-R11 ring2_fine1 band1 {910k*rscale} ; holds the open switch off
-C15 ring2 ring2_fine2 {22f*cscale} ; fine step 4
-NM33 ring2_fine2 select2 vss vss nmos_lvt nfin=4 m=16 ; switch, on resistance well below the capacitor's
-R12 ring2_fine2 band2 {450k*rscale} ; holds the open switch off
-C16 ring2 ring2_fine3 {44f*cscale} ; fine step 8
-NM34 ring2_fine3 select3 vss vss nmos_lvt nfin=4 m=32 ; switch, on resistance well below the capacitor's
-R13 ring2_fine3 band3 {230k*rscale} ; holds the open switch off
-C17 ring2 ring2_low0 {5f*cscale} ; low half step 1
-NM35 ring2_low0 select0 ring2_half vss nmos_lvt nfin=4 m=3 ; switch, in series with the half switch
-R14 ring2_low0 vdd {2meg*rscale} ; holds the open switch off
-C18 ring2 ring2_low1 {10f*cscale} ; low half step 2
-NM36 ring2_low1 select1 ring2_half vss nmos_lvt nfin=4 m=6 ; switch, in series with the half switch
-R15 ring2_low1 vdd {1meg*rscale} ; holds the open switch off
-C19 ring2 ring2_low2 {20f*cscale} ; low half step 4
-NM37 ring2_low2 select2 ring2_half vss nmos_lvt nfin=4 m=12 ; switch, in series with the half switch
-R16 ring2_low2 vdd {500k*rscale} ; holds the open switch off
-C20 ring2 ring2_low3 {40f*cscale} ; low half step 8
-NM38 ring2_low3 select3 ring2_half vss nmos_lvt nfin=4 m=24 ; switch, in series with the half switch
-R17 ring2_low3 vdd {250k*rscale} ; holds the open switch off
-C21 ring2 ring2_half {90f*cscale} ; half step
-NM39 ring2_half select4 vss vss nmos_lvt nfin=4 m=64 ; switch, carries the half and low capacitors
-R18 ring2_half band4 {110k*rscale} ; holds the open switch off
-C22 ring3 ring3_fine0 {5.5f*cscale} ; fine step 1
-NM40 ring3_fine0 select0 vss vss nmos_lvt nfin=4 m=4 ; switch, on resistance well below the capacitor's
-R19 ring3_fine0 band0 {1.8meg*rscale} ; holds the open switch off
-C23 ring3 ring3_fine1 {11f*cscale} ; fine step 2
-NM41 ring3_fine1 select1 vss vss nmos_lvt nfin=4 m=8 ; switch, on resistance well below the capacitor's
-R20 ring3_fine1 band1 {910k*rscale} ; holds the open switch off
-C24 ring3 ring3_fine2 {22f*cscale} ; fine step 4
-NM42 ring3_fine2 select2 vss vss nmos_lvt nfin=4 m=16 ; switch, on resistance well below the capacitor's
-R21 ring3_fine2 band2 {450k*rscale} ; holds the open switch off
-C25 ring3 ring3_fine3 {44f*cscale} ; fine step 8
-NM43 ring3_fine3 select3 vss vss nmos_lvt nfin=4 m=32 ; switch, on resistance well below the capacitor's
-R22 ring3_fine3 band3 {230k*rscale} ; holds the open switch off
-C26 ring3 ring3_low0 {5f*cscale} ; low half step 1
-NM44 ring3_low0 select0 ring3_half vss nmos_lvt nfin=4 m=3 ; switch, in series with the half switch
-R23 ring3_low0 vdd {2meg*rscale} ; holds the open switch off
-C27 ring3 ring3_low1 {10f*cscale} ; low half step 2
-NM45 ring3_low1 select1 ring3_half vss nmos_lvt nfin=4 m=6 ; switch, in series with the half switch
-R24 ring3_low1 vdd {1meg*rscale} ; holds the open switch off
-C28 ring3 ring3_low2 {20f*cscale} ; low half step 4
-NM46 ring3_low2 select2 ring3_half vss nmos_lvt nfin=4 m=12 ; switch, in series with the half switch
-R25 ring3_low2 vdd {500k*rscale} ; holds the open switch off
-C29 ring3 ring3_low3 {40f*cscale} ; low half step 8
-NM47 ring3_low3 select3 ring3_half vss nmos_lvt nfin=4 m=24 ; switch, in series with the half switch
-R26 ring3_low3 vdd {250k*rscale} ; holds the open switch off
-C30 ring3 ring3_half {90f*cscale} ; half step
-NM48 ring3_half select4 vss vss nmos_lvt nfin=4 m=64 ; switch, carries the half and low capacitors
-R27 ring3_half band4 {110k*rscale} ; holds the open switch off
-NM49 select0 band0 vdd vdd pmos_lvt nfin=2 m=1 ; static, drives the switch gates
-NM50 select0 band0 vss vss nmos_lvt nfin=2 m=1 ; static, drives the switch gates
-NM51 select1 band1 vdd vdd pmos_lvt nfin=2 m=1 ; static, drives the switch gates
-NM52 select1 band1 vss vss nmos_lvt nfin=2 m=1 ; static, drives the switch gates
-NM53 select2 band2 vdd vdd pmos_lvt nfin=2 m=1 ; static, drives the switch gates
-NM54 select2 band2 vss vss nmos_lvt nfin=2 m=1 ; static, drives the switch gates
-NM55 select3 band3 vdd vdd pmos_lvt nfin=2 m=1 ; static, drives the switch gates
-NM56 select3 band3 vss vss nmos_lvt nfin=2 m=1 ; static, drives the switch gates
-NM57 select4 band4 vdd vdd pmos_lvt nfin=2 m=1 ; static, drives the switch gates
-NM58 select4 band4 vss vss nmos_lvt nfin=2 m=1 ; static, drives the switch gates
-NM59 tap ring3 vdd vdd pmos_lvt nfin=3 m=1 ; light tap on the ring
-NM60 tap ring3 vss vss nmos_lvt nfin=2 m=1 ; light tap on the ring
-NM61 out tap vdd vdd pmos_lvt nfin=6 m=1 ; full swing into buf and div2
-NM62 out tap vss vss nmos_lvt nfin=4 m=1 ; full swing into buf and div2
-C31 ring1_up1 vss {cwire} ; wire load
-C32 ring3 vss {cwire} ; wire load
-C33 ring1_up2 vss {cwire} ; wire load
-C34 ring1 vss {cwire} ; wire load
-C35 ring1_down vss {cwire} ; wire load
-C36 ring1_foot vss {cwire} ; wire load
-C37 ring2_up1 vss {cwire} ; wire load
-C38 ring2_up2 vss {cwire} ; wire load
-C39 ring2 vss {cwire} ; wire load
-C40 ring2_down vss {cwire} ; wire load
-C41 ring2_foot vss {cwire} ; wire load
-C42 ring3_up1 vss {cwire} ; wire load
-C43 ring3_up2 vss {cwire} ; wire load
-C44 ring3_down vss {cwire} ; wire load
-C45 ring3_foot vss {cwire} ; wire load
-C46 ring1_fine0 vss {cwire} ; wire load
-C47 select0 vss {cwire} ; wire load
-C48 ring1_fine1 vss {cwire} ; wire load
-C49 select1 vss {cwire} ; wire load
-C50 ring1_fine2 vss {cwire} ; wire load
-C51 select2 vss {cwire} ; wire load
-C52 ring1_fine3 vss {cwire} ; wire load
-C53 select3 vss {cwire} ; wire load
-C54 ring1_low0 vss {cwire} ; wire load
-C55 ring1_half vss {cwire} ; wire load
-C56 ring1_low1 vss {cwire} ; wire load
-C57 ring1_low2 vss {cwire} ; wire load
-C58 ring1_low3 vss {cwire} ; wire load
-C59 select4 vss {cwire} ; wire load
-C60 ring2_fine0 vss {cwire} ; wire load
-C61 ring2_fine1 vss {cwire} ; wire load
-C62 ring2_fine2 vss {cwire} ; wire load
-C63 ring2_fine3 vss {cwire} ; wire load
-C64 ring2_low0 vss {cwire} ; wire load
-C65 ring2_half vss {cwire} ; wire load
-C66 ring2_low1 vss {cwire} ; wire load
-C67 ring2_low2 vss {cwire} ; wire load
-C68 ring2_low3 vss {cwire} ; wire load
-C69 ring3_fine0 vss {cwire} ; wire load
-C70 ring3_fine1 vss {cwire} ; wire load
-C71 ring3_fine2 vss {cwire} ; wire load
-C72 ring3_fine3 vss {cwire} ; wire load
-C73 ring3_low0 vss {cwire} ; wire load
-C74 ring3_half vss {cwire} ; wire load
-C75 ring3_low1 vss {cwire} ; wire load
-C76 ring3_low2 vss {cwire} ; wire load
-C77 ring3_low3 vss {cwire} ; wire load
-C78 tap vss {cwire} ; wire load
-.ends
+
+* ----------------------------------------------------------------------------
+* Ring
+* ----------------------------------------------------------------------------
+* A stage is three stacked pull-ups over two stacked pull-downs and a split
+* footer. The half of the footer that vdd holds on keeps the ring running at
+* the bottom of the control window, and vctrl adds current through the other
+* half, so the starving stays light.
+
+* stage 1, ring3 to ring1
+Nup1a     ring1_up1   ring3  vdd         vdd  pmos_lvt   nfin=4 m=64  ; three in series act as one long device, less flicker noise
+Nup1b     ring1_up2   ring3  ring1_up1   vdd  pmos_lvt   nfin=4 m=64  ; middle of the stack, equal widths share the drop evenly
+Nup1c     ring1       ring3  ring1_up2   vdd  pmos_lvt   nfin=4 m=64  ; three deep to match the two pull-downs plus footer
+Ndown1a   ring1       ring3  ring1_down  vss  nmos_lvt   nfin=4 m=64  ; pull-down as wide as the pull-up for even edges
+Ndown1b   ring1_down  ring3  ring1_foot  vss  nmos_lvt   nfin=4 m=64  ; second in series, lower flicker noise
+Nfixed1   ring1_foot  vdd    vss         vss  nmos_lvt   nfin=2 m=64  ; always on, sets the band's floor so starving stays light
+Nstarve1  ring1_foot  vctrl  vss         vss  nmos_slvt  nfin=2 m=64  ; super-low threshold, still conducts at 0.2 V
+Cload1    ring1       vss    {10f*cscale}                              ; fixed load, trims the top band to what the slow corner needs
+
+* stage 2, ring1 to ring2
+Nup2a     ring2_up1   ring1  vdd         vdd  pmos_lvt   nfin=4 m=64  ; equal to stage 1, three equal delays
+Nup2b     ring2_up2   ring1  ring2_up1   vdd  pmos_lvt   nfin=4 m=64  ; equal to stage 1
+Nup2c     ring2       ring1  ring2_up2   vdd  pmos_lvt   nfin=4 m=64  ; equal to stage 1
+Ndown2a   ring2       ring1  ring2_down  vss  nmos_lvt   nfin=4 m=64  ; equal to stage 1
+Ndown2b   ring2_down  ring1  ring2_foot  vss  nmos_lvt   nfin=4 m=64  ; equal to stage 1
+Nfixed2   ring2_foot  vdd    vss         vss  nmos_lvt   nfin=2 m=64  ; equal to stage 1, same floor
+Nstarve2  ring2_foot  vctrl  vss         vss  nmos_slvt  nfin=2 m=64  ; equal to stage 1, same gain
+Cload2    ring2       vss    {10f*cscale}                              ; as stage 1
+
+* stage 3, ring2 to ring3
+Nup3a     ring3_up1   ring2  vdd         vdd  pmos_lvt   nfin=4 m=64  ; equal to stage 1, three equal delays
+Nup3b     ring3_up2   ring2  ring3_up1   vdd  pmos_lvt   nfin=4 m=64  ; equal to stage 1
+Nup3c     ring3       ring2  ring3_up2   vdd  pmos_lvt   nfin=4 m=64  ; equal to stage 1
+Ndown3a   ring3       ring2  ring3_down  vss  nmos_lvt   nfin=4 m=64  ; equal to stage 1
+Ndown3b   ring3_down  ring2  ring3_foot  vss  nmos_lvt   nfin=4 m=64  ; equal to stage 1
+Nfixed3   ring3_foot  vdd    vss         vss  nmos_lvt   nfin=2 m=64  ; equal to stage 1, same floor
+Nstarve3  ring3_foot  vctrl  vss         vss  nmos_slvt  nfin=2 m=64  ; equal to stage 1, same gain
+Cload3    ring3       vss    {10f*cscale}                              ; as stage 1
+
+* ----------------------------------------------------------------------------
+* Band bank
+* ----------------------------------------------------------------------------
+* A low band bit switches its capacitors in, so band 31 is the fastest. The
+* upper sixteen bands use the fine steps alone. Below them the 90 fF half
+* step goes in, and each bit adds a second capacitor through a switch in
+* series with the half switch, because the same ratio step needs about twice
+* the capacitance on the heavier node. An open switch's drain is held high
+* through its resistor, so the coupled ring swing can't turn it on.
+
+* switch gate drive
+Nselect0p  select0  band0  vdd  vdd  pmos_lvt  nfin=2 m=1  ; static level only, least size
+Nselect0n  select0  band0  vss  vss  nmos_lvt  nfin=2 m=1  ; static level only, least size
+Nselect1p  select1  band1  vdd  vdd  pmos_lvt  nfin=2 m=1  ; static level only
+Nselect1n  select1  band1  vss  vss  nmos_lvt  nfin=2 m=1  ; static level only
+Nselect2p  select2  band2  vdd  vdd  pmos_lvt  nfin=2 m=1  ; static level only
+Nselect2n  select2  band2  vss  vss  nmos_lvt  nfin=2 m=1  ; static level only
+Nselect3p  select3  band3  vdd  vdd  pmos_lvt  nfin=2 m=1  ; static level only
+Nselect3n  select3  band3  vss  vss  nmos_lvt  nfin=2 m=1  ; static level only
+Nselect4p  select4  band4  vdd  vdd  pmos_lvt  nfin=2 m=1  ; static level only, gates 3 half switches
+Nselect4n  select4  band4  vss  vss  nmos_lvt  nfin=2 m=1  ; static level only, gates 3 half switches
+
+* stage 1 bank
+Cfine1_0   ring1        ring1_fine0  {5.5f*cscale}                         ; fine step, about 3% in the upper half
+Nfine1_0   ring1_fine0  select0      vss          vss  nmos_lvt nfin=4 m=4   ; 16 fins, on resistance well below the step's reactance
+Rfine1_0   ring1_fine0  band0        {1.8meg*rscale}                        ; holds the open drain at the bit, about 10 ns with the step
+Cfine1_1   ring1        ring1_fine1  {11f*cscale}                          ; twice the fine step
+Nfine1_1   ring1_fine1  select1      vss          vss  nmos_lvt nfin=4 m=8   ; fins scale with the capacitor, same time constant
+Rfine1_1   ring1_fine1  band1        {910k*rscale}                          ; scales against the capacitor
+Cfine1_2   ring1        ring1_fine2  {22f*cscale}                          ; four fine steps
+Nfine1_2   ring1_fine2  select2      vss          vss  nmos_lvt nfin=4 m=16  ; fins scale with the capacitor
+Rfine1_2   ring1_fine2  band2        {450k*rscale}                          ; scales against the capacitor
+Cfine1_3   ring1        ring1_fine3  {44f*cscale}                          ; eight fine steps
+Nfine1_3   ring1_fine3  select3      vss          vss  nmos_lvt nfin=4 m=32  ; fins scale with the capacitor
+Rfine1_3   ring1_fine3  band3        {230k*rscale}                          ; scales against the capacitor
+Chalf1     ring1        ring1_half   {90f*cscale}                          ; half step, takes the lower bands below 4.5 GHz at fast
+Nhalf1     ring1_half   select4      vss          vss  nmos_lvt nfin=4 m=64  ; 256 fins, also carries the low steps' current
+Rhalf1     ring1_half   band4        {110k*rscale}                          ; holds the open half switch and low steps high
+Clow1_0    ring1        ring1_low0   {5f*cscale}                           ; second fine step of the lower half
+Nlow1_0    ring1_low0   select0      ring1_half   vss  nmos_lvt nfin=4 m=3   ; 12 fins, the half switch in series adds little
+Rlow1_0    ring1_low0   vdd          {2meg*rscale}                          ; held at vdd, the half switch may be open
+Clow1_1    ring1        ring1_low1   {10f*cscale}                          ; twice the low step
+Nlow1_1    ring1_low1   select1      ring1_half   vss  nmos_lvt nfin=4 m=6   ; fins scale with the capacitor
+Rlow1_1    ring1_low1   vdd          {1meg*rscale}                          ; scales against the capacitor
+Clow1_2    ring1        ring1_low2   {20f*cscale}                          ; four low steps
+Nlow1_2    ring1_low2   select2      ring1_half   vss  nmos_lvt nfin=4 m=12  ; fins scale with the capacitor
+Rlow1_2    ring1_low2   vdd          {500k*rscale}                          ; scales against the capacitor
+Clow1_3    ring1        ring1_low3   {40f*cscale}                          ; eight low steps
+Nlow1_3    ring1_low3   select3      ring1_half   vss  nmos_lvt nfin=4 m=24  ; fins scale with the capacitor
+Rlow1_3    ring1_low3   vdd          {250k*rscale}                          ; scales against the capacitor
+
+* stage 2 bank, as stage 1
+Cfine2_0   ring2        ring2_fine0  {5.5f*cscale}
+Nfine2_0   ring2_fine0  select0      vss          vss  nmos_lvt nfin=4 m=4   ; as stage 1, the stages load evenly
+Rfine2_0   ring2_fine0  band0        {1.8meg*rscale}
+Cfine2_1   ring2        ring2_fine1  {11f*cscale}
+Nfine2_1   ring2_fine1  select1      vss          vss  nmos_lvt nfin=4 m=8   ; as stage 1
+Rfine2_1   ring2_fine1  band1        {910k*rscale}
+Cfine2_2   ring2        ring2_fine2  {22f*cscale}
+Nfine2_2   ring2_fine2  select2      vss          vss  nmos_lvt nfin=4 m=16  ; as stage 1
+Rfine2_2   ring2_fine2  band2        {450k*rscale}
+Cfine2_3   ring2        ring2_fine3  {44f*cscale}
+Nfine2_3   ring2_fine3  select3      vss          vss  nmos_lvt nfin=4 m=32  ; as stage 1
+Rfine2_3   ring2_fine3  band3        {230k*rscale}
+Chalf2     ring2        ring2_half   {90f*cscale}
+Nhalf2     ring2_half   select4      vss          vss  nmos_lvt nfin=4 m=64  ; as stage 1
+Rhalf2     ring2_half   band4        {110k*rscale}
+Clow2_0    ring2        ring2_low0   {5f*cscale}
+Nlow2_0    ring2_low0   select0      ring2_half   vss  nmos_lvt nfin=4 m=3   ; as stage 1
+Rlow2_0    ring2_low0   vdd          {2meg*rscale}
+Clow2_1    ring2        ring2_low1   {10f*cscale}
+Nlow2_1    ring2_low1   select1      ring2_half   vss  nmos_lvt nfin=4 m=6   ; as stage 1
+Rlow2_1    ring2_low1   vdd          {1meg*rscale}
+Clow2_2    ring2        ring2_low2   {20f*cscale}
+Nlow2_2    ring2_low2   select2      ring2_half   vss  nmos_lvt nfin=4 m=12  ; as stage 1
+Rlow2_2    ring2_low2   vdd          {500k*rscale}
+Clow2_3    ring2        ring2_low3   {40f*cscale}
+Nlow2_3    ring2_low3   select3      ring2_half   vss  nmos_lvt nfin=4 m=24  ; as stage 1
+Rlow2_3    ring2_low3   vdd          {250k*rscale}
+
+* stage 3 bank, as stage 1
+Cfine3_0   ring3        ring3_fine0  {5.5f*cscale}
+Nfine3_0   ring3_fine0  select0      vss          vss  nmos_lvt nfin=4 m=4   ; as stage 1, the stages load evenly
+Rfine3_0   ring3_fine0  band0        {1.8meg*rscale}
+Cfine3_1   ring3        ring3_fine1  {11f*cscale}
+Nfine3_1   ring3_fine1  select1      vss          vss  nmos_lvt nfin=4 m=8   ; as stage 1
+Rfine3_1   ring3_fine1  band1        {910k*rscale}
+Cfine3_2   ring3        ring3_fine2  {22f*cscale}
+Nfine3_2   ring3_fine2  select2      vss          vss  nmos_lvt nfin=4 m=16  ; as stage 1
+Rfine3_2   ring3_fine2  band2        {450k*rscale}
+Cfine3_3   ring3        ring3_fine3  {44f*cscale}
+Nfine3_3   ring3_fine3  select3      vss          vss  nmos_lvt nfin=4 m=32  ; as stage 1
+Rfine3_3   ring3_fine3  band3        {230k*rscale}
+Chalf3     ring3        ring3_half   {90f*cscale}
+Nhalf3     ring3_half   select4      vss          vss  nmos_lvt nfin=4 m=64  ; as stage 1
+Rhalf3     ring3_half   band4        {110k*rscale}
+Clow3_0    ring3        ring3_low0   {5f*cscale}
+Nlow3_0    ring3_low0   select0      ring3_half   vss  nmos_lvt nfin=4 m=3   ; as stage 1
+Rlow3_0    ring3_low0   vdd          {2meg*rscale}
+Clow3_1    ring3        ring3_low1   {10f*cscale}
+Nlow3_1    ring3_low1   select1      ring3_half   vss  nmos_lvt nfin=4 m=6   ; as stage 1
+Rlow3_1    ring3_low1   vdd          {1meg*rscale}
+Clow3_2    ring3        ring3_low2   {20f*cscale}
+Nlow3_2    ring3_low2   select2      ring3_half   vss  nmos_lvt nfin=4 m=12  ; as stage 1
+Rlow3_2    ring3_low2   vdd          {500k*rscale}
+Clow3_3    ring3        ring3_low3   {40f*cscale}
+Nlow3_3    ring3_low3   select3      ring3_half   vss  nmos_lvt nfin=4 m=24  ; as stage 1
+Rlow3_3    ring3_low3   vdd          {250k*rscale}
+
+* ----------------------------------------------------------------------------
+* Output
+* ----------------------------------------------------------------------------
+* One inverter restores the edges for buf and div2. Its 10 fins add under 1%
+* to the 1280 fins of gate on ring3, so the stage delays stay even.
+
+Nout_p  out  ring3  vdd  vdd  pmos_lvt  nfin=6 m=1  ; restores a full swing for buf and div2's clock
+Nout_n  out  ring3  vss  vss  nmos_lvt  nfin=4 m=1  ; trip point near vdd/2 with the 6-fin pull-up
+
+* ----------------------------------------------------------------------------
+* Wire load
+* ----------------------------------------------------------------------------
+
+Cw_ring1        ring1        vss  {cwire}
+Cw_ring2        ring2        vss  {cwire}
+Cw_ring3        ring3        vss  {cwire}
+Cw_ring1_up1    ring1_up1    vss  {cwire}
+Cw_ring1_up2    ring1_up2    vss  {cwire}
+Cw_ring1_down   ring1_down   vss  {cwire}
+Cw_ring1_foot   ring1_foot   vss  {cwire}
+Cw_ring2_up1    ring2_up1    vss  {cwire}
+Cw_ring2_up2    ring2_up2    vss  {cwire}
+Cw_ring2_down   ring2_down   vss  {cwire}
+Cw_ring2_foot   ring2_foot   vss  {cwire}
+Cw_ring3_up1    ring3_up1    vss  {cwire}
+Cw_ring3_up2    ring3_up2    vss  {cwire}
+Cw_ring3_down   ring3_down   vss  {cwire}
+Cw_ring3_foot   ring3_foot   vss  {cwire}
+Cw_select0      select0      vss  {cwire}
+Cw_select1      select1      vss  {cwire}
+Cw_select2      select2      vss  {cwire}
+Cw_select3      select3      vss  {cwire}
+Cw_select4      select4      vss  {cwire}
+Cw_ring1_fine0  ring1_fine0  vss  {cwire}
+Cw_ring1_fine1  ring1_fine1  vss  {cwire}
+Cw_ring1_fine2  ring1_fine2  vss  {cwire}
+Cw_ring1_fine3  ring1_fine3  vss  {cwire}
+Cw_ring1_half   ring1_half   vss  {cwire}
+Cw_ring1_low0   ring1_low0   vss  {cwire}
+Cw_ring1_low1   ring1_low1   vss  {cwire}
+Cw_ring1_low2   ring1_low2   vss  {cwire}
+Cw_ring1_low3   ring1_low3   vss  {cwire}
+Cw_ring2_fine0  ring2_fine0  vss  {cwire}
+Cw_ring2_fine1  ring2_fine1  vss  {cwire}
+Cw_ring2_fine2  ring2_fine2  vss  {cwire}
+Cw_ring2_fine3  ring2_fine3  vss  {cwire}
+Cw_ring2_half   ring2_half   vss  {cwire}
+Cw_ring2_low0   ring2_low0   vss  {cwire}
+Cw_ring2_low1   ring2_low1   vss  {cwire}
+Cw_ring2_low2   ring2_low2   vss  {cwire}
+Cw_ring2_low3   ring2_low3   vss  {cwire}
+Cw_ring3_fine0  ring3_fine0  vss  {cwire}
+Cw_ring3_fine1  ring3_fine1  vss  {cwire}
+Cw_ring3_fine2  ring3_fine2  vss  {cwire}
+Cw_ring3_fine3  ring3_fine3  vss  {cwire}
+Cw_ring3_half   ring3_half   vss  {cwire}
+Cw_ring3_low0   ring3_low0   vss  {cwire}
+Cw_ring3_low1   ring3_low1   vss  {cwire}
+Cw_ring3_low2   ring3_low2   vss  {cwire}
+Cw_ring3_low3   ring3_low3   vss  {cwire}
+
+.ends vco

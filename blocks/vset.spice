@@ -5,17 +5,17 @@
 .subckt vset vdd vss code5 code4 code3 code2 code1 code0 iref_dac out
 
 * bit drivers
-NM1   bit5b  code5  vdd  vdd  pmos_lvt nfin=4 m=1  ; twice the others for the lowest leg, under 1% of it
-NM2   bit5b  code5  vss  vss  nmos_lvt nfin=4 m=1  ; pairs with NM1
-NM3   bit4b  code4  vdd  vdd  pmos_lvt nfin=2 m=1  ; under 1% of a 448k leg
-NM4   bit4b  code4  vss  vss  nmos_lvt nfin=2 m=1  ; pairs with NM3
-NM5   bit3b  code3  vdd  vdd  pmos_lvt nfin=2 m=1  ; least size below bit 4
+NM1   bit5b  code5  vdd  vdd  pmos_lvt nfin=4 m=2  ; about 0.6% of its 224k leg at slow
+NM2   bit5b  code5  vss  vss  nmos_lvt nfin=4 m=2  ; pairs with NM1
+NM3   bit4b  code4  vdd  vdd  pmos_lvt nfin=4 m=1  ; the same share of a 448k leg
+NM4   bit4b  code4  vss  vss  nmos_lvt nfin=4 m=1  ; pairs with NM3
+NM5   bit3b  code3  vdd  vdd  pmos_lvt nfin=2 m=1  ; the same share of an 896k leg
 NM6   bit3b  code3  vss  vss  nmos_lvt nfin=2 m=1  ; pairs with NM5
-NM7   bit2b  code2  vdd  vdd  pmos_lvt nfin=2 m=1  ; least size below bit 4
+NM7   bit2b  code2  vdd  vdd  pmos_lvt nfin=2 m=1  ; least size, under 0.3% of the longer legs
 NM8   bit2b  code2  vss  vss  nmos_lvt nfin=2 m=1  ; pairs with NM7
-NM9   bit1b  code1  vdd  vdd  pmos_lvt nfin=2 m=1  ; least size below bit 4
+NM9   bit1b  code1  vdd  vdd  pmos_lvt nfin=2 m=1  ; least size
 NM10  bit1b  code1  vss  vss  nmos_lvt nfin=2 m=1  ; pairs with NM9
-NM11  bit0b  code0  vdd  vdd  pmos_lvt nfin=2 m=1  ; least size below bit 4
+NM11  bit0b  code0  vdd  vdd  pmos_lvt nfin=2 m=1  ; least size
 NM12  bit0b  code0  vss  vss  nmos_lvt nfin=2 m=1  ; pairs with NM11
 
 * Inverted bits drive binary-weighted legs into a virtual ground, so the
@@ -29,7 +29,7 @@ R5    bit1b  sum    {3584k*rscale}  ; 2 units
 R6    bit0b  sum    {7168k*rscale}  ; 1 unit
 R7    out    sum    {64k*rscale}    ; vdd / 112 a code
 R8    sum    vss    {168k*rscale}   ; moves code 0 to 24 / 112 of vdd with the reference at 0.4 vdd
-Cf    out    sum    {10f*cscale}    ; cancels the summing node pole, 54 degrees unloaded at fast
+Cf    out    sum    {10f*cscale}    ; cancels the summing node pole, 53 degrees unloaded at fast
 
 * reference
 R9    vdd    ref    {300k*rscale}   ; 0.4 vdd keeps the input tail out of triode at slow
@@ -48,7 +48,7 @@ NM18  drive   mirror  vss   vss  nmos_slvt nfin=4 m=1  ; pairs with NM17
 * output
 NM19  out  drive     vss  vss  nmos_slvt nfin=4 m=15  ; mirror density at 150 uA, no systematic offset
 NM20  out  iref_dac  vdd  vdd  pmos_lvt  nfin=4 m=15  ; 150 uA pull-up, the slew limit upward
-Co    out  vss  {10p*cscale}  ; dominant pole with the preset switches open
+Co    out    vss    {10p*cscale}    ; dominant pole with the preset switches open
 
 * wire load
 C1    bit5b   vss  {cwire}

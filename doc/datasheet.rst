@@ -75,7 +75,8 @@ between those symbols, and its export is the netlist that the benches include. B
        voltage across a resistor of R1's kind.
    * - ``vset``
      - vdd vss code5..code0 iref_dac out
-     - Preset DAC, 0.15 V + code x 6.25 mV, buffered for the filter capacitors.
+     - Preset DAC, (24 + code) x vdd / 112, which is 0.15 V + code x 6.25 mV at
+       0.7 V. Its buffer drives about 150 uA each way into the filter capacitors.
    * - ``cp``
      - vdd vss en up upb dn dnb icp4..icp0 iref out
      - Pump with replica amplifier. ICP = 2.5 uA x (8 + code), 20 to 97.5 uA.
@@ -97,15 +98,18 @@ between those symbols, and its export is the netlist that the benches include. B
      - TSPC divide-by-2 of the ring.
    * - ``presc``
      - vdd vss ck m1 m0 out
-     - TSPC prescaler, modulus 2 + m.
+     - TSPC prescaler, modulus 2 + m1 + m0.
    * - ``pcount``
      - vdd vss ck ckr rst k2 k1 k0 m1 m0 pclk fb
      - Four-cycle counter. k is captured mid-period and applied from the next
-       period, extra counts first. ``rst`` forces modulus 2 and holds ``fb`` low.
+       period, extra counts first. ``rst`` forces modulus 2 and holds ``fb`` low,
+       and the first period starts on the first ``ck`` edge after ``rst`` falls.
    * - ``pfd``
      - vdd vss rst ref fb up upb dn dnb near
-     - TSPC PFD with reset delay. ``near`` is a per-cycle verdict held until the
-       next ``ref`` edge.
+     - TSPC PFD with a 31 to 57 ps reset pulse. The flops hold from their clock
+       edge until reset. ``near`` is low when a pump pulse outlasts an RC window
+       (about 210 ps at typical), and it is updated at each reset and held until
+       the next one.
 
 4. Notes
 ========

@@ -1,12 +1,18 @@
 # ============================================================================
-# divider.py    divider period counts from simulated waveforms
+# divider.py    divider counts and operating points from simulator output
 # ============================================================================
+
+import re
 
 import numpy as np
 
 
 class CountError(ValueError):
     """A waveform that cannot be counted: missing, garbled or too short."""
+
+
+class OperatingPointError(ValueError):
+    """An operating point that cannot be read back: missing, garbled or short."""
 
 
 def _waveform(time, signal, name):
@@ -137,3 +143,50 @@ def check_periods(input_edges, fb_edges, k_words, skip=1):
     counts = counts_between(input_edges, marks)
     wanted = division(k_words[skip:-1])
     return counts, wanted
+
+
+# ----------------------------------------------------------------------------
+# Operating point for a uic start
+# ----------------------------------------------------------------------------
+
+NODE_LINE = re.compile(r"^\s*(?:\.ic\s+v\()?([A-Za-z_][\w.#]*)\)?\s*=\s*(\S+)\s*$",
+                       re.MULTILINE | re.IGNORECASE)
+
+
+def node_voltages(text, least=20):
+    """Node voltages by lower-case name, as 'print all' writes them after an
+    op run ("name = value") or wrnodev writes them (".ic v(name) = value").
+
+    Names holding '#' are branch currents or nodes inside a device model,
+    and the n. prefix marks the internal nodes of a compiled model; both
+    are left out, because an .ic cannot name them.
+    """
+    voltages = {}
+    for name, value in NODE_LINE.findall(text):
+        name = name.lower()
+        if "#" in name or name.startswith("n."):
+            continue
+        try:
+            volts = float(value)
+        except ValueError:
+            raise OperatingPointError(f"{name}: unreadable value {value!r}") from None
+        if not np.isfinite(volts):
+            raise OperatingPointError(f"{name}: not finite")
+        voltages[name] = volts
+    if len(voltages) < least:
+        raise OperatingPointError(f"{len(voltages)} node voltages, at least {least} needed")
+    return voltages
+
+
+def initial_conditions(voltages, forced, vdd):
+    """.ic lines for every node, the nodes in forced set to that share of vdd."""
+    if vdd <= 0:
+        raise OperatingPointError("the supply must be positive")
+    missing = sorted(name for name in forced if name not in voltages)
+    if missing:
+        raise OperatingPointError(f"nodes to set are not in the operating point: {', '.join(missing)}")
+    if any(not 0 <= share <= 1 for share in forced.values()):
+        raise OperatingPointError("a set node must lie between the rails")
+    values = dict(voltages)
+    values.update({name: share * vdd for name, share in forced.items()})
+    return [f".ic v({name})={value:.6g}" for name, value in sorted(values.items())]

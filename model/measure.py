@@ -166,6 +166,30 @@ def settle_time(times, errors, bound, start=0.0, average=1, hold=1):
     return settled - start
 
 
+def early_stop(errors, bound, hold, average=1):
+    """Index of the first error after which a run may end, or None.
+
+    A run may end once `hold` errors in a row lie within `bound`, each error
+    first taken as a trailing mean over `average` samples when average > 1.
+    The index counts the raw errors, so it names the sample that completes
+    the run of `hold`.
+    """
+    errors = _vector(errors, "errors")
+    bound = _positive(bound, "bound")
+    hold, average = int(hold), int(average)
+    if hold < 1 or average < 1:
+        raise MeasurementError(f"hold and average must be at least 1, got {hold} and {average}")
+    if errors.size < average:
+        return None
+    values = moving_average(errors, average) if average > 1 else errors
+    inside = 0
+    for index, value in enumerate(values):
+        inside = inside + 1 if abs(value) <= bound else 0
+        if inside >= hold:
+            return index + average - 1
+    return None
+
+
 # ----------------------------------------------------------------------------
 # Reference spur
 # ----------------------------------------------------------------------------

@@ -61,46 +61,59 @@ def _number(value):
     return f"{value:.12g}"
 
 
-def subcircuit(name, ring, divider, target, start, divisions, f_ref=250e6, output_ohms=200):
+OUTPUT_OHMS = 10e3    # behavioural divider output, about 4 ps into a gate
+
+
+def subcircuit(name, ring, divider, target, start, divisions, f_ref=250e6, output_ohms=OUTPUT_OHMS):
     """ngspice text of the ring and divider as one subcircuit (ports vctrl div vss).
 
     `start` is the time at which the counter leaves reset, `target` the
     frequency f0 about which the phase is integrated, `divisions` the ring
-    cycles of each divider period in order.
+    cycles of each divider period in order. The output is a current source
+    across `output_ohms`, so that the gate it drives has a real source
+    resistance.
     """
     counts = cumulative_counts(divisions)
-    # a period either side of the run; before release p stays below 0.75 and div low
+    # p holds at 0.75, where div sits at its low extreme, until the first
+    # period is three quarters through, so div stays low before the release
     first = -int(divisions[0])
     last = int(counts[-1] + divisions[-1])
-    knots = [(first, -1)] + [(int(s), k) for k, s in enumerate(counts)] + [(last, counts.size)]
+    knots = ([(first, 0.75), (_number(0.75 * counts[1]), 0.75)]
+             + [(int(s), k) for k, s in enumerate(counts) if k > 0] + [(last, counts.size)])
     table = ", ".join(f"{s}, {k}" for s, k in knots)
     sharpness = TANH_EDGE / (divider.edge * f_ref)
     curve = ", ".join(f"{_number(v)}, {_number(f / 1e9)}" for v, f in zip(ring.volts, ring.hertz))
 
+    phase = f"pwl({{f0}} * (1e9 * (time - {{tstart}}) - {{td}}) + v(dx), {table})"
     lines = [
         f".subckt {name} vctrl div vss",
         f"* Behavioural ring of band {ring.band} and divider chain, fitted at this corner.",
         "*   f(v)  = ring frequency, pwl through the band's transistor tuning curve",
         "*   dx/dt = f(vctrl) - f0 after the counter's release",
         "*   x     = f0 (t - tstart - td) + dx, ring cycles counted, less the divider delay",
-        "*   p     = pwl(x; S_k, k), divided phase, S_k the ring cycles up to divider edge k",
-        "*   div   = vdd/2 (1 + tanh(A sin 2 pi p)) once p > 0.75, rising at every whole p",
+        "*   p     = pwl(x; S_k, k), divided phase, S_k the ring cycles up to divider edge k,",
+        "*           held at 0.75 until three quarters of the first period",
+        "*   div   = vdd/2 (1 + tanh(A sin 2 pi p)), rising at every whole p",
         "* The phase is kept as f0 t plus a small deviation, so its precision does not",
         "* fall as the count grows, and the time step follows the divider edges only.",
-        "* Frequencies are in GHz and dx sits on 1 nF, so that every entry of the",
-        "* Jacobian stays near one beside the transistors' conductances. The delay",
-        "* is taken at f0, because a term in f(vctrl) would carry the control's",
-        "* Newton tolerance, amplified, into the sharp edge and stall convergence.",
+        "* Frequencies are in GHz and dx sits on 1 nF. The delay is taken at f0,",
+        "* because a term in f(vctrl) would carry the control's Newton tolerance,",
+        "* amplified, into the sharp edge.",
+        "* div is computed from time and dx alone, never through a node of its own",
+        "* phase: Newton linearizes the steep edge about the predicted phase, and",
+        "* through an intermediate node that put tens of volts on the driver's gate",
+        "* and stopped the run. div also has a real source resistance, because an",
+        "* ideal source on a gate stopped trap at the first edge.",
         f".param f0={_number(target / 1e9)} tstart={_number(start)} td={_number(divider.delay * 1e9)} "
         f"sharp={_number(sharpness)}",
-        f"Bfreq freq vss V = pwl(v(vctrl), {curve})",
-        "Bdev vss dx I = (v(freq) - {f0}) * (time > {tstart} ? 1 : 0)",
+        f"Bdev vss dx I = (pwl(v(vctrl), {curve}) - {{f0}}) * (time > {{tstart}} ? 1 : 0)",
         "Cdev dx vss 1n",
         "Rdev dx vss 1e15",
-        "Bcycles x vss V = {f0} * (1e9 * (time - {tstart}) - {td}) + v(dx)",
-        f"Bphase p vss V = pwl(v(x), {table})",
-        "Bdiv raw vss V = v(p) > 0.75 ? {vdd} / 2 * (1 + tanh({sharp} * sin(6.283185307179586 * v(p)))) : 0",
-        f"Rout raw div {output_ohms}",
+        f"Bdiv vss div I = {{vdd}} / {_number(2 * output_ohms)} * (1 + tanh({{sharp}} * sin(6.283185307179586 * {phase})))",
+        f"Rout div vss {_number(output_ohms)}",
+        "* monitors, read by nothing in the loop",
+        f"Bfreq freq vss V = pwl(v(vctrl), {curve})",
+        f"Bphase p vss V = {phase}",
         f".ends {name}",
     ]
     return "\n".join(lines) + "\n"

@@ -14,7 +14,7 @@ WINDOW_LOW   = 0.2          # V
 WINDOW_HIGH  = 0.5          # V
 WINDOW_MID   = 0.35         # V
 
-PRESET_BASE  = 0.15         # V at code 0
+PRESET_BASE  = 0.15         # V at code 0, nominal
 PRESET_STEP  = 6.25e-3      # V a code
 PRESET_CODES = 64
 
@@ -142,3 +142,104 @@ def trim(curves, target, division):
     kvco = gain(curve, voltage)
     return Trim(curve.band, target, voltage, preset_code(voltage), kvco,
                 pump_code(kvco, division))
+
+
+# ----------------------------------------------------------------------------
+# Codes from the corner's measured DAC levels and pump currents
+# ----------------------------------------------------------------------------
+
+START_OFFSET = 6            # codes from the preset to the trim's last code
+START_SPAN   = (25e-3, 50e-3)   # V, allowed distance of that code's level
+
+
+def _levels(levels):
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (PRESET_CODES,):
+        raise ValueError(f"need {PRESET_CODES} DAC levels, got shape {levels.shape}")
+    if not np.all(np.isfinite(levels)):
+        raise ValueError("DAC levels hold NaN or infinite values")
+    return levels
+
+
+def _currents(currents):
+    if not currents:
+        raise ValueError("no pump currents measured")
+    found = {}
+    for code, amps in currents.items():
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < PUMP_CODES:
+            raise ValueError(f"pump code {code!r} is outside 0 to {PUMP_CODES - 1}")
+        amps = float(amps)
+        if not (np.isfinite(amps) and amps > 0):
+            raise ValueError(f"pump code {code}: current {amps} A is not positive and finite")
+        found[int(code)] = amps
+    return found
+
+
+def nearest_level(levels, voltage):
+    """Preset code whose measured DAC level lies nearest `voltage`."""
+    levels = _levels(levels)
+    step = np.median(np.abs(np.diff(levels)))
+    if not levels.min() - step / 2 <= voltage <= levels.max() + step / 2:
+        raise ValueError(f"{voltage:.4f} V is outside the measured DAC levels "
+                         f"{levels.min():.4f} to {levels.max():.4f} V")
+    return int(np.argmin(np.abs(levels - voltage)))
+
+
+def start_code(levels, preset):
+    """The trim's last code, START_OFFSET codes from the preset toward the window's middle.
+
+    The run starts there so that the DAC must move to the preset before the
+    release, and its level must lie within START_SPAN of the preset level.
+    """
+    levels = _levels(levels)
+    direction = 1 if levels[preset] < WINDOW_MID else -1
+    code = preset + direction * START_OFFSET
+    if not 0 <= code < PRESET_CODES:
+        raise ValueError(f"start code {code} is outside the DAC")
+    distance = abs(levels[code] - levels[preset])
+    if not START_SPAN[0] <= distance <= START_SPAN[1]:
+        raise ValueError(f"start code {code} sits {distance * 1e3:.1f} mV from preset code {preset}, "
+                         f"outside {START_SPAN[0] * 1e3:.0f} to {START_SPAN[1] * 1e3:.0f} mV")
+    return code
+
+
+def pump_choice(currents, kvco, division):
+    """Code whose measured current brings ICP KVCO / N nearest LOOP_GAIN; ties go to the lower code."""
+    currents = _currents(currents)
+    if not (np.isfinite(kvco) and kvco > 0 and np.isfinite(division) and division > 0):
+        raise ValueError(f"need a positive gain and division, got {kvco} and {division}")
+    wanted = LOOP_GAIN * division / kvco
+    return min(sorted(currents), key=lambda code: abs(currents[code] - wanted))
+
+
+@dataclass(frozen=True)
+class Setting:
+    band:         int
+    target:       float
+    division:     float
+    voltage:      float
+    kvco:         float
+    preset:       int
+    preset_level: float
+    start:        int
+    start_level:  float
+    pump:         int
+    current:      float
+
+    @property
+    def loop_gain(self):
+        return self.current * self.kvco / self.division
+
+
+def measured_setting(curves, target, division, levels, currents):
+    """Band, lock voltage, gain, and the codes chosen from measured levels and currents."""
+    curve = choose_band(curves, target)
+    voltage = lock_voltage(curve, target)
+    kvco = gain(curve, voltage)
+    levels = _levels(levels)
+    preset = nearest_level(levels, voltage)
+    start = start_code(levels, preset)
+    currents = _currents(currents)
+    pump = pump_choice(currents, kvco, division)
+    return Setting(curve.band, target, division, voltage, kvco, preset, float(levels[preset]),
+                   start, float(levels[start]), pump, currents[pump])

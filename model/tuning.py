@@ -24,22 +24,31 @@ BANDS        = 32
 TOP_BAND     = BANDS - 1
 PROCESSES    = 2              # ngspice runs side by side
 
-PERIODS      = 2              # averaged at each control level
-SETTLE       = 1              # period discarded after each control step
-START        = 2              # periods for the ring to start from its kick
-MARGIN       = 1.1            # on each estimated period
+PERIODS      = 2              # measured at each level, even because div2 loads alternate cycles
+SETTLE       = 0.5            # periods left out after each control step
+SETTLE_TIME  = 100e-12        # s, and at least this, for vctrl to settle
+START        = 1              # period for the ring to leave its set state
+MARGIN       = 1.05           # on each estimated period
 STEPS        = 40             # time steps a period, at least
-MAX_STEP     = 4e-12          # s
+MAX_STEP     = 3e-12          # s
 TRIES        = 3              # runs of a band before it counts as failed
 
 PROBE_BANDS  = (0, 15, 16, 31)   # the bank's ends and both sides of its half step
 PROBE_TIME   = 2e-9           # s, first probe run
 PROBE_SKIP   = 0.4e-9         # s, start-up left out of a probe
 
-SOURCE_OHMS  = 200            # band bit drivers
+RAMP         = 20e-12         # s, each control step
 CONTROL_OHMS = 1000           # control source
 SPINE_LOAD   = 100e-15        # F, clock spine behind buf
 DIVIDER_LOAD = 2e-15          # F, prescaler and retiming inputs on q and qb
+
+# The ring starts from these stage voltages, as shares of the supply, with
+# every other node at its operating point. That point is found with ring3
+# held low instead, because buf's wide stages then sit at the rails and
+# Newton needs a third of the iterations. Where the held ring finds no
+# point, the free ring's balance point serves.
+RING_START   = {"xvco.ring1": 1.0, "xvco.ring2": 0.0, "xvco.ring3": 0.5}
+RING_HELD    = {"xvco.ring1": 1.0, "xvco.ring2": 0.0, "xvco.ring3": 0.0}
 
 # Used only where the corner's netlist has no div2 yet, so that the ring
 # still sees a divider's clock input.
@@ -122,14 +131,29 @@ def least_overlap(lows, highs):
     return float(shares[worst]), worst
 
 
+def frequency_at(curve, level):
+    """Frequency of a curve at one of its control levels."""
+    for volts, hertz in zip(curve.volts, curve.hertz):
+        if abs(volts - level) < 1e-9:
+            return hertz
+    raise MeasurementError(f"band {curve.band} was not measured at {level} V")
+
+
 def mean_gain(curve, low=WINDOW[0], high=WINDOW[1]):
     """Frequency change over the window divided by its width, Hz/V."""
-    volts = list(curve.volts)
-    missing = [level for level in (low, high) if not any(abs(level - volt) < 1e-9 for volt in volts)]
-    if missing:
-        raise MeasurementError(f"band {curve.band} was not measured at {missing} V")
-    at = {round(volt, 9): hertz for volt, hertz in zip(curve.volts, curve.hertz)}
-    return (at[round(high, 9)] - at[round(low, 9)]) / (high - low)
+    return (frequency_at(curve, high) - frequency_at(curve, low)) / (high - low)
+
+
+def local_gains(curve, low=WINDOW[0], high=WINDOW[1]):
+    """Slope between each pair of adjacent levels inside the window, Hz/V."""
+    inside = [(volts, hertz) for volts, hertz in zip(curve.volts, curve.hertz)
+              if low - 1e-9 <= volts <= high + 1e-9]
+    if len(inside) < 2:
+        raise MeasurementError(f"band {curve.band} has {len(inside)} levels inside {low} to {high} V")
+    volts, hertz = np.array(inside).T
+    if np.any(np.diff(volts) <= 0) or not np.all(np.isfinite(hertz)):
+        raise MeasurementError(f"band {curve.band} has garbled levels")
+    return np.diff(hertz) / np.diff(volts)
 
 
 # ----------------------------------------------------------------------------
@@ -146,12 +170,14 @@ def has_div2(corner):
 
 @dataclass(frozen=True)
 class Plan:
-    """One band's run: control levels, time held at each, first-level start-up and step."""
-    band:  int
-    volts: tuple
-    hold:  float
-    start: float
-    step:  float
+    """One band's run: control levels, time held at each, first-level start-up,
+    time left out after each control step, and time step."""
+    band:   int
+    volts:  tuple
+    hold:   float
+    start:  float
+    settle: float
+    step:   float
 
     @property
     def stop(self):
@@ -159,8 +185,7 @@ class Plan:
 
     def windows(self):
         """(start, stop) of the measured part of each level."""
-        settle = self.hold * SETTLE / (SETTLE + PERIODS + 1)
-        return [(self.start + index * self.hold + settle, self.start + (index + 1) * self.hold)
+        return [(self.start + index * self.hold + self.settle, self.start + (index + 1) * self.hold)
                 for index in range(len(self.volts))]
 
 
@@ -170,50 +195,46 @@ def _staircase(plan):
         begin = plan.start + index * plan.hold
         if index:
             points.append((begin, plan.volts[index - 1]))
-            points.append((begin + 1e-12, volts))
+            points.append((begin + RAMP, volts))
     points.append((plan.stop + plan.hold, plan.volts[-1]))
     return " ".join(f"{time:.6g} {volts:.6g}" for time, volts in points)
 
 
-def deck(corner, plans, name):
-    """One ngspice deck that runs each plan in turn and writes its waveform."""
-    for plan in plans:
-        if not 0 <= plan.band < BANDS:
-            raise ValueError(f"band {plan.band} is outside 0 to {TOP_BAND}")
+def deck(corner, plan, name, state=None, held=True):
+    """One band's deck: its operating point (ring held or free), or with a
+    start state its run."""
+    if not 0 <= plan.band < BANDS:
+        raise ValueError(f"band {plan.band} is outside 0 to {TOP_BAND}")
     for cell in ("vco", "buf"):
         if not _has_subckt(corner.netlist, cell):
             raise MeasurementError(f"{corner.netlist} holds no {cell} subcircuit")
-    first = plans[0]
+    kind = "operating point" if state is None else "transient from a set ring state"
     lines = [
-        f"* {name}: vco tuning at the {corner.name} corner",
+        f"* {name}: vco band {plan.band}, {kind}, {corner.name} corner",
         "* " + "=" * 76,
-        f"* {name}.sp    ring tuning runs, bands {', '.join(str(plan.band) for plan in plans)}",
+        f"* {name}.sp    schematic transistor run of one band",
         "* " + "=" * 76,
         includes(corner).rstrip(),
         "" if has_div2(corner) else DIV2_STAND_IN,
-        "* band bits and control, changed between runs",
-        ".param " + " ".join(f"bit{bit}=0" for bit in range(5)),
-        "",
         "* supplies, the vco's own for its power",
         "Vdd vdd 0 {vdd}",
         "Vvco vdd_vco 0 {vdd}",
         "",
-        "* band bits through the logic's output inverter",
+        f"* band {plan.band} through the logic's output inverters",
         ".subckt driver in out vdd vss",
         "Np out in vdd vdd pmos_lvt nfin=3 m=1",
         "Nn out in vss vss nmos_lvt nfin=2 m=1",
         ".ends driver",
     ]
     for bit in range(5):
-        lines += [f"Vband{bit} band{bit}_src 0 {{vdd*(1-bit{bit})}}",
-                  f"Rband{bit} band{bit}_src band{bit}_in {SOURCE_OHMS}",
-                  f"Cband{bit}_in band{bit}_in 0 {{cwire}}",
+        high = (plan.band >> bit) & 1
+        lines += [f"Vband{bit} band{bit}_in 0 {'0' if high else '{vdd}'}",
                   f"Xband{bit} band{bit}_in band{bit} vdd 0 driver",
                   f"Cband{bit} band{bit} 0 {{cwire}}"]
     lines += [
         "",
         "* control through a source resistance",
-        f"Vcontrol control_src 0 pwl({_staircase(first)})",
+        f"Vcontrol control_src 0 pwl({_staircase(plan)})",
         f"Rcontrol control_src vctrl {CONTROL_OHMS}",
         "Cvctrl vctrl 0 {cwire}",
         "",
@@ -226,29 +247,63 @@ def deck(corner, plans, name):
         f"Cq q 0 {DIVIDER_LOAD:g}",
         f"Cqb qb 0 {DIVIDER_LOAD:g}",
         "",
-        "* the kick that starts the ring",
-        ".ic v(xvco.ring1)=0",
-        "",
-        "* div2's dynamic nodes float while its clock is static, and the operating",
-        "* point then fails from a plain Newton start, so gmin stepping goes first",
-        "* and every node gets 1 GOhm to ground (under 3 mV on the bank's holds)",
-        ".option noopiter rshunt=1e9",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=10",
     ]
-    for plan in plans:
-        bits = [(plan.band >> bit) & 1 for bit in range(5)]
-        lines += [f"alterparam bit{bit}={value}" for bit, value in enumerate(bits)]
-        lines += ["reset",
-                  f"alter @Vcontrol[pwl] = [ {_staircase(plan)} ]",
-                  f"tran {plan.step:.4g} {plan.stop:.6g} 0 {plan.step:.4g}",
-                  f"wrdata band{plan.band:02d}.txt v(ring) i(vvco)",
-                  "destroy all"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+    if state is None:
+        # A failed plain Newton start can leave NaN on internal nodes, and
+        # gmin stepping then fails from there too, so it goes first. The
+        # point is a transient's, because only that one holds the .ic nodes.
+        if held:
+            lines += [".ic " + " ".join(f"v({node})={{{share}*vdd}}" for node, share in RING_HELD.items())]
+        lines += [".option noopiter", "", ".control", "tran 0.1p 0.1p", f"wrnodev {name}.ic", "rusage totiter", ".endc"]
+    else:
+        lines += [
+            "* every node at its operating point, the ring stages set apart",
+            f".include {Path(state).name}",
+            "",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=10",
+            "save v(ring) i(vvco)",
+            f"tran {plan.step:.4g} {plan.stop:.6g} 0 {plan.step:.4g} uic",
+            f"wrdata {name}.txt v(ring) i(vvco)",
+            "rusage totiter traniter tranpoints trancuriters trantime",
+            ".endc",
+        ]
+    return "\n".join(lines + [".end", ""])
+
+
+def start_state(path, vdd, target):
+    """The operating point written by wrnodev as .ic lines, with the ring stages set apart."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"the operating point run wrote no {path}")
+    kept, seen = [], set()
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        found = re.fullmatch(r"\s*\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*", line, re.IGNORECASE)
+        if not found:
+            raise MeasurementError(f"{path}: unread line {line.strip()[:60]!r}")
+        node = found[1].lower()
+        if "#" in node:
+            continue
+        try:
+            volts = float(found[2])
+        except ValueError:
+            raise MeasurementError(f"{path}: {node} has no value") from None
+        if not np.isfinite(volts):
+            raise MeasurementError(f"{path}: {node} is {found[2]}")
+        if node in RING_START:
+            volts = RING_START[node] * vdd
+        kept.append(f".ic v({found[1]})={volts:.9g}")
+        seen.add(node)
+    missing = sorted(set(RING_START) - seen)
+    if missing:
+        raise MeasurementError(f"{path} holds no {', '.join(missing)}")
+    target = Path(target)
+    target.write_text(f"* operating point of {path.name}, ring stages set apart\n" + "\n".join(kept) + "\n")
+    return target
 
 
 # ----------------------------------------------------------------------------
@@ -272,75 +327,75 @@ def _read(path):
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 
-def _groups(plans, processes):
-    """Split the plans into at most `processes` groups of about equal simulated steps."""
-    groups = [[] for _ in range(max(1, min(processes, len(plans))))]
-    loads = [0.0] * len(groups)
-    for plan in sorted(plans, key=lambda plan: -plan.stop / plan.step):
-        lightest = loads.index(min(loads))
-        groups[lightest].append(plan)
-        loads[lightest] += plan.stop / plan.step
-    return [sorted(group, key=lambda plan: plan.band) for group in groups if group]
+def _run_band(corner, plan, folder, prefix):
+    """Operating point, then the run from the set ring state; returns (time, ring, vco current)."""
+    folder = Path(folder)
+    title = f"{prefix}band{plan.band:02d}"
+    for stale in ("op", "balance"):
+        (folder / f"{title}_{stale}.ic").unlink(missing_ok=True)
+    point = f"{title}_op"
+    try:
+        run(deck(corner, plan, point), folder, point)
+    except SimulationError:
+        point = f"{title}_balance"
+        run(deck(corner, plan, point, held=False), folder, point)
+    state = start_state(folder / f"{point}.ic", corner.vdd, folder / f"{title}_start.ic")
+
+    # A trap run of the ring now and then stops with "Timestep too small"
+    # (lower bands at the fast corner, 4 ps steps), so it is repeated with
+    # half the step
+    for attempt in range(TRIES):
+        name = title if attempt == 0 else f"{title}_step{attempt + 1}"
+        (folder / f"{name}.txt").unlink(missing_ok=True)
+        try:
+            run(deck(corner, plan, name, state), folder, name)
+            break
+        except SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt == TRIES - 1:
+                raise
+            plan = dataclasses.replace(plan, step=plan.step / 2)
+    columns = _read(folder / f"{name}.txt")
+    for wanted in ("time", "v(ring)", "i(vvco)"):
+        if wanted not in columns:
+            raise MeasurementError(f"{folder / f'{name}.txt'} has no column {wanted}")
+    return columns["time"], columns["v(ring)"], columns["i(vvco)"]
 
 
-def _run_groups(corner, plans, folder, name, processes):
-    """Run the plans and return {band: (time, ring, vco current)}."""
-    groups = _groups(plans, processes)
-
-    def one(indexed):
-        index, group = indexed
-        where = Path(folder) / f"{name}{index + 1}"
-        # ASAP7 runs now and then collapse their time step on a long step,
-        # so a run that does is repeated with half the step
-        for plan in group:
-            (where / f"band{plan.band:02d}.txt").unlink(missing_ok=True)
-        for attempt in range(TRIES):
-            try:
-                run(deck(corner, group, f"{name}{index + 1}"), where, f"{name}{index + 1}")
-                break
-            except SimulationError as error:
-                if "Timestep too small" not in str(error) or attempt == TRIES - 1:
-                    raise
-                group = [dataclasses.replace(plan, step=plan.step / 2) for plan in group]
-        waves = {}
-        for plan in group:
-            columns = _read(where / f"band{plan.band:02d}.txt")
-            waves[plan.band] = (columns["time"], columns["v(ring)"], columns["i(vvco)"])
-        return waves
-
-    found = {}
-    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
-        for waves in pool.map(one, enumerate(groups)):
-            found.update(waves)
-    return found
+def _run_plans(corner, plans, folder, prefix, processes):
+    """Run every plan, longest first, at most `processes` at a time; {band: waves}."""
+    order = sorted(plans, key=lambda plan: -plan.stop / plan.step)
+    with ThreadPoolExecutor(max_workers=max(1, min(processes, len(order)))) as pool:
+        waves = list(pool.map(lambda plan: _run_band(corner, plan, folder, prefix), order))
+    return {plan.band: wave for plan, wave in zip(order, waves)}
 
 
-def _probe(corner, bands, folder, processes):
+def _probe(corner, bands, level, folder, processes):
     """Rough ring period of each probe band at the lowest control level."""
     periods, length = {}, PROBE_TIME
     wanted = list(bands)
     for attempt in range(TRIES):
-        plans = [Plan(band, (min(WINDOW),), length, 0.0, MAX_STEP) for band in wanted]
-        waves = _run_groups(corner, plans, folder, f"probe{attempt + 1}_", processes)
+        plans = [Plan(band, (level,), length, 0.0, PROBE_SKIP, MAX_STEP) for band in wanted]
+        waves = _run_plans(corner, plans, Path(folder) / "probe", f"probe{attempt + 1}_", processes)
         missed = []
         for band in wanted:
             time, ring, _ = waves[band]
             try:
-                periods[band] = 1 / frequency(time, ring, corner.vdd / 2, PROBE_SKIP, time[-1], 2)
+                periods[band] = 1 / frequency(time, ring, corner.vdd / 2, PROBE_SKIP, time[-1], 1)
             except MeasurementError:
                 missed.append(band)
         if not missed:
             return periods
         wanted, length = missed, length * 2.5
     raise MeasurementError(f"bands {missed} gave no period within {length / 2.5:.3g} s; "
-                           f"see {Path(folder)}/probe{TRIES}_*")
+                           f"see {Path(folder) / 'probe'}")
 
 
 def _plan(band, volts, period):
     # the window must hold PERIODS + 1 rising edges whatever the phase
-    hold = (SETTLE + PERIODS + 1) * period * MARGIN
+    settle = max(SETTLE * period * MARGIN, SETTLE_TIME)
+    hold = settle + (PERIODS + 1) * period * MARGIN
     step = min(MAX_STEP, period / STEPS)
-    return Plan(band, tuple(volts), hold, START * period, step)
+    return Plan(band, tuple(volts), hold, START * period, settle, step)
 
 
 def sweep(corner, levels, folder, processes=PROCESSES):
@@ -360,26 +415,28 @@ def sweep(corner, levels, folder, processes=PROCESSES):
             raise ValueError(f"band {band}: control levels must rise strictly")
 
     probes = sorted({band for band in PROBE_BANDS if min(levels) <= band <= max(levels)} | {min(levels), max(levels)})
-    periods = _probe(corner, probes, folder, processes)
+    lowest = min(min(volts) for volts in levels.values())
+    periods = _probe(corner, probes, lowest, folder, processes)
     known = sorted(periods)
 
     curves = {}
     plans = [_plan(band, volts, float(np.interp(band, known, [periods[code] for code in known])))
              for band, volts in sorted(levels.items())]
     for attempt in range(TRIES):
-        waves = _run_groups(corner, plans, folder, f"sweep{attempt + 1}_", processes)
+        waves = _run_plans(corner, plans, folder / f"sweep{attempt + 1}", "", processes)
         again, reasons = [], []
         for plan in plans:
             time, ring, current = waves[plan.band]
             try:
                 curves[plan.band] = _curve(corner, plan, time, ring, current)
             except MeasurementError as error:
-                again.append(dataclasses.replace(plan, hold=plan.hold * 2, start=plan.start * 2))
+                again.append(dataclasses.replace(plan, hold=plan.hold * 2, start=plan.start * 2,
+                                                 settle=plan.settle * 2))
                 reasons.append(f"band {plan.band}: {error}")
         if not again:
             return curves
         plans = again
-    raise MeasurementError(f"{reasons[0]} after {TRIES} runs; see {folder}/sweep{TRIES}_*")
+    raise MeasurementError(f"{reasons[0]} after {TRIES} runs; see {folder}/sweep{TRIES}")
 
 
 def _curve(corner, plan, time, ring, current):
@@ -387,6 +444,8 @@ def _curve(corner, plan, time, ring, current):
     for start, stop in plan.windows():
         hertz.append(frequency(time, ring, corner.vdd / 2, start, stop))
         inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise MeasurementError(f"band {plan.band}: no samples between {start:.4g} and {stop:.4g} s")
         charge = np.trapezoid(current[inside], time[inside])
         watts.append(-corner.vdd * charge / (time[inside][-1] - time[inside][0]))
     return Curve(plan.band, plan.volts, tuple(hertz), tuple(watts))

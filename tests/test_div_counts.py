@@ -1,6 +1,8 @@
 # ============================================================================
-# test_div_counts.py    divider period counting on synthetic waveforms
+# test_div_counts.py    divider counts, operating points and sweeps
 # ============================================================================
+
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -250,3 +252,122 @@ def test_fb_that_drifts_against_the_clock_raises():
     marks = up[[5, 29, 53, 77]] + np.array([10e-12, 30e-12, 50e-12, 70e-12])
     with pytest.raises(CountError):
         divider.check_periods(up, marks, [4, 4, 4, 4], skip=0)
+
+
+# ----------------------------------------------------------------------------
+# Operating point read back for a uic start
+# ----------------------------------------------------------------------------
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def op_print():
+    return (CASES / "div_op_print.txt").read_text()
+
+
+def test_node_voltages_of_a_chain_operating_point():
+    voltages = divider.node_voltages(op_print())
+    assert len(voltages) == 120
+    assert voltages["fb"] == pytest.approx(0.69999659969, abs=1e-11)
+    assert voltages["xpcount.word2_b"] == pytest.approx(1.6877332025e-04, rel=1e-9)
+    assert voltages["clk_src"] == 0.0
+    assert not any("#" in name or name.startswith("n.") for name in voltages)
+
+
+def test_initial_conditions_set_the_flop_nodes():
+    voltages = divider.node_voltages(op_print())
+    lines = divider.initial_conditions(voltages, {"fb": 0.0, "xpcount.c0": 1.0, "xdiv2.state": 0.5}, 0.665)
+    assert len(lines) == len(voltages)
+    assert ".ic v(fb)=0" in lines
+    assert ".ic v(xpcount.c0)=0.665" in lines
+    assert ".ic v(xdiv2.state)=0.3325" in lines
+    assert ".ic v(qb)=8.7832e-07" in lines
+
+
+@pytest.mark.parametrize("case", ["nan", "unit", "short"])
+def test_garbled_operating_point_raises(case):
+    text = op_print()
+    if case == "nan":
+        text = text.replace("fb = 6.9999659969e-01", "fb = nan")
+    elif case == "unit":
+        text = text.replace("fb = 6.9999659969e-01", "fb = 0.7V")
+    else:
+        text = "\n".join(text.splitlines()[:12])
+    with pytest.raises(divider.OperatingPointError):
+        divider.node_voltages(text)
+
+
+def test_set_node_missing_or_off_the_rails_raises():
+    voltages = divider.node_voltages(op_print())
+    with pytest.raises(divider.OperatingPointError):
+        divider.initial_conditions(voltages, {"xpcount.count0": 1.0}, 0.7)
+    with pytest.raises(divider.OperatingPointError):
+        divider.initial_conditions(voltages, {"fb": 1.5}, 0.7)
+    with pytest.raises(divider.OperatingPointError):
+        divider.initial_conditions(voltages, {"fb": 0.0}, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Bench sweep and k sequence
+# ----------------------------------------------------------------------------
+
+def threshold_trial(limit, calls=None):
+    def trial(ghz):
+        if calls is not None:
+            calls.append(ghz)
+        return ghz <= limit
+    return trial
+
+
+def test_sweep_brackets_the_failure_within_the_resolution():
+    from benches import div
+    calls = []
+    passed, bounded = div.sweep([11.0, 13.75, 17.19, 21.48], threshold_trial(15.3, calls))
+    assert bounded
+    assert passed <= 15.3 < passed * (1 + div.SWEEP_RESOLUTION) + 1e-9
+    assert calls[:3] == [11.0, 13.75, 17.19]
+
+
+def test_sweep_that_fails_at_once_gives_no_rate():
+    from benches import div
+    assert div.sweep([11.0, 13.75], threshold_trial(9.0)) == (None, True)
+
+
+def test_sweep_ends_unbounded_where_the_source_stops():
+    from benches import div
+
+    def trial(ghz):
+        return None if ghz > 14 else True
+
+    assert div.sweep([11.0, 13.75, 17.19], trial) == (13.75, False)
+
+
+def test_sweep_rates_start_at_the_margin_over_the_ring_top():
+    from benches import div
+    for corner, top in div.RING_TOP.items():
+        found = div.rates(corner)
+        assert found[0] == pytest.approx(1.1 * top, abs=0.01)
+        assert found[-1] <= div.SOURCE_LIMIT / 1e9
+        assert all(later > earlier for earlier, later in zip(found, found[1:]))
+
+
+def test_transitions_hold_every_ordered_pair_once():
+    from benches import div
+    sequence = div.transitions()
+    pairs = list(zip(sequence, sequence[1:]))
+    assert len(pairs) == 64 and len(set(pairs)) == 64
+    assert set(sequence) == set(range(8))
+
+
+def test_node_voltages_from_wrnodev():
+    voltages = divider.node_voltages((CASES / "div_wrnodev.ic").read_text())
+    assert len(voltages) == 89
+    assert voltages["xvco.ring1"] == pytest.approx(-0.0147477, abs=1e-9)
+    assert voltages["xvco.ring2"] == pytest.approx(0.680875, abs=1e-9)
+    assert voltages["fb"] == pytest.approx(8.81083e-07, rel=1e-9)
+
+
+def test_wrnodev_line_with_a_garbled_value_raises():
+    text = (CASES / "div_wrnodev.ic").read_text().replace(".ic v(fb) = 8.81083e-07", ".ic v(fb) = 8.8e-07x")
+    with pytest.raises(divider.OperatingPointError):
+        divider.node_voltages(text)

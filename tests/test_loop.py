@@ -1,8 +1,11 @@
 # ============================================================================
-# test_loop.py    settling bench: channels, deck and phase record
+# test_loop.py    settling benches: timing, deck, early stop and failures
 # ============================================================================
 
+import os
 import re
+import stat
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,72 +13,386 @@ import pytest
 
 from benches import loop
 from model import ringmodel, trim
-from model.spice import Corner
+from model.sequence import EDGE, PERIOD, PHASE_ERROR, REF_DELAY, Sequence
+from model.spice import Corner, read_table, run
 
-CORNER = Corner("typical", 0.7, 25.0, Path("header.spice"), Path("cells.spice"), Path("."))
-VOLTS  = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
+CASES = Path(__file__).parent / "cases"
+VOLTS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
+PORTS = {
+    "bias": "vdd vss iref_cp iref_dac",
+    "vset": "vdd vss code5 code4 code3 code2 code1 code0 iref_dac out",
+    "cp":   "vdd vss en up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref out",
+    "lpf":  "vdd vss in out preset presetb vset",
+    "pfd":  "vdd vss rst ref fb up upb dn dnb near",
+}
 
 
-def setting_and_ring():
-    curve = trim.TuningCurve(20, VOLTS, 5.8e9 + 2.6e9 * (np.array(VOLTS) - 0.2))
-    return trim.trim([curve], 6.0e9, 24), ringmodel.fit_ring(curve)
+def netlist(lpf=PORTS["lpf"]):
+    ports = dict(PORTS, lpf=lpf)
+    return "\n".join(f".subckt {cell} {names}\n.ends {cell}" for cell, names in ports.items()) + "\n"
 
+
+def curve():
+    return trim.TuningCurve(20, VOLTS, 5.8e9 + 2.6e9 * (np.array(VOLTS) - 0.2))
+
+
+def setting():
+    levels = 0.152 + 6.1e-3 * np.arange(64)
+    currents = {code: 21e-6 + 2.6e-6 * code for code in range(32)}
+    return trim.measured_setting([curve()], 6.0e9, 24, levels, currents)
+
+
+DIVIDER = ringmodel.DividerFit(40e-12, 20e-12, "test")
+
+
+# ----------------------------------------------------------------------------
+# Channels and timing
+# ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("integer, fraction, named", [(5, 0, "I = 5"), (3, 64, "F = 64"),
                                                       (-1, 0, "I = -1"), (1, 2.5, "F must be")])
 def test_bad_channel_is_refused(integer, fraction, named):
     with pytest.raises(ValueError, match=named):
-        loop.Channel("bad", "bad", integer, fraction)
+        loop.Channel("bad", "bad", integer, fraction, "bad_ns")
 
 
-def test_integer_divisions():
+def test_channels():
     assert list(loop.INTEGER.divisions(5)) == [24] * 5
     assert loop.INTEGER.target == pytest.approx(6.0e9)
     assert loop.FRACTIONAL.target == pytest.approx(5.3125e9)
+    assert (loop.INTEGER.word, loop.FRACTIONAL.word) == (4, 2)
+    assert (loop.INTEGER.average, loop.FRACTIONAL.average) == (1, 64)
+
+
+def test_release_follows_the_wait_just_after_a_reference_edge():
+    sequence = Sequence(200e-9, 600)
+    edge = sequence.reference_edge(sequence.release_index)
+    assert sequence.release - edge == pytest.approx(0.2e-9)
+    assert sequence.release >= 2e-9 + 200e-9
+    assert sequence.release - PERIOD < 2e-9 + 200e-9
+    assert sequence.stop == pytest.approx(sequence.release + 600 * PERIOD)
 
 
 def test_first_fb_edge_is_half_a_nanosecond_late():
-    divider = ringmodel.DividerFit(40e-12, 18e-12, "test")
-    start = loop.counter_start(divider, 6.0e9, [24, 24])
-    first_fb = start + 24 / 6.0e9 + divider.delay
-    first_ref = loop.REF_DELAY + loop.EDGE / 2 + (loop.PRESET_CYCLES + 1) * loop.PERIOD
-    assert first_fb - first_ref == pytest.approx(0.5e-9, abs=1e-15)
-    assert start > loop.release_time() - loop.PERIOD
+    sequence = Sequence(200e-9, 600)
+    start = sequence.counter_start(DIVIDER.delay, 24, 6.0e9)
+    first_fb = start + 24 / 6.0e9 + DIVIDER.delay
+    first_ref = REF_DELAY + EDGE / 2 + sequence.first_index * PERIOD
+    assert first_fb - first_ref == pytest.approx(PHASE_ERROR, abs=1e-15)
+    assert sequence.release < first_ref
+    assert sequence.release < start + 24 / 6.0e9
 
 
-def test_deck_holds_the_transistor_blocks_and_codes():
-    setting, ring = setting_and_ring()
-    divider = ringmodel.DividerFit(40e-12, 18e-12, "test")
-    deck = loop.settling_deck(CORNER, setting, ring, divider, 6.0e9, [24] * 40, cycles=20)
-    for line, ports in (("Xbias", 4), ("Xvset", 10), ("Xcp", 14), ("Xlpf", 6), ("Xpfd", 10)):
-        found = re.search(rf"(?m)^{line} (.*)$", deck).group(1).split()
-        assert len(found) == ports + 1
-    # the preset and pump codes reach the blocks through inverters from opposite levels
-    assert (setting.preset, setting.pump) == (20, 3)
+@pytest.mark.parametrize("wait, cycles", [(0.0, 10), (-1e-9, 10), (200e-9, 0), (200e-9, 2.5)])
+def test_bad_sequence_is_refused(wait, cycles):
+    with pytest.raises(ValueError):
+        Sequence(wait, cycles)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+CORNER = Corner("typical", 0.7, 25.0, Path("header.spice"), Path("cells.spice"), Path("."))
+
+
+def deck(text=None):
+    sequence = Sequence(200e-9, 20)
+    ring = ringmodel.fit_ring(curve())
+    return loop.settling_body(CORNER, text or netlist(), setting(), ring, DIVIDER, sequence, [24] * 40)
+
+
+def test_deck_wires_each_block_by_port_name():
+    text = deck()
+    expected = {
+        "Xbias": "vdd vss iref_cp iref_dac bias",
+        "Xvset": "vdd vss code5 code4 code3 code2 code1 code0 iref_dac vset_out vset",
+        "Xcp":   "vdd vss en up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref_cp cp_out cp",
+        "Xlpf":  "vdd vss cp_out vctrl preset presetb vset_out lpf",
+        "Xpfd":  "vdd vss rst ref fb up upb dn dnb near pfd",
+    }
+    for name, nets in expected.items():
+        assert re.search(rf"(?m)^{name} (.*)$", text).group(1) == nets
+
+
+def test_deck_takes_a_filter_without_its_vdd_pin():
+    text = deck(netlist(lpf="in out vss preset presetb vset"))
+    assert re.search(r"(?m)^Xlpf (.*)$", text).group(1) == "cp_out vctrl vss preset presetb vset_out lpf"
+
+
+def test_deck_refuses_a_block_with_other_ports():
+    with pytest.raises(loop.BenchError, match="cp ports"):
+        deck(netlist().replace("icp0 iref out", "icp0 iref out spare"))
+    with pytest.raises(loop.BenchError, match="no pfd"):
+        deck(netlist().replace(".subckt pfd", ".subckt pfd2"))
+
+
+def test_every_logic_level_goes_through_an_inverter():
+    text = deck()
+    found = setting()
+    pins = [f"code{bit}" for bit in range(6)] + [f"icp{bit}" for bit in range(5)] + \
+           ["rst", "en", "preset", "presetb"]
+    for pin in pins:
+        assert re.search(rf"(?m)^X{pin} {pin}_src {pin} vdd vss driver$", text)
+    # the source carries the opposite level of the pin, and the code moves at the code change
     for bit in range(6):
-        level = (setting.preset >> bit) & 1
-        source = re.search(rf"(?m)^Vcode{bit} \S+ 0 (\S+)$", deck).group(1)
-        assert source == ("0" if level else "{vdd}")
-    assert "Vref" in deck and "ringdiv" in deck and ".include cells.spice" in deck
-    stop = float(re.search(r"(?m)^tran \S+ (\S+)", deck).group(1))
-    assert stop == pytest.approx(loop.release_time() + 20 * loop.PERIOD)
+        wave = re.search(rf"(?m)^Vcode{bit} \S+ 0 (.*)$", text).group(1)
+        before, after = (found.start >> bit) & 1, (found.preset >> bit) & 1
+        level = {0: "{vdd}", 1: "0"}
+        if before == after:
+            assert wave == level[before]
+        else:
+            assert wave == f"pwl(0 {level[before]} 2.000000e-09 {level[before]} 2.020000e-09 {level[after]})"
+    release = Sequence(200e-9, 20).release
+    assert re.search(r"(?m)^Vrst \S+ 0 pwl\(0 0 (\S+) 0 (\S+) \{vdd\}\)$", text).group(1) == f"{release:.6e}"
 
 
-def test_phase_record_and_settle_on_synthetic_edges():
-    # a decaying error sampled at each reference edge, drawn as square waves
-    period, edge = loop.PERIOD, 20e-12
-    time = np.arange(0, 300 * period, 2e-12)
-    reference = loop.release_time() + period * np.arange(1, 290)
-    errors = 0.5e-9 * np.exp(-(reference - reference[0]) / 150e-9)
+def test_deck_has_no_pacer_and_no_fast_source_node():
+    text = deck()
+    assert "pace" not in text.lower()
+    # the only resistors are the phase integrator's leak and the divider's 10 kOhm output
+    assert re.findall(r"(?m)^R\S*", text) == ["Rdev", "Rout"]
+    assert re.search(r"(?m)^Rout div vss 10000$", text)
+    for edge in re.findall(r"pulse\((?:\S+ ){3}(\S+)", text):
+        assert float(edge) >= 20e-12
 
-    def square(rises):
-        wave = np.zeros_like(time)
-        for rise in rises:
-            wave += np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - rise - period / 2) / edge + 0.5, 0, 1)
-        return 0.7 * wave
 
-    waves = {"ref": square(reference), "fb": square(reference + errors)}
-    times, found = loop.phase_record(time, waves, 0.7)
-    assert np.allclose(found, errors, atol=0.1e-12)
-    settled = loop.settle(times, found, 1)
-    assert settled == pytest.approx(period + 150e-9 * np.log(0.5e-9 / 20e-12), abs=4.1e-9)
+# ----------------------------------------------------------------------------
+# Early stop inside one ngspice run
+# ----------------------------------------------------------------------------
+
+def monitored(folder, error, stop=1.2e-6):
+    """The monitor on an error expression (ns) of time, under the settling run's control block."""
+    body = "\n".join([
+        "synthetic phase monitor",
+        "Vvss vss 0 0",
+        f"Berror error vss V = {error}",
+        loop.monitor("v(error)", loop.BOUND - loop.MONITOR_MARGIN),
+        "",
+    ])
+    control = loop.settle_control(400e-9, stop, ["v(error)", "v(held)"], "monitor.txt")
+    log = run(body + control, folder, "monitor")
+    time, waves = read_table(Path(folder) / "monitor.txt", ["v(error)", "v(held)"])
+    return log, time, waves
+
+
+def test_run_ends_once_the_error_has_held(tmp_path):
+    # 0.5 ns decaying with 60 ns from 40 ns crosses the 15 ps monitor bound at 40 + 60 ln(500 / 15) ns
+    log, time, waves = monitored(tmp_path, "0.5 * exp(-max(time - 40e-9, 0) / 60e-9)")
+    crossing = 40e-9 + 60e-9 * np.log(0.5 / 0.015)
+    assert time[-1] == pytest.approx(crossing + 400e-9, abs=3e-9)
+    assert waves["v(held)"][-1] == pytest.approx(400, abs=1)
+
+
+def test_either_sign_restarts_the_hold(tmp_path):
+    # inside from 10 ns, out at 300 ns for 10 ns (negative), inside again from 310 ns
+    log, time, waves = monitored(tmp_path, "-0.05 * exp(-pow((time - 305e-9) / 4e-9, 2))")
+    outside = time[np.abs(waves["v(error)"]) > 0.015]
+    assert time[-1] == pytest.approx(outside[-1] + 400e-9, abs=3e-9)
+    # the held time was cleared by the excursion
+    assert np.interp(outside[-1] + 0.2e-9, time, waves["v(held)"]) < 1
+
+
+def test_error_that_never_holds_runs_the_whole_length(tmp_path):
+    # 17 ps is inside the 20 ps bound but outside the monitor's 15 ps
+    log, time, waves = monitored(tmp_path, "0.017 + 0.5 * exp(-time / 60e-9)", stop=0.8e-6)
+    assert time[-1] == pytest.approx(0.8e-6, abs=1e-12)
+    assert np.max(waves["v(held)"]) < 1
+
+
+def test_deck_monitor_reads_the_ring_phase():
+    text = deck()
+    sequence = Sequence(200e-9, 20)
+    found = re.search(r"(?m)^Berror error vss V = (\S+) - v\(xringdiv.dx\) / (\S+)$", text)
+    # an integer run starts with the monitor at the imposed 0.5 ns
+    assert float(found.group(1)) == pytest.approx(0.5, abs=1e-9)
+    assert float(found.group(2)) == pytest.approx(6.0)
+    held = re.search(r"(?m)^Bheld vss held I = (.*)$", text).group(1)
+    assert "sqrt(v(error) * v(error) + 1e-8)" in held and "pow(" not in held
+
+
+# ----------------------------------------------------------------------------
+# Failure paths of the bench
+# ----------------------------------------------------------------------------
+
+# Stands in for ngspice: writes the node voltages of an op deck and, for the
+# settling deck, the record named by FAKE_RECORD, then the log that
+# FAKE_LOG names (or a clean one).
+FAKE = """#!{python}
+import os, re, shutil, sys
+deck = open(sys.argv[-1]).read()
+mode = os.environ.get("FAKE_MODE", "")
+found = re.search(r"(?m)^wrnodev (\\S+)", deck)
+if found:
+    if mode != "no_ic":
+        open(found.group(1), "w").write("* Intermediate Transient Solution\\n"
+            ".ic v(vctrl) = 0.34\\n.ic v(xringdiv.dx) = 0\\n.ic v(xringdiv.p) = -1\\n.ic v(vset_out) = 0.34\\n")
+    print("op done")
+    sys.exit(0)
+found = re.search(r"(?m)^wrdata (\\S+)", deck)
+if os.path.exists(os.environ.get("FAKE_RECORD", "")):
+    shutil.copy(os.environ["FAKE_RECORD"], found.group(1))
+print(open(os.environ["FAKE_LOG"]).read() if os.environ.get("FAKE_LOG") else "run done")
+"""
+
+
+def record(path, sequence, decay=80e-9, final=0.0, offset=0.0):
+    """A wrdata file of ref, fb and the control as the settling run writes it."""
+    time = np.arange(0, sequence.stop, 5e-12)
+    start = REF_DELAY + EDGE / 2
+
+    def square(lag):
+        phase = np.mod((time - start - lag) / PERIOD + 0.25, 1.0)
+        return 0.35 * (1 + np.tanh(12 * np.sin(2 * np.pi * (phase - 0.25))))
+
+    lag = final + PHASE_ERROR * np.exp(-np.clip(time - sequence.release, 0, None) / decay)
+    fb = np.where(time > sequence.release + 2.8e-9, square(lag), 0.0)
+    vctrl = setting().preset_level + offset + 0.01 * (time > sequence.release + 1e-9)
+    columns = [time, square(0.0), fb, vctrl, vctrl, vctrl, lag * 1e9, 0 * time]
+    with open(path, "w") as stream:
+        stream.write("time " + " ".join(loop.COLUMNS) + "\n")
+        np.savetxt(stream, np.column_stack(columns), fmt="%.12e")
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    """The loop bench with ngspice faked and the block measurements given."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(FAKE.format(python=sys.executable))
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "header.spice").write_text(".param vdd=0.7\n")
+    (tmp_path / "cells.spice").write_text(netlist())
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    for name, value in dict(CORNER="typical", VDD="0.7", TEMP="25", HEADER=tmp_path / "header.spice",
+                            NETLIST=tmp_path / "cells.spice", DIR=run_folder).items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+
+    levels = 0.152 + 6.1e-3 * np.arange(64)
+    currents = {code: 21e-6 + 2.6e-6 * code for code in range(32)}
+    monkeypatch.setattr(loop, "measure_blocks", lambda corner, folder, channel, clock: ([curve()], DIVIDER,
+                                                                                         levels, currents))
+    monkeypatch.setattr(loop, "release_wait", lambda: (40e-9, "test"))
+    sequence = Sequence(40e-9, 200)
+
+    def start(mode="", log=None, **shape):
+        monkeypatch.setenv("FAKE_MODE", mode)
+        if log is not None:
+            monkeypatch.setenv("FAKE_LOG", str(log))
+        path = tmp_path / "record.txt"
+        if "file" in shape:
+            path = shape.pop("file")
+        else:
+            record(path, sequence, **shape)
+        monkeypatch.setenv("FAKE_RECORD", str(path))
+        return loop.main(loop.INTEGER, ["--cycles", "200"])
+
+    return start, run_folder / "int"
+
+
+def figures(text):
+    return re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*[-+0-9.eE]+\s*$", text)
+
+
+def test_good_run_prints_both_figures(bench, capsys):
+    start, folder = bench
+    assert start() == 0
+    out = capsys.readouterr().out
+    assert figures(out) == ["preset_error_mv", "int_settle_ns"]
+    assert float(re.search(r"preset_error_mv = (\S+)", out).group(1)) == pytest.approx(0.0, abs=0.01)
+    # 0.5 ns decaying with 80 ns from the release, less the 2.8 ns before the first edge
+    settle = float(re.search(r"int_settle_ns = (\S+)", out).group(1))
+    assert settle == pytest.approx(80 * np.log(0.5e-9 / 20e-12), abs=4.5)
+    assert "behavioural ring and dividers" in out
+    picture = (folder / "int_lock.png").read_bytes()
+    assert picture.startswith(b"\x89PNG\r\n\x1a\n") and len(picture) > 1000
+
+
+@pytest.mark.parametrize("offset", [4e-3, -4e-3])
+def test_preset_error_reads_the_control_at_release(bench, capsys, offset):
+    # the control moves by 10 mV a nanosecond after the release, which must not count
+    start, _ = bench
+    assert start(offset=offset) == 0
+    out = capsys.readouterr().out
+    assert float(re.search(r"preset_error_mv = (\S+)", out).group(1)) == pytest.approx(4.0, abs=0.01)
+
+
+def test_timestep_too_small_with_exit_zero_fails(bench, capsys, tmp_path):
+    start, folder = bench
+    log = tmp_path / "aborted.log"
+    log.write_text("doAnalyses: TRAN:  Timestep too small; time = 2.1e-07, timestep = 1.25e-20: trouble with node\n"
+                   "tran simulation(s) aborted\n")
+    assert start(log=log) == 1
+    captured = capsys.readouterr()
+    assert figures(captured.out) == []
+    assert "int_settle" in captured.err and str(folder / "int_settle.log") in captured.err
+
+
+def test_missing_node_voltages_fail(bench, capsys):
+    start, folder = bench
+    assert start(mode="no_ic") == 1
+    captured = capsys.readouterr()
+    assert figures(captured.out) == []
+    assert "no node-voltage file" in captured.err and "int_op.ic" in captured.err
+
+
+def test_run_that_never_settles_prints_nothing(bench, capsys):
+    start, folder = bench
+    assert start(decay=2e-6) == 1
+    captured = capsys.readouterr()
+    assert figures(captured.out) == []
+    assert "never settled" in captured.err and "int_settle.log" in captured.err
+
+
+def test_static_error_above_the_bound_prints_nothing(bench, capsys):
+    start, _ = bench
+    assert start(final=30e-12) == 1
+    assert figures(capsys.readouterr().out) == []
+
+
+@pytest.mark.parametrize("case", ["loop_wrdata_short_row.txt", "loop_wrdata_nan.txt", "loop_wrdata_header.txt",
+                                  "loop_wrdata_empty.txt"])
+def test_garbled_record_fails(bench, capsys, case):
+    start, _ = bench
+    assert start(file=CASES / case) == 1
+    captured = capsys.readouterr()
+    assert figures(captured.out) == []
+    assert "garbled" in captured.err and "int.txt" in captured.err
+
+
+def test_missing_record_fails(bench, capsys, tmp_path):
+    start, _ = bench
+    assert start(file=tmp_path / "absent.txt") == 1
+    captured = capsys.readouterr()
+    assert figures(captured.out) == []
+    assert "no waveform file" in captured.err and "int_settle.log" in captured.err
+
+
+# ----------------------------------------------------------------------------
+# Pump code search
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("table, expected", [
+    ({code: 21e-6 + 2.6e-6 * code for code in range(32)}, 5),
+    ({code: 20e-6 + 80e-6 * (code / 31) ** 2 for code in range(32)}, 13),
+    ({code: 60e-6 + 1e-6 * code for code in range(32)}, 0),
+    ({code: 5e-6 + 0.5e-6 * code for code in range(32)}, 31),
+])
+def test_pump_search_finds_the_best_measured_code(monkeypatch, tmp_path, table, expected):
+    # 2 GHz/V at N = 24 wants 34.5 uA
+    asked = []
+
+    def measured(corner, folder, codes):
+        asked.extend(codes)
+        return {code: table[code] for code in codes}
+
+    monkeypatch.setattr(loop, "pump_currents", measured)
+    currents = loop.pump_search(CORNER, tmp_path, 2.0e9, 24)
+    assert trim.pump_choice(currents, 2.0e9, 24) == expected
+    assert trim.pump_choice(table, 2.0e9, 24) == expected
+    assert len(asked) == len(set(asked)) and len(asked) < 20
+    assert {0, 31} <= set(asked)

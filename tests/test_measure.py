@@ -157,6 +157,51 @@ def test_too_short_a_hold_raises():
         measure.settle_time(times, errors, 20e-12, hold=10)
 
 
+def test_early_stop_after_the_hold():
+    # within 20 ps from sample 47 on, so 100 in a row end at sample 146
+    errors = np.where(np.arange(300) < 47, 30e-12, 5e-12)
+    assert measure.early_stop(errors, 20e-12, 100) == 146
+    assert measure.early_stop(errors, 20e-12, 300) is None
+
+
+def test_early_stop_restarts_at_each_excursion_either_sign():
+    for sign in (1, -1):
+        errors = np.zeros(400)
+        errors[60] = sign * 25e-12
+        errors[120] = -sign * 21e-12
+        assert measure.early_stop(errors, 20e-12, 100) == 220
+        errors[250] = sign * 20e-12
+        assert measure.early_stop(errors, 20e-12, 100) == 220
+
+
+def test_early_stop_of_a_decaying_error():
+    tau = 150e-9
+    times = PERIOD * np.arange(600)
+    errors = 0.5e-9 * np.exp(-times / tau)
+    last_outside = int(np.flatnonzero(errors > 20e-12)[-1])
+    assert measure.early_stop(errors, 20e-12, 100) == last_outside + 100
+    assert measure.early_stop(-errors, 20e-12, 100) == last_outside + 100
+
+
+def test_early_stop_on_the_mean():
+    # a 0.4 ns alternation averages out over an even window, a 25 ps offset does not;
+    # the first whole window ends at sample 63, its hundredth at 162
+    alternating = 0.4e-9 * (-1.0) ** np.arange(400)
+    assert measure.early_stop(alternating, 20e-12, 100, average=64) == 162
+    assert measure.early_stop(alternating, 20e-12, 100) is None
+    assert measure.early_stop(alternating + 25e-12, 20e-12, 100, average=64) is None
+    assert measure.early_stop(alternating[:50], 20e-12, 10, average=64) is None
+
+
+def test_early_stop_refuses_bad_input():
+    with pytest.raises(MeasurementError):
+        measure.early_stop([0.0, np.nan], 20e-12, 1)
+    with pytest.raises(MeasurementError):
+        measure.early_stop([0.0, 0.0], 0.0, 1)
+    with pytest.raises(MeasurementError):
+        measure.early_stop([0.0, 0.0], 20e-12, 0)
+
+
 def test_moving_average_is_trailing():
     values = np.arange(10.0)
     assert np.allclose(measure.moving_average(values, 4), np.arange(7.0) + 1.5)

@@ -42,10 +42,16 @@ def test_subcircuit_holds_the_counts_and_timing():
     divider = ringmodel.DividerFit(34e-12, 18e-12, "test")
     text = ringmodel.subcircuit("ringdiv", fit, divider, 6e9, 41e-9, [20, 22, 20])
     assert text.startswith(".subckt ringdiv vctrl div vss")
-    curve = re.search(r"pwl\(v\(vctrl\), (.*)\)", text).group(1)
+    curve = re.search(r"(?m)^Bfreq freq vss V = pwl\(v\(vctrl\), (.*)\)$", text).group(1)
     assert [float(value) for value in curve.split(",")][:4] == [0.1, 5.55, 0.2, 5.7]
-    table = re.search(r"pwl\(v\(x\), (.*)\)", text).group(1)
-    assert [float(value) for value in table.split(",")] == [-20, -1, 0, 0, 20, 1, 42, 2, 62, 3, 82, 4]
+    table = re.search(r"(?m)^Bphase p vss V = pwl\(\{f0\} \* \(1e9 \* \(time - \{tstart\}\) - \{td\}\) "
+                      r"\+ v\(dx\), (.*)\)$", text).group(1)
+    assert [float(value) for value in table.split(",")] == [-20, 0.75, 15, 0.75, 20, 1, 42, 2, 62, 3, 82, 4]
+    # the edge is computed from time and dx, never through the monitor nodes
+    edge = re.search(r"(?m)^Bdiv vss div I = (.*)$", text).group(1)
+    assert "v(p)" not in edge and "v(x)" not in edge and "v(freq)" not in edge
+    assert f"v(dx), {table})" in edge
+    assert "v(freq)" not in re.search(r"(?m)^Bdev .*$", text).group(0)
     assert "td=0.034" in text and "tstart=4.1e-08" in text and "f0=6 " in text
     # 18 ps 10-90% at 250 MHz
     sharp = float(re.search(r"sharp=(\S+)", text).group(1))

@@ -121,3 +121,92 @@ def test_garbled_curve_is_refused(volts, hertz):
 def test_pump_code_refuses_bad_values(kvco, division):
     with pytest.raises(ValueError):
         trim.pump_code(kvco, division)
+
+
+# ----------------------------------------------------------------------------
+# Codes from measured levels and currents
+# ----------------------------------------------------------------------------
+
+def levels(base=0.152, step=6.1e-3):
+    return base + step * np.arange(trim.PRESET_CODES)
+
+
+def test_preset_is_the_nearest_measured_level():
+    # 0.152 + 25 x 6.1 mV = 0.3045 V, 26 gives 0.3106 V
+    measured = levels()
+    assert trim.nearest_level(measured, 0.3075) == 25
+    assert trim.nearest_level(measured, 0.3076) == 26
+    # the nominal table would have said code 25 for 0.3075 V and 26 for 0.3125 V
+    assert trim.nearest_level(measured, 0.3125) == 26
+    assert trim.nearest_level(measured, 0.3137) == 27
+
+
+def test_preset_follows_the_levels_not_their_order():
+    measured = levels()
+    measured[30], measured[31] = measured[31], measured[30]
+    assert trim.nearest_level(measured, measured[30] + 1e-4) == 30
+    assert trim.nearest_level(measured, measured[31] - 1e-4) == 31
+
+
+def test_preset_outside_the_measured_levels_is_refused():
+    with pytest.raises(ValueError, match="outside"):
+        trim.nearest_level(levels(), 0.60)
+    with pytest.raises(ValueError, match="outside"):
+        trim.nearest_level(levels(), 0.14)
+
+
+def test_start_code_moves_toward_the_window_middle():
+    measured = levels()
+    # code 25 sits below 0.35 V, so the last code lies six above it, and code 40 six below
+    assert trim.start_code(measured, 25) == 31
+    assert trim.start_code(measured, 40) == 34
+
+
+def test_start_code_outside_its_span_is_refused():
+    with pytest.raises(ValueError, match="mV from preset"):
+        trim.start_code(levels(step=3e-3), 25)
+    with pytest.raises(ValueError, match="mV from preset"):
+        trim.start_code(levels(step=9e-3), 10)
+
+
+def test_pump_choice_holds_the_loop_gain_in_either_order():
+    # ICP KVCO / N = 46 uA x 1.5 GHz/V / 24 wants 34.5 uA at 2 GHz/V
+    currents = {code: 21e-6 + 2.6e-6 * code for code in range(trim.PUMP_CODES)}
+    for ordered in (dict(sorted(currents.items())), dict(sorted(currents.items(), reverse=True))):
+        assert trim.pump_choice(ordered, 2.0e9, 24) == 5
+        assert trim.pump_choice(ordered, 1.0e9, 24) == 18
+        # a smaller division wants less current for the same gain
+        assert trim.pump_choice(ordered, 2.0e9, 21.25) == 4
+
+
+def test_pump_choice_among_a_few_measured_codes():
+    # 2 GHz/V wants 34.5 uA: code 12 gives 33 uA and code 9 gives 37 uA
+    for currents in ({9: 37e-6, 12: 33e-6, 20: 60e-6}, {20: 60e-6, 12: 33e-6, 9: 37e-6}):
+        assert trim.pump_choice(currents, 2.0e9, 24) == 12
+    # equally far: the lower code
+    for currents in ({3: 33.5e-6, 4: 35.5e-6}, {4: 35.5e-6, 3: 33.5e-6}):
+        assert trim.pump_choice(currents, 2.0e9, 24) == 3
+
+
+@pytest.mark.parametrize("currents", [{}, {3: 0.0}, {3: np.nan}, {32: 40e-6}, {-1: 40e-6}, {"3": 40e-6}])
+def test_pump_choice_refuses_bad_currents(currents):
+    with pytest.raises(ValueError):
+        trim.pump_choice(currents, 2.0e9, 24)
+
+
+@pytest.mark.parametrize("measured", [levels()[:63], np.concatenate((levels()[:63], [np.nan]))])
+def test_garbled_levels_are_refused(measured):
+    with pytest.raises(ValueError, match="DAC levels"):
+        trim.nearest_level(measured, 0.3)
+
+
+def test_whole_measured_setting():
+    curves = [band(11, 5.6e9), band(12, 5.82e9), band(13, 6.04e9)]
+    currents = {code: 21e-6 + 2.6e-6 * code for code in range(trim.PUMP_CODES)}
+    found = trim.measured_setting(curves, 6.0e9, 24, levels(), currents)
+    # band 12 passes 6.0 GHz at 0.32 V with 1.5 GHz/V, which wants 46 uA (code 10 gives 47 uA)
+    assert (found.band, found.preset, found.start, found.pump) == (12, 28, 34, 10)
+    assert found.voltage == pytest.approx(0.32, abs=1e-12)
+    assert found.preset_level == pytest.approx(0.152 + 28 * 6.1e-3)
+    assert found.current == pytest.approx(47e-6)
+    assert found.loop_gain == pytest.approx(47e-6 * 1.5e9 / 24)

@@ -118,8 +118,17 @@ def test_overlap_rejects_missing_or_garbled_edges(lows, highs):
 
 
 # ----------------------------------------------------------------------------
-# Gain, run plan and waveform files
+# Gains
 # ----------------------------------------------------------------------------
+
+LEVELS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
+
+
+def bent_curve(band=21):
+    """2 GHz/V up to 0.35 V, then 1 GHz/V, as a band's gain halves across the window."""
+    hertz = [5e9 + 2e9 * min(volts, 0.35) - 2e9 * 0.2 + 1e9 * max(volts - 0.35, 0) for volts in LEVELS]
+    return tuning.Curve(band, LEVELS, tuple(hertz), (1e-3,) * len(LEVELS))
+
 
 def test_mean_gain_over_the_window():
     curve = tuning.Curve(5, (0.2, 0.35, 0.5), (3.0e9, 3.3e9, 3.45e9), (1e-3,) * 3)
@@ -132,17 +141,62 @@ def test_mean_gain_needs_both_window_ends():
         tuning.mean_gain(curve)
 
 
+def test_local_gains_follow_the_bend_in_order():
+    gains = tuning.local_gains(bent_curve())
+    assert gains == pytest.approx([2e9, 2e9, 2e9, 1e9, 1e9, 1e9], rel=1e-9)
+    assert tuning.mean_gain(bent_curve()) == pytest.approx(1.5e9)
+
+
+def test_local_gains_leave_out_levels_outside_the_window():
+    curve = bent_curve()
+    wider = tuning.Curve(31, curve.volts + (0.7,), curve.hertz + (9e9,), curve.watts + (1e-3,))
+    assert len(tuning.local_gains(wider)) == 6
+    assert tuning.frequency_at(wider, 0.7) == 9e9
+
+
+@pytest.mark.parametrize("volts, hertz", [((0.2,), (3e9,)),
+                                          ((0.2, 0.35, 0.5), (3e9, np.nan, 3.4e9)),
+                                          ((0.2, 0.5, 0.35), (3e9, 3.4e9, 3.3e9))])
+def test_local_gains_reject_missing_or_garbled_levels(volts, hertz):
+    with pytest.raises(MeasurementError):
+        tuning.local_gains(tuning.Curve(2, volts, hertz, (1e-3,) * len(volts)))
+
+
+def test_frequency_at_a_level_that_was_not_run_fails():
+    with pytest.raises(MeasurementError, match="0.301 V"):
+        tuning.frequency_at(bent_curve(), 0.3 + 1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Run plan
+# ----------------------------------------------------------------------------
+
 def test_each_window_lies_inside_its_own_level():
-    plan = tuning.Plan(7, (0.2, 0.35, 0.5, 0.7), 1e-9, 0.3e-9, 2e-12)
+    plan = tuning.Plan(7, (0.2, 0.35, 0.5, 0.7), 1e-9, 0.3e-9, 0.25e-9, 2e-12)
     steps = np.array([float(word) for word in tuning._staircase(plan).split()]).reshape(-1, 2)
     for index, (start, stop) in enumerate(plan.windows()):
         level_start = plan.start + index * plan.hold
-        assert level_start < start < stop <= level_start + plan.hold + 1e-18
-        inside = steps[(steps[:, 0] > level_start + 2e-12) & (steps[:, 0] < level_start + plan.hold)]
+        assert start == pytest.approx(level_start + 0.25e-9)
+        assert stop == pytest.approx(level_start + plan.hold)
+        inside = steps[(steps[:, 0] > level_start + tuning.RAMP) & (steps[:, 0] < level_start + plan.hold)]
         assert np.all(inside[:, 1] == plan.volts[index])
         assert np.interp(0.5 * (start + stop), steps[:, 0], steps[:, 1]) == pytest.approx(plan.volts[index])
     assert plan.stop == pytest.approx(4.3e-9)
 
+
+@pytest.mark.parametrize("period", [370e-12, 80e-12])
+def test_a_plan_holds_enough_periods_after_each_step(period):
+    plan = tuning._plan(4, LEVELS, period)
+    assert plan.settle >= tuning.SETTLE_TIME
+    assert plan.settle >= tuning.SETTLE * period
+    assert plan.hold - plan.settle >= (tuning.PERIODS + 1) * period
+    assert plan.step <= min(tuning.MAX_STEP, period / tuning.STEPS) + 1e-18
+    assert plan.stop == pytest.approx(plan.start + 7 * plan.hold)
+
+
+# ----------------------------------------------------------------------------
+# Waveform and operating point files
+# ----------------------------------------------------------------------------
 
 def test_waveform_file_reads_by_column_name(tmp_path):
     path = tmp_path / "band05.txt"
@@ -158,25 +212,80 @@ def test_missing_or_garbled_waveform_file_fails(name):
         tuning._read(CASES / name)
 
 
-def test_deck_needs_the_ring_in_the_netlist(tmp_path):
+def start_lines(path):
+    found = {}
+    for line in path.read_text().splitlines()[1:]:
+        node, volts = line[len(".ic v("):].split(")=")
+        found[node] = float(volts)
+    return found
+
+
+def test_start_state_sets_the_ring_apart_and_keeps_the_rest(tmp_path):
+    target = tuning.start_state(CASES / "tuning_operating_point.ic", 0.7, tmp_path / "start.ic")
+    found = start_lines(target)
+    assert found["xvco.ring1"] == pytest.approx(0.7)
+    assert found["xvco.ring2"] == pytest.approx(0.0)
+    assert found["xvco.ring3"] == pytest.approx(0.35)
+    assert found["xvco.ring1_fine0"] == pytest.approx(0.695152)
+    assert found["vctrl"] == pytest.approx(0.20052)
+    assert not any("#" in node for node in found)
+    assert tuning.start_state(CASES / "tuning_operating_point.ic", 0.665, tmp_path / "slow.ic")
+    assert start_lines(tmp_path / "slow.ic")["xvco.ring3"] == pytest.approx(0.3325)
+
+
+@pytest.mark.parametrize("name, reason", [("tuning_operating_point_no_ring2.ic", "xvco.ring2"),
+                                          ("tuning_operating_point_nan.ic", "ring2_low3"),
+                                          ("tuning_operating_point_cut.ic", "unread line"),
+                                          ("tuning_operating_point_absent.ic", "wrote no")])
+def test_start_state_rejects_a_missing_or_garbled_point(tmp_path, name, reason):
+    with pytest.raises(MeasurementError, match=reason):
+        tuning.start_state(CASES / name, 0.7, tmp_path / "start.ic")
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def corner_with(tmp_path, cells):
     header = tmp_path / "header.spice"
-    netlist = tmp_path / "cells.spice"
     header.write_text(".param vdd=0.7\n")
-    netlist.write_text(".subckt buf vdd vss in out\n.ends\n")
-    corner = Corner("typical", 0.7, 25, header, netlist, tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells)
+    return Corner("typical", 0.7, 25, header, netlist, tmp_path)
+
+
+CELLS = ".subckt vco a\n.ends\n.subckt buf a\n.ends\n"
+PLAN  = tuning.Plan(5, (0.2, 0.5), 1e-9, 0.2e-9, 0.2e-9, 2e-12)
+
+
+def test_deck_needs_the_ring_in_the_netlist(tmp_path):
+    corner = corner_with(tmp_path, ".subckt buf vdd vss in out\n.ends\n")
     with pytest.raises(MeasurementError, match="no vco"):
-        tuning.deck(corner, [tuning.Plan(0, (0.2,), 1e-9, 0, 1e-12)], "case")
+        tuning.deck(corner, PLAN, "case")
 
 
 def test_deck_adds_a_div2_stand_in_only_where_none_is_given(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=0.7\n")
-    plan = tuning.Plan(3, (0.2, 0.5), 1e-9, 0.2e-9, 2e-12)
-    for cells, count in ((".subckt vco a\n.ends\n.subckt buf a\n.ends\n", 1),
-                         (".subckt vco a\n.ends\n.subckt buf a\n.ends\n.subckt div2 vdd vss ck q qb\n.ends\n", 0)):
-        netlist = tmp_path / "cells.spice"
-        netlist.write_text(cells)
-        corner = Corner("typical", 0.7, 25, header, netlist, tmp_path)
-        text = tuning.deck(corner, [plan], "case")
+    for cells, count in ((CELLS, 1), (CELLS + ".subckt div2 vdd vss ck q qb\n.ends\n", 0)):
+        text = tuning.deck(corner_with(tmp_path, cells), PLAN, "case")
         assert text.lower().count(".subckt div2") == count
-        assert "alterparam bit0=1" in text and "alterparam bit2=0" in text
+
+
+def test_deck_sets_the_band_through_inverting_drivers(tmp_path):
+    text = tuning.deck(corner_with(tmp_path, CELLS), PLAN, "case")
+    # band 5 is 00101, and each driver inverts its input
+    assert "Vband0 band0_in 0 0\n" in text and "Vband2 band2_in 0 0\n" in text
+    for bit in (1, 3, 4):
+        assert f"Vband{bit} band{bit}_in 0 {{vdd}}\n" in text
+
+
+def test_operating_point_deck_holds_the_ring_and_the_run_starts_from_it(tmp_path):
+    corner = corner_with(tmp_path, CELLS)
+    point = tuning.deck(corner, PLAN, "case_op")
+    assert ".ic v(xvco.ring1)={1.0*vdd} v(xvco.ring2)={0.0*vdd} v(xvco.ring3)={0.0*vdd}" in point
+    assert "wrnodev case_op.ic" in point and " uic" not in point
+    free = tuning.deck(corner, PLAN, "case_balance", held=False)
+    assert ".ic " not in free and "noopiter" in free
+    state = tuning.start_state(CASES / "tuning_operating_point.ic", 0.7, tmp_path / "start.ic")
+    text = tuning.deck(corner, PLAN, "case", state)
+    assert ".include start.ic" in text
+    assert "tran 2e-12 2.2e-09 0 2e-12 uic" in text
