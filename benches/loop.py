@@ -159,12 +159,52 @@ def bits(value, width):
     return [(bit, (value >> bit) & 1) for bit in reversed(range(width))]
 
 
-def operating_point(body, folder, name):
-    """One op run of a deck body, its node voltages written as a full .ic."""
+def operating_point(body, folder, name, rise=20e-9, stop=600e-9, step=100e-12):
+    """One op run of a deck body, its node voltages written as a full .ic.
+
+    Where the op fails, the state is taken from the end of a transient that
+    ramps the supply from zero over `rise` and holds it until `stop`.
+    """
     control = [".control", "op", f"wrnodev {name}.ic", ".endc", ".end"]
-    run(body + "\n".join(control) + "\n", folder, name)
+    try:
+        run(body + "\n".join(control) + "\n", folder, name)
+    except SimulationError as error:
+        print(f"note: {error}; taking the state from a supply ramp instead", flush=True)
+        control = [".control", f"tran 10p {stop:.6e} 0 {step:g} uic", f"wrnodev {name}.ic", ".endc", ".end"]
+        run(supply_ramp(body, rise) + "\n".join(control) + "\n", folder, f"{name}_ramp")
     path = Path(folder) / f"{name}.ic"
     return path, read_ic(path)
+
+
+def supply_ramp(body, rise):
+    """The deck body with vdd ramped from zero and every other source held at its t=0 level.
+
+    At the fast corner the op of the settling deck failed with the pump in,
+    from every start tried (gmin and source stepping, longer iteration
+    limits, a .nodeset near the answer, a DC sweep of the supply), while a
+    transient from zero converged. Sources at vdd follow the ramp, and the
+    behavioural ring's start is moved out of reach so that its phase and
+    output stay at their t=0 values.
+    """
+    lines = []
+    for line in body.splitlines():
+        found = re.match(r"^V(\w+)\s+(\S+)\s+0\s+(.+?)\s*$", line)
+        if found and found[1].lower() == "vdd":
+            line = f"V{found[1]} {found[2]} 0 pwl(0 0 {rise:.6e} {{vdd}})"
+        elif found and found[1].lower() != "vss":
+            wave = found[3]
+            words = re.split(r"[\s()]+", wave.strip())
+            if words[0].lower() == "pwl":
+                wave = words[2]
+            elif words[0].lower() == "pulse":
+                wave = words[1]
+            if wave == "{vdd}":
+                line = f"E{found[1]} {found[2]} 0 vdd 0 1"
+            else:
+                line = f"V{found[1]} {found[2]} 0 {wave}"
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    return re.sub(r"(?im)^(\.param\b.*\btstart=)\S+", r"\g<1>1", text)
 
 
 # ----------------------------------------------------------------------------

@@ -6,8 +6,8 @@
 Demtic design failures
 ======================
 
-Each note below records a design failure met while building the first loop, what
-caused it and how it was fixed. Runs named here were made at the typical corner
+Each note below records a design failure met while building the first loop and
+repairing it, what caused it and how it was fixed. Runs named here were made at the typical corner
 unless a note says otherwise.
 
 1. Oscillator
@@ -60,9 +60,10 @@ the load's stack and density cut the error under 0.5 mV.
 stacked two high.
 
 **Code edges stopped the solver.** With a 1 ns step limit the ``vset`` step run stopped
-with "Timestep too small" as the code inverters switched, whatever the integration and
-tolerance options. The bench forces 1 ps steps for 300 ps around each code edge with a
-dummy PWL source.
+with "Timestep too small" as the code inverters switched, and the log named ``iref_dac``.
+The first fix forced 1 ps steps around each code edge with a dummy source. The cause was
+the bench driver's output node, about 0.07 fF behind 3 kOhm, a sub-picosecond node. Each
+driven logic net now carries 1 fF of routing, and the dummy source is gone.
 
 3. Modulator
 ============
@@ -122,10 +123,10 @@ B-source expression was not read as the ``.param`` value and the run failed at t
 edge. Every parameter in the behavioural ring is braced.
 
 **Preset voltage far above the code.** In the settling run with preset code 25 (0.306 V
-wanted), the ``vset`` output read 0.47 V after 0.17 ns and 0.52 to 0.57 V by the
-release, so the loop started outside the control window and slipped cycles. The cause is
-not found yet. The ``vset`` bench alone gives 0.306 V at that code, so the top-level code
-drive or the DAC's start-up within the deck is suspected. Open.
+wanted), the ``vset`` output read 0.52 to 0.57 V at the release. The DAC's output could
+only sink a fixed 240 uA, so it could not pull the filter up, and the deck released the
+loop 13 ns after the supply ramp, before the bias had settled. Fixed by the two-way DAC
+buffer and the release after the sequencer's wait (section 6).
 
 5. PFD, pump and filter
 =======================
@@ -160,3 +161,112 @@ brought the offset to 0.1 mV.
 **First near flag missed an overrun.** It was cleared about 100 ps after the ``ref`` edge
 and missed a down-pulse overrun detected just after it. The overrun is now handed to
 ``near`` at the falling edge of ``ref`` through a flop.
+
+6. Repairs of the first loop
+============================
+
+The notes below were met while the blocks were rewritten by hand and the settling runs
+rebuilt. Runs are schematic transistor runs unless a note says otherwise.
+
+**PFD flops dropped their state.** The output stage of each flop was pulled up by a device
+gated by its own clock, so ``up`` and ``dn`` ended on the falling clock and the detector's
+range folded at about 2 ns. The second stage is now pulled up through the first stage
+only, and the ``detector`` bench reads 3.8 ns, the end of its sweep, at every corner. The
+old flop is kept as a planted fault.
+
+**Runt pump pulses.** The pump's switch gates (100 to 200 fins) left the 35 ps pulse at
+zero phase error at 0.54 V with 4-fin drivers. The PFD's output inverters became nfin=4
+m=3, with 3-fin stages ahead of them.
+
+**Short reset at the fast corner.** With low-threshold devices throughout, the reset pulse
+was 27 ps at fast. High-threshold devices in the reset path's NOR gates give 31, 41 and
+57 ps at fast, typical and slow.
+
+**Unloaded bench nodes.** Load inverters with no capacitance on their outputs stopped trap
+and gear with "Timestep too small", naming an unrelated node, and so did a bare driver
+into one inverter input. Every bench node carries at least ``{cwire}``, and every driven
+logic net 1 fF of routing.
+
+**Large m broke DC convergence.** With m of about 500 or more, BSIM-CMG under OSDI sent the
+operating point to NaN. The pump takes its fins through nfin with m of 50 at most.
+
+**Off pump cells leaked.** An off rvt stack with its gate at the rail leaks several percent
+of its on current at 105 C. Each unit cell has a switch at its drain side. A switch at the
+rail side left the stack's inner nodes floating, and the operating point went to NaN.
+
+**Weak dump buffer.** With tails of a few uA the pump's ``dump`` node ran to a rail in the
+one-sided DC states, the off steering switch leaked (1.2 % mismatch at slow, code 0), and
+transients stopped. The dump follower's tails are about 70 and 100 uA.
+
+**Mirror sizing.** The plan sized the pump mirrors at gm/Id of 20 /V. At the density used,
+gm/Id is 38, 30 and 48 /V at typical, slow and fast, so the least code has 8000 fins an
+instance in three-high stacks, which gives 2.2 % at fast.
+
+**Reference amplifier offset.** With single-device loads the pump reference amplifier had
+6.6 mV of systematic offset at slow. Stacked loads and an rvt output device removed it.
+
+**Beta multiplier operating point.** The bias's DC solution failed for some mismatch seeds
+("trouble with node xbias.core_n"). A 5 MOhm bleed removes the zero-current state, and the
+pump measurements fall back to a larger minimum conductance, then gear.
+
+**Initial conditions and OSDI nodes.** ``.ic`` with ``uic`` cannot set the internal nodes
+of the OSDI devices, so a ``uic`` start jumped (``iref`` to 1.2 V). Runs that need the pump's
+bias settled hold their saved node voltages with ``.ic`` without ``uic``.
+
+**Wrong operating points of the DAC.** A plain ``op`` at reltol 1e-3 stopped short of the
+solution (9 mV high at fast, code 59). The DAC levels use gmin stepping first
+(``noopiter``), and a code whose amplifier inputs differ by more than 3 mV is rejected.
+
+**DAC bit drivers.** With 2 and 4-fin drivers the top bit's PMOS took 1.2 % of its leg, and
+the mid-scale step was 8 % short. The top three drivers hold the same share of their legs,
+about 0.6 %.
+
+**DAC buffer stability.** With only 4 pF on the output, the phase margin with the preset
+open was 28 degrees at fast. 10 pF on the output and 10 fF across the feedback resistor give
+53 degrees or more, and slvt mirror and output devices raised the crossover from 8 to
+12 MHz at slow.
+
+**Ring operating point.** A failed plain Newton start on the held ring left NaN on internal
+nodes, and every stepping method failed after it. The tuning runs use gmin stepping first,
+with the free ring's balance point as the fallback. Trap at a 4 ps step stopped on 6 of 32
+bands at fast, so the step is 3 ps, and frequencies are read over two periods because
+``div2`` loads alternate ring cycles.
+
+**Counter over budget.** Every ``pcount`` that kept k captured mid-period with a
+per-cycle modulus decode came to 111 to 125 devices. The prescaler now takes 2 + m1 + m0,
+with k2 as the modulus level and k1 k0 filled from cycle 0, and k moves through pass gates
+in cycle 1 and clocked inverters in cycle 3, for 107 devices.
+
+**Divider start state.** With ``rst`` high the chain's operating point puts ``fb`` and the
+counter outputs near vdd, because TSPC nodes have no DC drive. The divider runs set the
+flop nodes before their ``uic`` start, and the ten-cycle runs skip an ``fb`` edge that ends
+no period, since the retiming flop's state after reset differs between corners.
+
+**Behavioural divider edges.** Trap stopped at the first behavioural ``fb`` edges at 10 to
+50 ps maximum steps, and so did a conditional on the divided phase or an ideal source
+driving a gate. The edge is computed from time and the phase integrator, drives the
+gate through 10 kOhm, and the settling deck runs gear at a 20 ps maximum step.
+
+**Stop and resume.** The first step after each ``stop`` and ``resume`` failed. The settling
+run ends early through one ``stop when`` on a behavioural monitor that charges while the
+phase error stays within its bound.
+
+**Negative base in a B-source.** ``pow()`` of a negative base gave NaN during Newton
+iterations. The expressions use products.
+
+**Missing plotting package.** The python3 that a bench found had no matplotlib, so a run
+simulated for minutes and then failed at its plot. The settling benches draw their PNG
+with numpy, and the tuning bench imports matplotlib at its start.
+
+**Pump start-up kick.** When ``en`` rises at the release, the first up pulses pull
+``cp_out`` down about 3 mV, and the control falls 2.7 mV below the preset before the loop
+turns round, which caps the phase error near 0.82 ns at typical. Open.
+
+**Wrong-sign correction in the ten-cycle run.** With ``fb`` 251 ps late at typical the
+control moved 0.3 mV down against a run with no phase error. The pump's idle current is
+steered to ``dump``, about 14 mV below ``out``, and on each pulse the source node's
+capacitance takes charge from ``out``. Open.
+
+**Whole-top operating point.** No operating point of the whole top converges, with gmin
+or source stepping. The ten-cycle runs start from a static settle run with the ring held,
+the preset open and the filter at the DAC's measured level.

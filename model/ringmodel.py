@@ -57,6 +57,24 @@ def cumulative_counts(divisions):
     return np.concatenate(([0], np.cumsum(divisions)))
 
 
+def phase_knots(divisions):
+    """(S, p) knots of the divided phase, each edge k on a straight segment through (S_k, k)."""
+    counts = cumulative_counts(divisions)
+    periods = np.concatenate((np.asarray(divisions, dtype=int), [int(divisions[-1])]))
+
+    # Slopes change only where div sits at an extreme (p = k -+ 0.25). With the
+    # knots at S_k every change of period bent the phase on the steepest point
+    # of an edge, and the fractional run stopped with too small a time step.
+    knots = [(-float(periods[0]), 0.75)]
+    for k in range(1, counts.size):
+        quarter = 0.25 * periods[k]
+        knots += [(counts[k] - quarter, k - 0.25), (counts[k] + quarter, k + 0.25)]
+    knots.append((float(counts[-1] + periods[-1]), counts.size))
+    if any(later[0] <= earlier[0] for earlier, later in zip(knots, knots[1:])):
+        raise ValueError("a period is more than three times the one before it")
+    return [(float(s), float(p)) for s, p in knots]
+
+
 def _number(value):
     return f"{value:.12g}"
 
@@ -73,14 +91,8 @@ def subcircuit(name, ring, divider, target, start, divisions, f_ref=250e6, outpu
     across `output_ohms`, so that the gate it drives has a real source
     resistance.
     """
-    counts = cumulative_counts(divisions)
-    # p holds at 0.75, where div sits at its low extreme, until the first
-    # period is three quarters through, so div stays low before the release
-    first = -int(divisions[0])
-    last = int(counts[-1] + divisions[-1])
-    knots = ([(first, 0.75), (_number(0.75 * counts[1]), 0.75)]
-             + [(int(s), k) for k, s in enumerate(counts) if k > 0] + [(last, counts.size)])
-    table = ", ".join(f"{s}, {k}" for s, k in knots)
+    knots = phase_knots(divisions)
+    table = ", ".join(f"{_number(s)}, {_number(k)}" for s, k in knots)
     sharpness = TANH_EDGE / (divider.edge * f_ref)
     curve = ", ".join(f"{_number(v)}, {_number(f / 1e9)}" for v, f in zip(ring.volts, ring.hertz))
 
@@ -91,8 +103,10 @@ def subcircuit(name, ring, divider, target, start, divisions, f_ref=250e6, outpu
         "*   f(v)  = ring frequency, pwl through the band's transistor tuning curve",
         "*   dx/dt = f(vctrl) - f0 after the counter's release",
         "*   x     = f0 (t - tstart - td) + dx, ring cycles counted, less the divider delay",
-        "*   p     = pwl(x; S_k, k), divided phase, S_k the ring cycles up to divider edge k,",
-        "*           held at 0.75 until three quarters of the first period",
+        "*   p     = pwl(x), divided phase, p = k at S_k, the ring cycles up to divider edge k,",
+        "*           straight over S_k -+ d_k / 4 (d_k the period after edge k), so the",
+        "*           slope changes only where div sits at an extreme, held at 0.75",
+        "*           before the first edge",
         "*   div   = vdd/2 (1 + tanh(A sin 2 pi p)), rising at every whole p",
         "* The phase is kept as f0 t plus a small deviation, so its precision does not",
         "* fall as the count grows, and the time step follows the divider edges only.",

@@ -223,6 +223,12 @@ import os, re, shutil, sys
 deck = open(sys.argv[-1]).read()
 mode = os.environ.get("FAKE_MODE", "")
 found = re.search(r"(?m)^wrnodev (\\S+)", deck)
+failed = (re.search(r"(?m)^op$", deck) and mode in ("op_fails", "ramp_fails")) or \\
+         (re.search(r"(?m)^tran .* uic$", deck) and mode == "ramp_fails")
+if found and failed:
+    open(found.group(1), "w").write(".ic v(vctrl) = nan\\n")
+    print("Error: Transient op failed, timestep too small")
+    sys.exit(0)
 if found:
     if mode != "no_ic":
         open(found.group(1), "w").write("* Intermediate Transient Solution\\n"
@@ -338,6 +344,46 @@ def test_missing_node_voltages_fail(bench, capsys):
     captured = capsys.readouterr()
     assert figures(captured.out) == []
     assert "no node-voltage file" in captured.err and "int_op.ic" in captured.err
+
+
+def test_failed_op_takes_the_state_from_a_supply_ramp(bench, capsys):
+    start, folder = bench
+    assert start(mode="op_fails") == 0
+    captured = capsys.readouterr()
+    assert figures(captured.out) == ["preset_error_mv", "int_settle_ns"]
+    assert "supply ramp" in captured.out
+    ramp = (folder / "int_op_ramp.sp").read_text()
+    assert re.search(r"(?m)^tran 10p 6\.000000e-07 0 1e-10 uic$", ramp)
+    assert re.search(r"(?m)^wrnodev int_op\.ic$", ramp)
+
+
+def test_failed_op_and_ramp_print_nothing(bench, capsys):
+    start, folder = bench
+    assert start(mode="ramp_fails") == 1
+    captured = capsys.readouterr()
+    assert figures(captured.out) == []
+    assert str(folder / "int_op_ramp.log") in captured.err
+
+
+def test_supply_ramp_holds_every_other_source_at_its_start():
+    text = deck()
+    ramped = loop.supply_ramp(text, 20e-9)
+    assert len(ramped.splitlines()) == len(text.splitlines())
+    assert re.search(r"(?m)^Vvdd vdd 0 pwl\(0 0 2\.000000e-08 \{vdd\}\)$", ramped)
+    assert re.search(r"(?m)^Vvss vss 0 0$", ramped)
+    sources = re.findall(r"(?m)^[VE](\w+) (\S+) 0 (.*)$", ramped)
+    assert {name for name, _, _ in sources} == set(re.findall(r"(?m)^V(\w+) \S+ 0 ", text))
+    for name, node, value in sources:
+        if name in ("vdd", "vss"):
+            continue
+        assert value in ("0", "vdd 0 1"), (name, value)
+        wave = re.search(rf"(?m)^V{name} \S+ 0 (.*)$", text).group(1)
+        first = re.split(r"[\s()]+", wave)
+        start = {"pwl": first[2:3], "pulse": first[1:2]}.get(first[0], [wave])[0]
+        assert (value == "vdd 0 1") == (start == "{vdd}"), (name, wave)
+    # the ring model's start is out of reach, so its phase stays at the t=0 value
+    assert re.search(r"(?m)^\.param .*\btstart=1 ", ramped)
+    assert loop.supply_ramp(ramped, 20e-9) == ramped
 
 
 def test_run_that_never_settles_prints_nothing(bench, capsys):

@@ -46,7 +46,8 @@ def test_subcircuit_holds_the_counts_and_timing():
     assert [float(value) for value in curve.split(",")][:4] == [0.1, 5.55, 0.2, 5.7]
     table = re.search(r"(?m)^Bphase p vss V = pwl\(\{f0\} \* \(1e9 \* \(time - \{tstart\}\) - \{td\}\) "
                       r"\+ v\(dx\), (.*)\)$", text).group(1)
-    assert [float(value) for value in table.split(",")] == [-20, 0.75, 15, 0.75, 20, 1, 42, 2, 62, 3, 82, 4]
+    assert [float(value) for value in table.split(",")] == [-20, 0.75, 14.5, 0.75, 25.5, 1.25, 37, 1.75, 47, 2.25,
+                                                             57, 2.75, 67, 3.25, 82, 4]
     # the edge is computed from time and dx, never through the monitor nodes
     edge = re.search(r"(?m)^Bdiv vss div I = (.*)$", text).group(1)
     assert "v(p)" not in edge and "v(x)" not in edge and "v(freq)" not in edge
@@ -56,3 +57,23 @@ def test_subcircuit_holds_the_counts_and_timing():
     # 18 ps 10-90% at 250 MHz
     sharp = float(re.search(r"sharp=(\S+)", text).group(1))
     assert 0.3497 / sharp / 250e6 == pytest.approx(18e-12, rel=1e-3)
+
+
+def test_phase_bends_only_where_div_is_flat():
+    divisions = [22, 20, 22, 16, 30, 24, 20]
+    knots = ringmodel.phase_knots(divisions)
+    counts = ringmodel.cumulative_counts(divisions)
+    ring, phase = np.array(knots).T
+    assert np.all(np.diff(ring) > 0)
+
+    # every edge on a straight run of a quarter period each side
+    for k, edge in enumerate(counts[1:], start=1):
+        period = (divisions + [divisions[-1]])[k]
+        around = edge + np.array([-0.25, 0.0, 0.25]) * period
+        assert np.interp(around, ring, phase) == pytest.approx([k - 0.25, k, k + 0.25], abs=1e-12)
+        assert not np.any(np.isclose(ring, edge))
+
+    # knots past the hold sit at the extremes of div
+    assert np.all(np.isclose((phase[1:-1] - 0.25) % 0.5, 0.0))
+    with pytest.raises(ValueError, match="three times"):
+        ringmodel.phase_knots([20, 8, 26])

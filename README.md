@@ -23,42 +23,66 @@ and so the loop bandwidth, at its nominal value in every band.
                  bias: pump reference (VDD/R) and DAC reference
 ```
 
-## Results
+## 1. Results
 
 Each figure below names the run that made it and its kind. Every run is an ngspice
-simulation of the schematics (pre-layout), started by `signoff sim` or `signoff run`
-on the configuration `signoff/demtic.toml`. The table introduces the measured
-figures and the misses.
+simulation of the schematics (pre-layout, schematic transistor runs unless the row says
+otherwise), made by `signoff sim` on the configuration `signoff/demtic.toml`, one bench
+at one corner. The table gives each measured row against the specification's limit.
 
-| Row | Limit | Typical | Slow | Fast | Run, kind |
-|-----|-------|---------|------|------|-----------|
-| Lowest frequency (GHz) | at most 4.5 | 2.72 | 1.76 | 4.19 | `vco` bench, schematic transistor run |
-| Highest frequency (GHz) | at least 6.99 | 9.86 | 7.33 | 12.71 | `vco` bench, schematic transistor run |
-| Band overlap (%) | at least 15 | 53.5 | 33.8 | 63.5 | `vco` bench, schematic transistor run |
-| Ring top, band 31 at vdd (GHz) | (for the dividers) | 9.99 | 7.45 | 12.88 | `vco` bench, schematic transistor run |
-| 6.0 GHz settling (ns) | at most 2000 | none | none | none | `loop` bench, settling run with a fitted behavioural ring and dividers: no figure yet (see below) |
-| 6.0 GHz ten cycles, errors | 0 | none | none | none | `cycles` bench, all-transistor run: fails at its operating point |
-| 6.99 GHz power (mW) | at most 12 | none | | | `power` bench, all-transistor run: fails at its operating point |
+| Row | Limit | Typical | Slow | Fast | Bench, kind of run |
+|-----|-------|---------|------|------|--------------------|
+| Lowest frequency (GHz) | at most 4.5 | 2.72 | 1.76 | 4.19 | `vco`, transistor |
+| Highest frequency (GHz) | at least 6.99 | 9.86 | 7.34 | 12.73 | `vco`, transistor |
+| Band overlap (%) | at least 15 | 53.0 | 33.9 | 64.5 | `vco`, transistor |
+| Ring top, band 31 at vdd (GHz) | (for the dividers) | 10.00 | 7.44 | 12.89 | `vco`, transistor |
+| Pump mismatch, \|mean\| + 3 sigma (%) | at most 3 | 1.76 | 1.54 | 2.22 | `cp`, 30 mismatch seeds, transistor |
+| Gain near zero phase error (%) | at least 80 | 116.0 | 114.3 | 118.5 | `cp`, transistor |
+| PFD range (ns) | at least 3.5 | 3.8 | 3.8 | 3.8 | `detector`, transistor (3.8 ns is the sweep's end) |
+| Divider top (GHz) | at least 7.69 | 20.95 | 15.61 | 22.14 or more | `div`, transistor |
+| Divider headroom (%) | at least 0 | 109.3 | 109.5 | 71.7 or more | `div`, transistor |
+| Preset error at release (mV) | at most 5 | 0.00 | PRESET_SLOW | PRESET_FAST | `loop`, settling run |
+| 6.0 GHz settling (ns) | at most 2000 | 494.6 | SETTLE_SLOW | SETTLE_FAST | `loop`, settling run |
+| 5.3125 GHz settling (ns) | at most 2000 | FRACTIONAL | | | `fractional`, settling run |
+| Ten cycles at 6.0 GHz, errors | 0 | none | none | none | `cycles`, transistor: no figure (section 4) |
+| Power at 6.99 GHz (mW) | at most 12 | none | | | `power`, transistor: no figure (section 4) |
 
-The modulator's Verilator bench passes for every F from 0 to 63 (`make -C rtl test`, the
-RTL). The bias and preset DAC were run by hand with `benches/bias_check.py` and
-`benches/vset_check.py` at the three corners (schematic transistor runs): `iref_cp` is
-10.04, 7.96 and 13.17 uA at typical, slow and fast, `iref_cp` times the resistor scale
-moves by at most 0.6 % over -40 to 105 C, and the bias settles within 103 ns of a 100 ns
-supply ramp from zero at every corner. The pump was run by hand with `benches/pump_check.py`
-at typical (schematic transistor runs): ICP is 20.0, 45.0 and 97.4 uA at codes 0, 10 and 31,
-the PFD and pump charge slope over -5 to +5 ps is 101.8 % of that over -50 to +50 ps, the
-reset pulse is 42 to 45 ps, and 22 of 30 fixed-seed mismatch samples at code 10 give
-|mean| + 3 sigma = 1.77 % (the other eight did not finish; one has no operating point).
+The settling runs use a behavioural ring and divider chain fitted at the corner to the
+band in use and to the transistor dividers, with the PFD, pump, filter, bias and preset DAC
+as transistors. They start with the preset DAC at the trim's last code, change it to the
+preset code, and release the loop after the sequencer's wait of 152 ns (the DAC's worst
+8-code settling at the slow corner, 119.5 ns, with 25 % margin). The plot below is the
+6.0 GHz settling run at typical, written by the `loop` bench.
 
-The loop does not lock on transistors yet. The settling run now passes 16 reference
-cycles without a solver failure at typical, but costs about 32 s of CPU a cycle, and the
-preset voltage in that deck is wrong. At slow and fast it still stops with "Timestep too
-small" within the first 30 ns. The all-transistor runs fail at their operating
-point. `doc/failures.rst` and `doc/attempts/` record what was tried.
+![6.0 GHz settling run at typical](doc/loop_lock.png)
 
-The rows of the specification that are not listed above are not met yet or not built;
-`signoff/pending` lists each with its reason, and the sign-off run prints them.
+The `fast` divider top is a lower bound, because the bench's 20 ps source edges reach no
+higher. The modulator's Verilator bench passes for every F from 0 to 63 (`make -C rtl
+test`, the RTL).
+
+## 2. Blocks
+
+Each leaf block is one hand-written SPICE subcircuit in `blocks/`, with the reason for each
+size beside the device. The top `demtic` is an xschem schematic drawn with wires between
+the block symbols, exported by `make netlists`. The table gives each block's transistor
+count against the plan's budget.
+
+| Block | Function | Transistors | Budget |
+|-------|----------|-------------|--------|
+| `bias` | beta multiplier, supply-proportional pump reference | 24 | 25 |
+| `vset` | 6-bit preset DAC, two-way buffer | 20 | 40 |
+| `cp` | pump, replica amplifier, 5-bit trim | 106 | 130 |
+| `lpf` | R1 C1 parallel C2, R3 C3, preset switches | 6 | 6 |
+| `vco` | three-stage ring, 32-band bank | 60 | 60 |
+| `buf` | tapered inverter chain | 8 | 8 |
+| `div2` | TSPC divide-by-2 | 13 | 13 |
+| `presc` | TSPC 2/3/4 prescaler | 40 | 40 |
+| `pcount` | four-cycle counter, modulus select, retiming | 107 | 110 |
+| `pfd` | TSPC PFD, reset delay, near flag | 58 | 60 |
+
+The settling deck holds 214 of these (PFD, pump, filter, bias and DAC) plus one inverter
+for each of the 15 logic inputs and the reference and feedback drivers. The whole loop
+holds 442.
 
 ## Sign-off
 
