@@ -15,8 +15,9 @@ reading of the plan added three cases (R2-1 to R2-3). The first transistor loop 
 then reviewed from its netlists, benches, logs and a whole sign-off run, and the
 repaired plan once more (RV-1 to RV-15, section 2). Each finding below has its
 failing case, its severity, the fix taken into the design and the run or test that
-covers it. A covering run marked *not built* does not exist yet, and its rows stand
-in the pending list of the sign-off configuration.
+covers it. A covering run marked *not built* does not exist yet, and one marked *no
+figure yet* runs but gives no figure. Their rows stand in the pending list of the
+sign-off configuration.
 
 .. list-table:: Review findings
    :header-rows: 1
@@ -34,7 +35,7 @@ in the pending list of the sign-off configuration.
      - high
      - ``div2``, ``presc`` and ``pcount`` count right at 1.1 times the ring's top
        at each corner, and the top band is no faster than the slow corner needs.
-     - ``div`` bench rows ``divider_top`` and ``divider_headroom`` (*not built*);
+     - ``div`` bench rows ``divider_top`` and ``divider_headroom`` at every corner;
        the ``vco`` bench prints the ring's top (``ftop_ghz``).
    * - DR-2
      - From a fixed mid-rail preset the charge moved through R1 decays with
@@ -43,9 +44,10 @@ in the pending list of the sign-off configuration.
      - A 6-bit preset DAC (``vset``) sets all three filter capacitors to the lock
        voltage predicted from the tuning curve, and ``pcount`` is released just
        after a ``ref`` edge.
-     - ``loop`` bench, rows ``lock_integer`` (every corner) and
-       ``lock_fractional``, each run starting from the preset with a 0.5 ns phase
-       error.
+     - Rows ``lock_integer`` (``loop`` bench, every corner; *no figure yet* at typical
+       and fast)
+       and ``lock_fractional`` (``fractional`` bench), each run starting from the
+       preset with a 0.5 ns phase error.
    * - DR-3
      - With one preset level the trim's gain measurement has no second point, so
        the pump code saturates.
@@ -76,7 +78,7 @@ in the pending list of the sign-off configuration.
      - high
      - About 1600 fin units per mirror device, equal current density at every
        code, a replica amplifier whose offset moves the current by under 0.3 %.
-     - ``cp`` bench row ``pump_mismatch`` at three codes (*not built*).
+     - ``cp`` bench row ``pump_mismatch`` at three codes and every corner.
    * - DR-7
      - A beta multiplier's ICP R1 follows mobility, and a 3 pF C3 loads C2, so
        peaking reaches 1.9 dB at slow.
@@ -116,8 +118,9 @@ in the pending list of the sign-off configuration.
      - medium
      - k is captured mid-period and applied from the next period start, extra
        counts first.
-     - The ``power`` run checks every period's count at I = 4, F = 63; a ``div``
-       run through all 64 k transitions (*not built* as a sign-off bench).
+     - The ``power`` run checks every period's count at I = 4, F = 63 (*no figure
+       yet*); a run of the ``div`` bench through all 64 k transitions at typical,
+       made by hand outside sign-off (0 errors).
    * - DR-12
      - Figures open to misreading: a plain charge ratio at 5 ps, lock without
        averaging, undefined start states, a spur read during the correction.
@@ -201,7 +204,8 @@ review and of the second reading of the repaired plan, in the same form as secti
      - A ``vset`` buffer that drives both ways, and a release only after the bias and
        the preset have settled (the sequencer's wait, from the DAC's settling at the
        slow corner).
-     - Row ``preset_error`` from the ``loop`` settling run at every corner.
+     - Row ``preset_error`` from the ``loop`` settling run at every corner (0.01 mV at
+       slow, *no figure yet* at typical and fast).
    * - RV-4
      - The schematics were columns of devices joined by labels, written by scripts,
        and their size notes were repeated tags.
@@ -217,10 +221,13 @@ review and of the second reading of the repaired plan, in the same form as secti
        Newton failed there. Pacer windows of 1 ps steps were the workaround.
      - high
      - Every deck sets ``method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5
-       chgtol=1e-16 rshunt=1e9`` (gear as the fallback), a 50 ps maximum step in
-       settling runs, source edges of 20 ps or more through a real driver, no pacer,
-       and a start from a saved operating point.
-     - The settling runs at every corner and the CPU times in the README.
+       chgtol=1e-16 rshunt=1e9`` (gear as the fallback), source edges of 20 ps or more
+       through a real driver, no pacer, and a start from a saved operating point. The
+       settling runs use gear at a 20 ps maximum step, because trap stopped at the
+       behavioural ``fb`` edges at 10 to 50 ps.
+     - The settling runs at every corner (slow and the fractional run at typical reach
+       their end; the 6.0 GHz runs at typical and fast stop at their first ``fb`` edges
+       and give *no figure yet*) and the CPU times in the README.
    * - RV-6
      - The ring's gain inside a band changes by up to two to one (band 21 at typical:
        2.85 GHz/V low in the window, 1.45 GHz/V high), so a mean slope sets the
@@ -286,7 +293,7 @@ review and of the second reading of the repaired plan, in the same form as secti
      - high
      - The run starts at another code, switches to the preset code at the start and
        releases after the sequencer's wait.
-     - Row ``preset_error``.
+     - Row ``preset_error`` (*no figure yet* at typical and fast).
    * - RV-15
      - With equal current density the least code had about 700 fins per mirror
        device, 4.5 % at 3 sigma, and gm/Id was taken at 105 C.

@@ -270,3 +270,23 @@ capacitance takes charge from ``out``. Open.
 **Whole-top operating point.** No operating point of the whole top converges, with gmin
 or source stepping. The ten-cycle runs start from a static settle run with the ring held,
 the preset open and the filter at the DAC's measured level.
+
+**Pump currents at slow.** The pump-current deck (bias and pump) failed at slow with
+"trouble with node xbias.core_n" for some states. Its retry with a minimum conductance of
+1e-10 S, at most 70 pA a device, converges.
+
+**Settling deck operating point at fast.** The ``op`` of the open-loop settling deck fails
+at fast from every start tried (plain, node sets from the typical solution, a supply DC
+sweep, output pins clamped). Its start state comes from a supply-ramp transient from zero
+instead, with the loop open and the ring held. The cause is not found.
+
+**Settling run at fast.** The run stops at the first ``fb`` edge into the PFD, one cycle after
+the release, at a 20 ps maximum step with trap or gear, with or without the pump. Gear at
+5 ps gets an open-loop deck past it. Open.
+
+**Fractional run stopped at a period change.** The run stopped at 410 ns, 63 cycles after
+the release, on a NaN that ngspice reported as node ``ref_mid``. The ring model's phase
+table bent at each divider edge, so every change of period put a slope change on the
+steepest part of an ``fb`` edge. The table now bends a quarter period either side of each
+edge, where the divider output sits at a rail, and the run reaches its end. A 40 ps ``fb``
+edge still stops a run at an edge, and the element that makes the NaN is not found.

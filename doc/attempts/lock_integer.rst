@@ -37,6 +37,32 @@ corner.
        59 % of each Newton iteration. The loop also started from 0.52 to 0.57 V
        instead of the 0.306 V preset, so it slipped cycles instead of settling.
 
-The next attempt must cut the pump's device count (stacks about 4 deep would roughly
-halve the cost of an iteration), find why the preset voltage is wrong in the deck, and
-move the edge steps to breakpoints where the edge times are known in advance.
+The third attempt rebuilt the deck on the repaired blocks, and it is recorded below with
+the corner of each figure.
+
+.. list-table:: Attempt on the repaired blocks
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - No.
+     - What was tried
+     - Figure
+     - Why it fell short
+   * - 3
+     - Lean blocks (PFD 58, pump 106, bias 24, DAC 20 and filter 6 transistors), the
+       PFD's flops holding until reset, a two-way DAC buffer, the simulator options
+       with ``chgtol=1e-16``, gear at a 20 ps maximum step, no pacer, a start from a
+       saved operating point (a supply-ramp transient where the operating point fails),
+       the DAC moved from the trim's last code to the preset code and the loop released
+       after the 152 ns wait, and an early stop once the error has held (``signoff sim``
+       of ``loop`` at each corner, settling runs).
+     - Typical: settled in 494.6 ns, preset error 0.00 mV, 223 cycles, about 16 min of
+       CPU. Slow: 745.9 ns, 0.01 mV, 365 cycles, about 20 min. Fast: no figure. After
+       the ring model's phase table was changed to bend only where the divider output
+       is flat (for the fractional run), the whole sign-off run gave no figure at
+       typical either: the run stopped at 165.8 ns, two cycles after the release, on
+       the same NaN.
+     - At fast the run stops at the first ``fb`` edge into the PFD, one cycle after the
+       release ("Timestep too small", node ``ref_mid``, a NaN in the solution). A 5 ps
+       maximum step gets an open-loop fast deck past that edge, at about five times the
+       time points, which the 30-minute run limit does not allow for a whole run.

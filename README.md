@@ -27,8 +27,9 @@ and so the loop bandwidth, at its nominal value in every band.
 
 Each figure below names the run that made it and its kind. Every run is an ngspice
 simulation of the schematics (pre-layout, schematic transistor runs unless the row says
-otherwise), made by `signoff sim` on the configuration `signoff/demtic.toml`, one bench
-at one corner. The table gives each measured row against the specification's limit.
+otherwise), taken from the whole sign-off run of this revision (`signoff run
+signoff/demtic.toml`). The table gives each measured row against the specification's
+limit.
 
 | Row | Limit | Typical | Slow | Fast | Bench, kind of run |
 |-----|-------|---------|------|------|--------------------|
@@ -41,20 +42,32 @@ at one corner. The table gives each measured row against the specification's lim
 | PFD range (ns) | at least 3.5 | 3.8 | 3.8 | 3.8 | `detector`, transistor (3.8 ns is the sweep's end) |
 | Divider top (GHz) | at least 7.69 | 20.95 | 15.61 | 22.14 or more | `div`, transistor |
 | Divider headroom (%) | at least 0 | 109.3 | 109.5 | 71.7 or more | `div`, transistor |
-| Preset error at release (mV) | at most 5 | 0.00 | PRESET_SLOW | PRESET_FAST | `loop`, settling run |
-| 6.0 GHz settling (ns) | at most 2000 | 494.6 | SETTLE_SLOW | SETTLE_FAST | `loop`, settling run |
-| 5.3125 GHz settling (ns) | at most 2000 | FRACTIONAL | | | `fractional`, settling run |
-| Ten cycles at 6.0 GHz, errors | 0 | none | none | none | `cycles`, transistor: no figure (section 4) |
-| Power at 6.99 GHz (mW) | at most 12 | none | | | `power`, transistor: no figure (section 4) |
+| Preset error at release (mV) | at most 5 | none | 0.01 | none | `loop`, settling run |
+| 6.0 GHz settling (ns) | at most 2000 | none | 745.9 | none | `loop`, settling run |
+| 5.3125 GHz settling (ns) | at most 2000 | 882.3 | | | `fractional`, settling run |
+| Ten cycles at 6.0 GHz, errors | 0 | none | none | none | `cycles`, transistor: no figure (section 3) |
+| Power at 6.99 GHz (mW) | at most 12 | none | | | `power`, transistor: no figure (section 3) |
 
 The settling runs use a behavioural ring and divider chain fitted at the corner to the
 band in use and to the transistor dividers, with the PFD, pump, filter, bias and preset DAC
 as transistors. They start with the preset DAC at the trim's last code, change it to the
 preset code, and release the loop after the sequencer's wait of 152 ns (the DAC's worst
-8-code settling at the slow corner, 119.5 ns, with 25 % margin). The plot below is the
-6.0 GHz settling run at typical, written by the `loop` bench.
+8-code settling at the slow corner, 119.5 ns, with 25 % margin). At typical and fast the
+6.0 GHz run stops at the first `fb` edges after the release with "Timestep too small"
+(section 3). Before the ring model's phase table was changed to let the fractional run
+through, the same bench settled at typical in 494.6 ns with a preset error of 0.00 mV
+(`signoff sim` of `loop` at typical, settling run), which shows that the repaired blocks
+lock there.
 
-![6.0 GHz settling run at typical](doc/loop_lock.png)
+The plots below were written by the benches in the sign-off run: the tuning curves at
+typical (`vco`), and the control voltage (top) and phase error (bottom, dotted lines at 0
+and +-20 ps) of the 5.3125 GHz settling run at typical (`fractional`, 64-cycle mean in
+green) and of the 6.0 GHz run at slow (`loop`). The settling plots carry no axis labels;
+each bench's log gives their scales.
+
+![Tuning curves at typical](doc/vco_tuning.png)
+![5.3125 GHz settling run at typical](doc/fractional_lock.png)
+![6.0 GHz settling run at slow](doc/loop_lock_slow.png)
 
 The `fast` divider top is a lower bound, because the bench's 20 ps source edges reach no
 higher. The modulator's Verilator bench passes for every F from 0 to 63 (`make -C rtl
@@ -84,7 +97,20 @@ The settling deck holds 214 of these (PFD, pump, filter, bias and DAC) plus one 
 for each of the 15 logic inputs and the reference and feedback drivers. The whole loop
 holds 442.
 
-## Sign-off
+## 3. Open rows
+
+The 6.0 GHz settling run does not reach its end at typical and fast. It stops at the first
+`fb` edges after the release with "Timestep too small" on a NaN in the solution, so
+`loop` gives no figure there. A 5 ps maximum step gets an open-loop fast deck past that
+edge, at about five times the time points. The ten-cycle transistor runs
+(`cycles`) cost about 20 minutes of CPU each, two to four a corner, so the bench passes its
+30-minute run limit, and a development run at typical moved the control the wrong way after
+a late `fb` edge. The `power` run stops before its ten cycles. The model, the step
+comparison, the logic and the flow are not built. `signoff/pending` lists each open row and
+part with its run and log line, and the sign-off run prints them. `doc/failures.rst` and
+`doc/attempts/` record what was tried.
+
+## 4. Sign-off
 
 The project needs the sign-off command `signoff` (installed on the machine, not part of
 this repository). `signoff run signoff/demtic.toml` runs every bench at the typical,
@@ -92,13 +118,15 @@ slow and fast corners and holds each figure to the specification. Only a last li
 `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the run ends
 `SIGNOFF OPEN`, which is not a sign-off.
 
-## Use
+## 5. Use
+
+The table lists the make targets and the command for one bench.
 
 | Command | What it does |
 |---------|--------------|
-| `make` | exports the netlists, builds the modulator and runs the 6.0 GHz loop at the typical corner, printing its figures |
+| `make` | exports the top netlist, builds the modulator and runs the 6.0 GHz loop at the typical corner, printing its figures |
 | `make test` | the CI test command: pytest, then `signoff run signoff/demtic.toml` whole |
-| `make netlists` | exports every `blocks/*.sch` to its SPICE subcircuit |
+| `make netlists` | exports the top schematic `blocks/demtic.sch` to `blocks/demtic.spice` |
 | `make rtl` | lints the modulator, builds its Verilator bench, sequence tool and `d_cosim` library |
 | `signoff sim signoff/demtic.toml BENCH --corner typical` | runs one bench at one corner while designing |
 
@@ -107,28 +135,37 @@ matplotlib and pytest from PyPI in a venv under `build/`) and runs `make test`. 
 ngspice 45, xschem, Verilator, Icarus, `signoff` and the ASAP7 kit under `$PDK_ROOT`,
 which the machine provides.
 
-## Layout of the repository
+## 6. Repository
+
+The table gives the folders of the repository.
 
 | Folder | Contents |
 |--------|----------|
-| `blocks/` | xschem schematics, symbols and exported subcircuits of the ten blocks and the top `demtic`; the `*_sch.py` scripts generate the schematics |
+| `blocks/` | the hand-written leaf subcircuits, their xschem symbols, the top schematic and its export |
 | `rtl/` | the MASH 1-1 modulator, its `d_cosim` wrapper and Verilator bench |
-| `model/` | measurement code, tuning and trim, ngspice runner and the behavioural ring |
-| `benches/` | sign-off benches (`vco`, `loop`, `cycles`, `power`) and development checks |
+| `model/` | measurement code, tuning, trim, DAC and pump measurements, run timing, ngspice runner and the behavioural ring |
+| `benches/` | sign-off benches (`vco`, `cp`, `detector`, `div`, `loop`, `fractional`, `cycles`, `power`) and development checks |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest, with inputs in `tests/cases/` |
+| `tests/` | pytest, with inputs in `tests/cases/` and the planted fault in `tests/faults/` |
 | `doc/` | datasheet, design review table, design failures, attempts at missed rows |
 
-## Bench CPU time
+## 7. Bench time
 
-The table below gives the time of each bench a corner, one ngspice thread each, from the
-sign-off run of this revision's predecessor on an 8-core machine shared by other runs.
-The `vco` times are CPU seconds from `signoff sim`, the others wall time.
+The table gives the wall time of each bench at each corner from the whole sign-off run of
+this revision on an 8-core machine, with the benches running side by side. Every bench
+runs one ngspice thread at a time, so its wall time is close to its CPU time (the `loop`
+bench at slow printed 1218 s of CPU against 1225 s of wall time), except `vco`, which runs
+two side by side and printed 367, 416 and 348 s of CPU.
 
 | Bench | Typical | Slow | Fast | Note |
 |-------|---------|------|------|------|
-| `vco` | 133 s | 151 s | 210 s | 32 bands, seven control points each |
-| `loop` | 11 min | 11 min | 11 min | wall time to the solver failure of the first pacer; the revised pacer costs about 32 s a reference cycle (deck runs at typical), so 600 cycles exceed the 30-minute run limit |
-| `cycles` | 11 min | over 27 min | 11 min | wall time; fails at the closed run's operating point |
-| `power` | 12 min | | | wall time; fails at the operating point |
+| `vco` | 4.2 min | 4.8 min | 4.2 min | 32 bands at seven control levels, band 31 also at vdd |
+| `cp` | 10.0 min | 9.7 min | 13.6 min | 30 mismatch seeds at three codes, then the charge against phase error |
+| `detector` | 3.4 min | 3.3 min | 3.5 min | 18 to 24 phase points; the planted fault reruns it at every corner (4.6 min in all) |
+| `div` | 10.9 min | 12.6 min | 7.1 min | every k at each input rate, and the ring itself at its top |
+| `loop` | 4.1 min | 20.4 min | 5.7 min | block measurements, then the settling run; typical and fast stop at the first `fb` edges |
+| `fractional` | 24.5 min | | | 403 cycles after release, ended early once the error had held |
+| `cycles` | 30 min | 2.8 min | 30 min | typical and fast stopped at the 30-minute run limit; slow stopped in its settle run |
+| `power` | 4.9 min | | | stops before its ten cycles |
 
+The whole CI run took 50 minutes, of which the sign-off's spec check took 41 and the planted fault 4.6.
