@@ -93,9 +93,9 @@ count against the plan's budget.
 | `pcount` | four-cycle counter, modulus select, retiming | 107 | 110 |
 | `pfd` | TSPC PFD, reset delay, near flag | 58 | 60 |
 
-The settling deck holds 214 of these (PFD, pump, filter, bias and DAC) plus one inverter
-for each of the 15 logic inputs and the reference and feedback drivers. The whole loop
-holds 442.
+The settling deck holds 214 of these (PFD, pump, filter, bias and DAC) and 20 bench
+inverters (one for each of the 15 logic inputs, two each for the reference and feedback
+clocks, and a load on `near`), 254 transistors in all. The whole loop holds 442.
 
 ## 3. Open rows
 
