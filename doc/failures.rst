@@ -282,7 +282,10 @@ instead, with the loop open and the ring held. The cause is not found.
 
 **Settling run at fast.** The run stops at the first ``fb`` edge into the PFD, one cycle after
 the release, at a 20 ps maximum step with trap or gear, with or without the pump. Gear at
-5 ps gets an open-loop deck past it. Open.
+5 ps gets an open-loop deck past it. In the sign-off run the typical deck stopped the same
+way at 165.8 ns, and the same deck at a 15 ps maximum step ran past it to 200 ns (a hand
+run of the sign-off deck, 167 s of CPU). A whole run at that step has not been tried
+against the 30-minute limit. Open.
 
 **Fractional run stopped at a period change.** The run stopped at 410 ns, 63 cycles after
 the release, on a NaN that ngspice reported as node ``ref_mid``. The ring model's phase
