@@ -6,31 +6,15 @@ from pathlib import Path
 
 import numpy as np
 
+from model.measure import MeasurementError, vector
+
 DAC_OFFSET_UNITS = 24
 DAC_FULL_UNITS = 112
-
-
-class MeasurementError(ValueError):
-    pass
 
 
 # ----------------------------------------------------------------------------
 # Input checks
 # ----------------------------------------------------------------------------
-
-def _vector(values, name, least=1):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasurementError(f"{name} is not numeric: {error}") from None
-    if array.ndim != 1:
-        raise MeasurementError(f"{name} must be one-dimensional, got shape {array.shape}")
-    if array.size < least:
-        raise MeasurementError(f"{name} needs at least {least} values, got {array.size}")
-    if not np.all(np.isfinite(array)):
-        raise MeasurementError(f"{name} holds NaN or infinite values")
-    return array
-
 
 def _positive(value, name):
     try:
@@ -85,8 +69,8 @@ def settle_time(time, value, tolerance, start=0.0, stop=None, final=None, hold=0
     of them. The signal must stay inside for at least `hold` seconds at the
     end of the window, or it is taken as never settled.
     """
-    time = _vector(time, "time", 2)
-    value = _vector(value, "value", 2)
+    time = vector(time, "time", 2)
+    value = vector(value, "value", 2)
     if time.size != value.size:
         raise MeasurementError(f"time has {time.size} points but value has {value.size}")
     if np.any(np.diff(time) <= 0):
@@ -126,7 +110,7 @@ def dac_ideal(code, vdd):
 
 def dac_error_steps(code, measured, vdd):
     """Static error of vset in DAC steps (vdd / 112), measured minus ideal."""
-    measured = _vector(np.atleast_1d(measured), "measured")
+    measured = vector(np.atleast_1d(measured), "measured")
     ideal = dac_ideal(np.atleast_1d(code), vdd)
     if ideal.shape != measured.shape:
         raise MeasurementError(f"{ideal.size} codes but {measured.size} measured levels")
@@ -135,5 +119,5 @@ def dac_error_steps(code, measured, vdd):
 
 def worst(values):
     """The entry of largest magnitude, sign kept."""
-    values = _vector(values, "values")
+    values = vector(values, "values")
     return float(values[np.argmax(np.abs(values))])

@@ -4,30 +4,16 @@
 
 import numpy as np
 
-from model.measure import MeasurementError, edges
+from model.measure import MeasurementError, edges, vector
 
 
 # ----------------------------------------------------------------------------
 # Input checks
 # ----------------------------------------------------------------------------
 
-def _vector(values, name, least=1):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasurementError(f"{name} is not numeric: {error}") from None
-    if array.ndim != 1:
-        raise MeasurementError(f"{name} must be one-dimensional, got shape {array.shape}")
-    if array.size < least:
-        raise MeasurementError(f"{name} needs at least {least} values, got {array.size}")
-    if not np.all(np.isfinite(array)):
-        raise MeasurementError(f"{name} holds NaN or infinite values")
-    return array
-
-
 def _pair(first, second, names, least=1):
-    first = _vector(first, names[0], least)
-    second = _vector(second, names[1], least)
+    first = vector(first, names[0], least)
+    second = vector(second, names[1], least)
     if first.size != second.size:
         raise MeasurementError(f"{names[0]} has {first.size} values but {names[1]} has {second.size}")
     return first, second
@@ -47,7 +33,7 @@ def mismatch_pct(up, down):
 
 def net_mismatch_pct(net, current):
     """Net current with both switches on, over the pump current, in percent."""
-    net = _vector(net, "net")
+    net = vector(net, "net")
     current = float(current)
     if not np.isfinite(current) or current <= 0:
         raise MeasurementError(f"pump current must be positive and finite, got {current}")
@@ -56,13 +42,13 @@ def net_mismatch_pct(net, current):
 
 def worst(values):
     """The value of largest magnitude, with its sign."""
-    values = _vector(values, "values")
+    values = vector(values, "values")
     return float(values[np.argmax(np.abs(values))])
 
 
 def mean_plus_3sigma(samples):
     """|mean| + 3 standard deviations of the samples (n - 1 in the deviation)."""
-    samples = _vector(samples, "samples", 2)
+    samples = vector(samples, "samples", 2)
     return float(abs(samples.mean()) + 3 * samples.std(ddof=1))
 
 

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from model.measure import MeasurementError
+from model.measure import MeasurementError, vector
 
 LEAST_POINTS = 5
 
@@ -13,21 +13,9 @@ LEAST_POINTS = 5
 # Input checks
 # ----------------------------------------------------------------------------
 
-def _vector(values, name):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasurementError(f"{name} is not numeric: {error}") from None
-    if array.ndim != 1:
-        raise MeasurementError(f"{name} must be one-dimensional, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise MeasurementError(f"{name} holds NaN or infinite values")
-    return array
-
-
 def _sweep(phase_errors, currents):
-    phase_errors = _vector(phase_errors, "phase errors")
-    currents = _vector(currents, "currents")
+    phase_errors = vector(phase_errors, "phase errors")
+    currents = vector(currents, "currents")
     if phase_errors.size != currents.size:
         raise MeasurementError(f"{phase_errors.size} phase errors but {currents.size} currents")
     if phase_errors.size < LEAST_POINTS:
@@ -97,8 +85,8 @@ def refinement(phase_errors, currents, count):
 
 def mean_current(time, current, start, period, cycles):
     """Mean of a current over whole periods from start, trapezoidal."""
-    time = _vector(time, "time")
-    current = _vector(current, "current")
+    time = vector(time, "time")
+    current = vector(current, "current")
     if time.size != current.size or time.size < 2:
         raise MeasurementError(f"{time.size} times but {current.size} currents")
     if np.any(np.diff(time) <= 0):

@@ -13,8 +13,12 @@ class MeasurementError(ValueError):
 # Input checks
 # ----------------------------------------------------------------------------
 
-def _vector(values, name, least=1):
-    array = np.asarray(values, dtype=float)
+def vector(values, name, least=1):
+    """A one-dimensional, finite float array of at least `least` values."""
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{name} is not numeric: {error}") from None
     if array.ndim != 1:
         raise MeasurementError(f"{name} must be one-dimensional, got shape {array.shape}")
     if array.size < least:
@@ -25,8 +29,8 @@ def _vector(values, name, least=1):
 
 
 def _waveform(time, signal):
-    time = _vector(time, "time", 2)
-    signal = _vector(signal, "signal", 2)
+    time = vector(time, "time", 2)
+    signal = vector(signal, "signal", 2)
     if time.size != signal.size:
         raise MeasurementError(f"time has {time.size} points but signal has {signal.size}")
     if np.any(np.diff(time) <= 0):
@@ -81,7 +85,7 @@ def edges(time, signal, threshold, direction="rising", hysteresis=0.0):
 
 def frequency(edge_times):
     """Mean frequency over whole periods from the first edge to the last."""
-    edge_times = _vector(edge_times, "edge times", 2)
+    edge_times = vector(edge_times, "edge times", 2)
     span = edge_times[-1] - edge_times[0]
     if np.any(np.diff(edge_times) <= 0):
         raise MeasurementError("edge times must rise strictly")
@@ -100,8 +104,8 @@ def phase_error(reference, feedback):
     extra cycle shows as a whole period of error rather than being hidden.
     Returns the reference edge times and the errors.
     """
-    reference = _vector(reference, "reference edges")
-    feedback = _vector(feedback, "feedback edges")
+    reference = vector(reference, "reference edges")
+    feedback = vector(feedback, "feedback edges")
     for name, values in (("reference edges", reference), ("feedback edges", feedback)):
         if np.any(np.diff(values) <= 0):
             raise MeasurementError(f"{name} must rise strictly")
@@ -118,7 +122,7 @@ def phase_error(reference, feedback):
 
 def moving_average(values, length):
     """Trailing mean over `length` samples; the first full window is the first value."""
-    values = _vector(values, "values")
+    values = vector(values, "values")
     length = int(length)
     if length < 1:
         raise MeasurementError(f"average length must be at least 1, got {length}")
@@ -137,8 +141,8 @@ def settle_time(times, errors, bound, start=0.0, average=1, hold=1):
     `hold` samples must lie within the bound at the end, or the record is
     taken as never settled.
     """
-    times = _vector(times, "times")
-    errors = _vector(errors, "errors")
+    times = vector(times, "times")
+    errors = vector(errors, "errors")
     if times.size != errors.size:
         raise MeasurementError(f"{times.size} times but {errors.size} errors")
     if np.any(np.diff(times) <= 0):
@@ -174,7 +178,7 @@ def early_stop(errors, bound, hold, average=1):
     The index counts the raw errors, so it names the sample that completes
     the run of `hold`.
     """
-    errors = _vector(errors, "errors")
+    errors = vector(errors, "errors")
     bound = _positive(bound, "bound")
     hold, average = int(hold), int(average)
     if hold < 1 or average < 1:

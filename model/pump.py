@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.measure import MeasurementError
+from model.measure import MeasurementError, vector
 from model.spice import SimulationError, includes, run
 
 # ----------------------------------------------------------------------------
@@ -217,21 +217,9 @@ def initial_conditions(values):
 # Mismatch statistics
 # ----------------------------------------------------------------------------
 
-def _vector(values, name, least=1):
-    try:
-        array = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise MeasurementError(f"{name} is not numeric: {error}") from None
-    if array.ndim != 1 or array.size < least:
-        raise MeasurementError(f"{name} needs at least {least} values in one dimension, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise MeasurementError(f"{name} holds NaN or infinite values")
-    return array
-
-
 def window_mismatch_pct(up, down):
     """(up - down) over their mean at each output voltage, in percent."""
-    up, down = _vector(up, "up"), _vector(down, "down")
+    up, down = vector(up, "up"), vector(down, "down")
     if up.size != down.size:
         raise MeasurementError(f"up has {up.size} points but down has {down.size}")
     if np.any(up <= 0) or np.any(down <= 0):
@@ -241,7 +229,7 @@ def window_mismatch_pct(up, down):
 
 def worst_signed(values):
     """The value of largest magnitude, sign kept; the first of equal magnitudes."""
-    values = _vector(values, "values")
+    values = vector(values, "values")
     return float(values[np.argmax(np.abs(values))])
 
 
@@ -252,7 +240,7 @@ def seed_mismatch_pct(up, down):
 
 def spread_pct(samples, least=2):
     """|mean| + 3 sigma (n - 1 in sigma) of the per-seed mismatch."""
-    samples = _vector(samples, "samples", least)
+    samples = vector(samples, "samples", least)
     return float(abs(samples.mean()) + 3 * samples.std(ddof=1))
 
 
@@ -261,6 +249,6 @@ def worst_code(figures):
     if not figures:
         raise MeasurementError("no code to choose from")
     for code, value in figures.items():
-        _vector([value], f"code {code}")
+        vector([value], f"code {code}")
     code = max(figures, key=lambda key: figures[key])
     return code, float(figures[code])
