@@ -106,10 +106,12 @@ between those symbols, and its export is the netlist that the benches include. B
        and the first period starts on the first ``ck`` edge after ``rst`` falls.
    * - ``pfd``
      - vdd vss rst ref fb up upb dn dnb near
-     - TSPC PFD with a 31 to 57 ps reset pulse. The flops hold from their clock
-       edge until reset. ``near`` is low when a pump pulse outlasts an RC window
-       (about 210 ps at typical), and it is updated at each reset and held until
-       the next one.
+     - TSPC PFD with a reset delay. The flops hold from their clock edge until
+       reset. ``near`` is low when a pump pulse outlasts an RC window, and it is
+       updated at each reset and held until the next one. Hand runs of the
+       ``detector`` deck (schematic transistor runs) gave a reset pulse of 31, 41
+       and 57 ps and a window of about 130, 210 and 320 ps at fast, typical and
+       slow.
 
 4. Notes
 ========
