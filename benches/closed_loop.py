@@ -12,7 +12,7 @@ import numpy as np
 
 from model import channel, counting, mash, trim, tuning
 from model.measure import MeasurementError
-from model.spice import GEAR, OPTIONS, SimulationError, includes, run, top
+from model.spice import GEAR, OPTIONS, SimulationError, includes, run_timed, top
 
 RUN_KIND = ("schematic transistor run: every block as transistors from the corner's netlist, "
             "joined by the top demtic subcircuit, with the modulator RTL in d_cosim")
@@ -26,7 +26,10 @@ PERIOD        = 1 / F_REF
 KEPT          = 10          # reference periods checked after the discarded one
 EDGE          = 20e-12      # s, every bench source edge
 PRESET_OPEN   = 0.1e-9      # s, preset switches open
-MODULATOR_RELEASE = 0.2e-9  # s, modulator reset falls
+MODULATOR_RELEASE = 1.5e-9  # s, modulator reset falls, after the stray fb edge that can follow
+                            # the counter's release (0.57 ns at typical) and before fb edge 1
+                            # (2.8 ns or later); a stray edge counted by the modulator shifted
+                            # its sequence by one period against the expected one
 COUNTER_RELEASE   = 0.3e-9  # s, pcount reset falls
 PFD_LEAD      = 1.0e-9      # s, PFD release ahead of the first comparison
 QUIET         = 1.5e-9      # s, stretch before the release that sets the start level
@@ -34,7 +37,9 @@ FIRST_CYCLES  = 48          # ring cycles from the counter's release to fb edge 
 FIRST_LEAST   = 12          # ring cycles from the release before an fb edge can end a period
 RING_SPAN     = 1.5e-9      # s, ring period read over this stretch before fb
 WORD_READ     = 0.5e-9      # s, counter word of the discarded period read this far before fb edge 1
-TAIL          = 0.3e-9      # s, run past the last edge that is read
+TAIL          = 0.6e-9      # s, run past the last predicted edge: the loop can leave an fb
+                            # edge 0.25 ns late after ten periods (6.99 GHz, typical), and a
+                            # ring edge must follow it
 SPINE_LOAD    = 100e-15     # F, clock spine behind buf
 MIDDLE        = 0.35        # V, band search level
 CURVE_VOLTS   = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
@@ -51,7 +56,20 @@ METHODS = {
 }
 METHOD = "trap"
 
-# The ring is pinned in the settle run and released with uic. Stage 3 feeds
+# ngspice lowers trtol for the whole circuit from 7 to 1 when an XSPICE 'A'
+# device is present (here the modulator and its bridges), so the ring and
+# dividers took a 0.9 ps median step. xtrtol keeps the default. Against
+# trtol = 1 over 12 ns of int_quiet at typical: ring period 166.13 against
+# 166.09 ps (0.03 %), supply charge 0.04 %, vctrl 0.01 mV, at 0.45 of the CPU.
+# The static settle from a supply ramp keeps trtol = 1: with 7 it stopped at
+# 7.7 ns (slow) and 0.9 ns (fast), and it costs little either way.
+XTRTOL = 7
+
+# The ring is pinned in the settle run and set apart in the start state. The
+# later runs begin with an operating point that holds every node of the start
+# state, not with uic: uic starts the devices' internal nodes at zero, which
+# threw the pump reference to 1.2 V at the first step, and the pump's replica
+# and dump nodes then drifted 200 mV in 12 ns. Stage 3 feeds
 # the output tap, so it sits at a rail and div2's clock is static low.
 RING_NODES = ("xdut.xvco.ring1", "xdut.xvco.ring2", "xdut.xvco.ring3")
 RING_START = (1.0, 0.5, 0.0)    # shares of vdd
@@ -260,8 +278,11 @@ CALIBRATE  = "calibrate"
 CLOSED     = "closed"
 
 SUPPLY_RAMP  = 1e-9         # s, settle run
-SETTLE_TIME  = 40e-9        # s, bias settled, everything static
-SETTLE_STEP  = 1e-9         # s, maximum step of the static settle run
+SETTLE_TIME  = 400e-9       # s, static settle; the bias alone takes 99 ns after a supply ramp
+                            # (bias check, every corner), and at 40 ns the pump's dump node
+                            # still drifted 1 mV a ns, 12 mV below the output
+SETTLE_STEP  = 0.1e-9       # s, maximum step of the static settle run; at 1 ns the slow run
+                            # stopped at 20.5 ns, and at 0.1 ns it ends in 59 s of CPU
 FILTER_NODES = ("xdut.cp_out", "xdut.xlpf.zero", "xdut.vctrl")
 
 
@@ -373,10 +394,11 @@ def deck(corner, title, loop, setting, topfile, phase, timing, state=None, metho
     else:
         parts += ["* settled state, ring set apart", f".include {state}"]
         analysis = [f"save {' '.join(SAVED)}",
-                    f"tran 1p {timing.stop:.6e} 0 {max_step:.3e} uic",
+                    f"tran 1p {timing.stop:.6e} 0 {max_step:.3e}",
                     f"wrdata {title}.txt {' '.join(SAVED)}"]
-    parts += ["", ".options klu", ".control", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=12", *analysis, ".endc", ".end"]
+    tolerance = [f"set xtrtol={XTRTOL:g}"] if tran else []
+    parts += ["", ".options klu", ".control", *tolerance, "set wr_singlescale",
+              "set wr_vecnames", "option numdgt=12", *analysis, ".endc", ".end"]
     return "\n".join(parts) + "\n"
 
 
@@ -454,12 +476,10 @@ def read_waves(path, stop, title, log):
 
 def simulate(folder, title, text, stop):
     folder = Path(folder)
-    begun = child_seconds()
     try:
-        run(text, folder, title)
+        seconds = run_timed(text, folder, title)[1]
     except SimulationError as error:
         raise RunError(str(error)) from None
-    seconds = child_seconds() - begun
     log = folder / f"{title}.log"
     time, waves = read_waves(folder / f"{title}.txt", stop, title, log)
     return Record(title, log, time, waves, seconds, stop)
@@ -487,11 +507,10 @@ def calibrate(corner, folder, loop, setting, topfile):
     the release is the one discarded.
     """
     folder = Path(folder)
-    begun = child_seconds()
     title = f"{loop.name}_settle"
     try:
-        run(deck(corner, title, loop, setting, topfile, SETTLE, Timing(stop=SETTLE_TIME), method="gear"),
-            folder, title)
+        seconds = run_timed(deck(corner, title, loop, setting, topfile, SETTLE, Timing(stop=SETTLE_TIME),
+                                 method="gear"), folder, title)[1]
     except SimulationError as error:
         raise RunError(str(error)) from None
     state = start_state(folder / f"{title}.ic", folder, f"{loop.name}_start", corner.vdd)
@@ -506,20 +525,38 @@ def calibrate(corner, folder, loop, setting, topfile):
         feedback = counting.rising(record.time, record["fb"], vdd)
         ring = counting.rising(record.time, record["clk"], vdd)
         reference = counting.rising(record.time, record["ref"], vdd)
-        counted = feedback[feedback > COUNTER_RELEASE + FIRST_LEAST / loop.target]
-        if counted.size < 1:
-            raise MeasurementError(f"no fb edge ends the counter's first period in {stop * 1e9:.2f} ns "
-                                   f"(rising fb edges at {np.round(feedback * 1e9, 3)} ns)")
+        first = first_edge(feedback, loop.target, stop)
         if reference.size < 1:
             raise MeasurementError("no ref edge")
-        steady = ring[(ring > counted[0] - RING_SPAN) & (ring < counted[0])]
+        steady = ring[(ring > first - RING_SPAN) & (ring < first)]
         if steady.size < 3:
             raise MeasurementError(f"{steady.size} ring edges in the {RING_SPAN * 1e9:.1f} ns before fb")
     except MeasurementError as error:
         raise RunError(f"run {title}: {error}; see {record.log}") from None
     period = (steady[-1] - steady[0]) / (steady.size - 1)
-    return Start(state, float(counted[0]), float(period), float(reference[0] - ref_first),
-                 child_seconds() - begun, stop)
+    return Start(state, float(first), float(period), float(reference[0] - ref_first),
+                 seconds + record.seconds, stop)
+
+
+def first_edge(feedback, target, stop):
+    """fb edge 1, the first rising edge that can end the counter's first period.
+
+    An edge sooner than FIRST_LEAST ring cycles after the counter's release
+    ends no period and is skipped, but one after the modulator's release
+    would step the modulator, whose sequence would then run a period ahead
+    of the one expected, so it is refused.
+    """
+    feedback = np.asarray(feedback, dtype=float)
+    counted = feedback[feedback > COUNTER_RELEASE + FIRST_LEAST / target]
+    if counted.size < 1:
+        raise MeasurementError(f"no fb edge ends the counter's first period in {stop * 1e9:.2f} ns "
+                               f"(rising fb edges at {np.round(feedback * 1e9, 3)} ns)")
+    stray = feedback[(feedback > MODULATOR_RELEASE) & (feedback < counted[0])]
+    if stray.size:
+        raise MeasurementError(f"fb rises at {np.round(stray * 1e9, 3)} ns, after the modulator's release "
+                               f"at {MODULATOR_RELEASE * 1e9:.2f} ns and before fb edge 1, so the "
+                               f"modulator would count an edge that ends no period")
+    return float(counted[0])
 
 
 def predicted_edges(loop, start, periods):
@@ -566,15 +603,17 @@ class Closed:
     movement:   float           # V, control over the last checked period less before release
 
 
-def closed_run(corner, folder, loop, setting, topfile, start, lag, title, periods=KEPT):
+def closed_run(corner, folder, loop, setting, topfile, start, lag, title, periods=KEPT, quiet=QUIET):
     """Run the loop from the same start as the calibration, with ref placed
     for a mean fb lag of `lag` and the PFD released before the first
-    comparison. The counter's first period, up to fb edge 1, is discarded."""
+    comparison. The counter's first period, up to fb edge 1, is discarded.
+    The control's movement is taken against its mean over the `quiet`
+    stretch before the release."""
     edges = predicted_edges(loop, start, periods)
     ref_port = reference_start(edges, lag, periods)
     ref_first = ref_port - start.ref_delay
     release = min(ref_port, edges[0]) - PFD_LEAD
-    if release < QUIET + COUNTER_RELEASE:
+    if release < quiet + COUNTER_RELEASE:
         raise RunError(f"run {title}: the first fb and ref edges would fall at {edges[0] * 1e9:.3f} and "
                        f"{ref_port * 1e9:.3f} ns, too soon for a quiet stretch before the PFD release")
     stop = max(edges[-1], ref_port + periods * PERIOD) + TAIL
@@ -582,12 +621,12 @@ def closed_run(corner, folder, loop, setting, topfile, start, lag, title, period
     record = simulate(folder, title, deck(corner, title, loop, setting, topfile, CLOSED, timing,
                                           start.state), stop)
     try:
-        return analyse(corner.vdd, loop, record, lag, release, edges[0], periods)
+        return analyse(corner.vdd, loop, record, lag, release, edges[0], periods, quiet)
     except MeasurementError as error:
         raise RunError(f"run {title}: {error}; see {record.log}") from None
 
 
-def analyse(vdd, loop, record, lag, release, first, periods=KEPT):
+def analyse(vdd, loop, record, lag, release, first, periods=KEPT, quiet=QUIET):
     """Counts, lags and control movement from fb edge 1, expected near `first`."""
     time = record.time
     reference = counting.rising(time, record["ref"], vdd)
@@ -617,7 +656,7 @@ def analyse(vdd, loop, record, lag, release, first, periods=KEPT):
         raise MeasurementError(f"fb and ref edges do not pair: lags {np.round(lags * 1e12)} ps")
     if not release < min(reference[0], feedback[0]):
         raise MeasurementError(f"the PFD release at {release * 1e9:.3f} ns comes after the first comparison")
-    movement = control_movement(time, record["vctrl"], release - QUIET, release, reference[periods - 1])
+    movement = control_movement(time, record["vctrl"], release - quiet, release, reference[periods - 1])
     return Closed(record, reference, feedback, counts, wanted, steps,
                   counting.wrong_counts(counts, wanted), lags, lag, movement)
 

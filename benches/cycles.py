@@ -3,6 +3,7 @@
 # ============================================================================
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from benches import closed_loop as loop
@@ -43,21 +44,32 @@ def judged(lagged, quiet):
     return wrong + sign, lines
 
 
-def channel_runs(corner, folder, channel, setting, top, start):
-    """The run with no imposed error, then the one with the channel's error."""
-    quiet = loop.closed_run(corner, folder, channel, setting, top, start, 0.0, f"{channel.name}_quiet")
-    say(loop.summary(quiet))
+def channel_runs(corner, folder, channel, top):
+    """Setting, calibration and the two runs of one channel: the run with no
+    imposed error and the one with the channel's error, side by side.
+
+    Returns the setting, its log lines and both runs."""
+    setting, curves = loop.measured_setting(corner, channel, folder / f"{channel.name}_blocks")
+    start = loop.calibrate(corner, folder, channel, setting, top)
+    lines = loop.setting_lines(channel, setting, curves, start)
     edges = loop.predicted_edges(channel, start, loop.KEPT)
     lag = loop.imposed_lag(edges, DIRECTIONS[channel.name], MARGIN, loop.KEPT)
-    lagged = loop.closed_run(corner, folder, channel, setting, top, start, lag, f"{channel.name}_lag")
-    return quiet, lagged
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        quiet = pool.submit(loop.closed_run, corner, folder, channel, setting, top, start, 0.0,
+                            f"{channel.name}_quiet")
+        lagged = pool.submit(loop.closed_run, corner, folder, channel, setting, top, start, lag,
+                             f"{channel.name}_lag")
+        quiet, lagged = quiet.result(), lagged.result()
+    return setting, lines + loop.summary(quiet), quiet, lagged
 
 
 def main():
     corner = Corner.from_environment()
     folder = Path(corner.folder) / "cycles"
     top = loop.top_subckt(folder)
+    # built once here, so that the channels' threads find them up to date
     mash.build("cosim")
+    mash.build("sequence")
     begun = loop.child_seconds()
     say([f"run kind: {loop.RUN_KIND}",
          f"corner {corner.name}: {corner.vdd} V, {corner.temp} C; every run starts from the settled "
@@ -65,14 +77,19 @@ def main():
          f"{loop.KEPT} reference periods are checked",
          "sign convention: fb lag is fb less ref, positive when fb is late; the ring speeds up as the "
          "control rises"])
+
+    # The integer channel at every corner and the fractional one at typical
+    # run side by side, each with its two runs side by side, one ngspice
+    # thread a run; their logs are printed in order once all have ended.
+    channels = [loop.INTEGER] + ([loop.FRACTIONAL] if corner.name in FRACTIONAL_CORNERS else [])
+    with ThreadPoolExecutor(max_workers=len(channels)) as pool:
+        work = [pool.submit(channel_runs, corner, folder, channel, top) for channel in channels]
+        done = [job.result() for job in work]
     figures = {}
 
     # integer channel, every corner
-    channel = loop.INTEGER
-    setting, curves = loop.measured_setting(corner, channel, folder / "int_blocks")
-    start = loop.calibrate(corner, folder, channel, setting, top)
-    say(loop.setting_lines(channel, setting, curves, start))
-    quiet, lagged = channel_runs(corner, folder, channel, setting, top, start)
+    setting, lines, quiet, lagged = done[0]
+    say(lines)
     errors, lines = judged(lagged, quiet)
     say(lines)
 
@@ -93,12 +110,9 @@ def main():
     figures["ripple_uv"] = ripple * 1e6
 
     # fractional channel
-    if corner.name in FRACTIONAL_CORNERS:
-        channel = loop.FRACTIONAL
-        setting, curves = loop.measured_setting(corner, channel, folder / "frac_blocks")
-        start = loop.calibrate(corner, folder, channel, setting, top)
-        say(loop.setting_lines(channel, setting, curves, start))
-        quiet, lagged = channel_runs(corner, folder, channel, setting, top, start)
+    if len(done) > 1:
+        setting, lines, quiet, lagged = done[1]
+        say(lines)
         errors, lines = judged(lagged, quiet)
         say(lines)
         figures["frac_errors"] = errors

@@ -29,6 +29,7 @@ MONITOR_MARGIN = 5e-12      # s, monitor bound inside BOUND, for the driver dela
 MONITOR_EDGE   = 0.2e-12    # s, width of the monitor's inside and outside step
 MONITOR_RESET  = 20e-12     # s, time constant that clears the held time
 MAX_STEP       = 20e-12     # s, settling runs
+FAST_STEP      = 15e-12     # s, settling runs at the fast corner
 DIVIDER_STEP   = 2e-12      # s, transistor divider run with trap
 MIN_EDGE       = 20e-12     # s, least fb edge of the behavioural divider
 WAIT_STAND_IN  = 200e-9     # s, sequencer wait while the DAC bench gives none
@@ -39,8 +40,15 @@ CURVE_VOLTS    = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 # Trap stopped with "Timestep too small" at the first fb edges after the
 # release with maximum steps of 10 to 50 ps, and gear at 30 to 50 ps. After
 # one failed Newton step on these devices no smaller step converges, so the
-# settling deck runs gear at 20 ps.
-SETTLE_OPTIONS = GEAR
+# settling deck runs gear at 20 ps. With the default truncation tolerance
+# (trtol = 7) the 6.0 GHz run at typical and fast still stopped about 300 ps
+# after the second fb edge, where the PFD's near window ends and the step sat
+# at its 20 ps limit; trtol = 3 shortens the step there. At fast the run then
+# stopped at the fourth behavioural fb fall, again at a 20 ps step, and went
+# on at 15 ps (hand runs of the sign-off decks to 260 ns), where its edges are
+# fastest. At slow 15 ps cost 1334 s of CPU against 1023 s, too near the
+# bench's 30 minutes, so the shorter step is kept to fast.
+SETTLE_OPTIONS = GEAR + " trtol=3"
 
 RUN_KIND = ("settling run, behavioural ring and dividers fitted at this corner, "
             "PFD, pump, filter, bias and preset DAC as transistors")
@@ -432,9 +440,11 @@ def settling_body(corner, text, setting, ring, divider, sequence, divisions):
     parts += [logic(f"icp{bit}", f"icp{bit}", level) for bit, level in bits(setting.pump, 5)]
     parts += [
         "",
-        "* release: PFD reset off, pump on, preset switches open",
+        "* pump on with the code change, its output held off by the PFD reset",
+        logic("en", "en", 0, 1, CODE_CHANGE),
+        "",
+        "* release: PFD reset off, preset switches open",
         logic("rst", "rst", 1, 0, release),
-        logic("en", "en", 0, 1, release),
         logic("preset", "preset", 1, 0, release),
         logic("presetb", "presetb", 0, 1, release),
         "",
@@ -470,14 +480,20 @@ def monitor(error, bound, name="held"):
 
 
 def settle_control(hold, stop, columns, output, max_step=MAX_STEP, name="held"):
-    """Run the transient until `stop`, or until the monitor has held for `hold` seconds."""
+    """Run the transient until `stop`, or until the monitor has held for `hold` seconds.
+
+    The run starts from an operating point that holds the nodes of the
+    deck's .ic lines, and the held time from zero, which the operating point
+    alone leaves undefined while the error is inside its bound.
+    """
     return "\n".join([
+        f".ic v({name})=0",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
         f"stop when v({name}) > {hold * 1e9:.6g}",
-        f"tran 10p {stop:.6e} 0 {max_step:g} uic",
+        f"tran 10p {stop:.6e} 0 {max_step:g}",
         f"wrdata {output} {' '.join(columns)}",
         "rusage all",
         ".endc",
@@ -678,7 +694,8 @@ def settling_run(corner, folder, loop, cycles=SETTLE_CYCLES):
 
     # the mean over the last cycles lags the error, so a mean's hold waits that much longer
     hold = (HOLD + (loop.average if loop.average > 1 else 0)) * PERIOD
-    control = settle_control(hold, sequence.stop, COLUMNS, f"{loop.name}.txt", MAX_STEP)
+    step = FAST_STEP if corner.name == "fast" else MAX_STEP
+    control = settle_control(hold, sequence.stop, COLUMNS, f"{loop.name}.txt", step)
     log = folder / f"{loop.name}_settle.log"
     try:
         run(body + f".include {state.name}\n" + control, folder, f"{loop.name}_settle")

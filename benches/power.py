@@ -10,6 +10,11 @@ from model import counting, mash
 from model.measure import MeasurementError
 from model.spice import Corner, SimulationError
 
+# The power figure reads no control movement, so the stretch before the PFD
+# release only has to be there. At 6.99 GHz fb edge 1 comes 2.86 ns after the
+# start and ref, at no mean lag, 2.60 ns (typical), which leaves 1.3 ns before
+# a release 1 ns ahead of it, too little for the 1.5 ns of the cycles bench.
+QUIET = 0.3e-9      # s
 
 def main():
     corner = Corner.from_environment()
@@ -25,7 +30,7 @@ def main():
     setting, curves = loop.measured_setting(corner, channel, folder / "blocks")
     start = loop.calibrate(corner, folder, channel, setting, top)
     print("\n".join(loop.setting_lines(channel, setting, curves, start)), flush=True)
-    closed = loop.closed_run(corner, folder, channel, setting, top, start, 0.0, "top_rate")
+    closed = loop.closed_run(corner, folder, channel, setting, top, start, 0.0, "top_rate", quiet=QUIET)
     print("\n".join(loop.summary(closed)), flush=True)
 
     # every period's count against the word captured in the period before

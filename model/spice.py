@@ -6,6 +6,8 @@ import math
 import os
 import re
 import subprocess
+import threading
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -68,7 +70,14 @@ def environment(folder):
     if not pdk:
         raise SimulationError("PDK_ROOT is unset")
     lines = [f"osdi {pdk}/{OSDI}", "set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    path = Path(folder) / ".spiceinit"
+    if not path.is_file() or path.read_text() != text:
+        # written aside and renamed, so that a run starting in the same folder
+        # from another thread never reads a half-written file
+        spare = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+        spare.write_text(text)
+        os.replace(spare, path)
     env = dict(os.environ)
     env["SPICE_USERINIT_DIR"] = str(folder)
     env["OMP_NUM_THREADS"] = "1"
@@ -77,20 +86,48 @@ def environment(folder):
 
 def run(deck, folder, name, timeout=None):
     """Run one deck in its own folder; returns the log, or raises naming the log."""
+    return run_timed(deck, folder, name, timeout)[0]
+
+
+def run_timed(deck, folder, name, timeout=None):
+    """run(), also returning the CPU seconds of this ngspice process alone.
+
+    The CPU is read from the process's own resource usage when it is reaped,
+    so runs started side by side from several threads each get their own.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
-                              stderr=subprocess.STDOUT, env=environment(folder), timeout=timeout)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
+                                   stderr=subprocess.STDOUT, env=environment(folder))
+        try:
+            returncode, usage = _reap(process, timeout)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+            raise SimulationError(f"run {name} failed (no end within {timeout} s); see {log}") from None
     text = log.read_text(errors="replace")
     found = FATAL.search(text)
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+    if returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {returncode}"
         raise SimulationError(f"run {name} failed ({reason}); see {log}")
-    return text
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def _reap(process, timeout):
+    """(exit code, resource usage) of a child, waiting at most `timeout` seconds."""
+    deadline = None if timeout is None else time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG if deadline else 0)
+        if pid == process.pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage
+        if deadline and time.monotonic() > deadline:
+            raise subprocess.TimeoutExpired(process.args, timeout)
+        time.sleep(0.2)
 
 
 def figures(text):

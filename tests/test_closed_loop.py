@@ -237,6 +237,24 @@ def test_imposed_lag_of_a_steady_ring():
     assert loop.imposed_lag(edges, -1, 100e-12, 10) == pytest.approx(-100e-12)
 
 
+def test_first_edge_skips_a_stray_edge_before_the_modulator_release():
+    # a stray edge 0.27 ns after the counter's release, as at typical, then fb edge 1
+    first = loop.first_edge([0.573e-9, 3.328e-9], 6e9, 8.3e-9)
+    assert first == pytest.approx(3.328e-9)
+
+
+def test_first_edge_refuses_a_stray_edge_the_modulator_would_count():
+    stray = loop.MODULATOR_RELEASE + 0.2e-9
+    assert stray < loop.COUNTER_RELEASE + loop.FIRST_LEAST / 6e9
+    with pytest.raises(MeasurementError, match="modulator would count"):
+        loop.first_edge([stray, 3.328e-9], 6e9, 8.3e-9)
+
+
+def test_first_edge_needs_an_edge_that_ends_the_period():
+    with pytest.raises(MeasurementError, match="no fb edge ends"):
+        loop.first_edge([0.573e-9], 6e9, 8.3e-9)
+
+
 def test_predicted_edges_follow_the_modulator(built):
     start = loop.Start(None, 6e-9, 1 / 5.3125e9, 0.0, 0.0, 0.0)
     edges = loop.predicted_edges(loop.FRACTIONAL, start, 10)

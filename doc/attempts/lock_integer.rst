@@ -66,3 +66,33 @@ the corner of each figure.
        release ("Timestep too small", node ``ref_mid``, a NaN in the solution). A 5 ps
        maximum step gets an open-loop fast deck past that edge, at about five times the
        time points, which the 30-minute run limit does not allow for a whole run.
+
+The fourth attempt changed the start of the run and the simulator's step control, and
+kept the blocks.
+
+.. list-table:: Attempt on the start of the run
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - No.
+     - What was tried
+     - Figure
+     - Why it fell short
+   * - 4
+     - Truncation tolerance ``trtol=3`` in the settling deck and a 15 ps maximum step at
+       fast, a start from an operating point that holds every node of the saved state
+       (no ``uic``, which started the transistors' internal nodes at zero), and the pump
+       enabled with the preset code change, 152 ns before the release, as the sequencer
+       now does (``signoff sim`` of ``loop`` at each corner and of ``fractional`` at
+       typical, settling runs).
+     - Slow: 722.5 ns, preset error 0.01 mV. Fast: 293.0 ns, 0.00 mV. Fractional at
+       typical: 518.4 ns. Typical: no figure, the bench passed its 30 minutes at 2.23 us
+       of its 2.56 us run.
+     - At typical the loop holds a steady error just over the bound. A hand run of the
+       same deck to 750 ns held 23 to 24 ps on the phase monitor from 500 ns on, and the
+       monitor reads about 5 ps under the measured error. The PFD and pump give net
+       charge at zero phase error: with the filter and a fixed phase error, they need
+       ``fb`` 20.1 ps late for no net charge (hand runs at typical, pump code 4), and
+       22.5 ps with the dump-side switches changed from rvt to lvt. An earlier
+       typical run, started with ``uic`` and the pump enabled at the release, had held
+       within 19.2 ps from 497.7 ns on.
