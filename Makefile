@@ -13,7 +13,7 @@ NETLIST  := blocks/$(TOP).spice
 LEAVES   := $(patsubst %,blocks/%.spice,$(BLOCKS))
 SYMBOLS  := $(wildcard blocks/*.sym blocks/symbols/*.sym)
 
-.PHONY: all netlists rtl loop test pytest signoff clean
+.PHONY: all netlists rtl loop tuning-cases test pytest signoff clean
 
 # ----------------------------------------------------------------------------
 # Default: the 6.0 GHz loop at the typical corner
@@ -50,6 +50,16 @@ $(NETLIST): blocks/$(TOP).sch blocks/xschemrc $(SYMBOLS) $(LEAVES)
 
 rtl:
 	$(MAKE) -C rtl
+
+# ----------------------------------------------------------------------------
+# Tuning cases of the logic bench's loop model
+# ----------------------------------------------------------------------------
+
+# The vco bench at each corner, about five minutes apiece, read into
+# tests/cases/tuning_typical.csv and tuning_slow.csv
+tuning-cases:
+	$(PYTHON) -m model.tuning_cases typical
+	$(PYTHON) -m model.tuning_cases slow
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off, as CI runs them

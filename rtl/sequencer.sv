@@ -1,0 +1,464 @@
+// ============================================================================
+// sequencer.sv    start-up, band search, trim, preset and release
+// ============================================================================
+
+module sequencer #(
+    parameter int          COUNT_WIDTH   = 13,
+    parameter int          BIAS_CYCLES   = 150,    // bias wait and first preset
+    parameter int          SEARCH_SETTLE = 2,      // after each band change
+    parameter logic [17:0] SEARCH_WINDOW = {3'd5, 3'd5, 3'd4, 3'd4, 3'd3, 3'd3},
+                                                   // log2 ref cycles, first step lowest
+    parameter int          TRIM_WAIT     = 64,     // after each trim code change
+    parameter int          TRIM_WINDOW   = 8,      // log2 ref cycles a trim count
+    parameter int          PRESET_CYCLES = 38,     // DAC settling before release
+    parameter int          TIMEOUT       = 2000,   // start to lock timeout
+    parameter int          PREDICT_GAIN  = 53      // codes per 64 count units, 1.5 GHz/V
+) (
+    input  logic                   ref_clk,
+    input  logic                   rst,
+
+    input  logic                   enable,
+    input  logic                   start,
+    input  logic                   fractional,
+    input  logic                   band_override,
+    input  logic                   trim_override,
+    input  logic             [2:0] integer_word,
+    input  logic             [5:0] fraction_word,
+    input  logic             [4:0] band_value,
+    input  logic             [4:0] trim_value,
+
+    output logic                   count_start,
+    output logic                   count_abort,
+    output logic             [7:0] count_delay,
+    output logic             [8:0] count_window,
+    input  logic                   count_done,
+    input  logic [COUNT_WIDTH-1:0] count,
+
+    output logic                   divide_start,
+    output logic            [19:0] numerator,
+    output logic            [20:0] denominator,
+    input  logic                   divide_done,
+    input  logic                   divide_overflow,
+    input  logic             [6:0] quotient,
+
+    input  logic                   locked,
+
+    output logic             [2:0] state_code,
+    output logic                   search_failed,
+    output logic                   timeout,
+    output logic             [4:0] result_band,
+    output logic             [4:0] result_trim,
+    output logic             [5:0] result_code,
+
+    output logic             [4:0] band,
+    output logic             [4:0] icp,
+    output logic             [5:0] code,
+    output logic                   div_rst,
+    output logic                   pfd_rst,
+    output logic                   cp_en,
+    output logic                   preset,
+    output logic                   presetb
+);
+
+    // ------------------------------------------------------------------------
+    // Constants
+    // ------------------------------------------------------------------------
+
+    localparam int          BAND_MID   = 16;
+    localparam int          ICP_RESET  = 10;
+    localparam int          CODE_MID   = 32;
+    localparam int          CODE_LOW   = 8;
+    localparam int          CODE_HIGH  = 56;
+    localparam int          CODE_SPAN  = 16;
+    localparam int          ICP_OFFSET = 8;
+    localparam int          ICP_MAX    = 31;
+    localparam int          LAST_STEP  = 5;
+    localparam logic [23:0] SEARCH_MOVE = {4'd0, 4'd1, 4'd1, 4'd2, 4'd4, 4'd8};
+
+    typedef enum logic [3:0] {
+        OFF,
+        BIAS_WAIT,
+        SEARCH_COUNT,
+        TRIM_PREDICT,
+        TRIM_START,
+        TRIM_LOW,
+        TRIM_HIGH,
+        TRIM_CHECK,
+        TRIM_PUMP,
+        TRIM_PRESET,
+        PRESET_WAIT,
+        LOCKING,
+        LOCKED,
+        FAILED
+    } state_t;
+
+    state_t state;
+
+    always_comb begin
+        case (state)
+            OFF:          state_code = 3'd0;
+            BIAS_WAIT:    state_code = 3'd1;
+            SEARCH_COUNT: state_code = 3'd2;
+            PRESET_WAIT:  state_code = 3'd4;
+            LOCKING:      state_code = 3'd5;
+            LOCKED:       state_code = 3'd6;
+            FAILED:       state_code = 3'd7;
+            default:      state_code = 3'd3;
+        endcase
+    end
+
+    // ------------------------------------------------------------------------
+    // Target and scaled counts
+    // ------------------------------------------------------------------------
+
+    // M = 576 + 64 I + F is 32 N. A count of W ref cycles scaled by 128 / W
+    // equals M exactly on target.
+    logic [9:0] target;
+
+    assign target = 10'd576 + {1'b0, integer_word, 6'd0}
+                  + {4'd0, fractional ? fraction_word : 6'd0};
+
+    function automatic logic [2:0] window_of(input int index);
+        return SEARCH_WINDOW[3 * index +: 3];
+    endfunction
+
+    function automatic logic signed [21:0] scaled(input logic [COUNT_WIDTH-1:0] value,
+                                                   input logic [2:0]             window_log2);
+        return 22'(value) << (3'd7 - window_log2);
+    endfunction
+
+    function automatic logic signed [21:0] distance(input logic signed [21:0] value);
+        logic signed [21:0] error;
+        error = value - 22'(target);
+        return error < 0 ? -error : error;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Search step
+    // ------------------------------------------------------------------------
+
+    logic             [2:0] step;
+    logic             [4:0] position;
+    logic             [4:0] last_band;
+    logic [COUNT_WIDTH-1:0] last_count;
+
+    logic       [3:0] move;
+    logic       [2:0] window_log2;
+    logic             faster_than_target;
+    logic       [5:0] raised;
+    logic       [4:0] next_position;
+    logic             keep_last;
+
+    assign move               = SEARCH_MOVE[4 * step +: 4];
+    assign window_log2        = window_of(32'(step));
+    assign faster_than_target = scaled(count, window_log2) > 22'(target);
+    assign raised             = {1'b0, position} + {2'b0, move};
+    assign next_position      = faster_than_target ? position - 5'(move)
+                              : raised[5] ? 5'd31 : raised[4:0];
+
+    // The last two counts are on adjacent bands either side of the target
+    assign keep_last = distance(scaled(last_count, window_of(LAST_STEP - 1)))
+                    <= distance(scaled(count, window_of(LAST_STEP)));
+
+    // ------------------------------------------------------------------------
+    // Trim codes
+    // ------------------------------------------------------------------------
+
+    // The first trim code sits half a span below the voltage predicted from
+    // the band's count at the mid code, clamped so both codes stay in the
+    // control window
+    logic [COUNT_WIDTH-1:0] band_count;
+    logic             [2:0] band_window;
+    logic signed     [21:0] shortfall;
+    logic signed      [8:0] shortfall_clamped;
+    logic signed     [15:0] predicted;
+    logic signed     [15:0] first_code;
+    logic             [5:0] low_code_next;
+
+    assign shortfall = 22'(target) - scaled(band_count, band_window);
+
+    always_comb begin
+        if (shortfall > 22'sd127) shortfall_clamped = 9'sd127;
+        else if (shortfall < -22'sd128) shortfall_clamped = -9'sd128;
+        else shortfall_clamped = 9'(shortfall);
+
+        predicted  = 16'(CODE_MID) + ((16'(shortfall_clamped) * 16'(PREDICT_GAIN)) >>> 6);
+        first_code = predicted - 16'(CODE_SPAN / 2);
+
+        if (first_code < 16'(CODE_LOW)) low_code_next = 6'(CODE_LOW);
+        else if (first_code > 16'(CODE_HIGH - CODE_SPAN)) low_code_next = 6'(CODE_HIGH - CODE_SPAN);
+        else low_code_next = 6'(first_code);
+    end
+
+    // ------------------------------------------------------------------------
+    // Divider operands
+    // ------------------------------------------------------------------------
+
+    // Pump code: round(0.92 M / D) = floor((184 M + 100 D) / (200 D)).
+    // Preset offset: round(16 |T - n1| / D) = floor((32 |T - n1| + D) / (2 D)).
+    logic             [5:0] low_code;
+    logic [COUNT_WIDTH-1:0] low_count;
+    logic [COUNT_WIDTH-1:0] high_count;
+    logic signed     [14:0] slope;
+    logic signed     [14:0] preset_error;
+    logic            [13:0] preset_error_size;
+    logic             [4:0] icp_trimmed;
+
+    assign slope             = 15'(high_count) - 15'(low_count);
+    assign preset_error      = 15'({target, 1'b0}) - 15'(low_count);
+    assign preset_error_size = 14'(preset_error < 0 ? -preset_error : preset_error);
+
+    always_comb begin
+        if (state == TRIM_PRESET) begin
+            numerator   = 20'({preset_error_size, 5'd0}) + 20'(slope);
+            denominator = 21'({slope, 1'b0});
+        end else begin
+            numerator   = 20'(target) * 20'd184 + 20'(slope) * 20'd100;
+            denominator = 21'(slope) * 21'd200;
+        end
+    end
+
+    logic signed [9:0] preset_code;
+
+    assign preset_code = preset_error < 0 ? 10'(low_code) - 10'(quotient)
+                       : 10'(low_code) + 10'(quotient);
+
+    // ------------------------------------------------------------------------
+    // Sequence
+    // ------------------------------------------------------------------------
+
+    // A restart or disable drops any count in progress, so that no stale
+    // count can finish into the new sequence
+    assign count_abort = !enable || start;
+
+    logic [7:0]  timer;
+    logic [10:0] elapsed;
+    logic        lock_reached;
+
+    always_ff @(posedge ref_clk or posedge rst) begin
+        if (rst) begin
+            state         <= OFF;
+            timer         <= '0;
+            step          <= '0;
+            position      <= 5'(BAND_MID);
+            last_band     <= 5'(BAND_MID);
+            last_count    <= '0;
+            band_count    <= '0;
+            band_window   <= '0;
+            low_code      <= 6'(CODE_MID);
+            low_count     <= '0;
+            high_count    <= '0;
+            icp_trimmed   <= 5'(ICP_RESET);
+            count_start   <= 1'b0;
+            count_delay   <= '0;
+            count_window  <= '0;
+            divide_start  <= 1'b0;
+            search_failed <= 1'b0;
+            result_band   <= '0;
+            result_trim   <= '0;
+            result_code   <= '0;
+            band          <= 5'(BAND_MID);
+            icp           <= 5'(ICP_RESET);
+            code          <= 6'(CODE_MID);
+            div_rst       <= 1'b1;
+            pfd_rst       <= 1'b1;
+            cp_en         <= 1'b0;
+            preset        <= 1'b1;
+            presetb       <= 1'b0;
+        end else begin
+            count_start  <= 1'b0;
+            divide_start <= 1'b0;
+
+            if (!enable || start) begin
+                if (start) state <= BIAS_WAIT;
+                else state <= OFF;
+                timer         <= 8'(BIAS_CYCLES - 1);
+                step          <= '0;
+                position      <= 5'(BAND_MID);
+                band          <= 5'(BAND_MID);
+                icp           <= 5'(ICP_RESET);
+                code          <= 6'(CODE_MID);
+                div_rst       <= 1'b1;
+                pfd_rst       <= 1'b1;
+                cp_en         <= 1'b0;
+                preset        <= 1'b1;
+                presetb       <= 1'b0;
+                if (start) begin
+                    search_failed <= 1'b0;
+                    result_band   <= '0;
+                    result_trim   <= '0;
+                    result_code   <= '0;
+                end
+            end else begin
+                case (state)
+                    OFF: ;
+
+                    // Bias start-up and the first preset at the mid code
+                    BIAS_WAIT: begin
+                        if (timer == 0) begin
+                            count_start  <= 1'b1;
+                            count_delay  <= 8'(SEARCH_SETTLE);
+                            if (band_override) begin
+                                state        <= TRIM_PREDICT;
+                                band         <= band_value;
+                                count_window <= 9'd1 << window_of(LAST_STEP);
+                            end else begin
+                                state        <= SEARCH_COUNT;
+                                count_window <= 9'd1 << window_of(0);
+                            end
+                        end else begin
+                            timer <= timer - 1'b1;
+                        end
+                    end
+
+                    // Moves of 8, 4, 2, 1 and 1 bands, then the nearer of the
+                    // last two bands
+                    SEARCH_COUNT: begin
+                        if (count_done) begin
+                            if (step == 3'(LAST_STEP)) begin
+                                state       <= TRIM_START;
+                                band        <= keep_last ? last_band : position;
+                                result_band <= keep_last ? last_band : position;
+                                band_count  <= keep_last ? last_count : count;
+                                band_window <= keep_last ? window_of(LAST_STEP - 1)
+                                             : window_of(LAST_STEP);
+                            end else begin
+                                step         <= step + 1'b1;
+                                position     <= next_position;
+                                band         <= next_position;
+                                last_band    <= position;
+                                last_count   <= count;
+                                count_start  <= 1'b1;
+                                count_delay  <= 8'(SEARCH_SETTLE);
+                                count_window <= 9'd1 << window_of(32'(step) + 1);
+                            end
+                        end
+                    end
+
+                    // Band override: one count at the mid code for the prediction
+                    TRIM_PREDICT: begin
+                        if (count_done) begin
+                            state       <= TRIM_START;
+                            result_band <= band;
+                            band_count  <= count;
+                            band_window <= window_of(LAST_STEP);
+                        end
+                    end
+
+                    TRIM_START: begin
+                        state        <= TRIM_LOW;
+                        code         <= low_code_next;
+                        low_code     <= low_code_next;
+                        count_start  <= 1'b1;
+                        count_delay  <= 8'(TRIM_WAIT);
+                        count_window <= 9'd1 << TRIM_WINDOW;
+                    end
+
+                    TRIM_LOW: begin
+                        if (count_done) begin
+                            state        <= TRIM_HIGH;
+                            low_count    <= count;
+                            code         <= low_code + 6'(CODE_SPAN);
+                            count_start  <= 1'b1;
+                            count_delay  <= 8'(TRIM_WAIT);
+                            count_window <= 9'd1 << TRIM_WINDOW;
+                        end
+                    end
+
+                    TRIM_HIGH: begin
+                        if (count_done) begin
+                            state      <= TRIM_CHECK;
+                            high_count <= count;
+                        end
+                    end
+
+                    TRIM_CHECK: begin
+                        if (slope <= 0) begin
+                            state         <= FAILED;
+                            search_failed <= 1'b1;
+                        end else begin
+                            state        <= TRIM_PUMP;
+                            divide_start <= 1'b1;
+                        end
+                    end
+
+                    TRIM_PUMP: begin
+                        if (divide_done) begin
+                            state        <= TRIM_PRESET;
+                            divide_start <= 1'b1;
+                            if (divide_overflow || quotient >= 7'(ICP_OFFSET + ICP_MAX))
+                                icp_trimmed <= 5'(ICP_MAX);
+                            else if (quotient <= 7'(ICP_OFFSET))
+                                icp_trimmed <= '0;
+                            else
+                                icp_trimmed <= 5'(quotient - 7'(ICP_OFFSET));
+                        end
+                    end
+
+                    TRIM_PRESET: begin
+                        if (divide_done) begin
+                            result_trim <= trim_override ? trim_value : icp_trimmed;
+                            if (divide_overflow || preset_code < 10'(CODE_LOW)
+                                || preset_code > 10'(CODE_HIGH)) begin
+                                state         <= FAILED;
+                                search_failed <= 1'b1;
+                            end else begin
+                                // The pump comes on with the preset code and settles
+                                // while the PFD reset still holds its output off
+                                state       <= PRESET_WAIT;
+                                timer       <= 8'(PRESET_CYCLES - 1);
+                                code        <= 6'(preset_code);
+                                result_code <= 6'(preset_code);
+                                icp         <= trim_override ? trim_value : icp_trimmed;
+                                cp_en       <= 1'b1;
+                            end
+                        end
+                    end
+
+                    // Release just after a ref edge
+                    PRESET_WAIT: begin
+                        if (timer == 0) begin
+                            state   <= LOCKING;
+                            div_rst <= 1'b0;
+                            pfd_rst <= 1'b0;
+                            preset  <= 1'b0;
+                            presetb <= 1'b1;
+                        end else begin
+                            timer <= timer - 1'b1;
+                        end
+                    end
+
+                    LOCKING: if (locked) state <= LOCKED;
+
+                    LOCKED: if (!locked) state <= LOCKING;
+
+                    FAILED: ;
+
+                    default: state <= OFF;
+                endcase
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Lock timeout
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge ref_clk or posedge rst) begin
+        if (rst) begin
+            elapsed      <= '0;
+            lock_reached <= 1'b0;
+            timeout      <= 1'b0;
+        end else if (start || !enable) begin
+            elapsed      <= '0;
+            lock_reached <= 1'b0;
+            if (start) timeout <= 1'b0;
+        end else if (state == LOCKED) begin
+            lock_reached <= 1'b1;
+        end else if (state != OFF && !lock_reached && !timeout) begin
+            if (elapsed == 11'(TIMEOUT - 1)) timeout <= 1'b1;
+            else elapsed <= elapsed + 1'b1;
+        end
+    end
+
+endmodule

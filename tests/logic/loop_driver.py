@@ -1,0 +1,372 @@
+# ============================================================================
+# loop_driver.py    demtic_logic closed around the loop model
+# ============================================================================
+
+import copy
+import heapq
+import json
+import os
+from dataclasses import dataclass
+
+import numpy as np
+
+from cocotb.triggers import ReadOnly, Timer
+from cocotb.utils import get_sim_time
+
+from model import loopsim
+
+PERIOD_PS  = 4000
+HALF_PS    = 2000
+PCLK_PS    = 150
+RESET_PS   = 41
+STATUS     = 4
+
+# register addresses
+CTRL, CHANNEL, BAND, TRIM, RESULT = 0, 1, 2, 3, 5
+
+# CTRL bits
+ENABLE, FRACTIONAL, BAND_OVERRIDE, TRIM_OVERRIDE, RESTART = 1, 2, 4, 8, 16
+
+# states
+OFF, BIAS, SEARCH, TRIMMING, PRESET, LOCKING, LOCKED, FAILED = range(8)
+
+OUTPUTS = ("band", "icp", "code", "k", "div_rst", "pfd_rst", "cp_en", "preset",
+           "presetb", "rdata")
+
+
+class DriverError(RuntimeError):
+    pass
+
+
+@dataclass
+class Snapshot:
+    cycle:   int
+    band:    int
+    icp:     int
+    code:    int
+    k:       int
+    div_rst: int
+    pfd_rst: int
+    cp_en:   int
+    preset:  int
+    presetb: int
+    rdata:   int
+    addr:    int
+
+    @property
+    def status(self):
+        return self.rdata if self.addr == STATUS else None
+
+    @property
+    def loop_open(self):
+        return (self.div_rst, self.pfd_rst, self.cp_en, self.preset, self.presetb) == (1, 1, 0, 1, 0)
+
+
+def read_int(handle, name):
+    value = handle.value
+    if not value.is_resolvable:
+        raise DriverError(f"{name} is not a known value: {value}")
+    return int(value)
+
+
+# ----------------------------------------------------------------------------
+# Driver
+# ----------------------------------------------------------------------------
+
+class Driver:
+    """One ref period a step: the model runs first, then its edges drive the DUT."""
+
+    def __init__(self, dut, corner, seed=1):
+        self.dut     = dut
+        self.corner  = corner
+        self.loop    = loopsim.Loop(corner, seed=seed, words=[])
+        self.words   = self.loop.words
+        self.released  = False
+        self.edges     = 0
+        self.corrected = False
+        self.reruns    = 0
+        self.now     = 0
+        self.base    = None
+        self.cycle   = 0
+        self.pending = []
+        self.order   = 0
+        self.bus     = (0, STATUS, 0)
+        self.addr    = STATUS
+        self.last    = None
+        self.model   = None
+        self.fb_rise = None
+        self.fb_fall = None
+        self.pclk_previous = None
+        self.fb_override   = None
+        self.history = []
+
+    # ------------------------------------------------------------------------
+    # Events
+    # ------------------------------------------------------------------------
+
+    def schedule(self, time_ps, signal, value):
+        self.order += 1
+        heapq.heappush(self.pending, (int(time_ps), self.order, signal, value))
+
+    async def advance(self, time_ps):
+        if time_ps < self.now:
+            raise DriverError(f"event at {time_ps} ps is before the present {self.now} ps")
+        if time_ps > self.now:
+            await Timer(time_ps - self.now, unit="ps")
+            self.now = time_ps
+
+    async def run_events(self, stop_ps):
+        while self.pending and self.pending[0][0] < stop_ps:
+            time_ps, _, signal, value = heapq.heappop(self.pending)
+            await self.advance(max(time_ps, self.now))
+            if signal == "middle":
+                self.dut.fb.value = 0
+                self.take_word(value)
+            elif signal == "bus":
+                we, addr, wdata = value
+                self.dut.we.value    = we
+                self.dut.addr.value  = addr
+                self.dut.wdata.value = wdata
+                self.addr = addr
+            else:
+                getattr(self.dut, signal).value = value
+
+    def to_ps(self, seconds):
+        return self.base + round(seconds * 1e12)
+
+    # ------------------------------------------------------------------------
+    # Start
+    # ------------------------------------------------------------------------
+
+    async def start(self):
+        """Drive every input to a known level and align to a ref edge."""
+        dut = self.dut
+        for name, value in (("ref_clk", 0), ("rst", 0), ("fb", 0), ("pclk", 0), ("near", 0),
+                            ("we", 0), ("addr", STATUS), ("wdata", 0)):
+            getattr(dut, name).value = value
+        await Timer(1, unit="ps")
+        self.now  = int(get_sim_time(unit="ps"))
+        self.base = -(-self.now // PERIOD_PS) * PERIOD_PS + PERIOD_PS
+        await self.advance(self.base - HALF_PS)
+
+    # ------------------------------------------------------------------------
+    # One ref period
+    # ------------------------------------------------------------------------
+
+    async def step(self):
+        """Run [t, t + 4 ns): ref rises, outputs are read, the model gives the period's edges."""
+        t = self.base + self.cycle * PERIOD_PS
+        await self.run_events(t)
+        await self.advance(t)
+        self.dut.ref_clk.value = 1
+        await ReadOnly()
+
+        dut = self.dut
+        values = {name: read_int(getattr(dut, name), name) for name in OUTPUTS}
+        snapshot = Snapshot(cycle=self.cycle, addr=self.addr, **values)
+        self.last = snapshot
+
+        controls = loopsim.Controls(band=snapshot.band, icp=snapshot.icp, code=snapshot.code,
+                                    div_rst=bool(snapshot.div_rst),
+                                    pfd_rst=bool(snapshot.pfd_rst),
+                                    cp_en=bool(snapshot.cp_en), preset=bool(snapshot.preset),
+                                    k=snapshot.k)
+        saved = self.prepare_words(snapshot)
+        model = self.loop.cycle(controls)
+        self.model = model
+        if self.released and self.loop.periods != self.edges + len(model.fb):
+            raise DriverError(f"model counts {self.loop.periods} fb periods, the driver "
+                              f"{self.edges + len(model.fb)}")
+        self.history.append((snapshot, model.near, model.error, model.frequency))
+
+        self.schedule(t + HALF_PS, "ref_clk", 0)
+        self.schedule(t + HALF_PS, "bus", self.bus)
+        self.pclk_events(model, t)
+        self.fb_events(model, t, snapshot)
+        self.near_event(model, t)
+
+        # ReadOnly cannot be left by a write, so step 1 ps on before the first event
+        await Timer(1, unit="ps")
+        self.now = t + 1
+        await self.run_events(t + PERIOD_PS)
+        if self.corrected:
+            self.rerun(saved, controls, model)
+        self.cycle += 1
+        return snapshot
+
+    # ------------------------------------------------------------------------
+    # Count words
+    # ------------------------------------------------------------------------
+
+    # Period n after the release takes words[n], the k that pcount captured in
+    # the middle of period n - 1. At a ref edge with m fb edges since the
+    # release the DUT's k is already words[m + 1]. When a second fb edge falls
+    # in the same ref period, words[m + 2] is only known at the middle of the
+    # period that the first edge starts, so it is guessed, and the period is
+    # run again from a copy of the model if the guess was wrong.
+
+    def prepare_words(self, snapshot):
+        released = not snapshot.div_rst
+        if released and not self.released:
+            self.words[:] = []
+            self.edges = 0
+        self.released = released
+        if not released:
+            return None
+        while len(self.words) < self.edges + 3:
+            self.words.append(snapshot.k)
+        return copy.deepcopy(self.loop, memo={id(self.loop.corner): self.loop.corner,
+                                              id(self.loop.filter): self.loop.filter,
+                                              id(self.words): self.words})
+
+    def take_word(self, period):
+        word = read_int(self.dut.k, "k")
+        index = period + 1
+        if index < len(self.words):
+            if self.words[index] != word and index <= self.loop.periods:
+                self.corrected = True
+            self.words[index] = word
+        elif index == len(self.words):
+            self.words.append(word)
+        else:
+            raise DriverError(f"count word {index} read before word {len(self.words)}")
+
+    def rerun(self, saved, controls, first):
+        self.corrected = False
+        self.reruns += 1
+        self.loop = saved
+        again = self.loop.cycle(controls)
+        same = (np.array_equal(again.fb, first.fb) and np.array_equal(again.pclk, first.pclk)
+                and again.near == first.near and again.error == first.error)
+        if not same:
+            raise DriverError(f"the period from {first.start:.4e} s ran differently with "
+                              "the corrected count word")
+        self.model = again
+
+    def pclk_events(self, model, t):
+        for edge in model.pclk:
+            rise = max(self.to_ps(edge), t + 1)
+            width = PCLK_PS
+            if self.pclk_previous is not None:
+                width = min(width, (rise - self.pclk_previous) // 2)
+            if width < 1:
+                raise DriverError(f"pclk edges {self.pclk_previous} and {rise} ps are too close")
+            self.schedule(rise, "pclk", 1)
+            self.schedule(rise + width, "pclk", 0)
+            self.pclk_previous = rise
+
+    def fb_events(self, model, t, snapshot):
+        k = snapshot.k
+        if self.fb_override is not None and snapshot.div_rst:
+            edges, half = self.fb_override(t)
+        else:
+            edges, half = [max(self.to_ps(edge), t + 1) for edge in model.fb], None
+        for rise in edges:
+            if self.fb_fall is not None and self.fb_fall >= rise:
+                raise DriverError(f"fb rises at {rise} ps before its fall at {self.fb_fall} ps")
+            if half is not None:
+                width = half
+            elif self.fb_rise is not None and rise - self.fb_rise < 20 * PERIOD_PS:
+                width = (rise - self.fb_rise) // 2
+            else:
+                width = round(1e12 * (8 + k) / max(model.frequency, 1e9))
+            self.schedule(rise, "fb", 1)
+            if half is None and self.released:
+                self.edges += 1
+                self.schedule(rise + width, "middle", self.edges)
+            else:
+                self.schedule(rise + width, "fb", 0)
+            self.fb_fall = rise + width
+            self.fb_rise = rise
+
+    def near_event(self, model, t):
+        if model.error is None:
+            when = t + RESET_PS
+        else:
+            when = t + max(0, round(model.error * 1e12)) + RESET_PS
+        self.schedule(min(when, t + PERIOD_PS - 1), "near", int(bool(model.near)))
+
+    # ------------------------------------------------------------------------
+    # Runs and register access
+    # ------------------------------------------------------------------------
+
+    async def run(self, cycles, until=None):
+        """Step up to `cycles` periods; return the first snapshot meeting `until`, else None."""
+        for _ in range(cycles):
+            snapshot = await self.step()
+            if until is not None and until(snapshot):
+                return snapshot
+        return None
+
+    async def write(self, addr, data):
+        self.bus = (1, addr, data)
+        await self.step()
+        self.bus = (0, STATUS, 0)
+        await self.step()
+
+    async def read(self, addr):
+        self.bus = (0, addr, 0)
+        await self.step()
+        self.bus = (0, STATUS, 0)
+        snapshot = await self.step()
+        if snapshot.addr != addr:
+            raise DriverError(f"read of {addr} saw address {snapshot.addr}")
+        return snapshot.rdata
+
+    async def reset(self, cycles=4):
+        self.dut.rst.value = 1
+        await self.run(cycles)
+        self.dut.rst.value = 0
+        await self.run(2)
+
+    def state(self):
+        status = self.last.status
+        if status is None:
+            raise DriverError("STATUS is not on the bus")
+        return status >> 4 & 7
+
+
+def state_of(snapshot):
+    return None if snapshot.status is None else snapshot.status >> 4 & 7
+
+
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+
+def plain(value):
+    if value is None:
+        return None
+    if isinstance(value, (bool, int, np.bool_, np.integer)):
+        return int(value)
+    return float(value)
+
+
+class Results:
+    """Figures of one case, appended to the results file as JSON lines."""
+
+    def __init__(self, case):
+        self.case    = case
+        self.path    = os.environ["LOGIC_RESULTS"]
+        self.records = []
+
+    def check(self, figure, value, bound, unit=""):
+        kind, limit = bound
+        value = plain(value)
+        if kind not in ("max", "min", "equal", "info"):
+            raise ValueError(f"unknown bound {kind}")
+        if kind == "info":
+            passed = True
+        elif value is None:
+            passed = False
+        else:
+            passed = {"max": value <= limit, "min": value >= limit, "equal": value == limit}[kind]
+        self.records.append({"case": self.case, "figure": figure, "value": value,
+                             "bound": kind, "limit": limit, "unit": unit, "passed": bool(passed)})
+        return passed
+
+    def write(self):
+        with open(self.path, "a") as stream:
+            for record in self.records:
+                stream.write(json.dumps(record) + "\n")
+            stream.write(json.dumps({"case": self.case, "done": True}) + "\n")
