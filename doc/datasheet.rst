@@ -113,7 +113,94 @@ between those symbols, and its export is the netlist that the benches include. B
        and 57 ps and a window of about 130, 210 and 320 ps at fast, typical and
        slow.
 
-4. Notes
+4. Registers
+============
+
+The logic (``rtl/demtic_logic.sv``) runs on ``ref``. Registers are written through a
+synchronous port (``we``, ``addr[2:0]``, ``wdata[15:0]``) sampled on the rising ``ref``
+edge, and ``rdata[15:0]`` holds, after each edge, the register that ``addr`` selected
+before it. Every register is 0 after reset, and unused bits and addresses 6 and 7 read 0.
+The table lists the registers.
+
+.. list-table:: Register map
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Fields
+   * - 0
+     - CTRL
+     - [0] enable, [1] fractional, [2] band override, [3] trim override, [4] restart
+       (write 1; reads 0)
+   * - 1
+     - CHANNEL
+     - [5:0] F, [8:6] I. A write with I above 4 is refused, the register keeps its value
+       and STATUS [7] is set until the next accepted write.
+   * - 2
+     - BAND
+     - [4:0] band used while band override is set
+   * - 3
+     - TRIM
+     - [4:0] pump code used while trim override is set
+   * - 4
+     - STATUS
+     - [0] locked, [1] lost lock (sticky, cleared by writing 1, by a start or by reset),
+       [2] band search failed, [3] lock timeout, [6:4] state, [7] channel refused
+   * - 5
+     - RESULT
+     - [4:0] band, [9:5] pump code, [15:10] preset code
+
+The state field reads 0 (off), 1 (bias wait and first preset), 2 (band search), 3 (trim),
+4 (preset), 5 (locking), 6 (locked) or 7 (failed, loop left open). Setting enable, or
+writing restart while enabled, starts the sequence, and clearing enable opens the loop.
+
+5. Start-up
+===========
+
+After a start the sequencer holds the loop open (``div_rst`` and ``pfd_rst`` high, the
+pump disabled, the preset switches closed) and steps through the states below. The
+band search counts ``pclk``, the ring over 4 while ``pcount`` is held in reset, over
+windows of 8, 8, 16, 16, 32 and 32 reference cycles and ends on the band whose count at
+preset code 32 lies nearest the target. The trim counts ``pclk`` for 256 cycles at each
+of two preset codes 16 apart that bracket the predicted lock voltage, and from the two
+counts takes the pump code that holds ICP KVCO / N and the preset code of the lock
+voltage. The pump is enabled with that preset code, while the PFD reset still holds its
+output off, and the loop is released 38 cycles later (152 ns, the DAC's worst 8-code
+settling at the slow corner with 25 % margin), just after a ``ref`` edge. The table gives
+the times of the RTL, in reference cycles from the start.
+
+.. list-table:: Start-up sequence
+   :header-rows: 1
+
+   * - Step
+     - From cycle
+     - Time
+   * - Bias wait and first preset at code 32
+     - 0
+     - 0 us
+   * - Band search
+     - 150
+     - 0.60 us
+   * - Trim counts at two codes
+     - 292
+     - 1.17 us
+   * - Preset code applied, pump enabled
+     - 958
+     - 3.83 us
+   * - Release
+     - 996
+     - 3.98 us
+
+The logic bench (``python3 -m benches.logic``, the RTL in Verilator around the
+time-domain loop model, a model run) locked at 6.0 GHz 4.264 us after the start with the
+typical and with the slow tuning curves, and at 5.3125 GHz, at I = 0, F = 1 and at
+I = 4, F = 63 after 4.352 us. A lock that has not come 2000 cycles (8 us) after the start
+sets lock timeout, and a target outside every band ends in the failed state with band
+search failed set. The band search takes 142 cycles, over the 75 cycles (0.3 us) that the
+plan gives it, because its last two windows must be 32 cycles long to resolve a quarter
+of a band step.
+
+6. Notes
 ========
 
 The specification asks for schematics simulated with junction areas. The kit's BSIM-CMG

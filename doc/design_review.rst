@@ -44,25 +44,28 @@ sign-off configuration.
      - A 6-bit preset DAC (``vset``) sets all three filter capacitors to the lock
        voltage predicted from the tuning curve, and ``pcount`` is released just
        after a ``ref`` edge.
-     - Rows ``lock_integer`` (``loop`` bench, every corner; *no figure yet* at typical
-       and fast)
-       and ``lock_fractional`` (``fractional`` bench), each run starting from the
-       preset with a 0.5 ns phase error.
+     - Rows ``lock_integer`` (``loop`` bench, every corner; *no figure yet* at
+       typical, where the run holds a steady error just over its bound) and
+       ``lock_fractional`` (``fractional`` bench), each run starting from the preset
+       with a 0.5 ns phase error.
    * - DR-3
      - With one preset level the trim's gain measurement has no second point, so
        the pump code saturates.
      - high
      - The trim counts at two ``vset`` codes.
-     - Logic bench case on the trim at 6.0 GHz (*not built*). Until the logic
-       exists the ``loop`` bench computes the pump code from the measured curve.
+     - Logic bench cases ``lock_integer_typical`` and ``lock_integer_slow``, whose
+       pump code must land within one code of the model's own choice (it misses by 3
+       and 2 codes, listed in the pending list). The ``loop`` bench still computes
+       its pump code from the measured curve.
    * - DR-4
      - Counting ``fb`` to a quarter band step, two gain counts and a weak preset
        add up to about 10.8 us at slow.
      - high
      - The search counts ``pclk`` in a ripple counter with growing windows, and
        ``vset`` has a 150 uA buffer.
-     - ``lock_from_reset`` in the model at the slow corner and a timed logic
-       bench case (*not built*).
+     - ``lock_from_reset`` in the model at the slow corner (*not built*) and the
+       logic bench case ``lock_integer_slow``, timed from the start to lock (4.264 us
+       against 5 us; its search takes 142 cycles against 75, a listed miss).
    * - DR-5
      - The undithered 6-bit MASH 1-1 repeats every 64 or 128 cycles and puts
        tones up to -24 dBc inside the loop bandwidth.
@@ -94,8 +97,8 @@ sign-off configuration.
      - medium
      - The detector judges the share of ``near`` cycles over 64 reference cycles,
        and a wait for lock ends in ``lock timeout``.
-     - Logic bench cases at I = 1, F = 40, at I = 0, F = 1 and at I = 4, F = 63
-       (*not built*).
+     - Logic bench cases ``lock_fractional_1_40``, ``lock_fractional_0_1``,
+       ``lock_fractional_4_63`` and ``switch_to_fractional``.
    * - DR-9
      - One bench held every transistor run, 45 min to 2 h a corner, and no run
        measured the power at 6.99 GHz.
@@ -111,16 +114,17 @@ sign-off configuration.
      - ``pcount`` drives ``m[1:0]``, the pump has ``en``, the PFD has ``rst`` and
        gives ``near``.
      - ``loop`` runs, which go through the preset and release sequence; logic
-       bench cases on the search and the lock detector (*not built*).
+       bench cases on the search (``search_fast_fb``, ``search_unreachable``) and
+       the lock detector (``ring_offset``, ``lock_timeout``).
    * - DR-11
      - When the counter takes k was ambiguous, so one period could mix two values
        and the counts at I = 4, F = 63 come out wrong.
      - medium
      - k is captured mid-period and applied from the next period start, extra
        counts first.
-     - The ``power`` run checks every period's count at I = 4, F = 63 (*no figure
-       yet*); a run of the ``div`` bench through all 64 k transitions at typical,
-       made by hand outside sign-off (0 errors).
+     - The ``power`` run checks every period's count at I = 4, F = 63; a run of the
+       ``div`` bench through all 64 k transitions at typical, made by hand outside
+       sign-off (0 errors).
    * - DR-12
      - Figures open to misreading: a plain charge ratio at 5 ps, lock without
        averaging, undefined start states, a spur read during the correction.
@@ -136,8 +140,7 @@ sign-off configuration.
      - medium
      - The flow constrains ``fb`` at 3.2 ns and holds the modulator in reset
        during the search.
-     - Flow slack rows and a logic bench case with ``fb`` at its fastest
-       (*not built*).
+     - Flow slack rows (*not built*) and the logic bench case ``search_fast_fb``.
    * - R2-1
      - A PFD whose ``near`` falls only while an overlong pulse lasts lets the
        ``ref``-clocked detector see about 99 % ``near`` cycles with the ring stuck
@@ -145,16 +148,17 @@ sign-off configuration.
      - high
      - ``near`` is a per-cycle verdict: the PFD latches any overrun and holds it
        until the next ``ref`` edge has passed it on.
-     - PFD transistor check with early and late ``fb``; the lock detector's logic
-       bench case (*not built*).
+     - PFD transistor check with early and late ``fb``; the logic bench case
+       ``ring_offset``, the ring pushed 60 MHz off after lock (the detector takes
+       ``near`` through a two-flop synchroniser).
    * - R2-2
      - The prescaler's modulus during the band search was undefined, so the search
        could read half the true frequency and pick a wrong band.
      - high
      - ``rst`` forces modulus 2 in ``pcount`` whatever k is, with ``pclk`` still
        running, so ``pclk`` is the ring over 4 during the search.
-     - A divider run with ``rst`` asserted; the search targets in the logic
-       (*not built*).
+     - A divider run with ``rst`` asserted; the logic's search targets, which count
+       the ring over 4 (logic bench, around the model).
    * - R2-3
      - No bench powers up the bias, so a start-up circuit that never conducts, or
        a bias slower than the sequencer's wait, passes every row.
@@ -205,7 +209,7 @@ review and of the second reading of the repaired plan, in the same form as secti
        the preset have settled (the sequencer's wait, from the DAC's settling at the
        slow corner).
      - Row ``preset_error`` from the ``loop`` settling run at every corner (0.01 mV at
-       slow, *no figure yet* at typical and fast).
+       slow, 0.00 mV at fast, *no figure yet* at typical).
    * - RV-4
      - The schematics were columns of devices joined by labels, written by scripts,
        and their size notes were repeated tags.
@@ -223,11 +227,13 @@ review and of the second reading of the repaired plan, in the same form as secti
      - Every deck sets ``method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5
        chgtol=1e-16 rshunt=1e9`` (gear as the fallback), source edges of 20 ps or more
        through a real driver, no pacer, and a start from a saved operating point. The
-       settling runs use gear at a 20 ps maximum step, because trap stopped at the
-       behavioural ``fb`` edges at 10 to 50 ps.
-     - The settling runs at every corner (slow and the fractional run at typical reach
-       their end; the 6.0 GHz runs at typical and fast stop at their first ``fb`` edges
-       and give *no figure yet*) and the CPU times in the README.
+       settling runs use gear with ``trtol=3`` at a 20 ps maximum step (15 ps at
+       fast), because trap stopped at the behavioural ``fb`` edges at 10 to 50 ps, and
+       every run after a settle starts from an operating point that holds the saved
+       state. The ten-cycle runs set ngspice's ``xtrtol`` back to 7.
+     - The settling runs at every corner (all reach their end; the 6.0 GHz run at
+       typical gives *no figure yet*, for its steady error) and the CPU times in the
+       README.
    * - RV-6
      - The ring's gain inside a band changes by up to two to one (band 21 at typical:
        2.85 GHz/V low in the window, 1.45 GHz/V high), so a mean slope sets the
@@ -279,8 +285,8 @@ review and of the second reading of the repaired plan, in the same form as secti
        to 33 %, so the pump code lands 3 to 6 codes off.
      - high
      - Codes about 100 mV apart bracketing the lock voltage, windows of about 1 us.
-     - The logic bench's trim case at the slow corner's curves and
-       ``lock_from_reset`` (*not built*).
+     - The logic bench's trim case at the slow corner's curves (``lock_integer_slow``,
+       2 codes off, a listed miss) and ``lock_from_reset`` (*not built*).
    * - RV-13
      - The model never simulated the filter, so a fault in ``lpf`` could not move a
        model row.
@@ -293,7 +299,7 @@ review and of the second reading of the repaired plan, in the same form as secti
      - high
      - The run starts at another code, switches to the preset code at the start and
        releases after the sequencer's wait.
-     - Row ``preset_error`` (*no figure yet* at typical and fast).
+     - Row ``preset_error`` (*no figure yet* at typical).
    * - RV-15
      - With equal current density the least code had about 700 fins per mirror
        device, 4.5 % at 3 sigma, and gm/Id was taken at 105 C.

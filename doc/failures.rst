@@ -260,12 +260,26 @@ with numpy, and the tuning bench imports matplotlib at its start.
 
 **Pump start-up kick.** When ``en`` rises at the release, the first up pulses pull
 ``cp_out`` down about 3 mV, and the control falls 2.7 mV below the preset before the loop
-turns round, which caps the phase error near 0.82 ns at typical. Open.
+turns round, which caps the phase error near 0.82 ns at typical. A disabled pump holds its
+reference gate at the supply and the replica amplifier's output at ground, and from there
+the reference takes tens of nanoseconds to come back. The pump is now enabled with the
+preset code, 152 ns before the release, while the PFD reset holds its output switches
+off, and the sequencer does the same. In a hand run of the typical settling deck the
+control then rose from the release on (0.3137 V at the release, 0.3244 V 43 ns later).
+The replica node still stood 110 mV above the output at the release in that run, so the
+replica amplifier's settling from the disabled state is open.
 
 **Wrong-sign correction in the ten-cycle run.** With ``fb`` 251 ps late at typical the
-control moved 0.3 mV down against a run with no phase error. The pump's idle current is
-steered to ``dump``, about 14 mV below ``out``, and on each pulse the source node's
-capacitance takes charge from ``out``. Open.
+control moved 0.07 to 1.7 mV down against a run with no phase error. The runs started
+from a 40 ns static settle, but the bias alone needs 99 ns, and the replica node still
+sat at 0.10 V. With a 400 ns settle the pump's nodes were right in the start state, yet
+the runs then threw the pump reference to 1.2 V at their first step and the replica and
+dump nodes drifted 200 mV in 12 ns, because ``uic`` starts the transistors' internal
+nodes at zero. Each pump pulse then moved ``src_p`` by about 150 mV and took its charge
+from ``cp_out``. The runs now start from an operating point that holds the start state's
+nodes (4 s of CPU) and leaves the internal nodes to the solver. With both changes the
+run with ``fb`` 297 ps late moved the control 6.4 mV up against the run with no error.
+The settling deck also starts from such an operating point now.
 
 **Whole-top operating point.** No operating point of the whole top converges, with gmin
 or source stepping. The ten-cycle runs start from a static settle run with the ring held,
@@ -284,8 +298,39 @@ instead, with the loop open and the ring held. The cause is not found.
 the release, at a 20 ps maximum step with trap or gear, with or without the pump. Gear at
 5 ps gets an open-loop deck past it. In the sign-off run the typical deck stopped the same
 way at 165.8 ns, and the same deck at a 15 ps maximum step ran past it to 200 ns (a hand
-run of the sign-off deck, 167 s of CPU). A whole run at that step has not been tried
-against the 30-minute limit. Open.
+run of the sign-off deck, 167 s of CPU).
+
+**Settling run at the end of the near window.** Every node of the failing typical deck was
+written up to its last point: the run stops about 300 ps after the second ``fb`` edge, as the
+PFD's near window ends (``late_b`` rising, the sampler's foot node falling), with the step
+at its 20 ps limit. The monitor sources are not the cause (the deck without them stops at
+the same time), nor are ``itl4``, ``gmin`` or ``maxord = 2``; a smaller truncation
+tolerance is. Hand runs of the sign-off decks with ``trtol = 3``: typical and fast past
+200 ns, slow to 300 ns at 10 % more CPU (184 against 167 s), the fractional deck to 400 ns
+at 6 % more (310 against 292 s). A 50 ps maximum step with ``trtol = 3`` still stops at the
+first ``fb`` edge. The settling deck now runs gear, ``trtol = 3``, 20 ps (15 ps at fast,
+where the run then stopped at the fourth behavioural ``fb`` fall).
+
+**Ten-cycle runs slow under XSPICE.** Each ten-cycle run cost about 20 minutes of CPU, 27 s a
+nanosecond, three times the architecture's estimate. Its log says "Reducing trtol to 1 for
+xspice 'A' devices": the modulator in ``d_cosim`` made ngspice tighten the truncation
+tolerance of the whole circuit sevenfold, and the step fell to a 0.9 ps median. ``set
+xtrtol=7`` keeps the default. Over 12 ns of the typical run against ``trtol = 1``: ring
+period 166.13 against 166.09 ps, supply charge within 0.04 %, control within 0.01 mV, at
+45 % of the CPU (144 against 320 s). Gear at 50 ps with the default took 248 s and trap at
+4 ps 133 s, so trap at 2 ps is kept.
+
+**Stray ``fb`` edge counted by the modulator.** The fractional ten-cycle run at typical
+failed its word check: the counter's words ran one period ahead of the modulator's own
+sequence. The static settle leaves the retiming flop so that ``fb`` rises once 0.27 ns after
+the counter's release, and the modulator, out of reset at 0.2 ns, counted that edge. The
+modulator now leaves reset at 1.5 ns, and the calibration run refuses an ``fb`` edge
+between that and ``fb`` edge 1.
+
+**Record too short for a late last edge.** At 6.99 GHz the loop, released with no imposed
+error, left the last ``fb`` edge 0.22 ns after its reference edge, and the run, stopped
+0.3 ns after the predicted edge, held no ring edge after it, so the count check refused the
+record. Runs now go on 0.6 ns past the predicted edge.
 
 **Fractional run stopped at a period change.** The run stopped at 410 ns, 63 cycles after
 the release, on a NaN that ngspice reported as node ``ref_mid``. The ring model's phase
@@ -293,3 +338,36 @@ table bent at each divider edge, so every change of period put a slope change on
 steepest part of an ``fb`` edge. The table now bends a quarter period either side of each
 edge, where the divider output sits at a rail, and the run reaches its end. A 40 ps ``fb``
 edge still stops a run at an edge, and the element that makes the NaN is not found.
+
+**Static settle at slow and fast.** The ten-cycle benches' static settle from a supply
+ramp stopped with "Timestep too small" at 20.5 ns at slow with a 1 ns maximum step, and
+at 7.7 ns (slow) and 0.9 ns (fast) once ``xtrtol`` was 7 there too. The settle keeps
+ngspice's XSPICE value (``trtol = 1``) and runs at a 0.1 ns maximum step, 59 s of CPU at
+slow.
+
+7. Logic
+========
+
+**Stale count after a restart.** A restart or disable during a count let the old count
+finish into the next sequence, which then chose band 16 and code 56. The ``pclk``
+counter had no abort. Any start or disable now clears it and returns it to idle.
+
+**One count word a reference period.** The loop model first took one ``k`` for each
+reference period, but in fractional lock two ``fb`` periods start in the same reference
+period in about a third of the cycles, and the second took a stale word: the mean
+division came out 21.077 against 21.25. The model takes a word for each ``fb`` period,
+and the logic bench fills it from the RTL's ``k`` in the middle of each period, running
+a period again from a copy of the model when its guess of the word was wrong.
+
+**Band choice at a fixed voltage.** The model first chose its band at 0.35 V, but the
+search holds the control at code 32, which is 0.3325 V at slow. At 0.35 V two channels at
+slow fell outside their band's window and preset codes reached 59. The model now chooses
+at code 32's level.
+
+**A pump test that read the model's own current.** The test of the model's pump charge
+took the expected current from the model itself, so a halved pump current passed. The
+test now holds written-in currents for each corner.
+
+**Info lines marked failed.** The logic bench wrote an info figure with no value as a
+failed check. It now recomputes every pass or miss from the value and its bound, which
+caught the driver's mistake.

@@ -26,10 +26,11 @@ and so the loop bandwidth, at its nominal value in every band.
 ## 1. Results
 
 Each figure below names the run that made it and its kind. Every run is an ngspice
-simulation of the schematics (pre-layout, schematic transistor runs unless the row says
-otherwise), taken from the whole sign-off run of this revision (`signoff run
-signoff/demtic.toml`). The table gives each measured row against the specification's
-limit.
+simulation of the schematics (pre-layout), a schematic transistor run unless the row says
+otherwise. The block rows come from the whole sign-off run (`signoff run
+signoff/demtic.toml`), and the loop rows from `signoff sim signoff/demtic.toml BENCH
+--corner CORNER` of each loop bench on this revision. The table gives each measured row
+against the specification's limit.
 
 | Row | Limit | Typical | Slow | Fast | Bench, kind of run |
 |-----|-------|---------|------|------|--------------------|
@@ -42,28 +43,33 @@ limit.
 | PFD range (ns) | at least 3.5 | 3.8 | 3.8 | 3.8 | `detector`, transistor (3.8 ns is the sweep's end) |
 | Divider top (GHz) | at least 7.69 | 20.95 | 15.61 | 22.14 or more | `div`, transistor |
 | Divider headroom (%) | at least 0 | 109.3 | 109.5 | 71.7 or more | `div`, transistor |
-| Preset error at release (mV) | at most 5 | none | 0.01 | none | `loop`, settling run |
-| 6.0 GHz settling (ns) | at most 2000 | none | 745.9 | none | `loop`, settling run |
-| 5.3125 GHz settling (ns) | at most 2000 | 882.3 | | | `fractional`, settling run |
-| Ten cycles at 6.0 GHz, errors | 0 | none | none | none | `cycles`, transistor: no figure (section 3) |
-| Power at 6.99 GHz (mW) | at most 12 | none | | | `power`, transistor: no figure (section 3) |
+| Preset error at release (mV) | at most 5 | none | 0.01 | 0.00 | `loop`, settling run |
+| 6.0 GHz settling (ns) | at most 2000 | none | 722.5 | 293.0 | `loop`, settling run |
+| 5.3125 GHz settling (ns) | at most 2000 | 518.4 | | | `fractional`, settling run |
+| Ten cycles at 6.0 GHz, errors | 0 | 0 | 0 | 0 | `cycles`, transistor, modulator in `d_cosim` |
+| Ten cycles at 5.3125 GHz, errors | 0 | 0 | | | `cycles`, transistor, modulator in `d_cosim` |
+| Reference spur at 6.0 GHz (dBc) | at most -35 | -82.4 | -95.0 | -83.7 | `cycles`, control ripple of the locked transistor run |
+| Power at 6.99 GHz (mW) | at most 12 | 2.307 | | | `power`, transistor, every period's count checked |
+| Logic bench, failed checks | 0 | 3 | | | `logic`, the RTL in Verilator around the time-domain loop model (model) |
+| Unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test of the RTL |
 
 The settling runs use a behavioural ring and divider chain fitted at the corner to the
 band in use and to the transistor dividers, with the PFD, pump, filter, bias and preset DAC
 as transistors. They start with the preset DAC at the trim's last code, change it to the
-preset code, and release the loop after the sequencer's wait of 152 ns (the DAC's worst
-8-code settling at the slow corner, 119.5 ns, with 25 % margin). At typical and fast the
-6.0 GHz run stops at the first `fb` edges after the release with "Timestep too small"
-(section 3). Before the ring model's phase table was changed to let the fractional run
-through, the same bench settled at typical in 494.6 ns with a preset error of 0.00 mV
-(`signoff sim` of `loop` at typical, settling run), which shows that the repaired blocks
-lock there.
+preset code and enable the pump, and release the loop after the sequencer's wait of 152 ns
+(the DAC's worst 8-code settling at the slow corner, 119.5 ns, with 25 % margin). At
+typical the 6.0 GHz run holds a steady phase error just over the 20 ps bound and gives no
+figure (section 3). The ten-cycle runs start from a settled state with the ring set apart,
+discard the counter's first period and check every count and the sign of the control's
+movement against a run with no phase error. With `fb` 297 ps late at typical the control
+rose 6.4 mV against that run, and with `fb` 546 ps early in the fractional run it fell
+12.6 mV.
 
-The plots below were written by the benches in the sign-off run: the tuning curves at
-typical (`vco`), and the control voltage (top) and phase error (bottom, dotted lines at 0
-and +-20 ps) of the 5.3125 GHz settling run at typical (`fractional`, 64-cycle mean in
-green) and of the 6.0 GHz run at slow (`loop`). The settling plots carry no axis labels;
-each bench's log gives their scales.
+The plots below were written by the benches: the tuning curves at typical (`vco`), and
+the control voltage (top) and phase error (bottom, dotted lines at 0 and +-20 ps) of the
+5.3125 GHz settling run at typical (`fractional`, 64-cycle mean in green) and of the
+6.0 GHz run at slow (`loop`). The settling plots carry no axis labels; each bench's log
+gives their scales.
 
 ![Tuning curves at typical](doc/vco_tuning.png)
 ![5.3125 GHz settling run at typical](doc/fractional_lock.png)
@@ -99,16 +105,17 @@ clocks, and a load on `near`), 254 transistors in all. The whole loop holds 442.
 
 ## 3. Open rows
 
-The 6.0 GHz settling run does not reach its end at typical and fast. It stops at the first
-`fb` edges after the release with "Timestep too small" on a NaN in the solution, so
-`loop` gives no figure there. A 5 ps maximum step gets an open-loop fast deck past that
-edge, at about five times the time points. The ten-cycle transistor runs
-(`cycles`) cost about 20 minutes of CPU each, two to four a corner, so the bench passes its
-30-minute run limit, and a development run at typical moved the control the wrong way after
-a late `fb` edge. The `power` run stops before its ten cycles. The model, the step
-comparison, the logic and the flow are not built. `signoff/pending` lists each open row and
-part with its run and log line, and the sign-off run prints them. `doc/failures.rst` and
-`doc/attempts/` record what was tried.
+At typical the 6.0 GHz settling run holds a steady phase error of about 24 ps on its phase
+monitor from 500 ns on, just over the 20 ps bound, so it runs its whole 2.4 us and passes
+the bench's 30-minute limit. The PFD and pump with the filter give no net charge only with
+`fb` 20.1 ps late (hand runs at typical), and the source of that charge is not found. The
+logic bench misses three checks: its band search takes 142 reference cycles against the
+75 of the plan, and the trim lands 3 and 2 pump codes from the model's own choice at
+typical and slow, because the logic measures the ring's gain as the chord between its two
+trim codes. The model bench, the step comparison and the flow are not built, and the loop
+benches still take their codes from the trim of the measured curves rather than from the
+RTL. `signoff/pending` lists each open row and part with its run and log line, and the
+sign-off run prints them. `doc/failures.rst` and `doc/attempts/` record what was tried.
 
 ## 4. Sign-off
 
@@ -127,11 +134,13 @@ The table lists the make targets and the command for one bench.
 | `make` | exports the top netlist, builds the modulator and runs the 6.0 GHz loop at the typical corner, printing its figures |
 | `make test` | the CI test command: pytest, then `signoff run signoff/demtic.toml` whole |
 | `make netlists` | exports the top schematic `blocks/demtic.sch` to `blocks/demtic.spice` |
-| `make rtl` | lints the modulator, builds its Verilator bench, sequence tool and `d_cosim` library |
+| `make rtl` | lints the modulator and the logic, builds the modulator's Verilator bench, sequence tool and `d_cosim` library |
+| `make -C rtl reset-test` | the Icarus reset test of the logic, printing `unknown_outputs` |
+| `make tuning-cases` | reruns the vco bench at typical and slow and writes the logic bench's tuning cases |
 | `signoff sim signoff/demtic.toml BENCH --corner typical` | runs one bench at one corner while designing |
 
 `.ci/run` installs what the tests use (Debian's `make`, `g++`, `patch`; numpy, scipy,
-matplotlib and pytest from PyPI in a venv under `build/`) and runs `make test`. It needs
+matplotlib, pytest and cocotb from PyPI in a venv under `build/`) and runs `make test`. It needs
 ngspice 45, xschem, Verilator, Icarus, `signoff` and the ASAP7 kit under `$PDK_ROOT`,
 which the machine provides.
 
@@ -142,11 +151,11 @@ The table gives the folders of the repository.
 | Folder | Contents |
 |--------|----------|
 | `blocks/` | the hand-written leaf subcircuits, their xschem symbols, the top schematic and its export |
-| `rtl/` | the MASH 1-1 modulator, its `d_cosim` wrapper and Verilator bench |
-| `model/` | measurement code, tuning, trim, DAC and pump measurements, run timing, ngspice runner and the behavioural ring |
-| `benches/` | sign-off benches (`vco`, `cp`, `detector`, `div`, `loop`, `fractional`, `cycles`, `power`) and development checks |
+| `rtl/` | the logic (`demtic_logic`: sequencer, band search, trim, lock detector, registers), the MASH 1-1 modulator, its `d_cosim` wrapper, Verilator bench and the Icarus reset test |
+| `model/` | measurement code, tuning, trim, DAC and pump measurements, run timing, ngspice runner, the behavioural ring and the time-domain loop model of the logic bench |
+| `benches/` | sign-off benches (`vco`, `cp`, `detector`, `div`, `loop`, `fractional`, `cycles`, `power`, `logic`) and development checks |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest, with inputs in `tests/cases/` and the planted fault in `tests/faults/` |
+| `tests/` | pytest, the cocotb cases of the logic bench in `tests/logic/`, inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design failures, attempts at missed rows |
 
 ## 7. Bench time
