@@ -45,7 +45,8 @@ sign-off configuration.
        voltage predicted from the tuning curve, and ``pcount`` is released just
        after a ``ref`` edge.
      - Rows ``lock_integer`` (``loop`` bench, every corner; *no figure yet* at
-       typical, where the run holds a steady error just over its bound) and
+       typical, where the run holds a steady error just over its bound, and at slow
+       in the whole sign-off run, where it passed its time limit) and
        ``lock_fractional`` (``fractional`` bench), each run starting from the preset
        with a 0.5 ns phase error.
    * - DR-3
@@ -209,7 +210,8 @@ review and of the second reading of the repaired plan, in the same form as secti
        the preset have settled (the sequencer's wait, from the DAC's settling at the
        slow corner).
      - Row ``preset_error`` from the ``loop`` settling run at every corner (0.01 mV at
-       slow, 0.00 mV at fast, *no figure yet* at typical).
+       slow in the bench run alone, 0.00 mV at fast, *no figure yet* at typical and
+       at slow in the whole sign-off run).
    * - RV-4
      - The schematics were columns of devices joined by labels, written by scripts,
        and their size notes were repeated tags.
@@ -231,9 +233,9 @@ review and of the second reading of the repaired plan, in the same form as secti
        fast), because trap stopped at the behavioural ``fb`` edges at 10 to 50 ps, and
        every run after a settle starts from an operating point that holds the saved
        state. The ten-cycle runs set ngspice's ``xtrtol`` back to 7.
-     - The settling runs at every corner (all reach their end; the 6.0 GHz run at
-       typical gives *no figure yet*, for its steady error) and the CPU times in the
-       README.
+     - The settling runs at every corner (alone, all reach their end; the 6.0 GHz
+       run gives *no figure yet* at typical, for its steady error, and at slow in the
+       whole sign-off run, for its time limit) and the CPU times in the README.
    * - RV-6
      - The ring's gain inside a band changes by up to two to one (band 21 at typical:
        2.85 GHz/V low in the window, 1.45 GHz/V high), so a mean slope sets the
@@ -299,7 +301,8 @@ review and of the second reading of the repaired plan, in the same form as secti
      - high
      - The run starts at another code, switches to the preset code at the start and
        releases after the sequencer's wait.
-     - Row ``preset_error`` (*no figure yet* at typical).
+     - Row ``preset_error`` (*no figure yet* at typical, and at slow in the whole
+       sign-off run).
    * - RV-15
      - With equal current density the least code had about 700 fins per mirror
        device, 4.5 % at 3 sigma, and gm/Id was taken at 105 C.

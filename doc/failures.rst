@@ -345,6 +345,16 @@ at 7.7 ns (slow) and 0.9 ns (fast) once ``xtrtol`` was 7 there too. The settle k
 ngspice's XSPICE value (``trtol = 1``) and runs at a 0.1 ns maximum step, 59 s of CPU at
 slow.
 
+**Steady phase error at typical.** The 6.0 GHz settling run at typical holds 23 to 24 ps
+on its phase monitor, just over the 20 ps bound, so it never settles by the row's
+definition. With the PFD, pump and filter alone (hand runs at typical, a fixed phase
+error, the control's drift over nine periods), no net charge needs ``fb`` 26.5 ps late at
+pump code 2 and 20.1 ps at code 4. Doubling the drivers of the up switches moved it to
+39.8 ps, and lvt dump-side switches to 22.5 ps at code 4; a stronger down driver and a
+weaker up driver stopped with "Timestep too small" in that deck. The faster up edge
+raising the error points at the charge that the switches inject as they turn off.
+Open.
+
 7. Logic
 ========
 

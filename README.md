@@ -59,7 +59,10 @@ as transistors. They start with the preset DAC at the trim's last code, change i
 preset code and enable the pump, and release the loop after the sequencer's wait of 152 ns
 (the DAC's worst 8-code settling at the slow corner, 119.5 ns, with 25 % margin). At
 typical the 6.0 GHz run holds a steady phase error just over the 20 ps bound and gives no
-figure (section 3). The ten-cycle runs start from a settled state with the ring set apart,
+figure (section 3). The slow figures come from `signoff sim` of `loop` alone; in the whole
+sign-off run the same bench passed its 30-minute limit with the ten-cycle runs beside it,
+1.557 us into its 1.61 us run, while fast gave the same 293.0 ns and 0.00 mV there. The
+ten-cycle runs start from a settled state with the ring set apart,
 discard the counter's first period and check every count and the sign of the control's
 movement against a run with no phase error. With `fb` 297 ps late at typical the control
 rose 6.4 mV against that run, and with `fb` 546 ps early in the fractional run it fell
@@ -108,7 +111,9 @@ clocks, and a load on `near`), 254 transistors in all. The whole loop holds 442.
 At typical the 6.0 GHz settling run holds a steady phase error of about 24 ps on its phase
 monitor from 500 ns on, just over the 20 ps bound, so it runs its whole 2.4 us and passes
 the bench's 30-minute limit. The PFD and pump with the filter give no net charge only with
-`fb` 20.1 ps late (hand runs at typical), and the source of that charge is not found. The
+`fb` 26.5 ps late at the run's pump code (hand runs at typical), and the source of that
+charge is not found. In the whole sign-off run the slow `loop` bench also passed its limit,
+beside the ten-cycle runs, although it settles in 722.5 ns when run alone. The
 logic bench misses three checks: its band search takes 142 reference cycles against the
 75 of the plan, and the trim lands 3 and 2 pump codes from the model's own choice at
 typical and slow, because the logic measures the ring's gain as the chord between its two
@@ -160,21 +165,25 @@ The table gives the folders of the repository.
 
 ## 7. Bench time
 
-The table gives the wall time of each bench at each corner from the whole sign-off run of
-this revision on an 8-core machine, with the benches running side by side. Every bench
-runs one ngspice thread at a time, so its wall time is close to its CPU time (the `loop`
-bench at slow printed 1218 s of CPU against 1225 s of wall time), except `vco`, which runs
-two side by side and printed 367, 416 and 348 s of CPU.
+The table gives the wall time of each bench at each corner in the whole sign-off run of
+this revision on an 8-core machine (CI on a clean clone with an empty HOME, 52 minutes in
+all, pytest 597 passed, `SIGNOFF OPEN`), with the benches running side by side. Most
+benches run one ngspice thread at a time. `vco` runs two side by side, and `cycles` runs
+both runs of a channel, and at typical both channels, side by side, so its wall time is
+well under its CPU time (printed in the last column where the bench prints it).
 
-| Bench | Typical | Slow | Fast | Note |
-|-------|---------|------|------|------|
-| `vco` | 4.2 min | 4.8 min | 4.2 min | 32 bands at seven control levels, band 31 also at vdd |
-| `cp` | 10.0 min | 9.7 min | 13.6 min | 30 mismatch seeds at three codes, then the charge against phase error |
-| `detector` | 3.4 min | 3.3 min | 3.5 min | 18 to 24 phase points; the planted fault reruns it at every corner (4.6 min in all) |
-| `div` | 10.9 min | 12.6 min | 7.1 min | every k at each input rate, and the ring itself at its top |
-| `loop` | 4.1 min | 20.4 min | 5.7 min | block measurements, then the settling run; typical and fast stop at the first `fb` edges |
-| `fractional` | 24.5 min | | | 403 cycles after release, ended early once the error had held |
-| `cycles` | 30 min | 2.8 min | 30 min | typical and fast stopped at the 30-minute run limit; slow stopped in its settle run |
-| `power` | 4.9 min | | | stops before its ten cycles |
+| Bench | Typical | Slow | Fast | CPU, note |
+|-------|---------|------|------|-----------|
+| `vco` | 4.3 min | 5.2 min | 4.7 min | 350, 420 and 373 s; 32 bands at seven control levels, band 31 also at vdd |
+| `cp` | 11.2 min | 10.5 min | 15.5 min | 30 mismatch seeds at three codes, then the charge against phase error |
+| `detector` | 3.6 min | 3.3 min | 3.9 min | 18 to 24 phase points; the planted faults took 3.5 min in all |
+| `div` | 12.3 min | 15.4 min | 7.0 min | every k at each input rate, and the ring itself at its top |
+| `loop` | 30 min | 30 min | 26.1 min | both passed the limit (section 3); fast 1256 s of CPU |
+| `fractional` | 28.7 min | | | 1412 s of CPU, 320 cycles after release |
+| `cycles` | 19.0 min | 18.8 min | 19.1 min | 42.7, 20.8 and 23.4 min of CPU |
+| `power` | 16.2 min | | | 12.4 min of CPU |
+| `logic` | 1.0 min | | | 57 s of CPU, most of it the Verilator build |
 
-The whole CI run took 50 minutes, of which the sign-off's spec check took 41 and the planted fault 4.6.
+The `fractional` bench came within 1.3 minutes of its limit. `cycles` runs up to four
+ngspice processes beside the other benches, and the slow `loop` run, 22 minutes of CPU on
+its own, did not end within the limit beside them.
