@@ -352,8 +352,10 @@ error, the control's drift over nine periods), no net charge needs ``fb`` 26.5 p
 pump code 2 and 20.1 ps at code 4. Doubling the drivers of the up switches moved it to
 39.8 ps, and lvt dump-side switches to 22.5 ps at code 4; a stronger down driver and a
 weaker up driver stopped with "Timestep too small" in that deck. The faster up edge
-raising the error points at the charge that the switches inject as they turn off.
-Open.
+raising the error points at the charge that the switches inject as they turn off. At zero
+error the switch gates are on for nearly the same time (up 36.4 ps, down 38.2 ps at
+mid-rail), and half-size dummy switches on the output, driven by the complements, brought
+the error from 26.5 to 19.2 ps at pump code 2. Open.
 
 7. Logic
 ========
