@@ -11,7 +11,7 @@ BUILD     := build
 DESIGN    := mash.sv
 WRAPPER   := mash_cosim.sv
 LOGIC     := demtic_logic.sv registers.sv sequencer.sv pclk_counter.sv divider.sv \
-             lock_detect.sv channel_sync.sv $(DESIGN)
+             lock_detect.sv channel_sync.sv synchroniser.sv $(DESIGN)
 
 # Verilator's own -Os build, with no host-specific tuning. Without
 # --x-initial-edge a reset that is already high at the first evaluation is

@@ -18,7 +18,6 @@ module channel_sync #(
     logic             request;
     logic             released;
     logic             acknowledge;
-    logic             acknowledge_meta;
     logic             acknowledge_ref;
     logic             busy;
 
@@ -50,40 +49,37 @@ module channel_sync #(
         end
     end
 
-    always_ff @(posedge ref_clk or posedge rst) begin
-        if (rst) begin
-            acknowledge_meta <= 1'b0;
-            acknowledge_ref  <= 1'b0;
-        end else begin
-            acknowledge_meta <= acknowledge;
-            acknowledge_ref  <= acknowledge_meta;
-        end
-    end
+    synchroniser acknowledge_synchroniser (
+        .clk   (ref_clk),
+        .clear (rst),
+        .in    (acknowledge),
+        .out   (acknowledge_ref)
+    );
 
     // ------------------------------------------------------------------------
     // Load on fb
     // ------------------------------------------------------------------------
 
-    logic             request_meta;
     logic             request_fb;
     logic             first;
     logic [WIDTH-1:0] loaded;
 
+    synchroniser request_synchroniser (
+        .clk   (fb),
+        .clear (hold),
+        .in    (request),
+        .out   (request_fb)
+    );
+
     always_ff @(posedge fb or posedge hold) begin
         if (hold) begin
-            request_meta <= 1'b0;
-            request_fb   <= 1'b0;
             acknowledge  <= 1'b0;
             first        <= 1'b1;
             loaded       <= '0;
-        end else begin
-            request_meta <= request;
-            request_fb   <= request_meta;
-            if (first || request_fb != acknowledge) begin
-                loaded      <= staged;
-                acknowledge <= request_fb;
-                first       <= 1'b0;
-            end
+        end else if (first || request_fb != acknowledge) begin
+            loaded      <= staged;
+            acknowledge <= request_fb;
+            first       <= 1'b0;
         end
     end
 

@@ -25,18 +25,14 @@ module lock_detect #(
     // near synchroniser
     // ------------------------------------------------------------------------
 
-    logic near_meta;
     logic near_sync;
 
-    always_ff @(posedge ref_clk or posedge rst) begin
-        if (rst) begin
-            near_meta <= 1'b0;
-            near_sync <= 1'b0;
-        end else begin
-            near_meta <= near;
-            near_sync <= near_meta;
-        end
-    end
+    synchroniser near_synchroniser (
+        .clk   (ref_clk),
+        .clear (rst),
+        .in    (near),
+        .out   (near_sync)
+    );
 
     // ------------------------------------------------------------------------
     // Block and run counts

@@ -109,18 +109,14 @@ module pclk_counter #(
     // Run synchroniser on pclk
     // ------------------------------------------------------------------------
 
-    logic run_meta;
     logic run_pclk;
 
-    always_ff @(posedge pclk or posedge clear) begin
-        if (clear) begin
-            run_meta <= 1'b0;
-            run_pclk <= 1'b0;
-        end else begin
-            run_meta <= run;
-            run_pclk <= run_meta;
-        end
-    end
+    synchroniser run_synchroniser (
+        .clk   (pclk),
+        .clear (clear),
+        .in    (run),
+        .out   (run_pclk)
+    );
 
     // ------------------------------------------------------------------------
     // Ripple counter
