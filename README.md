@@ -27,9 +27,9 @@ and so the loop bandwidth, at its nominal value in every band.
 
 Each figure below names the run that made it and its kind. Every run is an ngspice
 simulation of the schematics (pre-layout), a schematic transistor run unless the row says
-otherwise. The block rows come from the whole sign-off run (`signoff run
-signoff/demtic.toml`), and the loop rows from `signoff sim signoff/demtic.toml BENCH
---corner CORNER` of each loop bench on this revision. The table gives each measured row
+otherwise. Every figure comes from the whole sign-off run (`signoff run
+signoff/demtic.toml`) of this revision, and `signoff sim signoff/demtic.toml BENCH --corner
+CORNER` of each loop bench gave the same loop figures. The table gives each measured row
 against the specification's limit.
 
 | Row | Limit | Typical | Slow | Fast | Bench, kind of run |
@@ -59,10 +59,9 @@ as transistors. They start with the preset DAC at the trim's last code, change i
 preset code and enable the pump, and release the loop after the sequencer's wait of 152 ns
 (the DAC's worst 8-code settling at the slow corner, 119.5 ns, with 25 % margin). At
 typical the 6.0 GHz run holds a steady phase error just over the 20 ps bound and gives no
-figure (section 3). The slow figures come from `signoff sim` of `loop` alone; in the whole
-sign-off run the same bench passed its 30-minute limit with the ten-cycle runs beside it,
-1.557 us into its 1.61 us run, while fast gave the same 293.0 ns and 0.00 mV there. The
-ten-cycle runs start from a settled state with the ring set apart,
+figure (section 3). An earlier whole sign-off run of the same benches, with more of them
+side by side at the time, stopped the slow run at its 30-minute limit 1.557 us into its
+1.61 us. The ten-cycle runs start from a settled state with the ring set apart,
 discard the counter's first period and check every count and the sign of the control's
 movement against a run with no phase error. With `fb` 297 ps late at typical the control
 rose 6.4 mV against that run, and with `fb` 546 ps early in the fractional run it fell
@@ -112,8 +111,9 @@ At typical the 6.0 GHz settling run holds a steady phase error of about 24 ps on
 monitor from 500 ns on, just over the 20 ps bound, so it runs its whole 2.4 us and passes
 the bench's 30-minute limit. The PFD and pump with the filter give no net charge only with
 `fb` 26.5 ps late at the run's pump code (hand runs at typical), and the source of that
-charge is not found. In the whole sign-off run the slow `loop` bench also passed its limit,
-beside the ten-cycle runs, although it settles in 722.5 ns when run alone. The
+charge is not found. The slow `loop` bench, 20 minutes of CPU, settled in 722.5 ns in the
+last whole sign-off run but passed its 30-minute limit in an earlier one, with more benches
+beside it. The
 logic bench misses three checks: its band search takes 142 reference cycles against the
 75 of the plan, and the trim lands 3 and 2 pump codes from the model's own choice at
 typical and slow, because the logic measures the ring's gain as the chord between its two
@@ -166,7 +166,7 @@ The table gives the folders of the repository.
 ## 7. Bench time
 
 The table gives the wall time of each bench at each corner in the whole sign-off run of
-this revision on an 8-core machine (CI on a clean clone with an empty HOME, 52 minutes in
+this revision on an 8-core machine (CI on a clean clone with an empty HOME, 44 minutes in
 all, pytest 597 passed, `SIGNOFF OPEN`), with the benches running side by side. Most
 benches run one ngspice thread at a time. `vco` runs two side by side, and `cycles` runs
 both runs of a channel, and at typical both channels, side by side, so its wall time is
@@ -174,16 +174,16 @@ well under its CPU time (printed in the last column where the bench prints it).
 
 | Bench | Typical | Slow | Fast | CPU, note |
 |-------|---------|------|------|-----------|
-| `vco` | 4.3 min | 5.2 min | 4.7 min | 350, 420 and 373 s; 32 bands at seven control levels, band 31 also at vdd |
-| `cp` | 11.2 min | 10.5 min | 15.5 min | 30 mismatch seeds at three codes, then the charge against phase error |
-| `detector` | 3.6 min | 3.3 min | 3.9 min | 18 to 24 phase points; the planted faults took 3.5 min in all |
-| `div` | 12.3 min | 15.4 min | 7.0 min | every k at each input rate, and the ring itself at its top |
-| `loop` | 30 min | 30 min | 26.1 min | both passed the limit (section 3); fast 1256 s of CPU |
-| `fractional` | 28.7 min | | | 1412 s of CPU, 320 cycles after release |
-| `cycles` | 19.0 min | 18.8 min | 19.1 min | 42.7, 20.8 and 23.4 min of CPU |
-| `power` | 16.2 min | | | 12.4 min of CPU |
-| `logic` | 1.0 min | | | 57 s of CPU, most of it the Verilator build |
+| `vco` | 3.7 min | 4.0 min | 3.7 min | 312, 355 and 321 s; 32 bands at seven control levels, band 31 also at vdd |
+| `cp` | 9.4 min | 8.8 min | 12.7 min | 30 mismatch seeds at three codes, then the charge against phase error |
+| `detector` | 3.1 min | 2.8 min | 3.0 min | 18 to 24 phase points; the planted faults took 2.5 min in all |
+| `div` | 9.1 min | 12.4 min | 5.9 min | every k at each input rate, and the ring itself at its top |
+| `loop` | 30 min | 25.3 min | 22.1 min | typical passed the limit (section 3); 1214 and 1017 s of CPU at slow and fast |
+| `fractional` | 24.4 min | | | 1183 s of CPU, 320 cycles after release |
+| `cycles` | 16.7 min | 16.8 min | 16.7 min | 38.9, 19.1 and 19.3 min of CPU |
+| `power` | 14.0 min | | | 10.2 min of CPU |
+| `logic` | 0.7 min | | | 40 s of CPU, most of it the Verilator build |
 
-The `fractional` bench came within 1.3 minutes of its limit. `cycles` runs up to four
-ngspice processes beside the other benches, and the slow `loop` run, 22 minutes of CPU on
-its own, did not end within the limit beside them.
+`cycles` runs up to four ngspice processes beside the other benches. In an earlier whole
+run of the same benches, 52 minutes long, `fractional` took 28.7 minutes and the slow
+`loop` bench passed its limit.
