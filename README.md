@@ -48,7 +48,7 @@ against the specification's limit.
 | 5.3125 GHz settling (ns) | at most 2000 | 518.4 | | | `fractional`, settling run |
 | Ten cycles at 6.0 GHz, errors | 0 | 0 | 0 | 0 | `cycles`, transistor, modulator in `d_cosim` |
 | Ten cycles at 5.3125 GHz, errors | 0 | 0 | | | `cycles`, transistor, modulator in `d_cosim` |
-| Reference spur at 6.0 GHz (dBc) | at most -35 | -82.4 | -95.0 | -83.7 | `cycles`, control ripple of the locked transistor run |
+| Reference spur at 6.0 GHz (dBc) | at most -35 | -82.5 | -95.0 | -83.7 | `cycles`, control ripple of the locked transistor run |
 | Power at 6.99 GHz (mW) | at most 12 | 2.307 | | | `power`, transistor, every period's count checked |
 | Logic bench, failed checks | 0 | 3 | | | `logic`, the RTL in Verilator around the time-domain loop model (model) |
 | Unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test of the RTL |
