@@ -64,7 +64,7 @@ side by side at the time, stopped the slow run at its 30-minute limit 1.557 us i
 1.61 us. The ten-cycle runs start from a settled state with the ring set apart,
 discard the counter's first period and check every count and the sign of the control's
 movement against a run with no phase error. With `fb` 297 ps late at typical the control
-rose 6.4 mV against that run, and with `fb` 546 ps early in the fractional run it fell
+rose 6.5 mV against that run, and with `fb` 546 ps early in the fractional run it fell
 12.6 mV.
 
 The plots below were written by the benches: the tuning curves at typical (`vco`), and
