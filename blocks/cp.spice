@@ -76,10 +76,13 @@ NM52 src_n  icp4   n4_c   vss nmos_rvt nfin=4 m=20   ; 16 units
 * Output switches and steering
 * ----------------------------------------------------------------------------
 * The current is steered, never stopped, so src_p and src_n stay near out.
-NM53 out    upb   src_p  vdd pmos_lvt nfin=4 m=50    ; 8 mV at 97.5 uA, slow corner
-NM54 dump   up    src_p  vdd pmos_rvt nfin=4 m=50    ; rvt, leaks a fifth of lvt while dump is off
-NM55 out    dn    src_n  vss nmos_lvt nfin=4 m=25    ; 7 mV at 97.5 uA, slow corner
-NM56 dump   dnb   src_n  vss nmos_rvt nfin=4 m=25    ; rvt, leaks a fifth of lvt while dump is off
+* The switches are as small as their drop allows: each cycle's channel charge
+* does not cancel between the out and dump sides, and at four times this
+* size it set a static phase offset of 23 ps at typical (pump code 2).
+NM53 out    upb   src_p  vdd pmos_lvt nfin=4 m=13    ; about 30 mV at 97.5 uA, slow corner; offset within 5 ps
+NM54 dump   up    src_p  vdd pmos_rvt nfin=4 m=13    ; rvt, leaks a fifth of lvt while dump is off
+NM55 out    dn    src_n  vss nmos_lvt nfin=4 m=7     ; about 25 mV at 97.5 uA, slow corner
+NM56 dump   dnb   src_n  vss nmos_rvt nfin=4 m=7     ; rvt, leaks a fifth of lvt while dump is off
 
 * ----------------------------------------------------------------------------
 * Replica
@@ -88,8 +91,8 @@ NM57 rp_a   iref   vdd    vdd pmos_rvt nfin=160 m=50 ; 8 units
 NM58 rp_b   iref   rp_a   vdd pmos_rvt nfin=160 m=50 ; 8 units
 NM59 rp_c   iref   rp_b   vdd pmos_rvt nfin=160 m=50 ; 8 units
 NM60 rp_d   vss    rp_c   vdd pmos_rvt nfin=4 m=10   ; always on, as the cell switch
-NM61 rep    vss    rp_d   vdd pmos_lvt nfin=4 m=22   ; up switch density at the middle code
-NM62 rep    vdd    rn_d   vss nmos_lvt nfin=4 m=11   ; down switch density at the middle code
+NM61 rep    vss    rp_d   vdd pmos_lvt nfin=4 m=6    ; up switch drop near the middle code's
+NM62 rep    vdd    rn_d   vss nmos_lvt nfin=4 m=3    ; down switch drop near the middle code's
 NM63 rn_d   vdd    rn_c   vss nmos_rvt nfin=4 m=10   ; always on, as the cell switch
 NM64 rn_c   gate_n rn_b   vss nmos_rvt nfin=160 m=50 ; 8 units
 NM65 rn_b   gate_n rn_a   vss nmos_rvt nfin=160 m=50 ; 8 units

@@ -355,7 +355,15 @@ weaker up driver stopped with "Timestep too small" in that deck. The faster up e
 raising the error points at the charge that the switches inject as they turn off. At zero
 error the switch gates are on for nearly the same time (up 36.4 ps, down 38.2 ps at
 mid-rail), and half-size dummy switches on the output, driven by the complements, brought
-the error from 26.5 to 19.2 ps at pump code 2. Open.
+the error from 26.5 to 19.2 ps at pump code 2. With the output held by a source and the
+net charge of six reference periods integrated (hand runs at typical, pump code 2), no net
+charge needed ``fb`` 23.4 ps late; holding ``dump`` at ``out`` with an ideal source
+changed nothing (29.0 ps), halving the down switches gave 20.8 ps, halving the up
+switches 12.2 ps and halving both 9.8 ps, so the switches' own channel charge set the
+offset, most of it on the up side. The four output and dump switches are now a quarter
+of their size (52 up and 28 down fins), with the replica's switches scaled alike: the
+offset is 0.3 ps at typical, +5.0 ps at slow and -4.8 ps at fast (code 2), -4.4 ps at
+typical and +0.2 ps at slow (code 31), in the same held-output runs.
 
 7. Logic
 ========
