@@ -10,7 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from model import channel, counting, mash, trim, tuning
+from model import channel, counting, mash, trim
+
+from benches import calibration
 from model.measure import MeasurementError
 from model.spice import GEAR, OPTIONS, SimulationError, includes, run_timed, top
 
@@ -41,9 +43,6 @@ TAIL          = 0.6e-9      # s, run past the last predicted edge: the loop can 
                             # edge 0.25 ns late after ten periods (6.99 GHz, typical), and a
                             # ring edge must follow it
 SPINE_LOAD    = 100e-15     # F, clock spine behind buf
-MIDDLE        = 0.35        # V, band search level
-CURVE_VOLTS   = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
-PUMP_WINDOW   = 2           # pump codes measured either side of the nominal choice
 MOVE_LEAST    = 0.2e-3      # V, least correction that counts, against the run with no error
 
 # The two settings that converge on an all-transistor ring run with these
@@ -143,104 +142,39 @@ def _helper(name, function):
     return getattr(module, function)
 
 
-def band_curves(corner, loop, folder):
-    """Binary search of the band at mid-window, then the curves of the band
-    below the target and the one above it."""
-    folder = Path(folder)
-    cache = {}
-
-    def middle(band):
-        if band not in cache:
-            cache[band] = tuning.frequencies(corner, band, [MIDDLE], folder / f"search{band:02d}",
-                                             processes=1)[0]
-        return cache[band]
-
-    low, high = 0, tuning.TOP_BAND
-    while low < high:
-        probe = (low + high + 1) // 2
-        if middle(probe) <= loop.target:
-            low = probe
-        else:
-            high = probe - 1
-    bands = [band for band in (low, low + 1) if band <= tuning.TOP_BAND]
-    curves = tuning.sweep(corner, {band: CURVE_VOLTS for band in bands}, folder / "curves", processes=1)
-    return [trim.TuningCurve(curve.band, curve.volts, curve.hertz) for curve in curves.values()]
-
-
-def preset_choice(levels, voltage):
-    """The DAC code whose measured level lies nearest `voltage`."""
-    levels = np.asarray(levels, dtype=float)
-    if levels.shape != (trim.PRESET_CODES,) or not np.all(np.isfinite(levels)):
-        raise MeasurementError(f"need {trim.PRESET_CODES} finite DAC levels, got shape {levels.shape}")
-    if np.any(np.diff(levels) <= 0):
-        raise MeasurementError("the DAC levels do not rise with the code")
-    code = int(np.argmin(np.abs(levels - voltage)))
-    if abs(levels[code] - voltage) > np.max(np.diff(levels)):
-        raise MeasurementError(f"{voltage:.4f} V lies outside the DAC's span "
-                               f"{levels[0]:.4f} to {levels[-1]:.4f} V")
-    return code, float(levels[code])
-
-
-def pump_choice(currents, wanted):
-    """The measured pump code whose current lies nearest `wanted`."""
-    if not currents:
-        raise MeasurementError("no pump current measured")
-    for code, amps in currents.items():
-        if not (np.isfinite(amps) and amps > 0):
-            raise MeasurementError(f"pump code {code}: current {amps} A is not a positive figure")
-    code = min(currents, key=lambda code: (abs(currents[code] - wanted), code))
-    return int(code), float(currents[code])
-
-
 def measured_setting(corner, loop, folder):
-    """Band, preset code and pump code from the ring, the DAC and the pump
-    measured at the corner, in this bench's own folder."""
+    """Band, preset code and pump code that the logic chose around the curves and
+    DAC levels measured at the corner, and the pump's current at its code."""
     folder = Path(folder)
     dac_levels = _helper("dac", "dac_levels")
     pump_currents = _helper("pump", "pump_currents")
 
-    curves = band_curves(corner, loop, folder / "band")
     try:
-        curve = trim.choose_band(curves, loop.target)
-        voltage = trim.lock_voltage(curve, loop.target)
-    except ValueError as error:
-        raise RunError(f"band search for {loop.label}: {error}; runs in {folder / 'band'}") from None
-    kvco = trim.gain(curve, voltage)
-
-    try:
-        preset, level = preset_choice(dac_levels(corner, folder / "dac"), voltage)
+        levels = np.asarray(dac_levels(corner, folder / "dac"), dtype=float)
     except (MeasurementError, SimulationError, ValueError) as error:
         raise RunError(f"preset DAC at {corner.name}: {error}; runs in {folder / 'dac'}") from None
+    if levels.shape != (trim.PRESET_CODES,) or not np.all(np.isfinite(levels)):
+        raise RunError(f"preset DAC at {corner.name}: {levels.size} levels, "
+                       f"{trim.PRESET_CODES} finite wanted; runs in {folder / 'dac'}")
+    try:
+        chosen = calibration.calibrate(corner, loop, folder / "logic", levels)
+        voltage = trim.lock_voltage(chosen.curve, loop.target)
+    except (calibration.CalibrationError, SimulationError, ValueError) as error:
+        raise RunError(f"calibration for {loop.label}: {error}; runs in {folder / 'logic'}") from None
+    for line in calibration.lines(chosen):
+        print(f"{loop.name}: {line}")
 
-    # a window of codes around the nominal choice, widened while the best lies on its edge
-    wanted = trim.LOOP_GAIN * loop.division / kvco
-    centre = trim.pump_code(kvco, loop.division)
-    currents = {}
-    low, high = centre - PUMP_WINDOW, centre + PUMP_WINDOW
-    for _ in range(trim.PUMP_CODES):
-        low, high = max(low, 0), min(high, trim.PUMP_CODES - 1)
-        codes = [code for code in range(low, high + 1) if code not in currents]
-        if codes:
-            try:
-                measured = pump_currents(corner, folder / "pump", codes)
-            except (SimulationError, ValueError) as error:
-                raise RunError(f"pump at {corner.name}: {error}; runs in {folder / 'pump'}") from None
-            missing = [code for code in codes if code not in measured]
-            if missing:
-                raise RunError(f"pump at {corner.name}: no current for codes {missing}; "
-                               f"runs in {folder / 'pump'}")
-            currents.update({code: measured[code] for code in codes})
-        try:
-            pump, current = pump_choice(currents, wanted)
-        except MeasurementError as error:
-            raise RunError(f"pump at {corner.name}: {error}; runs in {folder / 'pump'}") from None
-        if pump == low and low > 0:
-            low -= PUMP_WINDOW
-        elif pump == high and high < trim.PUMP_CODES - 1:
-            high += PUMP_WINDOW
-        else:
-            break
-    return Setting(curve.band, voltage, kvco, preset, level, pump, current), curves
+    try:
+        measured = pump_currents(corner, folder / "pump", [chosen.icp])
+    except (SimulationError, ValueError) as error:
+        raise RunError(f"pump at {corner.name}: {error}; runs in {folder / 'pump'}") from None
+    current = measured.get(chosen.icp)
+    if current is None or not (np.isfinite(current) and current > 0):
+        raise RunError(f"pump at {corner.name}: no positive current for code {chosen.icp}; "
+                       f"runs in {folder / 'pump'}")
+    setting = Setting(chosen.band, voltage, trim.gain(chosen.curve, voltage), chosen.code,
+                      float(levels[chosen.code]), chosen.icp, float(current))
+    return setting, list(chosen.curves.values())
 
 
 def top_subckt(folder):

@@ -13,7 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-from model import channel, mash, measure, ringmodel, trim, tuning
+from model import channel, mash, measure, ringmodel, trim
+
+from benches import calibration
 from model.sequence import CODE_CHANGE, EDGE, PERIOD, REF_DELAY, Sequence
 from model.spice import GEAR, Corner, SimulationError, includes, read_ic, read_table, run
 
@@ -34,8 +36,6 @@ DIVIDER_STEP   = 2e-12      # s, transistor divider run with trap
 MIN_EDGE       = 20e-12     # s, least fb edge of the behavioural divider
 WAIT_STAND_IN  = 200e-9     # s, sequencer wait while the DAC bench gives none
 
-MIDDLE         = 0.35       # V, band search level
-CURVE_VOLTS    = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 
 # Trap stopped with "Timestep too small" at the first fb edges after the
 # release with maximum steps of 10 to 50 ps, and gear at 30 to 50 ps. After
@@ -51,7 +51,8 @@ CURVE_VOLTS    = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 SETTLE_OPTIONS = GEAR + " trtol=3"
 
 RUN_KIND = ("settling run, behavioural ring and dividers fitted at this corner, "
-            "PFD, pump, filter, bias and preset DAC as transistors")
+            "PFD, pump, filter, bias and preset DAC as transistors, band and codes from the logic's "
+            "calibration around the loop model")
 
 
 class BenchError(RuntimeError):
@@ -216,38 +217,6 @@ def supply_ramp(body, rise):
 
 
 # ----------------------------------------------------------------------------
-# Band and tuning curves
-# ----------------------------------------------------------------------------
-
-def band_curves(corner, folder, target):
-    """Tuning curves of the two bands around the target.
-
-    A binary search over the band code at mid-window finds the fastest band
-    still below the target, and that band and the next are then swept at
-    every control level.
-    """
-    folder = Path(folder)
-    middle = {}
-
-    def at_middle(band):
-        if band not in middle:
-            middle[band] = tuning.frequencies(corner, band, [MIDDLE], folder / f"search{band:02d}",
-                                              processes=1)[0]
-        return middle[band]
-
-    low, high = 0, tuning.TOP_BAND
-    while low < high:
-        probe = (low + high + 1) // 2
-        if at_middle(probe) <= target:
-            low = probe
-        else:
-            high = probe - 1
-    wanted = [band for band in (low, low + 1) if band <= tuning.TOP_BAND]
-    swept = tuning.sweep(corner, {band: CURVE_VOLTS for band in wanted}, folder / "curves", processes=1)
-    return [trim.TuningCurve(curve.band, curve.volts, curve.hertz) for curve in swept.values()]
-
-
-# ----------------------------------------------------------------------------
 # Divider chain timing
 # ----------------------------------------------------------------------------
 
@@ -362,34 +331,6 @@ def pump_currents(corner, folder, codes):
     if missing:
         raise BenchError(f"the pump measurement gave no current for codes {missing}; see {folder}")
     return {code: float(found[code]) for code in codes}
-
-
-def pump_search(corner, folder, kvco, division):
-    """Measured currents of the codes around the one that holds ICP KVCO / N.
-
-    Each code costs a few seconds of operating points, so the ends of the
-    trim are measured first, a three-code window is placed where the wanted
-    current falls between them, and the window grows while the best code
-    lies on its edge.
-    """
-    folder = Path(folder)
-    top = trim.PUMP_CODES - 1
-    currents = pump_currents(corner, folder / "ends", (0, top))
-    wanted = trim.LOOP_GAIN * division / kvco
-    guess = int(round(np.interp(wanted, [currents[0], currents[top]], [0, top])))
-    window = {code for code in (guess - 1, guess, guess + 1) if 0 <= code <= top}
-    for step in range(trim.PUMP_CODES):
-        asked = sorted(window - set(currents))
-        if asked:
-            currents.update(pump_currents(corner, folder / f"window{step}", asked))
-        best = trim.pump_choice(currents, kvco, division)
-        if best == min(window) and best > 0:
-            window.add(best - 1)
-        elif best == max(window) and best < top:
-            window.add(best + 1)
-        else:
-            return currents
-    raise BenchError(f"the pump code search did not close; see {folder}")
 
 
 def release_wait():
@@ -607,12 +548,24 @@ class Clock:
 
 
 def measure_blocks(corner, folder, loop, clock):
-    """Everything the trim and the ring model take, measured at this corner."""
-    curves = band_curves(corner, folder / "tuning", loop.target)
-    clock.lap("tuning curves")
-    for curve in curves:
-        print(f"band {curve.band} curve: " + ", ".join(
-            f"{volts:.2f} V {hertz / 1e9:.4f} GHz" for volts, hertz in zip(curve.volts, curve.hertz)))
+    """The divider, the DAC, and the band, codes and curves that the logic chose at this corner."""
+    levels = dac_levels(corner, folder / "dac")
+    clock.lap("DAC levels")
+    print(f"DAC levels: code 0 {levels[0]:.4f} V, code 63 {levels[-1]:.4f} V, "
+          f"mean step {np.mean(np.diff(levels)) * 1e3:.3f} mV")
+
+    try:
+        chosen = calibration.calibrate(corner, loop, folder / "logic", levels)
+    except calibration.CalibrationError as error:
+        raise BenchError(str(error)) from None
+    clock.lap("logic and the curves it reached")
+    for line in calibration.lines(chosen):
+        print(line)
+    for band in (chosen.band - 1, chosen.band, chosen.band + 1):
+        if band in chosen.curves:
+            curve = chosen.curves[band]
+            print(f"band {band} curve: " + ", ".join(
+                f"{volts:.2f} V {hertz / 1e9:.4f} GHz" for volts, hertz in zip(curve.volts, curve.hertz)))
 
     measured = fit_divider(corner, folder / "divider", loop.target, loop.word)
     clock.lap("divider chain")
@@ -620,17 +573,16 @@ def measure_blocks(corner, folder, loop, clock):
     print(f"divider: {measured.source}, ring edge to fb edge {measured.delay * 1e12:.1f} ps, "
           f"fb edge {measured.edge * 1e12:.1f} ps (model {divider.edge * 1e12:.1f} ps)")
 
-    levels = dac_levels(corner, folder / "dac")
-    clock.lap("DAC levels")
-    print(f"DAC levels: code 0 {levels[0]:.4f} V, code 63 {levels[-1]:.4f} V, "
-          f"mean step {np.mean(np.diff(levels)) * 1e3:.3f} mV")
-
-    curve = trim.choose_band(curves, loop.target)
-    kvco = trim.gain(curve, trim.lock_voltage(curve, loop.target))
-    currents = pump_search(corner, folder / "pump", kvco, loop.division)
-    clock.lap("pump currents")
-    print("pump currents: " + ", ".join(f"code {code} {amps * 1e6:.2f} uA" for code, amps in sorted(currents.items())))
-    return curves, divider, levels, currents
+    current = pump_currents(corner, folder / "pump", (chosen.icp,))[chosen.icp]
+    clock.lap("pump current")
+    try:
+        voltage = trim.lock_voltage(chosen.curve, loop.target)
+    except ValueError as error:
+        raise BenchError(f"the logic's band {chosen.band}: {error}") from None
+    setting = trim.Setting(chosen.band, loop.target, loop.division, voltage,
+                           trim.gain(chosen.curve, voltage), chosen.code, float(levels[chosen.code]),
+                           chosen.start, float(levels[chosen.start]), chosen.icp, current)
+    return chosen.curve, divider, setting
 
 
 def partial(path, sequence, setting, corner, clock):
@@ -662,16 +614,14 @@ def settling_run(corner, folder, loop, cycles=SETTLE_CYCLES):
     print(f"channel: {loop.label} (I {loop.integer}, F {loop.fraction}), corner {corner.name}, "
           f"{cycles} reference cycles after release")
 
-    curves, divider, levels, currents = measure_blocks(corner, folder, loop, clock)
-    setting = trim.measured_setting(curves, loop.target, loop.division, levels, currents)
-    curve = next(curve for curve in curves if curve.band == setting.band)
+    curve, divider, setting = measure_blocks(corner, folder, loop, clock)
     ring = ringmodel.fit_ring(curve)
-    print(f"trim: band {setting.band}, predicted lock voltage {setting.voltage:.4f} V, "
+    print(f"setting: band {setting.band}, lock voltage on its curve {setting.voltage:.4f} V, "
           f"KVCO {setting.kvco / 1e9:.3f} GHz/V at that voltage")
-    print(f"trim: preset code {setting.preset} (measured level {setting.preset_level:.4f} V), "
+    print(f"setting: preset code {setting.preset} (measured level {setting.preset_level:.4f} V), "
           f"trim's last code {setting.start} ({setting.start_level:.4f} V, "
           f"{(setting.start_level - setting.preset_level) * 1e3:+.1f} mV)")
-    print(f"trim: pump code {setting.pump} (measured {setting.current * 1e6:.1f} uA), "
+    print(f"setting: pump code {setting.pump} (measured {setting.current * 1e6:.1f} uA), "
           f"ICP KVCO / N {setting.loop_gain * 1e6 / 1e9:.3f} uA GHz/V against {trim.LOOP_GAIN * 1e6 / 1e9:.3f}")
 
     wait, source = release_wait()

@@ -57,6 +57,7 @@ DAC_TAU     = 30e-9              # s
 DETECTOR = {
     "typical": (41e-12, 210e-12),
     "slow":    (57e-12, 320e-12),
+    "fast":    (31e-12, 130e-12),
 }
 
 NEWTON_STEPS = 30
@@ -65,6 +66,14 @@ NEWTON_TIME  = 1e-18             # s
 
 class CaseError(ValueError):
     pass
+
+
+class MissingBand(LookupError):
+    """A run reached a band whose curve the corner data leaves out."""
+
+    def __init__(self, band):
+        super().__init__(f"band {band} has no measured curve")
+        self.band = band
 
 
 def _whole(value, name, low, high):
@@ -95,10 +104,43 @@ class CornerData:
     hertz:  np.ndarray           # (bands, levels)
     reset:  float                # s, PFD reset pulse
     window: float                # s, near window
+    dac:    tuple = None         # V, measured preset levels by code, or None for the ideal DAC
+    pump:   tuple = None         # A, measured pump currents by code, or None for the nominal pump
 
     def __post_init__(self):
         object.__setattr__(self, "levels", tuple(float(value) for value in self.volts))
-        object.__setattr__(self, "curves", tuple(tuple(float(value) for value in row) for row in self.hertz))
+        # a band left out (a row of NaN) has no curve, and reaching it raises MissingBand
+        object.__setattr__(self, "curves", tuple(
+            None if np.all(np.isnan(row)) else tuple(float(value) for value in row)
+            for row in self.hertz))
+        if self.dac is not None:
+            levels = tuple(float(value) for value in self.dac)
+            if len(levels) != CODES or any(b <= a for a, b in zip(levels, levels[1:])):
+                raise ValueError(f"dac must hold {CODES} rising levels")
+            object.__setattr__(self, "dac", levels)
+        if self.pump is not None:
+            currents = tuple(float(value) for value in self.pump)
+            if len(currents) != PUMP_CODES or not all(math.isfinite(value) and value > 0 for value in currents):
+                raise ValueError(f"pump must hold {PUMP_CODES} positive currents")
+            object.__setattr__(self, "pump", currents)
+
+    @classmethod
+    def measured(cls, name, vdd, rscale, cscale, volts, curves, dac):
+        """Corner data from curves measured in a bench: {band: frequencies at volts}.
+
+        Bands left out of `curves` raise MissingBand when a run reaches them.
+        """
+        if name not in DETECTOR:
+            raise ValueError(f"no detector figures for a corner named {name!r}")
+        hertz = np.full((BANDS, len(volts)), np.nan)
+        for band, row in curves.items():
+            row = np.asarray(row, dtype=float)
+            if row.shape != (len(volts),) or not np.all(np.isfinite(row)) or np.any(np.diff(row) <= 0):
+                raise ValueError(f"band {band}: need {len(volts)} rising frequencies")
+            hertz[_whole(band, "band", 0, BANDS - 1)] = row
+        reset, window = DETECTOR[name]
+        return cls(name, float(vdd), float(rscale), float(cscale), np.asarray(volts, dtype=float),
+                   hertz, reset, window, tuple(dac))
 
     @classmethod
     def load(cls, name, path=None):
@@ -182,15 +224,21 @@ class CornerData:
     def point(self, band, volts):
         """Frequency and local gain of one band at one voltage, as frequency() and slope() give them."""
         xs, ys = self.levels, self.curves[band]
+        if ys is None:
+            raise MissingBand(band)
         index = min(max(bisect.bisect_right(xs, volts) - 1, 0), len(xs) - 2)
         low, high = ys[index], ys[index + 1]
         gain = (high - low) / (xs[index + 1] - xs[index])
         return max(low + gain * (volts - xs[index]), LEAST_RATE), gain
 
     def preset_level(self, code):
+        if self.dac is not None:
+            return self.dac[code]
         return (CODE_BASE + code) * self.vdd / CODE_SPAN
 
     def pump_current(self, icp):
+        if self.pump is not None:
+            return self.pump[icp]
         return PUMP_UNIT * (PUMP_BASE + icp) * (self.vdd / 0.7) / self.rscale
 
 

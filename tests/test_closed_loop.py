@@ -268,36 +268,6 @@ def test_predicted_edges_follow_the_modulator(built):
 # Codes from the measured DAC and pump
 # ----------------------------------------------------------------------------
 
-def test_preset_choice_takes_the_nearest_measured_level():
-    levels = 0.16 + 0.0062 * np.arange(64)
-    code, level = loop.preset_choice(levels, 0.3071)
-    assert code == 24 and level == pytest.approx(levels[24])
-    assert loop.preset_choice(levels, 0.3050)[0] == 23
-
-
-def test_preset_choice_refuses_bad_levels():
-    levels = 0.16 + 0.0062 * np.arange(64)
-    with pytest.raises(MeasurementError):
-        loop.preset_choice(levels[:63], 0.3)
-    with pytest.raises(MeasurementError):
-        loop.preset_choice(levels[::-1], 0.3)
-    with pytest.raises(MeasurementError):
-        loop.preset_choice(levels, 0.7)
-    broken = levels.copy()
-    broken[3] = np.nan
-    with pytest.raises(MeasurementError):
-        loop.preset_choice(broken, 0.3)
-
-
-def test_pump_choice_takes_the_nearest_current_in_either_order():
-    assert loop.pump_choice({10: 44e-6, 11: 47e-6}, 46e-6) == (11, 47e-6)
-    assert loop.pump_choice({11: 47e-6, 10: 44e-6}, 45e-6) == (10, 44e-6)
-    with pytest.raises(MeasurementError):
-        loop.pump_choice({}, 46e-6)
-    with pytest.raises(MeasurementError):
-        loop.pump_choice({10: -1e-6}, 46e-6)
-
-
 def test_missing_block_helper_names_itself():
     with pytest.raises(loop.RunError, match="model.nokit_dac"):
         loop._helper("nokit_dac", "dac_levels")

@@ -278,10 +278,8 @@ def bench(tmp_path, monkeypatch):
                             NETLIST=tmp_path / "cells.spice", DIR=run_folder).items():
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
 
-    levels = 0.152 + 6.1e-3 * np.arange(64)
-    currents = {code: 21e-6 + 2.6e-6 * code for code in range(32)}
-    monkeypatch.setattr(loop, "measure_blocks", lambda corner, folder, channel, clock: ([curve()], DIVIDER,
-                                                                                         levels, currents))
+    monkeypatch.setattr(loop, "measure_blocks",
+                        lambda corner, folder, channel, clock: (curve(), DIVIDER, setting()))
     monkeypatch.setattr(loop, "release_wait", lambda: (40e-9, "test"))
     sequence = Sequence(40e-9, 200)
 
@@ -416,29 +414,3 @@ def test_missing_record_fails(bench, capsys, tmp_path):
     captured = capsys.readouterr()
     assert figures(captured.out) == []
     assert "no waveform file" in captured.err and "int_settle.log" in captured.err
-
-
-# ----------------------------------------------------------------------------
-# Pump code search
-# ----------------------------------------------------------------------------
-
-@pytest.mark.parametrize("table, expected", [
-    ({code: 21e-6 + 2.6e-6 * code for code in range(32)}, 5),
-    ({code: 20e-6 + 80e-6 * (code / 31) ** 2 for code in range(32)}, 13),
-    ({code: 60e-6 + 1e-6 * code for code in range(32)}, 0),
-    ({code: 5e-6 + 0.5e-6 * code for code in range(32)}, 31),
-])
-def test_pump_search_finds_the_best_measured_code(monkeypatch, tmp_path, table, expected):
-    # 2 GHz/V at N = 24 wants 34.5 uA
-    asked = []
-
-    def measured(corner, folder, codes):
-        asked.extend(codes)
-        return {code: table[code] for code in codes}
-
-    monkeypatch.setattr(loop, "pump_currents", measured)
-    currents = loop.pump_search(CORNER, tmp_path, 2.0e9, 24)
-    assert trim.pump_choice(currents, 2.0e9, 24) == expected
-    assert trim.pump_choice(table, 2.0e9, 24) == expected
-    assert len(asked) == len(set(asked)) and len(asked) < 20
-    assert {0, 31} <= set(asked)

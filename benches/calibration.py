@@ -1,0 +1,170 @@
+# ============================================================================
+# calibration.py    band, pump and preset codes from the logic at this corner
+# ============================================================================
+
+# The closed-loop benches take their codes from the RTL, not from a script:
+# demtic_logic runs in Icarus through cocotb (tests/logic/calibration.py)
+# around the time-domain loop model, and the model's ring and preset DAC are
+# the ones measured at the bench's corner. The model asks for a band's curve
+# only when the logic applies that band, so the curves are measured as the
+# logic reaches them: a run that reaches a band not yet measured stops, the
+# band is swept, and the run starts again from reset. The pump's current in
+# the model is the nominal one; the logic's choice does not depend on it.
+
+import json
+import re
+import sys
+import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass
+from pathlib import Path
+
+from model import trim, tuning
+
+from benches import logic
+
+SIMULATOR   = "icarus"
+MODULE      = "calibration"
+SEED        = 1
+LIMIT       = 3000         # reference cycles from the enable, the logic bench's lock limit
+MOST_BANDS  = 12           # band sweeps before the calibration is given up
+CURVE_VOLTS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
+STATES      = ("off", "bias", "search", "trim", "preset", "locking", "locked", "failed")
+
+
+class CalibrationError(RuntimeError):
+    """The logic could not be run, or it did not calibrate; names the run folder."""
+
+
+@dataclass(frozen=True)
+class Calibration:
+    band:       int
+    icp:        int
+    code:       int
+    start:      int        # the trim's last DAC code, where the preset moves from
+    released:   int        # reference cycles from the enable to the release
+    locked:     int        # reference cycles from the enable to LOCKED in the model, or None
+    curves:     dict       # band: trim.TuningCurve, every band the logic applied
+    runs:       int
+
+    @property
+    def curve(self):
+        return self.curves[self.band]
+
+
+def header_param(corner, name):
+    """A .param value of the corner's header, which the model's filter scales by."""
+    found = re.findall(rf"^\.param\s+{name}\s*=\s*([0-9.eE+-]+)\s*$", corner.header.read_text(),
+                       re.MULTILINE)
+    if len(found) != 1:
+        raise CalibrationError(f"{corner.header} sets {name} {len(found)} times")
+    return float(found[0])
+
+
+def spec_of(corner, loop, curves, levels, after=0, history=False):
+    return {"corner": corner.name, "vdd": corner.vdd, "rscale": header_param(corner, "rscale"),
+            "cscale": header_param(corner, "cscale"), "volts": list(CURVE_VOLTS),
+            "curves": {str(band): list(curve.hertz) for band, curve in curves.items()},
+            "dac": [float(level) for level in levels], "integer": loop.integer,
+            "fraction": loop.fraction, "fractional": loop.fraction != 0, "seed": SEED,
+            "limit": LIMIT + after, "after": after, "history": history}
+
+
+class LogicRun:
+    """One Icarus build of demtic_logic, run once for each set of measured curves."""
+
+    def __init__(self, folder):
+        from cocotb_tools import runner as cocotb_runner
+        self.folder = Path(folder)
+        self.build  = self.folder / "icarus"
+        self.runner = cocotb_runner.get_runner(SIMULATOR)
+        self.runner.build(sources=logic.makefile_sources(), hdl_toplevel=logic.TOP,
+                          build_dir=self.build, parameters=logic.PARAMETERS,
+                          timescale=("1ps", "1ps"), always=True,
+                          log_file=self.folder / "build.log")
+        for path in (str(logic.CASES), str(logic.ROOT)):
+            if path not in sys.path:
+                sys.path.insert(0, path)
+
+    def __call__(self, spec, name):
+        run = self.folder / name
+        run.mkdir(parents=True, exist_ok=True)
+        (run / "spec.json").write_text(json.dumps(spec) + "\n")
+        result, report = run / "result.json", run / "results.xml"
+        for path in (result, report):
+            path.unlink(missing_ok=True)
+        paths = {"CALIBRATION_SPEC": str(run / "spec.json"), "CALIBRATION_RESULT": str(result)}
+        try:
+            self.runner.test(test_module=MODULE, hdl_toplevel=logic.TOP, build_dir=self.build,
+                             test_dir=run, results_xml=str(report), seed=SEED, extra_env=paths,
+                             log_file=run / "run.log")
+        except SystemExit as stop:
+            raise CalibrationError(f"the logic run stopped with {stop.code}; see {run / 'run.log'}") from None
+        names, failed = logic.failed_cases(report)
+        if names != ["calibrate"] or failed:
+            raise CalibrationError(f"the logic run did not finish its case; see {run / 'run.log'}")
+        try:
+            return json.loads(result.read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise CalibrationError(f"no readable result in {result}: {error}") from None
+
+
+def calibrate(corner, loop, folder, levels, sweep=tuning.sweep, run=None):
+    """The logic's band, pump code, preset code and last trim code for `loop` at `corner`."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        run = run or LogicRun(folder)
+    except Exception as error:
+        raise CalibrationError(f"the logic could not be built for {SIMULATOR}: {error!r}; "
+                               f"see {folder / 'build.log'}") from None
+    curves = {}
+    for attempt in range(MOST_BANDS + 1):
+        result = run(spec_of(corner, loop, curves, levels), f"run{attempt}")
+        band = result.get("missing")
+        if band is not None:
+            if band in curves or len(curves) == MOST_BANDS:
+                raise CalibrationError(f"run{attempt} asked again for band {band} after "
+                                       f"{len(curves)} sweeps; see {folder}")
+            swept = sweep(corner, {band: CURVE_VOLTS}, folder / f"band{band:02d}", processes=1)
+            curves[band] = trim.TuningCurve(band, swept[band].volts, swept[band].hertz)
+            continue
+        state = result.get("state")
+        name = STATES[state] if isinstance(state, int) and 0 <= state < len(STATES) else state
+        if result.get("released") is None or not result.get("trim_codes"):
+            raise CalibrationError(f"the logic did not release the loop within {LIMIT} cycles "
+                                   f"(state {name}); see {folder / f'run{attempt}'}")
+        # the trim's codes in order, the preset code last: the DAC moves to the preset from the one before
+        earlier = [code for code in result["trim_codes"] if code != result["code"]]
+        if not earlier:
+            raise CalibrationError(f"the logic's trim held only the preset code {result['code']}; "
+                                   f"see {folder / f'run{attempt}'}")
+        return Calibration(result["band"], result["icp"], result["code"], earlier[-1],
+                           result["released"], result.get("locked"), curves, attempt + 1)
+    raise CalibrationError(f"the logic reached more than {MOST_BANDS} bands; see {folder}")
+
+
+def lines(calibration):
+    """What a bench log says about the calibration."""
+    released = calibration.released * 4e-3
+    locked = ("did not lock the model" if calibration.locked is None
+              else f"locked the model {calibration.locked * 4e-3:.3f} us after the enable")
+    return [f"logic: band {calibration.band}, pump code {calibration.icp}, preset code "
+            f"{calibration.code}, trim's last code {calibration.start} (demtic_logic in "
+            f"{SIMULATOR} around the loop model with this corner's curves and DAC levels)",
+            f"logic: released {released:.3f} us after the enable and {locked}; "
+            f"bands swept {sorted(calibration.curves)}, {calibration.runs} runs from reset"]
+
+
+def lock_record(corner, loop, folder, curves, levels, after, run):
+    """The model's frequency each reference cycle from the enable, the logic
+    closed around curves of every band, run on for `after` cycles past LOCKED."""
+    result = run(spec_of(corner, loop, curves, levels, after=after, history=True), loop.name)
+    if result.get("missing") is not None:
+        raise CalibrationError(f"{loop.label}: the logic reached band {result['missing']}, "
+                               f"which has no curve; see {Path(folder) / loop.name}")
+    if result.get("released") is None or result.get("frequency") is None:
+        state = result.get("state")
+        name = STATES[state] if isinstance(state, int) and 0 <= state < len(STATES) else state
+        raise CalibrationError(f"{loop.label}: the logic did not release the loop (state {name}); "
+                               f"see {Path(folder) / loop.name}")
+    return result

@@ -1,0 +1,67 @@
+# ============================================================================
+# calibration.py    demtic_logic calibrating around curves measured in a bench
+# ============================================================================
+
+# The closed-loop benches take their band, pump and preset codes from this
+# run: the RTL searches, trims and releases the loop model built from the
+# ring curves and DAC levels that the bench measured at its corner. The
+# bench (benches/calibration.py) writes the corner data and the channel to
+# the file named by CALIBRATION_SPEC and reads the outcome from the file
+# named by CALIBRATION_RESULT.
+
+import json
+import os
+from pathlib import Path
+
+import cocotb
+
+from model import loopsim
+
+from loop_driver import (CHANNEL, CTRL, ENABLE, FAILED, FRACTIONAL, LOCKED, LOCKING, TRIMMING,
+                         Driver, state_of)
+
+
+def corner_from(spec):
+    curves = {int(band): row for band, row in spec["curves"].items()}
+    return loopsim.CornerData.measured(spec["corner"], spec["vdd"], spec["rscale"], spec["cscale"],
+                                       spec["volts"], curves, spec["dac"])
+
+
+@cocotb.test()
+async def calibrate(dut):
+    spec = json.loads(Path(os.environ["CALIBRATION_SPEC"]).read_text())
+    result = {"missing": None, "state": None, "released": None, "locked": None,
+              "band": None, "icp": None, "code": None, "trim_codes": []}
+    driver = Driver(dut, corner_from(spec), seed=spec["seed"])
+    try:
+        await driver.start()
+        await driver.reset()
+        await driver.write(CHANNEL, spec["integer"] << 6 | spec["fraction"])
+        enabled = driver.cycle
+        await driver.write(CTRL, ENABLE | (FRACTIONAL if spec["fractional"] else 0))
+        state = None
+        first = len(driver.history)
+        after = spec.get("after", 0)
+        for _ in range(spec["limit"]):
+            snapshot = await driver.step()
+            state = state_of(snapshot) if snapshot.status is not None else state
+            if state == TRIMMING and (not result["trim_codes"] or result["trim_codes"][-1] != snapshot.code):
+                result["trim_codes"].append(snapshot.code)
+            if state == LOCKING and result["released"] is None:
+                result["released"] = snapshot.cycle - enabled
+                result.update(band=snapshot.band, icp=snapshot.icp, code=snapshot.code)
+            if state == LOCKED and result["locked"] is None:
+                result["locked"] = snapshot.cycle - enabled
+            if result["locked"] is not None:
+                if after == 0:
+                    break
+                after -= 1
+            if state == FAILED:
+                break
+        result["state"] = state
+        if spec.get("history"):
+            result["frequency"] = [float(hertz) for *_, hertz in driver.history[first:]]
+            result["first"] = driver.history[first][0].cycle - enabled if len(driver.history) > first else None
+    except loopsim.MissingBand as missing:
+        result["missing"] = missing.band
+    Path(os.environ["CALIBRATION_RESULT"]).write_text(json.dumps(result) + "\n")
