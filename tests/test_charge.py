@@ -87,9 +87,9 @@ def test_mismatch_rejects_bad_input():
 
 def test_charge_of_a_known_pulse():
     time, current = pump_current(20e-12)
-    assert cycle_charge(time, current, time[0], time[-1]) == pytest.approx(ICP * 20e-12, rel=0.03)
+    assert cycle_charge(time, current, time[0], time[-1]) == pytest.approx(ICP * 20e-12, rel=0.03, abs=0)
     time, current = pump_current(-20e-12)
-    assert cycle_charge(time, current, time[0], time[-1]) == pytest.approx(-ICP * 20e-12, rel=0.03)
+    assert cycle_charge(time, current, time[0], time[-1]) == pytest.approx(-ICP * 20e-12, rel=0.03, abs=0)
 
 
 def test_charge_window_interpolates_ends():
