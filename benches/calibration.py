@@ -133,12 +133,8 @@ def calibrate(corner, loop, folder, levels, sweep=tuning.sweep, run=None):
         if result.get("released") is None or not result.get("trim_codes"):
             raise CalibrationError(f"the logic did not release the loop within {LIMIT} cycles "
                                    f"(state {name}); see {folder / f'run{attempt}'}")
-        # the trim's codes in order, the preset code last: the DAC moves to the preset from the one before
-        earlier = [code for code in result["trim_codes"] if code != result["code"]]
-        if not earlier:
-            raise CalibrationError(f"the logic's trim held only the preset code {result['code']}; "
-                                   f"see {folder / f'run{attempt}'}")
-        return Calibration(result["band"], result["icp"], result["code"], earlier[-1],
+        # the DAC moves to the preset from the trim's last code, which may be the preset itself
+        return Calibration(result["band"], result["icp"], result["code"], result["trim_codes"][-1],
                            result["released"], result.get("locked"), curves, attempt + 1)
     raise CalibrationError(f"the logic reached more than {MOST_BANDS} bands; see {folder}")
 

@@ -158,16 +158,18 @@ writing restart while enabled, starts the sequence, and clearing enable opens th
 ===========
 
 After a start the sequencer holds the loop open (``div_rst`` and ``pfd_rst`` high, the
-pump disabled, the preset switches closed) and steps through the states below. The
-band search counts ``pclk``, the ring over 4 while ``pcount`` is held in reset, over
-windows of 8, 8, 16, 16, 32 and 32 reference cycles and ends on the band whose count at
-preset code 32 lies nearest the target. The trim counts ``pclk`` for 256 cycles at each
-of two preset codes 16 apart that bracket the predicted lock voltage, and from the two
-counts takes the pump code that holds ICP KVCO / N and the preset code of the lock
-voltage. The pump is enabled with that preset code, while the PFD reset still holds its
-output off, and the loop is released 38 cycles later (152 ns, the DAC's worst 8-code
-settling at the slow corner with 25 % margin), just after a ``ref`` edge. The table gives
-the times of the RTL, in reference cycles from the start.
+pump disabled, the preset switches closed) and steps through the states below. The band
+search counts ``pclk``, the ring over 4 while ``pcount`` is held in reset, over windows of
+8, 8, 16, 16, 32 and 32 reference cycles and ends on the band whose count at preset code
+32 lies nearest the target. The trim counts ``pclk`` for 256 cycles at two preset codes 16
+apart that bracket the predicted lock voltage, and then at the code where the line through
+those two counts meets the target. The pump code that holds ICP KVCO / N and the preset
+code of the lock voltage are taken from the line through the third count and the nearer
+first count on the other side of the target. Each count starts 38 cycles after its code is
+set. The pump is enabled with that preset code, while the PFD reset still holds its output
+off, and the loop is released 38 cycles later (152 ns, the DAC's worst 8-code settling at
+the slow corner with 25 % margin), just after a ``ref`` edge. The table gives the times of
+the RTL, in reference cycles from the start.
 
 .. list-table:: Start-up sequence
    :header-rows: 1
@@ -181,24 +183,25 @@ the times of the RTL, in reference cycles from the start.
    * - Band search
      - 150
      - 0.60 us
-   * - Trim counts at two codes
+   * - Trim counts at three codes
      - 292
      - 1.17 us
    * - Preset code applied, pump enabled
-     - 958
-     - 3.83 us
+     - 1213
+     - 4.85 us
    * - Release
-     - 996
-     - 3.98 us
+     - 1251
+     - 5.00 us
 
-The logic bench (``python3 -m benches.logic``, the RTL in Verilator around the
-time-domain loop model, a model run) locked at 6.0 GHz 4.264 us after the start with the
-typical and with the slow tuning curves, and at 5.3125 GHz, at I = 0, F = 1 and at
-I = 4, F = 63 after 4.352 us. A lock that has not come 2000 cycles (8 us) after the start
-sets lock timeout, and a target outside every band ends in the failed state with band
-search failed set. The band search takes 142 cycles, over the 75 cycles (0.3 us) that the
-plan gives it, because its last two windows must be 32 cycles long to resolve a quarter
-of a band step.
+The logic bench (``python3 -m benches.logic``, the RTL in Verilator around the time-domain
+loop model, a model run) locked at 6.0 GHz 5.284 us after the start with the typical and
+with the slow tuning curves, and at 5.3125 GHz, at I = 0, F = 1 and at I = 4, F = 63 after
+5.372 us. The slow lock comes 0.284 us after the 5 us budget of the architecture (section
+4), because of the third trim count. A lock that has not come 2000 cycles (8 us) after the
+start sets lock timeout, and a target outside every band ends in the failed state with
+band search failed set. The band search takes 142 cycles, over the 75 cycles (0.3 us) that
+the plan gives it, because its last two windows must be 32 cycles long to resolve a
+quarter of a band step.
 
 6. Notes
 ========

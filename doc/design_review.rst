@@ -65,8 +65,8 @@ sign-off configuration.
      - The search counts ``pclk`` in a ripple counter with growing windows, and
        ``vset`` has a 150 uA buffer.
      - ``lock_from_reset`` in the model at the slow corner (*not built*) and the
-       logic bench case ``lock_integer_slow``, timed from the start to lock (4.264 us
-       against 5 us; its search takes 142 cycles against 75, a listed miss).
+       logic bench case ``lock_integer_slow``, timed from the start to lock (5.284 us
+       against 5 us, and its search takes 142 cycles against 75, both listed misses).
    * - DR-5
      - The undithered 6-bit MASH 1-1 repeats every 64 or 128 cycles and puts
        tones up to -24 dBc inside the loop bandwidth.
@@ -241,8 +241,10 @@ review and of the second reading of the repaired plan, in the same form as secti
        2.85 GHz/V low in the window, 1.45 GHz/V high), so a mean slope sets the
        bandwidth wrong by up to a factor of two.
      - medium
-     - The trim measures the slope between two preset codes that bracket the lock
-       voltage, and the tuning bench samples every band at seven control voltages.
+     - The trim counts at two preset codes that bracket the lock voltage and at a
+       third code where their line meets the target, and takes the slope from the
+       third point and the nearer one across the target. The tuning bench samples
+       every band at seven control voltages.
      - The ``vco`` bench at seven levels; rows ``bandwidth_low``, ``bandwidth_high``
        and ``peaking`` in every band (model bench *not built*).
    * - RV-7

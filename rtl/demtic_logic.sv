@@ -8,7 +8,7 @@ module demtic_logic #(
     parameter logic [17:0] SEARCH_WINDOW = {3'd5, 3'd5, 3'd4, 3'd4, 3'd3, 3'd3},
                                                    // log2 ref cycles, first step lowest
     parameter int          COUNT_SETTLE  = 2,      // count stop to read
-    parameter int          TRIM_WAIT     = 64,     // after each trim code change
+    parameter int          TRIM_WAIT     = 38,     // DAC settling after each trim code change
     parameter int          TRIM_WINDOW   = 8,      // log2 ref cycles a trim count
     parameter int          PRESET_CYCLES = 38,     // DAC settling before release
     parameter int          LOCK_RUN      = 64,     // integer, near cycles in a row

@@ -8,7 +8,7 @@ module sequencer #(
     parameter int          SEARCH_SETTLE = 2,      // after each band change
     parameter logic [17:0] SEARCH_WINDOW = {3'd5, 3'd5, 3'd4, 3'd4, 3'd3, 3'd3},
                                                    // log2 ref cycles, first step lowest
-    parameter int          TRIM_WAIT     = 64,     // after each trim code change
+    parameter int          TRIM_WAIT     = 38,     // DAC settling after each trim code
     parameter int          TRIM_WINDOW   = 8,      // log2 ref cycles a trim count
     parameter int          PRESET_CYCLES = 38,     // DAC settling before release
     parameter int          TIMEOUT       = 2000,   // start to lock timeout
@@ -84,6 +84,8 @@ module sequencer #(
         TRIM_LOW,
         TRIM_HIGH,
         TRIM_CHECK,
+        TRIM_AIM,
+        TRIM_THIRD,
         TRIM_PUMP,
         TRIM_PRESET,
         PRESET_WAIT,
@@ -191,37 +193,96 @@ module sequencer #(
     end
 
     // ------------------------------------------------------------------------
+    // Trim points
+    // ------------------------------------------------------------------------
+
+    // The chord through the low and high counts only aims the third count,
+    // because on a concave curve it reads the lock voltage high and the gain
+    // low. The preset and pump codes come from the secant between the third
+    // point and the nearer first point across the target.
+    logic             [5:0] low_code;
+    logic             [5:0] high_code;
+    logic [COUNT_WIDTH-1:0] low_count;
+    logic [COUNT_WIDTH-1:0] high_count;
+    logic             [5:0] third_code;
+    logic                   secant;
+
+    logic             [5:0] point_code;
+    logic [COUNT_WIDTH-1:0] point_count;
+    logic             [5:0] other_code;
+    logic [COUNT_WIDTH-1:0] other_count;
+
+    assign high_code = low_code + 6'(CODE_SPAN);
+
+    // Partner of a count just taken at the third code
+    logic [COUNT_WIDTH-1:0] target_count;
+    logic                   third_above;
+    logic                   partner_high;
+    logic                   partner_is_high;
+
+    assign target_count    = COUNT_WIDTH'({target, 1'b0});
+    assign third_above     = count >= target_count;
+    assign partner_high    = third_above ? high_count < target_count : low_count < target_count;
+    assign partner_is_high = (partner_high ? high_code : low_code) == third_code ? !partner_high
+                           : partner_high;
+
+    logic signed      [6:0] span;
+    logic signed     [14:0] rise;
+    logic             [5:0] span_size;
+    logic            [12:0] rise_size;
+    logic             [9:0] rise_capped;
+    logic                   rising;
+    logic signed     [14:0] error;
+    logic            [13:0] error_size;
+
+    assign span        = 7'(other_code) - 7'(point_code);
+    assign rise        = 15'(other_count) - 15'(point_count);
+    assign span_size   = 6'(span < 0 ? -span : span);
+    assign rise_size   = 13'(rise < 0 ? -rise : rise);
+    assign rise_capped = rise_size > 13'd1023 ? 10'd1023 : 10'(rise_size);
+    assign rising      = (span > 0 && rise > 0) || (span < 0 && rise < 0);
+    assign error       = 15'({target, 1'b0}) - 15'(point_count);
+    assign error_size  = 14'(error < 0 ? -error : error);
+
+    // ------------------------------------------------------------------------
     // Divider operands
     // ------------------------------------------------------------------------
 
-    // Pump code: round(0.92 M / D) = floor((184 M + 100 D) / (200 D)).
-    // Preset offset: round(16 |T - n1| / D) = floor((32 |T - n1| + D) / (2 D)).
-    logic             [5:0] low_code;
-    logic [COUNT_WIDTH-1:0] low_count;
-    logic [COUNT_WIDTH-1:0] high_count;
-    logic signed     [14:0] slope;
-    logic signed     [14:0] preset_error;
-    logic            [13:0] preset_error_size;
-    logic             [4:0] icp_trimmed;
+    // Offset from the point: round(span |T - n| / rise) = floor((2 span |T - n| + rise) / (2 rise)).
+    // Pump code: round(0.92 M / D), with D = 16 rise / span the rise scaled to 16 codes,
+    // is floor((23 M span + 200 rise) / (400 rise)).
+    // Codes stay in 8 to 56 and a secant spans at most 32 codes, so both
+    // numerators fit 20 bits. The pump's rise is capped at 1023 counts, where
+    // the quotient is at most 2 either way and the pump code is 0.
+    logic [4:0]  icp_trimmed;
+    logic [14:0] factor;
+    logic [17:0] addend;
 
-    assign slope             = 15'(high_count) - 15'(low_count);
-    assign preset_error      = 15'({target, 1'b0}) - 15'(low_count);
-    assign preset_error_size = 14'(preset_error < 0 ? -preset_error : preset_error);
-
+    // One span multiplier serves both divisions
     always_comb begin
-        if (state == TRIM_PRESET) begin
-            numerator   = 20'({preset_error_size, 5'd0}) + 20'(slope);
-            denominator = 21'({slope, 1'b0});
+        if (state == TRIM_AIM || state == TRIM_PRESET) begin
+            factor      = {error_size, 1'b0};
+            addend      = 18'(rise_size);
+            denominator = 21'(rise_size) * 21'd2;
         end else begin
-            numerator   = 20'(target) * 20'd184 + 20'(slope) * 20'd100;
-            denominator = 21'(slope) * 21'd200;
+            factor      = 15'(target) * 15'd23;
+            addend      = 18'(rise_capped) * 18'd200;
+            denominator = 21'(rise_capped) * 21'd400;
         end
+        numerator = 20'(span_size) * 20'(factor) + 20'(addend);
     end
 
-    logic signed [9:0] preset_code;
+    logic signed [9:0] offset_code;
+    logic        [5:0] aimed_code;
 
-    assign preset_code = preset_error < 0 ? 10'(low_code) - 10'(quotient)
-                       : 10'(low_code) + 10'(quotient);
+    assign offset_code = error < 0 ? 10'(point_code) - 10'(quotient)
+                       : 10'(point_code) + 10'(quotient);
+
+    always_comb begin
+        if (offset_code < 10'(CODE_LOW)) aimed_code = 6'(CODE_LOW);
+        else if (offset_code > 10'(CODE_HIGH)) aimed_code = 6'(CODE_HIGH);
+        else aimed_code = 6'(offset_code);
+    end
 
     // ------------------------------------------------------------------------
     // Sequence
@@ -248,6 +309,12 @@ module sequencer #(
             low_code      <= 6'(CODE_MID);
             low_count     <= '0;
             high_count    <= '0;
+            third_code    <= 6'(CODE_MID);
+            secant        <= 1'b0;
+            point_code    <= '0;
+            point_count   <= '0;
+            other_code    <= '0;
+            other_count   <= '0;
             icp_trimmed   <= 5'(ICP_RESET);
             count_start   <= 1'b0;
             count_delay   <= '0;
@@ -349,6 +416,7 @@ module sequencer #(
                         state        <= TRIM_LOW;
                         code         <= low_code_next;
                         low_code     <= low_code_next;
+                        secant       <= 1'b0;
                         count_start  <= 1'b1;
                         count_delay  <= 8'(TRIM_WAIT);
                         count_window <= 9'd1 << TRIM_WINDOW;
@@ -358,7 +426,7 @@ module sequencer #(
                         if (count_done) begin
                             state        <= TRIM_HIGH;
                             low_count    <= count;
-                            code         <= low_code + 6'(CODE_SPAN);
+                            code         <= high_code;
                             count_start  <= 1'b1;
                             count_delay  <= 8'(TRIM_WAIT);
                             count_window <= 9'd1 << TRIM_WINDOW;
@@ -367,18 +435,55 @@ module sequencer #(
 
                     TRIM_HIGH: begin
                         if (count_done) begin
-                            state      <= TRIM_CHECK;
-                            high_count <= count;
+                            state       <= TRIM_CHECK;
+                            high_count  <= count;
+                            point_code  <= low_code;
+                            point_count <= low_count;
+                            other_code  <= high_code;
+                            other_count <= count;
                         end
                     end
 
+                    // A secant that does not rise falls back to the chord,
+                    // which has already passed this check
                     TRIM_CHECK: begin
-                        if (slope <= 0) begin
-                            state         <= FAILED;
-                            search_failed <= 1'b1;
-                        end else begin
+                        if (rising && secant) begin
                             state        <= TRIM_PUMP;
                             divide_start <= 1'b1;
+                        end else if (rising) begin
+                            state        <= TRIM_AIM;
+                            divide_start <= 1'b1;
+                        end else if (secant) begin
+                            point_code  <= low_code;
+                            point_count <= low_count;
+                            other_code  <= high_code;
+                            other_count <= high_count;
+                        end else begin
+                            state         <= FAILED;
+                            search_failed <= 1'b1;
+                        end
+                    end
+
+                    // Third code at the chord's lock voltage, clamped to the window
+                    TRIM_AIM: begin
+                        if (divide_done) begin
+                            state        <= TRIM_THIRD;
+                            third_code   <= aimed_code;
+                            code         <= aimed_code;
+                            count_start  <= 1'b1;
+                            count_delay  <= 8'(TRIM_WAIT);
+                            count_window <= 9'd1 << TRIM_WINDOW;
+                        end
+                    end
+
+                    TRIM_THIRD: begin
+                        if (count_done) begin
+                            state       <= TRIM_CHECK;
+                            secant      <= 1'b1;
+                            point_code  <= third_code;
+                            point_count <= count;
+                            other_code  <= partner_is_high ? high_code : low_code;
+                            other_count <= partner_is_high ? high_count : low_count;
                         end
                     end
 
@@ -398,8 +503,8 @@ module sequencer #(
                     TRIM_PRESET: begin
                         if (divide_done) begin
                             result_trim <= trim_override ? trim_value : icp_trimmed;
-                            if (divide_overflow || preset_code < 10'(CODE_LOW)
-                                || preset_code > 10'(CODE_HIGH)) begin
+                            if (divide_overflow || offset_code < 10'(CODE_LOW)
+                                || offset_code > 10'(CODE_HIGH)) begin
                                 state         <= FAILED;
                                 search_failed <= 1'b1;
                             end else begin
@@ -407,8 +512,8 @@ module sequencer #(
                                 // while the PFD reset still holds its output off
                                 state       <= PRESET_WAIT;
                                 timer       <= 8'(PRESET_CYCLES - 1);
-                                code        <= 6'(preset_code);
-                                result_code <= 6'(preset_code);
+                                code        <= 6'(offset_code);
+                                result_code <= 6'(offset_code);
                                 icp         <= trim_override ? trim_value : icp_trimmed;
                                 cp_en       <= 1'b1;
                             end

@@ -59,7 +59,7 @@ def test_bands_are_swept_as_the_logic_reaches_them(tmp_path):
     found = calibration.calibrate(corner(tmp_path), INTEGER, tmp_path, np.linspace(0.15, 0.54, 64),
                                   sweep=sweeper(log), run=run)
     assert log == [16, 24, 20]
-    assert (found.band, found.icp, found.code, found.start) == (20, 2, 27, 33)
+    assert (found.band, found.icp, found.code, found.start) == (20, 2, 27, 27)
     assert found.runs == 4 and sorted(found.curves) == [16, 20, 24]
     assert found.curve.band == 20
     last = run.specs[-1]
@@ -67,16 +67,23 @@ def test_bands_are_swept_as_the_logic_reaches_them(tmp_path):
     assert last["rscale"] == 1.0 and len(last["dac"]) == 64 and sorted(last["curves"]) == ["16", "20", "24"]
 
 
-def test_the_start_is_the_last_trim_code_before_the_preset(tmp_path):
-    outcome = dict(RELEASED, trim_codes=[17, 33, 33, 27], code=27)
+def test_the_start_is_the_last_trim_code(tmp_path):
+    outcome = dict(RELEASED, trim_codes=[17, 33, 28], code=27)
     found = calibration.calibrate(corner(tmp_path), INTEGER, tmp_path, np.linspace(0.15, 0.54, 64),
                                   sweep=sweeper([]), run=FakeRun([], outcome))
-    assert found.start == 33
+    assert found.start == 28
 
 
-def test_a_trim_that_held_only_the_preset_fails(tmp_path):
-    outcome = dict(RELEASED, trim_codes=[27])
-    with pytest.raises(calibration.CalibrationError, match="only the preset code"):
+def test_a_third_count_at_the_preset_code_leaves_no_step(tmp_path):
+    outcome = dict(RELEASED, trim_codes=[17, 33, 27], code=27)
+    found = calibration.calibrate(corner(tmp_path), INTEGER, tmp_path, np.linspace(0.15, 0.54, 64),
+                                  sweep=sweeper([]), run=FakeRun([], outcome))
+    assert found.start == found.code == 27
+
+
+def test_a_logic_with_no_trim_fails(tmp_path):
+    outcome = dict(RELEASED, trim_codes=[])
+    with pytest.raises(calibration.CalibrationError, match="did not release"):
         calibration.calibrate(corner(tmp_path), INTEGER, tmp_path, np.linspace(0.15, 0.54, 64),
                               sweep=sweeper([]), run=FakeRun([], outcome))
 

@@ -45,7 +45,9 @@ async def calibrate(dut):
         for _ in range(spec["limit"]):
             snapshot = await driver.step()
             state = state_of(snapshot) if snapshot.status is not None else state
-            if state == TRIMMING and (not result["trim_codes"] or result["trim_codes"][-1] != snapshot.code):
+            # STATUS lags the sequencer, so the trim's codes follow its own state
+            if int(dut.control.state_code.value) == TRIMMING and (
+                    not result["trim_codes"] or result["trim_codes"][-1] != snapshot.code):
                 result["trim_codes"].append(snapshot.code)
             if state == LOCKING and result["released"] is None:
                 result["released"] = snapshot.cycle - enabled
