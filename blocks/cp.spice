@@ -79,10 +79,13 @@ NM52 src_n  icp4   n4_c   vss nmos_rvt nfin=4 m=20   ; 16 units
 * The switches are as small as their drop allows: each cycle's channel charge
 * does not cancel between the out and dump sides, and at four times this
 * size it set a static phase offset of 23 ps at typical (pump code 2).
-NM53 out    upb   src_p  vdd pmos_lvt nfin=4 m=13    ; about 30 mV at 97.5 uA, slow corner; offset within 5 ps
-NM54 dump   up    src_p  vdd pmos_rvt nfin=4 m=13    ; rvt, leaks a fifth of lvt while dump is off
+* With rvt dump switches the source node stepped by the difference of the
+* two drops at every pulse, and the pump gave 1.4 times its DC current in
+* charge a picosecond of phase error.
+NM53 out    upb   src_p  vdd pmos_lvt nfin=4 m=13    ; about 30 mV at 97.5 uA, slow corner; offset under 8 ps
+NM54 dump   up    src_p  vdd pmos_lvt nfin=4 m=13    ; as the out switch, so src_p does not step when steered
 NM55 out    dn    src_n  vss nmos_lvt nfin=4 m=7     ; about 25 mV at 97.5 uA, slow corner
-NM56 dump   dnb   src_n  vss nmos_rvt nfin=4 m=7     ; rvt, leaks a fifth of lvt while dump is off
+NM56 dump   dnb   src_n  vss nmos_lvt nfin=4 m=7     ; as the out switch, so src_n does not step when steered
 
 * ----------------------------------------------------------------------------
 * Replica

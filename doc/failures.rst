@@ -363,7 +363,8 @@ switches 12.2 ps and halving both 9.8 ps, so the switches' own channel charge se
 offset, most of it on the up side. The four output and dump switches are now a quarter
 of their size (52 up and 28 down fins), with the replica's switches scaled alike: the
 offset is 0.3 ps at typical, +5.0 ps at slow and -4.8 ps at fast (code 2), -4.4 ps at
-typical and +0.2 ps at slow (code 31), in the same held-output runs.
+typical and +0.2 ps at slow (code 31), in the same held-output runs. The model bench's
+charge-law runs at code 10 read +4.0, +7.6 and -1.0 ps at typical, slow and fast.
 
 7. Logic
 ========
@@ -391,3 +392,36 @@ test now holds written-in currents for each corner.
 **Info lines marked failed.** The logic bench wrote an info figure with no value as a
 failed check. It now recomputes every pass or miss from the value and its bound, which
 caught the driver's mistake.
+
+8. Phase-domain model
+=====================
+
+**Channel check refused F = 32.** The model's check that N belongs to F used Python's
+``round()``, which rounds halves to even, so N = 25 was refused. It now rounds N/2 - 9 -
+F/64.
+
+**Tolerances that hid small charges.** ``pytest.approx`` keeps an absolute floor of
+1e-12, so charges and densities near 1e-16 passed at any value, a flipped mismatch sign
+among them. The model's tests and the charge test now compare with no absolute floor.
+
+**Start from a saved state with uic.** The charge-law and pulse runs first started with
+``uic`` from a saved operating point. The devices' internal nodes then began at zero, the
+pump's dump and replica nodes took over 100 ns to recover, and the charge at zero error
+read -10 fC a cycle against -0.26 fC. The runs now start from the end of a 300 ns power-up.
+
+**Pump currents of every code.** A cold operating point for each of the 64 states took
+194 s, a DC sweep through the codes stopped mid-ramp, and 64 copies in one deck failed
+source stepping at fast. The single-bit states are solved cold and the others start Newton
+from the sum of those bits' node changes, four states a deck (5 s at a corner).
+
+**Ring noise deck with its loads.** With ``buf`` and ``div2`` in the held-ring noise deck
+the operating point gave branch currents near 2^64 A, because ``div2``'s dynamic nodes
+float at a static clock. The loads are left out of the noise deck, which they reach only
+through the output inverter. A stack's inner node of another stage also ran to -23 kV after
+gmin stepping, so those nodes are now held at their transient values.
+
+**Pump gain above its DC current.** During a pulse the pump delivers more charge a
+picosecond than its DC current: the charge-law slope is 62.7 uA against 44.85 uA DC at
+code 10 (typical), and the ratio holds at slow and fast. The model takes every code's
+current scaled by that ratio. The cause is not found; charge stored on the pump's source
+nodes and released into the output is the suspect.

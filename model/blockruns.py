@@ -1,0 +1,652 @@
+# ============================================================================
+# blockruns.py    block measurements for the phase-domain model
+# ============================================================================
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from model import charge, pump
+from model.measure import MeasurementError, edges
+from model.spice import OPTIONS, SimulationError, figures, includes, read_ic, read_table, run
+
+# ----------------------------------------------------------------------------
+# Settings
+# ----------------------------------------------------------------------------
+
+PERIOD        = 4e-9                 # s, reference period
+EDGE          = 20e-12               # s, source edges
+RELEASE       = 0.5e-9               # s, rst driver input rises
+FIRST_EDGE    = 1.0e-9               # s, first rising edge of ref
+MAX_STEP      = 50e-12               # s, PFD and pump transients, the plan's settling-run limit
+HELD_OUTPUT   = pump.MIDDLE          # V, pump output held here
+WIRE          = "{1f*cscale}"        # load of each driven bench net
+SUPPLY_RAMP   = 100e-9               # s, power-up of the start state
+POWER_UP      = 300e-9               # s, bias start-up included
+
+AC_START      = 1e3                  # Hz
+AC_STOP       = 1e9                  # Hz
+AC_DECADE     = 20                   # points a decade
+HOLD_INDUCTOR = 1e9                  # H, sets the filter's DC level only
+
+NOISE_START   = 10e3                 # Hz
+NOISE_STOP    = 1e9                  # Hz
+NOISE_DECADE  = 20                   # points a decade
+
+PULSE_CYCLES  = 3                    # reference cycles, the first discarded
+LAW_ERRORS    = tuple(step * 20e-12 for step in range(-5, 6))   # s, fb against ref
+LAW_LEAD_IN   = 2                    # cycles at the first error before the measured ones
+ERROR_TOLERANCE = 1e-12              # s, phase error seen at the PFD against the one asked for
+
+CODES         = 32
+
+# filter of the design, for comparison with the AC run
+R1, C1, C2, R3, C3 = 4.5e3, 160e-12, 4e-12, 10e3, 0.6e-12
+
+SPARSE_BANNER = "Using SPARSE 1.3 as Direct Linear Solver"
+
+# The operating points of the pump decks fail plain Newton and both kinds
+# of gmin stepping before source stepping solves them, so source stepping
+# is taken at once where it serves: a seventh of the iterations, the same
+# solution.
+SOURCE_STEPPING = ".options noopiter gminsteps=0"
+
+# Two inverters between each bench clock source and a block input, as the
+# logic's clock buffers would be. The middle node carries a routing load,
+# because a bare inverter into one small gate is a sub-picosecond node.
+CLOCK_DRIVER = """\
+.subckt clock_driver in out vdd vss
+Np1 middle in vdd vdd pmos_lvt nfin=2 m=1
+Nn1 middle in vss vss nmos_lvt nfin=2 m=1
+Np2 out middle vdd vdd pmos_lvt nfin=3 m=1
+Nn2 out middle vss vss nmos_lvt nfin=3 m=1
+Cmiddle middle vss {1f*cscale}
+.ends clock_driver
+"""
+
+
+# ----------------------------------------------------------------------------
+# Output files
+# ----------------------------------------------------------------------------
+
+def read_columns(path, header):
+    """The numeric columns of a wrdata file whose first line is `header`.
+
+    A missing file, another header, a short or non-numeric row, fewer than
+    two rows or a value that is not finite raises SimulationError naming
+    the file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no output file {path}")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    wanted = [name.lower() for name in header]
+    if not lines or lines[0].lower().split() != wanted:
+        raise SimulationError(f"{path} is garbled: header {lines[:1]} where {' '.join(wanted)} was written")
+    table = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(wanted):
+            raise SimulationError(f"{path} is garbled: line {number} holds {len(fields)} of {len(wanted)} values")
+        try:
+            table.append([float(field) for field in fields])
+        except ValueError:
+            raise SimulationError(f"{path} is garbled: line {number} is not numeric") from None
+    data = np.array(table, dtype=float).reshape(-1, len(wanted))
+    if data.shape[0] < 2:
+        raise SimulationError(f"{path} holds {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path} is garbled: it holds NaN or infinite values")
+    return data
+
+
+def sweep_points(start, stop, per_decade):
+    """Frequencies of an ngspice 'dec' sweep."""
+    count = int(round(np.log10(stop / start) * per_decade)) + 1
+    return start * 10 ** (np.arange(count) / per_decade)
+
+
+def check_frequencies(path, found, start, stop, per_decade):
+    expected = sweep_points(start, stop, per_decade)
+    if found.size != expected.size or not np.allclose(found, expected, rtol=1e-6):
+        raise SimulationError(f"{path} does not hold the {expected.size} frequencies from "
+                              f"{start:g} to {stop:g} Hz at {per_decade} a decade")
+    return found
+
+
+def read_transfer(path):
+    """(freq, z) of an AC wrdata file holding the real and imaginary part of v(vctrl)."""
+    data = read_columns(path, ["frequency", "v(vctrl)", "v(vctrl)"])
+    freq = check_frequencies(path, data[:, 0], AC_START, AC_STOP, AC_DECADE)
+    return freq, data[:, 1] + 1j * data[:, 2]
+
+
+def read_noise(path):
+    """(freq, A^2/Hz) of a noise wrdata file of onoise_spectrum across a 1 Ohm sense."""
+    data = read_columns(path, ["frequency", "onoise_spectrum"])
+    freq = check_frequencies(path, data[:, 0], NOISE_START, NOISE_STOP, NOISE_DECADE)
+    if np.any(data[:, 1] <= 0):
+        raise SimulationError(f"{path} holds a noise density that is not positive")
+    return freq, data[:, 1] ** 2
+
+
+def header_params(corner):
+    """The .param values of the corner's header, as {name: value}."""
+    values = {}
+    for line in Path(corner.header).read_text(errors="replace").splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", line[6:]):
+                values[name.lower()] = float(value)
+    missing = [name for name in ("rscale", "cscale") if name not in values]
+    if missing:
+        raise SimulationError(f"{corner.header} sets no {' or '.join(missing)}")
+    return values
+
+
+def _failed(name, folder, error):
+    return SimulationError(f"run {name}: {error}; see {Path(folder) / (name + '.log')}")
+
+
+# ----------------------------------------------------------------------------
+# Filter transfer
+# ----------------------------------------------------------------------------
+
+def network_impedance(freq, rscale=1.0, cscale=1.0, shunt=np.inf):
+    """v(out) / i(in) of the designed R1 C1 C2 R3 C3 network, in Ohm.
+
+    `shunt` puts a resistor to ground on each of the three nodes, as the
+    simulator option rshunt does."""
+    freq = np.asarray(freq, dtype=float)
+    s = 2j * np.pi * freq
+    leak = 0.0 if np.isinf(shunt) else 1 / shunt
+    zero_branch = R1 * rscale + 1 / (s * C1 * cscale + leak)
+    out_node = s * C3 * cscale + leak
+    out_branch = R3 * rscale + 1 / out_node
+    z_in = 1 / (1 / zero_branch + s * C2 * cscale + leak + 1 / out_branch)
+    return z_in / (out_node * out_branch)
+
+
+def filter_deck(corner):
+    # A large inductor from the filter input to vset holds the DC level at
+    # vset, where the open switches see no drain-source voltage, and is an
+    # open circuit at every analysed frequency (6 TOhm at 1 kHz).
+    return "\n".join([
+        "* filter_ac: schematic run of lpf, switches as transistors, AC transfer with the preset open",
+        includes(corner).rstrip(),
+        "vsup vdd 0 {vdd}",
+        "vset vset 0 {vdd/2}",
+        logic_input("preset", False).rstrip(),
+        logic_input("presetb", True).rstrip(),
+        f"lhold cp_out vset {HOLD_INDUCTOR:g}",
+        "icp 0 cp_out dc 0 ac 1",
+        "xlpf vdd 0 cp_out vctrl preset presetb vset lpf",
+        ".control",
+        f"ac dec {AC_DECADE} {AC_START:g} {AC_STOP:g}",
+        "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+        "wrdata filter_ac.txt v(vctrl)",
+        ".endc", ".end", ""])
+
+
+def filter_transfer(corner, folder):
+    """(freq, z): v(out) of lpf for 1 A into its input, preset open, vset at mid-rail.
+
+    The filter comes from the corner's netlist, so its switches load it
+    with their off-state leakage and capacitance."""
+    folder = Path(folder)
+    run(filter_deck(corner), folder, "filter_ac")
+    try:
+        return read_transfer(folder / "filter_ac.txt")
+    except SimulationError as error:
+        raise _failed("filter_ac", folder, error) from None
+
+
+# ----------------------------------------------------------------------------
+# PFD and pump transients
+# ----------------------------------------------------------------------------
+
+def logic_input(node, high):
+    """A held logic level through one inverter, the logic's output stage."""
+    return (f"v{node} {node}_in 0 {'0' if high else '{vdd}'}\n" + pump.driver(node)
+            + f"cwire{node} {node} 0 {WIRE}\n")
+
+
+def clock_wave(rising):
+    """PWL of a 50 % clock with a rising edge at each listed time."""
+    points = ["0 0"]
+    for moment in rising:
+        points += [f"{moment:.6e} 0", f"{moment + EDGE:.6e} {{vdd}}",
+                   f"{moment + PERIOD / 2:.6e} {{vdd}}", f"{moment + PERIOD / 2 + EDGE:.6e} 0"]
+    return f"pwl({' '.join(points)})"
+
+
+def clocks_from_one_source(rising):
+    return (f"vclock clock_in 0 {clock_wave(rising)}\n"
+            "xrefdrive clock_in ref vdd 0 clock_driver\n"
+            "xfbdrive clock_in fb vdd 0 clock_driver\n")
+
+
+def clocks_from_two_sources(ref_rising, fb_rising):
+    return (f"vref ref_in 0 {clock_wave(ref_rising)}\n"
+            f"vfb fb_in 0 {clock_wave(fb_rising)}\n"
+            "xrefdrive ref_in ref vdd 0 clock_driver\n"
+            "xfbdrive fb_in fb vdd 0 clock_driver\n")
+
+
+def pfd_pump_deck(corner, title, code, clocks, control, supply="{vdd}", release=True):
+    """bias, pfd and cp with the pump output held at HELD_OUTPUT, rst released at RELEASE."""
+    pins = pump.levels(code, False, False)
+    release = f"pwl(0 0 {RELEASE:.6e} 0 {RELEASE + EDGE:.6e} {{vdd}})" if release else "0"
+    lines = [f"* {title}", includes(corner).rstrip(), CLOCK_DRIVER.rstrip(), "",
+             f"vsup vdd 0 {supply}", "",
+             "* logic inputs",
+             f"vrst rst_in 0 {release}", pump.driver("rst").rstrip(), f"cwirerst rst 0 {WIRE}",
+             *(logic_input(node, pins[node]).rstrip() for node in ("en", "icp4", "icp3", "icp2", "icp1", "icp0")),
+             "",
+             "* clocks",
+             clocks.rstrip(),
+             f"cwireref ref 0 {WIRE}", f"cwirefb fb 0 {WIRE}",
+             "",
+             "* blocks",
+             "xpfd vdd 0 rst ref fb up upb dn dnb near pfd",
+             pump.BIAS, "vdac vdd iref_dac 0", pump.PUMP,
+             f"vout out 0 {HELD_OUTPUT}",
+             *(f"c{net} {net} 0 {{cwire}}" for net in ("up", "upb", "dn", "dnb", "near", "iref_cp")),
+             "", *control, ".end", ""]
+    return "\n".join(lines)
+
+
+def start_state(corner, folder, name, code, clocks):
+    """Full .ic of the deck at rest with the PFD in reset, written beside the runs.
+
+    The state is the end of a power-up: the supply ramps from zero with rst
+    high and both clocks low. An operating point of this deck failed at the
+    fast corner by source stepping alone on one deck and by ngspice's own
+    order (Newton, gmin stepping, source stepping) on another, while the
+    power-up converges at every corner."""
+    folder = Path(folder)
+    op_name = f"{name}_start"
+    deck = pfd_pump_deck(corner, f"{op_name}: schematic transistor run of pfd, cp and bias, "
+                         "power-up with the PFD in reset", code, clocks,
+                         [".control", f"tran 1n {POWER_UP:.3e} uic", f"wrnodev {op_name}.ic", ".endc"],
+                         supply=f"pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})", release=False)
+    run(deck, folder, op_name)
+    voltages = read_ic(folder / f"{op_name}.ic")
+    for node in ("xpfd.up_second", "xpfd.dn_second", "xpfd.reset", "xcp.gate_n", "iref_cp"):
+        if node not in voltages:
+            raise _failed(op_name, folder, f"the power-up state holds no voltage for {node}")
+    state = folder / f"{name}.ic"
+    state.write_text(f"* end of {op_name}\n"
+                     + "".join(f".ic v({node})={value:.9g}\n" for node, value in voltages.items()))
+    return state
+
+
+def transient(corner, folder, name, title, code, clocks, at_rest, stop, probes):
+    """A start state with the clocks `at_rest`, then the transient from it; (time, {probe: values}).
+
+    The transient holds every node of the start state while it solves its
+    own operating point, and then releases them. It does not use uic,
+    which starts the devices' internal nodes at zero: the pump's dump and
+    replica nodes then took over 100 ns to recover, and the net charge of
+    a cycle at zero phase error read -10 fC instead of a few aC."""
+    folder = Path(folder)
+    state = start_state(corner, folder, name, code, at_rest)
+    control = [f".include {state.name}", ".control", "set wr_singlescale", "set wr_vecnames",
+               "option numdgt=12", f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
+               f"wrdata {name}.txt {' '.join(probes)}", ".endc"]
+    run(pfd_pump_deck(corner, title, code, clocks, control), folder, name)
+    time, columns = read_table(folder / f"{name}.txt", probes)
+    if time[-1] < stop * (1 - 1e-6):
+        raise _failed(name, folder, f"the record ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    return time, columns
+
+
+def clock_edges(time, columns, vdd):
+    return (edges(time, columns["v(ref)"], vdd / 2, "rising"),
+            edges(time, columns["v(fb)"], vdd / 2, "rising"))
+
+
+def check_errors(ref_seen, fb_seen, ref_rising, errors):
+    """Each fb edge must reach the PFD with its asked phase error to ERROR_TOLERANCE."""
+    if ref_seen.size != len(ref_rising) or fb_seen.size != len(ref_rising):
+        raise MeasurementError(f"{ref_seen.size} ref and {fb_seen.size} fb edges, "
+                               f"{len(ref_rising)} of each were driven")
+    seen = fb_seen - ref_seen
+    worst = int(np.argmax(np.abs(seen - errors)))
+    if abs(seen[worst] - errors[worst]) > ERROR_TOLERANCE:
+        raise MeasurementError(f"phase error at the PFD {seen[worst] * 1e12:+.2f} ps in cycle {worst}, "
+                               f"{errors[worst] * 1e12:+.2f} ps asked")
+    return seen
+
+
+def cycle_pulses(time, signal, threshold, starts):
+    """Width of the one high pulse that rises in each window [start, start + PERIOD)."""
+    rises = edges(time, signal, threshold, "rising")
+    falls = edges(time, signal, threshold, "falling")
+    widths = []
+    for start in starts:
+        mine = rises[(rises >= start) & (rises < start + PERIOD)]
+        if mine.size != 1:
+            raise MeasurementError(f"{mine.size} pulses rise in the cycle from {start * 1e9:.3f} ns")
+        later = falls[falls > mine[0]]
+        if not later.size or later[0] >= start + PERIOD:
+            raise MeasurementError(f"the pulse from {mine[0] * 1e9:.3f} ns does not end within its cycle")
+        widths.append(later[0] - mine[0])
+    return np.array(widths)
+
+
+# ----------------------------------------------------------------------------
+# Reset pulse
+# ----------------------------------------------------------------------------
+
+def reset_pulse(corner, folder, code=10):
+    """(mean, up, down) width in s of the pump pulses at zero phase error.
+
+    ref and fb come from one source through two inverters each, so both
+    reach the PFD together. The widths are read at half the supply on the
+    up and dn switch gates over every cycle after the first."""
+    folder = Path(folder)
+    name = "reset_pulse"
+    rising = [FIRST_EDGE + cycle * PERIOD for cycle in range(PULSE_CYCLES)]
+    stop = rising[-1] + PERIOD
+    title = (f"{name}: schematic transistor run of pfd, cp and bias, zero phase error from one "
+             f"clock source, pump code {code}")
+    time, columns = transient(corner, folder, name, title, code, clocks_from_one_source(rising),
+                              clocks_from_one_source([]), stop, ["v(ref)", "v(fb)", "v(up)", "v(dn)"])
+    try:
+        ref_seen, fb_seen = clock_edges(time, columns, corner.vdd)
+        check_errors(ref_seen, fb_seen, rising, np.zeros(len(rising)))
+        starts = ref_seen[1:] - PERIOD / 4
+        up = cycle_pulses(time, columns["v(up)"], corner.vdd / 2, starts).mean()
+        down = cycle_pulses(time, columns["v(dn)"], corner.vdd / 2, starts).mean()
+    except MeasurementError as error:
+        raise _failed(name, folder, error) from None
+    return float(up + down) / 2, float(up), float(down)
+
+
+# ----------------------------------------------------------------------------
+# Pump currents
+# ----------------------------------------------------------------------------
+
+# Every state's operating point from a cold start takes about 0.5 s of CPU
+# even by source stepping alone (34 s for the table at typical), and a DC
+# sweep carrying each solution on to the next code took longer still,
+# because Newton needed hundreds of iterations for each bit that changed.
+# So the up states of code 0 and of each single bit are solved first by
+# source stepping, one a run (six in one deck failed source stepping at the
+# fast corner), and every state then starts Newton from the sum of those
+# bits' changes on every node, which converges in four to seven
+# iterations. The states are solved GROUP at a time, each a separate copy
+# of bias and pump in one deck.
+BASE_CODES      = (0, 1, 2, 4, 8, 16)
+GROUP           = 4               # states a run; a run's CPU a Newton iteration grows faster than its size
+
+
+def table_states():
+    """(code, up) of every state of the table."""
+    return [(code, up) for up in (True, False) for code in range(CODES)]
+
+
+def copies_deck(corner, name, states, options, nodesets=""):
+    """bias and cp once for each (code, up) state, output held, every current printed."""
+    lines = [f"* {name}: schematic transistor run of cp and bias, DC operating point of "
+             f"{len(states)} states side by side, one copy of both blocks a state",
+             includes(corner).rstrip(), options, nodesets.rstrip(), "vsup vdd 0 {vdd}"]
+    for index, (code, up) in enumerate(states):
+        tag = f"_s{index}"
+        pins = pump.levels(code, up, not up)
+        lines += [f"v{node}{tag} {node}{tag} 0 {corner.vdd * pins[node]:.4f}" for node in pump.INPUTS]
+        lines += [f"vout{tag} out{tag} 0 {HELD_OUTPUT}",
+                  f"vdac{tag} vdd iref_dac{tag} 0",
+                  f"xbias{tag} vdd 0 iref_cp{tag} iref_dac{tag} bias",
+                  f"xcp{tag} vdd 0 " + " ".join(f"{node}{tag}" for node in pump.INPUTS)
+                  + f" iref_cp{tag} out{tag} cp"]
+    lines += [".control", "op", f"wrnodev {name}.ic"]
+    lines += [f"let state{index} = i(vout_s{index})\nprint state{index}" for index in range(len(states))]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_currents(text, count):
+    found = figures(text)
+    missing = [index for index in range(count) if f"state{index}" not in found]
+    if missing:
+        raise SimulationError(f"no current printed for states {missing[:8]}")
+    return np.array([found[f"state{index}"] for index in range(count)])
+
+
+def superposed(bases, code):
+    """Node voltages of the up state of `code` guessed from the single-bit states.
+
+    `bases` maps each of BASE_CODES to its {node: volts}, with the nodes of
+    one copy named without their copy tag."""
+    guess = dict(bases[0])
+    for bit in BASE_CODES[1:]:
+        if code & bit:
+            for node, volts in bases[bit].items():
+                guess[node] = guess[node] + volts - bases[0][node]
+    return guess
+
+
+def solve_base(corner, folder, code):
+    """{node: volts} of the up state of `code`, nodes named with the tag {tag}.
+
+    Source stepping is tried first and then, where it fails, the deck is
+    solved again with each of model.pump.FALLBACKS added."""
+    attempts = [SOURCE_STEPPING] + [f".options {options}" for options in pump.FALLBACKS]
+    for attempt, options in enumerate(attempts):
+        name = f"pump_table_base{code}" + (f"_retry{attempt}" if attempt else "")
+        try:
+            run(copies_deck(corner, name, [(code, True)], options), folder, name)
+            break
+        except SimulationError as error:
+            if attempt == len(attempts) - 1:
+                raise
+            print(f"note: {error}; solving once more with {attempts[attempt + 1]}", flush=True)
+    solved = read_ic(Path(folder) / f"{name}.ic")
+    return {node.replace("_s0", "{tag}"): volts for node, volts in solved.items() if "_s0" in node}
+
+
+def pump_table(corner, folder):
+    """{code: (i_up, i_down)} in A, both magnitudes, for every code at out = HELD_OUTPUT.
+
+    Every state is a DC operating point with the logic inputs held at the
+    rails (as in model.pump.measure). A down state starts from the up
+    state's guess of its code."""
+    folder = Path(folder)
+    bases = {}
+    for code in BASE_CODES:
+        bases[code] = solve_base(corner, folder, code)
+    if any(set(nodes) != set(bases[0]) for nodes in bases.values()):
+        raise SimulationError(f"runs pump_table_base*: the base states do not hold the same nodes; see {folder}")
+
+    states = table_states()
+    currents = []
+    for first in range(0, len(states), GROUP):
+        group = states[first:first + GROUP]
+        name = f"pump_table_{first // GROUP}"
+        lines = []
+        for index, (code, _) in enumerate(group):
+            for node, volts in superposed(bases, code).items():
+                lines.append(f".nodeset v({node.replace('{tag}', f'_s{index}')})={volts:.9g}")
+        text = run(copies_deck(corner, name, group, ".options gminsteps=0", "\n".join(lines)), folder, name)
+        try:
+            currents.extend(read_currents(text, len(group)))
+        except SimulationError as error:
+            raise _failed(name, folder, error) from None
+
+    table = {}
+    for code in range(CODES):
+        source, sink = currents[states.index((code, True))], -currents[states.index((code, False))]
+        if source <= 0 or sink <= 0 or abs(source - sink) > pump.SANE_SHARE * (source + sink) / 2:
+            raise SimulationError(f"runs pump_table_0 to _{(len(states) - 1) // GROUP}: code {code} gives up {source:.4e} A and down {sink:.4e} A, "
+                          f"not a working pump; see the logs in {folder}")
+        table[code] = (float(source), float(sink))
+    return table
+
+
+# ----------------------------------------------------------------------------
+# Pump noise
+# ----------------------------------------------------------------------------
+
+def noise_measurement(name):
+    """Output source, sense and .noise control lines of a noise run writing NAME.txt.
+
+    .noise needs a voltage output, so a noiseless 1 Ohm transresistance
+    copies the current of the held output onto the node sense."""
+    return [f"vout out 0 dc {HELD_OUTPUT} ac 1",
+            "hsense sense 0 vout 1",
+            ".control",
+            f"noise v(sense) vout dec {NOISE_DECADE} {NOISE_START:g} {NOISE_STOP:g}",
+            "setplot noise1",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+            f"wrdata {name}.txt onoise_spectrum",
+            ".endc"]
+
+
+def noise_deck(corner, code, name, options=SOURCE_STEPPING):
+    pins = pump.levels(code, True, True)
+    return "\n".join([
+        f"* {name}: schematic transistor run of cp and bias, noise with up and dn held on, code {code}",
+        includes(corner, OPTIONS + " sparse").rstrip(),
+        options,
+        "vsup vdd 0 {vdd}",
+        pump.sources(pins, corner.vdd),
+        pump.BIAS, "vdac vdd iref_dac 0", pump.PUMP,
+        *noise_measurement(name), ".end", ""])
+
+
+def pump_noise(corner, folder, code):
+    """(freq, s_i): noise current density of the pump output in A^2/Hz, single-sided.
+
+    Up and dn are held on (a DC state) with the output held at HELD_OUTPUT,
+    so the density is that of both current sources together, bias
+    included. In lock the pump conducts only for the reset pulse, so the
+    model scales this density by the on-time share, reset pulse / PERIOD.
+    The run uses the Sparse 1.3 solver (option sparse), because KLU gives
+    wrong .noise results."""
+    folder = Path(folder)
+    for attempt, options in enumerate((SOURCE_STEPPING, "")):
+        name = f"pump_noise_code{code}" + (f"_retry{attempt}" if attempt else "")
+        try:
+            text = run(noise_deck(corner, code, name, options), folder, name)
+            break
+        except SimulationError as error:
+            if attempt:
+                raise
+            print(f"note: {error}; solving once more in ngspice's own order", flush=True)
+    if SPARSE_BANNER not in text:
+        raise _failed(name, folder, "the log does not show the Sparse 1.3 solver")
+    try:
+        return read_noise(folder / f"{name}.txt")
+    except SimulationError as error:
+        raise _failed(name, folder, error) from None
+
+
+# ----------------------------------------------------------------------------
+# Charge law
+# ----------------------------------------------------------------------------
+
+def fit_law(errors, charges):
+    """Fit of charge = slope e (1 + mismatch/2 sign e) + offset + a2 e^2 + a3 e^3.
+
+    Returns slope (A), mismatch (up against down gain, a fraction), offset
+    (C), a2 (C/s^2), a3 (C/s^3), offset_time (s), the phase error at which
+    the fitted charge is zero, and crossing_time (s), where the measured
+    charge itself crosses zero. A law whose slope is not positive, or
+    whose zero lies outside the errors given, raises MeasurementError.
+
+    Note that the pump's charge rises faster within about 20 ps of zero
+    error than the five terms allow, so the two zeros can differ by a
+    fraction of a picosecond."""
+    errors, charges = charge._pair(errors, charges, ("errors", "charges"), 6)
+    if np.any(np.diff(errors) <= 0):
+        raise MeasurementError("phase errors must rise strictly")
+    if not (np.any(errors < 0) and np.any(errors > 0)):
+        raise MeasurementError("the errors need points on both sides of zero")
+    scale = np.max(np.abs(errors))
+    unit = errors / scale
+    basis = np.column_stack([unit, np.abs(unit), np.ones_like(unit), unit ** 2, unit ** 3])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, charges, rcond=None)
+    if rank < basis.shape[1]:
+        raise MeasurementError("the errors do not determine the five terms of the law")
+    linear, kink, offset, square, cube = coefficients
+    slope = linear / scale
+    if slope <= 0:
+        raise MeasurementError(f"charge falls as the phase error rises (slope {slope:.4g} A)")
+    fit = {"slope": float(slope), "mismatch": float(2 * kink / linear), "offset": float(offset),
+           "a2": float(square / scale ** 2), "a3": float(cube / scale ** 3)}
+    fit["offset_time"] = zero_charge_error(fit, errors[0], errors[-1])
+    fit["crossing_time"] = crossing(errors, charges)
+    return fit
+
+
+def crossing(errors, charges):
+    """The phase error at which the measured charge first rises through zero, interpolated."""
+    errors, charges = charge._pair(errors, charges, ("errors", "charges"), 2)
+    rising = np.flatnonzero((charges[:-1] < 0) & (charges[1:] >= 0))
+    if not rising.size:
+        raise MeasurementError("the measured charge does not rise through zero")
+    index = rising[0]
+    share = -charges[index] / (charges[index + 1] - charges[index])
+    return float(errors[index] + share * (errors[index + 1] - errors[index]))
+
+
+def law(fit, errors):
+    """Charge of a fitted law at each error."""
+    errors = np.asarray(errors, dtype=float)
+    return (fit["slope"] * errors * (1 + fit["mismatch"] / 2 * np.sign(errors)) + fit["offset"]
+            + fit["a2"] * errors ** 2 + fit["a3"] * errors ** 3)
+
+
+def zero_charge_error(fit, low, high):
+    """The phase error in [low, high] nearest zero at which the fitted charge is zero."""
+    found = []
+    for side in (-1, 1):
+        gain = fit["slope"] * (1 + side * fit["mismatch"] / 2)
+        for root in np.roots([fit["a3"], fit["a2"], gain, fit["offset"]]):
+            if abs(root.imag) <= 1e-9 * abs(root) and low <= root.real <= high and side * root.real >= 0:
+                found.append(root.real)
+    if not found:
+        raise MeasurementError(f"the fitted charge has no zero from {low * 1e12:+.1f} to {high * 1e12:+.1f} ps")
+    return float(min(found, key=abs))
+
+
+def law_edges(errors, lead_in=LAW_LEAD_IN):
+    """ref edges, fb edges and the phase error of every cycle, and the cycle of each error.
+
+    The first error is also held for the lead-in cycles, and every error
+    then takes one cycle."""
+    errors = np.asarray(errors, dtype=float)
+    cycle_errors = np.concatenate((np.full(lead_in, errors[0]), errors))
+    ref = FIRST_EDGE + np.arange(cycle_errors.size) * PERIOD
+    return ref, ref + cycle_errors, cycle_errors, lead_in + np.arange(errors.size)
+
+
+def pump_law(corner, folder, code, errors=LAW_ERRORS):
+    """(errors, charges, fit): net pump charge a reference cycle against phase error.
+
+    fb against ref at `errors` (-100 to +100 ps unless given) in one run, one cycle at each error
+    after LAW_LEAD_IN cycles at the first, with the output held at
+    HELD_OUTPUT. The charge is the held source's current integrated over
+    the whole cycle from a quarter period before its ref edge at the PFD.
+    The errors returned are those of the sources, which the two equal
+    driver chains pass on, and the fit is that of fit_law."""
+    folder = Path(folder)
+    name = f"pump_law_code{code}"
+    ref, fb, cycle_errors, chosen = law_edges(tuple(errors))
+    stop = ref[-1] + PERIOD
+    title = (f"{name}: schematic transistor run of pfd, cp and bias, charge against phase error, "
+             f"pump code {code}, output held at {HELD_OUTPUT} V")
+    time, columns = transient(corner, folder, name, title, code, clocks_from_two_sources(ref, fb),
+                              clocks_from_two_sources([], []), stop, ["i(vout)", "v(ref)", "v(fb)"])
+    try:
+        ref_seen, fb_seen = clock_edges(time, columns, corner.vdd)
+        check_errors(ref_seen, fb_seen, ref, cycle_errors)
+        charges = np.array([charge.cycle_charge(time, columns["i(vout)"], ref_seen[cycle] - PERIOD / 4,
+                                                ref_seen[cycle] + PERIOD * 3 / 4) for cycle in chosen])
+        order = np.argsort(errors)
+        errors, charges = np.array(errors)[order], charges[order]
+        fit = fit_law(errors, charges)
+    except MeasurementError as error:
+        raise _failed(name, folder, error) from None
+    return errors, charges, fit

@@ -1,0 +1,489 @@
+# ============================================================================
+# test_blockruns.py    block measurements for the phase-domain model
+# ============================================================================
+
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import blockruns
+from model.measure import MeasurementError
+from model.spice import Corner, SimulationError, run
+
+ROOT = Path(__file__).resolve().parents[1]
+VDD  = 0.7
+
+
+def corner(folder, netlist="* empty\n", header=".param vdd=0.7 rscale=1 cscale=1 cwire=1.5e-16\n"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(netlist)
+    return Corner("typical", VDD, 25, folder / "header.spice", folder / "cells.spice", folder)
+
+
+def write(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Output files
+# ----------------------------------------------------------------------------
+
+def ac_lines(freq, z):
+    lines = [" frequency v(vctrl) v(vctrl)"]
+    lines += [f" {f:.12e} {value.real:.12e} {value.imag:.12e}" for f, value in zip(freq, z)]
+    return lines
+
+
+def test_sweep_points_of_the_filter_run():
+    points = blockruns.sweep_points(1e3, 1e9, 20)
+    assert points.size == 121
+    assert points[0] == pytest.approx(1e3) and points[-1] == pytest.approx(1e9)
+    assert points[20] == pytest.approx(1e4)
+
+
+def test_transfer_reads_real_and_imaginary_parts(tmp_path):
+    freq = blockruns.sweep_points(1e3, 1e9, 20)
+    z = 1e3 * (1 + freq / 1e6) - 2j * 1e3 * (freq / 1e6)
+    found_freq, found_z = blockruns.read_transfer(write(tmp_path / "ac.txt", ac_lines(freq, z)))
+    assert found_freq == pytest.approx(freq)
+    assert found_z.real == pytest.approx(z.real)
+    assert found_z.imag == pytest.approx(z.imag)
+
+
+@pytest.mark.parametrize("damage", ["header", "short row", "text", "nan", "rows", "grid", "empty"])
+def test_garbled_transfer_raises(tmp_path, damage):
+    freq = blockruns.sweep_points(1e3, 1e9, 20)
+    lines = ac_lines(freq, np.ones(freq.size) * (1 - 1j))
+    if damage == "header":
+        lines[0] = " frequency v(out) v(out)"
+    elif damage == "short row":
+        lines[5] = " ".join(lines[5].split()[:2])
+    elif damage == "text":
+        lines[5] = lines[5].replace("e", "x", 1)
+    elif damage == "nan":
+        lines[5] = f" {freq[4]:.12e} nan 0"
+    elif damage == "rows":
+        lines = lines[:-1]
+    elif damage == "grid":
+        lines[5] = f" {freq[4] * 1.01:.12e} 1 -1"
+    else:
+        lines = []
+    with pytest.raises(SimulationError, match="ac.txt"):
+        blockruns.read_transfer(write(tmp_path / "ac.txt", lines))
+
+
+def test_missing_output_raises(tmp_path):
+    with pytest.raises(SimulationError, match="no output file"):
+        blockruns.read_noise(tmp_path / "absent.txt")
+
+
+def test_noise_is_the_square_of_the_spectrum(tmp_path):
+    freq = blockruns.sweep_points(1e4, 1e9, 20)
+    density = 3e-12 * np.ones(freq.size)
+    density[-1] = 5e-12
+    lines = [" frequency onoise_spectrum"] + [f" {f:.12e} {d:.12e}" for f, d in zip(freq, density)]
+    found_freq, power = blockruns.read_noise(write(tmp_path / "noise.txt", lines))
+    assert found_freq.size == 101
+    assert power[0] == pytest.approx(9e-24) and power[-1] == pytest.approx(25e-24)
+
+
+def test_noise_of_zero_raises(tmp_path):
+    freq = blockruns.sweep_points(1e4, 1e9, 20)
+    lines = [" frequency onoise_spectrum"] + [f" {f:.12e} 0" for f in freq]
+    with pytest.raises(SimulationError, match="not positive"):
+        blockruns.read_noise(write(tmp_path / "noise.txt", lines))
+
+
+def test_header_params(tmp_path):
+    place = corner(tmp_path, header="* slow\n.temp 105\n.param vdd=0.665\n.param rscale=1.2\n.param cscale=1.15\n")
+    assert blockruns.header_params(place) == {"vdd": 0.665, "rscale": 1.2, "cscale": 1.15}
+    with pytest.raises(SimulationError, match="rscale"):
+        blockruns.header_params(corner(tmp_path / "bare", header=".param vdd=0.7 cscale=1\n"))
+
+
+# ----------------------------------------------------------------------------
+# Filter network
+# ----------------------------------------------------------------------------
+
+def nodal(freq, rscale, cscale, shunt):
+    """v(out) for 1 A into in, by a nodal solve of in, zero and out."""
+    result = []
+    for f in freq:
+        s = 2j * np.pi * f
+        g1, g3, leak = 1 / (4.5e3 * rscale), 1 / (10e3 * rscale), 1 / shunt
+        matrix = np.array([
+            [g1 + g3 + s * 4e-12 * cscale + leak, -g1, -g3],
+            [-g1, g1 + s * 160e-12 * cscale + leak, 0],
+            [-g3, 0, g3 + s * 0.6e-12 * cscale + leak]])
+        result.append(np.linalg.solve(matrix, [1, 0, 0])[2])
+    return np.array(result)
+
+
+@pytest.mark.parametrize("rscale, cscale, shunt", [(1, 1, np.inf), (1.2, 1.15, 1e9), (0.8, 0.85, 1e7)])
+def test_network_against_a_nodal_solve(rscale, cscale, shunt):
+    freq = blockruns.sweep_points(1e3, 1e9, 20)
+    expected = nodal(freq, rscale, cscale, shunt if np.isfinite(shunt) else 1e300)
+    assert blockruns.network_impedance(freq, rscale, cscale, shunt) == pytest.approx(expected, rel=1e-9)
+
+
+def test_network_known_answers():
+    # far below the zero every capacitor is one, far above C3 alone remains
+    low = blockruns.network_impedance([10.0])[0]
+    assert abs(low) == pytest.approx(1 / (2 * np.pi * 10 * 164.6e-12), rel=1e-4)
+    high = 1e12
+    expected = 1 / (2j * np.pi * high * 4e-12) / (1 + 2j * np.pi * high * 10e3 * 0.6e-12)
+    assert blockruns.network_impedance([high])[0] == pytest.approx(expected, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Charge law
+# ----------------------------------------------------------------------------
+
+ERRORS = np.array(blockruns.LAW_ERRORS)
+
+
+def synthetic(slope, mismatch, offset, a2=0.0, a3=0.0):
+    law = {"slope": slope, "mismatch": mismatch, "offset": offset, "a2": a2, "a3": a3}
+    return blockruns.law(law, ERRORS)
+
+
+@pytest.mark.parametrize("mismatch, offset", [(0.03, 150e-18), (-0.03, 150e-18), (0.03, -150e-18),
+                                              (-0.05, -40e-18)])
+def test_fit_recovers_a_known_law(mismatch, offset):
+    charges = synthetic(50e-6, mismatch, offset, a2=2e3, a3=-3e14)
+    fit = blockruns.fit_law(ERRORS, charges)
+    assert fit["slope"] == pytest.approx(50e-6, rel=1e-9)
+    assert fit["mismatch"] == pytest.approx(mismatch, rel=1e-6)
+    assert fit["offset"] == pytest.approx(offset, rel=1e-6)
+    assert fit["a2"] == pytest.approx(2e3, rel=1e-6)
+    assert fit["a3"] == pytest.approx(-3e14, rel=1e-6)
+    zero = fit["offset_time"]
+    assert blockruns.law(fit, [zero])[0] == pytest.approx(0, abs=1e-24)
+    # a positive offset is cancelled by fb leading, on the down side
+    gain = 50e-6 * (1 - np.sign(offset) * mismatch / 2)
+    assert zero == pytest.approx(-offset / gain, rel=2e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_crossing_of_the_measured_charge(sign):
+    # steeper within 20 ps of zero than outside, as the pump's law is
+    charges = 45e-6 * ERRORS + 20e-6 * np.clip(ERRORS, -20e-12, 20e-12) + sign * 130e-18
+    fit = blockruns.fit_law(ERRORS, charges)
+    assert fit["crossing_time"] == pytest.approx(-sign * 130e-18 / 65e-6, rel=1e-9)
+    assert abs(fit["offset_time"] - fit["crossing_time"]) > 0.05e-12
+
+
+def test_crossing_needs_a_rise_through_zero():
+    with pytest.raises(MeasurementError, match="does not rise"):
+        blockruns.crossing(ERRORS, -45e-6 * ERRORS)
+
+
+def test_fit_of_an_ideal_pump():
+    fit = blockruns.fit_law(ERRORS, 45e-6 * ERRORS)
+    assert fit["slope"] == pytest.approx(45e-6)
+    assert fit["mismatch"] == pytest.approx(0, abs=1e-9)
+    assert fit["offset_time"] == pytest.approx(0, abs=1e-18)
+
+
+def test_zero_nearest_to_zero_error_in_both_orders():
+    # a cubic law rising through zero at +5 ps, with further zeros at -30 and
+    # +60 ps, and its mirror with the near zero at -5 ps
+    scale = 50e-18 / 1650
+    picoseconds = ERRORS * 1e12
+    for sign in (1, -1):
+        charges = -sign * scale * (sign * picoseconds + 30) * (sign * picoseconds - 5) * (sign * picoseconds - 60)
+        fit = blockruns.fit_law(ERRORS, charges)
+        assert fit["slope"] == pytest.approx(50e-6, rel=1e-6)
+        assert fit["offset_time"] == pytest.approx(sign * 5e-12, rel=1e-6)
+
+
+def test_fit_raises_for_a_reversed_pump():
+    with pytest.raises(MeasurementError, match="falls"):
+        blockruns.fit_law(ERRORS, -45e-6 * ERRORS)
+
+
+def test_fit_raises_without_a_zero_in_range():
+    with pytest.raises(MeasurementError, match="no zero"):
+        blockruns.fit_law(ERRORS, 45e-6 * ERRORS + 10e-15)
+
+
+@pytest.mark.parametrize("errors, charges", [
+    (ERRORS[:5], 45e-6 * ERRORS[:5]),
+    (ERRORS[6:], 45e-6 * ERRORS[6:]),
+    (ERRORS[::-1], 45e-6 * ERRORS[::-1]),
+    (ERRORS, np.where(ERRORS == 0, np.nan, 45e-6 * ERRORS)),
+    (ERRORS, 45e-6 * ERRORS[:-1]),
+])
+def test_fit_rejects_bad_input(errors, charges):
+    with pytest.raises(MeasurementError):
+        blockruns.fit_law(errors, charges)
+
+
+def test_law_edges():
+    ref, fb, cycle_errors, chosen = blockruns.law_edges([-20e-12, 0.0, 30e-12], lead_in=2)
+    assert ref == pytest.approx(blockruns.FIRST_EDGE + np.arange(5) * blockruns.PERIOD)
+    assert cycle_errors == pytest.approx([-20e-12, -20e-12, -20e-12, 0, 30e-12])
+    assert fb - ref == pytest.approx(cycle_errors, abs=1e-21)
+    assert list(chosen) == [2, 3, 4]
+
+
+def test_clock_wave_edges():
+    wave = blockruns.clock_wave([1e-9, 5e-9])
+    assert wave.startswith("pwl(") and wave.endswith(")")
+    values = wave[4:-1].split()
+    times = [float(value) for value in values[0::2]]
+    levels = values[1::2]
+    assert times == sorted(times)
+    assert times[1:5] == pytest.approx([1e-9, 1.02e-9, 3e-9, 3.02e-9])
+    assert levels[:5] == ["0", "0", "{vdd}", "{vdd}", "0"]
+
+
+# ----------------------------------------------------------------------------
+# Measurements on synthetic waveforms
+# ----------------------------------------------------------------------------
+
+def square(time, rising, delay=0.0):
+    """50 % clock with 20 ps linear edges, crossing half the supply 10 ps after each edge time."""
+    wave = np.zeros_like(time)
+    for moment in rising:
+        start = moment + delay
+        rise = np.clip((time - start) / blockruns.EDGE, 0, 1)
+        fall = np.clip((time - start - blockruns.PERIOD / 2) / blockruns.EDGE, 0, 1)
+        wave += VDD * (rise - fall)
+    return wave
+
+
+def waveforms(rising_ref, rising_fb, pulses, delay=28e-12):
+    """Sampled clocks at the PFD, and per-cycle rectangles of (start, width, current)."""
+    stop = rising_ref[-1] + blockruns.PERIOD
+    time = np.arange(0, stop + 0.5e-12, 1e-12)
+    current = np.zeros_like(time)
+    for start, width, amount in pulses:
+        ramp = 10e-12
+        current += amount * (np.clip((time - start) / ramp, 0, 1) - np.clip((time - start - width) / ramp, 0, 1))
+    return time, {"v(ref)": square(time, rising_ref, delay), "v(fb)": square(time, rising_fb, delay),
+                  "i(vout)": current}
+
+
+def test_pump_law_on_a_known_charge_law(tmp_path, monkeypatch):
+    law = {"slope": 55e-6, "mismatch": 0.04, "offset": -250e-18, "a2": 0.0, "a3": 0.0}
+    ref, fb, cycle_errors, chosen = blockruns.law_edges(blockruns.LAW_ERRORS)
+    # each cycle's net charge as one 200 ps rectangle just after its edges
+    pulses = [(moment + 50e-12, 200e-12, blockruns.law(law, [error])[0] / 200e-12)
+              for moment, error in zip(ref, cycle_errors)]
+    time, columns = waveforms(ref, fb, pulses)
+    monkeypatch.setattr(blockruns, "transient", lambda *arguments: (time, columns))
+    errors, charges, fit = blockruns.pump_law(corner(tmp_path), tmp_path, 10)
+    assert errors == pytest.approx(blockruns.LAW_ERRORS)
+    assert charges == pytest.approx(blockruns.law(law, errors), abs=0.5e-18)
+    assert fit["mismatch"] == pytest.approx(0.04, abs=1e-3)
+    assert fit["offset"] == pytest.approx(-250e-18, abs=1e-18)
+
+
+def test_pump_law_raises_on_a_wrong_phase_error(tmp_path, monkeypatch):
+    ref, fb, cycle_errors, chosen = blockruns.law_edges(blockruns.LAW_ERRORS)
+    late = fb.copy()
+    late[5] += 3e-12
+    time, columns = waveforms(ref, late, [])
+    monkeypatch.setattr(blockruns, "transient", lambda *arguments: (time, columns))
+    with pytest.raises(SimulationError, match=r"run pump_law_code10: phase error .* cycle 5.*\.log"):
+        blockruns.pump_law(corner(tmp_path), tmp_path, 10)
+
+
+@pytest.mark.parametrize("up_width, down_width", [(40e-12, 36e-12), (36e-12, 40e-12)])
+def test_reset_pulse_widths(tmp_path, monkeypatch, up_width, down_width):
+    rising = [blockruns.FIRST_EDGE + cycle * blockruns.PERIOD for cycle in range(blockruns.PULSE_CYCLES)]
+    time, columns = waveforms(rising, rising, [])
+    up = np.zeros_like(time)
+    down = np.zeros_like(time)
+    for cycle, moment in enumerate(rising):
+        # the discarded first cycle is wider, so taking it in would show
+        extra = 30e-12 if cycle == 0 else 0.0
+        up[(time >= moment + 60e-12) & (time < moment + 60e-12 + up_width + extra)] = VDD
+        down[(time >= moment + 60e-12) & (time < moment + 60e-12 + down_width + extra)] = VDD
+    columns.update({"v(up)": up, "v(dn)": down})
+    monkeypatch.setattr(blockruns, "transient", lambda *arguments: (time, columns))
+    mean, found_up, found_down = blockruns.reset_pulse(corner(tmp_path), tmp_path)
+    assert found_up == pytest.approx(up_width, abs=1.5e-12)
+    assert found_down == pytest.approx(down_width, abs=1.5e-12)
+    assert mean == pytest.approx((up_width + down_width) / 2, abs=1.5e-12)
+
+
+def test_reset_pulse_raises_without_a_down_pulse(tmp_path, monkeypatch):
+    rising = [blockruns.FIRST_EDGE + cycle * blockruns.PERIOD for cycle in range(blockruns.PULSE_CYCLES)]
+    time, columns = waveforms(rising, rising, [])
+    up = np.zeros_like(time)
+    for moment in rising:
+        up[(time >= moment + 60e-12) & (time < moment + 100e-12)] = VDD
+    columns.update({"v(up)": up, "v(dn)": np.zeros_like(time)})
+    monkeypatch.setattr(blockruns, "transient", lambda *arguments: (time, columns))
+    with pytest.raises(SimulationError, match=r"run reset_pulse: 0 pulses .*reset_pulse\.log"):
+        blockruns.reset_pulse(corner(tmp_path), tmp_path)
+
+
+def test_cycle_pulses_rejects_a_pulse_that_does_not_end():
+    time = np.arange(0, 8e-9, 1e-12)
+    signal = np.where(time > 2e-9, VDD, 0.0)
+    with pytest.raises(MeasurementError, match="does not end"):
+        blockruns.cycle_pulses(time, signal, VDD / 2, [1.5e-9])
+
+
+# ----------------------------------------------------------------------------
+# Pump table and noise
+# ----------------------------------------------------------------------------
+
+def test_superposed_guess():
+    bases = {code: {"a{tag}": 0.1 + code * 1e-3, "b{tag}": 0.5} for code in blockruns.BASE_CODES}
+    bases[0]["b{tag}"] = 0.4
+    guess = blockruns.superposed(bases, 0b10011)
+    assert guess["a{tag}"] == pytest.approx(0.1 + 19e-3)
+    assert guess["b{tag}"] == pytest.approx(0.4 + 3 * 0.1)
+
+
+def fake_table_runs(currents):
+    """A stand-in for run() that writes the base states and prints the given currents."""
+    def fake(deck, folder, name):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        if name.startswith("pump_table_base"):
+            code = int(name[len("pump_table_base"):])
+            lines = [".ic v(vdd)=0.7", f".ic v(xcp_s0.src_p)={0.3 + code * 1e-3}", ".ic v(out_s0)=0.35"]
+            (folder / f"{name}.ic").write_text("\n".join(lines) + "\n")
+            return ""
+        assert ".nodeset v(xcp_s0.src_p)=" in deck
+        group = int(name.rsplit("_", 1)[1])
+        first = group * blockruns.GROUP
+        count = deck.count("let state")
+        return "".join(f"state{index} = {currents[first + index]:.6e}\n" for index in range(count))
+    return fake
+
+
+def table_currents(bad_code=None):
+    values = []
+    for code, up in blockruns.table_states():
+        amount = 20e-6 + 2.5e-6 * code
+        if code == bad_code and up:
+            amount = -amount
+        values.append(amount if up else -amount * 1.01)
+    return values
+
+
+def test_pump_table_orders_every_code(tmp_path, monkeypatch):
+    monkeypatch.setattr(blockruns, "run", fake_table_runs(table_currents()))
+    table = blockruns.pump_table(corner(tmp_path), tmp_path)
+    assert sorted(table) == list(range(32))
+    assert table[0] == pytest.approx((20e-6, 20.2e-6))
+    assert table[31] == pytest.approx((97.5e-6, 98.475e-6))
+
+
+def test_pump_table_solves_a_failed_base_again(tmp_path, monkeypatch):
+    fake = fake_table_runs(table_currents())
+    tried = []
+
+    def first_fails(deck, folder, name):
+        tried.append(name)
+        if name == "pump_table_base4":
+            raise SimulationError("run pump_table_base4 failed (Timestep too small)")
+        if name.startswith("pump_table_base4_retry"):
+            assert f".options {blockruns.pump.FALLBACKS[0]}" in deck
+            name = "pump_table_base4"
+            fake(deck, folder, name)
+            (Path(folder) / "pump_table_base4.ic").rename(Path(folder) / "pump_table_base4_retry1.ic")
+            return ""
+        return fake(deck, folder, name)
+
+    monkeypatch.setattr(blockruns, "run", first_fails)
+    table = blockruns.pump_table(corner(tmp_path), tmp_path)
+    assert "pump_table_base4_retry1" in tried and len(table) == 32
+
+
+def test_pump_table_raises_on_a_wrong_branch(tmp_path, monkeypatch):
+    monkeypatch.setattr(blockruns, "run", fake_table_runs(table_currents(bad_code=13)))
+    with pytest.raises(SimulationError, match="code 13"):
+        blockruns.pump_table(corner(tmp_path), tmp_path)
+
+
+def test_pump_table_raises_on_a_missing_current(tmp_path, monkeypatch):
+    values = table_currents()
+    fake = fake_table_runs(values)
+
+    def short(deck, folder, name):
+        text = fake(deck, folder, name)
+        return text.replace("state2 =", "state2 is")
+
+    monkeypatch.setattr(blockruns, "run", short)
+    with pytest.raises(SimulationError, match=r"run pump_table_0: no current printed for states \[2\]"):
+        blockruns.pump_table(corner(tmp_path), tmp_path)
+
+
+def test_pump_noise_needs_the_sparse_solver(tmp_path, monkeypatch):
+    freq = blockruns.sweep_points(1e4, 1e9, 20)
+
+    def fake(deck, folder, name):
+        assert "sparse" in deck.split(".options", 1)[1].splitlines()[0]
+        write(Path(folder) / f"{name}.txt", [" frequency onoise_spectrum"] + [f" {f:.6e} 1e-12" for f in freq])
+        return "Using KLU as Direct Linear Solver\n"
+
+    monkeypatch.setattr(blockruns, "run", fake)
+    with pytest.raises(SimulationError, match=r"run pump_noise_code10: .*Sparse"):
+        blockruns.pump_noise(corner(tmp_path), tmp_path, 10)
+
+
+def test_filter_transfer_names_its_run_on_a_garbled_file(tmp_path, monkeypatch):
+    def fake(deck, folder, name):
+        write(Path(folder) / f"{name}.txt", [" frequency v(vctrl) v(vctrl)", " 1e3 1 2"])
+        return ""
+
+    monkeypatch.setattr(blockruns, "run", fake)
+    with pytest.raises(SimulationError, match=r"run filter_ac: .*filter_ac\.log"):
+        blockruns.filter_transfer(corner(tmp_path), tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# ngspice runs at the typical corner
+# ----------------------------------------------------------------------------
+
+def typical(folder, netlist):
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT must be set for the ngspice runs"
+    header = (f".include {pdk}/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n"
+              ".param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n.param cwire=1.5e-16\n")
+    return corner(folder, netlist, header)
+
+
+def test_filter_transfer_matches_the_network(tmp_path):
+    place = typical(tmp_path, (ROOT / "blocks" / "lpf.spice").read_text())
+    freq, z = blockruns.filter_transfer(place, tmp_path / "run")
+    network = blockruns.network_impedance(freq)
+    above = freq >= 1e4
+    assert np.max(np.abs(z[above] / network[above] - 1)) < 0.02
+    # the open switches and rshunt leave a leak of 10 to 100 MOhm at 1 kHz
+    assert 0.05 < np.degrees(np.angle(z[0] / network[0])) < 5
+
+
+def test_filter_transfer_reads_the_filter_from_the_netlist(tmp_path):
+    # Deliberate test fault: C2 and C3 swapped in a copy of the filter.
+    text = (ROOT / "blocks" / "lpf.spice").read_text()
+    assert "{4p*cscale}" in text and "{0.6p*cscale}" in text
+    swapped = text.replace("{4p*cscale}", "{C2SWAP}").replace("{0.6p*cscale}", "{4p*cscale}")
+    swapped = swapped.replace("{C2SWAP}", "{0.6p*cscale}")
+    place = typical(tmp_path, swapped)
+    freq, z = blockruns.filter_transfer(place, tmp_path / "run")
+    network = blockruns.network_impedance(freq)
+    assert np.max(np.abs(z / network - 1)) > 0.5
+
+
+def test_noise_scale_with_a_resistor(tmp_path):
+    # the measurement lines of the pump noise run, around 1 kOhm alone:
+    # 4 k T / R single-sided at 25 C
+    place = typical(tmp_path, "* no block\n")
+    deck = "\n".join(["* noise scale check", f".include {place.header}", ".options sparse",
+                      "rload out 0 1k", *blockruns.noise_measurement("scale"), ".end", ""])
+    text = run(deck, tmp_path, "scale")
+    assert blockruns.SPARSE_BANNER in text
+    freq, power = blockruns.read_noise(tmp_path / "scale.txt")
+    assert power == pytest.approx(4 * 1.380649e-23 * 298.15 / 1e3, rel=1e-3)
