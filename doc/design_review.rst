@@ -44,9 +44,9 @@ sign-off configuration.
      - A 6-bit preset DAC (``vset``) sets all three filter capacitors to the lock
        voltage predicted from the tuning curve, and ``pcount`` is released just
        after a ``ref`` edge.
-     - Rows ``lock_integer`` (``loop`` bench, every corner; *no figure yet* at
-       typical, where the run holds a steady error just over its bound, and at slow
-       in the whole sign-off run, where it passed its time limit) and
+     - Rows ``lock_integer`` (``loop`` bench, every corner; 327.6 ns at typical and
+       818.3 ns at slow, *no figure yet* at fast, where the run passed its time limit)
+       and
        ``lock_fractional`` (``fractional`` bench), each run starting from the preset
        with a 0.5 ns phase error.
    * - DR-3
@@ -64,7 +64,7 @@ sign-off configuration.
      - high
      - The search counts ``pclk`` in a ripple counter with growing windows, and
        ``vset`` has a 150 uA buffer.
-     - ``lock_from_reset`` in the model at the slow corner (*not built*) and the
+     - ``lock_from_reset`` in the ``model`` bench (5.544 us at slow) and the
        logic bench case ``lock_integer_slow``, timed from the start to lock (5.284 us
        against 5 us, and its search takes 142 cycles against 75, both listed misses).
    * - DR-5
@@ -74,8 +74,8 @@ sign-off configuration.
      - 16-bit accumulators with F in the top 6 bits and a zero-mean pseudo-random
        dither in the lowest bit.
      - The modulator's Verilator bench (mean of c for every F, range of c); the
-       ``fractional_spur`` row from the RTL's own sequence and a model test of the
-       undithered F = 22 case (*not built*).
+       ``fractional_spur`` row from the RTL's own sequence (the ``model`` bench) and a
+       model test of the undithered F = 22 case, which reads -23.6 dBc.
    * - DR-6
      - 100-fin pump mirrors give 12 % mismatch at 3 sigma near the top of the
        control window.
@@ -89,9 +89,9 @@ sign-off configuration.
      - high
      - ``bias`` derives the pump reference from a supply-proportional voltage
        across a resistor of R1's kind, and R3, C3 are 10 kOhm and 0.6 pF.
-     - Rows ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` in the model,
-       a bias figure of ICP R1 at -40 and 105 C, a model test of the filter's
-       poles (*not built*).
+     - Rows ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` in the ``model``
+       bench, which reads the filter from its own AC run, a bias figure of ICP R1 at -40
+       and 105 C, and a model test of the filter's zero and poles.
    * - DR-8
      - The modulator moves single ``fb`` edges by up to 0.8 ns, so an integer-sized
        window never reports lock in fractional mode.
@@ -210,8 +210,7 @@ review and of the second reading of the repaired plan, in the same form as secti
        the preset have settled (the sequencer's wait, from the DAC's settling at the
        slow corner).
      - Row ``preset_error`` from the ``loop`` settling run at every corner (0.01 mV at
-       slow in the bench run alone, 0.00 mV at fast, *no figure yet* at typical and
-       at slow in the whole sign-off run).
+       typical, 0.00 mV at slow, *no figure yet* at fast).
    * - RV-4
      - The schematics were columns of devices joined by labels, written by scripts,
        and their size notes were repeated tags.
@@ -233,9 +232,9 @@ review and of the second reading of the repaired plan, in the same form as secti
        fast), because trap stopped at the behavioural ``fb`` edges at 10 to 50 ps, and
        every run after a settle starts from an operating point that holds the saved
        state. The ten-cycle runs set ngspice's ``xtrtol`` back to 7.
-     - The settling runs at every corner (alone, all reach their end; the 6.0 GHz
-       run gives *no figure yet* at typical, for its steady error, and at slow in the
-       whole sign-off run, for its time limit) and the CPU times in the README.
+     - The settling runs at every corner (the 6.0 GHz run reaches its end at typical and
+       slow but not at fast, and the 5.3125 GHz run not at typical, for their time
+       limit) and the CPU times in the README.
    * - RV-6
      - The ring's gain inside a band changes by up to two to one (band 21 at typical:
        2.85 GHz/V low in the window, 1.45 GHz/V high), so a mean slope sets the
@@ -246,7 +245,7 @@ review and of the second reading of the repaired plan, in the same form as secti
        third point and the nearer one across the target. The tuning bench samples
        every band at seven control voltages.
      - The ``vco`` bench at seven levels; rows ``bandwidth_low``, ``bandwidth_high``
-       and ``peaking`` in every band (model bench *not built*).
+       and ``peaking`` over every channel's band after trim (``model`` bench).
    * - RV-7
      - The pump reference amplifier had a 2 x 8-fin input pair, about 3.5 mV sigma on
        0.15 V, which the trim cannot see.
@@ -290,21 +289,21 @@ review and of the second reading of the repaired plan, in the same form as secti
      - high
      - Codes about 100 mV apart bracketing the lock voltage, windows of about 1 us.
      - The logic bench's trim case at the slow corner's curves (``lock_integer_slow``,
-       2 codes off, a listed miss) and ``lock_from_reset`` (*not built*).
+       the model's own pump and preset codes) and ``lock_from_reset`` (``model`` bench).
    * - RV-13
      - The model never simulated the filter, so a fault in ``lpf`` could not move a
        model row.
      - high
      - The ``model`` bench measures the filter's transfer by an AC run at the corner.
-     - The planted filter fault on a model row (*not built*).
+     - The planted fault ``lpf_c2_c3_swap`` on the ``peaking`` row.
    * - RV-14
      - A run started with ``uic`` from an operating point at the preset code reads no
        preset error, whatever the DAC does.
      - high
      - The run starts at another code, switches to the preset code at the start and
        releases after the sequencer's wait.
-     - Row ``preset_error`` (*no figure yet* at typical, and at slow in the whole
-       sign-off run).
+     - Row ``preset_error`` (0.01 mV at typical and 0.00 mV at slow, *no figure yet*
+       at fast, where the settling run passed its time limit).
    * - RV-15
      - With equal current density the least code had about 700 fins per mirror
        device, 4.5 % at 3 sigma, and gm/Id was taken at 105 C.

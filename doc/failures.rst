@@ -393,6 +393,16 @@ test now holds written-in currents for each corner.
 failed check. It now recomputes every pass or miss from the value and its bound, which
 caught the driver's mistake.
 
+**Preset from the chord of two counts.** Once the settling benches took the logic's codes,
+the preset at slow sat 8.3 mV (1.4 DAC steps) above the lock voltage and at typical 4.0
+mV above it, because the chord between two codes 100 mV apart runs under the concave
+tuning curve. The charge that the loop then moves through R1 decays with about R1 C1, so
+a linear model of the loop settled within 20 ps only after 1.3 to 1.8 us, and the loop
+and fractional benches at every corner passed their 30 minutes (a hand run of the typical
+deck to 2.33 us settled in 1412 ns, 2162 s of CPU). The trim now counts a third time at
+the predicted code and takes the preset and the pump code from the secant across the
+target, which puts the preset within a code on every channel of the model's curves.
+
 8. Phase-domain model
 =====================
 

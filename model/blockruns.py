@@ -9,7 +9,7 @@ import numpy as np
 
 from model import charge, pump
 from model.measure import MeasurementError, edges
-from model.spice import OPTIONS, SimulationError, figures, includes, read_ic, read_table, run
+from model.spice import OPTIONS, SimulationError, figures, includes, read_ic, read_rows, read_table, run
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -71,33 +71,8 @@ Cmiddle middle vss {1f*cscale}
 # ----------------------------------------------------------------------------
 
 def read_columns(path, header):
-    """The numeric columns of a wrdata file whose first line is `header`.
-
-    A missing file, another header, a short or non-numeric row, fewer than
-    two rows or a value that is not finite raises SimulationError naming
-    the file."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"no output file {path}")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    wanted = [name.lower() for name in header]
-    if not lines or lines[0].lower().split() != wanted:
-        raise SimulationError(f"{path} is garbled: header {lines[:1]} where {' '.join(wanted)} was written")
-    table = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(wanted):
-            raise SimulationError(f"{path} is garbled: line {number} holds {len(fields)} of {len(wanted)} values")
-        try:
-            table.append([float(field) for field in fields])
-        except ValueError:
-            raise SimulationError(f"{path} is garbled: line {number} is not numeric") from None
-    data = np.array(table, dtype=float).reshape(-1, len(wanted))
-    if data.shape[0] < 2:
-        raise SimulationError(f"{path} holds {data.shape[0]} rows")
-    if not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path} is garbled: it holds NaN or infinite values")
-    return data
+    """The numeric columns of a wrdata file whose first line is `header`, as one array."""
+    return read_rows(path, header, kind="output")
 
 
 def sweep_points(start, stop, per_decade):

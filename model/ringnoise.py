@@ -12,6 +12,7 @@ import numpy as np
 from model import measure, tuning
 from model.measure import MeasurementError
 from model.spice import SimulationError, includes, run_timed
+from model.spice import read_columns as spice_columns
 
 RUN_KIND = ("schematic transistor runs of the ring (vco with buf and div2 loads): one "
             "transient with charge kicks, the same transient without them, and .noise "
@@ -474,28 +475,7 @@ def noise_deck(corner, band, vctrl, name, held, start, devices, admittance):
 
 def read_columns(path, names, scale="frequency"):
     """The scale and named columns of a wrdata file, each column checked."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"no output file {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    wanted = [scale, *(name.lower() for name in names)]
-    if not lines or lines[0].lower().split() != wanted:
-        raise SimulationError(f"{path} is garbled: header {lines[:1]} where {' '.join(wanted)} was written")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(wanted):
-            raise SimulationError(f"{path} is garbled: line {number} holds {len(fields)} of {len(wanted)} values")
-        try:
-            rows.append([float(value) for value in fields])
-        except ValueError:
-            raise SimulationError(f"{path} is garbled: line {number} is not numeric") from None
-    if not rows:
-        raise SimulationError(f"{path} holds no row")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path} is garbled: it holds NaN or infinite values")
-    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
+    return spice_columns(path, names, scale, least=1, kind="output")
 
 
 def read_wave(path):

@@ -157,18 +157,18 @@ def top(folder):
     return path
 
 
-def read_table(path, names):
-    """Time and the named columns of a wrdata file (wr_singlescale, wr_vecnames).
+def read_rows(path, header, least=2, kind="waveform"):
+    """The rows of a wrdata file (wr_singlescale, wr_vecnames) whose first line is `header`.
 
-    Rows at a repeated time are dropped, because ngspice writes a point twice
-    at some breakpoints. A missing file, a wrong header, a short row or a
-    value that is not finite raises SimulationError naming the file.
+    A missing file, another header, a short or non-numeric row, fewer than
+    `least` rows or a value that is not finite raises SimulationError naming
+    the file.
     """
     path = Path(path)
     if not path.is_file():
-        raise SimulationError(f"no waveform file {path}")
-    lines = path.read_text(errors="replace").splitlines()
-    wanted = ["time", *(name.lower() for name in names)]
+        raise SimulationError(f"no {kind} file {path}")
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    wanted = [name.lower() for name in header]
     if not lines or lines[0].lower().split() != wanted:
         raise SimulationError(f"{path} is garbled: header {lines[:1]} where {' '.join(wanted)} was written")
     rows = []
@@ -180,16 +180,32 @@ def read_table(path, names):
             rows.append([float(field) for field in fields])
         except ValueError:
             raise SimulationError(f"{path} is garbled: line {number} is not numeric") from None
-    if len(rows) < 2:
+    if len(rows) < least:
         raise SimulationError(f"{path} holds {len(rows)} rows")
-    data = np.array(rows)
+    data = np.array(rows, dtype=float).reshape(-1, len(wanted))
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path} is garbled: it holds NaN or infinite values")
-    steps = np.diff(data[:, 0])
+    return data
+
+
+def read_columns(path, names, scale="time", least=2, kind="waveform"):
+    """The scale and the named columns of a wrdata file, as read_rows checks them."""
+    data = read_rows(path, [scale, *names], least, kind)
+    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
+
+
+def read_table(path, names):
+    """Time and the named columns of a transient's wrdata file.
+
+    Rows at a repeated time are dropped, because ngspice writes a point twice
+    at some breakpoints, and a time that runs backwards raises.
+    """
+    time, columns = read_columns(path, names)
+    steps = np.diff(time)
     if np.any(steps < 0):
         raise SimulationError(f"{path} is garbled: time runs backwards")
-    data = data[np.concatenate(([True], steps > 0))]
-    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
+    kept = np.concatenate(([True], steps > 0))
+    return time[kept], {name: column[kept] for name, column in columns.items()}
 
 
 IC_LINE = re.compile(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$", re.IGNORECASE)

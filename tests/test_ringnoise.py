@@ -251,7 +251,7 @@ def test_noise_file_is_read(tmp_path):
     ("frequency  onoise_spectrum  onoise_n.xvco.nup1a", [("1e3", "2e-19")], "holds 2 of 3"),
     ("frequency  onoise_spectrum  onoise_n.xvco.nup1a", [("1e3", "nan", "1e-20")], "NaN"),
     ("frequency  onoise_spectrum  onoise_n.xvco.nup1a", [("1e3", "2e-19", "x")], "not numeric"),
-    ("frequency  onoise_spectrum  onoise_n.xvco.nup1a", [], "no row"),
+    ("frequency  onoise_spectrum  onoise_n.xvco.nup1a", [], "holds 0 rows"),
 ])
 def test_garbled_noise_file_raises(tmp_path, header, rows, message):
     path = write(tmp_path / "bad.txt", header, rows)

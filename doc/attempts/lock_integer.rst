@@ -96,3 +96,51 @@ kept the blocks.
        22.5 ps with the dump-side switches changed from rvt to lvt. An earlier
        typical run, started with ``uic`` and the pump enabled at the release, had held
        within 19.2 ps from 497.7 ns on.
+
+The fifth attempt mended the pump's static offset, which the fourth had found.
+
+.. list-table:: Attempt on the pump switches
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - No.
+     - What was tried
+     - Figure
+     - Why it fell short
+   * - 5
+     - The pump's output and dump switches at a quarter of their size (52 up and 28 down
+       fins, the replica's switches scaled alike), after held-output runs showed that the
+       switches' channel charge set the offset (``doc/failures.rst``, section 6), with
+       the bench's own trim of the measured curves (``signoff sim`` of ``loop`` at
+       typical, settling run).
+     - Typical: settled in 211.1 ns, preset error 0.01 mV, 695 s of CPU (band 20,
+       preset code 26, pump code 2).
+     - Met at typical. The preset code came from a bench script, not from the logic.
+
+The sixth attempt took the band and codes from the logic, as the product does.
+
+.. list-table:: Attempts with the logic's codes
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - No.
+     - What was tried
+     - Figure
+     - Why it fell short
+   * - 6a
+     - Band, pump and preset codes from ``demtic_logic`` in Icarus around the loop model
+       with the corner's measured curves and DAC levels, the trim taking a chord between
+       two counts 100 mV apart (``signoff sim`` of ``loop`` at every corner).
+     - No figure at any corner: every run passed its 30 minutes. A hand run of the
+       typical deck to 2.33 us settled in 1412 ns (2162 s of CPU).
+     - The chord put the preset 4.0 mV (typical) and 8.3 mV (slow) above the lock
+       voltage, and the loop's tail through R1 outlasted the runs' time.
+   * - 6b
+     - The trim's third count at the predicted code and the secant across the target,
+       and lvt dump switches in the pump (``signoff sim`` of ``loop`` at every corner).
+     - Typical 327.6 ns and 0.01 mV (913 s of CPU), slow 818.3 ns and 0.00 mV (1256 s
+       of CPU, 27 minutes of wall time beside other runs). Fast: no figure, the run
+       passed its 30 minutes.
+     - At fast the logic's preset code sat 5.5 mV above the lock voltage on band 9's
+       curve, for which a linear model of the loop settles in 1.77 us, and the fast
+       deck costs about 1.2 s of CPU a nanosecond at its 15 ps step.

@@ -1,0 +1,32 @@
+.. ============================================================================
+.. lock_fractional.rst    Attempts at the 5.3125 GHz settling row
+.. ============================================================================
+
+=============================
+Attempts at lock_fractional
+=============================
+
+The row asks the 5.3125 GHz fractional settling run at typical (behavioural ring and
+dividers fitted at the corner, PFD, pump, filter, bias and preset DAC as transistors) to
+hold its 64-cycle mean phase error within 20 ps by 2000 ns. It was met at 518.4 ns in
+the whole sign-off run while the bench took the DAC level nearest the predicted lock
+voltage from its own script. The attempt below takes the codes from the logic.
+
+.. list-table:: Attempts
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - No.
+     - What was tried
+     - Figure
+     - Why it fell short
+   * - 1
+     - Band, pump and preset codes from ``demtic_logic`` in Icarus around the loop model
+       with the corner's measured curves and DAC levels, with the trim's third count
+       (``signoff sim`` of ``fractional`` at typical, settling run).
+     - No figure: the bench passed its 30 minutes with the settling run unfinished (band
+       15, pump code 7, preset code 39).
+     - The preset sat 3.0 mV above the lock voltage of band 15's curve. A linear model of
+       the loop holds within 20 ps only after 1.3 us from that start with the run's
+       0.5 ns phase error, so the run lasts about 1.9 us at about 0.9 s of CPU a
+       nanosecond.
