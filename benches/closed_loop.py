@@ -215,8 +215,10 @@ SUPPLY_RAMP  = 1e-9         # s, settle run
 SETTLE_TIME  = 400e-9       # s, static settle; the bias alone takes 99 ns after a supply ramp
                             # (bias check, every corner), and at 40 ns the pump's dump node
                             # still drifted 1 mV a ns, 12 mV below the output
-SETTLE_STEP  = 0.1e-9       # s, maximum step of the static settle run; at 1 ns the slow run
-                            # stopped at 20.5 ns, and at 0.1 ns it ends in 59 s of CPU
+SETTLE_STEP  = 0.05e-9      # s, maximum step of the static settle run; at 1 ns the slow run
+                            # stopped at 20.5 ns, and with the pump's lvt dump switches and the
+                            # logic's codes at 0.1 and 0.2 ns it stopped at 12.3 and 21.3 ns
+                            # of the supply ramp's settling
 FILTER_NODES = ("xdut.cp_out", "xdut.xlpf.zero", "xdut.vctrl")
 
 
