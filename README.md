@@ -29,8 +29,8 @@ Each figure below names the run that made it and its kind. Every run is an ngspi
 simulation of the schematics (pre-layout), a schematic transistor run unless the row says
 otherwise. Every figure comes from the whole sign-off run (`signoff run
 signoff/demtic.toml`) of this revision, and `signoff sim signoff/demtic.toml BENCH --corner
-CORNER` of each loop bench gave the same loop figures. The table gives each measured row
-against the specification's limit.
+CORNER` of the loop and model benches gave the same figures. The table gives each measured
+row against the specification's limit.
 
 | Row | Limit | Typical | Slow | Fast | Bench, kind of run |
 |-----|-------|---------|------|------|--------------------|
@@ -38,43 +38,58 @@ against the specification's limit.
 | Highest frequency (GHz) | at least 6.99 | 9.86 | 7.34 | 12.73 | `vco`, transistor |
 | Band overlap (%) | at least 15 | 53.0 | 33.9 | 64.5 | `vco`, transistor |
 | Ring top, band 31 at vdd (GHz) | (for the dividers) | 10.00 | 7.44 | 12.89 | `vco`, transistor |
-| Pump mismatch, \|mean\| + 3 sigma (%) | at most 3 | 1.76 | 1.54 | 2.22 | `cp`, 30 mismatch seeds, transistor |
-| Gain near zero phase error (%) | at least 80 | 116.0 | 114.3 | 118.5 | `cp`, transistor |
+| Pump mismatch, \|mean\| + 3 sigma (%) | at most 3 | 1.80 | 1.59 | 2.25 | `cp`, 30 mismatch seeds, transistor |
+| Gain near zero phase error (%) | at least 80 | 111.6 | 114.3 | 116.0 | `cp`, transistor |
 | PFD range (ns) | at least 3.5 | 3.8 | 3.8 | 3.8 | `detector`, transistor (3.8 ns is the sweep's end) |
 | Divider top (GHz) | at least 7.69 | 20.95 | 15.61 | 22.14 or more | `div`, transistor |
 | Divider headroom (%) | at least 0 | 109.3 | 109.5 | 71.7 or more | `div`, transistor |
-| Preset error at release (mV) | at most 5 | none | 0.01 | 0.00 | `loop`, settling run |
-| 6.0 GHz settling (ns) | at most 2000 | none | 722.5 | 293.0 | `loop`, settling run |
-| 5.3125 GHz settling (ns) | at most 2000 | 518.4 | | | `fractional`, settling run |
+| Least bandwidth (MHz) | at least 2 | 2.51 | 2.81 | 2.20 | `model`, model from block runs |
+| Greatest bandwidth (MHz) | at most 4 | 3.46 | 3.92 | 3.45 | `model`, model from block runs |
+| Peaking (dB) | at most 1.5 | 0.90 | 0.70 | 1.26 | `model`, model from block runs |
+| Integer jitter, 10 kHz to 100 MHz (ps) | at most 5 | 1.38 | 1.68 | 1.13 | `model`, estimate from simulated noise |
+| Fractional jitter (ps), stretch | at most 12 | 2.40 | 2.60 | 2.49 | `model`, estimate from simulated noise |
+| Fractional spur, F = 1 to 63 (dBc) | at most -35 | -36.8 | -29.6 | -37.0 | `model`, model from block runs and the RTL's sequence |
+| Lock from reset (us) | at most 10 | 5.89 | 5.54 | 5.76 | `model`, the RTL around the time-domain loop model |
+| Preset error at release (mV) | at most 5 | 0.01 | 0.00 | none | `loop`, settling run |
+| 6.0 GHz settling (ns) | at most 2000 | 327.6 | 818.3 | none | `loop`, settling run |
+| 5.3125 GHz settling (ns) | at most 2000 | none | | | `fractional`, settling run |
 | Ten cycles at 6.0 GHz, errors | 0 | 0 | 0 | 0 | `cycles`, transistor, modulator in `d_cosim` |
 | Ten cycles at 5.3125 GHz, errors | 0 | 0 | | | `cycles`, transistor, modulator in `d_cosim` |
-| Reference spur at 6.0 GHz (dBc) | at most -35 | -82.5 | -95.0 | -83.7 | `cycles`, control ripple of the locked transistor run |
-| Power at 6.99 GHz (mW) | at most 12 | 2.307 | | | `power`, transistor, every period's count checked |
+| Reference spur at 6.0 GHz (dBc) | at most -35 | -87.2 | -104.5 | -87.9 | `cycles`, control ripple of the locked transistor run |
+| Power at 6.99 GHz (mW) | at most 12 | 2.304 | | | `power`, transistor, every period's count checked |
 | Logic bench, failed checks | 0 | 3 | | | `logic`, the RTL in Verilator around the time-domain loop model (model) |
 | Unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test of the RTL |
 
+"none" marks a bench that passed its 30-minute limit (section 3).
+
 The settling runs use a behavioural ring and divider chain fitted at the corner to the
 band in use and to the transistor dividers, with the PFD, pump, filter, bias and preset DAC
-as transistors. They start with the preset DAC at the trim's last code, change it to the
-preset code and enable the pump, and release the loop after the sequencer's wait of 152 ns
-(the DAC's worst 8-code settling at the slow corner, 119.5 ns, with 25 % margin). At
-typical the 6.0 GHz run holds a steady phase error just over the 20 ps bound and gives no
-figure (section 3). An earlier whole sign-off run of the same benches, with more of them
-side by side at the time, stopped the slow run at its 30-minute limit 1.557 us into its
-1.61 us. The ten-cycle runs start from a settled state with the ring set apart,
+as transistors. Every closed-loop bench takes its band, pump code and preset code from the
+logic: `demtic_logic` runs in Icarus around the time-domain loop model built from the
+curves and DAC levels that the bench measures at its corner, and the bench drives the codes
+that the RTL chose. The settling runs start with the preset DAC at the trim's last code,
+change it to the preset code and enable the pump, and release the loop after the
+sequencer's wait of 152 ns (the DAC's worst 8-code settling at the slow corner, 119.5 ns,
+with 25 % margin). The ten-cycle runs start from a settled state with the ring set apart,
 discard the counter's first period and check every count and the sign of the control's
-movement against a run with no phase error. With `fb` 297 ps late at typical the control
-rose 6.5 mV against that run, and with `fb` 546 ps early in the fractional run it fell
-12.6 mV.
+movement against a run with no phase error.
 
-The plots below were written by the benches: the tuning curves at typical (`vco`), and
+The model rows come from the `model` bench, which measures every band's tuning curve, the
+DAC, the filter by an AC run, the PFD's reset pulse, the pump's current by code, its charge
+against phase error and its noise, and the ring's phase noise from its impulse sensitivity
+and device noise, all at the corner, and feeds them to the phase-domain model
+(`model/pll.py`). Jitter and phase noise are estimates from simulated noise sensitivities
+and device noise. Lock from reset runs the logic's RTL around the time-domain loop model
+for five integer and four fractional channels.
+
+The plots below were written by the benches: the tuning curves at typical (`vco`), the
+phase noise by source at the worst integer channel at typical (`model`, an estimate), and
 the control voltage (top) and phase error (bottom, dotted lines at 0 and +-20 ps) of the
-5.3125 GHz settling run at typical (`fractional`, 64-cycle mean in green) and of the
-6.0 GHz run at slow (`loop`). The settling plots carry no axis labels; each bench's log
-gives their scales.
+6.0 GHz run at slow (`loop`). The settling plot carries no axis labels; the bench's log
+gives its scales.
 
 ![Tuning curves at typical](doc/vco_tuning.png)
-![5.3125 GHz settling run at typical](doc/fractional_lock.png)
+![Phase noise by source at typical](doc/phase_noise.png)
 ![6.0 GHz settling run at slow](doc/loop_lock_slow.png)
 
 The `fast` divider top is a lower bound, because the bench's 20 ps source edges reach no
@@ -107,20 +122,21 @@ clocks, and a load on `near`), 254 transistors in all. The whole loop holds 442.
 
 ## 3. Open rows
 
-At typical the 6.0 GHz settling run holds a steady phase error of about 24 ps on its phase
-monitor from 500 ns on, just over the 20 ps bound, so it runs its whole 2.4 us and passes
-the bench's 30-minute limit. The PFD and pump with the filter give no net charge only with
-`fb` 26.5 ps late at the run's pump code (hand runs at typical), and the source of that
-charge is not found. The slow `loop` bench, 20 minutes of CPU, settled in 722.5 ns in the
-last whole sign-off run but passed its 30-minute limit in an earlier one, with more benches
-beside it. The
-logic bench misses three checks: its band search takes 142 reference cycles against the
-75 of the plan, and the trim lands 3 and 2 pump codes from the model's own choice at
-typical and slow, because the logic measures the ring's gain as the chord between its two
-trim codes. The model bench, the step comparison and the flow are not built, and the loop
-benches still take their codes from the trim of the measured curves rather than from the
-RTL. `signoff/pending` lists each open row and part with its run and log line, and the
-sign-off run prints them. `doc/failures.rst` and `doc/attempts/` record what was tried.
+With the logic's codes the 6.0 GHz settling run at fast and the 5.3125 GHz run at typical
+pass the benches' 30 minutes. The logic's preset there sits 5.5 and 3.0 mV from the lock
+voltage, within a DAC step, and the charge that the loop then moves through R1 decays
+with about R1 C1, so a linear model of the loop holds within 20 ps only after 1.8 and
+1.3 us. A settling deck costs 0.7 to 1.2 s of CPU a nanosecond, so such a run does not end
+inside the limit. The step bench, which compares a ring frequency step on the locked
+settling deck with the model, is built and agrees within 2 % at every corner in hand runs,
+but at 24 to 31 minutes a corner it is not yet in the sign-off run. The fractional spur
+misses at slow (-29.6 dBc against -35), where the pump's charge rises 8 % more steeply for
+late than for early `fb`. The logic bench misses three checks: the band search takes 142
+reference cycles against the 75 of the plan, the slow lock from reset takes 5.284 us against
+the plan's 5 us because of the trim's third count, and at typical the trim's pump code is 5
+codes from the model's own choice. The flow is not built. `signoff/pending` lists each
+open row and part with its run and log line, and the sign-off run prints them.
+`doc/failures.rst` and `doc/attempts/` record what was tried.
 
 ## 4. Sign-off
 
@@ -142,6 +158,7 @@ The table lists the make targets and the command for one bench.
 | `make rtl` | lints the modulator and the logic, builds the modulator's Verilator bench, sequence tool and `d_cosim` library |
 | `make -C rtl reset-test` | the Icarus reset test of the logic, printing `unknown_outputs` |
 | `make tuning-cases` | reruns the vco bench at typical and slow and writes the logic bench's tuning cases |
+| `python3 -m benches.step` | the step bench, run under `signoff` environment settings; not yet declared in the sign-off configuration |
 | `signoff sim signoff/demtic.toml BENCH --corner typical` | runs one bench at one corner while designing |
 
 `.ci/run` installs what the tests use (Debian's `make`, `g++`, `patch`; numpy, scipy,
@@ -157,8 +174,8 @@ The table gives the folders of the repository.
 |--------|----------|
 | `blocks/` | the hand-written leaf subcircuits, their xschem symbols, the top schematic and its export |
 | `rtl/` | the logic (`demtic_logic`: sequencer, band search, trim, lock detector, registers), the MASH 1-1 modulator, its `d_cosim` wrapper, Verilator bench and the Icarus reset test |
-| `model/` | measurement code, tuning, trim, DAC and pump measurements, run timing, ngspice runner, the behavioural ring and the time-domain loop model of the logic bench |
-| `benches/` | sign-off benches (`vco`, `cp`, `detector`, `div`, `loop`, `fractional`, `cycles`, `power`, `logic`) and development checks |
+| `model/` | measurement code, tuning, trim, DAC and pump measurements, the model's block runs, the ring's phase noise, run timing, ngspice runner, the behavioural ring, the time-domain loop model and the phase-domain loop model |
+| `benches/` | sign-off benches (`vco`, `cp`, `detector`, `div`, `model`, `loop`, `fractional`, `cycles`, `power`, `logic`), the step bench, the logic's calibration for the closed-loop benches and development checks |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest, the cocotb cases of the logic bench in `tests/logic/`, inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design failures, attempts at missed rows |
@@ -166,24 +183,22 @@ The table gives the folders of the repository.
 ## 7. Bench time
 
 The table gives the wall time of each bench at each corner in the whole sign-off run of
-this revision on an 8-core machine (CI on a clean clone with an empty HOME, 44 minutes in
-all, pytest 597 passed, `SIGNOFF OPEN`), with the benches running side by side. Most
-benches run one ngspice thread at a time. `vco` runs two side by side, and `cycles` runs
-both runs of a channel, and at typical both channels, side by side, so its wall time is
-well under its CPU time (printed in the last column where the bench prints it).
+this revision on an 8-core machine (CI on a clean clone with an empty HOME, with pytest
+and the planted faults, about 70 minutes in all), with the benches running side by side,
+against the specification's aim of 30 minutes a bench. Most benches run one ngspice
+thread at a time. `vco` and `model` run two side by side while they sweep the bands, and
+`cycles` runs both runs of a channel, and at typical both channels, side by side, so its
+wall time is well under its CPU time.
 
 | Bench | Typical | Slow | Fast | CPU, note |
 |-------|---------|------|------|-----------|
-| `vco` | 3.7 min | 4.0 min | 3.7 min | 312, 355 and 321 s; 32 bands at seven control levels, band 31 also at vdd |
-| `cp` | 9.4 min | 8.8 min | 12.7 min | 30 mismatch seeds at three codes, then the charge against phase error |
-| `detector` | 3.1 min | 2.8 min | 3.0 min | 18 to 24 phase points; the planted faults took 2.5 min in all |
-| `div` | 9.1 min | 12.4 min | 5.9 min | every k at each input rate, and the ring itself at its top |
-| `loop` | 30 min | 25.3 min | 22.1 min | typical passed the limit (section 3); 1214 and 1017 s of CPU at slow and fast |
-| `fractional` | 24.4 min | | | 1183 s of CPU, 320 cycles after release |
-| `cycles` | 16.7 min | 16.8 min | 16.7 min | 38.9, 19.1 and 19.3 min of CPU |
-| `power` | 14.0 min | | | 10.2 min of CPU |
-| `logic` | 0.7 min | | | 40 s of CPU, most of it the Verilator build |
-
-`cycles` runs up to four ngspice processes beside the other benches. In an earlier whole
-run of the same benches, 52 minutes long, `fractional` took 28.7 minutes and the slow
-`loop` bench passed its limit.
+| `vco` | 4.5 min | 5.0 min | 4.6 min | 369, 441 and 388 s; 32 bands at seven control levels, band 31 also at vdd |
+| `cp` | 11.9 min | 11.5 min | 13.1 min | 585, 559 and 642 s; 30 mismatch seeds at three codes, then the charge against phase error |
+| `detector` | 3.4 min | 3.5 min | 3.2 min | 18 to 24 phase points |
+| `div` | 13.0 min | 15.9 min | 8.0 min | every k at each input rate, and the ring itself at its top |
+| `model` | 7.5 min | 8.2 min | 7.7 min | 559, 611 and 579 s; every block run, the logic's lock of nine channels, the model |
+| `loop` | 21.4 min | 27.2 min | 30 min | 911 and 1266 s of CPU at typical and slow; fast passed the limit (section 3) |
+| `fractional` | 30 min | | | passed the limit (section 3) |
+| `cycles` | 20.1 min | 18.2 min | 20.5 min | 44.4, 20.4 and 24.7 min of CPU |
+| `power` | 17.5 min | | | 13 min of CPU |
+| `logic` | 1.1 min | | | 59 s of CPU, most of it the Verilator build |
