@@ -403,6 +403,12 @@ deck to 2.33 us settled in 1412 ns, 2162 s of CPU). The trim now counts a third 
 the predicted code and takes the preset and the pump code from the secant across the
 target, which puts the preset within a code on every channel of the model's curves.
 
+**Ten-cycle settle at slow.** After the pump's dump switches became lvt and the benches took
+the logic's codes, the static settle of the whole transistor loop at slow stopped with
+"Timestep too small" 12.3 ns into its supply ramp at a 0.1 ns maximum step, and at 21.3 ns
+at 0.2 ns (a whole sign-off run and hand runs of its deck). At 50 ps it ends at every
+corner, and the ten-cycle benches now settle at that step.
+
 8. Phase-domain model
 =====================
 
