@@ -58,8 +58,8 @@ rtl:
 # The vco bench at each corner, about five minutes apiece, read into
 # tests/cases/tuning_typical.csv and tuning_slow.csv
 tuning-cases:
-	$(PYTHON) -m model.tuning_cases typical
-	$(PYTHON) -m model.tuning_cases slow
+	$(PYTHON) -m sim.tuning_cases typical
+	$(PYTHON) -m sim.tuning_cases slow
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off, as CI runs them

@@ -16,8 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model.bias_measure import MeasurementError, read_wrdata, settle_time
-from model.spice import OPTIONS, SimulationError, figures, run
+from sim.bias_measure import MeasurementError, read_wrdata, settle_time
+from sim.spice import OPTIONS, SimulationError, figures, run
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "demtic.limits.toml"

@@ -18,7 +18,8 @@ import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
 
-from model import trim, tuning
+from model import trim
+from sim import tuning
 
 from benches import logic
 

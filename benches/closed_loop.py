@@ -10,11 +10,12 @@ from pathlib import Path
 
 import numpy as np
 
-from model import channel, counting, mash, trim
+from model import channel, mash, trim
+from sim import counting
 
 from benches import calibration
-from model.measure import MeasurementError
-from model.spice import GEAR, OPTIONS, SimulationError, includes, run_timed, top
+from sim.measure import MeasurementError
+from sim.spice import GEAR, OPTIONS, SimulationError, includes, run_timed, top
 
 RUN_KIND = ("schematic transistor run: every block as transistors from the corner's netlist, "
             "joined by the top demtic subcircuit, with the modulator RTL in d_cosim")
@@ -133,12 +134,12 @@ class Setting:
 
 def _helper(name, function):
     try:
-        module = importlib.import_module(f"model.{name}")
+        module = importlib.import_module(f"sim.{name}")
     except ImportError as error:
-        raise RunError(f"model.{name} is not available ({error}), so the {function} cannot be "
+        raise RunError(f"sim.{name} is not available ({error}), so the {function} cannot be "
                        f"measured at this corner") from None
     if not hasattr(module, function):
-        raise RunError(f"model.{name} has no {function}()")
+        raise RunError(f"sim.{name} has no {function}()")
     return getattr(module, function)
 
 

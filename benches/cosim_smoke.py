@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import mash, spice
+from model import mash
+from sim import spice
 
 ROOT   = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "logic" / "cosim_smoke"

@@ -8,9 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from model import charge, pump
-from model.measure import MeasurementError
-from model.spice import OPTIONS, Corner, SimulationError, run
+from sim import charge, pump
+from sim.measure import MeasurementError
+from sim.spice import OPTIONS, Corner, SimulationError, run
 
 SEEDS        = range(1, 31)
 GAIN_CODE    = 10

@@ -7,9 +7,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from benches import closed_loop as loop
-from model import counting, mash, measure
-from model.measure import MeasurementError
-from model.spice import Corner, SimulationError
+from model import mash
+from sim import counting, measure
+from sim.measure import MeasurementError
+from sim.spice import Corner, SimulationError
 
 MARGIN       = 250e-12      # s, least lag of every checked comparison
 FRACTIONAL_CORNERS = ("typical",)

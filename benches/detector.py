@@ -7,9 +7,9 @@ import sys
 
 import numpy as np
 
-from model import detector
-from model.measure import MeasurementError, edges
-from model.spice import GEAR, OPTIONS, Corner, SimulationError, includes, run
+from sim import detector
+from sim.measure import MeasurementError, edges
+from sim.spice import GEAR, OPTIONS, Corner, SimulationError, includes, run
 
 # ----------------------------------------------------------------------------
 # Settings

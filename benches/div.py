@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import divider
-from model.spice import OPTIONS, Corner, SimulationError, includes, run
+from sim import divider
+from sim.spice import OPTIONS, Corner, SimulationError, includes, run
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ("div2", "presc", "pcount")

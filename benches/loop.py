@@ -13,11 +13,12 @@ from pathlib import Path
 
 import numpy as np
 
-from model import channel, mash, measure, ringmodel, trim
+from model import channel, mash, ringmodel, trim
+from sim import measure
 
 from benches import calibration
 from model.sequence import CODE_CHANGE, EDGE, PERIOD, REF_DELAY, Sequence
-from model.spice import GEAR, Corner, SimulationError, includes, read_ic, read_table, run
+from sim.spice import GEAR, Corner, SimulationError, includes, read_ic, read_table, run
 
 # ----------------------------------------------------------------------------
 # Run settings
@@ -317,7 +318,7 @@ def model_divider(measured):
 # ----------------------------------------------------------------------------
 
 def dac_levels(corner, folder):
-    from model import dac
+    from sim import dac
     levels = np.asarray(dac.dac_levels(corner, folder), dtype=float)
     if levels.shape != (trim.PRESET_CODES,) or not np.all(np.isfinite(levels)):
         raise BenchError(f"the DAC measurement gave {levels.size} levels, {trim.PRESET_CODES} finite wanted")
@@ -325,7 +326,7 @@ def dac_levels(corner, folder):
 
 
 def pump_currents(corner, folder, codes):
-    from model import pump
+    from sim import pump
     found = pump.pump_currents(corner, folder, list(codes))
     missing = [code for code in codes if code not in found]
     if missing:
@@ -335,7 +336,7 @@ def pump_currents(corner, folder, codes):
 
 def release_wait():
     """(seconds, source) of the sequencer's wait from the code change to the release."""
-    from model import dac
+    from sim import dac
     wait = getattr(dac, "RELEASE_WAIT", None)
     if wait is None:
         return WAIT_STAND_IN, "stand-in, the DAC bench gives no wait yet"

@@ -9,9 +9,10 @@ from pathlib import Path
 import numpy as np
 from matplotlib.figure import Figure
 
-from model import blockruns, channel, dac, loopsim, mash, pll, ringnoise, trim, tuning
-from model.measure import MeasurementError
-from model.spice import Corner, SimulationError
+from model import channel, loopsim, mash, pll, trim
+from sim import blockruns, dac, ringnoise, tuning
+from sim.measure import MeasurementError
+from sim.spice import Corner, SimulationError
 
 from benches import calibration
 from benches.closed_loop import Channel

@@ -6,9 +6,10 @@ import sys
 from pathlib import Path
 
 from benches import closed_loop as loop
-from model import counting, mash
-from model.measure import MeasurementError
-from model.spice import Corner, SimulationError
+from model import mash
+from sim import counting
+from sim.measure import MeasurementError
+from sim.spice import Corner, SimulationError
 
 # The power figure reads no control movement, so the stretch before the PFD
 # release only has to be there. At 6.99 GHz fb edge 1 comes 2.86 ns after the

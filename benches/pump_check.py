@@ -18,9 +18,9 @@ from pathlib import Path
 
 import numpy as np
 
-from model import charge, pump
-from model.measure import MeasurementError, edges
-from model.spice import SimulationError, run
+from sim import charge, pump
+from sim.measure import MeasurementError, edges
+from sim.spice import SimulationError, run
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "pump"

@@ -13,9 +13,10 @@ from pathlib import Path
 import numpy as np
 
 from benches import calibration, loop
-from model import loopsim, mash, measure, ringmodel, trim
+from model import loopsim, mash, ringmodel, trim
+from sim import measure
 from model.sequence import CODE_CHANGE, PERIOD, Sequence
-from model.spice import Corner, SimulationError, read_table, run
+from sim.spice import Corner, SimulationError, read_table, run
 
 # ----------------------------------------------------------------------------
 # Run settings

@@ -8,9 +8,9 @@ import sys
 import numpy as np
 from matplotlib.figure import Figure
 
-from model import tuning
-from model.measure import MeasurementError
-from model.spice import Corner, SimulationError
+from sim import tuning
+from sim.measure import MeasurementError
+from sim.spice import Corner, SimulationError
 
 LEVELS    = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)   # V, across the control window
 PLOT      = "vco_tuning.png"

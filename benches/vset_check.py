@@ -18,8 +18,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import dac
-from model.spice import Corner, SimulationError, figures
+from sim import dac
+from sim.spice import Corner, SimulationError, figures
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "demtic.limits.toml"

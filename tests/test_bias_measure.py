@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.bias_measure import (MeasurementError, dac_error_steps, dac_ideal, read_wrdata,
+from sim.bias_measure import (MeasurementError, dac_error_steps, dac_ideal, read_wrdata,
                                 settle_time, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"

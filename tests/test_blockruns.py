@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import blockruns
-from model.measure import MeasurementError
-from model.spice import Corner, SimulationError, run
+from sim import blockruns
+from sim.measure import MeasurementError
+from sim.spice import Corner, SimulationError, run
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD  = 0.7

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from model.charge import (MeasurementError, cycle_charge, gain_near_zero_pct, mean_plus_3sigma,
+from sim.charge import (MeasurementError, cycle_charge, gain_near_zero_pct, mean_plus_3sigma,
                           mismatch_pct, net_mismatch_pct, pulse_widths, slope, worst)
 
 ICP = 45e-6

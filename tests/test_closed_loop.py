@@ -11,7 +11,7 @@ import pytest
 from benches import closed_loop as loop
 from benches import cycles
 from model import mash
-from model.measure import MeasurementError
+from sim.measure import MeasurementError
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD   = 0.7
@@ -269,7 +269,7 @@ def test_predicted_edges_follow_the_modulator(built):
 # ----------------------------------------------------------------------------
 
 def test_missing_block_helper_names_itself():
-    with pytest.raises(loop.RunError, match="model.nokit_dac"):
+    with pytest.raises(loop.RunError, match="sim.nokit_dac"):
         loop._helper("nokit_dac", "dac_levels")
 
 
@@ -401,7 +401,7 @@ def test_no_figure_when_a_later_run_fails(tmp_path, monkeypatch, capsys, built):
 # ----------------------------------------------------------------------------
 
 def test_top_subckt_missing(tmp_path, monkeypatch):
-    from model import spice
+    from sim import spice
     monkeypatch.setattr(spice, "TOP", tmp_path / "absent.spice")
     with pytest.raises(loop.RunError):
         loop.top_subckt(tmp_path / "run")

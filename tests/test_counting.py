@@ -5,9 +5,9 @@
 import numpy as np
 import pytest
 
-from model.counting import (average_power, correction_error, counter_words, expected_counts,
+from sim.counting import (average_power, correction_error, counter_words, expected_counts,
                             net_correction, ripple_amplitude, rising, ring_counts, wrong_counts)
-from model.measure import MeasurementError
+from sim.measure import MeasurementError
 
 VDD = 0.7
 STEP = 0.5e-12

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import dac
-from model.dac import DacError
+from sim import dac
+from sim.dac import DacError
 
 CASES = Path(__file__).resolve().parent / "cases"
 TAU = 20e-9

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from model.detector import detector_range, mean_current, refinement, side_ranges
-from model.measure import MeasurementError
+from sim.detector import detector_range, mean_current, refinement, side_ranges
+from sim.measure import MeasurementError
 
 PERIOD = 4e-9
 PUMP   = 45e-6

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import divider
-from model.divider import CountError
+from sim import divider
+from sim.divider import CountError
 
 VDD = 0.7
 STEP = 1e-12

@@ -14,7 +14,7 @@ import pytest
 from benches import loop
 from model import ringmodel, trim
 from model.sequence import EDGE, PERIOD, PHASE_ERROR, REF_DELAY, Sequence
-from model.spice import Corner, read_table, run
+from sim.spice import Corner, read_table, run
 
 CASES = Path(__file__).parent / "cases"
 VOLTS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from model import measure
-from model.measure import MeasurementError
+from sim import measure
+from sim.measure import MeasurementError
 
 PERIOD = 4e-9
 EDGE   = 20e-12

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from model import pump
-from model.measure import MeasurementError
+from sim import pump
+from sim.measure import MeasurementError
 
 
 # ----------------------------------------------------------------------------
@@ -229,7 +229,7 @@ def test_initial_conditions_need_a_node():
 # ----------------------------------------------------------------------------
 
 def fake_run(currents, fail_first=0):
-    """A stand-in for model.spice.run writing one sweep table a state."""
+    """A stand-in for sim.spice.run writing one sweep table a state."""
     calls = []
 
     def run(deck, folder, name):

@@ -7,9 +7,9 @@ import math
 import numpy as np
 import pytest
 
-from model import ringnoise
-from model.measure import MeasurementError
-from model.spice import SimulationError
+from sim import ringnoise
+from sim.measure import MeasurementError
+from sim.spice import SimulationError
 
 PERIOD = 166.7e-12
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from model.spice import SimulationError, read_ic, read_table
+from sim.spice import SimulationError, read_ic, read_table
 
 CASES = Path(__file__).parent / "cases"
 NAMES = ["v(ref)", "v(fb)", "v(vctrl)", "v(cp_out)", "v(vset_out)", "v(error)", "v(held)"]

@@ -12,9 +12,10 @@ import numpy as np
 import pytest
 
 from benches import loop, step
-from model import measure, ringmodel, trim
+from model import ringmodel, trim
+from sim import measure
 from model.sequence import EDGE, PERIOD, REF_DELAY
-from model.spice import Corner
+from sim.spice import Corner
 
 VOLTS   = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 HERTZ   = 5.8e9 + 2.6e9 * (np.array(VOLTS) - 0.2)

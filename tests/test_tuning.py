@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import tuning
-from model.measure import MeasurementError
-from model.spice import Corner
+from sim import tuning
+from sim.measure import MeasurementError
+from sim.spice import Corner
 
 CASES = Path(__file__).parent / "cases"
 VDD   = 0.7

@@ -9,10 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure, tuning
-from model.measure import MeasurementError
-from model.spice import SimulationError, includes, run_timed
-from model.spice import read_columns as spice_columns
+from sim import measure, tuning
+from sim.measure import MeasurementError
+from sim.spice import SimulationError, includes, run_timed
+from sim.spice import read_columns as spice_columns
 
 RUN_KIND = ("schematic transistor runs of the ring (vco with buf and div2 loads): one "
             "transient with charge kicks, the same transient without them, and .noise "

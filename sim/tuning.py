@@ -11,9 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure
-from model.measure import MeasurementError
-from model.spice import SimulationError, includes, run
+from sim import measure
+from sim.measure import MeasurementError
+from sim.spice import SimulationError, includes, run
 
 # ----------------------------------------------------------------------------
 # Bench settings

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.spice import SimulationError, figures, includes, read_ic, read_table, run
+from sim.spice import SimulationError, figures, includes, read_ic, read_table, run
 
 # Sequencer wait from a code change to the loop release. Set by
 # `python3 -m benches.vset_check slow` (schematic transistor runs of bias,

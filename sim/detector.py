@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from model.measure import MeasurementError, vector
+from sim.measure import MeasurementError, vector
 
 LEAST_POINTS = 5
 

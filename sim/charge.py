@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from model.measure import MeasurementError, edges, vector
+from sim.measure import MeasurementError, edges, vector
 
 
 # ----------------------------------------------------------------------------

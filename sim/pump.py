@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model.measure import MeasurementError, vector
-from model.spice import SimulationError, includes, run
+from sim.measure import MeasurementError, vector
+from sim.spice import SimulationError, includes, run
 
 # ----------------------------------------------------------------------------
 # Bench settings

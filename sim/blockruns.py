@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from model import charge, pump
-from model.measure import MeasurementError, edges
-from model.spice import OPTIONS, SimulationError, figures, includes, read_ic, read_rows, read_table, run
+from sim import charge, pump
+from sim.measure import MeasurementError, edges
+from sim.spice import OPTIONS, SimulationError, figures, includes, read_ic, read_rows, read_table, run
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -406,7 +406,7 @@ def solve_base(corner, folder, code):
     """{node: volts} of the up state of `code`, nodes named with the tag {tag}.
 
     Source stepping is tried first and then, where it fails, the deck is
-    solved again with each of model.pump.FALLBACKS added."""
+    solved again with each of sim.pump.FALLBACKS added."""
     attempts = [SOURCE_STEPPING] + [f".options {options}" for options in pump.FALLBACKS]
     for attempt, options in enumerate(attempts):
         name = f"pump_table_base{code}" + (f"_retry{attempt}" if attempt else "")
@@ -425,7 +425,7 @@ def pump_table(corner, folder):
     """{code: (i_up, i_down)} in A, both magnitudes, for every code at out = HELD_OUTPUT.
 
     Every state is a DC operating point with the logic inputs held at the
-    rails (as in model.pump.measure). A down state starts from the up
+    rails (as in sim.pump.measure). A down state starts from the up
     state's guess of its code."""
     folder = Path(folder)
     bases = {}

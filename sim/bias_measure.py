@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.measure import MeasurementError, vector
+from sim.measure import MeasurementError, vector
 
 DAC_OFFSET_UNITS = 24
 DAC_FULL_UNITS = 112

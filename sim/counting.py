@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from model.measure import MeasurementError, edges
+from sim.measure import MeasurementError, edges
 
 COUNTER_OFFSET = 8
 
