@@ -10,7 +10,7 @@ import numpy as np
 from matplotlib.figure import Figure
 
 from model import channel, loopsim, mash, pll, trim
-from sim import blockruns, dac, ringnoise, tuning
+from sim import blockruns, charge, dac, ringnoise, tuning
 from sim.measure import MeasurementError
 from sim.spice import Corner, SimulationError
 
@@ -68,39 +68,6 @@ def every_channel():
             yield integer, fraction, True
 
 
-def local_slope(errors, charges):
-    """Charge a second of phase error near lock, a straight fit inside GAIN_SPAN."""
-    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
-    near = np.abs(errors) <= GAIN_SPAN + 1e-15
-    if np.count_nonzero(near) < 3:
-        raise BenchError(f"the charge law holds {np.count_nonzero(near)} points within "
-                         f"{GAIN_SPAN * 1e12:.0f} ps, three needed")
-    return float(np.polyfit(errors[near], charges[near], 1)[0])
-
-
-def side_mismatch(errors, charges):
-    """Up against down gain, (up - down) / mean, from straight fits beyond GAIN_SPAN on each side."""
-    errors, charges = np.asarray(errors, dtype=float), np.asarray(charges, dtype=float)
-    late, early = errors >= GAIN_SPAN - 1e-15, errors <= -GAIN_SPAN + 1e-15
-    if min(np.count_nonzero(late), np.count_nonzero(early)) < 2:
-        raise BenchError("the charge law has too few points beyond its middle to compare its sides")
-    up = float(np.polyfit(errors[late], charges[late], 1)[0])
-    down = float(np.polyfit(errors[early], charges[early], 1)[0])
-    return (up - down) / ((up + down) / 2)
-
-
-def effective_currents(pumps, slope):
-    """Pump current by code as the loop sees it.
-
-    During a pulse the pump can deliver more or less charge a picosecond than
-    its DC current, so every code's mean DC current is scaled by the charge
-    law's slope near lock over the DC current at the law's own code.
-    """
-    dc = {code: (up + down) / 2 for code, (up, down) in pumps.items()}
-    gain = slope / dc[LAW_CODE]
-    return {code: current * gain for code, current in dc.items()}, gain
-
-
 def trimmed_loop(data, pumps, impedance, integer, fraction, fractional, band=None, icp=None):
     """The loop of one channel with the model's trim, or with a given band and pump code."""
     choice = loopsim.model_trim(data, integer, fraction, fractional)
@@ -113,16 +80,12 @@ def trimmed_loop(data, pumps, impedance, integer, fraction, fractional, band=Non
 
 
 def lock_time(record, target):
-    """Reference cycles from the enable after which the 64-cycle mean stays within 0.5 MHz."""
-    hertz = np.asarray(record["frequency"], dtype=float)
-    if hertz.size < AVERAGE + AFTER_LOCK // 2:
-        raise BenchError(f"a lock record of {hertz.size} cycles is too short to judge")
-    mean = np.convolve(hertz, np.ones(AVERAGE) / AVERAGE, mode="valid")
-    outside = np.flatnonzero(np.abs(mean - target) > TOLERANCE)
-    if outside.size and outside[-1] >= mean.size - AFTER_LOCK // 2:
-        return None
-    settled = 0 if outside.size == 0 else outside[-1] + 1
-    return record["first"] + settled + AVERAGE - 1
+    """Reference cycles from the enable to lock in a logic run's record."""
+    try:
+        return loopsim.lock_cycles(record["frequency"], record["first"], target, AVERAGE, TOLERANCE,
+                                   AFTER_LOCK // 2)
+    except ValueError as error:
+        raise BenchError(f"lock record: {error}") from None
 
 
 # ----------------------------------------------------------------------------
@@ -206,12 +169,12 @@ def run(corner, folder):
     table = runs["pumps"]
     reset_time = runs["reset"][0]
     errors, charges, fit = runs["law"]
-    slope = local_slope(errors, charges)
+    slope = charge.local_slope(errors, charges, GAIN_SPAN)
     # The law is run over +-100 ps only, and a polynomial fitted there turns
     # over within the modulator's +-0.4 ns, so the spur takes the two sides'
     # gains and no higher terms
-    mismatch = side_mismatch(errors, charges)
-    pumps, gain = effective_currents(table, slope)
+    mismatch = charge.side_mismatch(errors, charges, GAIN_SPAN)
+    pumps, gain = charge.effective_currents(table, slope, LAW_CODE)
     noise_freq, noise_current = runs["noise"]
     print(f"filter: |Z| {abs(impedance(np.array([1e5]))[0]) / 1e3:.1f} kOhm at 100 kHz, "
           f"{abs(impedance(np.array([3e6]))[0]) / 1e3:.2f} kOhm at 3 MHz")
@@ -278,8 +241,8 @@ def run(corner, folder):
     # The pump's noise scales with its current and the ring's with the
     # square of its frequency, from the one code and band that were run
     def noise_of(loop, target, sequence=None, fraction=0):
-        pump_density = share * np.interp(grid, noise_freq, noise_current) * loop.icp / pumps[LAW_CODE]
-        vco_density = np.interp(grid, ring.freq, ring.s_phi) * (target / ring.frequency) ** 2
+        pump_density = pll.pump_noise(grid, noise_freq, noise_current, reset_time, loop.icp, pumps[LAW_CODE])
+        vco_density = pll.ring_noise(grid, ring.freq, ring.s_phi, ring.frequency, target)
         control = pll.resistor_noise(grid, temp, *filter_values(rscale, cscale))
         reference = None
         if sequence is not None:

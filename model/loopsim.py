@@ -256,6 +256,28 @@ class Trim:
     kvco:    float               # Hz/V, local slope there
 
 
+def lock_cycles(frequency, first, target, average=64, tolerance=0.5e6, hold=300):
+    """Reference cycles from the enable after which the running mean frequency stays in tolerance.
+
+    `frequency` holds the output frequency of each reference cycle from
+    cycle `first` after the enable. The mean is taken over `average` cycles
+    and is judged at the last cycle of its window, and it must stay within
+    `tolerance` of `target` to the record's end, which must lie at least
+    `hold` means past the last one outside. None when it does not."""
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or not np.all(np.isfinite(frequency)):
+        raise ValueError("the frequency record must be one finite value a cycle")
+    if frequency.size < average + hold:
+        raise ValueError(f"a record of {frequency.size} cycles is too short to judge "
+                         f"({average + hold} needed)")
+    mean = np.convolve(frequency, np.ones(average) / average, mode="valid")
+    outside = np.flatnonzero(np.abs(mean - target) > tolerance)
+    if outside.size and outside[-1] >= mean.size - hold:
+        return None
+    settled = 0 if outside.size == 0 else outside[-1] + 1
+    return first + settled + average - 1
+
+
 def target_frequency(integer, fraction, fractional):
     integer = _whole(integer, "I", 0, 4)
     fraction = _whole(fraction, "F", 0, 63)

@@ -238,6 +238,33 @@ def resistor_noise(freq, temp_c, r1, c1, c2, r3, c3):
     return thermal * (r1 * np.abs(from_r1) ** 2 + r3 * np.abs(from_r3) ** 2)
 
 
+def pump_noise(freq, run_freq, run_density, on_time, icp, run_icp, period=1 / F_REF):
+    """Pump output noise current at icp, A^2/Hz, from a .noise run at run_icp.
+
+    The run holds both switches on, while in lock they conduct only for the
+    reset pulse of each period, so the density is scaled by on_time / period,
+    and by the current against the run's."""
+    run_freq = _grid(run_freq, "run_freq")
+    run_density = _density(run_density, run_freq, "run_density")
+    on_time, icp, run_icp, period = (_positive(value, name) for value, name in
+                                     zip((on_time, icp, run_icp, period),
+                                         ("on_time", "icp", "run_icp", "period")))
+    if on_time >= period:
+        raise ValueError(f"the on-time {on_time:g} s is not shorter than the period {period:g} s")
+    return on_time / period * np.interp(_frequencies(freq), run_freq, run_density) * icp / run_icp
+
+
+def ring_noise(freq, run_freq, run_s_phi, run_frequency, frequency):
+    """Free-running ring S_phi at `frequency`, rad^2/Hz, from a run at run_frequency.
+
+    At a given offset the phase noise of a ring scales with the square of
+    its frequency."""
+    run_freq = _grid(run_freq, "run_freq")
+    run_s_phi = _density(run_s_phi, run_freq, "run_s_phi")
+    ratio = _positive(frequency, "frequency") / _positive(run_frequency, "run_frequency")
+    return np.interp(_frequencies(freq), run_freq, run_s_phi) * ratio ** 2
+
+
 def output_noise(loop, freq, pump=None, vco=None, control=None, reference=None):
     """S_phi at the ring output, rad^2/Hz, by source and in total."""
     freq = _frequencies(freq)

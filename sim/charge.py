@@ -98,6 +98,54 @@ def gain_near_zero_pct(phase, charge, near=5e-12, wide=50e-12):
 
 
 # ----------------------------------------------------------------------------
+# Charge law figures
+# ----------------------------------------------------------------------------
+
+def local_slope(errors, charges, span):
+    """Charge a second of phase error near lock, a straight fit over |error| <= span (A)."""
+    errors, charges = _pair(errors, charges, ("errors", "charges"), 3)
+    near = np.abs(errors) <= span + 1e-15
+    if np.count_nonzero(near) < 3:
+        raise MeasurementError(f"the charge law holds {np.count_nonzero(near)} points within "
+                               f"{span * 1e12:.0f} ps, three needed")
+    return slope(errors[near], charges[near])
+
+
+def side_gains(errors, charges, span):
+    """(up, down) gains in A, straight fits over errors >= span and <= -span."""
+    errors, charges = _pair(errors, charges, ("errors", "charges"), 4)
+    late, early = errors >= span - 1e-15, errors <= -span + 1e-15
+    if min(np.count_nonzero(late), np.count_nonzero(early)) < 2:
+        raise MeasurementError("the charge law has too few points beyond its middle to compare its sides")
+    return slope(errors[late], charges[late]), slope(errors[early], charges[early])
+
+
+def side_mismatch(errors, charges, span):
+    """Up gain against down gain, (up - down) over their mean; positive when fb late gains more."""
+    up, down = side_gains(errors, charges, span)
+    if up <= 0 or down <= 0:
+        raise MeasurementError(f"a side of the charge law falls (up {up:.4g}, down {down:.4g} A)")
+    return (up - down) / ((up + down) / 2)
+
+
+def effective_currents(pumps, slope_near_lock, law_code):
+    """Pump current by code as the loop sees it, and the gain applied.
+
+    During a pulse the pump can deliver more or less charge a picosecond
+    than its DC current, so the mean DC current of every code is scaled by
+    the charge law's slope near lock over the DC current at the law's code."""
+    if law_code not in pumps:
+        raise MeasurementError(f"the pump table holds no code {law_code}")
+    dc = {code: (up + down) / 2 for code, (up, down) in pumps.items()}
+    if any(not np.isfinite(value) or value <= 0 for value in dc.values()):
+        raise MeasurementError("every pump code needs a positive, finite mean current")
+    if not np.isfinite(slope_near_lock) or slope_near_lock <= 0:
+        raise MeasurementError(f"the law's slope near lock must be positive, got {slope_near_lock}")
+    gain = slope_near_lock / dc[law_code]
+    return {code: current * gain for code, current in dc.items()}, gain
+
+
+# ----------------------------------------------------------------------------
 # Pulses
 # ----------------------------------------------------------------------------
 

@@ -5,8 +5,10 @@
 import numpy as np
 import pytest
 
-from sim.charge import (MeasurementError, cycle_charge, gain_near_zero_pct, mean_plus_3sigma,
-                          mismatch_pct, net_mismatch_pct, pulse_widths, slope, worst)
+from sim.charge import (MeasurementError, cycle_charge, effective_currents, gain_near_zero_pct,
+                        local_slope, mean_plus_3sigma, mismatch_pct, net_mismatch_pct, pulse_widths,
+                        side_gains, side_mismatch, slope, worst)
+from model import pll
 
 ICP = 45e-6
 
@@ -143,3 +145,64 @@ def test_pulse_widths():
 def test_pulse_widths_rejects_short_record():
     with pytest.raises(MeasurementError):
         pulse_widths([0.0], [0.0], 0.35)
+
+
+# ----------------------------------------------------------------------------
+# Charge law figures
+# ----------------------------------------------------------------------------
+
+LAW_ERRORS = np.array([-500, -300, -100, -60, -40, -20, 0, 20, 40, 60, 100, 300, 500]) * 1e-12
+SPAN = 40e-12
+
+
+def bent_law(errors=LAW_ERRORS, up=1.1 * ICP, down=0.9 * ICP):
+    """Charge of a pump whose late side gains `up` and early side `down`."""
+    return np.where(errors >= 0, up * errors, down * errors)
+
+
+def test_local_slope_reads_the_middle_only():
+    charges = bent_law() + 3e-6 * np.where(np.abs(LAW_ERRORS) > SPAN, LAW_ERRORS, 0)
+    assert local_slope(LAW_ERRORS, charges, SPAN) == pytest.approx(
+        slope(LAW_ERRORS[2:11][1:-1], bent_law()[2:11][1:-1]), rel=1e-12)
+
+
+def test_side_gains_and_mismatch_known():
+    up, down = side_gains(LAW_ERRORS, bent_law(), SPAN)
+    assert (up, down) == (pytest.approx(1.1 * ICP), pytest.approx(0.9 * ICP))
+    assert side_mismatch(LAW_ERRORS, bent_law(), SPAN) == pytest.approx(0.2)
+    assert side_mismatch(LAW_ERRORS, bent_law(up=0.9 * ICP, down=1.1 * ICP), SPAN) == pytest.approx(-0.2)
+
+
+def test_side_mismatch_sign_matches_the_spur_law():
+    """The mismatch read from a law, put back into the model's law, gives the law again."""
+    mismatch = side_mismatch(LAW_ERRORS, bent_law(), SPAN)
+    rebuilt = pll.pump_charge(LAW_ERRORS, ICP, mismatch)
+    assert np.allclose(rebuilt, bent_law(), rtol=1e-9, atol=1e-24)
+
+
+def test_law_figures_refuse_bad_input():
+    with pytest.raises(MeasurementError):
+        local_slope(LAW_ERRORS, bent_law(), 10e-12)
+    with pytest.raises(MeasurementError):
+        side_mismatch(LAW_ERRORS[:7], bent_law()[:7], SPAN)
+    with pytest.raises(MeasurementError):
+        side_mismatch(LAW_ERRORS, -bent_law(), SPAN)
+    with pytest.raises(MeasurementError):
+        local_slope(LAW_ERRORS, bent_law()[:-1], SPAN)
+    with pytest.raises(MeasurementError):
+        local_slope(LAW_ERRORS, np.where(LAW_ERRORS == 0, np.nan, bent_law()), SPAN)
+
+
+def test_effective_currents_scale_by_the_law():
+    pumps = {0: (20e-6, 22e-6), 10: (40e-6, 42e-6), 31: (100e-6, 98e-6)}
+    currents, gain = effective_currents(pumps, 45.1e-6, 10)
+    assert gain == pytest.approx(1.1)
+    assert currents == {0: pytest.approx(23.1e-6), 10: pytest.approx(45.1e-6), 31: pytest.approx(108.9e-6)}
+
+
+def test_effective_currents_refuse_bad_input():
+    pumps = {0: (20e-6, 22e-6), 10: (40e-6, 42e-6)}
+    for bad in ((pumps, 45e-6, 5), (pumps, -45e-6, 10), (pumps, float("nan"), 10),
+                ({0: (20e-6, -22e-6), 10: (40e-6, 42e-6)}, 45e-6, 10)):
+        with pytest.raises(MeasurementError):
+            effective_currents(*bad)

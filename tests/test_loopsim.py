@@ -501,3 +501,32 @@ def test_cpu_time_of_a_closed_run():
     began = time.process_time()
     run(loop, closed, 2000)
     print(f"\n2000 closed cycles in {time.process_time() - began:.3f} s CPU")
+
+
+# ----------------------------------------------------------------------------
+# Lock time of a record
+# ----------------------------------------------------------------------------
+
+def test_lock_cycles_known_record():
+    """1 MHz off for 100 cycles: the 64-cycle mean is within 0.5 MHz once 32 or fewer of them are
+    in its window, first at the window from cycle 68, which ends at cycle 131."""
+    record = np.full(600, 6.0e9)
+    record[:100] += 1e6
+    assert loopsim.lock_cycles(record, 10, 6.0e9) == 10 + 68 + 63
+    assert loopsim.lock_cycles(record - 2e6, 10, 6.0e9 - 2e6) == 10 + 68 + 63
+    low = np.full(600, 6.0e9)
+    low[:100] -= 1e6
+    assert loopsim.lock_cycles(low, 0, 6.0e9) == 68 + 63
+
+
+def test_lock_cycles_needs_the_hold():
+    record = np.full(600, 6.0e9)
+    record[:400] += 1e6
+    assert loopsim.lock_cycles(record, 0, 6.0e9) is None
+    assert loopsim.lock_cycles(np.full(600, 6.0e9), 0, 6.0e9) == 63
+
+
+def test_lock_cycles_refuses_bad_records():
+    for record in (np.full(300, 6.0e9), np.where(np.arange(600) == 5, np.nan, 6.0e9), np.ones((2, 400))):
+        with pytest.raises(ValueError):
+            loopsim.lock_cycles(record, 0, 6.0e9)

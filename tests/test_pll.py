@@ -462,3 +462,32 @@ def test_spur_refuses_bad_input():
         pll.fractional_spur(loop, [], 0, 0.01)
     with pytest.raises(ValueError, match="finite"):
         pll.fractional_spur(loop, TRIANGLE, 0, float("nan"))
+
+
+# ----------------------------------------------------------------------------
+# Noise inputs from block runs
+# ----------------------------------------------------------------------------
+
+def test_pump_noise_takes_the_on_share_and_the_current():
+    run_freq = np.logspace(4, 9, 51)
+    density = pll.pump_noise([1e5, 1e6], run_freq, np.full(51, 1e-24), 50e-12, 60e-6, 30e-6)
+    assert np.allclose(density, 1e-24 * 50e-12 / 4e-9 * 2, rtol=1e-12)
+
+
+def test_pump_noise_refuses_bad_input():
+    run_freq = np.logspace(4, 9, 51)
+    for on_time, icp, density in ((4e-9, 30e-6, 1e-24), (0, 30e-6, 1e-24), (50e-12, -30e-6, 1e-24),
+                                  (50e-12, 30e-6, -1e-24)):
+        with pytest.raises(ValueError):
+            pll.pump_noise([1e6], run_freq, np.full(51, density), on_time, icp, 30e-6)
+
+
+def test_ring_noise_scales_with_frequency_squared():
+    run_freq = np.logspace(4, 9, 51)
+    s_phi = 1e-8 * (1e6 / run_freq) ** 2
+    scaled = pll.ring_noise([1e6, 1e7], run_freq, s_phi, 3e9, 6e9)
+    assert np.allclose(scaled, [4e-8, 4e-10], rtol=1e-9)
+    with pytest.raises(ValueError):
+        pll.ring_noise([1e6], run_freq, s_phi, 0, 6e9)
+    with pytest.raises(ValueError):
+        pll.ring_noise([1e6], run_freq, s_phi[:-1], 3e9, 6e9)
