@@ -5,13 +5,12 @@
 import argparse
 import re
 import resource
-import struct
 import sys
-import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from matplotlib.figure import Figure
 
 from model import channel, mash, ringmodel, trim
 from sim import measure
@@ -458,71 +457,66 @@ def phase_record(time, waves, vdd):
     return measure.phase_error(reference, feedback)
 
 
-PLOT_WIDTH  = 480            # pixels
-PANEL       = 150            # pixels a panel
-PHASE_RANGE = (-100e-12, 600e-12)   # s, widened to the record
+PLOT_SIZE   = 100_000                 # bytes, at most
+PHASE_RANGE = (-100e-12, 600e-12)     # s, widened to the record
+SHOWN_FROM  = -20e-9                  # s, control shown from before the release
+PLOT_KIND   = ("settling run: behavioural ring and dividers, transistor PFD, pump, filter, "
+               "bias and DAC")
 
 
-def _trace(image, top, x, y, low, high, colour):
-    """Draw y(x) into the panel whose first row is `top`, x already in pixel columns."""
-    rows = top + (PANEL - 1) * (1 - (np.clip(y, low, high) - low) / (high - low))
-    for index in range(x.size - 1):
-        first, last = sorted((int(rows[index]), int(rows[index + 1])))
-        column = int(x[index])
-        if 0 <= column < PLOT_WIDTH:
-            image[first:last + 1, column] = colour
-
-
-def _png(path, image):
-    def chunk(kind, data):
-        return struct.pack(">I", len(data)) + kind + data + struct.pack(">I", zlib.crc32(kind + data) & 0xFFFFFFFF)
-
-    height, width, _ = image.shape
-    raw = b"".join(b"\x00" + image[row].tobytes() for row in range(height))
-    header = struct.pack(">IIBBBBB", width, height, 8, 2, 0, 0, 0)
-    Path(path).write_bytes(b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", header) + chunk(b"IDAT", zlib.compress(raw, 9))
-                           + chunk(b"IEND", b""))
+def _column(record, name, least=2):
+    if name not in record:
+        raise measure.MeasurementError(f"the lock record has no {name}")
+    return measure.vector(np.atleast_1d(record[name]), f"lock record {name}", least)
 
 
 def plot(path, record):
-    """Control voltage (top) and phase error (bottom) against time since release, as a PNG.
+    """Control voltage (top) and phase error (bottom) against time after release, as a PNG."""
+    path = Path(path)
+    time, vctrl = _column(record, "time"), _column(record, "vctrl")
+    edges, errors = _column(record, "edges"), _column(record, "errors")
+    release = float(_column(record, "release", 1)[0])
+    average = int(_column(record, "average", 1)[0])
+    if time.size != vctrl.size or edges.size != errors.size:
+        raise measure.MeasurementError(f"the lock record holds {time.size} times for {vctrl.size} control "
+                                       f"values and {edges.size} edges for {errors.size} errors")
+    for name in ("label", "corner"):
+        if not isinstance(record.get(name), str):
+            raise measure.MeasurementError(f"the lock record has no {name}")
+    since = time - release
+    keep = since >= SHOWN_FROM
+    if np.count_nonzero(keep) < 2:
+        raise measure.MeasurementError("the lock record ends before the release")
+    after = edges - release
 
-    The image is drawn with numpy alone, because the Python that runs the
-    benches has no plotting package. Its scales go to the log.
-    """
-    release = record["release"]
-    since = record["time"] - release
-    keep = since >= -20e-9
-    span = (since[keep][0], since[keep][-1])
-    vctrl = record["vctrl"][keep]
-    low, high = float(vctrl.min()) - 1e-3, float(vctrl.max()) + 1e-3
-    image = np.full((2 * PANEL + 10, PLOT_WIDTH, 3), 255, dtype=np.uint8)
-    for top in (0, PANEL + 10):
-        image[top, :] = image[top + PANEL - 1, :] = 160
-        image[top:top + PANEL, 0] = image[top:top + PANEL, -1] = 160
+    # panels
+    figure = Figure(figsize=(6.4, 4.8), dpi=80)
+    top, bottom = figure.subplots(2, 1, sharex=True)
+    top.plot(since[keep] * 1e9, vctrl[keep] * 1e3, color="tab:blue", linewidth=0.9)
+    top.set_ylabel("control voltage (mV)")
+    for bound in (-BOUND, 0.0, BOUND):
+        bottom.axhline(bound * 1e12, color="grey", linestyle=":", linewidth=0.9)
+    bottom.plot(after * 1e9, errors * 1e12, color="tab:red", linewidth=0.9, label="fb less ref")
+    if average > 1 and errors.size >= average:
+        bottom.plot(after[average - 1:] * 1e9, measure.moving_average(errors, average) * 1e12,
+                    color="tab:green", linewidth=0.9, label=f"{average}-cycle mean")
+        bottom.legend(fontsize=7, loc="upper right")
+    low, high = min(PHASE_RANGE[0], float(errors.min())), max(PHASE_RANGE[1], float(errors.max()))
+    bottom.set_ylim(low * 1e12, high * 1e12)
+    bottom.set_ylabel("phase error (ps)")
+    bottom.set_xlabel("time after release (ns)")
+    bottom.set_xlim(since[keep][0] * 1e9, since[keep][-1] * 1e9)
+    for axes in (top, bottom):
+        axes.axvline(0.0, color="black", linewidth=0.6)
+        axes.grid(True, linewidth=0.3)
+    figure.suptitle(f"{record['label']} channel, {record['corner']} corner\n{PLOT_KIND}", fontsize=8)
+    figure.tight_layout()
 
-    def columns(moments):
-        return (np.asarray(moments) - span[0]) / (span[1] - span[0]) * (PLOT_WIDTH - 1)
-
-    grid = np.linspace(span[0], span[1], 4 * PLOT_WIDTH)
-    _trace(image, 0, columns(grid), np.interp(grid, since[keep], vctrl), low, high, (0, 70, 160))
-    bottom = PANEL + 10
-    edges, errors = record["edges"] - release, record["errors"]
-    scale = (min(PHASE_RANGE[0], float(errors.min())), max(PHASE_RANGE[1], float(errors.max())))
-    for bound in (-BOUND, BOUND, 0.0):
-        row = int(bottom + (PANEL - 1) * (1 - (bound - scale[0]) / (scale[1] - scale[0])))
-        image[row, ::3] = 150
-    _trace(image, bottom, columns(edges), errors, *scale, (200, 40, 40))
-    if record["average"] > 1 and errors.size >= record["average"]:
-        averaged = measure.moving_average(errors, record["average"])
-        _trace(image, bottom, columns(edges[record["average"] - 1:]), averaged, *scale, (0, 120, 0))
-    zero = int(columns([0.0])[0])
-    image[:, max(zero, 0)] = np.minimum(image[:, max(zero, 0)], 120)
-    _png(path, image)
-    print(f"lock plot {Path(path).name}: {span[0] * 1e9:.0f} to {span[1] * 1e9:.0f} ns after release, "
-          f"top vctrl {low * 1e3:.1f} to {high * 1e3:.1f} mV, bottom fb less ref "
-          f"{scale[0] * 1e12:.0f} to {scale[1] * 1e12:.0f} ps with dotted lines at 0 and +-{BOUND * 1e12:.0f} ps"
-          + (f", {record['average']}-cycle mean in green" if record["average"] > 1 else ""))
+    # file
+    figure.savefig(path)
+    if path.stat().st_size > PLOT_SIZE:
+        raise measure.MeasurementError(f"{path} is {path.stat().st_size} bytes, over {PLOT_SIZE}")
+    print(f"lock plot {path.name}: {since[keep][0] * 1e9:.0f} to {since[keep][-1] * 1e9:.0f} ns after release")
 
 
 # ----------------------------------------------------------------------------
@@ -703,7 +697,7 @@ def settling_run(corner, folder, loop, cycles=SETTLE_CYCLES):
         settled, failure = None, failure or str(error)
 
     record = dict(time=time, vctrl=waves["v(vctrl)"], edges=edges, errors=errors, settle=settled,
-                  release=sequence.release, average=loop.average, label=f"{loop.label}, {corner.name}")
+                  release=sequence.release, average=loop.average, label=loop.label, corner=corner.name)
     plot(folder / f"{loop.name}_lock.png", record)
     if failure:
         raise measure.MeasurementError(f"{loop.label}: {failure}; see {log}")

@@ -8,12 +8,14 @@ import stat
 import sys
 from pathlib import Path
 
+import matplotlib.image
 import numpy as np
 import pytest
 
 from benches import loop
 from model import ringmodel, trim
 from model.sequence import EDGE, PERIOD, PHASE_ERROR, REF_DELAY, Sequence
+from sim.measure import MeasurementError
 from sim.spice import Corner, read_table, run
 
 CASES = Path(__file__).parent / "cases"
@@ -212,6 +214,59 @@ def test_deck_monitor_reads_the_ring_phase():
 
 
 # ----------------------------------------------------------------------------
+# Lock plot
+# ----------------------------------------------------------------------------
+
+def lock_record(average=1):
+    """A control and phase-error record that rings down after a release at 300 ns."""
+    time = np.arange(0, 1.5e-6, 10e-12)
+    release = 300e-9
+    vctrl = 0.34 + 0.01 * np.exp(-np.clip(time - release, 0, None) / 200e-9) * (time > release)
+    edges = release + 3e-9 + PERIOD * np.arange(250)
+    errors = 400e-12 * np.exp(-(edges - release) / 150e-9)
+    return dict(time=time, vctrl=vctrl, edges=edges, errors=errors, release=release, average=average,
+                label="6.0 GHz integer", corner="typical")
+
+
+@pytest.mark.parametrize("average", [1, 64])
+def test_lock_plot_is_written(tmp_path, capsys, average):
+    path = tmp_path / "int_lock.png"
+    loop.plot(path, lock_record(average))
+    assert path.read_bytes().startswith(b"\x89PNG\r\n\x1a\n")
+    assert 5_000 < path.stat().st_size < loop.PLOT_SIZE
+    image = matplotlib.image.imread(path)
+    assert image.shape[:2] == (384, 512) and image.std() > 0.05
+    assert "-20 to 1200 ns after release" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("name", ["time", "vctrl", "edges", "errors", "release", "corner"])
+def test_lock_plot_without_a_column_fails(tmp_path, name):
+    record = lock_record()
+    del record[name]
+    with pytest.raises(MeasurementError, match=name):
+        loop.plot(tmp_path / "int_lock.png", record)
+    assert not (tmp_path / "int_lock.png").exists()
+
+
+@pytest.mark.parametrize("name", ["vctrl", "errors", "release"])
+def test_lock_plot_with_a_non_finite_value_fails(tmp_path, name):
+    record = lock_record()
+    if name == "release":
+        record[name] = float("nan")
+    else:
+        record[name][len(record[name]) // 2] = np.inf
+    with pytest.raises(MeasurementError, match="NaN or infinite"):
+        loop.plot(tmp_path / "int_lock.png", record)
+
+
+def test_lock_plot_with_unequal_columns_fails(tmp_path):
+    record = lock_record()
+    record["errors"] = record["errors"][:-1]
+    with pytest.raises(MeasurementError, match="249 errors"):
+        loop.plot(tmp_path / "int_lock.png", record)
+
+
+# ----------------------------------------------------------------------------
 # Failure paths of the bench
 # ----------------------------------------------------------------------------
 
@@ -313,7 +368,7 @@ def test_good_run_prints_both_figures(bench, capsys):
     assert settle == pytest.approx(80 * np.log(0.5e-9 / 20e-12), abs=4.5)
     assert "behavioural ring and dividers" in out
     picture = (folder / "int_lock.png").read_bytes()
-    assert picture.startswith(b"\x89PNG\r\n\x1a\n") and len(picture) > 1000
+    assert picture.startswith(b"\x89PNG\r\n\x1a\n") and len(picture) < loop.PLOT_SIZE
 
 
 @pytest.mark.parametrize("offset", [4e-3, -4e-3])

@@ -85,8 +85,10 @@ for five integer and four fractional channels.
 The plots below were written by the benches: the tuning curves at typical (`vco`), the
 phase noise by source at the worst integer channel at typical (`model`, an estimate), and
 the control voltage (top) and phase error (bottom, dotted lines at 0 and +-20 ps) of the
-6.0 GHz run at slow (`loop`). The settling plot carries no axis labels; the bench's log
-gives its scales.
+6.0 GHz run at slow (`loop`). The settling plot is the `loop` bench's own PNG from
+`signoff sim signoff/demtic.toml loop --corner slow`, a settling run with the behavioural
+ring and dividers and the PFD, pump, filter, bias and DAC as transistors. Its time axis
+counts from the release, and its title names the channel, corner and kind of run.
 
 ![Tuning curves at typical](doc/vco_tuning.png)
 ![Phase noise by source at typical](doc/phase_noise.png)
