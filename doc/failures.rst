@@ -436,6 +436,16 @@ float at a static clock. The loads are left out of the noise deck, which they re
 through the output inverter. A stack's inner node of another stage also ran to -23 kV after
 gmin stepping, so those nodes are now held at their transient values.
 
+**Ring noise at the 6.0 GHz lock voltage.** On band 20 at 0.31602 V one of the 24 noise
+runs gave 1.05e-15 A^2/Hz from a single pull-up device, five decades above the other
+bias points, and L(1 MHz) read -47.8 dBc/Hz against -91.6 dBc/Hz at 0.3159 V. Only the
+deck's first analysis, a plain ``op``, was checked. The ``.noise`` and AC analyses after it
+solve their own operating points, and after a failed plain Newton start these ended with
+``ring1_up2`` at -5.4 kV. The noise deck now starts with gmin stepping (``noopiter``),
+runs no separate ``op``, and checks the bias point that each analysis used
+(``keepopinfo``). The ring's start state is checked the same way, with the free ring's
+balance point as its fallback.
+
 **Pump gain above its DC current.** During a pulse the pump delivers more charge a
 picosecond than its DC current: the charge-law slope is 62.7 uA against 44.85 uA DC at
 code 10 (typical), and the ratio holds at slow and fast. The model takes every code's

@@ -425,6 +425,11 @@ def noise_vector(device):
     return f"onoise_n.xvco.{device}"
 
 
+def bias_print():
+    """Control lines that print the stage's inner nodes at the last analysis's bias point."""
+    return ["setplot previous", 'echo "bias point: $curplotname"', "print " + " ".join(OWN_INNER)]
+
+
 def noise_deck(corner, band, vctrl, name, held, start, devices, admittance):
     """.noise into the first ring node, and its admittance, with the ring nodes held."""
     lines = _title(name, corner, band, "noise at one bias point of the cycle")
@@ -435,13 +440,16 @@ def noise_deck(corner, band, vctrl, name, held, start, devices, admittance):
     lines += [
         "Hsense1 sense1 0 Vhold1 1",
         "",
-        "* KLU breaks .noise",
-        ".options sparse",
+        "* KLU breaks .noise, and keepopinfo keeps each analysis's bias point",
+        ".options sparse keepopinfo",
         "",
         "* A free inner node of the stacks can end the operating point thousands",
-        "* of volts off. Those of the other two stages are held where the transient",
-        "* had them, which keeps their noise out of the sensed node as the held",
-        "* ring nodes already do, and those of this stage start there.",
+        "* of volts off. A failed plain Newton start leaves these devices' state",
+        "* broken and the stepping after it can end there, so gmin stepping goes",
+        "* first. The inner nodes of the other two stages are held where the",
+        "* transient had them, which keeps their noise out of the sensed node as",
+        "* the held ring nodes already do, and those of this stage start there.",
+        ".option noopiter",
     ]
     lines += [f"Vinner{index} {node} 0 dc {volts:.9g}"
               for index, (node, volts) in enumerate(start.items()) if node not in OWN_INNER]
@@ -453,18 +461,18 @@ def noise_deck(corner, band, vctrl, name, held, start, devices, admittance):
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
-        "op",
-        "print " + " ".join(OWN_INNER),
         f"noise v(sense1) vhold1 dec 1 {10.0 ** NOISE_DECADES[0]:g} {10.0 ** NOISE_DECADES[1]:g} 1",
-        "* the densities are the plot before the integrated one",
+        "* the densities are the plot before the integrated one, and its bias point before them",
         "setplot previous",
         f"wrdata {name}.txt onoise_spectrum " + " ".join(noise_vector(device) for device in devices),
+        *bias_print(),
     ]
     if admittance:
         lines += [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
                   "let admittance = -i(vhold1)",
                   f"let capacitance = imag(admittance) / (2 * pi * {AC_FREQUENCY:g})",
-                  f"wrdata {name}_ac.txt capacitance"]
+                  f"wrdata {name}_ac.txt capacitance",
+                  *bias_print()]
     lines += ["rusage totiter", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -489,11 +497,34 @@ def read_wave(path):
     return time[keep], {name: values[keep] for name, values in columns.items()}
 
 
-def inner_volts(log, vdd, where):
-    """The stage's inner node voltages printed in a .noise run's log, each checked."""
+BIAS_POINTS = {"noise": "NOISE Operating Point", "ac": "AC Operating Point"}
+
+
+def inner_volts(log, vdd, where, analyses=("noise",)):
+    """{analysis: {node: V}} of the stage's inner nodes at each analysis's own bias point.
+
+    Each analysis solves its own operating point, so each one printed in the
+    log after its "bias point:" line is checked.
+    """
+    marks = list(re.finditer(r"(?m)^bias point: (.*?)\s*$", log))
+    sections = {}
+    for index, mark in enumerate(marks):
+        end = marks[index + 1].start() if index + 1 < len(marks) else len(log)
+        sections.setdefault(mark[1], []).append(log[mark.end():end])
+    points = {}
+    for analysis in analyses:
+        title = BIAS_POINTS[analysis]
+        found = sections.get(title, [])
+        if len(found) != 1:
+            raise SimulationError(f"{where} prints the {title} {len(found)} times, once expected")
+        points[analysis] = _stage_volts(found[0], vdd, f"{where}, {analysis} bias point")
+    return points
+
+
+def _stage_volts(text, vdd, where):
     volts = {}
     for node in OWN_INNER:
-        found = re.findall(rf"(?m)^{re.escape(node)}\s*=\s*(\S+)\s*$", log)
+        found = re.findall(rf"(?m)^{re.escape(node)}\s*=\s*(\S+)\s*$", text)
         if len(found) != 1:
             raise SimulationError(f"{where} prints {node} {len(found)} times, once expected")
         try:
@@ -506,6 +537,25 @@ def inner_volts(log, vdd, where):
     return volts
 
 
+def start_volts(path, vdd):
+    """{node: V} of every stack's inner nodes in a start state, each inside the supply."""
+    path = Path(path)
+    text = path.read_text() if path.is_file() else ""
+    volts = {}
+    for node in INNER_NODES:
+        found = re.findall(rf"(?im)^\.ic\s+v\({re.escape(node)}\)\s*=\s*(\S+)\s*$", text)
+        if len(found) != 1:
+            raise MeasurementError(f"{path} sets {node} {len(found)} times, once expected")
+        try:
+            volts[node] = float(found[0])
+        except ValueError:
+            raise MeasurementError(f"{path} gives {node} as {found[0]!r}") from None
+        if not -0.1 * vdd <= volts[node] <= 1.1 * vdd:
+            raise MeasurementError(f"{path}: the operating point puts {node} at {volts[node]:.4g} V, "
+                                   "outside the supply")
+    return volts
+
+
 def _crossings(time, wave, threshold, direction):
     return measure.edges(time, wave, threshold, direction, hysteresis=0.1 * threshold)
 
@@ -514,17 +564,24 @@ def _crossings(time, wave, threshold, direction):
 # Runs
 # ----------------------------------------------------------------------------
 
-def _operating_point(corner, band, vctrl, folder, cpu):
-    for stale in ("op", "balance"):
+def ring_start(corner, band, vctrl, folder, cpu=None):
+    """The start state: the held ring's operating point, or the free ring's balance point."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cpu = {} if cpu is None else cpu
+    for stale in ("op", "balance", "start"):
         (folder / f"{stale}.ic").unlink(missing_ok=True)
-    point = "op"
-    try:
-        cpu["operating point"] = run_timed(operating_deck(corner, band, vctrl, point), folder, point)[1]
-    except SimulationError:
-        point = "balance"
-        cpu["operating point"] = run_timed(operating_deck(corner, band, vctrl, point, held=False),
-                                           folder, point)[1]
-    return tuning.start_state(folder / f"{point}.ic", corner.vdd, folder / "start.ic")
+    cpu["operating point"] = 0.0
+    failures = []
+    for point, held in (("op", True), ("balance", False)):
+        try:
+            cpu["operating point"] += run_timed(operating_deck(corner, band, vctrl, point, held), folder, point)[1]
+            state = tuning.start_state(folder / f"{point}.ic", corner.vdd, folder / "start.ic")
+            start_volts(state, corner.vdd)
+            return state
+        except (SimulationError, MeasurementError) as error:
+            failures.append(str(error))
+    raise MeasurementError("no start state for the ring: " + "; ".join(failures))
 
 
 def _transient(corner, band, vctrl, folder, name, state, stop, step, cpu, kicks=None):
@@ -566,6 +623,25 @@ def _noise_samples(time, waves, rising, period):
     return 2 * np.pi * (moments - begin) / period, held, inner
 
 
+def noise_sample(corner, band, vctrl, folder, name, held, start, devices, admittance):
+    """One bias point's .noise run, checked; (freq, columns, capacitance or None, CPU s)."""
+    folder = Path(folder)
+    for stale in (f"{name}.txt", f"{name}_ac.txt"):
+        (folder / stale).unlink(missing_ok=True)
+    log, seconds = run_timed(noise_deck(corner, band, vctrl, name, held, start, devices, admittance),
+                             folder, name)
+    inner_volts(log, corner.vdd, folder / f"{name}.log", ("noise", "ac") if admittance else ("noise",))
+    path = folder / f"{name}.txt"
+    freq, columns = read_columns(path, ["onoise_spectrum", *(noise_vector(device) for device in devices)])
+    if freq.size != NOISE_DECADES[1] - NOISE_DECADES[0] + 1:
+        raise SimulationError(f"{path} holds {freq.size} frequencies")
+    capacitance = None
+    if admittance:
+        _, values = read_columns(folder / f"{name}_ac.txt", ["capacitance"])
+        capacitance = float(values["capacitance"][0])
+    return freq, columns, capacitance, seconds
+
+
 def _noise(corner, band, vctrl, folder, held, inner, cpu):
     devices = stage_devices(corner.netlist)
     names = list(devices)
@@ -578,14 +654,10 @@ def _noise(corner, band, vctrl, folder, held, inner, cpu):
     for index, (volts, start) in enumerate(zip(held, inner)):
         name = f"noise_{index:02d}"
         admittance = index % AC_EVERY == 0
-        log, seconds = run_timed(noise_deck(corner, band, vctrl, name, volts, start, names, admittance),
-                                 folder, name)
+        freq, columns, node_capacitance, seconds = noise_sample(corner, band, vctrl, folder, name, volts,
+                                                                start, names, admittance)
         cpu["noise"] += seconds
-        inner_volts(log, corner.vdd, folder / f"{name}.log")
         path = folder / f"{name}.txt"
-        freq, columns = read_columns(path, ["onoise_spectrum", *(noise_vector(device) for device in names)])
-        if freq.size != NOISE_DECADES[1] - NOISE_DECADES[0] + 1:
-            raise SimulationError(f"{path} holds {freq.size} frequencies")
         listed = np.zeros_like(freq)
         for device in names:
             values = columns[noise_vector(device)]
@@ -603,8 +675,7 @@ def _noise(corner, band, vctrl, folder, held, inner, cpu):
         others_white.append(fitted[0])
         others_flicker.append(fitted[1])
         if admittance:
-            _, columns = read_columns(folder / f"{name}_ac.txt", ["capacitance"])
-            capacitance.append(float(columns["capacitance"][0]))
+            capacitance.append(node_capacitance)
     capacitance = np.array(capacitance)
     if np.any(capacitance <= 0):
         raise MeasurementError(f"the first ring node shows a capacitance of {capacitance.min():.3g} F")
@@ -617,7 +688,7 @@ def ring_noise(corner, folder, band, vctrl):
     folder.mkdir(parents=True, exist_ok=True)
     cpu = {}
     threshold = corner.vdd / 2
-    state = _operating_point(corner, band, vctrl, folder, cpu)
+    state = ring_start(corner, band, vctrl, folder, cpu)
 
     # period from a short run
     step = MAX_STEP

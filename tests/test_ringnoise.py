@@ -3,13 +3,18 @@
 # ============================================================================
 
 import math
+import os
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from sim import ringnoise
 from sim.measure import MeasurementError
-from sim.spice import SimulationError
+from sim.spice import Corner, SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
 
 PERIOD = 166.7e-12
 
@@ -310,26 +315,38 @@ def test_a_stage_without_its_footer_raises(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Operating point of a noise run
+# Bias points of a noise run
 # ----------------------------------------------------------------------------
 
-GOOD_LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
-xvco.ring1_up1 = 6.4883549854e-01
+STAGE_POINT = """xvco.ring1_up1 = 6.4883549854e-01
 xvco.ring1_up2 = 6.3218629964e-01
 xvco.ring1_down = 2.8984131096e-02
 xvco.ring1_foot = 1.1335782369e-05
 """
+GOOD_LOG = ("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n"
+            "bias point: NOISE Operating Point\n" + STAGE_POINT
+            + "bias point: AC Operating Point\n" + STAGE_POINT.replace("2.8984131096e-02", "2.9e-02"))
 
 
-def test_inner_volts_are_read():
-    volts = ringnoise.inner_volts(GOOD_LOG, 0.7, "noise_00.log")
-    assert volts["xvco.ring1_up2"] == pytest.approx(0.63218629964)
-    assert volts["xvco.ring1_foot"] == pytest.approx(1.1335782369e-05)
+def test_inner_volts_are_read_for_each_analysis():
+    points = ringnoise.inner_volts(GOOD_LOG, 0.7, "noise_00.log", ("noise", "ac"))
+    assert points["noise"]["xvco.ring1_up2"] == pytest.approx(0.63218629964)
+    assert points["noise"]["xvco.ring1_foot"] == pytest.approx(1.1335782369e-05)
+    assert points["noise"]["xvco.ring1_down"] == pytest.approx(2.8984131096e-02)
+    assert points["ac"]["xvco.ring1_down"] == pytest.approx(2.9e-02)
 
 
-def test_a_runaway_inner_node_raises():
-    with pytest.raises(MeasurementError, match="outside the supply"):
-        ringnoise.inner_volts(GOOD_LOG.replace("6.3218629964e-01", "-2.118073078e+04"), 0.7, "log")
+@pytest.mark.parametrize("analysis", ["noise", "ac"])
+def test_a_runaway_inner_node_raises(analysis):
+    # ring1_up2 ran off this way in the second bias point of one run
+    head, tail = GOOD_LOG.split("bias point: AC")
+    if analysis == "noise":
+        head = head.replace("6.3218629964e-01", "-5.378872168e+03")
+    else:
+        tail = tail.replace("6.3218629964e-01", "-5.378872168e+03")
+    log = head + "bias point: AC" + tail
+    with pytest.raises(MeasurementError, match=f"{analysis} bias point: .*ring1_up2 at -5379 V"):
+        ringnoise.inner_volts(log, 0.7, "log", ("noise", "ac"))
 
 
 def test_a_missing_or_garbled_inner_node_raises():
@@ -337,3 +354,115 @@ def test_a_missing_or_garbled_inner_node_raises():
         ringnoise.inner_volts(GOOD_LOG.replace("xvco.ring1_down", "xvco.ring9_down"), 0.7, "log")
     with pytest.raises(SimulationError, match="gives"):
         ringnoise.inner_volts(GOOD_LOG.replace("2.8984131096e-02", "nan?"), 0.7, "log")
+
+
+def test_a_missing_bias_point_raises():
+    noise_only = GOOD_LOG.split("bias point: AC")[0]
+    assert ringnoise.inner_volts(noise_only, 0.7, "log")["noise"]["xvco.ring1_up1"] == pytest.approx(0.64883549854)
+    with pytest.raises(SimulationError, match="AC Operating Point 0 times"):
+        ringnoise.inner_volts(noise_only, 0.7, "log", ("noise", "ac"))
+    # a plain op's print is not the bias point that .noise used
+    with pytest.raises(SimulationError, match="NOISE Operating Point 0 times"):
+        ringnoise.inner_volts(STAGE_POINT, 0.7, "log")
+
+
+def test_the_deck_prints_the_bias_point_of_every_analysis(tmp_path):
+    (tmp_path / "cells.spice").write_text(STAGE + ".subckt buf vdd vss in out\n.ends buf\n")
+    deck = ringnoise.noise_deck(fake_corner(tmp_path), 20, 0.316, "noise_00", (0.01, 0.54, 0.56),
+                                dict.fromkeys(ringnoise.INNER_NODES, 0.3), ["nup1a"], True)
+    assert re.search(r"(?m)^\.options sparse keepopinfo$", deck)
+    assert re.search(r"(?m)^\.option noopiter$", deck)
+    # no op of its own, whose solution a later analysis would start from
+    assert not re.search(r"(?m)^op$", deck)
+    assert deck.count('echo "bias point: $curplotname"') == 2
+
+
+# ----------------------------------------------------------------------------
+# Start state
+# ----------------------------------------------------------------------------
+
+def start_file(path, inner):
+    lines = [".ic v(xvco.ring1)=0.7", *(f".ic v({node})={volts:.9g}" for node, volts in inner.items())]
+    path.write_text("* operating point of op.ic, ring stages set apart\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def test_start_volts_are_read(tmp_path):
+    inner = {node: 0.01 * index for index, node in enumerate(ringnoise.INNER_NODES)}
+    assert ringnoise.start_volts(start_file(tmp_path / "start.ic", inner), 0.7) == pytest.approx(inner)
+
+
+def test_a_start_with_a_runaway_or_missing_inner_node_raises(tmp_path):
+    inner = dict.fromkeys(ringnoise.INNER_NODES, 0.3)
+    with pytest.raises(MeasurementError, match=r"ring2_down at -1.2e\+04 V"):
+        ringnoise.start_volts(start_file(tmp_path / "start.ic", dict(inner, **{"xvco.ring2_down": -1.2e4})), 0.7)
+    del inner["xvco.ring3_foot"]
+    with pytest.raises(MeasurementError, match="ring3_foot 0 times"):
+        ringnoise.start_volts(start_file(tmp_path / "start.ic", inner), 0.7)
+    with pytest.raises(MeasurementError, match="0 times"):
+        ringnoise.start_volts(tmp_path / "absent.ic", 0.7)
+
+
+# ----------------------------------------------------------------------------
+# ngspice runs at the typical lock voltage
+# ----------------------------------------------------------------------------
+
+# 6.0 GHz at typical lies on band 20 at 0.31602 V (the vco bench's curve),
+# where the noise runs' second bias point once ran off
+LOCK_BAND  = 20
+LOCK_VOLTS = 0.31602
+
+# Ring and inner node voltages of one sample of the reference run at that
+# point (ring_noise at typical, band 20, 0.31602 V), at which the old deck's
+# .noise found a bias point with ring1_up2 near -5.4 kV
+SAMPLE_RING  = (0.0140193069, 0.536241013, 0.563690172)
+SAMPLE_INNER = {
+    "xvco.ring1_up1": 0.693605,      "xvco.ring1_up2": 0.685091,
+    "xvco.ring1_down": 0.00379219,   "xvco.ring1_foot": 0.000306895,
+    "xvco.ring2_up1": 0.647221626,   "xvco.ring2_up2": 0.592406971,
+    "xvco.ring2_down": -0.108939742, "xvco.ring2_foot": -0.000220612862,
+    "xvco.ring3_up1": 0.750204318,   "xvco.ring3_up2": 0.746369152,
+    "xvco.ring3_down": 0.154077002,  "xvco.ring3_foot": 0.0721436038,
+}
+
+
+def fake_corner(folder=Path(".")):
+    return Corner("typical", 0.7, 25, folder / "header.spice", folder / "cells.spice", folder)
+
+
+def typical(folder):
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT must be set for the ngspice runs"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(
+        f".include {pdk}/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n"
+        ".param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n.param cwire=1.5e-16\n")
+    (folder / "cells.spice").write_text("\n".join((ROOT / "blocks" / f"{cell}.spice").read_text()
+                                                  for cell in ("vco", "buf", "div2")))
+    return fake_corner(folder)
+
+
+def test_ring_start_at_the_lock_voltage(tmp_path):
+    corner = typical(tmp_path)
+    state = ringnoise.ring_start(corner, LOCK_BAND, LOCK_VOLTS, tmp_path / "run")
+    assert state.read_text().startswith("* operating point of op.ic")
+    volts = ringnoise.start_volts(state, corner.vdd)
+    # held with ring3 low and ring1 high, stage 1 pulls up and stage 2 down
+    assert min(volts["xvco.ring1_up1"], volts["xvco.ring1_up2"]) > 0.6
+    assert max(volts["xvco.ring2_down"], volts["xvco.ring2_foot"]) < 0.05
+    assert all(-0.01 < value < 0.72 for value in volts.values())
+
+
+def test_noise_bias_point_at_the_lock_voltage(tmp_path):
+    corner = typical(tmp_path)
+    devices = list(ringnoise.stage_devices(corner.netlist))
+    freq, columns, capacitance, _ = ringnoise.noise_sample(
+        corner, LOCK_BAND, LOCK_VOLTS, tmp_path / "run", "noise_18", SAMPLE_RING, SAMPLE_INNER, devices, True)
+    log = (tmp_path / "run" / "noise_18.log").read_text()
+    for point in ringnoise.inner_volts(log, corner.vdd, "noise_18.log", ("noise", "ac")).values():
+        assert point["xvco.ring1_up1"] == pytest.approx(0.687, abs=0.02)
+        assert point["xvco.ring1_up2"] == pytest.approx(0.659, abs=0.02)
+    # the run-off bias point gave 1.05e-15 A^2/Hz from one pull-up device
+    white = np.interp(1e6, freq, columns["onoise_spectrum"])
+    assert 1e-23 < white < 1e-20
+    assert 100e-15 < capacitance < 250e-15
