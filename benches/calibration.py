@@ -11,14 +11,16 @@
 # band is swept, and the run starts again from reset. The pump's current in
 # the model is the nominal one; the logic's choice does not depend on it.
 
+import copy
 import json
 import re
 import sys
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from model import trim
+from model import loopsim, trim
 from sim import tuning
 
 from benches import logic
@@ -30,6 +32,7 @@ LIMIT       = 3000         # reference cycles from the enable, the logic bench's
 MOST_BANDS  = 12           # band sweeps before the calibration is given up
 CURVE_VOLTS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 STATES      = ("off", "bias", "search", "trim", "preset", "locking", "locked", "failed")
+PROCESSES   = 2            # Icarus runs side by side for a list of channels
 
 
 class CalibrationError(RuntimeError):
@@ -61,13 +64,42 @@ def header_param(corner, name):
     return float(found[0])
 
 
-def spec_of(corner, loop, curves, levels, after=0, history=False):
-    return {"corner": corner.name, "vdd": corner.vdd, "rscale": header_param(corner, "rscale"),
+@dataclass(frozen=True)
+class Codes:
+    band:     int
+    icp:      int
+    code:     int
+    released: int          # reference cycles from the enable to the release
+
+
+def corner_spec(corner, curves, levels, detector=None):
+    """The corner data of a logic run; `detector` is (reset pulse, near window) in s, or None."""
+    spec = {"corner": corner.name, "vdd": corner.vdd, "rscale": header_param(corner, "rscale"),
             "cscale": header_param(corner, "cscale"), "volts": list(CURVE_VOLTS),
             "curves": {str(band): list(curve.hertz) for band, curve in curves.items()},
-            "dac": [float(level) for level in levels], "integer": loop.integer,
-            "fraction": loop.fraction, "fractional": loop.fraction != 0, "seed": SEED,
-            "limit": LIMIT + after, "after": after, "history": history}
+            "dac": [float(level) for level in levels], "seed": SEED}
+    if detector is not None:
+        spec["reset"], spec["window"] = (float(value) for value in detector)
+    return spec
+
+
+def spec_of(corner, loop, curves, levels, after=0, history=False, detector=None):
+    return dict(corner_spec(corner, curves, levels, detector), integer=loop.integer,
+                fraction=loop.fraction, fractional=loop.fraction != 0, limit=LIMIT + after,
+                after=after, history=history)
+
+
+def checked_channel(integer, fraction, fractional):
+    """(I, F, fractional) of a channel of the specification, else CalibrationError."""
+    try:
+        loopsim.target_frequency(integer, fraction, fractional)
+    except ValueError as error:
+        raise CalibrationError(f"channel I {integer!r}, F {fraction!r}: {error}") from None
+    if not fractional and fraction != 0:
+        raise CalibrationError(f"channel I {integer}, F {fraction}: integer mode takes F = 0 only")
+    if fractional and fraction == 0:
+        raise CalibrationError(f"channel I {integer}, F 0: fractional mode takes F = 1 to 63")
+    return int(integer), int(fraction), bool(fractional)
 
 
 class LogicRun:
@@ -86,7 +118,8 @@ class LogicRun:
             if path not in sys.path:
                 sys.path.insert(0, path)
 
-    def __call__(self, spec, name):
+    def __call__(self, spec, name, runner=None):
+        runner = runner or self.runner
         run = self.folder / name
         run.mkdir(parents=True, exist_ok=True)
         (run / "spec.json").write_text(json.dumps(spec) + "\n")
@@ -95,7 +128,7 @@ class LogicRun:
             path.unlink(missing_ok=True)
         paths = {"CALIBRATION_SPEC": str(run / "spec.json"), "CALIBRATION_RESULT": str(result)}
         try:
-            self.runner.test(test_module=MODULE, hdl_toplevel=logic.TOP, build_dir=self.build,
+            runner.test(test_module=MODULE, hdl_toplevel=logic.TOP, build_dir=self.build,
                              test_dir=run, results_xml=str(report), seed=SEED, extra_env=paths,
                              log_file=run / "run.log")
         except SystemExit as stop:
@@ -152,10 +185,11 @@ def lines(calibration):
             f"bands swept {sorted(calibration.curves)}, {calibration.runs} runs from reset"]
 
 
-def lock_record(corner, loop, folder, curves, levels, after, run):
+def lock_record(corner, loop, folder, curves, levels, after, run, detector=None):
     """The model's frequency each reference cycle from the enable, the logic
     closed around curves of every band, run on for `after` cycles past LOCKED."""
-    result = run(spec_of(corner, loop, curves, levels, after=after, history=True), loop.name)
+    result = run(spec_of(corner, loop, curves, levels, after=after, history=True, detector=detector),
+                 loop.name)
     if result.get("missing") is not None:
         raise CalibrationError(f"{loop.label}: the logic reached band {result['missing']}, "
                                f"which has no curve; see {Path(folder) / loop.name}")
@@ -165,3 +199,57 @@ def lock_record(corner, loop, folder, curves, levels, after, run):
         raise CalibrationError(f"{loop.label}: the logic did not release the loop (state {name}); "
                                f"see {Path(folder) / loop.name}")
     return result
+
+
+def channel_codes(corner, channels, curves, levels, run, detector=None, processes=PROCESSES):
+    """{(I, F, fractional): Codes} that the logic picks for every channel, each run to its release.
+
+    `curves` must hold every band; the channels are shared out among
+    `processes` Icarus runs of the one build in `run`."""
+    channels = [checked_channel(*item) for item in channels]
+    if not channels:
+        raise CalibrationError("no channel to calibrate")
+    if len(set(channels)) != len(channels):
+        raise CalibrationError("a channel is listed twice")
+    if not 1 <= processes <= PROCESSES:
+        raise ValueError(f"processes must be 1 to {PROCESSES}")
+    base = dict(corner_spec(corner, curves, levels, detector), limit=LIMIT, after=0,
+                history=False, stop="released")
+    shares = [channels[index::processes] for index in range(processes) if channels[index::processes]]
+
+    def one(index):
+        name = f"codes{index}"
+        spec = dict(base, channels=[list(item) for item in shares[index]])
+        # each thread takes its own copy, because a runner keeps its test's settings
+        return name, run(spec, name, copy.copy(run.runner))
+
+    with ThreadPoolExecutor(max_workers=len(shares)) as pool:
+        outcomes = list(pool.map(one, range(len(shares))))
+
+    found = {}
+    for (name, outcome), share in zip(outcomes, shares):
+        log = run.folder / name / "run.log"
+        results = outcome.get("channels") if isinstance(outcome, dict) else None
+        if not isinstance(results, list) or len(results) != len(share):
+            raise CalibrationError(f"{name} gave {0 if not isinstance(results, list) else len(results)} "
+                                   f"of {len(share)} channels; see {log}")
+        for item, result in zip(share, results):
+            label = f"I {item[0]}, F {item[1]}{' fractional' if item[2] else ' integer'}"
+            if (result.get("integer"), result.get("fraction"), result.get("fractional")) != item:
+                raise CalibrationError(f"{name}: the result for {label} names another channel; see {log}")
+            if result.get("missing") is not None:
+                raise CalibrationError(f"{name}: {label} reached band {result['missing']}, which has "
+                                       f"no curve; see {log}")
+            codes = [result.get(key) for key in ("band", "icp", "code", "released")]
+            if any(not isinstance(value, int) or isinstance(value, bool) for value in codes):
+                state = result.get("state")
+                state = STATES[state] if isinstance(state, int) and 0 <= state < len(STATES) else state
+                raise CalibrationError(f"{name}: the logic gave no codes for {label} within {LIMIT} "
+                                       f"cycles (state {state}); see {log}")
+            band, icp, code, released = codes
+            if not (0 <= band < tuning.BANDS and band in curves and 0 <= icp < loopsim.PUMP_CODES
+                    and 0 <= code < loopsim.CODES):
+                raise CalibrationError(f"{name}: {label} gave band {band}, pump code {icp}, preset "
+                                       f"code {code}, outside the curves or the code ranges; see {log}")
+            found[item] = Codes(band, icp, code, released)
+    return found

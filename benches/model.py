@@ -4,13 +4,14 @@
 
 import resource
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from matplotlib.figure import Figure
 
 from model import channel, loopsim, mash, pll, trim
-from sim import blockruns, charge, dac, ringnoise, tuning
+from sim import blockruns, charge, dac, near_window, ringnoise, tuning
 from sim.measure import MeasurementError
 from sim.spice import Corner, SimulationError
 
@@ -34,6 +35,9 @@ LAW_CODE    = 10                               # pump code of the charge law and
 GAIN_SPAN   = 40e-12                           # s, the law's slope near lock is fitted inside this
 PLOT        = "phase_noise.png"
 PLOT_SIZE   = 100_000
+GRID_STEP   = 10e-3                            # V, ring runs near the lock voltages
+GRID_MARGIN = 20e-3                            # V, beyond the span of a band's lock voltages
+GAIN_STEP   = 10e-3                            # V, KVCO from the frequencies this far either side
 
 RING_CHANNEL = Channel("int", "6.0 GHz integer", 3, 0)
 LOCK_CHANNELS = [Channel(f"i{integer}", f"I {integer} integer", integer, 0) for integer in range(5)] + [
@@ -68,15 +72,99 @@ def every_channel():
             yield integer, fraction, True
 
 
-def trimmed_loop(data, pumps, impedance, integer, fraction, fractional, band=None, icp=None):
-    """The loop of one channel with the model's trim, or with a given band and pump code."""
+def trimmed_loop(data, pumps, impedance, integer, fraction, fractional):
+    """The loop of one channel with the model's trim and the 50 mV curve's slope."""
     choice = loopsim.model_trim(data, integer, fraction, fractional)
-    band = choice.band if band is None else band
-    icp = choice.icp if icp is None else icp
-    target = choice.target
+    band, icp, target = choice.band, choice.icp, choice.target
     voltage = float(np.interp(target, data.hertz[band], data.volts))
     kvco = data.slope(band, voltage)
     return pll.Loop(pumps[icp], kvco, target / channel.F_REF, impedance), band, icp, target
+
+
+@dataclass(frozen=True)
+class Point:
+    integer:  int
+    fraction: int
+    band:     int
+    icp:      int
+    code:     int
+    target:   float              # Hz
+    voltage:  float              # V, lock voltage on the band's 10 mV grid
+    kvco:     float              # Hz/V, over GAIN_STEP either side
+
+    @property
+    def name(self):
+        return f"I {self.integer} F {self.fraction}"
+
+    def line(self):
+        return (f"{self.name} (band {self.band}, pump code {self.icp}, preset code {self.code}, "
+                f"lock voltage {self.voltage:.4f} V, KVCO {self.kvco / 1e9:.3f} GHz/V)")
+
+
+def coarse_voltage(data, band, target, where):
+    """Lock voltage on a band's measured curve, which must hold the target in the control window."""
+    curve = data.hertz[band]
+    if not curve[0] <= target <= curve[-1]:
+        raise BenchError(f"{where}: the logic chose band {band}, whose curve runs "
+                         f"{curve[0] / 1e9:.4f} to {curve[-1] / 1e9:.4f} GHz over {data.volts[0]} to "
+                         f"{data.volts[-1]} V, for {target / 1e9:.4f} GHz")
+    return float(np.interp(target, curve, data.volts))
+
+
+def grid_levels(voltages):
+    """10 mV grid over the lock voltages of a band, GRID_MARGIN beyond both ends."""
+    low = np.floor(min(voltages) / GRID_STEP) * GRID_STEP - GRID_MARGIN
+    high = np.ceil(max(voltages) / GRID_STEP) * GRID_STEP + GRID_MARGIN
+    count = int(round((high - low) / GRID_STEP)) + 1
+    return [round(float(low + index * GRID_STEP), 6) for index in range(count)]
+
+
+def lock_point(volts, hertz, target):
+    """(lock voltage, KVCO) on a band's fine grid, KVCO over GAIN_STEP either side of the lock."""
+    volts, hertz = np.asarray(volts, dtype=float), np.asarray(hertz, dtype=float)
+    if volts.size < 3 or np.any(np.diff(volts) <= 0) or np.any(np.diff(hertz) <= 0):
+        raise MeasurementError("the fine grid must rise in both voltage and frequency")
+    if not hertz[0] <= target <= hertz[-1]:
+        raise MeasurementError(f"{target / 1e9:.4f} GHz is outside the grid's "
+                               f"{hertz[0] / 1e9:.4f} to {hertz[-1] / 1e9:.4f} GHz")
+    voltage = float(np.interp(target, hertz, volts))
+    if voltage - GAIN_STEP < volts[0] - 1e-9 or voltage + GAIN_STEP > volts[-1] + 1e-9:
+        raise MeasurementError(f"the lock voltage {voltage:.4f} V lies within {GAIN_STEP * 1e3:.0f} mV "
+                               f"of the grid's end ({volts[0]:.3f} to {volts[-1]:.3f} V)")
+    above, below = np.interp([voltage + GAIN_STEP, voltage - GAIN_STEP], volts, hertz)
+    return voltage, float((above - below) / (2 * GAIN_STEP))
+
+
+def lock_points(corner, folder, data, codes, logs):
+    """Point of every channel: the logic's codes, and the lock voltage and KVCO on 10 mV ring runs."""
+    coarse, wanted = {}, {}
+    for item, chosen in codes.items():
+        target = loopsim.target_frequency(*item)
+        where = f"I {item[0]} F {item[1]}, logic run {logs[item]}"
+        coarse[item] = coarse_voltage(data, chosen.band, target, where)
+        wanted.setdefault(chosen.band, []).append(coarse[item])
+    levels = {band: grid_levels(voltages) for band, voltages in sorted(wanted.items())}
+    curves = tuning.sweep(corner, levels, folder, processes=2)
+    points = {}
+    for item, chosen in codes.items():
+        curve = curves[chosen.band]
+        target = loopsim.target_frequency(*item)
+        try:
+            voltage, kvco = lock_point(curve.volts, curve.hertz, target)
+        except MeasurementError as error:
+            raise BenchError(f"I {item[0]} F {item[1]} on band {chosen.band}: {error}; see {folder}") from None
+        points[item] = Point(item[0], item[1], chosen.band, chosen.icp, chosen.code, target, voltage, kvco)
+    return points, levels, curves
+
+
+def pump_line(points):
+    """The pump codes in use and their distance from both ends of the range."""
+    used = sorted({point.icp for point in points})
+    top = loopsim.PUMP_CODES - 1
+    counts = {code: sum(point.icp == code for point in points) for code in used}
+    listed = ", ".join(f"{code} ({counts[code]})" for code in used)
+    return (f"pump codes in use (channels): {listed}; the lowest, {used[0]}, is {used[0]} codes above 0 "
+            f"and the highest, {used[-1]}, is {top - used[-1]} codes below {top}")
 
 
 def lock_time(record, target):
@@ -136,6 +224,8 @@ def measure(corner, folder):
     lap("filter AC run")
     runs["reset"] = blockruns.reset_pulse(corner, folder / "reset")
     lap("PFD reset pulse")
+    runs["near"] = near_window.near_window(corner, folder / "near")
+    lap("PFD near window")
     runs["pumps"] = blockruns.pump_table(corner, folder / "pump")
     lap("pump currents of 32 codes")
     runs["law"] = blockruns.pump_law(corner, folder / "pump_law", LAW_CODE)
@@ -162,12 +252,14 @@ def run(corner, folder):
     print(f"run kind: {RUN_KIND}")
     rscale, cscale = header_param(corner, "rscale"), header_param(corner, "cscale")
     runs = measure(corner, folder)
+    reset_time = runs["reset"][0]
+    near = runs["near"]
+    detector = (reset_time, near.window)
     data = loopsim.CornerData.measured(corner.name, corner.vdd, rscale, cscale, LEVELS,
-                                       runs["curves"], runs["dac"])
+                                       runs["curves"], runs["dac"], reset=reset_time, window=near.window)
     freq, z = runs["filter"]
     impedance = pll.MeasuredImpedance(freq, z)
     table = runs["pumps"]
-    reset_time = runs["reset"][0]
     errors, charges, fit = runs["law"]
     slope = charge.local_slope(errors, charges, GAIN_SPAN)
     # The law is run over +-100 ps only, and a polynomial fitted there turns
@@ -180,6 +272,12 @@ def run(corner, folder):
           f"{abs(impedance(np.array([3e6]))[0]) / 1e3:.2f} kOhm at 3 MHz")
     print(f"PFD reset pulse {reset_time * 1e12:.1f} ps; pump code 0 up {table[0][0] * 1e6:.2f} "
           f"down {table[0][1] * 1e6:.2f} uA, code 31 up {table[31][0] * 1e6:.2f} down {table[31][1] * 1e6:.2f} uA")
+    for side, judged in (("up", near.up), ("down", near.down)):
+        print(f"PFD near window, {side} pulse the wider: high to {judged.passed * 1e12:.2f} ps, low from "
+              f"{judged.failed * 1e12:.2f} ps (phase errors {judged.error * 1e12:.2f} ps and "
+              f"{judged.bracket * 1e12:.2f} ps beyond)")
+    print(f"PFD near window taken {near.window * 1e12:.2f} ps, {near.runs} runs at a "
+          f"{near.step * 1e12:g} ps step, bracket held at {near.check * 1e12:g} ps")
     print(f"pump law at code {LAW_CODE}: slope within {GAIN_SPAN * 1e12:.0f} ps {slope * 1e6:.2f} uA, "
           f"{gain:.3f} times the DC "
           f"current; mismatch {fit['mismatch'] * 100:+.2f} %, offset {fit['offset'] * 1e15:+.3f} fC, "
@@ -187,49 +285,57 @@ def run(corner, folder):
           f"{fit['crossing_time'] * 1e12:+.2f} ps; sides beyond {GAIN_SPAN * 1e12:.0f} ps differ by "
           f"{mismatch * 100:+.2f} %")
 
-    # bandwidth and peaking of every channel, model's trim
-    figures = []
-    for integer, fraction, fractional in every_channel():
-        loop, band, icp, target = trimmed_loop(data, pumps, impedance, integer, fraction, fractional)
-        figures.append((loop.bandwidth(), loop.peaking_db(), integer, fraction, band, icp))
-
-    # the logic's own calibration and lock, around the same curves
+    # the logic's codes for every channel, around this corner's curves
+    started = seconds()
     logic_run = calibration.LogicRun(folder / "logic")
     trims = {band: trim.TuningCurve(band, LEVELS, hertz) for band, hertz in runs["curves"].items()}
+    channels = list(every_channel())
+    codes = calibration.channel_codes(corner, channels, trims, runs["dac"], logic_run, detector)
+    logs = {item: folder / "logic" / f"codes{index % calibration.PROCESSES}" / "run.log"
+            for index, item in enumerate(channels)}
+    print(f"cpu: logic's calibration of {len(channels)} channels {seconds() - started:.0f} s")
+    started = seconds()
+    points, grids, _ = lock_points(corner, folder / "lock_curves", data, codes, logs)
+    print(f"cpu: ring at {sum(len(volts) for volts in grids.values())} levels of {len(grids)} bands "
+          f"near the lock voltages {seconds() - started:.0f} s")
+    for band, volts in grids.items():
+        print(f"band {band}: {volts[0]:.3f} to {volts[-1]:.3f} V in {GRID_STEP * 1e3:.0f} mV steps")
+    loops = {item: pll.Loop(pumps[point.icp], point.kvco, point.target / channel.F_REF, impedance)
+             for item, point in points.items()}
+
+    # bandwidth and peaking of every channel
+    figures = [(loops[item].bandwidth(), loops[item].peaking_db(), points[item]) for item in channels]
+    low = min(figures, key=lambda row: row[0])
+    high = max(figures, key=lambda row: row[0])
+    peak = max(figures, key=lambda row: row[1])
+    for name, row in (("least bandwidth", low), ("greatest bandwidth", high), ("greatest peaking", peak)):
+        print(f"{name}: {row[0] / 1e6:.3f} MHz, {row[1]:.2f} dB at {row[2].line()}")
+    print(pump_line(points.values()))
+
+    # lock from reset, the logic around the same curves
     locks = []
     for chosen in LOCK_CHANNELS:
         record = calibration.lock_record(corner, chosen, folder / "logic", trims, runs["dac"],
-                                         AFTER_LOCK, logic_run)
-        target = chosen.target
-        cycles = lock_time(record, target)
+                                         AFTER_LOCK, logic_run, detector)
+        point = points[(chosen.integer, chosen.fraction, chosen.fraction != 0)]
+        if (record["band"], record["icp"], record["code"]) != (point.band, point.icp, point.code):
+            raise BenchError(f"{chosen.label}: the lock run chose band {record['band']}, pump code "
+                             f"{record['icp']}, preset code {record['code']}, and the calibration run "
+                             f"{point.line()}; see {folder / 'logic' / chosen.name / 'run.log'}")
+        cycles = lock_time(record, chosen.target)
         if cycles is None:
             raise BenchError(f"{chosen.label}: the model's frequency never held within "
                              f"{TOLERANCE / 1e6:.1f} MHz (logic run in {folder / 'logic' / chosen.name})")
-        loop, band, icp, _ = trimmed_loop(data, pumps, impedance, chosen.integer, chosen.fraction,
-                                          chosen.fraction != 0, record["band"], record["icp"])
-        figures.append((loop.bandwidth(), loop.peaking_db(), chosen.integer, chosen.fraction, band, icp))
         locks.append((cycles * PERIOD, chosen, record))
-        print(f"lock {chosen.label}: band {record['band']}, pump code {record['icp']}, preset code "
-              f"{record['code']}, released {record['released'] * PERIOD * 1e6:.3f} us, frequency within "
-              f"{TOLERANCE / 1e6:.1f} MHz from {cycles * PERIOD * 1e6:.3f} us, bandwidth "
-              f"{loop.bandwidth() / 1e6:.2f} MHz, peaking {loop.peaking_db():.2f} dB")
-
-    bandwidths = np.array([row[0] for row in figures])
-    peakings = np.array([row[1] for row in figures])
-    low, high, peak = (figures[int(np.argmin(bandwidths))], figures[int(np.argmax(bandwidths))],
-                       figures[int(np.argmax(peakings))])
-    for name, row in (("least bandwidth", low), ("greatest bandwidth", high), ("greatest peaking", peak)):
-        print(f"{name}: {row[0] / 1e6:.3f} MHz, {row[1]:.2f} dB at I {row[2]} F {row[3]} "
-              f"(band {row[4]}, pump code {row[5]})")
+        print(f"lock {chosen.label}: released {record['released'] * PERIOD * 1e6:.3f} us, frequency within "
+              f"{TOLERANCE / 1e6:.1f} MHz from {cycles * PERIOD * 1e6:.3f} us at {point.line()}")
     worst_lock = max(locks, key=lambda item: item[0])
     print(f"slowest lock: {worst_lock[1].label}, {worst_lock[0] * 1e6:.3f} us from the enable")
 
-    # noise inputs: pump at the 6.0 GHz code, ring at the 6.0 GHz band
-    _, ring_band, _, ring_target = trimmed_loop(
-        data, pumps, impedance, RING_CHANNEL.integer, 0, False)
-    ring_voltage = float(np.interp(ring_target, data.hertz[ring_band], data.volts))
-    ring = ringnoise.ring_noise(corner, folder / "ring", ring_band, ring_voltage)
-    print(f"ring: band {ring_band} at {ring_voltage:.4f} V, {ring.frequency / 1e9:.4f} GHz, "
+    # noise inputs: pump at the law's code, ring at the 6.0 GHz channel's band and lock voltage
+    ring_point = points[(RING_CHANNEL.integer, 0, False)]
+    ring = ringnoise.ring_noise(corner, folder / "ring", ring_point.band, ring_point.voltage)
+    print(f"ring: band {ring_point.band} at {ring_point.voltage:.4f} V, {ring.frequency / 1e9:.4f} GHz, "
           f"L(1 MHz) {10 * np.log10(np.interp(1e6, ring.freq, ring.s_phi) / 2):.1f} dBc/Hz, "
           f"ISF rms {ring.isf_rms:.3f}, q_max {ring.q_max * 1e15:.2f} fC")
     share = reset_time / PERIOD
@@ -252,29 +358,42 @@ def run(corner, folder):
 
     jitters = []
     for integer in range(5):
-        loop, band, icp, target = trimmed_loop(data, pumps, impedance, integer, 0, False)
-        noise = noise_of(loop, target)
-        jitters.append((pll.jitter_ps(grid, noise["total"], target, *JITTER_BAND), integer, noise, target))
+        point = points[(integer, 0, False)]
+        noise = noise_of(loops[(integer, 0, False)], point.target)
+        jitters.append((pll.jitter_ps(grid, noise["total"], point.target, *JITTER_BAND), point, noise))
     worst_integer = max(jitters, key=lambda item: item[0])
     for name, density in worst_integer[2].items():
-        print(f"jitter I {worst_integer[1]}: {name} {pll.jitter_ps(grid, density, worst_integer[3], *JITTER_BAND):.3f} ps")
-    plot(grid, worst_integer[2], f"I {worst_integer[1]} integer, {corner.name}", folder.parent / PLOT)
+        print(f"jitter {worst_integer[1].name}: {name} "
+              f"{pll.jitter_ps(grid, density, worst_integer[1].target, *JITTER_BAND):.3f} ps")
+    print(f"worst integer jitter {worst_integer[0]:.3f} ps at {worst_integer[1].line()}")
+    plot(grid, worst_integer[2], f"I {worst_integer[1].integer} integer, {corner.name}", folder.parent / PLOT)
 
-    # fractional: jitter and spurs over F = 1 to 63
+    # fractional jitter over every fractional channel
     mash.build("sequence")
-    spurs, fractional_jitter = [], []
+    started = seconds()
+    fractional_jitter = []
+    for integer, fraction, fractional in channels:
+        if not fractional:
+            continue
+        sequence = mash.sequence(integer, fraction, mash.DITHER_PERIOD)
+        point = points[(integer, fraction, True)]
+        noise = noise_of(loops[(integer, fraction, True)], point.target, sequence, fraction)
+        fractional_jitter.append((pll.jitter_ps(grid, noise["total"], point.target, *JITTER_BAND), point))
+    worst_fractional = max(fractional_jitter, key=lambda item: item[0])
+    print(f"worst fractional jitter {worst_fractional[0]:.3f} ps at {worst_fractional[1].line()}")
+    print(f"cpu: fractional jitter of {len(fractional_jitter)} channels {seconds() - started:.0f} s")
+
+    # fractional spur over F = 1 to 63 at one I, the model's trim
+    spurs = []
     for fraction in range(1, 64):
         sequence = mash.sequence(SPUR_INTEGER, fraction, mash.DITHER_PERIOD)
         loop, band, icp, target = trimmed_loop(data, pumps, impedance, SPUR_INTEGER, fraction, True)
-        noise = noise_of(loop, target, sequence, fraction)
-        fractional_jitter.append((pll.jitter_ps(grid, noise["total"], target, *JITTER_BAND), fraction))
         level, where = pll.fractional_spur(loop, sequence, fraction, mismatch)
         spurs.append((level, where, fraction))
     worst_spur = max(spurs)
-    worst_fractional = max(fractional_jitter)
-    print(f"worst fractional spur {worst_spur[0]:.2f} dBc at {worst_spur[1] / 1e6:.3f} MHz (I {SPUR_INTEGER}, F {worst_spur[2]})")
-    print(f"worst fractional jitter {worst_fractional[0]:.3f} ps (I {SPUR_INTEGER}, F {worst_fractional[1]})")
-    print(f"cpu time {seconds():.0f} s, Python and ngspice")
+    print(f"worst fractional spur {worst_spur[0]:.2f} dBc at {worst_spur[1] / 1e6:.3f} MHz (I {SPUR_INTEGER}, "
+          f"F {worst_spur[2]}, the model's own trim)")
+    print(f"cpu time {seconds():.0f} s, Python, Icarus and ngspice")
 
     print(f"bw_min_mhz = {low[0] / 1e6:.3f}")
     print(f"bw_max_mhz = {high[0] / 1e6:.3f}")

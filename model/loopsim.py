@@ -53,7 +53,9 @@ DAC_TAU     = 30e-9              # s
 
 # PFD reset pulse and near window of each corner, from hand runs of the
 # detector deck (schematic transistor runs), as given in the datasheet,
-# section 3.
+# section 3. The model bench passes its own corner's figures to
+# CornerData.measured instead; the table serves the logic bench's cases,
+# the tests, and the benches that measure no detector.
 DETECTOR = {
     "typical": (41e-12, 210e-12),
     "slow":    (57e-12, 320e-12),
@@ -125,20 +127,30 @@ class CornerData:
             object.__setattr__(self, "pump", currents)
 
     @classmethod
-    def measured(cls, name, vdd, rscale, cscale, volts, curves, dac):
+    def measured(cls, name, vdd, rscale, cscale, volts, curves, dac, reset=None, window=None):
         """Corner data from curves measured in a bench: {band: frequencies at volts}.
 
         Bands left out of `curves` raise MissingBand when a run reaches them.
+        `reset` and `window` (s) are the PFD's reset pulse and near window
+        measured at the corner; both or neither must be given, and neither
+        takes the DETECTOR table.
         """
-        if name not in DETECTOR:
-            raise ValueError(f"no detector figures for a corner named {name!r}")
+        if (reset is None) != (window is None):
+            raise ValueError("give both the reset pulse and the near window, or neither")
+        if reset is None:
+            if name not in DETECTOR:
+                raise ValueError(f"no detector figures for a corner named {name!r}")
+            reset, window = DETECTOR[name]
+        reset, window = float(reset), float(window)
+        if not (math.isfinite(reset) and math.isfinite(window) and 0 < reset < window < REFERENCE):
+            raise ValueError(f"reset pulse {reset!r} s and near window {window!r} s must satisfy "
+                             f"0 < reset < window < {REFERENCE:g} s")
         hertz = np.full((BANDS, len(volts)), np.nan)
         for band, row in curves.items():
             row = np.asarray(row, dtype=float)
             if row.shape != (len(volts),) or not np.all(np.isfinite(row)) or np.any(np.diff(row) <= 0):
                 raise ValueError(f"band {band}: need {len(volts)} rising frequencies")
             hertz[_whole(band, "band", 0, BANDS - 1)] = row
-        reset, window = DETECTOR[name]
         return cls(name, float(vdd), float(rscale), float(cscale), np.asarray(volts, dtype=float),
                    hertz, reset, window, tuple(dac))
 

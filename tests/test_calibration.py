@@ -10,7 +10,7 @@ import pytest
 
 from benches import calibration
 from benches.closed_loop import INTEGER
-from model import loopsim
+from model import loopsim, trim
 
 VOLTS = calibration.CURVE_VOLTS
 
@@ -133,6 +133,26 @@ def test_model_raises_for_a_band_it_was_not_given():
     assert missing.value.band == 19
 
 
+def test_measured_corner_data_takes_the_detector_figures_given():
+    curves = {20: 5.8e9 + 2.6e9 * (np.array(VOLTS) - 0.2)}
+    dac = np.linspace(0.15, 0.54, 64)
+    data = loopsim.CornerData.measured("typical", 0.7, 1.0, 1.0, VOLTS, curves, dac,
+                                       reset=37.4e-12, window=262.5e-12)
+    assert (data.reset, data.window) == (37.4e-12, 262.5e-12)
+    table = loopsim.CornerData.measured("slow", 0.7, 1.0, 1.0, VOLTS, curves, dac)
+    assert (table.reset, table.window) == loopsim.DETECTOR["slow"]
+
+
+@pytest.mark.parametrize("reset, window, match", [(37e-12, None, "both"), (None, 200e-12, "both"),
+                                                  (210e-12, 200e-12, "must satisfy"),
+                                                  (-1e-12, 200e-12, "must satisfy"),
+                                                  (40e-12, float("nan"), "must satisfy")])
+def test_measured_corner_data_refuses_odd_detector_figures(reset, window, match):
+    with pytest.raises(ValueError, match=match):
+        loopsim.CornerData.measured("typical", 0.7, 1.0, 1.0, VOLTS, {}, np.linspace(0.15, 0.54, 64),
+                                    reset=reset, window=window)
+
+
 def test_measured_corner_data_refuses_a_falling_curve():
     with pytest.raises(ValueError, match="band 3"):
         loopsim.CornerData.measured("typical", 0.7, 1.0, 1.0, VOLTS, {3: np.linspace(6e9, 5e9, 7)},
@@ -162,3 +182,99 @@ def test_the_logic_calibrates_around_the_typical_case(tmp_path):
     assert abs(found.code - (voltage * loopsim.CODE_SPAN / case.vdd - loopsim.CODE_BASE)) <= 1
     assert found.locked is not None and found.released < found.locked
     assert 5 <= len(found.curves) <= 8
+
+
+# ----------------------------------------------------------------------------
+# Codes of a list of channels
+# ----------------------------------------------------------------------------
+
+CURVES = {band: SimpleNamespace(hertz=tuple(4.0e9 + 0.1e9 * band + 2e9 * (np.array(VOLTS) - 0.2)))
+          for band in range(32)}
+
+
+class FakeBatch:
+    """Stands in for the Icarus build; `answer` gives each channel's result."""
+
+    def __init__(self, folder, answer):
+        self.folder, self.answer, self.specs = Path(folder), answer, []
+        self.runner = SimpleNamespace()
+
+    def __call__(self, spec, name, runner=None):
+        self.specs.append((name, spec))
+        return {"channels": [dict(self.answer(*item), integer=item[0], fraction=item[1], fractional=item[2])
+                             for item in spec["channels"]]}
+
+
+def released(integer, fraction, fractional):
+    return {"band": 10 + integer, "icp": fraction % 32, "code": 20 + integer, "released": 1254,
+            "missing": None, "state": 5}
+
+
+def test_every_channel_gets_its_own_codes(tmp_path):
+    channels = [(0, 0, False), (1, 5, True), (2, 63, True), (4, 1, True)]
+    run = FakeBatch(tmp_path, released)
+    found = calibration.channel_codes(corner(tmp_path), channels, CURVES, np.linspace(0.15, 0.54, 64),
+                                      run, detector=(37e-12, 205e-12))
+    assert found[(1, 5, True)] == calibration.Codes(11, 5, 21, 1254)
+    assert found[(2, 63, True)] == calibration.Codes(12, 31, 22, 1254)
+    assert sorted(found) == sorted(channels)
+    names = [name for name, _ in run.specs]
+    assert sorted(names) == ["codes0", "codes1"]
+    spec = dict(run.specs)["codes0"]
+    assert spec["reset"] == 37e-12 and spec["window"] == 205e-12 and spec["stop"] == "released"
+    assert sum(len(spec["channels"]) for _, spec in run.specs) == len(channels)
+
+
+@pytest.mark.parametrize("item", [(5, 0, False), (-1, 3, True), (2, 64, True), (0, 7, False),
+                                  (1, 0, True), (1.5, 2, True)])
+def test_a_channel_outside_the_specification_is_refused(tmp_path, item):
+    run = FakeBatch(tmp_path, released)
+    with pytest.raises(calibration.CalibrationError, match="channel I"):
+        calibration.channel_codes(corner(tmp_path), [(0, 0, False), item], CURVES,
+                                  np.linspace(0.15, 0.54, 64), run)
+    assert run.specs == []
+
+
+@pytest.mark.parametrize("change, match", [
+    ({"band": None, "icp": None, "code": None, "released": None, "state": 7}, "no codes for I 1, F 5.*state failed.*run.log"),
+    ({"missing": 12}, "reached band 12.*run.log"),
+    ({"band": 40}, "band 40.*outside.*run.log"),
+    ({"icp": 32}, "pump code 32.*outside"),
+])
+def test_a_channel_without_codes_fails_naming_its_run(tmp_path, change, match):
+    def answer(integer, fraction, fractional):
+        result = released(integer, fraction, fractional)
+        return dict(result, **change) if (integer, fraction) == (1, 5) else result
+    with pytest.raises(calibration.CalibrationError, match=match):
+        calibration.channel_codes(corner(tmp_path), [(0, 0, False), (1, 5, True)], CURVES,
+                                  np.linspace(0.15, 0.54, 64), FakeBatch(tmp_path, answer))
+
+
+def test_a_band_left_out_of_the_curves_fails(tmp_path):
+    curves = {band: curve for band, curve in CURVES.items() if band != 11}
+    with pytest.raises(calibration.CalibrationError, match="band 11.*outside the curves"):
+        calibration.channel_codes(corner(tmp_path), [(1, 5, True)], curves,
+                                  np.linspace(0.15, 0.54, 64), FakeBatch(tmp_path, released))
+
+
+def test_a_short_result_fails(tmp_path):
+    class Short(FakeBatch):
+        def __call__(self, spec, name, runner=None):
+            return {"channels": []}
+    with pytest.raises(calibration.CalibrationError, match="gave 0 of 1 channels"):
+        calibration.channel_codes(corner(tmp_path), [(1, 5, True)], CURVES,
+                                  np.linspace(0.15, 0.54, 64), Short(tmp_path, released))
+
+
+def test_the_logic_gives_the_same_codes_in_a_list_as_alone(tmp_path):
+    case = loopsim.CornerData.load("typical")
+    data = SimpleNamespace(name="typical", vdd=case.vdd, header=Path(tmp_path / "header.spice"))
+    data.header.write_text(f".param rscale={case.rscale}\n.param cscale={case.cscale}\n")
+    curves = {band: trim.TuningCurve(band, VOLTS, tuple(case.hertz[band])) for band in range(32)}
+    levels = [case.preset_level(code) for code in range(64)]
+    run = calibration.LogicRun(tmp_path / "logic")
+    channels = [(1, 40, True), (3, 0, False), (4, 63, True)]
+    listed = calibration.channel_codes(data, channels, curves, levels, run, processes=1)
+    for item in channels[1:]:
+        alone = calibration.channel_codes(data, [item], curves, levels, run, processes=1)
+        assert alone[item] == listed[item]

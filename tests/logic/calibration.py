@@ -5,9 +5,9 @@
 # The closed-loop benches take their band, pump and preset codes from this
 # run: the RTL searches, trims and releases the loop model built from the
 # ring curves and DAC levels that the bench measured at its corner. The
-# bench (benches/calibration.py) writes the corner data and the channel to
-# the file named by CALIBRATION_SPEC and reads the outcome from the file
-# named by CALIBRATION_RESULT.
+# bench (benches/calibration.py) writes the corner data and the channel, or
+# a list of channels, to the file named by CALIBRATION_SPEC and reads the
+# outcome from the file named by CALIBRATION_RESULT.
 
 import json
 import os
@@ -24,21 +24,21 @@ from loop_driver import (CHANNEL, CTRL, ENABLE, FAILED, FRACTIONAL, LOCKED, LOCK
 def corner_from(spec):
     curves = {int(band): row for band, row in spec["curves"].items()}
     return loopsim.CornerData.measured(spec["corner"], spec["vdd"], spec["rscale"], spec["cscale"],
-                                       spec["volts"], curves, spec["dac"])
+                                       spec["volts"], curves, spec["dac"], reset=spec.get("reset"),
+                                       window=spec.get("window"))
 
 
-@cocotb.test()
-async def calibrate(dut):
-    spec = json.loads(Path(os.environ["CALIBRATION_SPEC"]).read_text())
-    result = {"missing": None, "state": None, "released": None, "locked": None,
+async def one_channel(dut, corner, spec, integer, fraction, fractional):
+    result = {"integer": integer, "fraction": fraction, "fractional": fractional,
+              "missing": None, "state": None, "released": None, "locked": None,
               "band": None, "icp": None, "code": None, "trim_codes": []}
-    driver = Driver(dut, corner_from(spec), seed=spec["seed"])
+    driver = Driver(dut, corner, seed=spec["seed"])
     try:
         await driver.start()
         await driver.reset()
-        await driver.write(CHANNEL, spec["integer"] << 6 | spec["fraction"])
+        await driver.write(CHANNEL, integer << 6 | fraction)
         enabled = driver.cycle
-        await driver.write(CTRL, ENABLE | (FRACTIONAL if spec["fractional"] else 0))
+        await driver.write(CTRL, ENABLE | (FRACTIONAL if fractional else 0))
         state = None
         first = len(driver.history)
         after = spec.get("after", 0)
@@ -52,6 +52,8 @@ async def calibrate(dut):
             if state == LOCKING and result["released"] is None:
                 result["released"] = snapshot.cycle - enabled
                 result.update(band=snapshot.band, icp=snapshot.icp, code=snapshot.code)
+                if spec.get("stop") == "released":
+                    break
             if state == LOCKED and result["locked"] is None:
                 result["locked"] = snapshot.cycle - enabled
             if result["locked"] is not None:
@@ -66,4 +68,21 @@ async def calibrate(dut):
             result["first"] = driver.history[first][0].cycle - enabled if len(driver.history) > first else None
     except loopsim.MissingBand as missing:
         result["missing"] = missing.band
-    Path(os.environ["CALIBRATION_RESULT"]).write_text(json.dumps(result) + "\n")
+    return result
+
+
+@cocotb.test()
+async def calibrate(dut):
+    spec = json.loads(Path(os.environ["CALIBRATION_SPEC"]).read_text())
+    corner = corner_from(spec)
+
+    # A list of channels runs one after another, each from a reset of the
+    # logic and a fresh loop model with the same seed
+    if "channels" in spec:
+        outcome = {"channels": []}
+        for integer, fraction, fractional in spec["channels"]:
+            outcome["channels"].append(await one_channel(dut, corner, spec, integer, fraction, fractional))
+    else:
+        outcome = await one_channel(dut, corner, spec, spec["integer"], spec["fraction"],
+                                    spec["fractional"])
+    Path(os.environ["CALIBRATION_RESULT"]).write_text(json.dumps(outcome) + "\n")

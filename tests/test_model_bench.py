@@ -1,0 +1,146 @@
+# ============================================================================
+# test_model_bench.py    lock points and codes of the model bench
+# ============================================================================
+
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from benches import calibration
+from benches import model as bench
+from model import loopsim
+from sim.measure import MeasurementError
+
+VOLTS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
+
+
+def quadratic(volts, offset=5.0e9, gain=3.0e9, bend=-2.0e9):
+    volts = np.asarray(volts, dtype=float)
+    return offset + gain * volts + bend * volts ** 2
+
+
+# ----------------------------------------------------------------------------
+# Grid and lock point
+# ----------------------------------------------------------------------------
+
+def test_grid_covers_the_lock_voltages_with_margin():
+    levels = bench.grid_levels([0.3137, 0.3561, 0.3302])
+    assert levels[0] == pytest.approx(0.29) and levels[-1] == pytest.approx(0.38)
+    assert np.allclose(np.diff(levels), 0.01)
+    assert bench.grid_levels([0.3561, 0.3137]) == levels
+
+
+def test_kvco_is_the_slope_over_ten_millivolts_either_side():
+    volts = np.round(np.arange(0.28, 0.4201, 0.01), 6)
+    hertz = quadratic(volts)
+    target = float(quadratic(0.35))
+    voltage, kvco = bench.lock_point(volts, hertz, target)
+    assert voltage == pytest.approx(0.35, abs=1e-9)
+    # the slope of the quadratic at 0.35 V, which a central difference gives exactly
+    assert kvco == pytest.approx(3.0e9 - 4.0e9 * 0.35, rel=1e-9)
+
+    # off a grid point the chord of the two neighbours' interpolation
+    target = float(quadratic(0.3333))
+    voltage, kvco = bench.lock_point(volts, hertz, target)
+    assert voltage == pytest.approx(0.3333, abs=2e-4)
+    assert kvco == pytest.approx(3.0e9 - 4.0e9 * 0.3333, rel=2e-3)
+
+
+def test_kvco_follows_the_local_slope_not_the_segment():
+    # a kink 5 mV above the lock voltage, which a 50 mV segment would average away
+    volts = np.round(np.arange(0.30, 0.4001, 0.01), 6)
+    hertz = np.where(volts <= 0.355, 5e9 + 2e9 * volts, 5e9 + 2e9 * 0.355 + 1e9 * (volts - 0.355))
+    _, kvco = bench.lock_point(volts, hertz, 5e9 + 2e9 * 0.35)
+    assert kvco == pytest.approx((2e9 * 0.015 + 1e9 * 0.005) / 0.02, rel=1e-9)
+
+
+@pytest.mark.parametrize("target, match", [(quadratic(0.295), "within 10 mV"),
+                                           (quadratic(0.5), "outside the grid")])
+def test_a_lock_voltage_near_or_beyond_the_grid_end_fails(target, match):
+    volts = np.round(np.arange(0.29, 0.4201, 0.01), 6)
+    with pytest.raises(MeasurementError, match=match):
+        bench.lock_point(volts, quadratic(volts), float(target))
+
+
+def test_a_garbled_grid_fails():
+    volts = np.array([0.30, 0.31, 0.32, 0.33])
+    with pytest.raises(MeasurementError, match="rise"):
+        bench.lock_point(volts, np.array([5.0e9, 5.1e9, 5.05e9, 5.2e9]), 5.1e9)
+
+
+def test_a_band_that_misses_the_target_names_the_run():
+    data = SimpleNamespace(hertz={7: np.array([5.0e9, 5.5e9])}, volts=np.array([0.2, 0.5]))
+    with pytest.raises(bench.BenchError, match="codes1/run.log.*band 7.*6.0000 GHz"):
+        bench.coarse_voltage(data, 7, 6.0e9, "I 3 F 0, logic run build/codes1/run.log")
+    assert bench.coarse_voltage(data, 7, 5.25e9, "") == pytest.approx(0.35)
+
+
+# ----------------------------------------------------------------------------
+# Points from the logic's codes
+# ----------------------------------------------------------------------------
+
+def corner_data():
+    curves = {band: quadratic(VOLTS, offset=3.2e9 + 0.12e9 * band) for band in range(32)}
+    return loopsim.CornerData.measured("typical", 0.7, 1.0, 1.0, VOLTS, curves,
+                                       np.linspace(0.15, 0.54, 64), reset=40e-12, window=200e-12)
+
+
+def test_points_take_the_logic_codes_and_the_fine_grid(tmp_path):
+    data = corner_data()
+    codes = {(3, 0, False): calibration.Codes(band=17, icp=9, code=30, released=1254),
+             (3, 1, True): calibration.Codes(band=17, icp=8, code=31, released=1254)}
+    logs = {item: tmp_path / "run.log" for item in codes}
+    asked = {}
+
+    def sweep(corner, levels, folder, processes):
+        asked.update(levels)
+        assert processes == 2
+        return {band: SimpleNamespace(volts=tuple(volts), hertz=tuple(quadratic(volts, offset=3.2e9 + 0.12e9 * band)))
+                for band, volts in levels.items()}
+
+    original = bench.tuning.sweep
+    bench.tuning.sweep = sweep
+    try:
+        points, levels, _ = bench.lock_points(None, tmp_path, data, codes, logs)
+    finally:
+        bench.tuning.sweep = original
+    assert list(asked) == [17]
+    point = points[(3, 0, False)]
+    assert (point.band, point.icp, point.code) == (17, 9, 30)
+    assert point.target == 6.0e9
+    assert float(quadratic(point.voltage, offset=3.2e9 + 0.12e9 * 17)) == pytest.approx(6.0e9, rel=1e-4)
+    assert point.kvco == pytest.approx(3.0e9 - 4.0e9 * point.voltage, rel=1e-3)
+    assert points[(3, 1, True)].voltage > point.voltage
+
+
+def test_pump_line_gives_both_distances():
+    points = [SimpleNamespace(icp=code) for code in (2, 9, 2, 14)]
+    line = bench.pump_line(points)
+    assert "2 (2), 9 (1), 14 (1)" in line
+    assert "2, is 2 codes above 0" in line and "14, is 17 codes below 31" in line
+    line = bench.pump_line(points[::-1])
+    assert "2, is 2 codes above 0" in line and "14, is 17 codes below 31" in line
+
+
+# ----------------------------------------------------------------------------
+# Failures
+# ----------------------------------------------------------------------------
+
+def test_a_calibration_failure_prints_no_figure(monkeypatch, capsys):
+    def failing(corner, folder):
+        print("run kind: test")
+        raise calibration.CalibrationError("codes1: the logic gave no codes for I 1, F 5; see x/run.log")
+    monkeypatch.setattr(bench, "run", failing)
+    monkeypatch.setattr(bench.Corner, "from_environment", classmethod(lambda cls: SimpleNamespace(folder="/tmp")))
+    assert bench.main() == 1
+    out, err = capsys.readouterr()
+    assert " = " not in out
+    assert "gave no figure" in err and "x/run.log" in err
+
+
+def test_every_channel_is_in_the_specification():
+    channels = list(bench.every_channel())
+    assert len(channels) == 5 * 64 and len(set(channels)) == len(channels)
+    for item in channels:
+        assert calibration.checked_channel(*item) == item
