@@ -4,6 +4,7 @@
 
 import resource
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -38,6 +39,7 @@ PLOT_SIZE   = 100_000
 GRID_STEP   = 10e-3                            # V, ring runs near the lock voltages
 GRID_MARGIN = 20e-3                            # V, beyond the span of a band's lock voltages
 GAIN_STEP   = 10e-3                            # V, KVCO from the frequencies this far either side
+RING_OFFSETS = (0.0, 1e-3, -1e-3, 2e-3, -2e-3)    # V, from the lock voltage, tried in turn
 
 RING_CHANNEL = Channel("int", "6.0 GHz integer", 3, 0)
 LOCK_CHANNELS = [Channel(f"i{integer}", f"I {integer} integer", integer, 0) for integer in range(5)] + [
@@ -157,6 +159,24 @@ def lock_points(corner, folder, data, codes, logs):
     return points, levels, curves
 
 
+# The ring-noise run's operating point fails at some control voltages (an
+# inner node at -5 kV at 0.3143 V, band 20, typical), so the run is taken at
+# the nearest voltage within 2 mV that solves. Its noise is scaled to each
+# channel's frequency in any case.
+def ring_at(corner, folder, band, voltage, measure=ringnoise.ring_noise):
+    """(ring noise, voltage run, first failure or None) near `voltage`."""
+    first = None
+    for index, offset in enumerate(RING_OFFSETS):
+        try:
+            ring = measure(corner, Path(folder) / ("ring" if index == 0 else f"ring{index + 1}"), band,
+                           voltage + offset)
+            return ring, voltage + offset, first
+        except (MeasurementError, SimulationError) as error:
+            first = first or error
+    raise BenchError(f"ring noise of band {band}: no run within {max(RING_OFFSETS) * 1e3:.0f} mV of "
+                     f"{voltage:.4f} V solved; the first said: {first}")
+
+
 def pump_line(points):
     """The pump codes in use and their distance from both ends of the range."""
     used = sorted({point.icp for point in points})
@@ -248,6 +268,7 @@ def main():
 
 
 def run(corner, folder):
+    begun = time.monotonic()
     folder.mkdir(parents=True, exist_ok=True)
     print(f"run kind: {RUN_KIND}")
     rscale, cscale = header_param(corner, "rscale"), header_param(corner, "cscale")
@@ -334,8 +355,11 @@ def run(corner, folder):
 
     # noise inputs: pump at the law's code, ring at the 6.0 GHz channel's band and lock voltage
     ring_point = points[(RING_CHANNEL.integer, 0, False)]
-    ring = ringnoise.ring_noise(corner, folder / "ring", ring_point.band, ring_point.voltage)
-    print(f"ring: band {ring_point.band} at {ring_point.voltage:.4f} V, {ring.frequency / 1e9:.4f} GHz, "
+    ring, ring_voltage, failure = ring_at(corner, folder, ring_point.band, ring_point.voltage)
+    if failure is not None:
+        print(f"ring: the run at the lock voltage {ring_point.voltage:.4f} V failed ({failure}), "
+              f"so it is taken {(ring_voltage - ring_point.voltage) * 1e3:+.0f} mV away")
+    print(f"ring: band {ring_point.band} at {ring_voltage:.4f} V, {ring.frequency / 1e9:.4f} GHz, "
           f"L(1 MHz) {10 * np.log10(np.interp(1e6, ring.freq, ring.s_phi) / 2):.1f} dBc/Hz, "
           f"ISF rms {ring.isf_rms:.3f}, q_max {ring.q_max * 1e15:.2f} fC")
     share = reset_time / PERIOD
@@ -393,7 +417,7 @@ def run(corner, folder):
     worst_spur = max(spurs)
     print(f"worst fractional spur {worst_spur[0]:.2f} dBc at {worst_spur[1] / 1e6:.3f} MHz (I {SPUR_INTEGER}, "
           f"F {worst_spur[2]}, the model's own trim)")
-    print(f"cpu time {seconds():.0f} s, Python, Icarus and ngspice")
+    print(f"cpu time {seconds():.0f} s, Python, Icarus and ngspice; wall time {time.monotonic() - begun:.0f} s")
 
     print(f"bw_min_mhz = {low[0] / 1e6:.3f}")
     print(f"bw_max_mhz = {high[0] / 1e6:.3f}")

@@ -18,12 +18,12 @@ from sim.spice import SimulationError, read_table, run
 # ----------------------------------------------------------------------------
 
 CODE        = 10                                 # pump code of the runs
-LEAD_IN     = 2                                  # zero-error cycles before the judged ones
+LEAD_IN     = 1                                  # zero-error cycles before the judged ones
 FIRST_GRID  = tuple(step * 80e-12 for step in range(1, 7))    # s, each side
-INSIDE      = 7                                  # errors placed inside each bracket a run
-RESOLUTION  = 0.5e-12                            # s, bracket on the phase error at the end
+INSIDE      = 9                                  # errors placed inside each bracket a run
+RESOLUTION  = 1e-12                              # s, bracket on the phase error at the end
 MOST_RUNS   = 6                                  # narrowing runs before the search gives up
-MAX_STEP    = 20e-12                             # s, search runs
+MAX_STEP    = 10e-12                             # s, search runs; trap stopped at 20 ps
 SAMPLE      = 0.95                               # share of the cycle at which near is read
 SIDES       = ("up", "down")
 
@@ -133,8 +133,18 @@ def transient(corner, folder, name, errors, step):
     control = [f".include {state.name}", ".control", "set wr_singlescale", "set wr_vecnames",
                "option numdgt=12", f"tran 1p {stop:.6e} 0 {step:.3e}",
                f"wrdata {name}.txt {' '.join(probes)}", ".endc"]
-    run(blockruns.pfd_pump_deck(corner, title, CODE, clocks_from_two_sources(ref, fb), control),
-        folder, name)
+    deck = blockruns.pfd_pump_deck(corner, title, CODE, clocks_from_two_sources(ref, fb), control)
+
+    # a trap run that stops on a step too small is run again with gear
+    try:
+        run(deck, folder, name)
+    except SimulationError as error:
+        if "Timestep too small" not in str(error) or "method=trap" not in deck:
+            raise
+        (folder / f"{name}.txt").unlink(missing_ok=True)
+        run(deck.replace("method=trap", "method=gear").replace(f"wrdata {name}.txt", f"wrdata {name}_gear.txt"),
+            folder, f"{name}_gear")
+        name = f"{name}_gear"
     time, columns = read_table(folder / f"{name}.txt", probes)
     if time[-1] < stop * (1 - 1e-6):
         raise MeasurementError(f"the record ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
@@ -192,7 +202,7 @@ def near_window(corner, folder, record=transient, step=MAX_STEP):
 
     Each side (fb after ref, and fb before it) is searched in its own runs,
     the two sides side by side. A first run steps the phase error by 80 ps
-    to 480 ps, and each further run places INSIDE errors between the
+    up to 480 ps, and each further run places INSIDE errors between the
     widest passing and the narrowest failing one. A last run at half the
     step takes the errors one resolution inside and outside the bracket,
     and they must keep their verdicts."""

@@ -11,6 +11,7 @@ from benches import calibration
 from benches import model as bench
 from model import loopsim
 from sim.measure import MeasurementError
+from sim.spice import SimulationError
 
 VOLTS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 
@@ -144,3 +145,26 @@ def test_every_channel_is_in_the_specification():
     assert len(channels) == 5 * 64 and len(set(channels)) == len(channels)
     for item in channels:
         assert calibration.checked_channel(*item) == item
+
+
+def test_ring_noise_moves_off_a_voltage_whose_run_fails(tmp_path):
+    tried = []
+
+    def measure(corner, folder, band, volts):
+        tried.append((folder.name, round(volts, 6)))
+        if len(tried) < 3:
+            raise MeasurementError(f"{folder}/noise_14.log: the operating point puts a node at -5013 V")
+        return "ring"
+
+    ring, volts, failure = bench.ring_at(None, tmp_path, 20, 0.3143, measure)
+    assert ring == "ring" and volts == pytest.approx(0.3133)
+    assert tried == [("ring", 0.3143), ("ring2", 0.3153), ("ring3", 0.3133)]
+    assert "-5013 V" in str(failure)
+    assert bench.ring_at(None, tmp_path, 20, 0.3143, lambda *args: "ring")[1:] == (0.3143, None)
+
+
+def test_ring_noise_that_never_solves_fails():
+    def measure(corner, folder, band, volts):
+        raise SimulationError("run op failed")
+    with pytest.raises(bench.BenchError, match="band 20.*run op failed"):
+        bench.ring_at(None, "x", 20, 0.3143, measure)

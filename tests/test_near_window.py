@@ -180,7 +180,33 @@ def test_search_names_a_failed_run(tmp_path):
 
 
 def test_each_judged_cycle_follows_a_cycle_at_zero_error():
-    ref, fb, cycle_errors, chosen = near_window.cycle_edges([150e-12, -90e-12])
+    ref, fb, cycle_errors, chosen = near_window.cycle_edges([150e-12, -90e-12], lead_in=2)
     assert list(cycle_errors) == [0, 0, 0, 150e-12, 0, -90e-12]
     assert list(chosen) == [3, 5]
     assert np.allclose(fb - ref, cycle_errors) and np.allclose(np.diff(ref), PERIOD)
+
+
+def test_a_trap_run_stopped_on_a_small_step_is_run_again_with_gear(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(deck, folder, name):
+        decks.append((name, deck))
+        if "method=trap" in deck:
+            raise SimulationError(f"run {name} failed (Timestep too small); see {name}.log")
+        errors = [120e-12]
+        time, columns = record(errors)
+        lines = ["time " + " ".join(columns)]
+        lines += [" ".join(f"{value:.9e}" for value in (moment, *(column[index] for column in columns.values())))
+                  for index, moment in enumerate(time)]
+        (folder / f"{name}.txt").write_text("\n".join(lines) + "\n")
+        return ""
+
+    monkeypatch.setattr(near_window, "run", fake_run)
+    monkeypatch.setattr(near_window.blockruns, "start_state", lambda *args: tmp_path / "state.ic")
+    monkeypatch.setattr(near_window.blockruns, "pfd_pump_deck",
+                        lambda corner, title, code, clocks, control: ".options method=trap\n" + "\n".join(control))
+    time, columns = near_window.transient(CORNER, tmp_path, "near_up1", [120e-12], near_window.MAX_STEP)
+    assert [name for name, _ in decks] == ["near_up1", "near_up1_gear"]
+    assert "method=gear" in decks[1][1] and "wrdata near_up1_gear.txt" in decks[1][1]
+    widths, near = near_window.verdicts(time, columns, VDD, [120e-12])
+    assert list(near) == [True]
