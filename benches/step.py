@@ -3,20 +3,21 @@
 # ============================================================================
 
 import argparse
-import dataclasses
+import math
 import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from benches import calibration, loop
-from model import loopsim, mash, ringmodel, trim
-from sim import measure
+from model import mash, pll, ringmodel, trim
+from sim import blockruns, charge, measure, tuning
 from model.sequence import CODE_CHANGE, PERIOD, Sequence
-from sim.spice import Corner, SimulationError, read_table, run
+from sim.spice import Corner, SimulationError, read_table, run_timed
 
 # ----------------------------------------------------------------------------
 # Run settings
@@ -24,23 +25,29 @@ from sim.spice import Corner, SimulationError, read_table, run
 
 STEP        = 20e6       # Hz, on the ring's free-running frequency
 WAIT        = 8e-9       # s, start to release
-SETTLE      = 50         # reference cycles from the first fb edge to the step
-WINDOW      = 250        # reference cycles read after the step (1 us)
+SETTLE      = 25         # reference cycles from the first fb edge to the step
+WINDOW      = 150        # reference cycles read after the step (600 ns)
 SHOWN       = 10         # cycles between logged values
 START_ERROR = 0.0        # s, first fb edge after its reference edge
-MODEL_LEAD  = 200        # model cycles of preset before the deck's first cycle
-MODEL_SEED  = 1
-DAC_MATCH   = 0.1e-3     # V, model DAC against its preset level at release
 AGREEMENT   = 0.01       # share of the step, ring phase against its monitor
 
-# The step stands well above what is left of the preset error when it comes
-# (2.1 MHz at most, at slow) and far inside the PFD's range (the phase error
-# peaked at 350 to 480 ps after it over the three corners).
+LAW_ERRORS  = tuple(step * 10e-12 for step in range(-4, 5))   # s, fb against ref
+LAW_SPAN    = 40e-12     # s, the law's slope near lock is fitted inside this
+KVCO_SPAN   = 10e-3      # V, on each side of the lock voltage
+
+# The step stands well above the preset error left when it comes and far
+# inside the PFD's range (the phase error peaked at 350 to 480 ps after it
+# over the three corners in 250-cycle runs). The model carries that preset
+# error as a ring step at the first fb edge, so the step need not wait for
+# it to die out. By 150 cycles after the step the model's response of the
+# design's loop has fallen to about 4 % of the step, and what is left is
+# the slow tail through R1 C1, which only shrinks from there.
 
 SPICE_KIND = ("settling run, behavioural ring and dividers fitted at this corner, PFD, pump, filter, "
               "bias and preset DAC as transistors")
-MODEL_KIND = ("time-domain loop model (model.loopsim), one reference cycle a step, on this corner's "
-              "measured band curve, DAC levels and pump current")
+MODEL_KIND = ("phase-domain loop model (model.pll), on this corner's AC run of lpf, charge-law slope "
+              f"within {LAW_SPAN * 1e12:.0f} ps at the logic's pump code and KVCO over "
+              f"+-{KVCO_SPAN * 1e3:.0f} mV at the lock voltage of the logic's band (transistor runs)")
 
 COLUMNS = loop.COLUMNS + ["v(xringdiv.freq)", "v(xringdiv.dx)"]
 
@@ -157,50 +164,29 @@ def spice_response(time, waves, sequence, target, hertz=STEP):
     return deviation
 
 
-def model_corner(corner, curve, levels, setting, rscale, cscale):
-    """The model's corner: the band's measured curve, DAC levels, and the pump measured at its code."""
-    data = loopsim.CornerData.measured(corner.name, corner.vdd, rscale, cscale, curve.volts,
-                                       {curve.band: curve.hertz}, levels)
-    currents = [data.pump_current(code) for code in range(loopsim.PUMP_CODES)]
-    currents[setting.pump] = setting.current
-    return dataclasses.replace(data, pump=tuple(currents))
+def model_response(model, sequence, initial, hertz=STEP):
+    """The phase-domain model's deviation (Hz) over the same cycles as spice_response, and its preset part.
 
-
-def model_response(data, setting, sequence, word, hertz=STEP, lead=MODEL_LEAD):
-    """The model's deviation (Hz) over the same cycles as spice_response.
-
-    The model starts with its DAC and filter at 0 V, so it runs `lead`
-    cycles of preset ahead of the deck's first cycle, enough for the DAC
-    to reach its level, and its cycle m is the deck's cycle m - lead.
+    The preset leaves the ring `initial` Hz off the target at the first fb
+    edge, which the loop takes as a ring step there, and the step itself
+    follows `settle` cycles later. Each reaches the output through
+    1 / (1 + G), averaged over every reference cycle.
     """
-    model = loopsim.Loop(data, seed=MODEL_SEED, start_error=sequence.error)
-    release = lead + sequence.release_index
-    stepped = lead + sequence.step_index
-    deviation = []
-    for index in range(stepped + sequence.window):
-        opened = index >= release
-        if index == release:
-            level = data.preset_level(setting.preset)
-            if abs(model.dac - level) > DAC_MATCH:
-                raise StepError(f"the model's DAC reached {model.dac:.4f} V of {level:.4f} V by the release; "
-                                f"its lead of {lead} cycles is too short")
-        if index == stepped:
-            model.offset(hertz)
-        before = model.phase
-        model.cycle(loopsim.Controls(setting.band, setting.pump, setting.preset, div_rst=not opened,
-                                     pfd_rst=not opened, cp_en=True, preset=not opened, k=word))
-        deviation.append((model.phase - before) / PERIOD - setting.target)
-    return np.array(deviation[lead + sequence.first_index:])
+    cycles = np.arange(sequence.first_index, sequence.step_index + sequence.window + 1)
+    boundaries = sequence.reference_edge(cycles)
+    preset = initial * pll.vco_step_means(model, boundaries - sequence.first_feedback)
+    after = hertz * pll.vco_step_means(model, boundaries[sequence.settle:] - sequence.step_time)
+    return preset + np.concatenate((np.zeros(sequence.settle), after)), preset
 
 
 def model_error_pct(spice, model, hertz):
     """Model agreement in percent of the step, and the cycle after the step where it falls.
 
     Model agreement is the largest difference between the output frequency
-    deviation of the settling run and that of the time-domain model after a
-    step of the ring's free-running frequency, each averaged over every
+    deviation of the settling run and that of the phase-domain model after
+    a step of the ring's free-running frequency, each averaged over every
     reference cycle, as a share of the step. The locked 6.0 GHz loop is
-    stepped by +20 MHz and read for 250 reference cycles (1 us), and the
+    stepped by +20 MHz and read for 150 reference cycles (600 ns), and the
     settling run's deviation is its ring model's frequency plus the step.
     """
     spice = measure.vector(spice, "settling run response")
@@ -220,7 +206,7 @@ def model_error_pct(spice, model, hertz):
 # ----------------------------------------------------------------------------
 
 def measure_blocks(corner, folder, clock):
-    """DAC levels, the logic's band and codes, the divider and the pump, as the loop bench takes them."""
+    """DAC levels, the logic's band and codes, and the divider, as the loop bench takes them."""
     channel = loop.INTEGER
     levels = loop.dac_levels(corner, folder / "dac")
     clock.lap("DAC levels")
@@ -229,8 +215,6 @@ def measure_blocks(corner, folder, clock):
 
     try:
         chosen = calibration.calibrate(corner, channel, folder / "logic", levels)
-        rscale = calibration.header_param(corner, "rscale")
-        cscale = calibration.header_param(corner, "cscale")
     except calibration.CalibrationError as error:
         raise StepError(str(error)) from None
     clock.lap("logic and the curves it reached")
@@ -246,18 +230,59 @@ def measure_blocks(corner, folder, clock):
     print(f"divider: {measured.source}, ring edge to fb edge {measured.delay * 1e12:.1f} ps, "
           f"fb edge {measured.edge * 1e12:.1f} ps (model {divider.edge * 1e12:.1f} ps)")
 
-    current = loop.pump_currents(corner, folder / "pump", (chosen.icp,))[chosen.icp]
-    clock.lap("pump current")
     try:
         voltage = trim.lock_voltage(curve, channel.target)
     except ValueError as error:
         raise StepError(f"the logic's band {chosen.band}: {error}") from None
 
-    # the run starts at the preset code, so the DAC has nothing to move
+    # The run starts at the preset code, so the DAC has nothing to move. The
+    # pump's current is the charge law's slope, which runs beside the deck.
     level = float(levels[chosen.code])
     setting = trim.Setting(chosen.band, channel.target, channel.division, voltage, trim.gain(curve, voltage),
-                           chosen.code, level, chosen.code, level, chosen.icp, current)
-    return curve, levels, divider, setting, rscale, cscale
+                           chosen.code, level, chosen.code, level, chosen.icp, math.nan)
+    return curve, divider, setting
+
+
+@dataclass(frozen=True)
+class LoopInputs:
+    """The phase-domain loop of the step bench and what it was built from."""
+    model:   pll.Loop
+    errors:  tuple
+    charges: tuple
+    ring:    tuning.Curve
+    seconds: float          # wall time of the runs
+
+
+def measure_loop(corner, folder, setting):
+    """The filter's AC run, the charge law near lock and the ring around the lock voltage, in turn."""
+    folder = Path(folder)
+    started = time.monotonic()
+    freq, z = blockruns.filter_transfer(corner, folder / "filter")
+    impedance = pll.MeasuredImpedance(freq, z)
+
+    errors, charges, _ = blockruns.pump_law(corner, folder / "law", setting.pump, errors=LAW_ERRORS)
+    current = charge.local_slope(errors, charges, LAW_SPAN)
+
+    levels = [setting.voltage - KVCO_SPAN, setting.voltage + KVCO_SPAN]
+    ring = tuning.sweep(corner, {setting.band: levels}, folder / "kvco", processes=1)[setting.band]
+    kvco = (ring.hertz[1] - ring.hertz[0]) / (ring.volts[1] - ring.volts[0])
+    return LoopInputs(pll.Loop(current, kvco, setting.division, impedance), tuple(errors), tuple(charges),
+                      ring, time.monotonic() - started)
+
+
+def loop_lines(inputs, setting):
+    model = inputs.model
+    near = np.abs(np.array(inputs.errors)) <= LAW_SPAN + 1e-15
+    return [
+        f"charge law at pump code {setting.pump}, output held at {blockruns.HELD_OUTPUT} V (lock voltage "
+        f"{setting.voltage:.4f} V): " + ", ".join(f"{error * 1e12:+.0f} ps {value * 1e15:+.2f} fC" for error, value
+                                                 in zip(np.array(inputs.errors)[near], np.array(inputs.charges)[near])),
+        f"ring band {inputs.ring.band}: " + ", ".join(f"{volts:.4f} V {hertz / 1e9:.5f} GHz" for volts, hertz
+                                                       in zip(inputs.ring.volts, inputs.ring.hertz)),
+        f"phase-domain loop: ICP {model.icp * 1e6:.2f} uA, KVCO {model.kvco / 1e9:.3f} GHz/V (band curve "
+        f"{setting.kvco / 1e9:.3f}), N {model.division:g}, bandwidth {model.bandwidth() / 1e6:.3f} MHz, "
+        f"phase margin {model.phase_margin():.1f} deg, peaking {model.peaking_db():.2f} dB",
+    ]
 
 
 def show(values, every=SHOWN):
@@ -265,7 +290,7 @@ def show(values, every=SHOWN):
 
 
 def step_run(corner, folder, settle=SETTLE, window=WINDOW, hertz=STEP):
-    """Measure the blocks, run the stepped deck and the model; returns the figure."""
+    """Measure the blocks, run the stepped deck beside the loop's inputs, and the model; returns the figure."""
     folder = Path(folder)
     clock = loop.Clock()
     sequence = step_sequence(settle, window)
@@ -273,12 +298,11 @@ def step_run(corner, folder, settle=SETTLE, window=WINDOW, hertz=STEP):
     print(f"channel: {loop.INTEGER.label}, corner {corner.name}, ring step {hertz / 1e6:+.1f} MHz "
           f"{settle} cycles after the first fb edge, {window} cycles read after it")
 
-    curve, levels, divider, setting, rscale, cscale = measure_blocks(corner, folder, clock)
+    curve, divider, setting = measure_blocks(corner, folder, clock)
     ring = ringmodel.fit_ring(curve)
-    print(f"setting: band {setting.band}, lock voltage {setting.voltage:.4f} V, KVCO {setting.kvco / 1e9:.3f} GHz/V, "
-          f"preset code {setting.preset} ({setting.preset_level:.4f} V, "
-          f"{(setting.preset_level - setting.voltage) * 1e3:+.2f} mV), pump code {setting.pump} "
-          f"({setting.current * 1e6:.1f} uA)")
+    print(f"setting: band {setting.band}, lock voltage {setting.voltage:.4f} V, KVCO {setting.kvco / 1e9:.3f} GHz/V "
+          f"on the band's curve, preset code {setting.preset} ({setting.preset_level:.4f} V, "
+          f"{(setting.preset_level - setting.voltage) * 1e3:+.2f} mV), pump code {setting.pump}")
     print(f"sequence: DAC at the preset code and pump on from the start, release at {sequence.release * 1e9:.2f} ns, "
           f"first fb edge at {sequence.first_feedback * 1e9:.2f} ns ({sequence.error * 1e12:.0f} ps after ref), "
           f"step at {sequence.step_time * 1e9:.2f} ns, stop at {sequence.stop * 1e9:.1f} ns")
@@ -293,14 +317,26 @@ def step_run(corner, folder, settle=SETTLE, window=WINDOW, hertz=STEP):
     print(f"operating point: {len(voltages)} nodes, vctrl {voltages['vctrl']:.4f} V, "
           f"{clock.lap('operating point'):.1f} s CPU")
 
-    # the early stop of the settling deck is set beyond the run's end
+    # The loop's inputs run one at a time beside the settling run, two
+    # ngspice processes at most. The early stop of the settling deck is set
+    # beyond the run's end.
     step = loop.FAST_STEP if corner.name == "fast" else loop.MAX_STEP
     control = loop.settle_control(2 * sequence.stop, sequence.stop, COLUMNS, "step.txt", step)
     log = folder / "step_settle.log"
-    try:
-        run(body + f".include {state.name}\n" + control, folder, "step_settle")
-    finally:
-        print(f"settling run: {clock.lap('settling run'):.0f} s CPU")
+    started = time.monotonic()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        side = pool.submit(measure_loop, corner, folder / "loop", setting)
+        try:
+            own = run_timed(body + f".include {state.name}\n" + control, folder, "step_settle")[1]
+        finally:
+            wall = time.monotonic() - started
+        inputs = side.result()
+    both = clock.lap("settling run and the loop's inputs")
+    print(f"settling run: {own:.0f} s CPU, {wall:.0f} s wall; loop inputs beside it {both - own:.0f} s CPU, "
+          f"{inputs.seconds:.0f} s wall")
+    for line in loop_lines(inputs, setting):
+        print(line)
+
     try:
         times, waves = read_table(folder / "step.txt", COLUMNS)
         spice = spice_response(times, waves, sequence, setting.target, hertz)
@@ -308,14 +344,16 @@ def step_run(corner, folder, settle=SETTLE, window=WINDOW, hertz=STEP):
     except (SimulationError, measure.MeasurementError) as error:
         raise StepError(f"settling run: {error}; see {log}") from None
     vctrl = float(np.interp(sequence.release, times, waves["v(vctrl)"]))
-    print(f"release: vctrl {vctrl:.4f} V against the measured level {setting.preset_level:.4f} V")
+    start = float(np.interp(sequence.first_feedback, times, waves["v(vctrl)"]))
+    initial = ring.frequency(start) - setting.target
+    print(f"release: vctrl {vctrl:.4f} V against the measured level {setting.preset_level:.4f} V; at the first "
+          f"fb edge {start:.4f} V, the ring {initial / 1e6:+.3f} MHz off the target")
     before = (edges > sequence.step_time - 10 * PERIOD) & (edges < sequence.step_time)
     print(f"phase error: the 10 cycles before the step within {np.max(np.abs(errors[before])) * 1e12:.1f} ps, "
           f"after it peak {np.max(np.abs(errors[edges > sequence.step_time])) * 1e12:.1f} ps")
 
     started = time.process_time()
-    data = model_corner(corner, curve, levels, setting, rscale, cscale)
-    model = model_response(data, setting, sequence, loop.INTEGER.word, hertz)
+    model, preset = model_response(inputs.model, sequence, initial, hertz)
     model_seconds = time.process_time() - started
 
     after = sequence.settle
@@ -324,10 +362,11 @@ def step_run(corner, folder, settle=SETTLE, window=WINDOW, hertz=STEP):
           f"{show(spice[after - SHOWN:after], 1)}; model {show(model[after - SHOWN:after], 1)}")
     print(f"settling run response (MHz, from the step every {SHOWN} cycles): {show(spice[after:])}")
     print(f"model response (MHz, from the step every {SHOWN} cycles):         {show(model[after:])}")
+    print(f"of which the preset's (MHz, from the step every {SHOWN} cycles):  {show(preset[after:])}")
     print(f"largest difference: cycle {worst} after the step, settling run {spice[after + worst] / 1e6:+.3f} MHz, "
           f"model {model[after + worst] / 1e6:+.3f} MHz")
     print("cpu time: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in clock.steps)
-          + f", time-domain model {model_seconds:.1f} s, ngspice total "
+          + f", phase-domain model {model_seconds:.1f} s, ngspice total "
           f"{sum(seconds for _, seconds in clock.steps):.0f} s")
     return figure
 
@@ -343,8 +382,8 @@ def main(argv=None):
         corner = Corner.from_environment()
         figure = step_run(corner, Path(corner.folder) / "step", args.settle, args.window)
     except (SimulationError, measure.MeasurementError, mash.BuildError, StepError, loop.BenchError,
-            loopsim.MissingBand, ImportError, ValueError, RuntimeError) as error:
-        print(f"frequency step (settling run and time-domain model) gave no figure: {error}", file=sys.stderr)
+            ImportError, ValueError, RuntimeError) as error:
+        print(f"frequency step (settling run and phase-domain model) gave no figure: {error}", file=sys.stderr)
         return 1
     print(f"model_error_pct = {figure:.2f}")
     return 0

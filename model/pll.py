@@ -10,6 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq, minimize_scalar
 from scipy.signal import welch
+from scipy.special import sici
 
 F_REF          = 250e6            # Hz
 BOLTZMANN      = 1.380649e-23     # J/K
@@ -442,3 +443,69 @@ def fractional_spur(loop, sequence, fraction, mismatch, nonlinearity=(), f_ref=F
         raise ValueError(f"the sequence is too short to resolve {SPUR_LOW:g} Hz")
     worst = window[np.argmax(dbc[window])]
     return float(dbc[worst]), float(freq[worst])
+
+
+# ----------------------------------------------------------------------------
+# Step response
+# ----------------------------------------------------------------------------
+
+STEP_DECADE    = 400              # frequency points a decade
+STEP_TAIL      = 0.01             # largest |H| at the grid's low end and |1 - H| at its high end
+
+
+def _cin(u):
+    """Integral of (1 - cos x) / x from 0 to u."""
+    u = np.asarray(u, dtype=float)
+    small = u < 0.1
+    safe = np.where(small, 1.0, u)
+    series = u ** 2 / 4 - u ** 4 / 96 + u ** 6 / 4320
+    return np.where(small, series, np.euler_gamma + np.log(safe) - sici(safe)[1])
+
+
+def _ramp(u):
+    """Integral of (1 - cos x) / x^2 from 0 to u."""
+    u = np.asarray(u, dtype=float)
+    safe = np.where(u > 0, u, 1.0)
+    return np.where(u > 0, sici(safe)[0] - 2 * np.sin(safe / 2) ** 2 / safe, 0.0)
+
+
+def vco_step_means(loop, boundaries, low=GRID_LOW, high=GRID_HIGH, per_decade=STEP_DECADE):
+    """Mean output frequency deviation between boundaries (s after the step) per hertz of ring step.
+
+    A step of the ring's free-running frequency at t = 0 reaches the
+    output through H = 1 / (1 + G), so the deviation is h(t) = 1 + k(t),
+    with k the impulse response of K = H - 1 = -G / (1 + G). Its integral
+    is F(t) = t + (2 / pi) int Re K(j w) (1 - cos w t) / w^2 dw, and the
+    mean between two boundaries is their difference of F over their span.
+    Re K is taken piecewise linear in w on a log grid from low to high,
+    constant below low and zero above it, each piece integrated exactly.
+    """
+    boundaries = _array(boundaries, "boundaries")
+    if boundaries.size < 2 or np.any(np.diff(boundaries) <= 0) or boundaries[0] < 0:
+        raise ValueError("boundaries must be two or more rising times from 0 on")
+    low, high = _positive(low, "low"), _positive(high, "high")
+    if low >= high:
+        raise ValueError(f"low {low:g} Hz must lie below high {high:g} Hz")
+    count = int(round(math.log10(high / low) * _positive(per_decade, "per_decade"))) + 1
+    freq = np.logspace(math.log10(low), math.log10(high), count)
+
+    # the grid must hold the whole transition of H
+    gain = loop.open_loop(freq)
+    transfer = 1 / (1 + gain)
+    if abs(transfer[0]) > STEP_TAIL or abs(1 - transfer[-1]) > STEP_TAIL:
+        raise ValueError(f"|H| is {abs(transfer[0]):.3g} at {low:g} Hz and |1 - H| {abs(1 - transfer[-1]):.3g} "
+                         f"at {high:g} Hz, the grid must hold the loop's whole transition")
+    real = np.real(transfer - 1)
+
+    # Re K = a + b w on each piece
+    omega = 2 * np.pi * freq
+    slope = np.diff(real) / np.diff(omega)
+    offset = real[:-1] - slope * omega[:-1]
+
+    times = boundaries[:, None]
+    u = omega[None, :] * times
+    ramp, cin = _ramp(u), _cin(u)
+    below = real[0] * times[:, 0] * ramp[:, 0]
+    pieces = offset * times * np.diff(ramp, axis=1) + slope * np.diff(cin, axis=1)
+    area = boundaries + 2 / np.pi * (below + pieces.sum(axis=1))
+    return np.diff(area) / np.diff(boundaries)

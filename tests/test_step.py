@@ -12,8 +12,8 @@ import numpy as np
 import pytest
 
 from benches import loop, step
-from model import ringmodel, trim
-from sim import measure
+from model import pll, ringmodel, trim
+from sim import blockruns, charge, measure, tuning
 from model.sequence import EDGE, PERIOD, REF_DELAY
 from sim.spice import Corner
 
@@ -38,6 +38,13 @@ def setting():
     chosen = trim.measured_setting([curve()], 6.0e9, 24, LEVELS, {code: 21e-6 + 2.6e-6 * code for code in range(32)})
     return trim.Setting(chosen.band, chosen.target, chosen.division, chosen.voltage, chosen.kvco, chosen.preset,
                         chosen.preset_level, chosen.preset, chosen.preset_level, chosen.pump, chosen.current)
+
+
+def phase_loop(icp=48e-6):
+    """The design's filter, measured on the AC run's grid."""
+    freq = blockruns.sweep_points(blockruns.AC_START, blockruns.AC_STOP, blockruns.AC_DECADE)
+    z = pll.filter_impedance(freq, blockruns.R1, blockruns.C1, blockruns.C2, blockruns.R3, blockruns.C3)
+    return pll.Loop(icp, 2.6e9, 24, pll.MeasuredImpedance(freq, z))
 
 
 def netlist():
@@ -255,25 +262,96 @@ def test_spice_response_fails_when_the_step_missed_the_ring(tmp_path):
         step.spice_response(time, waves, sequence, 6e9)
 
 
-def test_model_response_steps_from_lock():
-    sequence = step.step_sequence()
-    corner = Corner("typical", 0.7, 25, Path("header.spice"), Path("cells.spice"), Path("."))
-    data = step.model_corner(corner, curve(), LEVELS, setting(), 1.0, 1.0)
-    response = step.model_response(data, setting(), sequence, loop.INTEGER.word)
-    assert response.size == sequence.settle + sequence.window
-    after = response[sequence.settle:]
-    # the whole step shows in its first cycle and the loop pulls it back
-    assert after[0] - response[sequence.settle - 1] == pytest.approx(20e6, rel=0.05)
-    assert abs(after[-1]) < 0.15 * 20e6
-    assert np.max(np.abs(response[sequence.settle - 5:sequence.settle])) < 0.1 * 20e6
-
-
-def test_model_response_needs_its_dac_at_the_level():
+def test_model_response_is_the_loops_step_response_from_the_step():
     sequence = step.step_sequence(settle=20, window=60)
-    corner = Corner("typical", 0.7, 25, Path("header.spice"), Path("cells.spice"), Path("."))
-    data = step.model_corner(corner, curve(), LEVELS, setting(), 1.0, 1.0)
-    with pytest.raises(step.StepError, match="lead of 2 cycles is too short"):
-        step.model_response(data, setting(), sequence, loop.INTEGER.word, lead=2)
+    response, preset = step.model_response(phase_loop(), sequence, 0.0)
+    assert response.size == sequence.settle + sequence.window
+    assert not np.any(preset) and not np.any(response[:sequence.settle])
+    expected = 20e6 * pll.vco_step_means(phase_loop(), np.arange(61) * PERIOD)
+    assert response[sequence.settle:] == pytest.approx(expected, rel=1e-9, abs=1e-3)
+    # the whole step shows in its first cycle and the loop pulls it back
+    assert response[sequence.settle] == pytest.approx(20e6, rel=0.01)
+    assert abs(response[-1]) < 0.15 * 20e6
+
+
+def test_preset_error_adds_its_own_step_at_the_first_fb_edge():
+    sequence = step.step_sequence(settle=20, window=60)
+    alone, _ = step.model_response(phase_loop(), sequence, 0.0)
+    both, preset = step.model_response(phase_loop(), sequence, -3e6)
+    expected = -3e6 * pll.vco_step_means(phase_loop(), np.arange(81) * PERIOD)
+    assert preset == pytest.approx(expected, rel=1e-9, abs=1e-3)
+    assert both == pytest.approx(alone + preset, rel=1e-9, abs=1e-3)
+    assert preset[0] == pytest.approx(-3e6, rel=0.01)
+
+
+def test_figure_reads_a_known_error_of_the_model():
+    sequence = step.step_sequence()
+    model, _ = step.model_response(phase_loop(), sequence, 1e6)
+    error = 20e6 * 0.07 * np.exp(-((np.arange(model.size) - sequence.settle - 30) / 8.0) ** 2)
+    figure, worst = step.model_error_pct(model[sequence.settle:] + error[sequence.settle:], model[sequence.settle:],
+                                         20e6)
+    assert figure == pytest.approx(7.0, rel=1e-9)
+    assert worst == 30
+    # a model with twice the pump current reads far off the same run
+    doubled, _ = step.model_response(phase_loop(96e-6), sequence, 1e6)
+    assert step.model_error_pct(model[sequence.settle:], doubled[sequence.settle:], 20e6)[0] > 10
+
+
+# ----------------------------------------------------------------------------
+# Loop inputs
+# ----------------------------------------------------------------------------
+
+LAW_SLOPE = 47e-6     # A
+
+
+def fake_inputs(monkeypatch, calls, skew=0.0):
+    """blockruns and tuning stand-ins whose law rises LAW_SLOPE near zero and steeper beyond 40 ps."""
+    def filter_transfer(corner, folder):
+        calls.append(("filter", Path(folder).name))
+        freq = blockruns.sweep_points(blockruns.AC_START, blockruns.AC_STOP, blockruns.AC_DECADE)
+        return freq, pll.filter_impedance(freq, blockruns.R1, blockruns.C1, blockruns.C2, blockruns.R3, blockruns.C3)
+
+    def pump_law(corner, folder, code, errors):
+        calls.append(("law", code, tuple(errors)))
+        errors = np.array(errors)
+        beyond = np.clip(np.abs(errors) - 40e-12, 0, None) * np.sign(errors)
+        return errors, LAW_SLOPE * errors + 20e-6 * beyond + skew * errors ** 2, {}
+
+    def sweep(corner, levels, folder, processes):
+        calls.append(("sweep", dict(levels), processes))
+        (band, volts), = levels.items()
+        return {band: tuning.Curve(band, tuple(volts), tuple(5.9e9 + 2.1e9 * (np.array(volts) - 0.3)), (0, 0))}
+
+    monkeypatch.setattr(blockruns, "filter_transfer", filter_transfer)
+    monkeypatch.setattr(blockruns, "pump_law", pump_law)
+    monkeypatch.setattr(tuning, "sweep", sweep)
+
+
+def test_loop_is_built_from_its_measured_inputs(monkeypatch, tmp_path):
+    calls = []
+    fake_inputs(monkeypatch, calls)
+    chosen = setting()
+    inputs = step.measure_loop(None, tmp_path, chosen)
+    assert inputs.model.icp == pytest.approx(LAW_SLOPE, rel=1e-9)
+    assert inputs.model.kvco == pytest.approx(2.1e9, rel=1e-9)
+    assert inputs.model.division == 24
+    freq = np.array([1e5, 1e6, 1e7])
+    assert inputs.model.impedance(freq) == pytest.approx(
+        blockruns.network_impedance(freq), rel=1e-6)
+    law = [call for call in calls if call[0] == "law"]
+    assert len(law) == 1 and law[0][1] == chosen.pump
+    assert max(abs(error) for error in law[0][2]) == pytest.approx(40e-12)
+    sweep = [call for call in calls if call[0] == "sweep"]
+    assert sweep == [("sweep", {chosen.band: [pytest.approx(chosen.voltage - 0.01), pytest.approx(chosen.voltage + 0.01)]}, 1)]
+
+
+def test_law_slope_is_read_near_zero_only(monkeypatch, tmp_path):
+    calls = []
+    fake_inputs(monkeypatch, calls, skew=1e5)
+    inputs = step.measure_loop(None, tmp_path, setting())
+    errors, charges = np.array(inputs.errors), np.array(inputs.charges)
+    assert inputs.model.icp == pytest.approx(charge.local_slope(errors, charges, 40e-12), rel=1e-12)
+    assert inputs.model.icp == pytest.approx(LAW_SLOPE, rel=1e-6)
 
 
 # ----------------------------------------------------------------------------
@@ -317,13 +395,14 @@ def bench(tmp_path, monkeypatch):
     for name, value in dict(CORNER="typical", VDD="0.7", TEMP="25", HEADER=tmp_path / "header.spice",
                             NETLIST=tmp_path / "cells.spice", DIR=folder).items():
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
-    monkeypatch.setattr(step, "measure_blocks",
-                        lambda corner, where, clock: (curve(), LEVELS, DIVIDER, setting(), 1.0, 1.0))
+    monkeypatch.setattr(step, "measure_blocks", lambda corner, where, clock: (curve(), DIVIDER, setting()))
+    inputs = step.LoopInputs(phase_loop(), tuple(blockruns.LAW_ERRORS), tuple(48e-6 * np.array(blockruns.LAW_ERRORS)),
+                             tuning.Curve(setting().band, (0.29, 0.31), (5.97e9, 6.02e9), (0, 0)), 1.0)
+    monkeypatch.setattr(step, "measure_loop", lambda corner, where, chosen: inputs)
 
     sequence = step.step_sequence(settle=20, window=60)
-    corner = Corner("typical", 0.7, 25, Path("header.spice"), Path("cells.spice"), Path("."))
-    model = step.model_response(step.model_corner(corner, curve(), LEVELS, setting(), 1.0, 1.0), setting(),
-                                sequence, loop.INTEGER.word)
+    initial = ringmodel.fit_ring(curve()).frequency(setting().preset_level) - 6e9
+    model, _ = step.model_response(phase_loop(), sequence, initial)
 
     def start(deviation=None, log=None, **shape):
         if log is not None:
@@ -347,7 +426,7 @@ def test_run_that_matches_the_model_prints_a_small_figure(bench, capsys):
     found = figures(out)
     assert [name for name, _ in found] == ["model_error_pct"]
     assert float(found[0][1]) < 0.1
-    assert "behavioural ring and dividers" in out and "time-domain loop model" in out
+    assert "behavioural ring and dividers" in out and "phase-domain loop model" in out
     assert "settling run response (MHz" in out and "model response (MHz" in out
 
 
@@ -395,3 +474,52 @@ def test_step_missing_from_the_ring_prints_nothing(bench, capsys):
     captured = capsys.readouterr()
     assert figures(captured.out) == []
     assert "frequency monitor differ" in captured.err
+
+
+def test_aborted_run_prints_nothing(bench, capsys, tmp_path):
+    start, _, _, folder = bench
+    log = tmp_path / "aborted.log"
+    log.write_text("Warning: singular matrix\ntran simulation(s) aborted\n")
+    assert start(log=log) == 1
+    captured = capsys.readouterr()
+    assert figures(captured.out) == []
+    assert "aborted" in captured.err and str(folder / "step_settle.log") in captured.err
+
+
+def test_run_that_writes_no_record_prints_nothing(bench, capsys, monkeypatch):
+    start, _, _, _ = bench
+    monkeypatch.setattr(sys.modules[__name__], "write_record", lambda *args, **kwargs: None)
+    assert start() == 1
+    captured = capsys.readouterr()
+    assert figures(captured.out) == []
+    assert "step.txt" in captured.err and "step_settle.log" in captured.err
+
+
+def test_record_without_the_ring_phase_prints_nothing(bench, capsys, monkeypatch):
+    start, _, _, _ = bench
+    writer = write_record
+
+    def without_phase(path, *args, **kwargs):
+        writer(path, *args, **kwargs)
+        lines = Path(path).read_text().splitlines()
+        Path(path).write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+
+    monkeypatch.setattr(sys.modules[__name__], "write_record", without_phase)
+    assert start() == 1
+    captured = capsys.readouterr()
+    assert figures(captured.out) == []
+    assert "v(xringdiv.dx)" in captured.err and "step_settle.log" in captured.err
+
+
+def test_failed_loop_input_prints_nothing(bench, capsys, monkeypatch):
+    start, _, _, _ = bench
+
+    def failed(corner, folder, chosen):
+        raise step.SimulationError(f"run pump_law_code{chosen.pump} failed (Timestep too small); "
+                                   f"see {folder}/law/pump_law_code{chosen.pump}.log")
+
+    monkeypatch.setattr(step, "measure_loop", failed)
+    assert start() == 1
+    captured = capsys.readouterr()
+    assert figures(captured.out) == []
+    assert "pump_law_code" in captured.err and "Timestep too small" in captured.err
