@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import dataclasses
 import math
 import re
 import sys
@@ -26,7 +27,7 @@ from sim.spice import Corner, SimulationError, read_table, run_timed
 STEP        = 20e6       # Hz, on the ring's free-running frequency
 WAIT        = 8e-9       # s, start to release
 SETTLE      = 25         # reference cycles from the first fb edge to the step
-WINDOW      = 150        # reference cycles read after the step (600 ns)
+WINDOW      = 200        # reference cycles read after the step (800 ns)
 SHOWN       = 10         # cycles between logged values
 START_ERROR = 0.0        # s, first fb edge after its reference edge
 AGREEMENT   = 0.01       # share of the step, ring phase against its monitor
@@ -39,9 +40,9 @@ KVCO_SPAN   = 10e-3      # V, on each side of the lock voltage
 # inside the PFD's range (the phase error peaked at 350 to 480 ps after it
 # over the three corners in 250-cycle runs). The model carries that preset
 # error as a ring step at the first fb edge, so the step need not wait for
-# it to die out. By 150 cycles after the step the model's response of the
-# design's loop has fallen to about 4 % of the step, and what is left is
-# the slow tail through R1 C1, which only shrinks from there.
+# it to die out. What is left of the response 200 cycles after the step is
+# the tail through R1 C1, about 5 % of the step at typical and shrinking
+# with a time constant near 1 us, so later cycles hold no larger difference.
 
 SPICE_KIND = ("settling run, behavioural ring and dividers fitted at this corner, PFD, pump, filter, "
               "bias and preset DAC as transistors")
@@ -186,7 +187,7 @@ def model_error_pct(spice, model, hertz):
     deviation of the settling run and that of the phase-domain model after
     a step of the ring's free-running frequency, each averaged over every
     reference cycle, as a share of the step. The locked 6.0 GHz loop is
-    stepped by +20 MHz and read for 150 reference cycles (600 ns), and the
+    stepped by +20 MHz and read for 200 reference cycles (800 ns), and the
     settling run's deviation is its ring model's frequency plus the step.
     """
     spice = measure.vector(spice, "settling run response")
@@ -268,6 +269,13 @@ def measure_loop(corner, folder, setting):
     kvco = (ring.hertz[1] - ring.hertz[0]) / (ring.volts[1] - ring.volts[0])
     return LoopInputs(pll.Loop(current, kvco, setting.division, impedance), tuple(errors), tuple(charges),
                       ring, time.monotonic() - started)
+
+
+def segment_gain(ring, voltage):
+    """Slope (Hz/V) of the behavioural ring's segment that holds `voltage`."""
+    volts, hertz = np.array(ring.volts), np.array(ring.hertz)
+    index = int(np.clip(np.searchsorted(volts, voltage, side="right") - 1, 0, volts.size - 2))
+    return float((hertz[index + 1] - hertz[index]) / (volts[index + 1] - volts[index]))
 
 
 def loop_lines(inputs, setting):
@@ -365,6 +373,14 @@ def step_run(corner, folder, settle=SETTLE, window=WINDOW, hertz=STEP):
     print(f"of which the preset's (MHz, from the step every {SHOWN} cycles):  {show(preset[after:])}")
     print(f"largest difference: cycle {worst} after the step, settling run {spice[after + worst] / 1e6:+.3f} MHz, "
           f"model {model[after + worst] / 1e6:+.3f} MHz")
+
+    # The deck's ring runs on straight segments between its curve's points,
+    # so its gain at the lock voltage can differ from the transistor ring's.
+    gain = segment_gain(ring, setting.voltage)
+    alike, _ = model_response(dataclasses.replace(inputs.model, kvco=gain), sequence, initial, hertz)
+    share, cycle = model_error_pct(spice[after:], alike[after:], hertz)
+    print(f"for comparison, not the figure: with the deck ring's own gain at the lock voltage, "
+          f"{gain / 1e9:.3f} GHz/V, the model differs by {share:.2f} % of the step at most (cycle {cycle})")
     print("cpu time: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in clock.steps)
           + f", phase-domain model {model_seconds:.1f} s, ngspice total "
           f"{sum(seconds for _, seconds in clock.steps):.0f} s")

@@ -428,6 +428,7 @@ def test_run_that_matches_the_model_prints_a_small_figure(bench, capsys):
     assert float(found[0][1]) < 0.1
     assert "behavioural ring and dividers" in out and "phase-domain loop model" in out
     assert "settling run response (MHz" in out and "model response (MHz" in out
+    assert "with the deck ring's own gain at the lock voltage, 2.600 GHz/V" in out
 
 
 def test_run_with_twice_the_response_prints_its_difference(bench, capsys):
@@ -523,3 +524,10 @@ def test_failed_loop_input_prints_nothing(bench, capsys, monkeypatch):
     captured = capsys.readouterr()
     assert figures(captured.out) == []
     assert "pump_law_code" in captured.err and "Timestep too small" in captured.err
+
+
+def test_segment_gain_is_the_slope_around_the_voltage():
+    ring = ringmodel.fit_ring(trim.TuningCurve(20, (0.2, 0.3, 0.4), (5.8e9, 6.1e9, 6.2e9)))
+    assert step.segment_gain(ring, 0.25) == pytest.approx(3e9)
+    assert step.segment_gain(ring, 0.35) == pytest.approx(1e9)
+    assert step.segment_gain(ring, 0.12) == pytest.approx(3e9)
