@@ -250,6 +250,7 @@ class LoopInputs:
     model:   pll.Loop
     errors:  tuple
     charges: tuple
+    held:    float          # V, pump output during the law
     ring:    tuning.Curve
     seconds: float          # wall time of the runs
 
@@ -261,6 +262,9 @@ def measure_loop(corner, folder, setting):
     freq, z = blockruns.filter_transfer(corner, folder / "filter")
     impedance = pll.MeasuredImpedance(freq, z)
 
+    # The law's deck holds the pump output at its middle level, not at the
+    # lock voltage, so the printed hold names the level used.
+    held = blockruns.HELD_OUTPUT
     errors, charges, _ = blockruns.pump_law(corner, folder / "law", setting.pump, errors=LAW_ERRORS)
     current = charge.local_slope(errors, charges, LAW_SPAN)
 
@@ -268,7 +272,7 @@ def measure_loop(corner, folder, setting):
     ring = tuning.sweep(corner, {setting.band: levels}, folder / "kvco", processes=1)[setting.band]
     kvco = (ring.hertz[1] - ring.hertz[0]) / (ring.volts[1] - ring.volts[0])
     return LoopInputs(pll.Loop(current, kvco, setting.division, impedance), tuple(errors), tuple(charges),
-                      ring, time.monotonic() - started)
+                      held, ring, time.monotonic() - started)
 
 
 def segment_gain(ring, voltage):
@@ -282,7 +286,7 @@ def loop_lines(inputs, setting):
     model = inputs.model
     near = np.abs(np.array(inputs.errors)) <= LAW_SPAN + 1e-15
     return [
-        f"charge law at pump code {setting.pump}, output held at {blockruns.HELD_OUTPUT} V (lock voltage "
+        f"charge law at pump code {setting.pump}, output held at {inputs.held:.4f} V (lock voltage "
         f"{setting.voltage:.4f} V): " + ", ".join(f"{error * 1e12:+.0f} ps {value * 1e15:+.2f} fC" for error, value
                                                  in zip(np.array(inputs.errors)[near], np.array(inputs.charges)[near])),
         f"ring band {inputs.ring.band}: " + ", ".join(f"{volts:.4f} V {hertz / 1e9:.5f} GHz" for volts, hertz

@@ -396,7 +396,8 @@ def bench(tmp_path, monkeypatch):
                             NETLIST=tmp_path / "cells.spice", DIR=folder).items():
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
     monkeypatch.setattr(step, "measure_blocks", lambda corner, where, clock: (curve(), DIVIDER, setting()))
-    inputs = step.LoopInputs(phase_loop(), tuple(blockruns.LAW_ERRORS), tuple(48e-6 * np.array(blockruns.LAW_ERRORS)),
+    errors = tuple(blockruns.LAW_ERRORS)
+    inputs = step.LoopInputs(phase_loop(), errors, tuple(48e-6 * np.array(errors)), 0.35,
                              tuning.Curve(setting().band, (0.29, 0.31), (5.97e9, 6.02e9), (0, 0)), 1.0)
     monkeypatch.setattr(step, "measure_loop", lambda corner, where, chosen: inputs)
 
