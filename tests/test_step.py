@@ -336,13 +336,13 @@ def test_loop_is_built_from_its_measured_inputs(monkeypatch, tmp_path):
     assert inputs.model.kvco == pytest.approx(2.1e9, rel=1e-9)
     assert inputs.model.division == 24
     freq = np.array([1e5, 1e6, 1e7])
-    assert inputs.model.impedance(freq) == pytest.approx(
-        blockruns.network_impedance(freq), rel=1e-6)
+    assert inputs.model.impedance(freq) == pytest.approx(blockruns.network_impedance(freq), rel=1e-6)
     law = [call for call in calls if call[0] == "law"]
     assert len(law) == 1 and law[0][1] == chosen.pump
     assert max(abs(error) for error in law[0][2]) == pytest.approx(40e-12)
     sweep = [call for call in calls if call[0] == "sweep"]
-    assert sweep == [("sweep", {chosen.band: [pytest.approx(chosen.voltage - 0.01), pytest.approx(chosen.voltage + 0.01)]}, 1)]
+    levels = [pytest.approx(chosen.voltage - 0.01), pytest.approx(chosen.voltage + 0.01)]
+    assert sweep == [("sweep", {chosen.band: levels}, 1)]
 
 
 def test_law_slope_is_read_near_zero_only(monkeypatch, tmp_path):
