@@ -488,6 +488,7 @@ def vco_step_means(loop, boundaries, low=GRID_LOW, high=GRID_HIGH, per_decade=ST
         raise ValueError(f"low {low:g} Hz must lie below high {high:g} Hz")
     count = int(round(math.log10(high / low) * _positive(per_decade, "per_decade"))) + 1
     freq = np.logspace(math.log10(low), math.log10(high), count)
+    freq[0], freq[-1] = low, high
 
     # the grid must hold the whole transition of H
     gain = loop.open_loop(freq)

@@ -109,3 +109,19 @@ def test_bad_boundaries_are_refused(boundaries, named):
 def test_grid_short_of_the_loop_is_refused(low, high):
     with pytest.raises(ValueError, match="whole transition"):
         pll.vco_step_means(design_loop(), CYCLES, low=low, high=high)
+
+
+def test_table_read_to_its_ends():
+    freq = 2e3 * 10 ** (np.arange(117) / 20)
+    measured = pll.MeasuredImpedance(freq, pll.filter_impedance(freq, R1, C1, C2, R3, C3))
+    means = pll.vco_step_means(design_loop(measured), CYCLES, low=freq[0], high=freq[-1])
+    assert np.max(np.abs(means - np.diff(design_area(CYCLES)) / PERIOD)) < 1e-3
+
+
+@pytest.mark.parametrize("end", [1e-4, 0.05, 0.0999, 0.1001, 3.0, 40.0])
+def test_piece_integrals_meet_quadrature(end):
+    from scipy.integrate import quad
+    cin = quad(lambda x: 2 * math.sin(x / 2) ** 2 / x, 0, end, limit=200)[0]
+    ramp = quad(lambda x: 2 * math.sin(x / 2) ** 2 / x ** 2, 0, end, limit=200)[0]
+    assert float(pll._cin(end)) == pytest.approx(cin, rel=1e-9)
+    assert float(pll._ramp(end)) == pytest.approx(ramp, rel=1e-9)
