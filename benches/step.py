@@ -37,15 +37,15 @@ LAW_SPAN    = 40e-12     # s, the law's slope near lock is fitted inside this
 KVCO_SPAN   = 10e-3      # V, on each side of the lock voltage
 
 # The step stands well above the preset error left when it comes and far
-# inside the PFD's range (the phase error peaked at 350 to 480 ps after it
-# over the three corners in 250-cycle runs). The model carries the preset
-# error as a ring step at the first fb edge, but whatever it misses of that
-# response lands in the figure too. It waits 50 cycles for the step, by
-# which the preset's part has fallen to about a tenth of the first error,
-# because after 25 the fast run stood 1.8 MHz off the model before the step.
-# What is left of the response 200 cycles after the step is the tail through
-# R1 C1, about 5 % of the step at typical and shrinking with a time constant
-# near 1 us, so later cycles hold no larger difference.
+# inside the PFD's range (the phase error peaked below 500 ps after it at
+# every corner). The model carries the preset error as a ring step at the
+# first fb edge, but whatever it misses of that response lands in the
+# figure too. It waits 50 cycles for the step, by which the preset's part
+# has fallen to about a tenth of the first error, because after 25 the
+# fast run stood 1.8 MHz off the model before the step. What is left of
+# the response 200 cycles after the step is the tail through R1 C1, about
+# 5 % of the step at typical and shrinking with a time constant near 1 us,
+# so later cycles hold no larger difference.
 
 SPICE_KIND = ("settling run, behavioural ring and dividers fitted at this corner, PFD, pump, filter, "
               "bias and preset DAC as transistors")

@@ -127,9 +127,14 @@ pass the benches' 30 minutes. The logic's preset there sits 5.5 and 3.0 mV from 
 voltage, within a DAC step, and the charge that the loop then moves through R1 decays
 with about R1 C1, so a linear model of the loop holds within 20 ps only after 1.8 and
 1.3 us. A settling deck costs 0.7 to 1.2 s of CPU a nanosecond, so such a run does not end
-inside the limit. The step bench, which compares a ring frequency step on the locked
-settling deck with the model, is built and agrees within 2 % at every corner in hand runs,
-but at 24 to 31 minutes a corner it is not yet in the sign-off run. The fractional spur
+inside the limit. The step bench compares a 20 MHz ring frequency step on the locked
+6.0 GHz settling deck with the phase-domain model, built from the bench's own AC run of the
+filter, charge-law slope and KVCO. In `signoff sim` runs it gave 15.80 % at typical and
+4.57 % at fast (settling run against the model, 20 % allowed), in 17.6 and 16.4 minutes.
+At typical most of the difference is the ring's gain. The model's KVCO over 10 mV on each
+side of the lock voltage (3.06 GHz/V) stands 20 % above the slope of the deck's behavioural
+ring on its 50 mV curve segment (2.55 GHz/V), and with that slope the model differs by
+5.93 %. The fractional spur
 misses at slow (-29.6 dBc against -35), where the pump's charge rises 8 % more steeply for
 late than for early `fb`. The logic bench misses three checks: the band search takes 142
 reference cycles against the 75 of the plan, the slow lock from reset takes 5.284 us against
@@ -158,7 +163,6 @@ The table lists the make targets and the command for one bench.
 | `make rtl` | lints the modulator and the logic, builds the modulator's Verilator bench, sequence tool and `d_cosim` library |
 | `make -C rtl reset-test` | the Icarus reset test of the logic, printing `unknown_outputs` |
 | `make tuning-cases` | reruns the vco bench at typical and slow and writes the logic bench's tuning cases |
-| `python3 -m benches.step` | the step bench, run under `signoff` environment settings; not yet declared in the sign-off configuration |
 | `signoff sim signoff/demtic.toml BENCH --corner typical` | runs one bench at one corner while designing |
 
 `.ci/run` installs what the tests use (Debian's `make`, `g++`, `patch`; numpy, scipy,
@@ -176,7 +180,7 @@ The table gives the folders of the repository.
 | `rtl/` | the logic (`demtic_logic`: sequencer, band search, trim, lock detector, registers), the MASH 1-1 modulator, its `d_cosim` wrapper, Verilator bench and the Icarus reset test |
 | `model/` | the loop's equations: the phase-domain and time-domain loop models, the trim arithmetic, the behavioural ring, the modulator and its sequence, the channel plan |
 | `sim/` | the ngspice runner and the measurement of block runs: tuning, DAC, pump, charge law, the model's block runs, the ring's phase noise, dividers, counting, detector and bias |
-| `benches/` | sign-off benches (`vco`, `cp`, `detector`, `div`, `model`, `loop`, `fractional`, `cycles`, `power`, `logic`), the step bench, the logic's calibration for the closed-loop benches and development checks |
+| `benches/` | sign-off benches (`vco`, `cp`, `detector`, `div`, `model`, `loop`, `fractional`, `step`, `cycles`, `power`, `logic`), the logic's calibration for the closed-loop benches and development checks |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest, the cocotb cases of the logic bench in `tests/logic/`, inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design failures, attempts at missed rows |
