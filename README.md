@@ -129,12 +129,12 @@ with about R1 C1, so a linear model of the loop holds within 20 ps only after 1.
 1.3 us. A settling deck costs 0.7 to 1.2 s of CPU a nanosecond, so such a run does not end
 inside the limit. The step bench compares a 20 MHz ring frequency step on the locked
 6.0 GHz settling deck with the phase-domain model, built from the bench's own AC run of the
-filter, charge-law slope and KVCO. In `signoff sim` runs it gave 15.80 % at typical and
-4.57 % at fast (settling run against the model, 20 % allowed), in 17.6 and 16.4 minutes.
-At typical most of the difference is the ring's gain. The model's KVCO over 10 mV on each
-side of the lock voltage (3.06 GHz/V) stands 20 % above the slope of the deck's behavioural
-ring on its 50 mV curve segment (2.55 GHz/V), and with that slope the model differs by
-5.93 %. The fractional spur
+filter, charge-law slope and KVCO. In `signoff sim` runs it gave 15.80 % at typical,
+1.54 % at slow and 4.57 % at fast (settling run against the model, 20 % allowed), in 17.6,
+12.6 and 16.4 minutes. At typical most of the difference is the ring's gain. The model's
+KVCO over 10 mV on each side of the lock voltage (3.06 GHz/V) stands 20 % above the slope
+of the deck's behavioural ring on its 50 mV curve segment (2.55 GHz/V), and with that
+slope the model differs by 5.93 %. The fractional spur
 misses at slow (-29.6 dBc against -35), where the pump's charge rises 8 % more steeply for
 late than for early `fb`. The logic bench misses three checks: the band search takes 142
 reference cycles against the 75 of the plan, the slow lock from reset takes 5.284 us against
