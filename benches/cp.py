@@ -8,22 +8,14 @@ from pathlib import Path
 
 import numpy as np
 
-from sim import charge, pump
+from sim import blockruns, charge, pump
 from sim.measure import MeasurementError
-from sim.spice import OPTIONS, Corner, SimulationError, run
+from sim.spice import OPTIONS, Corner, SimulationError
 
 SEEDS        = range(1, 31)
 GAIN_CODE    = 10
-PERIOD       = 4e-9
-EDGE         = 20e-12
 PHASES_PS    = (-50, -30, -20, -10, -5, -3, -1, 0, 1, 3, 5, 10, 20, 30, 50)
-REPEATS      = 2          # cycles a phase error, the last one measured
-POWER_UP     = 300e-9     # s, supply ramp and bias start-up of the saved state
-RELEASE      = 1e-9       # s, rst falls
-FIRST_EDGE   = 3e-9       # s, first ref edge
-GAIN_STEP    = 20e-12     # s, maximum step of the charge run
-WIRE         = "1f"       # load of each driven bench net
-DRIVEN       = ("ref", "fb", "rst", "en", "icp4", "icp3", "icp2", "icp1", "icp0")
+NEAR         = 5e-12      # s, the slope near zero is taken within this
 
 
 # ----------------------------------------------------------------------------
@@ -62,67 +54,27 @@ def mismatch(corner, netlist, folder):
 # Charge against phase error
 # ----------------------------------------------------------------------------
 
-def clock(name, edges):
-    """Rising edges at the listed times, 50 % duty, 20 ps ramps, through one inverter."""
-    if not edges:
-        return f"v{name} {name}_in 0 {{vdd}}\n" + pump.driver(name, fins=2)
-    points = ["0 {vdd}"]
-    for edge in edges:
-        points += [f"{edge:.6e} {{vdd}}", f"{edge + EDGE:.6e} 0",
-                   f"{edge + PERIOD / 2:.6e} 0", f"{edge + PERIOD / 2 + EDGE:.6e} {{vdd}}"]
-    return f"v{name} {name}_in 0 pwl({' '.join(points)})\n" + pump.driver(name, fins=2)
-
-
-def charge_deck(corner, title, supply, rst, ref, fb, analysis):
-    """PFD, pump and bias with drivers on every input, output held at 0.35 V."""
-    pins = pump.levels(GAIN_CODE, False, False)
-    lines = [f"* {title}", f".include {corner.header}", f".include {corner.netlist}", f".options {OPTIONS}",
-             f"vsup vdd 0 {supply}"]
-    for node in ("en", "icp4", "icp3", "icp2", "icp1", "icp0"):
-        lines += [f"v{node} {node}_in 0 {{vdd*{1 - pins[node]}}}", pump.driver(node).rstrip()]
-    lines += [f"vrst rst_in 0 {rst}", pump.driver("rst").rstrip(), clock("ref", ref).rstrip(),
-              clock("fb", fb).rstrip()]
-    # Each driven net gets the wire to its source: a bare driver output into
-    # one input inverter is a sub-picosecond node, on which the step fails.
-    lines += [f"cwire{node} {node} 0 {{{WIRE}*cscale}}" for node in DRIVEN]
-    lines += ["xpfd vdd 0 rst ref fb up upb dn dnb near pfd", pump.BIAS, "vdac vdd iref_dac 0", pump.PUMP,
-              f"vout out 0 {pump.MIDDLE}", *analysis, ".end", ""]
-    return "\n".join(lines)
+def gain_figures(errors, charges, near):
+    """The law figures of the check points, and their own gain near zero."""
+    found = blockruns.law_figures(errors, charges, near)
+    points, values = blockruns.check_charges(errors, charges, near)
+    ratio = charge.gain_near_zero_pct(points, values, near, points[-1])
+    found["gain near zero of the check points"] = (ratio, abs(ratio))
+    return found
 
 
 def gain_near_zero(corner, folder):
-    # Saved state: a supply ramp from zero with the PFD held in reset. Its
-    # node voltages are held while the charge run finds its own starting
-    # point, so the model's internal nodes, which .ic cannot reach, start
-    # consistent too.
-    deck = charge_deck(corner, "charge run start: power-up with rst high, transistor run",
-                       "pwl(0 0 100n {vdd})", "0", [], [],
-                       [".control", "set filetype=ascii", f"tran 1n {POWER_UP:.3e} uic", "write start.raw", ".endc"])
-    run(deck, folder, "start")
-    start = pump.initial_conditions(pump.read_raw(folder / "start.raw"))
+    """Slope within 5 ps over the slope within 50 ps, in percent, and the runs' CPU seconds.
 
-    phases = [ps * 1e-12 for ps in PHASES_PS for _ in range(REPEATS)]
-    ref = [FIRST_EDGE + cycle * PERIOD for cycle in range(len(phases))]
-    fb = [edge + phase for edge, phase in zip(ref, phases)]
-    stop = ref[-1] + PERIOD * 3 / 4
-    release = f"pwl(0 0 {RELEASE:.6e} 0 {RELEASE + EDGE:.6e} {{vdd}})"
-    deck = charge_deck(corner, "charge against phase error: pfd, pump and bias, transistor run", "{vdd}",
-                       release, ref, fb,
-                       [start, ".control", f"tran 1p {stop:.6e} 0 {GAIN_STEP:.1e}", "set wr_singlescale",
-                        "wrdata gain.txt i(vout)", ".endc"])
-    run(deck, folder, "gain")
-    table = np.loadtxt(folder / "gain.txt", ndmin=2)
-    if table.ndim != 2 or table.shape[1] != 2:
-        raise SimulationError(f"{folder / 'gain.txt'} is not a two-column waveform")
-    time, current = table[:, 0], table[:, 1]
-    measured, charges = [], []
-    for cycle in range(REPEATS - 1, len(phases), REPEATS):
-        start_time = ref[cycle] - PERIOD / 4
-        measured.append(phases[cycle])
-        charges.append(charge.cycle_charge(time, current, start_time, start_time + PERIOD))
-    for phase, amount in zip(measured, charges):
+    One cycle at each phase error after a lead-in, as the model bench's
+    charge law is run, at a step checked by halving it on -50, -5, 0, +5
+    and +50 ps."""
+    phases = [ps * 1e-12 for ps in PHASES_PS]
+    errors, charges, _, cpu = blockruns.charge_law(corner, folder, "gain", GAIN_CODE, phases, NEAR,
+                                                   pump.MIDDLE, figures=gain_figures)
+    for phase, amount in zip(errors, charges):
         print(f"phase {phase * 1e12:+6.1f} ps   charge {amount * 1e15:+9.4f} fC")
-    return charge.gain_near_zero_pct(np.array(measured), np.array(charges))
+    return charge.gain_near_zero_pct(errors, charges), sum(cpu.values())
 
 
 # ----------------------------------------------------------------------------
@@ -141,13 +93,14 @@ def main():
               "the pfd is not instantiated in these DC runs, whose logic inputs are held by DC sources")
         figures = mismatch(corner, netlist, folder)
         code, worst = pump.worst_code(figures)
-        gain = gain_near_zero(corner, folder)
+        gain, gain_cpu = gain_near_zero(corner, folder / "gain")
     except (SimulationError, MeasurementError, ValueError, OSError) as error:
         print(f"cp bench failed: {error}", file=sys.stderr)
         return 1
 
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu time {sum(usage.ru_utime + usage.ru_stime for usage in used):.0f} s, Python and ngspice")
+    print(f"cpu time {sum(usage.ru_utime + usage.ru_stime for usage in used):.0f} s, Python and ngspice, "
+          f"{gain_cpu:.0f} s of it in the gain runs")
     print(f"worst code {code}")
     for each, value in figures.items():
         print(f"mismatch_code{each}_pct = {value:.4f}")

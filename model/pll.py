@@ -386,6 +386,56 @@ def pump_charge(error, icp, mismatch, nonlinearity=()):
     return charge
 
 
+class ChargeTable:
+    """Measured charge a reference cycle against phase error, at one pump code.
+
+    `icp` is the pump current of the table's code, and a loop at another
+    current takes the charges scaled by its own current over that one. The
+    charge is interpolated between the measured errors, and an error
+    outside them is refused rather than extrapolated."""
+
+    # rounding of an error placed exactly at an end
+    EDGE = 1e-18                     # s
+
+    def __init__(self, errors, charges, icp):
+        self.errors = _array(errors, "errors")
+        self.charges = _array(charges, "charges")
+        if self.charges.shape != self.errors.shape:
+            raise ValueError(f"charges has {self.charges.size} values but errors has {self.errors.size}")
+        if self.errors.size < 3:
+            raise ValueError(f"a charge table needs at least three points, got {self.errors.size}")
+        if np.any(np.diff(self.errors) <= 0):
+            raise ValueError("the table's errors must rise strictly")
+        self.icp = _positive(icp, "icp")
+
+    @property
+    def span(self):
+        return float(self.errors[0]), float(self.errors[-1])
+
+    def __call__(self, error, icp):
+        error = np.asarray(error, dtype=float)
+        low, high = self.span
+        outside = (error < low - self.EDGE) | (error > high + self.EDGE) | ~np.isfinite(error)
+        if np.any(outside):
+            worst = error[outside].flat[0]
+            raise ValueError(f"a phase error of {worst * 1e12:+.1f} ps lies outside the measured law, "
+                             f"{low * 1e12:+.1f} to {high * 1e12:+.1f} ps")
+        scale = _positive(icp, "icp") / self.icp
+        return np.interp(np.clip(error, low, high), self.errors, self.charges) * scale
+
+
+def _charge_law(law, icp, nonlinearity):
+    """charge(error) of a loop at icp, and the span of errors it holds (None for no limit)."""
+    if isinstance(law, ChargeTable):
+        if len(nonlinearity):
+            raise ValueError("a measured charge table takes no fitted terms")
+        return (lambda error: law(error, icp)), law.span
+    if isinstance(law, bool) or not isinstance(law, numbers.Real):
+        raise ValueError(f"the law must be a ChargeTable or a side mismatch, got {law!r}")
+    pump_charge(0.0, icp, law, nonlinearity)
+    return (lambda error: pump_charge(error, icp, law, nonlinearity)), None
+
+
 def _period(values):
     """Shortest period of a sequence, from the prefix function; its length if none repeats."""
     failure = [0] * len(values)
@@ -400,26 +450,39 @@ def _period(values):
     return period if 2 * period <= len(values) else len(values)
 
 
-def _lock_offset(error, icp, mismatch, nonlinearity):
-    """Static phase offset at which the mean charge is zero, as the loop settles."""
-    mean_charge = lambda offset: float(np.mean(pump_charge(error + offset, icp, mismatch, nonlinearity)))
-    span = float(np.ptp(error)) + 1e-12
-    low, high = -error.max() - span, -error.min() + span
+def _lock_offset(error, charge_of, span=None):
+    """Static phase offset at which the mean charge is zero, as the loop settles.
+
+    With a measured span the offset is sought only where every error of
+    the sequence stays inside it."""
+    mean_charge = lambda offset: float(np.mean(charge_of(error + offset)))
+    if span is None:
+        margin = float(np.ptp(error)) + 1e-12
+        low, high = -error.max() - margin, -error.min() + margin
+    else:
+        low, high = span[0] - error.min(), span[1] - error.max()
+        if low > high:
+            raise ValueError(f"the phase error swings over {np.ptp(error) * 1e12:.1f} ps, more than the "
+                             f"measured law's {span[0] * 1e12:+.1f} to {span[1] * 1e12:+.1f} ps")
     if mean_charge(low) >= 0 or mean_charge(high) <= 0:
         raise ValueError("the pump law gives no phase offset with zero mean charge")
     return brentq(mean_charge, low, high, xtol=1e-24)
 
 
-def spur_spectrum(loop, sequence, fraction, mismatch, nonlinearity=(), f_ref=F_REF):
-    """Output tones of the pump charge over whole sequence periods: (Hz, dBc)."""
+def spur_spectrum(loop, sequence, fraction, law, nonlinearity=(), f_ref=F_REF):
+    """Output tones of the pump charge over whole sequence periods: (Hz, dBc).
+
+    `law` is a ChargeTable of the measured law, or the side mismatch of a
+    straight law with the higher terms `nonlinearity` (see pump_charge)."""
     f_ref = _positive(f_ref, "f_ref")
+    charge_of, span = _charge_law(law, loop.icp, nonlinearity)
     steps = _steps(sequence, fraction, loop.division)
     period = _period(np.asarray(sequence, dtype=int).tolist())
     length = len(steps) // period * period
     error = STEP_CYCLES * steps[:length] / (loop.division * f_ref)
 
-    error = error + _lock_offset(error, loop.icp, mismatch, nonlinearity)
-    current = pump_charge(error, loop.icp, mismatch, nonlinearity) * f_ref
+    error = error + _lock_offset(error, charge_of, span)
+    current = charge_of(error) * f_ref
     amplitude = 2 * np.abs(np.fft.rfft(current)) / length
     if length % 2 == 0:
         amplitude[-1] /= 2
@@ -429,14 +492,14 @@ def spur_spectrum(loop, sequence, fraction, mismatch, nonlinearity=(), f_ref=F_R
         return freq, 20 * np.log10(phase / 2)
 
 
-def fractional_spur(loop, sequence, fraction, mismatch, nonlinearity=(), f_ref=F_REF):
+def fractional_spur(loop, sequence, fraction, law, nonlinearity=(), f_ref=F_REF):
     """Largest output tone from 10 kHz to f_ref/2: (dBc, Hz).
 
     The charge holds the modulator's own error through the pump as well as
     the pump's departure from a linear law, so a linear pump reads the
-    modulator's tones alone.
+    modulator's tones alone. `law` is as spur_spectrum takes it.
     """
-    freq, dbc = spur_spectrum(loop, sequence, fraction, mismatch, nonlinearity, f_ref)
+    freq, dbc = spur_spectrum(loop, sequence, fraction, law, nonlinearity, f_ref)
     window = np.nonzero((freq >= SPUR_LOW) & (freq <= f_ref / 2))[0]
     if window.size == 0:
         raise ValueError(f"the sequence is too short to resolve {SPUR_LOW:g} Hz")

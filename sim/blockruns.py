@@ -3,13 +3,15 @@
 # ============================================================================
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from sim import charge, pump
-from sim.measure import MeasurementError, edges
-from sim.spice import OPTIONS, SimulationError, figures, includes, read_ic, read_rows, read_table, run
+from sim.measure import MeasurementError, edges, vector
+from sim.spice import (OPTIONS, SimulationError, figures, includes, read_ic, read_rows, read_table, run,
+                       run_timed)
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -35,9 +37,16 @@ NOISE_STOP    = 1e9                  # Hz
 NOISE_DECADE  = 20                   # points a decade
 
 PULSE_CYCLES  = 3                    # reference cycles, the first discarded
-LAW_ERRORS    = tuple(step * 20e-12 for step in range(-5, 6))   # s, fb against ref
-LAW_LEAD_IN   = 2                    # cycles at the first error before the measured ones
 ERROR_TOLERANCE = 1e-12              # s, phase error seen at the PFD against the one asked for
+
+LAW_ERRORS    = tuple(sorted({step * 20e-12 for step in range(-5, 6)}
+                             | {side * ps * 1e-12 for side in (-1, 1) for ps in (150, 200, 300, 400, 500)}))
+LAW_NEAR      = 100e-12              # s, inner check points of the half-step run
+LAW_STEP      = 1e-12                # s, maximum step of the charge-law runs
+LAW_LEAD_IN   = 2                    # cycles at the first error before the measured ones
+LAW_REACH     = 0.75e-9              # s, largest |error| the charge window holds
+HALF_STEP_LIMIT = 0.005              # share a law figure may move when the step is halved
+LAW_PROCESSES = 2                    # law decks run side by side
 
 CODES         = 32
 
@@ -207,8 +216,8 @@ def clocks_from_two_sources(ref_rising, fb_rising):
             "xfbdrive fb_in fb vdd 0 clock_driver\n")
 
 
-def pfd_pump_deck(corner, title, code, clocks, control, supply="{vdd}", release=True):
-    """bias, pfd and cp with the pump output held at HELD_OUTPUT, rst released at RELEASE."""
+def pfd_pump_deck(corner, title, code, clocks, control, supply="{vdd}", release=True, held=HELD_OUTPUT):
+    """bias, pfd and cp with the pump output held at `held` volts, rst released at RELEASE."""
     pins = pump.levels(code, False, False)
     release = f"pwl(0 0 {RELEASE:.6e} 0 {RELEASE + EDGE:.6e} {{vdd}})" if release else "0"
     lines = [f"* {title}", includes(corner).rstrip(), CLOCK_DRIVER.rstrip(), "",
@@ -224,13 +233,13 @@ def pfd_pump_deck(corner, title, code, clocks, control, supply="{vdd}", release=
              "* blocks",
              "xpfd vdd 0 rst ref fb up upb dn dnb near pfd",
              pump.BIAS, "vdac vdd iref_dac 0", pump.PUMP,
-             f"vout out 0 {HELD_OUTPUT}",
+             f"vout out 0 {held:.6g}",
              *(f"c{net} {net} 0 {{cwire}}" for net in ("up", "upb", "dn", "dnb", "near", "iref_cp")),
              "", *control, ".end", ""]
     return "\n".join(lines)
 
 
-def start_state(corner, folder, name, code, clocks):
+def start_state(corner, folder, name, code, clocks, held=HELD_OUTPUT):
     """Full .ic of the deck at rest with the PFD in reset, written beside the runs.
 
     The state is the end of a power-up: the supply ramps from zero with rst
@@ -243,8 +252,8 @@ def start_state(corner, folder, name, code, clocks):
     deck = pfd_pump_deck(corner, f"{op_name}: schematic transistor run of pfd, cp and bias, "
                          "power-up with the PFD in reset", code, clocks,
                          [".control", f"tran 1n {POWER_UP:.3e} uic", f"wrnodev {op_name}.ic", ".endc"],
-                         supply=f"pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})", release=False)
-    run(deck, folder, op_name)
+                         supply=f"pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})", release=False, held=held)
+    _, cpu = run_timed(deck, folder, op_name)
     voltages = read_ic(folder / f"{op_name}.ic")
     for node in ("xpfd.up_second", "xpfd.dn_second", "xpfd.reset", "xcp.gate_n", "iref_cp"):
         if node not in voltages:
@@ -252,11 +261,15 @@ def start_state(corner, folder, name, code, clocks):
     state = folder / f"{name}.ic"
     state.write_text(f"* end of {op_name}\n"
                      + "".join(f".ic v({node})={value:.9g}\n" for node, value in voltages.items()))
-    return state
+    return state, cpu
 
 
-def transient(corner, folder, name, title, code, clocks, at_rest, stop, probes):
-    """A start state with the clocks `at_rest`, then the transient from it; (time, {probe: values}).
+def transient(corner, folder, name, title, code, clocks, at_rest, stop, probes, step=MAX_STEP,
+              held=HELD_OUTPUT):
+    """A start state with the clocks `at_rest`, then the transient from it.
+
+    Returns (time, {probe: values}, cpu), cpu being the seconds of both
+    ngspice runs.
 
     The transient holds every node of the start state while it solves its
     own operating point, and then releases them. It does not use uic,
@@ -264,15 +277,15 @@ def transient(corner, folder, name, title, code, clocks, at_rest, stop, probes):
     replica nodes then took over 100 ns to recover, and the net charge of
     a cycle at zero phase error read -10 fC instead of a few aC."""
     folder = Path(folder)
-    state = start_state(corner, folder, name, code, at_rest)
+    state, start_cpu = start_state(corner, folder, name, code, at_rest, held)
     control = [f".include {state.name}", ".control", "set wr_singlescale", "set wr_vecnames",
-               "option numdgt=12", f"tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
+               "option numdgt=12", f"tran {min(step, 1e-12):.3e} {stop:.6e} 0 {step:.3e}",
                f"wrdata {name}.txt {' '.join(probes)}", ".endc"]
-    run(pfd_pump_deck(corner, title, code, clocks, control), folder, name)
+    _, cpu = run_timed(pfd_pump_deck(corner, title, code, clocks, control, held=held), folder, name)
     time, columns = read_table(folder / f"{name}.txt", probes)
     if time[-1] < stop * (1 - 1e-6):
         raise _failed(name, folder, f"the record ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
-    return time, columns
+    return time, columns, start_cpu + cpu
 
 
 def clock_edges(time, columns, vdd):
@@ -325,8 +338,8 @@ def reset_pulse(corner, folder, code=10):
     stop = rising[-1] + PERIOD
     title = (f"{name}: schematic transistor run of pfd, cp and bias, zero phase error from one "
              f"clock source, pump code {code}")
-    time, columns = transient(corner, folder, name, title, code, clocks_from_one_source(rising),
-                              clocks_from_one_source([]), stop, ["v(ref)", "v(fb)", "v(up)", "v(dn)"])
+    time, columns, _ = transient(corner, folder, name, title, code, clocks_from_one_source(rising),
+                                 clocks_from_one_source([]), stop, ["v(ref)", "v(fb)", "v(up)", "v(dn)"])
     try:
         ref_seen, fb_seen = clock_edges(time, columns, corner.vdd)
         check_errors(ref_seen, fb_seen, rising, np.zeros(len(rising)))
@@ -597,31 +610,174 @@ def law_edges(errors, lead_in=LAW_LEAD_IN):
     return ref, ref + cycle_errors, cycle_errors, lead_in + np.arange(errors.size)
 
 
-def pump_law(corner, folder, code, errors=LAW_ERRORS):
-    """(errors, charges, fit): net pump charge a reference cycle against phase error.
+def check_points(errors, near):
+    """The five errors that the half-step run repeats: both ends, -near, zero and +near."""
+    errors = np.sort(vector(errors, "errors", 5))
+    if np.any(np.diff(errors) <= 0):
+        raise MeasurementError("the phase errors repeat")
+    if np.max(np.abs(errors)) > LAW_REACH:
+        raise MeasurementError(f"a phase error of {np.max(np.abs(errors)) * 1e12:.0f} ps is beyond "
+                               f"the {LAW_REACH * 1e12:.0f} ps that a cycle's charge window holds")
+    points = (errors[0], -near, 0.0, near, errors[-1])
+    for point in points[1:4]:
+        if not np.any(np.isclose(errors, point, rtol=0, atol=1e-15)):
+            raise MeasurementError(f"the errors hold no {point * 1e12:+.0f} ps point")
+    if not errors[0] < -near < near < errors[-1]:
+        raise MeasurementError(f"the errors must reach beyond -+{near * 1e12:.0f} ps")
+    return points
 
-    fb against ref at `errors` (-100 to +100 ps unless given) in one run, one cycle at each error
-    after LAW_LEAD_IN cycles at the first, with the output held at
-    HELD_OUTPUT. The charge is the held source's current integrated over
-    the whole cycle from a quarter period before its ref edge at the PFD.
-    The errors returned are those of the sources, which the two equal
-    driver chains pass on, and the fit is that of fit_law."""
+
+def deck_orders(errors, near):
+    """Cycle order of the two law decks, the second possibly empty.
+
+    The first deck starts with the check points, as the half-step run does,
+    so that both runs drive the same cycles and differ in their step alone.
+    It goes on down from the top of the other errors, and the second deck
+    takes the rest from the bottom up. A half-step cycle costs about two at
+    the full step, so the first deck is made about as long as the half-step
+    run and the second together, these two sharing one process."""
+    check = check_points(errors, near)
+    rest = [error for error in np.sort(np.asarray(errors, dtype=float))
+            if not np.any(np.isclose(check, error, rtol=0, atol=1e-15))]
+    upper = min(len(rest), -(-(len(check) + 2 * LAW_LEAD_IN + len(rest)) // 2))
+    first = list(check) + rest[len(rest) - upper:][::-1]
+    return first, rest[:len(rest) - upper]
+
+
+def check_charges(errors, charges, near):
+    """(errors, charges) of a law at its five check points."""
+    errors, charges = charge._pair(errors, charges, ("errors", "charges"), 5)
+    points = np.array(check_points(errors, near))
+    values = np.array([charges[np.flatnonzero(np.isclose(errors, point, rtol=0, atol=1e-15))[0]]
+                       for point in points])
+    return points, values
+
+
+def law_figures(errors, charges, near):
+    """{figure: (value, scale)} of a law at its five check points.
+
+    The figures are the charge at each point, the slope within +-near and
+    the gain of each side beyond it. The charge at an end is judged against
+    the mean magnitude at both ends, and the charges at -near, zero and
+    +near against that at -+near, because the charge at zero is nearly nil.
+    A slope is judged against itself."""
+    points, values = check_charges(errors, charges, near)
+    ends = (abs(values[0]) + abs(values[4])) / 2
+    middle = (abs(values[1]) + abs(values[3])) / 2
+    found = {f"charge at {point * 1e12:+.0f} ps": (float(value), scale)
+             for point, value, scale in zip(points, values, (ends, middle, middle, middle, ends))}
+    slope = charge.local_slope(points, values, near)
+    up, down = charge.side_gains(points, values, near)
+    found[f"slope within {near * 1e12:.0f} ps"] = (slope, abs(slope))
+    found[f"up gain beyond {near * 1e12:.0f} ps"] = (up, abs(up))
+    found[f"down gain beyond {near * 1e12:.0f} ps"] = (down, abs(down))
+    return found
+
+
+def half_step_shifts(full, half, runs, folder, limit=HALF_STEP_LIMIT):
+    """{figure: (value, half-step value, shift)}; raises where a figure moves by `limit` or more.
+
+    `full` and `half` are law_figures of the same points at a step and at
+    half of it, and `runs` names the two runs for the message."""
+    if set(full) != set(half):
+        raise MeasurementError(f"runs {runs[0]} and {runs[1]} give different figures")
+    shifts = {}
+    for figure, (value, scale) in full.items():
+        other = half[figure][0]
+        shift = abs(other - value) / scale if scale > 0 else np.inf
+        if not np.isfinite(shift) or shift >= limit:
+            raise SimulationError(f"runs {runs[0]} and {runs[1]}: the {figure} moves by {shift * 100:.2f} % "
+                                  f"when the step is halved, under {limit * 100:g} % needed "
+                                  f"({value:.5g} against {other:.5g}); see {Path(folder) / runs[1]}.log "
+                                  f"and {Path(folder) / runs[0]}.log")
+        shifts[figure] = (value, other, shift)
+    return shifts
+
+
+def law_deck(corner, folder, name, code, errors, held, step):
+    """(errors, charges, cpu) of one law run, the errors in the order driven."""
     folder = Path(folder)
-    name = f"pump_law_code{code}"
     ref, fb, cycle_errors, chosen = law_edges(tuple(errors))
     stop = ref[-1] + PERIOD
     title = (f"{name}: schematic transistor run of pfd, cp and bias, charge against phase error, "
-             f"pump code {code}, output held at {HELD_OUTPUT} V")
-    time, columns = transient(corner, folder, name, title, code, clocks_from_two_sources(ref, fb),
-                              clocks_from_two_sources([], []), stop, ["i(vout)", "v(ref)", "v(fb)"])
+             f"pump code {code}, output held at {held:g} V, maximum step {step * 1e12:g} ps")
+    time, columns, cpu = transient(corner, folder, name, title, code, clocks_from_two_sources(ref, fb),
+                                   clocks_from_two_sources([], []), stop, ["i(vout)", "v(ref)", "v(fb)"],
+                                   step, held)
     try:
         ref_seen, fb_seen = clock_edges(time, columns, corner.vdd)
         check_errors(ref_seen, fb_seen, ref, cycle_errors)
         charges = np.array([charge.cycle_charge(time, columns["i(vout)"], ref_seen[cycle] - PERIOD / 4,
                                                 ref_seen[cycle] + PERIOD * 3 / 4) for cycle in chosen])
-        order = np.argsort(errors)
-        errors, charges = np.array(errors)[order], charges[order]
-        fit = fit_law(errors, charges)
     except MeasurementError as error:
         raise _failed(name, folder, error) from None
+    return np.asarray(errors, dtype=float), charges, cpu
+
+
+def charge_law(corner, folder, name, code, errors, near, held=HELD_OUTPUT, step=LAW_STEP,
+               figures=law_figures):
+    """(errors, charges, shifts, cpu) of a charge law whose step is checked by halving it.
+
+    The law is run at `step` in up to two decks side by side, each in a
+    folder of its own and with its own lead-in, and the check points (both
+    ends, -+near and zero) once more at half the step. `figures(errors,
+    charges, near)` gives the figures of the check points as law_figures
+    does, and a figure that moves by HALF_STEP_LIMIT or more raises
+    SimulationError naming both runs and the figure. shifts is that of
+    half_step_shifts, and cpu maps each run to its seconds."""
+    folder = Path(folder)
+    try:
+        check = check_points(errors, near)
+        first, second = deck_orders(errors, near)
+    except MeasurementError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    decks = {f"{name}_half": (check, step / 2), f"{name}_a": (first, step)}
+    if second:
+        decks[f"{name}_b"] = (second, step)
+    with ThreadPoolExecutor(LAW_PROCESSES) as pool:
+        started = {deck: pool.submit(law_deck, corner, folder / deck, deck, code, order, held, deck_step)
+                   for deck, (order, deck_step) in decks.items()}
+        results = {deck: future.result() for deck, future in started.items()}
+    cpu = {deck: result[2] for deck, result in results.items()}
+    for deck, seconds in cpu.items():
+        print(f"cpu: run {deck}, {len(decks[deck][0])} points at a {decks[deck][1] * 1e12:g} ps step, "
+              f"{seconds:.0f} s", flush=True)
+
+    found = np.concatenate([results[deck][0] for deck in decks if deck != f"{name}_half"])
+    charges = np.concatenate([results[deck][1] for deck in decks if deck != f"{name}_half"])
+    order = np.argsort(found)
+    found, charges = found[order], charges[order]
+    half = f"{name}_half"
+    try:
+        shifts = half_step_shifts(figures(found, charges, near), figures(*results[half][:2], near),
+                                  (f"{name}_a", half), folder)
+    except MeasurementError as error:
+        raise SimulationError(f"runs {name}_a and {half}: {error}; see {folder}") from None
+    for figure, (value, other, shift) in shifts.items():
+        print(f"{name}: {figure} {value:.6g} at {step * 1e12:g} ps, {other:.6g} at {step * 0.5e12:g} ps, "
+              f"moves {shift * 100:.3f} %", flush=True)
+    return found, charges, shifts, cpu
+
+
+def pump_law(corner, folder, code, held=HELD_OUTPUT, *, errors=LAW_ERRORS, step=LAW_STEP):
+    """(errors, charges, fit): net pump charge a reference cycle against phase error.
+
+    fb against ref at `errors` (-0.5 to +0.5 ns unless given), one cycle
+    at each error after LAW_LEAD_IN cycles at a deck's first, with the
+    output held at `held`. The charge is the held source's current
+    integrated over the whole cycle from a quarter period before its ref
+    edge at the PFD. The errors returned are those of the sources, which
+    the two equal driver chains pass on. The law is run at `step` and its
+    check points at half of it, as charge_law does, and a law figure that
+    moves by HALF_STEP_LIMIT or more raises SimulationError.
+
+    fit is that of fit_law over every point, and also holds the step, the
+    half-step figures as "shifts" and the CPU seconds of each run as "cpu"."""
+    name = f"pump_law_code{code}"
+    errors, charges, shifts, cpu = charge_law(corner, folder, name, code, errors, LAW_NEAR, held, step)
+    try:
+        fit = fit_law(errors, charges)
+    except MeasurementError as error:
+        raise SimulationError(f"runs {name}_a and {name}_b: {error}; see {folder}") from None
+    fit.update(step=step, shifts=shifts, cpu=cpu)
     return errors, charges, fit

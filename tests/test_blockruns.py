@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -143,7 +144,7 @@ def test_network_known_answers():
 # Charge law
 # ----------------------------------------------------------------------------
 
-ERRORS = np.array(blockruns.LAW_ERRORS)
+ERRORS = np.arange(-5, 6) * 20e-12          # s, the law over +-100 ps
 
 
 def synthetic(slope, mismatch, offset, a2=0.0, a3=0.0):
@@ -269,29 +270,210 @@ def waveforms(rising_ref, rising_fb, pulses, delay=28e-12):
                   "i(vout)": current}
 
 
-def test_pump_law_on_a_known_charge_law(tmp_path, monkeypatch):
-    law = {"slope": 55e-6, "mismatch": 0.04, "offset": -250e-18, "a2": 0.0, "a3": 0.0}
-    ref, fb, cycle_errors, chosen = blockruns.law_edges(blockruns.LAW_ERRORS)
-    # each cycle's net charge as one 200 ps rectangle just after its edges
-    pulses = [(moment + 50e-12, 200e-12, blockruns.law(law, [error])[0] / 200e-12)
-              for moment, error in zip(ref, cycle_errors)]
-    time, columns = waveforms(ref, fb, pulses)
-    monkeypatch.setattr(blockruns, "transient", lambda *arguments: (time, columns))
-    errors, charges, fit = blockruns.pump_law(corner(tmp_path), tmp_path, 10)
-    assert errors == pytest.approx(blockruns.LAW_ERRORS)
-    assert charges == pytest.approx(blockruns.law(law, errors), abs=0.5e-18)
-    assert fit["mismatch"] == pytest.approx(0.04, abs=1e-3)
-    assert fit["offset"] == pytest.approx(-250e-18, abs=1e-18)
+# ----------------------------------------------------------------------------
+# Charge law runs
+# ----------------------------------------------------------------------------
+
+PS = 1e-12
+KNOWN = {"slope": 45e-6, "mismatch": 0.06, "offset": 30e-18, "a2": 0.0, "a3": 0.0}
+CP_ERRORS = tuple(ps * PS for ps in (-50, -30, -20, -10, -5, -3, -1, 0, 1, 3, 5, 10, 20, 30, 50))
+
+
+class FakeRuns:
+    """transient() for law decks: each cycle's net charge as one 200 ps rectangle after its edges.
+
+    `drift` scales the charge at |error| >= 400 ps by (1 + drift * step / 1 ps),
+    a law that has not converged in its step."""
+
+    def __init__(self, law=KNOWN, drift=0.0, damage=None):
+        self.law, self.drift, self.damage = law, drift, damage
+        self.calls = []
+
+    def __call__(self, corner, folder, name, title, code, clocks, at_rest, stop, probes, step, held):
+        ref, fb = clocks
+        self.calls.append({"name": name, "folder": Path(folder).name, "step": step, "held": held,
+                           "cycles": len(ref), "stop": stop})
+        errors = fb - ref
+        charges = blockruns.law(self.law, errors)
+        charges = np.where(np.abs(errors) >= 400 * PS, charges * (1 + self.drift * step / PS), charges)
+        pulses = [(moment + 50 * PS, 200 * PS, amount / (200 * PS)) for moment, amount in zip(ref, charges)]
+        time, columns = waveforms(ref, fb, pulses)
+        if self.damage == "short" and name.endswith("_a"):
+            keep = time < stop - blockruns.PERIOD / 2
+            time, columns = time[keep], {probe: values[keep] for probe, values in columns.items()}
+        if self.damage == "nan" and name.endswith("_b"):
+            columns["i(vout)"][len(time) // 2] = np.nan
+        return time, columns, 1.0
+
+
+@pytest.fixture
+def fake_runs(monkeypatch):
+    def install(**settings):
+        runs = FakeRuns(**settings)
+        monkeypatch.setattr(blockruns, "clocks_from_two_sources", lambda ref, fb: (np.array(ref), np.array(fb)))
+        monkeypatch.setattr(blockruns, "transient", runs)
+        return runs
+    return install
+
+
+def test_default_law_errors():
+    errors = np.array(blockruns.LAW_ERRORS) / PS
+    assert errors == pytest.approx([-500, -400, -300, -200, -150, -100, -80, -60, -40, -20, 0,
+                                    20, 40, 60, 80, 100, 150, 200, 300, 400, 500])
+
+
+def test_check_points():
+    points = blockruns.check_points(blockruns.LAW_ERRORS[::-1], 100 * PS)
+    assert np.array(points) / PS == pytest.approx([-500, -100, 0, 100, 500])
+    assert np.array(blockruns.check_points(CP_ERRORS, 5 * PS)) / PS == pytest.approx([-50, -5, 0, 5, 50])
+
+
+@pytest.mark.parametrize("errors, message", [
+    ([-500, -100, 100, 500, 300], "no \\+0 ps"),
+    ([-500, 0, 100, 500, 300], "no -100 ps"),
+    ([-100, -50, 0, 100, 500], "beyond -\\+100"),
+    ([-800, -100, 0, 100, 500], "800 ps is beyond"),
+    ([-500, -100, 0, 0, 100, 500], "repeat"),
+    ([-500, -100, 0, 100], "at least 5"),
+    ([-500, -100, float("nan"), 100, 500], "NaN"),
+])
+def test_check_points_refuse_bad_errors(errors, message):
+    with pytest.raises(MeasurementError, match=message):
+        blockruns.check_points([error * PS for error in errors], 100 * PS)
+
+
+def test_deck_orders_share_the_law():
+    first, second = blockruns.deck_orders(blockruns.LAW_ERRORS, 100 * PS)
+    assert np.array(first[:5]) / PS == pytest.approx([-500, -100, 0, 100, 500])
+    assert np.array(first[5:9]) / PS == pytest.approx([400, 300, 200, 150])
+    assert np.sort(np.concatenate((first, second))) == pytest.approx(np.array(blockruns.LAW_ERRORS), abs=1e-18)
+    assert np.array(second) / PS == pytest.approx([-400, -300, -200])
+    # the half-step run (7 cycles at twice the cost) and the second deck share a process
+    lead = blockruns.LAW_LEAD_IN
+    assert abs((lead + len(first)) - (2 * (lead + 5) + lead + len(second))) <= 1
+    first, second = blockruns.deck_orders(CP_ERRORS, 5 * PS)
+    assert len(first) == len(CP_ERRORS) and second == []
+
+
+def known_charges(errors, law=KNOWN):
+    return blockruns.law(law, np.asarray(errors))
+
+
+@pytest.mark.parametrize("mismatch", [0.06, -0.06])
+def test_law_figures_of_a_known_law(mismatch):
+    law = dict(KNOWN, mismatch=mismatch)
+    errors = np.array(blockruns.LAW_ERRORS)
+    found = blockruns.law_figures(errors, known_charges(errors, law), 100 * PS)
+    slope = KNOWN["slope"]
+    assert found["slope within 100 ps"][0] == pytest.approx(slope, rel=1e-9)
+    assert found["up gain beyond 100 ps"][0] == pytest.approx(slope * (1 + mismatch / 2), rel=1e-9)
+    assert found["down gain beyond 100 ps"][0] == pytest.approx(slope * (1 - mismatch / 2), rel=1e-9)
+    assert found["charge at +500 ps"][0] == pytest.approx(slope * 500 * PS * (1 + mismatch / 2) + 30e-18)
+    assert found["charge at -100 ps"][0] == pytest.approx(-slope * 100 * PS * (1 - mismatch / 2) + 30e-18)
+    assert found["charge at +0 ps"] == pytest.approx((30e-18, slope * 100 * PS), rel=1e-9)
+    assert found["charge at -500 ps"][1] == pytest.approx(slope * 500 * PS, rel=1e-9)
+    assert len(found) == 8
+
+
+def test_law_figures_refuse_bad_input():
+    errors = np.array(blockruns.LAW_ERRORS)
+    with pytest.raises(MeasurementError, match="NaN"):
+        blockruns.law_figures(errors, np.where(errors == 0, np.nan, known_charges(errors)), 100 * PS)
+    with pytest.raises(MeasurementError, match="21 values but charges has 20"):
+        blockruns.law_figures(errors, known_charges(errors)[:-1], 100 * PS)
+
+
+def shifted(figures, name, share):
+    moved = dict(figures)
+    value, scale = moved[name]
+    moved[name] = (value + share * scale, scale)
+    return moved
+
+
+@pytest.mark.parametrize("share", [0.004, -0.004])
+def test_half_step_shifts_within_the_limit(tmp_path, share):
+    errors = np.array(blockruns.LAW_ERRORS)
+    full = blockruns.law_figures(errors, known_charges(errors), 100 * PS)
+    shifts = blockruns.half_step_shifts(full, shifted(full, "charge at +0 ps", share), ("law_a", "law_half"), tmp_path)
+    assert shifts["charge at +0 ps"][2] == pytest.approx(abs(share))
+    assert shifts["charge at +500 ps"][2] == 0
+
+
+@pytest.mark.parametrize("name, share", [("charge at +0 ps", 0.006), ("up gain beyond 100 ps", -0.005),
+                                         ("down gain beyond 100 ps", 0.02)])
+def test_half_step_shifts_raise_on_a_moved_figure(tmp_path, name, share):
+    errors = np.array(blockruns.LAW_ERRORS)
+    full = blockruns.law_figures(errors, known_charges(errors), 100 * PS)
+    pattern = rf"runs law_a and law_half: the {re.escape(name)} moves by {abs(share) * 100:.2f} %.*law_half\.log"
+    with pytest.raises(SimulationError, match=pattern):
+        blockruns.half_step_shifts(full, shifted(full, name, share), ("law_a", "law_half"), tmp_path)
+
+
+def test_half_step_shifts_raise_on_nan_or_missing_figures(tmp_path):
+    errors = np.array(blockruns.LAW_ERRORS)
+    full = blockruns.law_figures(errors, known_charges(errors), 100 * PS)
+    broken = dict(full, **{"slope within 100 ps": (np.nan, 1.0)})
+    with pytest.raises(SimulationError, match="slope within 100 ps moves by nan"):
+        blockruns.half_step_shifts(full, broken, ("law_a", "law_half"), tmp_path)
+    fewer = dict(full)
+    del fewer["charge at +100 ps"]
+    with pytest.raises(MeasurementError, match="different figures"):
+        blockruns.half_step_shifts(full, fewer, ("law_a", "law_half"), tmp_path)
+
+
+def test_pump_law_on_a_known_charge_law(tmp_path, fake_runs):
+    runs = fake_runs()
+    errors, charges, fit = blockruns.pump_law(corner(tmp_path), tmp_path, 10, held=0.3)
+    assert errors == pytest.approx(np.array(blockruns.LAW_ERRORS), abs=1e-18)
+    assert charges == pytest.approx(known_charges(errors), abs=0.5e-18)
+    assert fit["mismatch"] == pytest.approx(0.06, abs=2e-3)
+    assert fit["step"] == blockruns.LAW_STEP
+    assert set(fit["cpu"]) == {"pump_law_code10_a", "pump_law_code10_b", "pump_law_code10_half"}
+    assert max(shift for _, _, shift in fit["shifts"].values()) < 1e-4
+    calls = {call["name"]: call for call in runs.calls}
+    assert {name: call["step"] for name, call in calls.items()} == {
+        "pump_law_code10_a": 1e-12, "pump_law_code10_b": 1e-12, "pump_law_code10_half": 0.5e-12}
+    assert all(call["held"] == 0.3 and call["folder"] == name for name, call in calls.items())
+    assert calls["pump_law_code10_half"]["cycles"] == blockruns.LAW_LEAD_IN + 5
+
+
+def test_pump_law_raises_when_the_half_step_moves_a_figure(tmp_path, fake_runs):
+    fake_runs(drift=0.012)
+    with pytest.raises(SimulationError, match=r"runs pump_law_code10_a and pump_law_code10_half: the "
+                                              r"charge at -500 ps moves by 0\.5[5-9] %.*pump_law_code10_half\.log"):
+        blockruns.pump_law(corner(tmp_path), tmp_path, 10)
+
+
+def test_pump_law_passes_a_drift_under_the_limit(tmp_path, fake_runs):
+    fake_runs(drift=0.008)
+    _, _, fit = blockruns.pump_law(corner(tmp_path), tmp_path, 10)
+    assert fit["shifts"]["charge at +500 ps"][2] == pytest.approx(0.004, rel=0.05)
+    assert fit["shifts"]["charge at +0 ps"][2] < 1e-4
+
+
+@pytest.mark.parametrize("damage, run", [("short", "pump_law_code10_a"), ("nan", "pump_law_code10_b")])
+def test_pump_law_raises_on_a_damaged_record(tmp_path, fake_runs, damage, run):
+    fake_runs(damage=damage)
+    with pytest.raises(SimulationError, match=rf"run {run}: .*{run}\.log"):
+        blockruns.pump_law(corner(tmp_path), tmp_path, 10)
 
 
 def test_pump_law_raises_on_a_wrong_phase_error(tmp_path, monkeypatch):
-    ref, fb, cycle_errors, chosen = blockruns.law_edges(blockruns.LAW_ERRORS)
-    late = fb.copy()
-    late[5] += 3e-12
-    time, columns = waveforms(ref, late, [])
-    monkeypatch.setattr(blockruns, "transient", lambda *arguments: (time, columns))
-    with pytest.raises(SimulationError, match=r"run pump_law_code10: phase error .* cycle 5.*\.log"):
+    def late(corner, folder, name, title, code, clocks, at_rest, stop, probes, step, held):
+        ref, fb = clocks
+        fb = np.array(fb)
+        fb[5] += 3e-12
+        return (*waveforms(ref, fb, []), 1.0)
+    monkeypatch.setattr(blockruns, "clocks_from_two_sources", lambda ref, fb: (np.array(ref), np.array(fb)))
+    monkeypatch.setattr(blockruns, "transient", late)
+    with pytest.raises(SimulationError, match=r"run pump_law_code10_\w+: phase error .* cycle 5.*\.log"):
         blockruns.pump_law(corner(tmp_path), tmp_path, 10)
+
+
+def test_pfd_pump_deck_holds_the_output_where_asked(tmp_path):
+    deck = blockruns.pfd_pump_deck(corner(tmp_path), "title", 10, "", [], held=0.3)
+    assert "\nvout out 0 0.3\n" in deck
+    assert f"\nvout out 0 {blockruns.HELD_OUTPUT:g}\n" in blockruns.pfd_pump_deck(corner(tmp_path), "title", 10, "", [])
 
 
 @pytest.mark.parametrize("up_width, down_width", [(40e-12, 36e-12), (36e-12, 40e-12)])
@@ -306,7 +488,7 @@ def test_reset_pulse_widths(tmp_path, monkeypatch, up_width, down_width):
         up[(time >= moment + 60e-12) & (time < moment + 60e-12 + up_width + extra)] = VDD
         down[(time >= moment + 60e-12) & (time < moment + 60e-12 + down_width + extra)] = VDD
     columns.update({"v(up)": up, "v(dn)": down})
-    monkeypatch.setattr(blockruns, "transient", lambda *arguments: (time, columns))
+    monkeypatch.setattr(blockruns, "transient", lambda *arguments: (time, columns, 1.0))
     mean, found_up, found_down = blockruns.reset_pulse(corner(tmp_path), tmp_path)
     assert found_up == pytest.approx(up_width, abs=1.5e-12)
     assert found_down == pytest.approx(down_width, abs=1.5e-12)
@@ -320,7 +502,7 @@ def test_reset_pulse_raises_without_a_down_pulse(tmp_path, monkeypatch):
     for moment in rising:
         up[(time >= moment + 60e-12) & (time < moment + 100e-12)] = VDD
     columns.update({"v(up)": up, "v(dn)": np.zeros_like(time)})
-    monkeypatch.setattr(blockruns, "transient", lambda *arguments: (time, columns))
+    monkeypatch.setattr(blockruns, "transient", lambda *arguments: (time, columns, 1.0))
     with pytest.raises(SimulationError, match=r"run reset_pulse: 0 pulses .*reset_pulse\.log"):
         blockruns.reset_pulse(corner(tmp_path), tmp_path)
 

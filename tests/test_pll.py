@@ -452,6 +452,94 @@ def test_dither_breaks_the_fraction_22_tones():
     assert dithered[0] < plain[0] - 15, f"dithered {dithered[0]:.2f} dBc, undithered {plain[0]:.2f} dBc"
 
 
+# A measured table: the analytic law sampled at the table's own code, a
+# current twice the loop's, with a point at zero so the kink is held exactly
+TABLE_ERRORS = np.linspace(-1e-9, 1e-9, 41)
+TABLE_ICP    = 2 * ICP
+
+
+def table_of(mismatch, icp=TABLE_ICP, errors=TABLE_ERRORS):
+    return pll.ChargeTable(errors, pll.pump_charge(errors, TABLE_ICP, mismatch), icp)
+
+
+def test_charge_table_scales_and_interpolates():
+    table = table_of(0.04)
+    error = np.array([-0.3e-9, 0.0125e-9, 0.75e-9])
+    assert table(error, ICP) == pytest.approx(pll.pump_charge(error, ICP, 0.04), rel=1e-12)
+    assert table(error, TABLE_ICP) == pytest.approx(pll.pump_charge(error, TABLE_ICP, 0.04), rel=1e-12)
+    assert table.span == (-1e-9, 1e-9)
+
+
+def test_straight_table_adds_no_tone():
+    loop = nominal_loop()
+    freq, dbc = pll.spur_spectrum(loop, TRIANGLE, 0, table_of(0.0))
+    largest = pll.fractional_spur(loop, TRIANGLE, 0, table_of(0.0))
+    assert largest[1] == approx(F_REF / 8)
+    assert tone_at(freq, dbc, F_REF / 4) < largest[0] + FLOOR_DB
+    assert dbc == pytest.approx(pll.spur_spectrum(loop, TRIANGLE, 0, 0.0)[1], abs=1e-6)
+
+
+@pytest.mark.parametrize("mismatch", [0.02, -0.05])
+def test_table_tone_matches_the_mismatch_law(mismatch):
+    loop = nominal_loop()
+    freq, dbc = pll.spur_spectrum(loop, TRIANGLE, 0, table_of(mismatch))
+    size = abs(mismatch)
+    current = ICP * size * STEP * (16 - 6 * size) / (4 * (8 - size)) * F_REF
+    assert tone_at(freq, dbc, F_REF / 4) == pytest.approx(expected_dbc(loop, current), abs=0.01)
+    analytic = pll.spur_spectrum(loop, TRIANGLE, 0, mismatch)[1]
+    audible = analytic > analytic.max() - 120
+    assert dbc[audible] == pytest.approx(analytic[audible], abs=1e-6)
+
+
+def test_table_code_current_scales_the_tone():
+    # a table that claims the loop's own current for charges taken at twice it reads 6 dB high
+    loop = nominal_loop()
+    right = pll.fractional_spur(loop, TRIANGLE, 0, table_of(0.02))
+    wrong = pll.fractional_spur(loop, TRIANGLE, 0, table_of(0.02, icp=ICP))
+    assert wrong[0] - right[0] == pytest.approx(20 * math.log10(2), abs=1e-6)
+
+
+def test_table_refuses_errors_outside_its_span():
+    loop = nominal_loop()
+    narrow = np.linspace(-0.5e-9, 0.5e-9, 21)
+    with pytest.raises(ValueError, match="swings over .* measured law"):
+        pll.fractional_spur(loop, TRIANGLE, 0, table_of(0.02, errors=narrow))
+    # the swing fits, but only with an offset that the law does not reach
+    shifted = np.linspace(0.2e-9, 1.8e-9, 33)
+    with pytest.raises(ValueError, match="no phase offset"):
+        pll.fractional_spur(loop, TRIANGLE, 0, pll.ChargeTable(shifted, ICP * shifted, ICP))
+    with pytest.raises(ValueError, match="outside the measured law"):
+        table_of(0.0)(np.array([0.0, 1.01e-9]), ICP)
+
+
+def test_table_refuses_a_falling_law():
+    loop = nominal_loop()
+    table = pll.ChargeTable(TABLE_ERRORS, -pll.pump_charge(TABLE_ERRORS, TABLE_ICP, 0.02), TABLE_ICP)
+    with pytest.raises(ValueError, match="no phase offset"):
+        pll.fractional_spur(loop, TRIANGLE, 0, table)
+    backwards = pll.ChargeTable(TABLE_ERRORS, pll.pump_charge(-TABLE_ERRORS, TABLE_ICP, 0.02), TABLE_ICP)
+    with pytest.raises(ValueError, match="no phase offset"):
+        pll.fractional_spur(loop, TRIANGLE, 0, backwards)
+
+
+def test_charge_table_refuses_bad_input():
+    charges = pll.pump_charge(TABLE_ERRORS, TABLE_ICP, 0.0)
+    with pytest.raises(ValueError, match="NaN"):
+        pll.ChargeTable(TABLE_ERRORS, np.where(TABLE_ERRORS == 0, np.nan, charges), TABLE_ICP)
+    with pytest.raises(ValueError, match="39 values but errors has 40"):
+        pll.ChargeTable(TABLE_ERRORS[:-1], charges[:-2], TABLE_ICP)
+    with pytest.raises(ValueError, match="rise strictly"):
+        pll.ChargeTable(TABLE_ERRORS[::-1], charges, TABLE_ICP)
+    with pytest.raises(ValueError, match="three"):
+        pll.ChargeTable(TABLE_ERRORS[:2], charges[:2], TABLE_ICP)
+    with pytest.raises(ValueError, match="icp"):
+        pll.ChargeTable(TABLE_ERRORS, charges, 0.0)
+    with pytest.raises(ValueError, match="no fitted terms"):
+        pll.fractional_spur(nominal_loop(), TRIANGLE, 0, table_of(0.0), (1e-2,))
+    with pytest.raises(ValueError, match="ChargeTable or a side mismatch"):
+        pll.fractional_spur(nominal_loop(), TRIANGLE, 0, "0.02")
+
+
 def test_spur_refuses_bad_input():
     loop = nominal_loop()
     with pytest.raises(ValueError, match="does not belong"):
