@@ -4,7 +4,6 @@
 
 import resource
 import sys
-from pathlib import Path
 
 import numpy as np
 

@@ -45,6 +45,8 @@ LAW_NEAR      = 100e-12              # s, inner check points of the half-step ru
 LAW_STEP      = 1e-12                # s, maximum step of the charge-law runs
 LAW_LEAD_IN   = 2                    # cycles at the first error before the measured ones
 LAW_REACH     = 0.75e-9              # s, largest |error| the charge window holds
+LAW_FIRST_EDGE = 2e-9                # s, first ref edge of a law run
+LAW_SIGN      = 50e-12               # s, |error| from which a cycle's charge must take its sign
 HALF_STEP_LIMIT = 0.005              # share a law figure may move when the step is halved
 LAW_PROCESSES = 2                    # law decks run side by side
 
@@ -599,14 +601,14 @@ def zero_charge_error(fit, low, high):
     return float(min(found, key=abs))
 
 
-def law_edges(errors, lead_in=LAW_LEAD_IN):
+def law_edges(errors, lead_in=LAW_LEAD_IN, first=LAW_FIRST_EDGE):
     """ref edges, fb edges and the phase error of every cycle, and the cycle of each error.
 
     The first error is also held for the lead-in cycles, and every error
     then takes one cycle."""
     errors = np.asarray(errors, dtype=float)
     cycle_errors = np.concatenate((np.full(lead_in, errors[0]), errors))
-    ref = FIRST_EDGE + np.arange(cycle_errors.size) * PERIOD
+    ref = first + np.arange(cycle_errors.size) * PERIOD
     return ref, ref + cycle_errors, cycle_errors, lead_in + np.arange(errors.size)
 
 
@@ -628,20 +630,22 @@ def check_points(errors, near):
 
 
 def deck_orders(errors, near):
-    """Cycle order of the two law decks, the second possibly empty.
+    """Cycle order of the two law decks, and how many of the first deck's cycles are checks.
 
-    The first deck starts with the check points, as the half-step run does,
-    so that both runs drive the same cycles and differ in their step alone.
-    It goes on down from the top of the other errors, and the second deck
-    takes the rest from the bottom up. A half-step cycle costs about two at
-    the full step, so the first deck is made about as long as the half-step
-    run and the second together, these two sharing one process."""
-    check = check_points(errors, near)
-    rest = [error for error in np.sort(np.asarray(errors, dtype=float))
-            if not np.any(np.isclose(check, error, rtol=0, atol=1e-15))]
-    upper = min(len(rest), -(-(len(check) + 2 * LAW_LEAD_IN + len(rest)) // 2))
-    first = list(check) + rest[len(rest) - upper:][::-1]
-    return first, rest[:len(rest) - upper]
+    A cycle's charge depends on the errors of the cycles before it, by
+    several percent of the charge at 5 ps after a 500 ps cycle, and for
+    more than one cycle. So the law is one sweep down from the top error,
+    the second deck taking up where the first stops, after a lead-in at
+    its own first error. The first deck starts with the check points in
+    the order of the half-step run, so that the two runs drive the same
+    cycles and differ in their step alone, and these cycles serve the
+    check only. A half-step cycle costs about two at the full step, so the
+    first deck is made about as long as the half-step run and the second
+    together, these two sharing one process."""
+    check = list(check_points(errors, near))
+    sweep = list(np.sort(np.asarray(errors, dtype=float))[::-1])
+    upper = min(len(sweep), -(-(len(check) + 2 * LAW_LEAD_IN + len(sweep)) // 2))
+    return check + sweep[:upper], sweep[upper:], len(check)
 
 
 def check_charges(errors, charges, near):
@@ -664,7 +668,7 @@ def law_figures(errors, charges, near):
     points, values = check_charges(errors, charges, near)
     ends = (abs(values[0]) + abs(values[4])) / 2
     middle = (abs(values[1]) + abs(values[3])) / 2
-    found = {f"charge at {point * 1e12:+.0f} ps": (float(value), scale)
+    found = {f"charge at {point * 1e12:+.0f} ps" if point else "charge at 0 ps": (float(value), scale)
              for point, value, scale in zip(points, values, (ends, middle, middle, middle, ends))}
     slope = charge.local_slope(points, values, near)
     up, down = charge.side_gains(points, values, near)
@@ -674,11 +678,11 @@ def law_figures(errors, charges, near):
     return found
 
 
-def half_step_shifts(full, half, runs, folder, limit=HALF_STEP_LIMIT):
+def half_step_shifts(full, half, runs, logs, limit=HALF_STEP_LIMIT):
     """{figure: (value, half-step value, shift)}; raises where a figure moves by `limit` or more.
 
     `full` and `half` are law_figures of the same points at a step and at
-    half of it, and `runs` names the two runs for the message."""
+    half of it, and `runs` and `logs` name the two runs for the message."""
     if set(full) != set(half):
         raise MeasurementError(f"runs {runs[0]} and {runs[1]} give different figures")
     shifts = {}
@@ -688,14 +692,19 @@ def half_step_shifts(full, half, runs, folder, limit=HALF_STEP_LIMIT):
         if not np.isfinite(shift) or shift >= limit:
             raise SimulationError(f"runs {runs[0]} and {runs[1]}: the {figure} moves by {shift * 100:.2f} % "
                                   f"when the step is halved, under {limit * 100:g} % needed "
-                                  f"({value:.5g} against {other:.5g}); see {Path(folder) / runs[1]}.log "
-                                  f"and {Path(folder) / runs[0]}.log")
+                                  f"({value:.5g} against {other:.5g}); see {logs[1]} and {logs[0]}")
         shifts[figure] = (value, other, shift)
     return shifts
 
 
 def law_deck(corner, folder, name, code, errors, held, step):
-    """(errors, charges, cpu) of one law run, the errors in the order driven."""
+    """(errors, charges, cpu) of one law run, the errors in the order driven.
+
+    The first ref edge comes late enough that an early fb edge still
+    follows the release of rst: a first fb edge inside the reset is lost,
+    and the PFD then sees every later fb edge a cycle late. A cycle whose
+    charge takes the wrong sign for its error raises, which catches such
+    a slip."""
     folder = Path(folder)
     ref, fb, cycle_errors, chosen = law_edges(tuple(errors))
     stop = ref[-1] + PERIOD
@@ -709,9 +718,14 @@ def law_deck(corner, folder, name, code, errors, held, step):
         check_errors(ref_seen, fb_seen, ref, cycle_errors)
         charges = np.array([charge.cycle_charge(time, columns["i(vout)"], ref_seen[cycle] - PERIOD / 4,
                                                 ref_seen[cycle] + PERIOD * 3 / 4) for cycle in chosen])
+        errors = np.asarray(errors, dtype=float)
+        wrong = np.flatnonzero((np.abs(errors) >= LAW_SIGN - 1e-15) & (np.sign(charges) != np.sign(errors)))
+        if wrong.size:
+            raise MeasurementError(f"the charge at {errors[wrong[0]] * 1e12:+.0f} ps is "
+                                   f"{charges[wrong[0]] * 1e15:+.3f} fC, of the wrong sign")
     except MeasurementError as error:
         raise _failed(name, folder, error) from None
-    return np.asarray(errors, dtype=float), charges, cpu
+    return errors, charges, cpu
 
 
 def charge_law(corner, folder, name, code, errors, near, held=HELD_OUTPUT, step=LAW_STEP,
@@ -719,19 +733,21 @@ def charge_law(corner, folder, name, code, errors, near, held=HELD_OUTPUT, step=
     """(errors, charges, shifts, cpu) of a charge law whose step is checked by halving it.
 
     The law is run at `step` in up to two decks side by side, each in a
-    folder of its own and with its own lead-in, and the check points (both
-    ends, -+near and zero) once more at half the step. `figures(errors,
-    charges, near)` gives the figures of the check points as law_figures
-    does, and a figure that moves by HALF_STEP_LIMIT or more raises
-    SimulationError naming both runs and the figure. shifts is that of
-    half_step_shifts, and cpu maps each run to its seconds."""
+    folder of its own and with its own lead-in, in the order of
+    deck_orders, and the check points (both ends, -+near and zero) once
+    more at half the step. `figures(errors, charges, near)` gives the
+    figures of the check points as law_figures does, and a figure that
+    moves by HALF_STEP_LIMIT or more raises SimulationError naming both
+    runs and the figure. shifts is that of half_step_shifts, and cpu maps
+    each run to its seconds."""
     folder = Path(folder)
     try:
         check = check_points(errors, near)
-        first, second = deck_orders(errors, near)
+        first, second, checks = deck_orders(errors, near)
     except MeasurementError as error:
         raise SimulationError(f"{name}: {error}") from None
-    decks = {f"{name}_half": (check, step / 2), f"{name}_a": (first, step)}
+    runs = (f"{name}_a", f"{name}_half")
+    decks = {runs[1]: (check, step / 2), runs[0]: (first, step)}
     if second:
         decks[f"{name}_b"] = (second, step)
     with ThreadPoolExecutor(LAW_PROCESSES) as pool:
@@ -743,19 +759,24 @@ def charge_law(corner, folder, name, code, errors, near, held=HELD_OUTPUT, step=
         print(f"cpu: run {deck}, {len(decks[deck][0])} points at a {decks[deck][1] * 1e12:g} ps step, "
               f"{seconds:.0f} s", flush=True)
 
-    found = np.concatenate([results[deck][0] for deck in decks if deck != f"{name}_half"])
-    charges = np.concatenate([results[deck][1] for deck in decks if deck != f"{name}_half"])
+    # the first deck's check cycles, then the sweep
+    found = np.concatenate([results[runs[0]][0][checks:]] + [results[deck][0] for deck in decks if deck not in runs])
+    charges = np.concatenate([results[runs[0]][1][checks:]] + [results[deck][1] for deck in decks if deck not in runs])
     order = np.argsort(found)
     found, charges = found[order], charges[order]
-    half = f"{name}_half"
     try:
-        shifts = half_step_shifts(figures(found, charges, near), figures(*results[half][:2], near),
-                                  (f"{name}_a", half), folder)
+        full = figures(results[runs[0]][0][:checks], results[runs[0]][1][:checks], near)
+        shifts = half_step_shifts(full, figures(*results[runs[1]][:2], near), runs,
+                                  [folder / run / f"{run}.log" for run in runs])
+        swept = check_charges(found, charges, near)[1]
     except MeasurementError as error:
-        raise SimulationError(f"runs {name}_a and {half}: {error}; see {folder}") from None
+        raise SimulationError(f"runs {runs[0]} and {runs[1]}: {error}; see {folder}") from None
     for figure, (value, other, shift) in shifts.items():
         print(f"{name}: {figure} {value:.6g} at {step * 1e12:g} ps, {other:.6g} at {step * 0.5e12:g} ps, "
               f"moves {shift * 100:.3f} %", flush=True)
+    for point, value, sweep_value in zip(check, results[runs[0]][1][:checks], swept):
+        print(f"{name}: charge at {point * 1e12:+.0f} ps {sweep_value * 1e15:+.4f} fC in the sweep, "
+              f"{value * 1e15:+.4f} fC in the check cycles", flush=True)
     return found, charges, shifts, cpu
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches import cp
 from sim import blockruns
 from sim.measure import MeasurementError
 from sim.spice import Corner, SimulationError, run
@@ -226,10 +227,16 @@ def test_fit_rejects_bad_input(errors, charges):
 
 def test_law_edges():
     ref, fb, cycle_errors, chosen = blockruns.law_edges([-20e-12, 0.0, 30e-12], lead_in=2)
-    assert ref == pytest.approx(blockruns.FIRST_EDGE + np.arange(5) * blockruns.PERIOD)
+    assert ref == pytest.approx(blockruns.LAW_FIRST_EDGE + np.arange(5) * blockruns.PERIOD)
     assert cycle_errors == pytest.approx([-20e-12, -20e-12, -20e-12, 0, 30e-12])
     assert fb - ref == pytest.approx(cycle_errors, abs=1e-21)
     assert list(chosen) == [2, 3, 4]
+
+
+def test_law_edges_start_after_the_release():
+    # an fb edge inside the reset is lost and the PFD slips a cycle
+    _, fb, _, _ = blockruns.law_edges([-blockruns.LAW_REACH, 0.0])
+    assert fb[0] > blockruns.RELEASE + blockruns.EDGE + 0.5e-9
 
 
 def test_clock_wave_edges():
@@ -282,11 +289,11 @@ CP_ERRORS = tuple(ps * PS for ps in (-50, -30, -20, -10, -5, -3, -1, 0, 1, 3, 5,
 class FakeRuns:
     """transient() for law decks: each cycle's net charge as one 200 ps rectangle after its edges.
 
-    `drift` scales the charge at |error| >= 400 ps by (1 + drift * step / 1 ps),
+    `drift` scales the charge at |error| >= `beyond` by (1 + drift * step / 1 ps),
     a law that has not converged in its step."""
 
-    def __init__(self, law=KNOWN, drift=0.0, damage=None):
-        self.law, self.drift, self.damage = law, drift, damage
+    def __init__(self, law=KNOWN, drift=0.0, beyond=400 * PS, damage=None, history=0.0):
+        self.law, self.drift, self.beyond, self.damage, self.history = law, drift, beyond, damage, history
         self.calls = []
 
     def __call__(self, corner, folder, name, title, code, clocks, at_rest, stop, probes, step, held):
@@ -294,8 +301,9 @@ class FakeRuns:
         self.calls.append({"name": name, "folder": Path(folder).name, "step": step, "held": held,
                            "cycles": len(ref), "stop": stop})
         errors = fb - ref
-        charges = blockruns.law(self.law, errors)
-        charges = np.where(np.abs(errors) >= 400 * PS, charges * (1 + self.drift * step / PS), charges)
+        charges = self.law(errors) if callable(self.law) else blockruns.law(self.law, errors)
+        charges = np.where(np.abs(errors) >= self.beyond, charges * (1 + self.drift * step / PS), charges)
+        charges[1:] += self.history * errors[:-1]
         pulses = [(moment + 50 * PS, 200 * PS, amount / (200 * PS)) for moment, amount in zip(ref, charges)]
         time, columns = waveforms(ref, fb, pulses)
         if self.damage == "short" and name.endswith("_a"):
@@ -342,17 +350,25 @@ def test_check_points_refuse_bad_errors(errors, message):
         blockruns.check_points([error * PS for error in errors], 100 * PS)
 
 
-def test_deck_orders_share_the_law():
-    first, second = blockruns.deck_orders(blockruns.LAW_ERRORS, 100 * PS)
+def test_deck_orders_sweep_down_after_the_checks():
+    first, second, checks = blockruns.deck_orders(blockruns.LAW_ERRORS, 100 * PS)
+    assert checks == 5
     assert np.array(first[:5]) / PS == pytest.approx([-500, -100, 0, 100, 500])
-    assert np.array(first[5:9]) / PS == pytest.approx([400, 300, 200, 150])
-    assert np.sort(np.concatenate((first, second))) == pytest.approx(np.array(blockruns.LAW_ERRORS), abs=1e-18)
-    assert np.array(second) / PS == pytest.approx([-400, -300, -200])
+    sweep = np.concatenate((first[5:], second))
+    assert sweep == pytest.approx(np.sort(blockruns.LAW_ERRORS)[::-1], abs=1e-18)
+    assert np.array(second) / PS == pytest.approx([-100, -150, -200, -300, -400, -500])
     # the half-step run (7 cycles at twice the cost) and the second deck share a process
     lead = blockruns.LAW_LEAD_IN
     assert abs((lead + len(first)) - (2 * (lead + 5) + lead + len(second))) <= 1
-    first, second = blockruns.deck_orders(CP_ERRORS, 5 * PS)
-    assert len(first) == len(CP_ERRORS) and second == []
+    first, second, checks = blockruns.deck_orders(CP_ERRORS, 5 * PS)
+    assert np.array(first[:6]) / PS == pytest.approx([-50, -5, 0, 5, 50, 50])
+    assert np.array(second) / PS == pytest.approx([-20, -30, -50])
+
+
+def test_deck_orders_leave_the_second_deck_empty_for_a_short_law():
+    errors = [ps * PS for ps in (-50, -5, 0, 5, 50)]
+    first, second, checks = blockruns.deck_orders(errors, 5 * PS)
+    assert len(first) == 10 and second == []
 
 
 def known_charges(errors, law=KNOWN):
@@ -370,7 +386,7 @@ def test_law_figures_of_a_known_law(mismatch):
     assert found["down gain beyond 100 ps"][0] == pytest.approx(slope * (1 - mismatch / 2), rel=1e-9)
     assert found["charge at +500 ps"][0] == pytest.approx(slope * 500 * PS * (1 + mismatch / 2) + 30e-18)
     assert found["charge at -100 ps"][0] == pytest.approx(-slope * 100 * PS * (1 - mismatch / 2) + 30e-18)
-    assert found["charge at +0 ps"] == pytest.approx((30e-18, slope * 100 * PS), rel=1e-9)
+    assert found["charge at 0 ps"] == pytest.approx((30e-18, slope * 100 * PS), rel=1e-9)
     assert found["charge at -500 ps"][1] == pytest.approx(slope * 500 * PS, rel=1e-9)
     assert len(found) == 8
 
@@ -383,6 +399,10 @@ def test_law_figures_refuse_bad_input():
         blockruns.law_figures(errors, known_charges(errors)[:-1], 100 * PS)
 
 
+RUNS = ("law_a", "law_half")
+LOGS = ("runs/law_a/law_a.log", "runs/law_half/law_half.log")
+
+
 def shifted(figures, name, share):
     moved = dict(figures)
     value, scale = moved[name]
@@ -391,34 +411,35 @@ def shifted(figures, name, share):
 
 
 @pytest.mark.parametrize("share", [0.004, -0.004])
-def test_half_step_shifts_within_the_limit(tmp_path, share):
+def test_half_step_shifts_within_the_limit(share):
     errors = np.array(blockruns.LAW_ERRORS)
     full = blockruns.law_figures(errors, known_charges(errors), 100 * PS)
-    shifts = blockruns.half_step_shifts(full, shifted(full, "charge at +0 ps", share), ("law_a", "law_half"), tmp_path)
-    assert shifts["charge at +0 ps"][2] == pytest.approx(abs(share))
+    shifts = blockruns.half_step_shifts(full, shifted(full, "charge at 0 ps", share), RUNS, LOGS)
+    assert shifts["charge at 0 ps"][2] == pytest.approx(abs(share))
     assert shifts["charge at +500 ps"][2] == 0
 
 
-@pytest.mark.parametrize("name, share", [("charge at +0 ps", 0.006), ("up gain beyond 100 ps", -0.005),
+@pytest.mark.parametrize("name, share", [("charge at 0 ps", 0.006), ("up gain beyond 100 ps", -0.005),
                                          ("down gain beyond 100 ps", 0.02)])
-def test_half_step_shifts_raise_on_a_moved_figure(tmp_path, name, share):
+def test_half_step_shifts_raise_on_a_moved_figure(name, share):
     errors = np.array(blockruns.LAW_ERRORS)
     full = blockruns.law_figures(errors, known_charges(errors), 100 * PS)
-    pattern = rf"runs law_a and law_half: the {re.escape(name)} moves by {abs(share) * 100:.2f} %.*law_half\.log"
+    pattern = (rf"runs law_a and law_half: the {re.escape(name)} moves by {abs(share) * 100:.2f} %"
+               r".*see runs/law_half/law_half\.log and runs/law_a/law_a\.log")
     with pytest.raises(SimulationError, match=pattern):
-        blockruns.half_step_shifts(full, shifted(full, name, share), ("law_a", "law_half"), tmp_path)
+        blockruns.half_step_shifts(full, shifted(full, name, share), RUNS, LOGS)
 
 
-def test_half_step_shifts_raise_on_nan_or_missing_figures(tmp_path):
+def test_half_step_shifts_raise_on_nan_or_missing_figures():
     errors = np.array(blockruns.LAW_ERRORS)
     full = blockruns.law_figures(errors, known_charges(errors), 100 * PS)
     broken = dict(full, **{"slope within 100 ps": (np.nan, 1.0)})
     with pytest.raises(SimulationError, match="slope within 100 ps moves by nan"):
-        blockruns.half_step_shifts(full, broken, ("law_a", "law_half"), tmp_path)
+        blockruns.half_step_shifts(full, broken, RUNS, LOGS)
     fewer = dict(full)
     del fewer["charge at +100 ps"]
     with pytest.raises(MeasurementError, match="different figures"):
-        blockruns.half_step_shifts(full, fewer, ("law_a", "law_half"), tmp_path)
+        blockruns.half_step_shifts(full, fewer, RUNS, LOGS)
 
 
 def test_pump_law_on_a_known_charge_law(tmp_path, fake_runs):
@@ -437,10 +458,20 @@ def test_pump_law_on_a_known_charge_law(tmp_path, fake_runs):
     assert calls["pump_law_code10_half"]["cycles"] == blockruns.LAW_LEAD_IN + 5
 
 
+def test_pump_law_takes_the_sweep_and_not_the_check_cycles(tmp_path, fake_runs):
+    # each cycle's charge carries 1 uA times the previous cycle's error
+    fake_runs(history=1e-6)
+    errors, charges, fit = blockruns.pump_law(corner(tmp_path), tmp_path, 10)
+    previous = {100: 150, 0: 20, -100: -100, 500: 500, -500: -400}
+    for error, before in previous.items():
+        index = np.flatnonzero(np.isclose(errors, error * PS, rtol=0, atol=1e-15))[0]
+        assert charges[index] == pytest.approx(known_charges([error * PS])[0] + 1e-6 * before * PS, abs=0.5e-18)
+
+
 def test_pump_law_raises_when_the_half_step_moves_a_figure(tmp_path, fake_runs):
     fake_runs(drift=0.012)
     with pytest.raises(SimulationError, match=r"runs pump_law_code10_a and pump_law_code10_half: the "
-                                              r"charge at -500 ps moves by 0\.5[5-9] %.*pump_law_code10_half\.log"):
+                                              r"charge at -500 ps moves by 0\.5[5-9] %.*pump_law_code10_half/pump_law_code10_half\.log"):
         blockruns.pump_law(corner(tmp_path), tmp_path, 10)
 
 
@@ -448,13 +479,23 @@ def test_pump_law_passes_a_drift_under_the_limit(tmp_path, fake_runs):
     fake_runs(drift=0.008)
     _, _, fit = blockruns.pump_law(corner(tmp_path), tmp_path, 10)
     assert fit["shifts"]["charge at +500 ps"][2] == pytest.approx(0.004, rel=0.05)
-    assert fit["shifts"]["charge at +0 ps"][2] < 1e-4
+    assert fit["shifts"]["charge at 0 ps"][2] < 1e-4
 
 
 @pytest.mark.parametrize("damage, run", [("short", "pump_law_code10_a"), ("nan", "pump_law_code10_b")])
 def test_pump_law_raises_on_a_damaged_record(tmp_path, fake_runs, damage, run):
     fake_runs(damage=damage)
     with pytest.raises(SimulationError, match=rf"run {run}: .*{run}\.log"):
+        blockruns.pump_law(corner(tmp_path), tmp_path, 10)
+
+
+@pytest.mark.parametrize("error", [-500 * PS, 60 * PS])
+def test_pump_law_raises_on_a_charge_of_the_wrong_sign(tmp_path, fake_runs, error):
+    # a PFD that slipped a cycle pulses up for an early fb
+    flipped = lambda errors: np.where(np.isclose(errors, error, rtol=0, atol=1e-15), -1, 1) * known_charges(errors)
+    fake_runs(law=flipped)
+    pattern = rf"run pump_law_code10_\w+: the charge at {re.escape(f'{error / PS:+.0f}')} ps is [-+][.\d]+ fC, of the wrong sign"
+    with pytest.raises(SimulationError, match=pattern):
         blockruns.pump_law(corner(tmp_path), tmp_path, 10)
 
 
@@ -468,6 +509,44 @@ def test_pump_law_raises_on_a_wrong_phase_error(tmp_path, monkeypatch):
     monkeypatch.setattr(blockruns, "transient", late)
     with pytest.raises(SimulationError, match=r"run pump_law_code10_\w+: phase error .* cycle 5.*\.log"):
         blockruns.pump_law(corner(tmp_path), tmp_path, 10)
+
+
+def steep_middle(errors):
+    """45 uA, and 15 uA more within 5 ps of zero, so 60 uA there."""
+    return 45e-6 * errors + 15e-6 * np.clip(errors, -5 * PS, 5 * PS)
+
+
+def test_cp_gain_figures_of_a_known_law():
+    points = np.array([-50, -5, 0, 5, 50]) * PS
+    found = cp.gain_figures(points, steep_middle(points), 5 * PS)
+    # least squares over the five points: sum(e q) / sum(e^2)
+    wide = 2 * (50 * PS * steep_middle(50 * PS) + 5 * PS * steep_middle(5 * PS)) / (2 * (2500 + 25) * PS ** 2)
+    assert found["gain near zero of the check points"][0] == pytest.approx(100 * 60e-6 / wide, rel=1e-9)
+    assert found["slope within 5 ps"][0] == pytest.approx(60e-6, rel=1e-9)
+    assert found["up gain beyond 5 ps"][0] == pytest.approx(45e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("inner", [15e-6, -15e-6])
+def test_cp_gain_run_on_a_known_law(tmp_path, fake_runs, inner):
+    runs = fake_runs(law=lambda errors: 45e-6 * errors + inner * np.clip(errors, -5 * PS, 5 * PS))
+    gain, cpu = cp.gain_near_zero(corner(tmp_path), tmp_path)
+    errors = np.array(CP_ERRORS)
+    charges = 45e-6 * errors + inner * np.clip(errors, -5 * PS, 5 * PS)
+    inside = np.abs(errors) <= 5 * PS
+    expected = 100 * np.polyfit(errors[inside], charges[inside], 1)[0] / np.polyfit(errors, charges, 1)[0]
+    assert gain == pytest.approx(expected, rel=1e-4)
+    assert (gain > 100) == (inner > 0)
+    assert cpu == 3.0
+    assert {call["name"]: call["step"] for call in runs.calls} == {"gain_a": 1e-12, "gain_b": 1e-12,
+                                                                   "gain_half": 0.5e-12}
+    assert all(call["held"] == 0.35 for call in runs.calls)
+
+
+def test_cp_gain_run_fails_when_the_half_step_moves_a_figure(tmp_path, fake_runs):
+    fake_runs(law=steep_middle, drift=0.012, beyond=0.0)
+    with pytest.raises(SimulationError, match=r"runs gain_a and gain_half: the charge at -50 ps moves by 0\.[56]\d %"
+                                              r".*gain_half/gain_half\.log"):
+        cp.gain_near_zero(corner(tmp_path), tmp_path)
 
 
 def test_pfd_pump_deck_holds_the_output_where_asked(tmp_path):
