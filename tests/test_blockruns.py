@@ -549,6 +549,44 @@ def test_cp_gain_run_fails_when_the_half_step_moves_a_figure(tmp_path, fake_runs
         cp.gain_near_zero(corner(tmp_path), tmp_path)
 
 
+def fake_ngspice(stop_at, nan=False):
+    """run_timed() writing a power-up state and a record of i(vout), v(ref) and v(fb) to `stop_at`."""
+    decks = []
+
+    def run_timed(deck, folder, name, timeout=None):
+        folder = Path(folder)
+        decks.append(deck)
+        if name.endswith("_start"):
+            nodes = ("xpfd.up_second", "xpfd.dn_second", "xpfd.reset", "xcp.gate_n", "iref_cp")
+            (folder / f"{name}.ic").write_text("".join(f".ic v({node})=0.1\n" for node in nodes))
+        else:
+            currents = ["nan" if nan and index == 20 else "0" for index in range(50)]
+            rows = [f" {moment:.12e} {current} 0 0" for moment, current in zip(np.linspace(0, stop_at, 50), currents)]
+            write(folder / f"{name}.txt", [" time i(vout) v(ref) v(fb)", *rows])
+        return "", 2.5
+    return run_timed, decks
+
+
+@pytest.mark.parametrize("stop_at, nan, message", [(9e-9, False, "the record ends at 9.000 ns, before 10.000 ns"),
+                                                   (10e-9, True, "NaN")])
+def test_transient_refuses_a_short_or_garbled_record(tmp_path, monkeypatch, stop_at, nan, message):
+    run_timed, _ = fake_ngspice(stop_at, nan)
+    monkeypatch.setattr(blockruns, "run_timed", run_timed)
+    with pytest.raises(SimulationError, match=message):
+        blockruns.transient(corner(tmp_path), tmp_path, "law", "law: title", 10, "", "", 10e-9,
+                            ["i(vout)", "v(ref)", "v(fb)"], 1e-12, 0.3)
+
+
+def test_transient_runs_at_the_step_and_output_asked(tmp_path, monkeypatch):
+    run_timed, decks = fake_ngspice(10e-9)
+    monkeypatch.setattr(blockruns, "run_timed", run_timed)
+    time, columns, cpu = blockruns.transient(corner(tmp_path), tmp_path, "law", "law: title", 10, "", "", 10e-9,
+                                             ["i(vout)", "v(ref)", "v(fb)"], 0.5e-12, 0.3)
+    assert cpu == 5.0 and time[-1] == pytest.approx(10e-9)
+    assert "tran 5.000e-13 1.000000e-08 0 5.000e-13" in decks[1]
+    assert all("\nvout out 0 0.3\n" in deck for deck in decks)
+
+
 def test_pfd_pump_deck_holds_the_output_where_asked(tmp_path):
     deck = blockruns.pfd_pump_deck(corner(tmp_path), "title", 10, "", [], held=0.3)
     assert "\nvout out 0 0.3\n" in deck
