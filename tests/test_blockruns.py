@@ -3,11 +3,13 @@
 # ============================================================================
 
 import os
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from benches import cp
 from sim import blockruns
 from sim.measure import MeasurementError
 from sim.spice import Corner, SimulationError, run
@@ -143,7 +145,7 @@ def test_network_known_answers():
 # Charge law
 # ----------------------------------------------------------------------------
 
-ERRORS = np.array(blockruns.LAW_ERRORS)
+ERRORS = np.arange(-5, 6) * 20e-12          # s, the law over +-100 ps
 
 
 def synthetic(slope, mismatch, offset, a2=0.0, a3=0.0):
@@ -225,10 +227,16 @@ def test_fit_rejects_bad_input(errors, charges):
 
 def test_law_edges():
     ref, fb, cycle_errors, chosen = blockruns.law_edges([-20e-12, 0.0, 30e-12], lead_in=2)
-    assert ref == pytest.approx(blockruns.FIRST_EDGE + np.arange(5) * blockruns.PERIOD)
+    assert ref == pytest.approx(blockruns.LAW_FIRST_EDGE + np.arange(5) * blockruns.PERIOD)
     assert cycle_errors == pytest.approx([-20e-12, -20e-12, -20e-12, 0, 30e-12])
     assert fb - ref == pytest.approx(cycle_errors, abs=1e-21)
     assert list(chosen) == [2, 3, 4]
+
+
+def test_law_edges_start_after_the_release():
+    # an fb edge inside the reset is lost and the PFD slips a cycle
+    _, fb, _, _ = blockruns.law_edges([-blockruns.LAW_REACH, 0.0])
+    assert fb[0] > blockruns.RELEASE + blockruns.EDGE + 0.5e-9
 
 
 def test_clock_wave_edges():
@@ -269,29 +277,320 @@ def waveforms(rising_ref, rising_fb, pulses, delay=28e-12):
                   "i(vout)": current}
 
 
-def test_pump_law_on_a_known_charge_law(tmp_path, monkeypatch):
-    law = {"slope": 55e-6, "mismatch": 0.04, "offset": -250e-18, "a2": 0.0, "a3": 0.0}
-    ref, fb, cycle_errors, chosen = blockruns.law_edges(blockruns.LAW_ERRORS)
-    # each cycle's net charge as one 200 ps rectangle just after its edges
-    pulses = [(moment + 50e-12, 200e-12, blockruns.law(law, [error])[0] / 200e-12)
-              for moment, error in zip(ref, cycle_errors)]
-    time, columns = waveforms(ref, fb, pulses)
-    monkeypatch.setattr(blockruns, "transient", lambda *arguments: (time, columns))
+# ----------------------------------------------------------------------------
+# Charge law runs
+# ----------------------------------------------------------------------------
+
+PS = 1e-12
+KNOWN = {"slope": 45e-6, "mismatch": 0.06, "offset": 30e-18, "a2": 0.0, "a3": 0.0}
+CP_ERRORS = tuple(ps * PS for ps in (-50, -30, -20, -10, -5, -3, -1, 0, 1, 3, 5, 10, 20, 30, 50))
+
+
+class FakeRuns:
+    """transient() for law decks: each cycle's net charge as one 200 ps rectangle after its edges.
+
+    `drift` scales the charge at |error| >= `beyond` by (1 + drift * step / 1 ps),
+    a law that has not converged in its step."""
+
+    def __init__(self, law=KNOWN, drift=0.0, beyond=400 * PS, damage=None, history=0.0):
+        self.law, self.drift, self.beyond, self.damage, self.history = law, drift, beyond, damage, history
+        self.calls = []
+
+    def __call__(self, corner, folder, name, title, code, clocks, at_rest, stop, probes, step, held):
+        ref, fb = clocks
+        self.calls.append({"name": name, "folder": Path(folder).name, "step": step, "held": held,
+                           "cycles": len(ref), "stop": stop})
+        errors = fb - ref
+        charges = self.law(errors) if callable(self.law) else blockruns.law(self.law, errors)
+        charges = np.where(np.abs(errors) >= self.beyond, charges * (1 + self.drift * step / PS), charges)
+        charges[1:] += self.history * errors[:-1]
+        pulses = [(moment + 50 * PS, 200 * PS, amount / (200 * PS)) for moment, amount in zip(ref, charges)]
+        time, columns = waveforms(ref, fb, pulses)
+        if self.damage == "short" and name.endswith("_a"):
+            keep = time < stop - blockruns.PERIOD / 2
+            time, columns = time[keep], {probe: values[keep] for probe, values in columns.items()}
+        if self.damage == "nan" and name.endswith("_b"):
+            columns["i(vout)"][len(time) // 2] = np.nan
+        return time, columns, 1.0
+
+
+@pytest.fixture
+def fake_runs(monkeypatch):
+    def install(**settings):
+        runs = FakeRuns(**settings)
+        monkeypatch.setattr(blockruns, "clocks_from_two_sources", lambda ref, fb: (np.array(ref), np.array(fb)))
+        monkeypatch.setattr(blockruns, "transient", runs)
+        return runs
+    return install
+
+
+def test_default_law_errors():
+    errors = np.array(blockruns.LAW_ERRORS) / PS
+    assert errors == pytest.approx([-500, -400, -300, -200, -150, -100, -80, -60, -40, -20, 0,
+                                    20, 40, 60, 80, 100, 150, 200, 300, 400, 500])
+
+
+def test_check_points():
+    points = blockruns.check_points(blockruns.LAW_ERRORS[::-1], 100 * PS)
+    assert np.array(points) / PS == pytest.approx([-500, -100, 0, 100, 500])
+    assert np.array(blockruns.check_points(CP_ERRORS, 5 * PS)) / PS == pytest.approx([-50, -5, 0, 5, 50])
+
+
+@pytest.mark.parametrize("errors, message", [
+    ([-500, -100, 100, 500, 300], "no \\+0 ps"),
+    ([-500, 0, 100, 500, 300], "no -100 ps"),
+    ([-100, -50, 0, 100, 500], "beyond -\\+100"),
+    ([-800, -100, 0, 100, 500], "800 ps is beyond"),
+    ([-500, -100, 0, 0, 100, 500], "repeat"),
+    ([-500, -100, 0, 100], "at least 5"),
+    ([-500, -100, float("nan"), 100, 500], "NaN"),
+])
+def test_check_points_refuse_bad_errors(errors, message):
+    with pytest.raises(MeasurementError, match=message):
+        blockruns.check_points([error * PS for error in errors], 100 * PS)
+
+
+def test_deck_orders_sweep_down_after_the_checks():
+    first, second, checks = blockruns.deck_orders(blockruns.LAW_ERRORS, 100 * PS)
+    assert checks == 5
+    assert np.array(first[:5]) / PS == pytest.approx([-500, -100, 0, 100, 500])
+    sweep = np.concatenate((first[5:], second))
+    assert sweep == pytest.approx(np.sort(blockruns.LAW_ERRORS)[::-1], abs=1e-18)
+    assert np.array(second) / PS == pytest.approx([-100, -150, -200, -300, -400, -500])
+    # the half-step run (7 cycles at twice the cost) and the second deck share a process
+    lead = blockruns.LAW_LEAD_IN
+    assert abs((lead + len(first)) - (2 * (lead + 5) + lead + len(second))) <= 1
+    first, second, checks = blockruns.deck_orders(CP_ERRORS, 5 * PS)
+    assert np.array(first[:6]) / PS == pytest.approx([-50, -5, 0, 5, 50, 50])
+    assert np.array(second) / PS == pytest.approx([-20, -30, -50])
+
+
+def test_deck_orders_leave_the_second_deck_empty_for_a_short_law():
+    errors = [ps * PS for ps in (-50, -5, 0, 5, 50)]
+    first, second, checks = blockruns.deck_orders(errors, 5 * PS)
+    assert len(first) == 10 and second == []
+
+
+def known_charges(errors, law=KNOWN):
+    return blockruns.law(law, np.asarray(errors))
+
+
+@pytest.mark.parametrize("mismatch", [0.06, -0.06])
+def test_law_figures_of_a_known_law(mismatch):
+    law = dict(KNOWN, mismatch=mismatch)
+    errors = np.array(blockruns.LAW_ERRORS)
+    found = blockruns.law_figures(errors, known_charges(errors, law), 100 * PS)
+    slope = KNOWN["slope"]
+    assert found["slope within 100 ps"][0] == pytest.approx(slope, rel=1e-9)
+    assert found["up gain beyond 100 ps"][0] == pytest.approx(slope * (1 + mismatch / 2), rel=1e-9)
+    assert found["down gain beyond 100 ps"][0] == pytest.approx(slope * (1 - mismatch / 2), rel=1e-9)
+    assert found["charge at +500 ps"][0] == pytest.approx(slope * 500 * PS * (1 + mismatch / 2) + 30e-18)
+    assert found["charge at -100 ps"][0] == pytest.approx(-slope * 100 * PS * (1 - mismatch / 2) + 30e-18)
+    assert found["charge at 0 ps"] == pytest.approx((30e-18, slope * 100 * PS), rel=1e-9)
+    assert found["charge at -500 ps"][1] == pytest.approx(slope * 500 * PS, rel=1e-9)
+    assert len(found) == 8
+
+
+def test_law_figures_refuse_bad_input():
+    errors = np.array(blockruns.LAW_ERRORS)
+    with pytest.raises(MeasurementError, match="NaN"):
+        blockruns.law_figures(errors, np.where(errors == 0, np.nan, known_charges(errors)), 100 * PS)
+    with pytest.raises(MeasurementError, match="21 values but charges has 20"):
+        blockruns.law_figures(errors, known_charges(errors)[:-1], 100 * PS)
+
+
+RUNS = ("law_a", "law_half")
+LOGS = ("runs/law_a/law_a.log", "runs/law_half/law_half.log")
+
+
+def shifted(figures, name, share):
+    moved = dict(figures)
+    value, scale = moved[name]
+    moved[name] = (value + share * scale, scale)
+    return moved
+
+
+@pytest.mark.parametrize("share", [0.004, -0.004])
+def test_half_step_shifts_within_the_limit(share):
+    errors = np.array(blockruns.LAW_ERRORS)
+    full = blockruns.law_figures(errors, known_charges(errors), 100 * PS)
+    shifts = blockruns.half_step_shifts(full, shifted(full, "charge at 0 ps", share), RUNS, LOGS)
+    assert shifts["charge at 0 ps"][2] == pytest.approx(abs(share))
+    assert shifts["charge at +500 ps"][2] == 0
+
+
+@pytest.mark.parametrize("name, share", [("charge at 0 ps", 0.006), ("up gain beyond 100 ps", -0.005),
+                                         ("down gain beyond 100 ps", 0.02)])
+def test_half_step_shifts_raise_on_a_moved_figure(name, share):
+    errors = np.array(blockruns.LAW_ERRORS)
+    full = blockruns.law_figures(errors, known_charges(errors), 100 * PS)
+    pattern = (rf"runs law_a and law_half: the {re.escape(name)} moves by {abs(share) * 100:.2f} %"
+               r".*see runs/law_half/law_half\.log and runs/law_a/law_a\.log")
+    with pytest.raises(SimulationError, match=pattern):
+        blockruns.half_step_shifts(full, shifted(full, name, share), RUNS, LOGS)
+
+
+def test_half_step_shifts_raise_on_nan_or_missing_figures():
+    errors = np.array(blockruns.LAW_ERRORS)
+    full = blockruns.law_figures(errors, known_charges(errors), 100 * PS)
+    broken = dict(full, **{"slope within 100 ps": (np.nan, 1.0)})
+    with pytest.raises(SimulationError, match="slope within 100 ps moves by nan"):
+        blockruns.half_step_shifts(full, broken, RUNS, LOGS)
+    fewer = dict(full)
+    del fewer["charge at +100 ps"]
+    with pytest.raises(MeasurementError, match="different figures"):
+        blockruns.half_step_shifts(full, fewer, RUNS, LOGS)
+
+
+def test_pump_law_on_a_known_charge_law(tmp_path, fake_runs):
+    runs = fake_runs()
+    errors, charges, fit = blockruns.pump_law(corner(tmp_path), tmp_path, 10, held=0.3)
+    assert errors == pytest.approx(np.array(blockruns.LAW_ERRORS), abs=1e-18)
+    assert charges == pytest.approx(known_charges(errors), abs=0.5e-18)
+    assert fit["mismatch"] == pytest.approx(0.06, abs=2e-3)
+    assert fit["step"] == blockruns.LAW_STEP
+    assert set(fit["cpu"]) == {"pump_law_code10_a", "pump_law_code10_b", "pump_law_code10_half"}
+    assert max(shift for _, _, shift in fit["shifts"].values()) < 1e-4
+    calls = {call["name"]: call for call in runs.calls}
+    assert {name: call["step"] for name, call in calls.items()} == {
+        "pump_law_code10_a": 1e-12, "pump_law_code10_b": 1e-12, "pump_law_code10_half": 0.5e-12}
+    assert all(call["held"] == 0.3 and call["folder"] == name for name, call in calls.items())
+    assert calls["pump_law_code10_half"]["cycles"] == blockruns.LAW_LEAD_IN + 5
+
+
+def test_pump_law_takes_the_sweep_and_not_the_check_cycles(tmp_path, fake_runs):
+    # each cycle's charge carries 1 uA times the previous cycle's error
+    fake_runs(history=1e-6)
     errors, charges, fit = blockruns.pump_law(corner(tmp_path), tmp_path, 10)
-    assert errors == pytest.approx(blockruns.LAW_ERRORS)
-    assert charges == pytest.approx(blockruns.law(law, errors), abs=0.5e-18)
-    assert fit["mismatch"] == pytest.approx(0.04, abs=1e-3)
-    assert fit["offset"] == pytest.approx(-250e-18, abs=1e-18)
+    previous = {100: 150, 0: 20, -100: -100, 500: 500, -500: -400}
+    for error, before in previous.items():
+        index = np.flatnonzero(np.isclose(errors, error * PS, rtol=0, atol=1e-15))[0]
+        assert charges[index] == pytest.approx(known_charges([error * PS])[0] + 1e-6 * before * PS, abs=0.5e-18)
+
+
+def test_pump_law_raises_when_the_half_step_moves_a_figure(tmp_path, fake_runs):
+    fake_runs(drift=0.012)
+    with pytest.raises(SimulationError, match=r"runs pump_law_code10_a and pump_law_code10_half: the "
+                                              r"charge at -500 ps moves by 0\.5[5-9] %.*pump_law_code10_half/pump_law_code10_half\.log"):
+        blockruns.pump_law(corner(tmp_path), tmp_path, 10)
+
+
+def test_pump_law_passes_a_drift_under_the_limit(tmp_path, fake_runs):
+    fake_runs(drift=0.008)
+    _, _, fit = blockruns.pump_law(corner(tmp_path), tmp_path, 10)
+    assert fit["shifts"]["charge at +500 ps"][2] == pytest.approx(0.004, rel=0.05)
+    assert fit["shifts"]["charge at 0 ps"][2] < 1e-4
+
+
+@pytest.mark.parametrize("damage, run", [("short", "pump_law_code10_a"), ("nan", "pump_law_code10_b")])
+def test_pump_law_raises_on_a_damaged_record(tmp_path, fake_runs, damage, run):
+    fake_runs(damage=damage)
+    with pytest.raises(SimulationError, match=rf"run {run}: .*{run}\.log"):
+        blockruns.pump_law(corner(tmp_path), tmp_path, 10)
+
+
+@pytest.mark.parametrize("error", [-500 * PS, 60 * PS])
+def test_pump_law_raises_on_a_charge_of_the_wrong_sign(tmp_path, fake_runs, error):
+    # a PFD that slipped a cycle pulses up for an early fb
+    flipped = lambda errors: np.where(np.isclose(errors, error, rtol=0, atol=1e-15), -1, 1) * known_charges(errors)
+    fake_runs(law=flipped)
+    pattern = rf"run pump_law_code10_\w+: the charge at {re.escape(f'{error / PS:+.0f}')} ps is [-+][.\d]+ fC, of the wrong sign"
+    with pytest.raises(SimulationError, match=pattern):
+        blockruns.pump_law(corner(tmp_path), tmp_path, 10)
 
 
 def test_pump_law_raises_on_a_wrong_phase_error(tmp_path, monkeypatch):
-    ref, fb, cycle_errors, chosen = blockruns.law_edges(blockruns.LAW_ERRORS)
-    late = fb.copy()
-    late[5] += 3e-12
-    time, columns = waveforms(ref, late, [])
-    monkeypatch.setattr(blockruns, "transient", lambda *arguments: (time, columns))
-    with pytest.raises(SimulationError, match=r"run pump_law_code10: phase error .* cycle 5.*\.log"):
+    def late(corner, folder, name, title, code, clocks, at_rest, stop, probes, step, held):
+        ref, fb = clocks
+        fb = np.array(fb)
+        fb[5] += 3e-12
+        return (*waveforms(ref, fb, []), 1.0)
+    monkeypatch.setattr(blockruns, "clocks_from_two_sources", lambda ref, fb: (np.array(ref), np.array(fb)))
+    monkeypatch.setattr(blockruns, "transient", late)
+    with pytest.raises(SimulationError, match=r"run pump_law_code10_\w+: phase error .* cycle 5.*\.log"):
         blockruns.pump_law(corner(tmp_path), tmp_path, 10)
+
+
+def steep_middle(errors):
+    """45 uA, and 15 uA more within 5 ps of zero, so 60 uA there."""
+    return 45e-6 * errors + 15e-6 * np.clip(errors, -5 * PS, 5 * PS)
+
+
+def test_cp_gain_figures_of_a_known_law():
+    points = np.array([-50, -5, 0, 5, 50]) * PS
+    found = cp.gain_figures(points, steep_middle(points), 5 * PS)
+    # least squares over the five points: sum(e q) / sum(e^2)
+    wide = 2 * (50 * PS * steep_middle(50 * PS) + 5 * PS * steep_middle(5 * PS)) / (2 * (2500 + 25) * PS ** 2)
+    assert found["gain near zero of the check points"][0] == pytest.approx(100 * 60e-6 / wide, rel=1e-9)
+    assert found["slope within 5 ps"][0] == pytest.approx(60e-6, rel=1e-9)
+    assert found["up gain beyond 5 ps"][0] == pytest.approx(45e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("inner", [15e-6, -15e-6])
+def test_cp_gain_run_on_a_known_law(tmp_path, fake_runs, inner):
+    runs = fake_runs(law=lambda errors: 45e-6 * errors + inner * np.clip(errors, -5 * PS, 5 * PS))
+    gain, cpu = cp.gain_near_zero(corner(tmp_path), tmp_path)
+    errors = np.array(CP_ERRORS)
+    charges = 45e-6 * errors + inner * np.clip(errors, -5 * PS, 5 * PS)
+    inside = np.abs(errors) <= 5 * PS
+    expected = 100 * np.polyfit(errors[inside], charges[inside], 1)[0] / np.polyfit(errors, charges, 1)[0]
+    assert gain == pytest.approx(expected, rel=1e-4)
+    assert (gain > 100) == (inner > 0)
+    assert cpu == 3.0
+    assert {call["name"]: call["step"] for call in runs.calls} == {"gain_a": 1e-12, "gain_b": 1e-12,
+                                                                   "gain_half": 0.5e-12}
+    assert all(call["held"] == 0.35 for call in runs.calls)
+
+
+def test_cp_gain_run_fails_when_the_half_step_moves_a_figure(tmp_path, fake_runs):
+    fake_runs(law=steep_middle, drift=0.012, beyond=0.0)
+    with pytest.raises(SimulationError, match=r"runs gain_a and gain_half: the charge at -50 ps moves by 0\.[56]\d %"
+                                              r".*gain_half/gain_half\.log"):
+        cp.gain_near_zero(corner(tmp_path), tmp_path)
+
+
+def fake_ngspice(stop_at, nan=False):
+    """run_timed() writing a power-up state and a record of i(vout), v(ref) and v(fb) to `stop_at`."""
+    decks = []
+
+    def run_timed(deck, folder, name, timeout=None):
+        folder = Path(folder)
+        decks.append(deck)
+        if name.endswith("_start"):
+            nodes = ("xpfd.up_second", "xpfd.dn_second", "xpfd.reset", "xcp.gate_n", "iref_cp")
+            (folder / f"{name}.ic").write_text("".join(f".ic v({node})=0.1\n" for node in nodes))
+        else:
+            currents = ["nan" if nan and index == 20 else "0" for index in range(50)]
+            rows = [f" {moment:.12e} {current} 0 0" for moment, current in zip(np.linspace(0, stop_at, 50), currents)]
+            write(folder / f"{name}.txt", [" time i(vout) v(ref) v(fb)", *rows])
+        return "", 2.5
+    return run_timed, decks
+
+
+@pytest.mark.parametrize("stop_at, nan, message", [(9e-9, False, "the record ends at 9.000 ns, before 10.000 ns"),
+                                                   (10e-9, True, "NaN")])
+def test_transient_refuses_a_short_or_garbled_record(tmp_path, monkeypatch, stop_at, nan, message):
+    run_timed, _ = fake_ngspice(stop_at, nan)
+    monkeypatch.setattr(blockruns, "run_timed", run_timed)
+    with pytest.raises(SimulationError, match=message):
+        blockruns.transient(corner(tmp_path), tmp_path, "law", "law: title", 10, "", "", 10e-9,
+                            ["i(vout)", "v(ref)", "v(fb)"], 1e-12, 0.3)
+
+
+def test_transient_runs_at_the_step_and_output_asked(tmp_path, monkeypatch):
+    run_timed, decks = fake_ngspice(10e-9)
+    monkeypatch.setattr(blockruns, "run_timed", run_timed)
+    time, columns, cpu = blockruns.transient(corner(tmp_path), tmp_path, "law", "law: title", 10, "", "", 10e-9,
+                                             ["i(vout)", "v(ref)", "v(fb)"], 0.5e-12, 0.3)
+    assert cpu == 5.0 and time[-1] == pytest.approx(10e-9)
+    assert "tran 5.000e-13 1.000000e-08 0 5.000e-13" in decks[1]
+    assert all("\nvout out 0 0.3\n" in deck for deck in decks)
+
+
+def test_pfd_pump_deck_holds_the_output_where_asked(tmp_path):
+    deck = blockruns.pfd_pump_deck(corner(tmp_path), "title", 10, "", [], held=0.3)
+    assert "\nvout out 0 0.3\n" in deck
+    assert f"\nvout out 0 {blockruns.HELD_OUTPUT:g}\n" in blockruns.pfd_pump_deck(corner(tmp_path), "title", 10, "", [])
 
 
 @pytest.mark.parametrize("up_width, down_width", [(40e-12, 36e-12), (36e-12, 40e-12)])
@@ -306,7 +605,7 @@ def test_reset_pulse_widths(tmp_path, monkeypatch, up_width, down_width):
         up[(time >= moment + 60e-12) & (time < moment + 60e-12 + up_width + extra)] = VDD
         down[(time >= moment + 60e-12) & (time < moment + 60e-12 + down_width + extra)] = VDD
     columns.update({"v(up)": up, "v(dn)": down})
-    monkeypatch.setattr(blockruns, "transient", lambda *arguments: (time, columns))
+    monkeypatch.setattr(blockruns, "transient", lambda *arguments: (time, columns, 1.0))
     mean, found_up, found_down = blockruns.reset_pulse(corner(tmp_path), tmp_path)
     assert found_up == pytest.approx(up_width, abs=1.5e-12)
     assert found_down == pytest.approx(down_width, abs=1.5e-12)
@@ -320,7 +619,7 @@ def test_reset_pulse_raises_without_a_down_pulse(tmp_path, monkeypatch):
     for moment in rising:
         up[(time >= moment + 60e-12) & (time < moment + 100e-12)] = VDD
     columns.update({"v(up)": up, "v(dn)": np.zeros_like(time)})
-    monkeypatch.setattr(blockruns, "transient", lambda *arguments: (time, columns))
+    monkeypatch.setattr(blockruns, "transient", lambda *arguments: (time, columns, 1.0))
     with pytest.raises(SimulationError, match=r"run reset_pulse: 0 pulses .*reset_pulse\.log"):
         blockruns.reset_pulse(corner(tmp_path), tmp_path)
 
