@@ -13,7 +13,7 @@ from sim.spice import OPTIONS, Corner, SimulationError
 
 SEEDS        = range(1, 31)
 GAIN_CODE    = 10
-PHASES_PS    = (-50, -30, -20, -10, -5, -3, -1, 0, 1, 3, 5, 10, 20, 30, 50)
+PHASES_PS    = (-50, -20, -10, -5, -3, 0, 3, 5, 10, 20, 50)
 NEAR         = 5e-12      # s, the slope near zero is taken within this
 
 
@@ -67,10 +67,11 @@ def gain_near_zero(corner, folder):
 
     One cycle at each phase error after a lead-in, as the model bench's
     charge law is run, at a step checked by halving it on -50, -5, 0, +5
-    and +50 ps."""
+    and +50 ps, and halved once more where that check fails."""
     phases = [ps * 1e-12 for ps in PHASES_PS]
-    errors, charges, _, cpu = blockruns.charge_law(corner, folder, "gain", GAIN_CODE, phases, NEAR,
-                                                   pump.MIDDLE, figures=gain_figures)
+    errors, charges, _, cpu, step = blockruns.charge_law(corner, folder, "gain", GAIN_CODE, phases, NEAR,
+                                                         pump.MIDDLE, figures=gain_figures)
+    print(f"gain runs at a {step * 1e12:g} ps step, checked at {step * 0.5e12:g} ps")
     for phase, amount in zip(errors, charges):
         print(f"phase {phase * 1e12:+6.1f} ps   charge {amount * 1e15:+9.4f} fC")
     return charge.gain_near_zero_pct(errors, charges), sum(cpu.values())

@@ -32,7 +32,8 @@ SPUR_INTEGER = 1                               # I of the fractional sweep
 AVERAGE     = 64                               # reference cycles, lock row's average
 TOLERANCE   = 0.5e6                            # Hz
 AFTER_LOCK  = 600                              # reference cycles run on after LOCKED
-LAW_CODE    = 10                               # pump code of the charge law and noise runs
+NOISE_CODE  = 10                               # pump code of the noise run
+LAW_CHANNEL = (1, 40, True)                    # the charge law serves this channel's code and voltage
 GAIN_SPAN   = 40e-12                           # s, the law's slope near lock is fitted inside this
 PLOT        = "phase_noise.png"
 PLOT_SIZE   = 100_000
@@ -72,15 +73,6 @@ def every_channel():
         yield integer, 0, False
         for fraction in range(1, 64):
             yield integer, fraction, True
-
-
-def trimmed_loop(data, pumps, impedance, integer, fraction, fractional):
-    """The loop of one channel with the model's trim and the 50 mV curve's slope."""
-    choice = loopsim.model_trim(data, integer, fraction, fractional)
-    band, icp, target = choice.band, choice.icp, choice.target
-    voltage = float(np.interp(target, data.hertz[band], data.volts))
-    kvco = data.slope(band, voltage)
-    return pll.Loop(pumps[icp], kvco, target / channel.F_REF, impedance), band, icp, target
 
 
 @dataclass(frozen=True)
@@ -159,10 +151,10 @@ def lock_points(corner, folder, data, codes, logs):
     return points, levels, curves
 
 
-# The ring-noise run's operating point fails at some control voltages (an
-# inner node at -5 kV at 0.3143 V, band 20, typical), so the run is taken at
-# the nearest voltage within 2 mV that solves. Its noise is scaled to each
-# channel's frequency in any case.
+# The ring-noise run can still refuse a control voltage (its kick-linearity
+# check failed at 0.2 and 0.35 V at slow in runs of the ring alone), so the
+# run is taken at the nearest voltage within 2 mV that passes, and the log
+# says so. Its noise is scaled to each channel's frequency in any case.
 def ring_at(corner, folder, band, voltage, measure=ringnoise.ring_noise):
     """(ring noise, voltage run, first failure or None) near `voltage`."""
     first = None
@@ -248,10 +240,8 @@ def measure(corner, folder):
     lap("PFD near window")
     runs["pumps"] = blockruns.pump_table(corner, folder / "pump")
     lap("pump currents of 32 codes")
-    runs["law"] = blockruns.pump_law(corner, folder / "pump_law", LAW_CODE)
-    lap(f"pump charge against phase error at code {LAW_CODE}")
-    runs["noise"] = blockruns.pump_noise(corner, folder / "pump_noise", LAW_CODE)
-    lap(f"pump noise at code {LAW_CODE}")
+    runs["noise"] = blockruns.pump_noise(corner, folder / "pump_noise", NOISE_CODE)
+    lap(f"pump noise at code {NOISE_CODE}")
     return runs
 
 
@@ -281,13 +271,6 @@ def run(corner, folder):
     freq, z = runs["filter"]
     impedance = pll.MeasuredImpedance(freq, z)
     table = runs["pumps"]
-    errors, charges, fit = runs["law"]
-    slope = charge.local_slope(errors, charges, GAIN_SPAN)
-    # The law is run over +-100 ps only, and a polynomial fitted there turns
-    # over within the modulator's +-0.4 ns, so the spur takes the two sides'
-    # gains and no higher terms
-    mismatch = charge.side_mismatch(errors, charges, GAIN_SPAN)
-    pumps, gain = charge.effective_currents(table, slope, LAW_CODE)
     noise_freq, noise_current = runs["noise"]
     print(f"filter: |Z| {abs(impedance(np.array([1e5]))[0]) / 1e3:.1f} kOhm at 100 kHz, "
           f"{abs(impedance(np.array([3e6]))[0]) / 1e3:.2f} kOhm at 3 MHz")
@@ -299,12 +282,6 @@ def run(corner, folder):
               f"{judged.bracket * 1e12:.2f} ps beyond)")
     print(f"PFD near window taken {near.window * 1e12:.2f} ps, {near.runs} runs at a "
           f"{near.step * 1e12:g} ps step, bracket held at {near.check * 1e12:g} ps")
-    print(f"pump law at code {LAW_CODE}: slope within {GAIN_SPAN * 1e12:.0f} ps {slope * 1e6:.2f} uA, "
-          f"{gain:.3f} times the DC "
-          f"current; mismatch {fit['mismatch'] * 100:+.2f} %, offset {fit['offset'] * 1e15:+.3f} fC, "
-          f"a2 {fit['a2']:.3e} C/s^2, a3 {fit['a3']:.3e} C/s^3, zero charge at "
-          f"{fit['crossing_time'] * 1e12:+.2f} ps; sides beyond {GAIN_SPAN * 1e12:.0f} ps differ by "
-          f"{mismatch * 100:+.2f} %")
 
     # the logic's codes for every channel, around this corner's curves
     started = seconds()
@@ -321,6 +298,21 @@ def run(corner, folder):
           f"near the lock voltages {seconds() - started:.0f} s")
     for band, volts in grids.items():
         print(f"band {band}: {volts[0]:.3f} to {volts[-1]:.3f} V in {GRID_STEP * 1e3:.0f} mV steps")
+
+    # charge law at the pump code and lock voltage of the channel it serves
+    served = points[LAW_CHANNEL]
+    started = seconds()
+    errors, charges, fit = blockruns.pump_law(corner, folder / "pump_law", served.icp, served.voltage)
+    print(f"cpu: charge law {seconds() - started:.0f} s")
+    slope = charge.local_slope(errors, charges, GAIN_SPAN)
+    mismatch = charge.side_mismatch(errors, charges, GAIN_SPAN)
+    pumps, gain = charge.effective_currents(table, slope, served.icp)
+    print(f"pump law at {served.line()}, output held at the lock voltage, {fit['step'] * 1e12:g} ps step: "
+          f"slope within {GAIN_SPAN * 1e12:.0f} ps {slope * 1e6:.2f} uA, {gain:.3f} times the DC current; "
+          f"sides beyond {GAIN_SPAN * 1e12:.0f} ps differ by {mismatch * 100:+.2f} %, zero charge at "
+          f"{fit['crossing_time'] * 1e12:+.2f} ps, charge {charges[0] * 1e15:+.3f} fC at "
+          f"{errors[0] * 1e12:+.0f} ps and {charges[-1] * 1e15:+.3f} fC at {errors[-1] * 1e12:+.0f} ps")
+    law_table = pll.ChargeTable(errors, charges, pumps[served.icp])
     loops = {item: pll.Loop(pumps[point.icp], point.kvco, point.target / channel.F_REF, impedance)
              for item, point in points.items()}
 
@@ -363,7 +355,7 @@ def run(corner, folder):
           f"L(1 MHz) {10 * np.log10(np.interp(1e6, ring.freq, ring.s_phi) / 2):.1f} dBc/Hz, "
           f"ISF rms {ring.isf_rms:.3f}, q_max {ring.q_max * 1e15:.2f} fC")
     share = reset_time / PERIOD
-    print(f"pump noise at code {LAW_CODE}: {np.sqrt(np.interp(1e6, noise_freq, noise_current)) * 1e12:.2f} "
+    print(f"pump noise at code {NOISE_CODE}: {np.sqrt(np.interp(1e6, noise_freq, noise_current)) * 1e12:.2f} "
           f"pA/rtHz at 1 MHz with both switches on, times the on-time share {share:.4f}")
     temp = corner.temp
     grid = np.logspace(4, 8, 401)
@@ -371,7 +363,7 @@ def run(corner, folder):
     # The pump's noise scales with its current and the ring's with the
     # square of its frequency, from the one code and band that were run
     def noise_of(loop, target, sequence=None, fraction=0):
-        pump_density = pll.pump_noise(grid, noise_freq, noise_current, reset_time, loop.icp, pumps[LAW_CODE])
+        pump_density = pll.pump_noise(grid, noise_freq, noise_current, reset_time, loop.icp, pumps[NOISE_CODE])
         vco_density = pll.ring_noise(grid, ring.freq, ring.s_phi, ring.frequency, target)
         control = pll.resistor_noise(grid, temp, *filter_values(rscale, cscale))
         reference = None
@@ -407,16 +399,21 @@ def run(corner, folder):
     print(f"worst fractional jitter {worst_fractional[0]:.3f} ps at {worst_fractional[1].line()}")
     print(f"cpu: fractional jitter of {len(fractional_jitter)} channels {seconds() - started:.0f} s")
 
-    # fractional spur over F = 1 to 63 at one I, the model's trim
+    # The spur takes the measured law of one channel, scaled to each
+    # channel's pump current; the held output stands at that channel's lock
+    # voltage, not at each channel's own.
     spurs = []
     for fraction in range(1, 64):
+        item = (SPUR_INTEGER, fraction, True)
         sequence = mash.sequence(SPUR_INTEGER, fraction, mash.DITHER_PERIOD)
-        loop, band, icp, target = trimmed_loop(data, pumps, impedance, SPUR_INTEGER, fraction, True)
-        level, where = pll.fractional_spur(loop, sequence, fraction, mismatch)
-        spurs.append((level, where, fraction))
-    worst_spur = max(spurs)
-    print(f"worst fractional spur {worst_spur[0]:.2f} dBc at {worst_spur[1] / 1e6:.3f} MHz (I {SPUR_INTEGER}, "
-          f"F {worst_spur[2]}, the model's own trim)")
+        try:
+            level, where = pll.fractional_spur(loops[item], sequence, fraction, law_table)
+        except ValueError as error:
+            raise BenchError(f"fractional spur at {points[item].name}: {error}") from None
+        spurs.append((level, where, points[item]))
+    worst_spur = max(spurs, key=lambda row: row[0])
+    print(f"worst fractional spur {worst_spur[0]:.2f} dBc at {worst_spur[1] / 1e6:.3f} MHz at "
+          f"{worst_spur[2].line()}, measured law")
     print(f"cpu time {seconds():.0f} s, Python, Icarus and ngspice; wall time {time.monotonic() - begun:.0f} s")
 
     print(f"bw_min_mhz = {low[0] / 1e6:.3f}")

@@ -32,7 +32,7 @@ SHOWN       = 10         # cycles between logged values
 START_ERROR = 0.0        # s, first fb edge after its reference edge
 AGREEMENT   = 0.01       # share of the step, ring phase against its monitor
 
-LAW_ERRORS  = tuple(step * 10e-12 for step in range(-4, 5))   # s, fb against ref
+LAW_ERRORS  = tuple(ps * 1e-12 for ps in (-200, -100, -40, -30, -20, -10, 0, 10, 20, 30, 40, 100, 200))
 LAW_SPAN    = 40e-12     # s, the law's slope near lock is fitted inside this
 KVCO_SPAN   = 10e-3      # V, on each side of the lock voltage
 
@@ -265,10 +265,8 @@ def measure_loop(corner, folder, setting):
     freq, z = blockruns.filter_transfer(corner, folder / "filter")
     impedance = pll.MeasuredImpedance(freq, z)
 
-    # The law's deck holds the pump output at its middle level, not at the
-    # lock voltage, so the printed hold names the level used.
-    held = blockruns.HELD_OUTPUT
-    errors, charges, _ = blockruns.pump_law(corner, folder / "law", setting.pump, errors=LAW_ERRORS)
+    held = setting.voltage
+    errors, charges, _ = blockruns.pump_law(corner, folder / "law", setting.pump, held, errors=LAW_ERRORS)
     current = charge.local_slope(errors, charges, LAW_SPAN)
 
     levels = [setting.voltage - KVCO_SPAN, setting.voltage + KVCO_SPAN]

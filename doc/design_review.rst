@@ -13,7 +13,8 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan, and who worked concrete cases through it. A second
 reading of the plan added three cases (R2-1 to R2-3). The first transistor loop was
 then reviewed from its netlists, benches, logs and a whole sign-off run, and the
-repaired plan once more (RV-1 to RV-15, section 2). Each finding below has its
+repaired plan once more (RV-1 to RV-15, section 2). The locked loop was reviewed
+from its netlists, benches, tests and a whole sign-off run (RL-1 to RL-11, section 3). Each finding below has its
 failing case, its severity, the fix taken into the design and the run or test that
 covers it. A covering run marked *not built* does not exist yet, and one marked *no
 figure yet* runs but gives no figure. Their rows stand in the pending list of the
@@ -310,3 +311,115 @@ review and of the second reading of the repaired plan, in the same form as secti
      - medium
      - 1600 active fins at the least code, gm/Id checked at the fast corner.
      - ``pump_mismatch`` at the least code at every corner.
+
+3. Findings on the locked loop
+==============================
+
+The loop that locked at typical and slow was reviewed from its netlists, benches,
+tests and a whole sign-off run, with single-block runs, a trace of where every figure
+comes from and a study of the settling deck's cost. The table below gives its
+findings in the same form as section 1.
+
+.. list-table:: Findings on the locked loop
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RL-1
+     - The charge law was integrated at a settling run's step. At slow, code 10,
+       the up and down gains beyond 40 ps differed by 8.16 % at a 50 ps step and by
+       4.70 % at 1 ps, and the law was fitted over +-100 ps and extrapolated to the
+       modulator's +-0.45 ns.
+     - high
+     - The law runs at a converged step over -0.5 to +0.5 ns and is rerun at half
+       the step on a subset of its points. The bench fails when a law figure moves
+       by 0.5 % or more. The spur model interpolates the measured table and refuses
+       errors outside it.
+     - COVER_RL1
+   * - RL-2
+     - The model rows used the model's own trim. At 6.0 GHz, typical, the logic
+       picks pump code 9 and the model 14, and the bandwidth falls from 3.13 to
+       2.34 MHz.
+     - high
+     - Every model row takes the band, pump and preset codes of the logic's own
+       calibration at the corner, and KVCO at the lock voltage is measured over
+       +-10 mV.
+     - COVER_RL2
+   * - RL-3
+     - The logic misses its budgets (band search 142 reference cycles against 75,
+       slow lock from reset 5.284 us against 5 us, trim code 5 codes off at
+       typical), so the planted search fault cannot show.
+     - high
+     - The search counts a faster clock or estimates the band from one count, and
+       the trim's counts are centred on the predicted lock code.
+     - Logic bench and the ``logic_search_sign`` fault, *not built yet* (listed in
+       the pending list with the bench's misses).
+   * - RL-4
+     - The model bench's own measurement code had no tests, so doubling the reset
+       share or the effective current, flipping the side mismatch or scaling the ring
+       noise by f instead of f squared passed every test.
+     - medium
+     - The functions moved into ``sim/`` and ``model/`` with known-answer tests.
+     - pytest (``tests/test_charge.py``, ``tests/test_pll.py``,
+       ``tests/test_loopsim.py``). Each test was seen to fail on its variant in a
+       copy outside CI.
+   * - RL-5
+     - The agreement row compared the settling run with the time-domain model, while
+       the rows come from the phase-domain model, and the step bench was not in the
+       sign-off run.
+     - high
+     - The step bench compares the phase-domain model's closed-loop response, built
+       from its own measured inputs, with the settling run, and is declared as
+       ``step``.
+     - COVER_RL5
+   * - RL-6
+     - Settling runs that lock do not end inside their limit (the fast 6.0 GHz run
+       settles 1187.6 ns after release when run alone, and passes 30 minutes beside
+       the other benches).
+     - high
+     - An 8-bit preset DAC, an early stop centred on its measured offset, and no more
+       ngspice processes at once than cores.
+     - ``lock_integer`` at fast, ``lock_fractional`` and ``model_agreement``,
+       *not built yet* (listed in the pending list).
+   * - RL-7
+     - With ``en`` low the pump cuts its own bias, so at the release its replica
+       stands 110 to 154 mV off the output, and 3.7 uA still leaks at slow.
+     - medium
+     - Mirrors and replica amplifier stay biased while disabled, and ``en`` gates
+       each unit's switch.
+     - ``cp`` bench figures of the replica's error and the disabled leakage,
+       *not built yet* (listed in the pending list).
+   * - RL-8
+     - At slow the charge law bends by about 5 % across zero phase error while the
+       modulator moves the error over +-0.45 ns, so the loop folds the modulator's
+       noise into tones.
+     - high
+     - In fractional mode the pump adds a constant offset of about an eighth of the
+       selected units, so the loop works on one side of the law.
+     - ``fractional_spur`` at every corner, *not built yet* (the offset; the row is
+       listed in the pending list with its converged figure).
+   * - RL-9
+     - The lock-from-reset model took the PFD's reset pulse and ``near`` window from
+       constants, and the ring-noise run's operating point failed at 0.31602 V, the
+       6.0 GHz lock voltage at typical.
+     - medium
+     - Both detector figures come from the corner's block runs, and the ring-noise
+       run starts from a transient.
+     - COVER_RL9
+   * - RL-10
+     - The lock transient was drawn by a PNG encoder of the bench's own, with no
+       axes or units.
+     - low
+     - matplotlib with labelled axes.
+     - The committed plot of the slow 6.0 GHz settling run.
+   * - RL-11
+     - The pump codes in use run 0 to 18 of 31, and code 0 is chosen at fast.
+     - medium
+     - The trim range is re-centred so that every channel lands at least two codes
+       inside both ends.
+     - The ``model`` bench's line of pump codes in use; the re-centred range is
+       *not built yet* (listed in the pending list).

@@ -49,6 +49,7 @@ LAW_FIRST_EDGE = 2e-9                # s, first ref edge of a law run
 LAW_SIGN      = 50e-12               # s, |error| from which a cycle's charge must take its sign
 HALF_STEP_LIMIT = 0.005              # share a law figure may move when the step is halved
 LAW_PROCESSES = 2                    # law decks run side by side
+LAW_REFINE    = 1                    # halvings of the step allowed after a failed check
 
 CODES         = 32
 
@@ -678,6 +679,10 @@ def law_figures(errors, charges, near):
     return found
 
 
+class StepNotConverged(SimulationError):
+    """A law figure moved by HALF_STEP_LIMIT or more when the step was halved."""
+
+
 def half_step_shifts(full, half, runs, logs, limit=HALF_STEP_LIMIT):
     """{figure: (value, half-step value, shift)}; raises where a figure moves by `limit` or more.
 
@@ -690,7 +695,7 @@ def half_step_shifts(full, half, runs, logs, limit=HALF_STEP_LIMIT):
         other = half[figure][0]
         shift = abs(other - value) / scale if scale > 0 else np.inf
         if not np.isfinite(shift) or shift >= limit:
-            raise SimulationError(f"runs {runs[0]} and {runs[1]}: the {figure} moves by {shift * 100:.2f} % "
+            raise StepNotConverged(f"runs {runs[0]} and {runs[1]}: the {figure} moves by {shift * 100:.2f} % "
                                   f"when the step is halved, under {limit * 100:g} % needed "
                                   f"({value:.5g} against {other:.5g}); see {logs[1]} and {logs[0]}")
         shifts[figure] = (value, other, shift)
@@ -729,7 +734,26 @@ def law_deck(corner, folder, name, code, errors, held, step):
 
 
 def charge_law(corner, folder, name, code, errors, near, held=HELD_OUTPUT, step=LAW_STEP,
-               figures=law_figures):
+               figures=law_figures, refine=LAW_REFINE):
+    """(errors, charges, shifts, cpu, step) of a charge law at a step that holds when halved.
+
+    The law is run as checked_law runs it. Where a figure moves by
+    HALF_STEP_LIMIT or more, the whole law is run again at the half step
+    and checked at a quarter, up to `refine` times, each try in a folder of
+    its own. The step returned is the one whose law is returned."""
+    for attempt in range(refine + 1):
+        where = Path(folder) / f"step{step * 1e15:.0f}fs" if attempt else Path(folder)
+        try:
+            return (*checked_law(corner, where, name, code, errors, near, held, step, figures), step)
+        except StepNotConverged as error:
+            if attempt == refine:
+                raise
+            print(f"{name}: {error}; the law runs again at a {step * 0.5e12:g} ps step", flush=True)
+            step /= 2
+
+
+def checked_law(corner, folder, name, code, errors, near, held=HELD_OUTPUT, step=LAW_STEP,
+                figures=law_figures):
     """(errors, charges, shifts, cpu) of a charge law whose step is checked by halving it.
 
     The law is run at `step` in up to two decks side by side, each in a
@@ -795,7 +819,7 @@ def pump_law(corner, folder, code, held=HELD_OUTPUT, *, errors=LAW_ERRORS, step=
     fit is that of fit_law over every point, and also holds the step, the
     half-step figures as "shifts" and the CPU seconds of each run as "cpu"."""
     name = f"pump_law_code{code}"
-    errors, charges, shifts, cpu = charge_law(corner, folder, name, code, errors, LAW_NEAR, held, step)
+    errors, charges, shifts, cpu, step = charge_law(corner, folder, name, code, errors, LAW_NEAR, held, step)
     try:
         fit = fit_law(errors, charges)
     except MeasurementError as error:

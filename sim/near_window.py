@@ -20,8 +20,8 @@ from sim.spice import SimulationError, read_table, run
 CODE        = 10                                 # pump code of the runs
 LEAD_IN     = 1                                  # zero-error cycles before the judged ones
 FIRST_GRID  = tuple(step * 80e-12 for step in range(1, 7))    # s, each side
-INSIDE      = 9                                  # errors placed inside each bracket a run
-RESOLUTION  = 1e-12                              # s, bracket on the phase error at the end
+INSIDE      = 4                                  # errors placed inside each bracket a run
+RESOLUTION  = 4e-12                              # s, bracket on the phase error at the end
 MOST_RUNS   = 6                                  # narrowing runs before the search gives up
 MAX_STEP    = 10e-12                             # s, search runs; trap stopped at 20 ps
 SAMPLE      = 0.95                               # share of the cycle at which near is read

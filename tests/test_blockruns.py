@@ -283,17 +283,19 @@ def waveforms(rising_ref, rising_fb, pulses, delay=28e-12):
 
 PS = 1e-12
 KNOWN = {"slope": 45e-6, "mismatch": 0.06, "offset": 30e-18, "a2": 0.0, "a3": 0.0}
-CP_ERRORS = tuple(ps * PS for ps in (-50, -30, -20, -10, -5, -3, -1, 0, 1, 3, 5, 10, 20, 30, 50))
+CP_ERRORS = tuple(ps * PS for ps in (-50, -20, -10, -5, -3, 0, 3, 5, 10, 20, 50))
 
 
 class FakeRuns:
     """transient() for law decks: each cycle's net charge as one 200 ps rectangle after its edges.
 
     `drift` scales the charge at |error| >= `beyond` by (1 + drift * step / 1 ps),
-    a law that has not converged in its step."""
+    a law that has not converged in its step. With `stubborn` the half-step
+    runs alone carry it, whatever their step, so that no halving converges."""
 
-    def __init__(self, law=KNOWN, drift=0.0, beyond=400 * PS, damage=None, history=0.0):
+    def __init__(self, law=KNOWN, drift=0.0, beyond=400 * PS, damage=None, history=0.0, stubborn=False):
         self.law, self.drift, self.beyond, self.damage, self.history = law, drift, beyond, damage, history
+        self.stubborn = stubborn
         self.calls = []
 
     def __call__(self, corner, folder, name, title, code, clocks, at_rest, stop, probes, step, held):
@@ -302,7 +304,8 @@ class FakeRuns:
                            "cycles": len(ref), "stop": stop})
         errors = fb - ref
         charges = self.law(errors) if callable(self.law) else blockruns.law(self.law, errors)
-        charges = np.where(np.abs(errors) >= self.beyond, charges * (1 + self.drift * step / PS), charges)
+        drift = (self.drift if name.endswith("_half") else 0.0) if self.stubborn else self.drift * step / PS
+        charges = np.where(np.abs(errors) >= self.beyond, charges * (1 + drift), charges)
         charges[1:] += self.history * errors[:-1]
         pulses = [(moment + 50 * PS, 200 * PS, amount / (200 * PS)) for moment, amount in zip(ref, charges)]
         time, columns = waveforms(ref, fb, pulses)
@@ -362,7 +365,7 @@ def test_deck_orders_sweep_down_after_the_checks():
     assert abs((lead + len(first)) - (2 * (lead + 5) + lead + len(second))) <= 1
     first, second, checks = blockruns.deck_orders(CP_ERRORS, 5 * PS)
     assert np.array(first[:6]) / PS == pytest.approx([-50, -5, 0, 5, 50, 50])
-    assert np.array(second) / PS == pytest.approx([-20, -30, -50])
+    assert np.array(second) / PS == pytest.approx([-50])
 
 
 def test_deck_orders_leave_the_second_deck_empty_for_a_short_law():
@@ -468,10 +471,22 @@ def test_pump_law_takes_the_sweep_and_not_the_check_cycles(tmp_path, fake_runs):
         assert charges[index] == pytest.approx(known_charges([error * PS])[0] + 1e-6 * before * PS, abs=0.5e-18)
 
 
-def test_pump_law_raises_when_the_half_step_moves_a_figure(tmp_path, fake_runs):
-    fake_runs(drift=0.012)
+def test_pump_law_halves_the_step_once_when_a_figure_moves(tmp_path, fake_runs, capsys):
+    runs = fake_runs(drift=0.012)
+    errors, charges, fit = blockruns.pump_law(corner(tmp_path), tmp_path, 10)
+    assert fit["step"] == 0.5e-12
+    assert "charge at -500 ps moves by 0.5" in capsys.readouterr().out
+    steps = [(call["name"], call["step"]) for call in runs.calls]
+    assert ("pump_law_code10_half", 0.25e-12) in steps and ("pump_law_code10_a", 0.5e-12) in steps
+    assert fit["shifts"]["charge at -500 ps"][2] == pytest.approx(0.003, rel=0.05)
+    assert all(call["folder"] == call["name"] for call in runs.calls)
+
+
+def test_pump_law_raises_when_halving_does_not_converge(tmp_path, fake_runs):
+    fake_runs(drift=0.012, stubborn=True)
     with pytest.raises(SimulationError, match=r"runs pump_law_code10_a and pump_law_code10_half: the "
-                                              r"charge at -500 ps moves by 0\.5[5-9] %.*pump_law_code10_half/pump_law_code10_half\.log"):
+                                              r"charge at -500 ps moves by 1\.[12]\d %.*step500fs/"
+                                              r"pump_law_code10_half/pump_law_code10_half\.log"):
         blockruns.pump_law(corner(tmp_path), tmp_path, 10)
 
 
@@ -543,9 +558,9 @@ def test_cp_gain_run_on_a_known_law(tmp_path, fake_runs, inner):
 
 
 def test_cp_gain_run_fails_when_the_half_step_moves_a_figure(tmp_path, fake_runs):
-    fake_runs(law=steep_middle, drift=0.012, beyond=0.0)
-    with pytest.raises(SimulationError, match=r"runs gain_a and gain_half: the charge at -50 ps moves by 0\.[56]\d %"
-                                              r".*gain_half/gain_half\.log"):
+    fake_runs(law=steep_middle, drift=0.012, beyond=0.0, stubborn=True)
+    with pytest.raises(SimulationError, match=r"runs gain_a and gain_half: the charge at -50 ps moves by 1\.[12]\d %"
+                                              r".*step500fs/gain_half/gain_half\.log"):
         cp.gain_near_zero(corner(tmp_path), tmp_path)
 
 

@@ -311,8 +311,8 @@ def fake_inputs(monkeypatch, calls, skew=0.0):
         freq = blockruns.sweep_points(blockruns.AC_START, blockruns.AC_STOP, blockruns.AC_DECADE)
         return freq, pll.filter_impedance(freq, blockruns.R1, blockruns.C1, blockruns.C2, blockruns.R3, blockruns.C3)
 
-    def pump_law(corner, folder, code, errors):
-        calls.append(("law", code, tuple(errors)))
+    def pump_law(corner, folder, code, held, *, errors):
+        calls.append(("law", code, tuple(errors), held))
         errors = np.array(errors)
         beyond = np.clip(np.abs(errors) - 40e-12, 0, None) * np.sign(errors)
         return errors, LAW_SLOPE * errors + 20e-6 * beyond + skew * errors ** 2, {}
@@ -338,8 +338,9 @@ def test_loop_is_built_from_its_measured_inputs(monkeypatch, tmp_path):
     freq = np.array([1e5, 1e6, 1e7])
     assert inputs.model.impedance(freq) == pytest.approx(blockruns.network_impedance(freq), rel=1e-6)
     law = [call for call in calls if call[0] == "law"]
-    assert len(law) == 1 and law[0][1] == chosen.pump
-    assert max(abs(error) for error in law[0][2]) == pytest.approx(40e-12)
+    assert len(law) == 1 and law[0][1] == chosen.pump and law[0][3] == chosen.voltage
+    assert max(abs(error) for error in law[0][2]) == pytest.approx(200e-12)
+    assert inputs.held == chosen.voltage
     sweep = [call for call in calls if call[0] == "sweep"]
     levels = [pytest.approx(chosen.voltage - 0.01), pytest.approx(chosen.voltage + 0.01)]
     assert sweep == [("sweep", {chosen.band: levels}, 1)]
