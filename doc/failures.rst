@@ -451,3 +451,24 @@ picosecond than its DC current: the charge-law slope is 62.7 uA against 44.85 uA
 code 10 (typical), and the ratio holds at slow and fast. The model takes every code's
 current scaled by that ratio. The cause is not found; charge stored on the pump's source
 nodes and released into the output is the suspect.
+
+**Charge law at a settling run's step.** The charge law of the model bench ran at a 50 ps
+maximum step and the cp bench's gain run at 20 ps. At slow, code 10, the up and down gains
+beyond 40 ps differed by 8.16 % at 50 ps and by 4.70 % at 1 ps, and the cp bench's gain near
+zero read 114.3 % at 20 ps and 108.6 % at 1 ps. Both runs now take a 1 ps step, rerun their
+check points at half of it and fail when a law figure moves by 0.5 % or more. At fast the
+gain run's charge at -5 ps moved 0.85 % between 1 and 0.5 ps, so a law whose check fails is
+run once more at half its step and checked at a quarter.
+
+**Charge law that depends on the cycle before.** At slow, code 10, 1 ps step, the charge
+at +5 ps read 0.2727 fC after a cycle at zero error, 0.2823 fC after one at -500 ps and
+0.2663 fC after one at +500 ps. With the half-step check points placed among the law's own
+cycles the side mismatch over 40 to 100 ps read 7.57 %, against 4.08 % in a plain sweep.
+The law is now one sweep down from +500 ps, and the check cycles serve the half-step
+comparison only. In lock the modulator moves the error by hundreds of picoseconds a cycle,
+so a swept table still carries about 1 % at +-100 ps.
+
+**First fb edge inside the reset.** A law run that began at -500 ps put its first ``fb``
+edge inside the PFD's reset, the detector slipped a cycle and read +130 fC at -500 ps, and
+the half-step check passed because both runs slipped alike. Law runs now place their first
+``ref`` edge 2 ns in, and a charge of the wrong sign beyond 50 ps fails the run.

@@ -127,7 +127,7 @@ def transient(corner, folder, name, errors, step):
     ref, fb, _, _ = cycle_edges(errors)
     stop = ref[-1] + PERIOD
     probes = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(near)"]
-    state = blockruns.start_state(corner, folder, name, CODE, clocks_from_two_sources([], []))
+    state, _ = blockruns.start_state(corner, folder, name, CODE, clocks_from_two_sources([], []))
     title = (f"{name}: schematic transistor run of pfd, cp and bias, near against the pump pulse, "
              f"pump code {CODE}, {step * 1e12:g} ps maximum step")
     control = [f".include {state.name}", ".control", "set wr_singlescale", "set wr_vecnames",

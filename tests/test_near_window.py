@@ -202,7 +202,7 @@ def test_a_trap_run_stopped_on_a_small_step_is_run_again_with_gear(tmp_path, mon
         return ""
 
     monkeypatch.setattr(near_window, "run", fake_run)
-    monkeypatch.setattr(near_window.blockruns, "start_state", lambda *args: tmp_path / "state.ic")
+    monkeypatch.setattr(near_window.blockruns, "start_state", lambda *args: (tmp_path / "state.ic", 1.0))
     monkeypatch.setattr(near_window.blockruns, "pfd_pump_deck",
                         lambda corner, title, code, clocks, control: ".options method=trap\n" + "\n".join(control))
     time, columns = near_window.transient(CORNER, tmp_path, "near_up1", [120e-12], near_window.MAX_STEP)
