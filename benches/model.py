@@ -5,6 +5,7 @@
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -283,27 +284,43 @@ def run(corner, folder):
     print(f"PFD near window taken {near.window * 1e12:.2f} ps, {near.runs} runs at a "
           f"{near.step * 1e12:g} ps step, bracket held at {near.check * 1e12:g} ps")
 
-    # the logic's codes for every channel, around this corner's curves
+    # The charge law needs the code and lock voltage of the channel it
+    # serves, and runs beside the calibration of the other channels, which
+    # must then agree with it.
     started = seconds()
-    logic_run = calibration.LogicRun(folder / "logic")
     trims = {band: trim.TuningCurve(band, LEVELS, hertz) for band, hertz in runs["curves"].items()}
-    channels = list(every_channel())
-    codes = calibration.channel_codes(corner, channels, trims, runs["dac"], logic_run, detector)
-    logs = {item: folder / "logic" / f"codes{index % calibration.PROCESSES}" / "run.log"
-            for index, item in enumerate(channels)}
-    print(f"cpu: logic's calibration of {len(channels)} channels {seconds() - started:.0f} s")
-    started = seconds()
-    points, grids, _ = lock_points(corner, folder / "lock_curves", data, codes, logs)
-    print(f"cpu: ring at {sum(len(volts) for volts in grids.values())} levels of {len(grids)} bands "
-          f"near the lock voltages {seconds() - started:.0f} s")
-    for band, volts in grids.items():
-        print(f"band {band}: {volts[0]:.3f} to {volts[-1]:.3f} V in {GRID_STEP * 1e3:.0f} mV steps")
+    law_logic = calibration.LogicRun(folder / "law_logic")
+    law_codes = calibration.channel_codes(corner, [LAW_CHANNEL], trims, runs["dac"], law_logic, detector,
+                                          processes=1)
+    law_logs = {LAW_CHANNEL: folder / "law_logic" / "codes0" / "run.log"}
+    served = lock_points(corner, folder / "law_curve", data, law_codes, law_logs)[0][LAW_CHANNEL]
+    print(f"cpu: the law's channel, its code and lock voltage {seconds() - started:.0f} s")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        law_run = pool.submit(blockruns.pump_law, corner, folder / "pump_law", served.icp, served.voltage)
 
-    # charge law at the pump code and lock voltage of the channel it serves
-    served = points[LAW_CHANNEL]
-    started = seconds()
-    errors, charges, fit = blockruns.pump_law(corner, folder / "pump_law", served.icp, served.voltage)
-    print(f"cpu: charge law {seconds() - started:.0f} s")
+        # the logic's codes for every channel, around this corner's curves
+        started = seconds()
+        logic_run = calibration.LogicRun(folder / "logic")
+        channels = list(every_channel())
+        codes = calibration.channel_codes(corner, channels, trims, runs["dac"], logic_run, detector)
+        logs = {item: folder / "logic" / f"codes{index % calibration.PROCESSES}" / "run.log"
+                for index, item in enumerate(channels)}
+        print(f"cpu: logic's calibration of {len(channels)} channels {seconds() - started:.0f} s")
+        started = seconds()
+        points, grids, _ = lock_points(corner, folder / "lock_curves", data, codes, logs)
+        print(f"cpu: ring at {sum(len(volts) for volts in grids.values())} levels of {len(grids)} bands "
+              f"near the lock voltages {seconds() - started:.0f} s")
+        for band, volts in grids.items():
+            print(f"band {band}: {volts[0]:.3f} to {volts[-1]:.3f} V in {GRID_STEP * 1e3:.0f} mV steps")
+        started = seconds()
+        errors, charges, fit = law_run.result()
+        print(f"cpu: charge law, the wait for it {seconds() - started:.0f} s")
+    among = points[LAW_CHANNEL]
+    if (among.band, among.icp, among.code) != (served.band, served.icp, served.code) \
+            or abs(among.voltage - served.voltage) > 0.1e-3:
+        raise BenchError(f"the law's channel came out as {served.line()} alone and as "
+                         f"{among.line()} among every channel; see {law_logs[LAW_CHANNEL]} "
+                         f"and {logs[LAW_CHANNEL]}")
     slope = charge.local_slope(errors, charges, GAIN_SPAN)
     mismatch = charge.side_mismatch(errors, charges, GAIN_SPAN)
     pumps, gain = charge.effective_currents(table, slope, served.icp)

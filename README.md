@@ -75,12 +75,19 @@ discard the counter's first period and check every count and the sign of the con
 movement against a run with no phase error.
 
 The model rows come from the `model` bench, which measures every band's tuning curve, the
-DAC, the filter by an AC run, the PFD's reset pulse, the pump's current by code, its charge
-against phase error and its noise, and the ring's phase noise from its impulse sensitivity
-and device noise, all at the corner, and feeds them to the phase-domain model
-(`model/pll.py`). Jitter and phase noise are estimates from simulated noise sensitivities
-and device noise. Lock from reset runs the logic's RTL around the time-domain loop model
-for five integer and four fractional channels.
+DAC, the filter by an AC run, the PFD's reset pulse and `near` window, the pump's current
+by code and its noise, and the ring's phase noise from its impulse sensitivity and device
+noise, all at the corner. The logic's RTL then calibrates every channel of the
+specification (I = 0 to 4, F = 0 to 63) around the time-domain loop model built from those
+curves, and each row takes the band, pump code and preset code that the logic chose. KVCO
+is measured over 10 mV on each side of every channel's lock voltage, on a 10 mV grid of
+ring runs over each band in use. The pump's charge against phase error is measured over
+-0.5 to +0.5 ns at the pump code and lock voltage of I = 1, F = 40, at a 1 ps step whose
+check points are rerun at 0.5 ps, and the fractional spur reads that table. The
+phase-domain model (`model/pll.py`) gives bandwidth, peaking, jitter and spur, and
+jitter and phase noise are estimates from simulated noise sensitivities and device noise.
+Lock from reset runs the logic's RTL around the time-domain loop model for five integer and
+four fractional channels, with the corner's own reset pulse and `near` window.
 
 The plots below were written by the benches: the tuning curves at typical (`vco`), the
 phase noise by source at the worst integer channel at typical (`model`, an estimate), and
