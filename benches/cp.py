@@ -4,6 +4,7 @@
 
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -91,9 +92,12 @@ def main():
               f"{corner.netlist.name} drawn in netlist order from numpy's default generator, sigma "
               f"{pump.SIGMA_ONE_FIN * 1e3:.0f} mV over the square root of nfin times m; "
               "the pfd is not instantiated in these DC runs, whose logic inputs are held by DC sources")
-        figures = mismatch(corner, netlist, folder)
+        # the gain runs take two processes beside the seeds' one
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            gain_run = pool.submit(gain_near_zero, corner, folder / "gain")
+            figures = mismatch(corner, netlist, folder)
+            gain, gain_cpu = gain_run.result()
         code, worst = pump.worst_code(figures)
-        gain, gain_cpu = gain_near_zero(corner, folder / "gain")
     except (SimulationError, MeasurementError, ValueError, OSError) as error:
         print(f"cp bench failed: {error}", file=sys.stderr)
         return 1

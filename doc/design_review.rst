@@ -339,7 +339,9 @@ findings in the same form as section 1.
        the step on a subset of its points. The bench fails when a law figure moves
        by 0.5 % or more. The spur model interpolates the measured table and refuses
        errors outside it.
-     - COVER_RL1
+     - ``cp`` bench (``pump_deadzone``) and ``model`` bench (``fractional_spur``)
+       at every corner, each with its half-step check. The spur misses at typical
+       and slow (listed in the pending list).
    * - RL-2
      - The model rows used the model's own trim. At 6.0 GHz, typical, the logic
        picks pump code 9 and the model 14, and the bandwidth falls from 3.13 to
@@ -348,7 +350,10 @@ findings in the same form as section 1.
      - Every model row takes the band, pump and preset codes of the logic's own
        calibration at the corner, and KVCO at the lock voltage is measured over
        +-10 mV.
-     - COVER_RL2
+     - Rows ``bandwidth_low``, ``bandwidth_high``, ``peaking`` and both jitter rows
+       over all 320 channels with the logic's codes (``model`` bench). Both bandwidth
+       rows now miss at typical and the upper one at slow (listed in the pending
+       list).
    * - RL-3
      - The logic misses its budgets (band search 142 reference cycles against 75,
        slow lock from reset 5.284 us against 5 us, trim code 5 codes off at
@@ -375,7 +380,7 @@ findings in the same form as section 1.
      - The step bench compares the phase-domain model's closed-loop response, built
        from its own measured inputs, with the settling run, and is declared as
        ``step``.
-     - COVER_RL5
+     - Row ``model_agreement`` from the ``step`` bench at every corner.
    * - RL-6
      - Settling runs that lock do not end inside their limit (the fast 6.0 GHz run
        settles 1187.6 ns after release when run alone, and passes 30 minutes beside
@@ -409,7 +414,10 @@ findings in the same form as section 1.
      - medium
      - Both detector figures come from the corner's block runs, and the ring-noise
        run starts from a transient.
-     - COVER_RL9
+     - ``lock_from_reset`` (``model`` bench), which prints the measured reset pulse
+       and window. The ring-noise run now checks the bias point of each noise
+       analysis, but at the lock voltages of typical and slow that check still fails
+       and the bench moves 1 to 2 mV away (listed in the pending list).
    * - RL-10
      - The lock transient was drawn by a PNG encoder of the bench's own, with no
        axes or units.
