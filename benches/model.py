@@ -312,9 +312,8 @@ def run(corner, folder):
               f"near the lock voltages {seconds() - started:.0f} s")
         for band, volts in grids.items():
             print(f"band {band}: {volts[0]:.3f} to {volts[-1]:.3f} V in {GRID_STEP * 1e3:.0f} mV steps")
-        started = seconds()
         errors, charges, fit = law_run.result()
-        print(f"cpu: charge law, the wait for it {seconds() - started:.0f} s")
+        print(f"cpu: charge law {sum(fit['cpu'].values()):.0f} s in its runs, beside the calibration")
     among = points[LAW_CHANNEL]
     if (among.band, among.icp, among.code) != (served.band, served.icp, served.code) \
             or abs(among.voltage - served.voltage) > 0.1e-3:
