@@ -16,6 +16,7 @@ SEEDS        = range(1, 31)
 GAIN_CODE    = 10
 PHASES_PS    = (-50, -20, -10, -5, -3, 0, 3, 5, 10, 20, 50)
 NEAR         = 5e-12      # s, the slope near zero is taken within this
+GAIN_STEP    = 1e-12      # s, maximum step of the gain runs, checked at half
 
 
 # ----------------------------------------------------------------------------
@@ -71,7 +72,7 @@ def gain_near_zero(corner, folder):
     and +50 ps, and halved once more where that check fails."""
     phases = [ps * 1e-12 for ps in PHASES_PS]
     errors, charges, _, cpu, step = blockruns.charge_law(corner, folder, "gain", GAIN_CODE, phases, NEAR,
-                                                         pump.MIDDLE, figures=gain_figures)
+                                                         pump.MIDDLE, GAIN_STEP, figures=gain_figures)
     print(f"gain runs at a {step * 1e12:g} ps step, checked at {step * 0.5e12:g} ps")
     for phase, amount in zip(errors, charges):
         print(f"phase {phase * 1e12:+6.1f} ps   charge {amount * 1e15:+9.4f} fC")

@@ -108,10 +108,11 @@ between those symbols, and its export is the netlist that the benches include. B
      - vdd vss rst ref fb up upb dn dnb near
      - TSPC PFD with a reset delay. The flops hold from their clock edge until
        reset. ``near`` is low when a pump pulse outlasts an RC window, and it is
-       updated at each reset and held until the next one. Hand runs of the
-       ``detector`` deck (schematic transistor runs) gave a reset pulse of 31, 41
-       and 57 ps and a window of about 130, 210 and 320 ps at fast, typical and
-       slow.
+       updated at each reset and held until the next one. The ``model`` bench
+       measures both at its corner (schematic transistor runs, ``signoff sim``):
+       a reset pulse of 37.4 and 50.2 ps and a window of 217.0 and 327.5 ps at
+       typical and slow. Earlier hand runs of the ``detector`` deck gave 31 ps and
+       about 130 ps at fast.
 
 4. Registers
 ============

@@ -455,10 +455,11 @@ nodes and released into the output is the suspect.
 **Charge law at a settling run's step.** The charge law of the model bench ran at a 50 ps
 maximum step and the cp bench's gain run at 20 ps. At slow, code 10, the up and down gains
 beyond 40 ps differed by 8.16 % at 50 ps and by 4.70 % at 1 ps, and the cp bench's gain near
-zero read 114.3 % at 20 ps and 108.6 % at 1 ps. Both runs now take a 1 ps step, rerun their
-check points at half of it and fail when a law figure moves by 0.5 % or more. At fast the
-gain run's charge at -5 ps moved 0.85 % between 1 and 0.5 ps, so a law whose check fails is
-run once more at half its step and checked at a quarter.
+zero read 114.3 % at 20 ps and 108.6 % at 1 ps. The gain run now takes a 1 ps step and the
+model bench's law 2 ps (at 1 ps its figures moved by under 0.03 % at 0.5 ps). Both rerun
+their check points at half the step and fail when a law figure moves by 0.5 % or more. At
+fast the gain run's charge at -5 ps moved 0.85 % between 1 and 0.5 ps, so a law whose check
+fails is run once more at half its step and checked at a quarter.
 
 **Charge law that depends on the cycle before.** At slow, code 10, 1 ps step, the charge
 at +5 ps read 0.2727 fC after a cycle at zero error, 0.2823 fC after one at -500 ps and

@@ -42,7 +42,7 @@ ERROR_TOLERANCE = 1e-12              # s, phase error seen at the PFD against th
 LAW_ERRORS    = tuple(sorted({step * 20e-12 for step in range(-5, 6)}
                              | {side * ps * 1e-12 for side in (-1, 1) for ps in (150, 200, 300, 400, 500)}))
 LAW_NEAR      = 100e-12              # s, inner check points of the half-step run
-LAW_STEP      = 1e-12                # s, maximum step of the charge-law runs
+LAW_STEP      = 2e-12                # s, maximum step of the charge-law runs, checked at half
 LAW_LEAD_IN   = 2                    # cycles at the first error before the measured ones
 LAW_REACH     = 0.75e-9              # s, largest |error| the charge window holds
 LAW_FIRST_EDGE = 2e-9                # s, first ref edge of a law run

@@ -456,7 +456,7 @@ def test_pump_law_on_a_known_charge_law(tmp_path, fake_runs):
     assert max(shift for _, _, shift in fit["shifts"].values()) < 1e-4
     calls = {call["name"]: call for call in runs.calls}
     assert {name: call["step"] for name, call in calls.items()} == {
-        "pump_law_code10_a": 1e-12, "pump_law_code10_b": 1e-12, "pump_law_code10_half": 0.5e-12}
+        "pump_law_code10_a": 2e-12, "pump_law_code10_b": 2e-12, "pump_law_code10_half": 1e-12}
     assert all(call["held"] == 0.3 and call["folder"] == name for name, call in calls.items())
     assert calls["pump_law_code10_half"]["cycles"] == blockruns.LAW_LEAD_IN + 5
 
@@ -472,12 +472,12 @@ def test_pump_law_takes_the_sweep_and_not_the_check_cycles(tmp_path, fake_runs):
 
 
 def test_pump_law_halves_the_step_once_when_a_figure_moves(tmp_path, fake_runs, capsys):
-    runs = fake_runs(drift=0.012)
+    runs = fake_runs(drift=0.006)
     errors, charges, fit = blockruns.pump_law(corner(tmp_path), tmp_path, 10)
-    assert fit["step"] == 0.5e-12
+    assert fit["step"] == 1e-12
     assert "charge at -500 ps moves by 0.5" in capsys.readouterr().out
     steps = [(call["name"], call["step"]) for call in runs.calls]
-    assert ("pump_law_code10_half", 0.25e-12) in steps and ("pump_law_code10_a", 0.5e-12) in steps
+    assert ("pump_law_code10_half", 0.5e-12) in steps and ("pump_law_code10_a", 1e-12) in steps
     assert fit["shifts"]["charge at -500 ps"][2] == pytest.approx(0.003, rel=0.05)
     assert all(call["folder"] == call["name"] for call in runs.calls)
 
@@ -485,13 +485,13 @@ def test_pump_law_halves_the_step_once_when_a_figure_moves(tmp_path, fake_runs, 
 def test_pump_law_raises_when_halving_does_not_converge(tmp_path, fake_runs):
     fake_runs(drift=0.012, stubborn=True)
     with pytest.raises(SimulationError, match=r"runs pump_law_code10_a and pump_law_code10_half: the "
-                                              r"charge at -500 ps moves by 1\.[12]\d %.*step500fs/"
+                                              r"charge at -500 ps moves by 1\.[12]\d %.*step1000fs/"
                                               r"pump_law_code10_half/pump_law_code10_half\.log"):
         blockruns.pump_law(corner(tmp_path), tmp_path, 10)
 
 
 def test_pump_law_passes_a_drift_under_the_limit(tmp_path, fake_runs):
-    fake_runs(drift=0.008)
+    fake_runs(drift=0.004)
     _, _, fit = blockruns.pump_law(corner(tmp_path), tmp_path, 10)
     assert fit["shifts"]["charge at +500 ps"][2] == pytest.approx(0.004, rel=0.05)
     assert fit["shifts"]["charge at 0 ps"][2] < 1e-4

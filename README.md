@@ -27,29 +27,34 @@ and so the loop bandwidth, at its nominal value in every band.
 
 Each figure below names the run that made it and its kind. Every run is an ngspice
 simulation of the schematics (pre-layout), a schematic transistor run unless the row says
-otherwise. Every figure comes from the whole sign-off run (`signoff run
-signoff/demtic.toml`) of this revision, and `signoff sim signoff/demtic.toml BENCH --corner
-CORNER` of the loop and model benches gave the same figures. The table gives each measured
-row against the specification's limit.
+otherwise. No whole sign-off run of this revision has finished. The `vco`, `detector`,
+`div` and `cp` figures come from a whole run (`signoff run signoff/demtic.toml`, on a
+clean clone with an empty HOME) of the revision before the bench time limits of the `cp`,
+`model` and `step` benches were raised (section 7), in which the `cp` bench at fast and
+the `model` bench passed 30 minutes. The `model` and `step` figures come from `signoff
+sim signoff/demtic.toml BENCH --corner CORNER` runs, one bench at one corner, as marked,
+and the settling, ten-cycle and power figures from the whole run of the revision before
+this one. The table gives each measured row against the specification's limit.
 
 | Row | Limit | Typical | Slow | Fast | Bench, kind of run |
 |-----|-------|---------|------|------|--------------------|
 | Lowest frequency (GHz) | at most 4.5 | 2.72 | 1.76 | 4.19 | `vco`, transistor |
 | Highest frequency (GHz) | at least 6.99 | 9.86 | 7.34 | 12.73 | `vco`, transistor |
 | Band overlap (%) | at least 15 | 53.0 | 33.9 | 64.5 | `vco`, transistor |
-| Ring top, band 31 at vdd (GHz) | (for the dividers) | 10.00 | 7.44 | 12.89 | `vco`, transistor |
-| Pump mismatch, \|mean\| + 3 sigma (%) | at most 3 | 1.80 | 1.59 | 2.25 | `cp`, 30 mismatch seeds, transistor |
-| Gain near zero phase error (%) | at least 80 | 111.6 | 114.3 | 116.0 | `cp`, transistor |
+| Ring top, band 31 at vdd (GHz) | (for the dividers) | 10.01 | 7.45 | 12.90 | `div`, transistor |
+| Pump mismatch, \|mean\| + 3 sigma (%) | at most 3 | 1.80 | 1.59 | none | `cp`, 30 mismatch seeds, transistor (at fast the seeds' log reads 2.25 % at code 0 before the bench passed its limit) |
+| Gain near zero phase error (%) | at least 80 | 111.1 | 108.8 | none | `cp`, charge law at 1 ps checked at 0.5 ps, transistor |
 | PFD range (ns) | at least 3.5 | 3.8 | 3.8 | 3.8 | `detector`, transistor (3.8 ns is the sweep's end) |
 | Divider top (GHz) | at least 7.69 | 20.95 | 15.61 | 22.14 or more | `div`, transistor |
 | Divider headroom (%) | at least 0 | 109.3 | 109.5 | 71.7 or more | `div`, transistor |
-| Least bandwidth (MHz) | at least 2 | 2.51 | 2.81 | 2.20 | `model`, model from block runs |
-| Greatest bandwidth (MHz) | at most 4 | 3.46 | 3.92 | 3.45 | `model`, model from block runs |
-| Peaking (dB) | at most 1.5 | 0.90 | 0.70 | 1.26 | `model`, model from block runs |
-| Integer jitter, 10 kHz to 100 MHz (ps) | at most 5 | 1.38 | 1.68 | 1.13 | `model`, estimate from simulated noise |
-| Fractional jitter (ps), stretch | at most 12 | 2.40 | 2.60 | 2.49 | `model`, estimate from simulated noise |
-| Fractional spur, F = 1 to 63 (dBc) | at most -35 | -36.8 | -29.6 | -37.0 | `model`, model from block runs and the RTL's sequence |
-| Lock from reset (us) | at most 10 | 5.89 | 5.54 | 5.76 | `model`, the RTL around the time-domain loop model |
+| Least bandwidth (MHz) | at least 2 | **1.851** | 2.627 | not run | `model` (`signoff sim`), model from block runs, the logic's codes for 320 channels |
+| Greatest bandwidth (MHz) | at most 4 | **4.415** | **4.436** | not run | `model` (`signoff sim`), as above |
+| Peaking (dB) | at most 1.5 | 1.088 | 0.847 | not run | `model` (`signoff sim`), as above |
+| Integer jitter, 10 kHz to 100 MHz (ps) | at most 5 | 1.450 | 1.774 | not run | `model` (`signoff sim`), estimate from simulated noise |
+| Fractional jitter (ps), stretch | at most 12 | 2.316 | 2.990 | not run | `model` (`signoff sim`), estimate from simulated noise, 315 channels |
+| Fractional spur, F = 1 to 63 (dBc) | at most -35 | **-32.17** | **-28.44** | not run | `model` (`signoff sim`), the measured charge law and the RTL's sequence |
+| Lock from reset (us) | at most 10 | 5.888 | 5.544 | not run | `model` (`signoff sim`), the RTL around the time-domain loop model |
+| Model against transistors, frequency step (%) | at most 20 | 14.65 | 1.54 | 4.57 | `step` (`signoff sim`), settling run against the phase-domain model; slow and fast before the charge law's output moved to the lock voltage |
 | Preset error at release (mV) | at most 5 | 0.01 | 0.00 | none | `loop`, settling run |
 | 6.0 GHz settling (ns) | at most 2000 | 327.6 | 818.3 | none | `loop`, settling run |
 | 5.3125 GHz settling (ns) | at most 2000 | none | | | `fractional`, settling run |
@@ -60,7 +65,8 @@ row against the specification's limit.
 | Logic bench, failed checks | 0 | 3 | | | `logic`, the RTL in Verilator around the time-domain loop model (model) |
 | Unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test of the RTL |
 
-"none" marks a bench that passed its 30-minute limit (section 3).
+"none" marks a bench that passed its time limit, and "not run" a corner that no run of this
+revision has reached. Figures in bold miss their limit and stand in `signoff/pending`.
 
 The settling runs use a behavioural ring and divider chain fitted at the corner to the
 band in use and to the transistor dividers, with the PFD, pump, filter, bias and preset DAC
@@ -82,8 +88,10 @@ specification (I = 0 to 4, F = 0 to 63) around the time-domain loop model built 
 curves, and each row takes the band, pump code and preset code that the logic chose. KVCO
 is measured over 10 mV on each side of every channel's lock voltage, on a 10 mV grid of
 ring runs over each band in use. The pump's charge against phase error is measured over
--0.5 to +0.5 ns at the pump code and lock voltage of I = 1, F = 40, at a 1 ps step whose
-check points are rerun at 0.5 ps, and the fractional spur reads that table. The
+-0.5 to +0.5 ns at the pump code and lock voltage of I = 1, F = 40, at a 2 ps step whose
+check points are rerun at 1 ps (halved once more where a law figure moves by 0.5 % or
+more), and the fractional spur reads that table. The `model` figures above came from a
+law at 1 ps checked at 0.5 ps, whose figures moved by under 0.03 %. The
 phase-domain model (`model/pll.py`) gives bandwidth, peaking, jitter and spur, and
 jitter and phase noise are estimates from simulated noise sensitivities and device noise.
 Lock from reset runs the logic's RTL around the time-domain loop model for five integer and
@@ -131,26 +139,41 @@ clocks, and a load on `near`), 254 transistors in all. The whole loop holds 442.
 
 ## 3. Open rows
 
+The model rows now take the band, pump and preset codes that the logic's own calibration
+picks for every channel, KVCO over 10 mV on each side of the lock voltage, and the pump's
+charge law at a converged step. With those inputs both bandwidth rows miss at typical
+(1.851 MHz at I = 0, F = 48, band 13, pump code 11, and 4.415 MHz at I = 4, F = 53, band
+24, pump code 5) and the upper one at slow (4.436 MHz), because the trim's secant gain
+stands off the ring's gain at the lock voltage where a band's curve bends. The pump codes
+in use run 1 to 14 at typical and 3 to 18 at slow. The fractional spur misses at typical
+(-32.17 dBc) and slow (-28.44 dBc). The converged law's two sides differ by only 1.2 and
+3.0 % beyond 40 ps, but its slope within 40 ps stands 7 to 9 % above its DC current, so
+the loop works across a bend at zero phase error, which the offset of fractional mode is
+meant to avoid. That offset is not built.
+
 With the logic's codes the 6.0 GHz settling run at fast and the 5.3125 GHz run at typical
 pass the benches' 30 minutes. The logic's preset there sits 5.5 and 3.0 mV from the lock
 voltage, within a DAC step, and the charge that the loop then moves through R1 decays
 with about R1 C1, so a linear model of the loop holds within 20 ps only after 1.8 and
 1.3 us. A settling deck costs 0.7 to 1.2 s of CPU a nanosecond, so such a run does not end
-inside the limit. The step bench compares a 20 MHz ring frequency step on the locked
-6.0 GHz settling deck with the phase-domain model, built from the bench's own AC run of the
-filter, charge-law slope and KVCO. In `signoff sim` runs it gave 15.80 % at typical,
-1.54 % at slow and 4.57 % at fast (settling run against the model, 20 % allowed), in 17.6,
-12.6 and 16.4 minutes. At typical most of the difference is the ring's gain. The model's
-KVCO over 10 mV on each side of the lock voltage (3.06 GHz/V) stands 20 % above the slope
-of the deck's behavioural ring on its 50 mV curve segment (2.55 GHz/V), and with that
-slope the model differs by 5.93 %. The fractional spur
-misses at slow (-29.6 dBc against -35), where the pump's charge rises 8 % more steeply for
-late than for early `fb`. The logic bench misses three checks: the band search takes 142
-reference cycles against the 75 of the plan, the slow lock from reset takes 5.284 us against
-the plan's 5 us because of the trim's third count, and at typical the trim's pump code is 5
-codes from the model's own choice. The flow is not built. `signoff/pending` lists each
-open row and part with its run and log line, and the sign-off run prints them.
-`doc/failures.rst` and `doc/attempts/` record what was tried.
+inside the limit.
+
+The step bench compares a 20 MHz ring frequency step on the locked 6.0 GHz settling deck
+with the phase-domain model, built from the bench's own AC run of the filter, charge-law
+slope at the lock voltage and KVCO. At typical most of the 14.65 % is the ring's gain. The
+model's KVCO over 10 mV on each side of the lock voltage (3.06 GHz/V) stands 20 % above
+the slope of the deck's behavioural ring on its 50 mV curve segment (2.55 GHz/V), and
+with that slope the model differs by 4.86 %.
+
+The ring-noise run now checks the bias point of each of its noise analyses. At the 6.0 GHz
+lock voltage of typical and slow that check still fails in one sample (an inner stack node
+at -5 and -7 kV), so the model bench takes the ring 1 and 2 mV away and says so. The logic
+bench misses three checks: the band search takes 142 reference cycles against the 75 of
+the plan, the slow lock from reset takes 5.284 us against the plan's 5 us because of the
+trim's third count, and at typical the trim's pump code is 5 codes from the model's own
+choice. The flow is not built. `signoff/pending` lists each open row and part with its run
+and log line, and the sign-off run prints them. `doc/failures.rst` and `doc/attempts/`
+record what was tried.
 
 ## 4. Sign-off
 
@@ -196,23 +219,28 @@ The table gives the folders of the repository.
 
 ## 7. Bench time
 
-The table gives the wall time of each bench at each corner in the whole sign-off run of
-this revision on an 8-core machine (CI on a clean clone with an empty HOME, with pytest
-and the planted faults, about 70 minutes in all), with the benches running side by side,
-against the specification's aim of 30 minutes a bench. Most benches run one ngspice
-thread at a time. `vco` and `model` run two side by side while they sweep the bands, and
-`cycles` runs both runs of a channel, and at typical both channels, side by side, so its
-wall time is well under its CPU time.
+No whole sign-off run of this revision has finished. The last whole run, of the revision
+before the limits below were raised, on a clean clone with an empty HOME on an 8-core
+machine, ran up to eight benches at once, and each of them ran two or three ngspice or
+Icarus processes of its own, so about 16 processes shared the 8 cores. The `cp` bench at
+fast and the `model` bench passed 30 minutes there and gave no figure, so that run failed.
+The limits now stand at 45 minutes for `cp` and `step` and 60 minutes for `model`. The
+whole run is expected to pass the 90 minutes that CI is held to (the specification aims
+at 30), because the model bench and its planted fault alone take about six times 2300 s
+of CPU. The processes that run at once are not yet held to the cores. The table gives the
+time of each bench, from that whole run where it finished, and otherwise from a `signoff
+sim` run of one bench at one corner beside two or three others, as marked.
 
 | Bench | Typical | Slow | Fast | CPU, note |
 |-------|---------|------|------|-----------|
-| `vco` | 4.5 min | 5.0 min | 4.6 min | 369, 441 and 388 s; 32 bands at seven control levels, band 31 also at vdd |
-| `cp` | 11.9 min | 11.5 min | 13.1 min | 585, 559 and 642 s; 30 mismatch seeds at three codes, then the charge against phase error |
-| `detector` | 3.4 min | 3.5 min | 3.2 min | 18 to 24 phase points |
-| `div` | 13.0 min | 15.9 min | 8.0 min | every k at each input rate, and the ring itself at its top |
-| `model` | 7.5 min | 8.2 min | 7.7 min | 559, 611 and 579 s; every block run, the logic's lock of nine channels, the model |
-| `loop` | 21.4 min | 27.2 min | 30 min | 911 and 1266 s of CPU at typical and slow; fast passed the limit (section 3) |
+| `vco` | | | | 369, 445 and 389 s (whole run); 32 bands at seven control levels |
+| `cp` | 12 min (alone, before the seeds and the gain ran side by side) | | over 30 min (whole run) | 1396 and 1370 s at typical and slow (whole run); the gain law at 1 ps and its check at 0.5 ps take about 840 s, and at fast the check failed by 0.85 % and the law ran again at 0.5 ps |
+| `detector` | | | | 18 to 24 phase points |
+| `div` | | | | 714, 869 and 456 s (whole run) |
+| `model` | 19.5 min (`signoff sim`) | 29.3 min (`signoff sim`, the law not yet beside the calibration) | | 2745 and 2895 s; tuning 340 to 415 s, near window 260 s, the logic's calibration of 320 channels 560 to 610 s, ring grid 240 to 270 s, charge law at 1 ps about 990 s |
+| `step` | 17.6 min (`signoff sim`) | 12.6 min | 16.4 min | 1050, 758 and 989 s of ngspice before the law's output moved to the lock voltage; the settling run takes 620 to 870 s |
+| `loop` | 21.4 min | 27.2 min | 30 min | 911 and 1266 s at typical and slow (whole run of the revision before); fast passed the limit (section 3) |
 | `fractional` | 30 min | | | passed the limit (section 3) |
-| `cycles` | 20.1 min | 18.2 min | 20.5 min | 44.4, 20.4 and 24.7 min of CPU |
-| `power` | 17.5 min | | | 13 min of CPU |
+| `cycles` | 20.1 min | 18.2 min | 20.5 min | 44.4, 20.4 and 24.7 min of CPU (whole run of the revision before) |
+| `power` | 17.5 min | | | 13 min of CPU (whole run of the revision before) |
 | `logic` | 1.1 min | | | 59 s of CPU, most of it the Verilator build |
