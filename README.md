@@ -91,7 +91,9 @@ ring runs over each band in use. The pump's charge against phase error is measur
 -0.5 to +0.5 ns at the pump code and lock voltage of I = 1, F = 40, at a 2 ps step whose
 check points are rerun at 1 ps (halved once more where a law figure moves by 0.5 % or
 more), and the fractional spur reads that table. The `model` figures above came from a
-law at 1 ps checked at 0.5 ps, whose figures moved by under 0.03 %. The
+law at 1 ps checked at 0.5 ps, whose figures moved by under 0.03 %. At typical, pump code
+7, held at 0.3903 V, the law at 2 ps moved by at most 0.17 % at 1 ps (the charge at
++100 ps) in a run of `pump_law` outside the bench, in 550 s of CPU against 990 s at 1 ps. The
 phase-domain model (`model/pll.py`) gives bandwidth, peaking, jitter and spur, and
 jitter and phase noise are estimates from simulated noise sensitivities and device noise.
 Lock from reset runs the logic's RTL around the time-domain loop model for five integer and
