@@ -54,7 +54,7 @@ this one. The table gives each measured row against the specification's limit.
 | Fractional jitter (ps), stretch | at most 12 | 2.316 | 2.990 | not run | `model` (`signoff sim`), estimate from simulated noise, 315 channels |
 | Fractional spur, F = 1 to 63 (dBc) | at most -35 | **-32.17** | **-28.44** | not run | `model` (`signoff sim`), the measured charge law and the RTL's sequence |
 | Lock from reset (us) | at most 10 | 5.888 | 5.544 | not run | `model` (`signoff sim`), the RTL around the time-domain loop model |
-| Model against transistors, frequency step (%) | at most 20 | 14.65 | 1.54 | 4.57 | `step` (`signoff sim`), settling run against the phase-domain model; slow and fast before the charge law's output moved to the lock voltage |
+| Model against transistors, frequency step (%) | at most 20 | 14.65 | 1.54 | 4.63 | `step` (`signoff sim`), settling run against the phase-domain model; slow before the charge law's output moved to the lock voltage, typical with the law at 1 ps |
 | Preset error at release (mV) | at most 5 | 0.01 | 0.00 | none | `loop`, settling run |
 | 6.0 GHz settling (ns) | at most 2000 | 327.6 | 818.3 | none | `loop`, settling run |
 | 5.3125 GHz settling (ns) | at most 2000 | none | | | `fractional`, settling run |
