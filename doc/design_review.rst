@@ -340,8 +340,8 @@ findings in the same form as section 1.
        by 0.5 % or more. The spur model interpolates the measured table and refuses
        errors outside it.
      - ``cp`` bench (``pump_deadzone``) and ``model`` bench (``fractional_spur``)
-       at every corner, each with its half-step check. The spur misses at typical
-       and slow (listed in the pending list).
+       at every corner, each with its half-step check. The spur misses at every
+       corner (listed in the pending list).
    * - RL-2
      - The model rows used the model's own trim. At 6.0 GHz, typical, the logic
        picks pump code 9 and the model 14, and the bandwidth falls from 3.13 to

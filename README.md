@@ -47,13 +47,13 @@ this one. The table gives each measured row against the specification's limit.
 | PFD range (ns) | at least 3.5 | 3.8 | 3.8 | 3.8 | `detector`, transistor (3.8 ns is the sweep's end) |
 | Divider top (GHz) | at least 7.69 | 20.95 | 15.61 | 22.14 or more | `div`, transistor |
 | Divider headroom (%) | at least 0 | 109.3 | 109.5 | 71.7 or more | `div`, transistor |
-| Least bandwidth (MHz) | at least 2 | **1.851** | 2.627 | not run | `model` (`signoff sim`), model from block runs, the logic's codes for 320 channels |
-| Greatest bandwidth (MHz) | at most 4 | **4.415** | **4.436** | not run | `model` (`signoff sim`), as above |
-| Peaking (dB) | at most 1.5 | 1.088 | 0.847 | not run | `model` (`signoff sim`), as above |
-| Integer jitter, 10 kHz to 100 MHz (ps) | at most 5 | 1.450 | 1.774 | not run | `model` (`signoff sim`), estimate from simulated noise |
-| Fractional jitter (ps), stretch | at most 12 | 2.316 | 2.990 | not run | `model` (`signoff sim`), estimate from simulated noise, 315 channels |
-| Fractional spur, F = 1 to 63 (dBc) | at most -35 | **-32.17** | **-28.44** | not run | `model` (`signoff sim`), the measured charge law and the RTL's sequence |
-| Lock from reset (us) | at most 10 | 5.888 | 5.544 | not run | `model` (`signoff sim`), the RTL around the time-domain loop model |
+| Least bandwidth (MHz) | at least 2 | **1.851** | 2.627 | 2.017 | `model` (`signoff sim`), model from block runs, the logic's codes for 320 channels |
+| Greatest bandwidth (MHz) | at most 4 | **4.415** | **4.436** | 3.300 | `model` (`signoff sim`), as above |
+| Peaking (dB) | at most 1.5 | 1.088 | 0.847 | 1.336 | `model` (`signoff sim`), as above |
+| Integer jitter, 10 kHz to 100 MHz (ps) | at most 5 | 1.450 | 1.774 | 1.184 | `model` (`signoff sim`), estimate from simulated noise |
+| Fractional jitter (ps), stretch | at most 12 | 2.316 | 2.990 | 2.345 | `model` (`signoff sim`), estimate from simulated noise, 315 channels |
+| Fractional spur, F = 1 to 63 (dBc) | at most -35 | **-32.17** | **-28.44** | **-33.77** | `model` (`signoff sim`), the measured charge law and the RTL's sequence |
+| Lock from reset (us) | at most 10 | 5.888 | 5.544 | 5.756 | `model` (`signoff sim`), the RTL around the time-domain loop model |
 | Model against transistors, frequency step (%) | at most 20 | 14.65 | 1.54 | 4.63 | `step` (`signoff sim`), settling run against the phase-domain model; slow before the charge law's output moved to the lock voltage, typical with the law at 1 ps |
 | Preset error at release (mV) | at most 5 | 0.01 | 0.00 | none | `loop`, settling run |
 | 6.0 GHz settling (ns) | at most 2000 | 327.6 | 818.3 | none | `loop`, settling run |
@@ -65,8 +65,7 @@ this one. The table gives each measured row against the specification's limit.
 | Logic bench, failed checks | 0 | 3 | | | `logic`, the RTL in Verilator around the time-domain loop model (model) |
 | Unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test of the RTL |
 
-"none" marks a bench that passed its time limit, and "not run" a corner that no run of this
-revision has reached. Figures in bold miss their limit and stand in `signoff/pending`.
+"none" marks a bench that passed its time limit. Figures in bold miss their limit and stand in `signoff/pending`.
 
 The settling runs use a behavioural ring and divider chain fitted at the corner to the
 band in use and to the transistor dividers, with the PFD, pump, filter, bias and preset DAC
@@ -147,8 +146,8 @@ charge law at a converged step. With those inputs both bandwidth rows miss at ty
 (1.851 MHz at I = 0, F = 48, band 13, pump code 11, and 4.415 MHz at I = 4, F = 53, band
 24, pump code 5) and the upper one at slow (4.436 MHz), because the trim's secant gain
 stands off the ring's gain at the lock voltage where a band's curve bends. The pump codes
-in use run 1 to 14 at typical and 3 to 18 at slow. The fractional spur misses at typical
-(-32.17 dBc) and slow (-28.44 dBc). The converged law's two sides differ by only 1.2 and
+in use run 1 to 14 at typical and 3 to 18 at slow, and reach code 0 at fast. The fractional spur misses at every corner
+(-32.17, -28.44 and -33.77 dBc at typical, slow and fast). The converged law's two sides differ by only 1.2 and
 3.0 % beyond 40 ps, but its slope within 40 ps stands 7 to 9 % above its DC current, so
 the loop works across a bend at zero phase error, which the offset of fractional mode is
 meant to avoid. That offset is not built.
@@ -239,7 +238,7 @@ sim` run of one bench at one corner beside two or three others, as marked.
 | `cp` | 12 min (alone, before the seeds and the gain ran side by side) | | over 30 min (whole run) | 1396 and 1370 s at typical and slow (whole run); the gain law at 1 ps and its check at 0.5 ps take about 840 s, and at fast the check failed by 0.85 % and the law ran again at 0.5 ps |
 | `detector` | | | | 18 to 24 phase points |
 | `div` | | | | 714, 869 and 456 s (whole run) |
-| `model` | 19.5 min (`signoff sim`) | 29.3 min (`signoff sim`, the law not yet beside the calibration) | | 2745 and 2895 s; tuning 340 to 415 s, near window 260 s, the logic's calibration of 320 channels 560 to 610 s, ring grid 240 to 270 s, charge law at 1 ps about 990 s |
+| `model` | 19.5 min (`signoff sim`) | 29.3 min (`signoff sim`, the law not yet beside the calibration) | 13.5 min (`signoff sim`, alone but for one step run, law at 2 ps, 1872 s) | 2745 and 2895 s; tuning 340 to 415 s, near window 260 s, the logic's calibration of 320 channels 560 to 610 s, ring grid 240 to 270 s, charge law at 1 ps about 990 s |
 | `step` | 17.6 min (`signoff sim`) | 12.6 min | 16.4 min | 1050, 758 and 989 s of ngspice before the law's output moved to the lock voltage; the settling run takes 620 to 870 s |
 | `loop` | 21.4 min | 27.2 min | 30 min | 911 and 1266 s at typical and slow (whole run of the revision before); fast passed the limit (section 3) |
 | `fractional` | 30 min | | | passed the limit (section 3) |
