@@ -521,39 +521,36 @@ def inner_volts(log, vdd, where, analyses=("noise",)):
     return points
 
 
-def _stage_volts(text, vdd, where):
+def _node_volts(text, nodes, pattern, vdd, where, unread=SimulationError):
+    """{node: V} read by `pattern` (with {node}) from text, each once and inside the supply.
+
+    A node missing, repeated or garbled raises `unread`; one outside the
+    supply raises MeasurementError."""
     volts = {}
-    for node in OWN_INNER:
-        found = re.findall(rf"(?m)^{re.escape(node)}\s*=\s*(\S+)\s*$", text)
+    for node in nodes:
+        found = re.findall(pattern.format(node=re.escape(node)), text)
         if len(found) != 1:
-            raise SimulationError(f"{where} prints {node} {len(found)} times, once expected")
+            raise unread(f"{where} gives {node} {len(found)} times, once expected")
         try:
             volts[node] = float(found[0])
         except ValueError:
-            raise SimulationError(f"{where} gives {node} as {found[0]!r}") from None
+            raise unread(f"{where} gives {node} as {found[0]!r}") from None
         if not -0.1 * vdd <= volts[node] <= 1.1 * vdd:
             raise MeasurementError(f"{where}: the operating point puts {node} at {volts[node]:.4g} V, "
                                    "outside the supply")
     return volts
 
 
+def _stage_volts(text, vdd, where):
+    return _node_volts(text, OWN_INNER, r"(?m)^{node}\s*=\s*(\S+)\s*$", vdd, where)
+
+
 def start_volts(path, vdd):
     """{node: V} of every stack's inner nodes in a start state, each inside the supply."""
     path = Path(path)
     text = path.read_text() if path.is_file() else ""
-    volts = {}
-    for node in INNER_NODES:
-        found = re.findall(rf"(?im)^\.ic\s+v\({re.escape(node)}\)\s*=\s*(\S+)\s*$", text)
-        if len(found) != 1:
-            raise MeasurementError(f"{path} sets {node} {len(found)} times, once expected")
-        try:
-            volts[node] = float(found[0])
-        except ValueError:
-            raise MeasurementError(f"{path} gives {node} as {found[0]!r}") from None
-        if not -0.1 * vdd <= volts[node] <= 1.1 * vdd:
-            raise MeasurementError(f"{path}: the operating point puts {node} at {volts[node]:.4g} V, "
-                                   "outside the supply")
-    return volts
+    return _node_volts(text, INNER_NODES, r"(?im)^\.ic\s+v\({node}\)\s*=\s*(\S+)\s*$", vdd, str(path),
+                       MeasurementError)
 
 
 def _crossings(time, wave, threshold, direction):
