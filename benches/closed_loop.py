@@ -45,6 +45,7 @@ TAIL          = 0.6e-9      # s, run past the last predicted edge: the loop can 
                             # ring edge must follow it
 SPINE_LOAD    = 100e-15     # F, clock spine behind buf
 MOVE_LEAST    = 0.2e-3      # V, least correction that counts, against the run with no error
+PRESET_BITS   = (trim.PRESET_CODES - 1).bit_length()
 
 # The two settings that converge on an all-transistor ring run with these
 # tolerances; trap at a 50 ps step stops within a nanosecond. On the whole
@@ -164,6 +165,9 @@ def measured_setting(corner, loop, folder):
         raise RunError(f"calibration for {loop.label}: {error}; runs in {folder / 'logic'}") from None
     for line in calibration.lines(chosen):
         print(f"{loop.name}: {line}")
+    if not 0 <= chosen.code < trim.PRESET_CODES:
+        raise RunError(f"calibration for {loop.label}: preset code {chosen.code} is outside 0 to "
+                       f"{trim.PRESET_CODES - 1}; runs in {folder / 'logic'}")
 
     try:
         measured = pump_currents(corner, folder / "pump", [chosen.icp])
@@ -205,7 +209,7 @@ Cout out vss {cwire}
 """
 
 PORTS = ("vdd vss ref band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 "
-         "code5 code4 code3 code2 code1 code0 k2 k1 k0 div_rst pfd_rst cp_en preset presetb "
+         "code7 code6 code5 code4 code3 code2 code1 code0 k2 k1 k0 div_rst pfd_rst cp_en preset presetb "
          "clk pclk fb near")
 
 SETTLE     = "settle"
@@ -280,7 +284,7 @@ def deck(corner, title, loop, setting, topfile, phase, timing, state=None, metho
 
     parts += [f"* band {setting.band}, preset code {setting.preset}, pump code {setting.pump}"]
     for name, high in _bits("band", setting.band, 5) + _bits("icp", setting.pump, 5) \
-            + _bits("code", setting.preset, 6):
+            + _bits("code", setting.preset, PRESET_BITS):
         parts += _driven(name, high)
 
     parts += ["* pump on, preset open"]

@@ -27,7 +27,10 @@ BOUND          = 20e-12     # s, phase error held at lock
 HOLD           = 100        # reference cycles (400 ns) held before a run may end
 AVERAGE        = 64         # reference cycles, fractional error mean
 SETTLE_CYCLES  = 600        # 2.4 us after release
-MONITOR_MARGIN = 5e-12      # s, monitor bound inside BOUND, for the driver delays it leaves out
+MONITOR_MARGIN = 5e-12      # s, monitor bound inside BOUND where no offset run has centred it
+MONITOR_SLACK  = 0.5e-12    # s, added to the offset run's spread about its median
+MONITOR_CYCLES = 10         # fb edges read by the offset run
+MONITOR_WAIT   = 8e-9       # s, sequencer wait of the offset run, which has no DAC to settle
 MONITOR_EDGE   = 0.2e-12    # s, width of the monitor's inside and outside step
 MONITOR_RESET  = 20e-12     # s, time constant that clears the held time
 MAX_STEP       = 20e-12     # s, settling runs
@@ -35,6 +38,7 @@ FAST_STEP      = 15e-12     # s, settling runs at the fast corner
 DIVIDER_STEP   = 2e-12      # s, transistor divider run with trap
 MIN_EDGE       = 20e-12     # s, least fb edge of the behavioural divider
 WAIT_STAND_IN  = 200e-9     # s, sequencer wait while the DAC bench gives none
+PRESET_BITS    = (trim.PRESET_CODES - 1).bit_length()
 
 
 # Trap stopped with "Timestep too small" at the first fb edges after the
@@ -118,7 +122,7 @@ Cout out vss 1f
 SUPPLIES = {"vdd": "vdd", "vss": "vss"}
 NETS = {
     "bias": {**SUPPLIES, "iref_cp": "iref_cp", "iref_dac": "iref_dac"},
-    "vset": {**SUPPLIES, **{f"code{bit}": f"code{bit}" for bit in range(6)}, "iref_dac": "iref_dac",
+    "vset": {**SUPPLIES, **{f"code{bit}": f"code{bit}" for bit in range(PRESET_BITS)}, "iref_dac": "iref_dac",
              "out": "vset_out"},
     "cp":   {**SUPPLIES, **{name: name for name in ("en", "up", "upb", "dn", "dnb")},
              **{f"icp{bit}": f"icp{bit}" for bit in range(5)}, "iref": "iref_cp", "out": "cp_out"},
@@ -346,10 +350,18 @@ def release_wait():
 # Settling deck
 # ----------------------------------------------------------------------------
 
-def settling_body(corner, text, setting, ring, divider, sequence, divisions):
+def monitor_error(setting, divider, sequence, divisions, centre=0.0):
+    """The B-source line of fb less ref (ns) from the ring model's phase, the
+    modulator's steps left out, moved by `centre` (s)."""
+    start = sequence.counter_start(divider.delay, divisions[0], setting.target)
+    offset = start + divider.delay + PERIOD - sequence.reference_edge(sequence.first_index) + centre
+    return f"Berror error vss V = {offset * 1e9:.9g} - v(xringdiv.dx) / {setting.target / 1e9:.9g}"
+
+
+def settling_body(corner, text, setting, ring, divider, sequence, divisions, centre=0.0,
+                  margin=MONITOR_MARGIN):
     start = sequence.counter_start(divider.delay, divisions[0], setting.target)
     release = sequence.release
-    offset = start + divider.delay + PERIOD - sequence.reference_edge(sequence.first_index)
     wired = sorted({net for cell in NETS for net in NETS[cell].values()} - set(SUPPLIES)
                    | {"ref_mid", "fb_mid", "div"})
     parts = [
@@ -375,8 +387,12 @@ def settling_body(corner, text, setting, ring, divider, sequence, divisions):
         "",
         f"* DAC from the trim's last code {setting.start} to preset code {setting.preset}",
     ]
-    starting, preset = dict(bits(setting.start, 6)), dict(bits(setting.preset, 6))
-    parts += [logic(f"code{bit}", f"code{bit}", starting[bit], preset[bit], CODE_CHANGE) for bit in range(5, -1, -1)]
+    for name, code in (("trim's last code", setting.start), ("preset code", setting.preset)):
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < trim.PRESET_CODES:
+            raise BenchError(f"the {name} {code!r} is outside 0 to {trim.PRESET_CODES - 1}")
+    starting, preset = dict(bits(setting.start, PRESET_BITS)), dict(bits(setting.preset, PRESET_BITS))
+    parts += [logic(f"code{bit}", f"code{bit}", starting[bit], preset[bit], CODE_CHANGE)
+              for bit in reversed(range(PRESET_BITS))]
     parts += ["", f"* pump code {setting.pump}"]
     parts += [logic(f"icp{bit}", f"icp{bit}", level) for bit, level in bits(setting.pump, 5)]
     parts += [
@@ -391,8 +407,8 @@ def settling_body(corner, text, setting, ring, divider, sequence, divisions):
         "",
         "* phase monitor for the early stop: fb less ref (ns) from the ring model's",
         "* phase, the modulator's steps left out, and the time it has held",
-        f"Berror error vss V = {offset * 1e9:.9g} - v(xringdiv.dx) / {setting.target / 1e9:.9g}",
-        monitor("v(error)", BOUND - MONITOR_MARGIN),
+        monitor_error(setting, divider, sequence, divisions, centre),
+        monitor("v(error)", BOUND - margin),
         "* blocks",
         *(instance(text, cell) for cell in NETS),
         "Xnear near near_load vdd vss driver",
@@ -402,6 +418,86 @@ def settling_body(corner, text, setting, ring, divider, sequence, divisions):
         "",
     ]
     return "\n".join(parts) + "\n"
+
+
+def offset_body(corner, text, setting, ring, divider, sequence, divisions):
+    """The edges of the settling deck alone: ref and the ring model through their
+    inverters into the PFD, released as in the settling run, with the control
+    held at the lock voltage and the monitor's error beside them."""
+    start = sequence.counter_start(divider.delay, divisions[0], setting.target)
+    wired = ["ref_mid", "fb_mid", "div", "rst", *NETS["pfd"].values()]
+    parts = [
+        f"phase monitor offset run, {corner.name} corner",
+        "* ============================================================================",
+        "* offset.sp    monitor against the edges, control held",
+        "* ============================================================================",
+        includes(corner, SETTLE_OPTIONS),
+        DRIVER,
+        ringmodel.subcircuit("ringdiv", ring, divider, setting.target, start, divisions),
+        "Vvdd vdd 0 {vdd}",
+        "Vvss vss 0 0",
+        f"Vctrl vctrl 0 {setting.voltage:.6f}",
+        "",
+        "* reference and divided clock, as in the settling run",
+        f"Vref ref_src 0 pulse(0 {{vdd}} {REF_DELAY:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
+        "Xref1 ref_src ref_mid vdd vss driver",
+        "Xref2 ref_mid ref vdd vss driver",
+        "Xringdiv vctrl div vss ringdiv",
+        "Xfb1 div fb_mid vdd vss driver",
+        "Xfb2 fb_mid fb vdd vss driver",
+        "",
+        "* PFD released, its pump outputs on their wires only",
+        logic("rst", "rst", 1, 0, sequence.release),
+        instance(text, "pfd"),
+        "Xnear near near_load vdd vss driver",
+        monitor_error(setting, divider, sequence, divisions),
+        "",
+        "* wire loads",
+        *(f"C{net} {net} 0 {{cwire}}" for net in sorted(set(wired) - set(SUPPLIES))),
+        "",
+    ]
+    return "\n".join(parts) + "\n"
+
+
+def monitor_residuals(time, waves, vdd, divisions, target):
+    """Measured fb less ref at each fb edge, less the monitor there and less the
+    modulator's own phase step, which the monitor leaves out (s)."""
+    reference, errors = phase_record(time, waves, vdd)
+    feedback = reference + errors
+    counts = ringmodel.cumulative_counts(divisions)[1:feedback.size + 1]
+    if counts.size < feedback.size:
+        raise measure.MeasurementError(f"{feedback.size} fb edges for {counts.size} divider periods")
+    mean = target * PERIOD
+    steps = (counts - mean * np.arange(1, counts.size + 1)) / target
+    return errors - 1e-9 * np.interp(feedback, time, waves["v(error)"]) - steps
+
+
+def monitor_offset(corner, folder, text, setting, ring, divider, divisions):
+    """(median, spread) of the monitor's residual against the edges, seconds.
+
+    The monitor leaves out the inverters and the edge shapes between the
+    sources and the PFD, so it is moved by this median before the run."""
+    folder = Path(folder)
+    sequence = Sequence(MONITOR_WAIT, MONITOR_CYCLES + 2)
+    body = offset_body(corner, text, setting, ring, divider, sequence, divisions)
+    state, _ = operating_point(body, folder, "offset_op")
+    stop = sequence.first_feedback + (MONITOR_CYCLES + 0.5) * PERIOD
+    step = FAST_STEP if corner.name == "fast" else MAX_STEP
+    columns = ["v(ref)", "v(fb)", "v(error)"]
+    control = [f".include {state.name}", ".control", "set wr_singlescale", "set wr_vecnames",
+               "option numdgt=12", f"tran 10p {stop:.6e} 0 {step:g}",
+               f"wrdata offset.txt {' '.join(columns)}", ".endc", ".end"]
+    run(body + "\n".join(control) + "\n", folder, "offset")
+    time, waves = read_table(folder / "offset.txt", columns)
+    try:
+        residuals = monitor_residuals(time, waves, corner.vdd, divisions, setting.target)
+    except measure.MeasurementError as error:
+        raise measure.MeasurementError(f"offset run: {error}; see {folder / 'offset.log'}") from None
+    if residuals.size < MONITOR_CYCLES:
+        raise measure.MeasurementError(f"offset run: {residuals.size} fb edges, {MONITOR_CYCLES} wanted; "
+                                       f"see {folder / 'offset.log'}")
+    median = float(np.median(residuals))
+    return median, float(np.max(np.abs(residuals - median)))
 
 
 def monitor(error, bound, name="held"):
@@ -546,7 +642,7 @@ def measure_blocks(corner, folder, loop, clock):
     """The divider, the DAC, and the band, codes and curves that the logic chose at this corner."""
     levels = dac_levels(corner, folder / "dac")
     clock.lap("DAC levels")
-    print(f"DAC levels: code 0 {levels[0]:.4f} V, code 63 {levels[-1]:.4f} V, "
+    print(f"DAC levels: code 0 {levels[0]:.4f} V, code {levels.size - 1} {levels[-1]:.4f} V, "
           f"mean step {np.mean(np.diff(levels)) * 1e3:.3f} mV")
 
     try:
@@ -556,6 +652,10 @@ def measure_blocks(corner, folder, loop, clock):
     clock.lap("logic and the curves it reached")
     for line in calibration.lines(chosen):
         print(line)
+    for name, code in (("preset code", chosen.code), ("trim's last code", chosen.start)):
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < trim.PRESET_CODES:
+            raise BenchError(f"the logic's {name} {code!r} is outside 0 to {trim.PRESET_CODES - 1}; "
+                             f"see {folder / 'logic'}")
     for band in (chosen.band - 1, chosen.band, chosen.band + 1):
         if band in chosen.curves:
             curve = chosen.curves[band]
@@ -616,6 +716,8 @@ def settling_run(corner, folder, loop, cycles=SETTLE_CYCLES):
     print(f"setting: preset code {setting.preset} (measured level {setting.preset_level:.4f} V), "
           f"trim's last code {setting.start} ({setting.start_level:.4f} V, "
           f"{(setting.start_level - setting.preset_level) * 1e3:+.1f} mV)")
+    gap = setting.preset_level - setting.voltage
+    print(f"setting: preset level {gap * 1e3:+.2f} mV from the lock voltage on the band's curve")
     print(f"setting: pump code {setting.pump} (measured {setting.current * 1e6:.1f} uA), "
           f"ICP KVCO / N {setting.loop_gain * 1e6 / 1e9:.3f} uA GHz/V against {trim.LOOP_GAIN * 1e6 / 1e9:.3f}")
 
@@ -628,7 +730,12 @@ def settling_run(corner, folder, loop, cycles=SETTLE_CYCLES):
     print(f"divider: mean division {np.mean(divisions):.4f} over {divisions.size} periods")
 
     text = corner.netlist.read_text()
-    body = settling_body(corner, text, setting, ring, divider, sequence, divisions)
+    centre, spread = monitor_offset(corner, folder / "offset", text, setting, ring, divider, divisions)
+    margin = spread + MONITOR_SLACK
+    clock.lap("monitor offset run")
+    print(f"phase monitor: centred by {centre * 1e12:+.2f} ps from its offset run "
+          f"(spread {spread * 1e12:.2f} ps), bound {(BOUND - margin) * 1e12:.2f} ps")
+    body = settling_body(corner, text, setting, ring, divider, sequence, divisions, centre, margin)
     state, voltages = operating_point(body, folder, f"{loop.name}_op")
     for node in ("vctrl", "xringdiv.dx", "xringdiv.p"):
         if node not in voltages:
@@ -676,10 +783,10 @@ def settling_run(corner, folder, loop, cycles=SETTLE_CYCLES):
           + (f", {loop.average}-cycle mean within "
              f"{np.max(np.abs(measure.moving_average(errors, loop.average)[-shown:])) * 1e12:.2f} ps"
              if loop.average > 1 and errors.size >= loop.average + shown else ""))
-    if loop.average == 1:
-        offset = errors - 1e-9 * np.interp(edges + errors, time, waves["v(error)"])
-        print(f"phase monitor: measured error less monitor, median {np.median(offset) * 1e12:+.2f} ps, "
-              f"range {np.min(offset) * 1e12:+.2f} to {np.max(offset) * 1e12:+.2f} ps")
+    residuals = monitor_residuals(time, waves, corner.vdd, divisions, setting.target)
+    print(f"phase monitor: measured error less the centred monitor, median "
+          f"{np.median(residuals) * 1e12:+.2f} ps, range {np.min(residuals) * 1e12:+.2f} to "
+          f"{np.max(residuals) * 1e12:+.2f} ps")
     print(f"settling run: {run_cycles:.0f} cycles after release, "
           + ("ended early, the error having held" if early else "ran its whole length"))
     print("cpu time: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in clock.steps)
@@ -701,7 +808,8 @@ def settling_run(corner, folder, loop, cycles=SETTLE_CYCLES):
     plot(folder / f"{loop.name}_lock.png", record)
     if failure:
         raise measure.MeasurementError(f"{loop.label}: {failure}; see {log}")
-    return dict(settle=settled, preset_error=preset_error, cycles=run_cycles, early=early)
+    return dict(settle=settled, preset_error=preset_error, gap=abs(setting.preset_level - setting.voltage),
+                cycles=run_cycles, early=early)
 
 
 def main(loop=INTEGER, argv=None):
@@ -719,6 +827,7 @@ def main(loop=INTEGER, argv=None):
             ValueError, RuntimeError) as error:
         print(f"{loop.label} settling run at {corner.name} gave no figure: {error}", file=sys.stderr)
         return 1
+    print(f"preset_gap_mv = {result['gap'] * 1e3:.2f}")
     if loop.fraction == 0:
         print(f"preset_error_mv = {result['preset_error'] * 1e3:.2f}")
     print(f"{loop.figure} = {result['settle'] * 1e9:.1f}")

@@ -214,7 +214,7 @@ def measure_blocks(corner, folder, clock):
     channel = loop.INTEGER
     levels = loop.dac_levels(corner, folder / "dac")
     clock.lap("DAC levels")
-    print(f"DAC levels: code 0 {levels[0]:.4f} V, code 63 {levels[-1]:.4f} V, "
+    print(f"DAC levels: code 0 {levels[0]:.4f} V, code {levels.size - 1} {levels[-1]:.4f} V, "
           f"mean step {np.mean(np.diff(levels)) * 1e3:.3f} mV")
 
     try:
@@ -224,6 +224,10 @@ def measure_blocks(corner, folder, clock):
     clock.lap("logic and the curves it reached")
     for line in calibration.lines(chosen):
         print(line)
+    if isinstance(chosen.code, bool) or not isinstance(chosen.code, int) \
+            or not 0 <= chosen.code < trim.PRESET_CODES:
+        raise StepError(f"the logic's preset code {chosen.code!r} is outside 0 to {trim.PRESET_CODES - 1}; "
+                        f"see {folder / 'logic'}")
     curve = chosen.curve
     print(f"band {curve.band} curve: " + ", ".join(
         f"{volts:.2f} V {hertz / 1e9:.4f} GHz" for volts, hertz in zip(curve.volts, curve.hertz)))
@@ -389,7 +393,7 @@ def step_run(corner, folder, settle=SETTLE, window=WINDOW, hertz=STEP):
     print("cpu time: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in clock.steps)
           + f", phase-domain model {model_seconds:.1f} s, ngspice total "
           f"{sum(seconds for _, seconds in clock.steps):.0f} s")
-    return figure
+    return figure, abs(setting.preset_level - setting.voltage)
 
 
 def main(argv=None):
@@ -401,11 +405,12 @@ def main(argv=None):
         sys.stdout.reconfigure(line_buffering=True)
     try:
         corner = Corner.from_environment()
-        figure = step_run(corner, Path(corner.folder) / "step", args.settle, args.window)
+        figure, gap = step_run(corner, Path(corner.folder) / "step", args.settle, args.window)
     except (SimulationError, measure.MeasurementError, mash.BuildError, StepError, loop.BenchError,
             ImportError, ValueError, RuntimeError) as error:
         print(f"frequency step (settling run and phase-domain model) gave no figure: {error}", file=sys.stderr)
         return 1
+    print(f"preset_gap_mv = {gap * 1e3:.2f}")
     print(f"model_error_pct = {figure:.2f}")
     return 0
 

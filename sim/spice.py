@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from sim import cores
+
 OSDI = "asap7/models/osdi/bsimcmg.osdi"
 ROOT = Path(__file__).resolve().parents[1]
 TOP  = ROOT / "blocks" / "demtic.spice"
@@ -100,7 +102,7 @@ def run_timed(deck, folder, name, timeout=None):
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
-    with open(log, "w") as stream:
+    with cores.core(), open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
                                    stderr=subprocess.STDOUT, env=environment(folder))
         try:

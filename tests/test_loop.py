@@ -213,6 +213,52 @@ def test_deck_monitor_reads_the_ring_phase():
     assert "sqrt(v(error) * v(error) + 1e-8)" in held and "pow(" not in held
 
 
+def test_centred_monitor_moves_by_its_offset_and_bound():
+    sequence = Sequence(200e-9, 20)
+    ring = ringmodel.fit_ring(curve())
+    text = loop.settling_body(CORNER, netlist(), setting(), ring, DIVIDER, sequence, [24] * 40,
+                              centre=5.3e-12, margin=0.6e-12)
+    found = re.search(r"(?m)^Berror error vss V = (\S+) - v\(xringdiv.dx\)", text)
+    assert float(found.group(1)) == pytest.approx(0.5053, abs=1e-9)
+    assert "- 0.0194) /" in re.search(r"(?m)^Bheld vss held I = (.*)$", text).group(1)
+
+
+def square(edges, time):
+    """A 0 to 0.7 V clock rising at `edges` and falling half a period later, 20 ps ramps."""
+    wave = np.zeros_like(time)
+    for edge in edges:
+        rise = np.clip((time - edge) / EDGE + 0.5, 0, 1)
+        fall = np.clip((time - edge - PERIOD / 2) / EDGE + 0.5, 0, 1)
+        wave += 0.7 * (rise - fall)
+    return wave
+
+
+@pytest.mark.parametrize("divisions, offset", [([24] * 14, 5.3e-12),
+                                               ([20, 22, 22, 21, 23, 20, 21, 22, 21, 22, 20, 21, 23, 21],
+                                                -2.0e-12)])
+def test_monitor_residuals_take_out_the_modulator_steps(divisions, offset):
+    time = np.arange(0, 60e-9, 1e-12)
+    target = np.mean(divisions[:12]) / PERIOD
+    reference = 2e-9 + PERIOD * np.arange(14)
+    counts = np.cumsum(divisions)[:12]
+    steps = (counts - target * PERIOD * np.arange(1, 13)) / target
+    feedback = reference[1:13] + 0.5e-9 + steps + offset
+    waves = {"v(ref)": square(reference, time), "v(fb)": square(feedback, time),
+             "v(error)": np.full_like(time, 0.5)}
+    residuals = loop.monitor_residuals(time, waves, 0.7, divisions, target)
+    assert residuals.size >= 10
+    assert residuals == pytest.approx(offset, abs=0.05e-12)
+
+
+def test_monitor_residuals_refuse_too_few_periods():
+    time = np.arange(0, 60e-9, 1e-12)
+    reference = 2e-9 + PERIOD * np.arange(14)
+    waves = {"v(ref)": square(reference, time), "v(fb)": square(reference[1:13] + 0.5e-9, time),
+             "v(error)": np.full_like(time, 0.5)}
+    with pytest.raises(MeasurementError, match="divider periods"):
+        loop.monitor_residuals(time, waves, 0.7, [24] * 5, 6e9)
+
+
 # ----------------------------------------------------------------------------
 # Lock plot
 # ----------------------------------------------------------------------------
@@ -336,6 +382,7 @@ def bench(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "measure_blocks",
                         lambda corner, folder, channel, clock: (curve(), DIVIDER, setting()))
     monkeypatch.setattr(loop, "release_wait", lambda: (40e-9, "test"))
+    monkeypatch.setattr(loop, "monitor_offset", lambda *args: (0.0, 0.0))
     sequence = Sequence(40e-9, 200)
 
     def start(mode="", log=None, **shape):
@@ -361,7 +408,7 @@ def test_good_run_prints_both_figures(bench, capsys):
     start, folder = bench
     assert start() == 0
     out = capsys.readouterr().out
-    assert figures(out) == ["preset_error_mv", "int_settle_ns"]
+    assert figures(out) == ["preset_gap_mv", "preset_error_mv", "int_settle_ns"]
     assert float(re.search(r"preset_error_mv = (\S+)", out).group(1)) == pytest.approx(0.0, abs=0.01)
     # 0.5 ns decaying with 80 ns from the release, less the 2.8 ns before the first edge
     settle = float(re.search(r"int_settle_ns = (\S+)", out).group(1))
@@ -403,7 +450,7 @@ def test_failed_op_takes_the_state_from_a_supply_ramp(bench, capsys):
     start, folder = bench
     assert start(mode="op_fails") == 0
     captured = capsys.readouterr()
-    assert figures(captured.out) == ["preset_error_mv", "int_settle_ns"]
+    assert figures(captured.out) == ["preset_gap_mv", "preset_error_mv", "int_settle_ns"]
     assert "supply ramp" in captured.out
     ramp = (folder / "int_op_ramp.sp").read_text()
     assert re.search(r"(?m)^tran 10p 6\.000000e-07 0 1e-10 uic$", ramp)

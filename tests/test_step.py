@@ -426,8 +426,8 @@ def test_run_that_matches_the_model_prints_a_small_figure(bench, capsys):
     assert start() == 0
     out = capsys.readouterr().out
     found = figures(out)
-    assert [name for name, _ in found] == ["model_error_pct"]
-    assert float(found[0][1]) < 0.1
+    assert [name for name, _ in found] == ["preset_gap_mv", "model_error_pct"]
+    assert float(found[1][1]) < 0.1
     assert "behavioural ring and dividers" in out and "phase-domain loop model" in out
     assert "settling run response (MHz" in out and "model response (MHz" in out
     assert "with the deck ring's own gain at the lock voltage, 2.600 GHz/V" in out
@@ -440,7 +440,7 @@ def test_run_with_twice_the_response_prints_its_difference(bench, capsys):
     assert start(doubled) == 0
     found = figures(capsys.readouterr().out)
     expected = 100 * np.max(np.abs(model[sequence.settle:])) / 20e6
-    assert float(found[0][1]) == pytest.approx(expected, abs=0.1)
+    assert float(found[1][1]) == pytest.approx(expected, abs=0.1)
 
 
 def test_timestep_too_small_with_exit_zero_prints_nothing(bench, capsys, tmp_path):
