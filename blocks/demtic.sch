@@ -36,12 +36,14 @@ C {devices/ipin.sym} 680 160 0 0 {name=p10 lab=icp3}
 C {devices/ipin.sym} 680 180 0 0 {name=p11 lab=icp2}
 C {devices/ipin.sym} 680 200 0 0 {name=p12 lab=icp1}
 C {devices/ipin.sym} 680 220 0 0 {name=p13 lab=icp0}
-C {devices/ipin.sym} 840 -460 0 0 {name=p14 lab=code5}
-C {devices/ipin.sym} 840 -440 0 0 {name=p15 lab=code4}
-C {devices/ipin.sym} 840 -420 0 0 {name=p16 lab=code3}
-C {devices/ipin.sym} 840 -400 0 0 {name=p17 lab=code2}
-C {devices/ipin.sym} 840 -380 0 0 {name=p18 lab=code1}
-C {devices/ipin.sym} 840 -360 0 0 {name=p19 lab=code0}
+C {devices/ipin.sym} 840 -460 0 0 {name=p32 lab=code7}
+C {devices/ipin.sym} 840 -440 0 0 {name=p33 lab=code6}
+C {devices/ipin.sym} 840 -420 0 0 {name=p14 lab=code5}
+C {devices/ipin.sym} 840 -400 0 0 {name=p15 lab=code4}
+C {devices/ipin.sym} 840 -380 0 0 {name=p16 lab=code3}
+C {devices/ipin.sym} 840 -360 0 0 {name=p17 lab=code2}
+C {devices/ipin.sym} 840 -340 0 0 {name=p18 lab=code1}
+C {devices/ipin.sym} 840 -320 0 0 {name=p19 lab=code0}
 C {devices/ipin.sym} 480 840 0 0 {name=p20 lab=k2}
 C {devices/ipin.sym} 480 820 0 0 {name=p21 lab=k1}
 C {devices/ipin.sym} 480 800 0 0 {name=p22 lab=k0}
@@ -111,7 +113,7 @@ N 2660 -260 2720 -260 {lab=vss}
 N 400 -260 2660 -260 {lab=vss}
 N 2660 -260 2660 880 {lab=vss}
 N 400 -420 400 -260 {lab=vss}
-N 1000 -320 1000 -260 {lab=vss}
+N 1000 -280 1000 -260 {lab=vss}
 N 560 -290 560 -260 {lab=vss}
 N 680 -290 680 -260 {lab=vss}
 N 1180 -290 1180 -260 {lab=vss}
@@ -148,12 +150,14 @@ N 500 -460 640 -460 {lab=iref_cp}
 N 640 -460 640 -40 {lab=iref_cp}
 N 640 -40 740 -40 {lab=iref_cp}
 N 560 -460 560 -350 {lab=iref_cp}
-N 840 -460 900 -460 {lab=code5}
-N 840 -440 900 -440 {lab=code4}
-N 840 -420 900 -420 {lab=code3}
-N 840 -400 900 -400 {lab=code2}
-N 840 -380 900 -380 {lab=code1}
-N 840 -360 900 -360 {lab=code0}
+N 840 -460 900 -460 {lab=code7}
+N 840 -440 900 -440 {lab=code6}
+N 840 -420 900 -420 {lab=code5}
+N 840 -400 900 -400 {lab=code4}
+N 840 -380 900 -380 {lab=code3}
+N 840 -360 900 -360 {lab=code2}
+N 840 -340 900 -340 {lab=code1}
+N 840 -320 900 -320 {lab=code0}
 N 1100 -500 1300 -500 {lab=vset_out}
 N 1300 -500 1300 -40 {lab=vset_out}
 N 1180 -500 1180 -350 {lab=vset_out}

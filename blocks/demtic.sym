@@ -11,15 +11,15 @@ template="name=xdut"
 V {}
 S {}
 E {}
-P 4 5 -120 -20 120 -20 120 500 -120 500 -120 -20 {}
-T {@symname} 20 230 0 0 0.3 0.3 {hcenter=true}
+P 4 5 -120 -20 120 -20 120 540 -120 540 -120 -20 {}
+T {@symname} 20 250 0 0 0.3 0.3 {hcenter=true}
 T {@name} -120 -44 0 0 0.2 0.2 {}
 B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
 L 4 0 -40 0 -20 {}
 T {vdd} 0 -16 0 0 0.15 0.15 {hcenter=true}
-B 5 -2.5 517.5 2.5 522.5 {name=vss dir=inout}
-L 4 0 500 0 520 {}
-T {vss} 0 484 0 0 0.15 0.15 {hcenter=true}
+B 5 -2.5 557.5 2.5 562.5 {name=vss dir=inout}
+L 4 0 540 0 560 {}
+T {vss} 0 524 0 0 0.15 0.15 {hcenter=true}
 B 5 -142.5 -2.5 -137.5 2.5 {name=ref dir=in}
 L 4 -140 0 -120 0 {}
 T {ref} -115 -6 0 0 0.15 0.15 {}
@@ -53,48 +53,54 @@ T {icp1} -115 174 0 0 0.15 0.15 {}
 B 5 -142.5 197.5 -137.5 202.5 {name=icp0 dir=in}
 L 4 -140 200 -120 200 {}
 T {icp0} -115 194 0 0 0.15 0.15 {}
-B 5 -142.5 217.5 -137.5 222.5 {name=code5 dir=in}
+B 5 -142.5 217.5 -137.5 222.5 {name=code7 dir=in}
 L 4 -140 220 -120 220 {}
-T {code5} -115 214 0 0 0.15 0.15 {}
-B 5 -142.5 237.5 -137.5 242.5 {name=code4 dir=in}
+T {code7} -115 214 0 0 0.15 0.15 {}
+B 5 -142.5 237.5 -137.5 242.5 {name=code6 dir=in}
 L 4 -140 240 -120 240 {}
-T {code4} -115 234 0 0 0.15 0.15 {}
-B 5 -142.5 257.5 -137.5 262.5 {name=code3 dir=in}
+T {code6} -115 234 0 0 0.15 0.15 {}
+B 5 -142.5 257.5 -137.5 262.5 {name=code5 dir=in}
 L 4 -140 260 -120 260 {}
-T {code3} -115 254 0 0 0.15 0.15 {}
-B 5 -142.5 277.5 -137.5 282.5 {name=code2 dir=in}
+T {code5} -115 254 0 0 0.15 0.15 {}
+B 5 -142.5 277.5 -137.5 282.5 {name=code4 dir=in}
 L 4 -140 280 -120 280 {}
-T {code2} -115 274 0 0 0.15 0.15 {}
-B 5 -142.5 297.5 -137.5 302.5 {name=code1 dir=in}
+T {code4} -115 274 0 0 0.15 0.15 {}
+B 5 -142.5 297.5 -137.5 302.5 {name=code3 dir=in}
 L 4 -140 300 -120 300 {}
-T {code1} -115 294 0 0 0.15 0.15 {}
-B 5 -142.5 317.5 -137.5 322.5 {name=code0 dir=in}
+T {code3} -115 294 0 0 0.15 0.15 {}
+B 5 -142.5 317.5 -137.5 322.5 {name=code2 dir=in}
 L 4 -140 320 -120 320 {}
-T {code0} -115 314 0 0 0.15 0.15 {}
-B 5 -142.5 337.5 -137.5 342.5 {name=k2 dir=in}
+T {code2} -115 314 0 0 0.15 0.15 {}
+B 5 -142.5 337.5 -137.5 342.5 {name=code1 dir=in}
 L 4 -140 340 -120 340 {}
-T {k2} -115 334 0 0 0.15 0.15 {}
-B 5 -142.5 357.5 -137.5 362.5 {name=k1 dir=in}
+T {code1} -115 334 0 0 0.15 0.15 {}
+B 5 -142.5 357.5 -137.5 362.5 {name=code0 dir=in}
 L 4 -140 360 -120 360 {}
-T {k1} -115 354 0 0 0.15 0.15 {}
-B 5 -142.5 377.5 -137.5 382.5 {name=k0 dir=in}
+T {code0} -115 354 0 0 0.15 0.15 {}
+B 5 -142.5 377.5 -137.5 382.5 {name=k2 dir=in}
 L 4 -140 380 -120 380 {}
-T {k0} -115 374 0 0 0.15 0.15 {}
-B 5 -142.5 397.5 -137.5 402.5 {name=div_rst dir=in}
+T {k2} -115 374 0 0 0.15 0.15 {}
+B 5 -142.5 397.5 -137.5 402.5 {name=k1 dir=in}
 L 4 -140 400 -120 400 {}
-T {div_rst} -115 394 0 0 0.15 0.15 {}
-B 5 -142.5 417.5 -137.5 422.5 {name=pfd_rst dir=in}
+T {k1} -115 394 0 0 0.15 0.15 {}
+B 5 -142.5 417.5 -137.5 422.5 {name=k0 dir=in}
 L 4 -140 420 -120 420 {}
-T {pfd_rst} -115 414 0 0 0.15 0.15 {}
-B 5 -142.5 437.5 -137.5 442.5 {name=cp_en dir=in}
+T {k0} -115 414 0 0 0.15 0.15 {}
+B 5 -142.5 437.5 -137.5 442.5 {name=div_rst dir=in}
 L 4 -140 440 -120 440 {}
-T {cp_en} -115 434 0 0 0.15 0.15 {}
-B 5 -142.5 457.5 -137.5 462.5 {name=preset dir=in}
+T {div_rst} -115 434 0 0 0.15 0.15 {}
+B 5 -142.5 457.5 -137.5 462.5 {name=pfd_rst dir=in}
 L 4 -140 460 -120 460 {}
-T {preset} -115 454 0 0 0.15 0.15 {}
-B 5 -142.5 477.5 -137.5 482.5 {name=presetb dir=in}
+T {pfd_rst} -115 454 0 0 0.15 0.15 {}
+B 5 -142.5 477.5 -137.5 482.5 {name=cp_en dir=in}
 L 4 -140 480 -120 480 {}
-T {presetb} -115 474 0 0 0.15 0.15 {}
+T {cp_en} -115 474 0 0 0.15 0.15 {}
+B 5 -142.5 497.5 -137.5 502.5 {name=preset dir=in}
+L 4 -140 500 -120 500 {}
+T {preset} -115 494 0 0 0.15 0.15 {}
+B 5 -142.5 517.5 -137.5 522.5 {name=presetb dir=in}
+L 4 -140 520 -120 520 {}
+T {presetb} -115 514 0 0 0.15 0.15 {}
 B 5 137.5 -2.5 142.5 2.5 {name=clk dir=out}
 L 4 120 0 140 0 {}
 T {clk} 115 -6 0 1 0.15 0.15 {}
