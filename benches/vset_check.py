@@ -88,24 +88,29 @@ def check(corner, folder):
     if supply is None:
         raise SimulationError(f"run dac_levels printed no supply current; see {folder / 'dac_levels.log'}")
     steps = np.diff(levels)
+    top = dac.CODES - 1
     values = {
         "vset_code0_v":         levels[0],
-        "vset_code63_v":        levels[-1],
+        f"vset_code{top}_v":   levels[-1],
         "vset_step_least_mv":   steps.min() * 1e3,
+        "vset_step_least_code": np.argmin(steps) + 1,
         "vset_step_most_mv":    steps.max() * 1e3,
-        "vset_gain_error_pct":  ((levels[-1] - levels[0]) / (63 * corner.vdd / 112) - 1) * 100,
+        "vset_step_most_code":  np.argmax(steps) + 1,
+        "vset_gain_error_pct":  ((levels[-1] - levels[0]) / (top * corner.vdd / 448) - 1) * 100,
         "vset_supply_ua":       supply * 1e6,
     }
 
-    worst = 0.0
-    for start, end in dac.study_steps(levels):
-        name = f"settle_{start}_{end}"
-        result = timer(name, dac.dac_settling, corner, folder, start, end)
-        values[f"vset_{name}_ns"] = result.time * 1e9
-        values[f"vset_{name}_error_mv"] = (result.level - levels[end]) * 1e3
-        worst = max(worst, result.time)
-    values["vset_settle_worst_ns"] = worst * 1e9
-    values["vset_release_wait_ns"] = dac.release_wait([worst]) * 1e9
+    # study steps, then the trim's largest move
+    for kind, size, wait in (("settle", dac.STUDY_STEP, "release"), ("trim", dac.TRIM_STEP, "trim")):
+        worst = 0.0
+        for start, end in dac.study_steps(levels, step=size):
+            name = f"{kind}_{start}_{end}"
+            result = timer(name, dac.dac_settling, corner, folder, start, end)
+            values[f"vset_{name}_ns"] = result.time * 1e9
+            values[f"vset_{name}_error_mv"] = (result.level - levels[end]) * 1e3
+            worst = max(worst, result.time)
+        values[f"vset_{kind}_worst_ns"] = worst * 1e9
+        values[f"vset_{wait}_wait_ns"] = dac.release_wait([worst]) * 1e9
     values.update({f"devices_{cell}": device_count(cell) for cell in ("vset", "lpf")})
     values.update({f"cpu_{name}_s": seconds for name, seconds in timer.cpu.items()})
     return values, levels
@@ -122,9 +127,9 @@ def main(argv=None):
     print(f"# vset, {corner.name} corner, {RUN_KIND}", flush=True)
     values, levels = check(corner, folder)
 
-    print("# levels (V), codes 0 to 63")
-    for first in range(0, dac.CODES, 8):
-        print("# " + " ".join(f"{level:.4f}" for level in levels[first:first + 8]))
+    print(f"# levels (V), codes 0 to {dac.CODES - 1}")
+    for first in range(0, dac.CODES, 16):
+        print("# " + " ".join(f"{level:.4f}" for level in levels[first:first + 16]))
     for name, value in values.items():
         print(f"{name:<32} = {value:.6g}")
     return 0

@@ -8,8 +8,9 @@ import numpy as np
 
 from sim.measure import MeasurementError, vector
 
-DAC_OFFSET_UNITS = 24
-DAC_FULL_UNITS = 112
+DAC_OFFSET_UNITS = 96
+DAC_FULL_UNITS = 448
+DAC_CODES = 256
 
 
 # ----------------------------------------------------------------------------
@@ -100,16 +101,16 @@ def settle_time(time, value, tolerance, start=0.0, stop=None, final=None, hold=0
 # ----------------------------------------------------------------------------
 
 def dac_ideal(code, vdd):
-    """vset output for a code: vdd (24 + code) / 112, 0.15 V + code 6.25 mV at 0.7 V."""
+    """vset output for a code: vdd (96 + code) / 448, 0.15 V + code 1.5625 mV at 0.7 V."""
     code = np.asarray(code)
-    if not np.issubdtype(code.dtype, np.integer) or np.any((code < 0) | (code > 63)):
-        raise MeasurementError(f"codes must be integers from 0 to 63, got {code}")
+    if not np.issubdtype(code.dtype, np.integer) or np.any((code < 0) | (code >= DAC_CODES)):
+        raise MeasurementError(f"codes must be integers from 0 to {DAC_CODES - 1}, got {code}")
     vdd = _positive(vdd, "vdd")
     return vdd * (DAC_OFFSET_UNITS + code) / DAC_FULL_UNITS
 
 
 def dac_error_steps(code, measured, vdd):
-    """Static error of vset in DAC steps (vdd / 112), measured minus ideal."""
+    """Static error of vset in DAC steps (vdd / 448), measured minus ideal."""
     measured = vector(np.atleast_1d(measured), "measured")
     ideal = dac_ideal(np.atleast_1d(code), vdd)
     if ideal.shape != measured.shape:

@@ -12,16 +12,18 @@ from sim.spice import SimulationError, figures, includes, read_ic, read_table, r
 
 # Sequencer wait from a code change to the loop release. Set by
 # `python3 -m benches.vset_check slow` (schematic transistor runs of bias,
-# vset and lpf): 8-code steps up and down at the bottom, middle and top of
-# the 0.2 to 0.5 V window, worst 119.5 ns from code 52 to 60, a quarter
-# added and rounded up to whole reference periods.
+# vset and lpf): 32-code steps up and down at the bottom, middle and top of
+# the 0.2 to 0.5 V window, worst 119.6 ns from code 210 to 242 (119.6 ns
+# again at half the maximum step), a quarter added and rounded up to whole
+# reference periods, 38 of them.
 RELEASE_WAIT = 152e-9
 
-CODES          = 64
-BITS           = 6
+CODES          = 256
+BITS           = 8
 REFERENCE      = 4e-9       # s, reference period
 WINDOW         = (0.2, 0.5) # V, control window
-STUDY_STEP     = 8          # codes, about 50 mV
+STUDY_STEP     = 32         # codes, about 50 mV
+TRIM_STEP      = 64         # codes, about 100 mV, the trim's largest move
 WAIT_MARGIN    = 1.25
 
 SETTLE_BAND    = 1e-3       # V
@@ -30,15 +32,16 @@ EDGE           = 20e-12     # s
 MAX_STEP       = 50e-12     # s
 STOP           = 400e-9     # s
 HOLD           = 100e-9     # s, least time inside the band before the stop
-MIDDLE_CODE    = 32         # supply current read here
+MIDDLE_CODE    = 128        # supply current read here
 
-# The op-amp's inputs sit within 1.7 mV of each other at every code and
+# The op-amp's inputs sit within 1.74 mV of each other at every code and
 # corner. A Newton run that stopped short of the solution was seen 4.3 mV
 # apart, so a larger imbalance marks the level as unsolved.
 BALANCE_LIMIT  = 3e-3       # V
 
 WAVES = ("vctrl", "zero", "vset_out")
 PROBES = {"vctrl": "v(vctrl)", "zero": "v(xlpf.zero)", "vset_out": "v(vset_out)"}
+CODE_PINS = " ".join(f"code{bit}" for bit in reversed(range(BITS)))
 
 
 class DacError(ValueError):
@@ -110,7 +113,7 @@ def body(corner, waves):
         REFERENCE_LOAD.rstrip(),
         "",
         "* DAC and filter, preset closed",
-        "Xvset vdd_dac 0 code5 code4 code3 code2 code1 code0 iref_dac vset_out vset",
+        f"Xvset vdd_dac 0 {CODE_PINS} iref_dac vset_out vset",
         "Xlpf vdd 0 in vctrl preset presetb vset_out lpf",
         "Vpreset preset_in 0 0",
         "Xpreset preset_in preset vdd_bench 0 dac_driver",
@@ -150,7 +153,7 @@ def levels_deck(corner):
 
 
 def parse_levels(text):
-    """The 64 levels of a levels run log, checked for completeness and balance."""
+    """Every level of a levels run log, checked for completeness and balance."""
     try:
         found = figures(text)
     except ValueError as error:
@@ -172,7 +175,7 @@ def parse_levels(text):
 
 
 def dac_levels(corner, folder):
-    """Output levels (V) of vset for codes 0 to 63, loaded by lpf with the preset closed."""
+    """Output levels (V) of vset for codes 0 to 255, loaded by lpf with the preset closed."""
     text = run(levels_deck(corner), folder, "dac_levels")
     try:
         return parse_levels(text)

@@ -119,24 +119,25 @@ def test_table_with_other_vectors_fails():
 
 def test_dac_levels_at_typical_supply():
     assert dac_ideal(0, 0.7) == pytest.approx(0.15)
-    assert dac_ideal(32, 0.7) == pytest.approx(0.35)
-    assert dac_ideal(63, 0.7) == pytest.approx(0.54375)
+    assert dac_ideal(1, 0.7) == pytest.approx(0.1515625)
+    assert dac_ideal(128, 0.7) == pytest.approx(0.35)
+    assert dac_ideal(255, 0.7) == pytest.approx(0.5484375)
 
 
 def test_dac_follows_the_supply():
-    assert dac_ideal(63, 0.665) == pytest.approx(0.54375 * 0.95)
+    assert dac_ideal(255, 0.665) == pytest.approx(0.5484375 * 0.95)
 
 
 def test_half_a_step_high_and_low():
-    step = 0.7 / 112
-    codes = [0, 63]
+    step = 0.7 / 448
+    codes = [0, 255]
     high = dac_error_steps(codes, dac_ideal(np.array(codes), 0.7) + step / 2, 0.7)
     low = dac_error_steps(codes, dac_ideal(np.array(codes), 0.7) - step / 2, 0.7)
     assert high == pytest.approx([0.5, 0.5])
     assert low == pytest.approx([-0.5, -0.5])
 
 
-@pytest.mark.parametrize("code", [-1, 64, 2.5])
+@pytest.mark.parametrize("code", [-1, 256, 2.5])
 def test_code_out_of_range_fails(code):
     with pytest.raises(MeasurementError):
         dac_ideal(code, 0.7)
@@ -144,7 +145,7 @@ def test_code_out_of_range_fails(code):
 
 def test_codes_and_levels_of_unequal_length_fail():
     with pytest.raises(MeasurementError):
-        dac_error_steps([0, 32, 63], [0.15, 0.35], 0.7)
+        dac_error_steps([0, 128, 255], [0.15, 0.35], 0.7)
 
 
 def test_missing_supply_fails():
