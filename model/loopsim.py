@@ -24,12 +24,12 @@ COUNT_BASE  = 8                  # fb period = 2 (COUNT_BASE + k) ring cycles
 
 BANDS       = 32
 WINDOW      = (0.2, 0.5)         # V, control window
-MID_CODE    = 32                 # 0.35 V at 0.7 V
+MID_CODE    = 128                # 0.35 V at 0.7 V
 LEAST_RATE  = 1e8                # Hz, floor on the extended curve
 
-CODES       = 64
-CODE_BASE   = 24                 # V(code) = (CODE_BASE + code) vdd / CODE_SPAN
-CODE_SPAN   = 112
+CODES       = 256
+CODE_BASE   = 96                 # V(code) = (CODE_BASE + code) vdd / CODE_SPAN
+CODE_SPAN   = 448
 PUMP_CODES  = 32
 PUMP_UNIT   = 2.5e-6             # A
 PUMP_BASE   = 8                  # ICP = PUMP_UNIT (PUMP_BASE + icp)
@@ -45,7 +45,7 @@ C3          = 0.6e-12            # F
 R1          = 4.5e3              # Ohm
 R3          = 10e3               # Ohm
 
-# Preset DAC: slew limit, then a first-order approach. An 8-code step settles
+# Preset DAC: slew limit, then a first-order approach. A 50 mV step settles
 # within 1 mV in about 128 ns, close to the 119.5 ns of the slow corner's
 # transistor runs that set the sequencer's 38-cycle wait.
 DAC_SLEW    = 0.8e6              # V/s
@@ -300,10 +300,10 @@ def target_frequency(integer, fraction, fractional):
 def model_trim(corner, integer, fraction, fractional):
     """Band, pump code and preset code that the curves give for one channel.
 
-    The band is the one nearest the target at the level of code 32, where the
+    The band is the one nearest the target at the level of code 128, where the
     logic's search holds the control. At the slow corner that level is
     0.3325 V, and a choice made at 0.35 V there leaves two channels outside
-    their band's window and others at codes up to 59. The pump code holds ICP KVCO / N at its nominal value with the nominal pump
+    their band's window and others at codes up to 237. The pump code holds ICP KVCO / N at its nominal value with the nominal pump
     current, as the logic's trim does, because the corner's change of ICP is
     matched by that of R1 and ICP R1 sets the bandwidth.
     """

@@ -15,8 +15,8 @@ WINDOW_HIGH  = 0.5          # V
 WINDOW_MID   = 0.35         # V
 
 PRESET_BASE  = 0.15         # V at code 0, nominal
-PRESET_STEP  = 6.25e-3      # V a code
-PRESET_CODES = 64
+PRESET_STEP  = 1.5625e-3    # V a code, vdd / 448
+PRESET_CODES = 256
 
 PUMP_UNIT    = 2.5e-6       # A, ICP = PUMP_UNIT (8 + code)
 PUMP_OFFSET  = 8
@@ -148,7 +148,7 @@ def trim(curves, target, division):
 # Codes from the corner's measured DAC levels and pump currents
 # ----------------------------------------------------------------------------
 
-START_OFFSET = 6            # codes from the preset to the trim's last code
+START_OFFSET = 24           # codes from the preset to the trim's last code
 START_SPAN   = (25e-3, 50e-3)   # V, allowed distance of that code's level
 
 

@@ -37,7 +37,7 @@ module demtic_logic #(
     output logic [15:0] rdata,
     output logic  [4:0] band,
     output logic  [4:0] icp,
-    output logic  [5:0] code,
+    output logic  [7:0] code,
     output logic  [2:0] k,
     output logic        div_rst,
     output logic        pfd_rst,
@@ -82,7 +82,7 @@ module demtic_logic #(
     logic [2:0] state_code;
     logic [4:0] result_band;
     logic [4:0] result_trim;
-    logic [5:0] result_code;
+    logic [7:0] result_code;
 
     registers register_file (
         .ref_clk       (ref_clk),
@@ -121,11 +121,11 @@ module demtic_logic #(
     logic                   count_done;
     logic [COUNT_WIDTH-1:0] count;
     logic                   divide_start;
-    logic            [19:0] numerator;
+    logic            [22:0] numerator;
     logic            [20:0] denominator;
     logic                   divide_done;
     logic                   divide_overflow;
-    logic             [6:0] quotient;
+    logic             [7:0] quotient;
 
     sequencer #(
         .COUNT_WIDTH   (COUNT_WIDTH),
@@ -197,9 +197,9 @@ module demtic_logic #(
     );
 
     divider #(
-        .NUMERATOR   (20),
+        .NUMERATOR   (23),
         .DENOMINATOR (21),
-        .QUOTIENT    (7)
+        .QUOTIENT    (8)
     ) division (
         .ref_clk     (ref_clk),
         .rst         (reset),

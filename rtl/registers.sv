@@ -27,7 +27,7 @@ module registers (
     input  logic  [2:0] state,
     input  logic  [4:0] result_band,
     input  logic  [4:0] result_trim,
-    input  logic  [5:0] result_code
+    input  logic  [7:0] result_code
 );
 
     // ------------------------------------------------------------------------
@@ -40,6 +40,7 @@ module registers (
     localparam logic [2:0] TRIM    = 3'd3;
     localparam logic [2:0] STATUS  = 3'd4;
     localparam logic [2:0] RESULT  = 3'd5;
+    localparam logic [2:0] PRESET  = 3'd6;
 
     localparam logic [2:0] INTEGER_MAX = 3'd4;
 
@@ -125,7 +126,8 @@ module registers (
             TRIM:    read_value = {11'd0, trim_value};
             STATUS:  read_value = {8'd0, channel_refused, state, timeout, search_failed,
                                    lost_lock, locked};
-            RESULT:  read_value = {result_code, result_trim, result_band};
+            RESULT:  read_value = {6'd0, result_trim, result_band};
+            PRESET:  read_value = {8'd0, result_code};
             default: read_value = '0;
         endcase
     end

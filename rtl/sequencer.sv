@@ -12,7 +12,7 @@ module sequencer #(
     parameter int          TRIM_WINDOW   = 8,      // log2 ref cycles a trim count
     parameter int          PRESET_CYCLES = 38,     // DAC settling before release
     parameter int          TIMEOUT       = 2000,   // start to lock timeout
-    parameter int          PREDICT_GAIN  = 53      // codes per 64 count units, 1.5 GHz/V
+    parameter int          PREDICT_GAIN  = 213     // codes per 64 count units, 1.5 GHz/V
 ) (
     input  logic                   ref_clk,
     input  logic                   rst,
@@ -35,11 +35,11 @@ module sequencer #(
     input  logic [COUNT_WIDTH-1:0] count,
 
     output logic                   divide_start,
-    output logic            [19:0] numerator,
+    output logic            [22:0] numerator,
     output logic            [20:0] denominator,
     input  logic                   divide_done,
     input  logic                   divide_overflow,
-    input  logic             [6:0] quotient,
+    input  logic             [7:0] quotient,
 
     input  logic                   locked,
 
@@ -48,11 +48,11 @@ module sequencer #(
     output logic                   timeout,
     output logic             [4:0] result_band,
     output logic             [4:0] result_trim,
-    output logic             [5:0] result_code,
+    output logic             [7:0] result_code,
 
     output logic             [4:0] band,
     output logic             [4:0] icp,
-    output logic             [5:0] code,
+    output logic             [7:0] code,
     output logic                   div_rst,
     output logic                   pfd_rst,
     output logic                   cp_en,
@@ -66,10 +66,10 @@ module sequencer #(
 
     localparam int          BAND_MID   = 16;
     localparam int          ICP_RESET  = 10;
-    localparam int          CODE_MID   = 32;
-    localparam int          CODE_LOW   = 8;
-    localparam int          CODE_HIGH  = 56;
-    localparam int          CODE_SPAN  = 16;
+    localparam int          CODE_MID   = 128;
+    localparam int          CODE_LOW   = 32;
+    localparam int          CODE_HIGH  = 224;
+    localparam int          CODE_SPAN  = 64;
     localparam int          ICP_OFFSET = 8;
     localparam int          ICP_MAX    = 31;
     localparam int          LAST_STEP  = 5;
@@ -168,14 +168,15 @@ module sequencer #(
 
     // The first trim code sits half a span below the voltage predicted from
     // the band's count at the mid code, clamped so both codes stay in the
-    // control window
+    // control window. The product of the clamped shortfall and the gain, at
+    // most 128 x 213, fits 16 bits with its sign.
     logic [COUNT_WIDTH-1:0] band_count;
     logic             [2:0] band_window;
     logic signed     [21:0] shortfall;
     logic signed      [8:0] shortfall_clamped;
     logic signed     [15:0] predicted;
     logic signed     [15:0] first_code;
-    logic             [5:0] low_code_next;
+    logic             [7:0] low_code_next;
 
     assign shortfall = 22'(target) - scaled(band_count, band_window);
 
@@ -187,9 +188,9 @@ module sequencer #(
         predicted  = 16'(CODE_MID) + ((16'(shortfall_clamped) * 16'(PREDICT_GAIN)) >>> 6);
         first_code = predicted - 16'(CODE_SPAN / 2);
 
-        if (first_code < 16'(CODE_LOW)) low_code_next = 6'(CODE_LOW);
-        else if (first_code > 16'(CODE_HIGH - CODE_SPAN)) low_code_next = 6'(CODE_HIGH - CODE_SPAN);
-        else low_code_next = 6'(first_code);
+        if (first_code < 16'(CODE_LOW)) low_code_next = 8'(CODE_LOW);
+        else if (first_code > 16'(CODE_HIGH - CODE_SPAN)) low_code_next = 8'(CODE_HIGH - CODE_SPAN);
+        else low_code_next = 8'(first_code);
     end
 
     // ------------------------------------------------------------------------
@@ -200,19 +201,19 @@ module sequencer #(
     // because on a concave curve it reads the lock voltage high and the gain
     // low. The preset and pump codes come from the secant between the third
     // point and the nearer first point across the target.
-    logic             [5:0] low_code;
-    logic             [5:0] high_code;
+    logic             [7:0] low_code;
+    logic             [7:0] high_code;
     logic [COUNT_WIDTH-1:0] low_count;
     logic [COUNT_WIDTH-1:0] high_count;
-    logic             [5:0] third_code;
+    logic             [7:0] third_code;
     logic                   secant;
 
-    logic             [5:0] point_code;
+    logic             [7:0] point_code;
     logic [COUNT_WIDTH-1:0] point_count;
-    logic             [5:0] other_code;
+    logic             [7:0] other_code;
     logic [COUNT_WIDTH-1:0] other_count;
 
-    assign high_code = low_code + 6'(CODE_SPAN);
+    assign high_code = low_code + 8'(CODE_SPAN);
 
     // Partner of a count just taken at the third code
     logic [COUNT_WIDTH-1:0] target_count;
@@ -226,18 +227,18 @@ module sequencer #(
     assign partner_is_high = (partner_high ? high_code : low_code) == third_code ? !partner_high
                            : partner_high;
 
-    logic signed      [6:0] span;
+    logic signed      [8:0] span;
     logic signed     [14:0] rise;
-    logic             [5:0] span_size;
+    logic             [7:0] span_size;
     logic            [12:0] rise_size;
     logic             [9:0] rise_capped;
     logic                   rising;
     logic signed     [14:0] error;
     logic            [13:0] error_size;
 
-    assign span        = 7'(other_code) - 7'(point_code);
+    assign span        = 9'(other_code) - 9'(point_code);
     assign rise        = 15'(other_count) - 15'(point_count);
-    assign span_size   = 6'(span < 0 ? -span : span);
+    assign span_size   = 8'(span < 0 ? -span : span);
     assign rise_size   = 13'(rise < 0 ? -rise : rise);
     assign rise_capped = rise_size > 13'd1023 ? 10'd1023 : 10'(rise_size);
     assign rising      = (span > 0 && rise > 0) || (span < 0 && rise < 0);
@@ -249,39 +250,41 @@ module sequencer #(
     // ------------------------------------------------------------------------
 
     // Offset from the point: round(span |T - n| / rise) = floor((2 span |T - n| + rise) / (2 rise)).
-    // Pump code: round(0.92 M / D), with D = 16 rise / span the rise scaled to 16 codes,
-    // is floor((23 M span + 200 rise) / (400 rise)).
-    // Codes stay in 8 to 56 and a secant spans at most 32 codes, so both
-    // numerators fit 20 bits. The pump's rise is capped at 1023 counts, where
-    // the quotient is at most 2 either way and the pump code is 0.
+    // Pump code: round(0.92 M / D), with D = 64 rise / span the rise scaled to 64 codes,
+    // is floor((23 M span + 800 rise) / (1600 rise)).
+    // Every code lies in 32 to 224, so a span is at most 192 codes and both
+    // numerators fit 23 bits. The pump's rise is capped at 1023 counts, where
+    // the quotient is at most 3 either way and the pump code is 0. The
+    // quotient is 8 bits so that every offset inside the window, up to 192
+    // codes, comes out exact; a larger one overflows and is clamped or refused.
     logic [4:0]  icp_trimmed;
     logic [14:0] factor;
-    logic [17:0] addend;
+    logic [19:0] addend;
 
     // One span multiplier serves both divisions
     always_comb begin
         if (state == TRIM_AIM || state == TRIM_PRESET) begin
             factor      = {error_size, 1'b0};
-            addend      = 18'(rise_size);
+            addend      = 20'(rise_size);
             denominator = 21'(rise_size) * 21'd2;
         end else begin
             factor      = 15'(target) * 15'd23;
-            addend      = 18'(rise_capped) * 18'd200;
-            denominator = 21'(rise_capped) * 21'd400;
+            addend      = 20'(rise_capped) * 20'd800;
+            denominator = 21'(rise_capped) * 21'd1600;
         end
-        numerator = 20'(span_size) * 20'(factor) + 20'(addend);
+        numerator = 23'(span_size) * 23'(factor) + 23'(addend);
     end
 
     logic signed [9:0] offset_code;
-    logic        [5:0] aimed_code;
+    logic        [7:0] aimed_code;
 
     assign offset_code = error < 0 ? 10'(point_code) - 10'(quotient)
                        : 10'(point_code) + 10'(quotient);
 
     always_comb begin
-        if (offset_code < 10'(CODE_LOW)) aimed_code = 6'(CODE_LOW);
-        else if (offset_code > 10'(CODE_HIGH)) aimed_code = 6'(CODE_HIGH);
-        else aimed_code = 6'(offset_code);
+        if (offset_code < 10'(CODE_LOW)) aimed_code = 8'(CODE_LOW);
+        else if (offset_code > 10'(CODE_HIGH)) aimed_code = 8'(CODE_HIGH);
+        else aimed_code = 8'(offset_code);
     end
 
     // ------------------------------------------------------------------------
@@ -306,10 +309,10 @@ module sequencer #(
             last_count    <= '0;
             band_count    <= '0;
             band_window   <= '0;
-            low_code      <= 6'(CODE_MID);
+            low_code      <= 8'(CODE_MID);
             low_count     <= '0;
             high_count    <= '0;
-            third_code    <= 6'(CODE_MID);
+            third_code    <= 8'(CODE_MID);
             secant        <= 1'b0;
             point_code    <= '0;
             point_count   <= '0;
@@ -326,7 +329,7 @@ module sequencer #(
             result_code   <= '0;
             band          <= 5'(BAND_MID);
             icp           <= 5'(ICP_RESET);
-            code          <= 6'(CODE_MID);
+            code          <= 8'(CODE_MID);
             div_rst       <= 1'b1;
             pfd_rst       <= 1'b1;
             cp_en         <= 1'b0;
@@ -344,7 +347,7 @@ module sequencer #(
                 position      <= 5'(BAND_MID);
                 band          <= 5'(BAND_MID);
                 icp           <= 5'(ICP_RESET);
-                code          <= 6'(CODE_MID);
+                code          <= 8'(CODE_MID);
                 div_rst       <= 1'b1;
                 pfd_rst       <= 1'b1;
                 cp_en         <= 1'b0;
@@ -491,12 +494,12 @@ module sequencer #(
                         if (divide_done) begin
                             state        <= TRIM_PRESET;
                             divide_start <= 1'b1;
-                            if (divide_overflow || quotient >= 7'(ICP_OFFSET + ICP_MAX))
+                            if (divide_overflow || quotient >= 8'(ICP_OFFSET + ICP_MAX))
                                 icp_trimmed <= 5'(ICP_MAX);
-                            else if (quotient <= 7'(ICP_OFFSET))
+                            else if (quotient <= 8'(ICP_OFFSET))
                                 icp_trimmed <= '0;
                             else
-                                icp_trimmed <= 5'(quotient - 7'(ICP_OFFSET));
+                                icp_trimmed <= 5'(quotient - 8'(ICP_OFFSET));
                         end
                     end
 
@@ -512,8 +515,8 @@ module sequencer #(
                                 // while the PFD reset still holds its output off
                                 state       <= PRESET_WAIT;
                                 timer       <= 8'(PRESET_CYCLES - 1);
-                                code        <= 6'(offset_code);
-                                result_code <= 6'(offset_code);
+                                code        <= 8'(offset_code);
+                                result_code <= 8'(offset_code);
                                 icp         <= trim_override ? trim_value : icp_trimmed;
                                 cp_en       <= 1'b1;
                             end

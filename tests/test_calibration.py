@@ -13,6 +13,7 @@ from benches.closed_loop import INTEGER
 from model import loopsim, trim
 
 VOLTS = calibration.CURVE_VOLTS
+DAC   = 0.15 + 1.5625e-3 * np.arange(loopsim.CODES)
 
 
 def corner(tmp_path, text=".param vdd=0.7\n.param rscale=1.0\n.param cscale=1.0\n"):
@@ -39,8 +40,8 @@ class FakeRun:
         return dict(self.outcome, missing=None)
 
 
-RELEASED = {"state": 6, "released": 999, "locked": 1068, "band": 20, "icp": 2, "code": 27,
-            "trim_codes": [17, 33, 27]}
+RELEASED = {"state": 6, "released": 999, "locked": 1068, "band": 20, "icp": 2, "code": 108,
+            "trim_codes": [68, 132, 108]}
 
 
 def sweeper(log):
@@ -56,42 +57,42 @@ def sweeper(log):
 def test_bands_are_swept_as_the_logic_reaches_them(tmp_path):
     log = []
     run = FakeRun([16, 24, 20], RELEASED)
-    found = calibration.calibrate(corner(tmp_path), INTEGER, tmp_path, np.linspace(0.15, 0.54, 64),
+    found = calibration.calibrate(corner(tmp_path), INTEGER, tmp_path, DAC,
                                   sweep=sweeper(log), run=run)
     assert log == [16, 24, 20]
-    assert (found.band, found.icp, found.code, found.start) == (20, 2, 27, 27)
+    assert (found.band, found.icp, found.code, found.start) == (20, 2, 108, 108)
     assert found.runs == 4 and sorted(found.curves) == [16, 20, 24]
     assert found.curve.band == 20
     last = run.specs[-1]
     assert last["integer"] == 3 and last["fraction"] == 0 and last["fractional"] is False
-    assert last["rscale"] == 1.0 and len(last["dac"]) == 64 and sorted(last["curves"]) == ["16", "20", "24"]
+    assert last["rscale"] == 1.0 and len(last["dac"]) == 256 and sorted(last["curves"]) == ["16", "20", "24"]
 
 
 def test_the_start_is_the_last_trim_code(tmp_path):
-    outcome = dict(RELEASED, trim_codes=[17, 33, 28], code=27)
-    found = calibration.calibrate(corner(tmp_path), INTEGER, tmp_path, np.linspace(0.15, 0.54, 64),
+    outcome = dict(RELEASED, trim_codes=[68, 132, 112], code=108)
+    found = calibration.calibrate(corner(tmp_path), INTEGER, tmp_path, DAC,
                                   sweep=sweeper([]), run=FakeRun([], outcome))
-    assert found.start == 28
+    assert found.start == 112
 
 
 def test_a_third_count_at_the_preset_code_leaves_no_step(tmp_path):
-    outcome = dict(RELEASED, trim_codes=[17, 33, 27], code=27)
-    found = calibration.calibrate(corner(tmp_path), INTEGER, tmp_path, np.linspace(0.15, 0.54, 64),
+    outcome = dict(RELEASED, trim_codes=[68, 132, 108], code=108)
+    found = calibration.calibrate(corner(tmp_path), INTEGER, tmp_path, DAC,
                                   sweep=sweeper([]), run=FakeRun([], outcome))
-    assert found.start == found.code == 27
+    assert found.start == found.code == 108
 
 
 def test_a_logic_with_no_trim_fails(tmp_path):
     outcome = dict(RELEASED, trim_codes=[])
     with pytest.raises(calibration.CalibrationError, match="did not release"):
-        calibration.calibrate(corner(tmp_path), INTEGER, tmp_path, np.linspace(0.15, 0.54, 64),
+        calibration.calibrate(corner(tmp_path), INTEGER, tmp_path, DAC,
                               sweep=sweeper([]), run=FakeRun([], outcome))
 
 
 def test_a_logic_that_never_releases_fails_naming_its_state(tmp_path):
     outcome = dict(RELEASED, state=7, released=None, band=None, icp=None, code=None)
     with pytest.raises(calibration.CalibrationError, match="state failed"):
-        calibration.calibrate(corner(tmp_path), INTEGER, tmp_path, np.linspace(0.15, 0.54, 64),
+        calibration.calibrate(corner(tmp_path), INTEGER, tmp_path, DAC,
                               sweep=sweeper([]), run=FakeRun([], outcome))
 
 
@@ -100,21 +101,21 @@ def test_a_band_asked_for_twice_fails(tmp_path):
         def __call__(self, spec, name):
             return {"missing": 16}
     with pytest.raises(calibration.CalibrationError, match="asked again for band 16"):
-        calibration.calibrate(corner(tmp_path), INTEGER, tmp_path, np.linspace(0.15, 0.54, 64),
+        calibration.calibrate(corner(tmp_path), INTEGER, tmp_path, DAC,
                               sweep=sweeper([]), run=Again([], RELEASED))
 
 
 def test_too_many_bands_fail(tmp_path):
     run = FakeRun(range(calibration.MOST_BANDS + 1), RELEASED)
     with pytest.raises(calibration.CalibrationError, match="asked again|more than"):
-        calibration.calibrate(corner(tmp_path), INTEGER, tmp_path, np.linspace(0.15, 0.54, 64),
+        calibration.calibrate(corner(tmp_path), INTEGER, tmp_path, DAC,
                               sweep=sweeper([]), run=run)
 
 
 def test_a_header_without_rscale_fails(tmp_path):
     with pytest.raises(calibration.CalibrationError, match="rscale 0 times"):
         calibration.calibrate(corner(tmp_path, ".param vdd=0.7\n.param cscale=1.0\n"), INTEGER,
-                              tmp_path, np.linspace(0.15, 0.54, 64), sweep=sweeper([]),
+                              tmp_path, DAC, sweep=sweeper([]),
                               run=FakeRun([], RELEASED))
 
 
@@ -124,10 +125,11 @@ def test_a_header_without_rscale_fails(tmp_path):
 
 def test_model_raises_for_a_band_it_was_not_given():
     curves = {20: 5.8e9 + 2.6e9 * (np.array(VOLTS) - 0.2)}
-    dac = np.linspace(0.15, 0.54, 64)
+    dac = DAC
     data = loopsim.CornerData.measured("typical", 0.7, 1.0, 1.0, VOLTS, curves, dac)
     assert data.point(20, 0.35)[0] == pytest.approx(5.8e9 + 2.6e9 * 0.15)
     assert data.preset_level(10) == pytest.approx(dac[10])
+    assert data.preset_level(255) == pytest.approx(dac[255])
     with pytest.raises(loopsim.MissingBand) as missing:
         data.point(19, 0.35)
     assert missing.value.band == 19
@@ -135,7 +137,7 @@ def test_model_raises_for_a_band_it_was_not_given():
 
 def test_measured_corner_data_takes_the_detector_figures_given():
     curves = {20: 5.8e9 + 2.6e9 * (np.array(VOLTS) - 0.2)}
-    dac = np.linspace(0.15, 0.54, 64)
+    dac = DAC
     data = loopsim.CornerData.measured("typical", 0.7, 1.0, 1.0, VOLTS, curves, dac,
                                        reset=37.4e-12, window=262.5e-12)
     assert (data.reset, data.window) == (37.4e-12, 262.5e-12)
@@ -149,14 +151,18 @@ def test_measured_corner_data_takes_the_detector_figures_given():
                                                   (40e-12, float("nan"), "must satisfy")])
 def test_measured_corner_data_refuses_odd_detector_figures(reset, window, match):
     with pytest.raises(ValueError, match=match):
-        loopsim.CornerData.measured("typical", 0.7, 1.0, 1.0, VOLTS, {}, np.linspace(0.15, 0.54, 64),
+        loopsim.CornerData.measured("typical", 0.7, 1.0, 1.0, VOLTS, {}, DAC,
                                     reset=reset, window=window)
 
 
 def test_measured_corner_data_refuses_a_falling_curve():
     with pytest.raises(ValueError, match="band 3"):
-        loopsim.CornerData.measured("typical", 0.7, 1.0, 1.0, VOLTS, {3: np.linspace(6e9, 5e9, 7)},
-                                    np.linspace(0.15, 0.54, 64))
+        loopsim.CornerData.measured("typical", 0.7, 1.0, 1.0, VOLTS, {3: np.linspace(6e9, 5e9, 7)}, DAC)
+
+
+def test_measured_corner_data_refuses_a_six_bit_dac():
+    with pytest.raises(ValueError, match="256 rising levels"):
+        loopsim.CornerData.measured("typical", 0.7, 1.0, 1.0, VOLTS, {}, DAC[::4])
 
 
 # ----------------------------------------------------------------------------
@@ -172,7 +178,7 @@ def test_the_logic_calibrates_around_the_typical_case(tmp_path):
         (band, volts), = levels.items()
         return {band: SimpleNamespace(volts=volts, hertz=tuple(case.frequency(band, np.array(volts))))}
 
-    levels = [case.preset_level(code) for code in range(64)]
+    levels = [case.preset_level(code) for code in range(loopsim.CODES)]
     found = calibration.calibrate(data, INTEGER, tmp_path, levels, sweep=sweep)
     # the logic's search may end on the model's band or its neighbour (the logic bench's
     # band_excess check), and its preset code must sit within a code of the lock voltage there
@@ -206,17 +212,17 @@ class FakeBatch:
 
 
 def released(integer, fraction, fractional):
-    return {"band": 10 + integer, "icp": fraction % 32, "code": 20 + integer, "released": 1254,
+    return {"band": 10 + integer, "icp": fraction % 32, "code": 80 + integer, "released": 1254,
             "missing": None, "state": 5}
 
 
 def test_every_channel_gets_its_own_codes(tmp_path):
     channels = [(0, 0, False), (1, 5, True), (2, 63, True), (4, 1, True)]
     run = FakeBatch(tmp_path, released)
-    found = calibration.channel_codes(corner(tmp_path), channels, CURVES, np.linspace(0.15, 0.54, 64),
+    found = calibration.channel_codes(corner(tmp_path), channels, CURVES, DAC,
                                       run, detector=(37e-12, 205e-12))
-    assert found[(1, 5, True)] == calibration.Codes(11, 5, 21, 1254)
-    assert found[(2, 63, True)] == calibration.Codes(12, 31, 22, 1254)
+    assert found[(1, 5, True)] == calibration.Codes(11, 5, 81, 1254)
+    assert found[(2, 63, True)] == calibration.Codes(12, 31, 82, 1254)
     assert sorted(found) == sorted(channels)
     names = [name for name, _ in run.specs]
     assert sorted(names) == ["codes0", "codes1"]
@@ -231,7 +237,7 @@ def test_a_channel_outside_the_specification_is_refused(tmp_path, item):
     run = FakeBatch(tmp_path, released)
     with pytest.raises(calibration.CalibrationError, match="channel I"):
         calibration.channel_codes(corner(tmp_path), [(0, 0, False), item], CURVES,
-                                  np.linspace(0.15, 0.54, 64), run)
+                                  DAC, run)
     assert run.specs == []
 
 
@@ -240,6 +246,7 @@ def test_a_channel_outside_the_specification_is_refused(tmp_path, item):
     ({"missing": 12}, "reached band 12.*run.log"),
     ({"band": 40}, "band 40.*outside.*run.log"),
     ({"icp": 32}, "pump code 32.*outside"),
+    ({"code": 256}, "preset code 256.*outside"),
 ])
 def test_a_channel_without_codes_fails_naming_its_run(tmp_path, change, match):
     def answer(integer, fraction, fractional):
@@ -247,14 +254,14 @@ def test_a_channel_without_codes_fails_naming_its_run(tmp_path, change, match):
         return dict(result, **change) if (integer, fraction) == (1, 5) else result
     with pytest.raises(calibration.CalibrationError, match=match):
         calibration.channel_codes(corner(tmp_path), [(0, 0, False), (1, 5, True)], CURVES,
-                                  np.linspace(0.15, 0.54, 64), FakeBatch(tmp_path, answer))
+                                  DAC, FakeBatch(tmp_path, answer))
 
 
 def test_a_band_left_out_of_the_curves_fails(tmp_path):
     curves = {band: curve for band, curve in CURVES.items() if band != 11}
     with pytest.raises(calibration.CalibrationError, match="band 11.*outside the curves"):
         calibration.channel_codes(corner(tmp_path), [(1, 5, True)], curves,
-                                  np.linspace(0.15, 0.54, 64), FakeBatch(tmp_path, released))
+                                  DAC, FakeBatch(tmp_path, released))
 
 
 def test_a_short_result_fails(tmp_path):
@@ -263,7 +270,7 @@ def test_a_short_result_fails(tmp_path):
             return {"channels": []}
     with pytest.raises(calibration.CalibrationError, match="gave 0 of 1 channels"):
         calibration.channel_codes(corner(tmp_path), [(1, 5, True)], CURVES,
-                                  np.linspace(0.15, 0.54, 64), Short(tmp_path, released))
+                                  DAC, Short(tmp_path, released))
 
 
 def test_the_logic_gives_the_same_codes_in_a_list_as_alone(tmp_path):
@@ -271,7 +278,7 @@ def test_the_logic_gives_the_same_codes_in_a_list_as_alone(tmp_path):
     data = SimpleNamespace(name="typical", vdd=case.vdd, header=Path(tmp_path / "header.spice"))
     data.header.write_text(f".param rscale={case.rscale}\n.param cscale={case.cscale}\n")
     curves = {band: trim.TuningCurve(band, VOLTS, tuple(case.hertz[band])) for band in range(32)}
-    levels = [case.preset_level(code) for code in range(64)]
+    levels = [case.preset_level(code) for code in range(loopsim.CODES)]
     run = calibration.LogicRun(tmp_path / "logic")
     channels = [(1, 40, True), (3, 0, False), (4, 63, True)]
     listed = calibration.channel_codes(data, channels, curves, levels, run, processes=1)

@@ -39,7 +39,7 @@ def curve():
 
 
 def setting():
-    levels = 0.152 + 6.1e-3 * np.arange(64)
+    levels = 0.152 + 1.525e-3 * np.arange(256)
     currents = {code: 21e-6 + 2.6e-6 * code for code in range(32)}
     return trim.measured_setting([curve()], 6.0e9, 24, levels, currents)
 

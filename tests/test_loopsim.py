@@ -24,12 +24,12 @@ PRESET_WAIT  = 200           # cycles of preset from 0 V before the release
 RUN          = 1000          # cycles after the release
 
 
-def open_controls(band=16, icp=10, code=32, k=4):
+def open_controls(band=16, icp=10, code=128, k=4):
     return Controls(band=band, icp=icp, code=code, div_rst=True, pfd_rst=True,
                     cp_en=False, preset=True, k=k)
 
 
-def closed_controls(band=16, icp=10, code=32, k=4, cp_en=True, preset=False):
+def closed_controls(band=16, icp=10, code=128, k=4, cp_en=True, preset=False):
     return Controls(band=band, icp=icp, code=code, div_rst=False, pfd_rst=False,
                     cp_en=cp_en, preset=preset, k=k)
 
@@ -186,7 +186,7 @@ def test_free_ring_gives_pclk_at_a_quarter():
     run(loop, open_controls(), 150)
     edges = np.concatenate([cycle.pclk for cycle in run(loop, open_controls(), 500)])
     measured = (len(edges) - 1) / (edges[-1] - edges[0])
-    expected = corner.hertz[16, 3] / 4                  # band 16 at 0.35 V, code 32
+    expected = corner.hertz[16, 3] / 4                  # band 16 at 0.35 V, code 128
     print(f"\nfree ring: pclk {measured / 1e6:.3f} MHz against {expected / 1e6:.3f} MHz, "
           f"{(measured / expected - 1) * 100:+.5f} %")
     assert measured == pytest.approx(expected, rel=1e-3)
@@ -197,7 +197,7 @@ def test_released_fb_period_is_exact(k):
     corner = loopsim.CornerData.load("typical")
     loop = loopsim.Loop(corner, seed=2)
     run(loop, open_controls(k=k), 400)
-    released = Controls(band=16, icp=10, code=32, div_rst=False, pfd_rst=True, cp_en=False,
+    released = Controls(band=16, icp=10, code=128, div_rst=False, pfd_rst=True, cp_en=False,
                         preset=True, k=k)
     cycles = run(loop, released, 200)
     assert all(len(cycle.pclk) == 0 for cycle in cycles)
@@ -216,7 +216,7 @@ def test_words_set_each_period():
     words = [int(word) for word in np.random.default_rng(5).integers(0, 8, 400)]
     loop = loopsim.Loop(corner, seed=2, words=words)
     run(loop, open_controls(k=7), 400)
-    released = Controls(band=16, icp=10, code=32, div_rst=False, pfd_rst=True, cp_en=False,
+    released = Controls(band=16, icp=10, code=128, div_rst=False, pfd_rst=True, cp_en=False,
                         preset=True, k=7)
     cycles = run(loop, released, 300)
     edges = np.concatenate([cycle.fb for cycle in cycles])
@@ -226,13 +226,13 @@ def test_words_set_each_period():
 
 
 def test_pclk_follows_the_control_while_it_slews():
-    # code 24 to 32 is 0.30 to 0.35 V, one segment of the curve; the DAC slews
+    # code 96 to 128 is 0.30 to 0.35 V, one segment of the curve; the DAC slews
     # at 0.8 V/us for its first 32.5 ns, so the ring phase is f0 s + K 0.4e6 s^2
     corner = loopsim.CornerData.load("typical")
     loop = loopsim.Loop(corner, seed=4)
-    run(loop, open_controls(code=24), 400)
+    run(loop, open_controls(code=96), 400)
     step = loop.count * loopsim.REFERENCE
-    edges = np.concatenate([cycle.pclk for cycle in run(loop, open_controls(code=32), 8)]) - step
+    edges = np.concatenate([cycle.pclk for cycle in run(loop, open_controls(code=128), 8)]) - step
     edges = edges[(edges > 1e-9) & (edges < 30e-9)]
     low, high = corner.hertz[16, 2], corner.hertz[16, 3]
     gain = (high - low) / 0.05
@@ -275,11 +275,11 @@ def test_filter_piece_matches_matrix_exponential():
 def test_control_holds_with_pump_off_and_preset_open():
     corner = loopsim.CornerData.load("typical")
     loop = loopsim.Loop(corner, seed=1)
-    run(loop, open_controls(code=40), 200)
-    cycles = run(loop, closed_controls(code=40, cp_en=False), 500)
+    run(loop, open_controls(code=160), 200)
+    cycles = run(loop, closed_controls(code=160, cp_en=False), 500)
     drift = max(abs(cycle.vctrl - cycles[0].vctrl) for cycle in cycles)
     print(f"\nhold: vctrl {cycles[0].vctrl:.6f} V, drift {drift * 1e6:.4f} uV over 500 cycles")
-    assert cycles[0].vctrl == pytest.approx(corner.preset_level(40), abs=1e-6)
+    assert cycles[0].vctrl == pytest.approx(corner.preset_level(160), abs=1e-6)
     assert drift < 1e-7
 
 
@@ -294,8 +294,8 @@ def preset_settling(name, first, second, band):
     return (cycles[late[-1] + 1].start + loopsim.REFERENCE - step) if late else 0.0
 
 
-@pytest.mark.parametrize("first, second", [(24, 32), (52, 60), (60, 52)])
-def test_preset_settles_an_eight_code_step(first, second):
+@pytest.mark.parametrize("first, second", [(96, 128), (208, 240), (240, 208)])
+def test_preset_settles_a_50_mv_step(first, second):
     # slew 26 mV at 0.8 V/us, then 24 mV decaying with 30 ns to 1 mV: 127.8 ns
     settled = preset_settling("typical", first, second, 1e-3)
     print(f"\npreset {first} to {second}: within 1 mV after {settled * 1e9:.0f} ns")
@@ -304,11 +304,11 @@ def test_preset_settles_an_eight_code_step(first, second):
 
 
 def test_preset_settles_a_one_code_step():
-    # 6.25 mV decaying with 30 ns to 0.625 mV: 69.1 ns
+    # 1.5625 mV decaying with 30 ns to 0.156 mV: 69.1 ns
     corner = loopsim.CornerData.load("typical")
     tenth = corner.vdd / loopsim.CODE_SPAN / 10
-    settled = preset_settling("typical", 31, 32, tenth)
-    print(f"\npreset 31 to 32: within a tenth of a code after {settled * 1e9:.0f} ns")
+    settled = preset_settling("typical", 127, 128, tenth)
+    print(f"\npreset 127 to 128: within a tenth of a code after {settled * 1e9:.0f} ns")
     assert 68e-9 <= settled <= 76e-9
 
 
@@ -347,14 +347,15 @@ DETECTOR = {"typical": (41e-12, 210e-12), "slow": (57e-12, 320e-12)}
 
 @pytest.mark.parametrize("name", ["typical", "slow"])
 def test_near_against_the_window(name):
-    # the ring held at the preset runs off the reference, so the error sweeps
-    # from +0.45 ns through zero to about -0.5 ns
+    # the ring held one to two codes above the lock voltage runs fast, so the error
+    # sweeps from +0.45 ns through zero to about -0.5 ns
     corner = loopsim.CornerData.load(name)
     reset, window = DETECTOR[name]
     trim = loopsim.model_trim(corner, INTEGER, 0, False)
+    code = math.ceil(trim.voltage * loopsim.CODE_SPAN / corner.vdd - loopsim.CODE_BASE) + 1
     loop = loopsim.Loop(corner, seed=1, start_error=0.45e-9)
-    run(loop, open_controls(trim.band, trim.icp, trim.code, 4), PRESET_WAIT)
-    held = closed_controls(trim.band, trim.icp, trim.code, 4, cp_en=False, preset=True)
+    run(loop, open_controls(trim.band, trim.icp, code, 4), PRESET_WAIT)
+    held = closed_controls(trim.band, trim.icp, code, 4, cp_en=False, preset=True)
     cycles = [cycle for cycle in run(loop, held, 300) if cycle.error is not None]
     expected = [abs(cycle.error) + reset <= window for cycle in cycles]
     assert [cycle.near for cycle in cycles] == expected
@@ -446,11 +447,12 @@ def test_model_trim_at_six_gigahertz():
     corner = loopsim.CornerData.load("typical")
     trim = loopsim.model_trim(corner, 3, 0, False)
     curve = corner.hertz[trim.band]
-    assert corner.preset_level(32) == pytest.approx(0.35, abs=1e-12)
+    assert corner.preset_level(128) == pytest.approx(0.35, abs=1e-12)
+    assert corner.preset_level(255) == pytest.approx(0.5484375, abs=1e-12)
     assert abs(corner.frequency(trim.band, 0.35) - 6e9) == min(
         abs(corner.frequency(band, 0.35) - 6e9) for band in range(32))
     assert corner.frequency(trim.band, trim.voltage) == pytest.approx(6e9, rel=1e-9)
-    assert abs(corner.preset_level(trim.code) - trim.voltage) <= corner.vdd / 112 / 2
+    assert abs(corner.preset_level(trim.code) - trim.voltage) <= corner.vdd / 448 / 2
     assert trim.kvco == pytest.approx((curve[3] - curve[2]) / 0.05 if trim.voltage < 0.35
                                       else (curve[4] - curve[3]) / 0.05, rel=1e-9)
     wanted = loopsim.LOOP_GAIN * 24 / trim.kvco
@@ -460,13 +462,13 @@ def test_model_trim_at_six_gigahertz():
 @pytest.mark.parametrize("name", ["typical", "slow"])
 def test_every_channel_trims_inside_the_window(name):
     corner = loopsim.CornerData.load(name)
-    level = corner.preset_level(32)
+    level = corner.preset_level(128)
     for integer in range(5):
         for fraction in range(64):
             trim = loopsim.model_trim(corner, integer, fraction, True)
             nearest = min(range(32), key=lambda band: abs(corner.point(band, level)[0] - trim.target))
             assert trim.band == nearest
-            assert 0.2 <= trim.voltage <= 0.5 and 8 <= trim.code <= 56, (integer, fraction, trim)
+            assert 0.2 <= trim.voltage <= 0.5 and 32 <= trim.code <= 224, (integer, fraction, trim)
 
 
 @pytest.mark.parametrize("integer, fraction, fractional", [
@@ -484,6 +486,9 @@ def test_bad_controls_are_refused():
         open_controls(band=32)
     with pytest.raises(ValueError, match="k"):
         open_controls(k=8)
+    with pytest.raises(ValueError, match="code"):
+        open_controls(code=256)
+    assert open_controls(code=255).code == 255
     with pytest.raises(ValueError, match="cp_en"):
         Controls(band=1, icp=1, code=1, div_rst=True, pfd_rst=True, cp_en=1, preset=True, k=1)
 

@@ -84,7 +84,7 @@ def test_a_band_that_misses_the_target_names_the_run():
 def corner_data():
     curves = {band: quadratic(VOLTS, offset=3.2e9 + 0.12e9 * band) for band in range(32)}
     return loopsim.CornerData.measured("typical", 0.7, 1.0, 1.0, VOLTS, curves,
-                                       np.linspace(0.15, 0.54, 64), reset=40e-12, window=200e-12)
+                                       np.linspace(0.15, 0.5484375, 256), reset=40e-12, window=200e-12)
 
 
 def test_points_take_the_logic_codes_and_the_fine_grid(tmp_path):

@@ -19,7 +19,7 @@ from sim.spice import Corner
 
 VOLTS   = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 HERTZ   = 5.8e9 + 2.6e9 * (np.array(VOLTS) - 0.2)
-LEVELS  = 0.152 + 6.1e-3 * np.arange(64)
+LEVELS  = 0.152 + 1.525e-3 * np.arange(256)
 DIVIDER = ringmodel.DividerFit(40e-12, 20e-12, "test")
 PORTS = {
     "bias": "vdd vss iref_cp iref_dac",

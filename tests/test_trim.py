@@ -62,11 +62,12 @@ def test_local_gain_follows_the_bend():
 # ----------------------------------------------------------------------------
 
 def test_preset_code_is_nearest():
-    assert trim.preset_code(0.35) == 32
+    assert trim.preset_code(0.35) == 128
     assert trim.preset_code(0.15) == 0
-    assert trim.preset_code(0.3531) == 32
-    assert trim.preset_code(0.3532) == 33
-    assert trim.preset_voltage(33) == pytest.approx(0.35625)
+    assert trim.preset_code(0.35078) == 128
+    assert trim.preset_code(0.35079) == 129
+    assert trim.preset_voltage(129) == pytest.approx(0.3515625)
+    assert trim.preset_voltage(255) == pytest.approx(0.5484375)
 
 
 def test_preset_outside_the_dac_is_refused():
@@ -95,7 +96,7 @@ def test_pump_code_is_clamped():
 def test_whole_trim():
     curves = [band(11, 5.6e9), band(12, 5.82e9), band(13, 6.04e9)]
     found = trim.trim(curves, 6.0e9, 24)
-    assert (found.band, found.preset, found.pump) == (12, 27, 10)
+    assert (found.band, found.preset, found.pump) == (12, 109, 10)
     assert found.voltage == pytest.approx(0.32, abs=1e-12)
     assert found.kvco == pytest.approx(1.5e9)
 
@@ -127,18 +128,18 @@ def test_pump_code_refuses_bad_values(kvco, division):
 # Codes from measured levels and currents
 # ----------------------------------------------------------------------------
 
-def levels(base=0.152, step=6.1e-3):
+def levels(base=0.152, step=1.525e-3):
     return base + step * np.arange(trim.PRESET_CODES)
 
 
 def test_preset_is_the_nearest_measured_level():
-    # 0.152 + 25 x 6.1 mV = 0.3045 V, 26 gives 0.3106 V
+    # 0.152 + 105 x 1.525 mV = 0.312125 V, 106 gives 0.31365 V
     measured = levels()
-    assert trim.nearest_level(measured, 0.3075) == 25
-    assert trim.nearest_level(measured, 0.3076) == 26
-    # the nominal table would have said code 25 for 0.3075 V and 26 for 0.3125 V
-    assert trim.nearest_level(measured, 0.3125) == 26
-    assert trim.nearest_level(measured, 0.3137) == 27
+    assert trim.nearest_level(measured, 0.3128) == 105
+    assert trim.nearest_level(measured, 0.3129) == 106
+    # the nominal table would have said code 104 for 0.3125 V and 106 for 0.3156 V
+    assert trim.nearest_level(measured, 0.3125) == 105
+    assert trim.nearest_level(measured, 0.3156) == 107
 
 
 def test_preset_follows_the_levels_not_their_order():
@@ -157,16 +158,16 @@ def test_preset_outside_the_measured_levels_is_refused():
 
 def test_start_code_moves_toward_the_window_middle():
     measured = levels()
-    # code 25 sits below 0.35 V, so the last code lies six above it, and code 40 six below
-    assert trim.start_code(measured, 25) == 31
-    assert trim.start_code(measured, 40) == 34
+    # code 100 sits below 0.35 V, so the last code lies 24 above it, and code 160 24 below
+    assert trim.start_code(measured, 100) == 124
+    assert trim.start_code(measured, 160) == 136
 
 
 def test_start_code_outside_its_span_is_refused():
     with pytest.raises(ValueError, match="mV from preset"):
-        trim.start_code(levels(step=3e-3), 25)
+        trim.start_code(levels(step=0.75e-3), 100)
     with pytest.raises(ValueError, match="mV from preset"):
-        trim.start_code(levels(step=9e-3), 10)
+        trim.start_code(levels(step=2.25e-3), 40)
 
 
 def test_pump_choice_holds_the_loop_gain_in_either_order():
@@ -194,7 +195,7 @@ def test_pump_choice_refuses_bad_currents(currents):
         trim.pump_choice(currents, 2.0e9, 24)
 
 
-@pytest.mark.parametrize("measured", [levels()[:63], np.concatenate((levels()[:63], [np.nan]))])
+@pytest.mark.parametrize("measured", [levels()[:255], np.concatenate((levels()[:255], [np.nan]))])
 def test_garbled_levels_are_refused(measured):
     with pytest.raises(ValueError, match="DAC levels"):
         trim.nearest_level(measured, 0.3)
@@ -205,8 +206,8 @@ def test_whole_measured_setting():
     currents = {code: 21e-6 + 2.6e-6 * code for code in range(trim.PUMP_CODES)}
     found = trim.measured_setting(curves, 6.0e9, 24, levels(), currents)
     # band 12 passes 6.0 GHz at 0.32 V with 1.5 GHz/V, which wants 46 uA (code 10 gives 47 uA)
-    assert (found.band, found.preset, found.start, found.pump) == (12, 28, 34, 10)
+    assert (found.band, found.preset, found.start, found.pump) == (12, 110, 134, 10)
     assert found.voltage == pytest.approx(0.32, abs=1e-12)
-    assert found.preset_level == pytest.approx(0.152 + 28 * 6.1e-3)
+    assert found.preset_level == pytest.approx(0.152 + 110 * 1.525e-3)
     assert found.current == pytest.approx(47e-6)
     assert found.loop_gain == pytest.approx(47e-6 * 1.5e9 / 24)

@@ -18,7 +18,7 @@ module reset_test;
     logic [15:0] rdata;
     logic  [4:0] band;
     logic  [4:0] icp;
-    logic  [5:0] code;
+    logic  [7:0] code;
     logic  [2:0] k;
     logic        div_rst;
     logic        pfd_rst;
@@ -59,7 +59,7 @@ module reset_test;
 
         unknown += unknown_bits(16'(band), 5);
         unknown += unknown_bits(16'(icp), 5);
-        unknown += unknown_bits(16'(code), 6);
+        unknown += unknown_bits(16'(code), 8);
         unknown += unknown_bits(16'(k), 3);
         unknown += unknown_bits(16'({div_rst, pfd_rst, cp_en, preset, presetb}), 5);
 

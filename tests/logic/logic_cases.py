@@ -12,8 +12,8 @@ from model import loopsim
 
 import loop_driver as bench
 from loop_driver import (BAND, BAND_OVERRIDE, CHANNEL, CTRL, ENABLE, FAILED, FRACTIONAL, LOCKED,
-                         RESTART, RESULT, SEARCH, STATUS, TRIM, TRIM_OVERRIDE, Driver, Results,
-                         state_of)
+                         PRESET, RESTART, RESULT, SEARCH, STATUS, TRIM, TRIM_OVERRIDE, Driver,
+                         Results, state_of)
 
 REFERENCE   = 250e6
 PERIOD      = 4e-9
@@ -25,6 +25,7 @@ SEARCH_MAX  = 75
 LOCK_MAX_US = 5.0
 LOST_MAX    = 256
 TIMEOUT     = 2000
+TOP_CODE    = 224            # 0.5 V at 0.7 V, the top of the control window
 
 LOCKED_BIT, LOST_BIT, FAILED_BIT, TIMEOUT_BIT, REFUSED_BIT = 1, 2, 4, 8, 128
 
@@ -72,7 +73,7 @@ def scaled(corner, factor):
 
 def band_excess(corner, band, goal):
     """How much further the chosen band lies from the goal than the nearest band, and a quarter step."""
-    levels = np.array([frequency(corner, number, 32) for number in range(32)])
+    levels = np.array([frequency(corner, number, loopsim.MID_CODE) for number in range(32)])
     distance = np.abs(levels - goal)
     nearest = int(np.argmin(distance))
     step = abs(levels[min(nearest + 1, 31)] - levels[max(nearest - 1, 0)]) / 2
@@ -141,7 +142,10 @@ async def lock_case(dut, name, corner_name, integer, fraction, fractional, check
     results.check("lock_timeout", int(bool(driver.last.status & TIMEOUT_BIT)), ("equal", 0))
 
     result = await driver.read(RESULT)
-    band, icp, code = result & 31, result >> 5 & 31, result >> 10 & 63
+    band, icp = result & 31, result >> 5 & 31
+    results.check("result_unused_bits", result >> 10, ("equal", 0))
+    code = await driver.read(PRESET)
+    results.check("preset_matches_code", int(code == driver.last.code), ("equal", 1))
     excess, quarter = band_excess(corner, band, goal)
     results.check("band_excess_mhz", round(excess, 2), ("max", round(quarter, 2)), "MHz")
     if check_trim:
@@ -280,7 +284,7 @@ async def search_fast_fb(dut):
     results = Results("search_fast_fb")
     driver = await started(dut, "typical")
     corner = driver.corner
-    top = max(frequency(corner, 31, 56), target(4, 63))
+    top = max(frequency(corner, 31, TOP_CODE), target(4, 63))
     period = int(round(1e12 * 2 * 8 / top))
 
     def fastest(t):
@@ -316,11 +320,11 @@ async def search_unreachable(dut):
     """A target above every band at the control window's top must fail without a hang."""
     results = Results("search_unreachable")
     corner = loopsim.CornerData.load("slow")
-    top = frequency(corner, 31, 56)
+    top = frequency(corner, 31, TOP_CODE)
     goal = target(4, 63)
     if top >= goal:
         corner = scaled(corner, 0.9 * goal / top)
-        top = frequency(corner, 31, 56)
+        top = frequency(corner, 31, TOP_CODE)
     results.check("top_band_ghz", round(top / 1e9, 4), ("info", None), "GHz")
     driver = await started(dut, "slow", corner=corner)
     start = await enable(driver, 4, 63, True)
@@ -399,9 +403,10 @@ async def registers(dut):
     await expect(BAND, 31, "BAND")
     await driver.write(TRIM, 0xFFEA)
     await expect(TRIM, 10, "TRIM")
-    for addr in (6, 7):
-        await driver.write(addr, 0xFFFF)
-        await expect(addr, 0, "unused address")
+    await driver.write(PRESET, 0xFFFF)
+    await expect(PRESET, 0, "PRESET, read-only")
+    await driver.write(7, 0xFFFF)
+    await expect(7, 0, "unused address")
     await expect(RESULT, 0, "RESULT before a run")
 
     for miss in misses:
@@ -429,8 +434,8 @@ async def restart(dut):
 
 
 def reset_misses(snapshot):
-    expected = {"band": 16, "icp": 10, "code": 32, "k": 1, "div_rst": 1, "pfd_rst": 1,
-                "cp_en": 0, "preset": 1, "presetb": 0}
+    expected = {"band": 16, "icp": 10, "code": loopsim.MID_CODE, "k": 1, "div_rst": 1,
+                "pfd_rst": 1, "cp_en": 0, "preset": 1, "presetb": 0}
     return [f"{name} {getattr(snapshot, name)} after reset, expected {value}"
             for name, value in expected.items() if getattr(snapshot, name) != value]
 

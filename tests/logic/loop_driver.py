@@ -22,13 +22,13 @@ RESET_PS   = 41
 STATUS     = 4
 
 # register addresses
-CTRL, CHANNEL, BAND, TRIM, RESULT = 0, 1, 2, 3, 5
+CTRL, CHANNEL, BAND, TRIM, RESULT, PRESET = 0, 1, 2, 3, 5, 6
 
 # CTRL bits
 ENABLE, FRACTIONAL, BAND_OVERRIDE, TRIM_OVERRIDE, RESTART = 1, 2, 4, 8, 16
 
 # states
-OFF, BIAS, SEARCH, TRIMMING, PRESET, LOCKING, LOCKED, FAILED = range(8)
+OFF, BIAS, SEARCH, TRIMMING, PRESETTING, LOCKING, LOCKED, FAILED = range(8)
 
 OUTPUTS = ("band", "icp", "code", "k", "div_rst", "pfd_rst", "cp_en", "preset",
            "presetb", "rdata")
