@@ -120,8 +120,8 @@ between those symbols, and its export is the netlist that the benches include. B
 The logic (``rtl/demtic_logic.sv``) runs on ``ref``. Registers are written through a
 synchronous port (``we``, ``addr[2:0]``, ``wdata[15:0]``) sampled on the rising ``ref``
 edge, and ``rdata[15:0]`` holds, after each edge, the register that ``addr`` selected
-before it. Every register is 0 after reset, and unused bits and addresses 6 and 7 read 0.
-The table lists the registers.
+before it. Every register is 0 after reset, and unused bits and address 7 read 0. RESULT
+and PRESET are read-only. The table lists the registers.
 
 .. list-table:: Register map
    :header-rows: 1
@@ -149,7 +149,10 @@ The table lists the registers.
        [2] band search failed, [3] lock timeout, [6:4] state, [7] channel refused
    * - 5
      - RESULT
-     - [4:0] band, [9:5] pump code, [15:10] preset code
+     - [4:0] band, [9:5] pump code
+   * - 6
+     - PRESET
+     - [7:0] preset code chosen by the last trim
 
 The state field reads 0 (off), 1 (bias wait and first preset), 2 (band search), 3 (trim),
 4 (preset), 5 (locking), 6 (locked) or 7 (failed, loop left open). Setting enable, or
@@ -162,15 +165,16 @@ After a start the sequencer holds the loop open (``div_rst`` and ``pfd_rst`` hig
 pump disabled, the preset switches closed) and steps through the states below. The band
 search counts ``pclk``, the ring over 4 while ``pcount`` is held in reset, over windows of
 8, 8, 16, 16, 32 and 32 reference cycles and ends on the band whose count at preset code
-32 lies nearest the target. The trim counts ``pclk`` for 256 cycles at two preset codes 16
-apart that bracket the predicted lock voltage, and then at the code where the line through
-those two counts meets the target. The pump code that holds ICP KVCO / N and the preset
-code of the lock voltage are taken from the line through the third count and the nearer
-first count on the other side of the target. Each count starts 38 cycles after its code is
-set. The pump is enabled with that preset code, while the PFD reset still holds its output
-off, and the loop is released 38 cycles later (152 ns, the DAC's worst 8-code settling at
-the slow corner with 25 % margin), just after a ``ref`` edge. The table gives the times of
-the RTL, in reference cycles from the start.
+128 lies nearest the target. The trim counts ``pclk`` for 256 cycles at two preset codes
+64 apart (100 mV) that bracket the predicted lock voltage, and then at the code where the
+line through those two counts meets the target. The pump code that holds ICP KVCO / N and
+the preset code of the lock voltage are taken from the line through the third count and
+the nearer first count on the other side of the target. Each count starts 38 cycles after
+its code is set. The pump is enabled with that preset code, while the PFD reset still
+holds its output off, and the loop is released 38 cycles later, just after a ``ref`` edge.
+The wait of 152 ns, the worst settling of a 50 mV step at the slow corner with 25 %
+margin, was measured on a 6-bit DAC and is not yet confirmed on the 8-bit DAC. The table
+gives the times of the RTL, in reference cycles from the start.
 
 .. list-table:: Start-up sequence
    :header-rows: 1
@@ -178,7 +182,7 @@ the RTL, in reference cycles from the start.
    * - Step
      - From cycle
      - Time
-   * - Bias wait and first preset at code 32
+   * - Bias wait and first preset at code 128
      - 0
      - 0 us
    * - Band search
@@ -188,16 +192,16 @@ the RTL, in reference cycles from the start.
      - 292
      - 1.17 us
    * - Preset code applied, pump enabled
-     - 1213
-     - 4.85 us
+     - 1216
+     - 4.86 us
    * - Release
-     - 1251
-     - 5.00 us
+     - 1254
+     - 5.02 us
 
 The logic bench (``python3 -m benches.logic``, the RTL in Verilator around the time-domain
-loop model, a model run) locked at 6.0 GHz 5.284 us after the start with the typical and
+loop model, a model run) locked at 6.0 GHz 5.296 us after the start with the typical and
 with the slow tuning curves, and at 5.3125 GHz, at I = 0, F = 1 and at I = 4, F = 63 after
-5.372 us. The slow lock comes 0.284 us after the 5 us budget of the architecture (section
+5.384 us. The slow lock comes 0.296 us after the 5 us budget of the architecture (section
 4), because of the third trim count. A lock that has not come 2000 cycles (8 us) after the
 start sets lock timeout, and a target outside every band ends in the failed state with
 band search failed set. The band search takes 142 cycles, over the 75 cycles (0.3 us) that
