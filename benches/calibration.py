@@ -21,7 +21,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from model import loopsim, trim
-from sim import tuning
+from sim import cores, tuning
 
 from benches import logic
 
@@ -128,9 +128,10 @@ class LogicRun:
             path.unlink(missing_ok=True)
         paths = {"CALIBRATION_SPEC": str(run / "spec.json"), "CALIBRATION_RESULT": str(result)}
         try:
-            runner.test(test_module=MODULE, hdl_toplevel=logic.TOP, build_dir=self.build,
-                             test_dir=run, results_xml=str(report), seed=SEED, extra_env=paths,
-                             log_file=run / "run.log")
+            with cores.core():
+                runner.test(test_module=MODULE, hdl_toplevel=logic.TOP, build_dir=self.build,
+                            test_dir=run, results_xml=str(report), seed=SEED, extra_env=paths,
+                            log_file=run / "run.log")
         except SystemExit as stop:
             raise CalibrationError(f"the logic run stopped with {stop.code}; see {run / 'run.log'}") from None
         names, failed = logic.failed_cases(report)

@@ -2,6 +2,7 @@
 # test_loop.py    settling benches: timing, deck, early stop and failures
 # ============================================================================
 
+import dataclasses
 import os
 import re
 import stat
@@ -22,7 +23,7 @@ CASES = Path(__file__).parent / "cases"
 VOLTS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 PORTS = {
     "bias": "vdd vss iref_cp iref_dac",
-    "vset": "vdd vss code5 code4 code3 code2 code1 code0 iref_dac out",
+    "vset": "vdd vss code7 code6 code5 code4 code3 code2 code1 code0 iref_dac out",
     "cp":   "vdd vss en up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref out",
     "lpf":  "vdd vss in out preset presetb vset",
     "pfd":  "vdd vss rst ref fb up upb dn dnb near",
@@ -108,7 +109,7 @@ def test_deck_wires_each_block_by_port_name():
     text = deck()
     expected = {
         "Xbias": "vdd vss iref_cp iref_dac bias",
-        "Xvset": "vdd vss code5 code4 code3 code2 code1 code0 iref_dac vset_out vset",
+        "Xvset": "vdd vss code7 code6 code5 code4 code3 code2 code1 code0 iref_dac vset_out vset",
         "Xcp":   "vdd vss en up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref_cp cp_out cp",
         "Xlpf":  "vdd vss cp_out vctrl preset presetb vset_out lpf",
         "Xpfd":  "vdd vss rst ref fb up upb dn dnb near pfd",
@@ -132,12 +133,13 @@ def test_deck_refuses_a_block_with_other_ports():
 def test_every_logic_level_goes_through_an_inverter():
     text = deck()
     found = setting()
-    pins = [f"code{bit}" for bit in range(6)] + [f"icp{bit}" for bit in range(5)] + \
+    pins = [f"code{bit}" for bit in range(8)] + [f"icp{bit}" for bit in range(5)] + \
            ["rst", "en", "preset", "presetb"]
     for pin in pins:
         assert re.search(rf"(?m)^X{pin} {pin}_src {pin} vdd vss driver$", text)
     # the source carries the opposite level of the pin, and the code moves at the code change
-    for bit in range(6):
+    assert found.start >> 6 and found.preset >> 6      # bit 6 is set in both codes
+    for bit in range(8):
         wave = re.search(rf"(?m)^Vcode{bit} \S+ 0 (.*)$", text).group(1)
         before, after = (found.start >> bit) & 1, (found.preset >> bit) & 1
         level = {0: "{vdd}", 1: "0"}
@@ -147,6 +149,15 @@ def test_every_logic_level_goes_through_an_inverter():
             assert wave == f"pwl(0 {level[before]} 2.000000e-09 {level[before]} 2.020000e-09 {level[after]})"
     release = Sequence(200e-9, 20).release
     assert re.search(r"(?m)^Vrst \S+ 0 pwl\(0 0 (\S+) 0 (\S+) \{vdd\}\)$", text).group(1) == f"{release:.6e}"
+
+
+def test_deck_refuses_a_preset_code_outside_the_dac():
+    sequence = Sequence(200e-9, 20)
+    ring = ringmodel.fit_ring(curve())
+    for code in (256, -1):
+        wrong = dataclasses.replace(setting(), preset=code)
+        with pytest.raises(loop.BenchError, match="outside 0 to 255"):
+            loop.settling_body(CORNER, netlist(), wrong, ring, DIVIDER, sequence, [24] * 40)
 
 
 def test_deck_has_no_pacer_and_no_fast_source_node():
