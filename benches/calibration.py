@@ -32,7 +32,7 @@ LIMIT       = 3000         # reference cycles from the enable, the logic bench's
 MOST_BANDS  = 12           # band sweeps before the calibration is given up
 CURVE_VOLTS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 STATES      = ("off", "bias", "search", "trim", "preset", "locking", "locked", "failed")
-PROCESSES   = 2            # Icarus runs side by side for a list of channels
+PROCESSES   = 4            # Icarus runs side by side for a list of channels
 
 
 class CalibrationError(RuntimeError):

@@ -17,6 +17,7 @@ GAIN_CODE    = 10
 PHASES_PS    = (-50, -20, -10, -5, -3, 0, 3, 5, 10, 20, 50)
 NEAR         = 5e-12      # s, the slope near zero is taken within this
 GAIN_STEP    = 1e-12      # s, maximum step of the gain runs, checked at half
+SEED_PROCESSES = 2        # seeds run side by side, each taking a core
 
 
 # ----------------------------------------------------------------------------
@@ -32,11 +33,16 @@ def seed_header(corner, netlist, seed, folder):
     return f".include {corner.header}\n.include {copy}\n.options {OPTIONS}\n", count
 
 
+def one_seed(corner, netlist, folder, seed):
+    header, count = seed_header(corner, netlist, seed, folder)
+    return count, pump.measure(header, corner.vdd, pump.CODES, pump.WINDOW, folder, f"seed{seed}")
+
+
 def mismatch(corner, netlist, folder):
     shares = {code: [] for code in pump.CODES}
-    for seed in SEEDS:
-        header, count = seed_header(corner, netlist, seed, folder)
-        results = pump.measure(header, corner.vdd, pump.CODES, pump.WINDOW, folder, f"seed{seed}")
+    with ThreadPoolExecutor(max_workers=SEED_PROCESSES) as pool:
+        runs = list(pool.map(lambda seed: one_seed(corner, netlist, folder, seed), SEEDS))
+    for seed, (count, results) in zip(SEEDS, runs):
         row = []
         for code, (up, down) in results.items():
             share = pump.seed_mismatch_pct(up, down)
@@ -93,7 +99,7 @@ def main():
               f"{corner.netlist.name} drawn in netlist order from numpy's default generator, sigma "
               f"{pump.SIGMA_ONE_FIN * 1e3:.0f} mV over the square root of nfin times m; "
               "the pfd is not instantiated in these DC runs, whose logic inputs are held by DC sources")
-        # the gain runs take two processes beside the seeds' one
+        # the gain runs take two processes beside the seeds' two
         with ThreadPoolExecutor(max_workers=1) as pool:
             gain_run = pool.submit(gain_near_zero, corner, folder / "gain")
             figures = mismatch(corner, netlist, folder)

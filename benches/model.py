@@ -139,7 +139,7 @@ def lock_points(corner, folder, data, codes, logs):
         coarse[item] = coarse_voltage(data, chosen.band, target, where)
         wanted.setdefault(chosen.band, []).append(coarse[item])
     levels = {band: grid_levels(voltages) for band, voltages in sorted(wanted.items())}
-    curves = tuning.sweep(corner, levels, folder, processes=2)
+    curves = tuning.sweep(corner, levels, folder)
     points = {}
     for item, chosen in codes.items():
         curve = curves[chosen.band]
@@ -228,7 +228,7 @@ def measure(corner, folder):
         started = now
 
     curves = tuning.sweep(corner, {band: list(LEVELS) for band in range(tuning.BANDS)},
-                          folder / "tuning", processes=2)
+                          folder / "tuning")
     runs["curves"] = {band: curve.hertz[:len(LEVELS)] for band, curve in curves.items()}
     lap("tuning curves of 32 bands")
     runs["dac"] = np.asarray(dac.dac_levels(corner, folder / "dac"), dtype=float)

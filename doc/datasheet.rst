@@ -74,8 +74,8 @@ between those symbols, and its export is the netlist that the benches include. B
        PMOS in the receiving block. ``iref_cp`` follows a supply-proportional
        voltage across a resistor of R1's kind.
    * - ``vset``
-     - vdd vss code5..code0 iref_dac out
-     - Preset DAC, (24 + code) x vdd / 112, which is 0.15 V + code x 6.25 mV at
+     - vdd vss code7..code0 iref_dac out
+     - Preset DAC, (96 + code) x vdd / 448, which is 0.15 V + code x 1.5625 mV at
        0.7 V. Its buffer drives about 150 uA each way into the filter capacitors.
    * - ``cp``
      - vdd vss en up upb dn dnb icp4..icp0 iref out
@@ -172,8 +172,10 @@ the preset code of the lock voltage are taken from the line through the third co
 the nearer first count on the other side of the target. Each count starts 38 cycles after
 its code is set. The pump is enabled with that preset code, while the PFD reset still
 holds its output off, and the loop is released 38 cycles later, just after a ``ref`` edge.
-The wait of 152 ns, the worst settling of a 50 mV step at the slow corner with 25 %
-margin, was measured on a 6-bit DAC and is not yet confirmed on the 8-bit DAC. The table
+The wait of 152 ns is the worst settling of a 32-code (50 mV) step of the 8-bit DAC at the
+slow corner, 119.6 ns, with 25 % margin (schematic transistor runs of ``bias``, ``vset``
+and ``lpf``, ``python3 -m benches.vset_check slow``). A 64-code step up takes 183.0 ns
+there, so the trim's second count starts before its level has settled within 1 mV. The table
 gives the times of the RTL, in reference cycles from the start.
 
 .. list-table:: Start-up sequence

@@ -225,7 +225,7 @@ def test_every_channel_gets_its_own_codes(tmp_path):
     assert found[(2, 63, True)] == calibration.Codes(12, 31, 82, 1254)
     assert sorted(found) == sorted(channels)
     names = [name for name, _ in run.specs]
-    assert sorted(names) == ["codes0", "codes1"]
+    assert sorted(names) == ["codes0", "codes1", "codes2", "codes3"]
     spec = dict(run.specs)["codes0"]
     assert spec["reset"] == 37e-12 and spec["window"] == 205e-12 and spec["stop"] == "released"
     assert sum(len(spec["channels"]) for _, spec in run.specs) == len(channels)

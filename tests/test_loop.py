@@ -438,6 +438,17 @@ def test_preset_error_reads_the_control_at_release(bench, capsys, offset):
     assert float(re.search(r"preset_error_mv = (\S+)", out).group(1)) == pytest.approx(4.0, abs=0.01)
 
 
+@pytest.mark.parametrize("code", [256, -3])
+def test_preset_code_outside_the_dac_prints_nothing(bench, capsys, monkeypatch, code):
+    start, _ = bench
+    wrong = dataclasses.replace(setting(), preset=code)
+    monkeypatch.setattr(loop, "measure_blocks", lambda corner, folder, channel, clock: (curve(), DIVIDER, wrong))
+    assert start() == 1
+    captured = capsys.readouterr()
+    assert figures(captured.out) == []
+    assert f"preset code {code} is outside 0 to 255" in captured.err
+
+
 def test_timestep_too_small_with_exit_zero_fails(bench, capsys, tmp_path):
     start, folder = bench
     log = tmp_path / "aborted.log"

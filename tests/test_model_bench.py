@@ -94,9 +94,8 @@ def test_points_take_the_logic_codes_and_the_fine_grid(tmp_path):
     logs = {item: tmp_path / "run.log" for item in codes}
     asked = {}
 
-    def sweep(corner, levels, folder, processes):
+    def sweep(corner, levels, folder):
         asked.update(levels)
-        assert processes == 2
         return {band: SimpleNamespace(volts=tuple(volts), hertz=tuple(quadratic(volts, offset=3.2e9 + 0.12e9 * band)))
                 for band, volts in levels.items()}
 

@@ -14,7 +14,7 @@ and so the loop bandwidth, at its nominal value in every band.
              +-----+  up/dn  +----+      +-----------+ vctrl +-------------+  clk   +-----+
  ref ------->| pfd |-------->| cp |----->|    lpf    |------>|  vco 32 band|------->| buf |--> spine
  250 MHz  +->|     |-- near  +----+      | R1C1 C2   |       +-------------+        +-----+
-          |  +-----+           ^ icp[4:0]| R3C3      |<-- vset (preset DAC) <-- code[5:0]
+          |  +-----+           ^ icp[4:0]| R3C3      |<-- vset (preset DAC) <-- code[7:0]
           |                    |         +-----------+            |
           |  fb  +--------+  pclk  +-------+    q   +------+      |
           +------| pcount |<-------| presc |<-------| div2 |<-----+
@@ -74,8 +74,8 @@ logic: `demtic_logic` runs in Icarus around the time-domain loop model built fro
 curves and DAC levels that the bench measures at its corner, and the bench drives the codes
 that the RTL chose. The settling runs start with the preset DAC at the trim's last code,
 change it to the preset code and enable the pump, and release the loop after the
-sequencer's wait of 152 ns (the DAC's worst 8-code settling at the slow corner, 119.5 ns,
-with 25 % margin). The ten-cycle runs start from a settled state with the ring set apart,
+sequencer's wait of 152 ns (the 8-bit DAC's worst 32-code, 50 mV settling at the slow
+corner, 119.6 ns, with 25 % margin; `python3 -m benches.vset_check slow`). The ten-cycle runs start from a settled state with the ring set apart,
 discard the counter's first period and check every count and the sign of the control's
 movement against a run with no phase error.
 
@@ -124,7 +124,7 @@ count against the plan's budget.
 | Block | Function | Transistors | Budget |
 |-------|----------|-------------|--------|
 | `bias` | beta multiplier, supply-proportional pump reference | 24 | 25 |
-| `vset` | 6-bit preset DAC, two-way buffer | 20 | 40 |
+| `vset` | 8-bit preset DAC, two-way buffer | 24 | 44 |
 | `cp` | pump, replica amplifier, 5-bit trim | 106 | 130 |
 | `lpf` | R1 C1 parallel C2, R3 C3, preset switches | 6 | 6 |
 | `vco` | three-stage ring, 32-band bank | 60 | 60 |
@@ -134,9 +134,9 @@ count against the plan's budget.
 | `pcount` | four-cycle counter, modulus select, retiming | 107 | 110 |
 | `pfd` | TSPC PFD, reset delay, near flag | 58 | 60 |
 
-The settling deck holds 214 of these (PFD, pump, filter, bias and DAC) and 20 bench
-inverters (one for each of the 15 logic inputs, two each for the reference and feedback
-clocks, and a load on `near`), 254 transistors in all. The whole loop holds 442.
+The settling deck holds 218 of these (PFD, pump, filter, bias and DAC) and 22 bench
+inverters (one for each of the 17 logic inputs, two each for the reference and feedback
+clocks, and a load on `near`), 262 transistors in all. The whole loop holds 446.
 
 ## 3. Open rows
 
