@@ -13,7 +13,7 @@ import numpy as np
 from matplotlib.figure import Figure
 
 from model import channel, mash, ringmodel, trim
-from sim import measure
+from sim import cores, measure
 
 from benches import calibration
 from model.sequence import CODE_CHANGE, EDGE, PERIOD, REF_DELAY, Sequence
@@ -819,6 +819,7 @@ def main(loop=INTEGER, argv=None):
     args = parser.parse_args(argv)
     if hasattr(sys.stdout, "reconfigure"):
         sys.stdout.reconfigure(line_buffering=True)
+    cores.hurry()
     corner = Corner.from_environment()
     folder = Path(corner.folder) / loop.name
     try:

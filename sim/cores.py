@@ -16,7 +16,18 @@ from pathlib import Path
 # run at once than the machine has cores. The lock goes with the process,
 # so a bench that is killed frees its core.
 FOLDER = Path(tempfile.gettempdir()) / "demtic-cores"
-POLL   = 0.25      # s
+POLL   = 0.5       # s, between tries for a free core
+HURRY  = 0.02      # s, the same for a bench on the whole run's longest path
+
+# The settling benches hold one core for most of their limit, so their runs
+# look for a free core more often than the others and take it first.
+_poll = POLL
+
+
+def hurry():
+    """Look for a free core every HURRY seconds from now on, in this process."""
+    global _poll
+    _poll = HURRY
 
 
 def count():
@@ -24,11 +35,12 @@ def count():
 
 
 @contextlib.contextmanager
-def core(folder=FOLDER, cores=None, poll=POLL):
+def core(folder=FOLDER, cores=None, poll=None):
     """Hold one core's lock file while the block runs; waits until one is free."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cores = count() if cores is None else cores
+    poll = _poll if poll is None else poll
     while True:
         for index in range(cores):
             handle = open(folder / f"core{index}", "a")

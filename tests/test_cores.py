@@ -39,3 +39,25 @@ def test_core_is_freed_after_an_error(tmp_path):
             raise RuntimeError("run failed")
     with cores.core(tmp_path, cores=1) as index:
         assert index == 0
+
+
+class Waited(Exception):
+    pass
+
+
+def test_a_hurried_process_looks_more_often(monkeypatch, tmp_path):
+    monkeypatch.setattr(cores, "_poll", cores.POLL)
+    waits = []
+
+    def sleep(seconds):
+        waits.append(seconds)
+        raise Waited
+
+    monkeypatch.setattr(cores.time, "sleep", sleep)
+    with cores.core(tmp_path, cores=1):
+        for _ in range(2):
+            with pytest.raises(Waited):
+                with cores.core(tmp_path, cores=1):
+                    pass
+            cores.hurry()
+    assert waits == [cores.POLL, cores.HURRY]
