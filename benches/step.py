@@ -98,11 +98,17 @@ BDEV = re.compile(r"(?m)^(Bdev\s+vss\s+dx\s+I\s*=\s*\S.*?)[ \t]*$")
 
 
 def step_ring(text, hertz, moment):
-    """The ring model's text with its free-running frequency stepped by `hertz` at `moment` (s)."""
+    """The ring model's text with its free-running frequency stepped by `hertz` at `moment` (s).
+
+    The step is held off until the ring starts, like the rest of the line,
+    because the supply ramp that stands in for a failed operating point
+    moves the start out of reach and runs past `moment`. Without that the
+    ramp at fast left 7.66 ring cycles on dx, and the run began 1.27 ns off.
+    """
     found = BDEV.findall(text)
     if len(found) != 1:
         raise StepError(f"the ring model holds {len(found)} Bdev current lines into dx, one expected")
-    term = f" + {hertz / 1e9:.12g} * (time > {moment:.12g} ? 1 : 0)"
+    term = f" + {hertz / 1e9:.12g} * (time > {moment:.12g} ? 1 : 0) * (time > {{tstart}} ? 1 : 0)"
     return BDEV.sub(lambda line: line.group(1) + term, text, count=1)
 
 

@@ -15,7 +15,7 @@ from benches import loop, step
 from model import pll, ringmodel, trim
 from sim import blockruns, charge, measure, tuning
 from model.sequence import EDGE, PERIOD, REF_DELAY
-from sim.spice import Corner
+from sim.spice import Corner, read_ic, run
 
 VOLTS   = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 HERTZ   = 5.8e9 + 2.6e9 * (np.array(VOLTS) - 0.2)
@@ -70,12 +70,26 @@ def test_step_is_added_to_the_ring_current_in_gigahertz():
     assert len(changed) == 1
     old, new = changed[0]
     assert old.startswith("Bdev vss dx I = ")
-    assert new == old + " + 0.02 * (time > 2.1701e-07 ? 1 : 0)"
+    assert new == old + " + 0.02 * (time > 2.1701e-07 ? 1 : 0) * (time > {tstart} ? 1 : 0)"
+
+
+def test_supply_ramp_leaves_the_stepped_ring_unmoved(tmp_path):
+    # the ramp that stands in for a failed operating point runs past the step
+    sequence = step.step_sequence()
+    body = "\n".join(["stepped ring under the supply ramp", ".param vdd=0.7", "Vvdd vdd 0 {vdd}",
+                      "Vvss vss 0 0", "Vctrl vctrl 0 0.2769",
+                      step.step_ring(ring_text(), 20e6, sequence.step_time),
+                      "Xringdiv vctrl div vss ringdiv", ""])
+    ramp = loop.supply_ramp(body, 20e-9)
+    control = [".control", "tran 100p 600n 0 1n uic", "wrnodev ramp.ic", ".endc", ".end"]
+    run(ramp + "\n".join(control) + "\n", tmp_path, "ramp")
+    assert abs(read_ic(tmp_path / "ramp.ic")["xringdiv.dx"]) < 1e-6
 
 
 def test_negative_step_keeps_its_sign():
     stepped = step.step_ring(ring_text(), -35e6, 1e-7)
-    assert re.search(r"(?m)^Bdev .* \+ -0\.035 \* \(time > 1e-07 \? 1 : 0\)$", stepped)
+    assert re.search(r"(?m)^Bdev .* \+ -0\.035 \* \(time > 1e-07 \? 1 : 0\) \* \(time > \{tstart\} \? 1 : 0\)$",
+                     stepped)
 
 
 @pytest.mark.parametrize("edit, count", [
@@ -94,7 +108,7 @@ def test_deck_steps_the_ring_and_starts_with_the_pump_on():
     corner = Corner("typical", 0.7, 25, Path("header.spice"), Path("cells.spice"), Path("."))
     body = step.step_body(corner, netlist(), setting(), ringmodel.fit_ring(curve()), DIVIDER, sequence,
                           loop.INTEGER.divisions(sequence.cycles + 10))
-    terms = re.findall(r"(?m)^Bdev .* \+ (\S+) \* \(time > (\S+) \? 1 : 0\)$", body)
+    terms = re.findall(r"(?m)^Bdev .* \+ (\S+) \* \(time > (\S+) \? 1 : 0\) \* \(time > \{tstart\} \? 1 : 0\)$", body)
     assert len(terms) == 1
     assert float(terms[0][0]) == pytest.approx(0.02)
     assert float(terms[0][1]) == pytest.approx(sequence.step_time, abs=1e-15)
