@@ -473,3 +473,19 @@ so a swept table still carries about 1 % at +-100 ps.
 edge inside the PFD's reset, the detector slipped a cycle and read +130 fC at -500 ps, and
 the half-step check passed because both runs slipped alike. Law runs now place their first
 ``ref`` edge 2 ns in, and a charge of the wrong sign beyond 50 ps fails the run.
+
+**Step that ran during the stand-in for the operating point.** At fast the step bench's
+operating point fails and a supply ramp to 600 ns stands in, with the ring's start moved
+out of reach. The ring's 20 MHz step was added after the start factor, so it switched on
+at 217 ns inside the ramp and left 7.66 ring cycles on the phase integrator. The run then
+began with ``fb`` 1.27 ns early, was still pulling in that error when the step came, and
+read 38.15 % against the model (whole sign-off run of 811e270). The step now carries the
+ring's start factor, and a test runs the stepped ring under the ramp.
+
+**Settling slower with a closer preset.** With the 8-bit DAC the logic's preset lands
+0.45 mV (typical) and 0.67 mV (slow) from the lock voltage, yet the 6.0 GHz runs settled in
+911.6 and 1028.5 ns against 327.6 and 818.3 ns with the 6-bit DAC (whole sign-off run of
+811e270). The run's 0.5 ns start error leaves C1 charged once the phase is pulled in, so the
+error overshoots to -55 ps (typical) and -72 ps (slow) and decays over about 0.55 us. The
+coarser preset had partly offset that charge. The 400 ns hold then ends the run 1.3 to
+1.4 us after the release.
