@@ -486,6 +486,6 @@ ring's start factor, and a test runs the stepped ring under the ramp.
 0.45 mV (typical) and 0.67 mV (slow) from the lock voltage, yet the 6.0 GHz runs settled in
 911.6 and 1028.5 ns against 327.6 and 818.3 ns with the 6-bit DAC (whole sign-off run of
 811e270). The run's 0.5 ns start error leaves C1 charged once the phase is pulled in, so the
-error overshoots to -55 ps (typical) and -72 ps (slow) and decays over about 0.55 us. The
-coarser preset had partly offset that charge. The 400 ns hold then ends the run 1.3 to
-1.4 us after the release.
+error overshoots to -55 ps (typical) and -72 ps (slow) and decays over about 0.55 us. That
+the 6-bit preset's offset had cancelled part of this charge is likely but not checked. The
+400 ns hold then ends the run 1.3 to 1.4 us after the release.
