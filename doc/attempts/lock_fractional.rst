@@ -30,3 +30,15 @@ voltage from its own script. The attempt below takes the codes from the logic.
        the loop holds within 20 ps only after 1.3 us from that start with the run's
        0.5 ns phase error, so the run lasts about 1.9 us at about 0.9 s of CPU a
        nanosecond.
+   * - 2
+     - The 8-bit preset DAC, the early-stop monitor centred on its offset from the edges
+       (+5.36 ps, bound 19.16 ps), and every ngspice run holding one of the machine's cores
+       (whole sign-off run of 811e270 on a clean clone).
+     - No figure: the bench passed its 30 minutes with the settling run at 1.9 us, 1.74 us
+       after the release (band 16, pump code 2, preset code 113, 0.47 mV above the lock
+       voltage), after about 1500 s of CPU in the settling run.
+     - The bench started 48 minutes into the whole run, when signoff reached its row. The
+       0.5 ns start error's tail, about 0.55 us at typical, and the 400 ns and 64-cycle
+       hold of the mean leave the run longer than 1.74 us at about 0.9 s of CPU a
+       nanosecond.
+

@@ -144,3 +144,17 @@ The sixth attempt took the band and codes from the logic, as the product does.
      - At fast the logic's preset code sat 5.5 mV above the lock voltage on band 9's
        curve, for which a linear model of the loop settles in 1.77 us, and the fast
        deck costs about 1.2 s of CPU a nanosecond at its 15 ps step.
+   * - 7
+     - The 8-bit preset DAC, so that the logic's preset lands within about 2 mV of the lock
+       voltage, the early-stop monitor centred on its offset from the edges (+5.27 ps at
+       fast, bound 19.39 ps), and every ngspice run holding one of the machine's cores
+       (whole sign-off run of 811e270 on a clean clone).
+     - Typical 911.6 ns (preset 0.45 mV off, 1257 s of CPU in the settling run, 29.0
+       minutes of wall time), slow 1028.5 ns (0.67 mV, 1358 s, 27.3 minutes). Fast: no
+       figure, the bench passed its 30 minutes with the settling run at 0.72 us.
+     - At fast the preset sat 1.82 mV above the lock voltage of band 9's curve, and the
+       bench's block runs took 16 minutes of wall time beside the other benches. The runs no longer end at
+       the preset's tail but at the 0.5 ns start error's: the error overshoots to -55 to
+       -72 ps and decays over about 0.55 us, so a run needs 1.3 to 1.6 us after the
+       release, about 1900 s of CPU at fast's 15 ps step, more than the limit even alone.
+
