@@ -32,7 +32,7 @@ LIMIT       = 3000         # reference cycles from the enable, the logic bench's
 MOST_BANDS  = 12           # band sweeps before the calibration is given up
 CURVE_VOLTS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 STATES      = ("off", "bias", "search", "trim", "preset", "locking", "locked", "failed")
-PROCESSES   = 4            # Icarus runs side by side for a list of channels
+PROCESSES   = 8            # Icarus runs side by side for a list of channels
 
 
 class CalibrationError(RuntimeError):
@@ -186,11 +186,12 @@ def lines(calibration):
             f"bands swept {sorted(calibration.curves)}, {calibration.runs} runs from reset"]
 
 
-def lock_record(corner, loop, folder, curves, levels, after, run, detector=None):
+def lock_record(corner, loop, folder, curves, levels, after, run, detector=None, runner=None):
     """The model's frequency each reference cycle from the enable, the logic
-    closed around curves of every band, run on for `after` cycles past LOCKED."""
+    closed around curves of every band, run on for `after` cycles past LOCKED.
+    Records taken side by side each need a `runner` of their own."""
     result = run(spec_of(corner, loop, curves, levels, after=after, history=True, detector=detector),
-                 loop.name)
+                 loop.name, runner)
     if result.get("missing") is not None:
         raise CalibrationError(f"{loop.label}: the logic reached band {result['missing']}, "
                                f"which has no curve; see {Path(folder) / loop.name}")

@@ -2,6 +2,7 @@
 # model.py    phase-domain model fed from block runs at one corner
 # ============================================================================
 
+import copy
 import resource
 import sys
 import time
@@ -41,7 +42,9 @@ PLOT_SIZE   = 100_000
 GRID_STEP   = 10e-3                            # V, ring runs near the lock voltages
 GRID_MARGIN = 20e-3                            # V, beyond the span of a band's lock voltages
 GAIN_STEP   = 10e-3                            # V, KVCO from the frequencies this far either side
-RING_OFFSETS = (0.0, 1e-3, -1e-3, 2e-3, -2e-3)    # V, from the lock voltage, tried in turn
+RING_OFFSETS = (0.0, 1e-3, -1e-3, 2e-3, -2e-3)    # V, from the lock voltage, taken in turn
+RING_RUNS   = 3                                # ring-noise runs side by side
+LOCK_RUNS   = 4                                # lock records side by side
 
 RING_CHANNEL = Channel("int", "6.0 GHz integer", 3, 0)
 LOCK_CHANNELS = [Channel(f"i{integer}", f"I {integer} integer", integer, 0) for integer in range(5)] + [
@@ -157,14 +160,26 @@ def lock_points(corner, folder, data, codes, logs):
 # run is taken at the nearest voltage within 2 mV that passes, and the log
 # says so. Its noise is scaled to each channel's frequency in any case.
 def ring_at(corner, folder, band, voltage, measure=ringnoise.ring_noise):
-    """(ring noise, voltage run, first failure or None) near `voltage`."""
-    first = None
-    for index, offset in enumerate(RING_OFFSETS):
+    """(ring noise, voltage run, first failure or None) near `voltage`.
+
+    The offsets run RING_RUNS at a time, and the first in RING_OFFSETS's
+    order that solves is taken."""
+    def one(index):
         try:
-            ring = measure(corner, Path(folder) / ("ring" if index == 0 else f"ring{index + 1}"), band,
-                           voltage + offset)
-            return ring, voltage + offset, first
+            return measure(corner, Path(folder) / ("ring" if index == 0 else f"ring{index + 1}"), band,
+                           voltage + RING_OFFSETS[index]), None
         except (MeasurementError, SimulationError) as error:
+            return None, error
+
+    first = None
+    indices = list(range(len(RING_OFFSETS)))
+    for start in range(0, len(indices), RING_RUNS):
+        batch = indices[start:start + RING_RUNS]
+        with ThreadPoolExecutor(max_workers=len(batch)) as pool:
+            outcomes = list(pool.map(one, batch))
+        for index, (ring, error) in zip(batch, outcomes):
+            if ring is not None:
+                return ring, voltage + RING_OFFSETS[index], first
             first = first or error
     raise BenchError(f"ring noise of band {band}: no run within {max(RING_OFFSETS) * 1e3:.0f} mV of "
                      f"{voltage:.4f} V solved; the first said: {first}")
@@ -344,10 +359,14 @@ def run(corner, folder):
     print(pump_line(points.values()))
 
     # lock from reset, the logic around the same curves
+    def record_of(chosen):
+        return calibration.lock_record(corner, chosen, folder / "logic", trims, runs["dac"], AFTER_LOCK,
+                                       logic_run, detector, copy.copy(logic_run.runner))
+
+    with ThreadPoolExecutor(max_workers=LOCK_RUNS) as pool:
+        records = list(pool.map(record_of, LOCK_CHANNELS))
     locks = []
-    for chosen in LOCK_CHANNELS:
-        record = calibration.lock_record(corner, chosen, folder / "logic", trims, runs["dac"],
-                                         AFTER_LOCK, logic_run, detector)
+    for chosen, record in zip(LOCK_CHANNELS, records):
         point = points[(chosen.integer, chosen.fraction, chosen.fraction != 0)]
         if (record["band"], record["icp"], record["code"]) != (point.band, point.icp, point.code):
             raise BenchError(f"{chosen.label}: the lock run chose band {record['band']}, pump code "

@@ -84,7 +84,9 @@ class Timer:
 def check(corner, folder):
     timer = Timer()
     levels = timer("levels", dac.dac_levels, corner, folder)
-    supply = figures((folder / "dac_levels.log").read_text()).get("dac_supply")
+    logs = sorted(folder.glob("dac_levels*.log"))
+    supply = next((found["dac_supply"] for found in (figures(log.read_text()) for log in logs)
+                   if "dac_supply" in found), None)
     if supply is None:
         raise SimulationError(f"run dac_levels printed no supply current; see {folder / 'dac_levels.log'}")
     steps = np.diff(levels)

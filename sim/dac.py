@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -33,6 +34,7 @@ MAX_STEP       = 50e-12     # s
 STOP           = 400e-9     # s
 HOLD           = 100e-9     # s, least time inside the band before the stop
 MIDDLE_CODE    = 128        # supply current read here
+LEVEL_RUNS     = 4          # level runs side by side, each taking a core
 
 # The op-amp's inputs sit within 1.74 mV of each other at every code and
 # corner. A Newton run that stopped short of the solution was seen 4.3 mV
@@ -134,9 +136,9 @@ def body(corner, waves):
 # Levels
 # ----------------------------------------------------------------------------
 
-def levels_deck(corner):
+def levels_deck(corner, codes=range(CODES)):
     steps = []
-    for code in range(CODES):
+    for code in codes:
         steps += [f"alter vcode{bit} dc={0 if code >> bit & 1 else corner.vdd:g}"
                   for bit in range(BITS)]
         steps += ["op",
@@ -152,35 +154,44 @@ def levels_deck(corner):
             + ".options noopiter\n.control\n" + "\n".join(steps) + "\n.endc\n.end\n")
 
 
-def parse_levels(text):
-    """Every level of a levels run log, checked for completeness and balance."""
+def parse_levels(text, codes=range(CODES)):
+    """The levels of `codes` in a levels run log, checked for completeness and balance."""
+    codes = list(codes)
     try:
         found = figures(text)
     except ValueError as error:
         raise DacError(f"unreadable number in the levels log ({error})") from None
-    missing = [code for code in range(CODES)
+    missing = [code for code in codes
                if f"level{code}" not in found or f"balance{code}" not in found]
     if missing:
         raise DacError(f"no level printed for codes {missing[:8]}{' ...' if len(missing) > 8 else ''}")
-    levels = np.array([found[f"level{code}"] for code in range(CODES)])
-    balance = np.array([found[f"balance{code}"] for code in range(CODES)])
+    levels = np.array([found[f"level{code}"] for code in codes])
+    balance = np.array([found[f"balance{code}"] for code in codes])
     if not np.all(np.isfinite(levels)) or not np.all(np.isfinite(balance)):
         raise DacError("a level or balance is not a finite number")
     unsolved = np.flatnonzero(np.abs(balance) > BALANCE_LIMIT)
     if unsolved.size:
         worst = unsolved[np.argmax(np.abs(balance[unsolved]))]
-        raise DacError(f"operating point unsolved at codes {list(unsolved)}: op-amp inputs "
-                       f"{balance[worst] * 1e3:+.2f} mV apart at code {worst}")
+        raise DacError(f"operating point unsolved at codes {[codes[index] for index in unsolved]}: "
+                       f"op-amp inputs {balance[worst] * 1e3:+.2f} mV apart at code {codes[worst]}")
     return levels
 
 
 def dac_levels(corner, folder):
     """Output levels (V) of vset for codes 0 to 255, loaded by lpf with the preset closed."""
-    text = run(levels_deck(corner), folder, "dac_levels")
-    try:
-        return parse_levels(text)
-    except DacError as error:
-        raise SimulationError(f"run dac_levels: {error}; see {Path(folder) / 'dac_levels.log'}") from None
+    size = CODES // LEVEL_RUNS
+    shares = [range(start, start + size) for start in range(0, CODES, size)]
+
+    def one(index):
+        name = f"dac_levels{index}"
+        text = run(levels_deck(corner, shares[index]), folder, name)
+        try:
+            return parse_levels(text, shares[index])
+        except DacError as error:
+            raise SimulationError(f"run {name}: {error}; see {Path(folder) / name}.log") from None
+
+    with ThreadPoolExecutor(max_workers=len(shares)) as pool:
+        return np.concatenate(list(pool.map(one, range(len(shares)))))
 
 
 # ----------------------------------------------------------------------------

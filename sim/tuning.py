@@ -22,7 +22,7 @@ from sim.spice import SimulationError, includes, run
 WINDOW       = (0.2, 0.5)     # V, control window
 BANDS        = 32
 TOP_BAND     = BANDS - 1
-PROCESSES    = 4              # ngspice runs side by side, each taking a core
+PROCESSES    = 8              # ngspice runs side by side, each taking a core
 
 PERIODS      = 2              # measured at each level, even because div2 loads alternate cycles
 SETTLE       = 0.5            # periods left out after each control step

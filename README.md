@@ -27,14 +27,13 @@ and so the loop bandwidth, at its nominal value in every band.
 
 Each figure below names the run that made it and its kind. Every run is an ngspice
 simulation of the schematics (pre-layout), a schematic transistor run unless the row says
-otherwise. No whole sign-off run of this revision has finished. The `vco`, `detector`,
-`div` and `cp` figures come from a whole run (`signoff run signoff/demtic.toml`, on a
-clean clone with an empty HOME) of the revision before the bench time limits of the `cp`,
-`model` and `step` benches were raised (section 7), in which the `cp` bench at fast and
-the `model` bench passed 30 minutes. The `model` and `step` figures come from `signoff
-sim signoff/demtic.toml BENCH --corner CORNER` runs, one bench at one corner, as marked,
-and the settling, ten-cycle and power figures from the whole run of the revision before
-this one. The table gives each measured row against the specification's limit.
+otherwise. The figures come from the whole sign-off run (`signoff run
+signoff/demtic.toml`, through `.ci/run` on a clean clone with an empty HOME) of 811e270,
+the first revision with the 8-bit preset DAC. The later revisions change the step bench's
+ring step under the supply ramp (its fast figure below comes from a `signoff sim` run of
+the step bench at fast on the revision that mends it), the core pool's order and the cp
+bench's first gain step at fast. The table gives each measured row against the
+specification's limit.
 
 | Row | Limit | Typical | Slow | Fast | Bench, kind of run |
 |-----|-------|---------|------|------|--------------------|
@@ -42,26 +41,26 @@ this one. The table gives each measured row against the specification's limit.
 | Highest frequency (GHz) | at least 6.99 | 9.86 | 7.34 | 12.73 | `vco`, transistor |
 | Band overlap (%) | at least 15 | 53.0 | 33.9 | 64.5 | `vco`, transistor |
 | Ring top, band 31 at vdd (GHz) | (for the dividers) | 10.01 | 7.45 | 12.90 | `div`, transistor |
-| Pump mismatch, \|mean\| + 3 sigma (%) | at most 3 | 1.80 | 1.59 | none | `cp`, 30 mismatch seeds, transistor (at fast the seeds' log reads 2.25 % at code 0 before the bench passed its limit) |
-| Gain near zero phase error (%) | at least 80 | 111.1 | 108.8 | none | `cp`, charge law at 1 ps checked at 0.5 ps, transistor |
+| Pump mismatch, \|mean\| + 3 sigma (%) | at most 3 | 1.80 | 1.59 | 2.25 | `cp`, 30 mismatch seeds, transistor |
+| Gain near zero phase error (%) | at least 80 | 111.1 | 108.8 | 113.7 | `cp`, charge law at 1 ps checked at 0.5 ps (fast: 0.5 ps checked at 0.25 ps), transistor |
 | PFD range (ns) | at least 3.5 | 3.8 | 3.8 | 3.8 | `detector`, transistor (3.8 ns is the sweep's end) |
 | Divider top (GHz) | at least 7.69 | 20.95 | 15.61 | 22.14 or more | `div`, transistor |
 | Divider headroom (%) | at least 0 | 109.3 | 109.5 | 71.7 or more | `div`, transistor |
-| Least bandwidth (MHz) | at least 2 | **1.851** | 2.627 | 2.017 | `model` (`signoff sim`), model from block runs, the logic's codes for 320 channels |
-| Greatest bandwidth (MHz) | at most 4 | **4.415** | **4.436** | 3.300 | `model` (`signoff sim`), as above |
-| Peaking (dB) | at most 1.5 | 1.088 | 0.847 | 1.336 | `model` (`signoff sim`), as above |
-| Integer jitter, 10 kHz to 100 MHz (ps) | at most 5 | 1.450 | 1.774 | 1.184 | `model` (`signoff sim`), estimate from simulated noise |
-| Fractional jitter (ps), stretch | at most 12 | 2.316 | 2.990 | 2.345 | `model` (`signoff sim`), estimate from simulated noise, 315 channels |
-| Fractional spur, F = 1 to 63 (dBc) | at most -35 | **-32.17** | **-28.44** | **-33.77** | `model` (`signoff sim`), the measured charge law and the RTL's sequence |
-| Lock from reset (us) | at most 10 | 5.888 | 5.544 | 5.756 | `model` (`signoff sim`), the RTL around the time-domain loop model |
-| Model against transistors, frequency step (%) | at most 20 | 14.65 | 1.54 | 4.63 | `step` (`signoff sim`), settling run against the phase-domain model; slow before the charge law's output moved to the lock voltage, typical with the law at 1 ps |
+| Least bandwidth (MHz) | at least 2 | **1.986** | 2.851 | 2.109 | `model`, model from block runs, the logic's codes for 320 channels |
+| Greatest bandwidth (MHz) | at most 4 | **4.492** | **4.464** | 3.493 | `model`, as above |
+| Peaking (dB) | at most 1.5 | 1.039 | 0.860 | 1.295 | `model`, as above |
+| Integer jitter, 10 kHz to 100 MHz (ps) | at most 5 | 1.440 | 1.735 | 1.184 | `model`, estimate from simulated noise |
+| Fractional jitter (ps), stretch | at most 12 | 2.454 | 2.874 | 2.373 | `model`, estimate from simulated noise, 315 channels |
+| Fractional spur, F = 1 to 63 (dBc) | at most -35 | **-30.91** | **-27.89** | **-33.84** | `model`, the measured charge law and the RTL's sequence |
+| Lock from reset (us) | at most 10 | 5.832 | 5.564 | 5.660 | `model`, the RTL around the time-domain loop model |
+| Model against transistors, frequency step (%) | at most 20 | 16.58 | 1.81 | STEPFAST | `step`, settling run against the phase-domain model |
 | Preset error at release (mV) | at most 5 | 0.01 | 0.00 | none | `loop`, settling run |
-| 6.0 GHz settling (ns) | at most 2000 | 327.6 | 818.3 | none | `loop`, settling run |
+| 6.0 GHz settling (ns) | at most 2000 | 911.6 | 1028.5 | none | `loop`, settling run |
 | 5.3125 GHz settling (ns) | at most 2000 | none | | | `fractional`, settling run |
 | Ten cycles at 6.0 GHz, errors | 0 | 0 | 0 | 0 | `cycles`, transistor, modulator in `d_cosim` |
 | Ten cycles at 5.3125 GHz, errors | 0 | 0 | | | `cycles`, transistor, modulator in `d_cosim` |
-| Reference spur at 6.0 GHz (dBc) | at most -35 | -87.2 | -104.5 | -87.9 | `cycles`, control ripple of the locked transistor run |
-| Power at 6.99 GHz (mW) | at most 12 | 2.304 | | | `power`, transistor, every period's count checked |
+| Reference spur at 6.0 GHz (dBc) | at most -35 | -86.1 | -107.0 | -93.4 | `cycles`, control ripple of the locked transistor run |
+| Power at 6.99 GHz (mW) | at most 12 | 2.303 | | | `power`, transistor, every period's count checked |
 | Logic bench, failed checks | 0 | 3 | | | `logic`, the RTL in Verilator around the time-domain loop model (model) |
 | Unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test of the RTL |
 
@@ -75,9 +74,15 @@ curves and DAC levels that the bench measures at its corner, and the bench drive
 that the RTL chose. The settling runs start with the preset DAC at the trim's last code,
 change it to the preset code and enable the pump, and release the loop after the
 sequencer's wait of 152 ns (the 8-bit DAC's worst 32-code, 50 mV settling at the slow
-corner, 119.6 ns, with 25 % margin; `python3 -m benches.vset_check slow`). The ten-cycle runs start from a settled state with the ring set apart,
-discard the counter's first period and check every count and the sign of the control's
-movement against a run with no phase error.
+corner, 119.6 ns, with 25 % margin; `python3 -m benches.vset_check slow`). Each settling
+run prints the preset's distance from the lock voltage on the band's curve
+(`preset_gap_mv`). A run ends early once its phase monitor has held within the 20 ps bound
+for 400 ns. The monitor reads the ring model's phase, so before the run a short run of the
+ring model, the drivers and the PFD at the corner measures its offset from the edges
+(+5.27 to +5.43 ps in the whole run of 811e270), the monitor is moved by that offset, and
+the bound is 20 ps less that run's spread and 0.5 ps. The ten-cycle runs start from a
+settled state with the ring set apart, discard the counter's first period and check every
+count and the sign of the control's movement against a run with no phase error.
 
 The model rows come from the `model` bench, which measures every band's tuning curve, the
 DAC, the filter by an AC run, the PFD's reset pulse and `near` window, the pump's current
@@ -140,40 +145,46 @@ clocks, and a load on `near`), 262 transistors in all. The whole loop holds 446.
 
 ## 3. Open rows
 
-The model rows now take the band, pump and preset codes that the logic's own calibration
+The model rows take the band, pump and preset codes that the logic's own calibration
 picks for every channel, KVCO over 10 mV on each side of the lock voltage, and the pump's
 charge law at a converged step. With those inputs both bandwidth rows miss at typical
-(1.851 MHz at I = 0, F = 48, band 13, pump code 11, and 4.415 MHz at I = 4, F = 53, band
-24, pump code 5) and the upper one at slow (4.436 MHz), because the trim's secant gain
+(1.986 MHz at I = 1, F = 15, band 14, pump code 12, and 4.492 MHz at I = 4, F = 53, band
+24, pump code 5) and the upper one at slow (4.464 MHz), because the trim's secant gain
 stands off the ring's gain at the lock voltage where a band's curve bends. The pump codes
-in use run 1 to 14 at typical and 3 to 18 at slow, and reach code 0 at fast. The fractional spur misses at every corner
-(-32.17, -28.44 and -33.77 dBc at typical, slow and fast). The converged law's two sides differ by only 1.2 and
-3.0 % beyond 40 ps, but its slope within 40 ps stands 7 to 9 % above its DC current, so
-the loop works across a bend at zero phase error, which the offset of fractional mode is
-meant to avoid. That offset is not built.
+in use run 0 to 14 at typical, 3 to 19 at slow and 0 to 14 at fast. The fractional spur
+misses at every corner (-30.91, -27.89 and -33.84 dBc at typical, slow and fast). The
+converged law's two sides differ by only 0.7 to 3.0 % beyond 40 ps, but its slope within
+40 ps stands 7.5 to 9.1 % above its DC current, so the loop works across a bend at zero
+phase error, which the offset of fractional mode is meant to avoid. That offset is not
+built.
 
-With the logic's codes the 6.0 GHz settling run at fast and the 5.3125 GHz run at typical
-pass the benches' 30 minutes. The logic's preset there sits 5.5 and 3.0 mV from the lock
-voltage, within a DAC step, and the charge that the loop then moves through R1 decays
-with about R1 C1, so a linear model of the loop holds within 20 ps only after 1.8 and
-1.3 us. A settling deck costs 0.7 to 1.2 s of CPU a nanosecond, so such a run does not end
-inside the limit.
+With the 8-bit DAC the logic's preset lands 0.45, 0.67 and 1.82 mV from the lock voltage
+at typical, slow and fast, and the 6.0 GHz runs settle in 911.6 ns (typical) and
+1028.5 ns (slow). Those times are now set by the run's 0.5 ns start error, whose charge on
+C1 leaves the error overshooting to -55 to -72 ps and decaying over about 0.55 us. With
+the 400 ns hold a run lasts 1.3 to 1.6 us after the release, and the settling deck costs
+0.86 s (typical) to 1.2 s (fast, 15 ps step) of CPU a nanosecond. The fast 6.0 GHz run and
+the 5.3125 GHz run at typical therefore still pass the benches' 30 minutes, and the
+typical 6.0 GHz bench took 29.0 of its 30 minutes in the whole run. `doc/attempts/` holds
+the attempts and their CPU time.
 
 The step bench compares a 20 MHz ring frequency step on the locked 6.0 GHz settling deck
 with the phase-domain model, built from the bench's own AC run of the filter, charge-law
-slope at the lock voltage and KVCO. At typical most of the 14.65 % is the ring's gain. The
+slope at the lock voltage and KVCO. At typical most of the 16.58 % is the ring's gain. The
 model's KVCO over 10 mV on each side of the lock voltage (3.06 GHz/V) stands 20 % above
 the slope of the deck's behavioural ring on its 50 mV curve segment (2.55 GHz/V), and
-with that slope the model differs by 4.86 %.
+with that slope the model differs by 6.67 %.
 
-The ring-noise run now checks the bias point of each of its noise analyses. At the 6.0 GHz
+The ring-noise run checks the bias point of each of its noise analyses. At the 6.0 GHz
 lock voltage of typical and slow that check still fails in one sample (an inner stack node
-at -5 and -7 kV), so the model bench takes the ring 1 and 2 mV away and says so. The logic
+at -5 kV and -515 kV), so the model bench takes the ring 1 mV away and says so. The logic
 bench misses three checks: the band search takes 142 reference cycles against the 75 of
-the plan, the slow lock from reset takes 5.284 us against the plan's 5 us because of the
-trim's third count, and at typical the trim's pump code is 5 codes from the model's own
-choice. The flow is not built. `signoff/pending` lists each open row and part with its run
-and log line, and the sign-off run prints them. `doc/failures.rst` and `doc/attempts/`
+the plan, the slow lock from reset takes 5.296 us against the plan's 5 us because of the
+trim's third count, and at typical the trim's pump code is 4 codes from the model's own
+choice. The trim's preset code lies within one 8-bit code of the model's for 291 of the
+320 channels at typical, because one count of its 256-cycle window is 1.67 codes at
+1.5 GHz/V. The flow is not built. `signoff/pending` lists each open row and part with its
+run and log line, and the sign-off run prints them. `doc/failures.rst` and `doc/attempts/`
 record what was tried.
 
 ## 4. Sign-off
