@@ -388,8 +388,13 @@ findings in the same form as section 1.
      - high
      - An 8-bit preset DAC, an early stop centred on its measured offset, and no more
        ngspice processes at once than cores.
-     - ``lock_integer`` at fast, ``lock_fractional`` and ``model_agreement``,
-       *not built yet* (listed in the pending list).
+     - Built. Whole sign-off run of 811e270: preset 0.45 to 1.82 mV from the lock
+       voltage, ``lock_integer`` 911.6 ns (typical) and 1028.5 ns (slow),
+       ``model_agreement`` 16.58 % and 1.81 %, never more than 8 ngspice processes at
+       once. ``lock_integer`` at fast and ``lock_fractional`` still pass their 30
+       minutes, now held by the 0.5 ns start error's tail (pending, attempts recorded).
+       ``model_agreement`` at fast read 38.15 % there because the step ran during the
+       supply ramp; mended, 1.09 % in ``signoff sim`` of the step bench at fast.
    * - RL-7
      - With ``en`` low the pump cuts its own bias, so at the release its replica
        stands 110 to 154 mV off the output, and 3.7 uA still leaks at slow.

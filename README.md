@@ -53,7 +53,7 @@ specification's limit.
 | Fractional jitter (ps), stretch | at most 12 | 2.454 | 2.874 | 2.373 | `model`, estimate from simulated noise, 315 channels |
 | Fractional spur, F = 1 to 63 (dBc) | at most -35 | **-30.91** | **-27.89** | **-33.84** | `model`, the measured charge law and the RTL's sequence |
 | Lock from reset (us) | at most 10 | 5.832 | 5.564 | 5.660 | `model`, the RTL around the time-domain loop model |
-| Model against transistors, frequency step (%) | at most 20 | 16.58 | 1.81 | STEPFAST | `step`, settling run against the phase-domain model |
+| Model against transistors, frequency step (%) | at most 20 | 16.58 | 1.81 | 1.09 | `step`, settling run against the phase-domain model (fast: `signoff sim` of the step bench on cfeea2a, see above) |
 | Preset error at release (mV) | at most 5 | 0.01 | 0.00 | none | `loop`, settling run |
 | 6.0 GHz settling (ns) | at most 2000 | 911.6 | 1028.5 | none | `loop`, settling run |
 | 5.3125 GHz settling (ns) | at most 2000 | none | | | `fractional`, settling run |
@@ -231,28 +231,47 @@ The table gives the folders of the repository.
 
 ## 7. Bench time
 
-No whole sign-off run of this revision has finished. The last whole run, of the revision
-before the limits below were raised, on a clean clone with an empty HOME on an 8-core
-machine, ran up to eight benches at once, and each of them ran two or three ngspice or
-Icarus processes of its own, so about 16 processes shared the 8 cores. The `cp` bench at
-fast and the `model` bench passed 30 minutes there and gave no figure, so that run failed.
-The limits now stand at 45 minutes for `cp` and `step` and 60 minutes for `model`. The
-whole run is expected to pass the 90 minutes that CI is held to (the specification aims
-at 30), because the model bench and its planted fault alone take about six times 2300 s
-of CPU. The processes that run at once are not yet held to the cores. The table gives the
-time of each bench, from that whole run where it finished, and otherwise from a `signoff
-sim` run of one bench at one corner beside two or three others, as marked.
+signoff starts up to one bench command a core (eight here), in the order of the
+specification's rows, not of the list in `signoff/demtic.toml`. In the last whole run it
+started `vco`, `cp` and `detector` first, `model` 12 to 15 minutes after signoff began,
+`loop` 16 to 22, `cycles` 22 to 45, `fractional` 47 and `step` 48 to 51 minutes after. Several benches run
+two to eight simulator processes of their own side by side. The project holds the total
+to the cores: every ngspice run and every Icarus run of the logic first takes one of
+eight lock files in the temporary folder (`sim/cores.py`), shared by every bench and by
+the copies that the planted faults make, and waits while all eight are held. The loop,
+fractional and step benches, whose settling runs each hold one core for most of their
+limit, look for a free core every 20 ms against 0.5 s for the others. A sampler outside
+the project counted the ngspice processes every 10 s through the whole run of 811e270:
+8 in 231 of 645 samples, 7 in 96, never more than 8, and never more than 8 ngspice and
+Icarus processes together.
+
+That whole run (`.ci/run` on a clean clone with an empty HOME, 8 cores) did not end in
+90 minutes. The benches' own rows were judged 81 minutes in. The planted faults run last,
+and signoff gives each of the three faults two cores, so the filter fault's three
+`model` runs came in two waves, typical and slow together in 21 minutes, then fast. The
+run was stopped 109 minutes in, 11 minutes into the fast one, so by the first wave's
+length it would have ended near 120 minutes. The revisions after it run the model bench's
+serial parts side by side (the filter fault's typical run spent 1.5 minutes on the DAC
+levels, 2.7 on the lock records and 4.7 on three ring-noise runs, each one after another)
+and start the fast `cp` gain law at 0.5 ps. No whole run of those revisions has been timed here. The table gives each bench's
+wall and CPU time in the run of 811e270.
 
 | Bench | Typical | Slow | Fast | CPU, note |
 |-------|---------|------|------|-----------|
-| `vco` | | | | 369, 445 and 389 s (whole run); 32 bands at seven control levels |
-| `cp` | 12 min (alone, before the seeds and the gain ran side by side) | | over 30 min (whole run) | 1396 and 1370 s at typical and slow (whole run); the gain law at 1 ps and its check at 0.5 ps take about 840 s, and at fast the check failed by 0.85 % and the law ran again at 0.5 ps |
-| `detector` | | | | 18 to 24 phase points |
-| `div` | | | | 714, 869 and 456 s (whole run) |
-| `model` | 19.5 min (`signoff sim`) | 29.3 min (`signoff sim`, the law not yet beside the calibration) | 13.5 min (`signoff sim`, alone but for one step run, law at 2 ps, 1872 s) | 2745 and 2895 s; tuning 340 to 415 s, near window 260 s, the logic's calibration of 320 channels 560 to 610 s, ring grid 240 to 270 s, charge law at 1 ps about 990 s |
-| `step` | 17.6 min (`signoff sim`) | 12.6 min | 16.4 min | 1050, 758 and 989 s of ngspice before the law's output moved to the lock voltage; the settling run takes 620 to 870 s |
-| `loop` | 21.4 min | 27.2 min | 30 min | 911 and 1266 s at typical and slow (whole run of the revision before); fast passed the limit (section 3) |
-| `fractional` | 30 min | | | passed the limit (section 3) |
-| `cycles` | 20.1 min | 18.2 min | 20.5 min | 44.4, 20.4 and 24.7 min of CPU (whole run of the revision before) |
-| `power` | 17.5 min | | | 13 min of CPU (whole run of the revision before) |
-| `logic` | 1.1 min | | | 59 s of CPU, most of it the Verilator build |
+| `vco` | 9.3 min | 11.8 min | 11.0 min | 354, 410 and 378 s |
+| `cp` | 15.4 min | 14.8 min | 21.7 min | 1306, 1283 and 2875 s; at fast 1516 s in the gain runs, whose 1 ps check failed and which ran again at 0.5 ps |
+| `detector` | 8.8 min | 10.6 min | 7.2 min | waiting for cores beside `cp` and `vco` |
+| `div` | 12.8 min | 15.8 min | 9.8 min | 668, 770 and 410 s |
+| `model` | 39.0 min | 39.1 min | 31.6 min | 2152, 2092 and 2078 s; the logic's calibration of 320 channels 845 s, tuning 300 to 390 s, DAC 54 to 95 s, near window 215 to 239 s, charge law about 465 s beside the calibration |
+| `loop` | 29.0 min | 27.3 min | 30 min (limit) | 1526 and 1572 s, 1257 and 1358 s of it in the settling run; fast passed its limit with the run at 0.72 us |
+| `fractional` | 30 min (limit) | | | the settling run reached 1.9 us |
+| `cycles` | 26.7 min | 26.9 min | 16.3 min | 46.0, 20.2 and 22.4 min of CPU |
+| `step` | 19.2 min | 17.4 min | 25.3 min | 1432, 1299 and 1627 s of ngspice |
+| `power` | 14.8 min | | | 12.2 min of CPU |
+| `logic` | 1.1 min | | | most of it the Verilator build |
+| faults | | | | filter fault: `model` at typical and slow side by side (21 min), then fast; PFD fault: `detector` three times; logic fault: `logic` once |
+
+The benches' own CPU counts add up to about 39,000 s, so on 8 cores the whole run cannot
+end under 82 minutes however the benches are ordered. The two settling runs that pass
+their limits spend about 3,000 s of it without a figure, and the filter fault's model runs
+about 6,300 s.
