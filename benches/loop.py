@@ -358,32 +358,46 @@ def monitor_error(setting, divider, sequence, divisions, centre=0.0):
     return f"Berror error vss V = {offset * 1e9:.9g} - v(xringdiv.dx) / {setting.target / 1e9:.9g}"
 
 
+CLOCKS = [
+    "* reference, two inverters into the PFD",
+    f"Vref ref_src 0 pulse(0 {{vdd}} {REF_DELAY:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
+    "Xref1 ref_src ref_mid vdd vss driver",
+    "Xref2 ref_mid ref vdd vss driver",
+    "",
+    "* divided clock, the same two inverters",
+    "Xringdiv vctrl div vss ringdiv",
+    "Xfb1 div fb_mid vdd vss driver",
+    "Xfb2 fb_mid fb vdd vss driver",
+]
+
+
+def deck_head(corner, setting, ring, divider, start, divisions, title, banner):
+    """Title, banner, includes, drivers, the ring model and the supplies of a settling deck."""
+    rule = "* " + "=" * 76
+    return [
+        f"{title}, {corner.name} corner",
+        rule,
+        f"* {banner}",
+        rule,
+        includes(corner, SETTLE_OPTIONS),
+        DRIVER,
+        ringmodel.subcircuit("ringdiv", ring, divider, setting.target, start, divisions),
+        "Vvdd vdd 0 {vdd}",
+        "Vvss vss 0 0",
+    ]
+
+
 def settling_body(corner, text, setting, ring, divider, sequence, divisions, centre=0.0,
                   margin=MONITOR_MARGIN):
     start = sequence.counter_start(divider.delay, divisions[0], setting.target)
     release = sequence.release
     wired = sorted({net for cell in NETS for net in NETS[cell].values()} - set(SUPPLIES)
                    | {"ref_mid", "fb_mid", "div"})
-    parts = [
-        f"loop settling run, {corner.name} corner",
-        "* ============================================================================",
-        "* settle.sp    settling from the preset, behavioural ring and dividers",
-        "* ============================================================================",
-        includes(corner, SETTLE_OPTIONS),
-        DRIVER,
-        ringmodel.subcircuit("ringdiv", ring, divider, setting.target, start, divisions),
-        "Vvdd vdd 0 {vdd}",
-        "Vvss vss 0 0",
+    parts = deck_head(corner, setting, ring, divider, start, divisions, "loop settling run",
+                      "settle.sp    settling from the preset, behavioural ring and dividers")
+    parts += [
         "",
-        "* reference, two inverters into the PFD",
-        f"Vref ref_src 0 pulse(0 {{vdd}} {REF_DELAY:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
-        "Xref1 ref_src ref_mid vdd vss driver",
-        "Xref2 ref_mid ref vdd vss driver",
-        "",
-        "* divided clock, the same two inverters",
-        "Xringdiv vctrl div vss ringdiv",
-        "Xfb1 div fb_mid vdd vss driver",
-        "Xfb2 fb_mid fb vdd vss driver",
+        *CLOCKS,
         "",
         f"* DAC from the trim's last code {setting.start} to preset code {setting.preset}",
     ]
@@ -426,25 +440,12 @@ def offset_body(corner, text, setting, ring, divider, sequence, divisions):
     held at the lock voltage and the monitor's error beside them."""
     start = sequence.counter_start(divider.delay, divisions[0], setting.target)
     wired = ["ref_mid", "fb_mid", "div", "rst", *NETS["pfd"].values()]
-    parts = [
-        f"phase monitor offset run, {corner.name} corner",
-        "* ============================================================================",
-        "* offset.sp    monitor against the edges, control held",
-        "* ============================================================================",
-        includes(corner, SETTLE_OPTIONS),
-        DRIVER,
-        ringmodel.subcircuit("ringdiv", ring, divider, setting.target, start, divisions),
-        "Vvdd vdd 0 {vdd}",
-        "Vvss vss 0 0",
+    parts = deck_head(corner, setting, ring, divider, start, divisions, "phase monitor offset run",
+                      "offset.sp    monitor against the edges, control held")
+    parts += [
         f"Vctrl vctrl 0 {setting.voltage:.6f}",
         "",
-        "* reference and divided clock, as in the settling run",
-        f"Vref ref_src 0 pulse(0 {{vdd}} {REF_DELAY:g} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:g} {PERIOD:g})",
-        "Xref1 ref_src ref_mid vdd vss driver",
-        "Xref2 ref_mid ref vdd vss driver",
-        "Xringdiv vctrl div vss ringdiv",
-        "Xfb1 div fb_mid vdd vss driver",
-        "Xfb2 fb_mid fb vdd vss driver",
+        *CLOCKS,
         "",
         "* PFD released, its pump outputs on their wires only",
         logic("rst", "rst", 1, 0, sequence.release),
