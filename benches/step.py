@@ -16,7 +16,7 @@ import numpy as np
 
 from benches import calibration, loop
 from model import mash, pll, ringmodel, trim
-from sim import blockruns, charge, cores, measure, tuning
+from sim import blockruns, charge, measure, tuning
 from model.sequence import CODE_CHANGE, PERIOD, Sequence
 from sim.spice import Corner, SimulationError, read_table, run_timed
 
@@ -409,7 +409,6 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if hasattr(sys.stdout, "reconfigure"):
         sys.stdout.reconfigure(line_buffering=True)
-    cores.hurry()
     try:
         corner = Corner.from_environment()
         figure, gap = step_run(corner, Path(corner.folder) / "step", args.settle, args.window)

@@ -223,7 +223,7 @@ The table gives the folders of the repository.
 | `blocks/` | the hand-written leaf subcircuits, their xschem symbols, the top schematic and its export |
 | `rtl/` | the logic (`demtic_logic`: sequencer, band search, trim, lock detector, registers), the MASH 1-1 modulator, its `d_cosim` wrapper, Verilator bench and the Icarus reset test |
 | `model/` | the loop's equations: the phase-domain and time-domain loop models, the trim arithmetic, the behavioural ring, the modulator and its sequence, the channel plan |
-| `sim/` | the ngspice runner and the measurement of block runs: tuning, DAC, pump, charge law, the model's block runs, the ring's phase noise, dividers, counting, detector and bias |
+| `sim/` | the ngspice runner, the core pool that every simulator run takes a core from, and the measurement of block runs: tuning, DAC, pump, charge law, the model's block runs, the ring's phase noise, dividers, counting, detector and bias |
 | `benches/` | sign-off benches (`vco`, `cp`, `detector`, `div`, `model`, `loop`, `fractional`, `step`, `cycles`, `power`, `logic`), the logic's calibration for the closed-loop benches and development checks |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest, the cocotb cases of the logic bench in `tests/logic/`, inputs in `tests/cases/` and the planted faults in `tests/faults/` |
