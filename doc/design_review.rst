@@ -394,7 +394,7 @@ findings in the same form as section 1.
        once. ``lock_integer`` at fast and ``lock_fractional`` still pass their 30
        minutes, now held by the 0.5 ns start error's tail (pending, attempts recorded).
        ``model_agreement`` at fast read 38.15 % there because the step ran during the
-       supply ramp; mended, 1.09 % in ``signoff sim`` of the step bench at fast.
+       supply ramp; mended, 1.09 % in the whole run of 350df6f.
    * - RL-7
      - With ``en`` low the pump cuts its own bias, so at the release its replica
        stands 110 to 154 mV off the output, and 3.7 uA still leaks at slow.

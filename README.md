@@ -28,12 +28,11 @@ and so the loop bandwidth, at its nominal value in every band.
 Each figure below names the run that made it and its kind. Every run is an ngspice
 simulation of the schematics (pre-layout), a schematic transistor run unless the row says
 otherwise. The figures come from the whole sign-off run (`signoff run
-signoff/demtic.toml`, through `.ci/run` on a clean clone with an empty HOME) of 811e270,
-the first revision with the 8-bit preset DAC. The later revisions change the step bench's
-ring step under the supply ramp (its fast figure below comes from a `signoff sim` run of
-the step bench at fast on the revision that mends it), the core pool's order and the cp
-bench's first gain step at fast. The table gives each measured row against the
-specification's limit.
+signoff/demtic.toml`, through `.ci/run` on a clean clone with an empty HOME) of 350df6f.
+The run of 811e270 before it gave the same figures but one: the step bench at fast read
+38.15 %, because its ring step ran during the supply ramp that stands in for the operating
+point there (mended since, `doc/failures.rst`). The table gives each measured row against
+the specification's limit.
 
 | Row | Limit | Typical | Slow | Fast | Bench, kind of run |
 |-----|-------|---------|------|------|--------------------|
@@ -53,7 +52,7 @@ specification's limit.
 | Fractional jitter (ps), stretch | at most 12 | 2.454 | 2.874 | 2.373 | `model`, estimate from simulated noise, 315 channels |
 | Fractional spur, F = 1 to 63 (dBc) | at most -35 | **-30.91** | **-27.89** | **-33.84** | `model`, the measured charge law and the RTL's sequence |
 | Lock from reset (us) | at most 10 | 5.832 | 5.564 | 5.660 | `model`, the RTL around the time-domain loop model |
-| Model against transistors, frequency step (%) | at most 20 | 16.58 | 1.81 | 1.09 | `step`, settling run against the phase-domain model (fast: `signoff sim` of the step bench on cfeea2a, see above) |
+| Model against transistors, frequency step (%) | at most 20 | 16.58 | 1.81 | 1.09 | `step`, settling run against the phase-domain model |
 | Preset error at release (mV) | at most 5 | 0.01 | 0.00 | none | `loop`, settling run |
 | 6.0 GHz settling (ns) | at most 2000 | 911.6 | 1028.5 | none | `loop`, settling run |
 | 5.3125 GHz settling (ns) | at most 2000 | none | | | `fractional`, settling run |
@@ -233,45 +232,42 @@ The table gives the folders of the repository.
 
 signoff starts up to one bench command a core (eight here), in the order of the
 specification's rows, not of the list in `signoff/demtic.toml`. In the last whole run it
-started `vco`, `cp` and `detector` first, `model` 12 to 15 minutes after signoff began,
-`loop` 16 to 22, `cycles` 22 to 45, `fractional` 47 and `step` 48 to 51 minutes after. Several benches run
-two to eight simulator processes of their own side by side. The project holds the total
-to the cores: every ngspice run and every Icarus run of the logic first takes one of
-eight lock files in the temporary folder (`sim/cores.py`), shared by every bench and by
-the copies that the planted faults make, and waits while all eight are held. The loop,
-fractional and step benches, whose settling runs each hold one core for most of their
-limit, look for a free core every 20 ms against 0.5 s for the others. A sampler outside
-the project counted the ngspice processes every 10 s through the whole run of 811e270:
-8 in 231 of 645 samples, 7 in 96, never more than 8, and never more than 8 ngspice and
-Icarus processes together.
+started `vco`, `cp` and `detector` first, `div` and `model` 10 to 12 minutes after signoff
+began, `loop` 12 to 17, `cycles` 21 to 38, `fractional` 42 and `step` 43 to 48 minutes
+after. Several benches run two to eight simulator processes of their own side by side. The
+project holds the total to the cores: every ngspice run and every Icarus run of the logic
+first takes one of eight lock files in the temporary folder (`sim/cores.py`), shared by
+every bench and by the copies that the planted faults make, and waits while all eight are
+held. The loop and fractional benches, whose settling runs each hold one core for most of
+their limit, look for a free core every 20 ms against 0.5 s for the others. A sampler
+outside the project counted the ngspice processes every 10 s through the whole run of
+811e270: 8 in 231 of 645 samples, 7 in 96, never more than 8, and never more than 8
+ngspice and Icarus processes together.
 
-That whole run (`.ci/run` on a clean clone with an empty HOME, 8 cores) did not end in
-90 minutes. The benches' own rows were judged 81 minutes in. The planted faults run last,
-and signoff gives each of the three faults two cores, so the filter fault's three
-`model` runs came in two waves, typical and slow together in 21 minutes, then fast. The
-run was stopped 109 minutes in, 11 minutes into the fast one, so by the first wave's
-length it would have ended near 120 minutes. The revisions after it run the model bench's
-serial parts side by side (the filter fault's typical run spent 1.5 minutes on the DAC
-levels, 2.7 on the lock records and 4.7 on three ring-noise runs, each one after another)
-and start the fast `cp` gain law at 0.5 ps. No whole run of those revisions has been timed here. The table gives each bench's
-wall and CPU time in the run of 811e270.
+The last whole run, of 350df6f (`.ci/run` on a clean clone with an empty HOME, 8 cores),
+took 101 minutes (6075 s, exit 0, `SIGNOFF OPEN`) against the 90 that CI is held to (the
+specification aims at 30). Its benches' rows were judged 75 minutes after signoff began.
+The planted faults run last, and signoff gives each of the three faults two cores, so the
+filter fault's three `model` runs came in two waves, typical and slow together in 13 to 14
+minutes, then fast, and the faults took 23 minutes in all. The benches' own CPU counts add
+up to about 39,000 s, so on 8 cores the whole run cannot end under 82 minutes however the
+benches are ordered. The two settling runs that pass their limits spend about 3,000 s of
+it without a figure, and the filter fault's model runs about 6,500 s. The table gives each
+bench's wall and CPU time in that run. The last commit then took the step bench out of the
+fast polling and raised the cycles bench's limit to 45 minutes, after `cycles` at fast
+took 28.9 of its 30 minutes; no whole run of it was made.
 
 | Bench | Typical | Slow | Fast | CPU, note |
 |-------|---------|------|------|-----------|
-| `vco` | 9.3 min | 11.8 min | 11.0 min | 354, 410 and 378 s |
-| `cp` | 15.4 min | 14.8 min | 21.7 min | 1306, 1283 and 2875 s; at fast 1516 s in the gain runs, whose 1 ps check failed and which ran again at 0.5 ps |
-| `detector` | 8.8 min | 10.6 min | 7.2 min | waiting for cores beside `cp` and `vco` |
-| `div` | 12.8 min | 15.8 min | 9.8 min | 668, 770 and 410 s |
-| `model` | 39.0 min | 39.1 min | 31.6 min | 2152, 2092 and 2078 s; the logic's calibration of 320 channels 845 s, tuning 300 to 390 s, DAC 54 to 95 s, near window 215 to 239 s, charge law about 465 s beside the calibration |
-| `loop` | 29.0 min | 27.3 min | 30 min (limit) | 1526 and 1572 s, 1257 and 1358 s of it in the settling run; fast passed its limit with the run at 0.72 us |
-| `fractional` | 30 min (limit) | | | the settling run reached 1.9 us |
-| `cycles` | 26.7 min | 26.9 min | 16.3 min | 46.0, 20.2 and 22.4 min of CPU |
-| `step` | 19.2 min | 17.4 min | 25.3 min | 1432, 1299 and 1627 s of ngspice |
-| `power` | 14.8 min | | | 12.2 min of CPU |
-| `logic` | 1.1 min | | | most of it the Verilator build |
-| faults | | | | filter fault: `model` at typical and slow side by side (21 min), then fast; PFD fault: `detector` three times; logic fault: `logic` once |
-
-The benches' own CPU counts add up to about 39,000 s, so on 8 cores the whole run cannot
-end under 82 minutes however the benches are ordered. The two settling runs that pass
-their limits spend about 3,000 s of it without a figure, and the filter fault's model runs
-about 6,300 s.
+| `vco` | 10.2 min | 12.4 min | 10.3 min | 304, 343 and 315 s |
+| `cp` | 12.1 min | 14.4 min | 12.3 min | 1210, 1143 and 1874 s; 749, 745 and 1368 s of it in the gain runs (fast from 0.5 ps) |
+| `detector` | 3.6 min | 10.0 min | 7.0 min | waiting for cores beside `cp` and `vco` |
+| `div` | 10.9 min | 12.3 min | 6.8 min | 531, 643 and 339 s |
+| `model` | 51.1 min | 49.8 min | 49.5 min | 2096, 2222 and 2338 s; the loop and step benches took freed cores first |
+| `loop` | 25.5 min | 27.3 min | 30 min (limit) | 1537 and 1588 s; fast passed its limit in its settling run (section 3) |
+| `fractional` | 30 min (limit) | | | passed its limit in its settling run |
+| `cycles` | 27.5 min | 20.1 min | 28.9 min | 47.2, 21.8 and 25.7 min of CPU |
+| `step` | 22.1 min | 20.2 min | 26.3 min | 1698, 1601 and 1999 s of ngspice |
+| `power` | 13.3 min | | | 13.8 min of CPU |
+| `logic` | 1.2 min | | | most of it the Verilator build |
+| faults | | | | filter fault: `model` at typical and slow side by side (13.8 and 12.7 min), then fast; PFD fault: `detector` three times; logic fault: `logic` once |
