@@ -253,7 +253,7 @@ minutes, then fast, and the faults took 23 minutes in all. The benches' own CPU 
 up to about 39,000 s, so on 8 cores the whole run cannot end under 82 minutes however the
 benches are ordered. The two settling runs that pass their limits spend about 3,000 s of
 it without a figure, and the filter fault's model runs about 6,500 s. The table gives each
-bench's wall and CPU time in that run. The last commit then took the step bench out of the
+bench's wall and CPU time in that run. Commit dfa90fe then took the step bench out of the
 fast polling and raised the cycles bench's limit to 45 minutes, after `cycles` at fast
 took 28.9 of its 30 minutes; no whole run of it was made.
 
