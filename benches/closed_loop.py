@@ -45,7 +45,6 @@ TAIL          = 0.6e-9      # s, run past the last predicted edge: the loop can 
                             # ring edge must follow it
 SPINE_LOAD    = 100e-15     # F, clock spine behind buf
 MOVE_LEAST    = 0.2e-3      # V, least correction that counts, against the run with no error
-PRESET_BITS   = (trim.PRESET_CODES - 1).bit_length()
 
 # The two settings that converge on an all-transistor ring run with these
 # tolerances; trap at a 50 ps step stops within a nanosecond. On the whole
@@ -284,7 +283,7 @@ def deck(corner, title, loop, setting, topfile, phase, timing, state=None, metho
 
     parts += [f"* band {setting.band}, preset code {setting.preset}, pump code {setting.pump}"]
     for name, high in _bits("band", setting.band, 5) + _bits("icp", setting.pump, 5) \
-            + _bits("code", setting.preset, PRESET_BITS):
+            + _bits("code", setting.preset, trim.PRESET_BITS):
         parts += _driven(name, high)
 
     parts += ["* pump on, preset open"]

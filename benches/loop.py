@@ -38,7 +38,6 @@ FAST_STEP      = 15e-12     # s, settling runs at the fast corner
 DIVIDER_STEP   = 2e-12      # s, transistor divider run with trap
 MIN_EDGE       = 20e-12     # s, least fb edge of the behavioural divider
 WAIT_STAND_IN  = 200e-9     # s, sequencer wait while the DAC bench gives none
-PRESET_BITS    = (trim.PRESET_CODES - 1).bit_length()
 
 
 # Trap stopped with "Timestep too small" at the first fb edges after the
@@ -122,7 +121,8 @@ Cout out vss 1f
 SUPPLIES = {"vdd": "vdd", "vss": "vss"}
 NETS = {
     "bias": {**SUPPLIES, "iref_cp": "iref_cp", "iref_dac": "iref_dac"},
-    "vset": {**SUPPLIES, **{f"code{bit}": f"code{bit}" for bit in range(PRESET_BITS)}, "iref_dac": "iref_dac",
+    "vset": {**SUPPLIES, **{f"code{bit}": f"code{bit}" for bit in range(trim.PRESET_BITS)},
+             "iref_dac": "iref_dac",
              "out": "vset_out"},
     "cp":   {**SUPPLIES, **{name: name for name in ("en", "up", "upb", "dn", "dnb")},
              **{f"icp{bit}": f"icp{bit}" for bit in range(5)}, "iref": "iref_cp", "out": "cp_out"},
@@ -404,9 +404,10 @@ def settling_body(corner, text, setting, ring, divider, sequence, divisions, cen
     for name, code in (("trim's last code", setting.start), ("preset code", setting.preset)):
         if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < trim.PRESET_CODES:
             raise BenchError(f"the {name} {code!r} is outside 0 to {trim.PRESET_CODES - 1}")
-    starting, preset = dict(bits(setting.start, PRESET_BITS)), dict(bits(setting.preset, PRESET_BITS))
+    starting = dict(bits(setting.start, trim.PRESET_BITS))
+    preset = dict(bits(setting.preset, trim.PRESET_BITS))
     parts += [logic(f"code{bit}", f"code{bit}", starting[bit], preset[bit], CODE_CHANGE)
-              for bit in reversed(range(PRESET_BITS))]
+              for bit in reversed(range(trim.PRESET_BITS))]
     parts += ["", f"* pump code {setting.pump}"]
     parts += [logic(f"icp{bit}", f"icp{bit}", level) for bit, level in bits(setting.pump, 5)]
     parts += [

@@ -17,6 +17,7 @@ WINDOW_MID   = 0.35         # V
 PRESET_BASE  = 0.15         # V at code 0, nominal
 PRESET_STEP  = 1.5625e-3    # V a code, vdd / 448
 PRESET_CODES = 256
+PRESET_BITS  = 8
 
 PUMP_UNIT    = 2.5e-6       # A, ICP = PUMP_UNIT (8 + code)
 PUMP_OFFSET  = 8

@@ -15,7 +15,7 @@ from benches import loop, step
 from model import pll, ringmodel, trim
 from sim import blockruns, charge, measure, tuning
 from model.sequence import EDGE, PERIOD, REF_DELAY
-from sim.spice import Corner, read_ic, run
+from sim.spice import OPTIONS, Corner, read_ic, run
 
 VOLTS   = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 HERTZ   = 5.8e9 + 2.6e9 * (np.array(VOLTS) - 0.2)
@@ -76,7 +76,8 @@ def test_step_is_added_to_the_ring_current_in_gigahertz():
 def test_supply_ramp_leaves_the_stepped_ring_unmoved(tmp_path):
     # the ramp that stands in for a failed operating point runs past the step
     sequence = step.step_sequence()
-    body = "\n".join(["stepped ring under the supply ramp", ".param vdd=0.7", "Vvdd vdd 0 {vdd}",
+    body = "\n".join(["stepped ring under the supply ramp", ".param vdd=0.7", f".options {OPTIONS}",
+                      "Vvdd vdd 0 {vdd}",
                       "Vvss vss 0 0", "Vctrl vctrl 0 0.2769",
                       step.step_ring(ring_text(), 20e6, sequence.step_time),
                       "Xringdiv vctrl div vss ringdiv", ""])

@@ -211,3 +211,7 @@ def test_whole_measured_setting():
     assert found.preset_level == pytest.approx(0.152 + 110 * 1.525e-3)
     assert found.current == pytest.approx(47e-6)
     assert found.loop_gain == pytest.approx(47e-6 * 1.5e9 / 24)
+
+
+def test_preset_codes_fill_the_bits():
+    assert trim.PRESET_CODES == 2 ** trim.PRESET_BITS == 256
