@@ -17,7 +17,7 @@ from benches import loop
 from model import ringmodel, trim
 from model.sequence import EDGE, PERIOD, PHASE_ERROR, REF_DELAY, Sequence
 from sim.measure import MeasurementError
-from sim.spice import Corner, read_table, run
+from sim.spice import OPTIONS, Corner, read_table, run
 
 CASES = Path(__file__).parent / "cases"
 VOLTS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
@@ -178,6 +178,7 @@ def monitored(folder, error, stop=1.2e-6):
     """The monitor on an error expression (ns) of time, under the settling run's control block."""
     body = "\n".join([
         "synthetic phase monitor",
+        f".options {OPTIONS}",
         "Vvss vss 0 0",
         f"Berror error vss V = {error}",
         loop.monitor("v(error)", loop.BOUND - loop.MONITOR_MARGIN),
