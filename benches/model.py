@@ -14,7 +14,7 @@ import numpy as np
 from matplotlib.figure import Figure
 
 from model import channel, loopsim, mash, pll, trim
-from sim import blockruns, charge, dac, near_window, ringnoise, tuning
+from sim import blockruns, charge, dac, near_window, reuse, ringnoise, tuning
 from sim.measure import MeasurementError
 from sim.spice import Corner, SimulationError
 
@@ -234,13 +234,14 @@ def plot(freq, noise, label, path):
 def measure(corner, folder):
     """Every block run that the model takes, at this corner."""
     runs = {}
-    started = seconds()
+    started, reused = seconds(), reuse.hits()
 
     def lap(name):
-        nonlocal started
+        nonlocal started, reused
         now = seconds()
-        print(f"cpu: {name} {now - started:.0f} s")
-        started = now
+        taken = reuse.hits() - reused
+        print(f"cpu: {name} {now - started:.0f} s" + (f", {taken} runs kept from identical runs" if taken else ""))
+        started, reused = now, reuse.hits()
 
     curves = tuning.sweep(corner, {band: list(LEVELS) for band in range(tuning.BANDS)},
                           folder / "tuning")
@@ -452,6 +453,7 @@ def run(corner, folder):
     print(f"worst fractional spur {worst_spur[0]:.2f} dBc at {worst_spur[1] / 1e6:.3f} MHz at "
           f"{worst_spur[2].line()}, measured law")
     print(f"cpu time {seconds():.0f} s, Python, Icarus and ngspice; wall time {time.monotonic() - begun:.0f} s")
+    print(f"runs kept from identical earlier runs (sim/reuse.py): {reuse.hits()}")
 
     print(f"bw_min_mhz = {low[0] / 1e6:.3f}")
     print(f"bw_max_mhz = {high[0] / 1e6:.3f}")
