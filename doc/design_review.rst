@@ -45,9 +45,9 @@ sign-off configuration.
      - A 6-bit preset DAC (``vset``) sets all three filter capacitors to the lock
        voltage predicted from the tuning curve, and ``pcount`` is released just
        after a ``ref`` edge.
-     - Rows ``lock_integer`` (``loop`` bench, every corner; 327.6 ns at typical and
-       818.3 ns at slow, *no figure yet* at fast, where the run passed its time limit)
-       and
+     - Rows ``lock_integer`` (``loop`` bench, every corner; 911.6 ns at typical and
+       1028.5 ns at slow in the whole run of 811e270, 987.6 ns at fast in ``signoff sim`` of
+       ``loop`` on 251ef3c) and
        ``lock_fractional`` (``fractional`` bench), each run starting from the preset
        with a 0.5 ns phase error.
    * - DR-3
@@ -211,7 +211,8 @@ review and of the second reading of the repaired plan, in the same form as secti
        the preset have settled (the sequencer's wait, from the DAC's settling at the
        slow corner).
      - Row ``preset_error`` from the ``loop`` settling run at every corner (0.01 mV at
-       typical, 0.00 mV at slow, *no figure yet* at fast).
+       typical and 0.00 mV at slow in the whole run of 811e270, 0.00 mV at fast in
+       ``signoff sim`` of ``loop`` on 251ef3c).
    * - RV-4
      - The schematics were columns of devices joined by labels, written by scripts,
        and their size notes were repeated tags.
@@ -303,8 +304,8 @@ review and of the second reading of the repaired plan, in the same form as secti
      - high
      - The run starts at another code, switches to the preset code at the start and
        releases after the sequencer's wait.
-     - Row ``preset_error`` (0.01 mV at typical and 0.00 mV at slow, *no figure yet*
-       at fast, where the settling run passed its time limit).
+     - Row ``preset_error`` (0.01 mV at typical, 0.00 mV at slow and at fast, runs as
+       in RV-3).
    * - RV-15
      - With equal current density the least code had about 700 fins per mirror
        device, 4.5 % at 3 sigma, and gm/Id was taken at 105 C.
@@ -391,8 +392,9 @@ findings in the same form as section 1.
      - Built. Whole sign-off run of 811e270: preset 0.45 to 1.82 mV from the lock
        voltage, ``lock_integer`` 911.6 ns (typical) and 1028.5 ns (slow),
        ``model_agreement`` 16.58 % and 1.81 %, never more than 8 ngspice processes at
-       once. ``lock_integer`` at fast and ``lock_fractional`` still pass their 30
-       minutes, now held by the 0.5 ns start error's tail (pending, attempts recorded).
+       once. The project's CI run of 251ef3c met ``lock_integer`` at fast and
+       ``lock_fractional`` as well; ``signoff sim`` on that commit gave 987.6 ns (fast)
+       and 1352.6 ns (fractional, typical, 29 of its 30 minutes).
        ``model_agreement`` at fast read 38.15 % there because the step ran during the
        supply ramp; mended, 1.09 % in the whole run of 350df6f.
    * - RL-7

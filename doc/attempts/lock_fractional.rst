@@ -42,3 +42,9 @@ voltage from its own script. The attempt below takes the codes from the logic.
        hold of the mean leave the run longer than 1.74 us at about 0.9 s of CPU a
        nanosecond.
 
+
+The row is met since attempt 2. The project's CI run of 251ef3c reported no miss under the
+row, and ``signoff sim signoff/demtic.toml fractional --corner typical`` on that commit,
+beside the loop bench and other runs, gave 1352.6 ns with the preset 0.47 mV from the lock
+voltage (1615 s of CPU in the settling run, 1817 s in the bench, 29 minutes of wall time
+against the bench's 30).

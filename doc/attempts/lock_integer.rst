@@ -158,3 +158,9 @@ The sixth attempt took the band and codes from the logic, as the product does.
        -72 ps and decays over about 0.55 us, so a run needs 1.3 to 1.6 us after the
        release, about 1900 s of CPU at fast's 15 ps step, more than the limit even alone.
 
+
+The row is met at every corner since attempt 7. The project's CI run of 251ef3c reported no
+miss under the row at any corner, and ``signoff sim signoff/demtic.toml loop --corner fast``
+on that commit, beside the fractional bench and other runs, gave 987.6 ns with the preset
+1.82 mV from the lock voltage and 0.00 mV preset error (1327 s of CPU in the settling run,
+1632 s in the bench, 26 minutes of wall time).

@@ -53,9 +53,9 @@ the specification's limit.
 | Fractional spur, F = 1 to 63 (dBc) | at most -35 | **-30.91** | **-27.89** | **-33.84** | `model`, the measured charge law and the RTL's sequence |
 | Lock from reset (us) | at most 10 | 5.832 | 5.564 | 5.660 | `model`, the RTL around the time-domain loop model |
 | Model against transistors, frequency step (%) | at most 20 | 16.58 | 1.81 | 1.09 | `step`, settling run against the phase-domain model |
-| Preset error at release (mV) | at most 5 | 0.01 | 0.00 | none | `loop`, settling run |
-| 6.0 GHz settling (ns) | at most 2000 | 911.6 | 1028.5 | none | `loop`, settling run |
-| 5.3125 GHz settling (ns) | at most 2000 | none | | | `fractional`, settling run |
+| Preset error at release (mV) | at most 5 | 0.01 | 0.00 | 0.00 (a) | `loop`, settling run |
+| 6.0 GHz settling (ns) | at most 2000 | 911.6 | 1028.5 | 987.6 (a) | `loop`, settling run |
+| 5.3125 GHz settling (ns) | at most 2000 | 1352.6 (a) | | | `fractional`, settling run |
 | Ten cycles at 6.0 GHz, errors | 0 | 0 | 0 | 0 | `cycles`, transistor, modulator in `d_cosim` |
 | Ten cycles at 5.3125 GHz, errors | 0 | 0 | | | `cycles`, transistor, modulator in `d_cosim` |
 | Reference spur at 6.0 GHz (dBc) | at most -35 | -86.1 | -107.0 | -93.4 | `cycles`, control ripple of the locked transistor run |
@@ -63,7 +63,7 @@ the specification's limit.
 | Logic bench, failed checks | 0 | 3 | | | `logic`, the RTL in Verilator around the time-domain loop model (model) |
 | Unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test of the RTL |
 
-"none" marks a bench that passed its time limit. Figures in bold miss their limit and stand in `signoff/pending`.
+Figures in bold miss their limit and stand in `signoff/pending`. The figures marked (a) passed their time limit in the run of 350df6f. The project's CI run of 251ef3c met those rows, and the figures given come from `signoff sim` of `loop` (fast) and `fractional` (typical) on 251ef3c.
 
 The settling runs use a behavioural ring and divider chain fitted at the corner to the
 band in use and to the transistor dividers, with the PFD, pump, filter, bias and preset DAC
@@ -222,7 +222,7 @@ The table gives the folders of the repository.
 | `blocks/` | the hand-written leaf subcircuits, their xschem symbols, the top schematic and its export |
 | `rtl/` | the logic (`demtic_logic`: sequencer, band search, trim, lock detector, registers), the MASH 1-1 modulator, its `d_cosim` wrapper, Verilator bench and the Icarus reset test |
 | `model/` | the loop's equations: the phase-domain and time-domain loop models, the trim arithmetic, the behavioural ring, the modulator and its sequence, the channel plan |
-| `sim/` | the ngspice runner, the core pool that every simulator run takes a core from, and the measurement of block runs: tuning, DAC, pump, charge law, the model's block runs, the ring's phase noise, dividers, counting, detector and bias |
+| `sim/` | the ngspice runner, the core pool that every simulator run takes a core from, the keeping of identical runs, and the measurement of block runs: tuning, DAC, pump, charge law, the model's block runs, the ring's phase noise, dividers, counting, detector and bias |
 | `benches/` | sign-off benches (`vco`, `cp`, `detector`, `div`, `model`, `loop`, `fractional`, `step`, `cycles`, `power`, `logic`), the logic's calibration for the closed-loop benches and development checks |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest, the cocotb cases of the logic bench in `tests/logic/`, inputs in `tests/cases/` and the planted faults in `tests/faults/` |
@@ -243,6 +243,16 @@ their limit, look for a free core every 20 ms against 0.5 s for the others. A sa
 outside the project counted the ngspice processes every 10 s through the whole run of
 811e270: 8 in 231 of 645 samples, 7 in 96, never more than 8, and never more than 8
 ngspice and Icarus processes together.
+
+A run that has been made before is not simulated again (`sim/reuse.py`). Each run is keyed by
+its deck with every included file, only the subcircuits that it instantiates, every other file
+that it names (a saved state, the modulator's library), ngspice's version and the device
+models, and an Icarus calibration run by its input and every source that it reads. A run with
+a known key takes the kept log and output files, and its log then begins with a line that says
+so. Only runs that passed their own checks are kept, in the temporary folder. The planted
+faults' copies gain most: the filter fault's `model` runs simulate again only what reaches the
+filter. The detector bench at typical, run twice by hand, took all 19 runs of the second from
+the first, with the same figures. pytest turns the keeping off.
 
 The last whole run, of 350df6f (`.ci/run` on a clean clone with an empty HOME, 8 cores),
 took 101 minutes (6075 s, exit 0, `SIGNOFF OPEN`) against the 90 that CI is held to (the
