@@ -162,10 +162,10 @@ at typical, slow and fast, and the 6.0 GHz runs settle in 911.6 ns (typical) and
 1028.5 ns (slow). Those times are now set by the run's 0.5 ns start error, whose charge on
 C1 leaves the error overshooting to -55 to -72 ps and decaying over about 0.55 us. With
 the 400 ns hold a run lasts 1.3 to 1.6 us after the release, and the settling deck costs
-0.86 s (typical) to 1.2 s (fast, 15 ps step) of CPU a nanosecond. The fast 6.0 GHz run and
-the 5.3125 GHz run at typical therefore still pass the benches' 30 minutes, and the
-typical 6.0 GHz bench took 29.0 of its 30 minutes in the whole run. `doc/attempts/` holds
-the attempts and their CPU time.
+0.86 s (typical) to 1.2 s (fast, 15 ps step) of CPU a nanosecond. The project's CI run of
+251ef3c met every settling row, but the benches run close to their 30 minutes: the typical
+6.0 GHz bench took 29.0 minutes in the whole run of 350df6f, and the 5.3125 GHz bench 29
+minutes in `signoff sim` on 251ef3c. `doc/attempts/` holds the attempts and their CPU time.
 
 The step bench compares a 20 MHz ring frequency step on the locked 6.0 GHz settling deck
 with the phase-domain model, built from the bench's own AC run of the filter, charge-law
