@@ -34,6 +34,7 @@ PUMP_CODES  = 32
 PUMP_UNIT   = 2.5e-6             # A
 PUMP_BASE   = 8                  # ICP = PUMP_UNIT (PUMP_BASE + icp)
 LOOP_GAIN   = 2.875e-6 * 1e9     # A Hz/V, ICP KVCO / N held by the trim
+GAIN_SPAN   = 10e-3              # V, either side of the lock voltage for a judged KVCO
 
 # ----------------------------------------------------------------------------
 # Filter, nominal values
@@ -317,6 +318,27 @@ def model_trim(corner, integer, fraction, fractional):
                          f"{WINDOW[0]} to {WINDOW[1]} V at the {corner.name} corner")
     voltage = float(np.interp(target, curve, corner.volts))
     kvco = corner.slope(band, voltage)
+    code = int(round(voltage * CODE_SPAN / corner.vdd - CODE_BASE))
+    icp = int(round(LOOP_GAIN * (target / F_REF) / kvco / PUMP_UNIT - PUMP_BASE))
+    return Trim(band, min(max(icp, 0), PUMP_CODES - 1), code, target, voltage, kvco)
+
+
+def band_trim(corner, band, target):
+    """Pump and preset codes for `target` (Hz) on a given band, or None off its curve.
+
+    KVCO is the slope over GAIN_SPAN either side of the lock voltage, as the
+    model bench measures it on ring runs, so that a lock voltage at a sample
+    of the curve takes the mean of both segments. The logic bench judges the
+    logic's trim against these codes.
+    """
+    curve = corner.curves[band]
+    if curve is None:
+        raise MissingBand(band)
+    if not curve[0] <= target <= curve[-1]:
+        return None
+    voltage = float(np.interp(target, curve, corner.volts))
+    rise = corner.frequency(band, voltage + GAIN_SPAN) - corner.frequency(band, voltage - GAIN_SPAN)
+    kvco = float(rise) / (2 * GAIN_SPAN)
     code = int(round(voltage * CODE_SPAN / corner.vdd - CODE_BASE))
     icp = int(round(LOOP_GAIN * (target / F_REF) / kvco / PUMP_UNIT - PUMP_BASE))
     return Trim(band, min(max(icp, 0), PUMP_CODES - 1), code, target, voltage, kvco)

@@ -10,7 +10,7 @@ YOSYS     ?= yosys
 BUILD     := build
 DESIGN    := mash.sv
 WRAPPER   := mash_cosim.sv
-LOGIC     := demtic_logic.sv registers.sv sequencer.sv pclk_counter.sv divider.sv \
+LOGIC     := demtic_logic.sv registers.sv sequencer.sv ring_counter.sv divider.sv \
              lock_detect.sv channel_sync.sv synchroniser.sv $(DESIGN)
 
 # Verilator's own -Os build, with no host-specific tuning. Without

@@ -5,11 +5,12 @@
 module demtic_logic #(
     parameter int          BIAS_CYCLES   = 150,    // bias wait and first preset
     parameter int          SEARCH_SETTLE = 2,      // after each band change
-    parameter logic [17:0] SEARCH_WINDOW = {3'd5, 3'd5, 3'd4, 3'd4, 3'd3, 3'd3},
+    parameter logic [17:0] SEARCH_WINDOW = {3'd4, 3'd4, 3'd2, 3'd2, 3'd2, 3'd2},
                                                    // log2 ref cycles, first step lowest
-    parameter int          COUNT_SETTLE  = 2,      // count stop to read
-    parameter int          TRIM_WAIT     = 38,     // DAC settling after each trim code change
-    parameter int          TRIM_WINDOW   = 8,      // log2 ref cycles a trim count
+    parameter int          COUNT_SETTLE  = 1,      // count stop to read
+    parameter int          TRIM_WAIT     = 58,     // DAC settling after each trim code change
+    parameter int          AIM_WINDOW    = 6,      // log2 ref cycles of the aiming count
+    parameter int          TRIM_WINDOW   = 7,      // log2 ref cycles a trim count
     parameter int          PRESET_CYCLES = 38,     // DAC settling before release
     parameter int          LOCK_RUN      = 64,     // integer, near cycles in a row
     parameter int          LOCK_BLOCK    = 64,     // ref cycles a block
@@ -23,7 +24,7 @@ module demtic_logic #(
     input  logic        ref_clk,
     input  logic        rst,
     input  logic        fb,
-    input  logic        pclk,
+    input  logic        div2_q,
     // near is also a C++ word, which Verilator flags on a top port
     /* verilator lint_off SYMRSVDWORD */
     input  logic        near,
@@ -133,6 +134,7 @@ module demtic_logic #(
         .SEARCH_SETTLE (SEARCH_SETTLE),
         .SEARCH_WINDOW (SEARCH_WINDOW),
         .TRIM_WAIT     (TRIM_WAIT),
+        .AIM_WINDOW    (AIM_WINDOW),
         .TRIM_WINDOW   (TRIM_WINDOW),
         .PRESET_CYCLES (PRESET_CYCLES),
         .TIMEOUT       (TIMEOUT)
@@ -178,16 +180,20 @@ module demtic_logic #(
     );
 
     // ------------------------------------------------------------------------
-    // pclk count and divider
+    // Ring count and divider
     // ------------------------------------------------------------------------
 
-    pclk_counter #(
+    // The counts run on div2_q rather than pclk, because windows on pclk
+    // that resolve a quarter band step leave no room for six counts in the
+    // search's 75 cycles, while a single count cannot place the band on
+    // curves whose step changes by half between bands 15 and 16
+    ring_counter #(
         .WIDTH  (COUNT_WIDTH),
         .SETTLE (COUNT_SETTLE)
     ) counter (
         .ref_clk (ref_clk),
         .rst     (reset),
-        .pclk    (pclk),
+        .div2_q  (div2_q),
         .start   (count_start),
         .abort   (count_abort),
         .delay   (count_delay),

@@ -6,10 +6,11 @@ module sequencer #(
     parameter int          COUNT_WIDTH   = 13,
     parameter int          BIAS_CYCLES   = 150,    // bias wait and first preset
     parameter int          SEARCH_SETTLE = 2,      // after each band change
-    parameter logic [17:0] SEARCH_WINDOW = {3'd5, 3'd5, 3'd4, 3'd4, 3'd3, 3'd3},
+    parameter logic [17:0] SEARCH_WINDOW = {3'd4, 3'd4, 3'd2, 3'd2, 3'd2, 3'd2},
                                                    // log2 ref cycles, first step lowest
-    parameter int          TRIM_WAIT     = 38,     // DAC settling after each trim code
-    parameter int          TRIM_WINDOW   = 8,      // log2 ref cycles a trim count
+    parameter int          TRIM_WAIT     = 58,     // DAC settling after each trim code
+    parameter int          AIM_WINDOW    = 6,      // log2 ref cycles of the aiming count
+    parameter int          TRIM_WINDOW   = 7,      // log2 ref cycles a trim count
     parameter int          PRESET_CYCLES = 38,     // DAC settling before release
     parameter int          TIMEOUT       = 2000,   // start to lock timeout
     parameter int          PREDICT_GAIN  = 213     // codes per 64 count units, 1.5 GHz/V
@@ -75,12 +76,13 @@ module sequencer #(
     localparam int          LAST_STEP  = 5;
     localparam logic [23:0] SEARCH_MOVE = {4'd0, 4'd1, 4'd1, 4'd2, 4'd4, 4'd8};
 
-    typedef enum logic [3:0] {
+    typedef enum logic [4:0] {
         OFF,
         BIAS_WAIT,
         SEARCH_COUNT,
         TRIM_PREDICT,
         TRIM_START,
+        TRIM_FIRST,
         TRIM_LOW,
         TRIM_HIGH,
         TRIM_CHECK,
@@ -113,8 +115,8 @@ module sequencer #(
     // Target and scaled counts
     // ------------------------------------------------------------------------
 
-    // M = 576 + 64 I + F is 32 N. A count of W ref cycles scaled by 128 / W
-    // equals M exactly on target.
+    // M = 576 + 64 I + F is 32 N. A count of div2_q over W ref cycles scaled
+    // by 64 / W equals M exactly on target.
     logic [9:0] target;
 
     assign target = 10'd576 + {1'b0, integer_word, 6'd0}
@@ -126,7 +128,7 @@ module sequencer #(
 
     function automatic logic signed [21:0] scaled(input logic [COUNT_WIDTH-1:0] value,
                                                    input logic [2:0]             window_log2);
-        return 22'(value) << (3'd7 - window_log2);
+        return 22'(value) << (3'd6 - window_log2);
     endfunction
 
     function automatic logic signed [21:0] distance(input logic signed [21:0] value);
@@ -166,41 +168,54 @@ module sequencer #(
     // Trim codes
     // ------------------------------------------------------------------------
 
-    // The first trim code sits half a span below the voltage predicted from
-    // the band's count at the mid code, clamped so both codes stay in the
-    // control window. The product of the clamped shortfall and the gain, at
-    // most 128 x 213, fits 16 bits with its sign.
+    // A code is predicted from a count at a known code with the nominal gain.
+    // The product of the clamped shortfall and the gain, at most 128 x 213,
+    // fits 16 bits with its sign.
+    function automatic logic signed [15:0] predict(input logic             [7:0] base,
+                                                    input logic [COUNT_WIDTH-1:0] value,
+                                                    input logic             [2:0] value_window);
+        logic signed [21:0] shortfall;
+        logic signed  [8:0] clamped;
+        shortfall = 22'(target) - scaled(value, value_window);
+        if (shortfall > 22'sd127) clamped = 9'sd127;
+        else if (shortfall < -22'sd128) clamped = -9'sd128;
+        else clamped = 9'(shortfall);
+        return $signed({8'd0, base}) + ((16'(clamped) * 16'(PREDICT_GAIN)) >>> 6);
+    endfunction
+
+    // The band's count at the mid code aims a short count, and the low and
+    // high codes are centred on the code predicted from that count. Both
+    // stay in the control window.
     logic [COUNT_WIDTH-1:0] band_count;
     logic             [2:0] band_window;
-    logic signed     [21:0] shortfall;
-    logic signed      [8:0] shortfall_clamped;
-    logic signed     [15:0] predicted;
-    logic signed     [15:0] first_code;
+    logic             [7:0] aim_code;
+    logic signed     [15:0] aim_predicted;
+    logic signed     [15:0] low_predicted;
+    logic             [7:0] aim_code_next;
     logic             [7:0] low_code_next;
 
-    assign shortfall = 22'(target) - scaled(band_count, band_window);
+    assign aim_predicted = predict(8'(CODE_MID), band_count, band_window);
+    assign low_predicted = predict(aim_code, count, 3'(AIM_WINDOW)) - 16'(CODE_SPAN / 2);
 
     always_comb begin
-        if (shortfall > 22'sd127) shortfall_clamped = 9'sd127;
-        else if (shortfall < -22'sd128) shortfall_clamped = -9'sd128;
-        else shortfall_clamped = 9'(shortfall);
+        if (aim_predicted < 16'(CODE_LOW)) aim_code_next = 8'(CODE_LOW);
+        else if (aim_predicted > 16'(CODE_HIGH)) aim_code_next = 8'(CODE_HIGH);
+        else aim_code_next = 8'(aim_predicted);
 
-        predicted  = 16'(CODE_MID) + ((16'(shortfall_clamped) * 16'(PREDICT_GAIN)) >>> 6);
-        first_code = predicted - 16'(CODE_SPAN / 2);
-
-        if (first_code < 16'(CODE_LOW)) low_code_next = 8'(CODE_LOW);
-        else if (first_code > 16'(CODE_HIGH - CODE_SPAN)) low_code_next = 8'(CODE_HIGH - CODE_SPAN);
-        else low_code_next = 8'(first_code);
+        if (low_predicted < 16'(CODE_LOW)) low_code_next = 8'(CODE_LOW);
+        else if (low_predicted > 16'(CODE_HIGH - CODE_SPAN)) low_code_next = 8'(CODE_HIGH - CODE_SPAN);
+        else low_code_next = 8'(low_predicted);
     end
 
     // ------------------------------------------------------------------------
     // Trim points
     // ------------------------------------------------------------------------
 
-    // The chord through the low and high counts only aims the third count,
-    // because on a concave curve it reads the lock voltage high and the gain
-    // low. The preset and pump codes come from the secant between the third
-    // point and the nearer first point across the target.
+    // The low and high codes sit either side of the predicted lock code, and
+    // the pump code comes from the gain between them. The chord through their
+    // counts only aims the third count, because on a concave curve it reads
+    // the lock voltage high. The preset code comes from the secant between the
+    // third point and the nearer first point across the target.
     logic             [7:0] low_code;
     logic             [7:0] high_code;
     logic [COUNT_WIDTH-1:0] low_count;
@@ -309,6 +324,7 @@ module sequencer #(
             last_count    <= '0;
             band_count    <= '0;
             band_window   <= '0;
+            aim_code      <= 8'(CODE_MID);
             low_code      <= 8'(CODE_MID);
             low_count     <= '0;
             high_count    <= '0;
@@ -416,13 +432,24 @@ module sequencer #(
                     end
 
                     TRIM_START: begin
-                        state        <= TRIM_LOW;
-                        code         <= low_code_next;
-                        low_code     <= low_code_next;
+                        state        <= TRIM_FIRST;
+                        code         <= aim_code_next;
+                        aim_code     <= aim_code_next;
                         secant       <= 1'b0;
                         count_start  <= 1'b1;
                         count_delay  <= 8'(TRIM_WAIT);
-                        count_window <= 9'd1 << TRIM_WINDOW;
+                        count_window <= 9'd1 << AIM_WINDOW;
+                    end
+
+                    TRIM_FIRST: begin
+                        if (count_done) begin
+                            state        <= TRIM_LOW;
+                            code         <= low_code_next;
+                            low_code     <= low_code_next;
+                            count_start  <= 1'b1;
+                            count_delay  <= 8'(TRIM_WAIT);
+                            count_window <= 9'd1 << TRIM_WINDOW;
+                        end
                     end
 
                     TRIM_LOW: begin
@@ -451,10 +478,10 @@ module sequencer #(
                     // which has already passed this check
                     TRIM_CHECK: begin
                         if (rising && secant) begin
-                            state        <= TRIM_PUMP;
+                            state        <= TRIM_PRESET;
                             divide_start <= 1'b1;
                         end else if (rising) begin
-                            state        <= TRIM_AIM;
+                            state        <= TRIM_PUMP;
                             divide_start <= 1'b1;
                         end else if (secant) begin
                             point_code  <= low_code;
@@ -490,9 +517,10 @@ module sequencer #(
                         end
                     end
 
+                    // Pump code from the gain across the predicted lock code
                     TRIM_PUMP: begin
                         if (divide_done) begin
-                            state        <= TRIM_PRESET;
+                            state        <= TRIM_AIM;
                             divide_start <= 1'b1;
                             if (divide_overflow || quotient >= 8'(ICP_OFFSET + ICP_MAX))
                                 icp_trimmed <= 5'(ICP_MAX);

@@ -10,7 +10,7 @@ module reset_test;
     logic        ref_clk = 1'b0;
     logic        rst     = 1'b0;
     logic        fb      = 1'b0;
-    logic        pclk    = 1'b0;
+    logic        div2_q  = 1'b0;
     logic        near    = 1'b0;
     logic        we      = 1'b0;
     logic  [2:0] addr    = 3'd0;
@@ -34,7 +34,7 @@ module reset_test;
 
     always #2.0   ref_clk = ~ref_clk;
     always #1.65  fb      = ~fb;
-    always #0.35  pclk    = ~pclk;
+    always #0.175 div2_q  = ~div2_q;
     always #1.1   near    = ~near;
 
     // ------------------------------------------------------------------------

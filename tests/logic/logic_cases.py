@@ -34,32 +34,18 @@ def target(integer, fraction):
     return REFERENCE * (576 + 64 * integer + fraction) / 32
 
 
-def on_band(corner, band, goal):
-    """Pump and preset codes by model_trim's equations on a given band, or None off its curve."""
-    curve = corner.hertz[band]
-    if not curve[0] <= goal <= curve[-1]:
-        return None
-    voltage = float(np.interp(goal, curve, corner.volts))
-    kvco = corner.slope(band, voltage)
-    code = int(round(voltage * loopsim.CODE_SPAN / corner.vdd - loopsim.CODE_BASE))
-    icp = int(round(loopsim.LOOP_GAIN * (goal / loopsim.F_REF) / kvco / loopsim.PUMP_UNIT
-                    - loopsim.PUMP_BASE))
-    return min(max(icp, 0), loopsim.PUMP_CODES - 1), code
-
-
 def model_choice(corner, band, integer, fraction, fractional):
-    """The model's pump and preset codes, on the band that the search chose.
+    """Pump and preset codes on the band that the search chose, KVCO over +-10 mV.
 
     A search may end on a neighbour of the model's band when the target lies
     within its resolution of the midpoint, and the trim is then judged on that
     band with the same equations.
     """
     trim = loopsim.model_trim(corner, integer, fraction, fractional)
-    if on_band(corner, trim.band, trim.target) != (trim.icp, trim.code):
-        raise RuntimeError("on_band no longer follows loopsim.model_trim")
-    if band == trim.band:
-        return trim.icp, trim.code
-    return on_band(corner, band, trim.target)
+    if loopsim.band_trim(corner, trim.band, trim.target).code != trim.code:
+        raise RuntimeError("band_trim no longer follows loopsim.model_trim's preset code")
+    judged = loopsim.band_trim(corner, band, trim.target)
+    return None if judged is None else (judged.icp, judged.code)
 
 
 def frequency(corner, band, code):

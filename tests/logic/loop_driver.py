@@ -17,7 +17,7 @@ from model import loopsim
 
 PERIOD_PS  = 4000
 HALF_PS    = 2000
-PCLK_PS    = 150
+EDGE_PS    = 150
 RESET_PS   = 41
 STATUS     = 4
 
@@ -96,7 +96,7 @@ class Driver:
         self.model   = None
         self.fb_rise = None
         self.fb_fall = None
-        self.pclk_previous = None
+        self.div2_previous = None
         self.fb_override   = None
         self.history = []
 
@@ -141,7 +141,7 @@ class Driver:
     async def start(self):
         """Drive every input to a known level and align to a ref edge."""
         dut = self.dut
-        for name, value in (("ref_clk", 0), ("rst", 0), ("fb", 0), ("pclk", 0), ("near", 0),
+        for name, value in (("ref_clk", 0), ("rst", 0), ("fb", 0), ("div2_q", 0), ("near", 0),
                             ("we", 0), ("addr", STATUS), ("wdata", 0)):
             getattr(dut, name).value = value
         await Timer(1, unit="ps")
@@ -172,6 +172,7 @@ class Driver:
                                     cp_en=bool(snapshot.cp_en), preset=bool(snapshot.preset),
                                     k=snapshot.k)
         saved = self.prepare_words(snapshot)
+        phase = self.loop.phase
         model = self.loop.cycle(controls)
         self.model = model
         if self.released and self.loop.periods != self.edges + len(model.fb):
@@ -181,7 +182,7 @@ class Driver:
 
         self.schedule(t + HALF_PS, "ref_clk", 0)
         self.schedule(t + HALF_PS, "bus", self.bus)
-        self.pclk_events(model, t)
+        self.div2_events(model, t, phase, controls.div_rst)
         self.fb_events(model, t, snapshot)
         self.near_event(model, t)
 
@@ -243,17 +244,42 @@ class Driver:
                               "the corrected count word")
         self.model = again
 
-    def pclk_events(self, model, t):
-        for edge in model.pclk:
+    # The model gives pclk, every fourth ring cycle, only while pcount is held
+    # in reset, and div2_q is driven only then, with a rise at every pclk
+    # phase and halfway between. Times come from the ring phase, linear
+    # between the cycle's start, its pclk edges and its end.
+
+    def div2_times(self, model, phase, open_loop):
+        if not open_loop:
+            return []
+        end_phase = self.loop.phase
+        edges = list(model.pclk)
+        last = self.loop.next_pclk - loopsim.PCLK_RING
+        times = [model.start] + edges + [model.start + loopsim.REFERENCE]
+        phases = ([phase] + [last - loopsim.PCLK_RING * (len(edges) - 1 - index)
+                             for index in range(len(edges))] + [end_phase])
+        if any(later < earlier for earlier, later in zip(phases, phases[1:])):
+            raise DriverError(f"ring phase runs back in the period from {model.start:.4e} s")
+        wanted = []
+        rise = self.loop.next_pclk - loopsim.PCLK_RING / 2
+        while rise > end_phase:
+            rise -= loopsim.PCLK_RING / 2
+        while rise > phase:
+            wanted.append(rise)
+            rise -= loopsim.PCLK_RING / 2
+        return [float(np.interp(goal, phases, times)) for goal in reversed(wanted)]
+
+    def div2_events(self, model, t, phase, open_loop):
+        for edge in self.div2_times(model, phase, open_loop):
             rise = max(self.to_ps(edge), t + 1)
-            width = PCLK_PS
-            if self.pclk_previous is not None:
-                width = min(width, (rise - self.pclk_previous) // 2)
+            width = EDGE_PS
+            if self.div2_previous is not None:
+                width = min(width, (rise - self.div2_previous) // 2)
             if width < 1:
-                raise DriverError(f"pclk edges {self.pclk_previous} and {rise} ps are too close")
-            self.schedule(rise, "pclk", 1)
-            self.schedule(rise + width, "pclk", 0)
-            self.pclk_previous = rise
+                raise DriverError(f"div2_q edges {self.div2_previous} and {rise} ps are too close")
+            self.schedule(rise, "div2_q", 1)
+            self.schedule(rise + width, "div2_q", 0)
+            self.div2_previous = rise
 
     def fb_events(self, model, t, snapshot):
         k = snapshot.k

@@ -1,14 +1,14 @@
 // ============================================================================
-// pclk_counter.sv    windowed ripple count of pclk edges
+// ring_counter.sv    windowed ripple count of the ring over 2
 // ============================================================================
 
-module pclk_counter #(
+module ring_counter #(
     parameter int WIDTH  = 13,
-    parameter int SETTLE = 2       // ref cycles from stop to read
+    parameter int SETTLE = 1       // ref cycles from stop to read
 ) (
     input  logic             ref_clk,
     input  logic             rst,
-    input  logic             pclk,
+    input  logic             div2_q,
     input  logic             start,
     input  logic             abort,
     input  logic       [7:0] delay,
@@ -40,8 +40,9 @@ module pclk_counter #(
     // ------------------------------------------------------------------------
 
     // The counter is held cleared except while it runs and settles. It is
-    // read only after the stop has passed the pclk synchroniser and the last
-    // edge has rippled through, so the count is static when it crosses.
+    // read only after the stop has passed the div2_q synchroniser and the
+    // last edge has rippled through, so the count is static when it crosses.
+    // One ref cycle covers both down to a 1.8 GHz ring.
     always_ff @(posedge ref_clk or posedge rst) begin
         if (rst) begin
             phase <= IDLE;
@@ -106,29 +107,32 @@ module pclk_counter #(
     end
 
     // ------------------------------------------------------------------------
-    // Run synchroniser on pclk
+    // Run synchroniser on div2_q
     // ------------------------------------------------------------------------
 
-    logic run_pclk;
+    logic run_ring;
 
     synchroniser run_synchroniser (
-        .clk   (pclk),
+        .clk   (div2_q),
         .clear (clear),
         .in    (run),
-        .out   (run_pclk)
+        .out   (run_ring)
     );
 
     // ------------------------------------------------------------------------
     // Ripple counter
     // ------------------------------------------------------------------------
 
+    // The first stage toggles at up to 4.8 GHz (band 31 at the mid code,
+    // typical), so it must be timed as a divider stage, not as logic
+
     for (genvar i = 0; i < WIDTH; i++) begin : stage
         logic toggle;
 
         if (i == 0) begin : first
-            always_ff @(posedge pclk or posedge clear) begin
+            always_ff @(posedge div2_q or posedge clear) begin
                 if (clear) toggle <= 1'b0;
-                else if (run_pclk) toggle <= ~toggle;
+                else if (run_ring) toggle <= ~toggle;
             end
         end else begin : next
             always_ff @(negedge ripple[i-1] or posedge clear) begin
