@@ -31,9 +31,9 @@ PARAMETERS = {"LOCK_FRACTION": 24, "LOST_FRACTION": 12}
 
 EXPECTED = (
     "lock_integer_typical", "lock_integer_slow", "lock_fractional_1_40", "lock_fractional_0_1",
-    "lock_fractional_4_63", "switch_to_fractional", "ring_offset", "lock_timeout",
-    "search_fast_fb", "search_unreachable", "overrides", "registers", "restart",
-    "reset_in_search", "reset_in_lock",
+    "lock_fractional_4_63", "switch_to_fractional", "switch_to_integer", "ring_offset",
+    "lock_timeout", "search_fast_fb", "search_unreachable", "overrides", "registers", "restart",
+    "restart_fractional", "reset_in_search", "reset_in_lock",
 )
 
 BOUNDS  = ("max", "min", "equal", "info")

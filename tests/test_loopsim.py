@@ -471,6 +471,70 @@ def test_every_channel_trims_inside_the_window(name):
             assert 0.2 <= trim.voltage <= 0.5 and 32 <= trim.code <= 224, (integer, fraction, trim)
 
 
+# ----------------------------------------------------------------------------
+# Judged codes on a given band
+# ----------------------------------------------------------------------------
+
+VOLTS = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5]
+
+
+def bent_corner(lower=2.0e9, upper=1.0e9, missing=False):
+    """One band at 6 GHz and 0.35 V, `lower` Hz/V below that sample and `upper` above."""
+    row = [6e9 + (volts - 0.35) * (lower if volts < 0.35 else upper) for volts in VOLTS]
+    curves = {} if missing else {20: row}
+    curves[21] = [hertz + 0.3e9 for hertz in row]
+    return loopsim.CornerData.measured("typical", 0.7, 1.0, 1.0, VOLTS, curves,
+                                       [0.15 + code * 0.7 / 448 for code in range(256)])
+
+
+def pump_for(kvco, target):
+    wanted = loopsim.LOOP_GAIN * (target / loopsim.F_REF) / kvco
+    return int(round(wanted / loopsim.PUMP_UNIT - loopsim.PUMP_BASE))
+
+
+def test_band_trim_takes_both_segments_at_a_sample():
+    trim = loopsim.band_trim(bent_corner(), 20, 6e9)
+    assert trim.voltage == pytest.approx(0.35, abs=1e-12)
+    assert trim.kvco == pytest.approx(1.5e9, rel=1e-9)
+    assert trim.code == 128
+    assert trim.icp == pump_for(1.5e9, 6e9) == 10        # 46 uA wanted, 45 uA at code 10
+
+
+@pytest.mark.parametrize("target, voltage, kvco", [
+    (6e9 - 0.05 * 2e9, 0.30, 2.0e9),        # inside the lower segment, 50 mV from both samples
+    (6e9 + 0.03 * 1e9, 0.38, 1.0e9),        # inside the upper segment
+])
+def test_band_trim_takes_the_segment_inside_it(target, voltage, kvco):
+    trim = loopsim.band_trim(bent_corner(), 20, target)
+    assert trim.voltage == pytest.approx(voltage, abs=1e-9)
+    assert trim.kvco == pytest.approx(kvco, rel=1e-9)
+    assert trim.icp == pump_for(kvco, target)
+
+
+def test_band_trim_follows_the_bend_in_both_orders():
+    steep_below = loopsim.band_trim(bent_corner(2.0e9, 1.0e9), 20, 6e9 + 0.005 * 1e9)
+    steep_above = loopsim.band_trim(bent_corner(1.0e9, 2.0e9), 20, 6e9 + 0.005 * 2e9)
+    assert steep_below.kvco == pytest.approx(1.25e9, rel=1e-9)
+    assert steep_above.kvco == pytest.approx(1.75e9, rel=1e-9)
+    assert steep_below.icp > steep_above.icp
+
+
+def test_band_trim_off_the_curve_or_on_a_missing_band():
+    corner = bent_corner()
+    assert loopsim.band_trim(corner, 20, 5.0e9) is None
+    assert loopsim.band_trim(corner, 20, 6.3e9) is None
+    with pytest.raises(loopsim.MissingBand):
+        loopsim.band_trim(bent_corner(missing=True), 20, 6e9)
+
+
+def test_band_trim_keeps_model_trims_preset_code():
+    corner = loopsim.CornerData.load("slow")
+    for integer, fraction in ((0, 1), (1, 40), (3, 0), (4, 63)):
+        trim = loopsim.model_trim(corner, integer, fraction, True)
+        judged = loopsim.band_trim(corner, trim.band, trim.target)
+        assert (judged.code, judged.voltage) == (trim.code, trim.voltage)
+
+
 @pytest.mark.parametrize("integer, fraction, fractional", [
     (5, 0, False), (-1, 0, False), (0, 64, True), (0, -1, True), (1.0, 0, False), (True, 0, False),
     (1, 0, 1),

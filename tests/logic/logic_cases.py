@@ -191,21 +191,22 @@ async def lock_fractional_4_63(dut):
 # Mode switch and loss of lock
 # ----------------------------------------------------------------------------
 
-async def locked_driver(dut, name, corner_name="typical"):
+async def locked_driver(dut, name, corner_name="typical", channel=(3, 0, False)):
     results = Results(name)
     driver = await started(dut, corner_name)
-    await enable(driver, 3, 0, False)
+    await enable(driver, *channel)
     snapshot = await driver.run(LOCK_LIMIT, until=is_locked)
     results.check("locked", int(snapshot is not None), ("equal", 1))
     return driver, results
 
 
-@cocotb.test()
-async def switch_to_fractional(dut):
-    driver, results = await locked_driver(dut, "switch_to_fractional")
+async def switch_case(dut, name, before, after):
+    """Locked on `before`, the channel and mode of `after` are written without a restart."""
+    driver, results = await locked_driver(dut, name, channel=before)
+    integer, fraction, fractional = after
     first = len(driver.history)
-    await driver.write(CHANNEL, 3 << 6 | 16)
-    await driver.write(CTRL, ENABLE | FRACTIONAL)
+    await driver.write(CHANNEL, integer << 6 | fraction)
+    await driver.write(CTRL, ENABLE | (FRACTIONAL if fractional else 0))
     await driver.run(LOCK_LIMIT // 2)
     statuses = [snapshot.status for snapshot, *_ in driver.history[first:] if snapshot.status is not None]
     unlocked = sum(1 for status in statuses if not status & LOCKED_BIT)
@@ -217,9 +218,20 @@ async def switch_to_fractional(dut):
 
     await driver.write(STATUS, LOST_BIT)
     await hold_without_loss(driver, results)
-    results.check("frequency_error_mhz", round(mean_frequency_error(driver, target(3, 16)), 3),
+    goal = target(integer, fraction if fractional else 0)
+    results.check("frequency_error_mhz", round(mean_frequency_error(driver, goal), 3),
                   ("max", 0.5), "MHz")
     results.write()
+
+
+@cocotb.test()
+async def switch_to_fractional(dut):
+    await switch_case(dut, "switch_to_fractional", (3, 0, False), (3, 16, True))
+
+
+@cocotb.test()
+async def switch_to_integer(dut):
+    await switch_case(dut, "switch_to_integer", (3, 16, True), (3, 0, False))
 
 
 @cocotb.test()
@@ -405,17 +417,32 @@ async def registers(dut):
 # Restart and reset
 # ----------------------------------------------------------------------------
 
-@cocotb.test()
-async def restart(dut):
-    driver, results = await locked_driver(dut, "restart")
-    await driver.write(CTRL, ENABLE | RESTART)
+async def restart_case(dut, name, channel):
+    driver, results = await locked_driver(dut, name, channel=channel)
+    mode = ENABLE | (FRACTIONAL if channel[2] else 0)
+    await driver.write(CTRL, mode | RESTART)
     snapshot = await driver.run(8, until=lambda s: state_of(s) == bench.BIAS)
     results.check("bias_after_restart", int(snapshot is not None), ("equal", 1))
     results.check("loop_open_after_restart",
                   int(snapshot is not None and snapshot.loop_open), ("equal", 1))
-    results.check("ctrl_reads", await driver.read(CTRL), ("equal", ENABLE))
+    results.check("ctrl_reads", await driver.read(CTRL), ("equal", mode))
     snapshot = await driver.run(LOCK_LIMIT, until=is_locked)
     results.check("relocked", int(snapshot is not None), ("equal", 1))
+    return driver, results
+
+
+@cocotb.test()
+async def restart(dut):
+    _, results = await restart_case(dut, "restart", (3, 0, False))
+    results.write()
+
+
+@cocotb.test()
+async def restart_fractional(dut):
+    driver, results = await restart_case(dut, "restart_fractional", (1, 40, True))
+    await hold_without_loss(driver, results)
+    results.check("frequency_error_mhz", round(mean_frequency_error(driver, target(1, 40)), 3),
+                  ("max", 0.5), "MHz")
     results.write()
 
 
