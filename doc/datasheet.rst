@@ -121,7 +121,47 @@ The logic (``rtl/demtic_logic.sv``) runs on ``ref``. Registers are written throu
 synchronous port (``we``, ``addr[2:0]``, ``wdata[15:0]``) sampled on the rising ``ref``
 edge, and ``rdata[15:0]`` holds, after each edge, the register that ``addr`` selected
 before it. Every register is 0 after reset, and unused bits and address 7 read 0. RESULT
-and PRESET are read-only. The table lists the registers.
+and PRESET are read-only. The logic's ports are listed in the table below.
+
+.. list-table:: Logic ports
+   :header-rows: 1
+   :widths: 25 10 65
+
+   * - Port
+     - Dir.
+     - Function
+   * - ``ref_clk``
+     - in
+     - 250 MHz reference, the clock of the registers and the sequencer
+   * - ``rst``
+     - in
+     - Asynchronous reset, released through a two-stage synchroniser on ``ref_clk``
+   * - ``fb``
+     - in
+     - Divider output, the clock of the modulator
+   * - ``div2_q``
+     - in
+     - The ring over 2 (``q`` of ``div2``), counted by the band search and the trim
+   * - ``near``
+     - in
+     - Lock window output of the PFD
+   * - ``we``, ``addr[2:0]``, ``wdata[15:0]``
+     - in
+     - Register write port
+   * - ``rdata[15:0]``
+     - out
+     - Register read data
+   * - ``band[4:0]``, ``icp[4:0]``, ``code[7:0]``
+     - out
+     - Ring band, pump code and preset DAC code
+   * - ``k[2:0]``
+     - out
+     - Modulator word to ``pcount``
+   * - ``div_rst``, ``pfd_rst``, ``cp_en``, ``preset``, ``presetb``
+     - out
+     - Loop controls, all holding the loop open after reset
+
+The table lists the registers.
 
 .. list-table:: Register map
    :header-rows: 1
@@ -163,20 +203,30 @@ writing restart while enabled, starts the sequence, and clearing enable opens th
 
 After a start the sequencer holds the loop open (``div_rst`` and ``pfd_rst`` high, the
 pump disabled, the preset switches closed) and steps through the states below. The band
-search counts ``pclk``, the ring over 4 while ``pcount`` is held in reset, over windows of
-8, 8, 16, 16, 32 and 32 reference cycles and ends on the band whose count at preset code
-128 lies nearest the target. The trim counts ``pclk`` for 256 cycles at two preset codes
-64 apart (100 mV) that bracket the predicted lock voltage, and then at the code where the
-line through those two counts meets the target. The pump code that holds ICP KVCO / N and
-the preset code of the lock voltage are taken from the line through the third count and
-the nearer first count on the other side of the target. Each count starts 38 cycles after
-its code is set. The pump is enabled with that preset code, while the PFD reset still
-holds its output off, and the loop is released 38 cycles later, just after a ``ref`` edge.
-The wait of 152 ns is the worst settling of a 32-code (50 mV) step of the 8-bit DAC at the
-slow corner, 119.6 ns, with 25 % margin (schematic transistor runs of ``bias``, ``vset``
-and ``lpf``, ``python3 -m benches.vset_check slow``). A 64-code step up takes 183.0 ns
-there, so the trim's second count starts before its level has settled within 1 mV. The table
-gives the times of the RTL, in reference cycles from the start.
+search and the trim count ``div2_q``, the ring over 2, in a ripple counter. Counting
+``pclk`` instead would need 32-cycle windows to resolve a quarter of a band step, which
+leaves no room for six counts in the search's 75 cycles. The search counts over windows of
+4, 4, 4, 4, 16 and 16 reference cycles, moving 8, 4, 2, 1 and 1 bands, and ends on the band
+whose count at preset code 128 lies nearest the target. One count of a 16-cycle window is
+31 MHz of ring.
+
+The trim first counts for 64 cycles at the code that the band's count predicts with a
+nominal gain of 1.5 GHz/V. It then counts for 128 cycles at two codes 64 apart (100 mV)
+centred on the code that this first count predicts, so that the gain between them is
+measured across the lock voltage, and the pump code that holds ICP KVCO / N is taken from
+that gain. A last count of 128 cycles is taken where the line through the pair meets the
+target, and the preset code comes from the line through that count and the count of the
+pair on the other side of the target. Each trim count starts 58 cycles (232 ns) after its
+code is set. That wait is the 183.0 ns that a 64-code step up of the 8-bit DAC takes to
+settle within 1 mV at the slow corner, with 25 % margin (schematic transistor runs of
+``bias``, ``vset`` and ``lpf``, ``python3 -m benches.vset_check slow``). The step to the
+first trim code can reach 96 codes, for which no settling time has been measured.
+
+The pump is enabled with the preset code, while the PFD reset still holds its output off,
+and the loop is released 38 cycles later, just after a ``ref`` edge. That wait of 152 ns is
+the worst settling of a 32-code (50 mV) step of the DAC at the slow corner, 119.6 ns, with
+25 % margin (the same runs). The table gives the times of the RTL at 6.0 GHz with the slow
+tuning curves, in reference cycles from the start.
 
 .. list-table:: Start-up sequence
    :header-rows: 1
@@ -190,25 +240,27 @@ gives the times of the RTL, in reference cycles from the start.
    * - Band search
      - 150
      - 0.60 us
-   * - Trim counts at three codes
-     - 292
-     - 1.17 us
+   * - Trim counts at four codes
+     - 222
+     - 0.89 us
    * - Preset code applied, pump enabled
-     - 1216
-     - 4.86 us
+     - 943
+     - 3.77 us
    * - Release
-     - 1254
-     - 5.02 us
+     - 981
+     - 3.92 us
 
 The logic bench (``python3 -m benches.logic``, the RTL in Verilator around the time-domain
-loop model, a model run) locked at 6.0 GHz 5.296 us after the start with the typical and
+loop model, a model run) locked at 6.0 GHz 4.204 us after the start with the typical and
 with the slow tuning curves, and at 5.3125 GHz, at I = 0, F = 1 and at I = 4, F = 63 after
-5.384 us. The slow lock comes 0.296 us after the 5 us budget of the architecture (section
-4), because of the third trim count. A lock that has not come 2000 cycles (8 us) after the
-start sets lock timeout, and a target outside every band ends in the failed state with
-band search failed set. The band search takes 142 cycles, over the 75 cycles (0.3 us) that
-the plan gives it, because its last two windows must be 32 cycles long to resolve a
-quarter of a band step.
+4.292 us, inside the 5 us budget of the architecture (section 4). Its band search takes 72
+cycles against a budget of 75. At 6.0 GHz the trim chose pump codes 4 (typical) and 7
+(slow), one code above those that KVCO measured over 10 mV either side of the lock voltage
+gives on the model's curves, and preset codes 106 and 131, which are those of the lock
+voltage. The bench also switches a locked loop between integer and fractional mode in
+both directions without a restart, and restarts a fractional lock, and every case ends
+locked. A lock that has not come 2000 cycles (8 us) after the start sets lock timeout, and
+a target outside every band ends in the failed state with band search failed set.
 
 6. Notes
 ========

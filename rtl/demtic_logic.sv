@@ -9,7 +9,7 @@ module demtic_logic #(
                                                    // log2 ref cycles, first step lowest
     parameter int          COUNT_SETTLE  = 1,      // count stop to read
     parameter int          TRIM_WAIT     = 58,     // DAC settling after each trim code change
-    parameter int          AIM_WINDOW    = 6,      // log2 ref cycles of the aiming count
+    parameter int          FIRST_WINDOW  = 6,      // log2 ref cycles, first trim count
     parameter int          TRIM_WINDOW   = 7,      // log2 ref cycles a trim count
     parameter int          PRESET_CYCLES = 38,     // DAC settling before release
     parameter int          LOCK_RUN      = 64,     // integer, near cycles in a row
@@ -134,7 +134,7 @@ module demtic_logic #(
         .SEARCH_SETTLE (SEARCH_SETTLE),
         .SEARCH_WINDOW (SEARCH_WINDOW),
         .TRIM_WAIT     (TRIM_WAIT),
-        .AIM_WINDOW    (AIM_WINDOW),
+        .FIRST_WINDOW  (FIRST_WINDOW),
         .TRIM_WINDOW   (TRIM_WINDOW),
         .PRESET_CYCLES (PRESET_CYCLES),
         .TIMEOUT       (TIMEOUT)

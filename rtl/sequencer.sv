@@ -9,7 +9,7 @@ module sequencer #(
     parameter logic [17:0] SEARCH_WINDOW = {3'd4, 3'd4, 3'd2, 3'd2, 3'd2, 3'd2},
                                                    // log2 ref cycles, first step lowest
     parameter int          TRIM_WAIT     = 58,     // DAC settling after each trim code
-    parameter int          AIM_WINDOW    = 6,      // log2 ref cycles of the aiming count
+    parameter int          FIRST_WINDOW  = 6,      // log2 ref cycles, first trim count
     parameter int          TRIM_WINDOW   = 7,      // log2 ref cycles a trim count
     parameter int          PRESET_CYCLES = 38,     // DAC settling before release
     parameter int          TIMEOUT       = 2000,   // start to lock timeout
@@ -183,24 +183,24 @@ module sequencer #(
         return $signed({8'd0, base}) + ((16'(clamped) * 16'(PREDICT_GAIN)) >>> 6);
     endfunction
 
-    // The band's count at the mid code aims a short count, and the low and
-    // high codes are centred on the code predicted from that count. Both
-    // stay in the control window.
+    // The band's count at the mid code places a short first count, and the
+    // low and high codes are centred on the code predicted from that count.
+    // Every code stays in the control window.
     logic [COUNT_WIDTH-1:0] band_count;
     logic             [2:0] band_window;
-    logic             [7:0] aim_code;
-    logic signed     [15:0] aim_predicted;
+    logic             [7:0] first_code;
+    logic signed     [15:0] first_predicted;
     logic signed     [15:0] low_predicted;
-    logic             [7:0] aim_code_next;
+    logic             [7:0] first_code_next;
     logic             [7:0] low_code_next;
 
-    assign aim_predicted = predict(8'(CODE_MID), band_count, band_window);
-    assign low_predicted = predict(aim_code, count, 3'(AIM_WINDOW)) - 16'(CODE_SPAN / 2);
+    assign first_predicted = predict(8'(CODE_MID), band_count, band_window);
+    assign low_predicted = predict(first_code, count, 3'(FIRST_WINDOW)) - 16'(CODE_SPAN / 2);
 
     always_comb begin
-        if (aim_predicted < 16'(CODE_LOW)) aim_code_next = 8'(CODE_LOW);
-        else if (aim_predicted > 16'(CODE_HIGH)) aim_code_next = 8'(CODE_HIGH);
-        else aim_code_next = 8'(aim_predicted);
+        if (first_predicted < 16'(CODE_LOW)) first_code_next = 8'(CODE_LOW);
+        else if (first_predicted > 16'(CODE_HIGH)) first_code_next = 8'(CODE_HIGH);
+        else first_code_next = 8'(first_predicted);
 
         if (low_predicted < 16'(CODE_LOW)) low_code_next = 8'(CODE_LOW);
         else if (low_predicted > 16'(CODE_HIGH - CODE_SPAN)) low_code_next = 8'(CODE_HIGH - CODE_SPAN);
@@ -211,11 +211,11 @@ module sequencer #(
     // Trim points
     // ------------------------------------------------------------------------
 
-    // The low and high codes sit either side of the predicted lock code, and
-    // the pump code comes from the gain between them. The chord through their
-    // counts only aims the third count, because on a concave curve it reads
-    // the lock voltage high. The preset code comes from the secant between the
-    // third point and the nearer first point across the target.
+    // The pump code comes from the gain between the low and high counts,
+    // which sit either side of the predicted lock code. Their chord only aims
+    // the third point, because on a concave curve it reads the lock voltage
+    // high. The preset code comes from the secant between the third point
+    // and the pair's point across the target.
     logic             [7:0] low_code;
     logic             [7:0] high_code;
     logic [COUNT_WIDTH-1:0] low_count;
@@ -324,7 +324,7 @@ module sequencer #(
             last_count    <= '0;
             band_count    <= '0;
             band_window   <= '0;
-            aim_code      <= 8'(CODE_MID);
+            first_code    <= 8'(CODE_MID);
             low_code      <= 8'(CODE_MID);
             low_count     <= '0;
             high_count    <= '0;
@@ -433,12 +433,12 @@ module sequencer #(
 
                     TRIM_START: begin
                         state        <= TRIM_FIRST;
-                        code         <= aim_code_next;
-                        aim_code     <= aim_code_next;
+                        code         <= first_code_next;
+                        first_code     <= first_code_next;
                         secant       <= 1'b0;
                         count_start  <= 1'b1;
                         count_delay  <= 8'(TRIM_WAIT);
-                        count_window <= 9'd1 << AIM_WINDOW;
+                        count_window <= 9'd1 << FIRST_WINDOW;
                     end
 
                     TRIM_FIRST: begin
