@@ -216,17 +216,18 @@ centred on the code that this first count predicts, so that the gain between the
 measured across the lock voltage, and the pump code that holds ICP KVCO / N is taken from
 that gain. A last count of 128 cycles is taken where the line through the pair meets the
 target, and the preset code comes from the line through that count and the count of the
-pair on the other side of the target. Each trim count starts 58 cycles (232 ns) after its
-code is set. That wait is the 183.0 ns that a 64-code step up of the 8-bit DAC takes to
-settle within 1 mV at the slow corner, with 25 % margin (schematic transistor runs of
-``bias``, ``vset`` and ``lpf``, ``python3 -m benches.vset_check slow``). The step to the
-first trim code can reach 96 codes, for which no settling time has been measured.
+pair on the other side of the target.
 
 The pump is enabled with the preset code, while the PFD reset still holds its output off,
 and the loop is released 38 cycles later, just after a ``ref`` edge. That wait of 152 ns is
-the worst settling of a 32-code (50 mV) step of the DAC at the slow corner, 119.6 ns, with
-25 % margin (the same runs). The table gives the times of the RTL at 6.0 GHz with the slow
-tuning curves, in reference cycles from the start.
+the worst settling of a 32-code (50 mV) step of the 8-bit DAC at the slow corner, 119.6 ns,
+with 25 % margin (schematic transistor runs of ``bias``, ``vset`` and ``lpf``,
+``python3 -m benches.vset_check slow``). A trim count starts after the same wait when its
+code has moved by up to 32 codes, and after 58 cycles (232 ns) when it has moved further.
+The longer wait is the 183.0 ns that a 64-code step up takes to settle within 1 mV there,
+with 25 % margin. The step to the first trim code can reach 96 codes, for which no
+settling time has been measured. The table gives the times of the RTL at 6.0 GHz with the
+slow tuning curves, in reference cycles from the start.
 
 .. list-table:: Start-up sequence
    :header-rows: 1
@@ -244,20 +245,20 @@ tuning curves, in reference cycles from the start.
      - 222
      - 0.89 us
    * - Preset code applied, pump enabled
-     - 943
-     - 3.77 us
+     - 903
+     - 3.61 us
    * - Release
-     - 981
-     - 3.92 us
+     - 941
+     - 3.76 us
 
 The logic bench (``python3 -m benches.logic``, the RTL in Verilator around the time-domain
-loop model, a model run) locked at 6.0 GHz 4.204 us after the start with the typical and
-with the slow tuning curves, and at 5.3125 GHz, at I = 0, F = 1 and at I = 4, F = 63 after
-4.292 us, inside the 5 us budget of the architecture (section 4). Its band search takes 72
-cycles against a budget of 75. At 6.0 GHz the trim chose pump codes 4 (typical) and 7
-(slow), one code above those that KVCO measured over 10 mV either side of the lock voltage
-gives on the model's curves, and preset codes 106 and 131, which are those of the lock
-voltage. The bench also switches a locked loop between integer and fractional mode in
+loop model, a model run) locked at 6.0 GHz 4.124 us after the start with the typical and
+4.044 us with the slow tuning curves, and at 5.3125 GHz and at I = 0, F = 1 after 4.052 us
+and at I = 4, F = 63 after 4.132 us (typical), inside the 5 us budget of the architecture
+(section 4). Its band search takes 72 cycles against a budget of 75. At 6.0 GHz the trim
+chose pump codes 4 (typical) and 7 (slow), one code above those that KVCO measured over
+10 mV either side of the lock voltage gives on the model's curves, and preset codes 106 and
+130, against 106 and 131 for the lock voltage. The bench also switches a locked loop between integer and fractional mode in
 both directions without a restart, and restarts a fractional lock, and every case ends
 locked. A lock that has not come 2000 cycles (8 us) after the start sets lock timeout, and
 a target outside every band ends in the failed state with band search failed set.

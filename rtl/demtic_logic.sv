@@ -8,10 +8,10 @@ module demtic_logic #(
     parameter logic [17:0] SEARCH_WINDOW = {3'd4, 3'd4, 3'd2, 3'd2, 3'd2, 3'd2},
                                                    // log2 ref cycles, first step lowest
     parameter int          COUNT_SETTLE  = 1,      // count stop to read
-    parameter int          TRIM_WAIT     = 58,     // DAC settling after each trim code change
+    parameter int          TRIM_WAIT     = 58,     // DAC settling after a trim step over 32 codes
     parameter int          FIRST_WINDOW  = 6,      // log2 ref cycles, first trim count
     parameter int          TRIM_WINDOW   = 7,      // log2 ref cycles a trim count
-    parameter int          PRESET_CYCLES = 38,     // DAC settling before release
+    parameter int          PRESET_CYCLES = 38,     // DAC settling before release, or after a shorter trim step
     parameter int          LOCK_RUN      = 64,     // integer, near cycles in a row
     parameter int          LOCK_BLOCK    = 64,     // ref cycles a block
     parameter int          LOST_INTEGER  = 48,     // integer, near cycles a block

@@ -8,10 +8,10 @@ module sequencer #(
     parameter int          SEARCH_SETTLE = 2,      // after each band change
     parameter logic [17:0] SEARCH_WINDOW = {3'd4, 3'd4, 3'd2, 3'd2, 3'd2, 3'd2},
                                                    // log2 ref cycles, first step lowest
-    parameter int          TRIM_WAIT     = 58,     // DAC settling after each trim code
+    parameter int          TRIM_WAIT     = 58,     // DAC settling after a trim step over 32 codes
     parameter int          FIRST_WINDOW  = 6,      // log2 ref cycles, first trim count
     parameter int          TRIM_WINDOW   = 7,      // log2 ref cycles a trim count
-    parameter int          PRESET_CYCLES = 38,     // DAC settling before release
+    parameter int          PRESET_CYCLES = 38,     // DAC settling before release, or after a shorter trim step
     parameter int          TIMEOUT       = 2000,   // start to lock timeout
     parameter int          PREDICT_GAIN  = 213     // codes per 64 count units, 1.5 GHz/V
 ) (
@@ -303,6 +303,18 @@ module sequencer #(
     end
 
     // ------------------------------------------------------------------------
+    // DAC settling before a trim count
+    // ------------------------------------------------------------------------
+
+    // A step of up to 32 codes settles within the preset's own wait, and a
+    // longer one takes TRIM_WAIT
+    function automatic logic [7:0] settling(input logic [7:0] next_code);
+        logic [7:0] change;
+        change = next_code > code ? next_code - code : code - next_code;
+        return change <= 8'd32 ? 8'(PRESET_CYCLES) : 8'(TRIM_WAIT);
+    endfunction
+
+    // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
 
@@ -437,7 +449,7 @@ module sequencer #(
                         first_code     <= first_code_next;
                         secant       <= 1'b0;
                         count_start  <= 1'b1;
-                        count_delay  <= 8'(TRIM_WAIT);
+                        count_delay  <= settling(first_code_next);
                         count_window <= 9'd1 << FIRST_WINDOW;
                     end
 
@@ -447,7 +459,7 @@ module sequencer #(
                             code         <= low_code_next;
                             low_code     <= low_code_next;
                             count_start  <= 1'b1;
-                            count_delay  <= 8'(TRIM_WAIT);
+                            count_delay  <= settling(low_code_next);
                             count_window <= 9'd1 << TRIM_WINDOW;
                         end
                     end
@@ -458,7 +470,7 @@ module sequencer #(
                             low_count    <= count;
                             code         <= high_code;
                             count_start  <= 1'b1;
-                            count_delay  <= 8'(TRIM_WAIT);
+                            count_delay  <= settling(high_code);
                             count_window <= 9'd1 << TRIM_WINDOW;
                         end
                     end
@@ -501,7 +513,7 @@ module sequencer #(
                             third_code   <= aimed_code;
                             code         <= aimed_code;
                             count_start  <= 1'b1;
-                            count_delay  <= 8'(TRIM_WAIT);
+                            count_delay  <= settling(aimed_code);
                             count_window <= 9'd1 << TRIM_WINDOW;
                         end
                     end

@@ -178,10 +178,10 @@ The ring-noise run checks the bias point of each of its noise analyses. At the 6
 lock voltage of typical and slow that check still fails in one sample (an inner stack node
 at -5 kV and -515 kV), so the model bench takes the ring 1 mV away and says so. The logic
 bench meets every check: the band search takes 72 reference cycles against 75, and the
-slow lock from reset 4.204 us against 5 us. Over all 320 channels (the RTL in Icarus around
+slow lock from reset 4.044 us against 5 us. Over all 320 channels (the RTL in Icarus around
 the model, by hand) the trim's preset code lies within one 8-bit code of the lock voltage's
-for 288 channels at typical and 299 at slow, and its pump code within one code of the code
-that KVCO over 10 mV either side of the lock voltage gives for 257 and 234, because the
+for 288 channels at typical and 303 at slow, and its pump code within one code of the code
+that KVCO over 10 mV either side of the lock voltage gives for 262 and 231, because the
 gain across 100 mV averages two or three segments of the model's curves, whose slopes
 differ. The flow is not built. `signoff/pending` lists each open row and part with its
 run and log line, and the sign-off run prints them. `doc/failures.rst` and `doc/attempts/`
