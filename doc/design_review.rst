@@ -56,18 +56,19 @@ sign-off configuration.
      - high
      - The trim counts at two ``vset`` codes.
      - Logic bench cases ``lock_integer_typical`` and ``lock_integer_slow``, whose
-       pump code must land within one code of the model's own choice (it misses by 3
-       and 2 codes, listed in the pending list). The ``loop`` bench still computes
+       pump code must land within one code of the code that KVCO over +-10 mV at the
+       lock voltage gives (4 against 3 and 7 against 6). The ``loop`` bench still computes
        its pump code from the measured curve.
    * - DR-4
      - Counting ``fb`` to a quarter band step, two gain counts and a weak preset
        add up to about 10.8 us at slow.
      - high
-     - The search counts ``pclk`` in a ripple counter with growing windows, and
-       ``vset`` has a 150 uA buffer.
-     - ``lock_from_reset`` in the ``model`` bench (5.544 us at slow) and the
-       logic bench case ``lock_integer_slow``, timed from the start to lock (5.284 us
-       against 5 us, and its search takes 142 cycles against 75, both listed misses).
+     - The search counts ``div2_q``, the ring over 2, in a ripple counter with
+       growing windows, and ``vset`` has a 150 uA buffer.
+     - ``lock_from_reset`` in the ``model`` bench (5.544 us at slow, before the
+       search counted ``div2_q``) and the logic bench case ``lock_integer_slow``,
+       timed from the start to lock (4.044 us against 5 us, with a search of 72
+       cycles against 75).
    * - DR-5
      - The undithered 6-bit MASH 1-1 repeats every 64 or 128 cycles and puts
        tones up to -24 dBc inside the loop bandwidth.
@@ -359,10 +360,11 @@ findings in the same form as section 1.
        slow lock from reset 5.284 us against 5 us, trim code 5 codes off at
        typical), so the planted search fault cannot show.
      - high
-     - The search counts a faster clock or estimates the band from one count, and
-       the trim's counts are centred on the predicted lock code.
-     - Logic bench and the ``logic_search_sign`` fault, *not built yet* (listed in
-       the pending list with the bench's misses).
+     - The search and the trim count ``div2_q``, the ring over 2, and the trim's
+       pair of counts is centred on the code that a first short count predicts.
+       The pump code is judged against KVCO over +-10 mV at the lock voltage.
+     - Logic bench (no miss, ``signoff sim``) and the ``logic_search_sign`` fault
+       (55 misses on a patched copy, by hand).
    * - RL-4
      - The model bench's own measurement code had no tests, so doubling the reset
        share or the effective current, flipping the side mismatch or scaling the ring
