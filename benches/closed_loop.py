@@ -209,7 +209,7 @@ Cout out vss {cwire}
 
 PORTS = ("vdd vss ref band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 "
          "code7 code6 code5 code4 code3 code2 code1 code0 k2 k1 k0 div_rst pfd_rst cp_en preset presetb "
-         "clk pclk fb near")
+         "clk div2_q fb near")
 
 SETTLE     = "settle"
 CALIBRATE  = "calibrate"
@@ -316,7 +316,7 @@ def deck(corner, title, loop, setting, topfile, phase, timing, state=None, metho
         "* top and its loads",
         f"Xdut {PORTS} demtic",
         f"Cspine clk 0 {SPINE_LOAD:g}",
-        "Xpclk_load pclk vdd_bench 0 load",
+        "Xcount_load div2_q vdd_bench 0 load",
         "Xfb_load fb vdd_bench 0 load",
         "Xnear_load near vdd_bench 0 load",
         "",

@@ -255,7 +255,7 @@ def divider_body(corner, ring_hz, word):
         "Xpresc vdd vss q m1 m0 pout presc",
         "Xpcount vdd vss pout q rst k2 k1 k0 m1 m0 pclk fb pcount",
         "Xfb_load fb fb_load vdd vss driver",
-        "Xpclk_load pclk pclk_load vdd vss driver",
+        "Xcount_load q count_load vdd vss driver",
         "Xqb_load qb qb_load vdd vss driver",
         "",
     ]

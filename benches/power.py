@@ -24,7 +24,7 @@ def main():
     mash.build("cosim")
     begun = loop.child_seconds()
     print(f"run kind: {loop.RUN_KIND}")
-    print("the figure is the top's own vdd: the logic's output inverters, the loads on pclk, fb and near "
+    print("the figure is the top's own vdd: the logic's output inverters, the loads on div2_q, fb and near "
           "and the modulator in d_cosim are left out, and the 100 fF clock spine is in", flush=True)
 
     channel = loop.TOP_RATE

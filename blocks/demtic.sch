@@ -10,7 +10,7 @@ S {}
 E {}
 T {demtic.sch    Demtic analog top} -560 -840 0 0 0.6 0.6 {}
 T {Every net driven by a block carries one cwire capacitor to vss on this sheet,
-the output ports clk, pclk, fb and near included. A testbench must not add another on these nets.} -560 -780 0 0 0.3 0.3 {}
+the output ports clk, div2_q, fb and near included. A testbench must not add another on these nets.} -560 -780 0 0 0.3 0.3 {}
 
 C {bias.sym} 400 -500 0 0 {name=xbias}
 C {vset.sym} 1000 -500 0 0 {name=xvset}
@@ -53,7 +53,7 @@ C {devices/ipin.sym} 680 100 0 0 {name=p25 lab=cp_en}
 C {devices/ipin.sym} 1180 60 0 0 {name=p26 lab=preset}
 C {devices/ipin.sym} 1180 80 0 0 {name=p27 lab=presetb}
 C {devices/opin.sym} 2520 0 0 0 {name=p28 lab=clk}
-C {devices/opin.sym} 200 640 0 1 {name=p29 lab=pclk}
+C {devices/opin.sym} 700 540 0 1 {name=p29 lab=div2_q}
 C {devices/opin.sym} -360 600 0 1 {name=p30 lab=fb}
 C {devices/opin.sym} 180 100 0 0 {name=p31 lab=near}
 
@@ -68,6 +68,7 @@ C {devices/lab_wire.sym} 1120 0 0 0 {name=l8 lab=cp_out}
 C {devices/lab_wire.sym} 1640 0 0 0 {name=l9 lab=vctrl}
 C {devices/lab_wire.sym} 2180 0 0 0 {name=l10 lab=ring}
 C {devices/lab_wire.sym} 1500 600 0 0 {name=l11 lab=div2_q}
+C {devices/lab_wire.sym} 420 640 0 0 {name=l16 lab=pclk}
 C {devices/lab_wire.sym} 1590 640 0 0 {name=l12 lab=div2_qb}
 C {devices/lab_wire.sym} 1120 600 0 0 {name=l13 lab=presc_out}
 C {devices/lab_wire.sym} 1200 760 0 0 {name=l14 lab=m1}
@@ -207,6 +208,7 @@ N 1400 600 1400 800 {lab=div2_q}
 N 1540 600 1540 520 {lab=div2_q}
 N 1540 520 780 520 {lab=div2_q}
 N 780 520 780 560 {lab=div2_q}
+N 780 540 700 540 {lab=div2_q}
 N 1600 640 1520 640 {lab=div2_qb}
 N 1520 640 1520 800 {lab=div2_qb}
 N 1140 600 860 600 {lab=presc_out}
@@ -219,7 +221,7 @@ N 780 700 780 760 {lab=m1}
 N 780 760 1220 760 {lab=m1}
 N 1220 760 1220 680 {lab=m1}
 N 1100 760 1100 800 {lab=m1}
-N 540 640 200 640 {lab=pclk}
+N 540 640 300 640 {lab=pclk}
 N 300 640 300 800 {lab=pclk}
 N 480 800 580 800 {lab=k0}
 N 580 800 580 700 {lab=k0}

@@ -1,8 +1,8 @@
 * demtic.spice: generated from demtic.sch by 'make netlists'; do not edit
 .subckt demtic vdd vss ref band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 code7 code6 code5 code4 code3 code2 code1 code0
-+ k2 k1 k0 div_rst pfd_rst cp_en preset presetb clk pclk fb near
++ k2 k1 k0 div_rst pfd_rst cp_en preset presetb clk div2_q fb near
 *.PININFO vdd:B vss:B ref:I band4:I band3:I band2:I band1:I band0:I icp4:I icp3:I icp2:I icp1:I icp0:I code7:I code6:I code5:I
-*+ code4:I code3:I code2:I code1:I code0:I k2:I k1:I k0:I div_rst:I pfd_rst:I cp_en:I preset:I presetb:I clk:O pclk:O fb:O near:O
+*+ code4:I code3:I code2:I code1:I code0:I k2:I k1:I k0:I div_rst:I pfd_rst:I cp_en:I preset:I presetb:I clk:O div2_q:O fb:O near:O
 xbias vdd vss iref_cp iref_dac bias
 xvset vdd vss code7 code6 code5 code4 code3 code2 code1 code0 iref_dac vset_out vset
 xpfd vdd vss pfd_rst ref fb up upb dn dnb near pfd

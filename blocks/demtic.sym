@@ -104,9 +104,9 @@ T {presetb} -115 514 0 0 0.15 0.15 {}
 B 5 137.5 -2.5 142.5 2.5 {name=clk dir=out}
 L 4 120 0 140 0 {}
 T {clk} 115 -6 0 1 0.15 0.15 {}
-B 5 137.5 17.5 142.5 22.5 {name=pclk dir=out}
+B 5 137.5 17.5 142.5 22.5 {name=div2_q dir=out}
 L 4 120 20 140 20 {}
-T {pclk} 115 14 0 1 0.15 0.15 {}
+T {div2_q} 115 14 0 1 0.15 0.15 {}
 B 5 137.5 37.5 142.5 42.5 {name=fb dir=out}
 L 4 120 40 140 40 {}
 T {fb} 115 34 0 1 0.15 0.15 {}

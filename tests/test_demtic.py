@@ -18,7 +18,7 @@ TITLE  = "* demtic.spice: generated from demtic.sch by 'make netlists'; do not e
 
 PORTS = ("vdd vss ref band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 "
          "code7 code6 code5 code4 code3 code2 code1 code0 k2 k1 k0 div_rst pfd_rst cp_en preset presetb "
-         "clk pclk fb near").split()
+         "clk div2_q fb near").split()
 
 # ----------------------------------------------------------------------------
 # Blocks, their ports and the nets on them
@@ -52,10 +52,10 @@ RENAMED = {
 }
 
 LOCAL = ("iref_cp iref_dac vset_out up upb dn dnb cp_out vctrl ring "
-         "div2_q div2_qb presc_out m1 m0").split()
+         "div2_qb presc_out m1 m0 pclk").split()
 
 # every net that a block drives takes its wire load on the sheet
-LOADED = LOCAL + ["clk", "pclk", "fb", "near"]
+LOADED = LOCAL + ["clk", "div2_q", "fb", "near"]
 
 # symbols the sheet may place: blocks, ports, net labels and wire loads
 PLACEABLE = {f"{name}.sym" for name in LEAVES} | {
