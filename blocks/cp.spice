@@ -28,23 +28,23 @@ NM8  src_p  enb    pf_c   vdd pmos_rvt nfin=4 m=10   ; 8 units, cut while disabl
 NM9  p0_a   iref   vdd    vdd pmos_rvt nfin=20 m=50  ; 1 unit
 NM10 p0_b   iref   p0_a   vdd pmos_rvt nfin=20 m=50  ; 1 unit
 NM11 p0_c   iref   p0_b   vdd pmos_rvt nfin=20 m=50  ; 1 unit
-NM12 src_p  icp0b  p0_c   vdd pmos_rvt nfin=5 m=1    ; 1 unit
+NM12 src_p  on0b   p0_c   vdd pmos_rvt nfin=5 m=1    ; 1 unit
 NM13 p1_a   iref   vdd    vdd pmos_rvt nfin=40 m=50  ; 2 units
 NM14 p1_b   iref   p1_a   vdd pmos_rvt nfin=40 m=50  ; 2 units
 NM15 p1_c   iref   p1_b   vdd pmos_rvt nfin=40 m=50  ; 2 units
-NM16 src_p  icp1b  p1_c   vdd pmos_rvt nfin=2 m=5    ; 2 units
+NM16 src_p  on1b   p1_c   vdd pmos_rvt nfin=2 m=5    ; 2 units
 NM17 p2_a   iref   vdd    vdd pmos_rvt nfin=80 m=50  ; 4 units
 NM18 p2_b   iref   p2_a   vdd pmos_rvt nfin=80 m=50  ; 4 units
 NM19 p2_c   iref   p2_b   vdd pmos_rvt nfin=80 m=50  ; 4 units
-NM20 src_p  icp2b  p2_c   vdd pmos_rvt nfin=4 m=5    ; 4 units
+NM20 src_p  on2b   p2_c   vdd pmos_rvt nfin=4 m=5    ; 4 units
 NM21 p3_a   iref   vdd    vdd pmos_rvt nfin=160 m=50 ; 8 units
 NM22 p3_b   iref   p3_a   vdd pmos_rvt nfin=160 m=50 ; 8 units
 NM23 p3_c   iref   p3_b   vdd pmos_rvt nfin=160 m=50 ; 8 units
-NM24 src_p  icp3b  p3_c   vdd pmos_rvt nfin=4 m=10   ; 8 units
+NM24 src_p  on3b   p3_c   vdd pmos_rvt nfin=4 m=10   ; 8 units
 NM25 p4_a   iref   vdd    vdd pmos_rvt nfin=320 m=50 ; 16 units
 NM26 p4_b   iref   p4_a   vdd pmos_rvt nfin=320 m=50 ; 16 units
 NM27 p4_c   iref   p4_b   vdd pmos_rvt nfin=320 m=50 ; 16 units
-NM28 src_p  icp4b  p4_c   vdd pmos_rvt nfin=4 m=20   ; 16 units
+NM28 src_p  on4b   p4_c   vdd pmos_rvt nfin=4 m=20   ; 16 units
 
 * down cells, gates on the replica amplifier's output
 NM29 nf_a   gate_n vss    vss nmos_rvt nfin=160 m=50 ; 8 units, the least code
@@ -54,23 +54,23 @@ NM32 src_n  en     nf_c   vss nmos_rvt nfin=4 m=10   ; 8 units, cut while disabl
 NM33 n0_a   gate_n vss    vss nmos_rvt nfin=20 m=50  ; 1 unit
 NM34 n0_b   gate_n n0_a   vss nmos_rvt nfin=20 m=50  ; 1 unit
 NM35 n0_c   gate_n n0_b   vss nmos_rvt nfin=20 m=50  ; 1 unit
-NM36 src_n  icp0   n0_c   vss nmos_rvt nfin=5 m=1    ; 1 unit
+NM36 src_n  on0    n0_c   vss nmos_rvt nfin=5 m=1    ; 1 unit
 NM37 n1_a   gate_n vss    vss nmos_rvt nfin=40 m=50  ; 2 units
 NM38 n1_b   gate_n n1_a   vss nmos_rvt nfin=40 m=50  ; 2 units
 NM39 n1_c   gate_n n1_b   vss nmos_rvt nfin=40 m=50  ; 2 units
-NM40 src_n  icp1   n1_c   vss nmos_rvt nfin=2 m=5    ; 2 units
+NM40 src_n  on1    n1_c   vss nmos_rvt nfin=2 m=5    ; 2 units
 NM41 n2_a   gate_n vss    vss nmos_rvt nfin=80 m=50  ; 4 units
 NM42 n2_b   gate_n n2_a   vss nmos_rvt nfin=80 m=50  ; 4 units
 NM43 n2_c   gate_n n2_b   vss nmos_rvt nfin=80 m=50  ; 4 units
-NM44 src_n  icp2   n2_c   vss nmos_rvt nfin=4 m=5    ; 4 units
+NM44 src_n  on2    n2_c   vss nmos_rvt nfin=4 m=5    ; 4 units
 NM45 n3_a   gate_n vss    vss nmos_rvt nfin=160 m=50 ; 8 units
 NM46 n3_b   gate_n n3_a   vss nmos_rvt nfin=160 m=50 ; 8 units
 NM47 n3_c   gate_n n3_b   vss nmos_rvt nfin=160 m=50 ; 8 units
-NM48 src_n  icp3   n3_c   vss nmos_rvt nfin=4 m=10   ; 8 units
+NM48 src_n  on3    n3_c   vss nmos_rvt nfin=4 m=10   ; 8 units
 NM49 n4_a   gate_n vss    vss nmos_rvt nfin=320 m=50 ; 16 units
 NM50 n4_b   gate_n n4_a   vss nmos_rvt nfin=320 m=50 ; 16 units
 NM51 n4_c   gate_n n4_b   vss nmos_rvt nfin=320 m=50 ; 16 units
-NM52 src_n  icp4   n4_c   vss nmos_rvt nfin=4 m=20   ; 16 units
+NM52 src_n  on4    n4_c   vss nmos_rvt nfin=4 m=20   ; 16 units
 
 * ----------------------------------------------------------------------------
 * Output switches and steering
@@ -143,22 +143,40 @@ NM92 dump   b_pl  vss    vss nmos_lvt nfin=4 m=20    ; mirror load
 Cd   dump   vss   {0.5p*cscale}                      ; holds dump across a pump pulse
 
 * ----------------------------------------------------------------------------
-* Trim and enable logic
+* Trim and enable gates
 * ----------------------------------------------------------------------------
-NM93  icp0b icp0  vdd    vdd pmos_lvt nfin=1 m=1
-NM94  icp0b icp0  vss    vss nmos_lvt nfin=1 m=1
-NM95  icp1b icp1  vdd    vdd pmos_lvt nfin=1 m=1
-NM96  icp1b icp1  vss    vss nmos_lvt nfin=1 m=1
-NM97  icp2b icp2  vdd    vdd pmos_lvt nfin=1 m=1
-NM98  icp2b icp2  vss    vss nmos_lvt nfin=1 m=1
-NM99  icp3b icp3  vdd    vdd pmos_lvt nfin=1 m=1
-NM100 icp3b icp3  vss    vss nmos_lvt nfin=1 m=1
-NM101 icp4b icp4  vdd    vdd pmos_lvt nfin=1 m=1
-NM102 icp4b icp4  vss    vss nmos_lvt nfin=1 m=1
-NM103 enb   en    vdd    vdd pmos_lvt nfin=1 m=1
-NM104 enb   en    vss    vss nmos_lvt nfin=1 m=1
-NM105 iref  en    vdd    vdd pmos_lvt nfin=4 m=2     ; disabled, holds the up gates off
-NM106 gate_n enb  vss    vss nmos_lvt nfin=4 m=2     ; disabled, holds the down gates off
+* en gates every unit's switch, and the mirrors, replica and amplifier stay
+* biased while disabled, so the replica has settled when the pump is enabled.
+* The five NAND gates share one en foot, which carries no current in a
+* steady state.
+NM93  on0b  icp0  vdd    vdd pmos_lvt nfin=1 m=1    ; least size, the code is static
+NM94  on0b  en    vdd    vdd pmos_lvt nfin=1 m=1    ; least size, en changes once a lock
+NM95  on0b  icp0  foot   vss nmos_lvt nfin=1 m=1    ; least size, into the shared foot
+NM96  on0   on0b  vdd    vdd pmos_lvt nfin=1 m=1    ; least size, drives static switch gates
+NM97  on0   on0b  vss    vss nmos_lvt nfin=1 m=1    ; least size, drives static switch gates
+NM98  on1b  icp1  vdd    vdd pmos_lvt nfin=1 m=1    ; as bit 0
+NM99  on1b  en    vdd    vdd pmos_lvt nfin=1 m=1    ; as bit 0
+NM100 on1b  icp1  foot   vss nmos_lvt nfin=1 m=1    ; as bit 0
+NM101 on1   on1b  vdd    vdd pmos_lvt nfin=1 m=1    ; as bit 0
+NM102 on1   on1b  vss    vss nmos_lvt nfin=1 m=1    ; as bit 0
+NM103 on2b  icp2  vdd    vdd pmos_lvt nfin=1 m=1    ; as bit 0
+NM104 on2b  en    vdd    vdd pmos_lvt nfin=1 m=1    ; as bit 0
+NM105 on2b  icp2  foot   vss nmos_lvt nfin=1 m=1    ; as bit 0
+NM106 on2   on2b  vdd    vdd pmos_lvt nfin=1 m=1    ; as bit 0
+NM107 on2   on2b  vss    vss nmos_lvt nfin=1 m=1    ; as bit 0
+NM108 on3b  icp3  vdd    vdd pmos_lvt nfin=1 m=1    ; as bit 0
+NM109 on3b  en    vdd    vdd pmos_lvt nfin=1 m=1    ; as bit 0
+NM110 on3b  icp3  foot   vss nmos_lvt nfin=1 m=1    ; as bit 0
+NM111 on3   on3b  vdd    vdd pmos_lvt nfin=1 m=1    ; as bit 0
+NM112 on3   on3b  vss    vss nmos_lvt nfin=1 m=1    ; as bit 0
+NM113 on4b  icp4  vdd    vdd pmos_lvt nfin=1 m=1    ; as bit 0
+NM114 on4b  en    vdd    vdd pmos_lvt nfin=1 m=1    ; as bit 0
+NM115 on4b  icp4  foot   vss nmos_lvt nfin=1 m=1    ; as bit 0
+NM116 on4   on4b  vdd    vdd pmos_lvt nfin=1 m=1    ; as bit 0
+NM117 on4   on4b  vss    vss nmos_lvt nfin=1 m=1    ; as bit 0
+NM118 foot  en    vss    vss nmos_lvt nfin=2 m=1    ; two fins, pulls down up to five gates at once
+NM119 enb   en    vdd    vdd pmos_lvt nfin=1 m=1    ; least size, drives the least code's up switch
+NM120 enb   en    vss    vss nmos_lvt nfin=1 m=1    ; least size, drives the least code's up switch
 
 * ----------------------------------------------------------------------------
 * Wire load
@@ -226,10 +244,16 @@ C60 b_nt   vss {cwire}
 C61 b_nl   vss {cwire}
 C62 b_pt   vss {cwire}
 C63 b_pl   vss {cwire}
-C64 icp0b  vss {cwire}
-C65 icp1b  vss {cwire}
-C66 icp2b  vss {cwire}
-C67 icp3b  vss {cwire}
-C68 icp4b  vss {cwire}
-C69 enb    vss {cwire}
+C64 on0b   vss {cwire}
+C65 on1b   vss {cwire}
+C66 on2b   vss {cwire}
+C67 on3b   vss {cwire}
+C68 on4b   vss {cwire}
+C69 on0    vss {cwire}
+C70 on1    vss {cwire}
+C71 on2    vss {cwire}
+C72 on3    vss {cwire}
+C73 on4    vss {cwire}
+C74 foot   vss {cwire}
+C75 enb    vss {cwire}
 .ends cp
