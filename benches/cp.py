@@ -1,5 +1,5 @@
 # ============================================================================
-# cp.py    pump mismatch over seeds and gain near zero phase error
+# cp.py    pump mismatch, gain near zero, enable and disabled figures
 # ============================================================================
 
 import resource
@@ -8,9 +8,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from sim import blockruns, charge, pump
+from sim import blockruns, charge, enable, pump
 from sim.measure import MeasurementError
-from sim.spice import OPTIONS, Corner, SimulationError
+from sim.spice import OPTIONS, Corner, SimulationError, includes
 
 SEEDS        = range(1, 31)
 GAIN_CODE    = 10
@@ -91,6 +91,27 @@ def gain_near_zero(corner, folder):
 
 
 # ----------------------------------------------------------------------------
+# Enable and disabled figures
+# ----------------------------------------------------------------------------
+
+def enable_figures(corner, folder):
+    """(worse |replica error| in V, worst |disabled leak| in A, cpu seconds)."""
+    header = includes(corner)
+    errors, replica_cpu = enable.replica_errors(header, corner.vdd, folder / "enable")
+    for code, (full, half) in errors.items():
+        print(f"replica minus output {enable.RELEASE_WAIT * 1e9:g} ns after en rises, code {code:2d}: "
+              f"{full * 1e3:+.4f} mV at a {enable.REPLICA_STEP * 1e12:g} ps step, "
+              f"{half * 1e3:+.4f} mV at {enable.REPLICA_STEP * 0.5e12:g} ps")
+    leak, table, leak_cpu = enable.disabled_leak(header, corner.vdd, folder / "disabled")
+    for (up, down), currents in table.items():
+        print(f"en low, code {enable.LEAK_CODE}, up {'on' if up else 'off'}, dn {'on' if down else 'off'}: "
+              + ", ".join(f"{current * 1e9:+.3f} nA at {volts:g} V"
+                          for volts, current in zip(enable.LEAK_WINDOW, currents)))
+    worse = enable.worst_magnitude([full for full, _ in errors.values()])
+    return worse, leak, replica_cpu + leak_cpu
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -104,11 +125,11 @@ def main():
               f"{corner.netlist.name} drawn in netlist order from numpy's default generator, sigma "
               f"{pump.SIGMA_ONE_FIN * 1e3:.0f} mV over the square root of nfin times m; "
               "the pfd is not instantiated in these DC runs, whose logic inputs are held by DC sources")
-        # the gain runs take two processes beside the seeds' two
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            gain_run = pool.submit(gain_near_zero, corner, folder / "gain")
-            figures = mismatch(corner, netlist, folder)
-            gain, gain_cpu = gain_run.result()
+
+        # each group of runs takes two processes, one group at a time
+        figures = mismatch(corner, netlist, folder)
+        gain, gain_cpu = gain_near_zero(corner, folder / "gain")
+        replica, leak, enable_cpu = enable_figures(corner, folder)
         code, worst = pump.worst_code(figures)
     except (SimulationError, MeasurementError, ValueError, OSError) as error:
         print(f"cp bench failed: {error}", file=sys.stderr)
@@ -116,12 +137,14 @@ def main():
 
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu time {sum(usage.ru_utime + usage.ru_stime for usage in used):.0f} s, Python and ngspice, "
-          f"{gain_cpu:.0f} s of it in the gain runs")
+          f"{gain_cpu:.0f} s of it in the gain runs and {enable_cpu:.0f} s in the enable and disabled runs")
     print(f"worst code {code}")
     for each, value in figures.items():
         print(f"mismatch_code{each}_pct = {value:.4f}")
     print(f"mismatch_pct = {worst:.4f}")
     print(f"gain_near_zero_pct = {gain:.3f}")
+    print(f"replica_error_mv = {replica * 1e3:.4f}")
+    print(f"disabled_leak_na = {leak * 1e9:.3f}")
     return 0
 
 
