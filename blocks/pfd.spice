@@ -46,8 +46,8 @@ ND6  dn_foot   dn_first  vss       vss nmos_lvt nfin=3 m=1 ; same as the up flop
 * Reset delay
 * ----------------------------------------------------------------------------
 
-* high-threshold devices stretch the reset pulse so that it stays within 30 to
-* 60 ps from the fast to the slow corner
+* regular-threshold (rvt) devices stretch the reset pulse so that it stays
+* within 30 to 60 ps from the fast to the slow corner
 NR1  both_top  up_second vdd       vdd pmos_lvt nfin=2 m=1 ; series pair, both flops set
 NR2  both      dn_second both_top  vdd pmos_lvt nfin=2 m=1 ; series pair, both flops set
 NR3  both      up_second vss       vss nmos_rvt nfin=1 m=1 ; slow release lengthens the reset
@@ -67,20 +67,20 @@ NR10 reset     reset_b   vss       vss nmos_lvt nfin=3 m=1 ; drives both flops a
 * together
 NO1  up_pass   vdd       up_second vss nmos_lvt nfin=3 m=1 ; always on, delay of one inverter
 NO2  up_pass   vss       up_second vdd pmos_lvt nfin=3 m=1 ; always on, delay of one inverter
-NO3  up        up_pass   vdd       vdd pmos_lvt nfin=4 m=3 ; full swing into 200 fins of switch gates
-NO4  up        up_pass   vss       vss nmos_lvt nfin=4 m=3 ; full swing into 200 fins of switch gates
+NO3  up        up_pass   vdd       vdd pmos_lvt nfin=4 m=3 ; 52 fins of up-switch gate, fanout about 2
+NO4  up        up_pass   vss       vss nmos_lvt nfin=4 m=3 ; 52 fins of up-switch gate, fanout about 2
 NO5  up_mid    up_second vdd       vdd pmos_lvt nfin=3 m=1 ; matches the pass gate
 NO6  up_mid    up_second vss       vss nmos_lvt nfin=3 m=1 ; matches the pass gate
 NO7  upb       up_mid    vdd       vdd pmos_lvt nfin=4 m=3 ; same as up
 NO8  upb       up_mid    vss       vss nmos_lvt nfin=4 m=3 ; same as up
-NO9  dn_pass   vdd       dn_second vss nmos_lvt nfin=3 m=1 ; same as the up side
-NO10 dn_pass   vss       dn_second vdd pmos_lvt nfin=3 m=1 ; same as the up side
-NO11 dn        dn_pass   vdd       vdd pmos_lvt nfin=4 m=3 ; same as the up side
-NO12 dn        dn_pass   vss       vss nmos_lvt nfin=4 m=3 ; same as the up side
-NO13 dn_mid    dn_second vdd       vdd pmos_lvt nfin=3 m=1 ; same as the up side
-NO14 dn_mid    dn_second vss       vss nmos_lvt nfin=3 m=1 ; same as the up side
-NO15 dnb       dn_mid    vdd       vdd pmos_lvt nfin=4 m=3 ; same as the up side
-NO16 dnb       dn_mid    vss       vss nmos_lvt nfin=4 m=3 ; same as the up side
+NO9  dn_pass   vdd       dn_second vss nmos_lvt nfin=3 m=1 ; same as the up side, so both flops see one load
+NO10 dn_pass   vss       dn_second vdd pmos_lvt nfin=3 m=1 ; same as the up side, so both flops see one load
+NO11 dn        dn_pass   vdd       vdd pmos_lvt nfin=3 m=2 ; 28 fins of down-switch gate, fanout about 2
+NO12 dn        dn_pass   vss       vss nmos_lvt nfin=3 m=2 ; 28 fins of down-switch gate, fanout about 2
+NO13 dn_mid    dn_second vdd       vdd pmos_lvt nfin=3 m=1 ; same as the up side, so both flops see one load
+NO14 dn_mid    dn_second vss       vss nmos_lvt nfin=3 m=1 ; same as the up side, so both flops see one load
+NO15 dnb       dn_mid    vdd       vdd pmos_lvt nfin=3 m=2 ; same as dn
+NO16 dnb       dn_mid    vss       vss nmos_lvt nfin=3 m=2 ; same as dn
 
 * ----------------------------------------------------------------------------
 * Near flag
