@@ -80,7 +80,8 @@ between those symbols, and its export is the netlist that the benches include. B
    * - ``cp``
      - vdd vss en up upb dn dnb icp4..icp0 iref out
      - Pump with replica amplifier. ICP = 2.5 uA x (8 + code), 20 to 97.5 uA.
-       ``en`` low turns both currents off.
+       ``en`` low opens every unit's switch, while the mirrors, the replica
+       amplifier and the dump buffer stay biased.
    * - ``lpf``
      - vdd vss in out preset presetb vset
      - R1 4.5 kOhm and C1 160 pF parallel to C2 4 pF, then R3 10 kOhm and

@@ -129,7 +129,7 @@ count against the plan's budget.
 |-------|----------|-------------|--------|
 | `bias` | beta multiplier, supply-proportional pump reference | 24 | 25 |
 | `vset` | 8-bit preset DAC, two-way buffer | 24 | 44 |
-| `cp` | pump, replica amplifier, 5-bit trim | 106 | 130 |
+| `cp` | pump, replica amplifier, 5-bit trim | 120 | 130 |
 | `lpf` | R1 C1 parallel C2, R3 C3, preset switches | 6 | 6 |
 | `vco` | three-stage ring, 32-band bank | 60 | 60 |
 | `buf` | tapered inverter chain | 8 | 8 |
@@ -138,9 +138,9 @@ count against the plan's budget.
 | `pcount` | four-cycle counter, modulus select, retiming | 107 | 110 |
 | `pfd` | TSPC PFD, reset delay, near flag | 58 | 60 |
 
-The settling deck holds 218 of these (PFD, pump, filter, bias and DAC) and 22 bench
+The settling deck holds 232 of these (PFD, pump, filter, bias and DAC) and 22 bench
 inverters (one for each of the 17 logic inputs, two each for the reference and feedback
-clocks, and a load on `near`), 262 transistors in all. The whole loop holds 446.
+clocks, and a load on `near`), 276 transistors in all. The whole loop holds 460.
 
 ## 3. Open rows
 
