@@ -401,8 +401,11 @@ findings in the same form as section 1.
      - medium
      - Mirrors and replica amplifier stay biased while disabled, and ``en`` gates
        each unit's switch.
-     - ``cp`` bench figures of the replica's error and the disabled leakage,
-       *not built yet* (listed in the pending list).
+     - ``cp`` bench figures ``replica_error_mv`` and ``disabled_leak_na`` (``signoff
+       sim`` of ``cp`` on cf49f48): the replica stands 0.19, 2.75 and 0.56 mV off the
+       output 152 ns after ``en`` rises (typical, slow, fast). With ``en`` low the pump
+       leaks 10.8, 78.7 and 11.2 nA, so slow misses the 50 nA goal (listed in the
+       pending list).
    * - RL-8
      - At slow the charge law bends by about 5 % across zero phase error while the
        modulator moves the error over +-0.45 ns, so the loop folds the modulator's

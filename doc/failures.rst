@@ -266,8 +266,12 @@ the reference takes tens of nanoseconds to come back. The pump is now enabled wi
 preset code, 152 ns before the release, while the PFD reset holds its output switches
 off, and the sequencer does the same. In a hand run of the typical settling deck the
 control then rose from the release on (0.3137 V at the release, 0.3244 V 43 ns later).
-The replica node still stood 110 mV above the output at the release in that run, so the
-replica amplifier's settling from the disabled state is open.
+The replica node still stood 110 mV above the output at the release in that run. The
+mirrors, the replica amplifier and the dump buffer now stay biased while the pump is
+disabled, and ``en`` gates each unit's switch instead. The ``cp`` bench (``signoff sim``,
+schematic transistor runs from the disabled operating point) then reads the replica
+0.19 mV (typical), 2.75 mV (slow) and 0.56 mV (fast) off the output 152 ns after ``en``
+rises, the worse of the greatest and the least code.
 
 **Wrong-sign correction in the ten-cycle run.** With ``fb`` 251 ps late at typical the
 control moved 0.07 to 1.7 mV down against a run with no phase error. The runs started
