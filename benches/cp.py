@@ -126,10 +126,13 @@ def main():
               f"{pump.SIGMA_ONE_FIN * 1e3:.0f} mV over the square root of nfin times m; "
               "the pfd is not instantiated in these DC runs, whose logic inputs are held by DC sources")
 
-        # each group of runs takes two processes, one group at a time
-        figures = mismatch(corner, netlist, folder)
-        gain, gain_cpu = gain_near_zero(corner, folder / "gain")
-        replica, leak, enable_cpu = enable_figures(corner, folder)
+        # the gain and enable runs go beside the seeds, every run taking a core
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            gain_run = pool.submit(gain_near_zero, corner, folder / "gain")
+            enable_run = pool.submit(enable_figures, corner, folder)
+            figures = mismatch(corner, netlist, folder)
+            gain, gain_cpu = gain_run.result()
+            replica, leak, enable_cpu = enable_run.result()
         code, worst = pump.worst_code(figures)
     except (SimulationError, MeasurementError, ValueError, OSError) as error:
         print(f"cp bench failed: {error}", file=sys.stderr)

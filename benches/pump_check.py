@@ -260,7 +260,7 @@ def pfd_deck(corner, offsets, code, control):
         "xp vdd 0 rst ref fb up upb dn dnb near pfd",
         "xc vdd 0 en up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref pump cp",
         "vsense pump in 0",
-        "xl in control 0 preset presetb vset lpf",
+        "xl vdd 0 in control preset presetb vset lpf",
         f".ic v(in)={control} v(control)={control} v(xl.zero)={control}",
         f".tran 1p {stop:.6e}",
         ".control", "run", "set wr_singlescale",
@@ -335,7 +335,7 @@ def check_filter(corner, folder, start=0.2, target=0.5):
     deck = "\n".join([
         "* filter preset", header(corner), includes("lpf"), "vsup vdd 0 {vdd}",
         level("preset", "preset", 1), level("presetb", "presetb", 0),
-        f"vset vset 0 {target}", "xl in out 0 preset presetb vset lpf",
+        f"vset vset 0 {target}", "xl vdd 0 in out preset presetb vset lpf",
         f".ic v(in)={start} v(out)={start} v(xl.zero)={start}",
         ".tran 0.1n 300n uic", ".control", "run",
         f"meas tran settle when v(xl.zero)={target - 1e-3} cross=1",
