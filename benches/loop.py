@@ -256,6 +256,7 @@ def divider_body(corner, ring_hz, word):
         "Xpcount vdd vss pout q rst k2 k1 k0 m1 m0 pclk fb pcount",
         "Xfb_load fb fb_load vdd vss driver",
         "Xcount_load q count_load vdd vss driver",
+        "Cpclk pclk vss {cwire}",
         "Xqb_load qb qb_load vdd vss driver",
         "",
     ]
