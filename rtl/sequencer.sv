@@ -222,6 +222,7 @@ module sequencer #(
     logic [COUNT_WIDTH-1:0] high_count;
     logic             [7:0] third_code;
     logic                   secant;
+    logic                   moved;
 
     logic             [7:0] point_code;
     logic [COUNT_WIDTH-1:0] point_count;
@@ -296,6 +297,15 @@ module sequencer #(
     assign offset_code = error < 0 ? 10'(point_code) - 10'(quotient)
                        : 10'(point_code) + 10'(quotient);
 
+    // A search that ends within its resolution of two bands can leave the
+    // lock code outside the control window. The trim then starts once more
+    // on the neighbouring band, and fails only if that band misses as well.
+    logic move_up;
+    logic move_down;
+
+    assign move_up   = !moved && !band_override && offset_code > 10'(CODE_HIGH) && band != 5'd31;
+    assign move_down = !moved && !band_override && offset_code < 10'(CODE_LOW) && band != 5'd0;
+
     always_comb begin
         if (offset_code < 10'(CODE_LOW)) aimed_code = 8'(CODE_LOW);
         else if (offset_code > 10'(CODE_HIGH)) aimed_code = 8'(CODE_HIGH);
@@ -342,6 +352,7 @@ module sequencer #(
             high_count    <= '0;
             third_code    <= 8'(CODE_MID);
             secant        <= 1'b0;
+            moved         <= 1'b0;
             point_code    <= '0;
             point_count   <= '0;
             other_code    <= '0;
@@ -371,6 +382,7 @@ module sequencer #(
                 if (start) state <= BIAS_WAIT;
                 else state <= OFF;
                 timer         <= 8'(BIAS_CYCLES - 1);
+                moved         <= 1'b0;
                 step          <= '0;
                 position      <= 5'(BAND_MID);
                 band          <= 5'(BAND_MID);
@@ -546,7 +558,23 @@ module sequencer #(
                     TRIM_PRESET: begin
                         if (divide_done) begin
                             result_trim <= trim_override ? trim_value : icp_trimmed;
-                            if (divide_overflow || offset_code < 10'(CODE_LOW)
+                            if (!divide_overflow && move_up) begin
+                                state        <= TRIM_PREDICT;
+                                moved        <= 1'b1;
+                                band         <= band + 1'b1;
+                                code         <= 8'(CODE_MID);
+                                count_start  <= 1'b1;
+                                count_delay  <= settling(8'(CODE_MID));
+                                count_window <= 9'd1 << window_of(LAST_STEP);
+                            end else if (!divide_overflow && move_down) begin
+                                state        <= TRIM_PREDICT;
+                                moved        <= 1'b1;
+                                band         <= band - 1'b1;
+                                code         <= 8'(CODE_MID);
+                                count_start  <= 1'b1;
+                                count_delay  <= settling(8'(CODE_MID));
+                                count_window <= 9'd1 << window_of(LAST_STEP);
+                            end else if (divide_overflow || offset_code < 10'(CODE_LOW)
                                 || offset_code > 10'(CODE_HIGH)) begin
                                 state         <= FAILED;
                                 search_failed <= 1'b1;
