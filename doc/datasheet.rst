@@ -219,6 +219,12 @@ that gain. A last count of 128 cycles is taken where the line through the pair m
 target, and the preset code comes from the line through that count and the count of the
 pair on the other side of the target.
 
+A search that ends within its resolution of the midpoint of two bands can leave the lock
+code outside the control window (codes 32 to 224). The trim then starts once more on the
+neighbouring band, from a count at code 128, and the sequence fails only if that band
+misses as well. Around the slow corner's curves of the whole CI run this happened for one
+of the 320 channels (I = 4, F = 2, band 29 to 30, released 6.96 us after the start).
+
 The pump is enabled with the preset code, while the PFD reset still holds its output off,
 and the loop is released 38 cycles later, just after a ``ref`` edge. That wait of 152 ns is
 the worst settling of a 32-code (50 mV) step of the 8-bit DAC at the slow corner, 119.6 ns,
