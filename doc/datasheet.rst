@@ -110,10 +110,9 @@ between those symbols, and its export is the netlist that the benches include. B
      - TSPC PFD with a reset delay. The flops hold from their clock edge until
        reset. ``near`` is low when a pump pulse outlasts an RC window, and it is
        updated at each reset and held until the next one. The ``model`` bench
-       measures both at its corner (schematic transistor runs, ``signoff sim``):
-       a reset pulse of 37.4 and 50.2 ps and a window of 217.0 and 327.5 ps at
-       typical and slow. Earlier hand runs of the ``detector`` deck gave 31 ps and
-       about 130 ps at fast.
+       measures both at its corner (schematic transistor runs, whole sign-off run
+       of ee65bad): a reset pulse of 38.9, 51.8 and 29.5 ps and a window of 215.8,
+       323.6 and 137.2 ps at typical, slow and fast.
 
 4. Registers
 ============

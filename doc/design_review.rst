@@ -353,9 +353,10 @@ findings in the same form as section 1.
        calibration at the corner, and KVCO at the lock voltage is measured over
        +-10 mV.
      - Rows ``bandwidth_low``, ``bandwidth_high``, ``peaking`` and both jitter rows
-       over all 320 channels with the logic's codes (``model`` bench). Both bandwidth
-       rows now miss at typical and the upper one at slow (listed in the pending
-       list).
+       over all 320 channels with the logic's codes (``model`` bench). In the whole
+       run of ee65bad, with the centred trim of RL-3, the least bandwidth is met at
+       every corner and the greatest misses at every corner (5.084, 4.733 and
+       6.470 MHz, listed in the pending list).
    * - RL-3
      - The logic misses its budgets (band search 142 reference cycles against 75,
        slow lock from reset 5.284 us against 5 us, trim code 5 codes off at
@@ -437,7 +438,8 @@ findings in the same form as section 1.
      - matplotlib with labelled axes.
      - The committed plot of the slow 6.0 GHz settling run.
    * - RL-11
-     - The pump codes in use run 0 to 18 of 31, and code 0 is chosen at fast.
+     - The pump codes in use run 0 to 18 of 31, and code 0 is chosen at fast (2 to 16,
+       4 to 19 and 1 to 16 in the whole run of ee65bad).
      - medium
      - The trim range is re-centred so that every channel lands at least two codes
        inside both ends.

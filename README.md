@@ -28,11 +28,8 @@ and so the loop bandwidth, at its nominal value in every band.
 Each figure below names the run that made it and its kind. Every run is an ngspice
 simulation of the schematics (pre-layout), a schematic transistor run unless the row says
 otherwise. The figures come from the whole sign-off run (`signoff run
-signoff/demtic.toml`, through `.ci/run` on a clean clone with an empty HOME) of 350df6f.
-The run of 811e270 before it gave the same figures but one: the step bench at fast read
-38.15 %, because its ring step ran during the supply ramp that stands in for the operating
-point there (mended since, `doc/failures.rst`). The table gives each measured row against
-the specification's limit.
+signoff/demtic.toml`, through `.ci/run` on a clean clone with an empty HOME) of ee65bad.
+The table gives each measured row against the specification's limit.
 
 | Row | Limit | Typical | Slow | Fast | Bench, kind of run |
 |-----|-------|---------|------|------|--------------------|
@@ -40,30 +37,30 @@ the specification's limit.
 | Highest frequency (GHz) | at least 6.99 | 9.86 | 7.34 | 12.73 | `vco`, transistor |
 | Band overlap (%) | at least 15 | 53.0 | 33.9 | 64.5 | `vco`, transistor |
 | Ring top, band 31 at vdd (GHz) | (for the dividers) | 10.01 | 7.45 | 12.90 | `div`, transistor |
-| Pump mismatch, \|mean\| + 3 sigma (%) | at most 3 | 1.80 | 1.59 | 2.25 | `cp`, 30 mismatch seeds, transistor |
-| Gain near zero phase error (%) | at least 80 | 111.1 | 108.8 | 113.7 | `cp`, charge law at 1 ps checked at 0.5 ps (fast: 0.5 ps checked at 0.25 ps), transistor |
+| Pump mismatch, \|mean\| + 3 sigma (%) | at most 3 | 1.80 | 1.58 | 2.25 | `cp`, 30 mismatch seeds, transistor |
+| Gain near zero phase error (%) | at least 80 | 110.6 | 108.2 | 113.7 | `cp`, charge law at 1 ps checked at 0.5 ps (fast: 0.5 ps checked at 0.25 ps), transistor |
 | PFD range (ns) | at least 3.5 | 3.8 | 3.8 | 3.8 | `detector`, transistor (3.8 ns is the sweep's end) |
 | Divider top (GHz) | at least 7.69 | 20.95 | 15.61 | 22.14 or more | `div`, transistor |
 | Divider headroom (%) | at least 0 | 109.3 | 109.5 | 71.7 or more | `div`, transistor |
-| Least bandwidth (MHz) | at least 2 | **1.986** | 2.851 | 2.109 | `model`, model from block runs, the logic's codes for 320 channels |
-| Greatest bandwidth (MHz) | at most 4 | **4.492** | **4.464** | 3.493 | `model`, as above |
-| Peaking (dB) | at most 1.5 | 1.039 | 0.860 | 1.295 | `model`, as above |
-| Integer jitter, 10 kHz to 100 MHz (ps) | at most 5 | 1.440 | 1.735 | 1.184 | `model`, estimate from simulated noise |
-| Fractional jitter (ps), stretch | at most 12 | 2.454 | 2.874 | 2.373 | `model`, estimate from simulated noise, 315 channels |
-| Fractional spur, F = 1 to 63 (dBc) | at most -35 | **-30.91** | **-27.89** | **-33.84** | `model`, the measured charge law and the RTL's sequence |
-| Lock from reset (us) | at most 10 | 5.832 | 5.564 | 5.660 | `model`, the RTL around the time-domain loop model |
-| Model against transistors, frequency step (%) | at most 20 | 16.58 | 1.81 | 1.09 | `step`, settling run against the phase-domain model |
-| Preset error at release (mV) | at most 5 | 0.01 | 0.00 | 0.00 (a) | `loop`, settling run |
-| 6.0 GHz settling (ns) | at most 2000 | 911.6 | 1028.5 | 987.6 (a) | `loop`, settling run |
+| Least bandwidth (MHz) | at least 2 | 2.452 | 3.140 | 2.507 | `model`, model from block runs, the logic's codes for 320 channels |
+| Greatest bandwidth (MHz) | at most 4 | **5.084** | **4.733** | **6.470** | `model`, as above |
+| Peaking (dB) | at most 1.5 | 0.910 | 1.012 | 1.149 | `model`, as above |
+| Integer jitter, 10 kHz to 100 MHz (ps) | at most 5 | 1.367 | 1.689 | 1.126 | `model`, estimate from simulated noise |
+| Fractional jitter (ps), stretch | at most 12 | 2.683 | 3.022 | 3.142 | `model`, estimate from simulated noise, 315 channels |
+| Fractional spur, F = 1 to 63 (dBc) | at most -35 | **-29.38** | **-26.56** | **-31.24** | `model`, the measured charge law and the RTL's sequence |
+| Lock from reset (us) | at most 10 | 4.312 | 4.376 | 4.232 | `model`, the RTL around the time-domain loop model |
+| Model against transistors, frequency step (%) | at most 20 | 17.18 | 1.37 | 1.29 | `step`, settling run against the phase-domain model |
+| Preset error at release (mV) | at most 5 | 0.00 | 0.00 | 0.00 | `loop`, settling run |
+| 6.0 GHz settling (ns) | at most 2000 | 834.5 | 958.5 | 935.2 | `loop`, settling run |
 | 5.3125 GHz settling (ns) | at most 2000 | 1352.6 (a) | | | `fractional`, settling run |
 | Ten cycles at 6.0 GHz, errors | 0 | 0 | 0 | 0 | `cycles`, transistor, modulator in `d_cosim` |
 | Ten cycles at 5.3125 GHz, errors | 0 | 0 | | | `cycles`, transistor, modulator in `d_cosim` |
-| Reference spur at 6.0 GHz (dBc) | at most -35 | -86.1 | -107.0 | -93.4 | `cycles`, control ripple of the locked transistor run |
-| Power at 6.99 GHz (mW) | at most 12 | 2.303 | | | `power`, transistor, every period's count checked |
-| Logic bench, failed checks | 0 | 3 | | | `logic`, the RTL in Verilator around the time-domain loop model (model) |
+| Reference spur at 6.0 GHz (dBc) | at most -35 | -84.8 | -107.1 | -94.5 | `cycles`, control ripple of the locked transistor run |
+| Power at 6.99 GHz (mW) | at most 12 | 2.309 | | | `power`, transistor, every period's count checked |
+| Logic bench, failed checks | 0 | 0 | | | `logic`, the RTL in Verilator around the time-domain loop model (model) |
 | Unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test of the RTL |
 
-Figures in bold miss their limit and stand in `signoff/pending`. The figures marked (a) passed their time limit in the run of 350df6f. The project's CI run of 251ef3c met those rows, and the figures given come from `signoff sim` of `loop` (fast) and `fractional` (typical) on 251ef3c.
+Figures in bold miss their limit and stand in `signoff/pending`.
 
 The settling runs use a behavioural ring and divider chain fitted at the corner to the
 band in use and to the transistor dividers, with the PFD, pump, filter, bias and preset DAC
@@ -146,46 +143,41 @@ clocks, and a load on `near`), 276 transistors in all. The whole loop holds 460.
 
 The model rows take the band, pump and preset codes that the logic's own calibration
 picks for every channel, KVCO over 10 mV on each side of the lock voltage, and the pump's
-charge law at a converged step. With those inputs both bandwidth rows miss at typical
-(1.986 MHz at I = 1, F = 15, band 14, pump code 12, and 4.492 MHz at I = 4, F = 53, band
-24, pump code 5) and the upper one at slow (4.464 MHz), because the trim's secant gain
-stands off the ring's gain at the lock voltage where a band's curve bends. The pump codes
-in use run 0 to 14 at typical, 3 to 19 at slow and 0 to 14 at fast. The fractional spur
-misses at every corner (-30.91, -27.89 and -33.84 dBc at typical, slow and fast). The
-converged law's two sides differ by only 0.7 to 3.0 % beyond 40 ps, but its slope within
-40 ps stands 7.5 to 9.1 % above its DC current, so the loop works across a bend at zero
-phase error, which the offset of fractional mode is meant to avoid. That offset is not
-built.
+charge law at a converged step. The greatest bandwidth misses at every corner (5.084,
+4.733 and 6.470 MHz at typical, slow and fast). The trim takes the ring's gain from two
+counts 100 mV apart centred on the predicted lock code, and where the lock voltage sits on
+a band's steep part that gain stands below KVCO at the lock voltage, so the pump code comes
+out high. The logic bench's own trim cases land within one code of the code that KVCO over
++-10 mV gives, but around the model only 262 of the 320 channels at typical and 231 at slow
+do. The pump codes in use run 2 to 16 at typical, 4 to 19 at slow and 1 to 16 at fast, so
+fast lacks two codes of margin at the floor; the trim range is not yet re-centred.
 
-With the 8-bit DAC the logic's preset lands 0.45, 0.67 and 1.82 mV from the lock voltage
-at typical, slow and fast, and the 6.0 GHz runs settle in 911.6 ns (typical) and
-1028.5 ns (slow). Those times are now set by the run's 0.5 ns start error, whose charge on
-C1 leaves the error overshooting to -55 to -72 ps and decaying over about 0.55 us. With
-the 400 ns hold a run lasts 1.3 to 1.6 us after the release, and the settling deck costs
-0.86 s (typical) to 1.2 s (fast, 15 ps step) of CPU a nanosecond. The project's CI run of
-251ef3c met every settling row, but the benches run close to their 30 minutes: the typical
-6.0 GHz bench took 29.0 minutes in the whole run of 350df6f, and the 5.3125 GHz bench 29
-minutes in `signoff sim` on 251ef3c. `doc/attempts/` holds the attempts and their CPU time.
+The fractional spur misses at every corner (-29.38, -26.56 and -31.24 dBc). The converged
+law's two sides differ by only 0.3 to 2.4 % beyond 40 ps, but its slope within 40 ps
+stands 7.8 to 10.0 % above its DC current, so the loop works across a bend at zero phase
+error, which the offset of fractional mode is meant to avoid. That offset is not built.
+
+The pump stays biased while disabled, and `en` gates each unit's switch through a NAND
+gate. Its replica stands 0.19, 2.75 and 0.56 mV off the output 152 ns after the enable,
+against a goal of 5 mV, but with `en` low and code 31 it still leaks 78.7 nA at slow
+(through the off unit switches at 105 C) against a goal of 50 nA.
+
+The settling runs hold within 20 ps in 834.5 to 958.5 ns at 6.0 GHz and are set by the
+run's 0.5 ns start error, whose charge on C1 leaves the error overshooting before it
+decays over about 0.55 us. The settling deck costs 0.86 s (typical) to 1.2 s (fast, 15 ps
+step) of CPU a nanosecond, so the 5.3125 GHz bench runs close to its 30 minutes.
 
 The step bench compares a 20 MHz ring frequency step on the locked 6.0 GHz settling deck
 with the phase-domain model, built from the bench's own AC run of the filter, charge-law
-slope at the lock voltage and KVCO. At typical most of the 16.58 % is the ring's gain. The
-model's KVCO over 10 mV on each side of the lock voltage (3.06 GHz/V) stands 20 % above
-the slope of the deck's behavioural ring on its 50 mV curve segment (2.55 GHz/V), and
-with that slope the model differs by 6.67 %.
+slope at the lock voltage and KVCO. At typical most of its 17.18 % is the ring's gain: the
+model's KVCO over 10 mV on each side of the lock voltage stands about 20 % above the slope
+of the deck's behavioural ring on its 50 mV curve segment.
 
 The ring-noise run checks the bias point of each of its noise analyses. At the 6.0 GHz
-lock voltage of typical and slow that check still fails in one sample (an inner stack node
-at -5 kV and -515 kV), so the model bench takes the ring 1 mV away and says so. The logic
-bench meets every check: the band search takes 72 reference cycles against 75, and the
-slow lock from reset 4.044 us against 5 us. Over all 320 channels (the RTL in Icarus around
-the model, by hand) the trim's preset code lies within one 8-bit code of the lock voltage's
-for 288 channels at typical and 303 at slow, and its pump code within one code of the code
-that KVCO over 10 mV either side of the lock voltage gives for 262 and 231, because the
-gain across 100 mV averages two or three segments of the model's curves, whose slopes
-differ. The flow is not built. `signoff/pending` lists each open row and part with its
-run and log line, and the sign-off run prints them. `doc/failures.rst` and `doc/attempts/`
-record what was tried.
+lock voltage of typical and slow that check still fails in one sample, so the model bench
+takes the ring 1 mV away and says so. The flow is not built. `signoff/pending` lists each
+open row and part with its run and log line, and the sign-off run prints them.
+`doc/failures.rst` and `doc/attempts/` record what was tried.
 
 ## 4. Sign-off
 
