@@ -247,18 +247,16 @@ faults' copies gain most: the filter fault's `model` runs simulate again only wh
 filter. The detector bench at typical, run twice by hand, took all 19 runs of the second from
 the first, with the same figures. pytest turns the keeping off.
 
-The last whole run, of 350df6f (`.ci/run` on a clean clone with an empty HOME, 8 cores),
-took 101 minutes (6075 s, exit 0, `SIGNOFF OPEN`) against the 90 that CI is held to (the
-specification aims at 30). Its benches' rows were judged 75 minutes after signoff began.
-The planted faults run last, and signoff gives each of the three faults two cores, so the
-filter fault's three `model` runs came in two waves, typical and slow together in 13 to 14
-minutes, then fast, and the faults took 23 minutes in all. The benches' own CPU counts add
-up to about 39,000 s, so on 8 cores the whole run cannot end under 82 minutes however the
-benches are ordered. The two settling runs that pass their limits spend about 3,000 s of
-it without a figure, and the filter fault's model runs about 6,500 s. The table gives each
-bench's wall and CPU time in that run. Commit dfa90fe then took the step bench out of the
-fast polling and raised the cycles bench's limit to 45 minutes, after `cycles` at fast
-took 28.9 of its 30 minutes; no whole run of it was made.
+The last whole run from an empty store of kept runs, of ee65bad (`.ci/run` on a clean
+clone with an empty HOME, 8 cores), took 72 minutes (4342 s) against the 90 that CI is held
+to (the specification aims at 30): pytest 75 s, the benches' rows judged 63 minutes after
+signoff began (3798 s), and the planted faults 6.5 minutes (390 s, all three caught). The
+filter fault's `model` runs took the kept runs of every block that does not reach the
+filter, against 23 minutes for the faults in the run of 350df6f. That run ended with exit 2
+and `SIGNOFF FAIL` for one item only: the pending row of the least bandwidth, which no
+longer missed at any corner and was removed in eabd570. The 5.3125 GHz bench began 37
+minutes after signoff and ended at 1283.5 ns after 26 minutes of its 30. The run of
+350df6f before it took 101 minutes and its bench table is below, in wall and CPU time.
 
 | Bench | Typical | Slow | Fast | CPU, note |
 |-------|---------|------|------|-----------|
@@ -267,7 +265,7 @@ took 28.9 of its 30 minutes; no whole run of it was made.
 | `detector` | 3.6 min | 10.0 min | 7.0 min | waiting for cores beside `cp` and `vco` |
 | `div` | 10.9 min | 12.3 min | 6.8 min | 531, 643 and 339 s |
 | `model` | 51.1 min | 49.8 min | 49.5 min | 2096, 2222 and 2338 s; the loop and step benches took freed cores first |
-| `loop` | 25.5 min | 27.3 min | 30 min (limit) | 1537 and 1588 s; fast passed its limit in its settling run (section 3) |
+| `loop` | 25.5 min | 27.3 min | 30 min (limit) | 1537 and 1588 s; fast passed its limit in its settling run |
 | `fractional` | 30 min (limit) | | | passed its limit in its settling run |
 | `cycles` | 27.5 min | 20.1 min | 28.9 min | 47.2, 21.8 and 25.7 min of CPU |
 | `step` | 22.1 min | 20.2 min | 26.3 min | 1698, 1601 and 1999 s of ngspice |
