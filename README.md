@@ -254,7 +254,7 @@ signoff began (3798 s), and the planted faults 6.5 minutes (390 s, all three cau
 filter fault's `model` runs took the kept runs of every block that does not reach the
 filter, against 23 minutes for the faults in the run of 350df6f. That run ended with exit 2
 and `SIGNOFF FAIL` for one item only: the pending row of the least bandwidth, which no
-longer missed at any corner and was removed in eabd570. The 5.3125 GHz bench began 37
+longer missed at any corner and was removed in eabd570. `.ci/run` of 4fd87c5 (that removal and docs) on a clean clone at the same path, with the kept runs of the run of ee65bad, ended `SIGNOFF OPEN` with exit 0 in 6 minutes (364 s). Its benches took 2494 of about 2500 runs from the store; the others were runs that fail and are solved once more with other options, which are never kept. The 5.3125 GHz bench began 37
 minutes after signoff and ended at 1283.5 ns after 26 minutes of its 30. The run of
 350df6f before it took 101 minutes and its bench table is below, in wall and CPU time.
 
