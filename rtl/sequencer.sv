@@ -558,18 +558,10 @@ module sequencer #(
                     TRIM_PRESET: begin
                         if (divide_done) begin
                             result_trim <= trim_override ? trim_value : icp_trimmed;
-                            if (!divide_overflow && move_up) begin
+                            if (!divide_overflow && (move_up || move_down)) begin
                                 state        <= TRIM_PREDICT;
                                 moved        <= 1'b1;
-                                band         <= band + 1'b1;
-                                code         <= 8'(CODE_MID);
-                                count_start  <= 1'b1;
-                                count_delay  <= settling(8'(CODE_MID));
-                                count_window <= 9'd1 << window_of(LAST_STEP);
-                            end else if (!divide_overflow && move_down) begin
-                                state        <= TRIM_PREDICT;
-                                moved        <= 1'b1;
-                                band         <= band - 1'b1;
+                                band         <= move_up ? band + 1'b1 : band - 1'b1;
                                 code         <= 8'(CODE_MID);
                                 count_start  <= 1'b1;
                                 count_delay  <= settling(8'(CODE_MID));

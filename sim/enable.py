@@ -9,7 +9,7 @@ import numpy as np
 
 from sim import pump
 from sim.measure import MeasurementError, edges, vector
-from sim.spice import SimulationError, read_table, run_timed
+from sim.spice import SimulationError, read_table
 
 # ----------------------------------------------------------------------------
 # Settings
@@ -43,23 +43,6 @@ def logic_input(node, high, wave=None):
     return f"v{node} {node}_in 0 {source}\n" + pump.driver(node) + f"cwire{node} {node} 0 {WIRE}\n"
 
 
-def solved(make, folder, tag):
-    """(log, cpu, name) of the first deck of make(name, options) that solves.
-
-    A deck whose operating point fails is run again with each of the
-    pump's fallbacks in turn, and the last failure raises."""
-    attempts = [(tag, "")] + [(f"{tag}_retry{index}", f".options {options}")
-                              for index, options in enumerate(pump.FALLBACKS, 1)]
-    for attempt, (name, options) in enumerate(attempts):
-        try:
-            log, cpu = run_timed(make(name, options), folder, name)
-            return log, cpu, name
-        except SimulationError as error:
-            if attempt == len(attempts) - 1:
-                raise
-            print(f"note: {error}; solving once more with {attempts[attempt + 1][1]}", flush=True)
-
-
 # ----------------------------------------------------------------------------
 # Leakage while disabled
 # ----------------------------------------------------------------------------
@@ -89,7 +72,7 @@ def worst_magnitude(values):
 def disabled_leak(header, supply, folder):
     """(worst |current| in A, {(up, down): currents}, cpu seconds) with en low."""
     folder = Path(folder)
-    _, cpu, name = solved(lambda name, options: leak_deck(header, supply, name, options), folder, "disabled")
+    _, cpu, name = pump.solved(lambda name, options: leak_deck(header, supply, name, options), folder, "disabled")
     table = {state: pump.read_sweep(folder / f"{name}_{index}.txt", LEAK_WINDOW)
              for index, state in enumerate(LEAK_STATES)}
     return worst_magnitude(np.concatenate(list(table.values()))), table, cpu
@@ -146,7 +129,7 @@ def replica_run(header, supply, folder, code, step):
     """(replica error in V, cpu seconds) of one enable run."""
     folder = Path(folder)
     tag = f"enable_code{code}_{step * 1e15:.0f}fs"
-    _, cpu, name = solved(lambda name, options: enable_deck(header, code, step, name, options),
+    _, cpu, name = pump.solved(lambda name, options: enable_deck(header, code, step, name, options),
                           folder / tag, tag)
     probes = ["v(en)", "v(xcp.rep)", "v(out)"]
     time, columns = read_table(folder / tag / f"{name}.txt", probes)

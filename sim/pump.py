@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from sim.measure import MeasurementError, vector
-from sim.spice import SimulationError, includes, run
+from sim.spice import SimulationError, includes, run_timed
 
 # ----------------------------------------------------------------------------
 # Bench settings
@@ -130,6 +130,23 @@ def read_sweep(path, points):
     return table[:, 1]
 
 
+def solved(make, folder, tag):
+    """(log, cpu, name) of the first deck of make(name, options) that solves.
+
+    A deck that fails is run again with each of FALLBACKS in turn, and the
+    last failure raises."""
+    attempts = [(tag, "")] + [(f"{tag}_retry{index}", f".options {options}")
+                              for index, options in enumerate(FALLBACKS, 1)]
+    for attempt, (name, options) in enumerate(attempts):
+        try:
+            log, cpu = run_timed(make(name, options), folder, name)
+            return log, cpu, name
+        except SimulationError as error:
+            if attempt == len(attempts) - 1:
+                raise
+            print(f"note: {error}; solving once more with {attempts[attempt + 1][1]}", flush=True)
+
+
 def measure(header, supply, codes, points, folder, tag):
     """{code: (up, down)} in A over `points`, both as positive magnitudes.
 
@@ -138,17 +155,8 @@ def measure(header, supply, codes, points, folder, tag):
     current by more than 1e-5 of the pump current, then with gear and longer
     iteration limits. The states are then checked against a wrong branch of
     the solution."""
-    attempts = [(tag, "")] + [(f"{tag}_retry{index}", f".options {options}")
-                              for index, options in enumerate(FALLBACKS, 1)]
-    for attempt, (name, options) in enumerate(attempts):
-        try:
-            run(currents_deck(header, supply, codes, points, name, options), folder, name)
-            break
-        except SimulationError as error:
-            if attempt == len(attempts) - 1:
-                raise
-            print(f"note: {error}; solving once more with {attempts[attempt + 1][1]}", flush=True)
-    tag = name
+    _, _, tag = solved(lambda name, options: currents_deck(header, supply, codes, points, name, options),
+                       folder, tag)
     found = {}
     for index, (code, side, _) in enumerate(states(codes)):
         found[code, side] = read_sweep(Path(folder) / f"{tag}_{index}.txt", points)

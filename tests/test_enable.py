@@ -127,7 +127,7 @@ def leak_run(values, fail_first=0):
 
 def test_disabled_leak_takes_the_worst_state(tmp_path, monkeypatch):
     run_timed, calls = leak_run([1e-9, 40e-9, -60e-9, 5e-9], fail_first=1)
-    monkeypatch.setattr(enable, "run_timed", run_timed)
+    monkeypatch.setattr(enable.pump, "run_timed", run_timed)
     worst, table, cpu = enable.disabled_leak("", VDD, tmp_path)
     assert worst == pytest.approx(60e-9)
     assert table[True, False] == pytest.approx([40e-9] * 3)
@@ -136,7 +136,7 @@ def test_disabled_leak_takes_the_worst_state(tmp_path, monkeypatch):
 
 def test_disabled_leak_fails_on_a_missing_table(tmp_path, monkeypatch):
     run_timed, _ = leak_run([1e-9, 2e-9, 3e-9])
-    monkeypatch.setattr(enable, "run_timed", run_timed)
+    monkeypatch.setattr(enable.pump, "run_timed", run_timed)
     with pytest.raises(SimulationError):
         enable.disabled_leak("", VDD, tmp_path)
 
@@ -148,7 +148,7 @@ def test_disabled_leak_fails_on_a_garbled_table(tmp_path, monkeypatch):
         run_timed(deck, folder, name)
         (folder / f"{name}_2.txt").write_text("0.2 nan\n0.35 1e-9\n0.5 1e-9\n")
         return "", 1.0
-    monkeypatch.setattr(enable, "run_timed", garbled)
+    monkeypatch.setattr(enable.pump, "run_timed", garbled)
     with pytest.raises(SimulationError):
         enable.disabled_leak("", VDD, tmp_path)
 
@@ -171,7 +171,7 @@ def replica_stand_in(errors):
 
 def test_replica_errors_check_the_half_step(tmp_path, monkeypatch):
     errors = {(31, 50000): -2.75e-3, (31, 25000): -2.76e-3, (0, 50000): 1.2e-3, (0, 25000): 1.21e-3}
-    monkeypatch.setattr(enable, "run_timed", replica_stand_in(errors))
+    monkeypatch.setattr(enable.pump, "run_timed", replica_stand_in(errors))
     found, cpu = enable.replica_errors("", VDD, tmp_path)
     assert found[31] == pytest.approx((-2.75e-3, -2.76e-3))
     assert found[0] == pytest.approx((1.2e-3, 1.21e-3))
@@ -180,6 +180,6 @@ def test_replica_errors_check_the_half_step(tmp_path, monkeypatch):
 
 def test_replica_errors_fail_when_the_half_step_moves(tmp_path, monkeypatch):
     errors = {(31, 50000): -2.75e-3, (31, 25000): -2.75e-3, (0, 50000): 1.2e-3, (0, 25000): 1.4e-3}
-    monkeypatch.setattr(enable, "run_timed", replica_stand_in(errors))
+    monkeypatch.setattr(enable.pump, "run_timed", replica_stand_in(errors))
     with pytest.raises(enable.StepNotConverged, match="code 0"):
         enable.replica_errors("", VDD, tmp_path)

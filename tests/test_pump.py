@@ -244,13 +244,18 @@ def fake_run(currents, fail_first=0):
     return run, calls
 
 
+def timed(run):
+    """A stand-in for run_timed from one for run."""
+    return lambda deck, folder, name: (run(deck, folder, name), 0.0)
+
+
 GOOD = {0: {"up": 20.2e-6, "down": -19.8e-6}, 10: {"up": 45e-6, "down": -45e-6},
         31: {"up": 97e-6, "down": -98e-6}}
 
 
 def test_measure_reads_every_state_with_the_sign_of_down_turned(tmp_path, monkeypatch):
     run, calls = fake_run(GOOD)
-    monkeypatch.setattr(pump, "run", run)
+    monkeypatch.setattr(pump, "run_timed", timed(run))
     results = pump.measure("", 0.7, pump.CODES, pump.WINDOW, tmp_path, "seed1")
     assert calls == ["seed1"]
     up, down = results[0]
@@ -260,7 +265,7 @@ def test_measure_reads_every_state_with_the_sign_of_down_turned(tmp_path, monkey
 
 def test_measure_solves_a_failed_deck_once_more(tmp_path, monkeypatch):
     run, calls = fake_run(GOOD, fail_first=1)
-    monkeypatch.setattr(pump, "run", run)
+    monkeypatch.setattr(pump, "run_timed", timed(run))
     pump.measure("", 0.7, pump.CODES, pump.WINDOW, tmp_path, "seed2")
     assert calls == ["seed2", "seed2_retry1"]
 
@@ -269,7 +274,7 @@ def test_measure_fails_on_a_dead_pump(tmp_path, monkeypatch):
     broken = dict(GOOD)
     broken[10] = {"up": 45e-6, "down": 1e-9}
     run, _ = fake_run(broken)
-    monkeypatch.setattr(pump, "run", run)
+    monkeypatch.setattr(pump, "run_timed", timed(run))
     with pytest.raises(pump.SimulationError):
         pump.measure("", 0.7, pump.CODES, pump.WINDOW, tmp_path, "seed3")
 
@@ -281,7 +286,7 @@ def test_pump_currents_is_the_mean_of_up_and_down(tmp_path, monkeypatch):
             value = {"up": 21e-6, "down": -19e-6}[side] * (1 if code == 0 else 5)
             np.savetxt(folder / f"{name}_{index}.txt", [[0.35, value]])
         return ""
-    monkeypatch.setattr(pump, "run", run)
+    monkeypatch.setattr(pump, "run_timed", timed(run))
     monkeypatch.setattr(pump, "includes", lambda corner: "")
 
     class Corner:
@@ -291,7 +296,7 @@ def test_pump_currents_is_the_mean_of_up_and_down(tmp_path, monkeypatch):
 
 def test_measure_gives_up_after_the_last_fallback(tmp_path, monkeypatch):
     run, calls = fake_run(GOOD, fail_first=9)
-    monkeypatch.setattr(pump, "run", run)
+    monkeypatch.setattr(pump, "run_timed", timed(run))
     with pytest.raises(pump.SimulationError):
         pump.measure("", 0.7, pump.CODES, pump.WINDOW, tmp_path, "seed4")
     assert calls == ["seed4", "seed4_retry1", "seed4_retry2"]
