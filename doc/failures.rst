@@ -493,3 +493,22 @@ ring's start factor, and a test runs the stepped ring under the ramp.
 error overshoots to -55 ps (typical) and -72 ps (slow) and decays over about 0.55 us. That
 the 6-bit preset's offset had cancelled part of this charge is likely but not checked. The
 400 ns hold then ends the run 1.3 to 1.4 us after the release.
+
+**Divider chain with an unloaded node.** When the logic's counter load moved from ``pclk``
+to ``div2_q``, the loop bench's divider-chain deck left ``pclk`` with no capacitance, and
+the chain run at fast stopped at 1.2 ns with "Timestep too small" at the ring node (whole
+run of 51ffa04, stopped by hand). The top gives ``pclk`` one wire load, and with it in the
+deck the same run reached its end.
+
+**Trim on a band whose lock code lies outside the window.** The faster band search may end
+on either of two bands when the target lies within its resolution of their midpoint. For
+I = 4, F = 2 at slow it ended on band 29, whose lock code lies above code 224, and the trim
+failed, so the model bench gave no figure (whole run of 8a71c2e, stopped). The trim now
+starts once more on the neighbouring band when its lock code falls outside the window.
+
+**Trim gain below the ring's gain at the lock voltage.** With the trim's two counts 100 mV
+apart and centred on the predicted lock code, the logic's pump codes land within one code
+of the code that KVCO over +-10 mV gives for only 262 of 320 channels at typical and 231 at
+slow (demtic_logic in Icarus around the model, by hand). Where the lock voltage sits on a
+band's steep part the pair's gain is low, the code high, and the greatest bandwidth rose to
+5.084, 4.733 and 6.470 MHz (whole run of ee65bad). Not yet mended.

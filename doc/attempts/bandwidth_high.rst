@@ -1,0 +1,34 @@
+.. ============================================================================
+.. bandwidth_high.rst    Attempts at the greatest-bandwidth row
+.. ============================================================================
+
+============================
+Attempts at bandwidth_high
+============================
+
+The row asks the greatest loop bandwidth over every channel, with the band, pump and preset
+codes that the logic picks at the corner, to stay at or under 4 MHz. Each figure is from
+the ``model`` bench (model built from the corner's block runs, schematic transistor runs).
+
+.. list-table:: Attempts
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - No.
+     - What was tried
+     - Figure
+     - Why it fell short
+   * - 1
+     - The logic's trim from two counts 100 mV apart and a third count at the secant's
+       lock voltage (whole sign-off run of 811e270).
+     - 4.492 MHz (typical), 4.464 MHz (slow), 3.493 MHz (fast).
+     - The secant's gain stands off the gain at the lock voltage where a band's curve
+       bends, so some pump codes come out high.
+   * - 2
+     - The trim's two counts centred on the code that a first short count predicts, with
+       the judge at KVCO over +-10 mV (whole sign-off run of ee65bad).
+     - 5.084 MHz (typical, I 4, F 52, pump code 6), 4.733 MHz (slow), 6.470 MHz (fast,
+       I 4, F 19, pump code 9, KVCO 3.271 GHz/V).
+     - The pair spans 100 mV, and on a band's steep part its gain stands well below KVCO
+       at the lock voltage, so the pump code comes out high. Only 262 of 320 channels at
+       typical and 231 at slow land within one code of the judge.

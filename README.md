@@ -143,13 +143,14 @@ clocks, and a load on `near`), 276 transistors in all. The whole loop holds 460.
 
 The model rows take the band, pump and preset codes that the logic's own calibration
 picks for every channel, KVCO over 10 mV on each side of the lock voltage, and the pump's
-charge law at a converged step. The greatest bandwidth misses at every corner (5.084,
-4.733 and 6.470 MHz at typical, slow and fast). The trim takes the ring's gain from two
+charge law at a converged step. All figures in this section come from the whole sign-off
+run of ee65bad unless they name another run. The greatest bandwidth misses at every corner
+(5.084, 4.733 and 6.470 MHz at typical, slow and fast, `model` bench). The trim takes the ring's gain from two
 counts 100 mV apart centred on the predicted lock code, and where the lock voltage sits on
 a band's steep part that gain stands below KVCO at the lock voltage, so the pump code comes
 out high. The logic bench's own trim cases land within one code of the code that KVCO over
 +-10 mV gives, but around the model only 262 of the 320 channels at typical and 231 at slow
-do. The pump codes in use run 2 to 16 at typical, 4 to 19 at slow and 1 to 16 at fast, so
+do (`demtic_logic` in Icarus around the model, by hand). The pump codes in use run 2 to 16 at typical, 4 to 19 at slow and 1 to 16 at fast, so
 fast lacks two codes of margin at the floor; the trim range is not yet re-centred.
 
 The fractional spur misses at every corner (-29.38, -26.56 and -31.24 dBc). The converged
@@ -158,11 +159,13 @@ stands 7.8 to 10.0 % above its DC current, so the loop works across a bend at ze
 error, which the offset of fractional mode is meant to avoid. That offset is not built.
 
 The pump stays biased while disabled, and `en` gates each unit's switch through a NAND
-gate. Its replica stands 0.19, 2.75 and 0.56 mV off the output 152 ns after the enable,
+gate. Its replica stands 0.19, 2.75 and 0.56 mV off the output 152 ns after the enable
+(`cp` bench, schematic transistor runs),
 against a goal of 5 mV, but with `en` low and code 31 it still leaks 78.7 nA at slow
 (through the off unit switches at 105 C) against a goal of 50 nA.
 
-The settling runs hold within 20 ps in 834.5 to 958.5 ns at 6.0 GHz and are set by the
+The settling runs (behavioural ring, the rest as transistors) hold within 20 ps in 834.5
+to 958.5 ns at 6.0 GHz and are set by the
 run's 0.5 ns start error, whose charge on C1 leaves the error overshooting before it
 decays over about 0.55 us. The settling deck costs 0.86 s (typical) to 1.2 s (fast, 15 ps
 step) of CPU a nanosecond, so the 5.3125 GHz bench runs close to its 30 minutes.
