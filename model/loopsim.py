@@ -63,6 +63,12 @@ DETECTOR = {
     "fast":    (31e-12, 130e-12),
 }
 
+# Pump offset and up-side near window of fractional mode. Both are design
+# targets, not measurements, and serve until the pump and detector runs
+# give them.
+BLEED        = 0.125             # offset current over the pump current
+WINDOW_FRAC  = 1.0e-9            # s
+
 NEWTON_STEPS = 30
 NEWTON_TIME  = 1e-18             # s
 
@@ -99,16 +105,18 @@ def _flag(value, name):
 
 @dataclass(frozen=True)
 class CornerData:
-    name:   str
-    vdd:    float
-    rscale: float
-    cscale: float
-    volts:  np.ndarray           # (levels,)
-    hertz:  np.ndarray           # (bands, levels)
-    reset:  float                # s, PFD reset pulse
-    window: float                # s, near window
-    dac:    tuple = None         # V, measured preset levels by code, or None for the ideal DAC
-    pump:   tuple = None         # A, measured pump currents by code, or None for the nominal pump
+    name:        str
+    vdd:         float
+    rscale:      float
+    cscale:      float
+    volts:       np.ndarray             # (levels,)
+    hertz:       np.ndarray             # (bands, levels)
+    reset:       float                  # s, PFD reset pulse
+    window:      float                  # s, near window
+    dac:         tuple = None           # V, measured preset levels by code, or None for the ideal DAC
+    pump:        tuple = None           # A, measured pump currents by code, or None for the nominal pump
+    window_frac: float = WINDOW_FRAC    # s, up-side near window with frac high
+    bleed:       float = BLEED          # offset current over the pump current with frac high
 
     def __post_init__(self):
         object.__setattr__(self, "levels", tuple(float(value) for value in self.volts))
@@ -126,15 +134,26 @@ class CornerData:
             if len(currents) != PUMP_CODES or not all(math.isfinite(value) and value > 0 for value in currents):
                 raise ValueError(f"pump must hold {PUMP_CODES} positive currents")
             object.__setattr__(self, "pump", currents)
+        window_frac, bleed = float(self.window_frac), float(self.bleed)
+        if not (math.isfinite(window_frac) and self.reset < window_frac < REFERENCE):
+            raise ValueError(f"fractional near window {self.window_frac!r} s must lie between "
+                             f"the reset pulse and {REFERENCE:g} s")
+        if not (math.isfinite(bleed) and 0 <= bleed < 1):
+            raise ValueError(f"bleed {self.bleed!r} must lie in 0 to 1 of the pump current")
+        object.__setattr__(self, "window_frac", window_frac)
+        object.__setattr__(self, "bleed", bleed)
 
     @classmethod
-    def measured(cls, name, vdd, rscale, cscale, volts, curves, dac, reset=None, window=None):
+    def measured(cls, name, vdd, rscale, cscale, volts, curves, dac, reset=None, window=None, *,
+                 window_frac=None, bleed=None):
         """Corner data from curves measured in a bench: {band: frequencies at volts}.
 
         Bands left out of `curves` raise MissingBand when a run reaches them.
         `reset` and `window` (s) are the PFD's reset pulse and near window
         measured at the corner; both or neither must be given, and neither
-        takes the DETECTOR table.
+        takes the DETECTOR table. `window_frac` (s) and `bleed` are the
+        up-side window and the pump offset of fractional mode, and None
+        takes WINDOW_FRAC or BLEED.
         """
         if (reset is None) != (window is None):
             raise ValueError("give both the reset pulse and the near window, or neither")
@@ -153,7 +172,9 @@ class CornerData:
                 raise ValueError(f"band {band}: need {len(volts)} rising frequencies")
             hertz[_whole(band, "band", 0, BANDS - 1)] = row
         return cls(name, float(vdd), float(rscale), float(cscale), np.asarray(volts, dtype=float),
-                   hertz, reset, window, tuple(dac))
+                   hertz, reset, window, tuple(dac),
+                   window_frac=WINDOW_FRAC if window_frac is None else window_frac,
+                   bleed=BLEED if bleed is None else bleed)
 
     @classmethod
     def load(cls, name, path=None):
@@ -356,6 +377,7 @@ class Controls:
     div_rst: bool
     pfd_rst: bool
     cp_en:   bool
+    frac:    bool
     preset:  bool
     k:       int
 
@@ -364,19 +386,20 @@ class Controls:
         _whole(self.icp, "icp", 0, PUMP_CODES - 1)
         _whole(self.code, "code", 0, CODES - 1)
         _whole(self.k, "k", 0, 7)
-        for name in ("div_rst", "pfd_rst", "cp_en", "preset"):
+        for name in ("div_rst", "pfd_rst", "cp_en", "frac", "preset"):
             _flag(getattr(self, name), name)
 
 
 @dataclass(frozen=True)
 class Cycle:
-    start:     float             # s
-    pclk:      np.ndarray        # s, rising edges
-    fb:        np.ndarray        # s, rising edges
-    near:      bool
-    vctrl:     float             # V
-    frequency: float             # Hz
-    error:     float             # s, fb less ref, or None
+    start:          float        # s
+    pclk:           np.ndarray   # s, rising edges
+    fb:             np.ndarray   # s, rising edges
+    near:           bool
+    vctrl:          float        # V, at the cycle's end
+    frequency:      float        # Hz, at the cycle's end
+    error:          float        # s, fb less ref, or None
+    mean_frequency: float        # Hz, ring cycles over the reference cycle
 
 
 # ----------------------------------------------------------------------------
@@ -475,6 +498,11 @@ class Loop:
     first edge. `words` (a sequence of k by period after the release, period 0
     first, the modulator's sequence for example) then gives every period its
     own word in place of Controls.k. near is low while pfd_rst is high.
+
+    With frac high, the pump draws `bleed` of its current from the filter for
+    the whole cycle while it is enabled and the filter is released, and near
+    judges the up pulse against `window_frac` and the down pulse against
+    `window`.
     """
 
     def __init__(self, corner, seed=1, start_error=0.0, words=None):
@@ -566,7 +594,10 @@ class Loop:
     def _reset(self):
         up_width = self.reset_at - self.up_since
         down_width = self.reset_at - self.down_since
-        self.near = max(up_width, down_width) <= self.corner.window
+        if self.controls.frac:
+            self.near = up_width <= self.corner.window_frac and down_width <= self.corner.window
+        else:
+            self.near = max(up_width, down_width) <= self.corner.window
         error = self.down_since - self.up_since
         self.up = self.down = False
         self.up_since = self.down_since = self.reset_at = None
@@ -575,7 +606,11 @@ class Loop:
     def _current(self, controls):
         if not controls.cp_en or controls.preset:
             return 0.0
-        return self.corner.pump_current(controls.icp) * (int(self.up) - int(self.down))
+        pump = self.corner.pump_current(controls.icp)
+        current = pump * (int(self.up) - int(self.down))
+        if controls.frac:
+            current -= self.corner.bleed * pump
+        return current
 
     # ------------------------------------------------------------------
     # One piece of constant current
@@ -626,6 +661,7 @@ class Loop:
         if self._apply(controls):
             self._ref_edge(start)
 
+        began = self.phase
         pclk, fb, error = [], [], None
         now = start
         while now < end:
@@ -663,4 +699,4 @@ class Loop:
         self.count += 1
         volts = self.vctrl_now()
         return Cycle(start, np.array(pclk), np.array(fb), bool(self.near), volts,
-                     self.frequency(volts), error)
+                     self.frequency(volts), error, (self.phase - began) / REFERENCE)

@@ -44,7 +44,8 @@ module demtic_logic #(
     output logic        pfd_rst,
     output logic        cp_en,
     output logic        preset,
-    output logic        presetb
+    output logic        presetb,
+    output logic        frac
 );
 
     localparam int COUNT_WIDTH = 13;
@@ -110,6 +111,9 @@ module demtic_logic #(
         .result_trim   (result_trim),
         .result_code   (result_code)
     );
+
+    // The lock detector's mode bit, which the modulator takes a few fb edges later
+    assign frac = fractional;
 
     // ------------------------------------------------------------------------
     // Sequencer

@@ -16,7 +16,7 @@ from loop_driver import Driver  # noqa: E402
 
 def controls(band=20, code=128, open_loop=True):
     return loopsim.Controls(band=band, icp=10, code=code, div_rst=open_loop, pfd_rst=open_loop,
-                            cp_en=not open_loop, preset=open_loop, k=4)
+                            cp_en=not open_loop, frac=False, preset=open_loop, k=4)
 
 
 def edges_of(driver, cycles, settings):

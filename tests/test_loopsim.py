@@ -2,6 +2,7 @@
 # test_loopsim.py    known-answer tests of the time-domain loop model
 # ============================================================================
 
+import dataclasses
 import math
 import time
 
@@ -24,14 +25,14 @@ PRESET_WAIT  = 200           # cycles of preset from 0 V before the release
 RUN          = 1000          # cycles after the release
 
 
-def open_controls(band=16, icp=10, code=128, k=4):
+def open_controls(band=16, icp=10, code=128, k=4, frac=False):
     return Controls(band=band, icp=icp, code=code, div_rst=True, pfd_rst=True,
-                    cp_en=False, preset=True, k=k)
+                    cp_en=False, frac=frac, preset=True, k=k)
 
 
-def closed_controls(band=16, icp=10, code=128, k=4, cp_en=True, preset=False):
+def closed_controls(band=16, icp=10, code=128, k=4, cp_en=True, preset=False, frac=False):
     return Controls(band=band, icp=icp, code=code, div_rst=False, pfd_rst=False,
-                    cp_en=cp_en, preset=preset, k=k)
+                    cp_en=cp_en, frac=frac, preset=preset, k=k)
 
 
 def run(loop, controls, cycles):
@@ -198,7 +199,7 @@ def test_released_fb_period_is_exact(k):
     loop = loopsim.Loop(corner, seed=2)
     run(loop, open_controls(k=k), 400)
     released = Controls(band=16, icp=10, code=128, div_rst=False, pfd_rst=True, cp_en=False,
-                        preset=True, k=k)
+                        frac=False, preset=True, k=k)
     cycles = run(loop, released, 200)
     assert all(len(cycle.pclk) == 0 for cycle in cycles)
     edges = np.concatenate([cycle.fb for cycle in cycles])
@@ -217,7 +218,7 @@ def test_words_set_each_period():
     loop = loopsim.Loop(corner, seed=2, words=words)
     run(loop, open_controls(k=7), 400)
     released = Controls(band=16, icp=10, code=128, div_rst=False, pfd_rst=True, cp_en=False,
-                        preset=True, k=7)
+                        frac=False, preset=True, k=7)
     cycles = run(loop, released, 300)
     edges = np.concatenate([cycle.fb for cycle in cycles])
     counts = np.diff(np.concatenate([[cycles[0].start], edges])) * corner.hertz[16, 3]
@@ -405,21 +406,26 @@ def test_offset_moves_the_lock_voltage():
     assert pushed[-1].frequency == pytest.approx(6.0e9, abs=0.5e6)
 
 
-def fractional_run(words):
+def fractional_run(words, frac=False):
     integer, fraction = 1, 40
     corner = loopsim.CornerData.load("typical")
     trim = loopsim.model_trim(corner, integer, fraction, True)
     loop = loopsim.Loop(corner, seed=1, start_error=START_ERROR, words=words)
-    run(loop, open_controls(trim.band, trim.icp, trim.code, 1 + integer), PRESET_WAIT)
-    return [loop.cycle(closed_controls(trim.band, trim.icp, trim.code, 1 + integer)) for _ in range(5000)]
+    run(loop, open_controls(trim.band, trim.icp, trim.code, 1 + integer, frac), PRESET_WAIT)
+    closed = closed_controls(trim.band, trim.icp, trim.code, 1 + integer, frac=frac)
+    return trim, [loop.cycle(closed) for _ in range(5000)]
+
+
+def mash_words(integer, fraction, count):
+    steps = mash.sequence(integer, fraction, count)
+    return [1 + integer] * 2 + [1 + integer + int(step) for step in steps]
 
 
 def test_fractional_lock_mean_division():
     # period j after the release takes c[j - 2], and periods 0 and 1 take c = 0
     integer, fraction = 1, 40
-    steps = mash.sequence(integer, fraction, 6000)
-    words = [1 + integer] * 2 + [1 + integer + int(step) for step in steps]
-    cycles = fractional_run(words)
+    words = mash_words(integer, fraction, 6000)
+    _, cycles = fractional_run(words)
     window = cycles[1000:]
 
     times = np.concatenate([cycle.fb for cycle in window])
@@ -437,6 +443,147 @@ def test_fractional_lock_mean_division():
     assert len(times) >= len(window) - 2
     assert division == pytest.approx(expected, abs=1e-4 * expected)
     assert np.max(np.abs(errors)) < 1e-9
+
+
+# ----------------------------------------------------------------------------
+# Fractional offset
+# ----------------------------------------------------------------------------
+
+def with_offset(name, bleed=loopsim.BLEED, pump=None):
+    corner = loopsim.CornerData.load(name)
+    return dataclasses.replace(corner, bleed=bleed, pump=pump)
+
+
+@pytest.mark.parametrize("name, bleed", [("typical", 0.125), ("slow", 0.125), ("typical", 0.0625)])
+def test_offset_locks_late_by_bleed_times_the_period(name, bleed):
+    # the offset drains bleed I T a cycle, which the up pulse returns in the
+    # error alone, so the loop settles with fb late by bleed T
+    corner = with_offset(name, bleed)
+    trim = loopsim.model_trim(corner, INTEGER, 0, False)
+    errors = {}
+    for frac in (False, True):
+        loop = loopsim.Loop(corner, seed=1, start_error=START_ERROR)
+        run(loop, open_controls(trim.band, trim.icp, trim.code, 4, frac), PRESET_WAIT)
+        cycles = run(loop, closed_controls(trim.band, trim.icp, trim.code, 4, frac=frac), 2 * RUN)
+        errors[frac] = np.array([cycle.error for cycle in cycles[-200:]])
+        assert all(cycle.near for cycle in cycles[-200:])
+    expected = bleed * loopsim.REFERENCE
+    print(f"\n{name}, bleed {bleed}: lock error {errors[True].mean() * 1e12:.3f} ps with frac, "
+          f"{errors[False].mean() * 1e12:.3f} ps without, against {expected * 1e12:.1f} ps")
+    assert errors[True] == pytest.approx(expected, abs=1e-12)
+    assert np.max(np.abs(errors[False])) < 1e-12
+
+
+def test_offset_in_fractional_lock_keeps_to_the_up_side():
+    integer, fraction = 1, 40
+    trim, cycles = fractional_run(mash_words(integer, fraction, 6000), frac=True)
+    window = cycles[1000:]
+    errors = np.array([cycle.error for cycle in window if cycle.error is not None])
+    mean = np.mean([cycle.mean_frequency for cycle in window])
+    sampled = np.mean([cycle.frequency for cycle in window])
+    print(f"\nfractional I = 1, F = 40 with frac: phase error {errors.min() * 1e12:.0f} to "
+          f"{errors.max() * 1e12:.0f} ps, mean {errors.mean() * 1e12:.1f} ps; mean frequency "
+          f"{(mean - trim.target) / 1e3:+.2f} kHz off, end-of-cycle sample {(sampled - trim.target) / 1e3:+.1f} kHz")
+    assert errors.mean() == pytest.approx(0.5e-9, abs=5e-12)
+    assert errors.min() > 0 and errors.max() < 1e-9
+    assert all(cycle.near for cycle in window)
+    assert mean == pytest.approx(trim.target, abs=5e3)
+
+
+def filter_charge(loop):
+    corner = loop.corner
+    nodes = loop.filter.nodes(loop.modes)
+    capacitance = np.array([loopsim.C2, loopsim.C1, loopsim.C3]) * corner.cscale
+    return float(capacitance @ nodes)
+
+
+# measured pump table: code 10 at 60 uA, 1.33 times the nominal 45 uA
+PUMP_TABLE = tuple(5e-6 * (2 + code) for code in range(loopsim.PUMP_CODES))
+
+
+@pytest.mark.parametrize("cp_en, frac, drawn", [(True, True, 0.125 * 60e-6), (True, False, 0.0),
+                                                 (False, True, 0.0)])
+def test_offset_charge_without_pulses(cp_en, frac, drawn):
+    # pfd_rst holds both pulses off, so only the offset moves the filter's charge
+    corner = with_offset("typical", pump=PUMP_TABLE)
+    loop = loopsim.Loop(corner, seed=1)
+    run(loop, open_controls(code=160), PRESET_WAIT)
+    held = Controls(band=16, icp=10, code=160, div_rst=True, pfd_rst=True, cp_en=cp_en, frac=frac,
+                    preset=False, k=4)
+    loop.cycle(held)
+    before = filter_charge(loop)
+    run(loop, held, 50)
+    moved = filter_charge(loop) - before
+    assert moved == pytest.approx(-drawn * 50 * loopsim.REFERENCE, rel=1e-6, abs=1e-19)
+
+
+def test_offset_off_while_preset():
+    corner = with_offset("typical")
+    loop = loopsim.Loop(corner, seed=1)
+    pumped = Controls(band=16, icp=10, code=160, div_rst=True, pfd_rst=True, cp_en=True, frac=True,
+                      preset=True, k=4)
+    cycles = run(loop, pumped, 300)
+    assert cycles[-1].vctrl == pytest.approx(corner.preset_level(160), abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["typical", "slow"])
+def test_near_per_side_with_frac(name):
+    # the ring held one to two codes above the lock voltage runs fast, so the
+    # error sweeps from +1.3 ns through zero to below -0.5 ns
+    corner = loopsim.CornerData.load(name)
+    reset, window = DETECTOR[name]
+    trim = loopsim.model_trim(corner, INTEGER, 0, False)
+    code = math.ceil(trim.voltage * loopsim.CODE_SPAN / corner.vdd - loopsim.CODE_BASE) + 1
+    seen = {}
+    for frac in (False, True):
+        loop = loopsim.Loop(corner, seed=1, start_error=1.3e-9)
+        run(loop, open_controls(trim.band, trim.icp, code, 4), PRESET_WAIT)
+        held = closed_controls(trim.band, trim.icp, code, 4, cp_en=False, preset=True, frac=frac)
+        seen[frac] = [(cycle.error, cycle.near) for cycle in run(loop, held, 700)
+                      if cycle.error is not None]
+
+    def up_side(error):
+        return error + reset <= loopsim.WINDOW_FRAC
+
+    def down_side(error):
+        return -error + reset <= window
+
+    assert [near for _, near in seen[True]] == [
+        up_side(error) if error >= 0 else down_side(error) for error, _ in seen[True]]
+    assert [near for _, near in seen[False]] == [
+        abs(error) + reset <= window for error, _ in seen[False]]
+
+    regions = {(error > 0, abs(error) + reset > window, near) for error, near in seen[True]}
+    late_wide = [near for error, near in seen[True] if window < error + reset <= loopsim.WINDOW_FRAC]
+    assert late_wide and all(late_wide)
+    assert (True, True, False) in regions and (False, True, False) in regions
+    assert (False, False, True) in regions
+
+
+def test_offset_figures_of_the_corner_data():
+    loaded = loopsim.CornerData.load("typical")
+    assert (loaded.window_frac, loaded.bleed) == (1.0e-9, 0.125)
+    dac = [0.15 + code * 0.7 / 448 for code in range(256)]
+    curves = {20: [6e9 + (volts - 0.35) * 1.5e9 for volts in VOLTS]}
+    default = loopsim.CornerData.measured("typical", 0.7, 1.0, 1.0, VOLTS, curves, dac)
+    assert (default.window_frac, default.bleed) == (1.0e-9, 0.125)
+    given = loopsim.CornerData.measured("typical", 0.7, 1.0, 1.0, VOLTS, curves, dac,
+                                        window_frac=0.9e-9, bleed=0.11)
+    assert (given.window_frac, given.bleed) == (0.9e-9, 0.11)
+    for window_frac, bleed in ((float("nan"), 0.125), (30e-12, 0.125), (4e-9, 0.125),
+                               (1e-9, -0.01), (1e-9, 1.0), (1e-9, float("nan")), (1e-9, "one")):
+        with pytest.raises(ValueError):
+            loopsim.CornerData.measured("typical", 0.7, 1.0, 1.0, VOLTS, curves, dac,
+                                        window_frac=window_frac, bleed=bleed)
+
+
+def test_mean_frequency_of_a_held_ring():
+    corner = loopsim.CornerData.load("typical")
+    loop = loopsim.Loop(corner, seed=3)
+    cycles = run(loop, open_controls(code=128), 400)
+    expected = float(corner.frequency(16, corner.preset_level(128)))
+    assert cycles[-1].mean_frequency == pytest.approx(expected, rel=1e-9)
+    assert cycles[-1].frequency == pytest.approx(expected, rel=1e-9)
 
 
 # ----------------------------------------------------------------------------
@@ -554,7 +701,13 @@ def test_bad_controls_are_refused():
         open_controls(code=256)
     assert open_controls(code=255).code == 255
     with pytest.raises(ValueError, match="cp_en"):
-        Controls(band=1, icp=1, code=1, div_rst=True, pfd_rst=True, cp_en=1, preset=True, k=1)
+        Controls(band=1, icp=1, code=1, div_rst=True, pfd_rst=True, cp_en=1, frac=False,
+                 preset=True, k=1)
+    with pytest.raises(ValueError, match="frac"):
+        Controls(band=1, icp=1, code=1, div_rst=True, pfd_rst=True, cp_en=True, frac=1,
+                 preset=True, k=1)
+    with pytest.raises(TypeError, match="frac"):
+        Controls(band=1, icp=1, code=1, div_rst=True, pfd_rst=True, cp_en=True, preset=True, k=1)
 
 
 # ----------------------------------------------------------------------------

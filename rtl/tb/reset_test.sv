@@ -25,6 +25,7 @@ module reset_test;
     logic        cp_en;
     logic        preset;
     logic        presetb;
+    logic        frac;
 
     demtic_logic dut (.*);
 
@@ -61,7 +62,7 @@ module reset_test;
         unknown += unknown_bits(16'(icp), 5);
         unknown += unknown_bits(16'(code), 8);
         unknown += unknown_bits(16'(k), 3);
-        unknown += unknown_bits(16'({div_rst, pfd_rst, cp_en, preset, presetb}), 5);
+        unknown += unknown_bits(16'({div_rst, pfd_rst, cp_en, preset, presetb, frac}), 6);
 
         // rdata holds the register addressed at the last rising edge
         for (int a = 0; a < 8; a++) begin

@@ -25,7 +25,8 @@ def corner_from(spec):
     curves = {int(band): row for band, row in spec["curves"].items()}
     return loopsim.CornerData.measured(spec["corner"], spec["vdd"], spec["rscale"], spec["cscale"],
                                        spec["volts"], curves, spec["dac"], reset=spec.get("reset"),
-                                       window=spec.get("window"))
+                                       window=spec.get("window"),
+                                       window_frac=spec.get("window_frac"), bleed=spec.get("bleed"))
 
 
 async def one_channel(dut, corner, spec, integer, fraction, fractional):

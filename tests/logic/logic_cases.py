@@ -101,6 +101,18 @@ def mean_frequency_error(driver, goal, cycles=BLOCK):
     return abs(np.mean([hertz for *_, hertz in driver.history[-cycles:]]) - goal) / 1e6
 
 
+def mean_phase_error(driver, cycles):
+    errors = [error for _, _, error, _ in driver.history[-cycles:] if error is not None]
+    return float(np.mean(errors)) * 1e12 if errors else None
+
+
+def frac_misses(driver, fractional, start=0):
+    """Cycles from `start` whose frac disagrees with the mode: every cycle in
+    integer mode, every cycle with the pump on in fractional mode."""
+    return sum(1 for snapshot, *_ in driver.history[start:]
+               if (snapshot.cp_en or not fractional) and snapshot.frac != int(fractional))
+
+
 async def hold_without_loss(driver, results, cycles=HOLD):
     first = len(driver.history)
     await driver.run(cycles)
@@ -108,6 +120,9 @@ async def hold_without_loss(driver, results, cycles=HOLD):
                for snapshot, *_ in driver.history[first:])
     results.check("lost_lock", int(lost), ("equal", 0))
     results.check("near_share", round(near_share(driver, cycles), 4), ("info", None))
+    error = mean_phase_error(driver, cycles)
+    results.check("mean_phase_error_ps", None if error is None else round(error, 1),
+                  ("info", None), "ps")
 
 
 async def lock_case(dut, name, corner_name, integer, fraction, fractional, check_trim=True):
@@ -150,6 +165,8 @@ async def lock_case(dut, name, corner_name, integer, fraction, fractional, check
     await hold_without_loss(driver, results)
     results.check("frequency_error_mhz", round(mean_frequency_error(driver, goal), 3),
                   ("max", 0.5), "MHz")
+    results.check("frac_against_mode", frac_misses(driver, fractional, first), ("equal", 0),
+                  "cycles")
     dut._log.info(f"{name}: {driver.reruns} periods run again with a corrected count word")
     results.write()
     return driver
@@ -203,10 +220,12 @@ async def locked_driver(dut, name, corner_name="typical", channel=(3, 0, False))
 async def switch_case(dut, name, before, after):
     """Locked on `before`, the channel and mode of `after` are written without a restart."""
     driver, results = await locked_driver(dut, name, channel=before)
+    results.check("frac_before_switch", frac_misses(driver, before[2]), ("equal", 0), "cycles")
     integer, fraction, fractional = after
     first = len(driver.history)
     await driver.write(CHANNEL, integer << 6 | fraction)
     await driver.write(CTRL, ENABLE | (FRACTIONAL if fractional else 0))
+    switched = len(driver.history)
     await driver.run(LOCK_LIMIT // 2)
     statuses = [snapshot.status for snapshot, *_ in driver.history[first:] if snapshot.status is not None]
     unlocked = sum(1 for status in statuses if not status & LOCKED_BIT)
@@ -221,6 +240,8 @@ async def switch_case(dut, name, before, after):
     goal = target(integer, fraction if fractional else 0)
     results.check("frequency_error_mhz", round(mean_frequency_error(driver, goal), 3),
                   ("max", 0.5), "MHz")
+    results.check("frac_after_switch", frac_misses(driver, fractional, switched), ("equal", 0),
+                  "cycles")
     results.write()
 
 
@@ -433,7 +454,8 @@ async def restart_case(dut, name, channel):
 
 @cocotb.test()
 async def restart(dut):
-    _, results = await restart_case(dut, "restart", (3, 0, False))
+    driver, results = await restart_case(dut, "restart", (3, 0, False))
+    results.check("frac_against_mode", frac_misses(driver, False), ("equal", 0), "cycles")
     results.write()
 
 
@@ -443,12 +465,13 @@ async def restart_fractional(dut):
     await hold_without_loss(driver, results)
     results.check("frequency_error_mhz", round(mean_frequency_error(driver, target(1, 40)), 3),
                   ("max", 0.5), "MHz")
+    results.check("frac_against_mode", frac_misses(driver, True), ("equal", 0), "cycles")
     results.write()
 
 
 def reset_misses(snapshot):
     expected = {"band": 16, "icp": 10, "code": loopsim.MID_CODE, "k": 1, "div_rst": 1,
-                "pfd_rst": 1, "cp_en": 0, "preset": 1, "presetb": 0}
+                "pfd_rst": 1, "cp_en": 0, "preset": 1, "presetb": 0, "frac": 0}
     return [f"{name} {getattr(snapshot, name)} after reset, expected {value}"
             for name, value in expected.items() if getattr(snapshot, name) != value]
 

@@ -31,7 +31,7 @@ ENABLE, FRACTIONAL, BAND_OVERRIDE, TRIM_OVERRIDE, RESTART = 1, 2, 4, 8, 16
 OFF, BIAS, SEARCH, TRIMMING, PRESETTING, LOCKING, LOCKED, FAILED = range(8)
 
 OUTPUTS = ("band", "icp", "code", "k", "div_rst", "pfd_rst", "cp_en", "preset",
-           "presetb", "rdata")
+           "presetb", "frac", "rdata")
 
 
 class DriverError(RuntimeError):
@@ -50,6 +50,7 @@ class Snapshot:
     cp_en:   int
     preset:  int
     presetb: int
+    frac:    int
     rdata:   int
     addr:    int
 
@@ -169,8 +170,8 @@ class Driver:
         controls = loopsim.Controls(band=snapshot.band, icp=snapshot.icp, code=snapshot.code,
                                     div_rst=bool(snapshot.div_rst),
                                     pfd_rst=bool(snapshot.pfd_rst),
-                                    cp_en=bool(snapshot.cp_en), preset=bool(snapshot.preset),
-                                    k=snapshot.k)
+                                    cp_en=bool(snapshot.cp_en), frac=bool(snapshot.frac),
+                                    preset=bool(snapshot.preset), k=snapshot.k)
         saved = self.prepare_words(snapshot)
         phase = self.loop.phase
         model = self.loop.cycle(controls)
@@ -178,7 +179,9 @@ class Driver:
         if self.released and self.loop.periods != self.edges + len(model.fb):
             raise DriverError(f"model counts {self.loop.periods} fb periods, the driver "
                               f"{self.edges + len(model.fb)}")
-        self.history.append((snapshot, model.near, model.error, model.frequency))
+        # The cycle's mean frequency, because the pump's offset in fractional
+        # mode leaves a sawtooth on the control that biases the end sample low
+        self.history.append((snapshot, model.near, model.error, model.mean_frequency))
 
         self.schedule(t + HALF_PS, "ref_clk", 0)
         self.schedule(t + HALF_PS, "bus", self.bus)
