@@ -73,13 +73,20 @@ class Codes:
 
 
 def corner_spec(corner, curves, levels, detector=None):
-    """The corner data of a logic run; `detector` is (reset pulse, near window) in s, or None."""
+    """The corner data of a logic run.
+
+    `detector` is None, (reset pulse, near window) in s, or those two with the
+    up side's near window with frac high (s) and the offset's share of the
+    pump current."""
     spec = {"corner": corner.name, "vdd": corner.vdd, "rscale": header_param(corner, "rscale"),
             "cscale": header_param(corner, "cscale"), "volts": list(CURVE_VOLTS),
             "curves": {str(band): list(curve.hertz) for band, curve in curves.items()},
             "dac": [float(level) for level in levels], "seed": SEED}
     if detector is not None:
-        spec["reset"], spec["window"] = (float(value) for value in detector)
+        names = ("reset", "window", "window_frac", "bleed")[:len(detector)]
+        if len(detector) not in (2, 4):
+            raise CalibrationError(f"the detector takes 2 or 4 values, got {len(detector)}")
+        spec.update((name, float(value)) for name, value in zip(names, detector))
     return spec
 
 

@@ -208,7 +208,7 @@ Cout out vss {cwire}
 """
 
 PORTS = ("vdd vss ref band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 "
-         "code7 code6 code5 code4 code3 code2 code1 code0 k2 k1 k0 div_rst pfd_rst cp_en preset presetb "
+         "code7 code6 code5 code4 code3 code2 code1 code0 k2 k1 k0 div_rst pfd_rst cp_en frac preset presetb "
          "clk div2_q fb near")
 
 SETTLE     = "settle"
@@ -286,8 +286,9 @@ def deck(corner, title, loop, setting, topfile, phase, timing, state=None, metho
             + _bits("code", setting.preset, trim.PRESET_BITS):
         parts += _driven(name, high)
 
-    parts += ["* pump on, preset open"]
-    parts += _driven("cp_en", True) + _driven("preset", False) + _driven("presetb", True)
+    parts += ["* pump on, its offset in fractional mode, preset open"]
+    parts += _driven("cp_en", True) + _driven("frac", loop.fractional)
+    parts += _driven("preset", False) + _driven("presetb", True)
 
     parts += ["* counter and PFD reset"]
     parts += _driven("div_rst", wave=_step(True, COUNTER_RELEASE)) if tran else _driven("div_rst", True)

@@ -99,11 +99,11 @@ Vvdd vdd 0 {{vdd}}
 Vvss vss 0 0
 
 * inputs
-{clock("ref", reference)}{clock("fb", feedback)}{logic("rst", f"pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {{vdd}})")}{level("en", True)}{bits}
+{clock("ref", reference)}{clock("fb", feedback)}{logic("rst", f"pwl(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {{vdd}})")}{level("en", True)}{level("frac", False)}{bits}
 * blocks
 Xbias vdd vss iref_cp iref_dac bias
-Xcp vdd vss en up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref_cp out cp
-Xpfd vdd vss rst ref fb up upb dn dnb near pfd
+Xcp vdd vss en frac up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref_cp out cp
+Xpfd vdd vss rst frac ref fb up upb dn dnb near pfd
 Xnear near near_load vdd vss logic
 Vdac vdd iref_dac 0
 Vout out 0 {HELD_OUTPUT}

@@ -124,11 +124,11 @@ NETS = {
     "vset": {**SUPPLIES, **{f"code{bit}": f"code{bit}" for bit in range(trim.PRESET_BITS)},
              "iref_dac": "iref_dac",
              "out": "vset_out"},
-    "cp":   {**SUPPLIES, **{name: name for name in ("en", "up", "upb", "dn", "dnb")},
+    "cp":   {**SUPPLIES, **{name: name for name in ("en", "frac", "up", "upb", "dn", "dnb")},
              **{f"icp{bit}": f"icp{bit}" for bit in range(5)}, "iref": "iref_cp", "out": "cp_out"},
     "lpf":  {**SUPPLIES, "in": "cp_out", "out": "vctrl", "preset": "preset", "presetb": "presetb",
              "vset": "vset_out"},
-    "pfd":  {**SUPPLIES, **{name: name for name in ("rst", "ref", "fb", "up", "upb", "dn", "dnb", "near")}},
+    "pfd":  {**SUPPLIES, **{name: name for name in ("rst", "frac", "ref", "fb", "up", "upb", "dn", "dnb", "near")}},
 }
 
 # the filter's vdd pin reaches only its switches' wells, so a netlist from
@@ -389,7 +389,7 @@ def deck_head(corner, setting, ring, divider, start, divisions, title, banner):
 
 
 def settling_body(corner, text, setting, ring, divider, sequence, divisions, centre=0.0,
-                  margin=MONITOR_MARGIN):
+                  margin=MONITOR_MARGIN, frac=False):
     start = sequence.counter_start(divider.delay, divisions[0], setting.target)
     release = sequence.release
     wired = sorted({net for cell in NETS for net in NETS[cell].values()} - set(SUPPLIES)
@@ -415,6 +415,7 @@ def settling_body(corner, text, setting, ring, divider, sequence, divisions, cen
         "",
         "* pump on with the code change, its output held off by the PFD reset",
         logic("en", "en", 0, 1, CODE_CHANGE),
+        logic("frac", "frac", int(frac)),
         "",
         "* release: PFD reset off, preset switches open",
         logic("rst", "rst", 1, 0, release),
@@ -436,7 +437,7 @@ def settling_body(corner, text, setting, ring, divider, sequence, divisions, cen
     return "\n".join(parts) + "\n"
 
 
-def offset_body(corner, text, setting, ring, divider, sequence, divisions):
+def offset_body(corner, text, setting, ring, divider, sequence, divisions, frac=False):
     """The edges of the settling deck alone: ref and the ring model through their
     inverters into the PFD, released as in the settling run, with the control
     held at the lock voltage and the monitor's error beside them."""
@@ -451,6 +452,7 @@ def offset_body(corner, text, setting, ring, divider, sequence, divisions):
         "",
         "* PFD released, its pump outputs on their wires only",
         logic("rst", "rst", 1, 0, sequence.release),
+        logic("frac", "frac", int(frac)),
         instance(text, "pfd"),
         "Xnear near near_load vdd vss driver",
         monitor_error(setting, divider, sequence, divisions),
@@ -475,14 +477,14 @@ def monitor_residuals(time, waves, vdd, divisions, target):
     return errors - 1e-9 * np.interp(feedback, time, waves["v(error)"]) - steps
 
 
-def monitor_offset(corner, folder, text, setting, ring, divider, divisions):
+def monitor_offset(corner, folder, text, setting, ring, divider, divisions, frac=False):
     """(median, spread) of the monitor's residual against the edges, seconds.
 
     The monitor leaves out the inverters and the edge shapes between the
     sources and the PFD, so it is moved by this median before the run."""
     folder = Path(folder)
     sequence = Sequence(MONITOR_WAIT, MONITOR_CYCLES + 2)
-    body = offset_body(corner, text, setting, ring, divider, sequence, divisions)
+    body = offset_body(corner, text, setting, ring, divider, sequence, divisions, frac)
     state, _ = operating_point(body, folder, "offset_op")
     stop = sequence.first_feedback + (MONITOR_CYCLES + 0.5) * PERIOD
     step = FAST_STEP if corner.name == "fast" else MAX_STEP
@@ -724,6 +726,20 @@ def settling_run(corner, folder, loop, cycles=SETTLE_CYCLES):
     print(f"setting: pump code {setting.pump} (measured {setting.current * 1e6:.1f} uA), "
           f"ICP KVCO / N {setting.loop_gain * 1e6 / 1e9:.3f} uA GHz/V against {trim.LOOP_GAIN * 1e6 / 1e9:.3f}")
 
+    # In fractional mode the pump's offset holds the loop where the up
+    # pulse's charge matches the offset's; the difference of the two
+    # sources over the reset pulse moves that point by under 1 ps
+    frac = loop.fraction != 0
+    lock_offset = 0.0
+    if frac:
+        from sim import pump
+        up, down, offset = pump.offset_currents(corner, folder / "offset_currents", (setting.pump,),
+                                                setting.voltage)[setting.pump]
+        lock_offset = offset * PERIOD / up
+        clock.lap("offset current")
+        print(f"fractional offset: {offset * 1e6:.3f} uA against up {up * 1e6:.3f} uA at code {setting.pump} "
+              f"and {setting.voltage:.4f} V, lock expected {lock_offset * 1e12:.1f} ps late")
+
     wait, source = release_wait()
     sequence = Sequence(wait, cycles)
     divisions = loop.divisions(cycles + 10)
@@ -733,12 +749,13 @@ def settling_run(corner, folder, loop, cycles=SETTLE_CYCLES):
     print(f"divider: mean division {np.mean(divisions):.4f} over {divisions.size} periods")
 
     text = corner.netlist.read_text()
-    centre, spread = monitor_offset(corner, folder / "offset", text, setting, ring, divider, divisions)
+    centre, spread = monitor_offset(corner, folder / "offset", text, setting, ring, divider, divisions, frac)
     margin = spread + MONITOR_SLACK
     clock.lap("monitor offset run")
     print(f"phase monitor: centred by {centre * 1e12:+.2f} ps from its offset run "
           f"(spread {spread * 1e12:.2f} ps), bound {(BOUND - margin) * 1e12:.2f} ps")
-    body = settling_body(corner, text, setting, ring, divider, sequence, divisions, centre, margin)
+    body = settling_body(corner, text, setting, ring, divider, sequence, divisions, centre - lock_offset, margin,
+                         frac)
     state, voltages = operating_point(body, folder, f"{loop.name}_op")
     for node in ("vctrl", "xringdiv.dx", "xringdiv.p"):
         if node not in voltages:
@@ -771,6 +788,16 @@ def settling_run(corner, folder, loop, cycles=SETTLE_CYCLES):
         edges, errors = phase_record(time, waves, corner.vdd)
     except measure.MeasurementError as error:
         raise measure.MeasurementError(f"{error}; see {log}") from None
+
+    # In fractional mode the error is judged from the loop's own operating
+    # point, the mean over the last HOLD cycles
+    if frac:
+        if errors.size < HOLD:
+            raise measure.MeasurementError(f"{errors.size} fb edges, fewer than the {HOLD} of the hold; see {log}")
+        point = float(np.mean(errors[-HOLD:]))
+        print(f"fractional operating point: mean error of the last {HOLD} cycles {point * 1e12:+.2f} ps, "
+              f"{(point - lock_offset) * 1e12:+.2f} ps from the offset currents' estimate")
+        errors = errors - point
     if abs(edges[0] - sequence.reference_edge(sequence.first_index)) > PERIOD / 2:
         raise measure.MeasurementError(f"the first fb edge pairs with the ref edge at {edges[0] * 1e9:.2f} ns, "
                                        f"not the one after the release; see {log}")

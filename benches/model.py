@@ -14,7 +14,7 @@ import numpy as np
 from matplotlib.figure import Figure
 
 from model import channel, loopsim, mash, pll, trim
-from sim import blockruns, charge, dac, near_window, reuse, ringnoise, tuning
+from sim import blockruns, charge, dac, near_window, pump, reuse, ringnoise, tuning
 from sim.measure import MeasurementError
 from sim.spice import Corner, SimulationError
 
@@ -37,6 +37,8 @@ AFTER_LOCK  = 600                              # reference cycles run on after L
 NOISE_CODE  = 10                               # pump code of the noise run
 LAW_CHANNEL = (1, 40, True)                    # the charge law serves this channel's code and voltage
 GAIN_SPAN   = 40e-12                           # s, the law's slope near lock is fitted inside this
+OFFSET_CODES = (0, 10, 31)                     # pump codes of the offset's share
+SWING       = 0.45e-9                          # s, the modulator's phase swing either side
 PLOT        = "phase_noise.png"
 PLOT_SIZE   = 100_000
 GRID_STEP   = 10e-3                            # V, ring runs near the lock voltages
@@ -255,10 +257,16 @@ def measure(corner, folder):
     lap("PFD reset pulse")
     runs["near"] = near_window.near_window(corner, folder / "near")
     lap("PFD near window")
+    runs["near_frac"] = near_window.near_window(corner, folder / "near_frac", frac=True)
+    lap("PFD near window with frac high")
     runs["pumps"] = blockruns.pump_table(corner, folder / "pump")
     lap("pump currents of 32 codes")
+    runs["offsets"] = pump.offset_currents(corner, folder / "offset", OFFSET_CODES)
+    lap("fractional-mode offset currents")
     runs["noise"] = blockruns.pump_noise(corner, folder / "pump_noise", NOISE_CODE)
     lap(f"pump noise at code {NOISE_CODE}")
+    runs["offset_noise"] = blockruns.pump_noise(corner, folder / "offset_noise", NOISE_CODE, offset=True)
+    lap(f"offset noise at code {NOISE_CODE}")
     return runs
 
 
@@ -281,10 +289,13 @@ def run(corner, folder):
     rscale, cscale = header_param(corner, "rscale"), header_param(corner, "cscale")
     runs = measure(corner, folder)
     reset_time = runs["reset"][0]
-    near = runs["near"]
-    detector = (reset_time, near.window)
+    near, near_frac = runs["near"], runs["near_frac"]
+    shares = {code: offset / ((up + down) / 2) for code, (up, down, offset) in runs["offsets"].items()}
+    bleed = float(np.mean(list(shares.values())))
+    detector = (reset_time, near.window, near_frac.up.passed, bleed)
     data = loopsim.CornerData.measured(corner.name, corner.vdd, rscale, cscale, LEVELS,
-                                       runs["curves"], runs["dac"], reset=reset_time, window=near.window)
+                                       runs["curves"], runs["dac"], reset=reset_time, window=near.window,
+                                       window_frac=near_frac.up.passed, bleed=bleed)
     freq, z = runs["filter"]
     impedance = pll.MeasuredImpedance(freq, z)
     table = runs["pumps"]
@@ -299,6 +310,12 @@ def run(corner, folder):
               f"{judged.bracket * 1e12:.2f} ps beyond)")
     print(f"PFD near window taken {near.window * 1e12:.2f} ps, {near.runs} runs at a "
           f"{near.step * 1e12:g} ps step, bracket held at {near.check * 1e12:g} ps")
+    for side, judged in (("up", near_frac.up), ("down", near_frac.down)):
+        print(f"PFD near window with frac high, {side} pulse the wider: high to {judged.passed * 1e12:.2f} ps, "
+              f"low from {judged.failed * 1e12:.2f} ps (phase error {judged.error * 1e12:.2f} ps)")
+    print("fractional-mode offset against the mean pump current at 0.35 V: "
+          + ", ".join(f"code {code} {share * 100:.2f} %" for code, share in shares.items())
+          + f"; taken {bleed * 100:.2f} %, {bleed * PERIOD * 1e12:.1f} ps of the period")
 
     # The charge law needs the code and lock voltage of the channel it
     # serves, and runs beside the calibration of the other channels, which
@@ -311,8 +328,17 @@ def run(corner, folder):
     law_logs = {LAW_CHANNEL: folder / "law_logic" / "codes0" / "run.log"}
     served = lock_points(corner, folder / "law_curve", data, law_codes, law_logs)[0][LAW_CHANNEL]
     print(f"cpu: the law's channel, its code and lock voltage {seconds() - started:.0f} s")
-    with ThreadPoolExecutor(max_workers=1) as pool:
+
+    # The fractional law is taken from where the offset's charge balances
+    # the up pulse's, estimated from the DC currents at the law's code
+    up, down, offset = pump.offset_currents(corner, folder / "law_offset", (served.icp,), served.voltage)[served.icp]
+    centre = round((offset * PERIOD + (down - up) * reset_time) / up, 12)
+    print(f"fractional law centred at {centre * 1e12:+.0f} ps: offset {offset * 1e6:.3f} uA, up {up * 1e6:.3f} uA, "
+          f"down {down * 1e6:.3f} uA at code {served.icp} and {served.voltage:.4f} V")
+    with ThreadPoolExecutor(max_workers=2) as pool:
         law_run = pool.submit(blockruns.pump_law, corner, folder / "pump_law", served.icp, served.voltage)
+        frac_run = pool.submit(blockruns.pump_law, corner, folder / "pump_law_frac", served.icp, served.voltage,
+                               frac=True, centre=centre)
 
         # the logic's codes for every channel, around this corner's curves
         started = seconds()
@@ -329,7 +355,9 @@ def run(corner, folder):
         for band, volts in grids.items():
             print(f"band {band}: {volts[0]:.3f} to {volts[-1]:.3f} V in {GRID_STEP * 1e3:.0f} mV steps")
         errors, charges, fit = law_run.result()
-        print(f"cpu: charge law {sum(fit['cpu'].values()):.0f} s in its runs, beside the calibration")
+        frac_errors, frac_charges, frac_fit = frac_run.result()
+        print(f"cpu: charge laws {sum(fit['cpu'].values()) + sum(frac_fit['cpu'].values()):.0f} s in their runs, "
+              "beside the calibration")
     # The lock voltage can differ by a fraction of a millivolt between the
     # two ring grids (0.3 mV at fast), which the law does not feel, so only
     # the codes must agree.
@@ -347,7 +375,22 @@ def run(corner, folder):
           f"{fit['crossing_time'] * 1e12:+.2f} ps, charge {charges[0] * 1e15:+.3f} fC at "
           f"{errors[0] * 1e12:+.0f} ps and {charges[-1] * 1e15:+.3f} fC at {errors[-1] * 1e12:+.0f} ps")
     law_table = pll.ChargeTable(errors, charges, pumps[served.icp])
-    loops = {item: pll.Loop(pumps[point.icp], point.kvco, point.target / channel.F_REF, impedance)
+
+    # In fractional mode the loop works on the up side of the law, around
+    # the point where the offset balances it
+    frac_slope = charge.local_slope(frac_errors, frac_charges, GAIN_SPAN)
+    frac_pumps, frac_gain = charge.effective_currents(table, frac_slope, served.icp)
+    swing = np.abs(frac_errors) <= SWING + 1e-15
+    line = np.polyval(np.polyfit(frac_errors[swing], frac_charges[swing], 1), frac_errors[swing])
+    bend = np.max(np.abs(frac_charges[swing] - line)) / np.ptp(frac_charges[swing])
+    print(f"fractional pump law at {served.line()}, frac high, {frac_fit['step'] * 1e12:g} ps step: zero charge at "
+          f"{(centre + frac_fit['crossing_time']) * 1e12:+.2f} ps, slope within {GAIN_SPAN * 1e12:.0f} ps of "
+          f"{centre * 1e12:+.0f} ps {frac_slope * 1e6:.2f} uA, {frac_gain:.3f} times the DC current; sides beyond "
+          f"{GAIN_SPAN * 1e12:.0f} ps differ by {charge.side_mismatch(frac_errors, frac_charges, GAIN_SPAN) * 100:+.2f} %, "
+          f"a straight line over +-{SWING * 1e12:.0f} ps departs by {bend * 100:.3f} % of the charge span")
+    frac_table = pll.ChargeTable(frac_errors + centre, frac_charges, frac_pumps[served.icp])
+    loops = {item: pll.Loop((frac_pumps if item[2] else pumps)[point.icp], point.kvco, point.target / channel.F_REF,
+                            impedance)
              for item, point in points.items()}
 
     # bandwidth and peaking of every channel
@@ -400,8 +443,20 @@ def run(corner, folder):
 
     # The pump's noise scales with its current and the ring's with the
     # square of its frequency, from the one code and band that were run
+    # In fractional mode the up pulse lasts the offset's share of the
+    # period beyond the reset pulse, and both sources are counted for it,
+    # and the offset's own noise flows for the whole period
+    offset_freq, offset_current = runs["offset_noise"]
+    print(f"offset noise at code {NOISE_CODE}: {np.sqrt(np.interp(1e6, offset_freq, offset_current)) * 1e12:.2f} "
+          f"pA/rtHz at 1 MHz, on for the whole period in fractional mode")
+
     def noise_of(loop, target, sequence=None, fraction=0):
-        pump_density = pll.pump_noise(grid, noise_freq, noise_current, reset_time, loop.icp, pumps[NOISE_CODE])
+        if sequence is None:
+            pump_density = pll.pump_noise(grid, noise_freq, noise_current, reset_time, loop.icp, pumps[NOISE_CODE])
+        else:
+            pump_density = (pll.pump_noise(grid, noise_freq, noise_current, reset_time + bleed * PERIOD, loop.icp,
+                                           frac_pumps[NOISE_CODE])
+                            + pll.offset_noise(grid, offset_freq, offset_current, loop.icp, frac_pumps[NOISE_CODE]))
         vco_density = pll.ring_noise(grid, ring.freq, ring.s_phi, ring.frequency, target)
         control = pll.resistor_noise(grid, temp, *filter_values(rscale, cscale))
         reference = None
@@ -445,13 +500,25 @@ def run(corner, folder):
         item = (SPUR_INTEGER, fraction, True)
         sequence = mash.sequence(SPUR_INTEGER, fraction, mash.DITHER_PERIOD)
         try:
-            level, where = pll.fractional_spur(loops[item], sequence, fraction, law_table)
+            level, where = pll.fractional_spur(loops[item], sequence, fraction, frac_table)
         except ValueError as error:
             raise BenchError(f"fractional spur at {points[item].name}: {error}") from None
         spurs.append((level, where, points[item]))
     worst_spur = max(spurs, key=lambda row: row[0])
     print(f"worst fractional spur {worst_spur[0]:.2f} dBc at {worst_spur[1] / 1e6:.3f} MHz at "
-          f"{worst_spur[2].line()}, measured law")
+          f"{worst_spur[2].line()}, measured law with frac high")
+
+    # Reference spur of fractional mode: the up pulse of the offset's width
+    # against the offset's steady current, through the measured filter
+    tones = []
+    for item, point in points.items():
+        if item[2]:
+            current = loops[item].icp
+            tone = pll.offset_reference_tone(current, bleed * PERIOD, impedance, point.kvco)
+            tones.append((tone, point))
+    worst_tone = max(tones, key=lambda row: row[0])
+    print(f"fractional reference spur estimate {worst_tone[0]:.2f} dBc at {worst_tone[1].line()} "
+          f"(model: the offset's pulse train through the filter's AC run)")
     print(f"cpu time {seconds():.0f} s, Python, Icarus and ngspice; wall time {time.monotonic() - begun:.0f} s")
     print(f"runs kept from identical earlier runs (sim/reuse.py): {reuse.hits()}")
 

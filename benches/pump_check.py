@@ -134,10 +134,11 @@ def current_deck(corner, code, up, down, netlist=None, enable=True):
     steps = "\n".join(f"alter vout dc = {volts}\nop\nprint i(vout)" for volts in WINDOW)
     return "\n".join([
         f"* pump currents, code {code}", header(corner), netlist or includes("cp"),
-        "vsup vdd 0 {vdd}", level("en", "en", enable), level("up", "up", up), level("upb", "upb", not up),
+        "vsup vdd 0 {vdd}", level("en", "en", enable), level("frac", "frac", 0), level("up", "up", up),
+        level("upb", "upb", not up),
         level("dn", "dn", down), level("dnb", "dnb", not down), code_levels(code), reference(),
         f"vout out 0 {WINDOW[1]}",
-        "x1 vdd 0 en up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref out cp",
+        "x1 vdd 0 en frac up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref out cp",
         ".control", steps, ".endc", ".end", ""])
 
 
@@ -255,10 +256,10 @@ def pfd_deck(corner, offsets, code, control):
         "vsup vdd 0 {vdd}", clock("ref", ref_edges), clock("fb", fb_edges),
         f"vrst rst_src 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + EDGE:.6e} 0)",
         driver("rst", "rst_src", "rst", fins=1),
-        level("en", "en", 1), code_levels(code), level("preset", "preset", 0),
+        level("en", "en", 1), level("frac", "frac", 0), code_levels(code), level("preset", "preset", 0),
         level("presetb", "presetb", 1), f"vset vset 0 {control}", reference(),
-        "xp vdd 0 rst ref fb up upb dn dnb near pfd",
-        "xc vdd 0 en up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref pump cp",
+        "xp vdd 0 rst frac ref fb up upb dn dnb near pfd",
+        "xc vdd 0 en frac up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref pump cp",
         "vsense pump in 0",
         "xl vdd 0 in control preset presetb vset lpf",
         f".ic v(in)={control} v(control)={control} v(xl.zero)={control}",

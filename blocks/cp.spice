@@ -1,7 +1,7 @@
 * ============================================================================
 * cp.spice    replica-biased charge pump with 5-bit current trim
 * ============================================================================
-.subckt cp vdd vss en up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref out
+.subckt cp vdd vss en frac up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref out
 
 * ----------------------------------------------------------------------------
 * Unit cells
@@ -179,6 +179,35 @@ NM119 enb   en    vdd    vdd pmos_lvt nfin=1 m=1    ; least size, drives the lea
 NM120 enb   en    vss    vss nmos_lvt nfin=1 m=1    ; least size, drives the least code's up switch
 
 * ----------------------------------------------------------------------------
+* Fractional-mode offset
+* ----------------------------------------------------------------------------
+* With frac high an eighth of the selected down current sinks from out for
+* the whole cycle, so the loop locks with the up pulse about 0.5 ns wide and
+* the modulator moves the error over one side of the charge law only. The
+* copies take the trim cells' gate and switches, so the offset follows the
+* code and the corner. They are two-high stacks with two thirds of a cell's
+* fins for each unit, because the device budget leaves no room for three.
+NB1  bf_a   gate_n vss    vss nmos_rvt nfin=20 m=33  ; 1 unit, an eighth of the least code
+NB2  bf_b   gate_n bf_a   vss nmos_rvt nfin=20 m=33  ; 1 unit
+NB3  bleed  en     bf_b   vss nmos_rvt nfin=5 m=1    ; cut while disabled
+NB4  b0_a   gate_n vss    vss nmos_rvt nfin=3 m=28   ; an eighth of a unit
+NB5  b0_b   gate_n b0_a   vss nmos_rvt nfin=3 m=28   ; an eighth of a unit
+NB6  bleed  on0    b0_b   vss nmos_rvt nfin=1 m=1    ; least size
+NB7  b1_a   gate_n vss    vss nmos_rvt nfin=3 m=56   ; a quarter of a unit
+NB8  b1_b   gate_n b1_a   vss nmos_rvt nfin=3 m=56   ; a quarter of a unit
+NB9  bleed  on1    b1_b   vss nmos_rvt nfin=1 m=1    ; least size
+NB10 b2_a   gate_n vss    vss nmos_rvt nfin=5 m=67   ; half a unit
+NB11 b2_b   gate_n b2_a   vss nmos_rvt nfin=5 m=67   ; half a unit
+NB12 bleed  on2    b2_b   vss nmos_rvt nfin=3 m=1    ; half a unit
+NB13 b3_a   gate_n vss    vss nmos_rvt nfin=20 m=33  ; 1 unit
+NB14 b3_b   gate_n b3_a   vss nmos_rvt nfin=20 m=33  ; 1 unit
+NB15 bleed  on3    b3_b   vss nmos_rvt nfin=5 m=1    ; 1 unit
+NB16 b4_a   gate_n vss    vss nmos_rvt nfin=40 m=33  ; 2 units
+NB17 b4_b   gate_n b4_a   vss nmos_rvt nfin=40 m=33  ; 2 units
+NB18 bleed  on4    b4_b   vss nmos_rvt nfin=2 m=5    ; 2 units
+NB19 out    frac   bleed  vss nmos_lvt nfin=4 m=2    ; up to 12 uA at a few mV
+
+* ----------------------------------------------------------------------------
 * Wire load
 * ----------------------------------------------------------------------------
 C1  ref_c  vss {cwire}
@@ -256,4 +285,17 @@ C72 on3    vss {cwire}
 C73 on4    vss {cwire}
 C74 foot   vss {cwire}
 C75 enb    vss {cwire}
+C76 bf_a   vss {cwire}
+C77 bf_b   vss {cwire}
+C78 b0_a   vss {cwire}
+C79 b0_b   vss {cwire}
+C80 b1_a   vss {cwire}
+C81 b1_b   vss {cwire}
+C82 b2_a   vss {cwire}
+C83 b2_b   vss {cwire}
+C84 b3_a   vss {cwire}
+C85 b3_b   vss {cwire}
+C86 b4_a   vss {cwire}
+C87 b4_b   vss {cwire}
+C88 bleed  vss {cwire}
 .ends cp

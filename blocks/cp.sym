@@ -24,6 +24,9 @@ T {vss} 0 224 0 0 0.15 0.15 {hcenter=true}
 B 5 -102.5 97.5 -97.5 102.5 {name=en dir=in}
 L 4 -100 100 -80 100 {}
 T {en} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=frac dir=in}
+L 4 -100 120 -80 120 {}
+T {frac} -75 114 0 0 0.15 0.15 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=up dir=in}
 L 4 -100 0 -80 0 {}
 T {up} -75 -6 0 0 0.15 0.15 {}

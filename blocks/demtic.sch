@@ -50,6 +50,7 @@ C {devices/ipin.sym} 480 800 0 0 {name=p22 lab=k0}
 C {devices/ipin.sym} 480 860 0 0 {name=p23 lab=div_rst}
 C {devices/ipin.sym} -160 80 0 0 {name=p24 lab=pfd_rst}
 C {devices/ipin.sym} 680 100 0 0 {name=p25 lab=cp_en}
+C {devices/ipin.sym} -160 100 0 0 {name=p34 lab=frac}
 C {devices/ipin.sym} 1180 60 0 0 {name=p26 lab=preset}
 C {devices/ipin.sym} 1180 80 0 0 {name=p27 lab=presetb}
 C {devices/opin.sym} 2520 0 0 0 {name=p28 lab=clk}
@@ -165,6 +166,11 @@ N 1180 -500 1180 -350 {lab=vset_out}
 
 N -160 0 -100 0 {lab=ref}
 N -160 80 -100 80 {lab=pfd_rst}
+N -160 100 -100 100 {lab=frac}
+N -130 100 -130 400 {lab=frac}
+N -130 400 720 400 {lab=frac}
+N 720 400 720 120 {lab=frac}
+N 720 120 740 120 {lab=frac}
 N -300 40 -100 40 {lab=fb}
 N -300 40 -300 600 {lab=fb}
 N -360 600 540 600 {lab=fb}

@@ -1,12 +1,12 @@
 * demtic.spice: generated from demtic.sch by 'make netlists'; do not edit
 .subckt demtic vdd vss ref band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 code7 code6 code5 code4 code3 code2 code1 code0
-+ k2 k1 k0 div_rst pfd_rst cp_en preset presetb clk div2_q fb near
++ k2 k1 k0 div_rst pfd_rst cp_en frac preset presetb clk div2_q fb near
 *.PININFO vdd:B vss:B ref:I band4:I band3:I band2:I band1:I band0:I icp4:I icp3:I icp2:I icp1:I icp0:I code7:I code6:I code5:I
-*+ code4:I code3:I code2:I code1:I code0:I k2:I k1:I k0:I div_rst:I pfd_rst:I cp_en:I preset:I presetb:I clk:O div2_q:O fb:O near:O
+*+ code4:I code3:I code2:I code1:I code0:I k2:I k1:I k0:I div_rst:I pfd_rst:I cp_en:I frac:I preset:I presetb:I clk:O div2_q:O fb:O near:O
 xbias vdd vss iref_cp iref_dac bias
 xvset vdd vss code7 code6 code5 code4 code3 code2 code1 code0 iref_dac vset_out vset
-xpfd vdd vss pfd_rst ref fb up upb dn dnb near pfd
-xcp vdd vss cp_en up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref_cp cp_out cp
+xpfd vdd vss pfd_rst frac ref fb up upb dn dnb near pfd
+xcp vdd vss cp_en frac up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref_cp cp_out cp
 xlpf vdd vss cp_out vctrl preset presetb vset_out lpf
 xvco vdd vss vctrl band4 band3 band2 band1 band0 ring vco
 xbuf vdd vss ring clk buf
@@ -40,10 +40,10 @@ Cnear near vss {cwire}
 * expanding   symbol:  vset.sym # of pins=12
 .include vset.spice
 
-* expanding   symbol:  pfd.sym # of pins=10
+* expanding   symbol:  pfd.sym # of pins=11
 .include pfd.spice
 
-* expanding   symbol:  cp.sym # of pins=14
+* expanding   symbol:  cp.sym # of pins=15
 .include cp.spice
 
 * expanding   symbol:  lpf.sym # of pins=7

@@ -11,15 +11,15 @@ template="name=xdut"
 V {}
 S {}
 E {}
-P 4 5 -120 -20 120 -20 120 540 -120 540 -120 -20 {}
+P 4 5 -120 -20 120 -20 120 560 -120 560 -120 -20 {}
 T {@symname} 20 250 0 0 0.3 0.3 {hcenter=true}
 T {@name} -120 -44 0 0 0.2 0.2 {}
 B 5 -2.5 -42.5 2.5 -37.5 {name=vdd dir=inout}
 L 4 0 -40 0 -20 {}
 T {vdd} 0 -16 0 0 0.15 0.15 {hcenter=true}
-B 5 -2.5 557.5 2.5 562.5 {name=vss dir=inout}
-L 4 0 540 0 560 {}
-T {vss} 0 524 0 0 0.15 0.15 {hcenter=true}
+B 5 -2.5 577.5 2.5 582.5 {name=vss dir=inout}
+L 4 0 560 0 580 {}
+T {vss} 0 544 0 0 0.15 0.15 {hcenter=true}
 B 5 -142.5 -2.5 -137.5 2.5 {name=ref dir=in}
 L 4 -140 0 -120 0 {}
 T {ref} -115 -6 0 0 0.15 0.15 {}
@@ -95,12 +95,15 @@ T {pfd_rst} -115 454 0 0 0.15 0.15 {}
 B 5 -142.5 477.5 -137.5 482.5 {name=cp_en dir=in}
 L 4 -140 480 -120 480 {}
 T {cp_en} -115 474 0 0 0.15 0.15 {}
-B 5 -142.5 497.5 -137.5 502.5 {name=preset dir=in}
+B 5 -142.5 497.5 -137.5 502.5 {name=frac dir=in}
 L 4 -140 500 -120 500 {}
-T {preset} -115 494 0 0 0.15 0.15 {}
-B 5 -142.5 517.5 -137.5 522.5 {name=presetb dir=in}
+T {frac} -115 494 0 0 0.15 0.15 {}
+B 5 -142.5 517.5 -137.5 522.5 {name=preset dir=in}
 L 4 -140 520 -120 520 {}
-T {presetb} -115 514 0 0 0.15 0.15 {}
+T {preset} -115 514 0 0 0.15 0.15 {}
+B 5 -142.5 537.5 -137.5 542.5 {name=presetb dir=in}
+L 4 -140 540 -120 540 {}
+T {presetb} -115 534 0 0 0.15 0.15 {}
 B 5 137.5 -2.5 142.5 2.5 {name=clk dir=out}
 L 4 120 0 140 0 {}
 T {clk} 115 -6 0 1 0.15 0.15 {}

@@ -2,7 +2,7 @@
 * pfd.spice    phase-frequency detector with reset delay
 * ============================================================================
 
-.subckt pfd vdd vss rst ref fb up upb dn dnb near
+.subckt pfd vdd vss rst frac ref fb up upb dn dnb near
 
 * ----------------------------------------------------------------------------
 * Input buffers
@@ -107,6 +107,14 @@ NN10 over_foot late_b    vss       vss nmos_lvt nfin=1 m=1 ; sampler, loads only
 NN11 near      over      vdd       vdd pmos_lvt nfin=2 m=1 ; drives the logic input
 NN12 near      over      vss       vss nmos_lvt nfin=2 m=1 ; drives the logic input
 
+* In fractional mode the pump's offset holds the up pulse near 0.5 ns, so
+* with frac high CN2 lengthens the window to about 1.5 ns while no down
+* pulse is on. A down pulse cuts CN2 off at once, so fb leading ref is
+* still judged against the short window.
+NN13 frac_mid  frac      any_late  vss nmos_lvt nfin=2 m=1 ; static, next to the delay node
+NN14 frac_cap  dnb       frac_mid  vss nmos_lvt nfin=2 m=1 ; opens with the down pulse
+CN2  frac_cap  vss       {120f*cscale}                     ; about 1 ns of up pulse at fast
+
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
@@ -139,5 +147,6 @@ CW25 late_b    vss {cwire}
 CW26 over_top  vss {cwire}
 CW27 over      vss {cwire}
 CW28 over_foot vss {cwire}
+CW29 frac_mid  vss {cwire}
 
 .ends pfd

@@ -24,6 +24,9 @@ T {vss} 0 104 0 0 0.15 0.15 {hcenter=true}
 B 5 -102.5 77.5 -97.5 82.5 {name=rst dir=in}
 L 4 -100 80 -80 80 {}
 T {rst} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=frac dir=in}
+L 4 -100 100 -80 100 {}
+T {frac} -75 94 0 0 0.15 0.15 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=ref dir=in}
 L 4 -100 0 -80 0 {}
 T {ref} -75 -6 0 0 0.15 0.15 {}

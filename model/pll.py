@@ -255,6 +255,17 @@ def pump_noise(freq, run_freq, run_density, on_time, icp, run_icp, period=1 / F_
     return on_time / period * np.interp(_frequencies(freq), run_freq, run_density) * icp / run_icp
 
 
+def offset_noise(freq, run_freq, run_density, icp, run_icp):
+    """Noise current of the fractional-mode offset at icp, A^2/Hz, from a .noise run at run_icp.
+
+    The offset conducts for the whole period, so its density is taken as
+    run, scaled by the current against the run's."""
+    run_freq = _grid(run_freq, "run_freq")
+    run_density = _density(run_density, run_freq, "run_density")
+    icp, run_icp = _positive(icp, "icp"), _positive(run_icp, "run_icp")
+    return np.interp(_frequencies(freq), run_freq, run_density) * icp / run_icp
+
+
 def ring_noise(freq, run_freq, run_s_phi, run_frequency, frequency):
     """Free-running ring S_phi at `frequency`, rad^2/Hz, from a run at run_frequency.
 
@@ -369,6 +380,21 @@ def tone_dbc(amplitude_v, kvco, f_tone):
     amplitude_v, kvco, f_tone = (_positive(value, name) for value, name in
                                  zip((amplitude_v, kvco, f_tone), ("amplitude_v", "kvco", "f_tone")))
     return 20 * math.log10(kvco * amplitude_v / (2 * f_tone))
+
+
+def offset_reference_tone(icp, width, impedance, kvco, f_ref=F_REF):
+    """Reference sideband of fractional mode, dBc.
+
+    In lock the pump gives one up pulse of `width` a period, whose charge
+    the offset's steady current takes back, so the control carries the
+    pulse train's fundamental, 2 f_ref icp |sin(pi f_ref width)| / (pi f_ref),
+    through the filter's transimpedance at f_ref."""
+    icp, width, kvco, f_ref = (_positive(value, name) for value, name in
+                               zip((icp, width, kvco, f_ref), ("icp", "width", "kvco", "f_ref")))
+    if width >= 1 / f_ref:
+        raise ValueError(f"a pulse of {width:g} s does not fit in the period")
+    current = 2 * f_ref * icp * abs(math.sin(math.pi * f_ref * width)) / (math.pi * f_ref)
+    return tone_dbc(current * abs(impedance(np.array([f_ref]))[0]), kvco, f_ref)
 
 
 def pump_charge(error, icp, mismatch, nonlinearity=()):

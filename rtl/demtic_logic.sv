@@ -15,10 +15,11 @@ module demtic_logic #(
     parameter int          LOCK_RUN      = 64,     // integer, near cycles in a row
     parameter int          LOCK_BLOCK    = 64,     // ref cycles a block
     parameter int          LOST_INTEGER  = 48,     // integer, near cycles a block
-    // In fractional lock the modulator can leave half of a block's cycles
-    // outside the window, while a slipping phase puts about a tenth inside it
-    parameter int          LOCK_FRACTION = 24,     // fractional, near cycles a block
-    parameter int          LOST_FRACTION = 12,     // fractional, near cycles a block
+    // In fractional lock the up-side window holds the offset and the
+    // modulator's swing, so nearly every cycle is near, while a slipping
+    // phase still finds the window in up to 55 % of a block (slow corner)
+    parameter int          LOCK_FRACTION = 52,     // fractional, near cycles a block
+    parameter int          LOST_FRACTION = 44,     // fractional, near cycles a block
     parameter int          TIMEOUT       = 2000    // start to lock timeout
 ) (
     input  logic        ref_clk,

@@ -219,22 +219,23 @@ def clocks_from_two_sources(ref_rising, fb_rising):
             "xfbdrive fb_in fb vdd 0 clock_driver\n")
 
 
-def pfd_pump_deck(corner, title, code, clocks, control, supply="{vdd}", release=True, held=HELD_OUTPUT):
+def pfd_pump_deck(corner, title, code, clocks, control, supply="{vdd}", release=True, held=HELD_OUTPUT,
+                  frac=False):
     """bias, pfd and cp with the pump output held at `held` volts, rst released at RELEASE."""
-    pins = pump.levels(code, False, False)
+    pins = pump.levels(code, False, False, frac=frac)
     release = f"pwl(0 0 {RELEASE:.6e} 0 {RELEASE + EDGE:.6e} {{vdd}})" if release else "0"
     lines = [f"* {title}", includes(corner).rstrip(), CLOCK_DRIVER.rstrip(), "",
              f"vsup vdd 0 {supply}", "",
              "* logic inputs",
              f"vrst rst_in 0 {release}", pump.driver("rst").rstrip(), f"cwirerst rst 0 {WIRE}",
-             *(logic_input(node, pins[node]).rstrip() for node in ("en", "icp4", "icp3", "icp2", "icp1", "icp0")),
+             *(logic_input(node, pins[node]).rstrip() for node in ("en", "frac", "icp4", "icp3", "icp2", "icp1", "icp0")),
              "",
              "* clocks",
              clocks.rstrip(),
              f"cwireref ref 0 {WIRE}", f"cwirefb fb 0 {WIRE}",
              "",
              "* blocks",
-             "xpfd vdd 0 rst ref fb up upb dn dnb near pfd",
+             "xpfd vdd 0 rst frac ref fb up upb dn dnb near pfd",
              pump.BIAS, "vdac vdd iref_dac 0", pump.PUMP,
              f"vout out 0 {held:.6g}",
              *(f"c{net} {net} 0 {{cwire}}" for net in ("up", "upb", "dn", "dnb", "near", "iref_cp")),
@@ -242,7 +243,7 @@ def pfd_pump_deck(corner, title, code, clocks, control, supply="{vdd}", release=
     return "\n".join(lines)
 
 
-def start_state(corner, folder, name, code, clocks, held=HELD_OUTPUT):
+def start_state(corner, folder, name, code, clocks, held=HELD_OUTPUT, frac=False):
     """Full .ic of the deck at rest with the PFD in reset, written beside the runs.
 
     The state is the end of a power-up: the supply ramps from zero with rst
@@ -255,7 +256,7 @@ def start_state(corner, folder, name, code, clocks, held=HELD_OUTPUT):
     deck = pfd_pump_deck(corner, f"{op_name}: schematic transistor run of pfd, cp and bias, "
                          "power-up with the PFD in reset", code, clocks,
                          [".control", f"tran 1n {POWER_UP:.3e} uic", f"wrnodev {op_name}.ic", ".endc"],
-                         supply=f"pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})", release=False, held=held)
+                         supply=f"pwl(0 0 {SUPPLY_RAMP:.3e} {{vdd}})", release=False, held=held, frac=frac)
     _, cpu = run_timed(deck, folder, op_name)
     voltages = read_ic(folder / f"{op_name}.ic")
     for node in ("xpfd.up_second", "xpfd.dn_second", "xpfd.reset", "xcp.gate_n", "iref_cp"):
@@ -268,7 +269,7 @@ def start_state(corner, folder, name, code, clocks, held=HELD_OUTPUT):
 
 
 def transient(corner, folder, name, title, code, clocks, at_rest, stop, probes, step=MAX_STEP,
-              held=HELD_OUTPUT):
+              held=HELD_OUTPUT, frac=False):
     """A start state with the clocks `at_rest`, then the transient from it.
 
     Returns (time, {probe: values}, cpu), cpu being the seconds of both
@@ -280,11 +281,11 @@ def transient(corner, folder, name, title, code, clocks, at_rest, stop, probes, 
     replica nodes then took over 100 ns to recover, and the net charge of
     a cycle at zero phase error read -10 fC instead of a few aC."""
     folder = Path(folder)
-    state, start_cpu = start_state(corner, folder, name, code, at_rest, held)
+    state, start_cpu = start_state(corner, folder, name, code, at_rest, held, frac)
     control = [f".include {state.name}", ".control", "set wr_singlescale", "set wr_vecnames",
                "option numdgt=12", f"tran {min(step, 1e-12):.3e} {stop:.6e} 0 {step:.3e}",
                f"wrdata {name}.txt {' '.join(probes)}", ".endc"]
-    _, cpu = run_timed(pfd_pump_deck(corner, title, code, clocks, control, held=held), folder, name)
+    _, cpu = run_timed(pfd_pump_deck(corner, title, code, clocks, control, held=held, frac=frac), folder, name)
     time, columns = read_table(folder / f"{name}.txt", probes)
     if time[-1] < stop * (1 - 1e-6):
         raise _failed(name, folder, f"the record ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
@@ -494,10 +495,11 @@ def noise_measurement(name):
             ".endc"]
 
 
-def noise_deck(corner, code, name, options=SOURCE_STEPPING):
-    pins = pump.levels(code, True, True)
+def noise_deck(corner, code, name, options=SOURCE_STEPPING, offset=False):
+    pins = pump.levels(code, not offset, not offset, frac=offset)
+    state = "the offset on and up and dn off" if offset else "up and dn held on"
     return "\n".join([
-        f"* {name}: schematic transistor run of cp and bias, noise with up and dn held on, code {code}",
+        f"* {name}: schematic transistor run of cp and bias, noise with {state}, code {code}",
         includes(corner, OPTIONS + " sparse").rstrip(),
         options,
         "vsup vdd 0 {vdd}",
@@ -506,20 +508,22 @@ def noise_deck(corner, code, name, options=SOURCE_STEPPING):
         *noise_measurement(name), ".end", ""])
 
 
-def pump_noise(corner, folder, code):
+def pump_noise(corner, folder, code, offset=False):
     """(freq, s_i): noise current density of the pump output in A^2/Hz, single-sided.
 
     Up and dn are held on (a DC state) with the output held at HELD_OUTPUT,
     so the density is that of both current sources together, bias
     included. In lock the pump conducts only for the reset pulse, so the
     model scales this density by the on-time share, reset pulse / PERIOD.
+    With `offset` both pulses are off and frac is high, which gives the
+    density of the fractional-mode offset, on for the whole period.
     The run uses the Sparse 1.3 solver (option sparse), because KLU gives
     wrong .noise results."""
     folder = Path(folder)
     for attempt, options in enumerate((SOURCE_STEPPING, "")):
-        name = f"pump_noise_code{code}" + (f"_retry{attempt}" if attempt else "")
+        name = f"{'offset' if offset else 'pump'}_noise_code{code}" + (f"_retry{attempt}" if attempt else "")
         try:
-            text = run(noise_deck(corner, code, name, options), folder, name)
+            text = run(noise_deck(corner, code, name, options, offset), folder, name)
             break
         except SimulationError as error:
             if attempt:
@@ -602,13 +606,14 @@ def zero_charge_error(fit, low, high):
     return float(min(found, key=abs))
 
 
-def law_edges(errors, lead_in=LAW_LEAD_IN, first=LAW_FIRST_EDGE):
+def law_edges(errors, lead_in=LAW_LEAD_IN, first=LAW_FIRST_EDGE, centre=0.0):
     """ref edges, fb edges and the phase error of every cycle, and the cycle of each error.
 
     The first error is also held for the lead-in cycles, and every error
-    then takes one cycle."""
+    then takes one cycle. The errors are taken from `centre`, so fb follows
+    ref by centre plus the error."""
     errors = np.asarray(errors, dtype=float)
-    cycle_errors = np.concatenate((np.full(lead_in, errors[0]), errors))
+    cycle_errors = np.concatenate((np.full(lead_in, errors[0]), errors)) + centre
     ref = first + np.arange(cycle_errors.size) * PERIOD
     return ref, ref + cycle_errors, cycle_errors, lead_in + np.arange(errors.size)
 
@@ -702,22 +707,25 @@ def half_step_shifts(full, half, runs, logs, limit=HALF_STEP_LIMIT):
     return shifts
 
 
-def law_deck(corner, folder, name, code, errors, held, step):
+def law_deck(corner, folder, name, code, errors, held, step, frac=False, centre=0.0):
     """(errors, charges, cpu) of one law run, the errors in the order driven.
 
     The first ref edge comes late enough that an early fb edge still
     follows the release of rst: a first fb edge inside the reset is lost,
     and the PFD then sees every later fb edge a cycle late. A cycle whose
     charge takes the wrong sign for its error raises, which catches such
-    a slip."""
+    a slip. With frac high the errors are taken from `centre`, near where
+    the pump's offset makes the charge nil, and the sign is judged from
+    there."""
     folder = Path(folder)
-    ref, fb, cycle_errors, chosen = law_edges(tuple(errors))
+    ref, fb, cycle_errors, chosen = law_edges(tuple(errors), centre=centre)
     stop = ref[-1] + PERIOD
     title = (f"{name}: schematic transistor run of pfd, cp and bias, charge against phase error, "
-             f"pump code {code}, output held at {held:g} V, maximum step {step * 1e12:g} ps")
+             f"pump code {code}, output held at {held:g} V, maximum step {step * 1e12:g} ps"
+             + (f", frac high, errors from {centre * 1e12:+.1f} ps" if frac else ""))
     time, columns, cpu = transient(corner, folder, name, title, code, clocks_from_two_sources(ref, fb),
                                    clocks_from_two_sources([], []), stop, ["i(vout)", "v(ref)", "v(fb)"],
-                                   step, held)
+                                   step, held, frac)
     try:
         ref_seen, fb_seen = clock_edges(time, columns, corner.vdd)
         check_errors(ref_seen, fb_seen, ref, cycle_errors)
@@ -734,7 +742,7 @@ def law_deck(corner, folder, name, code, errors, held, step):
 
 
 def charge_law(corner, folder, name, code, errors, near, held=HELD_OUTPUT, step=LAW_STEP,
-               figures=law_figures, refine=LAW_REFINE):
+               figures=law_figures, refine=LAW_REFINE, frac=False, centre=0.0):
     """(errors, charges, shifts, cpu, step) of a charge law at a step that holds when halved.
 
     The law is run as checked_law runs it. Where a figure moves by
@@ -744,7 +752,7 @@ def charge_law(corner, folder, name, code, errors, near, held=HELD_OUTPUT, step=
     for attempt in range(refine + 1):
         where = Path(folder) / f"step{step * 1e15:.0f}fs" if attempt else Path(folder)
         try:
-            return (*checked_law(corner, where, name, code, errors, near, held, step, figures), step)
+            return (*checked_law(corner, where, name, code, errors, near, held, step, figures, frac, centre), step)
         except StepNotConverged as error:
             if attempt == refine:
                 raise
@@ -753,7 +761,7 @@ def charge_law(corner, folder, name, code, errors, near, held=HELD_OUTPUT, step=
 
 
 def checked_law(corner, folder, name, code, errors, near, held=HELD_OUTPUT, step=LAW_STEP,
-                figures=law_figures):
+                figures=law_figures, frac=False, centre=0.0):
     """(errors, charges, shifts, cpu) of a charge law whose step is checked by halving it.
 
     The law is run at `step` in up to two decks side by side, each in a
@@ -775,7 +783,8 @@ def checked_law(corner, folder, name, code, errors, near, held=HELD_OUTPUT, step
     if second:
         decks[f"{name}_b"] = (second, step)
     with ThreadPoolExecutor(LAW_PROCESSES) as pool:
-        started = {deck: pool.submit(law_deck, corner, folder / deck, deck, code, order, held, deck_step)
+        started = {deck: pool.submit(law_deck, corner, folder / deck, deck, code, order, held, deck_step,
+                                     frac, centre)
                    for deck, (order, deck_step) in decks.items()}
         results = {deck: future.result() for deck, future in started.items()}
     cpu = {deck: result[2] for deck, result in results.items()}
@@ -804,7 +813,7 @@ def checked_law(corner, folder, name, code, errors, near, held=HELD_OUTPUT, step
     return found, charges, shifts, cpu
 
 
-def pump_law(corner, folder, code, held=HELD_OUTPUT, *, errors=LAW_ERRORS, step=LAW_STEP):
+def pump_law(corner, folder, code, held=HELD_OUTPUT, *, errors=LAW_ERRORS, step=LAW_STEP, frac=False, centre=0.0):
     """(errors, charges, fit): net pump charge a reference cycle against phase error.
 
     fb against ref at `errors` (-0.5 to +0.5 ns unless given), one cycle
@@ -817,12 +826,16 @@ def pump_law(corner, folder, code, held=HELD_OUTPUT, *, errors=LAW_ERRORS, step=
     moves by HALF_STEP_LIMIT or more raises SimulationError.
 
     fit is that of fit_law over every point, and also holds the step, the
-    half-step figures as "shifts" and the CPU seconds of each run as "cpu"."""
-    name = f"pump_law_code{code}"
-    errors, charges, shifts, cpu, step = charge_law(corner, folder, name, code, errors, LAW_NEAR, held, step)
+    half-step figures as "shifts" and the CPU seconds of each run as "cpu".
+
+    With frac high the errors are taken from `centre` (see law_deck) and
+    returned so, and fit["centre"] holds it."""
+    name = f"pump_law_code{code}" + ("_frac" if frac else "")
+    errors, charges, shifts, cpu, step = charge_law(corner, folder, name, code, errors, LAW_NEAR, held, step,
+                                                    frac=frac, centre=centre)
     try:
         fit = fit_law(errors, charges)
     except MeasurementError as error:
         raise SimulationError(f"runs {name}_a and {name}_b: {error}; see {folder}") from None
-    fit.update(step=step, shifts=shifts, cpu=cpu)
+    fit.update(step=step, shifts=shifts, cpu=cpu, centre=centre)
     return errors, charges, fit

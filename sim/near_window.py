@@ -20,8 +20,10 @@ from sim.spice import SimulationError, read_table, run
 CODE        = 10                                 # pump code of the runs
 LEAD_IN     = 1                                  # zero-error cycles before the judged ones
 FIRST_GRID  = tuple(step * 80e-12 for step in range(1, 7))    # s, each side
+FRAC_GRID   = tuple(step * 250e-12 for step in range(1, 9))   # s, up side with frac high
 INSIDE      = 4                                  # errors placed inside each bracket a run
 RESOLUTION  = 4e-12                              # s, bracket on the phase error at the end
+FRAC_RESOLUTION = 50e-12                         # s, the same for the up side with frac high
 MOST_RUNS   = 6                                  # narrowing runs before the search gives up
 MAX_STEP    = 10e-12                             # s, search runs; trap stopped at 20 ps
 SAMPLE      = 0.95                               # share of the cycle at which near is read
@@ -121,19 +123,19 @@ def bracket(errors, widths, near):
 # Runs
 # ----------------------------------------------------------------------------
 
-def transient(corner, folder, name, errors, step):
+def transient(corner, folder, name, errors, step, frac=False):
     """(time, columns) of one run of pfd, cp and bias judging one cycle at each error."""
     folder = Path(folder)
     ref, fb, _, _ = cycle_edges(errors)
     stop = ref[-1] + PERIOD
     probes = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(near)"]
-    state, _ = blockruns.start_state(corner, folder, name, CODE, clocks_from_two_sources([], []))
+    state, _ = blockruns.start_state(corner, folder, name, CODE, clocks_from_two_sources([], []), frac=frac)
     title = (f"{name}: schematic transistor run of pfd, cp and bias, near against the pump pulse, "
-             f"pump code {CODE}, {step * 1e12:g} ps maximum step")
+             f"pump code {CODE}, frac {'high' if frac else 'low'}, {step * 1e12:g} ps maximum step")
     control = [f".include {state.name}", ".control", "set wr_singlescale", "set wr_vecnames",
                "option numdgt=12", f"tran 1p {stop:.6e} 0 {step:.3e}",
                f"wrdata {name}.txt {' '.join(probes)}", ".endc"]
-    deck = blockruns.pfd_pump_deck(corner, title, CODE, clocks_from_two_sources(ref, fb), control)
+    deck = blockruns.pfd_pump_deck(corner, title, CODE, clocks_from_two_sources(ref, fb), control, frac=frac)
 
     # a trap run that stops on a step too small is run again with gear
     try:
@@ -164,7 +166,7 @@ def inside(low, high, count=INSIDE):
     return list(np.linspace(low, high, count + 2)[1:-1])
 
 
-def search_side(corner, folder, side, record, step):
+def search_side(corner, folder, side, record, step, grid=FIRST_GRID, resolution=RESOLUTION):
     """Side of one sign of phase error, (Side, runs); see near_window."""
     sign = 1.0 if side == "up" else -1.0
     seen = ([], [], [])
@@ -175,13 +177,13 @@ def search_side(corner, folder, side, record, step):
             store.extend(float(value) for value in values)
         return near
 
-    take(f"near_{side}1", list(FIRST_GRID))
+    take(f"near_{side}1", list(grid))
     for runs in range(1, MOST_RUNS + 1):
         try:
             passed, failed = bracket(*seen)
         except MeasurementError as error:
             raise MeasurementError(f"{error}, after run near_{side}{runs}; see {folder}") from None
-        if failed[0] - passed[0] <= RESOLUTION:
+        if failed[0] - passed[0] <= resolution:
             break
         if runs == MOST_RUNS:
             raise MeasurementError(f"the near window's {side} side is still bracketed by "
@@ -189,7 +191,7 @@ def search_side(corner, folder, side, record, step):
         take(f"near_{side}{runs + 1}", inside(passed[0], failed[0]))
 
     # the bracket must hold at half the step
-    check = [max(passed[0] - RESOLUTION, 0.0), failed[0] + RESOLUTION]
+    check = [max(passed[0] - resolution, 0.0), failed[0] + resolution]
     near = judged(corner, folder, f"near_{side}_check", [sign * size for size in check], step / 2, record)[1]
     if list(near) != [True, False]:
         raise MeasurementError(f"at a {step / 2 * 1e12:g} ps step the {side} side's near verdicts one "
@@ -197,17 +199,26 @@ def search_side(corner, folder, side, record, step):
     return Side(passed[1], failed[1], passed[0], failed[0] - passed[0]), runs
 
 
-def near_window(corner, folder, record=transient, step=MAX_STEP):
+def near_window(corner, folder, record=transient, step=MAX_STEP, frac=False):
     """Window of the PFD's near flag at this corner, each side to RESOLUTION in phase error.
+
+    With frac high the up side's window ends on a slow ramp, whose verdict
+    a few picoseconds from its edge moves with the step, so that side is
+    taken to FRAC_RESOLUTION.
 
     Each side (fb after ref, and fb before it) is searched in its own runs,
     the two sides side by side. A first run steps the phase error by 80 ps
-    up to 480 ps, and each further run places INSIDE errors between the
-    widest passing and the narrowest failing one. A last run at half the
-    step takes the errors one resolution inside and outside the bracket,
-    and they must keep their verdicts."""
+    up to 480 ps (the up side 250 ps up to 2 ns with frac high), and each further run
+    places INSIDE errors between the widest passing and the narrowest
+    failing one. A last run at half the step takes the errors one
+    resolution inside and outside the bracket, and they must keep their
+    verdicts. `record` is called as transient is, frac included."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    grids = {"up": (FRAC_GRID, FRAC_RESOLUTION) if frac else (FIRST_GRID, RESOLUTION),
+             "down": (FIRST_GRID, RESOLUTION)}
+    judge = lambda *args: record(*args, frac=frac)
     with ThreadPoolExecutor(max_workers=len(SIDES)) as pool:
-        found = dict(zip(SIDES, pool.map(lambda side: search_side(corner, folder, side, record, step), SIDES)))
+        found = dict(zip(SIDES, pool.map(lambda side: search_side(corner, folder, side, judge, step, *grids[side]),
+                                         SIDES)))
     return Window(found["up"][0], found["down"][0], max(runs for _, runs in found.values()), step, step / 2)

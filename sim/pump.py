@@ -22,8 +22,8 @@ FALLBACKS     = ("gmin=1e-10",                          # 70 pA at most a device
                  "method=gear itl1=1000 itl2=500")       # the project's fallback method
 SANE_SHARE    = 0.2                                     # up/down difference no offset here can give
 
-INPUTS = ("en", "up", "upb", "dn", "dnb", "icp4", "icp3", "icp2", "icp1", "icp0")
-PUMP   = "xcp vdd 0 en up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref_cp out cp"
+INPUTS = ("en", "frac", "up", "upb", "dn", "dnb", "icp4", "icp3", "icp2", "icp1", "icp0")
+PUMP   = "xcp vdd 0 en frac up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref_cp out cp"
 BIAS   = "xbias vdd 0 iref_cp iref_dac bias"
 
 DEVICE = re.compile(r"^(N\S*)\s.*?\bnfin=(\d+)\s+m=(\d+)", re.IGNORECASE)
@@ -41,11 +41,11 @@ def driver(node, fins=1):
             f"NDRV{node}n {node} {node}_in 0 0 nmos_lvt nfin={fins} m=1\n")
 
 
-def levels(code, up, down, enable=True):
+def levels(code, up, down, enable=True, frac=False):
     """Pin levels (0 or 1) of the pump's logic inputs."""
     if not 0 <= code < 32:
         raise ValueError(f"pump code {code} is outside 0 to 31")
-    pins = {"en": int(enable), "up": int(up), "upb": int(not up), "dn": int(down), "dnb": int(not down)}
+    pins = {"en": int(enable), "frac": int(frac), "up": int(up), "upb": int(not up), "dn": int(down), "dnb": int(not down)}
     pins.update({f"icp{bit}": (code >> bit) & 1 for bit in range(5)})
     return pins
 
@@ -76,12 +76,17 @@ def mismatched(netlist, seed, sigma=SIGMA_ONE_FIN):
 # Pump currents
 # ----------------------------------------------------------------------------
 
-def states(codes):
-    """(code, side, pins) of each state, in run order."""
+def states(codes, offset=False):
+    """(code, side, pins) of each state, in run order.
+
+    With `offset` each code also takes the state with both pulses off and
+    frac high, in which only the fractional-mode offset reaches the output."""
     table = []
     for code in codes:
         for side, up, down in (("up", True, False), ("down", False, True)):
             table.append((code, side, levels(code, up, down)))
+        if offset:
+            table.append((code, "offset", levels(code, False, False, frac=True)))
     return table
 
 
@@ -98,14 +103,14 @@ def alters(pins, supply):
     return "\n".join(f"alter v{node} dc={supply * pins[node]:.4f}" for node in INPUTS)
 
 
-def currents_deck(header, supply, codes, points, tag, options=""):
+def currents_deck(header, supply, codes, points, tag, options="", offset=False):
     """Up (up on, dn off) and down (dn on, up off) currents into the held output.
 
     Each state is solved afresh and its output sweep continues from the
-    point before."""
+    point before. `offset` adds the states of states()."""
     step = points[1] - points[0] if len(points) > 1 else 0.05
     steps = []
-    for index, (code, side, pins) in enumerate(states(codes)):
+    for index, (code, side, pins) in enumerate(states(codes, offset)):
         steps += [alters(pins, supply), f"dc vout {points[0]} {points[-1] + step / 2:.4f} {step:.4f}",
                   f"wrdata {tag}_{index}.txt i(vout)"]
     return "\n".join([
@@ -165,6 +170,29 @@ def measure(header, supply, codes, points, folder, tag):
         if np.any(up <= 0) or np.any(down <= 0) or np.any(np.abs(up - down) > SANE_SHARE * (up + down) / 2):
             raise SimulationError(f"run {tag}, code {code}: up {up.min():.3e} to {up.max():.3e} A and down "
                                   f"{down.min():.3e} to {down.max():.3e} A, not a working pump; see {Path(folder) / tag}.log")
+    return results
+
+
+def offset_currents(corner, folder, codes, held=MIDDLE):
+    """{code: (up, down, offset)} in A at `held` volts, as positive magnitudes.
+
+    offset is the current that frac high draws from the output with both
+    pulses off, bias included, no mismatch."""
+    codes = tuple(codes)
+    if not codes:
+        raise ValueError("no pump code asked for")
+    _, _, tag = solved(lambda name, options: currents_deck(includes(corner), corner.vdd, codes, (held,), name,
+                                                           options, offset=True), folder, "offset_currents")
+    found = {}
+    for index, (code, side, _) in enumerate(states(codes, offset=True)):
+        found[code, side] = float(read_sweep(Path(folder) / f"{tag}_{index}.txt", (held,))[0])
+    results = {}
+    for code in codes:
+        up, down, offset = found[code, "up"], -found[code, "down"], -found[code, "offset"]
+        if up <= 0 or down <= 0 or not 0 < offset < (up + down) / 2:
+            raise SimulationError(f"run {tag}, code {code}: up {up:.3e} A, down {down:.3e} A and offset "
+                                  f"{offset:.3e} A, not a working pump; see {Path(folder) / tag}.log")
+        results[code] = (up, down, offset)
     return results
 
 

@@ -298,7 +298,7 @@ class FakeRuns:
         self.stubborn = stubborn
         self.calls = []
 
-    def __call__(self, corner, folder, name, title, code, clocks, at_rest, stop, probes, step, held):
+    def __call__(self, corner, folder, name, title, code, clocks, at_rest, stop, probes, step, held, frac=False):
         ref, fb = clocks
         self.calls.append({"name": name, "folder": Path(folder).name, "step": step, "held": held,
                            "cycles": len(ref), "stop": stop})
@@ -515,7 +515,7 @@ def test_pump_law_raises_on_a_charge_of_the_wrong_sign(tmp_path, fake_runs, erro
 
 
 def test_pump_law_raises_on_a_wrong_phase_error(tmp_path, monkeypatch):
-    def late(corner, folder, name, title, code, clocks, at_rest, stop, probes, step, held):
+    def late(corner, folder, name, title, code, clocks, at_rest, stop, probes, step, held, frac=False):
         ref, fb = clocks
         fb = np.array(fb)
         fb[5] += 3e-12
@@ -801,3 +801,19 @@ def test_noise_scale_with_a_resistor(tmp_path):
     assert blockruns.SPARSE_BANNER in text
     freq, power = blockruns.read_noise(tmp_path / "scale.txt")
     assert power == pytest.approx(4 * 1.380649e-23 * 298.15 / 1e3, rel=1e-3)
+
+
+def test_law_edges_take_the_errors_from_the_centre():
+    ref, fb, cycle_errors, chosen = blockruns.law_edges((-20e-12, 40e-12), lead_in=2, centre=500e-12)
+    assert np.allclose((fb - ref) / PS, [480, 480, 480, 540])
+    assert np.allclose(cycle_errors / PS, [480, 480, 480, 540])
+    assert list(chosen) == [2, 3]
+
+
+def test_fractional_law_judges_the_sign_from_its_centre(tmp_path, fake_runs):
+    # a law whose charge is nil 500 ps late, as the offset makes it
+    runs = fake_runs(law=lambda errors: 45e-6 * (errors - 500 * PS))
+    errors, charges, fit = blockruns.pump_law(corner(tmp_path), tmp_path, 10, frac=True, centre=500 * PS)
+    assert fit["centre"] == 500 * PS
+    assert np.allclose(charges, 45e-6 * errors, rtol=1e-3, atol=1e-18)
+    assert all(call["name"].startswith("pump_law_code10_frac") for call in runs.calls)

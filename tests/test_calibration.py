@@ -285,3 +285,12 @@ def test_the_logic_gives_the_same_codes_in_a_list_as_alone(tmp_path):
     for item in channels[1:]:
         alone = calibration.channel_codes(data, [item], curves, levels, run, processes=1)
         assert alone[item] == listed[item]
+
+
+def test_corner_spec_carries_the_fractional_detector_figures(tmp_path):
+    levels = np.linspace(0.15, 0.55, 256)
+    spec = calibration.corner_spec(corner(tmp_path), {}, levels, (41e-12, 210e-12, 1.3e-9, 0.128))
+    assert (spec["reset"], spec["window"], spec["window_frac"], spec["bleed"]) == (41e-12, 210e-12, 1.3e-9, 0.128)
+    assert "window_frac" not in calibration.corner_spec(corner(tmp_path), {}, levels, (41e-12, 210e-12))
+    with pytest.raises(calibration.CalibrationError, match="2 or 4"):
+        calibration.corner_spec(corner(tmp_path), {}, levels, (41e-12, 210e-12, 1.3e-9))

@@ -17,7 +17,7 @@ EXPORT = BLOCKS / "demtic.spice"
 TITLE  = "* demtic.spice: generated from demtic.sch by 'make netlists'; do not edit"
 
 PORTS = ("vdd vss ref band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 "
-         "code7 code6 code5 code4 code3 code2 code1 code0 k2 k1 k0 div_rst pfd_rst cp_en preset presetb "
+         "code7 code6 code5 code4 code3 code2 code1 code0 k2 k1 k0 div_rst pfd_rst cp_en frac preset presetb "
          "clk div2_q fb near").split()
 
 # ----------------------------------------------------------------------------
@@ -27,14 +27,14 @@ PORTS = ("vdd vss ref band4 band3 band2 band1 band0 icp4 icp3 icp2 icp1 icp0 "
 LEAVES = {
     "bias":   "vdd vss iref_cp iref_dac",
     "vset":   "vdd vss code7 code6 code5 code4 code3 code2 code1 code0 iref_dac out",
-    "cp":     "vdd vss en up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref out",
+    "cp":     "vdd vss en frac up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref out",
     "lpf":    "vdd vss in out preset presetb vset",
     "vco":    "vdd vss vctrl band4 band3 band2 band1 band0 out",
     "buf":    "vdd vss in out",
     "div2":   "vdd vss ck q qb",
     "presc":  "vdd vss ck m1 m0 out",
     "pcount": "vdd vss ck ckr rst k2 k1 k0 m1 m0 pclk fb",
-    "pfd":    "vdd vss rst ref fb up upb dn dnb near",
+    "pfd":    "vdd vss rst frac ref fb up upb dn dnb near",
 }
 LEAVES = {name: ports.split() for name, ports in LEAVES.items()}
 

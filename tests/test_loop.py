@@ -24,9 +24,9 @@ VOLTS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 PORTS = {
     "bias": "vdd vss iref_cp iref_dac",
     "vset": "vdd vss code7 code6 code5 code4 code3 code2 code1 code0 iref_dac out",
-    "cp":   "vdd vss en up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref out",
+    "cp":   "vdd vss en frac up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref out",
     "lpf":  "vdd vss in out preset presetb vset",
-    "pfd":  "vdd vss rst ref fb up upb dn dnb near",
+    "pfd":  "vdd vss rst frac ref fb up upb dn dnb near",
 }
 
 
@@ -110,9 +110,9 @@ def test_deck_wires_each_block_by_port_name():
     expected = {
         "Xbias": "vdd vss iref_cp iref_dac bias",
         "Xvset": "vdd vss code7 code6 code5 code4 code3 code2 code1 code0 iref_dac vset_out vset",
-        "Xcp":   "vdd vss en up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref_cp cp_out cp",
+        "Xcp":   "vdd vss en frac up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref_cp cp_out cp",
         "Xlpf":  "vdd vss cp_out vctrl preset presetb vset_out lpf",
-        "Xpfd":  "vdd vss rst ref fb up upb dn dnb near pfd",
+        "Xpfd":  "vdd vss rst frac ref fb up upb dn dnb near pfd",
     }
     for name, nets in expected.items():
         assert re.search(rf"(?m)^{name} (.*)$", text).group(1) == nets

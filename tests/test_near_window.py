@@ -134,7 +134,7 @@ def test_bracket_refuses_unequal_lists():
 # ----------------------------------------------------------------------------
 
 def fake_runs(up_window, down_window, log):
-    def run(corner, folder, name, errors, step):
+    def run(corner, folder, name, errors, step, frac=False):
         log.append((name, list(errors), step))
         return record(errors, up_window, down_window)
     return run
@@ -160,7 +160,7 @@ def test_search_finds_each_side_to_the_resolution(tmp_path, up_window, down_wind
 
 
 def test_search_fails_when_the_bracket_moves_at_half_the_step(tmp_path):
-    def run(corner, folder, name, errors, step):
+    def run(corner, folder, name, errors, step, frac=False):
         window = 200e-12 if step == near_window.MAX_STEP else 190e-12
         return record(errors, window, window)
     with pytest.raises(MeasurementError, match="half|verdicts"):
@@ -173,7 +173,7 @@ def test_search_fails_when_near_never_falls(tmp_path):
 
 
 def test_search_names_a_failed_run(tmp_path):
-    def run(corner, folder, name, errors, step):
+    def run(corner, folder, name, errors, step, frac=False):
         raise SimulationError("ngspice stopped")
     with pytest.raises(SimulationError, match="run near_(up|down)1.*near_(up|down)1.log"):
         near_window.near_window(CORNER, tmp_path, record=run)
@@ -202,9 +202,9 @@ def test_a_trap_run_stopped_on_a_small_step_is_run_again_with_gear(tmp_path, mon
         return ""
 
     monkeypatch.setattr(near_window, "run", fake_run)
-    monkeypatch.setattr(near_window.blockruns, "start_state", lambda *args: (tmp_path / "state.ic", 1.0))
+    monkeypatch.setattr(near_window.blockruns, "start_state", lambda *args, **kwargs: (tmp_path / "state.ic", 1.0))
     monkeypatch.setattr(near_window.blockruns, "pfd_pump_deck",
-                        lambda corner, title, code, clocks, control: ".options method=trap\n" + "\n".join(control))
+                        lambda corner, title, code, clocks, control, frac=False: ".options method=trap\n" + "\n".join(control))
     time, columns = near_window.transient(CORNER, tmp_path, "near_up1", [120e-12], near_window.MAX_STEP)
     assert [name for name, _ in decks] == ["near_up1", "near_up1_gear"]
     assert "method=gear" in decks[1][1] and "wrdata near_up1_gear.txt" in decks[1][1]

@@ -579,3 +579,22 @@ def test_ring_noise_scales_with_frequency_squared():
         pll.ring_noise([1e6], run_freq, s_phi, 0, 6e9)
     with pytest.raises(ValueError):
         pll.ring_noise([1e6], run_freq, s_phi[:-1], 3e9, 6e9)
+
+
+def test_offset_noise_flows_for_the_whole_period():
+    run_freq = np.logspace(4, 9, 51)
+    density = pll.offset_noise([1e5, 1e6], run_freq, np.full(51, 1e-24), 60e-6, 30e-6)
+    assert np.allclose(density, 2e-24, rtol=1e-12)
+    with pytest.raises(ValueError):
+        pll.offset_noise([1e6], run_freq, np.full(51, 1e-24), -60e-6, 30e-6)
+
+
+def test_offset_reference_tone_of_a_known_pulse_train():
+    # 40 uA for 0.5 ns a 4 ns period: fundamental 2/T * 40 uA * sin(pi/8) / (pi f), into 100 Ohm
+    flat = pll.MeasuredImpedance(np.array([1e3, 1e9]), np.array([100.0, 100.0]))
+    current = 2 * 250e6 * 40e-6 * math.sin(math.pi / 8) / (math.pi * 250e6)
+    expected = 20 * math.log10(2e9 * current * 100 / (2 * 250e6))
+    assert pll.offset_reference_tone(40e-6, 0.5e-9, flat, 2e9) == pytest.approx(expected, abs=1e-9)
+    assert pll.offset_reference_tone(40e-6, 0.25e-9, flat, 2e9) < expected - 5
+    with pytest.raises(ValueError, match="period"):
+        pll.offset_reference_tone(40e-6, 4e-9, flat, 2e9)

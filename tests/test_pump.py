@@ -300,3 +300,42 @@ def test_measure_gives_up_after_the_last_fallback(tmp_path, monkeypatch):
     with pytest.raises(pump.SimulationError):
         pump.measure("", 0.7, pump.CODES, pump.WINDOW, tmp_path, "seed4")
     assert calls == ["seed4", "seed4_retry1", "seed4_retry2"]
+
+
+def fake_offset_run(offsets, held=0.3):
+    def run(deck, folder, name):
+        assert f"dc vout {held}" in deck and "alter vfrac dc=0.7000" in deck
+        for index, (code, side, pins) in enumerate(pump.states((0, 31), offset=True)):
+            assert pins["frac"] == (side == "offset")
+            value = {"up": 21e-6, "down": -19e-6, "offset": -offsets[code]}[side] * (1 if code == 0 else 5)
+            np.savetxt(folder / f"{name}_{index}.txt", [[held, value]])
+        return ""
+    return run
+
+
+class OffsetCorner:
+    vdd = 0.7
+
+
+def test_offset_currents_reads_the_offset_state_of_each_code(tmp_path, monkeypatch):
+    monkeypatch.setattr(pump, "run_timed", timed(fake_offset_run({0: 2.5e-6, 31: 2.5e-6})))
+    monkeypatch.setattr(pump, "includes", lambda corner: "")
+    found = pump.offset_currents(OffsetCorner(), tmp_path, (0, 31), held=0.3)
+    assert found[0] == pytest.approx((21e-6, 19e-6, 2.5e-6))
+    assert found[31] == pytest.approx((105e-6, 95e-6, 12.5e-6))
+
+
+@pytest.mark.parametrize("offset", [-1e-6, 25e-6])
+def test_offset_currents_refuses_an_offset_of_the_wrong_sign_or_size(tmp_path, monkeypatch, offset):
+    monkeypatch.setattr(pump, "run_timed", timed(fake_offset_run({0: offset, 31: 2.5e-6})))
+    monkeypatch.setattr(pump, "includes", lambda corner: "")
+    with pytest.raises(pump.SimulationError, match="code 0.*offset"):
+        pump.offset_currents(OffsetCorner(), tmp_path, (0, 31), held=0.3)
+
+
+def test_offset_state_has_both_pulses_off_and_frac_high():
+    table = pump.states((10,), offset=True)
+    assert [side for _, side, _ in table] == ["up", "down", "offset"]
+    pins = table[2][2]
+    assert (pins["up"], pins["dn"], pins["frac"], pins["en"]) == (0, 0, 1, 1)
+    assert all(pins["frac"] == 0 for _, _, pins in pump.states((10,)))

@@ -24,9 +24,9 @@ DIVIDER = ringmodel.DividerFit(40e-12, 20e-12, "test")
 PORTS = {
     "bias": "vdd vss iref_cp iref_dac",
     "vset": "vdd vss code7 code6 code5 code4 code3 code2 code1 code0 iref_dac out",
-    "cp":   "vdd vss en up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref out",
+    "cp":   "vdd vss en frac up upb dn dnb icp4 icp3 icp2 icp1 icp0 iref out",
     "lpf":  "vdd vss in out preset presetb vset",
-    "pfd":  "vdd vss rst ref fb up upb dn dnb near",
+    "pfd":  "vdd vss rst frac ref fb up upb dn dnb near",
 }
 
 
