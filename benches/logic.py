@@ -27,7 +27,7 @@ BUILD_ARGS = ["-j", "1", "--x-assign", "unique", "--x-initial", "unique", "--x-i
 PLUSARGS   = [f"+verilator+seed+{SEED}", "+verilator+rand+reset+2"]
 
 # fractional lock thresholds from the model's locked runs
-PARAMETERS = {"LOCK_FRACTION": 52, "LOST_FRACTION": 44}
+PARAMETERS = {"LOCK_FRACTION": 56, "LOST_FRACTION": 48}
 
 EXPECTED = (
     "lock_integer_typical", "lock_integer_slow", "lock_fractional_1_40", "lock_fractional_0_1",

@@ -89,7 +89,7 @@ NOMINAL_CODE = 10
 
 
 def pump_current(code):
-    return 2.5e-6 * (8 + code)
+    return 2.5e-6 * (6 + code)
 
 
 def driver(name, source, node, fins=2):

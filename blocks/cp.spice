@@ -9,8 +9,10 @@
 * A unit is 2.5 uA. Every mirror is a three-high rvt stack at 1000 fins an
 * instance and unit, about 2.5 nA a fin, with an rvt switch of 5 fins a
 * unit at its drain, so every code runs at one current density. The stacks sit deep in
-* weak inversion, where gm/Id reaches 48 /V at -40 C, so the least code needs
-* 8000 fins an instance for a 3-sigma up/down mismatch near 2 %. The switch,
+* weak inversion, where gm/Id reaches 48 /V at -40 C. The least code is 6
+* units, so that the codes the trim picks at every corner sit at least two
+* inside both ends, and its 6000 fins an instance hold the 3-sigma up/down
+* mismatch under 3 %. The switch,
 * not the gate, turns a cell off, because an off stack with its gate at the
 * rail leaks several percent of its on current at 105 C.
 
@@ -21,10 +23,10 @@ NM3  ref_c  iref   ref_b  vdd pmos_rvt nfin=84 m=50  ; 4 units, 5 % wide for its
 NM4  iref   vss    ref_c  vdd pmos_rvt nfin=4 m=5    ; always on, matches the cell switches
 
 * up cells, gates on iref
-NM5  pf_a   iref   vdd    vdd pmos_rvt nfin=160 m=50 ; 8 units, the least code
-NM6  pf_b   iref   pf_a   vdd pmos_rvt nfin=160 m=50 ; 8 units
-NM7  pf_c   iref   pf_b   vdd pmos_rvt nfin=160 m=50 ; 8 units
-NM8  src_p  enb    pf_c   vdd pmos_rvt nfin=4 m=10   ; 8 units, cut while disabled
+NM5  pf_a   iref   vdd    vdd pmos_rvt nfin=120 m=50 ; 6 units, the least code
+NM6  pf_b   iref   pf_a   vdd pmos_rvt nfin=120 m=50 ; 6 units
+NM7  pf_c   iref   pf_b   vdd pmos_rvt nfin=120 m=50 ; 6 units
+NM8  src_p  enb    pf_c   vdd pmos_rvt nfin=3 m=10   ; 6 units, cut while disabled
 NM9  p0_a   iref   vdd    vdd pmos_rvt nfin=20 m=50  ; 1 unit
 NM10 p0_b   iref   p0_a   vdd pmos_rvt nfin=20 m=50  ; 1 unit
 NM11 p0_c   iref   p0_b   vdd pmos_rvt nfin=20 m=50  ; 1 unit
@@ -47,10 +49,10 @@ NM27 p4_c   iref   p4_b   vdd pmos_rvt nfin=320 m=50 ; 16 units
 NM28 src_p  on4b   p4_c   vdd pmos_rvt nfin=4 m=20   ; 16 units
 
 * down cells, gates on the replica amplifier's output
-NM29 nf_a   gate_n vss    vss nmos_rvt nfin=160 m=50 ; 8 units, the least code
-NM30 nf_b   gate_n nf_a   vss nmos_rvt nfin=160 m=50 ; 8 units
-NM31 nf_c   gate_n nf_b   vss nmos_rvt nfin=160 m=50 ; 8 units
-NM32 src_n  en     nf_c   vss nmos_rvt nfin=4 m=10   ; 8 units, cut while disabled
+NM29 nf_a   gate_n vss    vss nmos_rvt nfin=120 m=50 ; 6 units, the least code
+NM30 nf_b   gate_n nf_a   vss nmos_rvt nfin=120 m=50 ; 6 units
+NM31 nf_c   gate_n nf_b   vss nmos_rvt nfin=120 m=50 ; 6 units
+NM32 src_n  en     nf_c   vss nmos_rvt nfin=3 m=10   ; 6 units, cut while disabled
 NM33 n0_a   gate_n vss    vss nmos_rvt nfin=20 m=50  ; 1 unit
 NM34 n0_b   gate_n n0_a   vss nmos_rvt nfin=20 m=50  ; 1 unit
 NM35 n0_c   gate_n n0_b   vss nmos_rvt nfin=20 m=50  ; 1 unit
@@ -187,9 +189,9 @@ NM120 enb   en    vss    vss nmos_lvt nfin=1 m=1    ; least size, drives the lea
 * copies take the trim cells' gate and switches, so the offset follows the
 * code and the corner. They are two-high stacks with two thirds of a cell's
 * fins for each unit, because the device budget leaves no room for three.
-NB1  bf_a   gate_n vss    vss nmos_rvt nfin=20 m=33  ; 1 unit, an eighth of the least code
-NB2  bf_b   gate_n bf_a   vss nmos_rvt nfin=20 m=33  ; 1 unit
-NB3  bleed  en     bf_b   vss nmos_rvt nfin=5 m=1    ; cut while disabled
+NB1  bf_a   gate_n vss    vss nmos_rvt nfin=15 m=33  ; three quarters of a unit, an eighth of the least code
+NB2  bf_b   gate_n bf_a   vss nmos_rvt nfin=15 m=33  ; three quarters of a unit
+NB3  bleed  en     bf_b   vss nmos_rvt nfin=4 m=1    ; cut while disabled
 NB4  b0_a   gate_n vss    vss nmos_rvt nfin=3 m=28   ; an eighth of a unit
 NB5  b0_b   gate_n b0_a   vss nmos_rvt nfin=3 m=28   ; an eighth of a unit
 NB6  bleed  on0    b0_b   vss nmos_rvt nfin=1 m=1    ; least size

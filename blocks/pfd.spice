@@ -108,12 +108,17 @@ NN11 near      over      vdd       vdd pmos_lvt nfin=2 m=1 ; drives the logic in
 NN12 near      over      vss       vss nmos_lvt nfin=2 m=1 ; drives the logic input
 
 * In fractional mode the pump's offset holds the up pulse near 0.5 ns, so
-* with frac high CN2 lengthens the window to about 1.5 ns while no down
+* with frac high CN2 lengthens the window to about 1.4 ns while no down
 * pulse is on. A down pulse cuts CN2 off at once, so fb leading ref is
-* still judged against the short window.
+* still judged against the short window. Through RN1 alone CN2 kept a
+* tenth of its charge into the next comparison, which moved the window
+* by over 50 ps with the cycles before it, so NN15 and NN16 clear CN2
+* while neither pulse is on. They load up_second and dn_second alike.
 NN13 frac_mid  frac      any_late  vss nmos_lvt nfin=2 m=1 ; static, next to the delay node
 NN14 frac_cap  dnb       frac_mid  vss nmos_lvt nfin=2 m=1 ; opens with the down pulse
-CN2  frac_cap  vss       {120f*cscale}                     ; about 1 ns of up pulse at fast
+CN2  frac_cap  vss       {100f*cscale}                     ; about 0.9 ns of up pulse at fast
+NN15 frac_cap  up_second clear_mid vss nmos_lvt nfin=4 m=1 ; clears CN2 in about 0.5 ns
+NN16 clear_mid dn_second vss       vss nmos_lvt nfin=4 m=1 ; clears CN2 in about 0.5 ns
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -148,5 +153,6 @@ CW26 over_top  vss {cwire}
 CW27 over      vss {cwire}
 CW28 over_foot vss {cwire}
 CW29 frac_mid  vss {cwire}
+CW30 clear_mid vss {cwire}
 
 .ends pfd

@@ -78,10 +78,11 @@ between those symbols, and its export is the netlist that the benches include. B
      - Preset DAC, (96 + code) x vdd / 448, which is 0.15 V + code x 1.5625 mV at
        0.7 V. Its buffer drives about 150 uA each way into the filter capacitors.
    * - ``cp``
-     - vdd vss en up upb dn dnb icp4..icp0 iref out
-     - Pump with replica amplifier. ICP = 2.5 uA x (8 + code), 20 to 97.5 uA.
+     - vdd vss en frac up upb dn dnb icp4..icp0 iref out
+     - Pump with replica amplifier. ICP = 2.5 uA x (6 + code), 15 to 92.5 uA.
        ``en`` low opens every unit's switch, while the mirrors, the replica
-       amplifier and the dump buffer stay biased.
+       amplifier and the dump buffer stay biased. ``frac`` high adds a steady
+       sink of an eighth of the selected units (section 6).
    * - ``lpf``
      - vdd vss in out preset presetb vset
      - R1 4.5 kOhm and C1 160 pF parallel to C2 4 pF, then R3 10 kOhm and
@@ -106,10 +107,11 @@ between those symbols, and its export is the netlist that the benches include. B
        period, extra counts first. ``rst`` forces modulus 2 and holds ``fb`` low,
        and the first period starts on the first ``ck`` edge after ``rst`` falls.
    * - ``pfd``
-     - vdd vss rst ref fb up upb dn dnb near
+     - vdd vss rst frac ref fb up upb dn dnb near
      - TSPC PFD with a reset delay. The flops hold from their clock edge until
        reset. ``near`` is low when a pump pulse outlasts an RC window, and it is
-       updated at each reset and held until the next one. The ``model`` bench
+       updated at each reset and held until the next one. ``frac`` high
+       lengthens the window of the up pulse alone (section 6). The ``model`` bench
        measures both at its corner (schematic transistor runs, whole sign-off run
        of ee65bad): a reset pulse of 38.9, 51.8 and 29.5 ps and a window of 215.8,
        323.6 and 137.2 ps at typical, slow and fast.
@@ -160,6 +162,9 @@ and PRESET are read-only. The logic's ports are listed in the table below.
    * - ``div_rst``, ``pfd_rst``, ``cp_en``, ``preset``, ``presetb``
      - out
      - Loop controls, all holding the loop open after reset
+   * - ``frac``
+     - out
+     - CTRL [1] (fractional), to ``cp`` and ``pfd``; low after reset
 
 The table lists the registers.
 

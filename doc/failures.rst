@@ -512,3 +512,18 @@ of the code that KVCO over +-10 mV gives for only 262 of 320 channels at typical
 slow (demtic_logic in Icarus around the model, by hand). Where the lock voltage sits on a
 band's steep part the pair's gain is low, the code high, and the greatest bandwidth rose to
 5.084, 4.733 and 6.470 MHz (whole run of ee65bad). Not yet mended.
+
+**A history in the fractional near window.** The first fractional window charged its 100 fF
+through the 18 kOhm delay resistor alone and discharged the same way, which at 2.5 ns or
+more takes most of a reference cycle. About a tenth of the charge was left for the next
+comparison, and at typical the verdict at the window's edge moved by more than 50 ps
+between a run at a 10 ps step and its check at 5 ps, whose cycles before differed
+(``sim.near_window`` with frac high, by hand). Two transistors on ``up_second`` and
+``dn_second`` now clear the capacitor while neither pulse is on, and the window grew by a
+fifth with the charge no longer left over.
+
+**A pump unit of 2.0 uA.** To re-centre the trim range the unit was first cut from 2.5 to
+2.0 uA with the same floor of 8 units. The logic's pump code at 6.0 GHz came out two codes
+above the model's code at typical (logic bench, by hand), because the trim's gain error
+stays the same in current and a smaller unit makes it more codes. The unit is back at
+2.5 uA and the floor is 6 units instead.

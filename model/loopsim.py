@@ -32,7 +32,7 @@ CODE_BASE   = 96                 # V(code) = (CODE_BASE + code) vdd / CODE_SPAN
 CODE_SPAN   = 448
 PUMP_CODES  = 32
 PUMP_UNIT   = 2.5e-6             # A
-PUMP_BASE   = 8                  # ICP = PUMP_UNIT (PUMP_BASE + icp)
+PUMP_BASE   = 6                  # ICP = PUMP_UNIT (PUMP_BASE + icp)
 LOOP_GAIN   = 2.875e-6 * 1e9     # A Hz/V, ICP KVCO / N held by the trim
 GAIN_SPAN   = 10e-3              # V, either side of the lock voltage for a judged KVCO
 
@@ -63,11 +63,16 @@ DETECTOR = {
     "fast":    (31e-12, 130e-12),
 }
 
-# Pump offset and up-side near window of fractional mode. Both are design
-# targets, not measurements, and serve until the pump and detector runs
-# give them.
-BLEED        = 0.125             # offset current over the pump current
-WINDOW_FRAC  = 1.0e-9            # s
+# Pump offset over the pump current at code 10 and the up-side near window
+# of fractional mode at each corner, from hand runs of the offset state of
+# cp and bias and of the near search with frac high (schematic transistor
+# runs, sim.pump.offset_currents and sim.near_window). The model bench
+# passes its own corner's figures instead.
+FRACTIONAL = {
+    "typical": (0.1285, 1.447e-9),
+    "slow":    (0.1274, 2.120e-9),
+    "fast":    (0.1297, 0.929e-9),
+}
 
 NEWTON_STEPS = 30
 NEWTON_TIME  = 1e-18             # s
@@ -115,8 +120,8 @@ class CornerData:
     window:      float                  # s, near window
     dac:         tuple = None           # V, measured preset levels by code, or None for the ideal DAC
     pump:        tuple = None           # A, measured pump currents by code, or None for the nominal pump
-    window_frac: float = WINDOW_FRAC    # s, up-side near window with frac high
-    bleed:       float = BLEED          # offset current over the pump current with frac high
+    window_frac: float = None           # s, up-side near window with frac high, None for FRACTIONAL's
+    bleed:       float = None           # offset current over the pump current with frac high, the same
 
     def __post_init__(self):
         object.__setattr__(self, "levels", tuple(float(value) for value in self.volts))
@@ -134,6 +139,12 @@ class CornerData:
             if len(currents) != PUMP_CODES or not all(math.isfinite(value) and value > 0 for value in currents):
                 raise ValueError(f"pump must hold {PUMP_CODES} positive currents")
             object.__setattr__(self, "pump", currents)
+        if self.window_frac is None or self.bleed is None:
+            if self.name not in FRACTIONAL:
+                raise ValueError(f"no fractional-mode figures for a corner named {self.name!r}")
+            table_bleed, table_window = FRACTIONAL[self.name]
+            object.__setattr__(self, "window_frac", table_window if self.window_frac is None else self.window_frac)
+            object.__setattr__(self, "bleed", table_bleed if self.bleed is None else self.bleed)
         window_frac, bleed = float(self.window_frac), float(self.bleed)
         if not (math.isfinite(window_frac) and self.reset < window_frac < REFERENCE):
             raise ValueError(f"fractional near window {self.window_frac!r} s must lie between "
@@ -153,7 +164,7 @@ class CornerData:
         measured at the corner; both or neither must be given, and neither
         takes the DETECTOR table. `window_frac` (s) and `bleed` are the
         up-side window and the pump offset of fractional mode, and None
-        takes WINDOW_FRAC or BLEED.
+        takes the FRACTIONAL table's.
         """
         if (reset is None) != (window is None):
             raise ValueError("give both the reset pulse and the near window, or neither")
@@ -173,8 +184,7 @@ class CornerData:
             hertz[_whole(band, "band", 0, BANDS - 1)] = row
         return cls(name, float(vdd), float(rscale), float(cscale), np.asarray(volts, dtype=float),
                    hertz, reset, window, tuple(dac),
-                   window_frac=WINDOW_FRAC if window_frac is None else window_frac,
-                   bleed=BLEED if bleed is None else bleed)
+                   window_frac=window_frac, bleed=bleed)
 
     @classmethod
     def load(cls, name, path=None):

@@ -19,8 +19,8 @@ PRESET_STEP  = 1.5625e-3    # V a code, vdd / 448
 PRESET_CODES = 256
 PRESET_BITS  = 8
 
-PUMP_UNIT    = 2.5e-6       # A, ICP = PUMP_UNIT (8 + code)
-PUMP_OFFSET  = 8
+PUMP_UNIT    = 2.5e-6       # A, ICP = PUMP_UNIT (6 + code)
+PUMP_OFFSET  = 6
 PUMP_CODES   = 32
 
 ICP_NOMINAL  = 46e-6        # A

@@ -17,9 +17,9 @@ module demtic_logic #(
     parameter int          LOST_INTEGER  = 48,     // integer, near cycles a block
     // In fractional lock the up-side window holds the offset and the
     // modulator's swing, so nearly every cycle is near, while a slipping
-    // phase still finds the window in up to 55 % of a block (slow corner)
-    parameter int          LOCK_FRACTION = 52,     // fractional, near cycles a block
-    parameter int          LOST_FRACTION = 44,     // fractional, near cycles a block
+    // phase still finds the window in up to 60 % of a block (slow corner)
+    parameter int          LOCK_FRACTION = 56,     // fractional, near cycles a block
+    parameter int          LOST_FRACTION = 48,     // fractional, near cycles a block
     parameter int          TIMEOUT       = 2000    // start to lock timeout
 ) (
     input  logic        ref_clk,

@@ -6,8 +6,8 @@ module lock_detect #(
     parameter int LOCK_RUN      = 64,   // integer, near cycles in a row
     parameter int BLOCK         = 64,   // ref cycles a block
     parameter int LOST_INTEGER  = 48,   // integer, near cycles a block to hold lock
-    parameter int LOCK_FRACTION = 52,   // fractional, near cycles a block to lock
-    parameter int LOST_FRACTION = 44    // fractional, near cycles a block to hold lock
+    parameter int LOCK_FRACTION = 56,   // fractional, near cycles a block to lock
+    parameter int LOST_FRACTION = 48    // fractional, near cycles a block to hold lock
 ) (
     input  logic ref_clk,
     input  logic rst,

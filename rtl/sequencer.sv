@@ -71,7 +71,7 @@ module sequencer #(
     localparam int          CODE_LOW   = 32;
     localparam int          CODE_HIGH  = 224;
     localparam int          CODE_SPAN  = 64;
-    localparam int          ICP_OFFSET = 8;
+    localparam int          ICP_OFFSET = 6;
     localparam int          ICP_MAX    = 31;
     localparam int          LAST_STEP  = 5;
     localparam logic [23:0] SEARCH_MOVE = {4'd0, 4'd1, 4'd1, 4'd2, 4'd4, 4'd8};

@@ -197,12 +197,12 @@ def logic_input(node, high):
             + f"cwire{node} {node} 0 {WIRE}\n")
 
 
-def clock_wave(rising):
-    """PWL of a 50 % clock with a rising edge at each listed time."""
+def clock_wave(rising, high=PERIOD / 2):
+    """PWL of a clock high for `high` from a rising edge at each listed time."""
     points = ["0 0"]
     for moment in rising:
         points += [f"{moment:.6e} 0", f"{moment + EDGE:.6e} {{vdd}}",
-                   f"{moment + PERIOD / 2:.6e} {{vdd}}", f"{moment + PERIOD / 2 + EDGE:.6e} 0"]
+                   f"{moment + high:.6e} {{vdd}}", f"{moment + high + EDGE:.6e} 0"]
     return f"pwl({' '.join(points)})"
 
 
@@ -212,9 +212,9 @@ def clocks_from_one_source(rising):
             "xfbdrive clock_in fb vdd 0 clock_driver\n")
 
 
-def clocks_from_two_sources(ref_rising, fb_rising):
+def clocks_from_two_sources(ref_rising, fb_rising, fb_high=PERIOD / 2):
     return (f"vref ref_in 0 {clock_wave(ref_rising)}\n"
-            f"vfb fb_in 0 {clock_wave(fb_rising)}\n"
+            f"vfb fb_in 0 {clock_wave(fb_rising, fb_high)}\n"
             "xrefdrive ref_in ref vdd 0 clock_driver\n"
             "xfbdrive fb_in fb vdd 0 clock_driver\n")
 

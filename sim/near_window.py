@@ -20,13 +20,14 @@ from sim.spice import SimulationError, read_table, run
 CODE        = 10                                 # pump code of the runs
 LEAD_IN     = 1                                  # zero-error cycles before the judged ones
 FIRST_GRID  = tuple(step * 80e-12 for step in range(1, 7))    # s, each side
-FRAC_GRID   = tuple(step * 250e-12 for step in range(1, 9))   # s, up side with frac high
+FRAC_GRID   = tuple(step * 250e-12 for step in range(1, 11))  # s, up side with frac high
 INSIDE      = 4                                  # errors placed inside each bracket a run
 RESOLUTION  = 4e-12                              # s, bracket on the phase error at the end
 FRAC_RESOLUTION = 50e-12                         # s, the same for the up side with frac high
 MOST_RUNS   = 6                                  # narrowing runs before the search gives up
 MAX_STEP    = 10e-12                             # s, search runs; trap stopped at 20 ps
 SAMPLE      = 0.95                               # share of the cycle at which near is read
+FB_HIGH     = 1e-9                               # s, fb's high time, so an error of 2.5 ns ends before the next edge
 SIDES       = ("up", "down")
 
 
@@ -135,7 +136,8 @@ def transient(corner, folder, name, errors, step, frac=False):
     control = [f".include {state.name}", ".control", "set wr_singlescale", "set wr_vecnames",
                "option numdgt=12", f"tran 1p {stop:.6e} 0 {step:.3e}",
                f"wrdata {name}.txt {' '.join(probes)}", ".endc"]
-    deck = blockruns.pfd_pump_deck(corner, title, CODE, clocks_from_two_sources(ref, fb), control, frac=frac)
+    deck = blockruns.pfd_pump_deck(corner, title, CODE, clocks_from_two_sources(ref, fb, FB_HIGH), control,
+                                   frac=frac)
 
     # a trap run that stops on a step too small is run again with gear
     try:
@@ -202,13 +204,14 @@ def search_side(corner, folder, side, record, step, grid=FIRST_GRID, resolution=
 def near_window(corner, folder, record=transient, step=MAX_STEP, frac=False):
     """Window of the PFD's near flag at this corner, each side to RESOLUTION in phase error.
 
-    With frac high the up side's window ends on a slow ramp, whose verdict
-    a few picoseconds from its edge moves with the step, so that side is
-    taken to FRAC_RESOLUTION.
+    With frac high the up side's window ends on a slow ramp, and its long
+    delay capacitor keeps part of the cycles before, so the verdict moved
+    by about 30 ps when the step was halved (typical corner), and that side
+    is taken to FRAC_RESOLUTION.
 
     Each side (fb after ref, and fb before it) is searched in its own runs,
     the two sides side by side. A first run steps the phase error by 80 ps
-    up to 480 ps (the up side 250 ps up to 2 ns with frac high), and each further run
+    up to 480 ps (the up side 250 ps up to 2.5 ns with frac high), and each further run
     places INSIDE errors between the widest passing and the narrowest
     failing one. A last run at half the step takes the errors one
     resolution inside and outside the bracket, and they must keep their

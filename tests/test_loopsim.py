@@ -313,8 +313,8 @@ def test_preset_settles_a_one_code_step():
     assert 68e-9 <= settled <= 76e-9
 
 
-# icp 10 is 45 uA at 0.7 V, times (vdd / 0.7) / rscale; C1 + C2 + C3 is 164.6 pF times cscale
-PUMPED = {"typical": (45e-6, 164.6e-12), "slow": (45e-6 * 0.95 / 1.2, 164.6e-12 * 1.15)}
+# icp 10 is 40 uA at 0.7 V, times (vdd / 0.7) / rscale; C1 + C2 + C3 is 164.6 pF times cscale
+PUMPED = {"typical": (40e-6, 164.6e-12), "slow": (40e-6 * 0.95 / 1.2, 164.6e-12 * 1.15)}
 
 
 @pytest.mark.parametrize("name", ["typical", "slow"])
@@ -449,7 +449,7 @@ def test_fractional_lock_mean_division():
 # Fractional offset
 # ----------------------------------------------------------------------------
 
-def with_offset(name, bleed=loopsim.BLEED, pump=None):
+def with_offset(name, bleed=0.125, pump=None):
     corner = loopsim.CornerData.load(name)
     return dataclasses.replace(corner, bleed=bleed, pump=pump)
 
@@ -484,8 +484,8 @@ def test_offset_in_fractional_lock_keeps_to_the_up_side():
     print(f"\nfractional I = 1, F = 40 with frac: phase error {errors.min() * 1e12:.0f} to "
           f"{errors.max() * 1e12:.0f} ps, mean {errors.mean() * 1e12:.1f} ps; mean frequency "
           f"{(mean - trim.target) / 1e3:+.2f} kHz off, end-of-cycle sample {(sampled - trim.target) / 1e3:+.1f} kHz")
-    assert errors.mean() == pytest.approx(0.5e-9, abs=5e-12)
-    assert errors.min() > 0 and errors.max() < 1e-9
+    assert errors.mean() == pytest.approx(loopsim.FRACTIONAL["typical"][0] * loopsim.REFERENCE, abs=5e-12)
+    assert errors.min() > 0 and errors.max() < 1.1e-9
     assert all(cycle.near for cycle in window)
     assert mean == pytest.approx(trim.target, abs=5e3)
 
@@ -528,22 +528,22 @@ def test_offset_off_while_preset():
 
 @pytest.mark.parametrize("name", ["typical", "slow"])
 def test_near_per_side_with_frac(name):
-    # the ring held one to two codes above the lock voltage runs fast, so the
-    # error sweeps from +1.3 ns through zero to below -0.5 ns
+    # the ring held two to three codes above the lock voltage runs fast, so the
+    # error sweeps from +2.1 ns through zero to below -0.5 ns
     corner = loopsim.CornerData.load(name)
     reset, window = DETECTOR[name]
     trim = loopsim.model_trim(corner, INTEGER, 0, False)
-    code = math.ceil(trim.voltage * loopsim.CODE_SPAN / corner.vdd - loopsim.CODE_BASE) + 1
+    code = math.ceil(trim.voltage * loopsim.CODE_SPAN / corner.vdd - loopsim.CODE_BASE) + 2
     seen = {}
     for frac in (False, True):
-        loop = loopsim.Loop(corner, seed=1, start_error=1.3e-9)
+        loop = loopsim.Loop(corner, seed=1, start_error=2.1e-9)
         run(loop, open_controls(trim.band, trim.icp, code, 4), PRESET_WAIT)
         held = closed_controls(trim.band, trim.icp, code, 4, cp_en=False, preset=True, frac=frac)
-        seen[frac] = [(cycle.error, cycle.near) for cycle in run(loop, held, 700)
+        seen[frac] = [(cycle.error, cycle.near) for cycle in run(loop, held, 1000)
                       if cycle.error is not None]
 
     def up_side(error):
-        return error + reset <= loopsim.WINDOW_FRAC
+        return error + reset <= corner.window_frac
 
     def down_side(error):
         return -error + reset <= window
@@ -554,7 +554,7 @@ def test_near_per_side_with_frac(name):
         abs(error) + reset <= window for error, _ in seen[False]]
 
     regions = {(error > 0, abs(error) + reset > window, near) for error, near in seen[True]}
-    late_wide = [near for error, near in seen[True] if window < error + reset <= loopsim.WINDOW_FRAC]
+    late_wide = [near for error, near in seen[True] if window < error + reset <= corner.window_frac]
     assert late_wide and all(late_wide)
     assert (True, True, False) in regions and (False, True, False) in regions
     assert (False, False, True) in regions
@@ -562,11 +562,12 @@ def test_near_per_side_with_frac(name):
 
 def test_offset_figures_of_the_corner_data():
     loaded = loopsim.CornerData.load("typical")
-    assert (loaded.window_frac, loaded.bleed) == (1.0e-9, 0.125)
+    table_bleed, table_window = loopsim.FRACTIONAL["typical"]
+    assert (loaded.window_frac, loaded.bleed) == (table_window, table_bleed)
     dac = [0.15 + code * 0.7 / 448 for code in range(256)]
     curves = {20: [6e9 + (volts - 0.35) * 1.5e9 for volts in VOLTS]}
     default = loopsim.CornerData.measured("typical", 0.7, 1.0, 1.0, VOLTS, curves, dac)
-    assert (default.window_frac, default.bleed) == (1.0e-9, 0.125)
+    assert (default.window_frac, default.bleed) == (table_window, table_bleed)
     given = loopsim.CornerData.measured("typical", 0.7, 1.0, 1.0, VOLTS, curves, dac,
                                         window_frac=0.9e-9, bleed=0.11)
     assert (given.window_frac, given.bleed) == (0.9e-9, 0.11)
@@ -603,7 +604,7 @@ def test_model_trim_at_six_gigahertz():
     assert trim.kvco == pytest.approx((curve[3] - curve[2]) / 0.05 if trim.voltage < 0.35
                                       else (curve[4] - curve[3]) / 0.05, rel=1e-9)
     wanted = loopsim.LOOP_GAIN * 24 / trim.kvco
-    assert abs(loopsim.PUMP_UNIT * (8 + trim.icp) - wanted) <= loopsim.PUMP_UNIT / 2
+    assert abs(loopsim.PUMP_UNIT * (loopsim.PUMP_BASE + trim.icp) - wanted) <= loopsim.PUMP_UNIT / 2
 
 
 @pytest.mark.parametrize("name", ["typical", "slow"])
@@ -644,7 +645,7 @@ def test_band_trim_takes_both_segments_at_a_sample():
     assert trim.voltage == pytest.approx(0.35, abs=1e-12)
     assert trim.kvco == pytest.approx(1.5e9, rel=1e-9)
     assert trim.code == 128
-    assert trim.icp == pump_for(1.5e9, 6e9) == 10        # 46 uA wanted, 45 uA at code 10
+    assert trim.icp == pump_for(1.5e9, 6e9) == 12        # 46 uA wanted, 45 uA at code 12
 
 
 @pytest.mark.parametrize("target, voltage, kvco", [

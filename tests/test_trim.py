@@ -78,14 +78,14 @@ def test_preset_outside_the_dac_is_refused():
 
 
 def test_pump_code_holds_the_loop_gain():
-    # nominal gain 46 uA x 1.5 GHz/V / 24 gives ICP = 46 uA, the nearest code 10
-    assert trim.pump_code(1.5e9, 24) == 10
-    assert trim.pump_current(10) == pytest.approx(45e-6)
-    # twice the gain wants half the current, half the gain twice
-    assert trim.pump_code(3.0e9, 24) == 1
-    assert trim.pump_code(0.75e9, 24) == 29
+    # nominal gain 46 uA x 1.5 GHz/V / 24 gives ICP = 46 uA, the nearest code 12
+    assert trim.pump_code(1.5e9, 24) == 12
+    assert trim.pump_current(12) == pytest.approx(45e-6)
+    # twice the gain wants half the current, two thirds of it one and a half times
+    assert trim.pump_code(3.0e9, 24) == 3
+    assert trim.pump_code(1.0e9, 24) == 22
     # a smaller division wants less current for the same gain
-    assert trim.pump_code(1.5e9, 21.25) == 8
+    assert trim.pump_code(1.5e9, 21.25) == 10
 
 
 def test_pump_code_is_clamped():
@@ -96,7 +96,7 @@ def test_pump_code_is_clamped():
 def test_whole_trim():
     curves = [band(11, 5.6e9), band(12, 5.82e9), band(13, 6.04e9)]
     found = trim.trim(curves, 6.0e9, 24)
-    assert (found.band, found.preset, found.pump) == (12, 109, 10)
+    assert (found.band, found.preset, found.pump) == (12, 109, 12)
     assert found.voltage == pytest.approx(0.32, abs=1e-12)
     assert found.kvco == pytest.approx(1.5e9)
 
