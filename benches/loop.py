@@ -329,6 +329,16 @@ def dac_levels(corner, folder):
     return levels
 
 
+@dataclass(frozen=True)
+class OffsetSequence(Sequence):
+    """A settling run whose start error is taken from the fractional-mode lock point."""
+    offset: float = 0.0
+
+    @property
+    def first_feedback(self):
+        return super().first_feedback + self.offset
+
+
 def pump_currents(corner, folder, codes):
     from sim import pump
     found = pump.pump_currents(corner, folder, list(codes))
@@ -727,8 +737,9 @@ def settling_run(corner, folder, loop, cycles=SETTLE_CYCLES):
           f"ICP KVCO / N {setting.loop_gain * 1e6 / 1e9:.3f} uA GHz/V against {trim.LOOP_GAIN * 1e6 / 1e9:.3f}")
 
     # In fractional mode the pump's offset holds the loop where the up
-    # pulse's charge matches the offset's; the difference of the two
-    # sources over the reset pulse moves that point by under 1 ps
+    # pulse's charge matches the offset's, and the run starts its phase
+    # error from there. The difference of the two sources over the reset
+    # pulse moves that point by under 1 ps.
     frac = loop.fraction != 0
     lock_offset = 0.0
     if frac:
@@ -741,7 +752,7 @@ def settling_run(corner, folder, loop, cycles=SETTLE_CYCLES):
               f"and {setting.voltage:.4f} V, lock expected {lock_offset * 1e12:.1f} ps late")
 
     wait, source = release_wait()
-    sequence = Sequence(wait, cycles)
+    sequence = OffsetSequence(wait, cycles, lock_offset)
     divisions = loop.divisions(cycles + 10)
     print(f"sequence: code change at {CODE_CHANGE * 1e9:.1f} ns, wait {wait * 1e9:.0f} ns ({source}), "
           f"release at {sequence.release * 1e9:.2f} ns, first fb edge at {sequence.first_feedback * 1e9:.2f} ns, "

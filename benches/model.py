@@ -39,6 +39,7 @@ LAW_CHANNEL = (1, 40, True)                    # the charge law serves this chan
 GAIN_SPAN   = 40e-12                           # s, the law's slope near lock is fitted inside this
 OFFSET_CODES = (0, 10, 31)                     # pump codes of the offset's share
 SWING       = 0.45e-9                          # s, the modulator's phase swing either side
+CENTRE_GRID = 20e-12                           # s, the fractional law's centre is a multiple of this
 PLOT        = "phase_noise.png"
 PLOT_SIZE   = 100_000
 GRID_STEP   = 10e-3                            # V, ring runs near the lock voltages
@@ -330,10 +331,14 @@ def run(corner, folder):
     print(f"cpu: the law's channel, its code and lock voltage {seconds() - started:.0f} s")
 
     # The fractional law is taken from where the offset's charge balances
-    # the up pulse's, estimated from the DC currents at the law's code
+    # the up pulse's, estimated from the DC currents at the law's code. The
+    # centre keeps the law's 20 ps grid, because fb edges 11 ps from the
+    # ref edges stopped a slow run on a step too small.
     up, down, offset = pump.offset_currents(corner, folder / "law_offset", (served.icp,), served.voltage)[served.icp]
-    centre = round((offset * PERIOD + (down - up) * reset_time) / up, 12)
-    print(f"fractional law centred at {centre * 1e12:+.0f} ps: offset {offset * 1e6:.3f} uA, up {up * 1e6:.3f} uA, "
+    estimate = (offset * PERIOD + (down - up) * reset_time) / up
+    centre = round(estimate / CENTRE_GRID) * CENTRE_GRID
+    print(f"fractional law centred at {centre * 1e12:+.0f} ps ({estimate * 1e12:+.1f} ps from the DC currents): "
+          f"offset {offset * 1e6:.3f} uA, up {up * 1e6:.3f} uA, "
           f"down {down * 1e6:.3f} uA at code {served.icp} and {served.voltage:.4f} V")
     with ThreadPoolExecutor(max_workers=2) as pool:
         law_run = pool.submit(blockruns.pump_law, corner, folder / "pump_law", served.icp, served.voltage)

@@ -539,3 +539,12 @@ def test_missing_record_fails(bench, capsys, tmp_path):
     captured = capsys.readouterr()
     assert figures(captured.out) == []
     assert "no waveform file" in captured.err and "int_settle.log" in captured.err
+
+
+def test_fractional_run_starts_its_error_from_the_lock_point():
+    plain = loop.Sequence(152e-9, 600)
+    moved = loop.OffsetSequence(152e-9, 600, 516e-12)
+    assert moved.release == plain.release
+    assert moved.first_feedback - plain.first_feedback == pytest.approx(516e-12, abs=1e-18)
+    assert (moved.counter_start(30e-12, 48, 6e9) - plain.counter_start(30e-12, 48, 6e9)
+            == pytest.approx(516e-12, abs=1e-18))

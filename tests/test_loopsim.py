@@ -346,18 +346,25 @@ def test_pump_charge_and_sign(name):
 DETECTOR = {"typical": (41e-12, 210e-12), "slow": (57e-12, 320e-12)}
 
 
+def swept(name, above, start_error, count, frac=False):
+    """(corner, compared cycles) of a loop held on the preset `above` codes over the lock voltage.
+
+    The ring then runs fast, so the error sweeps down from `start_error`
+    through zero."""
+    corner = loopsim.CornerData.load(name)
+    trim = loopsim.model_trim(corner, INTEGER, 0, False)
+    code = math.ceil(trim.voltage * loopsim.CODE_SPAN / corner.vdd - loopsim.CODE_BASE) + above
+    loop = loopsim.Loop(corner, seed=1, start_error=start_error)
+    run(loop, open_controls(trim.band, trim.icp, code, 4), PRESET_WAIT)
+    held = closed_controls(trim.band, trim.icp, code, 4, cp_en=False, preset=True, frac=frac)
+    return corner, [cycle for cycle in run(loop, held, count) if cycle.error is not None]
+
+
 @pytest.mark.parametrize("name", ["typical", "slow"])
 def test_near_against_the_window(name):
-    # the ring held one to two codes above the lock voltage runs fast, so the error
-    # sweeps from +0.45 ns through zero to about -0.5 ns
-    corner = loopsim.CornerData.load(name)
+    # one code up, from +0.45 ns to about -0.5 ns
     reset, window = DETECTOR[name]
-    trim = loopsim.model_trim(corner, INTEGER, 0, False)
-    code = math.ceil(trim.voltage * loopsim.CODE_SPAN / corner.vdd - loopsim.CODE_BASE) + 1
-    loop = loopsim.Loop(corner, seed=1, start_error=0.45e-9)
-    run(loop, open_controls(trim.band, trim.icp, code, 4), PRESET_WAIT)
-    held = closed_controls(trim.band, trim.icp, code, 4, cp_en=False, preset=True)
-    cycles = [cycle for cycle in run(loop, held, 300) if cycle.error is not None]
+    _, cycles = swept(name, 1, 0.45e-9, 300)
     expected = [abs(cycle.error) + reset <= window for cycle in cycles]
     assert [cycle.near for cycle in cycles] == expected
     assert any(expected) and not all(expected)
@@ -528,19 +535,12 @@ def test_offset_off_while_preset():
 
 @pytest.mark.parametrize("name", ["typical", "slow"])
 def test_near_per_side_with_frac(name):
-    # the ring held two to three codes above the lock voltage runs fast, so the
-    # error sweeps from +2.1 ns through zero to below -0.5 ns
-    corner = loopsim.CornerData.load(name)
+    # two codes up, from +2.1 ns to below -0.5 ns
     reset, window = DETECTOR[name]
-    trim = loopsim.model_trim(corner, INTEGER, 0, False)
-    code = math.ceil(trim.voltage * loopsim.CODE_SPAN / corner.vdd - loopsim.CODE_BASE) + 2
     seen = {}
     for frac in (False, True):
-        loop = loopsim.Loop(corner, seed=1, start_error=2.1e-9)
-        run(loop, open_controls(trim.band, trim.icp, code, 4), PRESET_WAIT)
-        held = closed_controls(trim.band, trim.icp, code, 4, cp_en=False, preset=True, frac=frac)
-        seen[frac] = [(cycle.error, cycle.near) for cycle in run(loop, held, 1000)
-                      if cycle.error is not None]
+        corner, cycles = swept(name, 2, 2.1e-9, 1000, frac)
+        seen[frac] = [(cycle.error, cycle.near) for cycle in cycles]
 
     def up_side(error):
         return error + reset <= corner.window_frac
