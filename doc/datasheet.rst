@@ -267,14 +267,83 @@ loop model, a model run) locked at 6.0 GHz 4.124 us after the start with the typ
 4.044 us with the slow tuning curves, and at 5.3125 GHz and at I = 0, F = 1 after 4.052 us
 and at I = 4, F = 63 after 4.132 us (typical), inside the 5 us budget of the architecture
 (section 4). Its band search takes 72 cycles against a budget of 75. At 6.0 GHz the trim
-chose pump codes 4 (typical) and 7 (slow), one code above those that KVCO measured over
+chose pump codes 6 (typical) and 9 (slow), one code above those that KVCO measured over
 10 mV either side of the lock voltage gives on the model's curves, and preset codes 106 and
 130, against 106 and 131 for the lock voltage. The bench also switches a locked loop between integer and fractional mode in
 both directions without a restart, and restarts a fractional lock, and every case ends
 locked. A lock that has not come 2000 cycles (8 us) after the start sets lock timeout, and
 a target outside every band ends in the failed state with band search failed set.
 
-6. Notes
+6. Fractional mode
+==================
+
+In fractional mode the modulator moves each ``fb`` edge over about +-0.45 ns, and a pump
+whose charge law bends at zero phase error folds the modulator's noise into tones. With
+``frac`` high the pump therefore sinks a steady current of an eighth of its selected units
+from the filter, and the loop locks with ``fb`` late by that share of the period, where the
+up pulse alone carries the correction and the law is straight. The offset copies the
+trim's down cells at an eighth of their size, behind the same switches, so it follows the
+code and the corner. A fixed delay in the down path was not taken, because the pump's
+sides would still meet at the operating point. Integer mode keeps no offset, for its
+reference spur.
+
+With ``frac`` high the PFD's ``near`` window for the up pulse grows by a capacitor that the
+down pulse cuts off and that is cleared while neither pulse is on, so a late ``fb`` is judged
+against the offset and the modulator's swing while an early one keeps the integer window.
+The lock detector declares a fractional lock when 56 of a block's 64 comparisons are near,
+and sets lost lock when fewer than 48 are. A slipping loop, whose error sweeps the whole
+period, finds the two windows in about 60 % of its comparisons at slow ((2120 + 340) ps of
+4 ns), and a locked one was near in every comparison of the logic bench.
+
+The table gives the offset and its cost at each corner. The figures come from the ``model``
+bench in the whole sign-off run of 7904ba5 (schematic transistor runs of the blocks and
+the phase-domain model); the reference tone is a model estimate from the offset's pulse
+train through the filter's AC run.
+
+.. list-table:: Fractional-mode offset
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Offset over the pump current (%)
+     - 12.87
+     - 12.78
+     - 12.97
+   * - Zero charge of the law with ``frac`` high (ps)
+     - 517.8
+     - 505.7
+     - 529.3
+   * - Departure from a line over +-450 ps (% of the charge span)
+     - 0.159
+     - 0.234
+     - 0.314
+   * - Worst fractional spur (dBc)
+     - -42.74
+     - -42.69
+     - -41.84
+   * - Reference tone in fractional mode, estimate (dBc)
+     - -60.3
+     - -66.5
+     - -51.7
+   * - Worst fractional jitter (ps)
+     - 2.714
+     - 3.031
+     - 3.002
+   * - Offset noise at 1 MHz, code 10 (pA/rtHz)
+     - 1.89
+     - 1.75
+     - 2.16
+   * - Up-side ``near`` window with ``frac`` high (ps)
+     - 1447
+     - 2120
+     - 929
+
+The 5.3125 GHz settling run (``fractional`` bench, typical) starts 0.5 ns from the lock
+point, holds within 20 ps of it 908.1 ns after the release, and locks 511.3 ps late.
+
+7. Notes
 ========
 
 The specification asks for schematics simulated with junction areas. The kit's BSIM-CMG

@@ -406,10 +406,10 @@ findings in the same form as section 1.
      - medium
      - Mirrors and replica amplifier stay biased while disabled, and ``en`` gates
        each unit's switch.
-     - ``cp`` bench figures ``replica_error_mv`` and ``disabled_leak_na`` (``signoff
-       sim`` of ``cp`` on cf49f48): the replica stands 0.19, 2.75 and 0.56 mV off the
+     - ``cp`` bench figures ``replica_error_mv`` and ``disabled_leak_na`` (whole
+       sign-off run of 7904ba5): the replica stands 0.19, 2.71 and 0.56 mV off the
        output 152 ns after ``en`` rises (typical, slow, fast). With ``en`` low the pump
-       leaks 10.8, 78.7 and 11.2 nA, so slow misses the 50 nA goal (listed in the
+       leaks 11.6, 72.3 and 11.7 nA, so slow misses the 50 nA goal (listed in the
        pending list).
    * - RL-8
      - At slow the charge law bends by about 5 % across zero phase error while the
@@ -417,9 +417,13 @@ findings in the same form as section 1.
        noise into tones.
      - high
      - In fractional mode the pump adds a constant offset of about an eighth of the
-       selected units, so the loop works on one side of the law.
-     - ``fractional_spur`` at every corner, *not built yet* (the offset; the row is
-       listed in the pending list with its converged figure).
+       selected units, copied from its own down cells, so the loop works on one side of
+       the law; the PFD's up-side ``near`` window grows with ``frac``.
+     - ``fractional_spur`` at every corner (whole sign-off run of 7904ba5, ``model``
+       bench): -42.74, -42.69 and -41.84 dBc, from a law measured with ``frac`` high that
+       departs from a line by 0.16 to 0.31 % over +-450 ps. The integer reference spur at
+       slow is -108.0 dBc (``cycles``), and the fractional reference tone is estimated at
+       -51.7 to -66.5 dBc (``model``).
    * - RL-9
      - The lock-from-reset model took the PFD's reset pulse and ``near`` window from
        constants, and the ring-noise run's operating point failed at 0.31602 V, the
@@ -441,7 +445,7 @@ findings in the same form as section 1.
      - The pump codes in use run 0 to 18 of 31, and code 0 is chosen at fast (2 to 16,
        4 to 19 and 1 to 16 in the whole run of ee65bad).
      - medium
-     - The trim range is re-centred so that every channel lands at least two codes
-       inside both ends.
-     - The ``model`` bench's line of pump codes in use; the re-centred range is
-       *not built yet* (listed in the pending list).
+     - The trim range is re-centred: the least code is 6 units instead of 8, whose 6000
+       fins a device still hold the mismatch (2.50 % at fast, ``cp``).
+     - The ``model`` bench's line of pump codes in use (whole sign-off run of 7904ba5):
+       4 to 18, 6 to 21 and 3 to 18 at typical, slow and fast.

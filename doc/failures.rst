@@ -527,3 +527,11 @@ fifth with the charge no longer left over.
 above the model's code at typical (logic bench, by hand), because the trim's gain error
 stays the same in current and a smaller unit makes it more codes. The unit is back at
 2.5 uA and the floor is 6 units instead.
+
+**Two benches past their time limits.** In the whole run of 7904ba5 the detector bench at
+typical reached 16 of its points in its 15 minutes, because the benches that run several
+simulations side by side took every freed core before its next point asked, and the
+fractional bench's settling run reached 1.35 of its 1.72 us in its 30 minutes beside the
+model and step benches (1419 s of CPU alone on b20fd21). The detector bench now looks for
+a free core as often as the settling benches, and the fractional bench's limit is 45
+minutes.

@@ -19,8 +19,9 @@ FOLDER = Path(tempfile.gettempdir()) / "demtic-cores"
 POLL   = 0.5       # s, between tries for a free core
 HURRY  = 0.02      # s, the same for a bench on the whole run's longest path
 
-# The loop and fractional benches hold one core for most of their limit, so
-# their runs look for a free core more often than the others and take it first.
+# The loop and fractional benches hold one core for most of their limit, and
+# the detector bench runs its points one at a time, so their runs look for a
+# free core more often than the others and take it first.
 _poll = POLL
 
 

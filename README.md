@@ -28,7 +28,9 @@ and so the loop bandwidth, at its nominal value in every band.
 Each figure below names the run that made it and its kind. Every run is an ngspice
 simulation of the schematics (pre-layout), a schematic transistor run unless the row says
 otherwise. The figures come from the whole sign-off run (`signoff run
-signoff/demtic.toml`, through `.ci/run` on a clean clone with an empty HOME) of ee65bad.
+signoff/demtic.toml`, through `.ci/run` on a clean clone with an empty HOME) of 7904ba5,
+except the detector at typical and the 5.3125 GHz settling run, which passed their time
+limits there and come from the run of the final commit with the kept runs (section 7).
 The table gives each measured row against the specification's limit.
 
 | Row | Limit | Typical | Slow | Fast | Bench, kind of run |
@@ -37,26 +39,26 @@ The table gives each measured row against the specification's limit.
 | Highest frequency (GHz) | at least 6.99 | 9.86 | 7.34 | 12.73 | `vco`, transistor |
 | Band overlap (%) | at least 15 | 53.0 | 33.9 | 64.5 | `vco`, transistor |
 | Ring top, band 31 at vdd (GHz) | (for the dividers) | 10.01 | 7.45 | 12.90 | `div`, transistor |
-| Pump mismatch, \|mean\| + 3 sigma (%) | at most 3 | 1.80 | 1.58 | 2.25 | `cp`, 30 mismatch seeds, transistor |
-| Gain near zero phase error (%) | at least 80 | 110.6 | 108.2 | 113.7 | `cp`, charge law at 1 ps checked at 0.5 ps (fast: 0.5 ps checked at 0.25 ps), transistor |
+| Pump mismatch, \|mean\| + 3 sigma (%) | at most 3 | 2.03 | 1.75 | 2.50 | `cp`, 30 mismatch seeds, transistor |
+| Gain near zero phase error (%) | at least 80 | 110.7 | 108.3 | 113.7 | `cp`, charge law at 1 ps checked at 0.5 ps (fast: 0.5 ps checked at 0.25 ps), transistor |
 | PFD range (ns) | at least 3.5 | 3.8 | 3.8 | 3.8 | `detector`, transistor (3.8 ns is the sweep's end) |
 | Divider top (GHz) | at least 7.69 | 20.95 | 15.61 | 22.14 or more | `div`, transistor |
 | Divider headroom (%) | at least 0 | 109.3 | 109.5 | 71.7 or more | `div`, transistor |
-| Least bandwidth (MHz) | at least 2 | 2.452 | 3.140 | 2.507 | `model`, model from block runs, the logic's codes for 320 channels |
-| Greatest bandwidth (MHz) | at most 4 | **5.084** | **4.733** | **6.470** | `model`, as above |
-| Peaking (dB) | at most 1.5 | 0.910 | 1.012 | 1.149 | `model`, as above |
-| Integer jitter, 10 kHz to 100 MHz (ps) | at most 5 | 1.367 | 1.689 | 1.126 | `model`, estimate from simulated noise |
-| Fractional jitter (ps), stretch | at most 12 | 2.683 | 3.022 | 3.142 | `model`, estimate from simulated noise, 315 channels |
-| Fractional spur, F = 1 to 63 (dBc) | at most -35 | **-29.38** | **-26.56** | **-31.24** | `model`, the measured charge law and the RTL's sequence |
-| Lock from reset (us) | at most 10 | 4.312 | 4.376 | 4.232 | `model`, the RTL around the time-domain loop model |
-| Model against transistors, frequency step (%) | at most 20 | 17.18 | 1.37 | 1.29 | `step`, settling run against the phase-domain model |
+| Least bandwidth (MHz) | at least 2 | 2.211 | 2.805 | 2.294 | `model`, model from block runs, the logic's codes for 320 channels |
+| Greatest bandwidth (MHz) | at most 4 | **4.632** | **4.468** | **5.902** | `model`, as above |
+| Peaking (dB) | at most 1.5 | 0.970 | 0.861 | 1.221 | `model`, as above |
+| Integer jitter, 10 kHz to 100 MHz (ps) | at most 5 | 1.366 | 1.686 | 1.125 | `model`, estimate from simulated noise |
+| Fractional jitter (ps), stretch | at most 12 | 2.714 | 3.031 | 3.002 | `model`, estimate from simulated noise with the offset's, 315 channels |
+| Fractional spur, F = 1 to 63 (dBc) | at most -35 | -42.74 | -42.69 | -41.84 | `model`, the charge law measured with `frac` high and the RTL's sequence |
+| Lock from reset (us) | at most 10 | 4.532 | 4.428 | 4.696 | `model`, the RTL around the time-domain loop model |
+| Model against transistors, frequency step (%) | at most 20 | 17.23 | 1.52 | 1.43 | `step`, settling run against the phase-domain model |
 | Preset error at release (mV) | at most 5 | 0.00 | 0.00 | 0.00 | `loop`, settling run |
-| 6.0 GHz settling (ns) | at most 2000 | 834.5 | 958.5 | 935.2 | `loop`, settling run |
-| 5.3125 GHz settling (ns) | at most 2000 | 1352.6 (a) | | | `fractional`, settling run |
+| 6.0 GHz settling (ns) | at most 2000 | 833.5 | 927.1 | 936.2 | `loop`, settling run |
+| 5.3125 GHz settling (ns) | at most 2000 | 908.1 | | | `fractional`, settling run from 0.5 ns off the offset's lock point |
 | Ten cycles at 6.0 GHz, errors | 0 | 0 | 0 | 0 | `cycles`, transistor, modulator in `d_cosim` |
 | Ten cycles at 5.3125 GHz, errors | 0 | 0 | | | `cycles`, transistor, modulator in `d_cosim` |
-| Reference spur at 6.0 GHz (dBc) | at most -35 | -84.8 | -107.1 | -94.5 | `cycles`, control ripple of the locked transistor run |
-| Power at 6.99 GHz (mW) | at most 12 | 2.309 | | | `power`, transistor, every period's count checked |
+| Reference spur at 6.0 GHz (dBc) | at most -35 | -84.8 | -108.0 | -94.5 | `cycles`, control ripple of the locked transistor run |
+| Power at 6.99 GHz (mW) | at most 12 | 2.283 | | | `power`, transistor, every period's count checked |
 | Logic bench, failed checks | 0 | 0 | | | `logic`, the RTL in Verilator around the time-domain loop model (model) |
 | Unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test of the RTL |
 
@@ -90,10 +92,12 @@ is measured over 10 mV on each side of every channel's lock voltage, on a 10 mV 
 ring runs over each band in use. The pump's charge against phase error is measured over
 -0.5 to +0.5 ns at the pump code and lock voltage of I = 1, F = 40, at a 2 ps step whose
 check points are rerun at 1 ps (halved once more where a law figure moves by 0.5 % or
-more), and the fractional spur reads that table. The `model` figures above came from a
-law at 1 ps checked at 0.5 ps, whose figures moved by under 0.03 %. At typical, pump code
-7, held at 0.3903 V, the law at 2 ps moved by at most 0.17 % at 1 ps (the charge at
-+100 ps) in a run of `pump_law` outside the bench, in 550 s of CPU against 990 s at 1 ps. The
+more). The integer channels take their loop gain from that law's slope within 40 ps of
+zero. A second law is run the same way with `frac` high, over 0.5 ns either side of the
+point where the offset's charge balances the up pulse's (estimated from the DC currents and
+taken to the law's 20 ps grid, +520 ps at every corner), and the fractional channels take
+their gain and the fractional spur from it. In the whole run of 7904ba5 no law figure
+moved by more than 0.22 % at the half step. The
 phase-domain model (`model/pll.py`) gives bandwidth, peaking, jitter and spur, and
 jitter and phase noise are estimates from simulated noise sensitivities and device noise.
 Lock from reset runs the logic's RTL around the time-domain loop model for five integer and
@@ -126,53 +130,59 @@ count against the plan's budget.
 |-------|----------|-------------|--------|
 | `bias` | beta multiplier, supply-proportional pump reference | 24 | 25 |
 | `vset` | 8-bit preset DAC, two-way buffer | 24 | 44 |
-| `cp` | pump, replica amplifier, 5-bit trim | 120 | 130 |
+| `cp` | pump, replica amplifier, 5-bit trim, fractional-mode offset | 139 | 140 |
 | `lpf` | R1 C1 parallel C2, R3 C3, preset switches | 6 | 6 |
 | `vco` | three-stage ring, 32-band bank | 60 | 60 |
 | `buf` | tapered inverter chain | 8 | 8 |
 | `div2` | TSPC divide-by-2 | 13 | 13 |
 | `presc` | TSPC 2/3/4 prescaler | 40 | 40 |
 | `pcount` | four-cycle counter, modulus select, retiming | 107 | 110 |
-| `pfd` | TSPC PFD, reset delay, near flag | 58 | 60 |
+| `pfd` | TSPC PFD, reset delay, near flag with a fractional-mode window | 62 | 64 |
 
-The settling deck holds 232 of these (PFD, pump, filter, bias and DAC) and 22 bench
-inverters (one for each of the 17 logic inputs, two each for the reference and feedback
-clocks, and a load on `near`), 276 transistors in all. The whole loop holds 460.
+The settling deck holds 255 of these (PFD, pump, filter, bias and DAC) and 23 bench
+inverters (one for each of the 18 logic inputs, two each for the reference and feedback
+clocks, and a load on `near`), 301 transistors in all. The whole loop holds 483.
 
 ## 3. Open rows
 
 The model rows take the band, pump and preset codes that the logic's own calibration
 picks for every channel, KVCO over 10 mV on each side of the lock voltage, and the pump's
 charge law at a converged step. All figures in this section come from the whole sign-off
-run of ee65bad unless they name another run. The greatest bandwidth misses at every corner
-(5.084, 4.733 and 6.470 MHz at typical, slow and fast, `model` bench). The trim takes the ring's gain from two
-counts 100 mV apart centred on the predicted lock code, and where the lock voltage sits on
-a band's steep part that gain stands below KVCO at the lock voltage, so the pump code comes
-out high. The logic bench's own trim cases land within one code of the code that KVCO over
-+-10 mV gives, but around the model only 262 of the 320 channels at typical and 231 at slow
-do (`demtic_logic` in Icarus around the model, by hand). The pump codes in use run 2 to 16 at typical, 4 to 19 at slow and 1 to 16 at fast, so
-fast lacks two codes of margin at the floor; the trim range is not yet re-centred.
+run of 7904ba5 unless they name another run. The greatest bandwidth misses at every corner
+(4.632, 4.468 and 5.902 MHz at typical, slow and fast, `model` bench). The trim takes the
+ring's gain from two counts 100 mV apart centred on the predicted lock code, and where the
+lock voltage sits on a band's steep part that gain stands below KVCO at the lock voltage,
+so the pump code comes out high. The pump's least code is now 6 units (15 uA) instead of 8,
+and the codes in use run 4 to 18 at typical, 6 to 21 at slow and 3 to 18 at fast, at least
+three codes inside both ends of the range.
 
-The fractional spur misses at every corner (-29.38, -26.56 and -31.24 dBc). The converged
-law's two sides differ by only 0.3 to 2.4 % beyond 40 ps, but its slope within 40 ps
-stands 7.8 to 10.0 % above its DC current, so the loop works across a bend at zero phase
-error, which the offset of fractional mode is meant to avoid. That offset is not built.
+In fractional mode the pump sinks an eighth of its selected units (12.87, 12.78 and
+12.97 % at typical, slow and fast) for the whole cycle, so the loop locks with `fb` about
+0.52 ns late and the modulator's swing stays on the up side of the charge law. That law,
+measured with `frac` high around its zero at 505.7 to 529.3 ps, departs from a straight
+line by 0.16 to 0.31 % of its span over +-450 ps, and the worst fractional spur is
+-42.74, -42.69 and -41.84 dBc. The offset's pulse train puts a reference tone of about
+-60.3, -66.5 and -51.7 dBc on the output in fractional mode (a model estimate from the
+filter's AC run and the pump current). The datasheet (section 6) gives the offset's
+figures.
 
 The pump stays biased while disabled, and `en` gates each unit's switch through a NAND
-gate. Its replica stands 0.19, 2.75 and 0.56 mV off the output 152 ns after the enable
-(`cp` bench, schematic transistor runs),
-against a goal of 5 mV, but with `en` low and code 31 it still leaks 78.7 nA at slow
-(through the off unit switches at 105 C) against a goal of 50 nA.
+gate. Its replica stands 0.19, 2.71 and 0.56 mV off the output 152 ns after the enable
+(`cp` bench, schematic transistor runs), against a goal of 5 mV, but with `en` low and
+code 31 it still leaks 72.3 nA at slow (through the off unit switches at 105 C) against a
+goal of 50 nA.
 
-The settling runs (behavioural ring, the rest as transistors) hold within 20 ps in 834.5
-to 958.5 ns at 6.0 GHz and are set by the
-run's 0.5 ns start error, whose charge on C1 leaves the error overshooting before it
-decays over about 0.55 us. The settling deck costs 0.86 s (typical) to 1.2 s (fast, 15 ps
-step) of CPU a nanosecond, so the 5.3125 GHz bench runs close to its 30 minutes.
+The settling runs (behavioural ring, the rest as transistors) hold within 20 ps in 833.5
+to 936.2 ns at 6.0 GHz and are set by the run's 0.5 ns start error, whose charge on C1
+leaves the error overshooting before it decays over about 0.55 us. The 5.3125 GHz run
+starts 0.5 ns from the lock point that the offset sets and is judged from the mean error
+of its last 100 cycles (+511.26 ps, 5.31 ps below the estimate from the offset and up
+currents). The settling deck costs 0.86 s (typical) to 1.2 s (fast, 15 ps step) of CPU a
+nanosecond alone, and more with every core busy.
 
 The step bench compares a 20 MHz ring frequency step on the locked 6.0 GHz settling deck
 with the phase-domain model, built from the bench's own AC run of the filter, charge-law
-slope at the lock voltage and KVCO. At typical most of its 17.18 % is the ring's gain: the
+slope at the lock voltage and KVCO. At typical most of its 17.23 % is the ring's gain: the
 model's KVCO over 10 mV on each side of the lock voltage stands about 20 % above the slope
 of the deck's behavioural ring on its 50 mV curve segment.
 
@@ -250,16 +260,22 @@ faults' copies gain most: the filter fault's `model` runs simulate again only wh
 filter. The detector bench at typical, run twice by hand, took all 19 runs of the second from
 the first, with the same figures. pytest turns the keeping off.
 
-The last whole run from an empty store of kept runs, of ee65bad (`.ci/run` on a clean
-clone with an empty HOME, 8 cores), took 72 minutes (4342 s) against the 90 that CI is held
-to (the specification aims at 30): pytest 75 s, the benches' rows judged 63 minutes after
-signoff began (3798 s), and the planted faults 6.5 minutes (390 s, all three caught). The
-filter fault's `model` runs took the kept runs of every block that does not reach the
-filter, against 23 minutes for the faults in the run of 350df6f. That run ended with exit 2
-and `SIGNOFF FAIL` for one item only: the pending row of the least bandwidth, which no
-longer missed at any corner and was removed in eabd570. `.ci/run` of 4fd87c5 (that removal and docs) on a clean clone at the same path, with the kept runs of the run of ee65bad, ended `SIGNOFF OPEN` with exit 0 in 6 minutes (364 s). Its benches took 2494 of about 2500 runs from the store; the others were runs that fail and are solved once more with other options, which are never kept. The 5.3125 GHz bench began 37
-minutes after signoff and ended at 1283.5 ns after 26 minutes of its 30. The run of
-350df6f before it took 101 minutes and its bench table is below, in wall and CPU time.
+The last whole run from an empty store of kept runs, of 7904ba5 (`.ci/run` on a clean
+clone with an empty HOME, 8 cores), took 90 minutes (5413 s), at the 90 that CI is held to
+(the specification aims at 30): pytest 2 minutes, the benches' rows judged 79 minutes after
+signoff began (4732 s), and the planted faults 8 minutes (466 s). It ended with exit 2 and
+`SIGNOFF FAIL` because two bench runs passed their time limits: the detector at typical
+(16 of its points in 15 minutes, starved of cores at the start) and the 5.3125 GHz
+settling run (1.35 of its 1.72 us in 30 minutes, beside the model and step benches), and
+the PFD fault could then catch nothing. Every other row gave its figure, and the figures
+above come from it. The model bench took 50 to 53 minutes of its 60 at each corner, 25
+minutes of it in the logic's calibration of 320 channels with every core busy. The detector
+bench now looks for a free core as often as the settling benches, and the fractional
+bench's limit is 45 minutes (`doc/failures.rst`). Those two changes were checked by `.ci/run`
+of the final code on a clean clone with the kept runs of that run (below), not by a run from
+an empty store, so a whole run from an empty store may now pass 90 minutes; the fractional
+bench began 39 minutes after signoff in the run of 7904ba5. The run of 350df6f took 101
+minutes and its bench table is below, in wall and CPU time.
 
 | Bench | Typical | Slow | Fast | CPU, note |
 |-------|---------|------|------|-----------|
