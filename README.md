@@ -274,7 +274,11 @@ bench now looks for a free core as often as the settling benches, and the fracti
 bench's limit is 45 minutes (`doc/failures.rst`). Those two changes were checked by `.ci/run`
 of the final code on a clean clone with the kept runs of that run (below), not by a run from
 an empty store, so a whole run from an empty store may now pass 90 minutes; the fractional
-bench began 39 minutes after signoff in the run of 7904ba5. The run of 350df6f took 101
+bench began 39 minutes after signoff in the run of 7904ba5. `.ci/run` of 2369ec7 on a clean
+clone at the same path, with the kept runs of that run, ended `SIGNOFF OPEN` with exit 0
+in 34 minutes (2019 s): pytest 995 passed, the detector at typical (3.8 ns) and the
+5.3125 GHz settling run (908.1 ns) simulated again, the other runs taken from the store,
+and all three planted faults caught. The run of 350df6f took 101
 minutes and its bench table is below, in wall and CPU time.
 
 | Bench | Typical | Slow | Fast | CPU, note |
