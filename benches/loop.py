@@ -738,15 +738,15 @@ def settling_run(corner, folder, loop, cycles=SETTLE_CYCLES):
 
     # In fractional mode the pump's offset holds the loop where the up
     # pulse's charge matches the offset's, and the run starts its phase
-    # error from there. The difference of the two sources over the reset
-    # pulse moves that point by under 1 ps.
+    # error from there. The bench measures no reset pulse, and the
+    # difference of the two sources over it moves that point by under 1 ps.
     frac = loop.fraction != 0
     lock_offset = 0.0
     if frac:
         from sim import pump
         up, down, offset = pump.offset_currents(corner, folder / "offset_currents", (setting.pump,),
                                                 setting.voltage)[setting.pump]
-        lock_offset = offset * PERIOD / up
+        lock_offset = pump.lock_point(up, down, offset, PERIOD)
         clock.lap("offset current")
         print(f"fractional offset: {offset * 1e6:.3f} uA against up {up * 1e6:.3f} uA at code {setting.pump} "
               f"and {setting.voltage:.4f} V, lock expected {lock_offset * 1e12:.1f} ps late")

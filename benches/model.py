@@ -39,7 +39,6 @@ LAW_CHANNEL = (1, 40, True)                    # the charge law serves this chan
 GAIN_SPAN   = 40e-12                           # s, the law's slope near lock is fitted inside this
 OFFSET_CODES = (0, 10, 31)                     # pump codes of the offset's share
 SWING       = 0.45e-9                          # s, the modulator's phase swing either side
-CENTRE_GRID = 20e-12                           # s, the fractional law's centre is a multiple of this
 PLOT        = "phase_noise.png"
 PLOT_SIZE   = 100_000
 GRID_STEP   = 10e-3                            # V, ring runs near the lock voltages
@@ -331,19 +330,16 @@ def run(corner, folder):
     print(f"cpu: the law's channel, its code and lock voltage {seconds() - started:.0f} s")
 
     # The fractional law is taken from where the offset's charge balances
-    # the up pulse's, estimated from the DC currents at the law's code. The
-    # centre keeps the law's 20 ps grid, because fb edges 11 ps from the
-    # ref edges stopped a slow run on a step too small.
+    # the up pulse's, estimated from the DC currents at the law's code
     up, down, offset = pump.offset_currents(corner, folder / "law_offset", (served.icp,), served.voltage)[served.icp]
-    estimate = (offset * PERIOD + (down - up) * reset_time) / up
-    centre = round(estimate / CENTRE_GRID) * CENTRE_GRID
-    print(f"fractional law centred at {centre * 1e12:+.0f} ps ({estimate * 1e12:+.1f} ps from the DC currents): "
+    estimate = pump.lock_point(up, down, offset, PERIOD, reset_time)
+    print(f"fractional law about {estimate * 1e12:+.1f} ps, from the DC currents: "
           f"offset {offset * 1e6:.3f} uA, up {up * 1e6:.3f} uA, "
           f"down {down * 1e6:.3f} uA at code {served.icp} and {served.voltage:.4f} V")
     with ThreadPoolExecutor(max_workers=2) as pool:
         law_run = pool.submit(blockruns.pump_law, corner, folder / "pump_law", served.icp, served.voltage)
         frac_run = pool.submit(blockruns.pump_law, corner, folder / "pump_law_frac", served.icp, served.voltage,
-                               frac=True, centre=centre)
+                               frac=True, centre=estimate)
 
         # the logic's codes for every channel, around this corner's curves
         started = seconds()
@@ -361,6 +357,7 @@ def run(corner, folder):
             print(f"band {band}: {volts[0]:.3f} to {volts[-1]:.3f} V in {GRID_STEP * 1e3:.0f} mV steps")
         errors, charges, fit = law_run.result()
         frac_errors, frac_charges, frac_fit = frac_run.result()
+        centre = frac_fit["centre"]
         print(f"cpu: charge laws {sum(fit['cpu'].values()) + sum(frac_fit['cpu'].values()):.0f} s in their runs, "
               "beside the calibration")
     # The lock voltage can differ by a fraction of a millivolt between the

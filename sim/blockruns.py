@@ -39,6 +39,7 @@ NOISE_DECADE  = 20                   # points a decade
 PULSE_CYCLES  = 3                    # reference cycles, the first discarded
 ERROR_TOLERANCE = 1e-12              # s, phase error seen at the PFD against the one asked for
 
+LAW_GRID      = 20e-12               # s, step of the law's errors and of a fractional law's centre
 LAW_ERRORS    = tuple(sorted({step * 20e-12 for step in range(-5, 6)}
                              | {side * ps * 1e-12 for side in (-1, 1) for ps in (150, 200, 300, 400, 500)}))
 LAW_NEAR      = 100e-12              # s, inner check points of the half-step run
@@ -829,7 +830,11 @@ def pump_law(corner, folder, code, held=HELD_OUTPUT, *, errors=LAW_ERRORS, step=
     half-step figures as "shifts" and the CPU seconds of each run as "cpu".
 
     With frac high the errors are taken from `centre` (see law_deck) and
-    returned so, and fit["centre"] holds it."""
+    returned so, and fit["centre"] holds it. The centre is taken to the
+    nearest multiple of LAW_GRID, because fb edges 11 ps from the ref edges
+    stopped a slow run on a step too small, while the integer law's edges
+    on that grid never have."""
+    centre = round(centre / LAW_GRID) * LAW_GRID
     name = f"pump_law_code{code}" + ("_frac" if frac else "")
     errors, charges, shifts, cpu, step = charge_law(corner, folder, name, code, errors, LAW_NEAR, held, step,
                                                     frac=frac, centre=centre)

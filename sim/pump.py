@@ -196,6 +196,15 @@ def offset_currents(corner, folder, codes, held=MIDDLE):
     return results
 
 
+def lock_point(up, down, offset, period, reset=0.0):
+    """Phase error (s) at which the fractional-mode offset's charge a period
+    is returned by the up pulse, both pulses lasting `reset` beyond it."""
+    if not (up > 0 and down > 0 and offset >= 0 and period > 0 and reset >= 0):
+        raise ValueError(f"up {up!r}, down {down!r}, offset {offset!r}, period {period!r} and reset "
+                         f"{reset!r} must be positive currents and times")
+    return (offset * period + (down - up) * reset) / up
+
+
 def pump_currents(corner, folder, codes):
     """{code: ICP in A}: mean of up and down at 0.35 V, bias included, no mismatch."""
     codes = tuple(codes)

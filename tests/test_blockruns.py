@@ -814,6 +814,13 @@ def test_fractional_law_judges_the_sign_from_its_centre(tmp_path, fake_runs):
     # a law whose charge is nil 500 ps late, as the offset makes it
     runs = fake_runs(law=lambda errors: 45e-6 * (errors - 500 * PS))
     errors, charges, fit = blockruns.pump_law(corner(tmp_path), tmp_path, 10, frac=True, centre=500 * PS)
-    assert fit["centre"] == 500 * PS
+    assert fit["centre"] == pytest.approx(500 * PS, abs=1e-18)
     assert np.allclose(charges, 45e-6 * errors, rtol=1e-3, atol=1e-18)
     assert all(call["name"].startswith("pump_law_code10_frac") for call in runs.calls)
+
+
+def test_fractional_law_takes_its_centre_to_the_law_grid(tmp_path, fake_runs):
+    fake_runs(law=lambda errors: 45e-6 * (errors - 516 * PS))
+    errors, charges, fit = blockruns.pump_law(corner(tmp_path), tmp_path, 10, frac=True, centre=511.3 * PS)
+    assert fit["centre"] == pytest.approx(520 * PS, abs=1e-18)
+    assert np.allclose(charges, 45e-6 * (errors + 4 * PS), rtol=1e-3, atol=1e-18)

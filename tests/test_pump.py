@@ -339,3 +339,13 @@ def test_offset_state_has_both_pulses_off_and_frac_high():
     pins = table[2][2]
     assert (pins["up"], pins["dn"], pins["frac"], pins["en"]) == (0, 0, 1, 1)
     assert all(pins["frac"] == 0 for _, _, pins in pump.states((10,)))
+
+
+def test_lock_point_returns_the_offset_charge_with_the_up_pulse():
+    # 4 uA for 4 ns is 16 fC, which 32 uA returns in 500 ps; down 1 uA stronger over 40 ps adds 1.25 ps
+    assert pump.lock_point(32e-6, 32e-6, 4e-6, 4e-9) == pytest.approx(500e-12, abs=1e-18)
+    assert pump.lock_point(32e-6, 33e-6, 4e-6, 4e-9, 40e-12) == pytest.approx(501.25e-12, abs=1e-18)
+    assert pump.lock_point(32e-6, 31e-6, 4e-6, 4e-9, 40e-12) == pytest.approx(498.75e-12, abs=1e-18)
+    for arguments in ((0.0, 32e-6, 4e-6, 4e-9), (32e-6, 32e-6, -4e-6, 4e-9), (32e-6, 32e-6, 4e-6, 4e-9, -1e-12)):
+        with pytest.raises(ValueError):
+            pump.lock_point(*arguments)
