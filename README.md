@@ -278,7 +278,7 @@ bench began 39 minutes after signoff in the run of 7904ba5. `.ci/run` of 2369ec7
 clone at the same path, with the kept runs of that run, ended `SIGNOFF OPEN` with exit 0
 in 34 minutes (2019 s): pytest 995 passed, the detector at typical (3.8 ns) and the
 5.3125 GHz settling run (908.1 ns) simulated again, the other runs taken from the store,
-and all three planted faults caught. The run of 350df6f took 101
+and all three planted faults caught. `.ci/run` of 37e1dbc (one lock-point formula, the same decks) the same way ended `SIGNOFF OPEN` with exit 0 in 10 minutes (622 s), pytest 997 passed, every run taken from the store, the faults 3 of 3 caught. The run of 350df6f took 101
 minutes and its bench table is below, in wall and CPU time.
 
 | Bench | Typical | Slow | Fast | CPU, note |
