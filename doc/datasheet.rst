@@ -340,7 +340,8 @@ train through the filter's AC run.
      - 2120
      - 929
 
-The 5.3125 GHz settling run (``fractional`` bench, typical) starts 0.5 ns from the lock
+The 5.3125 GHz settling run (``fractional`` bench at typical, ``.ci/run`` of 2369ec7 with the
+kept runs, a settling run with the PFD, pump, filter, bias and DAC as transistors) starts 0.5 ns from the lock
 point, holds within 20 ps of it 908.1 ns after the release, and locks 511.3 ps late.
 
 7. Notes

@@ -535,3 +535,10 @@ fractional bench's settling run reached 1.35 of its 1.72 us in its 30 minutes be
 model and step benches (1419 s of CPU alone on b20fd21). The detector bench now looks for
 a free core as often as the settling benches, and the fractional bench's limit is 45
 minutes.
+
+**A fractional law stopped on its edges.** The first fractional charge law was centred at the
+DC estimate of the lock point, +511 ps at slow, so every ``fb`` edge fell 11 ps after a ref
+edge's 20 ps ramp, and its first deck stopped at 6 ns with "Timestep too small" on the
+``fb`` source (``signoff sim`` of ``model`` at slow on 05b9fd5). The law runner now takes the
+centre to the law's 20 ps grid, where the integer law's edges have always run, and the same
+corner's law then ran to its end.
