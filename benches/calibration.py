@@ -21,7 +21,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from model import loopsim, trim
-from sim import cores, reuse, tuning
+from sim import cores, tuning
 
 from benches import logic
 
@@ -134,11 +134,6 @@ class LogicRun:
         for path in (result, report):
             path.unlink(missing_ok=True)
         paths = {"CALIBRATION_SPEC": str(run / "spec.json"), "CALIBRATION_RESULT": str(result)}
-        keyed = reuse.logic_key(dict(spec, module=MODULE, seed=SEED, parameters=logic.PARAMETERS,
-                                     simulator=SIMULATOR), self.sources())
-        kept = reuse.fetch_logic(keyed, run)
-        if kept is not None:
-            return kept
         try:
             with cores.core():
                 runner.test(test_module=MODULE, hdl_toplevel=logic.TOP, build_dir=self.build,
@@ -153,14 +148,7 @@ class LogicRun:
             found = json.loads(result.read_text())
         except (OSError, json.JSONDecodeError) as error:
             raise CalibrationError(f"no readable result in {result}: {error}") from None
-        reuse.keep_logic(keyed, run, found)
         return found
-
-    @staticmethod
-    def sources():
-        """Every file that a logic run reads: the RTL, its cases and the loop model."""
-        return (list(logic.makefile_sources()) + sorted(logic.CASES.glob("*.py"))
-                + sorted((logic.ROOT / "model").glob("*.py")) + [Path(__file__), Path(logic.__file__)])
 
 
 def calibrate(corner, loop, folder, levels, sweep=tuning.sweep, run=None):

@@ -14,7 +14,7 @@ import numpy as np
 from matplotlib.figure import Figure
 
 from model import channel, loopsim, mash, pll, trim
-from sim import blockruns, charge, dac, near_window, pump, reuse, ringnoise, tuning
+from sim import blockruns, charge, dac, near_window, pump, ringnoise, tuning
 from sim.measure import MeasurementError
 from sim.spice import Corner, SimulationError
 
@@ -236,14 +236,13 @@ def plot(freq, noise, label, path):
 def measure(corner, folder):
     """Every block run that the model takes, at this corner."""
     runs = {}
-    started, reused = seconds(), reuse.hits()
+    started = seconds()
 
     def lap(name):
-        nonlocal started, reused
+        nonlocal started
         now = seconds()
-        taken = reuse.hits() - reused
-        print(f"cpu: {name} {now - started:.0f} s" + (f", {taken} runs kept from identical runs" if taken else ""))
-        started, reused = now, reuse.hits()
+        print(f"cpu: {name} {now - started:.0f} s")
+        started = now
 
     curves = tuning.sweep(corner, {band: list(LEVELS) for band in range(tuning.BANDS)},
                           folder / "tuning")
@@ -522,7 +521,6 @@ def run(corner, folder):
     print(f"fractional reference spur estimate {worst_tone[0]:.2f} dBc at {worst_tone[1].line()} "
           f"(model: the offset's pulse train through the filter's AC run)")
     print(f"cpu time {seconds():.0f} s, Python, Icarus and ngspice; wall time {time.monotonic() - begun:.0f} s")
-    print(f"runs kept from identical earlier runs (sim/reuse.py): {reuse.hits()}")
 
     print(f"bw_min_mhz = {low[0] / 1e6:.3f}")
     print(f"bw_max_mhz = {high[0] / 1e6:.3f}")

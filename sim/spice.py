@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sim import cores, reuse
+from sim import cores
 
 OSDI = "asap7/models/osdi/bsimcmg.osdi"
 ROOT = Path(__file__).resolve().parents[1]
@@ -94,9 +94,6 @@ def run(deck, folder, name, timeout=None):
 def run_timed(deck, folder, name, timeout=None):
     """run(), also returning the CPU seconds of this ngspice process alone.
 
-    A run whose key matches a kept run (sim/reuse.py) takes that run's log
-    and outputs and returns no CPU seconds.
-
     The CPU is read from the process's own resource usage when it is reaped,
     so runs started side by side from several threads each get their own.
     """
@@ -105,10 +102,6 @@ def run_timed(deck, folder, name, timeout=None):
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
-    keyed = reuse.key(deck, folder)
-    kept = reuse.fetch(keyed, folder, log)
-    if kept is not None:
-        return kept, 0.0
     with cores.core(), open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
                                    stderr=subprocess.STDOUT, env=environment(folder))
@@ -123,9 +116,7 @@ def run_timed(deck, folder, name, timeout=None):
     if returncode != 0 or found:
         reason = found.group(0).strip() if found else f"exit code {returncode}"
         raise SimulationError(f"run {name} failed ({reason}); see {log}")
-    cpu = usage.ru_utime + usage.ru_stime
-    reuse.keep(keyed, folder, text, cpu)
-    return text, cpu
+    return text, usage.ru_utime + usage.ru_stime
 
 
 def _reap(process, timeout):

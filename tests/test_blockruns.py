@@ -422,7 +422,7 @@ def test_half_step_shifts_within_the_limit(share):
     assert shifts["charge at +500 ps"][2] == 0
 
 
-@pytest.mark.parametrize("name, share", [("charge at 0 ps", 0.006), ("up gain beyond 100 ps", -0.005),
+@pytest.mark.parametrize("name, share", [("charge at 0 ps", 0.006), ("up gain beyond 100 ps", -0.006),
                                          ("down gain beyond 100 ps", 0.02)])
 def test_half_step_shifts_raise_on_a_moved_figure(name, share):
     errors = np.array(blockruns.LAW_ERRORS)
@@ -431,6 +431,17 @@ def test_half_step_shifts_raise_on_a_moved_figure(name, share):
                r".*see runs/law_half/law_half\.log and runs/law_a/law_a\.log")
     with pytest.raises(SimulationError, match=pattern):
         blockruns.half_step_shifts(full, shifted(full, name, share), RUNS, LOGS)
+
+
+# The limit itself, with numbers that binary floating point holds exactly
+@pytest.mark.parametrize("moved, raises", [(2.0 ** -8, True), (2.0 ** -8 - 2.0 ** -20, False)])
+def test_half_step_shifts_at_the_limit(moved, raises):
+    full, half = {"charge at 0 ps": (0.0, 1.0)}, {"charge at 0 ps": (moved, 1.0)}
+    if raises:
+        with pytest.raises(SimulationError, match="moves by 0.39 %"):
+            blockruns.half_step_shifts(full, half, RUNS, LOGS, limit=2.0 ** -8)
+    else:
+        assert blockruns.half_step_shifts(full, half, RUNS, LOGS, limit=2.0 ** -8)["charge at 0 ps"][2] == moved
 
 
 def test_half_step_shifts_raise_on_nan_or_missing_figures():
