@@ -168,7 +168,9 @@ def calibrate(corner, loop, folder, levels, sweep=tuning.sweep, run=None):
             if band in curves or len(curves) == MOST_BANDS:
                 raise CalibrationError(f"run{attempt} asked again for band {band} after "
                                        f"{len(curves)} sweeps; see {folder}")
-            swept = sweep(corner, {band: CURVE_VOLTS}, folder / f"band{band:02d}", processes=1)
+            # One band at a time, without the sweep's convergence check, which
+            # the vco and model benches run on the same settings at every corner
+            swept = sweep(corner, {band: CURVE_VOLTS}, folder / f"band{band:02d}", processes=1, check=0)
             curves[band] = trim.TuningCurve(band, swept[band].volts, swept[band].hertz)
             continue
         state = result.get("state")

@@ -24,14 +24,20 @@ BANDS        = 32
 TOP_BAND     = BANDS - 1
 PROCESSES    = 8              # ngspice runs side by side, each taking a core
 
-PERIODS      = 2              # measured at each level, even because div2 loads alternate cycles
-SETTLE       = 0.5            # periods left out after each control step
-SETTLE_TIME  = 100e-12        # s, and at least this, for vctrl to settle
-START        = 1              # period for the ring to leave its set state
+PERIODS      = 12             # measured at each level, even because div2 loads alternate cycles
+SETTLE       = 2              # periods left out after each control step
+SETTLE_TIME  = 200e-12        # s, and at least this, for vctrl to settle
+LEAD         = 12e-9          # s, first level held for the bank's switch drains
 MARGIN       = 1.05           # on each estimated period
-STEPS        = 40             # time steps a period, at least
-MAX_STEP     = 3e-12          # s
+STEPS        = 100            # time steps a period, at least
+MAX_STEP     = 1.5e-12        # s
 TRIES        = 3              # runs of a band before it counts as failed
+
+# Convergence check, as for the pump's charge law
+CHECK_BANDS  = 2              # the lowest and highest band of a sweep
+CHECK_LEVELS = 3              # adjacent levels from the middle of a band's list
+FREQUENCY_MOVE = 5e-4         # share, most a level may move
+GAIN_MOVE    = 0.02           # share, most a slope between check levels may move
 
 PROBE_BANDS  = (0, 15, 16, 31)   # the bank's ends and both sides of its half step
 PROBE_TIME   = 2e-9           # s, first probe run
@@ -42,13 +48,22 @@ CONTROL_OHMS = 1000           # control source
 SPINE_LOAD   = 100e-15        # F, clock spine behind buf
 DIVIDER_LOAD = 2e-15          # F, prescaler and retiming inputs on q and qb
 
-# The ring starts from these stage voltages, as shares of the supply, with
-# every other node at its operating point. That point is found with ring3
-# held low instead, because buf's wide stages then sit at the rails and
-# Newton needs a third of the iterations. Where the held ring finds no
-# point, the free ring's balance point serves.
-RING_START   = {"xvco.ring1": 1.0, "xvco.ring2": 0.0, "xvco.ring3": 0.5}
+# The operating point is found with the ring stages held apart, because
+# buf's wide stages then sit at the rails and Newton needs a third of the
+# iterations. Where the held ring finds no point, the free ring's balance
+# point serves.
 RING_HELD    = {"xvco.ring1": 1.0, "xvco.ring2": 0.0, "xvco.ring3": 0.0}
+
+# The run starts from the same held stages, released at zero time, with each
+# switch drain of the band bank held too. A drain is coupled to its stage
+# through a capacitor of up to 90 fF and held only through its resistor,
+# about 10 ns (14 ns at slow). A drain left at its operating point would
+# start a few hundred millivolts off once its stage swings around RING_MEAN,
+# and the ring would run up to 0.6 % off for several of those time
+# constants, so each drain starts shifted by its stage's held level less
+# that mean. The lead then takes the residue.
+RING_MEAN    = 0.48           # share of the supply, a running stage's mean at typical
+BANK_NODE    = re.compile(r"xvco\.ring([123])_(fine[0-3]|half|low[0-3])$")
 
 # Used only where the corner's netlist has no div2 yet, so that the ring
 # still sees a divider's clock input.
@@ -92,7 +107,10 @@ class Curve:
 # ----------------------------------------------------------------------------
 
 def frequency(time, wave, threshold, start, stop, periods=PERIODS):
-    """Mean frequency of the whole periods between rising crossings in [start, stop]."""
+    """Mean frequency over exactly `periods` periods from the first rising crossing in [start, stop].
+
+    The count is fixed, so that an even count keeps cancelling the alternate
+    cycles' loads whatever the window's phase."""
     if not stop > start:
         raise MeasurementError(f"window {start:g} to {stop:g} s is empty")
     found = measure.edges(time, wave, threshold, "rising")
@@ -100,7 +118,7 @@ def frequency(time, wave, threshold, start, stop, periods=PERIODS):
     if found.size < periods + 1:
         raise MeasurementError(f"{found.size} rising edges between {start:.4g} and {stop:.4g} s, "
                                f"{periods + 1} needed")
-    return measure.frequency(found)
+    return measure.frequency(found[:periods + 1])
 
 
 def overlaps(lows, highs):
@@ -257,15 +275,16 @@ def deck(corner, plan, name, state=None, held=True):
         lines += [".option noopiter", "", ".control", "tran 0.1p 0.1p", f"wrnodev {name}.ic", "rusage totiter", ".endc"]
     else:
         lines += [
-            "* every node at its operating point, the ring stages set apart",
+            "* ring stages and bank drains held until zero time",
             f".include {Path(state).name}",
+            ".option noopiter",
             "",
             ".control",
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=10",
             "save v(ring) i(vvco)",
-            f"tran {plan.step:.4g} {plan.stop:.6g} 0 {plan.step:.4g} uic",
+            f"tran {plan.step:.4g} {plan.stop:.6g} 0 {plan.step:.4g}",
             f"wrdata {name}.txt v(ring) i(vvco)",
             "rusage totiter traniter tranpoints trancuriters trantime",
             ".endc",
@@ -274,7 +293,9 @@ def deck(corner, plan, name, state=None, held=True):
 
 
 def start_state(path, vdd, target):
-    """The operating point written by wrnodev as .ic lines, with the ring stages set apart."""
+    """.ic lines for the run: the ring stages at their held levels, and every
+    bank drain at its operating point shifted by its stage's held level less
+    RING_MEAN."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"the operating point run wrote no {path}")
@@ -294,15 +315,22 @@ def start_state(path, vdd, target):
             raise MeasurementError(f"{path}: {node} has no value") from None
         if not np.isfinite(volts):
             raise MeasurementError(f"{path}: {node} is {found[2]}")
-        if node in RING_START:
-            volts = RING_START[node] * vdd
-        kept.append(f".ic v({found[1]})={volts:.9g}")
+        drain = BANK_NODE.match(node)
+        if node in RING_HELD:
+            kept.append(f".ic v({found[1]})={RING_HELD[node] * vdd:.9g}")
+        elif drain:
+            shift = (RING_HELD[f"xvco.ring{drain[1]}"] - RING_MEAN) * vdd
+            kept.append(f".ic v({found[1]})={volts + shift:.9g}")
+        else:
+            continue
         seen.add(node)
-    missing = sorted(set(RING_START) - seen)
+    missing = sorted(set(RING_HELD) - seen)
     if missing:
         raise MeasurementError(f"{path} holds no {', '.join(missing)}")
+    if len(seen) == len(RING_HELD):
+        raise MeasurementError(f"{path} holds no bank drain")
     target = Path(target)
-    target.write_text(f"* operating point of {path.name}, ring stages set apart\n" + "\n".join(kept) + "\n")
+    target.write_text(f"* start from {path.name}: ring stages held, bank drains shifted\n" + "\n".join(kept) + "\n")
     return target
 
 
@@ -328,7 +356,7 @@ def _read(path):
 
 
 def _run_band(corner, plan, folder, prefix):
-    """Operating point, then the run from the set ring state; returns (time, ring, vco current)."""
+    """Operating point, then the run from the held start; returns (time, ring, vco current)."""
     folder = Path(folder)
     title = f"{prefix}band{plan.band:02d}"
     for stale in ("op", "balance"):
@@ -390,20 +418,27 @@ def _probe(corner, bands, level, folder, processes):
                            f"see {Path(folder) / 'probe'}")
 
 
-def _plan(band, volts, period):
+# A run starts from the operating point with the ring stages set apart, and
+# that start moves each open switch drain of the bank through its capacitor
+# by a few hundred millivolts. The drains come back through their resistors
+# over about 10 ns (14 ns at slow), and the ring follows them by up to 0.6 %,
+# so the first level is held for LEAD before anything is read.
+def _plan(band, volts, period, lead=LEAD, settle=SETTLE, step_share=1.0):
     # the window must hold PERIODS + 1 rising edges whatever the phase
-    settle = max(SETTLE * period * MARGIN, SETTLE_TIME)
+    settle = max(settle * period * MARGIN, SETTLE_TIME * settle / SETTLE)
     hold = settle + (PERIODS + 1) * period * MARGIN
-    step = min(MAX_STEP, period / STEPS)
-    return Plan(band, tuple(volts), hold, START * period, settle, step)
+    step = min(MAX_STEP, period / STEPS) * step_share
+    return Plan(band, tuple(volts), hold, lead, settle, step)
 
 
-def sweep(corner, levels, folder, processes=PROCESSES):
+def sweep(corner, levels, folder, processes=PROCESSES, check=CHECK_BANDS):
     """Tuning curves: {band: Curve} for levels = {band: control voltages}.
 
     Short probe runs first give each band's period, so that every band is
     held for the same number of periods. A band whose window still holds
-    too few edges is run again with twice the time, up to TRIES runs.
+    too few edges is run again with twice the time, up to TRIES runs. Then
+    `check` of the bands are run again at a few levels, once with every
+    settle doubled and once with half the step (check_runs).
     """
     folder = Path(folder)
     if not levels:
@@ -418,10 +453,10 @@ def sweep(corner, levels, folder, processes=PROCESSES):
     lowest = min(min(volts) for volts in levels.values())
     periods = _probe(corner, probes, lowest, folder, processes)
     known = sorted(periods)
+    period_of = {band: float(np.interp(band, known, [periods[code] for code in known])) for band in levels}
 
     curves = {}
-    plans = [_plan(band, volts, float(np.interp(band, known, [periods[code] for code in known])))
-             for band, volts in sorted(levels.items())]
+    plans = [_plan(band, volts, period_of[band]) for band, volts in sorted(levels.items())]
     for attempt in range(TRIES):
         waves = _run_plans(corner, plans, folder / f"sweep{attempt + 1}", "", processes)
         again, reasons = [], []
@@ -430,13 +465,79 @@ def sweep(corner, levels, folder, processes=PROCESSES):
             try:
                 curves[plan.band] = _curve(corner, plan, time, ring, current)
             except MeasurementError as error:
-                again.append(dataclasses.replace(plan, hold=plan.hold * 2, start=plan.start * 2,
-                                                 settle=plan.settle * 2))
+                again.append(dataclasses.replace(plan, hold=plan.hold * 2, settle=plan.settle * 2))
                 reasons.append(f"band {plan.band}: {error}")
         if not again:
-            return curves
+            break
         plans = again
-    raise MeasurementError(f"{reasons[0]} after {TRIES} runs; see {folder}/sweep{TRIES}")
+    else:
+        raise MeasurementError(f"{reasons[0]} after {TRIES} runs; see {folder}/sweep{TRIES}")
+    if check:
+        check_runs(corner, curves, check_bands(levels, check), period_of, folder / "check", processes)
+    return curves
+
+
+def check_bands(levels, count):
+    """The lowest and highest band of a sweep, then bands between, `count` at most."""
+    bands = sorted(levels)
+    if count >= len(bands):
+        return bands
+    picks = np.linspace(0, len(bands) - 1, count).round().astype(int)
+    return [bands[index] for index in sorted(set(picks))]
+
+
+def check_levels(volts, count=CHECK_LEVELS):
+    """`count` adjacent levels from the middle of a band's list."""
+    volts = list(volts)
+    first = max(0, (len(volts) - count) // 2)
+    return volts[first:first + count]
+
+
+def check_runs(corner, curves, bands, period_of, folder, processes=PROCESSES):
+    """Each check band at its check levels, with every settle doubled and with
+    half the step; {band: (settled, stepped)} curves. Raises where a level's
+    frequency moves by over FREQUENCY_MOVE or a slope between check levels
+    by over GAIN_MOVE, naming the band, the level and both readings."""
+    folder = Path(folder)
+    longer = [_plan(band, check_levels(curves[band].volts), period_of[band], 2 * LEAD, 2 * SETTLE)
+              for band in bands]
+    finer = [_plan(band, check_levels(curves[band].volts), period_of[band], step_share=0.5)
+             for band in bands]
+    found = {}
+    for kind, plans in (("settle doubled", longer), ("step halved", finer)):
+        waves = _run_plans(corner, plans, folder / kind.split()[0], "", processes)
+        for plan in plans:
+            checked = _curve(corner, plan, *waves[plan.band])
+            moves = compare(curves[plan.band], checked, kind)
+            print(f"tuning check, band {plan.band} at {checked.volts[0]:.3f} to {checked.volts[-1]:.3f} V "
+                  f"with the {kind}: frequency moves {moves[0] * 100:.4f} %, slope {moves[1] * 100:.2f} % at most")
+            found.setdefault(plan.band, []).append(checked)
+    return {band: tuple(pair) for band, pair in found.items()}
+
+
+def compare(curve, checked, kind):
+    """(largest frequency move, largest slope move) as shares of the sweep's;
+    raises where `checked` departs from `curve` by over the limits."""
+    hertz = [frequency_at(curve, volts) for volts in checked.volts]
+    verb = "settle" if "settle" in kind else "converge"
+    moves = [0.0, 0.0]
+    for volts, first, second in zip(checked.volts, hertz, checked.hertz):
+        moves[0] = max(moves[0], abs(second - first) / first)
+        if not abs(second - first) <= FREQUENCY_MOVE * first:
+            raise MeasurementError(f"band {curve.band} at {volts:.4f} V does not {verb}: "
+                                   f"{first / 1e9:.6f} GHz in the sweep, {second / 1e9:.6f} GHz with the "
+                                   f"{kind}, over {FREQUENCY_MOVE * 100:g} % apart")
+    steps = np.diff(checked.volts)
+    for index, width in enumerate(steps):
+        first = (hertz[index + 1] - hertz[index]) / width
+        second = (checked.hertz[index + 1] - checked.hertz[index]) / width
+        moves[1] = max(moves[1], abs(second - first) / abs(first))
+        if not abs(second - first) <= GAIN_MOVE * abs(first):
+            raise MeasurementError(f"band {curve.band} between {checked.volts[index]:.4f} and "
+                                   f"{checked.volts[index + 1]:.4f} V does not {verb}: "
+                                   f"{first / 1e9:.4f} GHz/V in the sweep, {second / 1e9:.4f} GHz/V with "
+                                   f"the {kind}, over {GAIN_MOVE * 100:g} % apart")
+    return tuple(moves)
 
 
 def _curve(corner, plan, time, ring, current):

@@ -45,8 +45,8 @@ RELEASED = {"state": 6, "released": 999, "locked": 1068, "band": 20, "icp": 2, "
 
 
 def sweeper(log):
-    def sweep(corner, levels, folder, processes):
-        assert processes == 1
+    def sweep(corner, levels, folder, processes, check):
+        assert processes == 1 and check == 0
         (band, volts), = levels.items()
         assert tuple(volts) == VOLTS
         log.append(band)
@@ -174,7 +174,7 @@ def test_the_logic_calibrates_around_the_typical_case(tmp_path):
     data = SimpleNamespace(name="typical", vdd=case.vdd, header=Path(tmp_path / "header.spice"))
     data.header.write_text(f".param rscale={case.rscale}\n.param cscale={case.cscale}\n")
 
-    def sweep(corner, levels, folder, processes):
+    def sweep(corner, levels, folder, processes, check):
         (band, volts), = levels.items()
         return {band: SimpleNamespace(volts=volts, hertz=tuple(case.frequency(band, np.array(volts))))}
 

@@ -40,8 +40,26 @@ def test_frequency_of_a_steady_ring():
 
 def test_frequency_counts_only_the_window():
     time, wave = ring([3.1e9, 7.9e9], [2e-9, 2e-9])
-    assert tuning.frequency(time, wave, VDD / 2, 0.1e-9, 1.95e-9) == pytest.approx(3.1e9, rel=1e-3)
-    assert tuning.frequency(time, wave, VDD / 2, 2.2e-9, 4e-9) == pytest.approx(7.9e9, rel=1e-3)
+    assert tuning.frequency(time, wave, VDD / 2, 0.1e-9, 1.95e-9, periods=4) == pytest.approx(3.1e9, rel=1e-3)
+    assert tuning.frequency(time, wave, VDD / 2, 2.2e-9, 4e-9, periods=12) == pytest.approx(7.9e9, rel=1e-3)
+
+
+# Periods of 180 and 220 ps in turn, as a divider's load gives them
+def alternating(count, first=180e-12, second=220e-12, step=0.5e-12):
+    edges = np.cumsum([first if index % 2 else second for index in range(count)])
+    time = np.arange(0, edges[-1] + 50e-12, step)
+    wave = np.zeros_like(time)
+    for edge in edges:
+        wave[(time >= edge) & (time < edge + 60e-12)] = VDD
+    return time, wave
+
+
+@pytest.mark.parametrize("start", [0.15e-9, 0.35e-9])
+def test_frequency_takes_an_even_count_whatever_the_window_holds(start):
+    time, wave = alternating(40)
+    assert tuning.frequency(time, wave, VDD / 2, start, start + 3.5e-9, periods=12) == pytest.approx(5e9, rel=1e-3)
+    # all 15 periods of the window would read 1.5 % off
+    assert tuning.frequency(time, wave, VDD / 2, start, start + 3.5e-9, periods=15) != pytest.approx(5e9, rel=5e-3)
 
 
 def test_frequency_is_not_doubled_by_an_uneven_duty_cycle():
@@ -220,17 +238,26 @@ def start_lines(path):
     return found
 
 
-def test_start_state_sets_the_ring_apart_and_keeps_the_rest(tmp_path):
+def test_start_state_holds_the_ring_and_shifts_each_bank_drain(tmp_path):
     target = tuning.start_state(CASES / "tuning_operating_point.ic", 0.7, tmp_path / "start.ic")
     found = start_lines(target)
     assert found["xvco.ring1"] == pytest.approx(0.7)
     assert found["xvco.ring2"] == pytest.approx(0.0)
-    assert found["xvco.ring3"] == pytest.approx(0.35)
-    assert found["xvco.ring1_fine0"] == pytest.approx(0.695152)
-    assert found["vctrl"] == pytest.approx(0.20052)
+    assert found["xvco.ring3"] == pytest.approx(0.0)
+    # stage 1 held at vdd, the others at 0, against a running mean of 0.48 vdd
+    assert found["xvco.ring1_fine0"] == pytest.approx(0.695152 + 0.52 * 0.7)
+    assert found["xvco.ring2_half"] == pytest.approx(0.698 - 0.48 * 0.7)
+    assert "vctrl" not in found and "vdd" not in found and "xvco.ring1_up1" not in found
     assert not any("#" in node for node in found)
     assert tuning.start_state(CASES / "tuning_operating_point.ic", 0.665, tmp_path / "slow.ic")
-    assert start_lines(tmp_path / "slow.ic")["xvco.ring3"] == pytest.approx(0.3325)
+    assert start_lines(tmp_path / "slow.ic")["xvco.ring1"] == pytest.approx(0.665)
+
+
+def test_start_state_needs_a_bank_drain(tmp_path):
+    point = tmp_path / "point.ic"
+    point.write_text("".join(f".ic v({node}) = 0.3\n" for node in tuning.RING_HELD) + ".ic v(vctrl) = 0.2\n")
+    with pytest.raises(MeasurementError, match="no bank drain"):
+        tuning.start_state(point, 0.7, tmp_path / "start.ic")
 
 
 @pytest.mark.parametrize("name, reason", [("tuning_operating_point_no_ring2.ic", "xvco.ring2"),
@@ -288,4 +315,50 @@ def test_operating_point_deck_holds_the_ring_and_the_run_starts_from_it(tmp_path
     state = tuning.start_state(CASES / "tuning_operating_point.ic", 0.7, tmp_path / "start.ic")
     text = tuning.deck(corner, PLAN, "case", state)
     assert ".include start.ic" in text
-    assert "tran 2e-12 2.2e-09 0 2e-12 uic" in text
+    assert "tran 2e-12 2.2e-09 0 2e-12\n" in text and " uic" not in text
+
+
+# ----------------------------------------------------------------------------
+# Convergence check
+# ----------------------------------------------------------------------------
+
+SWEPT = tuning.Curve(20, (0.30, 0.31, 0.32, 0.33), (6.00e9, 6.03e9, 6.06e9, 6.08e9), (0, 0, 0, 0))
+
+
+def checked(hertz, volts=(0.31, 0.32, 0.33)):
+    return tuning.Curve(20, volts, tuple(hertz), (0,) * len(volts))
+
+
+def test_compare_gives_the_largest_moves():
+    moves = tuning.compare(SWEPT, checked((6.03e9, 6.0603e9, 6.0804e9)), "settle doubled")
+    assert moves[0] == pytest.approx(0.4e6 / 6.08e9)
+    # slopes 3.03 and 2.01 GHz/V against 3.0 and 2.0
+    assert moves[1] == pytest.approx(0.01)
+
+
+def test_compare_raises_on_a_level_that_moves_naming_band_level_and_readings():
+    with pytest.raises(MeasurementError, match=r"band 20 at 0\.3200 V does not settle: 6\.060000 GHz in the "
+                                               r"sweep, 6\.064000 GHz with the settle doubled"):
+        tuning.compare(SWEPT, checked((6.03e9, 6.064e9, 6.08e9)), "settle doubled")
+    with pytest.raises(MeasurementError, match=r"0\.3100 V does not converge"):
+        tuning.compare(SWEPT, checked((6.0e9, 6.0336e9, 6.06e9), (0.30, 0.31, 0.32)), "step halved")
+
+
+def test_compare_raises_on_a_slope_that_moves_in_either_direction():
+    # each level within 0.05 %, the slope between the first two 2.7 % off
+    for hertz in ((6.0299e9, 6.0607e9, 6.08e9), (6.0301e9, 6.0593e9, 6.08e9)):
+        with pytest.raises(MeasurementError, match=r"between 0\.3100 and 0\.3200 V does not settle"):
+            tuning.compare(SWEPT, checked(hertz), "settle doubled")
+
+
+def test_compare_rejects_a_level_that_was_not_swept():
+    with pytest.raises(MeasurementError, match="not measured at 0.34"):
+        tuning.compare(SWEPT, checked((6.03e9, 6.06e9, 6.09e9), (0.32, 0.33, 0.34)), "settle doubled")
+
+
+def test_check_bands_and_levels():
+    assert tuning.check_bands({5: [], 9: [], 31: [], 0: []}, 2) == [0, 31]
+    assert tuning.check_bands({5: [], 9: [], 31: [], 0: []}, 3) == [0, 9, 31]
+    assert tuning.check_bands({12: []}, 2) == [12]
+    assert tuning.check_levels((0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)) == [0.3, 0.35, 0.4]
+    assert tuning.check_levels((0.3, 0.31)) == [0.3, 0.31]
