@@ -135,6 +135,18 @@ def lock_point(volts, hertz, target):
     return voltage, float((above - below) / (2 * GAIN_STEP))
 
 
+def grid_repeat(first, second):
+    """Share by which two grids' KVCO of one channel differ; raises over tuning.GAIN_MOVE."""
+    values = np.array([first.kvco, second.kvco], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BenchError(f"KVCO of the law's channel is {values[0]:.4g} and {values[1]:.4g} Hz/V on its two grids")
+    share = abs(values[1] - values[0]) / values[0]
+    if share > tuning.GAIN_MOVE:
+        raise BenchError(f"the law's channel reads KVCO {values[0] / 1e9:.4f} and {values[1] / 1e9:.4f} GHz/V on "
+                         f"two ring grids of band {first.band}, over {tuning.GAIN_MOVE * 100:g} % apart")
+    return share
+
+
 def lock_points(corner, folder, data, codes, logs):
     """Point of every channel: the logic's codes, and the lock voltage and KVCO on 10 mV ring runs."""
     coarse, wanted = {}, {}
@@ -359,14 +371,16 @@ def run(corner, folder):
         centre = frac_fit["centre"]
         print(f"cpu: charge laws {sum(fit['cpu'].values()) + sum(frac_fit['cpu'].values()):.0f} s in their runs, "
               "beside the calibration")
-    # The lock voltage can differ by a fraction of a millivolt between the
-    # two ring grids (0.3 mV at fast), which the law does not feel, so only
-    # the codes must agree.
+    # The law's channel is run on two ring grids of its band, a short one and
+    # the one of every channel, so both must give the same codes and KVCO
     among = points[LAW_CHANNEL]
     if (among.band, among.icp, among.code) != (served.band, served.icp, served.code):
         raise BenchError(f"the law's channel came out as {served.line()} alone and as "
                          f"{among.line()} among every channel; see {law_logs[LAW_CHANNEL]} "
                          f"and {logs[LAW_CHANNEL]}")
+    repeat = grid_repeat(served, among)
+    print(f"ring grids of the law's channel: lock voltage {served.voltage:.4f} and {among.voltage:.4f} V, "
+          f"KVCO {served.kvco / 1e9:.4f} and {among.kvco / 1e9:.4f} GHz/V, {repeat * 100:.2f} % apart")
     slope = charge.local_slope(errors, charges, GAIN_SPAN)
     mismatch = charge.side_mismatch(errors, charges, GAIN_SPAN)
     pumps, gain = charge.effective_currents(table, slope, served.icp)

@@ -167,3 +167,24 @@ def test_ring_noise_that_never_solves_fails():
         raise SimulationError("run op failed")
     with pytest.raises(bench.BenchError, match="band 20.*run op failed"):
         bench.ring_at(None, "x", 20, 0.3143, measure)
+
+
+def grid_point(kvco):
+    return bench.Point(1, 40, 9, 12, 100, 5.3125e9, 0.33, kvco)
+
+
+@pytest.mark.parametrize("first, second", [(2.70e9, 2.73e9), (2.73e9, 2.70e9)])
+def test_grid_repeat_within_the_limit_in_either_order(first, second):
+    assert bench.grid_repeat(grid_point(first), grid_point(second)) == pytest.approx(abs(second - first) / first)
+
+
+@pytest.mark.parametrize("first, second", [(1.713e9, 1.782e9), (1.782e9, 1.713e9)])
+def test_grid_repeat_fails_on_kvco_that_moves(first, second):
+    with pytest.raises(bench.BenchError, match="two ring grids of band 9"):
+        bench.grid_repeat(grid_point(first), grid_point(second))
+
+
+@pytest.mark.parametrize("value", [float("nan"), 0.0, -1e9])
+def test_grid_repeat_refuses_a_garbled_kvco(value):
+    with pytest.raises(bench.BenchError, match="KVCO of the law's channel"):
+        bench.grid_repeat(grid_point(2.7e9), grid_point(value))
