@@ -10,7 +10,8 @@ module demtic_logic #(
     parameter int          COUNT_SETTLE  = 1,      // count stop to read
     parameter int          TRIM_WAIT     = 58,     // DAC settling after a trim step over 32 codes
     parameter int          FIRST_WINDOW  = 6,      // log2 ref cycles, first trim count
-    parameter int          TRIM_WINDOW   = 7,      // log2 ref cycles a trim count
+    parameter int          TRIM_WINDOW   = 9,      // log2 ref cycles, pair counts
+    parameter int          THIRD_WINDOW  = 7,      // log2 ref cycles, third count
     parameter int          PRESET_CYCLES = 38,     // DAC settling before release, or after a shorter trim step
     parameter int          LOCK_RUN      = 64,     // integer, near cycles in a row
     parameter int          LOCK_BLOCK    = 64,     // ref cycles a block
@@ -49,7 +50,7 @@ module demtic_logic #(
     output logic        frac
 );
 
-    localparam int COUNT_WIDTH = 13;
+    localparam int COUNT_WIDTH = 14;
 
     // ------------------------------------------------------------------------
     // Reset synchroniser
@@ -123,7 +124,7 @@ module demtic_logic #(
     logic                   count_start;
     logic                   count_abort;
     logic             [7:0] count_delay;
-    logic             [8:0] count_window;
+    logic             [9:0] count_window;
     logic                   count_done;
     logic [COUNT_WIDTH-1:0] count;
     logic                   divide_start;
@@ -141,6 +142,7 @@ module demtic_logic #(
         .TRIM_WAIT     (TRIM_WAIT),
         .FIRST_WINDOW  (FIRST_WINDOW),
         .TRIM_WINDOW   (TRIM_WINDOW),
+        .THIRD_WINDOW  (THIRD_WINDOW),
         .PRESET_CYCLES (PRESET_CYCLES),
         .TIMEOUT       (TIMEOUT)
     ) control (

@@ -3,7 +3,7 @@
 // ============================================================================
 
 module ring_counter #(
-    parameter int WIDTH  = 13,
+    parameter int WIDTH  = 14,
     parameter int SETTLE = 1       // ref cycles from stop to read
 ) (
     input  logic             ref_clk,
@@ -12,7 +12,7 @@ module ring_counter #(
     input  logic             start,
     input  logic             abort,
     input  logic       [7:0] delay,
-    input  logic       [8:0] window,
+    input  logic       [9:0] window,
     output logic             done,
     output logic [WIDTH-1:0] count
 );
@@ -25,7 +25,7 @@ module ring_counter #(
     } phase_t;
 
     phase_t     phase;
-    logic [8:0] timer;
+    logic [9:0] timer;
     logic       clear;
     logic       run;
 
@@ -67,39 +67,39 @@ module ring_counter #(
                         run   <= 1'b1;
                     end else if (start) begin
                         phase <= DELAY;
-                        timer <= {1'b0, delay - 8'd1};
+                        timer <= {2'b0, delay - 8'd1};
                     end
                 end
 
                 DELAY: begin
-                    if (timer <= 9'd1) begin
+                    if (timer <= 10'd1) begin
                         phase <= RUN;
                         timer <= window;
                         clear <= 1'b0;
                         run   <= 1'b1;
                     end else begin
-                        timer <= timer - 9'd1;
+                        timer <= timer - 10'd1;
                     end
                 end
 
                 RUN: begin
-                    if (timer <= 9'd1) begin
+                    if (timer <= 10'd1) begin
                         phase <= STOP;
-                        timer <= 9'(SETTLE);
+                        timer <= 10'(SETTLE);
                         run   <= 1'b0;
                     end else begin
-                        timer <= timer - 9'd1;
+                        timer <= timer - 10'd1;
                     end
                 end
 
                 STOP: begin
-                    if (timer <= 9'd1) begin
+                    if (timer <= 10'd1) begin
                         phase <= IDLE;
                         clear <= 1'b1;
                         done  <= 1'b1;
                         count <= ripple;
                     end else begin
-                        timer <= timer - 9'd1;
+                        timer <= timer - 10'd1;
                     end
                 end
             endcase

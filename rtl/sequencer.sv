@@ -3,14 +3,15 @@
 // ============================================================================
 
 module sequencer #(
-    parameter int          COUNT_WIDTH   = 13,
+    parameter int          COUNT_WIDTH   = 14,
     parameter int          BIAS_CYCLES   = 150,    // bias wait and first preset
     parameter int          SEARCH_SETTLE = 2,      // after each band change
     parameter logic [17:0] SEARCH_WINDOW = {3'd4, 3'd4, 3'd2, 3'd2, 3'd2, 3'd2},
                                                    // log2 ref cycles, first step lowest
     parameter int          TRIM_WAIT     = 58,     // DAC settling after a trim step over 32 codes
     parameter int          FIRST_WINDOW  = 6,      // log2 ref cycles, first trim count
-    parameter int          TRIM_WINDOW   = 7,      // log2 ref cycles a trim count
+    parameter int          TRIM_WINDOW   = 9,      // log2 ref cycles, pair counts
+    parameter int          THIRD_WINDOW  = 7,      // log2 ref cycles, third count
     parameter int          PRESET_CYCLES = 38,     // DAC settling before release, or after a shorter trim step
     parameter int          TIMEOUT       = 2000,   // start to lock timeout
     parameter int          PREDICT_GAIN  = 213     // codes per 64 count units, 1.5 GHz/V
@@ -31,7 +32,7 @@ module sequencer #(
     output logic                   count_start,
     output logic                   count_abort,
     output logic             [7:0] count_delay,
-    output logic             [8:0] count_window,
+    output logic             [9:0] count_window,
     input  logic                   count_done,
     input  logic [COUNT_WIDTH-1:0] count,
 
@@ -70,11 +71,13 @@ module sequencer #(
     localparam int          CODE_MID   = 128;
     localparam int          CODE_LOW   = 32;
     localparam int          CODE_HIGH  = 224;
-    localparam int          CODE_SPAN  = 64;
+    localparam int          CODE_SPAN  = 32;
     localparam int          ICP_OFFSET = 6;
     localparam int          ICP_MAX    = 31;
     localparam int          LAST_STEP  = 5;
     localparam logic [23:0] SEARCH_MOVE = {4'd0, 4'd1, 4'd1, 4'd2, 4'd4, 4'd8};
+    localparam int          PAIR_SHIFT = TRIM_WINDOW - THIRD_WINDOW;
+    localparam int          PUMP_SCALE = 204800 >> TRIM_WINDOW;
 
     typedef enum logic [4:0] {
         OFF,
@@ -211,11 +214,11 @@ module sequencer #(
     // Trim points
     // ------------------------------------------------------------------------
 
-    // The pump code comes from the gain between the low and high counts,
-    // which sit either side of the predicted lock code. Their chord only aims
-    // the third point, because on a concave curve it reads the lock voltage
-    // high. The preset code comes from the secant between the third point
-    // and the pair's point across the target.
+    // The pump code comes from the local gain between the low and high
+    // counts, 16 codes either side of the predicted lock code. Their chord
+    // aims the third point, and the preset code comes from the secant between
+    // the third point and the pair's point across the target. The secants
+    // work in third-count units, with the pair's counts rounded down to them.
     logic             [7:0] low_code;
     logic             [7:0] high_code;
     logic [COUNT_WIDTH-1:0] low_count;
@@ -231,23 +234,32 @@ module sequencer #(
 
     assign high_code = low_code + 8'(CODE_SPAN);
 
+    function automatic logic [COUNT_WIDTH-1:0] reduced(input logic [COUNT_WIDTH-1:0] value);
+        logic [COUNT_WIDTH:0] rounded;
+        rounded = (COUNT_WIDTH+1)'(value) + (COUNT_WIDTH+1)'(1 << (PAIR_SHIFT - 1));
+        return COUNT_WIDTH'(rounded >> PAIR_SHIFT);
+    endfunction
+
     // Partner of a count just taken at the third code
     logic [COUNT_WIDTH-1:0] target_count;
+    logic [COUNT_WIDTH-1:0] pair_target;
     logic                   third_above;
     logic                   partner_high;
     logic                   partner_is_high;
 
     assign target_count    = COUNT_WIDTH'({target, 1'b0});
+    assign pair_target     = COUNT_WIDTH'({target, 3'b0});
     assign third_above     = count >= target_count;
-    assign partner_high    = third_above ? high_count < target_count : low_count < target_count;
+    assign partner_high    = third_above ? high_count < pair_target : low_count < pair_target;
     assign partner_is_high = (partner_high ? high_code : low_code) == third_code ? !partner_high
                            : partner_high;
 
     logic signed      [8:0] span;
     logic signed     [14:0] rise;
     logic             [7:0] span_size;
-    logic            [12:0] rise_size;
-    logic             [9:0] rise_capped;
+    logic            [13:0] rise_size;
+    logic signed     [14:0] pair_rise;
+    logic            [11:0] rise_capped;
     logic                   rising;
     logic signed     [14:0] error;
     logic            [13:0] error_size;
@@ -255,8 +267,9 @@ module sequencer #(
     assign span        = 9'(other_code) - 9'(point_code);
     assign rise        = 15'(other_count) - 15'(point_count);
     assign span_size   = 8'(span < 0 ? -span : span);
-    assign rise_size   = 13'(rise < 0 ? -rise : rise);
-    assign rise_capped = rise_size > 13'd1023 ? 10'd1023 : 10'(rise_size);
+    assign rise_size   = 14'(rise < 0 ? -rise : rise);
+    assign pair_rise   = 15'(high_count) - 15'(low_count);
+    assign rise_capped = pair_rise > 15'sd4095 ? 12'd4095 : 12'(pair_rise);
     assign rising      = (span > 0 && rise > 0) || (span < 0 && rise < 0);
     assign error       = 15'({target, 1'b0}) - 15'(point_count);
     assign error_size  = 14'(error < 0 ? -error : error);
@@ -266,13 +279,14 @@ module sequencer #(
     // ------------------------------------------------------------------------
 
     // Offset from the point: round(span |T - n| / rise) = floor((2 span |T - n| + rise) / (2 rise)).
-    // Pump code: round(0.92 M / D), with D = 64 rise / span the rise scaled to 64 codes,
-    // is floor((23 M span + 800 rise) / (1600 rise)).
+    // Pump code: round(0.92 M / D), with D = 64 r / span and r the pair's rise
+    // over 128 cycles, is floor((23 M span + 200 R) / (400 R)) for the rise R
+    // over the pair's 512 cycles, with span = 32.
     // Every code lies in 32 to 224, so a span is at most 192 codes and both
-    // numerators fit 23 bits. The pump's rise is capped at 1023 counts, where
-    // the quotient is at most 3 either way and the pump code is 0. The
-    // quotient is 8 bits so that every offset inside the window, up to 192
-    // codes, comes out exact; a larger one overflows and is clamped or refused.
+    // numerators fit 23 bits. The pump's rise is capped at 4095 counts, where
+    // the quotient is 0 and the pump code is 0. The quotient is 8 bits so
+    // that every offset inside the window, up to 192 codes, comes out exact;
+    // a larger one overflows and is clamped or refused.
     logic [4:0]  icp_trimmed;
     logic [14:0] factor;
     logic [19:0] addend;
@@ -285,8 +299,8 @@ module sequencer #(
             denominator = 21'(rise_size) * 21'd2;
         end else begin
             factor      = 15'(target) * 15'd23;
-            addend      = 20'(rise_capped) * 20'd800;
-            denominator = 21'(rise_capped) * 21'd1600;
+            addend      = 20'(rise_capped) * 20'(PUMP_SCALE / 2);
+            denominator = 21'(rise_capped) * 21'(PUMP_SCALE);
         end
         numerator = 23'(span_size) * 23'(factor) + 23'(addend);
     end
@@ -411,10 +425,10 @@ module sequencer #(
                             if (band_override) begin
                                 state        <= TRIM_PREDICT;
                                 band         <= band_value;
-                                count_window <= 9'd1 << window_of(LAST_STEP);
+                                count_window <= 10'd1 << window_of(LAST_STEP);
                             end else begin
                                 state        <= SEARCH_COUNT;
-                                count_window <= 9'd1 << window_of(0);
+                                count_window <= 10'd1 << window_of(0);
                             end
                         end else begin
                             timer <= timer - 1'b1;
@@ -440,7 +454,7 @@ module sequencer #(
                                 last_count   <= count;
                                 count_start  <= 1'b1;
                                 count_delay  <= 8'(SEARCH_SETTLE);
-                                count_window <= 9'd1 << window_of(32'(step) + 1);
+                                count_window <= 10'd1 << window_of(32'(step) + 1);
                             end
                         end
                     end
@@ -458,11 +472,11 @@ module sequencer #(
                     TRIM_START: begin
                         state        <= TRIM_FIRST;
                         code         <= first_code_next;
-                        first_code     <= first_code_next;
+                        first_code   <= first_code_next;
                         secant       <= 1'b0;
                         count_start  <= 1'b1;
                         count_delay  <= settling(first_code_next);
-                        count_window <= 9'd1 << FIRST_WINDOW;
+                        count_window <= 10'd1 << FIRST_WINDOW;
                     end
 
                     TRIM_FIRST: begin
@@ -472,7 +486,7 @@ module sequencer #(
                             low_code     <= low_code_next;
                             count_start  <= 1'b1;
                             count_delay  <= settling(low_code_next);
-                            count_window <= 9'd1 << TRIM_WINDOW;
+                            count_window <= 10'd1 << TRIM_WINDOW;
                         end
                     end
 
@@ -483,7 +497,7 @@ module sequencer #(
                             code         <= high_code;
                             count_start  <= 1'b1;
                             count_delay  <= settling(high_code);
-                            count_window <= 9'd1 << TRIM_WINDOW;
+                            count_window <= 10'd1 << TRIM_WINDOW;
                         end
                     end
 
@@ -492,9 +506,9 @@ module sequencer #(
                             state       <= TRIM_CHECK;
                             high_count  <= count;
                             point_code  <= low_code;
-                            point_count <= low_count;
+                            point_count <= reduced(low_count);
                             other_code  <= high_code;
-                            other_count <= count;
+                            other_count <= reduced(count);
                         end
                     end
 
@@ -509,9 +523,9 @@ module sequencer #(
                             divide_start <= 1'b1;
                         end else if (secant) begin
                             point_code  <= low_code;
-                            point_count <= low_count;
+                            point_count <= reduced(low_count);
                             other_code  <= high_code;
-                            other_count <= high_count;
+                            other_count <= reduced(high_count);
                         end else begin
                             state         <= FAILED;
                             search_failed <= 1'b1;
@@ -526,7 +540,7 @@ module sequencer #(
                             code         <= aimed_code;
                             count_start  <= 1'b1;
                             count_delay  <= settling(aimed_code);
-                            count_window <= 9'd1 << TRIM_WINDOW;
+                            count_window <= 10'd1 << THIRD_WINDOW;
                         end
                     end
 
@@ -537,7 +551,7 @@ module sequencer #(
                             point_code  <= third_code;
                             point_count <= count;
                             other_code  <= partner_is_high ? high_code : low_code;
-                            other_count <= partner_is_high ? high_count : low_count;
+                            other_count <= reduced(partner_is_high ? high_count : low_count);
                         end
                     end
 
@@ -565,7 +579,7 @@ module sequencer #(
                                 code         <= 8'(CODE_MID);
                                 count_start  <= 1'b1;
                                 count_delay  <= settling(8'(CODE_MID));
-                                count_window <= 9'd1 << window_of(LAST_STEP);
+                                count_window <= 10'd1 << window_of(LAST_STEP);
                             end else if (divide_overflow || offset_code < 10'(CODE_LOW)
                                 || offset_code > 10'(CODE_HIGH)) begin
                                 state         <= FAILED;
