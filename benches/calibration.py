@@ -13,6 +13,7 @@
 
 import copy
 import json
+import math
 import re
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -47,6 +48,7 @@ class Calibration:
     start:      int        # the trim's last DAC code, where the preset moves from
     released:   int        # reference cycles from the enable to the release
     locked:     int        # reference cycles from the enable to LOCKED in the model, or None
+    gain:       float      # Hz/V, the ring's gain between the trim's pair of codes
     curves:     dict       # band: trim.TuningCurve, every band the logic applied
     runs:       int
 
@@ -70,6 +72,7 @@ class Codes:
     icp:      int
     code:     int
     released: int          # reference cycles from the enable to the release
+    gain:     float        # Hz/V, the ring's gain between the trim's pair of codes
 
 
 def corner_spec(corner, curves, levels, detector=None):
@@ -151,6 +154,12 @@ class LogicRun:
         return found
 
 
+def checked_gain(gain, name, log):
+    if isinstance(gain, bool) or not isinstance(gain, (int, float)) or not math.isfinite(gain) or gain <= 0:
+        raise CalibrationError(f"{name}: the trim's gain {gain!r} is not a positive number; see {log}")
+    return float(gain)
+
+
 def calibrate(corner, loop, folder, levels, sweep=tuning.sweep, run=None):
     """The logic's band, pump code, preset code and last trim code for `loop` at `corner`."""
     folder = Path(folder)
@@ -176,9 +185,10 @@ def calibrate(corner, loop, folder, levels, sweep=tuning.sweep, run=None):
         if result.get("released") is None or not result.get("trim_codes"):
             raise CalibrationError(f"the logic did not release the loop within {LIMIT} cycles "
                                    f"(state {name}); see {folder / f'run{attempt}'}")
+        gain = checked_gain(result.get("gain"), f"run{attempt}", folder / f"run{attempt}" / "run.log")
         # the DAC moves to the preset from the trim's last code, which may be the preset itself
         return Calibration(result["band"], result["icp"], result["code"], result["trim_codes"][-1],
-                           result["released"], result.get("locked"), curves, attempt + 1)
+                           result["released"], result.get("locked"), gain, curves, attempt + 1)
     raise CalibrationError(f"the logic reached more than {MOST_BANDS} bands; see {folder}")
 
 
@@ -188,7 +198,8 @@ def lines(calibration):
     locked = ("did not lock the model" if calibration.locked is None
               else f"locked the model {calibration.locked * 4e-3:.3f} us after the enable")
     return [f"logic: band {calibration.band}, pump code {calibration.icp}, preset code "
-            f"{calibration.code}, trim's last code {calibration.start} (demtic_logic in "
+            f"{calibration.code}, trim's last code {calibration.start}, trim's gain "
+            f"{calibration.gain / 1e9:.3f} GHz/V (demtic_logic in "
             f"{SIMULATOR} around the loop model with this corner's curves and DAC levels)",
             f"logic: released {released:.3f} us after the enable and {locked}; "
             f"bands swept {sorted(calibration.curves)}, {calibration.runs} runs from reset"]
@@ -261,5 +272,6 @@ def channel_codes(corner, channels, curves, levels, run, detector=None, processe
                     and 0 <= code < loopsim.CODES):
                 raise CalibrationError(f"{name}: {label} gave band {band}, pump code {icp}, preset "
                                        f"code {code}, outside the curves or the code ranges; see {log}")
-            found[item] = Codes(band, icp, code, released)
+            gain = checked_gain(result.get("gain"), f"{name}: {label}", log)
+            found[item] = Codes(band, icp, code, released, gain)
     return found

@@ -197,6 +197,23 @@ def pump_line(points):
             f"and the highest, {used[-1]}, is {top - used[-1]} codes below {top}")
 
 
+def trim_gain_line(points, gains):
+    """The trim's gain between its pair of codes against KVCO at the lock voltage, every channel."""
+    if not points or set(gains) != set(points):
+        raise BenchError(f"trim gains for {len(gains)} channels against {len(points)} points")
+    ratios = {}
+    for item, point in points.items():
+        gain, kvco = gains[item], point.kvco
+        if gain is None or kvco is None or not (np.isfinite(gain) and np.isfinite(kvco) and kvco > 0):
+            raise BenchError(f"{point.name}: trim gain {gain!r} Hz/V against KVCO {kvco!r} Hz/V")
+        ratios[item] = gain / kvco
+    worst = max(ratios, key=lambda item: abs(ratios[item] - 1))
+    mean = float(np.mean(list(ratios.values())))
+    share = float(np.mean([abs(ratio - 1) <= 0.1 for ratio in ratios.values()]))
+    return (f"trim's gain against KVCO: worst {ratios[worst]:.3f} at {points[worst].name}, "
+            f"mean {mean:.3f}, {share * 100:.1f} % of {len(ratios)} channels within 10 %")
+
+
 def lock_time(record, target):
     """Reference cycles from the enable to lock in a logic run's record."""
     try:
@@ -402,6 +419,7 @@ def run(corner, folder):
     for name, row in (("least bandwidth", low), ("greatest bandwidth", high), ("greatest peaking", peak)):
         print(f"{name}: {row[0] / 1e6:.3f} MHz, {row[1]:.2f} dB at {row[2].line()}")
     print(pump_line(points.values()))
+    print(trim_gain_line(points, {item: codes[item].gain for item in points}))
 
     # lock from reset, the logic around the same curves
     def record_of(chosen):

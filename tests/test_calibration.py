@@ -41,7 +41,7 @@ class FakeRun:
 
 
 RELEASED = {"state": 6, "released": 999, "locked": 1068, "band": 20, "icp": 2, "code": 108,
-            "trim_codes": [68, 132, 108]}
+            "trim_codes": [68, 132, 108], "gain": 1.8e9}
 
 
 def sweeper(log):
@@ -61,6 +61,7 @@ def test_bands_are_swept_as_the_logic_reaches_them(tmp_path):
                                   sweep=sweeper(log), run=run)
     assert log == [16, 24, 20]
     assert (found.band, found.icp, found.code, found.start) == (20, 2, 108, 108)
+    assert found.gain == 1.8e9
     assert found.runs == 4 and sorted(found.curves) == [16, 20, 24]
     assert found.curve.band == 20
     last = run.specs[-1]
@@ -85,6 +86,14 @@ def test_a_third_count_at_the_preset_code_leaves_no_step(tmp_path):
 def test_a_logic_with_no_trim_fails(tmp_path):
     outcome = dict(RELEASED, trim_codes=[])
     with pytest.raises(calibration.CalibrationError, match="did not release"):
+        calibration.calibrate(corner(tmp_path), INTEGER, tmp_path, DAC,
+                              sweep=sweeper([]), run=FakeRun([], outcome))
+
+
+@pytest.mark.parametrize("gain", [None, float("nan"), 0.0, True])
+def test_a_release_without_a_trim_gain_fails(tmp_path, gain):
+    outcome = dict(RELEASED, gain=gain)
+    with pytest.raises(calibration.CalibrationError, match="trim's gain"):
         calibration.calibrate(corner(tmp_path), INTEGER, tmp_path, DAC,
                               sweep=sweeper([]), run=FakeRun([], outcome))
 
@@ -213,7 +222,7 @@ class FakeBatch:
 
 def released(integer, fraction, fractional):
     return {"band": 10 + integer, "icp": fraction % 32, "code": 80 + integer, "released": 1254,
-            "missing": None, "state": 5}
+            "missing": None, "state": 5, "gain": 1.5e9 + 1e8 * integer}
 
 
 def test_every_channel_gets_its_own_codes(tmp_path):
@@ -221,8 +230,8 @@ def test_every_channel_gets_its_own_codes(tmp_path):
     run = FakeBatch(tmp_path, released)
     found = calibration.channel_codes(corner(tmp_path), channels, CURVES, DAC,
                                       run, detector=(37e-12, 205e-12))
-    assert found[(1, 5, True)] == calibration.Codes(11, 5, 81, 1254)
-    assert found[(2, 63, True)] == calibration.Codes(12, 31, 82, 1254)
+    assert found[(1, 5, True)] == calibration.Codes(11, 5, 81, 1254, 1.6e9)
+    assert found[(2, 63, True)] == calibration.Codes(12, 31, 82, 1254, 1.7e9)
     assert sorted(found) == sorted(channels)
     names = [name for name, _ in run.specs]
     assert sorted(names) == ["codes0", "codes1", "codes2", "codes3"]
@@ -247,6 +256,9 @@ def test_a_channel_outside_the_specification_is_refused(tmp_path, item):
     ({"band": 40}, "band 40.*outside.*run.log"),
     ({"icp": 32}, "pump code 32.*outside"),
     ({"code": 256}, "preset code 256.*outside"),
+    ({"gain": None}, "I 1, F 5.*gain None.*run.log"),
+    ({"gain": float("nan")}, "I 1, F 5.*gain nan"),
+    ({"gain": -2e9}, "I 1, F 5.*gain -2"),
 ])
 def test_a_channel_without_codes_fails_naming_its_run(tmp_path, change, match):
     def answer(integer, fraction, fractional):

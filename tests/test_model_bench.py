@@ -89,8 +89,8 @@ def corner_data():
 
 def test_points_take_the_logic_codes_and_the_fine_grid(tmp_path):
     data = corner_data()
-    codes = {(3, 0, False): calibration.Codes(band=17, icp=9, code=30, released=1254),
-             (3, 1, True): calibration.Codes(band=17, icp=8, code=31, released=1254)}
+    codes = {(3, 0, False): calibration.Codes(band=17, icp=9, code=30, released=1254, gain=1.9e9),
+             (3, 1, True): calibration.Codes(band=17, icp=8, code=31, released=1254, gain=1.9e9)}
     logs = {item: tmp_path / "run.log" for item in codes}
     asked = {}
 
@@ -121,6 +121,38 @@ def test_pump_line_gives_both_distances():
     assert "2, is 2 codes above 0" in line and "14, is 17 codes below 31" in line
     line = bench.pump_line(points[::-1])
     assert "2, is 2 codes above 0" in line and "14, is 17 codes below 31" in line
+
+
+def gain_points():
+    kvcos = {(0, 1, True): 2e9, (1, 0, False): 1e9, (2, 7, True): 3e9, (4, 63, True): 2e9}
+    gains = {(0, 1, True): 1.6e9, (1, 0, False): 1.05e9, (2, 7, True): 3.45e9, (4, 63, True): 1.92e9}
+    points = {item: SimpleNamespace(name=f"I {item[0]} F {item[1]}", kvco=kvco) for item, kvco in kvcos.items()}
+    return points, gains
+
+
+def test_trim_gain_line_gives_worst_mean_and_share():
+    points, gains = gain_points()
+    for order in (list(points), list(points)[::-1]):
+        line = bench.trim_gain_line({item: points[item] for item in order}, gains)
+        assert "worst 0.800 at I 0 F 1," in line
+        assert "mean 0.990" in line
+        assert "50.0 % of 4 channels within 10 %" in line
+
+
+@pytest.mark.parametrize("change", ["missing", "gain nan", "kvco nan", "gain none"])
+def test_trim_gain_line_refuses_a_missing_or_nan_figure(change):
+    points, gains = gain_points()
+    item = (2, 7, True)
+    if change == "missing":
+        del gains[item]
+    elif change == "gain nan":
+        gains[item] = float("nan")
+    elif change == "gain none":
+        gains[item] = None
+    else:
+        points[item] = SimpleNamespace(name="I 2 F 7", kvco=float("nan"))
+    with pytest.raises(bench.BenchError):
+        bench.trim_gain_line(points, gains)
 
 
 # ----------------------------------------------------------------------------

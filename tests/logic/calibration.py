@@ -20,6 +20,8 @@ from model import loopsim
 from loop_driver import (CHANNEL, CTRL, ENABLE, FAILED, FRACTIONAL, LOCKED, LOCKING, TRIMMING,
                          Driver, state_of)
 
+PERIOD = 4e-9
+
 
 def corner_from(spec):
     curves = {int(band): row for band, row in spec["curves"].items()}
@@ -29,10 +31,22 @@ def corner_from(spec):
                                        window_frac=spec.get("window_frac"), bleed=spec.get("bleed"))
 
 
+def trim_pair(dut, levels):
+    """The trim's pair as the sequencer holds it, and the ring's gain between its codes (Hz/V)."""
+    control = dut.control
+    codes = [int(control.low_code.value), int(control.high_code.value)]
+    counts = [int(control.low_count.value), int(control.high_count.value)]
+    window = 1 << int(control.TRIM_WINDOW.value)
+    step = levels[codes[1]] - levels[codes[0]]
+    gain = 2 * (counts[1] - counts[0]) / (window * PERIOD) / step
+    return {"codes": codes, "counts": counts, "window": window}, gain
+
+
 async def one_channel(dut, corner, spec, integer, fraction, fractional):
     result = {"integer": integer, "fraction": fraction, "fractional": fractional,
               "missing": None, "state": None, "released": None, "locked": None,
-              "band": None, "icp": None, "code": None, "trim_codes": []}
+              "band": None, "icp": None, "code": None, "trim_codes": [],
+              "pair": None, "gain": None}
     driver = Driver(dut, corner, seed=spec["seed"])
     try:
         await driver.start()
@@ -53,6 +67,7 @@ async def one_channel(dut, corner, spec, integer, fraction, fractional):
             if state == LOCKING and result["released"] is None:
                 result["released"] = snapshot.cycle - enabled
                 result.update(band=snapshot.band, icp=snapshot.icp, code=snapshot.code)
+                result["pair"], result["gain"] = trim_pair(dut, spec["dac"])
                 if spec.get("stop") == "released":
                     break
             if state == LOCKED and result["locked"] is None:
