@@ -216,18 +216,28 @@ whose count at preset code 128 lies nearest the target. One count of a 16-cycle 
 31 MHz of ring.
 
 The trim first counts for 64 cycles at the code that the band's count predicts with a
-nominal gain of 1.5 GHz/V. It then counts for 128 cycles at two codes 64 apart (100 mV)
-centred on the code that this first count predicts, so that the gain between them is
-measured across the lock voltage, and the pump code that holds ICP KVCO / N is taken from
-that gain. A last count of 128 cycles is taken where the line through the pair meets the
-target, and the preset code comes from the line through that count and the count of the
-pair on the other side of the target.
+nominal gain of 1.5 GHz/V. It then counts for 512 cycles at two codes 32 apart (50 mV),
+16 codes either side of the code that this first count predicts, so that the pair measures
+the ring's local gain at the lock voltage, and the pump code that holds ICP KVCO / N is
+taken from that gain. The window is set by the flat part of a band at the slow corner,
+where about 1 GHz/V moves ``div2_q`` by 25 MHz across the pair, so that one count is 2 % of
+the pair's difference. The ripple counter has 14 bits and holds a 512-cycle count of
+``div2_q`` up to 8 GHz. A last count of 128 cycles is taken where the line through the
+pair meets the target, and the preset code comes from the line through that count and
+the count of the pair on the other side of the target, the pair's counts being rounded to
+128-cycle units for this step.
 
 A search that ends within its resolution of the midpoint of two bands can leave the lock
 code outside the control window (codes 32 to 224). The trim then starts once more on the
 neighbouring band, from a count at code 128, and the sequence fails only if that band
 misses as well. Around the slow corner's curves of the whole CI run this happened for one
-of the 320 channels (I = 4, F = 2, band 29 to 30, released 6.96 us after the start).
+of the 320 channels (I = 4, F = 2, band 29 to 30) with the earlier trim of two 128-cycle
+counts 64 codes apart. A move adds the count at code 128 and a second trim of about 1470
+cycles, so a release after a move would come about 12.6 us after the start, past the
+10 us of the specification and the 8 us lock timeout. This figure is taken from the cycle
+counts and has not been run. Around the tuning cases of the test suite no channel moved
+band at typical or slow, and all 320 channels were released between 6.69 and 6.93 us
+after the enable.
 
 The pump is enabled with the preset code, while the PFD reset still holds its output off,
 and the loop is released 38 cycles later, just after a ``ref`` edge. That wait of 152 ns is
@@ -256,21 +266,26 @@ slow tuning curves, in reference cycles from the start.
      - 222
      - 0.89 us
    * - Preset code applied, pump enabled
-     - 903
-     - 3.61 us
+     - 1631
+     - 6.52 us
    * - Release
-     - 941
-     - 3.76 us
+     - 1669
+     - 6.68 us
 
 The logic bench (``python3 -m benches.logic``, the RTL in Verilator around the time-domain
-loop model, a model run) locked at 6.0 GHz 4.124 us after the start with the typical and
-4.044 us with the slow tuning curves, and at 5.3125 GHz and at I = 0, F = 1 after 4.052 us
-and at I = 4, F = 63 after 4.132 us (typical), inside the 5 us budget of the architecture
-(section 4). Its band search takes 72 cycles against a budget of 75. At 6.0 GHz the trim
-chose pump codes 6 (typical) and 9 (slow), one code above those that KVCO measured over
-10 mV either side of the lock voltage gives on the model's curves, and preset codes 106 and
-130, against 106 and 131 for the lock voltage. The bench also switches a locked loop between integer and fractional mode in
-both directions without a restart, and restarts a fractional lock, and every case ends
+loop model, a model run) locked at 6.0 GHz 7.036 us after the start with the typical and
+6.956 us with the slow tuning curves, and at 5.3125 GHz, at I = 0, F = 1 and at I = 4,
+F = 63 after 7.044 us (typical). The lock at the slow corner is over the 5 us budget of the
+architecture (section 4) by 1.956 us, and the bench records it as a miss. The pair's two
+512-cycle counts take 4.10 us of the sequence. The band search takes 72 cycles against a
+budget of 75. At 6.0 GHz the trim chose pump codes 6 (typical) and 9 (slow), one
+code above those that KVCO measured over 10 mV either side of the lock voltage gives on
+the model's curves, and preset codes 106 and 131, equal to those for the lock voltage.
+Around the tuning cases of the test suite the trim's pump code lies within one code of
+that choice for 269 of the 320 channels at typical and 241 at slow. At slow the DAC step is
+1.484 mV, 5 % under the 1.5625 mV that the pump code's formula assumes, and 216 of the 320
+codes lie one or two above the choice there. The bench also switches a locked loop between
+integer and fractional mode in both directions without a restart, and restarts a fractional lock, and every case ends
 locked. A lock that has not come 2000 cycles (8 us) after the start sets lock timeout, and
 a target outside every band ends in the failed state with band search failed set.
 
