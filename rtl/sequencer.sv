@@ -218,7 +218,7 @@ module sequencer #(
     // counts, 16 codes either side of the predicted lock code. Their chord
     // aims the third point, and the preset code comes from the secant between
     // the third point and the pair's point across the target. The secants
-    // work in third-count units, with the pair's counts rounded down to them.
+    // work in third-count units, with the pair's counts rounded to them.
     logic             [7:0] low_code;
     logic             [7:0] high_code;
     logic [COUNT_WIDTH-1:0] low_count;
@@ -247,8 +247,8 @@ module sequencer #(
     logic                   partner_high;
     logic                   partner_is_high;
 
-    assign target_count    = COUNT_WIDTH'({target, 1'b0});
-    assign pair_target     = COUNT_WIDTH'({target, 3'b0});
+    assign target_count    = COUNT_WIDTH'(target) << (THIRD_WINDOW - 6);
+    assign pair_target     = COUNT_WIDTH'(target) << (TRIM_WINDOW - 6);
     assign third_above     = count >= target_count;
     assign partner_high    = third_above ? high_count < pair_target : low_count < pair_target;
     assign partner_is_high = (partner_high ? high_code : low_code) == third_code ? !partner_high
