@@ -228,7 +228,7 @@ The table gives the folders of the repository.
 | `blocks/` | the hand-written leaf subcircuits, their xschem symbols, the top schematic and its export |
 | `rtl/` | the logic (`demtic_logic`: sequencer, band search, trim, lock detector, registers), the MASH 1-1 modulator, its `d_cosim` wrapper, Verilator bench and the Icarus reset test |
 | `model/` | the loop's equations: the phase-domain and time-domain loop models, the trim arithmetic, the behavioural ring, the modulator and its sequence, the channel plan |
-| `sim/` | the ngspice runner, the core pool that every simulator run takes a core from, the keeping of identical runs, and the measurement of block runs: tuning, DAC, pump, charge law, the model's block runs, the ring's phase noise, dividers, counting, detector and bias |
+| `sim/` | the ngspice runner, the core pool that every simulator run takes a core from, and the measurement of block runs: tuning, DAC, pump, charge law, the model's block runs, the ring's phase noise, dividers, counting, detector and bias |
 | `benches/` | sign-off benches (`vco`, `cp`, `detector`, `div`, `model`, `loop`, `fractional`, `step`, `cycles`, `power`, `logic`), the logic's calibration for the closed-loop benches and development checks |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest, the cocotb cases of the logic bench in `tests/logic/`, inputs in `tests/cases/` and the planted faults in `tests/faults/` |
@@ -249,16 +249,6 @@ their limit, look for a free core every 20 ms against 0.5 s for the others. A sa
 outside the project counted the ngspice processes every 10 s through the whole run of
 811e270: 8 in 231 of 645 samples, 7 in 96, never more than 8, and never more than 8
 ngspice and Icarus processes together.
-
-A run that has been made before is not simulated again (`sim/reuse.py`). Each run is keyed by
-its deck with every included file, only the subcircuits that it instantiates, every other file
-that it names (a saved state, the modulator's library), ngspice's version and the device
-models, and an Icarus calibration run by its input and every source that it reads. A run with
-a known key takes the kept log and output files, and its log then begins with a line that says
-so. Only runs that passed their own checks are kept, in the temporary folder. The planted
-faults' copies gain most: the filter fault's `model` runs simulate again only what reaches the
-filter. The detector bench at typical, run twice by hand, took all 19 runs of the second from
-the first, with the same figures. pytest turns the keeping off.
 
 The last whole run from an empty store of kept runs, of 7904ba5 (`.ci/run` on a clean
 clone with an empty HOME, 8 cores), took 90 minutes (5413 s), at the 90 that CI is held to
