@@ -542,3 +542,36 @@ edge's 20 ps ramp, and its first deck stopped at 6 ns with "Timestep too small" 
 ``fb`` source (``signoff sim`` of ``model`` at slow on 05b9fd5). The law runner now takes the
 centre to the law's 20 ps grid, where the integer law's edges have always run, and the same
 corner's law then ran to its end.
+
+**Runs taken from earlier runs.** The benches kept the logs and outputs of every run that
+passed its checks in a store in the temporary folder, and a later run with the same key
+took them instead of simulating. A whole run on a machine that had run the design before
+took almost every run from the store, so a green run was not a run of its own decks, and
+a flaw in the key would have passed silently. The store, its tests and its switch are
+removed, and every bench simulates its own decks.
+
+**A test decided by rounding.** A half-step case set a figure's move exactly at the 0.5 %
+limit and expected a failure, which rounding on another machine turned into a pass. The
+cases now stand clearly on each side of the limit, and the limit itself is tested with
+numbers that binary floating point holds exactly.
+
+**Tuning curves read before the bank settled.** The tuning runs read each control level
+half a period after its step, while every open switch drain of the band bank sat a few
+hundred millivolts off its running level. A run started from the operating point with the
+ring stages set apart, and that start moved each drain through its coupling capacitor. The
+drains came back through their resistors over about 10 ns (14 ns at slow), and the ring
+rose by up to 0.6 % meanwhile, so band 20 at typical read 40 MHz low near 6.0 GHz and its
+local gain depended on the sweep's shape. The run now starts with the ring held and each
+drain held at its operating point shifted by its stage's held level less the stage's
+running mean, then holds the first level for 12 ns. A check run with every settle doubled
+moves no level by more than 0.002 % (``vco`` bench at typical).
+
+**An odd count of periods.** The tuning window's frequency was taken over every rising
+edge that the window held, which was sometimes one more than planned. The divider's load
+makes alternate ring periods unequal, so an odd count read up to 0.04 % off, and the
+reading jumped as the window's phase drifted. The frequency is now taken over exactly the
+planned even count from the window's first edge.
+
+**A ring step too coarse for 0.05 %.** At a 3 ps step a ring level moved by 0.08 % when the
+step was halved (band 20 at typical). The tuning runs now take at most 1.5 ps and 100
+steps a period, where halving moves a level by at most 0.023 % (band 31).

@@ -573,7 +573,7 @@ def ring_start(corner, band, vctrl, folder, cpu=None):
     for point, held in (("op", True), ("balance", False)):
         try:
             cpu["operating point"] += run_timed(operating_deck(corner, band, vctrl, point, held), folder, point)[1]
-            state = tuning.start_state(folder / f"{point}.ic", corner.vdd, folder / "start.ic")
+            state = tuning.set_apart_state(folder / f"{point}.ic", corner.vdd, folder / "start.ic")
             start_volts(state, corner.vdd)
             return state
         except (SimulationError, MeasurementError) as error:

@@ -53,6 +53,7 @@ DIVIDER_LOAD = 2e-15          # F, prescaler and retiming inputs on q and qb
 # iterations. Where the held ring finds no point, the free ring's balance
 # point serves.
 RING_HELD    = {"xvco.ring1": 1.0, "xvco.ring2": 0.0, "xvco.ring3": 0.0}
+RING_START   = {"xvco.ring1": 1.0, "xvco.ring2": 0.0, "xvco.ring3": 0.5}
 
 # The run starts from the same held stages, released at zero time, with each
 # switch drain of the band bank held too. A drain is coupled to its stage
@@ -331,6 +332,40 @@ def start_state(path, vdd, target):
         raise MeasurementError(f"{path} holds no bank drain")
     target = Path(target)
     target.write_text(f"* start from {path.name}: ring stages held, bank drains shifted\n" + "\n".join(kept) + "\n")
+    return target
+
+
+def set_apart_state(path, vdd, target):
+    """The whole operating point written by wrnodev as .ic lines, with the ring stages set apart,
+    for runs that start with uic."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"the operating point run wrote no {path}")
+    kept, seen = [], set()
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        found = re.fullmatch(r"\s*\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*", line, re.IGNORECASE)
+        if not found:
+            raise MeasurementError(f"{path}: unread line {line.strip()[:60]!r}")
+        node = found[1].lower()
+        if "#" in node:
+            continue
+        try:
+            volts = float(found[2])
+        except ValueError:
+            raise MeasurementError(f"{path}: {node} has no value") from None
+        if not np.isfinite(volts):
+            raise MeasurementError(f"{path}: {node} is {found[2]}")
+        if node in RING_START:
+            volts = RING_START[node] * vdd
+        kept.append(f".ic v({found[1]})={volts:.9g}")
+        seen.add(node)
+    missing = sorted(set(RING_START) - seen)
+    if missing:
+        raise MeasurementError(f"{path} holds no {', '.join(missing)}")
+    target = Path(target)
+    target.write_text(f"* operating point of {path.name}, ring stages set apart\n" + "\n".join(kept) + "\n")
     return target
 
 

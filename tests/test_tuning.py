@@ -362,3 +362,17 @@ def test_check_bands_and_levels():
     assert tuning.check_bands({12: []}, 2) == [12]
     assert tuning.check_levels((0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)) == [0.3, 0.35, 0.4]
     assert tuning.check_levels((0.3, 0.31)) == [0.3, 0.31]
+
+
+def test_set_apart_state_sets_the_ring_apart_and_keeps_the_rest(tmp_path):
+    target = tuning.set_apart_state(CASES / "tuning_operating_point.ic", 0.7, tmp_path / "start.ic")
+    found = start_lines(target)
+    assert found["xvco.ring1"] == pytest.approx(0.7)
+    assert found["xvco.ring2"] == pytest.approx(0.0)
+    assert found["xvco.ring3"] == pytest.approx(0.35)
+    assert found["xvco.ring1_fine0"] == pytest.approx(0.695152)
+    assert found["vctrl"] == pytest.approx(0.20052)
+    assert not any("#" in node for node in found)
+    assert tuning.set_apart_state(CASES / "tuning_operating_point.ic", 0.665, tmp_path / "slow.ic")
+    assert start_lines(tmp_path / "slow.ic")["xvco.ring3"] == pytest.approx(0.3325)
+
