@@ -9,6 +9,7 @@ module demtic_logic #(
                                                    // log2 ref cycles, first step lowest
     parameter int          COUNT_SETTLE  = 1,      // count stop to read
     parameter int          TRIM_WAIT     = 58,     // DAC settling after a trim step over 32 codes
+    parameter int          PAIR_WAIT     = 20,     // DAC settling before the pair's second count
     parameter int          FIRST_WINDOW  = 6,      // log2 ref cycles, first trim count
     parameter int          TRIM_WINDOW   = 9,      // log2 ref cycles, pair counts
     parameter int          THIRD_WINDOW  = 7,      // log2 ref cycles, third count
@@ -140,6 +141,7 @@ module demtic_logic #(
         .SEARCH_SETTLE (SEARCH_SETTLE),
         .SEARCH_WINDOW (SEARCH_WINDOW),
         .TRIM_WAIT     (TRIM_WAIT),
+        .PAIR_WAIT     (PAIR_WAIT),
         .FIRST_WINDOW  (FIRST_WINDOW),
         .TRIM_WINDOW   (TRIM_WINDOW),
         .THIRD_WINDOW  (THIRD_WINDOW),

@@ -9,6 +9,7 @@ module sequencer #(
     parameter logic [17:0] SEARCH_WINDOW = {3'd4, 3'd4, 3'd2, 3'd2, 3'd2, 3'd2},
                                                    // log2 ref cycles, first step lowest
     parameter int          TRIM_WAIT     = 58,     // DAC settling after a trim step over 32 codes
+    parameter int          PAIR_WAIT     = 20,     // DAC settling before the pair's second count
     parameter int          FIRST_WINDOW  = 6,      // log2 ref cycles, first trim count
     parameter int          TRIM_WINDOW   = 9,      // log2 ref cycles, pair counts
     parameter int          THIRD_WINDOW  = 7,      // log2 ref cycles, third count
@@ -66,18 +67,19 @@ module sequencer #(
     // Constants
     // ------------------------------------------------------------------------
 
-    localparam int          BAND_MID   = 16;
-    localparam int          ICP_RESET  = 10;
-    localparam int          CODE_MID   = 128;
-    localparam int          CODE_LOW   = 32;
-    localparam int          CODE_HIGH  = 224;
-    localparam int          CODE_SPAN  = 32;
-    localparam int          ICP_OFFSET = 6;
-    localparam int          ICP_MAX    = 31;
-    localparam int          LAST_STEP  = 5;
+    localparam int          BAND_MID    = 16;
+    localparam int          ICP_RESET   = 10;
+    localparam int          CODE_MID    = 128;
+    localparam int          CODE_LOW    = 32;
+    localparam int          CODE_HIGH   = 224;
+    localparam int          CODE_SPAN   = 32;
+    localparam int          MOVE_MARGIN = 8;
+    localparam int          ICP_OFFSET  = 6;
+    localparam int          ICP_MAX     = 31;
+    localparam int          LAST_STEP   = 5;
     localparam logic [23:0] SEARCH_MOVE = {4'd0, 4'd1, 4'd1, 4'd2, 4'd4, 4'd8};
-    localparam int          PAIR_SHIFT = TRIM_WINDOW - THIRD_WINDOW;
-    localparam int          PUMP_SCALE = 204800 >> TRIM_WINDOW;
+    localparam int          PAIR_SHIFT  = TRIM_WINDOW - THIRD_WINDOW;
+    localparam int          PUMP_SCALE  = 204800 >> TRIM_WINDOW;
 
     typedef enum logic [4:0] {
         OFF,
@@ -91,7 +93,6 @@ module sequencer #(
         TRIM_CHECK,
         TRIM_AIM,
         TRIM_THIRD,
-        TRIM_PUMP,
         TRIM_PRESET,
         PRESET_WAIT,
         LOCKING,
@@ -193,12 +194,14 @@ module sequencer #(
     logic             [2:0] band_window;
     logic             [7:0] first_code;
     logic signed     [15:0] first_predicted;
+    logic signed     [15:0] lock_predicted;
     logic signed     [15:0] low_predicted;
     logic             [7:0] first_code_next;
     logic             [7:0] low_code_next;
 
     assign first_predicted = predict(8'(CODE_MID), band_count, band_window);
-    assign low_predicted = predict(first_code, count, 3'(FIRST_WINDOW)) - 16'(CODE_SPAN / 2);
+    assign lock_predicted  = predict(first_code, count, 3'(FIRST_WINDOW));
+    assign low_predicted   = lock_predicted - 16'(CODE_SPAN / 2);
 
     always_comb begin
         if (first_predicted < 16'(CODE_LOW)) first_code_next = 8'(CODE_LOW);
@@ -314,11 +317,21 @@ module sequencer #(
     // A search that ends within its resolution of two bands can leave the
     // lock code outside the control window. The trim then starts once more
     // on the neighbouring band, and fails only if that band misses as well.
+    // The first count moves the band at once when the lock code that it
+    // predicts lies more than MOVE_MARGIN codes (two counts) outside the
+    // window. Nearer cases run the whole trim and move on the preset code,
+    // to avoid moving a band that would have locked on a count's error.
+    logic may_move;
+    logic early_up;
+    logic early_down;
     logic move_up;
     logic move_down;
 
-    assign move_up   = !moved && !band_override && offset_code > 10'(CODE_HIGH) && band != 5'd31;
-    assign move_down = !moved && !band_override && offset_code < 10'(CODE_LOW) && band != 5'd0;
+    assign may_move   = !moved && !band_override;
+    assign early_up   = may_move && lock_predicted > 16'(CODE_HIGH + MOVE_MARGIN) && band != 5'd31;
+    assign early_down = may_move && lock_predicted < 16'(CODE_LOW - MOVE_MARGIN) && band != 5'd0;
+    assign move_up    = may_move && offset_code > 10'(CODE_HIGH) && band != 5'd31;
+    assign move_down  = may_move && offset_code < 10'(CODE_LOW) && band != 5'd0;
 
     always_comb begin
         if (offset_code < 10'(CODE_LOW)) aimed_code = 8'(CODE_LOW);
@@ -480,7 +493,15 @@ module sequencer #(
                     end
 
                     TRIM_FIRST: begin
-                        if (count_done) begin
+                        if (count_done && (early_up || early_down)) begin
+                            state        <= TRIM_PREDICT;
+                            moved        <= 1'b1;
+                            band         <= early_up ? band + 1'b1 : band - 1'b1;
+                            code         <= 8'(CODE_MID);
+                            count_start  <= 1'b1;
+                            count_delay  <= settling(8'(CODE_MID));
+                            count_window <= 10'd1 << window_of(LAST_STEP);
+                        end else if (count_done) begin
                             state        <= TRIM_LOW;
                             code         <= low_code_next;
                             low_code     <= low_code_next;
@@ -490,13 +511,16 @@ module sequencer #(
                         end
                     end
 
+                    // The second count starts before its 32-code step has settled.
+                    // The rest of the step, averaged over the 512-cycle window, is
+                    // about 0.15 % of the pair's difference, well under one count.
                     TRIM_LOW: begin
                         if (count_done) begin
                             state        <= TRIM_HIGH;
                             low_count    <= count;
                             code         <= high_code;
                             count_start  <= 1'b1;
-                            count_delay  <= settling(high_code);
+                            count_delay  <= 8'(PAIR_WAIT);
                             count_window <= 10'd1 << TRIM_WINDOW;
                         end
                     end
@@ -519,7 +543,7 @@ module sequencer #(
                             state        <= TRIM_PRESET;
                             divide_start <= 1'b1;
                         end else if (rising) begin
-                            state        <= TRIM_PUMP;
+                            state        <= TRIM_AIM;
                             divide_start <= 1'b1;
                         end else if (secant) begin
                             point_code  <= low_code;
@@ -541,10 +565,20 @@ module sequencer #(
                             count_start  <= 1'b1;
                             count_delay  <= settling(aimed_code);
                             count_window <= 10'd1 << THIRD_WINDOW;
+                            divide_start <= 1'b1;
                         end
                     end
 
+                    // The pump code is divided out while the third count runs
                     TRIM_THIRD: begin
+                        if (divide_done) begin
+                            if (divide_overflow || quotient >= 8'(ICP_OFFSET + ICP_MAX))
+                                icp_trimmed <= 5'(ICP_MAX);
+                            else if (quotient <= 8'(ICP_OFFSET))
+                                icp_trimmed <= '0;
+                            else
+                                icp_trimmed <= 5'(quotient - 8'(ICP_OFFSET));
+                        end
                         if (count_done) begin
                             state       <= TRIM_CHECK;
                             secant      <= 1'b1;
@@ -552,20 +586,6 @@ module sequencer #(
                             point_count <= count;
                             other_code  <= partner_is_high ? high_code : low_code;
                             other_count <= reduced(partner_is_high ? high_count : low_count);
-                        end
-                    end
-
-                    // Pump code from the gain across the predicted lock code
-                    TRIM_PUMP: begin
-                        if (divide_done) begin
-                            state        <= TRIM_AIM;
-                            divide_start <= 1'b1;
-                            if (divide_overflow || quotient >= 8'(ICP_OFFSET + ICP_MAX))
-                                icp_trimmed <= 5'(ICP_MAX);
-                            else if (quotient <= 8'(ICP_OFFSET))
-                                icp_trimmed <= '0;
-                            else
-                                icp_trimmed <= 5'(quotient - 8'(ICP_OFFSET));
                         end
                     end
 
