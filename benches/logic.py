@@ -32,8 +32,8 @@ PARAMETERS = {"LOCK_FRACTION": 56, "LOST_FRACTION": 48}
 EXPECTED = (
     "lock_integer_typical", "lock_integer_slow", "lock_fractional_1_40", "lock_fractional_0_1",
     "lock_fractional_4_63", "switch_to_fractional", "switch_to_integer", "ring_offset",
-    "lock_timeout", "search_fast_fb", "search_unreachable", "overrides", "registers", "restart",
-    "restart_fractional", "reset_in_search", "reset_in_lock",
+    "lock_timeout", "search_fast_fb", "search_unreachable", "move_up_slow", "move_down_slow",
+    "overrides", "registers", "restart", "restart_fractional", "reset_in_search", "reset_in_lock",
 )
 
 BOUNDS  = ("max", "min", "equal", "info")

@@ -504,7 +504,11 @@ deck the same run reached its end.
 on either of two bands when the target lies within its resolution of their midpoint. For
 I = 4, F = 2 at slow it ended on band 29, whose lock code lies above code 224, and the trim
 failed, so the model bench gave no figure (whole run of 8a71c2e, stopped). The trim now
-starts once more on the neighbouring band when its lock code falls outside the window.
+starts once more on the neighbouring band when its lock code falls outside the window. With
+the later 512-cycle pair a move decided at the preset code would have released about
+12.6 us after the start, so the move is now decided at the first trim count whenever that
+count predicts a lock code more than 8 codes outside the window (Demtic fractional-N
+clock synthesizer, datasheet, section 5).
 
 **Trim gain below the ring's gain at the lock voltage.** With the trim's two counts 100 mV
 apart and centred on the predicted lock code, the logic's pump codes land within one code

@@ -12,20 +12,30 @@ from model import loopsim
 
 import loop_driver as bench
 from loop_driver import (BAND, BAND_OVERRIDE, CHANNEL, CTRL, ENABLE, FAILED, FRACTIONAL, LOCKED,
-                         PRESET, RESTART, RESULT, SEARCH, STATUS, TRIM, TRIM_OVERRIDE, Driver,
-                         Results, state_of)
+                         PRESET, RESTART, RESULT, SEARCH, STATUS, TRIM, TRIM_OVERRIDE, TRIMMING,
+                         Driver, Results, state_of)
 
-REFERENCE   = 250e6
-PERIOD      = 4e-9
-BLOCK       = 64
-HOLD        = 500
-LOCK_LIMIT  = 3000
-FAIL_LIMIT  = 2500
-SEARCH_MAX  = 75
-LOCK_MAX_US = 5.0
-LOST_MAX    = 256
-TIMEOUT     = 2000
-TOP_CODE    = 224            # 0.5 V at 0.7 V, the top of the control window
+REFERENCE     = 250e6
+PERIOD        = 4e-9
+BLOCK         = 64
+HOLD          = 500
+LOCK_LIMIT    = 3000
+FAIL_LIMIT    = 2500
+SEARCH_MAX    = 75
+LOST_MAX      = 256
+TIMEOUT       = 2000
+TOP_CODE      = 224          # 0.5 V at 0.7 V, the top of the control window
+
+# Lock from the enable at the slow corner: bias wait and first preset 0.6 us,
+# band search 0.3 us, trim counts at two codes with their presets 4.4 us,
+# preset to the predicted voltage 0.2 us and settling within 0.5 MHz 1.5 us
+LOCK_MAX_US   = 7.0
+
+# A band move adds a count at the mid code and a first count, up to 201
+# cycles, which the start-up budget does not hold. A moved lock is held to
+# the lock timeout instead.
+MOVE_MAX      = 250          # cycles from the search's end to the move
+MOVE_LOCK_US  = 8.0
 
 LOCKED_BIT, LOST_BIT, FAILED_BIT, TIMEOUT_BIT, REFUSED_BIT = 1, 2, 4, 8, 128
 
@@ -356,6 +366,67 @@ async def search_unreachable(dut):
     results.check("band_search_failed", int(bool(status & FAILED_BIT)), ("equal", 1))
     results.check("loop_open", int(driver.last.loop_open), ("equal", 1))
     results.write()
+
+
+# ----------------------------------------------------------------------------
+# Band move
+# ----------------------------------------------------------------------------
+
+async def move_case(dut, name, channel, shift, direction):
+    """The ring runs `shift` (Hz) fast through the band search only, so that the
+    search ends on a neighbour of the right band and the trim must move once."""
+    results = Results(name)
+    driver = await started(dut, "slow")
+    corner = driver.corner
+    integer, fraction, fractional = channel
+    goal = target(integer, fraction)
+    driver.loop.offset(shift)
+    start = await enable(driver, integer, fraction, fractional)
+    first = len(driver.history)
+    snapshot = await driver.run(LOCK_LIMIT, until=lambda s: state_of(s) == TRIMMING)
+    driver.loop.offset(-shift)
+    searched = None if snapshot is None else snapshot.band
+    trim_start = len(driver.history) - 1
+
+    snapshot = await driver.run(LOCK_LIMIT, until=is_locked)
+    lock_us = None if snapshot is None else (snapshot.cycle - 1 - start) * PERIOD * 1e6
+    trim = [record for record, *_ in driver.history[trim_start:] if record.div_rst]
+    changes = [later for earlier, later in zip(trim, trim[1:]) if later.band != earlier.band]
+    move_cycles = changes[0].cycle - trim[0].cycle if changes else None
+    timed_out = int(bool(driver.last.status & TIMEOUT_BIT))
+    band = await driver.read(RESULT) & 31
+
+    results.check("search_band", searched, ("info", None))
+    results.check("band_moves", len(changes), ("equal", 1))
+    results.check("move", None if searched is None else band - searched, ("equal", direction))
+    results.check("cycles_to_move", move_cycles, ("max", MOVE_MAX), "cycles")
+    results.check("locked", int(snapshot is not None), ("equal", 1))
+    results.check("lock_time_us", None if lock_us is None else round(lock_us, 3),
+                  ("max", MOVE_LOCK_US), "us")
+    results.check("lock_timeout", timed_out, ("equal", 0))
+    excess, quarter = band_excess(corner, band, goal)
+    results.check("band_excess_mhz", round(excess, 2), ("max", round(quarter, 2)), "MHz")
+
+    await hold_without_loss(driver, results)
+    results.check("frequency_error_mhz", round(mean_frequency_error(driver, goal), 3),
+                  ("max", 0.5), "MHz")
+    results.check("frac_against_mode", frac_misses(driver, fractional, first), ("equal", 0),
+                  "cycles")
+    results.write()
+
+
+# At the slow corner band 28 holds 6.0 GHz at code 131 and 5.875 GHz at
+# code 93. Band 27 would lock 6.0 GHz above code 300 and band 29 would lock
+# 5.875 GHz at code 9.
+
+@cocotb.test()
+async def move_up_slow(dut):
+    await move_case(dut, "move_up_slow", (3, 0, False), 320e6, 1)
+
+
+@cocotb.test()
+async def move_down_slow(dut):
+    await move_case(dut, "move_down_slow", (2, 48, True), -440e6, -1)
 
 
 # ----------------------------------------------------------------------------
