@@ -74,6 +74,7 @@ module sequencer #(
     localparam int          CODE_HIGH   = 224;
     localparam int          CODE_SPAN   = 32;
     localparam int          MOVE_MARGIN = 8;
+    localparam int          CENTRE_SPAN = 16;
     localparam int          ICP_OFFSET  = 6;
     localparam int          ICP_MAX     = 31;
     localparam int          LAST_STEP   = 5;
@@ -88,6 +89,7 @@ module sequencer #(
         TRIM_PREDICT,
         TRIM_START,
         TRIM_FIRST,
+        TRIM_CENTRE,
         TRIM_LOW,
         TRIM_HIGH,
         TRIM_CHECK,
@@ -296,7 +298,7 @@ module sequencer #(
 
     // One span multiplier serves both divisions
     always_comb begin
-        if (state == TRIM_AIM || state == TRIM_PRESET) begin
+        if (state == TRIM_CENTRE || state == TRIM_AIM || state == TRIM_PRESET) begin
             factor      = {error_size, 1'b0};
             addend      = 20'(rise_size);
             denominator = 21'(rise_size) * 21'd2;
@@ -337,6 +339,23 @@ module sequencer #(
         if (offset_code < 10'(CODE_LOW)) aimed_code = 8'(CODE_LOW);
         else if (offset_code > 10'(CODE_HIGH)) aimed_code = 8'(CODE_HIGH);
         else aimed_code = 8'(offset_code);
+    end
+
+    // The nominal gain overshoots on a steep band, by about twice at 3 GHz/V,
+    // which would set the pair well off the lock code. Where the first code
+    // lies CENTRE_SPAN codes or more from the mid code, the pair is centred by
+    // the secant between the first count and the band's count at the mid code.
+    logic signed [10:0] centre_low;
+    logic         [7:0] centred_low_code;
+    logic               centred;
+
+    assign centre_low = 11'(offset_code) - 11'(CODE_SPAN / 2);
+    assign centred    = first_code >= 8'(CODE_MID + CENTRE_SPAN) || first_code <= 8'(CODE_MID - CENTRE_SPAN);
+
+    always_comb begin
+        if (centre_low < 11'(CODE_LOW)) centred_low_code = 8'(CODE_LOW);
+        else if (centre_low > 11'(CODE_HIGH - CODE_SPAN)) centred_low_code = 8'(CODE_HIGH - CODE_SPAN);
+        else centred_low_code = 8'(centre_low);
     end
 
     // ------------------------------------------------------------------------
@@ -501,12 +520,31 @@ module sequencer #(
                             count_start  <= 1'b1;
                             count_delay  <= settling(8'(CODE_MID));
                             count_window <= 10'd1 << window_of(LAST_STEP);
+                        end else if (count_done && centred) begin
+                            state        <= TRIM_CENTRE;
+                            point_code   <= first_code;
+                            point_count  <= count << (THIRD_WINDOW - FIRST_WINDOW);
+                            other_code   <= 8'(CODE_MID);
+                            other_count  <= COUNT_WIDTH'(scaled(band_count, band_window)) << (THIRD_WINDOW - 6);
+                            divide_start <= 1'b1;
                         end else if (count_done) begin
                             state        <= TRIM_LOW;
                             code         <= low_code_next;
                             low_code     <= low_code_next;
                             count_start  <= 1'b1;
                             count_delay  <= settling(low_code_next);
+                            count_window <= 10'd1 << TRIM_WINDOW;
+                        end
+                    end
+
+                    // A secant that does not rise keeps the nominal prediction
+                    TRIM_CENTRE: begin
+                        if (divide_done) begin
+                            state        <= TRIM_LOW;
+                            code         <= rising && !divide_overflow ? centred_low_code : low_code_next;
+                            low_code     <= rising && !divide_overflow ? centred_low_code : low_code_next;
+                            count_start  <= 1'b1;
+                            count_delay  <= settling(rising && !divide_overflow ? centred_low_code : low_code_next);
                             count_window <= 10'd1 << TRIM_WINDOW;
                         end
                     end
