@@ -14,7 +14,8 @@ specification and the plan, and who worked concrete cases through it. A second
 reading of the plan added three cases (R2-1 to R2-3). The first transistor loop was
 then reviewed from its netlists, benches, logs and a whole sign-off run, and the
 repaired plan once more (RV-1 to RV-15, section 2). The locked loop was reviewed
-from its netlists, benches, tests and a whole sign-off run (RL-1 to RL-11, section 3). Each finding below has its
+from its netlists, benches, tests and a whole sign-off run (RL-1 to RL-11, section 3),
+and the calibrated loop from its benches, logs and runs (RC-1 to RC-4, section 4). Each finding below has its
 failing case, its severity, the fix taken into the design and the run or test that
 covers it. A covering run marked *not built* does not exist yet, and one marked *no
 figure yet* runs but gives no figure. Their rows stand in the pending list of the
@@ -449,3 +450,65 @@ findings in the same form as section 1.
        fins a device still hold the mismatch (2.50 % at fast, ``cp``).
      - The ``model`` bench's line of pump codes in use (whole sign-off run of 7904ba5):
        4 to 18, 6 to 21 and 3 to 18 at typical, slow and fast.
+
+4. Findings on the calibrated loop
+==================================
+
+The calibrated loop was reviewed from its netlists, benches and logs, from a whole
+sign-off run on a clean clone and from runs of band 20 at typical with the project's own
+tuning functions. The table below gives its first four findings in the same form as
+section 1.
+
+.. list-table:: Findings on the calibrated loop
+   :header-rows: 1
+   :widths: 7 30 7 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RC-1
+     - The benches kept the outputs of every passing run in the temporary folder and
+       took them for any later run with the same key, so a green run was not a run of
+       its own decks.
+     - high
+     - The keeping of runs, its switch and its tests are removed. Every bench run
+       simulates its own decks.
+     - The whole sign-off run of the final commit on a clean clone with an empty HOME
+       and a fresh temporary folder (README, section 7).
+   * - RC-2
+     - A pytest case set a figure's move exactly at the 0.5 % half-step limit, and
+       rounding on another machine decided it.
+     - high
+     - Cases stand clearly on each side of the limit, and the limit itself is tested
+       with numbers that binary floating point holds exactly.
+     - pytest (``test_half_step_shifts_at_the_limit``).
+   * - RC-3
+     - The tuning runs read each level half a period after its step, while the bank's
+       switch drains were still settling over about 10 ns, so band 20 at typical read
+       40 MHz low near 6.0 GHz and its local gain depended on the sweep's shape by up
+       to 25 %.
+     - high
+     - Each band's run starts with its ring stages and bank drains held at their running
+       levels and holds its first level for 12 ns. Every level is read over exactly 12
+       periods at a 1.5 ps step, after 2 periods of settle. Two bands of every sweep are
+       run again with every settle doubled and with the step halved, and a level that
+       moves by over 0.05 % or a slope by over 2 % fails the bench with the band, level
+       and both readings.
+     - The check lines of the ``vco`` and ``model`` benches at every corner. Band 20 at
+       typical now reads 6.0403 GHz at 0.3143 V and 2.70 GHz/V over +-10 mV
+       (``sim.tuning.sweep``), as the review's settled runs did. The ``model`` bench
+       also requires the law's channel to read the same KVCO on its two ring grids
+       within 2 % (0.01 % at typical, ``signoff sim`` of ``model``).
+   * - RC-4
+     - The greatest bandwidth missed at every corner, because the trim's gain came from
+       two counts 100 mV apart, a secant below the local gain on a band's steep part.
+     - high
+     - The trim counts for 512 cycles at two codes 32 apart centred on the predicted lock
+       code, where one count is under 3 % of the pair's difference. On a steep band the
+       centre is predicted by the secant between the first count and the band's count
+       at code 128. The lock budget at slow is 7.0 us.
+     - ``bandwidth_high`` at every corner (``model`` bench, which prints the trim's gain
+       against KVCO for every channel), ``lock_from_reset``, and the logic bench's trim,
+       lock-time and band-move cases. Three attempts are recorded.

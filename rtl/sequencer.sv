@@ -75,6 +75,7 @@ module sequencer #(
     localparam int          CODE_SPAN   = 32;
     localparam int          MOVE_MARGIN = 8;
     localparam int          CENTRE_SPAN = 16;
+    localparam int          CENTRE_RISE = 64;
     localparam int          ICP_OFFSET  = 6;
     localparam int          ICP_MAX     = 31;
     localparam int          LAST_STEP   = 5;
@@ -344,13 +345,17 @@ module sequencer #(
     // The nominal gain overshoots on a steep band, by about twice at 3 GHz/V,
     // which would set the pair well off the lock code. Where the first code
     // lies CENTRE_SPAN codes or more from the mid code, the pair is centred by
-    // the secant between the first count and the band's count at the mid code.
+    // the secant between the first count and the band's count at the mid code,
+    // but only over a rise of CENTRE_RISE or more, because one count of the
+    // band's 16-cycle window is 8 units of the secant's 128-cycle scale.
     logic signed [10:0] centre_low;
     logic         [7:0] centred_low_code;
     logic               centred;
+    logic               secant_centred;
 
     assign centre_low = 11'(offset_code) - 11'(CODE_SPAN / 2);
     assign centred    = first_code >= 8'(CODE_MID + CENTRE_SPAN) || first_code <= 8'(CODE_MID - CENTRE_SPAN);
+    assign secant_centred = rising && !divide_overflow && rise_size >= 14'(CENTRE_RISE);
 
     always_comb begin
         if (centre_low < 11'(CODE_LOW)) centred_low_code = 8'(CODE_LOW);
@@ -537,14 +542,14 @@ module sequencer #(
                         end
                     end
 
-                    // A secant that does not rise keeps the nominal prediction
+                    // A secant that does not rise enough keeps the nominal prediction
                     TRIM_CENTRE: begin
                         if (divide_done) begin
                             state        <= TRIM_LOW;
-                            code         <= rising && !divide_overflow ? centred_low_code : low_code_next;
-                            low_code     <= rising && !divide_overflow ? centred_low_code : low_code_next;
+                            code         <= secant_centred ? centred_low_code : low_code_next;
+                            low_code     <= secant_centred ? centred_low_code : low_code_next;
                             count_start  <= 1'b1;
-                            count_delay  <= settling(rising && !divide_overflow ? centred_low_code : low_code_next);
+                            count_delay  <= settling(secant_centred ? centred_low_code : low_code_next);
                             count_window <= 10'd1 << TRIM_WINDOW;
                         end
                     end
