@@ -273,8 +273,10 @@ def measure(corner, folder):
         print(f"cpu: {name} {now - started:.0f} s")
         started = now
 
+    # The vco bench checks the convergence of this same sweep at every corner,
+    # so it is checked here only on the lock voltages' grid
     curves = tuning.sweep(corner, {band: list(LEVELS) for band in range(tuning.BANDS)},
-                          folder / "tuning")
+                          folder / "tuning", check=0)
     runs["curves"] = {band: curve.hertz[:len(LEVELS)] for band, curve in curves.items()}
     lap("tuning curves of 32 bands")
     runs["dac"] = np.asarray(dac.dac_levels(corner, folder / "dac"), dtype=float)

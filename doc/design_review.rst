@@ -491,8 +491,8 @@ section 1.
        to 25 %.
      - high
      - Each band's run starts with its ring stages and bank drains held at their running
-       levels and holds its first level for 12 ns. Every level is read over exactly 12
-       periods at a 1.5 ps step, after 2 periods of settle. Two bands of every sweep are
+       levels and holds its first level for 12 ns. Every level is read over exactly 8
+       periods at a 1.5 ps step, after 2 periods of settle. Two bands of a sweep are
        run again with every settle doubled and with the step halved, and a level that
        moves by over 0.05 % or a slope by over 2 % fails the bench with the band, level
        and both readings.

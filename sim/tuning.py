@@ -24,7 +24,7 @@ BANDS        = 32
 TOP_BAND     = BANDS - 1
 PROCESSES    = 8              # ngspice runs side by side, each taking a core
 
-PERIODS      = 12             # measured at each level, even because div2 loads alternate cycles
+PERIODS      = 8              # measured at each level, even because div2 loads alternate cycles
 SETTLE       = 2              # periods left out after each control step
 SETTLE_TIME  = 200e-12        # s, and at least this, for vctrl to settle
 LEAD         = 12e-9          # s, first level held for the bank's switch drains
