@@ -220,9 +220,10 @@ nominal gain of 1.5 GHz/V. It then counts for 512 cycles at two codes 32 apart (
 16 codes either side of the predicted lock code, so that the pair measures the ring's local
 gain at the lock voltage, and the pump code that holds ICP KVCO / N is taken from that
 gain. On a steep band the nominal gain overshoots by about twice, so where the first code
-lies 16 codes or more from code 128 the lock code is predicted from the line through the
-first count and the band's count at code 128, and otherwise from the first count with the
-nominal gain. The window is set by the flat part of a band at the slow corner,
+lies 16 codes or more from code 128 and the two counts differ by 64 or more units of a
+128-cycle window, the lock code is predicted from the line through the first count and
+the band's count at code 128. Otherwise it comes from the first count with the nominal
+gain, because one count of the band's 16-cycle window is 8 of those units. The window is set by the flat part of a band at the slow corner,
 where about 1 GHz/V moves ``div2_q`` by 25 MHz across the pair, so that one count is 2 % of
 the pair's difference. The ripple counter has 14 bits and holds a 512-cycle count of
 ``div2_q`` up to 8 GHz. A last count of 128 cycles is taken where the line through the
