@@ -220,7 +220,7 @@ nominal gain of 1.5 GHz/V. It then counts for 512 cycles at two codes 32 apart (
 16 codes either side of the predicted lock code, so that the pair measures the ring's local
 gain at the lock voltage, and the pump code that holds ICP KVCO / N is taken from that
 gain. On a steep band the nominal gain overshoots by about twice, so where the first code
-lies 16 codes or more from code 128 and the two counts differ by 64 or more units of a
+lies 16 codes or more from code 128 and the two counts differ by 32 or more units of a
 128-cycle window, the lock code is predicted from the line through the first count and
 the band's count at code 128. Otherwise it comes from the first count with the nominal
 gain, because one count of the band's 16-cycle window is 8 of those units. The window is set by the flat part of a band at the slow corner,

@@ -75,7 +75,7 @@ module sequencer #(
     localparam int          CODE_SPAN   = 32;
     localparam int          MOVE_MARGIN = 8;
     localparam int          CENTRE_SPAN = 16;
-    localparam int          CENTRE_RISE = 64;
+    localparam int          CENTRE_RISE = 32;
     localparam int          ICP_OFFSET  = 6;
     localparam int          ICP_MAX     = 31;
     localparam int          LAST_STEP   = 5;
