@@ -32,3 +32,11 @@ the ``model`` bench (model built from the corner's block runs, schematic transis
      - The pair spans 100 mV, and on a band's steep part its gain stands well below KVCO
        at the lock voltage, so the pump code comes out high. Only 262 of 320 channels at
        typical and 231 at slow land within one code of the judge.
+   * - 3
+     - Settled tuning curves, and a local gain: two 512-cycle counts 32 codes (50 mV)
+       apart, centred on the predicted lock code, where one count is under 3 % of the
+       pair's difference. On a steep band the centre comes from the secant between the
+       first count and the band's count at code 128, because the nominal gain
+       overshoots there by about twice.
+     - FIGURES3
+     - REASON3
