@@ -293,80 +293,72 @@ def deck(corner, plan, name, state=None, held=True):
     return "\n".join(lines + [".end", ""])
 
 
+def operating_point(path):
+    """(name as written, node, volts) of every outer node of a wrnodev file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"the operating point run wrote no {path}")
+    found_nodes = []
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        found = re.fullmatch(r"\s*\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*", line, re.IGNORECASE)
+        if not found:
+            raise MeasurementError(f"{path}: unread line {line.strip()[:60]!r}")
+        node = found[1].lower()
+        if "#" in node:
+            continue
+        try:
+            volts = float(found[2])
+        except ValueError:
+            raise MeasurementError(f"{path}: {node} has no value") from None
+        if not np.isfinite(volts):
+            raise MeasurementError(f"{path}: {node} is {found[2]}")
+        found_nodes.append((found[1], node, volts))
+    return found_nodes
+
+
+def _write_state(path, target, kept, seen, needed, note):
+    missing = sorted(set(needed) - seen)
+    if missing:
+        raise MeasurementError(f"{path} holds no {', '.join(missing)}")
+    target = Path(target)
+    target.write_text(f"* {note}\n" + "\n".join(kept) + "\n")
+    return target
+
+
 def start_state(path, vdd, target):
     """.ic lines for the run: the ring stages at their held levels, and every
     bank drain at its operating point shifted by its stage's held level less
     RING_MEAN."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"the operating point run wrote no {path}")
     kept, seen = [], set()
-    for line in path.read_text().splitlines():
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        found = re.fullmatch(r"\s*\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*", line, re.IGNORECASE)
-        if not found:
-            raise MeasurementError(f"{path}: unread line {line.strip()[:60]!r}")
-        node = found[1].lower()
-        if "#" in node:
-            continue
-        try:
-            volts = float(found[2])
-        except ValueError:
-            raise MeasurementError(f"{path}: {node} has no value") from None
-        if not np.isfinite(volts):
-            raise MeasurementError(f"{path}: {node} is {found[2]}")
+    for name, node, volts in operating_point(path):
         drain = BANK_NODE.match(node)
         if node in RING_HELD:
-            kept.append(f".ic v({found[1]})={RING_HELD[node] * vdd:.9g}")
+            kept.append(f".ic v({name})={RING_HELD[node] * vdd:.9g}")
         elif drain:
             shift = (RING_HELD[f"xvco.ring{drain[1]}"] - RING_MEAN) * vdd
-            kept.append(f".ic v({found[1]})={volts + shift:.9g}")
+            kept.append(f".ic v({name})={volts + shift:.9g}")
         else:
             continue
         seen.add(node)
-    missing = sorted(set(RING_HELD) - seen)
-    if missing:
-        raise MeasurementError(f"{path} holds no {', '.join(missing)}")
-    if len(seen) == len(RING_HELD):
+    if seen and seen <= set(RING_HELD) and not set(RING_HELD) - seen:
         raise MeasurementError(f"{path} holds no bank drain")
-    target = Path(target)
-    target.write_text(f"* start from {path.name}: ring stages held, bank drains shifted\n" + "\n".join(kept) + "\n")
-    return target
+    return _write_state(path, target, kept, seen, RING_HELD,
+                        f"start from {Path(path).name}: ring stages held, bank drains shifted")
 
 
 def set_apart_state(path, vdd, target):
-    """The whole operating point written by wrnodev as .ic lines, with the ring stages set apart,
-    for runs that start with uic."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"the operating point run wrote no {path}")
+    """The whole operating point written by wrnodev as .ic lines, with the ring
+    stages set apart, for runs that start with uic."""
     kept, seen = [], set()
-    for line in path.read_text().splitlines():
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        found = re.fullmatch(r"\s*\.ic\s+v\(([^)]+)\)\s*=\s*(\S+)\s*", line, re.IGNORECASE)
-        if not found:
-            raise MeasurementError(f"{path}: unread line {line.strip()[:60]!r}")
-        node = found[1].lower()
-        if "#" in node:
-            continue
-        try:
-            volts = float(found[2])
-        except ValueError:
-            raise MeasurementError(f"{path}: {node} has no value") from None
-        if not np.isfinite(volts):
-            raise MeasurementError(f"{path}: {node} is {found[2]}")
+    for name, node, volts in operating_point(path):
         if node in RING_START:
             volts = RING_START[node] * vdd
-        kept.append(f".ic v({found[1]})={volts:.9g}")
+        kept.append(f".ic v({name})={volts:.9g}")
         seen.add(node)
-    missing = sorted(set(RING_START) - seen)
-    if missing:
-        raise MeasurementError(f"{path} holds no {', '.join(missing)}")
-    target = Path(target)
-    target.write_text(f"* operating point of {path.name}, ring stages set apart\n" + "\n".join(kept) + "\n")
-    return target
+    return _write_state(path, target, kept, seen, RING_START,
+                        f"operating point of {Path(path).name}, ring stages set apart")
 
 
 # ----------------------------------------------------------------------------
