@@ -291,9 +291,9 @@ from the start.
      - 6.56 us
 
 The logic bench (``python3 -m benches.logic``, the RTL in Verilator around the time-domain
-loop model, a model run) locked at 6.0 GHz 6.924 us after the start with the typical and
+loop model, a model run) locked at 6.0 GHz 6.884 us after the start with the typical and
 6.844 us with the slow tuning curves, and at 5.3125 GHz, at I = 0, F = 1 and at I = 4,
-F = 63 after 6.932 us (typical). The budget at the slow corner is 7.0 us, made up as
+F = 63 after 6.972 us (typical). The budget at the slow corner is 7.0 us, made up as
 follows.
 
 .. list-table:: Lock budget at the slow corner
@@ -344,7 +344,7 @@ band nearest the target at code 128, within the 8 us lock timeout.
    * - I = 2, F = 48, fractional (5.875 GHz)
      - -440 MHz
      - 29, 28
-     - 7.656 us
+     - 7.696 us
 
 6. Fractional mode
 ==================
@@ -368,7 +368,7 @@ period, finds the two windows in about 60 % of its comparisons at slow ((2120 + 
 4 ns), and a locked one was near in every comparison of the logic bench.
 
 The table gives the offset and its cost at each corner. The figures come from the ``model``
-bench in the whole sign-off run of 7904ba5 (schematic transistor runs of the blocks and
+bench in the whole sign-off run of 3e08791 (schematic transistor runs of the blocks and
 the phase-domain model); the reference tone is a model estimate from the offset's pulse
 train through the filter's AC run.
 
@@ -384,25 +384,25 @@ train through the filter's AC run.
      - 12.78
      - 12.97
    * - Zero charge of the law with ``frac`` high (ps)
-     - 517.8
-     - 505.7
-     - 529.3
+     - 522.3
+     - 523.1
+     - 529.1
    * - Departure from a line over +-450 ps (% of the charge span)
-     - 0.159
-     - 0.234
-     - 0.314
+     - 0.217
+     - 0.299
+     - 0.315
    * - Worst fractional spur (dBc)
-     - -42.74
-     - -42.69
-     - -41.84
+     - -44.15
+     - -36.14
+     - -41.81
    * - Reference tone in fractional mode, estimate (dBc)
-     - -60.3
-     - -66.5
-     - -51.7
+     - -62.7
+     - -68.3
+     - -55.4
    * - Worst fractional jitter (ps)
-     - 2.714
-     - 3.031
-     - 3.002
+     - 2.651
+     - 2.788
+     - 2.627
    * - Offset noise at 1 MHz, code 10 (pA/rtHz)
      - 1.89
      - 1.75
@@ -412,9 +412,9 @@ train through the filter's AC run.
      - 2120
      - 929
 
-The 5.3125 GHz settling run (``fractional`` bench at typical, ``.ci/run`` of 2369ec7 with the
-kept runs, a settling run with the PFD, pump, filter, bias and DAC as transistors) starts 0.5 ns from the lock
-point, holds within 20 ps of it 908.1 ns after the release, and locks 511.3 ps late.
+The 5.3125 GHz settling run (``fractional`` bench at typical in the same run, a settling run
+with the PFD, pump, filter, bias and DAC as transistors) starts 0.5 ns from the lock point
+and holds within 20 ps of it 1006.6 ns after the release.
 
 7. Notes
 ========

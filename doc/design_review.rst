@@ -500,7 +500,8 @@ section 1.
        typical now reads 6.0403 GHz at 0.3143 V and 2.70 GHz/V over +-10 mV
        (``sim.tuning.sweep``), as the review's settled runs did. The ``model`` bench
        also requires the law's channel to read the same KVCO on its two ring grids
-       within 2 % (0.01 % at typical, ``signoff sim`` of ``model``).
+       within 2 % (0.19 % at most in the whole run of 3e08791, where no checked level
+       moved by over 0.037 % and no slope by over 1.01 %).
    * - RC-4
      - The greatest bandwidth missed at every corner, because the trim's gain came from
        two counts 100 mV apart, a secant below the local gain on a band's steep part.
@@ -511,4 +512,5 @@ section 1.
        at code 128. The lock budget at slow is 7.0 us.
      - ``bandwidth_high`` at every corner (``model`` bench, which prints the trim's gain
        against KVCO for every channel), ``lock_from_reset``, and the logic bench's trim,
-       lock-time and band-move cases. Three attempts are recorded.
+       lock-time and band-move cases. In the whole sign-off run of 3e08791 the greatest
+       bandwidth is 3.928, 3.648 and 3.484 MHz and the lock from reset 7.45 to 7.58 us.

@@ -579,3 +579,11 @@ planned even count from the window's first edge.
 **A ring step too coarse for 0.05 %.** At a 3 ps step a ring level moved by 0.08 % when the
 step was halved (band 20 at typical). The tuning runs now take at most 1.5 ps and 100
 steps a period, where halving moves a level by at most 0.023 % (band 31).
+
+**A centring secant on one coarse count.** The trim pair was first centred by the secant
+between the first count and the band's count at code 128 wherever the first code lay 16
+codes or more from code 128. On a flat band at slow that secant rose by about one count of
+the band's 16-cycle window, so it set the pair 46 codes off the lock code, and the
+greatest bandwidth read 4.586 MHz (I 0, F 13, pump code 23, ``signoff sim`` of ``model`` at
+slow). The secant is now taken only over a rise of 32 units of the 128-cycle scale, four
+counts of that window.

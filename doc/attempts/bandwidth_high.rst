@@ -38,5 +38,11 @@ the ``model`` bench (model built from the corner's block runs, schematic transis
        pair's difference. On a steep band the centre comes from the secant between the
        first count and the band's count at code 128, because the nominal gain
        overshoots there by about twice.
-     - FIGURES3
-     - REASON3
+     - 3.928 MHz (typical, I 4, F 0, pump code 7), 3.648 MHz (slow), 3.484 MHz (fast),
+       whole sign-off run of 3e08791. The trim's gain stands within 10 % of KVCO over
+       +-10 mV for 99.1, 99.7 and 94.4 % of the 320 channels.
+     - Met at every corner. The margin at typical is 1.8 %. A first version that used the
+       secant over any first code 16 or more codes from code 128 gave 4.586 MHz at slow
+       (I 0, F 13, pump code 23), because the band's 16-cycle count does not resolve a
+       16-code rise on a flat band, and a threshold of 64 units gave 4.078 MHz at
+       typical (``signoff sim`` of ``model``). The secant now needs a rise of 32 units.

@@ -28,41 +28,40 @@ and so the loop bandwidth, at its nominal value in every band.
 Each figure below names the run that made it and its kind. Every run is an ngspice
 simulation of the schematics (pre-layout), a schematic transistor run unless the row says
 otherwise. The figures come from the whole sign-off run (`signoff run
-signoff/demtic.toml`, through `.ci/run` on a clean clone with an empty HOME) of 7904ba5,
-except the detector at typical and the 5.3125 GHz settling run, which passed their time
-limits there and come from the run of the final commit with the kept runs (section 7).
+signoff/demtic.toml`, through `.ci/run` on a clean clone of 3e08791 with an empty HOME and a
+fresh temporary folder, section 7), in which every bench simulated its own decks.
 The table gives each measured row against the specification's limit.
 
 | Row | Limit | Typical | Slow | Fast | Bench, kind of run |
 |-----|-------|---------|------|------|--------------------|
 | Lowest frequency (GHz) | at most 4.5 | 2.72 | 1.76 | 4.19 | `vco`, transistor |
-| Highest frequency (GHz) | at least 6.99 | 9.86 | 7.34 | 12.73 | `vco`, transistor |
-| Band overlap (%) | at least 15 | 53.0 | 33.9 | 64.5 | `vco`, transistor |
+| Highest frequency (GHz) | at least 6.99 | 9.87 | 7.35 | 12.72 | `vco`, transistor |
+| Band overlap (%) | at least 15 | 53.2 | 34.7 | 64.4 | `vco`, transistor |
 | Ring top, band 31 at vdd (GHz) | (for the dividers) | 10.01 | 7.45 | 12.90 | `div`, transistor |
 | Pump mismatch, \|mean\| + 3 sigma (%) | at most 3 | 2.03 | 1.75 | 2.50 | `cp`, 30 mismatch seeds, transistor |
 | Gain near zero phase error (%) | at least 80 | 110.7 | 108.3 | 113.7 | `cp`, charge law at 1 ps checked at 0.5 ps (fast: 0.5 ps checked at 0.25 ps), transistor |
 | PFD range (ns) | at least 3.5 | 3.8 | 3.8 | 3.8 | `detector`, transistor (3.8 ns is the sweep's end) |
 | Divider top (GHz) | at least 7.69 | 20.95 | 15.61 | 22.14 or more | `div`, transistor |
 | Divider headroom (%) | at least 0 | 109.3 | 109.5 | 71.7 or more | `div`, transistor |
-| Least bandwidth (MHz) | at least 2 | 2.211 | 2.805 | 2.294 | `model`, model from block runs, the logic's codes for 320 channels |
-| Greatest bandwidth (MHz) | at most 4 | **4.632** | **4.468** | **5.902** | `model`, as above |
-| Peaking (dB) | at most 1.5 | 0.970 | 0.861 | 1.221 | `model`, as above |
-| Integer jitter, 10 kHz to 100 MHz (ps) | at most 5 | 1.366 | 1.686 | 1.125 | `model`, estimate from simulated noise |
-| Fractional jitter (ps), stretch | at most 12 | 2.714 | 3.031 | 3.002 | `model`, estimate from simulated noise with the offset's, 315 channels |
-| Fractional spur, F = 1 to 63 (dBc) | at most -35 | -42.74 | -42.69 | -41.84 | `model`, the charge law measured with `frac` high and the RTL's sequence |
-| Lock from reset (us) | at most 10 | 4.532 | 4.428 | 4.696 | `model`, the RTL around the time-domain loop model |
-| Model against transistors, frequency step (%) | at most 20 | 17.23 | 1.52 | 1.43 | `step`, settling run against the phase-domain model |
-| Preset error at release (mV) | at most 5 | 0.00 | 0.00 | 0.00 | `loop`, settling run |
-| 6.0 GHz settling (ns) | at most 2000 | 833.5 | 927.1 | 936.2 | `loop`, settling run |
-| 5.3125 GHz settling (ns) | at most 2000 | 908.1 | | | `fractional`, settling run from 0.5 ns off the offset's lock point |
+| Least bandwidth (MHz) | at least 2 | 2.697 | 2.901 | 2.550 | `model`, model from block runs, the logic's codes for 320 channels |
+| Greatest bandwidth (MHz) | at most 4 | 3.928 | 3.648 | 3.484 | `model`, as above |
+| Peaking (dB) | at most 1.5 | 0.858 | 0.685 | 1.136 | `model`, as above |
+| Integer jitter, 10 kHz to 100 MHz (ps) | at most 5 | 1.380 | 1.739 | 1.120 | `model`, estimate from simulated noise |
+| Fractional jitter (ps), stretch | at most 12 | 2.651 | 2.788 | 2.627 | `model`, estimate from simulated noise with the offset's, 315 channels |
+| Fractional spur, F = 1 to 63 (dBc) | at most -35 | -44.15 | -36.14 | -41.81 | `model`, the charge law measured with `frac` high and the RTL's sequence |
+| Lock from reset (us) | at most 10 | 7.448 | 7.508 | 7.576 | `model`, the RTL around the time-domain loop model |
+| Model against transistors, frequency step (%) | at most 20 | 3.35 | 4.41 | 1.70 | `step`, settling run against the phase-domain model |
+| Preset error at release (mV) | at most 5 | 0.00 | 0.01 | 0.00 | `loop`, settling run |
+| 6.0 GHz settling (ns) | at most 2000 | 682.2 | 306.9 | 887.8 | `loop`, settling run |
+| 5.3125 GHz settling (ns) | at most 2000 | 1006.6 | | | `fractional`, settling run from 0.5 ns off the offset's lock point |
 | Ten cycles at 6.0 GHz, errors | 0 | 0 | 0 | 0 | `cycles`, transistor, modulator in `d_cosim` |
 | Ten cycles at 5.3125 GHz, errors | 0 | 0 | | | `cycles`, transistor, modulator in `d_cosim` |
-| Reference spur at 6.0 GHz (dBc) | at most -35 | -84.8 | -108.0 | -94.5 | `cycles`, control ripple of the locked transistor run |
-| Power at 6.99 GHz (mW) | at most 12 | 2.283 | | | `power`, transistor, every period's count checked |
+| Reference spur at 6.0 GHz (dBc) | at most -35 | -86.7 | -100.9 | -98.9 | `cycles`, control ripple of the locked transistor run |
+| Power at 6.99 GHz (mW) | at most 12 | 2.27 | | | `power`, transistor, every period's count checked |
 | Logic bench, failed checks | 0 | 0 | | | `logic`, the RTL in Verilator around the time-domain loop model (model) |
 | Unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test of the RTL |
 
-Figures in bold miss their limit and stand in `signoff/pending`.
+Every measured row of the table met its limit in that run.
 
 The settling runs use a behavioural ring and divider chain fitted at the corner to the
 band in use and to the transistor dividers, with the PFD, pump, filter, bias and preset DAC
@@ -89,7 +88,15 @@ noise, all at the corner. The logic's RTL then calibrates every channel of the
 specification (I = 0 to 4, F = 0 to 63) around the time-domain loop model built from those
 curves, and each row takes the band, pump code and preset code that the logic chose. KVCO
 is measured over 10 mV on each side of every channel's lock voltage, on a 10 mV grid of
-ring runs over each band in use. The pump's charge against phase error is measured over
+ring runs over each band in use. Every tuning run starts its band with the ring
+stages and the bank's switch drains held at their running levels, holds its first level
+for 12 ns, and reads each level over exactly 8 ring periods after 2 periods of settle, at
+a step of at most 1.5 ps. The vco bench runs its lowest and highest bands again at three
+levels with every settle doubled and with the step halved, and the model bench does the
+same on the grid of the lock voltages. A level that moves by over 0.05 % or a slope by
+over 2 % fails the bench. In the whole run of 3e08791 no checked level moved by more than
+0.037 % and no slope by more than 1.01 %, and the law's channel read the same KVCO on its
+two ring grids within 0.19 %. The pump's charge against phase error is measured over
 -0.5 to +0.5 ns at the pump code and lock voltage of I = 1, F = 40, at a 2 ps step whose
 check points are rerun at 1 ps (halved once more where a law figure moves by 0.5 % or
 more). The integer channels take their loop gain from that law's slope within 40 ps of
@@ -103,11 +110,12 @@ jitter and phase noise are estimates from simulated noise sensitivities and devi
 Lock from reset runs the logic's RTL around the time-domain loop model for five integer and
 four fractional channels, with the corner's own reset pulse and `near` window.
 
-The plots below were written by the benches: the tuning curves at typical (`vco`), the
-phase noise by source at the worst integer channel at typical (`model`, an estimate), and
+The plots below were written by the benches: the tuning curves at typical (`vco`) and the
+phase noise by source at the worst integer channel at typical (`model`, an estimate), both
+from the whole run of 3e08791, and
 the control voltage (top) and phase error (bottom, dotted lines at 0 and +-20 ps) of the
-6.0 GHz run at slow (`loop`). The settling plot is the `loop` bench's own PNG from
-`signoff sim signoff/demtic.toml loop --corner slow`, a settling run with the behavioural
+6.0 GHz run at slow (`loop`). The settling plot is the `loop` bench's own PNG from an
+earlier `signoff sim signoff/demtic.toml loop --corner slow` on unsettled curves, a settling run with the behavioural
 ring and dividers and the PFD, pump, filter, bias and DAC as transistors. Its time axis
 counts from the release, and its title names the channel, corner and kind of run.
 
@@ -147,22 +155,27 @@ clocks, and a load on `near`), 301 transistors in all. The whole loop holds 483.
 
 The model rows take the band, pump and preset codes that the logic's own calibration
 picks for every channel, KVCO over 10 mV on each side of the lock voltage, and the pump's
-charge law at a converged step. All figures in this section come from the whole sign-off
-run of 7904ba5 unless they name another run. The greatest bandwidth misses at every corner
-(4.632, 4.468 and 5.902 MHz at typical, slow and fast, `model` bench). The trim takes the
-ring's gain from two counts 100 mV apart centred on the predicted lock code, and where the
-lock voltage sits on a band's steep part that gain stands below KVCO at the lock voltage,
-so the pump code comes out high. The pump's least code is now 6 units (15 uA) instead of 8,
-and the codes in use run 4 to 18 at typical, 6 to 21 at slow and 3 to 18 at fast, at least
-three codes inside both ends of the range.
+charge law at a converged step. The figures in this section come from the whole sign-off
+run of 3e08791 unless they name another run. The trim takes the ring's local gain from two
+512-cycle counts 32 codes (50 mV) apart, centred on the predicted lock code, and the
+greatest bandwidth is 3.928, 3.648 and 3.484 MHz at typical, slow and fast (`model`
+bench, limit 4 MHz). On a steep band the pair is centred by the secant between the first
+count and the band's count at code 128, because the nominal gain of the first prediction
+overshoots there by about twice.
+The bench prints the trim's gain against KVCO for every channel. Its mean ratio is 0.987,
+0.997 and 0.988, with 99.1, 99.7 and 94.4 % of the 320 channels within 10 %, and the worst
+is 0.892, 1.101 and 0.834. The pump codes in use run 4 to 19, 5 to 25 and 3 to 16, at
+least three codes inside both ends of the range. The lock from reset grew to 7.45 to 7.58 us
+with the pair's 2 us counts, inside the 10 us limit. The worst fractional spur at slow is
+-36.14 dBc, 1.1 dB inside its limit, where it was -42.69 dBc with the earlier codes.
 
 In fractional mode the pump sinks an eighth of its selected units (12.87, 12.78 and
 12.97 % at typical, slow and fast) for the whole cycle, so the loop locks with `fb` about
 0.52 ns late and the modulator's swing stays on the up side of the charge law. That law,
 measured with `frac` high around its zero at 505.7 to 529.3 ps, departs from a straight
-line by 0.16 to 0.31 % of its span over +-450 ps, and the worst fractional spur is
--42.74, -42.69 and -41.84 dBc. The offset's pulse train puts a reference tone of about
--60.3, -66.5 and -51.7 dBc on the output in fractional mode (a model estimate from the
+line by 0.16 to 0.31 % of its span over +-450 ps (whole run of 7904ba5), and the worst
+fractional spur is -44.15, -36.14 and -41.84 dBc (whole run of 3e08791). The offset's pulse train puts a reference tone of about
+-60.3, -66.5 and -51.7 dBc on the output in fractional mode (whole run of 7904ba5) (a model estimate from the
 filter's AC run and the pump current). The datasheet (section 6) gives the offset's
 figures.
 
@@ -172,19 +185,18 @@ gate. Its replica stands 0.19, 2.71 and 0.56 mV off the output 152 ns after the 
 code 31 it still leaks 72.3 nA at slow (through the off unit switches at 105 C) against a
 goal of 50 nA.
 
-The settling runs (behavioural ring, the rest as transistors) hold within 20 ps in 833.5
-to 936.2 ns at 6.0 GHz and are set by the run's 0.5 ns start error, whose charge on C1
+The settling runs (behavioural ring, the rest as transistors) hold within 20 ps in 306.9
+to 887.8 ns at 6.0 GHz and are set by the run's 0.5 ns start error, whose charge on C1
 leaves the error overshooting before it decays over about 0.55 us. The 5.3125 GHz run
 starts 0.5 ns from the lock point that the offset sets and is judged from the mean error
-of its last 100 cycles (+511.26 ps, 5.31 ps below the estimate from the offset and up
-currents). The settling deck costs 0.86 s (typical) to 1.2 s (fast, 15 ps step) of CPU a
+of its last 100 cycles, and held in 1006.6 ns at typical. The settling deck costs 0.86 s (typical) to 1.2 s (fast, 15 ps step) of CPU a
 nanosecond alone, and more with every core busy.
 
 The step bench compares a 20 MHz ring frequency step on the locked 6.0 GHz settling deck
 with the phase-domain model, built from the bench's own AC run of the filter, charge-law
-slope at the lock voltage and KVCO. At typical most of its 17.23 % is the ring's gain: the
-model's KVCO over 10 mV on each side of the lock voltage stands about 20 % above the slope
-of the deck's behavioural ring on its 50 mV curve segment.
+slope at the lock voltage and KVCO. On the settled curves it reads 3.35, 4.41 and 1.70 %
+at typical, slow and fast, where it read 17.23 % at typical on the unsettled ones. The
+behavioural ring of the settling runs is still fitted on 50 mV segments of the curve.
 
 The ring-noise run checks the bias point of each of its noise analyses. At the 6.0 GHz
 lock voltage of typical and slow that check still fails in one sample, so the model bench
