@@ -250,9 +250,9 @@ The table gives the folders of the repository.
 
 signoff starts up to one bench command a core (eight here), in the order of the
 specification's rows, not of the list in `signoff/demtic.toml`. In the last whole run it
-started `vco`, `cp` and `detector` first, `div` and `model` 10 to 12 minutes after signoff
-began, `loop` 12 to 17, `cycles` 21 to 38, `fractional` 42 and `step` 43 to 48 minutes
-after. Several benches run two to eight simulator processes of their own side by side. The
+started `vco`, `cp` and `detector` first, `div` 1 to 7 minutes after signoff began, `model`
+8 to 12, `loop` 12 to 14, `cycles` 19 to 23, `fractional` 26, `step` 30 to 34 and `power`
+34 minutes after. Several benches run two to eight simulator processes of their own side by side. The
 project holds the total to the cores: every ngspice run and every Icarus run of the logic
 first takes one of eight lock files in the temporary folder (`sim/cores.py`), shared by
 every bench and by the copies that the planted faults make, and waits while all eight are
@@ -262,38 +262,32 @@ outside the project counted the ngspice processes every 10 s through the whole r
 811e270: 8 in 231 of 645 samples, 7 in 96, never more than 8, and never more than 8
 ngspice and Icarus processes together.
 
-The last whole run from an empty store of kept runs, of 7904ba5 (`.ci/run` on a clean
-clone with an empty HOME, 8 cores), took 90 minutes (5413 s), at the 90 that CI is held to
-(the specification aims at 30): pytest 2 minutes, the benches' rows judged 79 minutes after
-signoff began (4732 s), and the planted faults 8 minutes (466 s). It ended with exit 2 and
-`SIGNOFF FAIL` because two bench runs passed their time limits: the detector at typical
-(16 of its points in 15 minutes, starved of cores at the start) and the 5.3125 GHz
-settling run (1.35 of its 1.72 us in 30 minutes, beside the model and step benches), and
-the PFD fault could then catch nothing. Every other row gave its figure, and the figures
-above come from it. The model bench took 50 to 53 minutes of its 60 at each corner, 25
-minutes of it in the logic's calibration of 320 channels with every core busy. The detector
-bench now looks for a free core as often as the settling benches, and the fractional
-bench's limit is 45 minutes (`doc/failures.rst`). Those two changes were checked by `.ci/run`
-of the final code on a clean clone with the kept runs of that run (below), not by a run from
-an empty store, so a whole run from an empty store may now pass 90 minutes; the fractional
-bench began 39 minutes after signoff in the run of 7904ba5. `.ci/run` of 2369ec7 on a clean
-clone at the same path, with the kept runs of that run, ended `SIGNOFF OPEN` with exit 0
-in 34 minutes (2019 s): pytest 995 passed, the detector at typical (3.8 ns) and the
-5.3125 GHz settling run (908.1 ns) simulated again, the other runs taken from the store,
-and all three planted faults caught. `.ci/run` of 37e1dbc (one lock-point formula, the same decks) the same way ended `SIGNOFF OPEN` with exit 0 in 10 minutes (622 s), pytest 997 passed, every run taken from the store, the faults 3 of 3 caught. The run of 350df6f took 101
-minutes and its bench table is below, in wall and CPU time.
+The last whole run, of 3e08791 (`.ci/run` on a clean clone with an empty HOME and a fresh
+temporary folder, 8 cores, nothing else running), took 81.5 minutes (4887 s) and
+555 minutes of CPU, against the 60 that CI is held to (the specification aims at 30).
+pytest took under a minute, the benches' rows were judged 52 minutes after signoff began
+(3135 s, 24 of 29 rows met, the five flow rows open), and the planted faults took
+28 minutes (1656 s, all three caught). It ended `SIGNOFF OPEN` with exit 0 and pytest 1017
+passed. Every run in it simulated its own decks. The settled
+tuning runs cost about four times the old ones (990 to 1282 s of CPU for the `vco` bench
+against 304 to 343 s), and the `model` bench, whose 32-band sweep and lock-voltage grids
+they are, 2753 to 2972 s against about 2100 s, so the run is over 60 minutes. The model
+bench's logic calibration in Icarus (858 to 906 s of CPU a corner with every core busy)
+and the three reruns of the `model` bench for the planted filter fault hold it there. The
+table gives each bench's wall time, taken from its log files, and its CPU where the bench
+prints it.
 
 | Bench | Typical | Slow | Fast | CPU, note |
 |-------|---------|------|------|-----------|
-| `vco` | 10.2 min | 12.4 min | 10.3 min | 304, 343 and 315 s |
-| `cp` | 12.1 min | 14.4 min | 12.3 min | 1210, 1143 and 1874 s; 749, 745 and 1368 s of it in the gain runs (fast from 0.5 ps) |
-| `detector` | 3.6 min | 10.0 min | 7.0 min | waiting for cores beside `cp` and `vco` |
-| `div` | 10.9 min | 12.3 min | 6.8 min | 531, 643 and 339 s |
-| `model` | 51.1 min | 49.8 min | 49.5 min | 2096, 2222 and 2338 s; the loop and step benches took freed cores first |
-| `loop` | 25.5 min | 27.3 min | 30 min (limit) | 1537 and 1588 s; fast passed its limit in its settling run |
-| `fractional` | 30 min (limit) | | | passed its limit in its settling run |
-| `cycles` | 27.5 min | 20.1 min | 28.9 min | 47.2, 21.8 and 25.7 min of CPU |
-| `step` | 22.1 min | 20.2 min | 26.3 min | 1698, 1601 and 1999 s of ngspice |
-| `power` | 13.3 min | | | 13.8 min of CPU |
-| `logic` | 1.2 min | | | most of it the Verilator build |
-| faults | | | | filter fault: `model` at typical and slow side by side (13.8 and 12.7 min), then fast; PFD fault: `detector` three times; logic fault: `logic` once |
+| `vco` | 21 min | 14 min | 12 min | 990, 1282 and 1015 s |
+| `cp` | 7 min | 12 min | 8 min | 612, 623 and 1080 s |
+| `detector` | 1 min | under 1 min | 1 min | |
+| `div` | 11 min | 17 min | 5 min | 259, 333 and 169 s |
+| `model` | 42 min | 35 min | 37 min | 2753, 2972 and 2940 s |
+| `loop` | 13 min | 9 min | 17 min | |
+| `fractional` | 16 min | | | |
+| `cycles` | 14 min | 8 min | 10 min | 23.3, 11.1 and 12.3 min |
+| `step` | 20 min | 16 min | 18 min | |
+| `power` | 13 min | | | 7.1 min |
+| `logic` | under 1 min | | | 34 s |
+| faults | | | | filter fault: `model` at typical and slow side by side, then fast (peaking 2.870 and 2.184 dB at the first two); PFD fault: `detector` three times (1.9 ns); logic fault: `logic` once (66 failures) |
