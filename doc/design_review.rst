@@ -498,7 +498,8 @@ section 1.
        and both readings.
      - The check lines of the ``vco`` and ``model`` benches at every corner. Band 20 at
        typical now reads 6.0403 GHz at 0.3143 V and 2.70 GHz/V over +-10 mV
-       (``sim.tuning.sweep``), as the review's settled runs did. The ``model`` bench
+       (``sim.tuning.sweep`` run by hand, schematic transistor runs), as the review's
+       settled runs did. The ``model`` bench
        also requires the law's channel to read the same KVCO on its two ring grids
        within 2 % (0.19 % at most in the whole run of 3e08791, where no checked level
        moved by over 0.037 % and no slope by over 1.01 %).

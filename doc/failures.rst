@@ -568,22 +568,26 @@ rose by up to 0.6 % meanwhile, so band 20 at typical read 40 MHz low near 6.0 GH
 local gain depended on the sweep's shape. The run now starts with the ring held and each
 drain held at its operating point shifted by its stage's held level less the stage's
 running mean, then holds the first level for 12 ns. A check run with every settle doubled
-moves no level by more than 0.002 % (``vco`` bench at typical).
+moves no level by more than 0.002 % (``signoff sim`` of ``vco`` at typical, schematic
+transistor runs).
 
 **An odd count of periods.** The tuning window's frequency was taken over every rising
 edge that the window held, which was sometimes one more than planned. The divider's load
-makes alternate ring periods unequal, so an odd count read up to 0.04 % off, and the
+makes alternate ring periods unequal, so an odd count read up to 0.04 % off (band 20 at
+typical, a ring run by hand, schematic transistor run), and the
 reading jumped as the window's phase drifted. The frequency is now taken over exactly the
 planned even count from the window's first edge.
 
 **A ring step too coarse for 0.05 %.** At a 3 ps step a ring level moved by 0.08 % when the
-step was halved (band 20 at typical). The tuning runs now take at most 1.5 ps and 100
-steps a period, where halving moves a level by at most 0.023 % (band 31).
+step was halved (band 20 at typical, ``sim.tuning.sweep`` run by hand, schematic transistor
+runs). The tuning runs now take at most 1.5 ps and 100
+steps a period, where halving moves a level by at most 0.037 % (whole sign-off run of 3e08791, schematic
+transistor runs).
 
 **A centring secant on one coarse count.** The trim pair was first centred by the secant
 between the first count and the band's count at code 128 wherever the first code lay 16
 codes or more from code 128. On a flat band at slow that secant rose by about one count of
 the band's 16-cycle window, so it set the pair 46 codes off the lock code, and the
 greatest bandwidth read 4.586 MHz (I 0, F 13, pump code 23, ``signoff sim`` of ``model`` at
-slow). The secant is now taken only over a rise of 32 units of the 128-cycle scale, four
+slow, model from schematic transistor block runs). The secant is now taken only over a rise of 32 units of the 128-cycle scale, four
 counts of that window.

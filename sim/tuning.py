@@ -27,7 +27,7 @@ PROCESSES    = 8              # ngspice runs side by side, each taking a core
 PERIODS      = 8              # measured at each level, even because div2 loads alternate cycles
 SETTLE       = 2              # periods left out after each control step
 SETTLE_TIME  = 200e-12        # s, and at least this, for vctrl to settle
-LEAD         = 12e-9          # s, first level held for the bank's switch drains
+FIRST_HOLD   = 12e-9          # s, first level held before any reading
 MARGIN       = 1.05           # on each estimated period
 STEPS        = 100            # time steps a period, at least
 MAX_STEP     = 1.5e-12        # s
@@ -62,7 +62,7 @@ RING_START   = {"xvco.ring1": 1.0, "xvco.ring2": 0.0, "xvco.ring3": 0.5}
 # start a few hundred millivolts off once its stage swings around RING_MEAN,
 # and the ring would run up to 0.6 % off for several of those time
 # constants, so each drain starts shifted by its stage's held level less
-# that mean. The lead then takes the residue.
+# that mean. The first level is then held for FIRST_HOLD to take the rest.
 RING_MEAN    = 0.48           # share of the supply, a running stage's mean at typical
 BANK_NODE    = re.compile(r"xvco\.ring([123])_(fine[0-3]|half|low[0-3])$")
 
@@ -449,13 +449,13 @@ def _probe(corner, bands, level, folder, processes):
 # that start moves each open switch drain of the bank through its capacitor
 # by a few hundred millivolts. The drains come back through their resistors
 # over about 10 ns (14 ns at slow), and the ring follows them by up to 0.6 %,
-# so the first level is held for LEAD before anything is read.
-def _plan(band, volts, period, lead=LEAD, settle=SETTLE, step_share=1.0):
+# so the first level is held for FIRST_HOLD before anything is read.
+def _plan(band, volts, period, first_hold=FIRST_HOLD, settle=SETTLE, step_share=1.0):
     # the window must hold PERIODS + 1 rising edges whatever the phase
     settle = max(settle * period * MARGIN, SETTLE_TIME * settle / SETTLE)
     hold = settle + (PERIODS + 1) * period * MARGIN
     step = min(MAX_STEP, period / STEPS) * step_share
-    return Plan(band, tuple(volts), hold, lead, settle, step)
+    return Plan(band, tuple(volts), hold, first_hold, settle, step)
 
 
 def sweep(corner, levels, folder, processes=PROCESSES, check=CHECK_BANDS):
@@ -526,7 +526,7 @@ def check_runs(corner, curves, bands, period_of, folder, processes=PROCESSES):
     frequency moves by over FREQUENCY_MOVE or a slope between check levels
     by over GAIN_MOVE, naming the band, the level and both readings."""
     folder = Path(folder)
-    longer = [_plan(band, check_levels(curves[band].volts), period_of[band], 2 * LEAD, 2 * SETTLE)
+    longer = [_plan(band, check_levels(curves[band].volts), period_of[band], 2 * FIRST_HOLD, 2 * SETTLE)
               for band in bands]
     finer = [_plan(band, check_levels(curves[band].volts), period_of[band], step_share=0.5)
              for band in bands]
