@@ -35,8 +35,8 @@ AVERAGE     = 64                               # reference cycles, lock row's av
 TOLERANCE   = 0.5e6                            # Hz
 AFTER_LOCK  = 600                              # reference cycles run on after LOCKED
 NOISE_CODE  = 10                               # pump code of the noise run
-LAW_CHANNEL = (1, 40, True)                    # the charge law serves this channel's code and voltage
-GAIN_SPAN   = 40e-12                           # s, the law's slope near lock is fitted inside this
+LAW_CHANNEL = (1, 40, True)                    # the fractional law serves this channel's code and voltage
+GAIN_SPAN   = 40e-12                           # s, the fractional law's slope near its lock point
 OFFSET_CODES = (0, 10, 31)                     # pump codes of the offset's share
 SWING       = 0.45e-9                          # s, the modulator's phase swing either side
 PLOT        = "phase_noise.png"
@@ -226,6 +226,20 @@ def trim_gain_line(points, gains):
             f"mean {mean:.3f}, {share * 100:.1f} % of {len(ratios)} channels within 10 %")
 
 
+def near_gains(corner, folder, points):
+    """{integer channel: near_law at its pump code and lock voltage}, the laws side by side."""
+    items = sorted(item for item in points if not item[2])
+    if not items:
+        raise BenchError("no integer channel to take a law near lock from")
+
+    def one(item):
+        point = points[item]
+        return blockruns.near_law(corner, Path(folder) / f"i{point.integer}", point.icp, point.voltage)
+
+    with ThreadPoolExecutor(max_workers=len(items)) as pool:
+        return dict(zip(items, pool.map(one, items)))
+
+
 def lock_time(record, target):
     """Reference cycles from the enable to lock in a logic run's record."""
     try:
@@ -366,8 +380,7 @@ def run(corner, folder):
     print(f"fractional law about {estimate * 1e12:+.1f} ps, from the DC currents: "
           f"offset {offset * 1e6:.3f} uA, up {up * 1e6:.3f} uA, "
           f"down {down * 1e6:.3f} uA at code {served.icp} and {served.voltage:.4f} V")
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        law_run = pool.submit(blockruns.pump_law, corner, folder / "pump_law", served.icp, served.voltage)
+    with ThreadPoolExecutor(max_workers=1) as pool:
         frac_run = pool.submit(blockruns.pump_law, corner, folder / "pump_law_frac", served.icp, served.voltage,
                                frac=True, centre=estimate)
 
@@ -385,11 +398,9 @@ def run(corner, folder):
               f"near the lock voltages {seconds() - started:.0f} s")
         for band, volts in grids.items():
             print(f"band {band}: {volts[0]:.3f} to {volts[-1]:.3f} V in {GRID_STEP * 1e3:.0f} mV steps")
-        errors, charges, fit = law_run.result()
         frac_errors, frac_charges, frac_fit = frac_run.result()
         centre = frac_fit["centre"]
-        print(f"cpu: charge laws {sum(fit['cpu'].values()) + sum(frac_fit['cpu'].values()):.0f} s in their runs, "
-              "beside the calibration")
+        print(f"cpu: fractional charge law {sum(frac_fit['cpu'].values()):.0f} s in its runs, beside the calibration")
     # The law's channel is run on two ring grids of its band, a short one and
     # the one of every channel, so both must give the same codes and KVCO
     among = points[LAW_CHANNEL]
@@ -400,15 +411,6 @@ def run(corner, folder):
     repeat = grid_repeat(served, among)
     print(f"ring grids of the law's channel: lock voltage {served.voltage:.4f} and {among.voltage:.4f} V, "
           f"KVCO {served.kvco / 1e9:.4f} and {among.kvco / 1e9:.4f} GHz/V, {repeat * 100:.2f} % apart")
-    slope = charge.local_slope(errors, charges, GAIN_SPAN)
-    mismatch = charge.side_mismatch(errors, charges, GAIN_SPAN)
-    pumps, gain = charge.effective_currents(table, slope, served.icp)
-    print(f"pump law at {served.line()}, output held at the lock voltage, {fit['step'] * 1e12:g} ps step: "
-          f"slope within {GAIN_SPAN * 1e12:.0f} ps {slope * 1e6:.2f} uA, {gain:.3f} times the DC current; "
-          f"sides beyond {GAIN_SPAN * 1e12:.0f} ps differ by {mismatch * 100:+.2f} %, zero charge at "
-          f"{fit['crossing_time'] * 1e12:+.2f} ps, charge {charges[0] * 1e15:+.3f} fC at "
-          f"{errors[0] * 1e12:+.0f} ps and {charges[-1] * 1e15:+.3f} fC at {errors[-1] * 1e12:+.0f} ps")
-    law_table = pll.ChargeTable(errors, charges, pumps[served.icp])
 
     # In fractional mode the loop works on the up side of the law, around
     # the point where the offset balances it
@@ -423,19 +425,11 @@ def run(corner, folder):
           f"{GAIN_SPAN * 1e12:.0f} ps differ by {charge.side_mismatch(frac_errors, frac_charges, GAIN_SPAN) * 100:+.2f} %, "
           f"a straight line over +-{SWING * 1e12:.0f} ps departs by {bend * 100:.3f} % of the charge span")
     frac_table = pll.ChargeTable(frac_errors + centre, frac_charges, frac_pumps[served.icp])
-    loops = {item: pll.Loop((frac_pumps if item[2] else pumps)[point.icp], point.kvco, point.target / channel.F_REF,
-                            impedance)
-             for item, point in points.items()}
 
-    # bandwidth and peaking of every channel
-    figures = [(loops[item].bandwidth(), loops[item].peaking_db(), points[item]) for item in channels]
-    low = min(figures, key=lambda row: row[0])
-    high = max(figures, key=lambda row: row[0])
-    peak = max(figures, key=lambda row: row[1])
-    for name, row in (("least bandwidth", low), ("greatest bandwidth", high), ("greatest peaking", peak)):
-        print(f"{name}: {row[0] / 1e6:.3f} MHz, {row[1]:.2f} dB at {row[2].line()}")
-    print(pump_line(points.values()))
-    print(trim_gain_line(points, {item: codes[item].gain for item in points}))
+    # The integer channels' laws near lock run beside the lock records and
+    # the ring's noise
+    background = ThreadPoolExecutor(max_workers=1)
+    near_run = background.submit(near_gains, corner, folder / "near_law", points)
 
     # lock from reset, the logic around the same curves
     def record_of(chosen):
@@ -461,7 +455,7 @@ def run(corner, folder):
     worst_lock = max(locks, key=lambda item: item[0])
     print(f"slowest lock: {worst_lock[1].label}, {worst_lock[0] * 1e6:.3f} us from the enable")
 
-    # noise inputs: pump at the law's code, ring at the 6.0 GHz channel's band and lock voltage
+    # noise inputs: ring at the 6.0 GHz channel's band and lock voltage
     ring_point = points[(RING_CHANNEL.integer, 0, False)]
     ring, ring_voltage, failure = ring_at(corner, folder, ring_point.band, ring_point.voltage)
     if failure is not None:
@@ -470,6 +464,34 @@ def run(corner, folder):
     print(f"ring: band {ring_point.band} at {ring_voltage:.4f} V, {ring.frequency / 1e9:.4f} GHz, "
           f"L(1 MHz) {10 * np.log10(np.interp(1e6, ring.freq, ring.s_phi) / 2):.1f} dBc/Hz, "
           f"ISF rms {ring.isf_rms:.3f}, q_max {ring.q_max * 1e15:.2f} fC")
+    slopes = near_run.result()
+    background.shutdown()
+
+    # loop gain of every channel: the law's slope near lock in integer mode,
+    # the fractional law's slope around its lock point in fractional mode
+    dc = {code: (up + down) / 2 for code, (up, down) in table.items()}
+    loops = {}
+    for item, point in points.items():
+        current = frac_pumps[point.icp] if item[2] else slopes[item][0]
+        loops[item] = pll.Loop(current, point.kvco, point.target / channel.F_REF, impedance)
+    for item in sorted(slopes):
+        slope, _, _, step = slopes[item]
+        loop = loops[item]
+        print(f"integer {points[item].line()}: pump law within {blockruns.NEAR_SPAN * 1e12:.0f} ps of zero at "
+              f"the lock voltage, {step * 1e12:g} ps step, {slope * 1e6:.2f} uA, {slope / dc[points[item].icp]:.3f} "
+              f"times the DC current at {pump.MIDDLE:g} V; bandwidth {loop.bandwidth() / 1e6:.3f} MHz, "
+              f"peaking {loop.peaking_db():.2f} dB")
+
+    # bandwidth and peaking of every channel
+    figures = [(loops[item].bandwidth(), loops[item].peaking_db(), points[item]) for item in channels]
+    low = min(figures, key=lambda row: row[0])
+    high = max(figures, key=lambda row: row[0])
+    peak = max(figures, key=lambda row: row[1])
+    for name, row in (("least bandwidth", low), ("greatest bandwidth", high), ("greatest peaking", peak)):
+        print(f"{name}: {row[0] / 1e6:.3f} MHz, {row[1]:.2f} dB at {row[2].line()}")
+    print(pump_line(points.values()))
+    print(trim_gain_line(points, {item: codes[item].gain for item in points}))
+
     share = reset_time / PERIOD
     print(f"pump noise at code {NOISE_CODE}: {np.sqrt(np.interp(1e6, noise_freq, noise_current)) * 1e12:.2f} "
           f"pA/rtHz at 1 MHz with both switches on, times the on-time share {share:.4f}")
@@ -485,14 +507,15 @@ def run(corner, folder):
     print(f"offset noise at code {NOISE_CODE}: {np.sqrt(np.interp(1e6, offset_freq, offset_current)) * 1e12:.2f} "
           f"pA/rtHz at 1 MHz, on for the whole period in fractional mode")
 
-    def noise_of(loop, target, sequence=None, fraction=0):
+    def noise_of(loop, point, sequence=None, fraction=0):
+        current, run_current = dc[point.icp], dc[NOISE_CODE]
         if sequence is None:
-            pump_density = pll.pump_noise(grid, noise_freq, noise_current, reset_time, loop.icp, pumps[NOISE_CODE])
+            pump_density = pll.pump_noise(grid, noise_freq, noise_current, reset_time, current, run_current)
         else:
-            pump_density = (pll.pump_noise(grid, noise_freq, noise_current, reset_time + bleed * PERIOD, loop.icp,
-                                           frac_pumps[NOISE_CODE])
-                            + pll.offset_noise(grid, offset_freq, offset_current, loop.icp, frac_pumps[NOISE_CODE]))
-        vco_density = pll.ring_noise(grid, ring.freq, ring.s_phi, ring.frequency, target)
+            pump_density = (pll.pump_noise(grid, noise_freq, noise_current, reset_time + bleed * PERIOD, current,
+                                           run_current)
+                            + pll.offset_noise(grid, offset_freq, offset_current, current, run_current))
+        vco_density = pll.ring_noise(grid, ring.freq, ring.s_phi, ring.frequency, point.target)
         control = pll.resistor_noise(grid, temp, *filter_values(rscale, cscale))
         reference = None
         if sequence is not None:
@@ -503,7 +526,7 @@ def run(corner, folder):
     jitters = []
     for integer in range(5):
         point = points[(integer, 0, False)]
-        noise = noise_of(loops[(integer, 0, False)], point.target)
+        noise = noise_of(loops[(integer, 0, False)], point)
         jitters.append((pll.jitter_ps(grid, noise["total"], point.target, *JITTER_BAND), point, noise))
     worst_integer = max(jitters, key=lambda item: item[0])
     for name, density in worst_integer[2].items():
@@ -521,7 +544,7 @@ def run(corner, folder):
             continue
         sequence = mash.sequence(integer, fraction, mash.DITHER_PERIOD)
         point = points[(integer, fraction, True)]
-        noise = noise_of(loops[(integer, fraction, True)], point.target, sequence, fraction)
+        noise = noise_of(loops[(integer, fraction, True)], point, sequence, fraction)
         fractional_jitter.append((pll.jitter_ps(grid, noise["total"], point.target, *JITTER_BAND), point))
     worst_fractional = max(fractional_jitter, key=lambda item: item[0])
     print(f"worst fractional jitter {worst_fractional[0]:.3f} ps at {worst_fractional[1].line()}")

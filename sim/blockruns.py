@@ -51,6 +51,9 @@ LAW_SIGN      = 50e-12               # s, |error| from which a cycle's charge mu
 HALF_STEP_LIMIT = 0.005              # share a law figure may move when the step is halved
 LAW_PROCESSES = 2                    # law decks run side by side
 LAW_REFINE    = 1                    # halvings of the step allowed after a failed check
+NEAR_ERRORS   = tuple(ps * 1e-12 for ps in (-10, -5, -2, 0, 2, 5, 10))
+NEAR_SPAN     = 10e-12               # s, the locked integer loop's gain is the law's slope inside this
+NEAR_CHECK    = 5e-12                # s, inner check points of the near law's half-step run
 
 CODES         = 32
 
@@ -844,3 +847,33 @@ def pump_law(corner, folder, code, held=HELD_OUTPUT, *, errors=LAW_ERRORS, step=
         raise SimulationError(f"runs {name}_a and {name}_b: {error}; see {folder}") from None
     fit.update(step=step, shifts=shifts, cpu=cpu, centre=centre)
     return errors, charges, fit
+
+
+# ----------------------------------------------------------------------------
+# Charge law near lock
+# ----------------------------------------------------------------------------
+
+def near_figures(errors, charges, near):
+    """{figure: (value, scale)} of a near law's check points: the slope within NEAR_SPAN."""
+    points, values = check_charges(errors, charges, near)
+    slope = charge.local_slope(points, values, NEAR_SPAN)
+    return {f"slope within {NEAR_SPAN * 1e12:.0f} ps": (slope, abs(slope))}
+
+
+def near_law(corner, folder, code, held, step=LAW_STEP):
+    """(slope, errors, charges, step) of the charge law within NEAR_SPAN of zero phase error.
+
+    A locked integer loop holds its phase error within a few picoseconds,
+    where the pump delivers more charge a picosecond than its DC current,
+    so its loop gain is this slope (A). The law is run as charge_law runs
+    it, and only the slope is judged at the half step."""
+    name = f"near_law_code{code}"
+    errors, charges, _, _, step = charge_law(corner, folder, name, code, NEAR_ERRORS, NEAR_CHECK, held, step,
+                                             figures=near_figures)
+    try:
+        slope = charge.local_slope(errors, charges, NEAR_SPAN)
+    except MeasurementError as error:
+        raise SimulationError(f"{name}: {error}; see {folder}") from None
+    if not np.isfinite(slope) or slope <= 0:
+        raise SimulationError(f"{name}: the charge law near zero falls or is flat (slope {slope:.4g} A); see {folder}")
+    return slope, errors, charges, step

@@ -575,6 +575,64 @@ def test_cp_gain_run_fails_when_the_half_step_moves_a_figure(tmp_path, fake_runs
         cp.gain_near_zero(corner(tmp_path), tmp_path)
 
 
+# ----------------------------------------------------------------------------
+# Charge law near lock
+# ----------------------------------------------------------------------------
+
+def steep_near_lock(errors):
+    """31.5 uA, and 6 uA more within 5 ps of zero, as a pump whose short pulses overshoot."""
+    return 31.5e-6 * np.asarray(errors) + 6e-6 * np.clip(errors, -5 * PS, 5 * PS) + 12e-18
+
+
+def test_near_figures_judge_the_slope_of_the_check_points():
+    points = np.array([-10, -5, 0, 5, 10]) * PS
+    found = blockruns.near_figures(points, steep_near_lock(points), 5 * PS)
+    expected = np.polyfit(points, steep_near_lock(points), 1)[0]
+    assert set(found) == {"slope within 10 ps"}
+    assert found["slope within 10 ps"] == (pytest.approx(expected, rel=1e-9), pytest.approx(expected, rel=1e-9))
+    assert 31.5e-6 < expected < 37.5e-6
+
+
+def test_near_figures_refuse_a_missing_check_point():
+    points = np.array([-10, -5, 5, 10]) * PS
+    with pytest.raises(MeasurementError):
+        blockruns.near_figures(points, steep_near_lock(points), 5 * PS)
+
+
+def test_near_law_on_a_known_law(tmp_path, fake_runs):
+    runs = fake_runs(law=steep_near_lock)
+    slope, errors, charges, step = blockruns.near_law(corner(tmp_path), tmp_path, 9, 0.3302)
+    assert np.array(errors) / PS == pytest.approx([-10, -5, -2, 0, 2, 5, 10])
+    assert charges == pytest.approx(steep_near_lock(errors), abs=0.5e-18)
+    assert slope == pytest.approx(np.polyfit(errors, steep_near_lock(errors), 1)[0], rel=1e-3)
+    assert step == blockruns.LAW_STEP
+    assert {call["name"]: call["step"] for call in runs.calls} == {"near_law_code9_a": 2e-12,
+                                                                   "near_law_code9_half": 1e-12}
+    assert all(call["held"] == 0.3302 for call in runs.calls)
+
+
+@pytest.mark.parametrize("inner", [3e-6, 12e-6])
+def test_near_law_follows_the_slope_near_zero(tmp_path, fake_runs, inner):
+    # the slope beyond 10 ps is the same, so only the inner part can move the figure
+    fake_runs(law=lambda errors: 31.5e-6 * errors + inner * np.clip(errors, -10 * PS, 10 * PS))
+    slope = blockruns.near_law(corner(tmp_path), tmp_path, 9, 0.33)[0]
+    assert slope == pytest.approx(31.5e-6 + inner, rel=1e-3)
+
+
+def test_near_law_halves_the_step_when_its_slope_moves(tmp_path, fake_runs, capsys):
+    runs = fake_runs(law=steep_near_lock, drift=0.006, beyond=0.0)
+    slope, _, _, step = blockruns.near_law(corner(tmp_path), tmp_path, 9, 0.33)
+    assert step == 1e-12
+    assert "slope within 10 ps moves by 0.5" in capsys.readouterr().out
+    assert ("near_law_code9_half", 0.5e-12) in [(call["name"], call["step"]) for call in runs.calls]
+
+
+def test_near_law_raises_on_a_falling_law(tmp_path, fake_runs):
+    fake_runs(law=lambda errors: -steep_near_lock(errors))
+    with pytest.raises(SimulationError, match="near_law_code9: the charge law near zero falls"):
+        blockruns.near_law(corner(tmp_path), tmp_path, 9, 0.33)
+
+
 def fake_ngspice(stop_at, nan=False):
     """run_timed() writing a power-up state and a record of i(vout), v(ref) and v(fb) to `stop_at`."""
     decks = []

@@ -220,3 +220,38 @@ def test_grid_repeat_fails_on_kvco_that_moves(first, second):
 def test_grid_repeat_refuses_a_garbled_kvco(value):
     with pytest.raises(bench.BenchError, match="KVCO of the law's channel"):
         bench.grid_repeat(grid_point(2.7e9), grid_point(value))
+
+
+# ----------------------------------------------------------------------------
+# Laws near lock
+# ----------------------------------------------------------------------------
+
+def test_near_gains_run_each_integer_channel_at_its_own_code_and_voltage(tmp_path, monkeypatch):
+    points = {(integer, fraction, fraction != 0): bench.Point(integer, fraction, 20 + integer, 5 + 4 * integer,
+                                                             100, 5e9, 0.30 + 0.01 * integer, 2e9)
+              for integer in range(5) for fraction in (0, 40)}
+    asked = []
+
+    def near_law(corner, folder, code, held):
+        asked.append((folder.name, code, held))
+        return 1e-6 * code, None, None, 2e-12
+
+    monkeypatch.setattr(bench.blockruns, "near_law", near_law)
+    slopes = bench.near_gains(None, tmp_path, points)
+    assert set(slopes) == {(integer, 0, False) for integer in range(5)}
+    assert sorted(asked) == [(f"i{integer}", 5 + 4 * integer, pytest.approx(0.30 + 0.01 * integer))
+                             for integer in range(5)]
+    assert [slopes[(integer, 0, False)][0] for integer in range(5)] == pytest.approx([5e-6, 9e-6, 13e-6, 17e-6, 21e-6])
+
+
+def test_near_gains_need_an_integer_channel(tmp_path):
+    with pytest.raises(bench.BenchError, match="no integer channel"):
+        bench.near_gains(None, tmp_path, {(1, 40, True): grid_point(2e9)})
+
+
+def test_a_failed_near_law_fails_the_bench(tmp_path, monkeypatch):
+    def near_law(corner, folder, code, held):
+        raise SimulationError(f"runs near_law_code{code}_a and near_law_code{code}_half: the slope moves")
+    monkeypatch.setattr(bench.blockruns, "near_law", near_law)
+    with pytest.raises(SimulationError, match="near_law_code12"):
+        bench.near_gains(None, tmp_path, {(3, 0, False): grid_point(2e9)})
