@@ -475,12 +475,12 @@ def run(corner, folder):
         current = frac_pumps[point.icp] if item[2] else slopes[item][0]
         loops[item] = pll.Loop(current, point.kvco, point.target / channel.F_REF, impedance)
     for item in sorted(slopes):
-        slope, _, _, step = slopes[item]
+        slope, zero, _, _, step = slopes[item]
         loop = loops[item]
         print(f"integer {points[item].line()}: pump law within {blockruns.NEAR_SPAN * 1e12:.0f} ps of zero at "
               f"the lock voltage, {step * 1e12:g} ps step, {slope * 1e6:.2f} uA, {slope / dc[points[item].icp]:.3f} "
-              f"times the DC current at {pump.MIDDLE:g} V; bandwidth {loop.bandwidth() / 1e6:.3f} MHz, "
-              f"peaking {loop.peaking_db():.2f} dB")
+              f"times the DC current at {pump.MIDDLE:g} V, zero charge at {zero * 1e12:+.2f} ps; "
+              f"bandwidth {loop.bandwidth() / 1e6:.3f} MHz, peaking {loop.peaking_db():.2f} dB")
 
     # bandwidth and peaking of every channel
     figures = [(loops[item].bandwidth(), loops[item].peaking_db(), points[item]) for item in channels]

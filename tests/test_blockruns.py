@@ -581,34 +581,21 @@ def test_cp_gain_run_fails_when_the_half_step_moves_a_figure(tmp_path, fake_runs
 
 def steep_near_lock(errors):
     """31.5 uA, and 6 uA more within 5 ps of zero, as a pump whose short pulses overshoot."""
-    return 31.5e-6 * np.asarray(errors) + 6e-6 * np.clip(errors, -5 * PS, 5 * PS) + 12e-18
-
-
-def test_near_figures_judge_the_slope_of_the_check_points():
-    points = np.array([-10, -5, 0, 5, 10]) * PS
-    found = blockruns.near_figures(points, steep_near_lock(points), 5 * PS)
-    expected = np.polyfit(points, steep_near_lock(points), 1)[0]
-    assert set(found) == {"slope within 10 ps"}
-    assert found["slope within 10 ps"] == (pytest.approx(expected, rel=1e-9), pytest.approx(expected, rel=1e-9))
-    assert 31.5e-6 < expected < 37.5e-6
-
-
-def test_near_figures_refuse_a_missing_check_point():
-    points = np.array([-10, -5, 5, 10]) * PS
-    with pytest.raises(MeasurementError):
-        blockruns.near_figures(points, steep_near_lock(points), 5 * PS)
+    return 31.5e-6 * np.asarray(errors) + 6e-6 * np.clip(errors, -5 * PS, 5 * PS) - 60e-18
 
 
 def test_near_law_on_a_known_law(tmp_path, fake_runs):
     runs = fake_runs(law=steep_near_lock)
-    slope, errors, charges, step = blockruns.near_law(corner(tmp_path), tmp_path, 9, 0.3302)
-    assert np.array(errors) / PS == pytest.approx([-10, -5, -2, 0, 2, 5, 10])
+    slope, zero, errors, charges, step = blockruns.near_law(corner(tmp_path), tmp_path, 9, 0.3302)
+    assert np.array(errors) / PS == pytest.approx([-10, -5, 0, 5, 10])
     assert charges == pytest.approx(steep_near_lock(errors), abs=0.5e-18)
-    assert slope == pytest.approx(np.polyfit(errors, steep_near_lock(errors), 1)[0], rel=1e-3)
-    assert step == blockruns.LAW_STEP
-    assert {call["name"]: call["step"] for call in runs.calls} == {"near_law_code9_a": 2e-12,
-                                                                   "near_law_code9_half": 1e-12}
-    assert all(call["held"] == 0.3302 for call in runs.calls)
+    # least squares over the five points: sum(e q) / sum(e^2)
+    assert slope == pytest.approx(2 * (10 * 345e-6 + 5 * 187.5e-6) / 250, rel=1e-3)
+    assert zero == pytest.approx(60e-18 / 37.5e-6, rel=1e-2)
+    assert step == blockruns.NEAR_STEP == 1e-12
+    assert {call["name"]: call["step"] for call in runs.calls} == {"near_law_code9_a": 1e-12,
+                                                                   "near_law_code9_half": 0.5e-12}
+    assert all(call["held"] == 0.3302 and call["cycles"] == blockruns.LAW_LEAD_IN + 5 for call in runs.calls)
 
 
 @pytest.mark.parametrize("inner", [3e-6, 12e-6])
@@ -620,16 +607,38 @@ def test_near_law_follows_the_slope_near_zero(tmp_path, fake_runs, inner):
 
 
 def test_near_law_halves_the_step_when_its_slope_moves(tmp_path, fake_runs, capsys):
-    runs = fake_runs(law=steep_near_lock, drift=0.006, beyond=0.0)
-    slope, _, _, step = blockruns.near_law(corner(tmp_path), tmp_path, 9, 0.33)
-    assert step == 1e-12
+    runs = fake_runs(law=steep_near_lock, drift=0.012, beyond=0.0)
+    slope, _, _, _, step = blockruns.near_law(corner(tmp_path), tmp_path, 9, 0.33)
+    assert step == 0.5e-12
     assert "slope within 10 ps moves by 0.5" in capsys.readouterr().out
-    assert ("near_law_code9_half", 0.5e-12) in [(call["name"], call["step"]) for call in runs.calls]
+    assert ("near_law_code9_half", 0.25e-12) in [(call["name"], call["step"]) for call in runs.calls]
+    assert all(call["folder"] == call["name"] for call in runs.calls)
+
+
+def test_near_law_raises_when_halving_does_not_converge(tmp_path, fake_runs):
+    fake_runs(law=steep_near_lock, drift=0.012, beyond=0.0, stubborn=True)
+    with pytest.raises(SimulationError, match=r"runs near_law_code9_a and near_law_code9_half: the slope "
+                                              r"within 10 ps moves by 1\.[12]\d %.*step500fs/"):
+        blockruns.near_law(corner(tmp_path), tmp_path, 9, 0.33)
 
 
 def test_near_law_raises_on_a_falling_law(tmp_path, fake_runs):
     fake_runs(law=lambda errors: -steep_near_lock(errors))
     with pytest.raises(SimulationError, match="near_law_code9: the charge law near zero falls"):
+        blockruns.near_law(corner(tmp_path), tmp_path, 9, 0.33)
+
+
+@pytest.mark.parametrize("offset", [450e-18, -450e-18])
+def test_near_law_raises_when_its_zero_lies_outside_the_span(tmp_path, fake_runs, offset):
+    # 12 ps of the slope either way, so no cycle's charge changes sign
+    fake_runs(law=lambda errors: 37.5e-6 * np.asarray(errors) + offset)
+    with pytest.raises(SimulationError, match="near_law_code9: the (charge is zero at|measured charge does not)"):
+        blockruns.near_law(corner(tmp_path), tmp_path, 9, 0.33)
+
+
+def test_near_law_raises_on_a_damaged_record(tmp_path, fake_runs):
+    fake_runs(law=steep_near_lock, damage="short")
+    with pytest.raises(SimulationError, match=r"run near_law_code9_a: .*near_law_code9_a\.log"):
         blockruns.near_law(corner(tmp_path), tmp_path, 9, 0.33)
 
 

@@ -234,7 +234,7 @@ def test_near_gains_run_each_integer_channel_at_its_own_code_and_voltage(tmp_pat
 
     def near_law(corner, folder, code, held):
         asked.append((folder.name, code, held))
-        return 1e-6 * code, None, None, 2e-12
+        return 1e-6 * code, 1e-12, None, None, 1e-12
 
     monkeypatch.setattr(bench.blockruns, "near_law", near_law)
     slopes = bench.near_gains(None, tmp_path, points)
