@@ -477,9 +477,9 @@ def run(corner, folder):
     for item in sorted(slopes):
         slope, zero, _, _, step = slopes[item]
         loop = loops[item]
-        print(f"integer {points[item].line()}: pump law within {blockruns.NEAR_SPAN * 1e12:.0f} ps of zero at "
-              f"the lock voltage, {step * 1e12:g} ps step, {slope * 1e6:.2f} uA, {slope / dc[points[item].icp]:.3f} "
-              f"times the DC current at {pump.MIDDLE:g} V, zero charge at {zero * 1e12:+.2f} ps; "
+        print(f"integer {points[item].line()}: pump law at the lock voltage, {step * 1e12:g} ps step, zero charge "
+              f"at {zero * 1e12:+.2f} ps, slope within {blockruns.NEAR_SPAN * 1e12:.0f} ps of it {slope * 1e6:.2f} uA, "
+              f"{slope / dc[points[item].icp]:.3f} times the DC current at {pump.MIDDLE:g} V; "
               f"bandwidth {loop.bandwidth() / 1e6:.3f} MHz, peaking {loop.peaking_db():.2f} dB")
 
     # bandwidth and peaking of every channel

@@ -203,6 +203,11 @@ The state field reads 0 (off), 1 (bias wait and first preset), 2 (band search), 
 4 (preset), 5 (locking), 6 (locked) or 7 (failed, loop left open). Setting enable, or
 writing restart while enabled, starts the sequence, and clearing enable opens the loop.
 
+In integer mode STATUS locked is set after 64 near comparisons in a row, counted from the
+pump's enable 38 cycles before the release, while near reads high under the PFD's reset.
+It says that the phase error has stayed inside the near window, and it can be set before
+the output is within 0.5 MHz of the channel.
+
 5. Start-up
 ===========
 
@@ -219,7 +224,11 @@ The trim first counts for 64 cycles at the code that the band's count predicts w
 nominal gain of 1.5 GHz/V. It then counts for 512 cycles at two codes 32 apart (50 mV),
 16 codes either side of the predicted lock code, so that the pair measures the ring's local
 gain at the lock voltage, and the pump code that holds ICP KVCO / N is taken from that
-gain. On a steep band the nominal gain overshoots by about twice, so where the first code
+gain. The trim holds 2.875 uA GHz/V in fractional mode and 2.5 uA GHz/V in integer mode. A
+locked integer loop holds its phase error within a few picoseconds of the charge law's
+zero, where the pump delivers 1.10 to 1.21 times its DC current a picosecond, while the
+fractional loop works on the up side of the law at 0.94 to 0.99 times (``model`` bench at
+every corner, schematic transistor runs). On a steep band the nominal gain overshoots by about twice, so where the first code
 lies 16 codes or more from code 128 and the two counts differ by 32 or more units of a
 128-cycle window, the lock code is predicted from the line through the first count and
 the band's count at code 128. Otherwise it comes from the first count with the nominal
@@ -312,17 +321,23 @@ follows.
    * - Settling within 0.5 MHz
      - 1.5 us
 
+Lock time runs from the enable to the end of the last 64-cycle (256 ns) window whose mean
+output frequency lies more than 0.5 MHz from the channel.
+
 The pair's two 512-cycle counts take 4.10 us of the sequence. The band search takes 72
-cycles against a budget of 75. At 6.0 GHz the trim chose pump codes 6 (typical) and 9
-(slow), one code above those that KVCO measured over 10 mV either side of the lock voltage
-gives on the model's curves, and preset codes 106 and 130, equal to the code for the lock
-voltage at typical and one below it at slow.
+cycles against a budget of 75. At 6.0 GHz the trim chose pump codes 9 (typical) and 6
+(slow), equal to those that KVCO measured over 10 mV either side of the lock voltage gives
+on the model's curves, and preset codes 157 and 126, one above the code for the lock
+voltage at typical and equal to it at slow.
 Around the tuning cases of the test suite the trim's pump code lies within one code of
-that choice for 269 of the 320 channels at typical and 241 at slow. At slow the DAC step is
-1.484 mV, 5 % under the 1.5625 mV that the pump code's formula assumes, and 216 of the 320
-codes lie one or two above the choice there. The bench also switches a locked loop between
-integer and fractional mode in both directions without a restart, and restarts a fractional lock, and every case ends
-locked. A lock that has not come 2000 cycles (8 us) after the start sets lock timeout, and
+that choice for 284 of the 320 channels at typical and 259 at slow (``demtic_logic`` in
+Icarus around the model, every channel run to its release, by hand). At slow the DAC step
+is 1.484 mV, 5 % under the 1.5625 mV that the pump code's formula assumes, and 183 of the
+320 codes lie one or two above the choice there. The bench also switches a locked loop
+between integer and fractional mode in both directions without a restart, and restarts a
+fractional lock, and every case ends locked. A switch without a restart keeps the band and
+the codes of the last trim, so the pump code then holds the other mode's ICP KVCO / N,
+13 to 15 % from the new mode's, and a restart trims for the new mode. A lock that has not come 2000 cycles (8 us) after the start sets lock timeout, and
 a target outside every band ends in the failed state with band search failed set.
 
 Two cases of the logic bench force a move at the slow corner by running the ring fast or

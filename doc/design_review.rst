@@ -15,7 +15,7 @@ reading of the plan added three cases (R2-1 to R2-3). The first transistor loop 
 then reviewed from its netlists, benches, logs and a whole sign-off run, and the
 repaired plan once more (RV-1 to RV-15, section 2). The locked loop was reviewed
 from its netlists, benches, tests and a whole sign-off run (RL-1 to RL-11, section 3),
-and the calibrated loop from its benches, logs and runs (RC-1 to RC-4, section 4). Each finding below has its
+and the calibrated loop from its benches, logs and runs (RC-1 to RC-4 and RC-8, section 4). Each finding below has its
 failing case, its severity, the fix taken into the design and the run or test that
 covers it. A covering run marked *not built* does not exist yet, and one marked *no
 figure yet* runs but gives no figure. Their rows stand in the pending list of the
@@ -456,8 +456,8 @@ findings in the same form as section 1.
 
 The calibrated loop was reviewed from its netlists, benches and logs, from a whole
 sign-off run on a clean clone and from runs of band 20 at typical with the project's own
-tuning functions. The table below gives its first four findings in the same form as
-section 1.
+tuning functions. The table below gives its first four findings and a later one on the
+integer loop's gain (RC-8) in the same form as section 1.
 
 .. list-table:: Findings on the calibrated loop
    :header-rows: 1
@@ -515,3 +515,9 @@ section 1.
        against KVCO for every channel), ``lock_from_reset``, and the logic bench's trim,
        lock-time and band-move cases. In the whole sign-off run of 3e08791 the greatest
        bandwidth is 3.928, 3.648 and 3.484 MHz and the lock from reset 7.45 to 7.58 us.
+   * - RC-8
+     - Integer channels reached 4.100 MHz at slow with the pump's gain near lock, 1.10 to
+       1.21 times its DC current.
+     - medium
+     - The trim holds 2.5 uA GHz/V in integer mode.
+     - ``bandwidth_high``, ``model`` bench, each integer channel's own law.

@@ -450,11 +450,14 @@ runs no separate ``op``, and checks the bias point that each analysis used
 (``keepopinfo``). The ring's start state is checked the same way, with the free ring's
 balance point as its fallback.
 
-**Pump gain above its DC current.** During a pulse the pump delivers more charge a
-picosecond than its DC current: the charge-law slope is 62.7 uA against 44.85 uA DC at
-code 10 (typical), and the ratio holds at slow and fast. The model takes every code's
-current scaled by that ratio. The cause is not found; charge stored on the pump's source
-nodes and released into the output is the suspect.
+**Pump gain above its DC current.** Within a few picoseconds of the charge law's zero the
+pump delivers 1.10 to 1.21 times its DC current a picosecond, more at low codes, and a
+locked integer loop works there. With each integer channel's gain taken from that slope,
+the greatest bandwidth read 4.100 MHz at slow (I = 3, F = 0, pump code 9, ``signoff sim``
+of ``model``), because the trim held ICP KVCO / N with the DC current. The trim now holds
+2.5 uA GHz/V in integer mode and 2.875 in fractional mode, where the loop sees 0.94 to 0.99
+times the DC current. The cause of the excess is not found; charge stored on the pump's
+source nodes and released into the output is the suspect.
 
 **Charge law at a settling run's step.** The charge law of the model bench ran at a 50 ps
 maximum step and the cp bench's gain run at 20 ps. At slow, code 10, the up and down gains

@@ -33,7 +33,8 @@ CODE_SPAN   = 448
 PUMP_CODES  = 32
 PUMP_UNIT   = 2.5e-6             # A
 PUMP_BASE   = 6                  # ICP = PUMP_UNIT (PUMP_BASE + icp)
-LOOP_GAIN   = 2.875e-6 * 1e9     # A Hz/V, ICP KVCO / N held by the trim
+LOOP_GAIN   = 2.875e-6 * 1e9     # A Hz/V, ICP KVCO / N held by the trim in fractional mode
+INT_GAIN    = 2.5e-6 * 1e9       # A Hz/V, the same in integer mode, whose pump gain near lock is higher
 GAIN_SPAN   = 10e-3              # V, either side of the lock voltage for a judged KVCO
 
 # ----------------------------------------------------------------------------
@@ -335,9 +336,10 @@ def model_trim(corner, integer, fraction, fractional):
     The band is the one nearest the target at the level of code 128, where the
     logic's search holds the control. At the slow corner that level is
     0.3325 V, and a choice made at 0.35 V there leaves two channels outside
-    their band's window and others at codes up to 237. The pump code holds ICP KVCO / N at its nominal value with the nominal pump
-    current, as the logic's trim does, because the corner's change of ICP is
-    matched by that of R1 and ICP R1 sets the bandwidth.
+    their band's window and others at codes up to 237. The pump code holds ICP
+    KVCO / N at the mode's loop gain with the nominal pump current, as the
+    logic's trim does, because the corner's change of ICP is matched by that
+    of R1 and ICP R1 sets the bandwidth.
     """
     target = target_frequency(integer, fraction, fractional)
     level = corner.preset_level(MID_CODE)
@@ -350,11 +352,18 @@ def model_trim(corner, integer, fraction, fractional):
     voltage = float(np.interp(target, curve, corner.volts))
     kvco = corner.slope(band, voltage)
     code = int(round(voltage * CODE_SPAN / corner.vdd - CODE_BASE))
-    icp = int(round(LOOP_GAIN * (target / F_REF) / kvco / PUMP_UNIT - PUMP_BASE))
-    return Trim(band, min(max(icp, 0), PUMP_CODES - 1), code, target, voltage, kvco)
+    icp = pump_code(kvco, target, fractional)
+    return Trim(band, icp, code, target, voltage, kvco)
 
 
-def band_trim(corner, band, target):
+def pump_code(kvco, target, fractional):
+    """Pump code holding ICP KVCO / N at the mode's loop gain with the nominal pump unit."""
+    gain = LOOP_GAIN if fractional else INT_GAIN
+    icp = int(round(gain * (target / F_REF) / kvco / PUMP_UNIT - PUMP_BASE))
+    return min(max(icp, 0), PUMP_CODES - 1)
+
+
+def band_trim(corner, band, target, fractional):
     """Pump and preset codes for `target` (Hz) on a given band, or None off its curve.
 
     KVCO is the slope over GAIN_SPAN either side of the lock voltage, as the
@@ -371,8 +380,7 @@ def band_trim(corner, band, target):
     rise = corner.frequency(band, voltage + GAIN_SPAN) - corner.frequency(band, voltage - GAIN_SPAN)
     kvco = float(rise) / (2 * GAIN_SPAN)
     code = int(round(voltage * CODE_SPAN / corner.vdd - CODE_BASE))
-    icp = int(round(LOOP_GAIN * (target / F_REF) / kvco / PUMP_UNIT - PUMP_BASE))
-    return Trim(band, min(max(icp, 0), PUMP_CODES - 1), code, target, voltage, kvco)
+    return Trim(band, pump_code(kvco, target, fractional), code, target, voltage, kvco)
 
 
 # ----------------------------------------------------------------------------

@@ -82,6 +82,8 @@ module sequencer #(
     localparam logic [23:0] SEARCH_MOVE = {4'd0, 4'd1, 4'd1, 4'd2, 4'd4, 4'd8};
     localparam int          PAIR_SHIFT  = TRIM_WINDOW - THIRD_WINDOW;
     localparam int          PUMP_SCALE  = 204800 >> TRIM_WINDOW;
+    localparam int          FRAC_TARGET = 23;
+    localparam int          INT_TARGET  = 20;
 
     typedef enum logic [4:0] {
         OFF,
@@ -285,9 +287,12 @@ module sequencer #(
     // ------------------------------------------------------------------------
 
     // Offset from the point: round(span |T - n| / rise) = floor((2 span |T - n| + rise) / (2 rise)).
-    // Pump code: round(0.92 M / D), with D = 64 r / span and r the pair's rise
-    // over 128 cycles, is floor((23 M span + 200 R) / (400 R)) for the rise R
-    // over the pair's 512 cycles, with span = 32.
+    // Pump code: round(G M / 25 D), with D = 64 r / span and r the pair's rise
+    // over 128 cycles, is floor((G M span + 200 R) / (400 R)) for the rise R
+    // over the pair's 512 cycles, with span = 32. G is FRAC_TARGET in
+    // fractional mode. A locked integer loop holds its phase error within a
+    // few picoseconds, where the pump gives about 15 % more charge a
+    // picosecond than its DC current, so G is INT_TARGET there.
     // Every code lies in 32 to 224, so a span is at most 192 codes and both
     // numerators fit 23 bits. The pump's rise is capped at 4095 counts, where
     // the quotient is 0 and the pump code is 0. The quotient is 8 bits so
@@ -304,7 +309,7 @@ module sequencer #(
             addend      = 20'(rise_size);
             denominator = 21'(rise_size) * 21'd2;
         end else begin
-            factor      = 15'(target) * 15'd23;
+            factor      = 15'(target) * (fractional ? 15'(FRAC_TARGET) : 15'(INT_TARGET));
             addend      = 20'(rise_capped) * 20'(PUMP_SCALE / 2);
             denominator = 21'(rise_capped) * 21'(PUMP_SCALE);
         end

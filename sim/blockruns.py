@@ -51,8 +51,9 @@ LAW_SIGN      = 50e-12               # s, |error| from which a cycle's charge mu
 HALF_STEP_LIMIT = 0.005              # share a law figure may move when the step is halved
 LAW_PROCESSES = 2                    # law decks run side by side
 LAW_REFINE    = 1                    # halvings of the step allowed after a failed check
-NEAR_ERRORS   = tuple(ps * 1e-12 for ps in (10, 5, 0, -5, -10))   # s, in the order driven
-NEAR_SPAN     = 10e-12               # s, the locked integer loop's gain is the law's slope inside this
+NEAR_ERRORS   = tuple(ps * 1e-12 for ps in (15, 10, 5, 0, -5, -10))   # s, in the order driven
+NEAR_GRID     = 5e-12                # s, step of the near law's errors
+NEAR_SPAN     = 10e-12               # s, the locked integer loop's gain is the law's slope this near its zero
 NEAR_STEP     = 1e-12                # s, a 2 ps step moved the slope by up to 2 % at fast
 
 CODES         = 32
@@ -853,29 +854,46 @@ def pump_law(corner, folder, code, held=HELD_OUTPUT, *, errors=LAW_ERRORS, step=
 # Charge law near lock
 # ----------------------------------------------------------------------------
 
-def near_law(corner, folder, code, held, step=NEAR_STEP):
-    """(slope, zero, errors, charges, step) of the charge law within NEAR_SPAN of zero phase error.
+def near_slope(errors, charges, zero):
+    """Least-squares slope (A) of the charges within NEAR_SPAN of the law's zero.
 
-    A locked integer loop holds its phase error within a few picoseconds,
-    where the pump delivers more charge a picosecond than its DC current,
-    so its loop gain is this slope (A). The same cycles run at `step` and
-    at half of it side by side, and the law is the first run's. Where the
-    slope moves by HALF_STEP_LIMIT or more, both run again at half the
-    step, up to LAW_REFINE times. zero is where the measured charge
-    crosses zero, and it must lie inside the span."""
+    The errors must reach within one NEAR_GRID of both ends of that span."""
+    errors, charges = charge._pair(errors, charges, ("errors", "charges"), 3)
+    if errors.min() > zero - NEAR_SPAN + NEAR_GRID + 1e-15 or errors.max() < zero + NEAR_SPAN - NEAR_GRID - 1e-15:
+        raise MeasurementError(f"the charge is zero at {zero * 1e12:+.2f} ps, and the errors from "
+                               f"{errors.min() * 1e12:+.0f} to {errors.max() * 1e12:+.0f} ps do not reach "
+                               f"{NEAR_SPAN * 1e12:.0f} ps either side of it")
+    return charge.local_slope(errors - zero, charges, NEAR_SPAN)
+
+
+def near_law(corner, folder, code, held, step=NEAR_STEP):
+    """(slope, zero, errors, charges, step) of the charge law within NEAR_SPAN of its zero.
+
+    A locked integer loop holds its phase error within a few picoseconds
+    of the law's zero, where the pump delivers more charge a picosecond
+    than its DC current, so its loop gain is this slope (A). The same
+    cycles run at `step` and at half of it side by side, and the law is
+    the first run's. Where the slope moves by HALF_STEP_LIMIT or more,
+    both run again at half the step, up to LAW_REFINE times. zero is where
+    the first run's charge crosses zero, and the half-step run's slope is
+    taken over the same points."""
     name = f"near_law_code{code}"
-    figure = f"slope within {NEAR_SPAN * 1e12:.0f} ps"
+    figure = f"slope within {NEAR_SPAN * 1e12:.0f} ps of the zero"
     runs = (f"{name}_a", f"{name}_half")
+    order = np.argsort(NEAR_ERRORS)
+    errors = np.asarray(NEAR_ERRORS)[order]
     for attempt in range(LAW_REFINE + 1):
         where = Path(folder) / f"step{step * 1e15:.0f}fs" if attempt else Path(folder)
         with ThreadPoolExecutor(LAW_PROCESSES) as pool:
             started = [pool.submit(law_deck, corner, where / run, run, code, NEAR_ERRORS, held, deck_step)
                        for run, deck_step in zip(runs, (step, step / 2))]
-            (errors, charges, cpu), (_, half_charges, half_cpu) = [future.result() for future in started]
+            (_, charges, cpu), (_, half_charges, half_cpu) = [future.result() for future in started]
         print(f"cpu: runs {runs[0]} and {runs[1]}, {len(errors)} points at {step * 1e12:g} and "
               f"{step * 0.5e12:g} ps steps, {cpu:.0f} and {half_cpu:.0f} s", flush=True)
+        charges, half_charges = np.asarray(charges)[order], np.asarray(half_charges)[order]
         try:
-            slopes = [charge.local_slope(errors, values, NEAR_SPAN) for values in (charges, half_charges)]
+            zero = crossing(errors, charges)
+            slopes = [near_slope(errors, values, zero) for values in (charges, half_charges)]
             shift = half_step_shifts({figure: (slopes[0], abs(slopes[0]))}, {figure: (slopes[1], abs(slopes[1]))},
                                      runs, [where / run / f"{run}.log" for run in runs])[figure][2]
         except StepNotConverged as error:
@@ -885,21 +903,11 @@ def near_law(corner, folder, code, held, step=NEAR_STEP):
             step /= 2
             continue
         except MeasurementError as error:
-            raise SimulationError(f"runs {runs[0]} and {runs[1]}: {error}; see {where}") from None
+            raise SimulationError(f"{name}, runs {runs[0]} and {runs[1]}: {error}; see {where}") from None
         break
-    print(f"{name}: {figure} {slopes[0]:.6g} at {step * 1e12:g} ps, {slopes[1]:.6g} at {step * 0.5e12:g} ps, "
-          f"moves {shift * 100:.3f} %", flush=True)
-
-    order = np.argsort(errors)
-    errors, charges = np.asarray(errors)[order], np.asarray(charges)[order]
+    print(f"{name}: zero charge at {zero * 1e12:+.2f} ps, {figure} {slopes[0]:.6g} at {step * 1e12:g} ps, "
+          f"{slopes[1]:.6g} at {step * 0.5e12:g} ps, moves {shift * 100:.3f} %", flush=True)
     if not np.isfinite(slopes[0]) or slopes[0] <= 0:
-        raise SimulationError(f"{name}: the charge law near zero falls or is flat (slope {slopes[0]:.4g} A); "
+        raise SimulationError(f"{name}: the charge law near its zero falls or is flat (slope {slopes[0]:.4g} A); "
                               f"see {where}")
-    try:
-        zero = crossing(errors, charges)
-    except MeasurementError as error:
-        raise SimulationError(f"{name}: {error}; see {where}") from None
-    if abs(zero) >= NEAR_SPAN:
-        raise SimulationError(f"{name}: the charge is zero at {zero * 1e12:+.2f} ps, outside the "
-                              f"{NEAR_SPAN * 1e12:.0f} ps of its slope; see {where}")
     return slopes[0], zero, errors, charges, step

@@ -579,29 +579,58 @@ def test_cp_gain_run_fails_when_the_half_step_moves_a_figure(tmp_path, fake_runs
 # Charge law near lock
 # ----------------------------------------------------------------------------
 
-def steep_near_lock(errors):
+def steep_near_lock(errors, zero=1.6 * PS):
     """31.5 uA, and 6 uA more within 5 ps of zero, as a pump whose short pulses overshoot."""
-    return 31.5e-6 * np.asarray(errors) + 6e-6 * np.clip(errors, -5 * PS, 5 * PS) - 60e-18
+    errors = np.asarray(errors)
+    return 31.5e-6 * errors + 6e-6 * np.clip(errors, -5 * PS, 5 * PS) - 37.5e-6 * zero
+
+
+def least_squares(errors, charges):
+    return np.polyfit(errors, charges, 1)[0]
+
+
+def test_near_slope_takes_the_points_within_ten_picoseconds_of_the_zero():
+    errors = np.arange(-10, 16, 5) * PS
+    charges = 30e-6 * errors + 1e-6 * errors ** 2 / PS
+    # zero at 0: -10 to +10 ps; zero at +6 ps: 0 to +15 ps
+    assert blockruns.near_slope(errors, charges, 0.0) == pytest.approx(least_squares(errors[:5], charges[:5]))
+    assert blockruns.near_slope(errors, charges, 6 * PS) == pytest.approx(least_squares(errors[2:], charges[2:]))
+    assert blockruns.near_slope(errors, charges, -4 * PS) == pytest.approx(least_squares(errors[:4], charges[:4]))
+
+
+@pytest.mark.parametrize("zero", [-5.5 * PS, 10.5 * PS])
+def test_near_slope_refuses_a_zero_the_errors_do_not_surround(zero):
+    errors = np.arange(-10, 16, 5) * PS
+    with pytest.raises(MeasurementError, match="do not reach 10 ps either side"):
+        blockruns.near_slope(errors, 30e-6 * errors, zero)
+
+
+def test_near_slope_refuses_garbled_input():
+    errors = np.arange(-10, 16, 5) * PS
+    with pytest.raises(MeasurementError):
+        blockruns.near_slope(errors, np.where(errors == 0, np.nan, 30e-6 * errors), 0.0)
+    with pytest.raises(MeasurementError):
+        blockruns.near_slope(errors, 30e-6 * errors[:-1], 0.0)
 
 
 def test_near_law_on_a_known_law(tmp_path, fake_runs):
     runs = fake_runs(law=steep_near_lock)
     slope, zero, errors, charges, step = blockruns.near_law(corner(tmp_path), tmp_path, 9, 0.3302)
-    assert np.array(errors) / PS == pytest.approx([-10, -5, 0, 5, 10])
+    assert np.array(errors) / PS == pytest.approx([-10, -5, 0, 5, 10, 15])
     assert charges == pytest.approx(steep_near_lock(errors), abs=0.5e-18)
-    # least squares over the five points: sum(e q) / sum(e^2)
-    assert slope == pytest.approx(2 * (10 * 345e-6 + 5 * 187.5e-6) / 250, rel=1e-3)
-    assert zero == pytest.approx(60e-18 / 37.5e-6, rel=1e-2)
+    assert zero == pytest.approx(1.6 * PS, rel=1e-2)
+    # -5 to +10 ps lie within 10 ps of the zero
+    assert slope == pytest.approx(least_squares(errors[1:5], steep_near_lock(errors[1:5])), rel=1e-3)
     assert step == blockruns.NEAR_STEP == 1e-12
     assert {call["name"]: call["step"] for call in runs.calls} == {"near_law_code9_a": 1e-12,
                                                                    "near_law_code9_half": 0.5e-12}
-    assert all(call["held"] == 0.3302 and call["cycles"] == blockruns.LAW_LEAD_IN + 5 for call in runs.calls)
+    assert all(call["held"] == 0.3302 and call["cycles"] == blockruns.LAW_LEAD_IN + 6 for call in runs.calls)
 
 
 @pytest.mark.parametrize("inner", [3e-6, 12e-6])
-def test_near_law_follows_the_slope_near_zero(tmp_path, fake_runs, inner):
+def test_near_law_follows_the_slope_near_its_zero(tmp_path, fake_runs, inner):
     # the slope beyond 10 ps is the same, so only the inner part can move the figure
-    fake_runs(law=lambda errors: 31.5e-6 * errors + inner * np.clip(errors, -10 * PS, 10 * PS))
+    fake_runs(law=lambda errors: 31.5e-6 * errors + inner * np.clip(errors, -10 * PS, 10 * PS) - 1e-18)
     slope = blockruns.near_law(corner(tmp_path), tmp_path, 9, 0.33)[0]
     assert slope == pytest.approx(31.5e-6 + inner, rel=1e-3)
 
@@ -610,7 +639,7 @@ def test_near_law_halves_the_step_when_its_slope_moves(tmp_path, fake_runs, caps
     runs = fake_runs(law=steep_near_lock, drift=0.012, beyond=0.0)
     slope, _, _, _, step = blockruns.near_law(corner(tmp_path), tmp_path, 9, 0.33)
     assert step == 0.5e-12
-    assert "slope within 10 ps moves by 0.5" in capsys.readouterr().out
+    assert "slope within 10 ps of the zero moves by 0.5" in capsys.readouterr().out
     assert ("near_law_code9_half", 0.25e-12) in [(call["name"], call["step"]) for call in runs.calls]
     assert all(call["folder"] == call["name"] for call in runs.calls)
 
@@ -618,21 +647,20 @@ def test_near_law_halves_the_step_when_its_slope_moves(tmp_path, fake_runs, caps
 def test_near_law_raises_when_halving_does_not_converge(tmp_path, fake_runs):
     fake_runs(law=steep_near_lock, drift=0.012, beyond=0.0, stubborn=True)
     with pytest.raises(SimulationError, match=r"runs near_law_code9_a and near_law_code9_half: the slope "
-                                              r"within 10 ps moves by 1\.[12]\d %.*step500fs/"):
+                                              r"within 10 ps of the zero moves by 1\.[12]\d %.*step500fs/"):
         blockruns.near_law(corner(tmp_path), tmp_path, 9, 0.33)
 
 
 def test_near_law_raises_on_a_falling_law(tmp_path, fake_runs):
     fake_runs(law=lambda errors: -steep_near_lock(errors))
-    with pytest.raises(SimulationError, match="near_law_code9: the charge law near zero falls"):
+    with pytest.raises(SimulationError, match="near_law_code9.*does not rise through zero"):
         blockruns.near_law(corner(tmp_path), tmp_path, 9, 0.33)
 
 
-@pytest.mark.parametrize("offset", [450e-18, -450e-18])
-def test_near_law_raises_when_its_zero_lies_outside_the_span(tmp_path, fake_runs, offset):
-    # 12 ps of the slope either way, so no cycle's charge changes sign
-    fake_runs(law=lambda errors: 37.5e-6 * np.asarray(errors) + offset)
-    with pytest.raises(SimulationError, match="near_law_code9: the (charge is zero at|measured charge does not)"):
+@pytest.mark.parametrize("zero", [-7 * PS, 12 * PS])
+def test_near_law_raises_when_its_zero_lies_off_the_errors(tmp_path, fake_runs, zero):
+    fake_runs(law=lambda errors: 37.5e-6 * (np.asarray(errors) - zero))
+    with pytest.raises(SimulationError, match="near_law_code9.*do not reach 10 ps either side"):
         blockruns.near_law(corner(tmp_path), tmp_path, 9, 0.33)
 
 

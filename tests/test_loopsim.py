@@ -603,7 +603,7 @@ def test_model_trim_at_six_gigahertz():
     assert abs(corner.preset_level(trim.code) - trim.voltage) <= corner.vdd / 448 / 2
     assert trim.kvco == pytest.approx((curve[3] - curve[2]) / 0.05 if trim.voltage < 0.35
                                       else (curve[4] - curve[3]) / 0.05, rel=1e-9)
-    wanted = loopsim.LOOP_GAIN * 24 / trim.kvco
+    wanted = loopsim.INT_GAIN * 24 / trim.kvco
     assert abs(loopsim.PUMP_UNIT * (loopsim.PUMP_BASE + trim.icp) - wanted) <= loopsim.PUMP_UNIT / 2
 
 
@@ -640,8 +640,18 @@ def pump_for(kvco, target):
     return int(round(wanted / loopsim.PUMP_UNIT - loopsim.PUMP_BASE))
 
 
+def test_integer_mode_trims_to_its_own_loop_gain():
+    fractional = loopsim.band_trim(bent_corner(), 20, 6e9, True)
+    integer = loopsim.band_trim(bent_corner(), 20, 6e9, False)
+    assert (integer.voltage, integer.code, integer.kvco) == (fractional.voltage, fractional.code, fractional.kvco)
+    # 40 uA wanted, at code 10, against 46 uA at code 12 in fractional mode
+    assert integer.icp == 10 and fractional.icp == 12
+    model = loopsim.model_trim(loopsim.CornerData.load("typical"), 3, 0, False)
+    assert model.icp == loopsim.pump_code(model.kvco, 6e9, False) < loopsim.pump_code(model.kvco, 6e9, True)
+
+
 def test_band_trim_takes_both_segments_at_a_sample():
-    trim = loopsim.band_trim(bent_corner(), 20, 6e9)
+    trim = loopsim.band_trim(bent_corner(), 20, 6e9, True)
     assert trim.voltage == pytest.approx(0.35, abs=1e-12)
     assert trim.kvco == pytest.approx(1.5e9, rel=1e-9)
     assert trim.code == 128
@@ -653,15 +663,15 @@ def test_band_trim_takes_both_segments_at_a_sample():
     (6e9 + 0.03 * 1e9, 0.38, 1.0e9),        # inside the upper segment
 ])
 def test_band_trim_takes_the_segment_inside_it(target, voltage, kvco):
-    trim = loopsim.band_trim(bent_corner(), 20, target)
+    trim = loopsim.band_trim(bent_corner(), 20, target, True)
     assert trim.voltage == pytest.approx(voltage, abs=1e-9)
     assert trim.kvco == pytest.approx(kvco, rel=1e-9)
     assert trim.icp == pump_for(kvco, target)
 
 
 def test_band_trim_follows_the_bend_in_both_orders():
-    steep_below = loopsim.band_trim(bent_corner(2.0e9, 1.0e9), 20, 6e9 + 0.005 * 1e9)
-    steep_above = loopsim.band_trim(bent_corner(1.0e9, 2.0e9), 20, 6e9 + 0.005 * 2e9)
+    steep_below = loopsim.band_trim(bent_corner(2.0e9, 1.0e9), 20, 6e9 + 0.005 * 1e9, True)
+    steep_above = loopsim.band_trim(bent_corner(1.0e9, 2.0e9), 20, 6e9 + 0.005 * 2e9, True)
     assert steep_below.kvco == pytest.approx(1.25e9, rel=1e-9)
     assert steep_above.kvco == pytest.approx(1.75e9, rel=1e-9)
     assert steep_below.icp > steep_above.icp
@@ -669,17 +679,17 @@ def test_band_trim_follows_the_bend_in_both_orders():
 
 def test_band_trim_off_the_curve_or_on_a_missing_band():
     corner = bent_corner()
-    assert loopsim.band_trim(corner, 20, 5.0e9) is None
-    assert loopsim.band_trim(corner, 20, 6.3e9) is None
+    assert loopsim.band_trim(corner, 20, 5.0e9, True) is None
+    assert loopsim.band_trim(corner, 20, 6.3e9, False) is None
     with pytest.raises(loopsim.MissingBand):
-        loopsim.band_trim(bent_corner(missing=True), 20, 6e9)
+        loopsim.band_trim(bent_corner(missing=True), 20, 6e9, True)
 
 
 def test_band_trim_keeps_model_trims_preset_code():
     corner = loopsim.CornerData.load("slow")
     for integer, fraction in ((0, 1), (1, 40), (3, 0), (4, 63)):
         trim = loopsim.model_trim(corner, integer, fraction, True)
-        judged = loopsim.band_trim(corner, trim.band, trim.target)
+        judged = loopsim.band_trim(corner, trim.band, trim.target, True)
         assert (judged.code, judged.voltage) == (trim.code, trim.voltage)
 
 

@@ -52,9 +52,9 @@ def model_choice(corner, band, integer, fraction, fractional):
     band with the same equations.
     """
     trim = loopsim.model_trim(corner, integer, fraction, fractional)
-    if loopsim.band_trim(corner, trim.band, trim.target).code != trim.code:
+    if loopsim.band_trim(corner, trim.band, trim.target, fractional).code != trim.code:
         raise RuntimeError("band_trim no longer follows loopsim.model_trim's preset code")
-    judged = loopsim.band_trim(corner, band, trim.target)
+    judged = loopsim.band_trim(corner, band, trim.target, fractional)
     return None if judged is None else (judged.icp, judged.code)
 
 
