@@ -28,7 +28,7 @@ and so the loop bandwidth, at its nominal value in every band.
 Each figure below names the run that made it and its kind. Every run is an ngspice
 simulation of the schematics (pre-layout), a schematic transistor run unless the row says
 otherwise. The figures come from the whole sign-off run (`signoff run
-signoff/demtic.toml`, through `.ci/run` on a clean clone of 3e08791 with an empty HOME and a
+signoff/demtic.toml`, through `.ci/run` on a clean clone of f71d84e with an empty HOME and a
 fresh temporary folder, section 7), in which every bench simulated its own decks.
 The table gives each measured row against the specification's limit.
 
@@ -44,24 +44,26 @@ The table gives each measured row against the specification's limit.
 | Divider top (GHz) | at least 7.69 | 20.95 | 15.61 | 22.14 or more | `div`, transistor |
 | Divider headroom (%) | at least 0 | 109.3 | 109.5 | 71.7 or more | `div`, transistor |
 | Least bandwidth (MHz) | at least 2 | 2.697 | 2.901 | 2.550 | `model`, model from block runs, the logic's codes for 320 channels |
-| Greatest bandwidth (MHz) | at most 4 | 3.928 | 3.648 | 3.484 | `model`, as above |
+| Greatest bandwidth (MHz) | at most 4 | 3.709 | 3.706 | 3.484 | `model`, as above |
 | Peaking (dB) | at most 1.5 | 0.858 | 0.685 | 1.136 | `model`, as above |
-| Integer jitter, 10 kHz to 100 MHz (ps) | at most 5 | 1.380 | 1.739 | 1.120 | `model`, estimate from simulated noise |
+| Integer jitter, 10 kHz to 100 MHz (ps) | at most 5 | 1.366 | 1.744 | 1.123 | `model`, estimate from simulated noise |
 | Fractional jitter (ps), stretch | at most 12 | 2.651 | 2.788 | 2.627 | `model`, estimate from simulated noise with the offset's, 315 channels |
 | Fractional spur, F = 1 to 63 (dBc) | at most -35 | -44.15 | -36.14 | -41.81 | `model`, the charge law measured with `frac` high and the RTL's sequence |
 | Lock from reset (us) | at most 10 | 7.448 | 7.508 | 7.576 | `model`, the RTL around the time-domain loop model |
-| Model against transistors, frequency step (%) | at most 20 | 3.35 | 4.41 | 1.70 | `step`, settling run against the phase-domain model |
+| Model against transistors, frequency step (%) | at most 20 | 3.10 | 4.48 | 1.74 | `step`, settling run against the phase-domain model |
 | Preset error at release (mV) | at most 5 | 0.00 | 0.01 | 0.00 | `loop`, settling run |
-| 6.0 GHz settling (ns) | at most 2000 | 682.2 | 306.9 | 887.8 | `loop`, settling run |
+| 6.0 GHz settling (ns) | at most 2000 | 737.1 | 330.9 | 916.9 | `loop`, settling run |
 | 5.3125 GHz settling (ns) | at most 2000 | 1006.6 | | | `fractional`, settling run from 0.5 ns off the offset's lock point |
 | Ten cycles at 6.0 GHz, errors | 0 | 0 | 0 | 0 | `cycles`, transistor, modulator in `d_cosim` |
 | Ten cycles at 5.3125 GHz, errors | 0 | 0 | | | `cycles`, transistor, modulator in `d_cosim` |
-| Reference spur at 6.0 GHz (dBc) | at most -35 | -86.7 | -100.9 | -98.9 | `cycles`, control ripple of the locked transistor run |
+| Reference spur at 6.0 GHz (dBc) | at most -35 | -87.4 | -101.2 | -97.5 | `cycles`, control ripple of the locked transistor run |
 | Power at 6.99 GHz (mW) | at most 12 | 2.27 | | | `power`, transistor, every period's count checked |
 | Logic bench, failed checks | 0 | 0 | | | `logic`, the RTL in Verilator around the time-domain loop model (model) |
 | Unknown outputs after reset | 0 | 0 | | | `logic`, Icarus reset test of the RTL |
 
-Every measured row of the table met its limit in that run.
+Every measured row of the table met its limit in that run. Lock time runs from the enable
+to the end of the last 64-cycle (256 ns) window whose mean output frequency lies more than
+0.5 MHz from the channel.
 
 The settling runs use a behavioural ring and divider chain fitted at the corner to the
 band in use and to the transistor dividers, with the PFD, pump, filter, bias and preset DAC
@@ -96,23 +98,27 @@ levels with every settle doubled and with the step halved, and the model bench d
 same on the grid of the lock voltages. A level that moves by over 0.05 % or a slope by
 over 2 % fails the bench. In the whole run of 3e08791 no checked level moved by more than
 0.037 % and no slope by more than 1.01 %, and the law's channel read the same KVCO on its
-two ring grids within 0.19 %. The pump's charge against phase error is measured over
--0.5 to +0.5 ns at the pump code and lock voltage of I = 1, F = 40, at a 2 ps step whose
-check points are rerun at 1 ps (halved once more where a law figure moves by 0.5 % or
-more). The integer channels take their loop gain from that law's slope within 40 ps of
-zero. A second law is run the same way with `frac` high, over 0.5 ns either side of the
-point where the offset's charge balances the up pulse's (estimated from the DC currents and
-taken to the law's 20 ps grid, +520 ps at every corner), and the fractional channels take
-their gain and the fractional spur from it. In the whole run of 7904ba5 no law figure
-moved by more than 0.22 % at the half step. The
+two ring grids within 0.19 %. A locked integer loop holds its phase error within a few
+picoseconds of the zero of the pump's charge against phase error, where the short pulses
+deliver more charge a picosecond than the DC current. Each integer channel therefore
+takes its loop gain from a charge law of its own, run at its pump code with the output
+held at its lock voltage from -10 to +15 ps in 5 ps steps, at a 1 ps step and again at
+0.5 ps (halved once more where the slope moves by 0.5 % or more). The gain is the
+least-squares slope of the points within 10 ps of that law's zero. The fractional channels
+take their gain and the fractional spur from a law with `frac` high at the pump code and
+lock voltage of I = 1, F = 40, measured over 0.5 ns either side of the point where the
+offset's charge balances the up pulse's (estimated from the DC currents and taken to the
+law's 20 ps grid, +520 ps at every corner), at a 2 ps step whose check points are rerun at
+1 ps. In the whole run of f71d84e no integer slope moved by more than 0.36 % and no figure
+of the fractional law by more than 0.13 % at the half step. The
 phase-domain model (`model/pll.py`) gives bandwidth, peaking, jitter and spur, and
 jitter and phase noise are estimates from simulated noise sensitivities and device noise.
 Lock from reset runs the logic's RTL around the time-domain loop model for five integer and
 four fractional channels, with the corner's own reset pulse and `near` window.
 
-The plots below were written by the benches: the tuning curves at typical (`vco`) and the
-phase noise by source at the worst integer channel at typical (`model`, an estimate), both
-from the whole run of 3e08791, and
+The plots below were written by the benches: the tuning curves at typical (`vco`, whole run
+of 3e08791), the phase noise by source at the worst integer channel at typical (`model`,
+an estimate, whole run of f71d84e), and
 the control voltage (top) and phase error (bottom, dotted lines at 0 and +-20 ps) of the
 6.0 GHz run at slow (`loop`). The settling plot is the `loop` bench's own PNG from an
 earlier `signoff sim signoff/demtic.toml loop --corner slow` on unsettled curves, a settling run with the behavioural
@@ -155,26 +161,29 @@ clocks, and a load on `near`), 301 transistors in all. The whole loop holds 483.
 
 The model rows take the band, pump and preset codes that the logic's own calibration
 picks for every channel, KVCO over 10 mV on each side of the lock voltage, and the pump's
-charge law at a converged step. The figures in this section come from the whole sign-off
-run of 3e08791 unless they name another run. The trim takes the ring's local gain from two
-512-cycle counts 32 codes (50 mV) apart, centred on the predicted lock code, and the
-greatest bandwidth is 3.928, 3.648 and 3.484 MHz at typical, slow and fast (`model`
-bench, limit 4 MHz). On a steep band the pair is centred by the secant between the first
-count and the band's count at code 128, because the nominal gain of the first prediction
-overshoots there by about twice.
+charge laws at a converged step. The figures in this section come from the whole sign-off
+run of f71d84e unless they name another run. The trim takes the ring's local gain from two
+512-cycle counts 32 codes (50 mV) apart, centred on the predicted lock code. It holds
+ICP KVCO / N at 2.5 uA GHz/V in integer mode and 2.875 uA GHz/V in fractional mode,
+because an integer channel's gain is the charge law's slope within 10 ps of its zero,
+1.10 to 1.21 times the DC current, against 0.94 to 0.99 times in fractional mode. The
+greatest bandwidth is 3.709, 3.706 and 3.484 MHz at typical, slow and fast (`model`
+bench, limit 4 MHz), at I = 4 and I = 1 integer and at I = 3, F = 57. On a steep band the
+pair is centred by the secant between the first count and the band's count at code 128,
+because the nominal gain of the first prediction overshoots there by about twice.
 The bench prints the trim's gain against KVCO for every channel. Its mean ratio is 0.987,
 0.997 and 0.988, with 99.1, 99.7 and 94.4 % of the 320 channels within 10 %, and the worst
-is 0.892, 1.101 and 0.834. The pump codes in use run 4 to 19, 5 to 25 and 3 to 16, at
-least three codes inside both ends of the range. The lock from reset grew to 7.45 to 7.58 us
-with the pair's 2 us counts, inside the 10 us limit. The worst fractional spur at slow is
--36.14 dBc, 1.1 dB inside its limit, where it was -42.69 dBc with the earlier codes.
+is 0.892, 1.101 and 0.834. The pump codes in use run 4 to 19, 5 to 25 and 2 to 16, at
+least two codes inside both ends of the range. The lock from reset is 7.45 to 7.58 us with
+the pair's 2 us counts, inside the 10 us limit. The worst fractional spur at slow is
+-36.14 dBc, 1.1 dB inside its limit.
 
 In fractional mode the pump sinks an eighth of its selected units (12.87, 12.78 and
 12.97 % at typical, slow and fast) for the whole cycle, so the loop locks with `fb` about
 0.52 ns late and the modulator's swing stays on the up side of the charge law. That law,
 measured with `frac` high around its zero at 505.7 to 529.3 ps, departs from a straight
 line by 0.16 to 0.31 % of its span over +-450 ps (whole run of 7904ba5), and the worst
-fractional spur is -44.15, -36.14 and -41.84 dBc (whole run of 3e08791). The offset's pulse train puts a reference tone of about
+fractional spur is -44.15, -36.14 and -41.81 dBc (whole run of f71d84e). The offset's pulse train puts a reference tone of about
 -60.3, -66.5 and -51.7 dBc on the output in fractional mode (whole run of 7904ba5) (a model estimate from the
 filter's AC run and the pump current). The datasheet (section 6) gives the offset's
 figures.
@@ -185,8 +194,8 @@ gate. Its replica stands 0.19, 2.71 and 0.56 mV off the output 152 ns after the 
 code 31 it still leaks 72.3 nA at slow (through the off unit switches at 105 C) against a
 goal of 50 nA.
 
-The settling runs (behavioural ring, the rest as transistors) hold within 20 ps in 306.9
-to 887.8 ns at 6.0 GHz and are set by the run's 0.5 ns start error, whose charge on C1
+The settling runs (behavioural ring, the rest as transistors) hold within 20 ps in 330.9
+to 916.9 ns at 6.0 GHz and are set by the run's 0.5 ns start error, whose charge on C1
 leaves the error overshooting before it decays over about 0.55 us. The 5.3125 GHz run
 starts 0.5 ns from the lock point that the offset sets and is judged from the mean error
 of its last 100 cycles, and held in 1006.6 ns at typical. The settling deck costs 0.86 s (typical) to 1.2 s (fast, 15 ps step) of CPU a
@@ -194,7 +203,7 @@ nanosecond alone, and more with every core busy.
 
 The step bench compares a 20 MHz ring frequency step on the locked 6.0 GHz settling deck
 with the phase-domain model, built from the bench's own AC run of the filter, charge-law
-slope at the lock voltage and KVCO. On the settled curves it reads 3.35, 4.41 and 1.70 %
+slope at the lock voltage and KVCO. On the settled curves it reads 3.10, 4.48 and 1.74 %
 at typical, slow and fast, where it read 17.23 % at typical on the unsettled ones. The
 behavioural ring of the settling runs is still fitted on 50 mV segments of the curve.
 
@@ -250,8 +259,8 @@ The table gives the folders of the repository.
 
 signoff starts up to one bench command a core (eight here), in the order of the
 specification's rows, not of the list in `signoff/demtic.toml`. In the last whole run it
-started `vco`, `cp` and `detector` first, `div` 1 to 7 minutes after signoff began, `model`
-8 to 12, `loop` 12 to 14, `cycles` 19 to 23, `fractional` 26, `step` 30 to 34 and `power`
+started `vco`, `cp` and `detector` first, `div` 1 to 8 minutes after signoff began, `model`
+8 to 12, `loop` 12 to 13, `cycles` 14 to 20, `fractional` 23, `step` 27 to 30 and `power`
 34 minutes after. Several benches run two to eight simulator processes of their own side by side. The
 project holds the total to the cores: every ngspice run and every Icarus run of the logic
 first takes one of eight lock files in the temporary folder (`sim/cores.py`), shared by
@@ -262,32 +271,31 @@ outside the project counted the ngspice processes every 10 s through the whole r
 811e270: 8 in 231 of 645 samples, 7 in 96, never more than 8, and never more than 8
 ngspice and Icarus processes together.
 
-The last whole run, of 3e08791 (`.ci/run` on a clean clone with an empty HOME and a fresh
-temporary folder, 8 cores, nothing else running), took 81.5 minutes (4887 s) and
-555 minutes of CPU, against the 60 that CI is held to (the specification aims at 30).
-pytest took under a minute, the benches' rows were judged 52 minutes after signoff began
-(3135 s, 24 of 29 rows met, the five flow rows open), and the planted faults took
-28 minutes (1656 s, all three caught). It ended `SIGNOFF OPEN` with exit 0 and pytest 1017
-passed. Every run in it simulated its own decks. The settled
-tuning runs cost about four times the old ones (990 to 1282 s of CPU for the `vco` bench
-against 304 to 343 s), and the `model` bench, whose 32-band sweep and lock-voltage grids
-they are, 2753 to 2972 s against about 2100 s, so the run is over 60 minutes. The model
-bench's logic calibration in Icarus (858 to 906 s of CPU a corner with every core busy)
-and the three reruns of the `model` bench for the planted filter fault hold it there. The
-table gives each bench's wall time, taken from its log files, and its CPU where the bench
-prints it.
+The last whole run, of f71d84e (`.ci/run` on a clean clone with an empty HOME and a fresh
+temporary folder, 8 cores, nothing else running), took 83.1 minutes (4988 s), against the
+60 that CI is held to (the specification aims at 30). Its total CPU was not measured.
+pytest took under a minute, the benches' rows were judged 51 minutes after signoff began
+(3082 s, 24 of 29 rows met, the five flow rows open), and the planted faults took
+30 minutes (1811 s, all three caught). It ended `SIGNOFF OPEN` with exit 0 and pytest 1034
+passed. Every run in it simulated its own decks. The `model` bench is the longest path,
+both among the benches and in the planted filter fault, which runs it three times. Its
+32-band tuning sweep, its lock-voltage grids, its logic calibration in Icarus (about 600 s
+of CPU a corner) and the five integer channels' charge laws (1050 to 1090 s of CPU a corner
+in `signoff sim` runs of the model bench at three corners side by side, where the one law
+they replace took about 200 s) hold the run over 60 minutes. The table gives each bench's
+wall time, taken from its log files, and its CPU where the bench prints it.
 
 | Bench | Typical | Slow | Fast | CPU, note |
 |-------|---------|------|------|-----------|
-| `vco` | 21 min | 14 min | 12 min | 990, 1282 and 1015 s |
-| `cp` | 7 min | 12 min | 8 min | 612, 623 and 1080 s |
+| `vco` | 12 min | 12 min | 20 min | 880, 1055 and 872 s |
+| `cp` | 7 min | 8 min | 9 min | 589, 565 and 995 s |
 | `detector` | 1 min | under 1 min | 1 min | |
-| `div` | 11 min | 17 min | 5 min | 259, 333 and 169 s |
-| `model` | 42 min | 35 min | 37 min | 2753, 2972 and 2940 s |
-| `loop` | 13 min | 9 min | 17 min | |
-| `fractional` | 16 min | | | |
-| `cycles` | 14 min | 8 min | 10 min | 23.3, 11.1 and 12.3 min |
-| `step` | 20 min | 16 min | 18 min | |
-| `power` | 13 min | | | 7.1 min |
-| `logic` | under 1 min | | | 34 s |
-| faults | | | | filter fault: `model` at typical and slow side by side, then fast (peaking 2.870 and 2.184 dB at the first two); PFD fault: `detector` three times (1.9 ns); logic fault: `logic` once (66 failures) |
+| `div` | 12 min | 9 min | 4 min | 232, 270 and 140 s |
+| `model` | 36 min | 41 min | 38 min | 3378, 3505 and 3433 s |
+| `loop` | 11 min | 7 min | 13 min | |
+| `fractional` | 15 min | | | |
+| `cycles` | 15 min | 9 min | 13 min | 20.0, 9.1 and 10.4 min |
+| `step` | 10 min | 15 min | 21 min | |
+| `power` | 6 min | | | 6.5 min |
+| `logic` | under 1 min | | | 33 s |
+| faults | | | | filter fault: `model` at typical and slow side by side, then fast (peaking 2.057, 2.922 and 1.492 dB, caught at typical and slow); PFD fault: `detector` three times (1.9 ns); logic fault: `logic` once (66 failures) |
