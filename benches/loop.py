@@ -733,9 +733,9 @@ def settling_run(corner, folder, loop, cycles=SETTLE_CYCLES):
           f"{(setting.start_level - setting.preset_level) * 1e3:+.1f} mV)")
     gap = setting.preset_level - setting.voltage
     print(f"setting: preset level {gap * 1e3:+.2f} mV from the lock voltage on the band's curve")
-    held = loopsim.LOOP_GAIN if loop.fraction != 0 else loopsim.INT_GAIN
+    aimed = loopsim.LOOP_GAIN if loop.fraction != 0 else loopsim.INT_GAIN
     print(f"setting: pump code {setting.pump} (measured {setting.current * 1e6:.1f} uA), "
-          f"ICP KVCO / N {setting.loop_gain * 1e6 / 1e9:.3f} uA GHz/V against the trim's {held * 1e6 / 1e9:.3f}")
+          f"ICP KVCO / N {setting.loop_gain * 1e6 / 1e9:.3f} uA GHz/V against the trim's {aimed * 1e6 / 1e9:.3f}")
 
     # In fractional mode the pump's offset holds the loop where the up
     # pulse's charge matches the offset's, and the run starts its phase

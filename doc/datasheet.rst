@@ -228,7 +228,7 @@ gain. The trim holds 2.875 uA GHz/V in fractional mode and 2.5 uA GHz/V in integ
 locked integer loop holds its phase error within a few picoseconds of the charge law's
 zero, where the pump delivers 1.10 to 1.21 times its DC current a picosecond, while the
 fractional loop works on the up side of the law at 0.94 to 0.99 times (``model`` bench at
-every corner, schematic transistor runs). On a steep band the nominal gain overshoots by about twice, so where the first code
+every corner in the whole sign-off run of f71d84e, schematic transistor runs). On a steep band the nominal gain overshoots by about twice, so where the first code
 lies 16 codes or more from code 128 and the two counts differ by 32 or more units of a
 128-cycle window, the lock code is predicted from the line through the first count and
 the band's count at code 128. Otherwise it comes from the first count with the nominal
@@ -330,8 +330,8 @@ cycles against a budget of 75. At 6.0 GHz the trim chose pump codes 9 (typical) 
 on the model's curves, and preset codes 157 and 126, one above the code for the lock
 voltage at typical and equal to it at slow.
 Around the tuning cases of the test suite the trim's pump code lies within one code of
-that choice for 284 of the 320 channels at typical and 259 at slow (``demtic_logic`` in
-Icarus around the model, every channel run to its release, by hand). At slow the DAC step
+that choice for 284 of the 320 channels at typical and 259 at slow (``demtic_logic`` of
+f71d84e in Icarus around the model, a model run of every channel to its release, by hand). At slow the DAC step
 is 1.484 mV, 5 % under the 1.5625 mV that the pump code's formula assumes, and 183 of the
 320 codes lie one or two above the choice there. The bench also switches a locked loop
 between integer and fractional mode in both directions without a restart, and restarts a

@@ -516,8 +516,8 @@ integer loop's gain (RC-8) in the same form as section 1.
        lock-time and band-move cases. In the whole sign-off run of 3e08791 the greatest
        bandwidth is 3.928, 3.648 and 3.484 MHz and the lock from reset 7.45 to 7.58 us.
    * - RC-8
-     - Integer channels reached 4.100 MHz at slow with the pump's gain near lock, 1.10 to
-       1.21 times its DC current.
+     - Integer channels reached 4.100 MHz at slow (``signoff sim`` of b334649) with the
+       pump's gain near lock, 1.09 to 1.19 times its DC current.
      - medium
      - The trim holds 2.5 uA GHz/V in integer mode.
-     - ``bandwidth_high``, ``model`` bench, each integer channel's own law.
+     - ``bandwidth_high``, ``model`` bench.

@@ -452,9 +452,10 @@ balance point as its fallback.
 
 **Pump gain above its DC current.** Within a few picoseconds of the charge law's zero the
 pump delivers 1.10 to 1.21 times its DC current a picosecond, more at low codes, and a
-locked integer loop works there. With each integer channel's gain taken from that slope,
-the greatest bandwidth read 4.100 MHz at slow (I = 3, F = 0, pump code 9, ``signoff sim``
-of ``model``), because the trim held ICP KVCO / N with the DC current. The trim now holds
+locked integer loop works there (``model`` bench, whole sign-off run of f71d84e). With each
+integer channel's gain taken from that slope, the greatest bandwidth read 4.100 MHz at slow
+(I = 3, F = 0, pump code 9, ``signoff sim`` of ``model`` on b334649), because the trim held
+ICP KVCO / N with the DC current. The trim now holds
 2.5 uA GHz/V in integer mode and 2.875 in fractional mode, where the loop sees 0.94 to 0.99
 times the DC current. The cause of the excess is not found; charge stored on the pump's
 source nodes and released into the output is the suspect.
@@ -467,6 +468,13 @@ model bench's law 2 ps (at 1 ps its figures moved by under 0.03 % at 0.5 ps). Bo
 their check points at half the step and fail when a law figure moves by 0.5 % or more. At
 fast the gain run's charge at -5 ps moved 0.85 % between 1 and 0.5 ps, so a law whose check
 fails is run once more at half its step and checked at a quarter.
+
+**Integer laws at a 2 ps step.** The integer channels' laws near lock first ran at a 2 ps
+step. At fast the slope within 10 ps moved by up to 1.97 % when the step was halved, and at
+typical one deck (pump code 7, 0.352 V) stopped on a step too small at an ``fb`` edge 10 ps
+after ``ref`` (``signoff sim`` of ``model`` on b334649). The laws now start at 1 ps at every
+corner, as the cp bench's gain run does, and in the whole sign-off run of f71d84e the slope
+moved by 0.36 % at most at 0.5 ps.
 
 **Charge law that depends on the cycle before.** At slow, code 10, 1 ps step, the charge
 at +5 ps read 0.2727 fC after a cycle at zero error, 0.2823 fC after one at -500 ps and

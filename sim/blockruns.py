@@ -746,23 +746,33 @@ def law_deck(corner, folder, name, code, errors, held, step, frac=False, centre=
     return errors, charges, cpu
 
 
+def halving(law, folder, name, step, refine=LAW_REFINE):
+    """(result, step) of law(folder, step), the step halved on each StepNotConverged.
+
+    Up to `refine` halvings are made, each try in a folder of its own, and
+    the last one's failure is raised."""
+    for attempt in range(refine + 1):
+        where = Path(folder) / f"step{step * 1e15:.0f}fs" if attempt else Path(folder)
+        try:
+            return law(where, step), step
+        except StepNotConverged as error:
+            if attempt == refine:
+                raise
+            print(f"{name}: {error}; the law runs again at a {step * 0.5e12:g} ps step", flush=True)
+            step /= 2
+
+
 def charge_law(corner, folder, name, code, errors, near, held=HELD_OUTPUT, step=LAW_STEP,
                figures=law_figures, refine=LAW_REFINE, frac=False, centre=0.0):
     """(errors, charges, shifts, cpu, step) of a charge law at a step that holds when halved.
 
     The law is run as checked_law runs it. Where a figure moves by
     HALF_STEP_LIMIT or more, the whole law is run again at the half step
-    and checked at a quarter, up to `refine` times, each try in a folder of
-    its own. The step returned is the one whose law is returned."""
-    for attempt in range(refine + 1):
-        where = Path(folder) / f"step{step * 1e15:.0f}fs" if attempt else Path(folder)
-        try:
-            return (*checked_law(corner, where, name, code, errors, near, held, step, figures, frac, centre), step)
-        except StepNotConverged as error:
-            if attempt == refine:
-                raise
-            print(f"{name}: {error}; the law runs again at a {step * 0.5e12:g} ps step", flush=True)
-            step /= 2
+    and checked at a quarter, up to `refine` times. The step returned is
+    the one whose law is returned."""
+    found, step = halving(lambda where, step: checked_law(corner, where, name, code, errors, near, held, step,
+                                                          figures, frac, centre), folder, name, step, refine)
+    return (*found, step)
 
 
 def checked_law(corner, folder, name, code, errors, near, held=HELD_OUTPUT, step=LAW_STEP,
@@ -882,8 +892,8 @@ def near_law(corner, folder, code, held, step=NEAR_STEP):
     runs = (f"{name}_a", f"{name}_half")
     order = np.argsort(NEAR_ERRORS)
     errors = np.asarray(NEAR_ERRORS)[order]
-    for attempt in range(LAW_REFINE + 1):
-        where = Path(folder) / f"step{step * 1e15:.0f}fs" if attempt else Path(folder)
+
+    def once(where, step):
         with ThreadPoolExecutor(LAW_PROCESSES) as pool:
             started = [pool.submit(law_deck, corner, where / run, run, code, NEAR_ERRORS, held, deck_step)
                        for run, deck_step in zip(runs, (step, step / 2))]
@@ -896,15 +906,11 @@ def near_law(corner, folder, code, held, step=NEAR_STEP):
             slopes = [near_slope(errors, values, zero) for values in (charges, half_charges)]
             shift = half_step_shifts({figure: (slopes[0], abs(slopes[0]))}, {figure: (slopes[1], abs(slopes[1]))},
                                      runs, [where / run / f"{run}.log" for run in runs])[figure][2]
-        except StepNotConverged as error:
-            if attempt == LAW_REFINE:
-                raise
-            print(f"{name}: {error}; the law runs again at a {step * 0.5e12:g} ps step", flush=True)
-            step /= 2
-            continue
         except MeasurementError as error:
             raise SimulationError(f"{name}, runs {runs[0]} and {runs[1]}: {error}; see {where}") from None
-        break
+        return charges, zero, slopes, shift, where
+
+    (charges, zero, slopes, shift, where), step = halving(once, folder, name, step)
     print(f"{name}: zero charge at {zero * 1e12:+.2f} ps, {figure} {slopes[0]:.6g} at {step * 1e12:g} ps, "
           f"{slopes[1]:.6g} at {step * 0.5e12:g} ps, moves {shift * 100:.3f} %", flush=True)
     if not np.isfinite(slopes[0]) or slopes[0] <= 0:

@@ -46,3 +46,16 @@ the ``model`` bench (model built from the corner's block runs, schematic transis
        (I 0, F 13, pump code 23), because the band's 16-cycle count does not resolve a
        16-code rise on a flat band, and a threshold of 64 units gave 4.078 MHz at
        typical (``signoff sim`` of ``model``). The secant now needs a rise of 32 units.
+   * - 4
+     - Each integer channel's gain taken from its own charge law, the slope within 10 ps
+       of the law's zero at its pump code and lock voltage, with the trim of attempt 3
+       (``signoff sim`` of ``model`` at slow on b334649).
+     - 4.100 MHz (slow, I 3, F 0, pump code 9).
+     - The locked integer loop sees 1.09 to 1.19 times the DC current there, and the
+       trim held ICP KVCO / N with the DC current.
+   * - 5
+     - The trim holds 2.5 uA GHz/V in integer mode and 2.875 in fractional mode (whole
+       sign-off run of f71d84e).
+     - 3.709 MHz (typical, I 4, F 0, pump code 5), 3.706 MHz (slow, I 1, F 0, pump code
+       11), 3.484 MHz (fast, I 3, F 57).
+     - Met at every corner, with 7 % margin at typical.

@@ -280,9 +280,9 @@ pytest took under a minute, the benches' rows were judged 51 minutes after signo
 passed. Every run in it simulated its own decks. The `model` bench is the longest path,
 both among the benches and in the planted filter fault, which runs it three times. Its
 32-band tuning sweep, its lock-voltage grids, its logic calibration in Icarus (about 600 s
-of CPU a corner) and the five integer channels' charge laws (1050 to 1090 s of CPU a corner
-in `signoff sim` runs of the model bench at three corners side by side, where the one law
-they replace took about 200 s) hold the run over 60 minutes. The table gives each bench's
+of CPU a corner) and the five integer channels' charge laws (1017 to 1045 s of CPU a
+corner, against 190 to 236 s for the fractional law, which has the form of the one
+integer law they replace) hold the run over 60 minutes. The table gives each bench's
 wall time, taken from its log files, and its CPU where the bench prints it.
 
 | Bench | Typical | Slow | Fast | CPU, note |
