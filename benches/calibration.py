@@ -3,7 +3,7 @@
 # ============================================================================
 
 # The closed-loop benches take their codes from the RTL, not from a script:
-# demtic_logic runs in Icarus through cocotb (tests/logic/calibration.py)
+# demtic_logic runs in Verilator through cocotb (tests/logic/calibration.py)
 # around the time-domain loop model, and the model's ring and preset DAC are
 # the ones measured at the bench's corner. The model asks for a band's curve
 # only when the logic applies that band, so the curves are measured as the
@@ -26,14 +26,14 @@ from sim import cores, tuning
 
 from benches import logic
 
-SIMULATOR   = "icarus"
+SIMULATOR   = "verilator"
 MODULE      = "calibration"
 SEED        = 1
 LIMIT       = 3000         # reference cycles from the enable, the logic bench's lock limit
 MOST_BANDS  = 12           # band sweeps before the calibration is given up
 CURVE_VOLTS = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
 STATES      = ("off", "bias", "search", "trim", "preset", "locking", "locked", "failed")
-PROCESSES   = 8            # Icarus runs side by side for a list of channels
+PROCESSES   = 8            # logic runs side by side for a list of channels
 
 
 class CalibrationError(RuntimeError):
@@ -67,12 +67,24 @@ def header_param(corner, name):
 
 
 @dataclass(frozen=True)
+class Leg:
+    """The codes held after a switch of mode without a restart, once locked on the new channel."""
+    fractional: bool
+    band:       int
+    icp:        int
+    code:       int
+    locked:     int        # reference cycles from the switch, or None if it never settled
+    restarted:  bool       # the sequence left the locking states after the switch
+
+
+@dataclass(frozen=True)
 class Codes:
     band:     int
     icp:      int
     code:     int
     released: int          # reference cycles from the enable to the release
     gain:     float        # Hz/V, the ring's gain between the trim's pair of codes
+    legs:     tuple = ()   # Leg of each switch from the locked loop, in turn
 
 
 def corner_spec(corner, curves, levels, detector=None):
@@ -99,30 +111,38 @@ def spec_of(corner, loop, curves, levels, after=0, history=False, detector=None)
                 after=after, history=history)
 
 
-def checked_channel(integer, fraction, fractional):
-    """(I, F, fractional) of a channel of the specification, else CalibrationError."""
+def checked_channel(integer, fraction, fractional, source=False):
+    """(I, F, fractional) of a channel of the specification, else CalibrationError.
+
+    A `source` of mode switches may also be fractional mode at F = 0."""
     try:
         loopsim.target_frequency(integer, fraction, fractional)
     except ValueError as error:
         raise CalibrationError(f"channel I {integer!r}, F {fraction!r}: {error}") from None
     if not fractional and fraction != 0:
         raise CalibrationError(f"channel I {integer}, F {fraction}: integer mode takes F = 0 only")
-    if fractional and fraction == 0:
+    if fractional and fraction == 0 and not source:
         raise CalibrationError(f"channel I {integer}, F 0: fractional mode takes F = 1 to 63")
     return int(integer), int(fraction), bool(fractional)
 
 
 class LogicRun:
-    """One Icarus build of demtic_logic, run once for each set of measured curves."""
+    """One Verilator build of the logic's testbench, run once for each set of measured curves.
 
-    def __init__(self, folder):
+    Given `built`, an earlier LogicRun, its build serves and its runs go to `folder`."""
+
+    def __init__(self, folder, built=None):
         from cocotb_tools import runner as cocotb_runner
         self.folder = Path(folder)
-        self.build  = self.folder / "icarus"
+        if built is not None:
+            self.build, self.runner = built.build, copy.copy(built.runner)
+            return
+        cocotb_runner.MAX_PARALLEL_BUILD_JOBS = 1
+        self.build  = self.folder / SIMULATOR
         self.runner = cocotb_runner.get_runner(SIMULATOR)
-        self.runner.build(sources=logic.makefile_sources(), hdl_toplevel=logic.TOP,
-                          build_dir=self.build, parameters=logic.PARAMETERS,
-                          timescale=("1ps", "1ps"), always=True,
+        self.runner.build(sources=logic.testbench_sources(), hdl_toplevel=logic.TESTBENCH,
+                          build_dir=self.build, build_args=logic.BUILD_ARGS,
+                          parameters=logic.PARAMETERS, timescale=("1ps", "1ps"), always=True,
                           log_file=self.folder / "build.log")
         for path in (str(logic.CASES), str(logic.ROOT)):
             if path not in sys.path:
@@ -139,8 +159,9 @@ class LogicRun:
         paths = {"CALIBRATION_SPEC": str(run / "spec.json"), "CALIBRATION_RESULT": str(result)}
         try:
             with cores.core():
-                runner.test(test_module=MODULE, hdl_toplevel=logic.TOP, build_dir=self.build,
+                runner.test(test_module=MODULE, hdl_toplevel=logic.TESTBENCH, build_dir=self.build,
                             test_dir=run, results_xml=str(report), seed=SEED, extra_env=paths,
+                            plusargs=logic.PLUSARGS,
                             log_file=run / "run.log")
         except SystemExit as stop:
             raise CalibrationError(f"the logic run stopped with {stop.code}; see {run / 'run.log'}") from None
@@ -224,16 +245,32 @@ def lock_record(corner, loop, folder, curves, levels, after, run, detector=None,
     return result
 
 
-def channel_codes(corner, channels, curves, levels, run, detector=None, processes=PROCESSES):
+def checked_legs(item, modes):
+    modes = tuple(modes)
+    if not modes or any(not isinstance(mode, bool) for mode in modes):
+        raise CalibrationError(f"I {item[0]}, F {item[1]}: switches must be a list of modes, got {modes!r}")
+    if any(earlier == later for earlier, later in zip((item[2],) + modes, modes)):
+        raise CalibrationError(f"I {item[0]}, F {item[1]}: every switch must change the mode, got {modes!r}")
+    return modes
+
+
+def channel_codes(corner, channels, curves, levels, run, detector=None, processes=PROCESSES, legs=None):
     """{(I, F, fractional): Codes} that the logic picks for every channel, each run to its release.
 
-    `curves` must hold every band; the channels are shared out among
-    `processes` Icarus runs of the one build in `run`."""
-    channels = [checked_channel(*item) for item in channels]
+    `legs` maps a channel to the modes that its run then switches to in turn
+    without a restart, from LOCKED, each leg run until it has settled locked.
+    Fractional mode at F = 0 is taken only as such a source. `curves` must
+    hold every band; the channels are shared out among `processes` logic runs
+    of the one build in `run`."""
+    legs = dict(legs or {})
+    channels = [checked_channel(*item, source=tuple(item) in legs) for item in channels]
+    legs = {item: checked_legs(item, modes) for item, modes in legs.items()}
     if not channels:
         raise CalibrationError("no channel to calibrate")
     if len(set(channels)) != len(channels):
         raise CalibrationError("a channel is listed twice")
+    if set(legs) - set(channels):
+        raise CalibrationError("switches are given for a channel that is not listed")
     if not 1 <= processes <= PROCESSES:
         raise ValueError(f"processes must be 1 to {PROCESSES}")
     base = dict(corner_spec(corner, curves, levels, detector), limit=LIMIT, after=0,
@@ -242,7 +279,8 @@ def channel_codes(corner, channels, curves, levels, run, detector=None, processe
 
     def one(index):
         name = f"codes{index}"
-        spec = dict(base, channels=[list(item) for item in shares[index]])
+        spec = dict(base, channels=[list(item) + ([list(legs[item])] if item in legs else [])
+                                    for item in shares[index]])
         # each thread takes its own copy, because a runner keeps its test's settings
         return name, run(spec, name, copy.copy(run.runner))
 
@@ -275,5 +313,36 @@ def channel_codes(corner, channels, curves, levels, run, detector=None, processe
                 raise CalibrationError(f"{name}: {label} gave band {band}, pump code {icp}, preset "
                                        f"code {code}, outside the curves or the code ranges; see {log}")
             gain = checked_gain(result.get("gain"), f"{name}: {label}", log)
-            found[item] = Codes(band, icp, code, released, gain)
+            found[item] = Codes(band, icp, code, released, gain,
+                                checked_leg_results(result, legs.get(item, ()), curves, f"{name}: {label}", log))
     return found
+
+
+def checked_leg_results(result, modes, curves, label, log):
+    """The Leg of each switch that the run made; a run that never locked made none."""
+    taken = result.get("legs")
+    if not modes and not taken:
+        return ()
+    if not isinstance(taken, list):
+        raise CalibrationError(f"{label}: no list of switches in the result; see {log}")
+    if result.get("locked") is None:
+        if taken:
+            raise CalibrationError(f"{label}: switches from a loop that never locked; see {log}")
+        return ()
+    if len(taken) != len(modes):
+        raise CalibrationError(f"{label}: {len(taken)} switches of {len(modes)}; see {log}")
+    found = []
+    for mode, leg in zip(modes, taken):
+        codes = [leg.get(key) for key in ("band", "icp", "code")]
+        locked = leg.get("locked")
+        if (leg.get("fractional") is not mode or any(not isinstance(value, int) or isinstance(value, bool)
+                                                     for value in codes)
+                or not (locked is None or (isinstance(locked, int) and not isinstance(locked, bool)))
+                or not isinstance(leg.get("restarted"), bool)):
+            raise CalibrationError(f"{label}: unreadable switch {leg!r}; see {log}")
+        band, icp, code = codes
+        if not (band in curves and 0 <= icp < loopsim.PUMP_CODES and 0 <= code < loopsim.CODES):
+            raise CalibrationError(f"{label}: a switch left band {band}, pump code {icp}, preset code "
+                                   f"{code}, outside the curves or the code ranges; see {log}")
+        found.append(Leg(mode, band, icp, code, locked, leg["restarted"]))
+    return tuple(found)

@@ -16,11 +16,9 @@ SEEDS        = range(1, 31)
 GAIN_CODE    = 10
 PHASES_PS    = (-50, -20, -10, -5, -3, 0, 3, 5, 10, 20, 50)
 NEAR         = 5e-12      # s, the slope near zero is taken within this
-GAIN_STEP    = 1e-12      # s, maximum step of the gain runs, checked at half
-
-# At fast the check at 0.5 ps moved the gain by 0.85 % in every whole run so
-# far, so the law was run a second time at 0.5 ps; it starts there instead.
-CORNER_GAIN_STEP = {"fast": 0.5e-12}
+# s, time marks of the gain runs (sim.blockruns.time_marks), checked at half;
+# at 2.5 ps the charge at -5 ps moved by 0.61 % (slow) and 0.82 % (typical)
+GAIN_STEP    = 1.25e-12
 SEED_PROCESSES = 2        # seeds run side by side, each taking a core
 
 
@@ -81,10 +79,9 @@ def gain_near_zero(corner, folder):
     charge law is run, at a step checked by halving it on -50, -5, 0, +5
     and +50 ps, and halved once more where that check fails."""
     phases = [ps * 1e-12 for ps in PHASES_PS]
-    first = CORNER_GAIN_STEP.get(corner.name, GAIN_STEP)
     errors, charges, _, cpu, step = blockruns.charge_law(corner, folder, "gain", GAIN_CODE, phases, NEAR,
-                                                         pump.MIDDLE, first, figures=gain_figures)
-    print(f"gain runs at a {step * 1e12:g} ps step, checked at {step * 0.5e12:g} ps")
+                                                         pump.MIDDLE, GAIN_STEP, figures=gain_figures)
+    print(f"gain runs at {step * 1e12:g} ps time marks, checked at {step * 0.5e12:g} ps")
     for phase, amount in zip(errors, charges):
         print(f"phase {phase * 1e12:+6.1f} ps   charge {amount * 1e15:+9.4f} fC")
     return charge.gain_near_zero_pct(errors, charges), sum(cpu.values())

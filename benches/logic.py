@@ -17,13 +17,14 @@ RTL     = ROOT / "rtl"
 CASES   = ROOT / "tests" / "logic"
 FOLDER  = ROOT / "build" / "logic"
 TOP     = "demtic_logic"
+TESTBENCH = "demtic_tb"       # demtic_logic with the driver's div2_q edge generator
 MODULE  = "logic_cases"
 SEED    = 1
 
 TOOLS   = ("verilator", "make", "iverilog", "vvp")
 
 # x-randomised start as in the modulator's testbench build, with a fixed seed
-BUILD_ARGS = ["-j", "1", "--x-assign", "unique", "--x-initial", "unique", "--x-initial-edge"]
+BUILD_ARGS = ["-j", "1", "--x-assign", "unique", "--x-initial", "unique", "--x-initial-edge", "--timing"]
 PLUSARGS   = [f"+verilator+seed+{SEED}", "+verilator+rand+reset+2"]
 
 # fractional lock thresholds from the model's locked runs
@@ -82,6 +83,11 @@ def makefile_sources(makefile=None):
     raise BenchError(f"no variable in {makefile} lists {TOP}.sv")
 
 
+def testbench_sources(makefile=None):
+    """The logic's files and the testbench around it, which the cocotb cases drive."""
+    return makefile_sources(makefile) + [CASES / f"{TESTBENCH}.sv"]
+
+
 # ----------------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------------
@@ -94,7 +100,7 @@ def simulate(results, report):
     runner = cocotb_runner.get_runner("verilator")
     build = FOLDER / "verilator"
     build.mkdir(parents=True, exist_ok=True)
-    runner.build(sources=makefile_sources(), hdl_toplevel=TOP, build_dir=build,
+    runner.build(sources=testbench_sources(), hdl_toplevel=TESTBENCH, build_dir=build,
                  build_args=BUILD_ARGS, parameters=PARAMETERS, timescale=("1ps", "1ps"),
                  always=True, log_file=FOLDER / "build.log")
 
@@ -103,7 +109,7 @@ def simulate(results, report):
         if path not in sys.path:
             sys.path.insert(0, path)
     os.environ["LOGIC_RESULTS"] = str(results)
-    runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=build, test_dir=FOLDER,
+    runner.test(test_module=MODULE, hdl_toplevel=TESTBENCH, build_dir=build, test_dir=FOLDER,
                 results_xml=str(report), seed=SEED, plusargs=PLUSARGS,
                 log_file=FOLDER / "cases.log")
 

@@ -45,7 +45,7 @@ GRID_STEP   = 10e-3                            # V, ring runs near the lock volt
 GRID_MARGIN = 20e-3                            # V, beyond the span of a band's lock voltages
 GAIN_STEP   = 10e-3                            # V, KVCO from the frequencies this far either side
 RING_OFFSETS = (0.0, 1e-3, -1e-3, 2e-3, -2e-3)    # V, from the lock voltage, taken in turn
-RING_RUNS   = 3                                # ring-noise runs side by side
+RING_RUNS   = 2                                # ring-noise runs side by side
 LOCK_RUNS   = 4                                # lock records side by side
 
 RING_CHANNEL = Channel("int", "6.0 GHz integer", 3, 0)
@@ -81,6 +81,43 @@ def every_channel():
             yield integer, fraction, True
 
 
+# The runs of fractional mode at F = 0 and of every eighth fractional
+# channel, once locked, switch to integer mode, and those channels' runs then
+# switch back, without a restart. Each switch runs the whole sequence again,
+# and the switches of all 315 fractional channels held the bench past its
+# time limit. A switched entry's key is the channel entered and the one left.
+SWITCH_FRACTIONS = (8, 16, 24, 32, 40, 48, 56, 63)
+
+
+def switch_sources():
+    """{source channel: modes switched to in turn}."""
+    sources = {}
+    for integer in range(5):
+        sources[(integer, 0, True)] = (False,)
+        for fraction in SWITCH_FRACTIONS:
+            sources[(integer, fraction, True)] = (False, True)
+    return sources
+
+
+def switch_keys(source, modes):
+    """Key of each leg: (I, F, mode) entered, then (F, mode) of the channel left."""
+    integer, fraction, fractional = source
+    keys, left = [], (fraction, fractional)
+    for mode in modes:
+        entered = (integer, fraction if mode else 0, mode)
+        keys.append(entered + left)
+        left = entered[1:]
+    return keys
+
+
+def entry_name(key):
+    integer, fraction, fractional = key[:3]
+    name = f"I {integer} F {fraction}{'' if fractional else ' integer'}"
+    if len(key) == 3:
+        return name
+    return f"{name} switched from {'F ' + str(key[3]) if key[4] else 'integer mode'}"
+
+
 @dataclass(frozen=True)
 class Point:
     integer:  int
@@ -91,10 +128,11 @@ class Point:
     target:   float              # Hz
     voltage:  float              # V, lock voltage on the band's 10 mV grid
     kvco:     float              # Hz/V, over GAIN_STEP either side
+    key:      tuple = None       # a switched entry's key, None for a channel started in its mode
 
     @property
     def name(self):
-        return f"I {self.integer} F {self.fraction}"
+        return f"I {self.integer} F {self.fraction}" if self.key is None else entry_name(self.key)
 
     def line(self):
         return (f"{self.name} (band {self.band}, pump code {self.icp}, preset code {self.code}, "
@@ -148,11 +186,14 @@ def grid_repeat(first, second):
 
 
 def lock_points(corner, folder, data, codes, logs):
-    """Point of every channel: the logic's codes, and the lock voltage and KVCO on 10 mV ring runs."""
+    """Point of every channel: the logic's codes, and the lock voltage and KVCO on 10 mV ring runs.
+
+    A key is a channel (I, F, fractional) or a switched entry's key, whose
+    first three terms are the channel entered."""
     coarse, wanted = {}, {}
     for item, chosen in codes.items():
-        target = loopsim.target_frequency(*item)
-        where = f"I {item[0]} F {item[1]}, logic run {logs[item]}"
+        target = loopsim.target_frequency(*item[:3])
+        where = f"{entry_name(item)}, logic run {logs[item]}"
         coarse[item] = coarse_voltage(data, chosen.band, target, where)
         wanted.setdefault(chosen.band, []).append(coarse[item])
     levels = {band: grid_levels(voltages) for band, voltages in sorted(wanted.items())}
@@ -160,13 +201,38 @@ def lock_points(corner, folder, data, codes, logs):
     points = {}
     for item, chosen in codes.items():
         curve = curves[chosen.band]
-        target = loopsim.target_frequency(*item)
+        target = loopsim.target_frequency(*item[:3])
         try:
             voltage, kvco = lock_point(curve.volts, curve.hertz, target)
         except MeasurementError as error:
-            raise BenchError(f"I {item[0]} F {item[1]} on band {chosen.band}: {error}; see {folder}") from None
-        points[item] = Point(item[0], item[1], chosen.band, chosen.icp, chosen.code, target, voltage, kvco)
+            raise BenchError(f"{entry_name(item)} on band {chosen.band}: {error}; see {folder}") from None
+        points[item] = Point(item[0], item[1], chosen.band, chosen.icp, chosen.code, target, voltage, kvco,
+                             None if len(item) == 3 else item)
     return points, levels, curves
+
+
+def switched_entries(data, codes, logs, limit):
+    """({key: Leg} of the switches that settled locked in the control window, [misses])."""
+    entries, misses = {}, []
+    for source, modes in switch_sources().items():
+        keys = switch_keys(source, modes)
+        legs = codes[source].legs
+        if not legs:
+            misses.append(f"{entry_name(source)}: never locked, so no switch was made; see {logs[source]}")
+            continue
+        for key, leg in zip(keys, legs):
+            held = f"band {leg.band}, pump code {leg.icp}, preset code {leg.code}"
+            if leg.locked is None:
+                misses.append(f"{entry_name(key)}: not settled within {limit} cycles of the switch, "
+                              f"holding {held}; see {logs[source]}")
+                continue
+            try:
+                coarse_voltage(data, leg.band, loopsim.target_frequency(*key[:3]), entry_name(key))
+            except BenchError as error:
+                misses.append(f"{error}; see {logs[source]}")
+                continue
+            entries[key] = leg
+    return entries, misses
 
 
 # The ring-noise run can still refuse a control voltage (its kick-linearity
@@ -226,18 +292,58 @@ def trim_gain_line(points, gains):
             f"mean {mean:.3f}, {share * 100:.1f} % of {len(ratios)} channels within 10 %")
 
 
-def near_gains(corner, folder, points):
-    """{integer channel: near_law at its pump code and lock voltage}, the laws side by side."""
-    items = sorted(item for item in points if not item[2])
+# A switched integer entry at the lock voltage of the channel started in
+# integer mode takes that channel's law, scaled by the DC currents of the two
+# codes, as every fractional channel takes the one fractional law. Entries
+# of another lock voltage differ only in their pump code, and the bandwidth
+# rises with the law's slope, which rises with the code, while the peaking is
+# least between the ends, so their laws run at the least and greatest code
+# of each lock voltage only.
+def law_plan(points):
+    """({(pump code, lock voltage): first key}, [switched integer keys left between them],
+    {switched integer key: started channel whose law it scales})."""
+    items = sorted((item for item in points if not item[2]), key=lambda item: (len(item), item))
     if not items:
         raise BenchError("no integer channel to take a law near lock from")
+    started = {points[item].voltage: item for item in items if len(item) == 3}
+    groups, scaled = {}, {}
+    for item in items:
+        if len(item) > 3 and points[item].voltage in started:
+            scaled[item] = started[points[item].voltage]
+        elif len(item) > 3:
+            groups.setdefault(points[item].voltage, []).append(points[item].icp)
+    ends = {(min(codes), voltage) for voltage, codes in groups.items()}
+    ends |= {(max(codes), voltage) for voltage, codes in groups.items()}
+    laws, between = {}, []
+    for item in items:
+        if item in scaled:
+            continue
+        law = (points[item].icp, points[item].voltage)
+        if len(item) == 3 or law in ends or law in laws:
+            laws.setdefault(law, item)
+        else:
+            between.append(item)
+    return laws, between, scaled
+
+
+def near_gains(corner, folder, points):
+    """{integer key: near_law at its pump code and lock voltage}, the laws side by side.
+
+    Keys with the same pump code and lock voltage share one law, named by
+    the first of them; switched keys that law_plan leaves between or scales are left out."""
+    laws, _, scaled = law_plan(points)
+    items = [item for item in points if not item[2] and item not in scaled
+             and (points[item].icp, points[item].voltage) in laws]
 
     def one(item):
         point = points[item]
-        return blockruns.near_law(corner, Path(folder) / f"i{point.integer}", point.icp, point.voltage)
+        name = f"i{point.integer}" if len(item) == 3 else f"i{point.integer}_band{point.band}_code{point.icp}"
+        return blockruns.near_law(corner, Path(folder) / name, point.icp, point.voltage)
 
-    with ThreadPoolExecutor(max_workers=len(items)) as pool:
-        return dict(zip(items, pool.map(one, items)))
+    firsts = list(laws.values())
+    with ThreadPoolExecutor(max_workers=len(firsts)) as pool:
+        found = dict(zip(firsts, pool.map(one, firsts)))
+    return {item: found[laws[(points[item].icp, points[item].voltage)]] for item in items}
 
 
 def lock_time(record, target):
@@ -276,41 +382,36 @@ def plot(freq, noise, label, path):
 # Bench
 # ----------------------------------------------------------------------------
 
-def measure(corner, folder):
-    """Every block run that the model takes, at this corner."""
-    runs = {}
-    started = seconds()
+def block_runs(corner, folder):
+    """The block runs that need no tuning curve, one after another."""
+    runs = {"dac": np.asarray(dac.dac_levels(corner, folder / "dac"), dtype=float),
+            "filter": blockruns.filter_transfer(corner, folder / "filter"),
+            "reset": blockruns.reset_pulse(corner, folder / "reset")}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        windows = [pool.submit(near_window.near_window, corner, folder / name, frac=frac)
+                   for name, frac in (("near", False), ("near_frac", True))]
+        runs["near"], runs["near_frac"] = [window.result() for window in windows]
+    runs["pumps"] = blockruns.pump_table(corner, folder / "pump")
+    runs["offsets"] = pump.offset_currents(corner, folder / "offset", OFFSET_CODES)
+    runs["noise"] = blockruns.pump_noise(corner, folder / "pump_noise", NOISE_CODE)
+    runs["offset_noise"] = blockruns.pump_noise(corner, folder / "offset_noise", NOISE_CODE, offset=True)
+    return runs
 
-    def lap(name):
-        nonlocal started
-        now = seconds()
-        print(f"cpu: {name} {now - started:.0f} s")
-        started = now
+
+def measure(corner, folder):
+    """Every block run that the model takes, at this corner, the tuning sweep beside the others."""
+    started = seconds()
 
     # The vco bench checks the convergence of this same sweep at every corner,
     # so it is checked here only on the lock voltages' grid
-    curves = tuning.sweep(corner, {band: list(LEVELS) for band in range(tuning.BANDS)},
-                          folder / "tuning", check=0)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        others = pool.submit(block_runs, corner, folder)
+        curves = tuning.sweep(corner, {band: list(LEVELS) for band in range(tuning.BANDS)},
+                              folder / "tuning", check=0)
+        runs = others.result()
     runs["curves"] = {band: curve.hertz[:len(LEVELS)] for band, curve in curves.items()}
-    lap("tuning curves of 32 bands")
-    runs["dac"] = np.asarray(dac.dac_levels(corner, folder / "dac"), dtype=float)
-    lap("DAC levels")
-    runs["filter"] = blockruns.filter_transfer(corner, folder / "filter")
-    lap("filter AC run")
-    runs["reset"] = blockruns.reset_pulse(corner, folder / "reset")
-    lap("PFD reset pulse")
-    runs["near"] = near_window.near_window(corner, folder / "near")
-    lap("PFD near window")
-    runs["near_frac"] = near_window.near_window(corner, folder / "near_frac", frac=True)
-    lap("PFD near window with frac high")
-    runs["pumps"] = blockruns.pump_table(corner, folder / "pump")
-    lap("pump currents of 32 codes")
-    runs["offsets"] = pump.offset_currents(corner, folder / "offset", OFFSET_CODES)
-    lap("fractional-mode offset currents")
-    runs["noise"] = blockruns.pump_noise(corner, folder / "pump_noise", NOISE_CODE)
-    lap(f"pump noise at code {NOISE_CODE}")
-    runs["offset_noise"] = blockruns.pump_noise(corner, folder / "offset_noise", NOISE_CODE, offset=True)
-    lap(f"offset noise at code {NOISE_CODE}")
+    print(f"cpu: tuning curves of 32 bands, and beside them the DAC levels, filter AC run, PFD reset "
+          f"pulse and near windows, pump currents, offset currents and noise runs {seconds() - started:.0f} s")
     return runs
 
 
@@ -361,44 +462,56 @@ def run(corner, folder):
           + ", ".join(f"code {code} {share * 100:.2f} %" for code, share in shares.items())
           + f"; taken {bleed * 100:.2f} %, {bleed * PERIOD * 1e12:.1f} ps of the period")
 
-    # The charge law needs the code and lock voltage of the channel it
-    # serves, and runs beside the calibration of the other channels, which
-    # must then agree with it.
-    started = seconds()
+    # The fractional law needs the code and lock voltage of the channel it
+    # serves, so that channel is calibrated alone on a short ring grid of
+    # its band, beside the calibration of every channel, which must then
+    # agree with it. The law is taken from where the offset's charge
+    # balances the up pulse's, estimated from the DC currents at its code.
     trims = {band: trim.TuningCurve(band, LEVELS, hertz) for band, hertz in runs["curves"].items()}
     law_logic = calibration.LogicRun(folder / "law_logic")
-    law_codes = calibration.channel_codes(corner, [LAW_CHANNEL], trims, runs["dac"], law_logic, detector,
-                                          processes=1)
     law_logs = {LAW_CHANNEL: folder / "law_logic" / "codes0" / "run.log"}
-    served = lock_points(corner, folder / "law_curve", data, law_codes, law_logs)[0][LAW_CHANNEL]
-    print(f"cpu: the law's channel, its code and lock voltage {seconds() - started:.0f} s")
 
-    # The fractional law is taken from where the offset's charge balances
-    # the up pulse's, estimated from the DC currents at the law's code
-    up, down, offset = pump.offset_currents(corner, folder / "law_offset", (served.icp,), served.voltage)[served.icp]
-    estimate = pump.lock_point(up, down, offset, PERIOD, reset_time)
-    print(f"fractional law about {estimate * 1e12:+.1f} ps, from the DC currents: "
-          f"offset {offset * 1e6:.3f} uA, up {up * 1e6:.3f} uA, "
-          f"down {down * 1e6:.3f} uA at code {served.icp} and {served.voltage:.4f} V")
+    def law_side():
+        law_codes = calibration.channel_codes(corner, [LAW_CHANNEL], trims, runs["dac"], law_logic, detector,
+                                              processes=1)
+        served = lock_points(corner, folder / "law_curve", data, law_codes, law_logs)[0][LAW_CHANNEL]
+        up, down, offset = pump.offset_currents(corner, folder / "law_offset", (served.icp,),
+                                                served.voltage)[served.icp]
+        estimate = pump.lock_point(up, down, offset, PERIOD, reset_time)
+        print(f"fractional law about {estimate * 1e12:+.1f} ps, from the DC currents: "
+              f"offset {offset * 1e6:.3f} uA, up {up * 1e6:.3f} uA, "
+              f"down {down * 1e6:.3f} uA at code {served.icp} and {served.voltage:.4f} V")
+        return served, blockruns.pump_law(corner, folder / "pump_law_frac", served.icp, served.voltage,
+                                          frac=True, centre=estimate)
+
     with ThreadPoolExecutor(max_workers=1) as pool:
-        frac_run = pool.submit(blockruns.pump_law, corner, folder / "pump_law_frac", served.icp, served.voltage,
-                               frac=True, centre=estimate)
+        law_run = pool.submit(law_side)
 
         # the logic's codes for every channel, around this corner's curves
         started = seconds()
-        logic_run = calibration.LogicRun(folder / "logic")
+        logic_run = calibration.LogicRun(folder / "logic", built=law_logic)
         channels = list(every_channel())
-        codes = calibration.channel_codes(corner, channels, trims, runs["dac"], logic_run, detector)
+        sources = switch_sources()
+        listed = channels + [item for item in sources if item not in channels]
+        codes = calibration.channel_codes(corner, listed, trims, runs["dac"], logic_run, detector, legs=sources)
         logs = {item: folder / "logic" / f"codes{index % calibration.PROCESSES}" / "run.log"
-                for index, item in enumerate(channels)}
-        print(f"cpu: logic's calibration of {len(channels)} channels {seconds() - started:.0f} s")
+                for index, item in enumerate(listed)}
+        entries, switch_misses = switched_entries(data, codes, logs, calibration.LIMIT)
+        for source, modes in sources.items():
+            for key in switch_keys(source, modes):
+                logs[key] = logs[source]
+        print(f"cpu: logic's calibration of {len(channels)} channels, with {len(entries) + len(switch_misses)} "
+              f"switches of mode without a restart, and the law's channel beside it {seconds() - started:.0f} s")
         started = seconds()
-        points, grids, _ = lock_points(corner, folder / "lock_curves", data, codes, logs)
+        every_point, grids, _ = lock_points(corner, folder / "lock_curves", data,
+                                            {**{item: codes[item] for item in channels}, **entries}, logs)
+        points = {item: every_point[item] for item in channels}
+        switched = {key: every_point[key] for key in entries}
         print(f"cpu: ring at {sum(len(volts) for volts in grids.values())} levels of {len(grids)} bands "
               f"near the lock voltages {seconds() - started:.0f} s")
         for band, volts in grids.items():
             print(f"band {band}: {volts[0]:.3f} to {volts[-1]:.3f} V in {GRID_STEP * 1e3:.0f} mV steps")
-        frac_errors, frac_charges, frac_fit = frac_run.result()
+        served, (frac_errors, frac_charges, frac_fit) = law_run.result()
         centre = frac_fit["centre"]
         print(f"cpu: fractional charge law {sum(frac_fit['cpu'].values()):.0f} s in its runs, beside the calibration")
     # The law's channel is run on two ring grids of its band, a short one and
@@ -419,7 +532,7 @@ def run(corner, folder):
     swing = np.abs(frac_errors) <= SWING + 1e-15
     line = np.polyval(np.polyfit(frac_errors[swing], frac_charges[swing], 1), frac_errors[swing])
     bend = np.max(np.abs(frac_charges[swing] - line)) / np.ptp(frac_charges[swing])
-    print(f"fractional pump law at {served.line()}, frac high, {frac_fit['step'] * 1e12:g} ps step: zero charge at "
+    print(f"fractional pump law at {served.line()}, frac high, {frac_fit['step'] * 1e12:g} ps time marks: zero charge at "
           f"{(centre + frac_fit['crossing_time']) * 1e12:+.2f} ps, slope within {GAIN_SPAN * 1e12:.0f} ps of "
           f"{centre * 1e12:+.0f} ps {frac_slope * 1e6:.2f} uA, {frac_gain:.3f} times the DC current; sides beyond "
           f"{GAIN_SPAN * 1e12:.0f} ps differ by {charge.side_mismatch(frac_errors, frac_charges, GAIN_SPAN) * 100:+.2f} %, "
@@ -429,7 +542,7 @@ def run(corner, folder):
     # The integer channels' laws near lock run beside the lock records and
     # the ring's noise
     background = ThreadPoolExecutor(max_workers=1)
-    near_run = background.submit(near_gains, corner, folder / "near_law", points)
+    near_run = background.submit(near_gains, corner, folder / "near_law", {**points, **switched})
 
     # lock from reset, the logic around the same curves
     def record_of(chosen):
@@ -474,16 +587,58 @@ def run(corner, folder):
     for item, point in points.items():
         current = frac_pumps[point.icp] if item[2] else slopes[item][0]
         loops[item] = pll.Loop(current, point.kvco, point.target / channel.F_REF, impedance)
-    for item in sorted(slopes):
+    _, between, scaled = law_plan({**points, **switched})
+    for key in between:
+        del switched[key]
+    for key, point in switched.items():
+        if key[2]:
+            current = frac_pumps[point.icp]
+        elif key in scaled:
+            current = slopes[scaled[key]][0] * dc[point.icp] / dc[points[scaled[key]].icp]
+        else:
+            current = slopes[key][0]
+        loops[key] = pll.Loop(current, point.kvco, point.target / channel.F_REF, impedance)
+    laws = {}
+    for item in sorted(slopes, key=lambda item: (len(item), item)):
+        if item in scaled:
+            continue
+        laws.setdefault((every_point[item].icp, every_point[item].voltage), item)
+    for item in laws.values():
         slope, zero, _, _, step = slopes[item]
         loop = loops[item]
-        print(f"integer {points[item].line()}: pump law at the lock voltage, {step * 1e12:g} ps step, zero charge "
-              f"at {zero * 1e12:+.2f} ps, slope within {blockruns.NEAR_SPAN * 1e12:.0f} ps of it {slope * 1e6:.2f} uA, "
-              f"{slope / dc[points[item].icp]:.3f} times the DC current at {pump.MIDDLE:g} V; "
-              f"bandwidth {loop.bandwidth() / 1e6:.3f} MHz, peaking {loop.peaking_db():.2f} dB")
+        print(f"integer {every_point[item].line()}: pump law at the lock voltage, {step * 1e12:g} ps time marks, zero "
+              f"charge at {zero * 1e12:+.2f} ps, slope within {blockruns.NEAR_SPAN * 1e12:.0f} ps of it "
+              f"{slope * 1e6:.2f} uA, {slope / dc[every_point[item].icp]:.3f} times the DC current at "
+              f"{pump.MIDDLE:g} V; bandwidth {loop.bandwidth() / 1e6:.3f} MHz, peaking {loop.peaking_db():.2f} dB")
 
-    # bandwidth and peaking of every channel
-    figures = [(loops[item].bandwidth(), loops[item].peaking_db(), points[item]) for item in channels]
+    # Switched entries, against the channel started in the entered mode
+    same = 0
+    for key, point in sorted(switched.items()):
+        started_point = points[key[:3]]
+        if (point.band, point.icp, point.code) == (started_point.band, started_point.icp, started_point.code):
+            same += 1
+            continue
+        print(f"switch: {point.line()}, bandwidth {loops[key].bandwidth() / 1e6:.3f} MHz, peaking "
+              f"{loops[key].peaking_db():.2f} dB; started in its mode, band {started_point.band}, pump code "
+              f"{started_point.icp}, preset code {started_point.code}")
+    print(f"switches of mode without a restart: {len(switched) + len(between) + len(switch_misses)}, "
+          f"{len(switched) + len(between)} settled locked in the control window, {len(switch_misses)} missed; "
+          f"{same} of the {len(switched)} with a loop gain on the codes of a start in the entered mode; "
+          f"{sum(key in switched for key in scaled)} integer entries at the lock voltage of the channel started "
+          f"in integer mode take its law scaled by the DC currents of the two codes; {len(between)} integer "
+          f"entries lie between the least and greatest pump code of their lock voltage, whose laws bound their "
+          f"bandwidth and peaking, and run no law of their own")
+    for miss in switch_misses:
+        print(f"switch missed: {miss}")
+    if switched:
+        rows = [(loops[key].bandwidth(), loops[key].peaking_db(), point) for key, point in switched.items()]
+        for name, row in (("least", min(rows, key=lambda row: row[0])), ("greatest", max(rows, key=lambda row: row[0])),
+                          ("most peaking", max(rows, key=lambda row: row[1]))):
+            print(f"switched entry, {name}: {row[0] / 1e6:.3f} MHz, {row[1]:.2f} dB at {row[2].line()}")
+
+    # bandwidth and peaking of every channel and every switched entry
+    figures = [(loops[item].bandwidth(), loops[item].peaking_db(), every_point[item])
+               for item in channels + sorted(switched)]
     low = min(figures, key=lambda row: row[0])
     high = max(figures, key=lambda row: row[0])
     peak = max(figures, key=lambda row: row[1])
@@ -577,7 +732,7 @@ def run(corner, folder):
     worst_tone = max(tones, key=lambda row: row[0])
     print(f"fractional reference spur estimate {worst_tone[0]:.2f} dBc at {worst_tone[1].line()} "
           f"(model: the offset's pulse train through the filter's AC run)")
-    print(f"cpu time {seconds():.0f} s, Python, Icarus and ngspice; wall time {time.monotonic() - begun:.0f} s")
+    print(f"cpu time {seconds():.0f} s, Python, Verilator and ngspice; wall time {time.monotonic() - begun:.0f} s")
 
     print(f"bw_min_mhz = {low[0] / 1e6:.3f}")
     print(f"bw_max_mhz = {high[0] / 1e6:.3f}")
@@ -586,6 +741,10 @@ def run(corner, folder):
     print(f"jitter_frac_ps = {worst_fractional[0]:.3f}")
     print(f"frac_spur_dbc = {worst_spur[0]:.2f}")
     print(f"lock_us = {worst_lock[0] * 1e6:.3f}")
+    if switch_misses:
+        print(f"model bench: {len(switch_misses)} switches of mode did not settle locked in the control window",
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -201,7 +201,9 @@ The table lists the registers.
 
 The state field reads 0 (off), 1 (bias wait and first preset), 2 (band search), 3 (trim),
 4 (preset), 5 (locking), 6 (locked) or 7 (failed, loop left open). Setting enable, or
-writing restart while enabled, starts the sequence, and clearing enable opens the loop.
+writing restart while enabled, starts the sequence, and clearing enable opens the loop. A
+write that changes CTRL [1] while enabled starts the sequence as well, so a change of mode
+needs no restart.
 
 In integer mode STATUS locked is set after 64 near comparisons in a row, counted from the
 pump's enable 38 cycles before the release, while near reads high under the PFD's reset.
@@ -333,12 +335,27 @@ Around the tuning cases of the test suite the trim's pump code lies within one c
 that choice for 284 of the 320 channels at typical and 259 at slow (``demtic_logic`` of
 f71d84e in Icarus around the model, a model run of every channel to its release, by hand). At slow the DAC step
 is 1.484 mV, 5 % under the 1.5625 mV that the pump code's formula assumes, and 183 of the
-320 codes lie one or two above the choice there. The bench also switches a locked loop
-between integer and fractional mode in both directions without a restart, and restarts a
-fractional lock, and every case ends locked. A switch without a restart keeps the band and
-the codes of the last trim, so the pump code then holds the other mode's ICP KVCO / N,
-13 to 15 % from the new mode's, and a restart trims for the new mode. A lock that has not come 2000 cycles (8 us) after the start sets lock timeout, and
+320 codes lie one or two above the choice there. A lock that has not come 2000 cycles (8 us) after the start sets lock timeout, and
 a target outside every band ends in the failed state with band search failed set.
+
+A change of mode runs the whole sequence again from the bias wait, because the pump code
+holds ICP KVCO / N for one mode at one lock voltage. The relock therefore takes as long as
+a lock from the enable, and the lock timeout counts from the switch. The 150-cycle wait
+then presets the filter from the lock voltage to code 128, a step of up to 96 codes whose
+settling has not been measured on transistors. The logic bench switches a locked loop
+between integer and fractional mode in both directions and restarts a fractional lock.
+Every case ends locked, and after a switch the band equals that of a start in the new
+mode and the pump code lies within one code of it. The model bench makes 85 switches at
+every corner, from fractional mode at F = 0 and from F = 8, 16, 24, 32, 40, 48, 56 and 63
+of each I to integer mode and back, and holds each entered loop, with the codes that the
+logic then holds, to the same bandwidth and peaking limits as a started channel. The
+switches of the other fractional channels are not run. In the whole sign-off run of
+5bdfb1d (model from schematic transistor block runs) all 85 settled locked in the control
+window at every corner, 59 (typical), 44 (slow) and 51 (fast) of them on the codes of a
+start. Of the rest, all but one at typical and slow and all but two at fast held a pump
+code within one of a start's on the same band, and their loops ran from 2.751 to
+3.717 MHz (typical), 2.934 to 3.879 MHz (slow) and 2.596 to 3.321 MHz (fast), with
+peaking of at most 0.85, 0.68 and 1.12 dB.
 
 Two cases of the logic bench force a move at the slow corner by running the ring fast or
 slow through the band search only. The table gives their figures. In both the move came at

@@ -491,7 +491,7 @@ integer loop's gain (RC-8) in the same form as section 1.
        to 25 %.
      - high
      - Each band's run starts with its ring stages and bank drains held at their running
-       levels and holds its first level for 12 ns. Every level is read over exactly 8
+       levels and holds its first level for 3 ns. Every level is read over exactly 4
        periods at a 1.5 ps step, after 2 periods of settle. Two bands of a sweep are
        run again with every settle doubled and with the step halved, and a level that
        moves by over 0.05 % or a slope by over 2 % fails the bench with the band, level
@@ -521,3 +521,9 @@ integer loop's gain (RC-8) in the same form as section 1.
      - medium
      - The trim holds 2.5 uA GHz/V in integer mode.
      - ``bandwidth_high``, ``model`` bench.
+   * - RC-9
+     - A mode switch kept the last trim: 8.506 MHz, 4.99 dB, 75 of 635 switches outside
+       the window at slow (``signoff sim`` of d80e29c).
+     - high
+     - A mode change restarts the sequence.
+     - ``model`` bench's 85 switches, logic bench's switch cases.

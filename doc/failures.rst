@@ -578,9 +578,9 @@ drains came back through their resistors over about 10 ns (14 ns at slow), and t
 rose by up to 0.6 % meanwhile, so band 20 at typical read 40 MHz low near 6.0 GHz and its
 local gain depended on the sweep's shape. The run now starts with the ring held and each
 drain held at its operating point shifted by its stage's held level less the stage's
-running mean, then holds the first level for 12 ns. A check run with every settle doubled
-moves no level by more than 0.002 % (``signoff sim`` of ``vco`` at typical, schematic
-transistor runs).
+running mean, then holds the first level for 6 ns. A check run with every settle doubled
+moves no level by more than 0.003 % (``signoff sim`` of ``vco`` at typical and of ``model``
+at slow and fast on 03f3ea6, schematic transistor runs).
 
 **An odd count of periods.** The tuning window's frequency was taken over every rising
 edge that the window held, which was sometimes one more than planned. The divider's load
@@ -602,3 +602,47 @@ the band's 16-cycle window, so it set the pair 46 codes off the lock code, and t
 greatest bandwidth read 4.586 MHz (I 0, F 13, pump code 23, ``signoff sim`` of ``model`` at
 slow, model from schematic transistor block runs). The secant is now taken only over a rise of 32 units of the 128-cycle scale, four
 counts of that window.
+
+**A mode switch that kept the last trim.** A write of CTRL [1] without a restart kept the
+band and codes of the trim made in the other mode, so the pump code held that mode's
+ICP KVCO / N at the other channel's lock voltage. The model bench's switches of every
+fractional channel to integer mode and back (``signoff sim`` of ``model`` at slow on
+d80e29c, model from schematic transistor block runs) put integer entries at up to
+8.506 MHz and 4.99 dB (I 4 entered from F 49, band 30, pump code 25, against code 20 on
+band 29 from a start), and 75 of the 635 switches settled on a band that does not hold
+the new channel between 0.2 and 0.5 V (I 0, 1, 2 and 4 entered from F above 40). A write
+that changes the mode while enabled now starts the sequence again, so the search and trim
+run for the new mode. With it the 85 switches that the bench now makes all settle locked at
+slow, between 2.937 and 3.824 MHz (``signoff sim`` of ``model`` on f88d33e's bench).
+
+**Switches past the bench's time limit.** With a restart on every change of mode, the model
+bench's 635 switches (every fractional channel to integer mode and back) each ran the
+search and trim again, about 1700 s of CPU a corner on top of the 320 channels'
+calibration, and the integer entries that settled one pump code from a start ran charge
+laws of their own. Run at all three corners side by side (``signoff sim`` on 9f7a8cc), the
+bench passed its 60 minutes at every corner. An integer entry at the started channel's
+lock voltage now scales that channel's law by the DC currents of the two codes, and the
+switches run from F = 0 and every eighth fractional channel, 85 a corner.
+
+**A whole run past its two hours.** The model bench runs at the three corners and three
+times more for the planted filter fault. With the switches of mode it took 7164 s of CPU
+alone at slow and 7930 s at typical beside the other two corners (``signoff sim`` on
+f88d33e's bench), and in CI of 0afd6e7 the three model runs had not finished after their
+60 minutes, so the whole run passed 120 minutes. The tuning runs now hold their first level
+for 6 ns instead of 12 (the settle-doubled check moved no level by more than 0.003 %), the
+bench builds the logic once, the calibration's driver reads the packed outputs' bit string
+and skips the path of a settled DAC (the same codes, 26 % less time for four channels), the
+ring-noise offsets run two at a time instead of three, and the PFD windows, the block runs and the tuning sweep, and the law's channel and the
+calibration run side by side. Alone at slow the model bench took 6709 s of CPU and
+21 minutes on 03f3ea6, with the same figures within 0.03 MHz. In the whole run of 5f2fc03
+the model runs also looked for a free core as often as the settling runs, and pytest ran
+beside signoff. The model runs then ended within 48 minutes, but ``vco`` at slow and fast,
+``div`` at slow and ``cycles`` at typical and slow passed their limits, and the run was
+stopped after 142.8 minutes in the filter fault. Both changes were undone. The charge-law
+decks then took time marks around each clock edge (a zero-volt PWL source whose corners
+ngspice lands on) in place of a 1 ps maximum step through the whole 4 ns cycle, and the
+tuning runs read 4 periods a level after a 3 ns first hold; the model bench fell to 3158 s
+of CPU alone at slow, every figure within 1.4 % and every check passing, and the whole run
+of 5bdfb1d took 110.3 minutes. The cp bench's gain runs at 2.5 ps marks moved the charge at
+-5 ps by 0.61 % (slow) and 0.82 % (typical) at the half spacing, so they start at 1.25 ps.
+The run is still over its 60 minutes.

@@ -485,6 +485,8 @@ class Filter:
 def dac_path(level, target, span):
     """DAC output after `span` and its integral: slew, then a first-order approach."""
     error = level - target
+    if error == 0.0:
+        return level, level * span
     knee = DAC_SLEW * DAC_TAU
     sign = 1.0 if error > 0 else -1.0
     slewing = max(abs(error) - knee, 0.0) / DAC_SLEW

@@ -59,7 +59,9 @@ module registers (
     // ------------------------------------------------------------------------
 
     // A restart counts only while enable is set, and setting enable with
-    // restart in the same write starts the sequence once
+    // restart in the same write starts the sequence once. A write that
+    // changes the mode while enabled starts it as well, because the trim's
+    // pump code holds ICP KVCO / N for one mode at one lock voltage.
     always_ff @(posedge ref_clk or posedge rst) begin
         if (rst) begin
             enable          <= 1'b0;
@@ -80,7 +82,7 @@ module registers (
                 fractional    <= wdata[1];
                 band_override <= wdata[2];
                 trim_override <= wdata[3];
-                start         <= wdata[0] && (!enable || wdata[4]);
+                start         <= wdata[0] && (!enable || wdata[4] || wdata[1] != fractional);
             end
 
             if (write_channel) begin

@@ -43,7 +43,7 @@ LAW_GRID      = 20e-12               # s, step of the law's errors and of a frac
 LAW_ERRORS    = tuple(sorted({step * 20e-12 for step in range(-5, 6)}
                              | {side * ps * 1e-12 for side in (-1, 1) for ps in (150, 200, 300, 400, 500)}))
 LAW_NEAR      = 100e-12              # s, inner check points of the half-step run
-LAW_STEP      = 2e-12                # s, maximum step of the charge-law runs, checked at half
+LAW_STEP      = 5e-12                # s, time marks of the charge-law runs (see time_marks), checked at half
 LAW_LEAD_IN   = 2                    # cycles at the first error before the measured ones
 LAW_REACH     = 0.75e-9              # s, largest |error| the charge window holds
 LAW_FIRST_EDGE = 2e-9                # s, first ref edge of a law run
@@ -54,7 +54,11 @@ LAW_REFINE    = 1                    # halvings of the step allowed after a fail
 NEAR_ERRORS   = tuple(ps * 1e-12 for ps in (15, 10, 5, 0, -5, -10))   # s, in the order driven
 NEAR_GRID     = 5e-12                # s, step of the near law's errors
 NEAR_SPAN     = 10e-12               # s, the locked integer loop's gain is the law's slope this near its zero
-NEAR_STEP     = 1e-12                # s, a 2 ps step moved the slope by up to 2 % at fast
+NEAR_STEP     = 2.5e-12              # s, time marks of the near law; a 2 ps maximum step everywhere moved the slope by up to 2 % at fast
+MARK_BEFORE   = 10e-12               # s, time marks from this long before each clock source edge
+MARK_RISING   = 300e-12              # s, to this long after a rising edge, past the pump's pulses and their tail
+MARK_FALLING  = 100e-12              # s, and after a falling edge, which moves the output by couplings only
+MARK_COARSE   = 20                   # maximum step between the marked windows, in mark spacings
 
 CODES         = 32
 
@@ -274,7 +278,7 @@ def start_state(corner, folder, name, code, clocks, held=HELD_OUTPUT, frac=False
 
 
 def transient(corner, folder, name, title, code, clocks, at_rest, stop, probes, step=MAX_STEP,
-              held=HELD_OUTPUT, frac=False):
+              held=HELD_OUTPUT, frac=False, marks=""):
     """A start state with the clocks `at_rest`, then the transient from it.
 
     Returns (time, {probe: values}, cpu), cpu being the seconds of both
@@ -284,13 +288,14 @@ def transient(corner, folder, name, title, code, clocks, at_rest, stop, probes, 
     own operating point, and then releases them. It does not use uic,
     which starts the devices' internal nodes at zero: the pump's dump and
     replica nodes then took over 100 ns to recover, and the net charge of
-    a cycle at zero phase error read -10 fC instead of a few aC."""
+    a cycle at zero phase error read -10 fC instead of a few aC. `marks`,
+    from time_marks, adds its source to the transient's deck only."""
     folder = Path(folder)
     state, start_cpu = start_state(corner, folder, name, code, at_rest, held, frac)
     control = [f".include {state.name}", ".control", "set wr_singlescale", "set wr_vecnames",
                "option numdgt=12", f"tran {min(step, 1e-12):.3e} {stop:.6e} 0 {step:.3e}",
                f"wrdata {name}.txt {' '.join(probes)}", ".endc"]
-    _, cpu = run_timed(pfd_pump_deck(corner, title, code, clocks, control, held=held, frac=frac), folder, name)
+    _, cpu = run_timed(pfd_pump_deck(corner, title, code, clocks + marks, control, held=held, frac=frac), folder, name)
     time, columns = read_table(folder / f"{name}.txt", probes)
     if time[-1] < stop * (1 - 1e-6):
         raise _failed(name, folder, f"the record ends at {time[-1] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
@@ -712,6 +717,35 @@ def half_step_shifts(full, half, runs, logs, limit=HALF_STEP_LIMIT):
     return shifts
 
 
+# A law deck's charge moves only within a few hundred picoseconds of each
+# clock edge, and a maximum step of 1 ps through the rest of each 4 ns cycle
+# cost three quarters of its time points. ngspice lands a time point on
+# every corner of a source's PWL, so a source of zero volts read by nothing,
+# with corners `spacing` apart around each edge, holds the points close
+# there, and the maximum step is MARK_COARSE spacings elsewhere. After each
+# corner ngspice cuts its step to a tenth of the gap to the next one, so
+# the points come at most about half a spacing apart in the windows (1.31 ps
+# at a 2.5 ps spacing in a near-law deck at typical, code 7, run by hand).
+# The half-step run halves the spacing, and with it the maximum step.
+def time_marks(rising, falling, spacing):
+    """The zero-volt source whose PWL corners lie `spacing` apart from MARK_BEFORE
+    before each rising or falling clock source edge to MARK_RISING or MARK_FALLING after it."""
+    if not spacing > 0:
+        raise ValueError(f"mark spacing {spacing!r} must be positive")
+    windows = sorted([(edge - MARK_BEFORE, edge + MARK_RISING) for edge in rising]
+                     + [(edge - MARK_BEFORE, edge + MARK_FALLING) for edge in falling])
+    merged = []
+    for start, stop in windows:
+        start = max(start, spacing)
+        if merged and start <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], stop)
+        else:
+            merged.append([start, stop])
+    corners = [start + index * spacing for start, stop in merged
+               for index in range(int(np.floor((stop - start) / spacing + 1e-9)) + 1)]
+    return "vmarks marks 0 pwl(0 0 " + " ".join(f"{moment:.6e} 0" for moment in corners) + ")\n"
+
+
 def law_deck(corner, folder, name, code, errors, held, step, frac=False, centre=0.0):
     """(errors, charges, cpu) of one law run, the errors in the order driven.
 
@@ -726,11 +760,14 @@ def law_deck(corner, folder, name, code, errors, held, step, frac=False, centre=
     ref, fb, cycle_errors, chosen = law_edges(tuple(errors), centre=centre)
     stop = ref[-1] + PERIOD
     title = (f"{name}: schematic transistor run of pfd, cp and bias, charge against phase error, "
-             f"pump code {code}, output held at {held:g} V, maximum step {step * 1e12:g} ps"
+             f"pump code {code}, output held at {held:g} V, time marks every {step * 1e12:g} ps around "
+             f"each clock edge, maximum step {step * MARK_COARSE * 1e12:g} ps"
              + (f", frac high, errors from {centre * 1e12:+.1f} ps" if frac else ""))
+    rising = np.concatenate((ref, fb))
+    marks = time_marks(rising, rising + PERIOD / 2, step)
     time, columns, cpu = transient(corner, folder, name, title, code, clocks_from_two_sources(ref, fb),
                                    clocks_from_two_sources([], []), stop, ["i(vout)", "v(ref)", "v(fb)"],
-                                   step, held, frac)
+                                   step * MARK_COARSE, held, frac, marks)
     try:
         ref_seen, fb_seen = clock_edges(time, columns, corner.vdd)
         check_errors(ref_seen, fb_seen, ref, cycle_errors)
@@ -758,7 +795,7 @@ def halving(law, folder, name, step, refine=LAW_REFINE):
         except StepNotConverged as error:
             if attempt == refine:
                 raise
-            print(f"{name}: {error}; the law runs again at a {step * 0.5e12:g} ps step", flush=True)
+            print(f"{name}: {error}; the law runs again at {step * 0.5e12:g} ps time marks", flush=True)
             step /= 2
 
 
@@ -804,7 +841,7 @@ def checked_law(corner, folder, name, code, errors, near, held=HELD_OUTPUT, step
         results = {deck: future.result() for deck, future in started.items()}
     cpu = {deck: result[2] for deck, result in results.items()}
     for deck, seconds in cpu.items():
-        print(f"cpu: run {deck}, {len(decks[deck][0])} points at a {decks[deck][1] * 1e12:g} ps step, "
+        print(f"cpu: run {deck}, {len(decks[deck][0])} points at {decks[deck][1] * 1e12:g} ps time marks, "
               f"{seconds:.0f} s", flush=True)
 
     # the first deck's check cycles, then the sweep
@@ -899,7 +936,7 @@ def near_law(corner, folder, code, held, step=NEAR_STEP):
                        for run, deck_step in zip(runs, (step, step / 2))]
             (_, charges, cpu), (_, half_charges, half_cpu) = [future.result() for future in started]
         print(f"cpu: runs {runs[0]} and {runs[1]}, {len(errors)} points at {step * 1e12:g} and "
-              f"{step * 0.5e12:g} ps steps, {cpu:.0f} and {half_cpu:.0f} s", flush=True)
+              f"{step * 0.5e12:g} ps time marks, {cpu:.0f} and {half_cpu:.0f} s", flush=True)
         charges, half_charges = np.asarray(charges)[order], np.asarray(half_charges)[order]
         try:
             zero = crossing(errors, charges)

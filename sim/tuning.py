@@ -24,10 +24,10 @@ BANDS        = 32
 TOP_BAND     = BANDS - 1
 PROCESSES    = 8              # ngspice runs side by side, each taking a core
 
-PERIODS      = 8              # measured at each level, even because div2 loads alternate cycles
+PERIODS      = 4              # measured at each level, even because div2 loads alternate cycles
 SETTLE       = 2              # periods left out after each control step
 SETTLE_TIME  = 200e-12        # s, and at least this, for vctrl to settle
-FIRST_HOLD   = 12e-9          # s, first level held before any reading
+FIRST_HOLD   = 3e-9           # s, first level held before any reading
 MARGIN       = 1.05           # on each estimated period
 STEPS        = 100            # time steps a period, at least
 MAX_STEP     = 1.5e-12        # s
@@ -530,9 +530,13 @@ def check_runs(corner, curves, bands, period_of, folder, processes=PROCESSES):
               for band in bands]
     finer = [_plan(band, check_levels(curves[band].volts), period_of[band], step_share=0.5)
              for band in bands]
+    kinds = (("settle doubled", longer), ("step halved", finer))
+    with ThreadPoolExecutor(max_workers=len(kinds)) as pool:
+        started = [pool.submit(_run_plans, corner, plans, folder / kind.split()[0], "", processes)
+                   for kind, plans in kinds]
+        runs = [future.result() for future in started]
     found = {}
-    for kind, plans in (("settle doubled", longer), ("step halved", finer)):
-        waves = _run_plans(corner, plans, folder / kind.split()[0], "", processes)
+    for (kind, plans), waves in zip(kinds, runs):
         for plan in plans:
             checked = _curve(corner, plan, *waves[plan.band])
             moves = compare(curves[plan.band], checked, kind)

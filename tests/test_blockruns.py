@@ -298,13 +298,18 @@ class FakeRuns:
         self.stubborn = stubborn
         self.calls = []
 
-    def __call__(self, corner, folder, name, title, code, clocks, at_rest, stop, probes, step, held, frac=False):
+    def __call__(self, corner, folder, name, title, code, clocks, at_rest, stop, probes, step, held, frac=False,
+                 marks=""):
         ref, fb = clocks
-        self.calls.append({"name": name, "folder": Path(folder).name, "step": step, "held": held,
+        # a law deck's step is the spacing of its time marks
+        spacing = round(float(np.diff(mark_corners(marks)[:2])[0]), 16)
+        assert step == pytest.approx(blockruns.MARK_COARSE * spacing)
+        self.calls.append({"name": name, "folder": Path(folder).name, "step": spacing, "held": held,
                            "cycles": len(ref), "stop": stop})
         errors = fb - ref
         charges = self.law(errors) if callable(self.law) else blockruns.law(self.law, errors)
-        drift = (self.drift if name.endswith("_half") else 0.0) if self.stubborn else self.drift * step / PS
+        # a mark spacing of 2.5 ps holds the points about as close as a 1 ps maximum step
+        drift = (self.drift if name.endswith("_half") else 0.0) if self.stubborn else self.drift * spacing / (2.5 * PS)
         charges = np.where(np.abs(errors) >= self.beyond, charges * (1 + drift), charges)
         charges[1:] += self.history * errors[:-1]
         pulses = [(moment + 50 * PS, 200 * PS, amount / (200 * PS)) for moment, amount in zip(ref, charges)]
@@ -467,7 +472,7 @@ def test_pump_law_on_a_known_charge_law(tmp_path, fake_runs):
     assert max(shift for _, _, shift in fit["shifts"].values()) < 1e-4
     calls = {call["name"]: call for call in runs.calls}
     assert {name: call["step"] for name, call in calls.items()} == {
-        "pump_law_code10_a": 2e-12, "pump_law_code10_b": 2e-12, "pump_law_code10_half": 1e-12}
+        "pump_law_code10_a": 5e-12, "pump_law_code10_b": 5e-12, "pump_law_code10_half": 2.5e-12}
     assert all(call["held"] == 0.3 and call["folder"] == name for name, call in calls.items())
     assert calls["pump_law_code10_half"]["cycles"] == blockruns.LAW_LEAD_IN + 5
 
@@ -485,10 +490,10 @@ def test_pump_law_takes_the_sweep_and_not_the_check_cycles(tmp_path, fake_runs):
 def test_pump_law_halves_the_step_once_when_a_figure_moves(tmp_path, fake_runs, capsys):
     runs = fake_runs(drift=0.006)
     errors, charges, fit = blockruns.pump_law(corner(tmp_path), tmp_path, 10)
-    assert fit["step"] == 1e-12
+    assert fit["step"] == 2.5e-12
     assert "charge at -500 ps moves by 0.5" in capsys.readouterr().out
     steps = [(call["name"], call["step"]) for call in runs.calls]
-    assert ("pump_law_code10_half", 0.5e-12) in steps and ("pump_law_code10_a", 1e-12) in steps
+    assert ("pump_law_code10_half", 1.25e-12) in steps and ("pump_law_code10_a", 2.5e-12) in steps
     assert fit["shifts"]["charge at -500 ps"][2] == pytest.approx(0.003, rel=0.05)
     assert all(call["folder"] == call["name"] for call in runs.calls)
 
@@ -496,7 +501,7 @@ def test_pump_law_halves_the_step_once_when_a_figure_moves(tmp_path, fake_runs, 
 def test_pump_law_raises_when_halving_does_not_converge(tmp_path, fake_runs):
     fake_runs(drift=0.012, stubborn=True)
     with pytest.raises(SimulationError, match=r"runs pump_law_code10_a and pump_law_code10_half: the "
-                                              r"charge at -500 ps moves by 1\.[12]\d %.*step1000fs/"
+                                              r"charge at -500 ps moves by 1\.[12]\d %.*step2500fs/"
                                               r"pump_law_code10_half/pump_law_code10_half\.log"):
         blockruns.pump_law(corner(tmp_path), tmp_path, 10)
 
@@ -526,7 +531,7 @@ def test_pump_law_raises_on_a_charge_of_the_wrong_sign(tmp_path, fake_runs, erro
 
 
 def test_pump_law_raises_on_a_wrong_phase_error(tmp_path, monkeypatch):
-    def late(corner, folder, name, title, code, clocks, at_rest, stop, probes, step, held, frac=False):
+    def late(corner, folder, name, title, code, clocks, at_rest, stop, probes, step, held, frac=False, marks=""):
         ref, fb = clocks
         fb = np.array(fb)
         fb[5] += 3e-12
@@ -563,15 +568,15 @@ def test_cp_gain_run_on_a_known_law(tmp_path, fake_runs, inner):
     assert gain == pytest.approx(expected, rel=1e-4)
     assert (gain > 100) == (inner > 0)
     assert cpu == 3.0
-    assert {call["name"]: call["step"] for call in runs.calls} == {"gain_a": 1e-12, "gain_b": 1e-12,
-                                                                   "gain_half": 0.5e-12}
+    assert {call["name"]: call["step"] for call in runs.calls} == {"gain_a": 1.25e-12, "gain_b": 1.25e-12,
+                                                                   "gain_half": 0.625e-12}
     assert all(call["held"] == 0.35 for call in runs.calls)
 
 
 def test_cp_gain_run_fails_when_the_half_step_moves_a_figure(tmp_path, fake_runs):
     fake_runs(law=steep_middle, drift=0.012, beyond=0.0, stubborn=True)
     with pytest.raises(SimulationError, match=r"runs gain_a and gain_half: the charge at -50 ps moves by 1\.[12]\d %"
-                                              r".*step500fs/gain_half/gain_half\.log"):
+                                              r".*step625fs/gain_half/gain_half\.log"):
         cp.gain_near_zero(corner(tmp_path), tmp_path)
 
 
@@ -621,9 +626,9 @@ def test_near_law_on_a_known_law(tmp_path, fake_runs):
     assert zero == pytest.approx(1.6 * PS, rel=1e-2)
     # -5 to +10 ps lie within 10 ps of the zero
     assert slope == pytest.approx(least_squares(errors[1:5], steep_near_lock(errors[1:5])), rel=1e-3)
-    assert step == blockruns.NEAR_STEP == 1e-12
-    assert {call["name"]: call["step"] for call in runs.calls} == {"near_law_code9_a": 1e-12,
-                                                                   "near_law_code9_half": 0.5e-12}
+    assert step == blockruns.NEAR_STEP == 2.5e-12
+    assert {call["name"]: call["step"] for call in runs.calls} == pytest.approx({"near_law_code9_a": 2.5e-12,
+                                                                                 "near_law_code9_half": 1.25e-12})
     assert all(call["held"] == 0.3302 and call["cycles"] == blockruns.LAW_LEAD_IN + 6 for call in runs.calls)
 
 
@@ -638,16 +643,16 @@ def test_near_law_follows_the_slope_near_its_zero(tmp_path, fake_runs, inner):
 def test_near_law_halves_the_step_when_its_slope_moves(tmp_path, fake_runs, capsys):
     runs = fake_runs(law=steep_near_lock, drift=0.012, beyond=0.0)
     slope, _, _, _, step = blockruns.near_law(corner(tmp_path), tmp_path, 9, 0.33)
-    assert step == 0.5e-12
+    assert step == 1.25e-12
     assert "slope within 10 ps of the zero moves by 0.5" in capsys.readouterr().out
-    assert ("near_law_code9_half", 0.25e-12) in [(call["name"], call["step"]) for call in runs.calls]
+    assert ("near_law_code9_half", 0.625e-12) in [(call["name"], call["step"]) for call in runs.calls]
     assert all(call["folder"] == call["name"] for call in runs.calls)
 
 
 def test_near_law_raises_when_halving_does_not_converge(tmp_path, fake_runs):
     fake_runs(law=steep_near_lock, drift=0.012, beyond=0.0, stubborn=True)
     with pytest.raises(SimulationError, match=r"runs near_law_code9_a and near_law_code9_half: the slope "
-                                              r"within 10 ps of the zero moves by 1\.[12]\d %.*step500fs/"):
+                                              r"within 10 ps of the zero moves by 1\.[12]\d %.*step1250fs/"):
         blockruns.near_law(corner(tmp_path), tmp_path, 9, 0.33)
 
 
@@ -930,3 +935,62 @@ def test_fractional_law_takes_its_centre_to_the_law_grid(tmp_path, fake_runs):
     errors, charges, fit = blockruns.pump_law(corner(tmp_path), tmp_path, 10, frac=True, centre=511.3 * PS)
     assert fit["centre"] == pytest.approx(520 * PS, abs=1e-18)
     assert np.allclose(charges, 45e-6 * (errors + 4 * PS), rtol=1e-3, atol=1e-18)
+
+
+# ----------------------------------------------------------------------------
+# Time marks
+# ----------------------------------------------------------------------------
+
+def mark_corners(text):
+    assert text.startswith("vmarks marks 0 pwl(0 0 ") and text.endswith(")\n")
+    values = text[len("vmarks marks 0 pwl("):-2].split()
+    assert set(values[1::2]) == {"0"}
+    return np.array([float(value) for value in values[2::2]])      # after the corner at zero time
+
+
+def test_time_marks_cover_each_window_at_the_spacing():
+    corners = mark_corners(blockruns.time_marks([2e-9], [4e-9], 2.5 * PS))
+    rising = corners[(corners > 1e-9) & (corners < 3e-9)]
+    falling = corners[corners > 3e-9]
+    assert rising[0] == pytest.approx(2e-9 - blockruns.MARK_BEFORE)
+    assert rising[-1] == pytest.approx(2e-9 + blockruns.MARK_RISING)
+    assert falling[0] == pytest.approx(4e-9 - blockruns.MARK_BEFORE)
+    assert falling[-1] == pytest.approx(4e-9 + blockruns.MARK_FALLING)
+    assert np.diff(rising) == pytest.approx(2.5 * PS) and np.diff(falling) == pytest.approx(2.5 * PS)
+    # halving the spacing doubles the corners of a window
+    finer = mark_corners(blockruns.time_marks([2e-9], [4e-9], 1.25 * PS))
+    assert finer.size == 2 * corners.size - 2
+
+
+def test_time_marks_merge_overlapping_windows_in_either_order():
+    # an fb edge 100 ps after ref lies inside ref's window
+    for rising in ([2e-9, 2.1e-9], [2.1e-9, 2e-9]):
+        corners = mark_corners(blockruns.time_marks(rising, [], 5 * PS))
+        assert np.all(np.diff(corners) > 0)
+        assert np.diff(corners) == pytest.approx(5 * PS)
+        assert corners[0] == pytest.approx(2e-9 - blockruns.MARK_BEFORE)
+        assert corners[-1] == pytest.approx(2.1e-9 + blockruns.MARK_RISING)
+
+
+@pytest.mark.parametrize("spacing", [0.0, -1e-12, float("nan")])
+def test_time_marks_refuse_a_spacing_that_is_not_positive(spacing):
+    with pytest.raises(ValueError, match="must be positive"):
+        blockruns.time_marks([2e-9], [4e-9], spacing)
+
+
+def test_law_deck_marks_every_clock_edge(tmp_path, monkeypatch):
+    seen = {}
+
+    def record(corner, folder, name, title, code, clocks, at_rest, stop, probes, step, held, frac=False, marks=""):
+        seen.update(step=step, marks=marks, title=title)
+        raise SimulationError("recorded")
+    monkeypatch.setattr(blockruns, "transient", record)
+    with pytest.raises(SimulationError, match="recorded"):
+        blockruns.law_deck(corner(tmp_path), tmp_path, "law", 10, (-300 * PS, 300 * PS), 0.35, 2.5 * PS)
+    ref, fb, _, _ = blockruns.law_edges((-300 * PS, 300 * PS))
+    corners = mark_corners(seen["marks"])
+    for edge in np.concatenate((ref, fb)):
+        assert np.any(np.isclose(corners, edge - blockruns.MARK_BEFORE, rtol=0, atol=1e-16))
+        assert np.any(np.isclose(corners, edge + blockruns.PERIOD / 2 + blockruns.MARK_FALLING, rtol=0, atol=1e-16))
+    assert seen["step"] == pytest.approx(blockruns.MARK_COARSE * 2.5 * PS)
+    assert "time marks every 2.5 ps" in seen["title"]

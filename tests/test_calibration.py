@@ -27,7 +27,7 @@ def swept(band):
 
 
 class FakeRun:
-    """Stands in for the Icarus run: asks for bands in turn, then gives `outcome`."""
+    """Stands in for the logic run: asks for bands in turn, then gives `outcome`."""
 
     def __init__(self, asks, outcome):
         self.asks, self.outcome, self.specs = list(asks), outcome, []
@@ -175,7 +175,7 @@ def test_measured_corner_data_refuses_a_six_bit_dac():
 
 
 # ----------------------------------------------------------------------------
-# The logic itself, in Icarus, around the typical tuning case
+# The logic itself, in Verilator, around the typical tuning case
 # ----------------------------------------------------------------------------
 
 def test_the_logic_calibrates_around_the_typical_case(tmp_path):
@@ -208,7 +208,7 @@ CURVES = {band: SimpleNamespace(hertz=tuple(4.0e9 + 0.1e9 * band + 2e9 * (np.arr
 
 
 class FakeBatch:
-    """Stands in for the Icarus build; `answer` gives each channel's result."""
+    """Stands in for the logic build; `answer` gives each channel's result."""
 
     def __init__(self, folder, answer):
         self.folder, self.answer, self.specs = Path(folder), answer, []

@@ -189,7 +189,7 @@ def test_ring_noise_moves_off_a_voltage_whose_run_fails(tmp_path):
 
     ring, volts, failure = bench.ring_at(None, tmp_path, 20, 0.3143, measure)
     assert ring == "ring" and volts == pytest.approx(0.3133)
-    assert tried == [("ring", 0.3143), ("ring2", 0.3153), ("ring3", 0.3133)]
+    assert sorted(tried) == sorted([("ring", 0.3143), ("ring2", 0.3153), ("ring3", 0.3133), ("ring4", 0.3163)])
     assert "-5013 V" in str(failure)
     assert bench.ring_at(None, tmp_path, 20, 0.3143, lambda *args: "ring")[1:] == (0.3143, None)
 
@@ -255,3 +255,71 @@ def test_a_failed_near_law_fails_the_bench(tmp_path, monkeypatch):
     monkeypatch.setattr(bench.blockruns, "near_law", near_law)
     with pytest.raises(SimulationError, match="near_law_code12"):
         bench.near_gains(None, tmp_path, {(3, 0, False): grid_point(2e9)})
+
+
+# ----------------------------------------------------------------------------
+# Switches of mode without a restart
+# ----------------------------------------------------------------------------
+
+def test_every_eighth_fractional_channel_switches_to_integer_and_back():
+    sources = bench.switch_sources()
+    assert len(sources) == 45 and all(item[2] for item in sources)
+    assert sources[(3, 0, True)] == (False,)
+    assert sources[(3, 8, True)] == (False, True)
+    assert bench.switch_keys((3, 8, True), (False, True)) == [(3, 0, False, 8, True), (3, 8, True, 0, False)]
+    assert bench.entry_name((3, 0, False, 8, True)) == "I 3 F 0 integer switched from F 8"
+    assert bench.entry_name((3, 8, True, 0, False)) == "I 3 F 8 switched from integer mode"
+
+
+def leg(band, icp=9, locked=400, fractional=False):
+    return calibration.Leg(fractional, band, icp, 120, locked, True)
+
+
+def test_switched_entries_list_every_miss():
+    data = SimpleNamespace(hertz={7: np.array([4.0e9, 8.0e9]), 8: np.array([6.1e9, 6.6e9])},
+                           volts=np.array([0.2, 0.5]))
+    logs = {source: f"codes{source[1] % 8}/run.log" for source in bench.switch_sources()}
+    codes = {source: calibration.Codes(7, 9, 120, 1650, 2e9, (leg(7), leg(7, fractional=True)))
+             for source in bench.switch_sources()}
+    codes[(3, 0, True)] = calibration.Codes(7, 9, 120, 1650, 2e9, (leg(8),))
+    codes[(3, 8, True)] = calibration.Codes(7, 9, 120, 1650, 2e9, ())
+    codes[(3, 16, True)] = calibration.Codes(7, 9, 120, 1650, 2e9, (leg(7, locked=None), leg(7, fractional=True)))
+    entries, misses = bench.switched_entries(data, codes, logs, 3000)
+    assert len(entries) == 85 - 1 - 2 - 1
+    assert (3, 16, True, 0, False) in entries and (3, 0, False, 16, True) not in entries
+    assert any("I 3 F 0 integer switched from F 0" in miss and "band 8" in miss for miss in misses)
+    assert any(miss.startswith("I 3 F 8: never locked") for miss in misses)
+    assert any("switched from F 16: not settled within 3000 cycles" in miss for miss in misses)
+    assert len(misses) == 3
+
+
+def test_switched_laws_scale_the_started_law_or_run_at_the_ends_of_each_voltage():
+    def point(icp, voltage, key=None):
+        return bench.Point(3, 0, 28, icp, 120, 6e9, voltage, 2e9, key)
+    points = {(3, 0, False): point(7, 0.33)}
+    for source, icp in ((1, 12), (2, 9), (3, 7), (4, 15), (5, 11)):
+        points[(3, 0, False, source, True)] = point(icp, 0.33, (3, 0, False, source, True))
+    for source, icp in ((6, 10), (7, 5), (8, 8), (9, 10)):
+        points[(3, 0, False, source, True)] = point(icp, 0.21, (3, 0, False, source, True))
+    points[(3, 8, True, 0, False)] = point(12, 0.36, (3, 8, True, 0, False))
+    laws, between, scaled = bench.law_plan(points)
+    assert laws == {(7, 0.33): (3, 0, False), (10, 0.21): (3, 0, False, 6, True),
+                    (5, 0.21): (3, 0, False, 7, True)}
+    assert between == [(3, 0, False, 8, True)]
+    assert scaled == {(3, 0, False, source, True): (3, 0, False) for source in range(1, 6)}
+
+
+def test_the_logic_reports_each_switch(tmp_path):
+    curves = {7: None}
+    result = {"locked": 1800, "legs": [{"fractional": False, "band": 7, "icp": 9, "code": 120, "locked": 300,
+                                        "restarted": True}]}
+    legs = calibration.checked_leg_results(result, (False,), curves, "I 3 F 8", tmp_path / "run.log")
+    assert legs == (calibration.Leg(False, 7, 9, 120, 300, True),)
+    with pytest.raises(calibration.CalibrationError, match="1 switches of 2"):
+        calibration.checked_leg_results(result, (False, True), curves, "I 3 F 8", tmp_path / "run.log")
+    result["legs"][0]["fractional"] = True
+    with pytest.raises(calibration.CalibrationError, match="unreadable switch"):
+        calibration.checked_leg_results(result, (False,), curves, "I 3 F 8", tmp_path / "run.log")
+    assert calibration.checked_leg_results({"locked": None, "legs": []}, (False,), curves, "", tmp_path) == ()
+    with pytest.raises(calibration.CalibrationError, match="every switch must change the mode"):
+        calibration.checked_legs((3, 8, True), (True,))

@@ -59,3 +59,13 @@ the ``model`` bench (model built from the corner's block runs, schematic transis
      - 3.709 MHz (typical, I 4, F 0, pump code 5), 3.706 MHz (slow, I 1, F 0, pump code
        11), 3.484 MHz (fast, I 3, F 57).
      - Met at every corner, with 7 % margin at typical.
+   * - 6
+     - Loops entered by a switch of mode without a restart, which kept the last trim's
+       codes (``signoff sim`` of ``model`` at slow on d80e29c, 635 switches).
+     - 8.506 MHz (slow, I 4 integer entered from F 49, pump code 25).
+     - The pump code held the other mode's ICP KVCO / N at another lock voltage.
+   * - 7
+     - A change of mode starts the search and trim again (``signoff sim`` of ``model`` at
+       slow on f88d33e's bench, 85 switches).
+     - 3.824 MHz (slow, I 0 integer entered from F 8, pump code 6).
+     - Met at slow; typical and fast not run with the switches.

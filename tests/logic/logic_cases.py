@@ -236,7 +236,7 @@ async def switch_case(dut, name, before, after):
     await driver.write(CHANNEL, integer << 6 | fraction)
     await driver.write(CTRL, ENABLE | (FRACTIONAL if fractional else 0))
     switched = len(driver.history)
-    await driver.run(LOCK_LIMIT // 2)
+    await driver.run(LOCK_LIMIT)
     statuses = [snapshot.status for snapshot, *_ in driver.history[first:] if snapshot.status is not None]
     unlocked = sum(1 for status in statuses if not status & LOCKED_BIT)
     lost = int(any(status & LOST_BIT for status in statuses))
@@ -252,6 +252,18 @@ async def switch_case(dut, name, before, after):
                   ("max", 0.5), "MHz")
     results.check("frac_after_switch", frac_misses(driver, fractional, switched), ("equal", 0),
                   "cycles")
+    held = await driver.read(RESULT)
+    results.check("restarted_at_switch", int(state_cycles(driver, SEARCH, switched) > 0), ("equal", 1))
+
+    # The codes held after the switch against those of a start in the new mode
+    started_driver = await started(dut, "typical")
+    await enable(started_driver, *after)
+    snapshot = await started_driver.run(LOCK_LIMIT, until=is_locked)
+    results.check("locked_from_start", int(snapshot is not None), ("equal", 1))
+    fresh = await started_driver.read(RESULT)
+    results.check("band_against_start", (held & 31) - (fresh & 31), ("equal", 0))
+    results.check("trim_code_against_start", abs((held >> 5 & 31) - (fresh >> 5 & 31)), ("max", 1),
+                  "codes")
     results.write()
 
 

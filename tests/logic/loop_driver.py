@@ -19,6 +19,7 @@ PERIOD_PS  = 4000
 HALF_PS    = 2000
 EDGE_PS    = 150
 RESET_PS   = 41
+DIV2_EDGES = 32           # div2_q rises a period that demtic_tb can take
 STATUS     = 4
 
 # register addresses
@@ -32,6 +33,11 @@ OFF, BIAS, SEARCH, TRIMMING, PRESETTING, LOCKING, LOCKED, FAILED = range(8)
 
 OUTPUTS = ("band", "icp", "code", "k", "div_rst", "pfd_rst", "cp_en", "preset",
            "presetb", "frac", "rdata")
+
+# Widths of the outputs as demtic_tb packs them into its outputs port, first
+# in the highest bits
+WIDTHS  = {"band": 5, "icp": 5, "code": 8, "k": 3, "div_rst": 1, "pfd_rst": 1, "cp_en": 1,
+           "preset": 1, "presetb": 1, "frac": 1, "rdata": 16}
 
 
 class DriverError(RuntimeError):
@@ -63,9 +69,18 @@ class Snapshot:
         return (self.div_rst, self.pfd_rst, self.cp_en, self.preset, self.presetb) == (1, 1, 0, 1, 0)
 
 
+KNOWN = frozenset("01LH")
+
+
+# The bit string is checked, because is_resolvable builds an object for
+# every bit and cost an eighth of a calibration run
+def resolvable(value):
+    return set(str(value)) <= KNOWN
+
+
 def read_int(handle, name):
     value = handle.value
-    if not value.is_resolvable:
+    if not resolvable(value):
         raise DriverError(f"{name} is not a known value: {value}")
     return int(value)
 
@@ -100,6 +115,8 @@ class Driver:
         self.div2_previous = None
         self.fb_override   = None
         self.history = []
+        self.div2_plan = []
+        self.div2_go   = 0
 
     # ------------------------------------------------------------------------
     # Events
@@ -132,6 +149,17 @@ class Driver:
             else:
                 getattr(self.dut, signal).value = value
 
+    def outputs(self):
+        """Every output in one read of the packed port, or each read alone to name an unknown one."""
+        value = self.dut.outputs.value
+        if not resolvable(value):
+            return {name: read_int(getattr(self.dut, name), name) for name in OUTPUTS}
+        packed, values = int(value), {}
+        for name in reversed(OUTPUTS):
+            values[name] = packed & ((1 << WIDTHS[name]) - 1)
+            packed >>= WIDTHS[name]
+        return values
+
     def to_ps(self, seconds):
         return self.base + round(seconds * 1e12)
 
@@ -142,8 +170,8 @@ class Driver:
     async def start(self):
         """Drive every input to a known level and align to a ref edge."""
         dut = self.dut
-        for name, value in (("ref_clk", 0), ("rst", 0), ("fb", 0), ("div2_q", 0), ("near", 0),
-                            ("we", 0), ("addr", STATUS), ("wdata", 0)):
+        for name, value in (("ref_clk", 0), ("rst", 0), ("fb", 0), ("div2_go", 0), ("div2_count", 0),
+                            ("near", 0), ("we", 0), ("addr", STATUS), ("wdata", 0)):
             getattr(dut, name).value = value
         await Timer(1, unit="ps")
         self.now  = int(get_sim_time(unit="ps"))
@@ -163,7 +191,7 @@ class Driver:
         await ReadOnly()
 
         dut = self.dut
-        values = {name: read_int(getattr(dut, name), name) for name in OUTPUTS}
+        values = self.outputs()
         snapshot = Snapshot(cycle=self.cycle, addr=self.addr, **values)
         self.last = snapshot
 
@@ -192,6 +220,7 @@ class Driver:
         # ReadOnly cannot be left by a write, so step 1 ps on before the first event
         await Timer(1, unit="ps")
         self.now = t + 1
+        self.div2_write()
         await self.run_events(t + PERIOD_PS)
         if self.corrected:
             self.rerun(saved, controls, model)
@@ -270,7 +299,7 @@ class Driver:
         while rise > phase:
             wanted.append(rise)
             rise -= loopsim.PCLK_RING / 2
-        return [float(np.interp(goal, phases, times)) for goal in reversed(wanted)]
+        return np.interp(wanted[::-1], phases, times).tolist()
 
     def div2_events(self, model, t, phase, open_loop):
         for edge in self.div2_times(model, phase, open_loop):
@@ -280,9 +309,32 @@ class Driver:
                 width = min(width, (rise - self.div2_previous) // 2)
             if width < 1:
                 raise DriverError(f"div2_q edges {self.div2_previous} and {rise} ps are too close")
-            self.schedule(rise, "div2_q", 1)
-            self.schedule(rise + width, "div2_q", 0)
+            self.div2_plan.append((rise, width))
             self.div2_previous = rise
+
+    # A rise that rounds onto the next ref edge is given in the next period
+    # at its start, 1 ps after the edge, as the event queue used to run it,
+    # and its pulse keeps its fall.
+    def div2_write(self):
+        """The period's div2_q rises and widths, to the testbench's generator."""
+        end = self.now - 1 + PERIOD_PS
+        edges = [edge for edge in self.div2_plan if edge[0] < end]
+        self.div2_plan = [edge for edge in self.div2_plan if edge[0] >= end]
+        if not edges:
+            return
+        if len(edges) > DIV2_EDGES:
+            raise DriverError(f"{len(edges)} div2_q rises in the period from {self.now - 1} ps, "
+                              f"over the generator's {DIV2_EDGES}")
+        rises = widths = 0
+        for index, (rise, width) in enumerate(edges):
+            late = max(self.now - rise, 0)
+            rises |= (rise + late - self.now) << (12 * index)
+            widths |= (width - late) << (8 * index)
+        self.dut.div2_rise.value  = rises
+        self.dut.div2_width.value = widths
+        self.dut.div2_count.value = len(edges)
+        self.div2_go ^= 1
+        self.dut.div2_go.value = self.div2_go
 
     def fb_events(self, model, t, snapshot):
         k = snapshot.k

@@ -27,10 +27,10 @@ and so the loop bandwidth, at its nominal value in every band.
 
 Each figure below names the run that made it and its kind. Every run is an ngspice
 simulation of the schematics (pre-layout), a schematic transistor run unless the row says
-otherwise. The figures come from the whole sign-off run (`signoff run
-signoff/demtic.toml`, through `.ci/run` on a clean clone of f71d84e with an empty HOME and a
-fresh temporary folder, section 7), in which every bench simulated its own decks.
-The table gives each measured row against the specification's limit.
+otherwise. The figures come from the whole sign-off run of 5bdfb1d (`signoff run
+signoff/demtic.toml`, through `.ci/run` on a clean clone with an empty HOME and a fresh
+temporary folder, section 7), in which every bench simulated its own decks and every row
+gave its figure. The table gives each measured row against the specification's limit.
 
 | Row | Limit | Typical | Slow | Fast | Bench, kind of run |
 |-----|-------|---------|------|------|--------------------|
@@ -39,21 +39,21 @@ The table gives each measured row against the specification's limit.
 | Band overlap (%) | at least 15 | 53.2 | 34.7 | 64.4 | `vco`, transistor |
 | Ring top, band 31 at vdd (GHz) | (for the dividers) | 10.01 | 7.45 | 12.90 | `div`, transistor |
 | Pump mismatch, \|mean\| + 3 sigma (%) | at most 3 | 2.03 | 1.75 | 2.50 | `cp`, 30 mismatch seeds, transistor |
-| Gain near zero phase error (%) | at least 80 | 110.7 | 108.3 | 113.7 | `cp`, charge law at 1 ps checked at 0.5 ps (fast: 0.5 ps checked at 0.25 ps), transistor |
+| Gain near zero phase error (%) | at least 80 | 110.7 | 108.2 | 113.8 | `cp`, charge law at 1.25 ps time marks checked at 0.625 ps, transistor |
 | PFD range (ns) | at least 3.5 | 3.8 | 3.8 | 3.8 | `detector`, transistor (3.8 ns is the sweep's end) |
 | Divider top (GHz) | at least 7.69 | 20.95 | 15.61 | 22.14 or more | `div`, transistor |
 | Divider headroom (%) | at least 0 | 109.3 | 109.5 | 71.7 or more | `div`, transistor |
-| Least bandwidth (MHz) | at least 2 | 2.697 | 2.901 | 2.550 | `model`, model from block runs, the logic's codes for 320 channels |
-| Greatest bandwidth (MHz) | at most 4 | 3.709 | 3.706 | 3.484 | `model`, as above |
-| Peaking (dB) | at most 1.5 | 0.858 | 0.685 | 1.136 | `model`, as above |
-| Integer jitter, 10 kHz to 100 MHz (ps) | at most 5 | 1.366 | 1.744 | 1.123 | `model`, estimate from simulated noise |
-| Fractional jitter (ps), stretch | at most 12 | 2.651 | 2.788 | 2.627 | `model`, estimate from simulated noise with the offset's, 315 channels |
-| Fractional spur, F = 1 to 63 (dBc) | at most -35 | -44.15 | -36.14 | -41.81 | `model`, the charge law measured with `frac` high and the RTL's sequence |
-| Lock from reset (us) | at most 10 | 7.448 | 7.508 | 7.576 | `model`, the RTL around the time-domain loop model |
-| Model against transistors, frequency step (%) | at most 20 | 3.10 | 4.48 | 1.74 | `step`, settling run against the phase-domain model |
+| Least bandwidth (MHz) | at least 2 | 2.696 | 2.903 | 2.539 | `model`, model from block runs, the logic's codes for 320 channels and 85 switches of mode |
+| Greatest bandwidth (MHz) | at most 4 | 3.717 | 3.879 | 3.482 | `model`, as above |
+| Peaking (dB) | at most 1.5 | 0.858 | 0.685 | 1.140 | `model`, as above |
+| Integer jitter, 10 kHz to 100 MHz (ps) | at most 5 | 1.351 | 1.729 | 1.123 | `model`, estimate from simulated noise |
+| Fractional jitter (ps), stretch | at most 12 | 2.639 | 2.780 | 2.604 | `model`, estimate from simulated noise with the offset's, 315 channels |
+| Fractional spur, F = 1 to 63 (dBc) | at most -35 | -44.18 | -36.14 | -42.76 | `model`, the charge law measured with `frac` high and the RTL's sequence |
+| Lock from reset (us) | at most 10 | 7.480 | 7.508 | 7.584 | `model`, the RTL around the time-domain loop model |
+| Model against transistors, frequency step (%) | at most 20 | 3.11 | 4.43 | 1.72 | `step`, settling run against the phase-domain model |
 | Preset error at release (mV) | at most 5 | 0.00 | 0.01 | 0.00 | `loop`, settling run |
-| 6.0 GHz settling (ns) | at most 2000 | 737.1 | 330.9 | 916.9 | `loop`, settling run |
-| 5.3125 GHz settling (ns) | at most 2000 | 1006.6 | | | `fractional`, settling run from 0.5 ns off the offset's lock point |
+| 6.0 GHz settling (ns) | at most 2000 | 737.4 | 336.8 | 916.0 | `loop`, settling run |
+| 5.3125 GHz settling (ns) | at most 2000 | 379.7 | | | `fractional`, settling run from 0.5 ns off the offset's lock point |
 | Ten cycles at 6.0 GHz, errors | 0 | 0 | 0 | 0 | `cycles`, transistor, modulator in `d_cosim` |
 | Ten cycles at 5.3125 GHz, errors | 0 | 0 | | | `cycles`, transistor, modulator in `d_cosim` |
 | Reference spur at 6.0 GHz (dBc) | at most -35 | -87.4 | -101.2 | -97.5 | `cycles`, control ripple of the locked transistor run |
@@ -68,7 +68,7 @@ to the end of the last 64-cycle (256 ns) window whose mean output frequency lies
 The settling runs use a behavioural ring and divider chain fitted at the corner to the
 band in use and to the transistor dividers, with the PFD, pump, filter, bias and preset DAC
 as transistors. Every closed-loop bench takes its band, pump code and preset code from the
-logic: `demtic_logic` runs in Icarus around the time-domain loop model built from the
+logic: `demtic_logic` runs in Verilator around the time-domain loop model built from the
 curves and DAC levels that the bench measures at its corner, and the bench drives the codes
 that the RTL chose. The settling runs start with the preset DAC at the trim's last code,
 change it to the preset code and enable the pump, and release the loop after the
@@ -92,33 +92,59 @@ curves, and each row takes the band, pump code and preset code that the logic ch
 is measured over 10 mV on each side of every channel's lock voltage, on a 10 mV grid of
 ring runs over each band in use. Every tuning run starts its band with the ring
 stages and the bank's switch drains held at their running levels, holds its first level
-for 12 ns, and reads each level over exactly 8 ring periods after 2 periods of settle, at
-a step of at most 1.5 ps. The vco bench runs its lowest and highest bands again at three
+for 3 ns, and reads each level over exactly 4 ring periods (an even count, because the
+divider loads alternate periods) after 2 periods of settle, at a step of at most 1.5 ps. The vco bench runs its lowest and highest bands again at three
 levels with every settle doubled and with the step halved, and the model bench does the
 same on the grid of the lock voltages. A level that moves by over 0.05 % or a slope by
-over 2 % fails the bench. In the whole run of 3e08791 no checked level moved by more than
-0.037 % and no slope by more than 1.01 %, and the law's channel read the same KVCO on its
-two ring grids within 0.19 %. A locked integer loop holds its phase error within a few
+over 2 % fails the bench. In the whole run of 5bdfb1d no checked level of any bench moved
+by more than 0.038 % and no slope by more than 1.12 %, and the law's channel read the same
+KVCO on its two ring grids within 0.35 %. A locked integer loop holds its phase error within a few
 picoseconds of the zero of the pump's charge against phase error, where the short pulses
 deliver more charge a picosecond than the DC current. Each integer channel therefore
 takes its loop gain from a charge law of its own, run at its pump code with the output
-held at its lock voltage from -10 to +15 ps in 5 ps steps, at a 1 ps step and again at
-0.5 ps (halved once more where the slope moves by 0.5 % or more). The gain is the
+held at its lock voltage from -10 to +15 ps in 5 ps steps, with time marks every 2.5 ps
+and again every 1.25 ps (halved once more where the slope moves by 0.5 % or more). A law
+deck's charge moves only within a few hundred picoseconds of a clock edge, so each deck
+carries a source of zero volts, read by nothing, whose PWL corners lie one mark spacing
+apart from 10 ps before each clock source edge to 300 ps after a rising edge and 100 ps
+after a falling one. ngspice lands a time point on every corner and cuts its step after
+each, so the points there come at most about half a spacing apart (1.31 ps at 2.5 ps in a
+near-law deck at typical, code 7, run by hand),
+and the maximum step is 20 spacings elsewhere; the half-step run halves both. Before, a
+1 ps maximum step through the whole of every 4 ns cycle cost three to four times the CPU. The gain is the
 least-squares slope of the points within 10 ps of that law's zero. The fractional channels
 take their gain and the fractional spur from a law with `frac` high at the pump code and
 lock voltage of I = 1, F = 40, measured over 0.5 ns either side of the point where the
 offset's charge balances the up pulse's (estimated from the DC currents and taken to the
-law's 20 ps grid, +520 ps at every corner), at a 2 ps step whose check points are rerun at
-1 ps. In the whole run of f71d84e no integer slope moved by more than 0.36 % and no figure
-of the fractional law by more than 0.13 % at the half step. The
+law's 20 ps grid, +520 ps at every corner), with 5 ps time marks whose check points are
+rerun at 2.5 ps. In the whole run of 5bdfb1d no integer slope moved by more than 0.41 % and no figure
+of the fractional law by more than 0.242 % at the half spacing, so no law was run again. The
 phase-domain model (`model/pll.py`) gives bandwidth, peaking, jitter and spur, and
 jitter and phase noise are estimates from simulated noise sensitivities and device noise.
 Lock from reset runs the logic's RTL around the time-domain loop model for five integer and
 four fractional channels, with the corner's own reset pulse and `near` window.
 
+A write that changes the mode while enabled starts the search and trim again. The bandwidth
+and peaking rows therefore also hold the loops entered by a switch of mode without a
+restart: the calibration runs of F = 8, 16, 24, 32, 40, 48, 56 and 63 of each I, once
+locked, switch to integer mode and back, and fractional mode at F = 0 switches to integer
+mode, 85 switches at each corner. The other fractional channels' switches are not run
+(`signoff/pending`), because each switch runs the whole sequence again.
+Each leg runs until STATUS reads locked with the last 64 cycles' mean frequency within
+0.5 MHz of the new channel, and the codes held then give the entry's lock voltage and KVCO
+on the same ring grids. A fractional entry takes the fractional law's gain at its code. An
+integer entry at the lock voltage of the channel started in integer mode takes that
+channel's law scaled by the DC currents of the two codes, and integer entries of another
+lock voltage run their own laws at the least and greatest code of that voltage, which bound
+the codes between. A switch that does not settle locked inside the control window fails
+the bench. In the whole run of 5bdfb1d all 85 switches settled locked in the window at
+every corner, and the model rows of the table include them. The greatest bandwidth at
+slow, 3.879 MHz, is that of I 3 integer entered from F 0 (band 28, pump code 8, lock
+voltage 0.3283 V).
+
 The plots below were written by the benches: the tuning curves at typical (`vco`, whole run
-of 3e08791), the phase noise by source at the worst integer channel at typical (`model`,
-an estimate, whole run of f71d84e), and
+of 5bdfb1d), the phase noise by source at the worst integer channel at typical (`model`,
+an estimate, whole run of 5bdfb1d), and
 the control voltage (top) and phase error (bottom, dotted lines at 0 and +-20 ps) of the
 6.0 GHz run at slow (`loop`). The settling plot is the `loop` bench's own PNG from an
 earlier `signoff sim signoff/demtic.toml loop --corner slow` on unsettled curves, a settling run with the behavioural
@@ -162,19 +188,20 @@ clocks, and a load on `near`), 301 transistors in all. The whole loop holds 483.
 The model rows take the band, pump and preset codes that the logic's own calibration
 picks for every channel, KVCO over 10 mV on each side of the lock voltage, and the pump's
 charge laws at a converged step. The figures in this section come from the whole sign-off
-run of f71d84e unless they name another run. The trim takes the ring's local gain from two
+run of 5bdfb1d unless they name another run. The trim takes the ring's local gain from two
 512-cycle counts 32 codes (50 mV) apart, centred on the predicted lock code. It holds
 ICP KVCO / N at 2.5 uA GHz/V in integer mode and 2.875 uA GHz/V in fractional mode,
 because an integer channel's gain is the charge law's slope within 10 ps of its zero,
 1.10 to 1.21 times the DC current, against 0.94 to 0.99 times in fractional mode. The
-greatest bandwidth is 3.709, 3.706 and 3.484 MHz at typical, slow and fast (`model`
-bench, limit 4 MHz), at I = 4 and I = 1 integer and at I = 3, F = 57. On a steep band the
+greatest bandwidth is 3.717, 3.879 and 3.482 MHz at typical, slow and fast (`model`
+bench, limit 4 MHz), at I = 4 integer, at I = 3 integer entered from F = 0, and at I = 4,
+F = 61. On a steep band the
 pair is centred by the secant between the first count and the band's count at code 128,
 because the nominal gain of the first prediction overshoots there by about twice.
-The bench prints the trim's gain against KVCO for every channel. Its mean ratio is 0.987,
-0.997 and 0.988, with 99.1, 99.7 and 94.4 % of the 320 channels within 10 %, and the worst
-is 0.892, 1.101 and 0.834. The pump codes in use run 4 to 19, 5 to 25 and 2 to 16, at
-least two codes inside both ends of the range. The lock from reset is 7.45 to 7.58 us with
+The bench prints the trim's gain against KVCO for every channel. Its mean ratio is 0.989,
+0.997 and 0.984, with 99.4, 99.7 and 95.0 % of the 320 channels within 10 %, and the worst
+is 0.882, 1.104 and 0.827. The pump codes in use run 4 to 18, 5 to 25 and 2 to 16, at
+least two codes inside both ends of the range. The lock from reset is 7.48 to 7.58 us with
 the pair's 2 us counts, inside the 10 us limit. The worst fractional spur at slow is
 -36.14 dBc, 1.1 dB inside its limit.
 
@@ -183,7 +210,7 @@ In fractional mode the pump sinks an eighth of its selected units (12.87, 12.78 
 0.52 ns late and the modulator's swing stays on the up side of the charge law. That law,
 measured with `frac` high around its zero at 505.7 to 529.3 ps, departs from a straight
 line by 0.16 to 0.31 % of its span over +-450 ps (whole run of 7904ba5), and the worst
-fractional spur is -44.15, -36.14 and -41.81 dBc (whole run of f71d84e). The offset's pulse train puts a reference tone of about
+fractional spur is -44.18, -36.14 and -42.76 dBc (whole run of 5bdfb1d). The offset's pulse train puts a reference tone of about
 -60.3, -66.5 and -51.7 dBc on the output in fractional mode (whole run of 7904ba5) (a model estimate from the
 filter's AC run and the pump current). The datasheet (section 6) gives the offset's
 figures.
@@ -194,17 +221,19 @@ gate. Its replica stands 0.19, 2.71 and 0.56 mV off the output 152 ns after the 
 code 31 it still leaks 72.3 nA at slow (through the off unit switches at 105 C) against a
 goal of 50 nA.
 
-The settling runs (behavioural ring, the rest as transistors) hold within 20 ps in 330.9
-to 916.9 ns at 6.0 GHz and are set by the run's 0.5 ns start error, whose charge on C1
+The settling runs (behavioural ring, the rest as transistors) hold within 20 ps in 336.8
+to 916.0 ns at 6.0 GHz and are set by the run's 0.5 ns start error, whose charge on C1
 leaves the error overshooting before it decays over about 0.55 us. The 5.3125 GHz run
 starts 0.5 ns from the lock point that the offset sets and is judged from the mean error
-of its last 100 cycles, and held in 1006.6 ns at typical. The settling deck costs 0.86 s (typical) to 1.2 s (fast, 15 ps step) of CPU a
+of its last 100 cycles, and held in 379.7 ns at typical (whole run of 5bdfb1d; 800.0 ns in
+that of 5f2fc03, with the tuning curves read over 8 periods and the charge laws at a
+uniform step). The settling deck costs 0.86 s (typical) to 1.2 s (fast, 15 ps step) of CPU a
 nanosecond alone, and more with every core busy.
 
 The step bench compares a 20 MHz ring frequency step on the locked 6.0 GHz settling deck
 with the phase-domain model, built from the bench's own AC run of the filter, charge-law
-slope at the lock voltage and KVCO. On the settled curves it reads 3.10, 4.48 and 1.74 %
-at typical, slow and fast, where it read 17.23 % at typical on the unsettled ones. The
+slope at the lock voltage and KVCO. On the settled curves it reads 3.11, 4.43 and 1.72 %
+at typical, slow and fast (whole run of 5bdfb1d), where it read 17.23 % at typical on the unsettled ones. The
 behavioural ring of the settling runs is still fitted on 50 mV segments of the curve.
 
 The ring-noise run checks the bias point of each of its noise analyses. At the 6.0 GHz
@@ -258,46 +287,56 @@ The table gives the folders of the repository.
 ## 7. Bench time
 
 signoff starts up to one bench command a core (eight here), in the order of the
-specification's rows, not of the list in `signoff/demtic.toml`. In the last whole run it
-started `vco`, `cp` and `detector` first, `div` 1 to 8 minutes after signoff began, `model`
-8 to 12, `loop` 12 to 13, `cycles` 14 to 20, `fractional` 23, `step` 27 to 30 and `power`
-34 minutes after. Several benches run two to eight simulator processes of their own side by side. The
-project holds the total to the cores: every ngspice run and every Icarus run of the logic
-first takes one of eight lock files in the temporary folder (`sim/cores.py`), shared by
-every bench and by the copies that the planted faults make, and waits while all eight are
-held. The loop and fractional benches, whose settling runs each hold one core for most of
-their limit, look for a free core every 20 ms against 0.5 s for the others. A sampler
-outside the project counted the ngspice processes every 10 s through the whole run of
-811e270: 8 in 231 of 645 samples, 7 in 96, never more than 8, and never more than 8
-ngspice and Icarus processes together.
+specification's rows, not of the list in `signoff/demtic.toml`, and plants the faults
+after the rows, side by side. Each fault's own sign-off run gets an equal share of the
+eight bench slots, two, so the filter fault runs the model bench at typical and slow side
+by side and then at fast. Several benches run two to eight simulator processes of their
+own side by side. The project holds the total to the cores: every ngspice run and every
+Verilator run of the logic first takes one of eight lock files in the temporary folder
+(`sim/cores.py`), shared by every bench and by the copies that the planted faults make,
+and waits while all eight are held. The loop and fractional benches, whose settling runs
+each hold one core for most of their limit, and the detector bench look for a free core
+every 20 ms against 0.5 s for the others.
 
-The last whole run, of d876301 (`.ci/run` on a clean clone with an empty HOME and a fresh
-temporary folder, the locked files beside it, 8 cores, nothing else running), took
-84.1 minutes (5043 s), against the 60 that CI is held to (the specification aims at 30).
-Its total CPU was not measured. pytest took under a minute, the benches' rows were judged
-52 minutes after signoff began (3128 s, 24 of 29 rows met, the five flow rows open), and
-the planted faults took 30 minutes (1829 s, all three caught). It ended `SIGNOFF OPEN` with
-exit 0, the lock check passed and pytest 1034 passed. Every figure of it equals that of
-the whole run of f71d84e (83.1 minutes), from which the figures above and the bench times
-below are taken. Every run in it simulated its own decks. The `model` bench is the longest path,
-both among the benches and in the planted filter fault, which runs it three times. Its
-32-band tuning sweep, its lock-voltage grids, its logic calibration in Icarus (about 600 s
-of CPU a corner) and the five integer channels' charge laws (1017 to 1045 s of CPU a
-corner, against 190 to 236 s for the fractional law, which has the form of the one
-integer law they replace) hold the run over 60 minutes. The table gives each bench's
-wall time, taken from its log files, and its CPU where the bench prints it.
+The last whole run, of 5bdfb1d (`.ci/run` on a clean clone with an empty HOME and a fresh
+temporary folder, 8 cores, nothing else running), took 110.3 minutes (6618 s) and ended
+`SIGNOFF OPEN` with exit 0: pytest 1044 passed in about 2 minutes, signoff began 3.3
+minutes in, judged the rows 76 minutes later (24 of 29 met, the five flow rows open and
+pending), and the planted faults took 31 minutes (1850 s, 3 of 3 caught). That is under
+the 120 minutes after which a run does not land, but over the 60 that CI is held to and
+the specification's aim of 30 (`signoff/pending`, `ci_time`). The run before, of 5f2fc03,
+was stopped after 142.8 minutes. Two cuts made the difference. The charge-law decks take
+time marks around each clock edge instead of a 1 ps step through the whole cycle (section
+1), which took the five integer laws from 2667 to about 520 s of CPU a model run and the
+cp bench's gain runs from 679 to 1361 s (whole run of 5f2fc03) to 286 to 331 s. The tuning runs hold their first
+level 3 ns instead of 6 and read each level over 4 periods instead of 8, with their
+settle-doubled and half-step checks passing at every corner (0.038 % at most against
+0.05 %).
 
-| Bench | Typical | Slow | Fast | CPU, note |
-|-------|---------|------|------|-----------|
-| `vco` | 12 min | 12 min | 20 min | 880, 1055 and 872 s |
-| `cp` | 7 min | 8 min | 9 min | 589, 565 and 995 s |
-| `detector` | 1 min | under 1 min | 1 min | |
-| `div` | 12 min | 9 min | 4 min | 232, 270 and 140 s |
-| `model` | 36 min | 41 min | 38 min | 3378, 3505 and 3433 s |
-| `loop` | 11 min | 7 min | 13 min | |
-| `fractional` | 15 min | | | |
-| `cycles` | 15 min | 9 min | 13 min | 20.0, 9.1 and 10.4 min |
-| `step` | 10 min | 15 min | 21 min | |
-| `power` | 6 min | | | 6.5 min |
-| `logic` | under 1 min | | | 33 s |
-| faults | | | | filter fault: `model` at typical and slow side by side, then fast (peaking 2.057, 2.922 and 1.492 dB, caught at typical and slow); PFD fault: `detector` three times (1.9 ns); logic fault: `logic` once (66 failures) |
+The table gives each bench's start and end, in minutes from signoff's start and taken
+from its log files, and the CPU that it printed.
+
+| Bench | Typical | Slow | Fast | CPU (s), note |
+|-------|---------|------|------|---------------|
+| `vco` | 0 to 17 | 0 to 24 | 0 to 19 | 886, 1196 and 838 |
+| `cp` | 0 to 11 | 0 to 8 | 0 to 12 | 807, 853 and 1146 |
+| `detector` | 0 to 2 | 0 to 2 | 2 to 5 | |
+| `div` | 2 to 17 | 5 to 24 | 8 to 19 | 446, 578 and 300 |
+| `model` | 11 to 60 | 12 to 57 | 17 to 59 | 3338, 3561 and 3282 |
+| `loop` | 17 to 39 | 19 to 35 | 19 to 46 | 1263, 918 and 1566 |
+| `cycles` | 24 to 49 | 24 to 43 | 35 to 58 | 2221, 1050 and 1261 |
+| `fractional` | 39 to 61 | | | 1311 |
+| `step` | 43 to 71 | 46 to 74 | 49 to 76 | 1344, 1247 and 1455 (ngspice) |
+| `power` | 57 to 72 | | | 804 |
+| `logic` | 58 to 60 | | | 62 |
+| faults | | | | from 77: logic fault 1 minute (68 failures), PFD fault's `detector` runs to 85, filter fault's `model` at typical and slow side by side to 95 and 98 (3864 and 4121 s), then fast to 108 (3757 s; peaking 2.062, 3.075 and 1.494 dB, caught at typical and slow) |
+
+The benches' rows printed 31,700 s of CPU (the detector and the faults besides), 66
+minutes of the eight cores, so the rows are held by the CPU more than by any one bench; the
+`step` benches, which signoff starts last, end 10 to 15 minutes after the others, and the
+filter fault runs the `model` bench twice in turn. The `model` bench is still the largest
+part, six runs in all. At slow it spent 1636 s on its 32-band tuning sweep with the block
+runs beside it, 438 s on the logic's calibration, 768 s on the lock voltages' ring grids,
+524 s on the five integer laws and 179 s on the fractional law. The next cuts are there
+and in the settling runs of `loop`, `step`, `fractional` and `cycles`, which are single
+ngspice processes of 900 to 1700 s of CPU each.
