@@ -407,7 +407,7 @@ def measure(corner, folder):
     with ThreadPoolExecutor(max_workers=1) as pool:
         others = pool.submit(block_runs, corner, folder)
         curves = tuning.sweep(corner, {band: list(LEVELS) for band in range(tuning.BANDS)},
-                              folder / "tuning", check=0)
+                              folder / "tuning", check=0, periods=tuning.BANK_PERIODS)
         runs = others.result()
     runs["curves"] = {band: curve.hertz[:len(LEVELS)] for band, curve in curves.items()}
     print(f"cpu: tuning curves of 32 bands, and beside them the DAC levels, filter AC run, PFD reset "

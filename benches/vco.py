@@ -43,7 +43,7 @@ def main():
         levels[tuning.TOP_BAND] = list(LEVELS) + [corner.vdd]
         if not tuning.has_div2(corner):
             print("note: the netlist holds no div2, so a TSPC stand-in of equal clock load is used")
-        curves = tuning.sweep(corner, levels, folder)
+        curves = tuning.sweep(corner, levels, folder, periods=tuning.BANK_PERIODS)
 
         low = [tuning.frequency_at(curves[band], min(LEVELS)) for band in range(tuning.BANDS)]
         high = [tuning.frequency_at(curves[band], max(LEVELS)) for band in range(tuning.BANDS)]

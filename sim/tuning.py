@@ -25,6 +25,7 @@ TOP_BAND     = BANDS - 1
 PROCESSES    = 8              # ngspice runs side by side, each taking a core
 
 PERIODS      = 4              # measured at each level, even because div2 loads alternate cycles
+BANK_PERIODS = 2              # the same for a sweep of the bank at levels 50 mV apart
 SETTLE       = 2              # periods left out after each control step
 SETTLE_TIME  = 200e-12        # s, and at least this, for vctrl to settle
 FIRST_HOLD   = 3e-9           # s, first level held before any reading
@@ -32,6 +33,14 @@ MARGIN       = 1.05           # on each estimated period
 STEPS        = 100            # time steps a period, at least
 MAX_STEP     = 1.5e-12        # s
 TRIES        = 3              # runs of a band before it counts as failed
+
+# A ring grid's levels lie 10 mV apart, so its slopes come from frequency
+# differences a fifth of a bank sweep's. Read over 2 periods, a grid's slope
+# between check levels moved by 1.51 % with the settle doubled (model bench
+# at slow, band 25), against 0.26 % over 4 periods. The bank's sweeps, at
+# levels 50 mV apart, read 2 periods, where the vco bench's checks moved a
+# frequency by 0.036 % and a slope by 0.34 % at most (signoff sim of vco at
+# every corner).
 
 # Convergence check, as for the pump's charge law
 CHECK_BANDS  = 2              # the lowest and highest band of a sweep
@@ -191,12 +200,13 @@ def has_div2(corner):
 class Plan:
     """One band's run: control levels, time held at each, first-level start-up,
     time left out after each control step, and time step."""
-    band:   int
-    volts:  tuple
-    hold:   float
-    start:  float
-    settle: float
-    step:   float
+    band:    int
+    volts:   tuple
+    hold:    float
+    start:   float
+    settle:  float
+    step:    float
+    periods: int = PERIODS
 
     @property
     def stop(self):
@@ -450,19 +460,20 @@ def _probe(corner, bands, level, folder, processes):
 # by a few hundred millivolts. The drains come back through their resistors
 # over about 10 ns (14 ns at slow), and the ring follows them by up to 0.6 %,
 # so the first level is held for FIRST_HOLD before anything is read.
-def _plan(band, volts, period, first_hold=FIRST_HOLD, settle=SETTLE, step_share=1.0):
-    # the window must hold PERIODS + 1 rising edges whatever the phase
+def _plan(band, volts, period, first_hold=FIRST_HOLD, settle=SETTLE, step_share=1.0, periods=PERIODS):
+    # the window must hold `periods` + 1 rising edges whatever the phase
     settle = max(settle * period * MARGIN, SETTLE_TIME * settle / SETTLE)
-    hold = settle + (PERIODS + 1) * period * MARGIN
+    hold = settle + (periods + 1) * period * MARGIN
     step = min(MAX_STEP, period / STEPS) * step_share
-    return Plan(band, tuple(volts), hold, first_hold, settle, step)
+    return Plan(band, tuple(volts), hold, first_hold, settle, step, periods)
 
 
-def sweep(corner, levels, folder, processes=PROCESSES, check=CHECK_BANDS):
+def sweep(corner, levels, folder, processes=PROCESSES, check=CHECK_BANDS, periods=PERIODS):
     """Tuning curves: {band: Curve} for levels = {band: control voltages}.
 
     Short probe runs first give each band's period, so that every band is
-    held for the same number of periods. A band whose window still holds
+    held for the same number of periods and read over `periods` of them
+    at each level. A band whose window still holds
     too few edges is run again with twice the time, up to TRIES runs. Then
     `check` of the bands are run again at a few levels, once with every
     settle doubled and once with half the step (check_runs).
@@ -478,12 +489,12 @@ def sweep(corner, levels, folder, processes=PROCESSES, check=CHECK_BANDS):
 
     probes = sorted({band for band in PROBE_BANDS if min(levels) <= band <= max(levels)} | {min(levels), max(levels)})
     lowest = min(min(volts) for volts in levels.values())
-    periods = _probe(corner, probes, lowest, folder, processes)
-    known = sorted(periods)
-    period_of = {band: float(np.interp(band, known, [periods[code] for code in known])) for band in levels}
+    probed = _probe(corner, probes, lowest, folder, processes)
+    known = sorted(probed)
+    period_of = {band: float(np.interp(band, known, [probed[code] for code in known])) for band in levels}
 
     curves = {}
-    plans = [_plan(band, volts, period_of[band]) for band, volts in sorted(levels.items())]
+    plans = [_plan(band, volts, period_of[band], periods=periods) for band, volts in sorted(levels.items())]
     for attempt in range(TRIES):
         waves = _run_plans(corner, plans, folder / f"sweep{attempt + 1}", "", processes)
         again, reasons = [], []
@@ -500,7 +511,7 @@ def sweep(corner, levels, folder, processes=PROCESSES, check=CHECK_BANDS):
     else:
         raise MeasurementError(f"{reasons[0]} after {TRIES} runs; see {folder}/sweep{TRIES}")
     if check:
-        check_runs(corner, curves, check_bands(levels, check), period_of, folder / "check", processes)
+        check_runs(corner, curves, check_bands(levels, check), period_of, folder / "check", processes, periods)
     return curves
 
 
@@ -520,15 +531,15 @@ def check_levels(volts, count=CHECK_LEVELS):
     return volts[first:first + count]
 
 
-def check_runs(corner, curves, bands, period_of, folder, processes=PROCESSES):
+def check_runs(corner, curves, bands, period_of, folder, processes=PROCESSES, periods=PERIODS):
     """Each check band at its check levels, with every settle doubled and with
     half the step; {band: (settled, stepped)} curves. Raises where a level's
     frequency moves by over FREQUENCY_MOVE or a slope between check levels
     by over GAIN_MOVE, naming the band, the level and both readings."""
     folder = Path(folder)
-    longer = [_plan(band, check_levels(curves[band].volts), period_of[band], 2 * FIRST_HOLD, 2 * SETTLE)
-              for band in bands]
-    finer = [_plan(band, check_levels(curves[band].volts), period_of[band], step_share=0.5)
+    longer = [_plan(band, check_levels(curves[band].volts), period_of[band], 2 * FIRST_HOLD, 2 * SETTLE,
+                    periods=periods) for band in bands]
+    finer = [_plan(band, check_levels(curves[band].volts), period_of[band], step_share=0.5, periods=periods)
              for band in bands]
     kinds = (("settle doubled", longer), ("step halved", finer))
     with ThreadPoolExecutor(max_workers=len(kinds)) as pool:
@@ -574,7 +585,7 @@ def compare(curve, checked, kind):
 def _curve(corner, plan, time, ring, current):
     hertz, watts = [], []
     for start, stop in plan.windows():
-        hertz.append(frequency(time, ring, corner.vdd / 2, start, stop))
+        hertz.append(frequency(time, ring, corner.vdd / 2, start, stop, plan.periods))
         inside = (time >= start) & (time <= stop)
         if np.count_nonzero(inside) < 2:
             raise MeasurementError(f"band {plan.band}: no samples between {start:.4g} and {stop:.4g} s")

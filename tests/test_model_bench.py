@@ -114,6 +114,21 @@ def test_points_take_the_logic_codes_and_the_fine_grid(tmp_path):
     assert points[(3, 1, True)].voltage > point.voltage
 
 
+def test_the_bank_sweep_reads_the_bank_periods(monkeypatch, tmp_path):
+    asked = {}
+
+    def sweep(corner, levels, folder, **options):
+        asked.update(options, bands=sorted(levels))
+        return {band: SimpleNamespace(hertz=tuple(quadratic(VOLTS, offset=3.2e9 + 0.12e9 * band)))
+                for band in levels}
+
+    monkeypatch.setattr(bench.tuning, "sweep", sweep)
+    monkeypatch.setattr(bench, "block_runs", lambda corner, folder: {})
+    runs = bench.measure(None, tmp_path)
+    assert asked == {"check": 0, "periods": bench.tuning.BANK_PERIODS, "bands": list(range(32))}
+    assert len(runs["curves"]) == 32
+
+
 def test_pump_line_gives_both_distances():
     points = [SimpleNamespace(icp=code) for code in (2, 9, 2, 14)]
     line = bench.pump_line(points)

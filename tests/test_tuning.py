@@ -212,6 +212,38 @@ def test_a_plan_holds_enough_periods_after_each_step(period):
     assert plan.stop == pytest.approx(plan.start + 7 * plan.hold)
 
 
+def test_a_plan_reads_the_periods_it_is_given():
+    four, two = tuning._plan(4, LEVELS, 200e-12), tuning._plan(4, LEVELS, 200e-12, periods=2)
+    assert (four.periods, two.periods) == (tuning.PERIODS, 2)
+    assert two.settle == four.settle
+    assert two.hold - two.settle == pytest.approx(3 * 200e-12 * tuning.MARGIN)
+    assert four.hold - four.settle == pytest.approx((tuning.PERIODS + 1) * 200e-12 * tuning.MARGIN)
+
+
+@pytest.mark.parametrize("periods", [2, 4])
+def test_a_sweep_and_its_checks_read_the_periods_asked(monkeypatch, tmp_path, periods):
+    corner = Corner("typical", VDD, 25.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    asked = []
+
+    def run_plans(corner, plans, folder, prefix, processes):
+        asked.extend(plans)
+        waves = {}
+        for plan in plans:
+            spans = [plan.start + plan.hold] + [plan.hold] * (len(plan.volts) - 1)
+            time, wave = ring([4e9 + 2e9 * volts for volts in plan.volts], spans)
+            waves[plan.band] = (time, wave, np.full(time.size, -1e-4))
+        return waves
+
+    monkeypatch.setattr(tuning, "_probe", lambda corner, bands, level, folder, processes:
+                        {band: 1 / (4e9 + 2e9 * level) for band in bands})
+    monkeypatch.setattr(tuning, "_run_plans", run_plans)
+    curves = tuning.sweep(corner, {3: [0.3, 0.35, 0.4], 9: [0.3, 0.35, 0.4]}, tmp_path, check=2, periods=periods)
+    assert {plan.periods for plan in asked} == {periods}
+    assert len(asked) == 2 + 2 * 2
+    for band, curve in curves.items():
+        assert curve.hertz == pytest.approx([4.6e9, 4.7e9, 4.8e9], rel=5e-4)
+
+
 # ----------------------------------------------------------------------------
 # Waveform and operating point files
 # ----------------------------------------------------------------------------
