@@ -350,12 +350,12 @@ every corner, from fractional mode at F = 0 and from F = 8, 16, 24, 32, 40, 48, 
 of each I to integer mode and back, and holds each entered loop, with the codes that the
 logic then holds, to the same bandwidth and peaking limits as a started channel. The
 switches of the other fractional channels are not run. In the whole sign-off run of
-5bdfb1d (model from schematic transistor block runs) all 85 settled locked in the control
-window at every corner, 59 (typical), 44 (slow) and 51 (fast) of them on the codes of a
-start. Of the rest, all but one at typical and slow and all but two at fast held a pump
-code within one of a start's on the same band, and their loops ran from 2.751 to
-3.717 MHz (typical), 2.934 to 3.879 MHz (slow) and 2.596 to 3.321 MHz (fast), with
-peaking of at most 0.85, 0.68 and 1.12 dB.
+d78909f (model from schematic transistor block runs) all 85 settled locked in the control
+window at every corner, 61 (typical), 43 (slow) and 54 (fast) of them on the codes of a
+start. Of the rest, all at typical, all but one at slow and all but three at fast held a
+pump code within one of a start's on the same band, and their loops ran from 2.751 to
+3.528 MHz (typical), 3.012 to 3.879 MHz (slow) and 2.666 to 3.282 MHz (fast), with
+peaking of at most 0.85, 0.67 and 1.10 dB.
 
 Two cases of the logic bench force a move at the slow corner by running the ring fast or
 slow through the band search only. The table gives their figures. In both the move came at

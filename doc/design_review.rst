@@ -492,7 +492,8 @@ integer loop's gain (RC-8) in the same form as section 1.
      - high
      - Each band's run starts with its ring stages and bank drains held at their running
        levels and holds its first level for 3 ns. Every level is read over exactly 4
-       periods at a 1.5 ps step, after 2 periods of settle. Two bands of a sweep are
+       periods (2 on the sweeps of the whole bank, 50 mV a level) at a 1.5 ps step,
+       after 2 periods of settle. Two bands of a sweep are
        run again with every settle doubled and with the step halved, and a level that
        moves by over 0.05 % or a slope by over 2 % fails the bench with the band, level
        and both readings.

@@ -645,4 +645,11 @@ tuning runs read 4 periods a level after a 3 ns first hold; the model bench fell
 of CPU alone at slow, every figure within 1.4 % and every check passing, and the whole run
 of 5bdfb1d took 110.3 minutes. The cp bench's gain runs at 2.5 ps marks moved the charge at
 -5 ps by 0.61 % (slow) and 0.82 % (typical) at the half spacing, so they start at 1.25 ps.
-The run is still over its 60 minutes.
+The project's CI of that tree then failed its spec group after 6822 s, and the part of its
+output that was kept names no row. In the whole run of 5bdfb1d the loop bench at fast, one
+settling run of 744 s of CPU alone (``signoff sim`` on 4c9b26a), had ended 27 minutes into
+its 30, the nearest any bench came to its limit, so its limit is now 45 minutes, as for the
+other settling benches. The sweeps of the whole bank now read 2 periods a level instead of
+4, a quarter less ring time; the grids keep 4, because over 2 their slope between check
+levels moved by 1.51 % with the settle doubled (model bench at slow, band 25). The run is
+still over its 60 minutes.

@@ -27,7 +27,7 @@ and so the loop bandwidth, at its nominal value in every band.
 
 Each figure below names the run that made it and its kind. Every run is an ngspice
 simulation of the schematics (pre-layout), a schematic transistor run unless the row says
-otherwise. The figures come from the whole sign-off run of 5bdfb1d (`signoff run
+otherwise. The figures come from the whole sign-off run of d78909f (`signoff run
 signoff/demtic.toml`, through `.ci/run` on a clean clone with an empty HOME and a fresh
 temporary folder, section 7), in which every bench simulated its own decks and every row
 gave its figure. The table gives each measured row against the specification's limit.
@@ -43,13 +43,13 @@ gave its figure. The table gives each measured row against the specification's l
 | PFD range (ns) | at least 3.5 | 3.8 | 3.8 | 3.8 | `detector`, transistor (3.8 ns is the sweep's end) |
 | Divider top (GHz) | at least 7.69 | 20.95 | 15.61 | 22.14 or more | `div`, transistor |
 | Divider headroom (%) | at least 0 | 109.3 | 109.5 | 71.7 or more | `div`, transistor |
-| Least bandwidth (MHz) | at least 2 | 2.696 | 2.903 | 2.539 | `model`, model from block runs, the logic's codes for 320 channels and 85 switches of mode |
+| Least bandwidth (MHz) | at least 2 | 2.751 | 2.903 | 2.539 | `model`, model from block runs, the logic's codes for 320 channels and 85 switches of mode |
 | Greatest bandwidth (MHz) | at most 4 | 3.717 | 3.879 | 3.482 | `model`, as above |
-| Peaking (dB) | at most 1.5 | 0.858 | 0.685 | 1.140 | `model`, as above |
+| Peaking (dB) | at most 1.5 | 0.848 | 0.685 | 1.140 | `model`, as above |
 | Integer jitter, 10 kHz to 100 MHz (ps) | at most 5 | 1.351 | 1.729 | 1.123 | `model`, estimate from simulated noise |
-| Fractional jitter (ps), stretch | at most 12 | 2.639 | 2.780 | 2.604 | `model`, estimate from simulated noise with the offset's, 315 channels |
+| Fractional jitter (ps), stretch | at most 12 | 2.639 | 2.780 | 2.622 | `model`, estimate from simulated noise with the offset's, 315 channels |
 | Fractional spur, F = 1 to 63 (dBc) | at most -35 | -44.18 | -36.14 | -42.76 | `model`, the charge law measured with `frac` high and the RTL's sequence |
-| Lock from reset (us) | at most 10 | 7.480 | 7.508 | 7.584 | `model`, the RTL around the time-domain loop model |
+| Lock from reset (us) | at most 10 | 7.932 | 7.508 | 7.720 | `model`, the RTL around the time-domain loop model |
 | Model against transistors, frequency step (%) | at most 20 | 3.11 | 4.43 | 1.72 | `step`, settling run against the phase-domain model |
 | Preset error at release (mV) | at most 5 | 0.00 | 0.01 | 0.00 | `loop`, settling run |
 | 6.0 GHz settling (ns) | at most 2000 | 737.4 | 336.8 | 916.0 | `loop`, settling run |
@@ -92,12 +92,15 @@ curves, and each row takes the band, pump code and preset code that the logic ch
 is measured over 10 mV on each side of every channel's lock voltage, on a 10 mV grid of
 ring runs over each band in use. Every tuning run starts its band with the ring
 stages and the bank's switch drains held at their running levels, holds its first level
-for 3 ns, and reads each level over exactly 4 ring periods (an even count, because the
-divider loads alternate periods) after 2 periods of settle, at a step of at most 1.5 ps. The vco bench runs its lowest and highest bands again at three
+for 3 ns, and reads each level over an even count of ring periods (the divider loads
+alternate periods) after 2 periods of settle, at a step of at most 1.5 ps: 4 periods on
+the 10 mV grids and the step bench's KVCO runs, 2 on the sweeps of the whole bank, whose
+levels lie 50 mV apart. Read over 2 periods, a grid's slope between check levels moved by
+1.51 % with the settle doubled (model bench at slow, band 25), against 0.26 % over 4. The vco bench runs its lowest and highest bands again at three
 levels with every settle doubled and with the step halved, and the model bench does the
 same on the grid of the lock voltages. A level that moves by over 0.05 % or a slope by
-over 2 % fails the bench. In the whole run of 5bdfb1d no checked level of any bench moved
-by more than 0.038 % and no slope by more than 1.12 %, and the law's channel read the same
+over 2 % fails the bench. In the whole run of d78909f no checked level of any bench moved
+by more than 0.037 % and no slope by more than 1.12 %, and the law's channel read the same
 KVCO on its two ring grids within 0.35 %. A locked integer loop holds its phase error within a few
 picoseconds of the zero of the pump's charge against phase error, where the short pulses
 deliver more charge a picosecond than the DC current. Each integer channel therefore
@@ -117,7 +120,7 @@ take their gain and the fractional spur from a law with `frac` high at the pump 
 lock voltage of I = 1, F = 40, measured over 0.5 ns either side of the point where the
 offset's charge balances the up pulse's (estimated from the DC currents and taken to the
 law's 20 ps grid, +520 ps at every corner), with 5 ps time marks whose check points are
-rerun at 2.5 ps. In the whole run of 5bdfb1d no integer slope moved by more than 0.41 % and no figure
+rerun at 2.5 ps. In the whole run of d78909f no integer slope moved by more than 0.41 % and no figure
 of the fractional law by more than 0.242 % at the half spacing, so no law was run again. The
 phase-domain model (`model/pll.py`) gives bandwidth, peaking, jitter and spur, and
 jitter and phase noise are estimates from simulated noise sensitivities and device noise.
@@ -137,14 +140,14 @@ integer entry at the lock voltage of the channel started in integer mode takes t
 channel's law scaled by the DC currents of the two codes, and integer entries of another
 lock voltage run their own laws at the least and greatest code of that voltage, which bound
 the codes between. A switch that does not settle locked inside the control window fails
-the bench. In the whole run of 5bdfb1d all 85 switches settled locked in the window at
+the bench. In the whole run of d78909f all 85 switches settled locked in the window at
 every corner, and the model rows of the table include them. The greatest bandwidth at
 slow, 3.879 MHz, is that of I 3 integer entered from F 0 (band 28, pump code 8, lock
 voltage 0.3283 V).
 
 The plots below were written by the benches: the tuning curves at typical (`vco`, whole run
-of 5bdfb1d), the phase noise by source at the worst integer channel at typical (`model`,
-an estimate, whole run of 5bdfb1d), and
+of d78909f), the phase noise by source at the worst integer channel at typical (`model`,
+an estimate, whole run of d78909f), and
 the control voltage (top) and phase error (bottom, dotted lines at 0 and +-20 ps) of the
 6.0 GHz run at slow (`loop`). The settling plot is the `loop` bench's own PNG from an
 earlier `signoff sim signoff/demtic.toml loop --corner slow` on unsettled curves, a settling run with the behavioural
@@ -188,7 +191,7 @@ clocks, and a load on `near`), 301 transistors in all. The whole loop holds 483.
 The model rows take the band, pump and preset codes that the logic's own calibration
 picks for every channel, KVCO over 10 mV on each side of the lock voltage, and the pump's
 charge laws at a converged step. The figures in this section come from the whole sign-off
-run of 5bdfb1d unless they name another run. The trim takes the ring's local gain from two
+run of d78909f unless they name another run. The trim takes the ring's local gain from two
 512-cycle counts 32 codes (50 mV) apart, centred on the predicted lock code. It holds
 ICP KVCO / N at 2.5 uA GHz/V in integer mode and 2.875 uA GHz/V in fractional mode,
 because an integer channel's gain is the charge law's slope within 10 ps of its zero,
@@ -198,10 +201,10 @@ bench, limit 4 MHz), at I = 4 integer, at I = 3 integer entered from F = 0, and 
 F = 61. On a steep band the
 pair is centred by the secant between the first count and the band's count at code 128,
 because the nominal gain of the first prediction overshoots there by about twice.
-The bench prints the trim's gain against KVCO for every channel. Its mean ratio is 0.989,
-0.997 and 0.984, with 99.4, 99.7 and 95.0 % of the 320 channels within 10 %, and the worst
-is 0.882, 1.104 and 0.827. The pump codes in use run 4 to 18, 5 to 25 and 2 to 16, at
-least two codes inside both ends of the range. The lock from reset is 7.48 to 7.58 us with
+The bench prints the trim's gain against KVCO for every channel. Its mean ratio is 0.986,
+0.997 and 0.983, with 99.7, 99.7 and 94.7 % of the 320 channels within 10 %, and the worst
+is 0.897, 1.104 and 0.833. The pump codes in use run 4 to 18, 5 to 25 and 2 to 16, at
+least two codes inside both ends of the range. The lock from reset is 7.51 to 7.93 us with
 the pair's 2 us counts, inside the 10 us limit. The worst fractional spur at slow is
 -36.14 dBc, 1.1 dB inside its limit.
 
@@ -210,7 +213,7 @@ In fractional mode the pump sinks an eighth of its selected units (12.87, 12.78 
 0.52 ns late and the modulator's swing stays on the up side of the charge law. That law,
 measured with `frac` high around its zero at 505.7 to 529.3 ps, departs from a straight
 line by 0.16 to 0.31 % of its span over +-450 ps (whole run of 7904ba5), and the worst
-fractional spur is -44.18, -36.14 and -42.76 dBc (whole run of 5bdfb1d). The offset's pulse train puts a reference tone of about
+fractional spur is -44.18, -36.14 and -42.76 dBc (whole run of d78909f). The offset's pulse train puts a reference tone of about
 -60.3, -66.5 and -51.7 dBc on the output in fractional mode (whole run of 7904ba5) (a model estimate from the
 filter's AC run and the pump current). The datasheet (section 6) gives the offset's
 figures.
@@ -225,7 +228,7 @@ The settling runs (behavioural ring, the rest as transistors) hold within 20 ps 
 to 916.0 ns at 6.0 GHz and are set by the run's 0.5 ns start error, whose charge on C1
 leaves the error overshooting before it decays over about 0.55 us. The 5.3125 GHz run
 starts 0.5 ns from the lock point that the offset sets and is judged from the mean error
-of its last 100 cycles, and held in 379.7 ns at typical (whole run of 5bdfb1d; 800.0 ns in
+of its last 100 cycles, and held in 379.7 ns at typical (whole run of d78909f; 800.0 ns in
 that of 5f2fc03, with the tuning curves read over 8 periods and the charge laws at a
 uniform step). The settling deck costs 0.86 s (typical) to 1.2 s (fast, 15 ps step) of CPU a
 nanosecond alone, and more with every core busy.
@@ -233,7 +236,7 @@ nanosecond alone, and more with every core busy.
 The step bench compares a 20 MHz ring frequency step on the locked 6.0 GHz settling deck
 with the phase-domain model, built from the bench's own AC run of the filter, charge-law
 slope at the lock voltage and KVCO. On the settled curves it reads 3.11, 4.43 and 1.72 %
-at typical, slow and fast (whole run of 5bdfb1d), where it read 17.23 % at typical on the unsettled ones. The
+at typical, slow and fast (whole run of d78909f), where it read 17.23 % at typical on the unsettled ones. The
 behavioural ring of the settling runs is still fitted on 50 mV segments of the curve.
 
 The ring-noise run checks the bias point of each of its noise analyses. At the 6.0 GHz
@@ -298,45 +301,42 @@ and waits while all eight are held. The loop and fractional benches, whose settl
 each hold one core for most of their limit, and the detector bench look for a free core
 every 20 ms against 0.5 s for the others.
 
-The last whole run, of 5bdfb1d (`.ci/run` on a clean clone with an empty HOME and a fresh
-temporary folder, 8 cores, nothing else running), took 110.3 minutes (6618 s) and ended
-`SIGNOFF OPEN` with exit 0: pytest 1044 passed in about 2 minutes, signoff began 3.3
-minutes in, judged the rows 76 minutes later (24 of 29 met, the five flow rows open and
-pending), and the planted faults took 31 minutes (1850 s, 3 of 3 caught). That is under
-the 120 minutes after which a run does not land, but over the 60 that CI is held to and
-the specification's aim of 30 (`signoff/pending`, `ci_time`). The run before, of 5f2fc03,
-was stopped after 142.8 minutes. Two cuts made the difference. The charge-law decks take
-time marks around each clock edge instead of a 1 ps step through the whole cycle (section
-1), which took the five integer laws from 2667 to about 520 s of CPU a model run and the
-cp bench's gain runs from 679 to 1361 s (whole run of 5f2fc03) to 286 to 331 s. The tuning runs hold their first
-level 3 ns instead of 6 and read each level over 4 periods instead of 8, with their
-settle-doubled and half-step checks passing at every corner (0.038 % at most against
-0.05 %).
+The last whole run, of d78909f (`.ci/run` on a clean clone with an empty HOME and a fresh
+temporary folder, 8 cores, nothing else running), took 69.0 minutes and ended
+`SIGNOFF OPEN` with exit 0: pytest 1048 passed in 79 s, signoff began 2.2 minutes in,
+judged the rows 48.8 minutes later (24 of 29 met, the five flow rows open and pending), and
+the planted faults took 18 minutes (1082 s, 3 of 3 caught). That is over the 60 minutes
+that CI is held to and the specification's aim of 30 (`signoff/pending`, `ci_time`). The
+machine's speed is not steady: the model bench at slow printed 2006 s of CPU in this run
+against 3561 s in the whole run of 5bdfb1d, which took 110.3 minutes on the tree before the
+sweeps of the whole bank read 2 periods a level instead of 4, and the project's CI of that
+tree ran 6822 s. Read over 2 periods, a band's run of the bank sweep is a quarter shorter
+(band 16 at slow, 13.70 against 17.98 ns), and at slow the model bench's sweep with the
+block runs beside it took 803 s of CPU against 954 s over 4 periods (`signoff sim` of model
+on this machine), under a tenth of that bench.
 
 The table gives each bench's start and end, in minutes from signoff's start and taken
 from its log files, and the CPU that it printed.
 
 | Bench | Typical | Slow | Fast | CPU (s), note |
 |-------|---------|------|------|---------------|
-| `vco` | 0 to 17 | 0 to 24 | 0 to 19 | 886, 1196 and 838 |
-| `cp` | 0 to 11 | 0 to 8 | 0 to 12 | 807, 853 and 1146 |
-| `detector` | 0 to 2 | 0 to 2 | 2 to 5 | |
-| `div` | 2 to 17 | 5 to 24 | 8 to 19 | 446, 578 and 300 |
-| `model` | 11 to 60 | 12 to 57 | 17 to 59 | 3338, 3561 and 3282 |
-| `loop` | 17 to 39 | 19 to 35 | 19 to 46 | 1263, 918 and 1566 |
-| `cycles` | 24 to 49 | 24 to 43 | 35 to 58 | 2221, 1050 and 1261 |
-| `fractional` | 39 to 61 | | | 1311 |
-| `step` | 43 to 71 | 46 to 74 | 49 to 76 | 1344, 1247 and 1455 (ngspice) |
-| `power` | 57 to 72 | | | 804 |
-| `logic` | 58 to 60 | | | 62 |
-| faults | | | | from 77: logic fault 1 minute (68 failures), PFD fault's `detector` runs to 85, filter fault's `model` at typical and slow side by side to 95 and 98 (3864 and 4121 s), then fast to 108 (3757 s; peaking 2.062, 3.075 and 1.494 dB, caught at typical and slow) |
+| `vco` | 0 to 8 | 0 to 8 | 0 to 8 | 446, 566 and 463 |
+| `cp` | 0 to 7 | 0 to 9 | 0 to 7 | 550, 516 and 732 |
+| `detector` | 0 to 1 | 0 to 1 | 1 to 3 | |
+| `div` | 1 to 12 | 3 to 18 | 7 to 12 | 293, 347 and 167 |
+| `model` | 7 to 35 | 8 to 35 | 8 to 36 | 1907, 2006 and 1969 |
+| `loop` | 8 to 22 | 9 to 18 | 12 to 28 | 765, 520 and 992 |
+| `cycles` | 12 to 28 | 18 to 31 | 18 to 34 | 1494, 754 and 876 |
+| `fractional` | 22 to 37 | | | 851 |
+| `step` | 28 to 44 | 28 to 44 | 31 to 49 | 811, 764 and 965 |
+| `power` | 34 to 43 | | | 505 |
+| `logic` | 35 to 36 | | | |
+| faults | | | | from 49: logic fault 1 minute (68 failures), PFD fault's `detector` runs to 53 (1.9 ns), filter fault's `model` at typical and slow side by side to 60 (2126 and 2183 s), then fast to 67 (2012 s; peaking 2.062, 3.075 and 1.494 dB, caught at typical and slow) |
 
-The benches' rows printed 31,700 s of CPU (the detector and the faults besides), 66
-minutes of the eight cores, so the rows are held by the CPU more than by any one bench; the
-`step` benches, which signoff starts last, end 10 to 15 minutes after the others, and the
-filter fault runs the `model` bench twice in turn. The `model` bench is still the largest
-part, six runs in all. At slow it spent 1636 s on its 32-band tuning sweep with the block
-runs beside it, 438 s on the logic's calibration, 768 s on the lock voltages' ring grids,
-524 s on the five integer laws and 179 s on the fractional law. The next cuts are there
-and in the settling runs of `loop`, `step`, `fractional` and `cycles`, which are single
-ngspice processes of 900 to 1700 s of CPU each.
+The `model` bench is still the largest part, six runs in all, about half the CPU of the
+whole run. At slow on this machine alone it spends about 800 s on its 32-band tuning sweep
+with the block runs beside it (the PFD's near windows 288 s of them, `sim.near_window` run
+by hand), 230 s on the
+logic's calibration, 430 s on the lock voltages' ring grids, 320 s on the five integer laws
+and 100 s on the fractional law. The `step` benches, which signoff starts last, end last,
+at 44 to 49 minutes, and the filter fault runs the `model` bench twice in turn.
