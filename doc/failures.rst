@@ -651,5 +651,9 @@ settling run of 744 s of CPU alone (``signoff sim`` on 4c9b26a), had ended 27 mi
 its 30, the nearest any bench came to its limit, so its limit is now 45 minutes, as for the
 other settling benches. The sweeps of the whole bank now read 2 periods a level instead of
 4, a quarter less ring time; the grids keep 4, because over 2 their slope between check
-levels moved by 1.51 % with the settle doubled (model bench at slow, band 25). The run is
-still over its 60 minutes.
+levels moved by 1.51 % with the settle doubled (model bench at slow, band 25). The PFD's
+near-window runs were also tried with time marks around each clock edge and a 200 ps
+maximum step between them (``sim.near_window`` by hand at every corner): with ``frac`` low
+the windows came within 2.4 ps of the 10 ps runs', but with ``frac`` high the up side's
+first run stopped with "Timestep too small" at typical and fast, in trap and again in gear,
+so those runs keep their 10 ps step. The run is still over its 60 minutes.

@@ -311,7 +311,7 @@ machine's speed is not steady: the model bench at slow printed 2006 s of CPU in 
 against 3561 s in the whole run of 5bdfb1d, which took 110.3 minutes on the tree before the
 sweeps of the whole bank read 2 periods a level instead of 4, and the project's CI of that
 tree ran 6822 s. Read over 2 periods, a band's run of the bank sweep is a quarter shorter
-(band 16 at slow, 13.70 against 17.98 ns), and at slow the model bench's sweep with the
+(band 16 at slow, 13.70 against 17.98 ns of simulated time in the sweep decks of `signoff sim` of model), and at slow the model bench's sweep with the
 block runs beside it took 803 s of CPU against 954 s over 4 periods (`signoff sim` of model
 on this machine), under a tenth of that bench.
 
